@@ -1,0 +1,100 @@
+# ---------------------------------------------------------------------------
+# cells.py : bench cells, their functions and sensitised arcs
+# ---------------------------------------------------------------------------
+
+import itertools
+import re
+from dataclasses import dataclass
+
+from .kit import KitError
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    inputs: tuple
+    output: str
+    function: str
+
+
+@dataclass(frozen=True)
+class Arc:
+    cell: str
+    pin: str
+    output: str
+    side: tuple
+    sense: str
+    states: int
+
+    @property
+    def side_dict(self):
+        return dict(self.side)
+
+    @property
+    def when(self):
+        return "&".join(pin if level else f"!{pin}" for pin, level in self.side)
+
+    @property
+    def sdf_cond(self):
+        return " && ".join(f"{pin} == 1'b{level}" for pin, level in self.side)
+
+    @property
+    def tag(self):
+        state = "".join(f"{pin}{level}" for pin, level in self.side)
+        return f"{self.cell}__{self.pin}" + (f"__{state}" if state else "")
+
+
+# Functions are written here in Liberty syntax; the logic check of signoff holds them to the transistors.
+CELLS = {
+    spec.name: spec for spec in [
+        CellSpec("sg13g2_nand2_1", ("A", "B"), "Y", "!(A&B)"),
+        CellSpec("sg13g2_buf_4", ("A",), "X", "A"),
+        CellSpec("sg13g2_inv_1", ("A",), "Y", "!A"),
+    ]
+}
+
+LIBRARY_CELLS = ("sg13g2_nand2_1", "sg13g2_buf_4", "sg13g2_inv_1")
+
+
+def cell_spec(name):
+    try:
+        return CELLS[name]
+    except KeyError:
+        raise KitError(f"cell {name} is not a bench cell (known: {', '.join(CELLS)})") from None
+
+
+# function evaluation
+def evaluate(function, levels):
+    expression = function.replace("!", " not ").replace("&", " and ").replace("*", " and ")
+    expression = expression.replace("|", " or ").replace("+", " or ").replace("^", " != ")
+    names = set(re.findall(r"[A-Za-z_]\w*", expression)) - {"not", "and", "or"}
+    unknown = names - set(levels)
+    if unknown:
+        raise ValueError(f"function '{function}' uses unknown pins {sorted(unknown)}")
+    return int(bool(eval(expression, {"__builtins__": {}}, {n: bool(levels[n]) for n in names})))
+
+
+def arcs(spec):
+    found = []
+    for pin in spec.inputs:
+        others = [other for other in spec.inputs if other != pin]
+        states = []
+        for values in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, values))
+            low = evaluate(spec.function, {**side, pin: 0})
+            high = evaluate(spec.function, {**side, pin: 1})
+            if low != high:
+                states.append((tuple(side.items()), "positive_unate" if high else "negative_unate"))
+        for side, sense in states:
+            found.append(Arc(spec.name, pin, spec.output, side, sense, len(states)))
+    return found
+
+
+# area from the kit LEF
+def cell_area(kit, name):
+    lef = kit._file("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef").read_text()
+    match = re.search(rf"^MACRO\s+{re.escape(name)}\s*$.*?^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)",
+                      lef, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise KitError(f"cell {name} has no SIZE in the kit LEF")
+    return round(float(match.group(1)) * float(match.group(2)), 4)

@@ -1,0 +1,54 @@
+# ---------------------------------------------------------------------------
+# configs.py : model corner, supply, temperature and ngspice options
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Configuration:
+    name: str
+    section: str
+    vdd: float
+    temperature: float
+    shipped_lib: str
+    method: str = "trap"
+    reltol: float = 1e-3
+    max_step_ps: float = 1.0
+    characterised: bool = False
+
+    def model_lines(self, kit):
+        models = kit.models_dir
+        return "\n".join([
+            f".lib {models}/cornerMOSlv.lib {self.section}",
+            f".temp {self.temperature:g}",
+            f".param vdd={self.vdd:g}",
+        ])
+
+    def option_line(self):
+        return f".options method={self.method} reltol={self.reltol:g}"
+
+
+# Only tt is characterised and benched so far; the rest are listed in signoff/pending.
+CONFIGURATIONS = {
+    c.name: c for c in [
+        Configuration("tt",        "mos_tt", 1.20,  25.0, "typ_1p20V_25C", characterised=True),
+        Configuration("ss",        "mos_ss", 1.08, 125.0, "slow_1p08V_125C"),
+        Configuration("ff",        "mos_ff", 1.32, -40.0, "fast_1p32V_m40C"),
+        Configuration("sf",        "mos_sf", 1.20,  25.0, "typ_1p20V_25C"),
+        Configuration("fs",        "mos_fs", 1.20,  25.0, "typ_1p20V_25C"),
+        Configuration("tt_cold",   "mos_tt", 1.20, -40.0, "typ_1p20V_25C"),
+        Configuration("tt_hot",    "mos_tt", 1.20, 125.0, "typ_1p20V_25C"),
+        Configuration("tt_gear",   "mos_tt", 1.20,  25.0, "typ_1p20V_25C", method="gear"),
+        Configuration("tt_reltol", "mos_tt", 1.20,  25.0, "typ_1p20V_25C", reltol=1e-4),
+        Configuration("tt_step",   "mos_tt", 1.20,  25.0, "typ_1p20V_25C", max_step_ps=5.0),
+    ]
+}
+
+
+def configuration(name):
+    try:
+        return CONFIGURATIONS[name]
+    except KeyError:
+        known = ", ".join(CONFIGURATIONS)
+        raise KeyError(f"configuration '{name}' is not defined (known: {known})") from None

@@ -1,0 +1,166 @@
+# ---------------------------------------------------------------------------
+# runner.py : ngspice batch runs in worker folders
+# ---------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+NGSPICE = "ngspice"
+KIT_ENV = {"PDK": "ihp-sg13g2"}
+
+MEASURE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_.]*)\s*=\s*(\S+)(.*)$")
+FAILED_MEASURE = re.compile(r"^\s*(?:Error: measure\s+(\S+)|meas\S*\s+\S+\s+(\S+)\s.*failed!)", re.IGNORECASE)
+ANALYSIS = re.compile(r"^\s*(tran|ac|dc|op|noise)\b", re.IGNORECASE | re.MULTILINE)
+THREADS = re.compile(r"^\s*set\s+num_threads\s*=\s*1\s*$", re.MULTILINE)
+
+
+class NgspiceError(Exception):
+    def __init__(self, message, deck=None, log=None):
+        where = f" (deck {deck}, log {log})" if deck else ""
+        super().__init__(message + where)
+        self.deck = deck
+        self.log = log
+
+
+@dataclass
+class Deck:
+    name: str
+    text: str
+    measures: list = field(default_factory=list)
+
+
+@dataclass
+class DeckResult:
+    name: str
+    measures: dict
+    deck: Path
+    log: Path
+    wall_seconds: float
+    user_seconds: float
+
+
+# worker folders
+def worker_count():
+    granted = os.environ.get("OMP_NUM_THREADS")
+    if granted:
+        try:
+            return max(1, int(granted))
+        except ValueError:
+            raise ValueError(f"OMP_NUM_THREADS='{granted}' is not a count") from None
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def worker_folder(work_dir):
+    folder = Path(work_dir) / f"worker-{os.getpid()}"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def place_spiceinit(folder, kit):
+    target = Path(folder) / ".spiceinit"
+    source = kit.spiceinit
+    if not target.is_file() or target.read_bytes() != source.read_bytes():
+        shutil.copyfile(source, target)
+
+
+def check_deck(deck):
+    analysis = ANALYSIS.search(_control_block(deck.text))
+    threads = THREADS.search(_control_block(deck.text))
+    if analysis is None:
+        raise NgspiceError(f"deck {deck.name} has no analysis in its control block")
+    if threads is None or threads.start() > analysis.start():
+        raise NgspiceError(f"deck {deck.name} does not set num_threads=1 before its analysis")
+
+
+def _control_block(text):
+    match = re.search(r"^\.control\s*$(.*?)^\.endc\s*$", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    return match.group(1) if match else ""
+
+
+# one deck
+def run_deck(deck, work_dir, kit):
+    check_deck(deck)
+    folder = worker_folder(work_dir)
+    place_spiceinit(folder, kit)
+    deck_path = folder / f"{deck.name}.sp"
+    log_path = folder / f"{deck.name}.log"
+    deck_path.write_text(deck.text)
+
+    environment = dict(os.environ)
+    environment.update(KIT_ENV)
+    environment["PDK_ROOT"] = str(kit.root.parent)
+    environment["OMP_NUM_THREADS"] = "1"
+
+    start = time.monotonic()
+    with open(log_path, "w") as log:
+        process = subprocess.Popen([NGSPICE, "-b", deck_path.name], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT, env=environment)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    wall = time.monotonic() - start
+
+    text = log_path.read_text(errors="replace")
+    if process.returncode != 0:
+        raise NgspiceError(f"ngspice exited with {process.returncode}", deck_path, log_path)
+    measures = parse_measures(text, deck.measures, deck_path, log_path)
+    return DeckResult(deck.name, measures, deck_path, log_path, wall, usage.ru_utime)
+
+
+def parse_measures(text, expected, deck_path=None, log_path=None):
+    found = {}
+    wanted = {name.lower() for name in expected}
+    for line in text.splitlines():
+        failed = FAILED_MEASURE.match(line)
+        if failed:
+            name = (failed.group(1) or failed.group(2) or "").lower()
+            raise NgspiceError(f"measure {name} failed", deck_path, log_path)
+        match = MEASURE_LINE.match(line)
+        if not match or match.group(1) not in wanted:
+            continue
+        name, value = match.group(1), match.group(2)
+        try:
+            number = float(value)
+        except ValueError:
+            raise NgspiceError(f"measure {name} has an unreadable value '{value}'",
+                               deck_path, log_path) from None
+        if number != number or abs(number) == float("inf"):
+            raise NgspiceError(f"measure {name} is not finite", deck_path, log_path)
+        if name in found:
+            raise NgspiceError(f"measure {name} is printed twice", deck_path, log_path)
+        found[name] = number
+    missing = sorted(wanted - set(found))
+    if missing:
+        raise NgspiceError(f"measures missing from the log: {', '.join(missing[:5])}"
+                           + (" ..." if len(missing) > 5 else ""), deck_path, log_path)
+    return found
+
+
+# many decks
+def run_decks(decks, work_dir, kit, workers=None, executor=None, progress=True, label="ngspice"):
+    names = [deck.name for deck in decks]
+    if len(set(names)) != len(names):
+        raise ValueError("deck names must be unique within a run")
+    Path(work_dir).mkdir(parents=True, exist_ok=True)
+    results = {}
+    owned = executor is None
+    if owned:
+        executor = ProcessPoolExecutor(max_workers=workers or worker_count())
+    try:
+        futures = {executor.submit(run_deck, deck, work_dir, kit): deck.name for deck in decks}
+        for done, future in enumerate(as_completed(futures), 1):
+            result = future.result()
+            results[result.name] = result
+            if progress:
+                print(f"  {label} {done}/{len(decks)}  {result.name}  {result.wall_seconds:.1f} s",
+                      file=sys.stderr, flush=True)
+    finally:
+        if owned:
+            executor.shutdown(cancel_futures=True)
+    return results
