@@ -1,0 +1,14 @@
+# ---------------------------------------------------------------------------
+# quiet.tcl : quiet path timing of one structure
+# ---------------------------------------------------------------------------
+
+read_liberty {{ liberty }}
+read_verilog {{ verilog }}
+link_design structure
+read_spef {{ spef }}
+read_sdc {{ sdc }}
+
+# victim and aggressor paths, both edges
+{% for port, end, edge, report in paths %}
+report_checks -{{ edge }}_from [get_ports {{ port }}] -to [get_ports {{ end }}] -unconstrained -path_delay max -format json > {{ report }}
+{% endfor %}

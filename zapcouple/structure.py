@@ -1,0 +1,290 @@
+# ---------------------------------------------------------------------------
+# structure.py : two-stage structure with a coupled aggressor
+# ---------------------------------------------------------------------------
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+TEMPLATES = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+    undefined=jinja2.StrictUndefined, keep_trailing_newline=True, trim_blocks=True)
+
+# ---------------------------------------------------------------------------
+# Structure table
+# ---------------------------------------------------------------------------
+
+AGGRESSOR_DRIVER = "sg13g2_buf_4"
+AGGRESSOR_SINK = "sg13g2_inv_1"
+SEGMENTS = 10
+RECEIVER_LOAD_FF = 10.0
+SINK_LOAD_FF = 10.0
+START_PS = 100.0
+QUIET_SETTLE_PS = 3000.0
+
+
+@dataclass(frozen=True)
+class Bench:
+    cell: str
+    path_pin: str
+    side: tuple
+    output: str
+    sense: str
+
+
+BENCH_CELLS = {
+    bench.cell: bench for bench in [
+        Bench("sg13g2_nand2_1", "A", (("B", 1),), "Y", "negative"),
+    ]
+}
+
+
+class GridError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Case:
+    cell: str
+    length_um: float
+    fraction: float
+    slew_ps: float
+    edge: str
+
+    @property
+    def name(self):
+        return (f"{self.cell}_L{self.length_um:g}_f{self.fraction:g}_s{self.slew_ps:g}_{self.edge}"
+                .replace(".", "p"))
+
+    @property
+    def bench(self):
+        return BENCH_CELLS[self.cell]
+
+    @property
+    def pin_edge(self):
+        # victim net edge at the receiver pin
+        if self.bench.sense == "negative":
+            return "fall" if self.edge == "rise" else "rise"
+        return self.edge
+
+    @property
+    def output_edge(self):
+        if self.bench.sense == "negative":
+            return self.edge
+        return self.pin_edge
+
+
+# ---------------------------------------------------------------------------
+# Grid files
+# ---------------------------------------------------------------------------
+
+GRID_KEYS = {"cells", "lengths_um", "fractions", "slews_ps", "edges"}
+
+
+def load_grid(path):
+    path = Path(path)
+    if not path.is_file():
+        raise GridError(f"grid file {path} does not exist")
+    try:
+        grid = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise GridError(f"{path}: {error}") from None
+    unknown = set(grid) - GRID_KEYS
+    missing = GRID_KEYS - set(grid)
+    if unknown or missing:
+        raise GridError(f"{path}: unknown keys {sorted(unknown)}, missing keys {sorted(missing)}")
+    for key in GRID_KEYS:
+        if not isinstance(grid[key], list) or not grid[key]:
+            raise GridError(f"{path}: {key} must be a list that is not empty")
+    for cell in grid["cells"]:
+        if cell not in BENCH_CELLS:
+            raise GridError(f"{path}: cell {cell} has no structure (built: {', '.join(BENCH_CELLS)})")
+    for edge in grid["edges"]:
+        if edge not in ("rise", "fall"):
+            raise GridError(f"{path}: edge '{edge}' is neither rise nor fall")
+    for key in ("lengths_um", "slews_ps"):
+        for value in grid[key]:
+            if not isinstance(value, (int, float)) or value <= 0:
+                raise GridError(f"{path}: {key} value {value!r} is not a positive number")
+    for value in grid["fractions"]:
+        if not isinstance(value, (int, float)) or not 0 < value <= 1:
+            raise GridError(f"{path}: coupled fraction {value!r} is not in (0, 1]")
+    return [Case(cell, float(length), float(fraction), float(slew), edge)
+            for cell in grid["cells"] for length in grid["lengths_um"]
+            for fraction in grid["fractions"] for slew in grid["slews_ps"] for edge in grid["edges"]]
+
+
+# ---------------------------------------------------------------------------
+# Wire network
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Network:
+    victim_ground: list      # fF at nodes 0..N
+    aggressor_ground: list
+    coupling: list           # fF between victim and aggressor node k
+    resistance: float        # ohm per segment
+    segments: int
+
+
+def coupled_overlap(segment, segments, fraction):
+    low, high = 0.5 - fraction / 2, 0.5 + fraction / 2
+    start, end = segment / segments, (segment + 1) / segments
+    return max(0.0, min(high, end) - max(low, start)) * segments
+
+
+def network(case, wire, segments=SEGMENTS):
+    length = case.length_um / segments
+    victim = [0.0] * (segments + 1)
+    aggressor = [0.0] * (segments + 1)
+    coupling = [0.0] * (segments + 1)
+    for segment in range(segments):
+        ground = wire.ground_ff_per_um * length
+        shared = wire.coupling_ff_per_um * length * coupled_overlap(segment, segments, case.fraction)
+        # pi segment: half of each capacitor at either end
+        for node in (segment, segment + 1):
+            victim[node] += ground / 2
+            aggressor[node] += ground / 2
+            coupling[node] += shared / 2
+    return Network(victim, aggressor, coupling, wire.resistance_ohm_per_um * length, segments)
+
+
+# ---------------------------------------------------------------------------
+# Netlist views
+# ---------------------------------------------------------------------------
+
+def instances(case):
+    """Instance name -> (cell, {pin: net}) of the structure."""
+    bench = case.bench
+    driver = {bench.path_pin: "vin", bench.output: "victim"}
+    receiver = {bench.path_pin: "victim", bench.output: "vout"}
+    for pin, level in bench.side:
+        driver[pin] = f"1'b{level}"
+        receiver[pin] = f"1'b{level}"
+    return {
+        "driver": (case.cell, driver),
+        "receiver": (case.cell, receiver),
+        "aggressor": (AGGRESSOR_DRIVER, {"A": "ain", "X": "aggr"}),
+        "sink": (AGGRESSOR_SINK, {"A": "aggr", "Y": "aout"}),
+    }
+
+
+def wire_ends(case):
+    bench = case.bench
+    return {
+        "victim": (("driver", bench.output), ("receiver", bench.path_pin)),
+        "aggr": (("aggressor", "X"), ("sink", "A")),
+    }
+
+
+def write_verilog(case, path):
+    text = TEMPLATES.get_template("structure.v.j2").render(instances=instances(case))
+    Path(path).write_text(text)
+    return path
+
+
+def write_spef(case, wire, path, segments=SEGMENTS):
+    net = network(case, wire, segments)
+    ends = wire_ends(case)
+    nets = []
+    for name, ground in (("victim", net.victim_ground), ("aggr", net.aggressor_ground)):
+        other = "aggr" if name == "victim" else "victim"
+        (source, source_pin), (sink, sink_pin) = ends[name]
+        nodes = [f"{source}:{source_pin}"] + [f"{name}:{k}" for k in range(1, segments)] \
+            + [f"{sink}:{sink_pin}"]
+        other_nodes = [f"{ends[other][0][0]}:{ends[other][0][1]}"] \
+            + [f"{other}:{k}" for k in range(1, segments)] + [f"{ends[other][1][0]}:{ends[other][1][1]}"]
+        couplings = [(nodes[k], other_nodes[k], net.coupling[k]) for k in range(segments + 1)
+                     if net.coupling[k] > 0]
+        total = sum(ground) + sum(value for _, _, value in couplings)
+        nets.append({
+            "name": name, "total": total,
+            "driver": f"{source}:{source_pin}", "load": f"{sink}:{sink_pin}",
+            "internal": nodes[1:-1],
+            "ground": list(zip(nodes, ground)),
+            "coupling": couplings,
+            "resistors": [(nodes[k], nodes[k + 1], net.resistance) for k in range(segments)],
+        })
+    text = TEMPLATES.get_template("structure.spef.j2").render(nets=nets, design=case.name)
+    Path(path).write_text(text)
+    return path
+
+
+def write_sdc(case, path, input_slew_ps=None):
+    slew = case.slew_ps if input_slew_ps is None else input_slew_ps
+    text = TEMPLATES.get_template("structure.sdc.j2").render(
+        slew_ns=slew / 1000, aggressor_slew_ns=case.slew_ps / 1000,
+        load_pf=RECEIVER_LOAD_FF / 1000, sink_load_pf=SINK_LOAD_FF / 1000)
+    Path(path).write_text(text)
+    return path
+
+
+# ---------------------------------------------------------------------------
+# SPICE deck
+# ---------------------------------------------------------------------------
+
+def node_name(net, k, segments=SEGMENTS):
+    return f"{net}_{k}"
+
+
+def deck_instances(kit, case):
+    """Instance lines of the deck: name, cell and node list in subckt port order."""
+    lines = []
+    ends = wire_ends(case)
+    for instance, (cell, pins) in instances(case).items():
+        nodes = []
+        for port in kit.subckt_ports(cell):
+            if port == "VDD":
+                nodes.append("vdd")
+            elif port == "VSS":
+                nodes.append("vss")
+            elif port not in pins:
+                raise ValueError(f"{cell}: port {port} is not connected in the structure")
+            else:
+                net = pins[port]
+                if net.startswith("1'b"):
+                    nodes.append("vdd" if net.endswith("1") else "vss")
+                elif net in ends:
+                    source, sink = ends[net]
+                    nodes.append(node_name(net, 0) if (instance, port) == source else node_name(net, SEGMENTS))
+                else:
+                    nodes.append(net)
+        lines.append((f"x{instance}", cell, nodes))
+    return lines
+
+
+def write_deck(kit, case, wire, thresholds, path, model_lines, option_line, netlist, vdd,
+               max_step_ps=1.0, aggressor="low", segments=SEGMENTS):
+    net = network(case, wire, segments)
+    ramp_ps = case.slew_ps / 0.6
+    start, stop = START_PS, START_PS + ramp_ps + QUIET_SETTLE_PS
+    rise = case.edge == "rise"
+    low, high = (0.0, vdd) if rise else (vdd, 0.0)
+    pin_edge, output_edge = case.pin_edge, case.output_edge
+    far = node_name("victim", segments)
+
+    def level(edge, kind):
+        pct = {"delay": thresholds.delay_rise if edge == "rise" else thresholds.delay_fall,
+               "lower": thresholds.slew_lower_rise if edge == "rise" else thresholds.slew_lower_fall,
+               "upper": thresholds.slew_upper_rise if edge == "rise" else thresholds.slew_upper_fall}
+        return f"{pct[kind] * vdd:.6g}"
+
+    trigger = f"trig v(vin) val={level(case.edge, 'delay')} {case.edge}=1"
+    first, second = ("lower", "upper") if pin_edge == "rise" else ("upper", "lower")
+    measures = [
+        f"quiet_delay {trigger} targ v({far}) val={level(pin_edge, 'delay')} {pin_edge}=last",
+        f"quiet_slew trig v({far}) val={level(pin_edge, first)} {pin_edge}=last "
+        f"targ v({far}) val={level(pin_edge, second)} {pin_edge}=last",
+        f"quiet_path {trigger} targ v(vout) val={level(output_edge, 'delay')} {output_edge}=last",
+    ]
+    text = TEMPLATES.get_template("structure.sp.j2").render(
+        case=case, model_lines=model_lines, option_line=option_line, netlist=netlist,
+        vdd=f"{vdd:g}", instances=deck_instances(kit, case), network=net,
+        victim_source=f"pwl(0 {low:g} {start:g}p {low:g} {start + ramp_ps:.6g}p {high:g})",
+        aggressor_source="0" if aggressor == "low" else aggressor,
+        receiver_load_ff=RECEIVER_LOAD_FF, sink_load_ff=SINK_LOAD_FF,
+        step_ps=max_step_ps, stop_ps=stop, measures=measures)
+    Path(path).write_text(text)
+    return text, ["quiet_delay", "quiet_slew", "quiet_path"]
