@@ -108,13 +108,13 @@ def test_root_without_kit_folder(tmp_path):
 
 
 @pytest.mark.parametrize("read, name", [
-    (lambda kit: kit.spiceinit,          ".spiceinit"),
-    (lambda kit: kit.models_dir,         "cornerMOSlv.lib"),
-    (lambda kit: kit.cell_netlist,       "sg13g2_stdcell.spice"),
+    (lambda kit: kit.spiceinit,              ".spiceinit"),
+    (lambda kit: kit.models_dir,             "cornerMOSlv.lib"),
+    (lambda kit: kit.cell_netlist,           "sg13g2_stdcell.spice"),
     (lambda kit: kit.subckt("sg13g2_inv_1"), "sg13g2_stdcell.spice"),
-    (lambda kit: kit.wire_values(),      "IHP_rcx_patterns.rules"),
-    (lambda kit: kit.itf_sheet(),        "sg13g2_typ.itf"),
-    (lambda kit: kit.thresholds(CORNER), f"sg13g2_stdcell_{CORNER}.lib"),
+    (lambda kit: kit.wire_values(),          "IHP_rcx_patterns.rules"),
+    (lambda kit: kit.itf_sheet(),            "sg13g2_typ.itf"),
+    (lambda kit: kit.thresholds(CORNER),     f"sg13g2_stdcell_{CORNER}.lib"),
 ], ids=["spiceinit", "models", "netlist", "subckt", "rules", "itf", "liberty"])
 def test_missing_file_is_named(kit, tmp_path, read, name):
     fake = fake_kit(kit, tmp_path)
@@ -248,8 +248,9 @@ def test_itf_metal2_unreadable(kit, tmp_path, change):
         fake.wire_values()
 
 
-@pytest.mark.xfail(strict=True, reason="itf_sheet reads RPSQ=0.088x as 0.088: the value regex stops at "
-                                      "the first bad character instead of refusing the field")
+@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
+                   reason="itf_sheet reads RPSQ=0.088x as 0.088: the value regex stops at "
+                           "the first bad character instead of refusing the field")
 def test_itf_sheet_trailing_garble(kit, tmp_path):
     fake = fake_kit(kit, tmp_path, RULES, ITF)
     edit_metal2_conductor(fake, lambda line: re.sub(r"RPSQ=([\d.]+)", r"RPSQ=\g<1>x", line))
@@ -286,8 +287,9 @@ def test_rcx_missing_block(kit, tmp_path):
         fake.wire_values()
 
 
-@pytest.mark.xfail(strict=True, reason="_rcx_width calls float() outside any KitError guard, so a garbled "
-                                      "width such as 0..2 raises a bare ValueError without the file name")
+@pytest.mark.xfail(strict=True, raises=ValueError,
+                   reason="_rcx_width calls float() outside any KitError guard, so a garbled "
+                           "width such as 0..2 raises a bare ValueError without the file name")
 def test_rcx_garbled_width(kit, tmp_path):
     fake = fake_kit(kit, tmp_path, RULES, ITF)
     edit_pattern_width(fake, "0..2")

@@ -225,7 +225,7 @@ def write_sdc(case, path, input_slew_ps=None):
 # SPICE deck
 # ---------------------------------------------------------------------------
 
-def node_name(net, k, segments=SEGMENTS):
+def node_name(net, k):
     return f"{net}_{k}"
 
 

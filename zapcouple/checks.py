@@ -1,0 +1,352 @@
+# ---------------------------------------------------------------------------
+# checks.py : independent checks of the bench at one point
+# ---------------------------------------------------------------------------
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from . import structure
+from .runner import Deck, run_decks
+from .sta import StaError, run_sta
+
+TEMPLATES = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(Path(__file__).parent / "sta"),
+    undefined=jinja2.StrictUndefined, keep_trailing_newline=True, trim_blocks=True)
+
+# ---------------------------------------------------------------------------
+# Limits
+# ---------------------------------------------------------------------------
+
+PATH_SPICE_PCT = 2.0
+PATH_SPICE_PS = 1.0
+SPEF_TOTAL_PCT = 0.1
+
+
+class CheckError(Exception):
+    pass
+
+
+@dataclass
+class Outcome:
+    name: str
+    passed: bool
+    detail: str
+
+    def line(self):
+        return f"{'PASS' if self.passed else 'FAIL'}  {self.name:<24} {self.detail}"
+
+
+def within(value, reference, percent, absolute=0.0):
+    """True when value is within percent of reference, or within absolute where that is larger."""
+    bound = max(abs(reference) * percent / 100.0, absolute)
+    return abs(value - reference) <= bound
+
+
+# ---------------------------------------------------------------------------
+# SPEF totals
+# ---------------------------------------------------------------------------
+
+def read_spef(path):
+    """Ground and coupling capacitance (fF) and resistance (ohm) of each net."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"SPEF {path} does not exist")
+    units = {}
+    nets = {}
+    section = None
+    current = None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.split("//")[0].strip()
+        if not text:
+            continue
+        unit = re.match(r"\*(C|R)_UNIT\s+(\S+)\s+(\S+)$", text)
+        if unit:
+            units[unit.group(1)] = (float(unit.group(2)), unit.group(3).upper())
+            continue
+        if text.startswith("*D_NET"):
+            fields = text.split()
+            if len(fields) != 3:
+                raise CheckError(f"{path}:{number}: unreadable *D_NET line")
+            current = nets.setdefault(fields[1], {"ground": 0.0, "coupling": 0.0, "resistance": 0.0,
+                                                  "stated": float(fields[2])})
+            section = None
+            continue
+        if text in ("*CONN", "*CAP", "*RES"):
+            section = text
+            continue
+        if text == "*END":
+            current, section = None, None
+            continue
+        if current is None or section not in ("*CAP", "*RES"):
+            continue
+        fields = text.split()
+        try:
+            value = float(fields[-1])
+        except ValueError:
+            raise CheckError(f"{path}:{number}: unreadable value in '{text}'") from None
+        if section == "*CAP" and len(fields) == 3:
+            current["ground"] += value
+        elif section == "*CAP" and len(fields) == 4:
+            current["coupling"] += value
+        elif section == "*RES" and len(fields) == 4:
+            current["resistance"] += value
+        else:
+            raise CheckError(f"{path}:{number}: unreadable line '{text}'")
+    if units.get("C") != (1.0, "FF") or units.get("R") != (1.0, "OHM"):
+        raise CheckError(f"{path}: units {units} are not 1 FF and 1 OHM")
+    if not nets:
+        raise CheckError(f"{path}: no *D_NET")
+    return nets
+
+
+def spef_totals(case, wire, spef_path):
+    nets = read_spef(spef_path)
+    expected = {
+        "ground": wire.ground_ff_per_um * case.length_um,
+        "coupling": wire.coupling_ff_per_um * case.length_um * case.fraction,
+        "resistance": wire.resistance_ohm_per_um * case.length_um,
+    }
+    faults = []
+    for name in ("victim", "aggr"):
+        if name not in nets:
+            faults.append(f"net {name} is missing")
+            continue
+        for quantity, value in expected.items():
+            found = nets[name][quantity]
+            if not within(found, value, SPEF_TOTAL_PCT):
+                faults.append(f"{name} {quantity} {found:.4f} against {value:.4f}")
+        stated = nets[name]["ground"] + nets[name]["coupling"]
+        if not within(nets[name]["stated"], stated, SPEF_TOTAL_PCT):
+            faults.append(f"{name} stated total {nets[name]['stated']:.4f} against {stated:.4f}")
+    detail = "; ".join(faults) if faults else (
+        f"victim {nets['victim']['ground']:.3f} fF ground, {nets['victim']['coupling']:.3f} fF coupling, "
+        f"{nets['victim']['resistance']:.2f} ohm, within {SPEF_TOTAL_PCT} %")
+    return Outcome("spef_totals", not faults, detail)
+
+
+# ---------------------------------------------------------------------------
+# Deck connections
+# ---------------------------------------------------------------------------
+
+def read_verilog_pins(path):
+    """(instance, pin) -> net of a flat structural netlist."""
+    text = Path(path).read_text()
+    pins = {}
+    found = False
+    for match in re.finditer(r"^\s*(\w+)\s+(\w+)\s*\(([^;]*)\)\s*;", text, re.MULTILINE):
+        cell, instance, body = match.groups()
+        if cell in ("module", "input", "output", "wire"):
+            continue
+        found = True
+        for pin, net in re.findall(r"\.(\w+)\s*\(\s*([^)\s]+)\s*\)", body):
+            pins[(instance, pin)] = net
+    if not found:
+        raise CheckError(f"{path}: no instance was found")
+    return pins
+
+
+def read_spef_pins(path):
+    """(instance, pin) -> (net, position on the resistor ladder from the driver)."""
+    nets = {}
+    current = None
+    section = None
+    for line in Path(path).read_text().splitlines():
+        text = line.split("//")[0].strip()
+        if text.startswith("*D_NET"):
+            current = text.split()[1]
+            nets[current] = {"pins": {}, "resistors": []}
+        elif text in ("*CONN", "*CAP", "*RES", "*END"):
+            section = text
+        elif current and section == "*CONN" and text.startswith("*I"):
+            fields = text.split()
+            if len(fields) < 3:
+                raise CheckError(f"{path}: unreadable *CONN line '{text}'")
+            nets[current]["pins"][fields[1]] = fields[2]
+        elif current and section == "*RES" and text:
+            fields = text.split()
+            if len(fields) != 4:
+                raise CheckError(f"{path}: unreadable *RES line '{text}'")
+            nets[current]["resistors"].append((fields[1], fields[2]))
+    pins = {}
+    for net, data in nets.items():
+        drivers = [pin for pin, direction in data["pins"].items() if direction == "O"]
+        if len(drivers) != 1:
+            raise CheckError(f"SPEF net {net} has {len(drivers)} drivers")
+        order = _ladder_order(data["resistors"], drivers[0], net)
+        for pin in data["pins"]:
+            if pin not in order:
+                raise CheckError(f"SPEF net {net}: pin {pin} is not on its resistor ladder")
+            instance, name = pin.split(":")
+            pins[(instance, name)] = (net, order[pin])
+    return pins
+
+
+def _ladder_order(resistors, start, net):
+    neighbours = {}
+    for first, second in resistors:
+        neighbours.setdefault(first, []).append(second)
+        neighbours.setdefault(second, []).append(first)
+    if start not in neighbours or any(len(linked) > 2 for linked in neighbours.values()):
+        raise CheckError(f"SPEF net {net}: the resistors do not form one ladder from {start}")
+    order, previous, node = {}, None, start
+    while node is not None:
+        order[node] = len(order)
+        following = [other for other in neighbours[node] if other != previous]
+        previous, node = node, (following[0] if following else None)
+    if len(order) != len(neighbours):
+        raise CheckError(f"SPEF net {net}: the resistors do not form one ladder from {start}")
+    return order
+
+
+def read_deck_instances(path, kit):
+    """(instance, pin) -> deck node from the x lines of a deck, by the kit's port order."""
+    pins = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        instance, cell, nodes = fields[0][1:], fields[-1], fields[1:-1]
+        ports = kit.subckt_ports(cell)
+        if len(ports) != len(nodes):
+            raise CheckError(f"{path}: instance {fields[0]} has {len(nodes)} nodes for {len(ports)} ports")
+        for port, node in zip(ports, nodes):
+            pins[(instance, port)] = node
+    if not pins:
+        raise CheckError(f"{path}: no instance line")
+    return pins
+
+
+def deck_connections(kit, case, deck_path, verilog_path, spef_path):
+    verilog = read_verilog_pins(verilog_path)
+    spef = read_spef_pins(spef_path)
+    deck = read_deck_instances(deck_path, kit)
+    faults = []
+    for (instance, pin), net in sorted(verilog.items()):
+        node = deck.get((instance, pin))
+        if node is None:
+            faults.append(f"{instance}/{pin} is not in the deck")
+            continue
+        if net.startswith("1'b"):
+            wanted = "vdd" if net.endswith("1") else "vss"
+        elif (instance, pin) in spef:
+            spef_net, position = spef[(instance, pin)]
+            if spef_net != net:
+                faults.append(f"{instance}/{pin} is on {spef_net} in the SPEF and {net} in the Verilog")
+            wanted = structure.node_name(net, position)
+        else:
+            wanted = net
+        if node != wanted:
+            faults.append(f"{instance}/{pin} is on {node} in the deck, {wanted} by the Verilog and SPEF")
+    for (instance, pin), node in sorted(deck.items()):
+        if pin not in ("VDD", "VSS") and (instance, pin) not in verilog:
+            faults.append(f"{instance}/{pin} is in the deck only")
+    detail = "; ".join(faults) if faults else f"{len(verilog)} pins agree"
+    return Outcome("deck_connections", not faults, detail)
+
+
+# ---------------------------------------------------------------------------
+# write_path_spice against the bench deck
+# ---------------------------------------------------------------------------
+
+def lib_subckt_file(kit, cells, path):
+    # OpenSTA's write_path_spice takes the last token of the line after each x line as a cell
+    # to include, so a comment naming the cell follows every x line to keep it from reading m=1.
+    lines = []
+    for cell in cells:
+        for line in kit.subckt(cell).splitlines():
+            lines.append(line)
+            if line[:1].lower() == "x":
+                lines.append(f"* {cell}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+def path_spice_deck(text, measures, step_ps, stop_ps, end_load_ff):
+    """The deck that OpenSTA wrote, with its node names made plain and our control block."""
+    out = []
+    for line in text.splitlines():
+        if re.match(r"\s*\.(tran|print|end)\s*$|\s*\.(tran|print)\s", line, re.IGNORECASE):
+            continue
+        if not line.lower().startswith(".include"):
+            line = re.sub(r"[/:]", "_", line)
+        out.append(line)
+    # write_path_spice leaves out the set_load of the end port, which moves the receiver pin
+    # slew by 6 % on a 100 um wire, so the SDC load is placed at vout here.
+    out.append(f"cendload vout 0 {end_load_ff:g}f")
+    out += [".control", "set num_threads=1", f"tran {step_ps}p {stop_ps}p"]
+    out += [f"meas tran {measure}" for measure in measures]
+    out += [".endc", ".end"]
+    return "\n".join(out) + "\n"
+
+
+def path_spice(setup, case, bench_figures):
+    folder = setup.work_dir / "path_spice" / case.name
+    folder.mkdir(parents=True, exist_ok=True)
+    structure.write_verilog(case, folder / "structure.v")
+    structure.write_spef(case, setup.wire, folder / "structure.spef")
+    structure.write_sdc(case, folder / "structure.sdc")
+    (folder / "models.inc").write_text(setup.model_lines + "\n" + setup.configuration.option_line() + "\n")
+    cells = sorted({cell for cell, _ in structure.instances(case).values()})
+    lib_subckt_file(setup.kit, cells, folder / "cells.sp")
+    written = folder / "path.sp"
+    script = folder / "path_spice.tcl"
+    script.write_text(TEMPLATES.get_template("path_spice.tcl").render(
+        liberty=Path(setup.liberty).resolve(), edge=case.edge, spice=written.name))
+    for old in folder.glob("path.sp*"):
+        old.unlink()
+    run_sta(script, folder)
+    decks = sorted(folder.glob("path.sp*.sp")) or ([written] if written.is_file() else [])
+    if len(decks) != 1:
+        raise CheckError(f"write_path_spice left {len(decks)} decks in {folder}")
+    text = decks[0].read_text()
+    text = text.replace('.include "models.inc"', f'.include "{(folder / "models.inc").resolve()}"')
+    text = re.sub(r'\.include "(path\.sp[^"]*\.subckt)"',
+                  lambda match: f'.include "{(folder / match.group(1)).resolve()}"', text)
+
+    vdd = setup.vdd
+    thresholds = setup.thresholds
+    pin = f"receiver_{case.bench.path_pin}"
+    pin_edge = case.pin_edge
+    delay_in = (thresholds.delay_rise if case.edge == "rise" else thresholds.delay_fall) * vdd
+    delay_out = (thresholds.delay_rise if pin_edge == "rise" else thresholds.delay_fall) * vdd
+    lower = (thresholds.slew_lower_rise if pin_edge == "rise" else thresholds.slew_lower_fall) * vdd
+    upper = (thresholds.slew_upper_rise if pin_edge == "rise" else thresholds.slew_upper_fall) * vdd
+    first, second = (lower, upper) if pin_edge == "rise" else (upper, lower)
+    measures = [
+        f"quiet_delay trig v(vin) val={delay_in:.6g} {case.edge}=1 "
+        f"targ v({pin}) val={delay_out:.6g} {pin_edge}=last",
+        f"quiet_slew trig v({pin}) val={first:.6g} {pin_edge}=last targ v({pin}) val={second:.6g} {pin_edge}=last",
+    ]
+    stop = structure.START_PS + case.slew_ps / 0.6 + structure.QUIET_SETTLE_PS
+    deck = Deck(f"path_spice_{case.name}",
+                path_spice_deck(text, measures, setup.configuration.max_step_ps, stop,
+                                structure.RECEIVER_LOAD_FF),
+                ["quiet_delay", "quiet_slew"])
+    result = run_decks([deck], folder / "run", setup.kit, workers=1, progress=False)[deck.name]
+
+    outcomes = []
+    for name in ("quiet_delay", "quiet_slew"):
+        value = result.measures[name] * 1e12
+        reference = bench_figures[name]
+        passed = within(reference, value, PATH_SPICE_PCT, PATH_SPICE_PS)
+        outcomes.append(Outcome(f"path_spice_{name}", passed,
+                                f"bench {reference:.2f} ps, write_path_spice deck {value:.2f} ps "
+                                f"(limit {PATH_SPICE_PCT} % or {PATH_SPICE_PS} ps)"))
+    return outcomes
+
+
+# ---------------------------------------------------------------------------
+# All checks on one case
+# ---------------------------------------------------------------------------
+
+def run_all(setup, case):
+    from .bench import run_cases
+    result = run_cases(setup, [case], workers=1, progress=False)[0]
+    outcomes = [spef_totals(case, setup.wire, result.folder / "structure.spef"),
+                deck_connections(setup.kit, case, result.folder / "quiet.sp",
+                                 result.folder / "structure.v", result.folder / "structure.spef")]
+    outcomes += path_spice(setup, case, result.spice)
+    return outcomes
