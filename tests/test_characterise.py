@@ -115,9 +115,6 @@ def test_point_measure_levels():
     assert by_name["sr_0_0"] == "sr_0_0 trig v(out) val=0.24 rise=last targ v(out) val=0.96 rise=last"
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="Thresholds drops input_threshold_pct_*, so point_measures triggers the delay "
-                          "on the input at the output threshold")
 def test_point_measure_input_threshold():
     thresholds = parse_thresholds(dict(THRESHOLDS, input_threshold_pct_rise="40",
                                        input_threshold_pct_fall="40"))
@@ -241,7 +238,7 @@ def tran_step(deck):
 
 @pytest.mark.slow
 def test_max_step_halved(kit, tmp_path, monkeypatch):
-    # One point at the slowest slew and smallest load, where the step is largest
+    # Cut the grid to the slowest slew and smallest load, where the step is largest.
     monkeypatch.setattr(characterise, "slew_index_ps", lambda: [characterise.SLEW_RANGE_PS[1]])
     monkeypatch.setattr(characterise, "load_index_ff", lambda: [characterise.LOAD_RANGE_FF[0]])
     configuration = configs.configuration("tt")
@@ -250,6 +247,7 @@ def test_max_step_halved(kit, tmp_path, monkeypatch):
                  configuration.model_lines(kit), str(kit.cell_netlist), configuration.vdd)
 
     [given] = characterise.arc_decks(*arguments)
+    assert tran_step(given) == pytest.approx(max_step(5e-9), rel=1e-3)
     monkeypatch.setattr(characterise, "STEPS_PER_RAMP", 2 * characterise.STEPS_PER_RAMP)
     [halved] = characterise.arc_decks(*arguments)
     assert tran_step(halved) == pytest.approx(tran_step(given) / 2, rel=1e-3)
@@ -259,7 +257,7 @@ def test_max_step_halved(kit, tmp_path, monkeypatch):
     coarse, _ = collect(arc, {given.name: results[given.name]}, configuration.vdd)
     fine, _ = collect(arc, {given.name: results[halved.name]}, configuration.vdd)
 
-    # ns; 0.2 ps floor
+    # tolerance in ns
     for table in ("delay", "transition"):
         for edge in ("rise", "fall"):
             a = getattr(coarse, table)[edge][0][0]

@@ -17,8 +17,8 @@ from zapcouple.kit import (
     parse_thresholds,
 )
 
-RULES = "libs.tech/librelane/openrcx/IHP_rcx_patterns.rules"
-ITF   = "libs.tech/parasitics/itf/sg13g2_typ.itf"
+RULES  = "libs.tech/librelane/openrcx/IHP_rcx_patterns.rules"
+ITF    = "libs.tech/parasitics/itf/sg13g2_typ.itf"
 CORNER = "typ_1p20V_25C"
 
 GOOD_THRESHOLDS = {
@@ -134,6 +134,7 @@ def test_missing_itf_beside_rules(kit, tmp_path):
 
 def test_kit_thresholds(kit):
     assert kit.thresholds(CORNER) == Thresholds(
+        input_rise=0.5, input_fall=0.5,
         delay_rise=0.5, delay_fall=0.5,
         slew_lower_rise=0.2, slew_lower_fall=0.2,
         slew_upper_rise=0.8, slew_upper_fall=0.8,
@@ -248,9 +249,6 @@ def test_itf_metal2_unreadable(kit, tmp_path, change):
         fake.wire_values()
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="itf_sheet reads RPSQ=0.088x as 0.088: the value regex stops at "
-                           "the first bad character instead of refusing the field")
 def test_itf_sheet_trailing_garble(kit, tmp_path):
     fake = fake_kit(kit, tmp_path, RULES, ITF)
     edit_metal2_conductor(fake, lambda line: re.sub(r"RPSQ=([\d.]+)", r"RPSQ=\g<1>x", line))
@@ -287,9 +285,6 @@ def test_rcx_missing_block(kit, tmp_path):
         fake.wire_values()
 
 
-@pytest.mark.xfail(strict=True, raises=ValueError,
-                   reason="_rcx_width calls float() outside any KitError guard, so a garbled "
-                           "width such as 0..2 raises a bare ValueError without the file name")
 def test_rcx_garbled_width(kit, tmp_path):
     fake = fake_kit(kit, tmp_path, RULES, ITF)
     edit_pattern_width(fake, "0..2")

@@ -177,9 +177,6 @@ def test_worker_count_garbled(monkeypatch, value):
         worker_count()
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="worker_count clamps OMP_NUM_THREADS=0 or a negative count to one worker "
-                          "instead of refusing it")
 @pytest.mark.parametrize("value", ["0", "-2"])
 def test_worker_count_not_positive(monkeypatch, value):
     monkeypatch.setenv("OMP_NUM_THREADS", value)

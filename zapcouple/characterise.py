@@ -88,7 +88,7 @@ def output_edges(arc):
 def point_measures(arc, row, column, vdd, thresholds, charge_window=None):
     measures, names = [], []
     for input_edge, output_edge in zip(("rise", "fall"), output_edges(arc)):
-        delay_in = vdd * (thresholds.delay_rise if input_edge == "rise" else thresholds.delay_fall)
+        delay_in = vdd * (thresholds.input_rise if input_edge == "rise" else thresholds.input_fall)
         delay_out = vdd * (thresholds.delay_rise if output_edge == "rise" else thresholds.delay_fall)
         lower = vdd * (thresholds.slew_lower_rise if output_edge == "rise" else thresholds.slew_lower_fall)
         upper = vdd * (thresholds.slew_upper_rise if output_edge == "rise" else thresholds.slew_upper_fall)

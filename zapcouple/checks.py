@@ -310,7 +310,7 @@ def path_spice(setup, case, bench_figures):
     thresholds = setup.thresholds
     pin = f"receiver_{case.bench.path_pin}"
     pin_edge = case.pin_edge
-    delay_in = (thresholds.delay_rise if case.edge == "rise" else thresholds.delay_fall) * vdd
+    delay_in = (thresholds.input_rise if case.edge == "rise" else thresholds.input_fall) * vdd
     delay_out = (thresholds.delay_rise if pin_edge == "rise" else thresholds.delay_fall) * vdd
     lower = (thresholds.slew_lower_rise if pin_edge == "rise" else thresholds.slew_lower_fall) * vdd
     upper = (thresholds.slew_upper_rise if pin_edge == "rise" else thresholds.slew_upper_fall) * vdd

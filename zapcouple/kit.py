@@ -34,6 +34,8 @@ class KitError(Exception):
 
 @dataclass(frozen=True)
 class Thresholds:
+    input_rise: float
+    input_fall: float
     delay_rise: float
     delay_fall: float
     slew_lower_rise: float
@@ -162,7 +164,7 @@ class Kit:
         match = re.search(rf"^CONDUCTOR\s+{ITF_CONDUCTOR}\s*\{{([^}}]*)\}}", text, re.MULTILINE)
         if not match:
             raise KitError(f"{self.itf}: no CONDUCTOR {ITF_CONDUCTOR}")
-        fields = dict(re.findall(r"(\w+)\s*=\s*([-\d.eE+]+)", match.group(1)))
+        fields = dict(re.findall(r"(\w+)\s*=\s*(\S+)", match.group(1)))
         try:
             return float(fields["RPSQ"]), float(fields["WMIN"])
         except (KeyError, ValueError):
@@ -185,6 +187,8 @@ def parse_thresholds(values, source="header"):
         if numbers[f"slew_lower_threshold_pct_{edge}"] >= numbers[f"slew_upper_threshold_pct_{edge}"]:
             raise KitError(f"{source}: slew thresholds for {edge} are not in order")
     return Thresholds(
+        input_rise=numbers["input_threshold_pct_rise"] / 100,
+        input_fall=numbers["input_threshold_pct_fall"] / 100,
         delay_rise=numbers["output_threshold_pct_rise"] / 100,
         delay_fall=numbers["output_threshold_pct_fall"] / 100,
         slew_lower_rise=numbers["slew_lower_threshold_pct_rise"] / 100,
@@ -222,4 +226,8 @@ def _rcx_rows(rules, row, source):
 
 
 def _rcx_width(rules, row, source):
-    return float(_rcx_block(rules, row, source).group(2))
+    text = _rcx_block(rules, row, source).group(2)
+    try:
+        return float(text)
+    except ValueError:
+        raise KitError(f"{source}: '{row}' has an unreadable width '{text}'") from None

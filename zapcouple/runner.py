@@ -51,9 +51,12 @@ def worker_count():
     granted = os.environ.get("OMP_NUM_THREADS")
     if granted:
         try:
-            return max(1, int(granted))
+            count = int(granted)
         except ValueError:
             raise ValueError(f"OMP_NUM_THREADS='{granted}' is not a count") from None
+        if count < 1:
+            raise ValueError(f"OMP_NUM_THREADS='{granted}' grants no core")
+        return count
     return max(1, len(os.sched_getaffinity(0)))
 
 

@@ -266,12 +266,13 @@ def write_deck(kit, case, wire, thresholds, path, model_lines, option_line, netl
     far = node_name("victim", segments)
 
     def level(edge, kind):
-        pct = {"delay": thresholds.delay_rise if edge == "rise" else thresholds.delay_fall,
+        pct = {"input": thresholds.input_rise if edge == "rise" else thresholds.input_fall,
+               "delay": thresholds.delay_rise if edge == "rise" else thresholds.delay_fall,
                "lower": thresholds.slew_lower_rise if edge == "rise" else thresholds.slew_lower_fall,
                "upper": thresholds.slew_upper_rise if edge == "rise" else thresholds.slew_upper_fall}
         return f"{pct[kind] * vdd:.6g}"
 
-    trigger = f"trig v(vin) val={level(case.edge, 'delay')} {case.edge}=1"
+    trigger = f"trig v(vin) val={level(case.edge, 'input')} {case.edge}=1"
     first, second = ("lower", "upper") if pin_edge == "rise" else ("upper", "lower")
     measures = [
         f"quiet_delay {trigger} targ v({far}) val={level(pin_edge, 'delay')} {pin_edge}=last",
