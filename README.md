@@ -1,0 +1,100 @@
+# zapcouple
+
+zapcouple is a regression bench for crosstalk timing on IHP SG13G2. It builds the two-stage calibration structure of the OpenROAD-Utilities timer calibration scripts (a driver cell, an RC wire and a receiver cell, as the Timer Calibration read-me describes it) and runs an aggressor wire beside the victim through coupling capacitance. The structure is simulated at transistor level in ngspice, written as Verilog, SPEF and SDC, and timed in OpenSTA with a Liberty that the bench characterises itself from the same models and netlists. The two sets of numbers are compared case by case.
+
+Every number comes from the project's own ngspice runs of the kit's transistor netlists. The kit's shipped Liberty is read for its header and thresholds only, and `signoff` uses its tables as the independent reference.
+
+## 1 Commands
+
+The two commands below are run from a clone, with `PDK_ROOT` naming the folder that holds `ihp-sg13g2`. The first sets up and runs the main job: it characterises the built cells at tt, runs the CI sample and prints a table of figures and errors. The second sets up and passes the tests, and `.ci/run` calls it.
+
+```sh
+python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/zapcouple run
+```
+
+```sh
+python3 -m venv .venv && .venv/bin/pip install -q -e ".[test]" && .venv/bin/zapcouple characterise && .venv/bin/python -m pytest -q -p no:cacheprovider
+```
+
+The subcommands are listed in the following table.
+
+| Command | Does |
+|---|---|
+| `zapcouple run` | `characterise` at tt, then `bench` on the CI sample |
+| `zapcouple characterise --config tt` | writes `build/lib/tt/zapcouple_tt.lib` and its sample |
+| `zapcouple bench --grid FILE` | runs the cases of a grid file and writes `build/bench/CONFIG/summary.csv` |
+| `zapcouple bench --signoff` | the same under `signoff`, with its corner, models and cells |
+| `zapcouple check --grid FILE` | the independent checks on the first case of a grid |
+
+Grid files are TOML with the keys `cells`, `lengths_um`, `fractions`, `slews_ps` and `edges`. `tests/cases/ci_sample.toml` is the CI sample and `tests/cases/nand2_1_grid.toml` is the sg13g2_nand2_1 part of the full grid. A user can pass a grid file of its own.
+
+## 2 Tools
+
+The bench needs the tools below on `PATH`, and the kit under `$PDK_ROOT`.
+
+| Tool | Used for |
+|---|---|
+| ngspice | every simulation, one thread a process |
+| OpenSTA (`sta`) | timing the structures and writing the path deck |
+| Yosys | mapping a small design with each written library |
+| `signoff` | sign-off of the libraries and the bench |
+
+`signoff` is the project's sign-off and is needed to sign anything off. CI runs `signoff run signoff/zapcouple.toml` whole. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, and it is not a sign-off.
+
+The Python packages (Jinja2 for the deck, SPEF and Tcl templates, pytest for the tests) are installed from the registry, which serves both.
+
+## 3 Structure
+
+The driver and the receiver are the same cell. The victim wire joins the driver output to the receiver's path pin, and the side inputs are tied so that the path pin controls the output. The aggressor wire is driven by sg13g2_buf_4 and ends at sg13g2_inv_1, and it runs beside the centred coupled share of the victim at minimum Metal2 spacing. Both wires are split into 10 pi segments. The receiver output and the sink output each carry 10 fF.
+
+The built structures are listed below.
+
+| Cell | Path pin | Side inputs | Output | Sense |
+|---|---|---|---|---|
+| sg13g2_nand2_1 | A | B = 1 | Y | negative |
+
+Wire values are read from the kit's OpenRCX rules, for Metal2 at minimum width over Metal1 and under Metal3. The resistance is checked against the ITF sheet resistance over the width.
+
+| Value | Per um |
+|---|---|
+| Resistance | 0.44 ohm |
+| Coupling at 0.21 um | 0.1149 fF |
+| Ground | 0.1045 fF |
+
+## 4 Figures
+
+Delays and slews use the thresholds of the kit's shipped Liberty header (50 % for delay, 20 % and 80 % for slew). An arrival is the last crossing of the threshold in the transient window. The quiet figures of one case are given below.
+
+| Figure | Definition | Unit |
+|---|---|---|
+| quiet_delay | victim input to the receiver input pin, aggressor held low | ps |
+| quiet_slew | 20 % to 80 % at the receiver input pin | ps |
+| quiet_path | victim input to the receiver output | ps |
+
+The quiet STA path is held to the quiet_path of ngspice within 10 % on every case of the CI sample. A case whose slews or loads at any cell fall outside the characterised indexes fails.
+
+The crosstalk figures, the other five cells, the ss and ff corners, the drift reports and the planted faults are not built yet. Each stands in `signoff/pending` with its reason.
+
+## 5 Results
+
+The results of the runs named in each row are listed below, on this kit at tt.
+
+| Figure | Value | Run |
+|---|---|---|
+| Worst quiet path error, CI sample (2 cases) | 1.55 % | `zapcouple bench` |
+| Worst quiet path error, sg13g2_nand2_1 grid (24 cases) | 3.72 % (100 um, 0.5, 40 ps, fall) | `zapcouple bench --grid tests/cases/nand2_1_grid.toml` |
+| Kit median error of the library | 6.21 % (at most 25 %) | `signoff run signoff/zapcouple.toml` |
+
+## 6 Layout
+
+The repository is laid out as below.
+
+| Path | Holds |
+|---|---|
+| `zapcouple/` | the Python package |
+| `zapcouple/templates/` | SPICE deck, Verilog, SPEF and SDC templates |
+| `zapcouple/sta/` | Tcl templates for OpenSTA |
+| `signoff/` | the `signoff` configuration and the pending list |
+| `lib/` | a committed sample of the tt Liberty, rebuilt and compared in CI |
+| `doc/` | the design review |
+| `tests/` | pytest tests, `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere |
