@@ -4,10 +4,10 @@ Design Review
 1 Scope
 -------
 
-The architecture was reviewed before design work by reviewers who had no part in it and were given only the
-user's request and the plan. They worked concrete cases through it with short ngspice and OpenSTA runs on the kit,
-and the plan was fixed where a case failed. A second review read the fixed plan and the specification, without
-simulating, and its cases are entered in section 3. This document keeps the result. Where the part that a finding
+Before design work, reviewers who had no part in the architecture, and were given only the user's request and
+the architecture, worked concrete cases through it with short ngspice and OpenSTA runs on the kit. The architecture
+was fixed where a case failed. A second set of cases came from reading the fixed architecture and the specification,
+without simulating, and is entered in section 3. This document keeps the result. Where the part that a finding
 concerns is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 2 First review

@@ -77,7 +77,7 @@ def test_index(index, low, high):
     (5e-9,     5e-9 / 0.6 / 1000),
 ])
 def test_max_step_floor(slew_s, step_s):
-    assert max_step(slew_s) == pytest.approx(step_s, rel=1e-9)
+    assert max_step(slew_s, 0.6) == pytest.approx(step_s, rel=1e-9)
 
 
 # ---------------------------------------------------------------------------
@@ -247,7 +247,7 @@ def test_max_step_halved(kit, tmp_path, monkeypatch):
                  configuration.model_lines(kit), str(kit.cell_netlist), configuration.vdd)
 
     [given] = characterise.arc_decks(*arguments)
-    assert tran_step(given) == pytest.approx(max_step(5e-9), rel=1e-3)
+    assert tran_step(given) == pytest.approx(max_step(5e-9, 0.6), rel=1e-3)
     monkeypatch.setattr(characterise, "STEPS_PER_RAMP", 2 * characterise.STEPS_PER_RAMP)
     [halved] = characterise.arc_decks(*arguments)
     assert tran_step(halved) == pytest.approx(tran_step(given) / 2, rel=1e-3)

@@ -178,10 +178,25 @@ def test_threshold_garbled(value):
 ])
 def test_threshold_limits(key, value, good):
     values = dict(GOOD_THRESHOLDS, **{key: value})
+
+    # keep both slew edges alike, so that only the limit is tried
+    if good and key.startswith("slew_") and key != "slew_derate_from_library":
+        other = key.replace("_rise", "_fall") if key.endswith("_rise") else key.replace("_fall", "_rise")
+        values[other] = value
     if good:
         parse_thresholds(values)
     else:
         with pytest.raises(KitError, match=key):
+            parse_thresholds(values)
+
+
+@pytest.mark.parametrize("upper_fall, good", [("80", True), ("80.001", False), ("79.999", False)])
+def test_threshold_spans_differ(upper_fall, good):
+    values = dict(GOOD_THRESHOLDS, slew_upper_threshold_pct_fall=upper_fall)
+    if good:
+        assert parse_thresholds(values).ramp_share == pytest.approx(0.6)
+    else:
+        with pytest.raises(KitError, match="span"):
             parse_thresholds(values)
 
 
@@ -196,6 +211,9 @@ def test_slew_threshold_order(edge, lower, upper, good):
     values = dict(GOOD_THRESHOLDS, **{f"slew_lower_threshold_pct_{edge}": lower,
                                       f"slew_upper_threshold_pct_{edge}": upper})
     if good:
+        for other in ("rise", "fall"):
+            values[f"slew_lower_threshold_pct_{other}"] = lower
+            values[f"slew_upper_threshold_pct_{other}"] = upper
         parse_thresholds(values)
     else:
         with pytest.raises(KitError, match=edge):

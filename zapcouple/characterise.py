@@ -26,7 +26,6 @@ INDEX_POINTS = 9
 EXTRA_SLEWS_PS = ()
 EXTRA_LOADS_FF = ()
 
-RAMP_SHARE = 0.6            # 20 % to 80 % of a straight ramp
 START_S = 50e-12
 SETTLE_BASE_S = 300e-12
 SETTLE_PER_FF_S = 40e-12
@@ -65,17 +64,17 @@ class Point:
     names: list = field(default_factory=list)
 
 
-def max_step(slew_s):
-    return max(MIN_STEP_S, slew_s / RAMP_SHARE / STEPS_PER_RAMP)
+def max_step(slew_s, ramp_share):
+    return max(MIN_STEP_S, slew_s / ramp_share / STEPS_PER_RAMP)
 
 
-def point_timing(slew_s, load_f):
-    ramp = slew_s / RAMP_SHARE
+def point_timing(slew_s, load_f, ramp_share):
+    ramp = slew_s / ramp_share
     settle = SETTLE_BASE_S + SETTLE_PER_FF_S * load_f * 1e15 + ramp
     t1 = START_S
     t2 = t1 + ramp + settle
     stop = t2 + ramp + settle
-    return t1, t2, max_step(slew_s), stop
+    return t1, t2, max_step(slew_s, ramp_share), stop
 
 
 def output_edges(arc):
@@ -136,7 +135,7 @@ def arc_decks(kit, arc, configuration, thresholds, model_lines, netlist, vdd):
         points = []
         for column, load_ff in enumerate(loads):
             slew_s, load_f = slew_ps * 1e-12, load_ff * 1e-15
-            t1, t2, step, stop = point_timing(slew_s, load_f)
+            t1, t2, step, stop = point_timing(slew_s, load_f, thresholds.ramp_share)
             window = (t1, t2, stop) if (row, column) == middle else None
             measures, names = point_measures(arc, row, column, vdd, thresholds, window)
             points.append(Point(row, column, f"{slew_s:.6g}", f"{load_f:.6g}",
@@ -145,7 +144,7 @@ def arc_decks(kit, arc, configuration, thresholds, model_lines, netlist, vdd):
         text = TEMPLATES.get_template("characterise.sp.j2").render(
             arc=arc, row=row, points=points, model_lines=model_lines,
             option_line=configuration.option_line(), netlist=netlist, vdd=f"{vdd:g}",
-            ramp_share=RAMP_SHARE, dut_nodes=dut_nodes(kit, arc))
+            ramp_share=f"{thresholds.ramp_share:.6g}", dut_nodes=dut_nodes(kit, arc))
         names = [name for point in points for name in point.names]
         decks.append(Deck(f"char_{arc.tag}_s{row}", text, names))
     return decks

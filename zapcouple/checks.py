@@ -68,10 +68,14 @@ def read_spef(path):
             continue
         if text.startswith("*D_NET"):
             fields = text.split()
-            if len(fields) != 3:
-                raise CheckError(f"{path}:{number}: unreadable *D_NET line")
+            try:
+                stated = float(fields[2]) if len(fields) == 3 else None
+            except ValueError:
+                stated = None
+            if stated is None:
+                raise CheckError(f"{path}:{number}: unreadable *D_NET line '{text}'")
             current = nets.setdefault(fields[1], {"ground": 0.0, "coupling": 0.0, "resistance": 0.0,
-                                                  "stated": float(fields[2])})
+                                                  "stated": stated})
             section = None
             continue
         if text in ("*CONN", "*CAP", "*RES"):
@@ -146,6 +150,17 @@ def read_verilog_pins(path):
     if not found:
         raise CheckError(f"{path}: no instance was found")
     return pins
+
+
+def read_verilog_cells(path):
+    return {instance: cell for cell, instance in
+            re.findall(r"^\s*(\w+)\s+(\w+)\s*\([^;]*\)\s*;", Path(path).read_text(), re.MULTILINE)
+            if cell not in ("module", "input", "output", "wire")}
+
+
+def read_deck_cells(path):
+    return {fields[0][1:]: fields[-1] for fields in map(str.split, Path(path).read_text().splitlines())
+            if fields and fields[0].lower().startswith("x")}
 
 
 def read_spef_pins(path):
@@ -241,8 +256,15 @@ def deck_connections(kit, case, deck_path, verilog_path, spef_path):
         if node != wanted:
             faults.append(f"{instance}/{pin} is on {node} in the deck, {wanted} by the Verilog and SPEF")
     for (instance, pin), node in sorted(deck.items()):
-        if pin not in ("VDD", "VSS") and (instance, pin) not in verilog:
+        supply = {"VDD": "vdd", "VSS": "vss"}.get(pin)
+        if supply and node != supply:
+            faults.append(f"{instance}/{pin} is on {node} in the deck, not {supply}")
+        elif not supply and (instance, pin) not in verilog:
             faults.append(f"{instance}/{pin} is in the deck only")
+    deck_cells = read_deck_cells(deck_path)
+    for instance, cell in sorted(read_verilog_cells(verilog_path).items()):
+        if deck_cells.get(instance) != cell:
+            faults.append(f"{instance} is {deck_cells.get(instance)} in the deck and {cell} in the Verilog")
     detail = "; ".join(faults) if faults else f"{len(verilog)} pins agree"
     return Outcome("deck_connections", not faults, detail)
 
@@ -320,7 +342,7 @@ def path_spice(setup, case, bench_figures):
         f"targ v({pin}) val={delay_out:.6g} {pin_edge}=last",
         f"quiet_slew trig v({pin}) val={first:.6g} {pin_edge}=last targ v({pin}) val={second:.6g} {pin_edge}=last",
     ]
-    stop = structure.START_PS + case.slew_ps / 0.6 + structure.QUIET_SETTLE_PS
+    stop = structure.quiet_stop_ps(case, thresholds)
     deck = Deck(f"path_spice_{case.name}",
                 path_spice_deck(text, measures, setup.configuration.max_step_ps, stop,
                                 structure.RECEIVER_LOAD_FF),

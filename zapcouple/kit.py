@@ -44,6 +44,11 @@ class Thresholds:
     slew_upper_fall: float
     slew_derate: float
 
+    @property
+    def ramp_share(self):
+        """Share of a straight full-swing ramp that the slew thresholds span, derated."""
+        return (self.slew_upper_rise - self.slew_lower_rise) / self.slew_derate
+
 
 @dataclass(frozen=True)
 class WireValues:
@@ -186,6 +191,11 @@ def parse_thresholds(values, source="header"):
     for edge in ("rise", "fall"):
         if numbers[f"slew_lower_threshold_pct_{edge}"] >= numbers[f"slew_upper_threshold_pct_{edge}"]:
             raise KitError(f"{source}: slew thresholds for {edge} are not in order")
+    spans = [numbers[f"slew_upper_threshold_pct_{edge}"] - numbers[f"slew_lower_threshold_pct_{edge}"]
+             for edge in ("rise", "fall")]
+    if spans[0] != spans[1]:
+        raise KitError(f"{source}: rise and fall slew thresholds span {spans[0]} and {spans[1]} %, "
+                       "which one straight input ramp cannot meet")
     return Thresholds(
         input_rise=numbers["input_threshold_pct_rise"] / 100,
         input_fall=numbers["input_threshold_pct_fall"] / 100,

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import json
+import math
 import re
 import subprocess
 from dataclasses import dataclass
@@ -53,6 +54,8 @@ def read_path(report):
         checks = data["checks"]
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise StaError(f"{report}: not a path report ({error})") from None
+    if not isinstance(checks, list):
+        raise StaError(f"{report}: not a path report (checks is not a list)")
     if len(checks) != 1:
         raise StaError(f"{report}: {len(checks)} paths where one was expected")
     points = []
@@ -65,6 +68,9 @@ def read_path(report):
                 capacitance_ff=float(entry["capacitance"]) * 1e15 if "capacitance" in entry else None))
         except (KeyError, TypeError, ValueError) as error:
             raise StaError(f"{report}: unreadable path point {entry} ({error})") from None
+        values = [points[-1].arrival_ps, points[-1].slew_ps, points[-1].capacitance_ff or 0.0]
+        if not all(math.isfinite(value) for value in values):
+            raise StaError(f"{report}: path point {entry['pin']} holds a value that is not finite")
     if not points:
         raise StaError(f"{report}: the path has no points")
     return points

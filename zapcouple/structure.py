@@ -2,6 +2,7 @@
 # structure.py : two-stage structure with a coupled aggressor
 # ---------------------------------------------------------------------------
 
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -83,6 +84,10 @@ class Case:
 GRID_KEYS = {"cells", "lengths_um", "fractions", "slews_ps", "edges"}
 
 
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def load_grid(path):
     path = Path(path)
     if not path.is_file():
@@ -106,10 +111,10 @@ def load_grid(path):
             raise GridError(f"{path}: edge '{edge}' is neither rise nor fall")
     for key in ("lengths_um", "slews_ps"):
         for value in grid[key]:
-            if not isinstance(value, (int, float)) or value <= 0:
+            if not _number(value) or value <= 0:
                 raise GridError(f"{path}: {key} value {value!r} is not a positive number")
     for value in grid["fractions"]:
-        if not isinstance(value, (int, float)) or not 0 < value <= 1:
+        if not _number(value) or not 0 < value <= 1:
             raise GridError(f"{path}: coupled fraction {value!r} is not in (0, 1]")
     return [Case(cell, float(length), float(fraction), float(slew), edge)
             for cell in grid["cells"] for length in grid["lengths_um"]
@@ -177,6 +182,10 @@ def wire_ends(case):
         "victim": (("driver", bench.output), ("receiver", bench.path_pin)),
         "aggr": (("aggressor", "X"), ("sink", "A")),
     }
+
+
+def quiet_stop_ps(case, thresholds):
+    return START_PS + case.slew_ps / thresholds.ramp_share + QUIET_SETTLE_PS
 
 
 def write_verilog(case, path):
@@ -258,8 +267,8 @@ def deck_instances(kit, case):
 def write_deck(kit, case, wire, thresholds, path, model_lines, option_line, netlist, vdd,
                max_step_ps=1.0, aggressor="low", segments=SEGMENTS):
     net = network(case, wire, segments)
-    ramp_ps = case.slew_ps / 0.6
-    start, stop = START_PS, START_PS + ramp_ps + QUIET_SETTLE_PS
+    ramp_ps = case.slew_ps / thresholds.ramp_share
+    start, stop = START_PS, quiet_stop_ps(case, thresholds)
     rise = case.edge == "rise"
     low, high = (0.0, vdd) if rise else (vdd, 0.0)
     pin_edge, output_edge = case.pin_edge, case.output_edge

@@ -1,0 +1,421 @@
+# ---------------------------------------------------------------------------
+# test_checks.py : independent checks of the bench
+# ---------------------------------------------------------------------------
+
+import dataclasses
+import re
+
+import pytest
+
+from zapcouple import bench, checks, configs, structure
+from zapcouple.checks import (
+    SPEF_TOTAL_PCT,
+    CheckError,
+    deck_connections,
+    path_spice_deck,
+    read_deck_instances,
+    read_spef,
+    read_spef_pins,
+    read_verilog_pins,
+    spef_totals,
+    within,
+)
+from zapcouple.runner import Deck, check_deck
+
+CELL      = "sg13g2_nand2_1"
+CI_SAMPLE = "tests/cases/ci_sample.toml"
+CASE      = structure.Case(CELL, 300.0, 0.5, 40.0, "rise")
+
+
+# ---------------------------------------------------------------------------
+# Limits
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value, passed", [(101.99, True), (102.01, False), (98.01, True), (97.99, False)])
+def test_within_percent(value, passed):
+    assert within(value, 100.0, 2.0) is passed
+
+
+@pytest.mark.parametrize("value, passed", [(10.99, True), (11.01, False), (9.01, True), (8.99, False)])
+def test_within_absolute(value, passed):
+    assert within(value, 10.0, 2.0, 1.0) is passed
+
+
+def test_within_percent_larger():
+    # 2 % of 100 is 2, above the 0.5 absolute
+    assert within(101.9, 100.0, 2.0, 0.5)
+    assert not within(102.1, 100.0, 2.0, 0.5)
+
+
+def test_within_absolute_larger():
+    # 2 % of 10 is 0.2, below the 1.0 absolute
+    assert within(10.9, 10.0, 2.0, 1.0)
+    assert not within(11.1, 10.0, 2.0, 1.0)
+
+
+def test_within_negative_reference():
+    assert within(-101.9, -100.0, 2.0)
+    assert not within(-102.1, -100.0, 2.0)
+
+
+# ---------------------------------------------------------------------------
+# SPEF totals
+# ---------------------------------------------------------------------------
+
+@pytest.fixture
+def wire(kit):
+    return kit.wire_values()
+
+
+@pytest.fixture
+def spef(wire, tmp_path):
+    return structure.write_spef(CASE, wire, tmp_path / "structure.spef")
+
+
+def edit(path, old, new, count=1):
+    text = path.read_text()
+    assert text.count(old) >= count
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
+def cap_line(text, net, node):
+    inside = None
+    for line in text.splitlines():
+        if line.startswith("*D_NET"):
+            inside = line.split()[1]
+        fields = line.split()
+        if inside == net and len(fields) == 3 and fields[1] == node:
+            return line
+    raise AssertionError(f"no ground capacitor at {node} on {net}")
+
+
+def raise_ground(path, wire, share):
+    text = path.read_text()
+    line = cap_line(text, "victim", "victim:5")
+    number, node, value = line.split()
+    raised = float(value) + share * wire.ground_ff_per_um * CASE.length_um
+    path.write_text(text.replace(line, f"{number} {node} {raised:.6f}"))
+    return path
+
+
+def test_read_spef(spef, wire):
+    nets = read_spef(spef)
+    assert set(nets) == {"victim", "aggr"}
+    assert nets["victim"]["ground"] == pytest.approx(wire.ground_ff_per_um * CASE.length_um, rel=1e-5)
+    assert nets["aggr"]["coupling"] == pytest.approx(nets["victim"]["coupling"])
+
+
+def test_read_spef_missing(tmp_path):
+    with pytest.raises(CheckError, match="does not exist"):
+        read_spef(tmp_path / "nokit.spef")
+
+
+def test_read_spef_garbled_value(spef):
+    line = cap_line(spef.read_text(), "victim", "victim:3")
+    edit(spef, line, line.replace(".", ".x", 1))
+    with pytest.raises(CheckError, match="unreadable value"):
+        read_spef(spef)
+
+
+def test_read_spef_short_line(spef):
+    line = cap_line(spef.read_text(), "aggr", "aggr:4")
+    edit(spef, line, " ".join(line.split()[1:]))
+    with pytest.raises(CheckError, match="unreadable line"):
+        read_spef(spef)
+
+
+@pytest.mark.parametrize("old, new", [("*C_UNIT 1 FF", "*C_UNIT 1 PF"),
+                                      ("*C_UNIT 1 FF", "*C_UNIT 1000 FF"),
+                                      ("*R_UNIT 1 OHM", "*R_UNIT 1 KOHM"),
+                                      ("*C_UNIT 1 FF\n", "")])
+def test_read_spef_units(spef, old, new):
+    edit(spef, old, new)
+    with pytest.raises(CheckError, match="units"):
+        read_spef(spef)
+
+
+def test_read_spef_no_net(spef):
+    header = spef.read_text().split("*D_NET", 1)[0]
+    spef.write_text(header)
+    with pytest.raises(CheckError, match="no \\*D_NET"):
+        read_spef(spef)
+
+
+def test_read_spef_garbled_total(spef):
+    total = re.search(r"^\*D_NET victim (\S+)$", spef.read_text(), re.MULTILINE).group(1)
+    edit(spef, f"*D_NET victim {total}", f"*D_NET victim {total}x")
+    with pytest.raises(CheckError, match="D_NET"):
+        read_spef(spef)
+
+
+def test_spef_totals_pass(spef, wire):
+    outcome = spef_totals(CASE, wire, spef)
+    assert outcome.name == "spef_totals"
+    assert outcome.passed, outcome.detail
+
+
+def test_spef_totals_ground_just_inside(spef, wire):
+    outcome = spef_totals(CASE, wire, raise_ground(spef, wire, 0.0009))
+    assert outcome.passed, outcome.detail
+
+
+def test_spef_totals_ground_just_past(spef, wire):
+    assert SPEF_TOTAL_PCT == 0.1
+    outcome = spef_totals(CASE, wire, raise_ground(spef, wire, 0.0011))
+    assert not outcome.passed
+    assert "victim ground" in outcome.detail
+
+
+def test_spef_totals_coupling_scaled(wire, tmp_path):
+    scaled = dataclasses.replace(wire, coupling_ff_per_um=wire.coupling_ff_per_um * 1000)
+    spef = structure.write_spef(CASE, scaled, tmp_path / "structure.spef")
+    outcome = spef_totals(CASE, wire, spef)
+    assert not outcome.passed
+    assert "victim coupling" in outcome.detail
+    assert "aggr coupling" in outcome.detail
+
+
+def test_spef_totals_wrong_length(spef, wire):
+    outcome = spef_totals(dataclasses.replace(CASE, length_um=301.0), wire, spef)
+    assert not outcome.passed
+
+
+def test_spef_totals_missing_net(spef, wire):
+    spef.write_text(spef.read_text().split("*D_NET aggr", 1)[0])
+    outcome = spef_totals(CASE, wire, spef)
+    assert not outcome.passed
+    assert "net aggr is missing" in outcome.detail
+
+
+def test_spef_totals_missing_file(wire, tmp_path):
+    with pytest.raises(CheckError):
+        spef_totals(CASE, wire, tmp_path / "structure.spef")
+
+
+# ---------------------------------------------------------------------------
+# Deck connections
+# ---------------------------------------------------------------------------
+
+@pytest.fixture
+def views(kit, wire, tmp_path):
+    thresholds = kit.thresholds(configs.configuration("tt").shipped_lib)
+    verilog = structure.write_verilog(CASE, tmp_path / "structure.v")
+    spef = structure.write_spef(CASE, wire, tmp_path / "structure.spef")
+    deck = tmp_path / "quiet.sp"
+    structure.write_deck(kit, CASE, wire, thresholds, deck, "* models", "* options", "cells.spice", 1.2)
+    return deck, verilog, spef
+
+
+def instance_line(deck, name):
+    lines = [line for line in deck.read_text().splitlines() if line.startswith(name + " ")]
+    assert len(lines) == 1
+    return lines[0]
+
+
+def test_deck_connections_pass(kit, views):
+    outcome = deck_connections(kit, CASE, *views)
+    assert outcome.name == "deck_connections"
+    assert outcome.passed, outcome.detail
+
+
+def test_deck_connections_swapped_inputs(kit, views):
+    deck = views[0]
+    line = instance_line(deck, "xreceiver")
+    ports = kit.subckt_ports(CELL)
+    fields = line.split()
+    a, b = ports.index("A") + 1, ports.index("B") + 1
+    fields[a], fields[b] = fields[b], fields[a]
+    edit(deck, line, " ".join(fields))
+    outcome = deck_connections(kit, CASE, *views)
+    assert not outcome.passed
+    assert "receiver/A" in outcome.detail and "receiver/B" in outcome.detail
+
+
+@pytest.mark.parametrize("instance", ["xdriver", "xsink"])
+def test_deck_connections_missing_instance(kit, views, instance):
+    deck = views[0]
+    edit(deck, instance_line(deck, instance) + "\n", "")
+    outcome = deck_connections(kit, CASE, *views)
+    assert not outcome.passed
+    assert f"{instance[1:]}/A is not in the deck" in outcome.detail
+
+
+def test_deck_connections_far_node(kit, views):
+    deck = views[0]
+    line = instance_line(deck, "xreceiver")
+    edit(deck, line, line.replace(f"victim_{structure.SEGMENTS}", "victim_9"))
+    outcome = deck_connections(kit, CASE, *views)
+    assert not outcome.passed
+    assert "receiver/A is on victim_9" in outcome.detail
+
+
+def test_deck_connections_wrong_cell(kit, views):
+    deck = views[0]
+    line = instance_line(deck, "xreceiver")
+    edit(deck, line, line.replace(CELL, "sg13g2_nor2_1"))
+    assert not deck_connections(kit, CASE, *views).passed
+
+
+def test_deck_connections_swapped_supplies(kit, views):
+    deck = views[0]
+    line = instance_line(deck, "xreceiver")
+    assert line.endswith(f" vdd vss {CELL}")
+    edit(deck, line, line.replace(f" vdd vss {CELL}", f" vss vdd {CELL}"))
+    assert not deck_connections(kit, CASE, *views).passed
+
+
+def test_read_verilog_pins(views):
+    pins = read_verilog_pins(views[1])
+    assert pins[("receiver", "A")] == "victim"
+    assert pins[("driver", "B")] == "1'b1"
+    assert len(pins) == 10
+
+
+def test_read_verilog_pins_no_instance(tmp_path):
+    path = tmp_path / "structure.v"
+    path.write_text("module structure (vin, vout);\n  input vin;\n  output vout;\nendmodule\n")
+    with pytest.raises(CheckError, match="no instance"):
+        read_verilog_pins(path)
+
+
+def test_read_spef_pins(views):
+    pins = read_spef_pins(views[2])
+    assert pins[("driver", "Y")] == ("victim", 0)
+    assert pins[("receiver", "A")] == ("victim", structure.SEGMENTS)
+    assert pins[("sink", "A")] == ("aggr", structure.SEGMENTS)
+
+
+def test_read_spef_pins_two_drivers(views):
+    spef = edit(views[2], "*I receiver:A I", "*I receiver:A O")
+    with pytest.raises(CheckError, match="2 drivers"):
+        read_spef_pins(spef)
+
+
+def test_read_spef_pins_no_driver(views):
+    spef = edit(views[2], "*I aggressor:X O", "*I aggressor:X I")
+    with pytest.raises(CheckError, match="0 drivers"):
+        read_spef_pins(spef)
+
+
+def test_read_spef_pins_off_ladder(views):
+    spef = edit(views[2], "*I receiver:A I", "*I receiver:A I\n*I nokit:A I")
+    with pytest.raises(CheckError, match="nokit:A is not on its resistor ladder"):
+        read_spef_pins(spef)
+
+
+def test_read_spef_pins_broken_ladder(views):
+    spef = edit(views[2], "5 victim:4 victim:5 ", "5 victim:4 nokit:5 ")
+    with pytest.raises(CheckError, match="one ladder"):
+        read_spef_pins(spef)
+
+
+def test_read_deck_instances(kit, views):
+    pins = read_deck_instances(views[0], kit)
+    assert pins[("receiver", "A")] == f"victim_{structure.SEGMENTS}"
+    assert pins[("receiver", "B")] == "vdd"
+
+
+@pytest.mark.parametrize("change", ["drop", "add"])
+def test_read_deck_instances_node_count(kit, views, change):
+    deck = views[0]
+    line = instance_line(deck, "xreceiver")
+    fields = line.split()
+    fields = fields[:2] + fields[3:] if change == "drop" else fields[:2] + ["vss"] + fields[2:]
+    edit(deck, line, " ".join(fields))
+    with pytest.raises(CheckError, match="xreceiver"):
+        read_deck_instances(deck, kit)
+
+
+def test_read_deck_instances_none(kit, tmp_path):
+    path = tmp_path / "quiet.sp"
+    path.write_text("* empty\nvdd vdd 0 1.2\n.end\n")
+    with pytest.raises(CheckError, match="no instance"):
+        read_deck_instances(path, kit)
+
+
+# ---------------------------------------------------------------------------
+# write_path_spice deck
+# ---------------------------------------------------------------------------
+
+WRITTEN = """\
+* Path from vin ^ to vout ^
+.include "run/models.inc"
+.include "run/path.sp_1.subckt"
+.tran 1e-13 1.25e-09
+
+.print tran v(vin) v(driver/A) v(driver/Y) v(receiver/A) v(vout)
+
+v1 vin 0 pwl(
++0.000e+00 0.000e+00
++6.667e-11 1.200e+00
++)
+
+xstage1 vin driver/A stage1
+xstage2 driver/A driver/Y receiver/A stage2
+
+.subckt stage2 driver/A driver/Y receiver/A
+xdriver driver/Y driver/A driver/B driver/VDD driver/VSS sg13g2_nand2_1
+v1 driver/B 0 1.200
+R1 driver/Y victim:1 1.320e+01
+C3 victim:1 0 3.137e-15
+.ends
+
+.end
+"""
+MEASURES = ["quiet_delay trig v(vin) val=0.6 rise=1 targ v(receiver_A) val=0.6 fall=last"]
+
+
+@pytest.fixture
+def rewritten():
+    return path_spice_deck(WRITTEN, MEASURES, 1.0, 3166.5, 10.0)
+
+
+def test_path_deck_drops_analysis(rewritten):
+    lines = rewritten.splitlines()
+    assert not [line for line in lines if re.match(r"\s*\.(tran|print)\b", line, re.IGNORECASE)]
+    assert [line for line in lines if line.strip().lower() == ".end"] == [".end"]
+    assert lines[-1] == ".end"
+    assert ".ends" in lines
+
+
+def test_path_deck_node_names(rewritten):
+    body = [line for line in rewritten.splitlines() if not line.startswith(".include")]
+    assert not [line for line in body if "/" in line or ":" in line]
+    assert "xstage2 driver_A driver_Y receiver_A stage2" in body
+    assert "R1 driver_Y victim_1 1.320e+01" in body
+    assert "xdriver driver_Y driver_A driver_B driver_VDD driver_VSS sg13g2_nand2_1" in body
+
+
+def test_path_deck_includes_kept(rewritten):
+    includes = [line for line in rewritten.splitlines() if line.startswith(".include")]
+    assert includes == ['.include "run/models.inc"', '.include "run/path.sp_1.subckt"']
+
+
+def test_path_deck_control(rewritten):
+    block = rewritten.split(".control\n", 1)[1].split(".endc\n", 1)[0].splitlines()
+    assert block[0] == "set num_threads=1"
+    assert block[1] == "tran 1.0p 3166.5p"
+    assert block[2:] == [f"meas tran {measure}" for measure in MEASURES]
+    check_deck(Deck("path_spice", rewritten))
+
+
+def test_path_deck_end_load(rewritten):
+    lines = rewritten.splitlines()
+    assert "cendload vout 0 10f" in lines
+    assert lines.index("cendload vout 0 10f") < lines.index(".control")
+
+
+# ---------------------------------------------------------------------------
+# All checks on the CI sample
+# ---------------------------------------------------------------------------
+
+@pytest.mark.slow
+def test_run_all_ci_sample(kit, tt_liberty, tmp_path, request):
+    case = structure.load_grid(request.config.rootpath / CI_SAMPLE)[0]
+    setup = bench.standalone_setup(kit, configs.configuration("tt"), tt_liberty, tmp_path / "work")
+    outcomes = checks.run_all(setup, case)
+    assert [outcome.name for outcome in outcomes] == [
+        "spef_totals", "deck_connections", "path_spice_quiet_delay", "path_spice_quiet_slew"]
+    failed = [outcome.line() for outcome in outcomes if not outcome.passed]
+    assert not failed, "\n".join(failed)
