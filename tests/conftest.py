@@ -6,6 +6,19 @@ import pytest
 
 from zapcouple.kit import Kit
 
+# Header thresholds as the shipped Liberty states them
+HEADER_THRESHOLDS = {
+    "input_threshold_pct_rise":      "50",
+    "input_threshold_pct_fall":      "50",
+    "output_threshold_pct_rise":     "50",
+    "output_threshold_pct_fall":     "50",
+    "slew_lower_threshold_pct_rise": "20",
+    "slew_lower_threshold_pct_fall": "20",
+    "slew_upper_threshold_pct_rise": "80",
+    "slew_upper_threshold_pct_fall": "80",
+    "slew_derate_from_library":      "1",
+}
+
 
 @pytest.fixture(scope="session")
 def kit():

@@ -25,7 +25,7 @@ HEADER    = ["cell", "length_um", "fraction", "slew_ps", "edge", "figure", "valu
 
 def result(sta_path, length=300.0, edge="rise"):
     spice = {"quiet_delay": 244.0, "quiet_slew": 300.5, "quiet_path": 100.0}
-    sta = {"quiet_delay": 250.0, "quiet_slew": 299.0, "quiet_path": sta_path, "quiet_wire": 3.7}
+    sta = {"quiet_delay": 250.0, "quiet_slew": 299.0, "quiet_path": sta_path}
     return CaseResult(Case(CELL, length, 0.5, 40.0, edge), spice, sta)
 
 

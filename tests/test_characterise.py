@@ -18,22 +18,11 @@ from zapcouple.characterise import (
     point_measures,
     slew_index_ps,
 )
+from conftest import HEADER_THRESHOLDS
 from zapcouple.kit import parse_thresholds
 from zapcouple.runner import Deck, DeckResult, run_decks
 
 VDD = 1.2
-
-THRESHOLDS = {
-    "input_threshold_pct_rise":      "50",
-    "input_threshold_pct_fall":      "50",
-    "output_threshold_pct_rise":     "50",
-    "output_threshold_pct_fall":     "50",
-    "slew_lower_threshold_pct_rise": "20",
-    "slew_lower_threshold_pct_fall": "20",
-    "slew_upper_threshold_pct_rise": "80",
-    "slew_upper_threshold_pct_fall": "80",
-    "slew_derate_from_library":      "1",
-}
 
 
 def arc_of(cell, pin="A", **side):
@@ -97,7 +86,7 @@ def test_output_edges(cell, edges):
     ("sg13g2_buf_4", ["dr_2_3", "sr_2_3", "df_2_3", "sf_2_3"]),
 ])
 def test_point_measure_names(cell, names):
-    thresholds = parse_thresholds(THRESHOLDS)
+    thresholds = parse_thresholds(HEADER_THRESHOLDS)
     measures, found = point_measures(arc_of(cell), 2, 3, VDD, thresholds)
     assert found == names
     assert [measure.split()[0] for measure in measures] == names
@@ -107,7 +96,7 @@ def test_point_measure_names(cell, names):
 
 
 def test_point_measure_levels():
-    thresholds = parse_thresholds(THRESHOLDS)
+    thresholds = parse_thresholds(HEADER_THRESHOLDS)
     measures, _ = point_measures(arc_of("sg13g2_inv_1"), 0, 0, VDD, thresholds)
     by_name = {measure.split()[0]: measure for measure in measures}
     assert by_name["df_0_0"] == "df_0_0 trig v(in) val=0.6 rise=1 targ v(out) val=0.6 fall=last"
@@ -116,7 +105,7 @@ def test_point_measure_levels():
 
 
 def test_point_measure_input_threshold():
-    thresholds = parse_thresholds(dict(THRESHOLDS, input_threshold_pct_rise="40",
+    thresholds = parse_thresholds(dict(HEADER_THRESHOLDS, input_threshold_pct_rise="40",
                                        input_threshold_pct_fall="40"))
     measures, _ = point_measures(arc_of("sg13g2_inv_1"), 0, 0, VDD, thresholds)
     assert measures[0].startswith("df_0_0 trig v(in) val=0.48 rise=1 ")

@@ -7,6 +7,7 @@ import shutil
 
 import pytest
 
+from conftest import HEADER_THRESHOLDS
 from zapcouple.kit import (
     KIT_NAME,
     RCX_PATTERN_ROW,
@@ -20,18 +21,6 @@ from zapcouple.kit import (
 RULES  = "libs.tech/librelane/openrcx/IHP_rcx_patterns.rules"
 ITF    = "libs.tech/parasitics/itf/sg13g2_typ.itf"
 CORNER = "typ_1p20V_25C"
-
-GOOD_THRESHOLDS = {
-    "input_threshold_pct_rise":      "50",
-    "input_threshold_pct_fall":      "50",
-    "output_threshold_pct_rise":     "50",
-    "output_threshold_pct_fall":     "50",
-    "slew_lower_threshold_pct_rise": "20",
-    "slew_lower_threshold_pct_fall": "20",
-    "slew_upper_threshold_pct_rise": "80",
-    "slew_upper_threshold_pct_fall": "80",
-    "slew_derate_from_library":      "1",
-}
 
 
 # ---------------------------------------------------------------------------
@@ -142,12 +131,12 @@ def test_kit_thresholds(kit):
 
 
 def test_good_thresholds():
-    assert parse_thresholds(GOOD_THRESHOLDS).delay_rise == 0.5
+    assert parse_thresholds(HEADER_THRESHOLDS).delay_rise == 0.5
 
 
 @pytest.mark.parametrize("key", THRESHOLD_KEYS)
 def test_threshold_missing(key):
-    values = dict(GOOD_THRESHOLDS)
+    values = dict(HEADER_THRESHOLDS)
     del values[key]
     with pytest.raises(KitError, match=key):
         parse_thresholds(values)
@@ -155,7 +144,7 @@ def test_threshold_missing(key):
 
 @pytest.mark.parametrize("value", ["fifty", "50%", "", "5O"])
 def test_threshold_garbled(value):
-    values = dict(GOOD_THRESHOLDS, output_threshold_pct_rise=value)
+    values = dict(HEADER_THRESHOLDS, output_threshold_pct_rise=value)
     with pytest.raises(KitError, match="output_threshold_pct_rise"):
         parse_thresholds(values)
 
@@ -177,7 +166,7 @@ def test_threshold_garbled(value):
     ("output_threshold_pct_rise",     "inf",     False),
 ])
 def test_threshold_limits(key, value, good):
-    values = dict(GOOD_THRESHOLDS, **{key: value})
+    values = dict(HEADER_THRESHOLDS, **{key: value})
 
     # keep both slew edges alike, so that only the limit is tried
     if good and key.startswith("slew_") and key != "slew_derate_from_library":
@@ -192,7 +181,7 @@ def test_threshold_limits(key, value, good):
 
 @pytest.mark.parametrize("upper_fall, good", [("80", True), ("80.001", False), ("79.999", False)])
 def test_threshold_spans_differ(upper_fall, good):
-    values = dict(GOOD_THRESHOLDS, slew_upper_threshold_pct_fall=upper_fall)
+    values = dict(HEADER_THRESHOLDS, slew_upper_threshold_pct_fall=upper_fall)
     if good:
         assert parse_thresholds(values).ramp_share == pytest.approx(0.6)
     else:
@@ -208,7 +197,7 @@ def test_threshold_spans_differ(upper_fall, good):
     ("80",     "20", False),
 ])
 def test_slew_threshold_order(edge, lower, upper, good):
-    values = dict(GOOD_THRESHOLDS, **{f"slew_lower_threshold_pct_{edge}": lower,
+    values = dict(HEADER_THRESHOLDS, **{f"slew_lower_threshold_pct_{edge}": lower,
                                       f"slew_upper_threshold_pct_{edge}": upper})
     if good:
         for other in ("rise", "fall"):

@@ -10,7 +10,7 @@ from pathlib import Path
 from . import liberty as liberty_file
 from . import structure
 from .runner import Deck, run_decks
-from .sta import StaError, check_indexes, point, quiet_paths
+from .sta import check_indexes, point, quiet_paths
 
 QUIET_PATH_LIMIT_PCT = 10.0
 FIGURES = ("quiet_delay", "quiet_slew", "quiet_path")
@@ -90,7 +90,6 @@ def time_case(setup, case, folder, ranges):
                         folder / "structure.sdc")
     victim = paths[("vin", case.edge)]
     bench = case.bench
-    driver_pin = point(victim, f"driver/{bench.output}")
     receiver_pin = point(victim, f"receiver/{bench.path_pin}")
     output = point(victim, "vout")
     faults = []
@@ -100,7 +99,6 @@ def time_case(setup, case, folder, ranges):
         "quiet_delay": receiver_pin.arrival_ps,
         "quiet_slew": receiver_pin.slew_ps,
         "quiet_path": output.arrival_ps,
-        "quiet_wire": receiver_pin.arrival_ps - driver_pin.arrival_ps,
     }
     return figures, sorted(set(faults))
 

@@ -2,7 +2,6 @@
 # characterise.py : NLDM tables from looped ngspice decks
 # ---------------------------------------------------------------------------
 
-import os
 from dataclasses import dataclass, field
 from pathlib import Path
 

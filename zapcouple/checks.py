@@ -10,7 +10,7 @@ import jinja2
 
 from . import structure
 from .runner import Deck, run_decks
-from .sta import StaError, run_sta
+from .sta import run_sta
 
 TEMPLATES = jinja2.Environment(
     loader=jinja2.FileSystemLoader(Path(__file__).parent / "sta"),

@@ -77,13 +77,18 @@ The crosstalk figures, the other five cells, the ss and ff corners, the drift re
 
 ## 5 Results
 
-The results of the runs named in each row are listed below, on this kit at tt.
+The results below come from the runs named in each row, on this kit at tt. The `signoff` figures are read from its `report.json`.
 
 | Figure | Value | Run |
 |---|---|---|
-| Worst quiet path error, CI sample (2 cases) | 1.55 % | `zapcouple bench` |
+| Worst quiet path error, CI sample (2 cases) | 1.55 % (300 um, 0.5, 40 ps, fall) | `zapcouple run` |
 | Worst quiet path error, sg13g2_nand2_1 grid (24 cases) | 3.72 % (100 um, 0.5, 40 ps, fall) | `zapcouple bench --grid tests/cases/nand2_1_grid.toml` |
+| Worst arc error against fresh ngspice runs | 2.67 % (sg13g2_nand2_1 A to Y fall slew, between grid points) | `signoff run signoff/zapcouple.toml` |
 | Kit median error of the library | 6.21 % (at most 25 %) | `signoff run signoff/zapcouple.toml` |
+| quiet_delay against the write_path_spice deck | 244.04 ps and 245.55 ps | `zapcouple check` |
+| quiet_slew against the write_path_spice deck | 300.77 ps and 299.95 ps | `zapcouple check` |
+
+OpenSTA's `write_path_spice` leaves out the load that the SDC sets on the end port, so the check places that load at `vout` in the written deck. Without it the receiver pin slew of the 100 um case is 6 % slow.
 
 ## 6 Layout
 
