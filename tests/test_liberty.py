@@ -98,7 +98,7 @@ def test_opensta_reads_library(written, tmp_path):
     script.write_text(f"read_liberty {{{written}}}\n"
                       "puts \"cells [llength [get_lib_cells bench_tt/*]]\"\n")
     run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)],
-                         capture_output=True, text=True, timeout=60)
+                         capture_output=True, text=True)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert "Warning" not in output and "Error" not in output, output

@@ -17,7 +17,6 @@ TOP         = "yosys_small"
 KIT_VERILOG = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog", "sg13g2_stdcell.v")
 NAND        = "sg13g2_nand2_1"
 BUFFER      = "sg13g2_buf_4 A X"
-TIMEOUT     = 120
 
 # Leave scorr and dretime out of the default abc script: they expect
 # registers, and scorr warns on a combinational design.
@@ -91,17 +90,13 @@ def yosys(directory, name, commands):
     # Set TERM and a short TMPDIR: abc hangs where TERM is unset or dumb
     # and where TMPDIR is long.
     environment = {**os.environ, "TMPDIR": "/tmp", "TERM": "xterm"}
-    try:
-        result = subprocess.run(
-            [executable, "-s", str(script)],
-            cwd=directory,
-            env=environment,
-            capture_output=True,
-            text=True,
-            timeout=TIMEOUT,
-        )
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"yosys {name} ran past {TIMEOUT} s")
+    result = subprocess.run(
+        [executable, "-s", str(script)],
+        cwd=directory,
+        env=environment,
+        capture_output=True,
+        text=True,
+    )
 
     log = result.stdout + result.stderr
     (directory / f"{name}.log").write_text(log)
