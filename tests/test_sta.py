@@ -84,6 +84,17 @@ def test_read_path_point_garbled_field(tmp_path, key, value):
         read_path(report(tmp_path, one_path({**DRIVER_Y, key: value}, RECEIVER_A)))
 
 
+def test_read_path_checks_not_a_list(tmp_path):
+    with pytest.raises(StaError, match="not a path report"):
+        read_path(report(tmp_path, None))
+
+
+@pytest.mark.parametrize("key, value", [("arrival", "nan"), ("slew", "inf"), ("capacitance", "nan")])
+def test_read_path_point_not_finite(tmp_path, key, value):
+    with pytest.raises(StaError, match="not finite"):
+        read_path(report(tmp_path, one_path({**DRIVER_Y, key: value}, RECEIVER_A)))
+
+
 def test_read_path_no_points(tmp_path):
     with pytest.raises(StaError, match="no points"):
         read_path(report(tmp_path, one_path()))

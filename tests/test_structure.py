@@ -11,6 +11,7 @@ from zapcouple.kit import Thresholds, WireValues
 from zapcouple.runner import Deck, check_deck
 from zapcouple.structure import (
     SEGMENTS,
+    START_PS,
     Case,
     GridError,
     coupled_overlap,
@@ -349,3 +350,13 @@ def test_deck_side_input_high(kit, tmp_path, instance):
         assert pins["A"] == f"victim_{SEGMENTS}" and pins["Y"] == "vout"
     else:
         assert pins["A"] == "vin" and pins["Y"] == "victim_0"
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_deck_ramp_from_thresholds(kit, tmp_path, edge):
+    # thresholds span 80 % of the swing here, not 60 %
+    text = deck_text(kit, tmp_path, edge)
+    source = re.search(r"^vvin vin 0 pwl\((.*)\)$", text, re.MULTILINE).group(1).split()
+    end = START_PS + case(edge).slew_ps / THRESHOLDS.ramp_share
+    assert THRESHOLDS.ramp_share == pytest.approx(0.8)
+    assert source[-2] == f"{end:.6g}p"
