@@ -5,14 +5,11 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import jinja2
-
 from . import cells as cell_table
+from . import measures
 from .runner import Deck, run_decks
 
-TEMPLATES = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
-    undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+TEMPLATES = measures.templates("templates")
 
 # ---------------------------------------------------------------------------
 # Index grids
@@ -84,27 +81,20 @@ def output_edges(arc):
 
 
 def point_measures(arc, row, column, vdd, thresholds, charge_window=None):
-    measures, names = [], []
+    lines, names = [], []
     for input_edge, output_edge in zip(("rise", "fall"), output_edges(arc)):
-        delay_in = vdd * (thresholds.input_rise if input_edge == "rise" else thresholds.input_fall)
-        delay_out = vdd * (thresholds.delay_rise if output_edge == "rise" else thresholds.delay_fall)
-        lower = vdd * (thresholds.slew_lower_rise if output_edge == "rise" else thresholds.slew_lower_fall)
-        upper = vdd * (thresholds.slew_upper_rise if output_edge == "rise" else thresholds.slew_upper_fall)
         tag = output_edge[0]
         delay = f"d{tag}_{row}_{column}"
         slew = f"s{tag}_{row}_{column}"
-        measures.append(f"{delay} trig v(in) val={delay_in:.6g} {input_edge}=1 "
-                        f"targ v(out) val={delay_out:.6g} {output_edge}=last")
-        first, second = (lower, upper) if output_edge == "rise" else (upper, lower)
-        measures.append(f"{slew} trig v(out) val={first:.6g} {output_edge}=last "
-                        f"targ v(out) val={second:.6g} {output_edge}=last")
+        lines.append(measures.delay(delay, "in", input_edge, "out", output_edge, thresholds, vdd))
+        lines.append(measures.slew(slew, "out", output_edge, thresholds, vdd))
         names += [delay, slew]
     if charge_window:
         t1, t2, stop = charge_window
-        measures.append(f"qrise integ i(vin) from={t1:.6g} to={t2:.6g}")
-        measures.append(f"qfall integ i(vin) from={t2:.6g} to={stop:.6g}")
+        lines.append(f"qrise integ i(vin) from={t1:.6g} to={t2:.6g}")
+        lines.append(f"qfall integ i(vin) from={t2:.6g} to={stop:.6g}")
         names += ["qrise", "qfall"]
-    return measures, names
+    return lines, names
 
 
 def dut_nodes(kit, arc):

@@ -6,15 +6,11 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
-
-from . import structure
+from . import measures, structure
 from .runner import Deck, run_decks
 from .sta import run_sta
 
-TEMPLATES = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(Path(__file__).parent / "sta"),
-    undefined=jinja2.StrictUndefined, keep_trailing_newline=True, trim_blocks=True)
+TEMPLATES = measures.templates("sta")
 
 # ---------------------------------------------------------------------------
 # Limits
@@ -286,7 +282,7 @@ def lib_subckt_file(kit, cells, path):
     return path
 
 
-def path_spice_deck(text, measures, step_ps, stop_ps, end_load_ff):
+def path_spice_deck(text, lines, step_ps, stop_ps, end_load_ff):
     """The deck that OpenSTA wrote, with its node names made plain and our control block."""
     out = []
     for line in text.splitlines():
@@ -299,7 +295,7 @@ def path_spice_deck(text, measures, step_ps, stop_ps, end_load_ff):
     # slew by 6 % on a 100 um wire, so the SDC load is placed at vout here.
     out.append(f"cendload vout 0 {end_load_ff:g}f")
     out += [".control", "set num_threads=1", f"tran {step_ps}p {stop_ps}p"]
-    out += [f"meas tran {measure}" for measure in measures]
+    out += [f"meas tran {line}" for line in lines]
     out += [".endc", ".end"]
     return "\n".join(out) + "\n"
 
@@ -328,23 +324,15 @@ def path_spice(setup, case, bench_figures):
     text = re.sub(r'\.include "(path\.sp[^"]*\.subckt)"',
                   lambda match: f'.include "{(folder / match.group(1)).resolve()}"', text)
 
-    vdd = setup.vdd
-    thresholds = setup.thresholds
+    thresholds, vdd = setup.thresholds, setup.vdd
     pin = f"receiver_{case.bench.path_pin}"
-    pin_edge = case.pin_edge
-    delay_in = (thresholds.input_rise if case.edge == "rise" else thresholds.input_fall) * vdd
-    delay_out = (thresholds.delay_rise if pin_edge == "rise" else thresholds.delay_fall) * vdd
-    lower = (thresholds.slew_lower_rise if pin_edge == "rise" else thresholds.slew_lower_fall) * vdd
-    upper = (thresholds.slew_upper_rise if pin_edge == "rise" else thresholds.slew_upper_fall) * vdd
-    first, second = (lower, upper) if pin_edge == "rise" else (upper, lower)
-    measures = [
-        f"quiet_delay trig v(vin) val={delay_in:.6g} {case.edge}=1 "
-        f"targ v({pin}) val={delay_out:.6g} {pin_edge}=last",
-        f"quiet_slew trig v({pin}) val={first:.6g} {pin_edge}=last targ v({pin}) val={second:.6g} {pin_edge}=last",
+    lines = [
+        measures.delay("quiet_delay", "vin", case.edge, pin, case.pin_edge, thresholds, vdd),
+        measures.slew("quiet_slew", pin, case.pin_edge, thresholds, vdd),
     ]
     stop = structure.quiet_stop_ps(case, thresholds)
     deck = Deck(f"path_spice_{case.name}",
-                path_spice_deck(text, measures, setup.configuration.max_step_ps, stop,
+                path_spice_deck(text, lines, setup.configuration.max_step_ps, stop,
                                 structure.RECEIVER_LOAD_FF),
                 ["quiet_delay", "quiet_slew"])
     result = run_decks([deck], folder / "run", setup.kit, workers=1, progress=False)[deck.name]

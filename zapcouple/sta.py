@@ -9,12 +9,10 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
+from . import measures
 
 STA = "sta"
-TEMPLATES = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(Path(__file__).parent / "sta"),
-    undefined=jinja2.StrictUndefined, keep_trailing_newline=True, trim_blocks=True)
+TEMPLATES = measures.templates("sta")
 COMPLAINT = re.compile(r"\b(warning|error)\b", re.IGNORECASE)
 
 

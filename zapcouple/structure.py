@@ -7,11 +7,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
+from . import measures
 
-TEMPLATES = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
-    undefined=jinja2.StrictUndefined, keep_trailing_newline=True, trim_blocks=True)
+TEMPLATES = measures.templates("templates")
 
 # ---------------------------------------------------------------------------
 # Structure table
@@ -271,23 +269,11 @@ def write_deck(kit, case, wire, thresholds, path, model_lines, option_line, netl
     start, stop = START_PS, quiet_stop_ps(case, thresholds)
     rise = case.edge == "rise"
     low, high = (0.0, vdd) if rise else (vdd, 0.0)
-    pin_edge, output_edge = case.pin_edge, case.output_edge
     far = node_name("victim", segments)
-
-    def level(edge, kind):
-        pct = {"input": thresholds.input_rise if edge == "rise" else thresholds.input_fall,
-               "delay": thresholds.delay_rise if edge == "rise" else thresholds.delay_fall,
-               "lower": thresholds.slew_lower_rise if edge == "rise" else thresholds.slew_lower_fall,
-               "upper": thresholds.slew_upper_rise if edge == "rise" else thresholds.slew_upper_fall}
-        return f"{pct[kind] * vdd:.6g}"
-
-    trigger = f"trig v(vin) val={level(case.edge, 'input')} {case.edge}=1"
-    first, second = ("lower", "upper") if pin_edge == "rise" else ("upper", "lower")
-    measures = [
-        f"quiet_delay {trigger} targ v({far}) val={level(pin_edge, 'delay')} {pin_edge}=last",
-        f"quiet_slew trig v({far}) val={level(pin_edge, first)} {pin_edge}=last "
-        f"targ v({far}) val={level(pin_edge, second)} {pin_edge}=last",
-        f"quiet_path {trigger} targ v(vout) val={level(output_edge, 'delay')} {output_edge}=last",
+    lines = [
+        measures.delay("quiet_delay", "vin", case.edge, far, case.pin_edge, thresholds, vdd),
+        measures.slew("quiet_slew", far, case.pin_edge, thresholds, vdd),
+        measures.delay("quiet_path", "vin", case.edge, "vout", case.output_edge, thresholds, vdd),
     ]
     text = TEMPLATES.get_template("structure.sp.j2").render(
         case=case, model_lines=model_lines, option_line=option_line, netlist=netlist,
@@ -295,6 +281,6 @@ def write_deck(kit, case, wire, thresholds, path, model_lines, option_line, netl
         victim_source=f"pwl(0 {low:g} {start:g}p {low:g} {start + ramp_ps:.6g}p {high:g})",
         aggressor_source="0" if aggressor == "low" else aggressor,
         receiver_load_ff=RECEIVER_LOAD_FF, sink_load_ff=SINK_LOAD_FF,
-        step_ps=max_step_ps, stop_ps=stop, measures=measures)
+        step_ps=max_step_ps, stop_ps=stop, measures=lines)
     Path(path).write_text(text)
     return text, ["quiet_delay", "quiet_slew", "quiet_path"]
