@@ -7,8 +7,12 @@ Design Review
 Before design work, reviewers who had no part in the architecture, and were given only the user's request and
 the architecture, worked concrete cases through it with short ngspice and OpenSTA runs on the kit. The architecture
 was fixed where a case failed. A second set of cases came from reading the fixed architecture and the specification,
-without simulating, and is entered in section 3. This document keeps the result. Where the part that a finding
-concerns is not built yet, the row says so, and the part stands in ``signoff/pending``.
+without simulating, and is entered in section 3. After the first slice landed, the cost figures, the step rule,
+the drift configurations and the annotation slews of the architecture were changed. A third round was made on
+those parts by one reviewer with no part in the changes, with short ngspice runs of the CI case at tt, and is
+entered in section 4. Findings are numbered 1 to 23 as in the Design Review of the Architecture. This document
+keeps the result. Where the part that a finding concerns is not built yet, the row says so, and the part stands
+in ``signoff/pending``.
 
 2 First review
 --------------
@@ -72,7 +76,7 @@ The findings of the first review are listed below, most serious first.
      - medium
      - A hand-written deck of one structure, run at the reported worst alignment, within 5 % or 2 ps. The Miller
        estimate checks the sign only.
-     - Not built yet. It belongs to the crosstalk issue (see also case 4 of section 3).
+     - Not built yet. It belongs to the crosstalk issue (see also case 14 of section 3).
    * - 7
      - Reading the OpenRCX rules. The resistance column under OVER is half the RESOVER and ITF value, coupling is
        given only at 0.21 um, and the ITF plate estimate is far from the rules.
@@ -101,7 +105,9 @@ The findings of the first review are listed below, most serious first.
      - The longest wire is 600 um, the slew index reaches 5 ns, and a case whose lookups fall outside the indexes
        fails.
      - ``sta.check_indexes`` on every cell of both paths, ``tests/test_sta.py``, and the ``quiet_outside_index``
-       row of ``signoff/zapcouple.toml``.
+       row of ``signoff/zapcouple.toml``. The check runs on the STA of every case before ngspice starts, and a
+       case outside fails the run with nothing simulated
+       (``tests/test_bench.py::test_outside_index_fails_before_simulation``, at 1829, 2000 and 3000 um).
 
 3 Second review
 ---------------
@@ -117,31 +123,108 @@ far, so the rule of each case that concerns a later part is written into its pen
      - Case
      - Outcome
      - Fix and cover
-   * - 1
+   * - 11
      - A timed-path row that drops the cases that miss it can never fail.
      - fixed for the quiet row, not built yet for the annotated rows
      - The quiet path row is the worst error over every case of the CI sample, and a case that fails to simulate
        or to time makes the bench exit non-zero. The ``quiet_cases`` row fails when a case is missing. The rule
        stands in the pending row of the annotated path rows.
-   * - 2
+   * - 12
      - The alignment refinement cannot reach a worst point close to the next coarse point.
      - not built yet
-     - Each refinement round must span the whole interval on both sides of the current worst, for the pin and
-       output extremes separately. The rule stands in the pending row of the sweeps.
-   * - 3
+     - Each refinement round must span the interval on both sides of the current worst, for the pin and output
+       extremes separately. Finding 21 narrows each round, and the rule stands in the pending row of the sweeps.
+   * - 13
      - The SDF written at the alignment of the worst path does not carry the worst crosstalk delta.
      - not built yet
      - The SDF carries delta_same and delta_opposite with the pin slews of their own alignments, and the
-       path-aligned annotation becomes a study. The rule stands in the pending row of the annotation.
-   * - 4
+       path-aligned annotation becomes a study. Finding 16 sets which slew is taken, and the rule stands in the
+       pending row of the annotation.
+   * - 14
      - With the aggressor inverted, both catchers can agree with the fault near zero delta.
      - not built yet
      - The generated and hand-written decks run at one fixed alignment where the correct delta is large and
-       compare signed values, and the sign check needs a least magnitude. The rule stands in the pending row of
-       the hand-written deck.
-   * - 5
+       compare signed values, and the sign check needs a least magnitude. Finding 22 sets the steps of the deck,
+       and the rule stands in the pending row of the hand-written deck.
+   * - 15
      - No step maps a design with Yosys, so a wrong Liberty function could ship.
      - fixed
      - ``tests/test_yosys.py`` maps ``tests/cases/yosys_small.v`` with every written library, fails on any
        warning, and proves the mapped netlist equal to the source with the Liberty functions and with the kit's
        cell Verilog. A library with a wrong sg13g2_nand2_1 function fails the proof in the same file.
+
+4 Review of the changed parts
+-----------------------------
+
+The findings of the third round are listed below. Only the summary folder of finding 23 is built so far. The
+rule of every other finding is written into the ``signoff/pending`` row named in its last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - On the CI rise case, a receiver-pin slew measured between the last 20 % and 80 % crossings takes in the
+       recrossing bump, 445.6 ps at the worst opposite alignment against 300.8 ps quiet. The Liberty then adds
+       28 ps of receiver delay that ngspice does not show, and the annotated rows are 5.4 % and 5.8 % off where
+       the right slew gives 0.1 % and 0.6 %.
+     - medium
+     - ``set_assigned_transition`` takes the slew of the final edge at the receiver pin. At one point the STA
+       receiver delay at the assigned slew must agree with the ngspice receiver delay at the same alignment
+       within 2 ps.
+     - Not built yet. The rule stands in ``brief:crosstalk:annotation``.
+   * - 17
+     - tt_step was stated once as a 5 ps step and once as five times the step of the rule. The step rule already
+       runs near 6 ps, so a 5 ps step is no coarser than tt and shows no drift.
+     - medium
+     - Every maximum step of tt_step is five times that of the step rule. The factor is printed in the drift
+       report and tested at one point.
+     - Not built yet. The rule stands in ``brief:drift:options``.
+   * - 18
+     - The kit ships no 1.20 V Liberty at -40 C or 125 C. A tt_hot library that copies the typ header states
+       25 C, so it fails its own header test and the liberty check of ``signoff``.
+     - medium
+     - Thresholds and units are taken from the typ 1.20 V header. Temperature, voltage and operating conditions
+       are written from the configuration.
+     - Not built yet. The rule stands in ``brief:drift:temperature``.
+   * - 19
+     - A fault command runs a single case. A regression that fails any run lacking baseline cases also fails the
+       clean copy, and the fault proves nothing. The tolerance stated as 0.2 ps was in effect 0.5 % of about
+       385 ps, near 1.9 ps.
+     - medium
+     - Each case of a run is compared with its own baseline rows, a case that the baseline lacks fails, and the
+       CI run must cover every case of the baseline. The bound is 0.5 % or 0.2 ps, whichever is larger.
+     - Not built yet. The rule stands in ``brief:drift:baselines``.
+   * - 20
+     - A step rule tuned at tt, checked against a reference run in the same window, leaves a point at ss with
+       300 fF only 4.2 output time constants. Its cell_rise comes out about 20 ps (1.5 %) short, and the reference
+       does not show it.
+     - medium
+     - The expected transition is computed at the configuration being characterised, the reference run has its
+       own window of 7 output time constants, and the agreement test runs at tt, ss and ff.
+     - Not built yet. The rule stands in ``brief:characterise:step_rule``.
+   * - 21
+     - Taken literally, refinement rounds that each cover the whole coarse interval at a sixteenth of the step
+       come to as many as 81 points a sweep and 164 runs a case.
+     - low
+     - A round spans only the interval around the worst point of the round before and adds 6 points, so a sweep
+       takes at most 45 points and a case at most 93 runs. The CI budget counts these.
+     - Not built yet. The rule stands in ``brief:crosstalk:sweeps``.
+   * - 22
+     - The hand-written ss deck was held to 1 ps, tighter than the 0.2 % of the step rule itself (about 1.2 ps
+       at ss).
+     - low
+     - The hand-written deck runs with the same steps as the bench.
+     - Not built yet. The rule stands in ``brief:crosstalk:hand_deck``.
+   * - 23
+     - With the summary folder named from the grid alone, tt, ss and drift runs of one grid overwrite each other.
+     - low
+     - The summary is written to ``build/bench/CONFIG/GRID/`` (or the folder given with ``--out``) through a
+       temporary file that is renamed when complete. Each run starts from an empty run folder of its own.
+     - ``tests/test_bench.py::test_summaries_of_two_grids_in_turn`` and
+       ``tests/test_bench.py::test_summaries_of_two_grids_at_once``.

@@ -3,6 +3,9 @@
 # ---------------------------------------------------------------------------
 
 import csv
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -10,13 +13,19 @@ import pytest
 from zapcouple import cli, configs
 from zapcouple.bench import (
     FIGURES,
+    BenchError,
     CaseResult,
+    prepare_cases,
     relative_error_pct,
     signoff_setup,
+    simulate_cases,
+    standalone_setup,
     worst_path_error,
     write_summary,
 )
-from zapcouple.structure import Case
+from zapcouple.folders import RunFolder
+from zapcouple.runner import ToolError, require_tools
+from zapcouple.structure import Case, load_grid, quiet_stop_ps
 
 CELL      = "sg13g2_nand2_1"
 CI_SAMPLE = "tests/cases/ci_sample.toml"
@@ -81,7 +90,7 @@ def test_summary_rows(tmp_path):
         rows = list(csv.reader(handle))
     assert rows[0] == HEADER
 
-    names = list(FIGURES) + [f"sta_{name}" for name in FIGURES] + ["quiet_path_error"]
+    names = list(FIGURES) + [f"sta_{name}" for name in FIGURES] + ["quiet_path_error", "outside_index"]
     assert len(rows) == 1 + len(results) * len(names)
     first, second = rows[1:1 + len(names)], rows[1 + len(names):]
     assert [row[5] for row in first] == names
@@ -94,6 +103,7 @@ def test_summary_rows(tmp_path):
     assert values["quiet_slew"] == (300.5, "ps")
     assert values["sta_quiet_path"] == (95.0, "ps")
     assert values["quiet_path_error"] == (-5.0, "%")
+    assert values["outside_index"] == (0.0, "lookups")
 
 
 def test_summary_missing_figure(tmp_path):
@@ -157,3 +167,288 @@ def test_cli_missing_liberty(tmp_path, capsys, request):
     assert status != 0
     assert "nokit.lib does not exist" in capsys.readouterr().err
     assert not (tmp_path / "bench").exists()
+
+
+# ---------------------------------------------------------------------------
+# Configurations
+# ---------------------------------------------------------------------------
+
+def test_configuration_unknown_lists_built_and_defined():
+    with pytest.raises(configs.ConfigurationError) as raised:
+        configs.configuration("nokit")
+    message = str(raised.value)
+    assert "configuration 'nokit' is not defined" in message
+    assert "built: tt;" in message
+    assert "defined but not built yet: ss, ff, sf, fs," in message
+
+
+@pytest.mark.parametrize("name", ["ss", "tt_gear"])
+def test_configuration_defined_only(name):
+    with pytest.raises(configs.ConfigurationError, match=f"'{name}' is defined but not built yet"):
+        configs.configuration(name)
+
+
+def test_configuration_lists_partition():
+    assert configs.built_names() == ["tt"]
+    assert set(configs.built_names()) | set(configs.defined_names()) == set(configs.CONFIGURATIONS)
+    assert not set(configs.built_names()) & set(configs.defined_names())
+
+
+def test_cli_unknown_configuration(tmp_path, capsys):
+    status = cli.main(["--build", str(tmp_path), "bench", "--config", "nokit"])
+    assert status == 1
+    error = capsys.readouterr().err
+    assert error.startswith("zapcouple: error: configuration 'nokit' is not defined (built: tt;")
+    assert not (tmp_path / "bench").exists()
+
+
+# ---------------------------------------------------------------------------
+# Inputs and tools before any simulation
+# ---------------------------------------------------------------------------
+
+@pytest.fixture
+def no_simulation(monkeypatch):
+    def refuse(*arguments, **keywords):
+        raise AssertionError("a simulation was started")
+    monkeypatch.setattr("zapcouple.bench.run_decks", refuse)
+    monkeypatch.setattr("zapcouple.characterise.run_decks", refuse)
+
+
+def path_with(tmp_path, tools):
+    folder = tmp_path / "path"
+    folder.mkdir()
+    for tool in tools:
+        (folder / tool).symlink_to(shutil.which(tool))
+    return str(folder)
+
+
+def test_require_tools_names_missing(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", path_with(tmp_path, ["ngspice"]))
+    with pytest.raises(ToolError, match=r"^sta not found; the bench calls it from PATH"):
+        require_tools(["ngspice", "sta"])
+
+
+def test_require_tools_names_both(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", path_with(tmp_path, []))
+    with pytest.raises(ToolError, match=r"^ngspice, sta not found; the bench calls them from PATH"):
+        require_tools(["ngspice", "sta"])
+
+
+def test_require_tools_present():
+    require_tools(["ngspice", "sta"])
+
+
+@pytest.mark.parametrize("command", [["bench"], ["run"], ["check"]])
+def test_cli_missing_sta_before_simulation(command, tt_liberty, tmp_path, monkeypatch, capsys,
+                                           no_simulation, request):
+    monkeypatch.setenv("PATH", path_with(tmp_path, ["ngspice"]))
+    grid = str(request.config.rootpath / CI_SAMPLE)
+    extra = ["--liberty", str(tt_liberty)] if command != ["run"] else []
+    status = cli.main(["--build", str(tmp_path / "build"), *command, "--grid", grid, *extra])
+    assert status == 1
+    assert "sta not found; the bench calls it from PATH" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
+def test_cli_characterise_missing_ngspice(tmp_path, monkeypatch, capsys, no_simulation):
+    monkeypatch.setenv("PATH", path_with(tmp_path, ["sta"]))
+    assert cli.main(["--build", str(tmp_path / "build"), "characterise"]) == 1
+    assert "ngspice not found" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
+def test_cli_run_missing_grid_before_characterising(tmp_path, capsys, no_simulation):
+    status = cli.main(["--build", str(tmp_path / "build"), "run", "--grid", str(tmp_path / "missing.toml")])
+    assert status == 1
+    assert "missing.toml does not exist" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
+def test_cli_liberty_without_cell(tt_liberty, tmp_path, capsys, no_simulation, request):
+    text = tt_liberty.read_text()
+    assert "cell (sg13g2_buf_4)" in text
+    lib = tmp_path / "nokit.lib"
+    lib.write_text(text.replace("cell (sg13g2_buf_4)", "cell (nokit_buf_4)"))
+    status = cli.main(["--build", str(tmp_path / "build"), "bench", "--grid",
+                       str(request.config.rootpath / CI_SAMPLE), "--liberty", str(lib)])
+    assert status == 1
+    assert "has no timing tables for sg13g2_buf_4" in capsys.readouterr().err
+
+
+def test_cli_garbled_liberty(tmp_path, capsys, no_simulation, request):
+    lib = tmp_path / "nokit.lib"
+    lib.write_text("library (nokit) {\n  cell (sg13g2_nand2_1) {\n")
+    status = cli.main(["--build", str(tmp_path / "build"), "bench", "--grid",
+                       str(request.config.rootpath / CI_SAMPLE), "--liberty", str(lib)])
+    assert status == 1
+    assert "has no timing table" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# Cases outside the indexes
+# ---------------------------------------------------------------------------
+
+def summary_rows(path):
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    assert rows[0] == HEADER
+    return rows[1:]
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("grid, length, load", [("outside_2000um", "2000", "327.8"),
+                                                ("outside_3000um", "3000", "489.8"),
+                                                ("just_past_index", "1829", "300.1")])
+def test_outside_index_fails_before_simulation(grid, length, load, tt_liberty, tmp_path, capsys,
+                                               no_simulation, request):
+    status = cli.main(["--build", str(tmp_path), "bench", "--grid",
+                       str(request.config.rootpath / "tests" / "cases" / f"{grid}.toml"),
+                       "--liberty", str(tt_liberty)])
+    output = capsys.readouterr()
+    assert status == 1
+    assert (f"driver/Y: load {load} fF is outside the load index of sg13g2_nand2_1, 0.5 to 300 fF"
+            in output.err)
+    assert "quiet_cases_outside_index = 1" in output.out
+
+    rows = summary_rows(tmp_path / "bench" / "tt" / grid / "summary.csv")
+    marks = [row for row in rows if row[5] == "outside_index"]
+    assert len(marks) == 1 and marks[0][1] == length and int(marks[0][6]) >= 1
+    assert not [row for row in rows if row[5] in FIGURES]
+
+
+# ---------------------------------------------------------------------------
+# Long wires
+# ---------------------------------------------------------------------------
+
+@pytest.fixture
+def longest(kit, tt_liberty, tmp_path, request):
+    cases = load_grid(request.config.rootpath / "tests" / "cases" / "longest_inside.toml")
+    setup = standalone_setup(kit, configs.configuration("tt"), tt_liberty, tmp_path / "run")
+    return setup, prepare_cases(setup, cases)
+
+
+@pytest.mark.slow
+def test_longest_inside_settles(longest):
+    setup, prepared = longest
+    assert [result.index_faults for result in prepared] == [[], []]
+    for result in prepared:
+        assert result.stop_ps > quiet_stop_ps(result.case, setup.thresholds) + 4000.0
+    results = simulate_cases(setup, prepared, workers=2, progress=False)
+    for result in results:
+        assert result.spice["quiet_slew"] > 1000.0
+        assert abs(result.path_error_pct) < 10.0
+
+
+@pytest.mark.slow
+def test_longest_inside_short_window_fails(longest):
+    # the fixed window of a short wire ends before this far end has settled
+    setup, prepared = longest
+    rise = [result for result in prepared if result.case.edge == "rise"]
+    rise[0].stop_ps = quiet_stop_ps(rise[0].case, setup.thresholds)
+    with pytest.raises(BenchError, match="the window is too short: .*victim_10 is at"):
+        simulate_cases(setup, rise, workers=1, progress=False)
+
+
+def test_simulate_refuses_outside_case(kit, tmp_path):
+    setup = standalone_setup(kit, configs.configuration("tt"), tmp_path / "nokit.lib", tmp_path)
+    outside = CaseResult(Case(CELL, 3000.0, 0.5, 40.0, "rise"), {}, {"quiet_path": 1.0},
+                         ["driver/Y: load 489.8 fF is outside"])
+    with pytest.raises(BenchError, match="nothing was simulated: .*L3000.*driver/Y"):
+        simulate_cases(setup, [outside])
+
+
+# ---------------------------------------------------------------------------
+# Summaries of two grids
+# ---------------------------------------------------------------------------
+
+GRID_A = "tests/cases/nand2_1_100um.toml"
+GRID_B = "tests/cases/nand2_1_fall.toml"
+
+
+def bench_command(build, grid, liberty):
+    return [sys.executable, "-m", "zapcouple", "--build", str(build), "--workers", "1", "bench",
+            "--grid", grid, "--liberty", str(liberty)]
+
+
+def summary_cases(path):
+    return sorted({tuple(row[:5]) for row in summary_rows(path)})
+
+
+def expected_cases(path):
+    return sorted((case.cell, f"{case.length_um:g}", f"{case.fraction:g}", f"{case.slew_ps:g}", case.edge)
+                  for case in load_grid(path))
+
+
+def check_own_summaries(build, root):
+    for grid in (GRID_A, GRID_B):
+        summary = build / "bench" / "tt" / Path(grid).stem / "summary.csv"
+        assert summary_cases(summary) == expected_cases(root / grid), grid
+        names = [row[5] for row in summary_rows(summary)]
+        assert names.count("quiet_path") == len(expected_cases(root / grid))
+    leftovers = [path for path in (build / "bench").rglob(".summary.csv.*")]
+    assert leftovers == []
+
+
+@pytest.mark.slow
+def test_summaries_of_two_grids_in_turn(tt_liberty, tmp_path, request):
+    root = request.config.rootpath
+    build = tmp_path / "build"
+    for grid in (GRID_A, GRID_B):
+        run = subprocess.run(bench_command(build, grid, tt_liberty), cwd=root, capture_output=True, text=True)
+        assert run.returncode == 0, run.stderr
+        assert f"summary in {build / 'bench' / 'tt' / Path(grid).stem / 'summary.csv'}" in run.stdout
+    check_own_summaries(build, root)
+
+    # a run starts from an empty run folder, so worker folders do not pile up
+    again = subprocess.run(bench_command(build, GRID_A, tt_liberty), cwd=root, capture_output=True, text=True)
+    assert again.returncode == 0, again.stderr
+    workers = list((build / "bench" / "tt" / "nand2_1_100um" / "run" / "spice").glob("worker-*"))
+    assert len(workers) == 1
+    check_own_summaries(build, root)
+
+
+@pytest.mark.slow
+def test_summaries_of_two_grids_at_once(tt_liberty, tmp_path, request):
+    root = request.config.rootpath
+    build = tmp_path / "build"
+    runs = [subprocess.Popen(bench_command(build, grid, tt_liberty), cwd=root, stdout=subprocess.PIPE,
+                             stderr=subprocess.PIPE, text=True) for grid in (GRID_A, GRID_B)]
+    for run in runs:
+        output, error = run.communicate()
+        assert run.returncode == 0, error
+    check_own_summaries(build, root)
+
+
+@pytest.mark.slow
+def test_same_grid_at_once_refused(tt_liberty, tmp_path, request):
+    root = request.config.rootpath
+    build = tmp_path / "build"
+    with RunFolder(build / "bench" / "tt" / "nand2_1_100um", root / GRID_A):
+        run = subprocess.run(bench_command(build, GRID_A, tt_liberty), cwd=root, capture_output=True, text=True)
+    assert run.returncode == 1
+    assert "is in use by another run" in run.stderr
+
+
+def test_out_folder(tt_liberty, tmp_path, capsys, no_simulation, request):
+    # the 3000 um case stops before ngspice, which is enough to show where the summary goes
+    out = tmp_path / "mine"
+    status = cli.main(["--build", str(tmp_path / "build"), "bench", "--grid",
+                       str(request.config.rootpath / "tests" / "cases" / "outside_3000um.toml"),
+                       "--liberty", str(tt_liberty), "--out", str(out)])
+    assert status == 1
+    assert (out / "summary.csv").is_file()
+    assert not (tmp_path / "build" / "bench").exists()
+
+
+def test_characterise_starts_from_empty_run_folder(tmp_path, monkeypatch):
+    stale = tmp_path / "characterise" / "tt" / "run" / "worker-1"
+    stale.mkdir(parents=True)
+    (stale / "char_old.sp").write_text("* old deck\n")
+    seen = []
+
+    def record(kit, config, names, work_dir, **keywords):
+        seen.append(sorted(Path(work_dir).iterdir()))
+        raise ValueError("stopped after the folder was seen")
+    monkeypatch.setattr(cli.characterise, "characterise", record)
+    assert cli.main(["--build", str(tmp_path), "characterise"]) == 1
+    assert seen == [[]]

@@ -9,11 +9,14 @@ import pytest
 
 from zapcouple import bench, checks, configs, structure
 from zapcouple.checks import (
+    DECK_LOAD_PCT,
     SPEF_TOTAL_PCT,
     CheckError,
     deck_connections,
     path_spice_deck,
+    read_deck_ground_caps,
     read_deck_instances,
+    read_sdc_loads,
     read_spef,
     read_spef_pins,
     read_verilog_pins,
@@ -204,7 +207,8 @@ def views(kit, wire, tmp_path):
     spef = structure.write_spef(CASE, wire, tmp_path / "structure.spef")
     deck = tmp_path / "quiet.sp"
     structure.write_deck(kit, CASE, wire, thresholds, deck, "* models", "* options", "cells.spice", 1.2)
-    return deck, verilog, spef
+    sdc = structure.write_sdc(CASE, tmp_path / "structure.sdc")
+    return deck, verilog, spef, sdc
 
 
 def instance_line(deck, name):
@@ -263,6 +267,126 @@ def test_deck_connections_swapped_supplies(kit, views):
     assert line.endswith(f" vdd vss {CELL}")
     edit(deck, line, line.replace(f" vdd vss {CELL}", f" vss vdd {CELL}"))
     assert not deck_connections(kit, CASE, *views).passed
+
+
+# port loads
+LOAD_LINES = {"vout": "cvout", "aout": "caout"}
+PORT_LOADS = {"vout": structure.RECEIVER_LOAD_FF, "aout": structure.SINK_LOAD_FF}
+
+
+def load_line(deck, port):
+    return instance_line(deck, LOAD_LINES[port])
+
+
+def sdc_line(sdc, port):
+    lines = [line for line in sdc.read_text().splitlines()
+             if line.startswith("set_load ") and line.endswith(f"[get_ports {port}]")]
+    assert len(lines) == 1
+    return lines[0]
+
+
+@pytest.mark.parametrize("port", sorted(LOAD_LINES))
+def test_deck_connections_load_dropped(kit, views, port):
+    deck = views[0]
+    edit(deck, load_line(deck, port) + "\n", "")
+    outcome = deck_connections(kit, CASE, *views)
+    assert not outcome.passed
+    assert f"{port} carries 0 fF in the deck, {PORT_LOADS[port]:g} fF by the SDC" in outcome.detail
+
+
+@pytest.mark.parametrize("port", sorted(LOAD_LINES))
+@pytest.mark.parametrize("share, passed", [(0.0009, True), (0.0011, False),
+                                           (-0.0009, True), (-0.0011, False)])
+def test_deck_connections_load_bound(kit, views, port, share, passed):
+    assert DECK_LOAD_PCT == 0.1
+    deck = views[0]
+    line = load_line(deck, port)
+    edit(deck, line, f"{LOAD_LINES[port]} {port} 0 {PORT_LOADS[port] * (1 + share):.6g}f")
+    outcome = deck_connections(kit, CASE, *views)
+    assert outcome.passed is passed, outcome.detail
+    if not passed:
+        assert f"{port} carries" in outcome.detail
+
+
+def test_deck_connections_load_split(kit, views):
+    # ground written first on one of them, and in pF
+    deck = views[0]
+    load = PORT_LOADS["vout"]
+    edit(deck, load_line(deck, "vout"), f"cvout vout 0 {load * 0.4:g}f\ncvout2 0 vout {load * 0.6 / 1000:g}p")
+    outcome = deck_connections(kit, CASE, *views)
+    assert outcome.passed, outcome.detail
+
+
+def test_deck_connections_load_added(kit, views):
+    deck = views[0]
+    line = load_line(deck, "vout")
+    edit(deck, line, f"{line}\ncextra vout 0 1f")
+    outcome = deck_connections(kit, CASE, *views)
+    assert not outcome.passed
+    assert f"vout carries {PORT_LOADS['vout'] + 1:g} fF in the deck" in outcome.detail
+
+
+def test_deck_connections_no_sdc_load(kit, views):
+    sdc = views[3]
+    edit(sdc, sdc_line(sdc, "aout") + "\n", "")
+    outcome = deck_connections(kit, CASE, *views)
+    assert not outcome.passed
+    assert "aout has no set_load in the SDC" in outcome.detail
+
+
+def test_deck_connections_sdc_missing(kit, views):
+    views[3].unlink()
+    with pytest.raises(CheckError, match="does not exist"):
+        deck_connections(kit, CASE, *views)
+
+
+@pytest.mark.parametrize("line", ["set_load 0.01x [get_ports vout]",
+                                  "set_load [get_ports vout]",
+                                  "set_load -pin_load 0.01 [get_ports vout]",
+                                  "set_load nan [get_ports vout]"])
+def test_deck_connections_sdc_unreadable(kit, views, line):
+    edit(views[3], sdc_line(views[3], "vout"), line)
+    with pytest.raises(CheckError, match="unreadable set_load"):
+        deck_connections(kit, CASE, *views)
+
+
+def test_read_sdc_loads(views):
+    assert read_sdc_loads(views[3]) == {"vout": pytest.approx(PORT_LOADS["vout"] / 1000),
+                                        "aout": pytest.approx(PORT_LOADS["aout"] / 1000)}
+
+
+def test_read_sdc_loads_twice(views):
+    sdc = edit(views[3], sdc_line(views[3], "aout"), sdc_line(views[3], "vout"))
+    with pytest.raises(CheckError, match="second set_load"):
+        read_sdc_loads(sdc)
+
+
+def test_read_sdc_loads_none(tmp_path):
+    path = tmp_path / "structure.sdc"
+    path.write_text("set_input_transition 0.04 [get_ports vin]\n")
+    with pytest.raises(CheckError, match="no set_load"):
+        read_sdc_loads(path)
+
+
+def test_read_deck_ground_caps(views):
+    totals = read_deck_ground_caps(views[0])
+    assert totals["vout"] == pytest.approx(PORT_LOADS["vout"])
+    assert totals["aout"] == pytest.approx(PORT_LOADS["aout"])
+    assert "victim_0" in totals and "aggr_0" in totals
+
+
+@pytest.mark.parametrize("value", ["10", "10.0x", "1e-14", "f"])
+def test_read_deck_ground_caps_garbled(views, value):
+    deck = views[0]
+    line = load_line(deck, "vout")
+    edit(deck, line, f"cvout vout 0 {value}")
+    with pytest.raises(CheckError, match="unreadable capacitor value"):
+        read_deck_ground_caps(deck)
+
+
+def test_read_deck_ground_caps_missing(tmp_path):
+    with pytest.raises(CheckError, match="does not exist"):
+        read_deck_ground_caps(tmp_path / "quiet.sp")
 
 
 def test_read_verilog_pins(views):

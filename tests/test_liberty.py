@@ -1,17 +1,17 @@
 # ---------------------------------------------------------------------------
-# test_liberty.py : Liberty writer, index reader and OpenSTA load
+# test_liberty.py : Liberty writer, readers and OpenSTA load
 # ---------------------------------------------------------------------------
 
 import re
 import shutil
 import subprocess
-
 import pytest
+from test_characterise import fake_results
 
 from zapcouple import cells, configs
-from zapcouple.characterise import ArcTables, CellTables
+from zapcouple.characterise import ArcTables, CellTables, collect
 from zapcouple.kit import THRESHOLD_KEYS, parse_thresholds
-from zapcouple.liberty import LibertyError, read_indexes, write_liberty
+from zapcouple.liberty import LibertyError, read_indexes, read_pin_capacitance, write_liberty
 
 SLEWS_PS = [10.0, 100.0, 1000.0]
 LOADS_FF = [1.0, 10.0, 100.0]
@@ -90,6 +90,51 @@ def test_header_thresholds(kit, written):
     assert parse_thresholds(values) == parse_thresholds(shipped)
 
 
+def test_read_written_pin_capacitance(written):
+    found = read_pin_capacitance(written)
+    assert found == {
+        "sg13g2_inv_1":   {"A": pytest.approx((0.002, 0.0025))},
+        "sg13g2_nand2_1": {"A": pytest.approx((0.002, 0.0025)), "B": pytest.approx((0.003, 0.0035))},
+    }
+
+
+# ---------------------------------------------------------------------------
+# Pin capacitance from the measured input charge
+# ---------------------------------------------------------------------------
+
+# Charge (C) over the rising and falling input edge. The source sinks the charge
+# of a rising pin, so qrise is negative. Rise and fall differ in both orders.
+PIN_CHARGES = {
+    ("sg13g2_inv_1",   "A"): (-2.41e-15, 3.67e-15),
+    ("sg13g2_nand2_1", "A"): (-3.13e-15, 2.29e-15),
+    ("sg13g2_nand2_1", "B"): (-2.87e-15, 4.05e-15),
+}
+
+
+def measured_tables(cell, vdd):
+    tables = CellTables(cell, [], {})
+    for arc in cells.arcs(cells.cell_spec(cell)):
+        arc_tables, capacitance = collect(arc, fake_results(arc, *PIN_CHARGES[(cell, arc.pin)]), vdd)
+        tables.arcs.append(arc_tables)
+        tables.capacitance.setdefault(arc.pin, capacitance)
+    return tables
+
+
+def test_pin_capacitance_from_charge(kit, tmp_path):
+    configuration = configs.configuration(CORNER)
+    vdd = configuration.vdd
+    tables = [measured_tables("sg13g2_inv_1", vdd), measured_tables("sg13g2_nand2_1", vdd)]
+    path = write_liberty(tmp_path / "charge_tt.lib", "charge_tt", kit, configuration, tables,
+                         "test_liberty")
+
+    found = read_pin_capacitance(path)
+    assert {(cell, pin) for cell, pins in found.items() for pin in pins} == set(PIN_CHARGES)
+    for (cell, pin), (qrise, qfall) in PIN_CHARGES.items():
+        rise, fall = found[cell][pin]
+        assert rise == pytest.approx(-qrise / vdd * 1e12, rel=1e-5), f"{cell}/{pin} rise"
+        assert fall == pytest.approx(qfall / vdd * 1e12, rel=1e-5), f"{cell}/{pin} fall"
+
+
 @pytest.mark.slow
 def test_opensta_reads_library(written, tmp_path):
     sta = shutil.which("sta")
@@ -157,3 +202,91 @@ def test_read_garbled_index(tmp_path, slews, loads):
 def test_read_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         read_indexes(tmp_path / "none.lib")
+
+
+# ---------------------------------------------------------------------------
+# Pin capacitance reader
+# ---------------------------------------------------------------------------
+
+def pin_group(name, direction="input", rise="0.002", fall="0.003"):
+    lines = [f"    pin ({name}) {{", f"      direction : {direction};"]
+    if rise is not None:
+        lines.append(f"      rise_capacitance : {rise};")
+    if fall is not None:
+        lines.append(f"      fall_capacitance : {fall};")
+    return "\n".join(lines) + "\n    }\n"
+
+
+OUTPUT_PIN = ('    pin (Y) {\n      direction : output;\n      function : "!A";\n'
+              '      timing () {\n        related_pin : "A";\n      }\n    }\n')
+
+
+def library(*groups):
+    return "library (x) {\n" + "".join(f"  cell ({name}) {{\n{body}  }}\n" for name, body in groups) + "}\n"
+
+
+def test_read_pin_capacitance(tmp_path):
+    path = write(tmp_path, library(
+        ("a", pin_group("A", rise="0.0021", fall="0.0019") + OUTPUT_PIN),
+        ('"b"', pin_group('"A"', rise="1.5e-3", fall="2.5e-3") + pin_group("B") + OUTPUT_PIN)))
+    assert read_pin_capacitance(path) == {
+        "a": {"A": pytest.approx((0.0021, 0.0019))},
+        "b": {"A": pytest.approx((0.0015, 0.0025)), "B": pytest.approx((0.002, 0.003))},
+    }
+
+
+@pytest.mark.parametrize("missing", ["rise", "fall"])
+def test_read_pin_capacitance_missing(tmp_path, missing):
+    path = write(tmp_path, library(("a", pin_group("A", **{missing: None}) + OUTPUT_PIN)))
+    with pytest.raises(LibertyError, match=f"a/A has no {missing}_capacitance"):
+        read_pin_capacitance(path)
+
+
+@pytest.mark.parametrize("key", ["rise", "fall"])
+def test_read_pin_capacitance_doubled(tmp_path, key):
+    line = f"      {key}_capacitance : 0.004;\n"
+    text = library(("a", pin_group("A").replace("    }\n", line + "    }\n") + OUTPUT_PIN))
+    with pytest.raises(LibertyError, match=f"a/A states {key}_capacitance 2 times"):
+        read_pin_capacitance(write(tmp_path, text))
+
+
+def test_read_pin_capacitance_fall_named_rise(tmp_path):
+    text = library(("a", pin_group("A").replace("fall_capacitance", "rise_capacitance") + OUTPUT_PIN))
+    with pytest.raises(LibertyError, match="a/A states rise_capacitance 2 times"):
+        read_pin_capacitance(write(tmp_path, text))
+
+
+@pytest.mark.parametrize("value", ["0.00x3", "", "nan", "0.002 0.003", "inf"])
+def test_read_pin_capacitance_garbled(tmp_path, value):
+    path = write(tmp_path, library(("a", pin_group("A", fall=value) + OUTPUT_PIN)))
+    with pytest.raises(LibertyError, match="a/A has an unreadable fall_capacitance"):
+        read_pin_capacitance(path)
+
+
+def test_read_pin_capacitance_no_direction(tmp_path):
+    path = write(tmp_path, library(("a", pin_group("A").replace("      direction : input;\n", "") + OUTPUT_PIN)))
+    with pytest.raises(LibertyError, match="a/A states 0 directions"):
+        read_pin_capacitance(path)
+
+
+def test_read_pin_capacitance_pin_twice(tmp_path):
+    path = write(tmp_path, library(("a", pin_group("A") + pin_group("A") + OUTPUT_PIN)))
+    with pytest.raises(LibertyError, match="a/A is stated twice"):
+        read_pin_capacitance(path)
+
+
+def test_read_pin_capacitance_no_input(tmp_path):
+    path = write(tmp_path, library(("a", OUTPUT_PIN)))
+    with pytest.raises(LibertyError, match="no input pin"):
+        read_pin_capacitance(path)
+
+
+def test_read_pin_capacitance_no_cell(tmp_path):
+    path = write(tmp_path, "library (x) {\n  time_unit : \"1ns\";\n}\n")
+    with pytest.raises(LibertyError, match="no cell"):
+        read_pin_capacitance(path)
+
+
+def test_read_pin_capacitance_missing_file(tmp_path):
+    with pytest.raises(LibertyError, match="does not exist"):
+        read_pin_capacitance(tmp_path / "nokit.lib")

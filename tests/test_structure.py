@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from zapcouple import structure
 from zapcouple.kit import Thresholds, WireValues
 from zapcouple.runner import Deck, check_deck
 from zapcouple.structure import (
@@ -281,7 +282,7 @@ def test_spef_totals_and_ends(spef_text):
 def deck_text(kit, tmp_path, edge):
     text, names = write_deck(kit, case(edge), WIRE, THRESHOLDS, tmp_path / "quiet.sp",
                              "* models", "* options", "cells.spice", VDD)
-    assert names == ["quiet_delay", "quiet_slew", "quiet_path"]
+    assert names == ["quiet_delay", "quiet_slew", "quiet_path", "settle_far", "settle_out"]
     assert (tmp_path / "quiet.sp").read_text() == text
     return text
 
@@ -305,7 +306,7 @@ def test_deck_measures_last_crossing(kit, tmp_path, edge):
     pin, out = item.pin_edge, item.output_edge
     found = measures(deck_text(kit, tmp_path, edge))
     far = f"victim_{SEGMENTS}"
-    assert set(found) == {"quiet_delay", "quiet_slew", "quiet_path"}
+    assert set(found) == {"quiet_delay", "quiet_slew", "quiet_path", "settle_far", "settle_out"}
     assert re.search(rf"targ v\({far}\) \S+ {pin}=last$", found["quiet_delay"])
     assert re.fullmatch(rf"trig v\({far}\) \S+ {pin}=last targ v\({far}\) \S+ {pin}=last",
                         found["quiet_slew"])
@@ -360,3 +361,100 @@ def test_deck_ramp_from_thresholds(kit, tmp_path, edge):
     end = START_PS + case(edge).slew_ps / THRESHOLDS.ramp_share
     assert THRESHOLDS.ramp_share == pytest.approx(0.8)
     assert source[-2] == f"{end:.6g}p"
+
+
+# ---------------------------------------------------------------------------
+# Structure values of the README
+# ---------------------------------------------------------------------------
+
+README = Path(__file__).parent.parent / "README.md"
+README_VALUES = ("Segments per wire", "Receiver output load", "Sink output load",
+                 "Aggressor driver", "Aggressor sink")
+
+
+def readme_structure_table():
+    section = re.search(r"^## 3 .*?(?=^## |\Z)", README.read_text(), re.MULTILINE | re.DOTALL)
+    assert section, "README has no section 3"
+    lines = section.group(0).splitlines()
+    header = [number for number, line in enumerate(lines) if re.fullmatch(r"\|\s*Value\s*\|\s*Setting\s*\|", line)]
+    assert len(header) == 1, "README section 3 has no single table of structure values"
+    rows = {}
+    for line in lines[header[0] + 2:]:
+        if not line.startswith("|"):
+            break
+        fields = [field.strip() for field in line.strip().strip("|").split("|")]
+        assert len(fields) == 2 and fields[0] not in rows, f"README row '{line}'"
+        rows[fields[0]] = fields[1]
+    assert sorted(rows) == sorted(README_VALUES)
+    return rows
+
+
+def femtofarads(text):
+    match = re.fullmatch(r"(\d+(?:\.\d+)?) fF", text)
+    assert match, f"README load '{text}' is not in fF"
+    return float(match.group(1))
+
+
+def single(pattern, text):
+    found = re.findall(pattern, text, re.MULTILINE)
+    return found[0] if len(found) == 1 else None
+
+
+def scaled(value, scale):
+    return None if value is None else float(value) * scale
+
+
+def test_readme_structure_values(kit, tmp_path):
+    readme = readme_structure_table()
+    expected = {
+        "Segments per wire":    int(readme["Segments per wire"]),
+        "Receiver output load": femtofarads(readme["Receiver output load"]),
+        "Sink output load":     femtofarads(readme["Sink output load"]),
+        "Aggressor driver":     readme["Aggressor driver"],
+        "Aggressor sink":       readme["Aggressor sink"],
+    }
+
+    # written views
+    item = case()
+    deck = deck_text(kit, tmp_path, "rise")
+    sdc = structure.write_sdc(item, tmp_path / "structure.sdc").read_text()
+    spef = spef_nets(write_spef(item, WIRE, tmp_path / "structure.spef").read_text())
+    verilog = structure.write_verilog(item, tmp_path / "structure.v").read_text()
+
+    found = {
+        "Segments per wire": {
+            "SEGMENTS":              structure.SEGMENTS,
+            "deck victim ladder":    len(re.findall(r"^rv\d+ ", deck, re.MULTILINE)),
+            "deck aggressor ladder": len(re.findall(r"^ra\d+ ", deck, re.MULTILINE)),
+            "SPEF victim ladder":    len(spef["victim"]["resistors"]),
+            "SPEF aggressor ladder": len(spef["aggr"]["resistors"]),
+        },
+        "Receiver output load": {
+            "RECEIVER_LOAD_FF":      structure.RECEIVER_LOAD_FF,
+            "deck cvout":            scaled(single(r"^cvout vout 0 (\S+)f$", deck), 1.0),
+            "SDC vout":              scaled(single(r"^set_load (\S+) \[get_ports vout\]$", sdc), 1000.0),
+        },
+        "Sink output load": {
+            "SINK_LOAD_FF":          structure.SINK_LOAD_FF,
+            "deck caout":            scaled(single(r"^caout aout 0 (\S+)f$", deck), 1.0),
+            "SDC aout":              scaled(single(r"^set_load (\S+) \[get_ports aout\]$", sdc), 1000.0),
+        },
+        "Aggressor driver": {
+            "AGGRESSOR_DRIVER":      structure.AGGRESSOR_DRIVER,
+            "Verilog aggressor":     single(r"^\s*(\w+) aggressor \(", verilog),
+        },
+        "Aggressor sink": {
+            "AGGRESSOR_SINK":        structure.AGGRESSOR_SINK,
+            "Verilog sink":          single(r"^\s*(\w+) sink \(", verilog),
+        },
+    }
+
+    def same(value, wanted):
+        if value is None or isinstance(wanted, str):
+            return value == wanted
+        return abs(value - wanted) <= 1e-9 * abs(wanted)
+
+    wrong = [f"{label}: {source} is {value}, README {expected[label]}"
+             for label, sources in found.items() for source, value in sources.items()
+             if not same(value, expected[label])]
+    assert not wrong, "\n".join(wrong)

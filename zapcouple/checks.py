@@ -2,6 +2,7 @@
 # checks.py : independent checks of the bench at one point
 # ---------------------------------------------------------------------------
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -131,6 +132,9 @@ def spef_totals(case, wire, spef_path):
 # Deck connections
 # ---------------------------------------------------------------------------
 
+DECK_LOAD_PCT = 0.1
+
+
 def read_verilog_pins(path):
     """(instance, pin) -> net of a flat structural netlist."""
     text = Path(path).read_text()
@@ -230,7 +234,78 @@ def read_deck_instances(path, kit):
     return pins
 
 
-def deck_connections(kit, case, deck_path, verilog_path, spef_path):
+def read_verilog_outputs(path):
+    ports = []
+    for names in re.findall(r"^\s*output\s+([^;]*);", Path(path).read_text(), re.MULTILINE):
+        for name in names.split(","):
+            if not re.fullmatch(r"\w+", name.strip()):
+                raise CheckError(f"{path}: unreadable output port '{name.strip()}'")
+            ports.append(name.strip())
+    if not ports:
+        raise CheckError(f"{path}: no output port")
+    return ports
+
+
+def read_sdc_loads(path):
+    """Port -> set_load value (pF) of an SDC file."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"SDC {path} does not exist")
+    loads = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if not re.match(r"set_load\b", text):
+            continue
+        match = re.fullmatch(r"set_load\s+(\S+)\s+\[get_ports\s+\{?(\w+)\}?\s*\]", text)
+        try:
+            value = float(match.group(1)) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise CheckError(f"{path}:{number}: unreadable set_load line '{text}'")
+        if match.group(2) in loads:
+            raise CheckError(f"{path}:{number}: port {match.group(2)} has a second set_load")
+        loads[match.group(2)] = value
+    if not loads:
+        raise CheckError(f"{path}: no set_load line")
+    return loads
+
+
+CAPACITOR_VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([fp])f?", re.IGNORECASE)
+SCALE_FF = {"f": 1.0, "p": 1000.0}
+
+
+def read_deck_ground_caps(path):
+    """Node -> total capacitance to ground (fF) of the top-level capacitors of a deck."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"deck {path} does not exist")
+    totals = {}
+    block = None
+    # the first line of a deck is its title
+    for number, line in enumerate(path.read_text().splitlines()[1:], 2):
+        fields = line.lower().split()
+        if not fields:
+            continue
+        if fields[0] in (".control", ".subckt"):
+            block = fields[0]
+        elif fields[0] in (".endc", ".ends"):
+            block = None
+        if block or not fields[0].startswith("c"):
+            continue
+        if len(fields) != 4:
+            raise CheckError(f"{path}:{number}: unreadable capacitor line '{line.strip()}'")
+        if "0" not in fields[1:3]:
+            continue
+        value = CAPACITOR_VALUE.fullmatch(fields[3])
+        if not value:
+            raise CheckError(f"{path}:{number}: unreadable capacitor value '{fields[3]}'")
+        node = fields[2] if fields[1] == "0" else fields[1]
+        totals[node] = totals.get(node, 0.0) + float(value.group(1)) * SCALE_FF[value.group(2)]
+    return totals
+
+
+def deck_connections(kit, case, deck_path, verilog_path, spef_path, sdc_path):
     verilog = read_verilog_pins(verilog_path)
     spef = read_spef_pins(spef_path)
     deck = read_deck_instances(deck_path, kit)
@@ -261,7 +336,20 @@ def deck_connections(kit, case, deck_path, verilog_path, spef_path):
     for instance, cell in sorted(read_verilog_cells(verilog_path).items()):
         if deck_cells.get(instance) != cell:
             faults.append(f"{instance} is {deck_cells.get(instance)} in the deck and {cell} in the Verilog")
-    detail = "; ".join(faults) if faults else f"{len(verilog)} pins agree"
+
+    # port loads
+    sdc = read_sdc_loads(sdc_path)
+    ground = read_deck_ground_caps(deck_path)
+    ports = sorted(set(read_verilog_outputs(verilog_path)) | set(sdc))
+    for port in ports:
+        if port not in sdc:
+            faults.append(f"{port} has no set_load in the SDC")
+            continue
+        wanted, found = sdc[port] * 1000, ground.get(port.lower(), 0.0)
+        if not within(found, wanted, DECK_LOAD_PCT):
+            faults.append(f"{port} carries {found:g} fF in the deck, {wanted:g} fF by the SDC")
+    detail = "; ".join(faults) if faults else (
+        f"{len(verilog)} pins agree, {len(ports)} port loads within {DECK_LOAD_PCT} %")
     return Outcome("deck_connections", not faults, detail)
 
 
@@ -300,7 +388,7 @@ def path_spice_deck(text, lines, step_ps, stop_ps, end_load_ff):
     return "\n".join(out) + "\n"
 
 
-def path_spice(setup, case, bench_figures):
+def path_spice(setup, case, bench_figures, stop_ps):
     folder = setup.work_dir / "path_spice" / case.name
     folder.mkdir(parents=True, exist_ok=True)
     structure.write_verilog(case, folder / "structure.v")
@@ -330,9 +418,8 @@ def path_spice(setup, case, bench_figures):
         measures.delay("quiet_delay", "vin", case.edge, pin, case.pin_edge, thresholds, vdd),
         measures.slew("quiet_slew", pin, case.pin_edge, thresholds, vdd),
     ]
-    stop = structure.quiet_stop_ps(case, thresholds)
     deck = Deck(f"path_spice_{case.name}",
-                path_spice_deck(text, lines, setup.configuration.max_step_ps, stop,
+                path_spice_deck(text, lines, setup.configuration.max_step_ps, stop_ps,
                                 structure.RECEIVER_LOAD_FF),
                 ["quiet_delay", "quiet_slew"])
     result = run_decks([deck], folder / "run", setup.kit, workers=1, progress=False)[deck.name]
@@ -357,6 +444,7 @@ def run_all(setup, case):
     result = run_cases(setup, [case], workers=1, progress=False)[0]
     outcomes = [spef_totals(case, setup.wire, result.folder / "structure.spef"),
                 deck_connections(setup.kit, case, result.folder / "quiet.sp",
-                                 result.folder / "structure.v", result.folder / "structure.spef")]
-    outcomes += path_spice(setup, case, result.spice)
+                                 result.folder / "structure.v", result.folder / "structure.spef",
+                                 result.folder / "structure.sdc")]
+    outcomes += path_spice(setup, case, result.spice, result.stop_ps)
     return outcomes

@@ -15,7 +15,7 @@ class Configuration:
     method: str = "trap"
     reltol: float = 1e-3
     max_step_ps: float = 1.0
-    characterised: bool = False
+    built: bool = False
 
     def model_lines(self, kit):
         models = kit.models_dir
@@ -29,10 +29,10 @@ class Configuration:
         return f".options method={self.method} reltol={self.reltol:g}"
 
 
-# Only tt is characterised and benched so far; the rest are listed in signoff/pending.
+# Only tt is built so far; the others are defined and stand in signoff/pending.
 CONFIGURATIONS = {
     c.name: c for c in [
-        Configuration("tt",        "mos_tt", 1.20,  25.0, "typ_1p20V_25C", characterised=True),
+        Configuration("tt",        "mos_tt", 1.20,  25.0, "typ_1p20V_25C", built=True),
         Configuration("ss",        "mos_ss", 1.08, 125.0, "slow_1p08V_125C"),
         Configuration("ff",        "mos_ff", 1.32, -40.0, "fast_1p32V_m40C"),
         Configuration("sf",        "mos_sf", 1.20,  25.0, "typ_1p20V_25C"),
@@ -46,9 +46,28 @@ CONFIGURATIONS = {
 }
 
 
+class ConfigurationError(Exception):
+    pass
+
+
+def built_names():
+    return [name for name, config in CONFIGURATIONS.items() if config.built]
+
+
+def defined_names():
+    return [name for name, config in CONFIGURATIONS.items() if not config.built]
+
+
+def _known():
+    return (f"built: {', '.join(built_names())}; "
+            f"defined but not built yet: {', '.join(defined_names()) or 'none'}")
+
+
 def configuration(name):
-    try:
-        return CONFIGURATIONS[name]
-    except KeyError:
-        known = ", ".join(CONFIGURATIONS)
-        raise KeyError(f"configuration '{name}' is not defined (known: {known})") from None
+    """A built configuration; one that is only defined is refused."""
+    config = CONFIGURATIONS.get(name)
+    if config is None:
+        raise ConfigurationError(f"configuration '{name}' is not defined ({_known()})")
+    if not config.built:
+        raise ConfigurationError(f"configuration '{name}' is defined but not built yet ({_known()})")
+    return config

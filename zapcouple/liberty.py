@@ -1,8 +1,10 @@
 # ---------------------------------------------------------------------------
-# liberty.py : Liberty writer and index reader
+# liberty.py : Liberty writer, index and pin capacitance readers
 # ---------------------------------------------------------------------------
 
+import math
 import re
+from pathlib import Path
 
 from . import cells as cell_table
 
@@ -135,3 +137,61 @@ def read_indexes(path):
     if not ranges:
         raise LibertyError(f"{path}: no cell was found")
     return ranges
+
+
+# ---------------------------------------------------------------------------
+# Reading back the input pin capacitances
+# ---------------------------------------------------------------------------
+
+CELL_START = re.compile(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", re.MULTILINE)
+PIN_START = re.compile(r"^\s*pin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", re.MULTILINE)
+
+
+def _bodies(pattern, text):
+    starts = list(pattern.finditer(text))
+    for number, match in enumerate(starts):
+        end = starts[number + 1].start() if number + 1 < len(starts) else len(text)
+        yield match.group(1), text[match.end():end]
+
+
+def _pin_value(path, where, body, key):
+    values = re.findall(rf"^\s*{key}\s*:\s*([^;\n]*);", body, re.MULTILINE)
+    if not values:
+        raise LibertyError(f"{path}: pin {where} has no {key}")
+    if len(values) > 1:
+        raise LibertyError(f"{path}: pin {where} states {key} {len(values)} times")
+    try:
+        value = float(values[0])
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise LibertyError(f"{path}: pin {where} has an unreadable {key} '{values[0].strip()}'")
+    return value
+
+
+def read_pin_capacitance(path):
+    """Rise and fall capacitance (pF) of each input pin, by cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"library {path} does not exist")
+    text = path.read_text()
+    found = {}
+    for cell, cell_body in _bodies(CELL_START, text):
+        if cell in found:
+            raise LibertyError(f"{path}: cell {cell} is stated twice")
+        pins = found[cell] = {}
+        for pin, body in _bodies(PIN_START, cell_body):
+            where = f"{cell}/{pin}"
+            if pin in pins:
+                raise LibertyError(f"{path}: pin {where} is stated twice")
+            direction = re.findall(r"^\s*direction\s*:\s*(\w+)\s*;", body, re.MULTILINE)
+            if len(direction) != 1:
+                raise LibertyError(f"{path}: pin {where} states {len(direction)} directions")
+            if direction[0] == "input":
+                pins[pin] = (_pin_value(path, where, body, "rise_capacitance"),
+                             _pin_value(path, where, body, "fall_capacitance"))
+    if not found:
+        raise LibertyError(f"{path}: no cell was found")
+    if not any(found.values()):
+        raise LibertyError(f"{path}: no input pin was found")
+    return found

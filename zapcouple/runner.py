@@ -21,6 +21,19 @@ ANALYSIS = re.compile(r"^\s*(tran|ac|dc|op|noise)\b", re.IGNORECASE | re.MULTILI
 THREADS = re.compile(r"^\s*set\s+num_threads\s*=\s*1\s*$", re.MULTILINE)
 
 
+class ToolError(Exception):
+    pass
+
+
+def require_tools(names):
+    """Every tool named is on PATH; checked before the first simulation."""
+    missing = [name for name in names if shutil.which(name) is None]
+    if missing:
+        raise ToolError(f"{', '.join(missing)} not found; the bench calls "
+                        f"{'it' if len(missing) == 1 else 'them'} from PATH, so install "
+                        f"{'it' if len(missing) == 1 else 'them'} and put the folder on PATH")
+
+
 class NgspiceError(Exception):
     def __init__(self, message, deck=None, log=None):
         where = f" (deck {deck}, log {log})" if deck else ""

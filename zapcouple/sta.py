@@ -93,11 +93,11 @@ def check_indexes(points, ranges):
         slew_low, slew_high, load_low, load_high = ranges[entry.cell]
         if entry.capacitance_ff is None:
             if not slew_low <= entry.slew_ps <= slew_high:
-                faults.append(f"{entry.pin}: input slew {entry.slew_ps:.4g} ps is outside "
-                              f"{slew_low:g} to {slew_high:g} ps")
+                faults.append(f"{entry.pin}: input slew {entry.slew_ps:.4g} ps is outside the slew "
+                              f"index of {entry.cell}, {slew_low:g} to {slew_high:g} ps")
         elif not load_low <= entry.capacitance_ff <= load_high:
-            faults.append(f"{entry.pin}: load {entry.capacitance_ff:.4g} fF is outside "
-                          f"{load_low:g} to {load_high:g} fF")
+            faults.append(f"{entry.pin}: load {entry.capacitance_ff:.4g} fF is outside the load "
+                          f"index of {entry.cell}, {load_low:g} to {load_high:g} fF")
     return faults
 
 

@@ -23,6 +23,13 @@ SINK_LOAD_FF = 10.0
 START_PS = 100.0
 QUIET_SETTLE_PS = 3000.0
 
+# Window past the latest STA arrival, in slews of that point, and the share of the
+# supply within which the far end and the output must have settled by its end.
+SETTLE_SLEWS = 5.0
+SETTLE_MARGIN_PS = 500.0
+SETTLE_SHARE = 0.01
+DECK_MEASURES = ("quiet_delay", "quiet_slew", "quiet_path", "settle_far", "settle_out")
+
 
 @dataclass(frozen=True)
 class Bench:
@@ -186,6 +193,19 @@ def quiet_stop_ps(case, thresholds):
     return START_PS + case.slew_ps / thresholds.ramp_share + QUIET_SETTLE_PS
 
 
+def window_stop_ps(case, thresholds, points):
+    """End of the transient window from the STA arrivals and slews of the path.
+
+    The shortest window stays that of a short wire, so a case that fits it keeps
+    its figures, and a long wire gets time for its far end and output to settle.
+    """
+    if not points:
+        raise ValueError(f"{case.name}: no path point to size the window from")
+    latest = max(entry.arrival_ps + SETTLE_SLEWS * entry.slew_ps for entry in points)
+    ramp = case.slew_ps / thresholds.ramp_share
+    return max(quiet_stop_ps(case, thresholds), START_PS + ramp + latest + SETTLE_MARGIN_PS)
+
+
 def write_verilog(case, path):
     text = TEMPLATES.get_template("structure.v.j2").render(instances=instances(case))
     Path(path).write_text(text)
@@ -262,11 +282,18 @@ def deck_instances(kit, case):
     return lines
 
 
+def settle_limit_v(vdd):
+    return SETTLE_SHARE * vdd
+
+
 def write_deck(kit, case, wire, thresholds, path, model_lines, option_line, netlist, vdd,
-               max_step_ps=1.0, aggressor="low", segments=SEGMENTS):
+               max_step_ps=1.0, aggressor="low", segments=SEGMENTS, stop_ps=None):
     net = network(case, wire, segments)
     ramp_ps = case.slew_ps / thresholds.ramp_share
-    start, stop = START_PS, quiet_stop_ps(case, thresholds)
+    start = START_PS
+    stop = quiet_stop_ps(case, thresholds) if stop_ps is None else stop_ps
+    if stop <= start + ramp_ps:
+        raise ValueError(f"{case.name}: window of {stop:g} ps ends before the input ramp does")
     rise = case.edge == "rise"
     low, high = (0.0, vdd) if rise else (vdd, 0.0)
     far = node_name("victim", segments)
@@ -274,6 +301,8 @@ def write_deck(kit, case, wire, thresholds, path, model_lines, option_line, netl
         measures.delay("quiet_delay", "vin", case.edge, far, case.pin_edge, thresholds, vdd),
         measures.slew("quiet_slew", far, case.pin_edge, thresholds, vdd),
         measures.delay("quiet_path", "vin", case.edge, "vout", case.output_edge, thresholds, vdd),
+        f"settle_far find v({far}) at={stop:.6g}p",
+        f"settle_out find v(vout) at={stop:.6g}p",
     ]
     text = TEMPLATES.get_template("structure.sp.j2").render(
         case=case, model_lines=model_lines, option_line=option_line, netlist=netlist,
@@ -283,4 +312,19 @@ def write_deck(kit, case, wire, thresholds, path, model_lines, option_line, netl
         receiver_load_ff=RECEIVER_LOAD_FF, sink_load_ff=SINK_LOAD_FF,
         step_ps=max_step_ps, stop_ps=stop, measures=lines)
     Path(path).write_text(text)
-    return text, ["quiet_delay", "quiet_slew", "quiet_path"]
+    return text, list(DECK_MEASURES)
+
+
+def settle_faults(case, values, vdd):
+    """Far end and output must sit within the settle limit of their final rail at the window's end."""
+    faults = []
+    limit = settle_limit_v(vdd)
+    for name, node, edge in (("settle_far", node_name("victim", SEGMENTS), case.pin_edge),
+                             ("settle_out", "vout", case.output_edge)):
+        if name not in values:
+            raise KeyError(f"{case.name}: {name} was not measured")
+        rail = vdd if edge == "rise" else 0.0
+        if not abs(values[name] - rail) <= limit:
+            faults.append(f"{node} is at {values[name]:.4g} V at the end of the window, "
+                          f"more than {limit * 1000:.3g} mV from {rail:g} V")
+    return faults

@@ -1,0 +1,5 @@
+cells      = ["sg13g2_nand2_1"]
+lengths_um = [2000]
+fractions  = [0.5]
+slews_ps   = [40]
+edges      = ["rise"]

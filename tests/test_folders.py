@@ -1,0 +1,120 @@
+# ---------------------------------------------------------------------------
+# test_folders.py : run folders, grid ownership and atomic writes
+# ---------------------------------------------------------------------------
+
+import multiprocessing
+from pathlib import Path
+
+import pytest
+
+from zapcouple.folders import FolderError, RunFolder, output_folder, write_atomic
+
+
+def grid(tmp_path, folder, name="sample.toml"):
+    path = tmp_path / folder / name
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("# grid\n")
+    return path
+
+
+def hold(path, grid_path, started, release):
+    with RunFolder(path, grid_path):
+        started.set()
+        release.wait(60)
+
+
+# ---------------------------------------------------------------------------
+# Folder names
+# ---------------------------------------------------------------------------
+
+def test_output_folder_named_from_configuration_and_grid(tmp_path):
+    assert output_folder(tmp_path, "tt", "tests/cases/ci_sample.toml") == tmp_path / "tt" / "ci_sample"
+    assert output_folder(tmp_path, "tt", "a/nand2_1_grid.toml") != output_folder(tmp_path, "tt", "ci_sample.toml")
+
+
+# ---------------------------------------------------------------------------
+# Run folder
+# ---------------------------------------------------------------------------
+
+def test_run_folder_starts_empty(tmp_path):
+    source = grid(tmp_path, "cases")
+    out = tmp_path / "out"
+    with RunFolder(out, source) as folder:
+        (folder.run / "worker-1").mkdir()
+        (folder.run / "worker-1" / "old.sp").write_text("* old\n")
+        (folder.path / "summary.csv").write_text("kept\n")
+    with RunFolder(out, source) as folder:
+        assert list(folder.run.iterdir()) == []
+        assert (folder.path / "summary.csv").read_text() == "kept\n"
+
+
+def test_run_folder_refuses_another_grid(tmp_path):
+    first, second = grid(tmp_path, "one"), grid(tmp_path, "two")
+    out = output_folder(tmp_path / "bench", "tt", first)
+    assert out == output_folder(tmp_path / "bench", "tt", second)
+    with RunFolder(out, first) as folder:
+        (folder.path / "summary.csv").write_text("first\n")
+    with pytest.raises(FolderError, match="holds the results of grid"):
+        with RunFolder(out, second):
+            pass
+    assert (out / "summary.csv").read_text() == "first\n"
+
+
+def test_run_folder_same_grid_again(tmp_path):
+    source = grid(tmp_path, "cases")
+    for _ in range(2):
+        with RunFolder(tmp_path / "out", source) as folder:
+            assert folder.run.is_dir()
+
+
+def test_run_folder_held_by_another_process(tmp_path):
+    source = grid(tmp_path, "cases")
+    out = tmp_path / "out"
+    context = multiprocessing.get_context("fork")
+    started, release = context.Event(), context.Event()
+    holder = context.Process(target=hold, args=(out, source, started, release))
+    holder.start()
+    try:
+        assert started.wait(60)
+        with pytest.raises(FolderError, match="in use by another run"):
+            with RunFolder(out, source):
+                pass
+    finally:
+        release.set()
+        holder.join(60)
+    with RunFolder(out, source) as folder:
+        assert folder.run.is_dir()
+
+
+def test_run_folder_released_after_refusal(tmp_path):
+    first, second = grid(tmp_path, "one"), grid(tmp_path, "two")
+    out = tmp_path / "out"
+    with RunFolder(out, first):
+        pass
+    with pytest.raises(FolderError):
+        with RunFolder(out, second):
+            pass
+    with RunFolder(out, first) as folder:
+        assert folder.run.is_dir()
+
+
+# ---------------------------------------------------------------------------
+# Atomic writes
+# ---------------------------------------------------------------------------
+
+def test_write_atomic(tmp_path):
+    path = write_atomic(tmp_path / "deep" / "summary.csv", "a,b\n")
+    assert path.read_text() == "a,b\n"
+    assert sorted(item.name for item in path.parent.iterdir()) == ["summary.csv"]
+
+
+def test_write_atomic_keeps_old_file_on_failure(tmp_path, monkeypatch):
+    path = write_atomic(tmp_path / "summary.csv", "old\n")
+
+    def broken(*arguments):
+        raise OSError("disk full")
+    monkeypatch.setattr("zapcouple.folders.os.replace", broken)
+    with pytest.raises(OSError, match="disk full"):
+        write_atomic(path, "new\n")
+    assert path.read_text() == "old\n"
+    assert [item.name for item in Path(tmp_path).iterdir()] == ["summary.csv"]

@@ -22,11 +22,15 @@ The subcommands are listed in the following table.
 |---|---|
 | `zapcouple run` | `characterise` at tt, then `bench` on the CI sample |
 | `zapcouple characterise --config tt` | writes `build/lib/tt/zapcouple_tt.lib` and its sample |
-| `zapcouple bench --grid FILE` | runs the cases of a grid file and writes `build/bench/CONFIG/summary.csv` |
+| `zapcouple bench --grid FILE` | runs the cases of a grid file and writes `build/bench/CONFIG/GRID/summary.csv` |
 | `zapcouple bench --signoff` | the same under `signoff`, with its corner, models and cells |
 | `zapcouple check --grid FILE` | the independent checks on the first case of a grid |
 
 Grid files are TOML with the keys `cells`, `lengths_um`, `fractions`, `slews_ps` and `edges`. `tests/cases/ci_sample.toml` is the CI sample and `tests/cases/nand2_1_grid.toml` is the sg13g2_nand2_1 part of the full grid. A user can pass a grid file of its own.
+
+Each bench run writes its summary in a folder named from its configuration and the grid file's name (GRID above), or in the folder given with `--out`. The summary is written to a temporary file and renamed when complete. A folder is held by one run at a time and records the grid that owns it, so a second run of the same folder, or a run of another grid file of the same name, is refused. Every run starts from an empty `run/` folder inside it, which holds the views of each case and one folder for each ngspice worker.
+
+Every command checks its configuration, grid file, Liberty and tools before the first simulation. Only the built configurations are accepted (tt so far). The others are defined and stand in `signoff/pending`.
 
 ## 2 Tools
 
@@ -45,7 +49,15 @@ The Python packages (Jinja2 for the deck, SPEF and Tcl templates, pytest for the
 
 ## 3 Structure
 
-The driver and the receiver are the same cell. The victim wire joins the driver output to the receiver's path pin, and the side inputs are tied so that the path pin controls the output. The aggressor wire is driven by sg13g2_buf_4 and ends at sg13g2_inv_1, and it runs beside the centred coupled share of the victim at minimum Metal2 spacing. Both wires are split into 10 pi segments. The receiver output and the sink output each carry 10 fF.
+The driver and the receiver are the same cell. The victim wire joins the driver output to the receiver's path pin, and the side inputs are tied so that the path pin controls the output. The aggressor wire runs from the aggressor driver to the aggressor sink, beside the centred coupled share of the victim at minimum Metal2 spacing. Both wires are split into pi segments. The receiver output (vout) and the sink output (aout) each carry a fixed load, and the SDC sets the same loads on those ports. The structure values are given in the following table.
+
+| Value | Setting |
+|---|---|
+| Segments per wire | 10 |
+| Receiver output load | 10 fF |
+| Sink output load | 10 fF |
+| Aggressor driver | sg13g2_buf_4 |
+| Aggressor sink | sg13g2_inv_1 |
 
 The built structures are listed below.
 
@@ -71,7 +83,11 @@ Delays and slews use the thresholds of the kit's shipped Liberty header (50 % fo
 | quiet_slew | 20 % to 80 % at the receiver input pin | ps |
 | quiet_path | victim input to the receiver output | ps |
 
-The quiet STA path is held to the quiet_path of ngspice within 10 % on every case of the CI sample. A case whose slews or loads at any cell fall outside the characterised indexes fails.
+The quiet STA path is held to the quiet_path of ngspice within 10 % on every case of the CI sample.
+
+Every case is timed in OpenSTA before ngspice runs. When the input slew or output load of any cell on a path falls outside the characterised indexes, the run fails without simulating anything, prints the pin, the value and the index, and marks the case in the summary (`outside_index`, the number of lookups outside). At coupled fraction 0.5 the longest sg13g2_nand2_1 wire inside the indexes is 1828 um, where the driver and aggressor loads come within 0.1 fF of the 300 fF top of the load index. That case runs with `zapcouple bench --grid tests/cases/longest_inside.toml`, and 1829 um (`tests/cases/just_past_index.toml`) fails.
+
+The transient window of a case ends five slews after the later of its STA arrivals at the receiver pin and at the output, plus 500 ps. It never ends less than 3 ns after the input ramp, which is the window of a short wire. The far end and the output must lie within 1 % of the supply from their final rail at the end of the window, or the run fails.
 
 The crosstalk figures, the other five cells, the ss and ff corners, the drift reports and the planted faults are not built yet. Each stands in `signoff/pending` with its reason.
 
@@ -102,4 +118,4 @@ The repository is laid out as below.
 | `signoff/` | the `signoff` configuration and the pending list |
 | `lib/` | a committed sample of the tt Liberty, rebuilt and compared in CI |
 | `doc/` | the design review |
-| `tests/` | pytest tests, `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere |
+| `tests/` | pytest tests, `tests/cases/` for inputs written here (grids, the Yosys design and the mutant patches of `tests/cases/mutants/`), `tests/fixtures/` for files taken from elsewhere |
