@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import bench, cells, characterise, liberty, structure
 from .configs import ConfigurationError, configuration
-from .folders import FolderError, RunFolder, output_folder
+from .folders import RUN_FOLDER, FolderError, RunFolder, output_folder
 from .kit import Kit, KitError
 from .runner import NGSPICE, NgspiceError, ToolError, require_tools, worker_count
 from .sta import STA, StaError
@@ -76,14 +76,12 @@ def bench_inputs(arguments):
     kit = Kit()
     if arguments.signoff:
         setup = bench.signoff_setup(kit, config, lib.resolve())
+        base = setup.work_dir
     else:
-        setup = bench.standalone_setup(kit, config, lib, Path(arguments.build) / "bench" / config.name)
-    if arguments.out:
-        out = Path(arguments.out)
-    elif arguments.signoff:
-        out = output_folder(setup.work_dir, config.name, arguments.grid)
-    else:
-        out = output_folder(Path(arguments.build) / "bench", config.name, arguments.grid)
+        base = Path(arguments.build) / "bench"
+    out = Path(arguments.out) if arguments.out else output_folder(base, config.name, arguments.grid)
+    if not arguments.signoff:
+        setup = bench.standalone_setup(kit, config, lib, out / RUN_FOLDER)
     return setup, cases, ranges, out
 
 
