@@ -14,7 +14,7 @@ class Configuration:
     shipped_lib: str
     method: str = "trap"
     reltol: float = 1e-3
-    max_step_ps: float = 1.0
+    step_factor: float = 1.0
     built: bool = False
 
     def model_lines(self, kit):
@@ -41,7 +41,7 @@ CONFIGURATIONS = {
         Configuration("tt_hot",    "mos_tt", 1.20, 125.0, "typ_1p20V_25C"),
         Configuration("tt_gear",   "mos_tt", 1.20,  25.0, "typ_1p20V_25C", method="gear"),
         Configuration("tt_reltol", "mos_tt", 1.20,  25.0, "typ_1p20V_25C", reltol=1e-4),
-        Configuration("tt_step",   "mos_tt", 1.20,  25.0, "typ_1p20V_25C", max_step_ps=5.0),
+        Configuration("tt_step",   "mos_tt", 1.20,  25.0, "typ_1p20V_25C", step_factor=5.0),
     ]
 }
 
