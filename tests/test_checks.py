@@ -16,6 +16,7 @@ from zapcouple.checks import (
     path_spice_deck,
     read_deck_ground_caps,
     read_deck_instances,
+    read_deck_parameters,
     read_sdc_loads,
     read_spef,
     read_spef_pins,
@@ -389,6 +390,73 @@ def test_read_deck_ground_caps_missing(tmp_path):
         read_deck_ground_caps(tmp_path / "quiet.sp")
 
 
+# deck parameters
+def test_read_deck_ground_caps_parameters(views, wire):
+    totals = read_deck_ground_caps(views[0])
+    net = structure.network(CASE, wire)
+    for k in range(structure.SEGMENTS + 1):
+        assert totals[f"victim_{k}"] == pytest.approx(net.victim_ground[k], rel=1e-5)
+        assert totals[f"aggr_{k}"] == pytest.approx(net.aggressor_ground[k], rel=1e-5)
+
+
+def test_read_deck_parameters(views, wire):
+    values = read_deck_parameters(views[0])
+    assert values["rseg"] == f"{structure.network(CASE, wire).resistance:.6g}"
+    assert values["cc0"] == "0f"
+    assert values["vfrom"] == "0" and values["vto"] == "1.2"
+
+
+def test_read_deck_ground_caps_unknown_parameter(views):
+    edit(views[0], "cv3 victim_3 0 {cv3}", "cv3 victim_3 0 {cv33}")
+    with pytest.raises(CheckError, match="unknown parameter 'cv33'"):
+        read_deck_ground_caps(views[0])
+
+
+@pytest.mark.parametrize("value", ["3.137", "3.137x", "{cv2}*2", "2*cv2"])
+def test_read_deck_ground_caps_garbled_parameter(views, value):
+    text = views[0].read_text()
+    old = re.search(r"\bcv3=\S+", text).group(0)
+    edit(views[0], old, f"cv3={value}")
+    with pytest.raises(CheckError, match="unreadable"):
+        read_deck_ground_caps(views[0])
+
+
+@pytest.mark.parametrize("line", [".param rseg 13.2", ".param rseg=", ".param", ".param rseg=13.2 =4"])
+def test_read_deck_parameters_unreadable(views, line):
+    old = re.search(r"^\.param rseg=\S+$", views[0].read_text(), re.MULTILINE).group(0)
+    edit(views[0], old, line)
+    with pytest.raises(CheckError, match="unreadable .param line"):
+        read_deck_parameters(views[0])
+
+
+def test_read_deck_parameters_twice(views):
+    old = re.search(r"^\.param rseg=\S+$", views[0].read_text(), re.MULTILINE).group(0)
+    edit(views[0], old, f"{old}\n.param rseg=1")
+    with pytest.raises(CheckError, match="rseg is set twice"):
+        read_deck_parameters(views[0])
+
+
+@pytest.mark.parametrize("load, passed", [(PORT_LOADS["vout"], True), (PORT_LOADS["vout"] * 2, False)])
+def test_deck_connections_load_parameter(kit, views, load, passed):
+    deck = views[0]
+    edit(deck, load_line(deck, "vout"), f".param cload={load:g}f\ncvout vout 0 {{cload}}")
+    outcome = deck_connections(kit, CASE, *views)
+    assert outcome.passed is passed, outcome.detail
+
+
+def test_deck_connections_load_unknown_parameter(kit, views):
+    edit(views[0], load_line(views[0], "vout"), "cvout vout 0 'cload'")
+    with pytest.raises(CheckError, match="unknown parameter 'cload'"):
+        deck_connections(kit, CASE, *views)
+
+
+def test_read_deck_continuation_line(views):
+    line = load_line(views[0], "vout")
+    edit(views[0], line, "cvout vout 0\n+ 10f")
+    with pytest.raises(CheckError, match="continuation"):
+        read_deck_ground_caps(views[0])
+
+
 def test_read_verilog_pins(views):
     pins = read_verilog_pins(views[1])
     assert pins[("receiver", "A")] == "victim"
@@ -448,6 +516,14 @@ def test_read_deck_instances_node_count(kit, views, change):
     fields = fields[:2] + fields[3:] if change == "drop" else fields[:2] + ["vss"] + fields[2:]
     edit(deck, line, " ".join(fields))
     with pytest.raises(CheckError, match="xreceiver"):
+        read_deck_instances(deck, kit)
+
+
+def test_read_deck_instances_parameter_node(kit, views):
+    deck = views[0]
+    line = instance_line(deck, "xreceiver")
+    edit(deck, line, line.replace(f"victim_{structure.SEGMENTS}", "{far}"))
+    with pytest.raises(CheckError, match="unreadable node"):
         read_deck_instances(deck, kit)
 
 
@@ -519,7 +595,7 @@ def test_path_deck_includes_kept(rewritten):
 def test_path_deck_control(rewritten):
     block = rewritten.split(".control\n", 1)[1].split(".endc\n", 1)[0].splitlines()
     assert block[0] == "set num_threads=1"
-    assert block[1] == "tran 1.0p 3166.5p"
+    assert block[1] == "tran 1p 3166.5p"
     assert block[2:] == [f"meas tran {measure}" for measure in MEASURES]
     check_deck(Deck("path_spice", rewritten))
 
@@ -543,3 +619,10 @@ def test_run_all_ci_sample(kit, tt_liberty, tmp_path, request):
         "spef_totals", "deck_connections", "path_spice_quiet_delay", "path_spice_quiet_slew"]
     failed = [outcome.line() for outcome in outcomes if not outcome.passed]
     assert not failed, "\n".join(failed)
+
+    # the write_path_spice deck runs at the step and window of the bench deck
+    quiet = tmp_path / "work" / "cases" / case.name / "quiet.sp"
+    written = list((tmp_path / "work" / "path_spice" / case.name / "run").glob(f"worker-*/path_spice_{case.name}.sp"))
+    assert len(written) == 1
+    tran = [re.findall(r"^tran \S+ \S+$", path.read_text(), re.MULTILINE) for path in (quiet, written[0])]
+    assert tran[0] == tran[1] == ["tran 5p 3166.67p"]

@@ -282,15 +282,16 @@ def test_spef_totals_and_ends(spef_text):
 def deck_text(kit, tmp_path, edge):
     text, names = write_deck(kit, case(edge), WIRE, THRESHOLDS, tmp_path / "quiet.sp",
                              "* models", "* options", "cells.spice", VDD)
-    assert names == ["quiet_delay", "quiet_slew", "quiet_path", "settle_far", "settle_out"]
+    assert names == ["quiet_delay_0", "quiet_slew_0", "quiet_path_0", "settle_far_0", "settle_out_0"]
     assert (tmp_path / "quiet.sp").read_text() == text
     return text
 
 
 def measures(text):
+    # a single-case deck is case 0
     found = {}
     for line in text.splitlines():
-        match = re.match(r"meas tran (\w+) (.*)$", line)
+        match = re.match(r"meas tran (\w+)_0 (.*)$", line)
         if match:
             found[match.group(1)] = match.group(2)
     return found
@@ -358,9 +359,14 @@ def test_deck_ramp_from_thresholds(kit, tmp_path, edge):
     # thresholds span 80 % of the swing here, not 60 %
     text = deck_text(kit, tmp_path, edge)
     source = re.search(r"^vvin vin 0 pwl\((.*)\)$", text, re.MULTILINE).group(1).split()
+    assert source == ["0", "{vfrom}", "{tstart}", "{vfrom}", "{tend}", "{vto}"]
     end = START_PS + case(edge).slew_ps / THRESHOLDS.ramp_share
     assert THRESHOLDS.ramp_share == pytest.approx(0.8)
-    assert source[-2] == f"{end:.6g}p"
+    assert f".param tstart={START_PS:g}p" in text.splitlines()
+    assert f".param tend={end:.6g}p" in text.splitlines()
+    low, high = ("0", f"{VDD:g}") if edge == "rise" else (f"{VDD:g}", "0")
+    assert f".param vfrom={low}" in text.splitlines()
+    assert f".param vto={high}" in text.splitlines()
 
 
 # ---------------------------------------------------------------------------

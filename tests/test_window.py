@@ -76,9 +76,9 @@ def test_window_without_points():
 def test_deck_takes_window(kit, tmp_path):
     text, _ = write_deck(kit, case(), WIRE, THRESHOLDS, tmp_path / "quiet.sp", "* models", "* options",
                          "cells.spice", VDD, stop_ps=9876.5)
-    assert re.search(r"^tran 1\.0p 9876\.5p$", text, re.MULTILINE)
-    assert f"settle_far find v(victim_{SEGMENTS}) at=9876.5p" in text
-    assert "settle_out find v(vout) at=9876.5p" in text
+    assert re.search(r"^tran 1p 9876\.5p$", text, re.MULTILINE)
+    assert f"settle_far_0 find v(victim_{SEGMENTS}) at=9876.5p" in text
+    assert "settle_out_0 find v(vout) at=9876.5p" in text
 
 
 def test_deck_window_before_ramp_end(kit, tmp_path):

@@ -9,9 +9,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import liberty as liberty_file
-from . import structure
+from . import steps, structure
 from .folders import write_atomic
-from .runner import Deck, run_decks
+from .runner import Deck, NgspiceError, run_decks, worker_count
 from .sta import check_indexes, point, quiet_paths
 
 QUIET_PATH_LIMIT_PCT = 10.0
@@ -48,6 +48,7 @@ class CaseResult:
     index_faults: list = field(default_factory=list)
     folder: Path = None
     stop_ps: float = None
+    step_ps: float = None
 
     @property
     def path_error_pct(self):
@@ -115,7 +116,8 @@ def time_case(setup, case, folder, ranges):
         "quiet_path": output.arrival_ps,
     }
     stop = structure.window_stop_ps(case, setup.thresholds, [receiver_pin, output])
-    return figures, sorted(set(faults)), stop
+    step = structure.step_ps(case, [receiver_pin, output], setup.configuration.step_factor)
+    return figures, sorted(set(faults)), stop, step
 
 
 def prepare_cases(setup, cases, ranges=None):
@@ -124,8 +126,8 @@ def prepare_cases(setup, cases, ranges=None):
     results = []
     for case in cases:
         folder = write_views(setup, case)
-        sta, faults, stop = time_case(setup, case, folder, ranges)
-        results.append(CaseResult(case, {}, sta, faults, folder, stop))
+        sta, faults, stop, step = time_case(setup, case, folder, ranges)
+        results.append(CaseResult(case, {}, sta, faults, folder, stop, step))
     return results
 
 
@@ -141,37 +143,221 @@ def index_report(results):
 # Simulation
 # ---------------------------------------------------------------------------
 
-def write_quiet_deck(setup, result):
-    case = result.case
-    text, names = structure.write_deck(
-        setup.kit, case, setup.wire, setup.thresholds, result.folder / "quiet.sp", setup.model_lines,
-        setup.configuration.option_line(), setup.netlist, setup.vdd,
-        max_step_ps=setup.configuration.max_step_ps, stop_ps=result.stop_ps)
-    return Deck(f"quiet_{case.name}", text, names)
+def write_quiet_deck(setup, result, index):
+    """The case's own deck in its folder, at its rule step, as it runs in a looped deck."""
+    structure.write_deck(
+        setup.kit, result.case, setup.wire, setup.thresholds, result.folder / "quiet.sp",
+        setup.model_lines, setup.configuration.option_line(), setup.netlist, setup.vdd,
+        step_ps=result.step_ps, stop_ps=result.stop_ps, index=index)
 
 
-def simulate_cases(setup, results, executor=None, workers=None, progress=True):
+def deck_groups(results, count, step_ps=None):
+    """Case indices of each deck, at most count decks a cell, balanced by the steps they take."""
+    if count < 1:
+        raise ValueError(f"{count} decks a cell is not a count")
+    cells = {}
+    for index, result in enumerate(results):
+        cells.setdefault(result.case.cell, []).append(index)
+
+    groups = []
+    for indices in cells.values():
+        slots = [[] for _ in range(min(count, len(indices)))]
+        loads = [0.0] * len(slots)
+        cost = {index: results[index].stop_ps / (step_ps or results[index].step_ps) for index in indices}
+        for index in sorted(indices, key=lambda index: (-cost[index], index)):
+            slot = loads.index(min(loads))
+            slots[slot].append(index)
+            loads[slot] += cost[index]
+        groups += [sorted(slot) for slot in slots]
+    return groups
+
+
+def quiet_decks(setup, results, groups, label, step_ps=None):
+    """One deck a group; step_ps replaces the rule step of every case when given."""
+    decks, plans = [], {}
+    for number, indices in enumerate(groups):
+        runs = [structure.DeckRun(index, results[index].case, step_ps or results[index].step_ps,
+                                  results[index].stop_ps) for index in indices]
+        text, names = structure.deck_text(
+            setup.kit, runs, setup.wire, setup.thresholds, setup.model_lines,
+            setup.configuration.option_line(), setup.netlist, setup.vdd)
+        name = f"{label}_{runs[0].case.cell}_{number}"
+        decks.append(Deck(name, text, names))
+        plans[name] = runs
+    return decks, plans
+
+
+def case_measures(plans, simulated):
+    """Deck measures back to their cases: case index -> measure -> value (SI)."""
+    found = {}
+    for name, runs in plans.items():
+        if name not in simulated:
+            raise BenchError(f"deck {name} has no result")
+        for run in runs:
+            try:
+                found[run.index] = structure.run_measures(run, simulated[name].measures)
+            except KeyError as error:
+                raise BenchError(f"deck {name}: {error.args[0]}") from None
+    return found
+
+
+@dataclass
+class QuietRun:
+    label: str
+    measures: dict          # case index -> measure -> value (SI)
+    user_seconds: float
+    processes: int
+
+
+def run_quiet(setup, results, label, workers=None, executor=None, progress=True, step_ps=None,
+              looped=True):
+    """Every case of results in ngspice, looped in few decks or one process a case."""
+    count = workers or worker_count()
+    groups = deck_groups(results, count, step_ps) if looped else [[index] for index in range(len(results))]
+    decks, plans = quiet_decks(setup, results, groups, label, step_ps)
+    try:
+        simulated = run_decks(decks, setup.work_dir / "spice", setup.kit, workers=workers,
+                              executor=executor, progress=progress, label=label)
+    except NgspiceError as error:
+        held = plans.get(Path(error.deck).stem) if error.deck else None
+        if not held:
+            raise
+        raise BenchError(f"{error}; that deck holds cases "
+                         + ", ".join(f"{run.index} ({run.case.name})" for run in held)) from None
+    found = case_measures(plans, simulated)
+    missing = [results[index].case.name for index in range(len(results)) if index not in found]
+    if missing:
+        raise BenchError(f"{label}: no deck held {', '.join(missing)}")
+    seconds = sum(result.user_seconds for result in simulated.values())
+    return QuietRun(label, found, seconds, len(decks))
+
+
+def unsettled(setup, results, run):
+    faults = []
+    for index, result in enumerate(results):
+        faults += [f"{result.case.name} ({run.label}): {fault}"
+                   for fault in structure.settle_faults(result.case, run.measures[index], setup.vdd)]
+    return faults
+
+
+def figures_ps(measures):
+    return {name: measures[name] * 1e12 for name in FIGURES}
+
+
+def refuse_outside(results):
     outside = index_report(results)
     if outside:
         raise BenchError("outside the characterised indexes, so nothing was simulated: " + "; ".join(outside))
-    decks = [write_quiet_deck(setup, result) for result in results]
-    simulated = run_decks(decks, setup.work_dir / "spice", setup.kit, workers=workers,
-                          executor=executor, progress=progress, label="quiet")
 
-    unsettled = []
-    for result in results:
-        measures = simulated[f"quiet_{result.case.name}"].measures
-        result.spice = {name: measures[name] * 1e12 for name in FIGURES}
-        unsettled += [f"{result.case.name}: {fault}"
-                      for fault in structure.settle_faults(result.case, measures, setup.vdd)]
-    if unsettled:
-        raise BenchError("the window is too short: " + "; ".join(unsettled))
+
+def simulate_cases(setup, results, executor=None, workers=None, progress=True):
+    refuse_outside(results)
+    for index, result in enumerate(results):
+        write_quiet_deck(setup, result, index)
+    run = run_quiet(setup, results, "quiet", workers=workers, executor=executor, progress=progress)
+
+    for index, result in enumerate(results):
+        result.spice = figures_ps(run.measures[index])
+    faults = unsettled(setup, results, run)
+    if faults:
+        raise BenchError("the window is too short: " + "; ".join(faults))
     return results
 
 
 def run_cases(setup, cases, executor=None, workers=None, progress=True):
     results = prepare_cases(setup, cases)
     return simulate_cases(setup, results, executor=executor, workers=workers, progress=progress)
+
+
+# ---------------------------------------------------------------------------
+# Step study
+# ---------------------------------------------------------------------------
+
+@dataclass
+class StudyCase:
+    case: object
+    step_ps: float              # rule step of the case
+    rule: dict                  # figure -> ps at the rule step, looped
+    reference: dict             # figure -> ps at the reference step, looped
+    deviations: list            # steps.Deviation of each figure, rule against reference
+    singles: dict = field(default_factory=dict)     # run label -> figures, one process a case
+
+    @property
+    def agrees(self):
+        return all(entry.agrees for entry in self.deviations)
+
+
+@dataclass
+class Study:
+    cases: list
+    seconds: dict               # run label -> core-seconds, the sum of ngspice user time
+    processes: dict             # run label -> ngspice processes
+
+    @property
+    def agrees(self):
+        return all(entry.agrees for entry in self.cases)
+
+    def per_case(self, label):
+        return self.seconds[label] / len(self.cases)
+
+    def worst(self, figure=None):
+        """(case, deviation) using the largest share of its allowance, over one figure or all."""
+        pairs = [(entry, deviation) for entry in self.cases for deviation in entry.deviations
+                 if figure in (None, deviation.name)]
+        chosen = steps.worst([deviation for _, deviation in pairs])
+        return next(pair for pair in pairs if pair[1] is chosen)
+
+    def lines(self):
+        header = (f"{'case':<40} {'step':>6} {'figure':<12} {'rule':>10} {'reference':>10} "
+                  f"{'ps':>8} {'%':>8} {'share':>6}")
+        out = [header, "-" * len(header)]
+        for entry in self.cases:
+            for deviation in entry.deviations:
+                out.append(f"{entry.case.name:<40} {entry.step_ps:6.3g} {deviation.name:<12} "
+                           f"{deviation.value_ps:10.4f} {deviation.reference_ps:10.4f} "
+                           f"{deviation.change_ps:+8.4f} {deviation.change_pct:+8.4f} {deviation.share:6.3f}")
+        for figure in FIGURES:
+            entry, deviation = self.worst(figure)
+            out.append(f"worst {figure}: {entry.case.name}, {deviation.line()}")
+        for label in self.seconds:
+            out.append(f"{label}: {self.seconds[label]:.2f} core-s in {self.processes[label]} processes, "
+                       f"{self.per_case(label):.3f} core-s a case")
+        return out
+
+
+def single_label(step):
+    return f"single_{step:g}ps".replace(".", "p")
+
+
+def structure_study(setup, cases, workers=None, singles=(), executor=None, progress=True):
+    """Rule step against the reference step, both looped, in the window of each case.
+
+    singles names fixed steps at which every case also runs in a process of its own,
+    which gives the cost of the old way in the same run.
+    """
+    results = prepare_cases(setup, cases)
+    refuse_outside(results)
+    for index, result in enumerate(results):
+        write_quiet_deck(setup, result, index)
+
+    options = {"workers": workers, "executor": executor, "progress": progress}
+    runs = [run_quiet(setup, results, "rule", **options),
+            run_quiet(setup, results, "reference", step_ps=steps.REFERENCE_STEP_PS, **options)]
+    for step in singles:
+        runs.append(run_quiet(setup, results, single_label(step), step_ps=step, looped=False, **options))
+    faults = [fault for run in runs for fault in unsettled(setup, results, run)]
+    if faults:
+        raise BenchError("the window is too short: " + "; ".join(faults))
+
+    rule, reference = runs[0], runs[1]
+    entries = []
+    for index, result in enumerate(results):
+        values, references = figures_ps(rule.measures[index]), figures_ps(reference.measures[index])
+        entries.append(StudyCase(
+            result.case, result.step_ps, values, references, steps.compare(values, references),
+            {run.label: figures_ps(run.measures[index]) for run in runs[2:]}))
+    return Study(entries, {run.label: run.user_seconds for run in runs},
+                 {run.label: run.processes for run in runs})
 
 
 # ---------------------------------------------------------------------------

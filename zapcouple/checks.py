@@ -159,8 +159,7 @@ def read_verilog_cells(path):
 
 
 def read_deck_cells(path):
-    return {fields[0][1:]: fields[-1] for fields in map(str.split, Path(path).read_text().splitlines())
-            if fields and fields[0].lower().startswith("x")}
+    return {fields[0][1:]: fields[-1] for _, fields in deck_lines(path) if fields[0].lower().startswith("x")}
 
 
 def read_spef_pins(path):
@@ -219,15 +218,16 @@ def _ladder_order(resistors, start, net):
 def read_deck_instances(path, kit):
     """(instance, pin) -> deck node from the x lines of a deck, by the kit's port order."""
     pins = {}
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if not fields or not fields[0].lower().startswith("x"):
+    for number, fields in deck_lines(path):
+        if not fields[0].lower().startswith("x"):
             continue
         instance, cell, nodes = fields[0][1:], fields[-1], fields[1:-1]
         ports = kit.subckt_ports(cell)
         if len(ports) != len(nodes):
-            raise CheckError(f"{path}: instance {fields[0]} has {len(nodes)} nodes for {len(ports)} ports")
+            raise CheckError(f"{path}:{number}: instance {fields[0]} has {len(nodes)} nodes for {len(ports)} ports")
         for port, node in zip(ports, nodes):
+            if "=" in node or node.startswith(("{", "'")):
+                raise CheckError(f"{path}:{number}: instance {fields[0]} has an unreadable node '{node}'")
             pins[(instance, port)] = node
     if not pins:
         raise CheckError(f"{path}: no instance line")
@@ -273,33 +273,78 @@ def read_sdc_loads(path):
 
 CAPACITOR_VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([fp])f?", re.IGNORECASE)
 SCALE_FF = {"f": 1.0, "p": 1000.0}
+PARAMETER = re.compile(r"\s*(\w+)\s*=\s*([^\s=]+)")
+REFERENCE = re.compile(r"\{(\w+)\}|'(\w+)'")
+
+
+def deck_lines(path):
+    """(line number, fields) of the top-level lines of a deck, past its title."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"deck {path} does not exist")
+    block = None
+    lines = []
+    # the first line of a deck is its title
+    for number, line in enumerate(path.read_text().splitlines()[1:], 2):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].startswith("+"):
+            raise CheckError(f"{path}:{number}: continuation lines are not read here")
+        keyword = fields[0].lower()
+        if keyword in (".control", ".subckt"):
+            block = keyword
+        elif keyword in (".endc", ".ends"):
+            block = None
+        elif not block:
+            lines.append((number, fields))
+    return lines
+
+
+def read_deck_parameters(path):
+    """Name -> value text of the .param lines of a deck."""
+    values = {}
+    for number, fields in deck_lines(path):
+        if fields[0].lower() != ".param":
+            continue
+        text = " ".join(fields[1:]).lower()
+        found = PARAMETER.findall(text)
+        if not found or "".join(PARAMETER.sub("", text).split()):
+            raise CheckError(f"{path}:{number}: unreadable .param line '{' '.join(fields)}'")
+        for name, value in found:
+            if name in values:
+                raise CheckError(f"{path}:{number}: parameter {name} is set twice")
+            values[name] = value
+    return values
+
+
+def deck_value(text, parameters, path, number):
+    """A value field, or the .param that it names."""
+    named = REFERENCE.fullmatch(text)
+    if not named:
+        return text
+    name = named.group(1) or named.group(2)
+    if name not in parameters:
+        raise CheckError(f"{path}:{number}: unknown parameter '{name}'")
+    return parameters[name]
 
 
 def read_deck_ground_caps(path):
     """Node -> total capacitance to ground (fF) of the top-level capacitors of a deck."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"deck {path} does not exist")
+    parameters = read_deck_parameters(path)
     totals = {}
-    block = None
-    # the first line of a deck is its title
-    for number, line in enumerate(path.read_text().splitlines()[1:], 2):
-        fields = line.lower().split()
-        if not fields:
-            continue
-        if fields[0] in (".control", ".subckt"):
-            block = fields[0]
-        elif fields[0] in (".endc", ".ends"):
-            block = None
-        if block or not fields[0].startswith("c"):
+    for number, line in deck_lines(path):
+        fields = [field.lower() for field in line]
+        if not fields[0].startswith("c"):
             continue
         if len(fields) != 4:
-            raise CheckError(f"{path}:{number}: unreadable capacitor line '{line.strip()}'")
+            raise CheckError(f"{path}:{number}: unreadable capacitor line '{' '.join(fields)}'")
         if "0" not in fields[1:3]:
             continue
-        value = CAPACITOR_VALUE.fullmatch(fields[3])
+        text = deck_value(fields[3], parameters, path, number)
+        value = CAPACITOR_VALUE.fullmatch(text)
         if not value:
-            raise CheckError(f"{path}:{number}: unreadable capacitor value '{fields[3]}'")
+            raise CheckError(f"{path}:{number}: unreadable capacitor value '{text}'")
         node = fields[2] if fields[1] == "0" else fields[1]
         totals[node] = totals.get(node, 0.0) + float(value.group(1)) * SCALE_FF[value.group(2)]
     return totals
@@ -382,13 +427,13 @@ def path_spice_deck(text, lines, step_ps, stop_ps, end_load_ff):
     # write_path_spice leaves out the set_load of the end port, which moves the receiver pin
     # slew by 6 % on a 100 um wire, so the SDC load is placed at vout here.
     out.append(f"cendload vout 0 {end_load_ff:g}f")
-    out += [".control", "set num_threads=1", f"tran {step_ps}p {stop_ps}p"]
+    out += [".control", "set num_threads=1", f"tran {step_ps:.6g}p {stop_ps:.6g}p"]
     out += [f"meas tran {line}" for line in lines]
     out += [".endc", ".end"]
     return "\n".join(out) + "\n"
 
 
-def path_spice(setup, case, bench_figures, stop_ps):
+def path_spice(setup, case, bench_figures, stop_ps, step_ps):
     folder = setup.work_dir / "path_spice" / case.name
     folder.mkdir(parents=True, exist_ok=True)
     structure.write_verilog(case, folder / "structure.v")
@@ -419,7 +464,7 @@ def path_spice(setup, case, bench_figures, stop_ps):
         measures.slew("quiet_slew", pin, case.pin_edge, thresholds, vdd),
     ]
     deck = Deck(f"path_spice_{case.name}",
-                path_spice_deck(text, lines, setup.configuration.max_step_ps, stop_ps,
+                path_spice_deck(text, lines, step_ps, stop_ps,
                                 structure.RECEIVER_LOAD_FF),
                 ["quiet_delay", "quiet_slew"])
     result = run_decks([deck], folder / "run", setup.kit, workers=1, progress=False)[deck.name]
@@ -446,5 +491,5 @@ def run_all(setup, case):
                 deck_connections(setup.kit, case, result.folder / "quiet.sp",
                                  result.folder / "structure.v", result.folder / "structure.spef",
                                  result.folder / "structure.sdc")]
-    outcomes += path_spice(setup, case, result.spice, result.stop_ps)
+    outcomes += path_spice(setup, case, result.spice, result.stop_ps, result.step_ps)
     return outcomes

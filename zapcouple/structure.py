@@ -286,33 +286,141 @@ def settle_limit_v(vdd):
     return SETTLE_SHARE * vdd
 
 
-def write_deck(kit, case, wire, thresholds, path, model_lines, option_line, netlist, vdd,
-               max_step_ps=1.0, aggressor="low", segments=SEGMENTS, stop_ps=None):
+# ---------------------------------------------------------------------------
+# Step rule
+# ---------------------------------------------------------------------------
+
+# The fastest transition of a case is the least of its input slew and the STA
+# slews at the receiver pin and the output. The ceiling is held at 6 ps because the
+# pin slew of a 100 um wire at a 200 ps input used half its allowance at 8 ps. The
+# floor is the 1 ps at which every case ran before, so no case costs more than that.
+STEPS_PER_TRANSITION = 8.0
+STEP_FLOOR_PS        = 1.0
+STEP_CEILING_PS      = 6.0
+
+
+def step_ps(case, points, factor=1.0):
+    """Maximum step of a case from its fastest transition, times the configuration's factor."""
+    transitions = [case.slew_ps] + [entry.slew_ps for entry in points]
+    if not points or not all(_number(value) and value > 0 for value in transitions):
+        raise ValueError(f"{case.name}: transitions {transitions} cannot size the step")
+    if not _number(factor) or factor <= 0:
+        raise ValueError(f"{case.name}: step factor {factor!r} is not a positive number")
+    rule = min(max(min(transitions) / STEPS_PER_TRANSITION, STEP_FLOOR_PS), STEP_CEILING_PS)
+    return rule * factor
+
+
+# ---------------------------------------------------------------------------
+# Looped decks
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class DeckRun:
+    """One case of a deck, with its index in the run, its maximum step and its window end."""
+    index: int
+    case: Case
+    step_ps: float
+    stop_ps: float
+
+
+def deck_parameters(case, wire, thresholds, vdd, segments=SEGMENTS):
+    """Wire, coupling, source level and ramp values of a case, as the deck states them."""
     net = network(case, wire, segments)
-    ramp_ps = case.slew_ps / thresholds.ramp_share
-    start = START_PS
-    stop = quiet_stop_ps(case, thresholds) if stop_ps is None else stop_ps
-    if stop <= start + ramp_ps:
-        raise ValueError(f"{case.name}: window of {stop:g} ps ends before the input ramp does")
     rise = case.edge == "rise"
-    low, high = (0.0, vdd) if rise else (vdd, 0.0)
+    values = {"rseg": f"{net.resistance:.6g}"}
+    for prefix, column in (("cv", net.victim_ground), ("ca", net.aggressor_ground), ("cc", net.coupling)):
+        values.update({f"{prefix}{k}": f"{value:.6g}f" for k, value in enumerate(column)})
+    values["vfrom"] = f"{0.0 if rise else vdd:g}"
+    values["vto"] = f"{vdd if rise else 0.0:g}"
+    values["tstart"] = f"{START_PS:.6g}p"
+    values["tend"] = f"{START_PS + case.slew_ps / thresholds.ramp_share:.6g}p"
+    return values
+
+
+def parameter_groups(values):
+    # one .param line a quantity, the nodes of a wire together
+    groups = {}
+    for name, value in values.items():
+        groups.setdefault(name.rstrip("0123456789"), []).append(f"{name}={value}")
+    return list(groups.values())
+
+
+def deck_measures(run, thresholds, vdd, segments=SEGMENTS):
+    """Measure lines of one case, their names tagged with its index."""
+    case, tag = run.case, f"_{run.index}"
     far = node_name("victim", segments)
+    stop = f"{run.stop_ps:.6g}p"
     lines = [
-        measures.delay("quiet_delay", "vin", case.edge, far, case.pin_edge, thresholds, vdd),
-        measures.slew("quiet_slew", far, case.pin_edge, thresholds, vdd),
-        measures.delay("quiet_path", "vin", case.edge, "vout", case.output_edge, thresholds, vdd),
-        f"settle_far find v({far}) at={stop:.6g}p",
-        f"settle_out find v(vout) at={stop:.6g}p",
+        measures.delay(f"quiet_delay{tag}", "vin", case.edge, far, case.pin_edge, thresholds, vdd),
+        measures.slew(f"quiet_slew{tag}", far, case.pin_edge, thresholds, vdd),
+        measures.delay(f"quiet_path{tag}", "vin", case.edge, "vout", case.output_edge, thresholds, vdd),
+        f"settle_far{tag} find v({far}) at={stop}",
+        f"settle_out{tag} find v(vout) at={stop}",
     ]
+    return lines, [name + tag for name in DECK_MEASURES]
+
+
+def deck_text(kit, runs, wire, thresholds, model_lines, option_line, netlist, vdd, segments=SEGMENTS):
+    """Deck of one or more cases of a cell.
+
+    The netlist holds the values of the first case as .param lines. Each later case
+    restates every value with alterparam and resets before its own tran, so a deck
+    of one case is the single-case deck of that case.
+    """
+    if not runs:
+        raise ValueError("a deck needs at least one case")
+    cells = {run.case.cell for run in runs}
+    if len(cells) != 1:
+        raise ValueError(f"one deck holds one cell, not {', '.join(sorted(cells))}")
+    indices = [run.index for run in runs]
+    if len(set(indices)) != len(indices):
+        raise ValueError(f"case indices {indices} repeat within a deck")
+
+    blocks = []
+    names = []
+    for run in runs:
+        ramp_end = START_PS + run.case.slew_ps / thresholds.ramp_share
+        if run.stop_ps <= ramp_end:
+            raise ValueError(f"{run.case.name}: window of {run.stop_ps:g} ps ends before the input ramp does")
+        if not _number(run.step_ps) or run.step_ps <= 0:
+            raise ValueError(f"{run.case.name}: step {run.step_ps!r} ps is not a positive number")
+        lines, tagged = deck_measures(run, thresholds, vdd, segments)
+        blocks.append({
+            "index": run.index, "name": run.case.name,
+            "parameters": deck_parameters(run.case, wire, thresholds, vdd, segments),
+            "step": f"{run.step_ps:.6g}p", "stop": f"{run.stop_ps:.6g}p", "measures": lines,
+        })
+        names += tagged
+
+    first = runs[0].case
     text = TEMPLATES.get_template("structure.sp.j2").render(
-        case=case, model_lines=model_lines, option_line=option_line, netlist=netlist,
-        vdd=f"{vdd:g}", instances=deck_instances(kit, case), network=net,
-        victim_source=f"pwl(0 {low:g} {start:g}p {low:g} {start + ramp_ps:.6g}p {high:g})",
-        aggressor_source="0" if aggressor == "low" else aggressor,
-        receiver_load_ff=RECEIVER_LOAD_FF, sink_load_ff=SINK_LOAD_FF,
-        step_ps=max_step_ps, stop_ps=stop, measures=lines)
+        title=first.name if len(runs) == 1 else f"{first.cell}, {len(runs)} cases",
+        model_lines=model_lines, option_line=option_line, netlist=netlist, vdd=f"{vdd:g}",
+        instances=deck_instances(kit, first), segments=segments,
+        parameters=parameter_groups(blocks[0]["parameters"]), first_index=runs[0].index,
+        receiver_load_ff=RECEIVER_LOAD_FF, sink_load_ff=SINK_LOAD_FF, blocks=blocks)
+    return text, names
+
+
+def write_deck(kit, case, wire, thresholds, path, model_lines, option_line, netlist, vdd,
+               step_ps=1.0, stop_ps=None, index=0, segments=SEGMENTS):
+    """Single-case deck of a case, as it stands in a looped deck."""
+    stop = quiet_stop_ps(case, thresholds) if stop_ps is None else stop_ps
+    run = DeckRun(index, case, step_ps, stop)
+    text, names = deck_text(kit, [run], wire, thresholds, model_lines, option_line, netlist, vdd, segments)
     Path(path).write_text(text)
-    return text, list(DECK_MEASURES)
+    return text, names
+
+
+def run_measures(run, measures):
+    """Measures of one case of a deck, under their plain names."""
+    values = {}
+    for name in DECK_MEASURES:
+        tagged = f"{name}_{run.index}"
+        if tagged not in measures:
+            raise KeyError(f"{run.case.name}: {tagged} was not measured")
+        values[name] = measures[tagged]
+    return values
 
 
 def settle_faults(case, values, vdd):
