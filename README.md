@@ -91,22 +91,44 @@ The transient window of a case ends five slews after the later of its STA arriva
 
 The crosstalk figures, the other five cells, the ss and ff corners, the drift reports and the planted faults are not built yet. Each stands in `signoff/pending` with its reason.
 
-## 5 Results
+## 5 Simulation
+
+The cases of a run are simulated in a few looped ngspice decks. The cases of one cell are shared among at most as many decks as there are workers, balanced by the number of steps that each case takes. A deck states the wire, coupling, source level and ramp values of its first case as `.param` lines. Every later case restates all of them with `alterparam`, is reset and runs its own transient. Measure names carry the index of the case in the run (`quiet_delay_3`), so every name is unique within a deck and each result is mapped back to its case. Coupling capacitors are written at every node, at zero value where no coupled span falls, so that the decks of one cell share one netlist.
+
+Each case folder also holds `quiet.sp`, the deck of that case alone, written by the same function with that case's values. It runs on its own and is the deck that the independent checks read. Those checks resolve a capacitor value given as a `.param` name, and an unknown name fails.
+
+The maximum step of a case is set from its fastest transition, which is the least of its input slew and the STA slews at the receiver pin and the output. The rule is given in the following table.
+
+| Value | Setting |
+|---|---|
+| Steps per fastest transition | 8 |
+| Floor | 1 ps |
+| Ceiling | 6 ps |
+
+The step of the rule is multiplied by the step factor of the configuration, which is 5 for tt_step and 1 for every other. The write_path_spice deck of `zapcouple check` runs at the step and in the window of the bench deck of its case.
+
+`bench.structure_study` runs every case at the rule and at the 0.5 ps reference step, both looped and in the same window. Every figure must lie within 0.2 % or 0.5 ps of the reference, whichever is larger.
+
+## 6 Results
 
 The results below come from the runs named in each row, on this kit at tt. The `signoff` figures are read from its `report.json`.
 
 | Figure | Value | Run |
 |---|---|---|
-| Worst quiet path error, CI sample (2 cases) | 1.55 % (300 um, 0.5, 40 ps, fall) | `zapcouple run` |
-| Worst quiet path error, sg13g2_nand2_1 grid (24 cases) | 3.72 % (100 um, 0.5, 40 ps, fall) | `zapcouple bench --grid tests/cases/nand2_1_grid.toml` |
+| Worst quiet path error, CI sample (2 cases) | 1.53 % (300 um, 0.5, 40 ps, fall) | `zapcouple bench --grid tests/cases/ci_sample.toml` |
+| Worst quiet path error, sg13g2_nand2_1 grid (24 cases) | 3.69 % (100 um, 0.5, 40 ps, fall) | `zapcouple bench --grid tests/cases/nand2_1_grid.toml` |
 | Worst arc error against fresh ngspice runs | 2.67 % (sg13g2_nand2_1 A to Y fall slew, between grid points) | `signoff run signoff/zapcouple.toml` |
 | Kit median error of the library | 6.21 % (at most 25 %) | `signoff run signoff/zapcouple.toml` |
-| quiet_delay against the write_path_spice deck | 244.04 ps and 245.55 ps | `zapcouple check` |
-| quiet_slew against the write_path_spice deck | 300.77 ps and 299.95 ps | `zapcouple check` |
+| quiet_delay against the write_path_spice deck | 243.99 ps and 245.49 ps | `zapcouple check` |
+| quiet_slew against the write_path_spice deck | 300.78 ps and 299.97 ps | `zapcouple check` |
+| Worst quiet_delay at the rule against 0.5 ps, grid | -0.066 ps, 0.13 of its allowance (300 um, 1.0, 40 ps, fall) | `bench.structure_study`, 4 workers |
+| Worst quiet_slew at the rule against 0.5 ps, grid | +0.121 ps, 0.24 of its allowance (100 um, 0.5, 200 ps, fall) | `bench.structure_study`, 4 workers |
+| Worst quiet_path at the rule against 0.5 ps, grid | -0.080 ps, 0.12 of its allowance (300 um, 0.5, 40 ps, fall) | `bench.structure_study`, 4 workers |
+| ngspice core-seconds a case, one process at 1 ps against the rule looped | 1.49 to 1.60 s against 0.35 to 0.36 s (4.2 to 4.6 times, two runs) | `bench.structure_study`, 4 workers |
 
 OpenSTA's `write_path_spice` leaves out the load that the SDC sets on the end port, so the check places that load at `vout` in the written deck. Without it the receiver pin slew of the 100 um case is 6 % slow.
 
-## 6 Layout
+## 7 Layout
 
 The repository is laid out as below.
 
