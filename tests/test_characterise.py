@@ -2,6 +2,7 @@
 # test_characterise.py : index grids, deck measures and table collection
 # ---------------------------------------------------------------------------
 
+import math
 import re
 from pathlib import Path
 
@@ -13,7 +14,6 @@ from zapcouple.characterise import (
     dut_nodes,
     geometric,
     load_index_ff,
-    max_step,
     output_edges,
     point_measures,
     slew_index_ps,
@@ -23,6 +23,7 @@ from zapcouple.kit import parse_thresholds
 from zapcouple.runner import Deck, DeckResult, run_decks
 
 VDD = 1.2
+TIMING = characterise.Timing(50e-12, 1e-9, 2e-12, 2e-9)
 
 
 def arc_of(cell, pin="A", **side):
@@ -59,16 +60,6 @@ def test_index(index, low, high):
     assert strictly_increasing(points)
 
 
-@pytest.mark.parametrize("slew_s, step_s", [
-    (0.599e-9, 1e-12),
-    (0.6e-9,   1e-12),
-    (0.601e-9, 0.601e-9 / 0.6 / 1000),
-    (5e-9,     5e-9 / 0.6 / 1000),
-])
-def test_max_step_floor(slew_s, step_s):
-    assert max_step(slew_s, 0.6) == pytest.approx(step_s, rel=1e-9)
-
-
 # ---------------------------------------------------------------------------
 # Deck measures
 # ---------------------------------------------------------------------------
@@ -87,17 +78,18 @@ def test_output_edges(cell, edges):
 ])
 def test_point_measure_names(cell, names):
     thresholds = parse_thresholds(HEADER_THRESHOLDS)
-    measures, found = point_measures(arc_of(cell), 2, 3, VDD, thresholds)
-    assert found == names
-    assert [measure.split()[0] for measure in measures] == names
+    settle = ["e1_2_3", "e2_2_3", "x1_2_3", "x2_2_3"]
+    measures, found = point_measures(arc_of(cell), 2, 3, VDD, thresholds, TIMING)
+    assert found == names + settle
+    assert [measure.split()[0] for measure in measures] == names + settle
 
-    _, charged = point_measures(arc_of(cell), 2, 3, VDD, thresholds, (1e-9, 2e-9, 3e-9))
-    assert charged == names + ["qrise", "qfall"]
+    _, charged = point_measures(arc_of(cell), 2, 3, VDD, thresholds, TIMING, charge=True)
+    assert charged == names + settle + ["qrise", "qfall"]
 
 
 def test_point_measure_levels():
     thresholds = parse_thresholds(HEADER_THRESHOLDS)
-    measures, _ = point_measures(arc_of("sg13g2_inv_1"), 0, 0, VDD, thresholds)
+    measures, _ = point_measures(arc_of("sg13g2_inv_1"), 0, 0, VDD, thresholds, TIMING)
     by_name = {measure.split()[0]: measure for measure in measures}
     assert by_name["df_0_0"] == "df_0_0 trig v(in) val=0.6 rise=1 targ v(out) val=0.6 fall=last"
     assert by_name["sf_0_0"] == "sf_0_0 trig v(out) val=0.96 fall=last targ v(out) val=0.24 fall=last"
@@ -107,7 +99,7 @@ def test_point_measure_levels():
 def test_point_measure_input_threshold():
     thresholds = parse_thresholds(dict(HEADER_THRESHOLDS, input_threshold_pct_rise="40",
                                        input_threshold_pct_fall="40"))
-    measures, _ = point_measures(arc_of("sg13g2_inv_1"), 0, 0, VDD, thresholds)
+    measures, _ = point_measures(arc_of("sg13g2_inv_1"), 0, 0, VDD, thresholds, TIMING)
     assert measures[0].startswith("df_0_0 trig v(in) val=0.48 rise=1 ")
 
 
@@ -126,24 +118,20 @@ def test_dut_nodes_unknown_port(kit):
 # ---------------------------------------------------------------------------
 
 def fake_results(arc, qrise=-2.4e-15, qfall=3.6e-15):
+    """Measures of every point of one arc, as run_arcs merges them."""
     rows, columns = len(slew_index_ps()), len(load_index_ff())
-    results = {}
+    measures = {}
     for row in range(rows):
-        measures = {}
         for column in range(columns):
             for tag, offset in (("r", 0), ("f", 50)):
                 measures[f"d{tag}_{row}_{column}"] = (10 + offset + row * 10 + column) * 1e-12
                 measures[f"s{tag}_{row}_{column}"] = (20 + offset + row * 10 + column) * 1e-12
-        if row == rows // 2:
-            measures.update(qrise=qrise, qfall=qfall)
-        name = f"char_{arc.tag}_s{row}"
-        results[name] = DeckResult(name, measures, Path(f"{name}.sp"), Path(f"{name}.log"), 1.0, 1.0)
-    return results
+    measures.update(qrise=qrise, qfall=qfall)
+    return measures
 
 
 def set_measure(results, arc, name, value):
-    row = int(name.split("_")[1])
-    results[f"char_{arc.tag}_s{row}"].measures[name] = value
+    results[name] = value
 
 
 def test_collect_good():
@@ -189,66 +177,254 @@ def test_collect_charge_sign(qrise, qfall):
         collect(arc, fake_results(arc, qrise, qfall), VDD)
 
 
-def test_collect_no_charge():
+@pytest.mark.parametrize("name", ["qrise", "qfall"])
+def test_collect_no_charge(name):
     arc = arc_of("sg13g2_inv_1")
     results = fake_results(arc)
-    for result in results.values():
-        result.measures.pop("qrise", None)
-        result.measures.pop("qfall", None)
+    del results[name]
     with pytest.raises(ValueError, match="no input charge"):
         collect(arc, results, VDD)
 
 
-def test_collect_missing_measure():
+@pytest.mark.parametrize("name", ["df_3_5", "sr_8_8", "dr_0_0"])
+def test_collect_missing_measure(name):
     arc = arc_of("sg13g2_inv_1")
     results = fake_results(arc)
-    del results[f"char_{arc.tag}_s3"].measures["df_3_5"]
-    with pytest.raises(KeyError, match="df_3_5"):
-        collect(arc, results, VDD)
-
-
-def test_collect_missing_deck():
-    arc = arc_of("sg13g2_inv_1")
-    results = fake_results(arc)
-    del results[f"char_{arc.tag}_s8"]
-    with pytest.raises(KeyError, match="s8"):
+    del results[name]
+    with pytest.raises(KeyError, match=name):
         collect(arc, results, VDD)
 
 
 # ---------------------------------------------------------------------------
-# Maximum time step
+# Point timing
 # ---------------------------------------------------------------------------
 
-def tran_step(deck):
-    steps = re.findall(r"^tran (\S+) \S+$", deck.text, re.MULTILINE)
-    assert len(steps) == 1
-    return float(steps[0])
+THRESHOLDS = parse_thresholds(HEADER_THRESHOLDS)
+RATIO = math.log(4.0)
 
 
-@pytest.mark.slow
-def test_max_step_halved(kit, tmp_path, monkeypatch):
-    # Cut the grid to the slowest slew and smallest load, where the step is largest.
-    monkeypatch.setattr(characterise, "slew_index_ps", lambda: [characterise.SLEW_RANGE_PS[1]])
-    monkeypatch.setattr(characterise, "load_index_ff", lambda: [characterise.LOAD_RANGE_FF[0]])
+def drive(fall=(5.0, 3.0), rise=(7.0, 4.0), delay_fall=(13.0, 2.2), delay_rise=(14.5, 2.8)):
+    line = characterise.Line
+    return characterise.Drive({"fall": line(*fall), "rise": line(*rise)},
+                              {"fall": line(*delay_fall), "rise": line(*delay_rise)})
+
+
+@pytest.mark.parametrize("slew_s, step_s", [
+    (0.599e-9, 1e-12),
+    (0.6e-9,   1e-12),
+    (0.601e-9, 0.601e-9 / 0.6 / 1000),
+    (5e-9,     5e-9 / 0.6 / 1000),
+])
+def test_uniform_step_floor(slew_s, step_s):
+    assert characterise.uniform_timing(slew_s, 1e-15, 0.6).step == pytest.approx(step_s, rel=1e-9)
+
+
+def test_uniform_window_by_hand():
+    timing = characterise.uniform_timing(5e-9, 300e-15, 0.6)
+    half = 5e-9 / 0.6 + 300e-12 + 40e-12 * 300 + 5e-9 / 0.6
+    assert timing.t1 == pytest.approx(50e-12)
+    assert timing.t2 == pytest.approx(50e-12 + half)
+    assert timing.stop == pytest.approx(50e-12 + 2 * half)
+
+
+def test_time_constant_ratio():
+    assert characterise.time_constant_ratio(THRESHOLDS) == pytest.approx(RATIO)
+
+
+def test_rule_timing_by_hand():
+    # sg13g2_inv_1 order of output edges: fall first, then rise
+    timing = characterise.rule_timing(100e-12, 50e-15, THRESHOLDS, drive(), ("fall", "rise"))
+    fall, rise = 5.0 + 3.0 * 50, 7.0 + 4.0 * 50
+    assert timing.step == pytest.approx((0.1 * 100 + fall) * 1e-12 / 40)
+    first = (100 / 0.6 + 13.0 + 2.2 * 50 + 7 * (0.1 * 100 + fall) / RATIO) * 1e-12
+    second = (100 / 0.6 + 14.5 + 2.8 * 50 + 7 * (0.1 * 100 + rise) / RATIO) * 1e-12
+    assert timing.t1 == pytest.approx(50e-12)
+    assert timing.t2 == pytest.approx(50e-12 + first)
+    assert timing.stop == pytest.approx(50e-12 + first + second)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rule_step_from_faster_edge(order):
+    slow, fast = (20.0, 8.0), (5.0, 1.0)
+    lines = dict(zip(("fall", "rise"), (slow, fast)[::order]))
+    timing = characterise.rule_timing(10e-12, 100e-15, THRESHOLDS, drive(**lines), ("fall", "rise"))
+    assert timing.step == pytest.approx((1.0 + 5.0 + 100.0) * 1e-12 / 40)
+
+
+def test_rule_step_factor():
+    base = characterise.rule_timing(100e-12, 50e-15, THRESHOLDS, drive(), ("rise", "fall"))
+    coarse = characterise.rule_timing(100e-12, 50e-15, THRESHOLDS, drive(), ("rise", "fall"), factor=5.0)
+    assert coarse.step == pytest.approx(5 * base.step)
+    assert (coarse.t1, coarse.t2, coarse.stop) == (base.t1, base.t2, base.stop)
+
+
+def test_tt_step_configuration_factor():
+    factors = {name: config.step_factor for name, config in configs.CONFIGURATIONS.items()}
+    assert factors.pop("tt_step") == 5.0
+    assert set(factors.values()) == {1.0}
+
+
+@pytest.mark.parametrize("intercept, counted", [(-0.01, 0.0), (0.0, 0.0), (0.01, 0.01)])
+def test_rule_delay_floor(intercept, counted):
+    lines = drive(delay_fall=(intercept, 0.0))
+    timing = characterise.rule_timing(10e-12, 1e-15, THRESHOLDS, lines, ("fall", "rise"))
+    first = (10 / 0.6 + counted + 7 * (1.0 + 5.0 + 3.0) / RATIO) * 1e-12
+    assert timing.t2 - timing.t1 == pytest.approx(first, rel=1e-12)
+
+
+def test_reference_timing():
+    timing = characterise.reference_timing(100e-12, 50e-15, THRESHOLDS, drive(), ("fall", "rise"))
+    first = (100 / 0.6 + 13.0 + 2.2 * 50 + 10 * (10.0 + 5.0 + 3.0 * 50) / RATIO) * 1e-12
+    assert timing.step == 0.5e-12
+    assert timing.t2 == pytest.approx(50e-12 + first)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fit_line_either_order(order):
+    points = [(20.0, 90.0), (60.0, 250.0)][::order]
+    line = characterise.fit_line(*points)
+    assert line.slope_ps_per_ff == pytest.approx(4.0)
+    assert line.intercept_ps == pytest.approx(10.0)
+    assert line.at(300.0) == pytest.approx(1210.0)
+
+
+def test_fit_line_same_load():
+    with pytest.raises(characterise.TimingError, match="two different loads"):
+        characterise.fit_line((20.0, 90.0), (20.0, 91.0))
+
+
+def probe_measures(arc, slopes=(4.0, 3.0)):
+    measures = {}
+    for edge, slope in zip(("rise", "fall"), slopes):
+        for column, load in enumerate(characterise.PROBE_LOADS_FF):
+            measures[f"s{edge[0]}_p_{column}"] = (10.0 + slope * load) * 1e-12
+            measures[f"d{edge[0]}_p_{column}"] = (15.0 + slope / 2 * load) * 1e-12
+    return measures
+
+
+def test_drive_from_probe():
+    arc = arc_of("sg13g2_inv_1")
+    found = characterise.drive_from_probe(arc, probe_measures(arc))
+    assert found.transition["rise"].slope_ps_per_ff == pytest.approx(4.0)
+    assert found.transition["fall"].slope_ps_per_ff == pytest.approx(3.0)
+    assert found.delay["fall"].intercept_ps == pytest.approx(15.0)
+
+
+@pytest.mark.parametrize("slope, grows", [(-0.001, False), (0.0, False), (0.001, True)])
+def test_drive_must_grow_with_load(slope, grows):
+    arc = arc_of("sg13g2_inv_1")
+    measures = probe_measures(arc, (4.0, slope))
+    if grows:
+        characterise.drive_from_probe(arc, measures)
+    else:
+        with pytest.raises(characterise.TimingError, match="fall transition does not grow"):
+            characterise.drive_from_probe(arc, measures)
+
+
+def test_drive_missing_probe_measure():
+    arc = arc_of("sg13g2_inv_1")
+    measures = probe_measures(arc)
+    del measures["dr_p_1"]
+    with pytest.raises(characterise.TimingError, match="dr_p_1"):
+        characterise.drive_from_probe(arc, measures)
+
+
+# ---------------------------------------------------------------------------
+# Settle check
+# ---------------------------------------------------------------------------
+
+def settled(arc, first=0.0, second=VDD, transitions=(100e-12, 120e-12), crossings=(0.4e-9, 1.4e-9)):
+    # sg13g2_inv_1: output falls in the first half and rises in the second
+    return {"e1_0_0": first, "e2_0_0": second, "x1_0_0": crossings[0], "x2_0_0": crossings[1],
+            "sf_0_0": transitions[0], "sr_0_0": transitions[1]}
+
+
+@pytest.mark.parametrize("first, second, passed", [
+    (0.0119,  VDD,           True),
+    (0.0121,  VDD,           False),
+    (-0.0121, VDD,           False),
+    (0.0,     VDD - 0.0119,  True),
+    (0.0,     VDD - 0.0121,  False),
+    (0.0,     VDD + 0.0121,  False),
+])
+def test_settle_share(first, second, passed):
+    arc = arc_of("sg13g2_inv_1")
+    faults = characterise.settle_faults(arc, settled(arc, first, second), 0, 0, VDD)
+    assert (not faults) == passed
+
+
+@pytest.mark.parametrize("name", ["e1_0_0", "e2_0_0", "x1_0_0", "sr_0_0"])
+def test_settle_missing_measure(name):
+    arc = arc_of("sg13g2_inv_1")
+    measures = settled(arc)
+    del measures[name]
+    with pytest.raises(characterise.TimingError, match=name):
+        characterise.settle_faults(arc, measures, 0, 0, VDD)
+
+
+@pytest.mark.parametrize("margin, passed", [(1e-15, True), (-1e-15, False)])
+@pytest.mark.parametrize("half", [1, 2])
+def test_reference_time_constants(margin, passed, half):
+    arc = arc_of("sg13g2_inv_1")
+    measures = settled(arc)
+    transition = measures["sf_0_0"] if half == 1 else measures["sr_0_0"]
+    needed = 7 * transition / RATIO
+    ends = {1: measures["x1_0_0"] + needed + margin, 2: measures["x2_0_0"] + needed + margin}
+    other = {1: 1e-6, 2: 1e-6}
+    other[half] = ends[half]
+    timing = characterise.Timing(50e-12, other[1], 1e-12, other[2] if half == 2 else 2e-6)
+    faults = characterise.settle_faults(arc, measures, 0, 0, VDD, timing, RATIO)
+    assert (not faults) == passed
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+def test_ramp_source_collinear():
+    timing = characterise.Timing(50e-12, 1e-9, 1e-12, 2e-9)
+    ramp = 100e-12
+    values = [float(value) for value in characterise.ramp_source(VDD, ramp, timing, 4).split()]
+    pairs = list(zip(values[::2], values[1::2]))
+    assert pairs[:2] == [(0.0, 0.0), (50e-12, 0.0)]
+    assert len(pairs) == 2 + 4 + 1 + 4
+    assert all(a[0] < b[0] for a, b in zip(pairs, pairs[1:]))
+    for time, level in pairs[1:6]:
+        assert level == pytest.approx(VDD * (time - 50e-12) / ramp, abs=1e-6)
+    for time, level in pairs[6:]:
+        assert level == pytest.approx(VDD * (1 - (time - 1e-9) / ramp), abs=1e-6)
+
+
+def test_merged_refuses_a_name_twice():
+    results = {name: DeckResult(name, {"df_0_0": 1.0}, Path(name), Path(name), 1.0, 1.0)
+               for name in ("one", "two")}
+    with pytest.raises(characterise.TimingError, match="df_0_0 comes from two decks"):
+        characterise.merged(results, ["one", "two"])
+
+
+@pytest.mark.parametrize("mode", ["fine", "", "Rule"])
+def test_unknown_timing(kit, mode, tmp_path):
     configuration = configs.configuration("tt")
-    arc = arc_of("sg13g2_inv_1")
-    arguments = (kit, arc, configuration, kit.thresholds(configuration.shipped_lib),
-                 configuration.model_lines(kit), str(kit.cell_netlist), configuration.vdd)
+    inputs = characterise.Inputs.of(kit, configuration)
+    with pytest.raises(characterise.TimingError, match="is not one of"):
+        characterise.run_arcs(inputs, [arc_of("sg13g2_inv_1")], tmp_path, mode)
 
-    [given] = characterise.arc_decks(*arguments)
-    assert tran_step(given) == pytest.approx(max_step(5e-9, 0.6), rel=1e-3)
-    monkeypatch.setattr(characterise, "STEPS_PER_RAMP", 2 * characterise.STEPS_PER_RAMP)
-    [halved] = characterise.arc_decks(*arguments)
-    assert tran_step(halved) == pytest.approx(tran_step(given) / 2, rel=1e-3)
-    halved = Deck(f"{halved.name}_halved", halved.text, halved.measures)
 
-    results = run_decks([given, halved], tmp_path, kit, workers=2, progress=False)
-    coarse, _ = collect(arc, {given.name: results[given.name]}, configuration.vdd)
-    fine, _ = collect(arc, {given.name: results[halved.name]}, configuration.vdd)
-
-    # tolerance in ns
-    for table in ("delay", "transition"):
-        for edge in ("rise", "fall"):
-            a = getattr(coarse, table)[edge][0][0]
-            b = getattr(fine, table)[edge][0][0]
-            assert abs(b - a) <= max(0.005 * abs(b), 0.2e-3), f"{table} {edge}: {a} ns against {b} ns"
+def test_arc_deck_loops_with_alter(kit):
+    configuration = configs.configuration("tt")
+    inputs = characterise.Inputs.of(kit, configuration)
+    arc = arc_of("sg13g2_nand2_1", "A", B=1)
+    timing = lambda slew_s, load_f: characterise.rule_timing(slew_s, load_f, inputs.thresholds, drive(),
+                                                              characterise.output_edges(arc))
+    deck = characterise.arc_deck(inputs, arc, timing, rows=[2, 0])
+    trans = re.findall(r"^tran (\S+) (\S+)$", deck.text, re.MULTILINE)
+    assert len(trans) == 18
+    assert "reset" not in deck.text and "alterparam" not in deck.text
+    loads = re.findall(r"^alter cload = (\S+)$", deck.text, re.MULTILINE)
+    assert [float(load) for load in loads] == pytest.approx([load * 1e-15 for load in load_index_ff()] * 2,
+                                                            rel=1e-5)
+    first = timing(slew_index_ps()[0] * 1e-12, load_index_ff()[0] * 1e-15)
+    assert float(trans[0][0]) == pytest.approx(first.step, rel=1e-5)
+    assert float(trans[0][1]) == pytest.approx(first.stop, rel=1e-11)
+    assert deck.measures[:4] == ["df_0_0", "sf_0_0", "dr_0_0", "sr_0_0"]
+    assert "qrise" not in deck.measures

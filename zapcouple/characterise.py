@@ -2,6 +2,7 @@
 # characterise.py : NLDM tables from looped ngspice decks
 # ---------------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -23,10 +24,33 @@ EXTRA_SLEWS_PS = ()
 EXTRA_LOADS_FF = ()
 
 START_S = 50e-12
-SETTLE_BASE_S = 300e-12
-SETTLE_PER_FF_S = 40e-12
-MIN_STEP_S = 1e-12
-STEPS_PER_RAMP = 1000
+
+# Uniform timing of the first library, kept as the cost benchmark's baseline
+UNIFORM_SETTLE_BASE_S = 300e-12
+UNIFORM_SETTLE_PER_FF_S = 40e-12
+UNIFORM_MIN_STEP_S = 1e-12
+UNIFORM_STEPS_PER_RAMP = 1000
+
+# Step rule. The maximum step follows the expected output transition, and the input
+# ramp is cut by breakpoints, where ngspice always takes a time point, so a coarse
+# step never spans a fast input ramp.
+RAMP_SEGMENTS = 8
+STEPS_PER_TRANSITION = 40
+SLEW_SHARE = 0.1
+SETTLE_CONSTANTS = 7
+REFERENCE_SETTLE_CONSTANTS = 10
+REFERENCE_STEP_S = 0.5e-12
+
+# Drive probe at the smallest slew; its window is checked by the settle measures
+PROBE_LOADS_FF = (20.0, 60.0)
+PROBE_HALF_WINDOW_S = 4e-9
+PROBE_STEP_S = 2e-12
+
+# Every point: output within this share of the supply from its rail at the end of each
+# half window. The reference must also leave 7 time constants of its own measured
+# edge (transition over the span of the slew thresholds) after its last crossing.
+SETTLE_SHARE = 0.01
+REFERENCE_CHECKED_CONSTANTS = 7
 
 
 def geometric(low, high, count):
@@ -58,19 +82,114 @@ class Point:
     stop: float
     measures: list = field(default_factory=list)
     names: list = field(default_factory=list)
+    source: str = ""
 
 
-def max_step(slew_s, ramp_share):
-    return max(MIN_STEP_S, slew_s / ramp_share / STEPS_PER_RAMP)
+# ---------------------------------------------------------------------------
+# Point timing
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Timing:
+    t1: float
+    t2: float
+    step: float
+    stop: float
 
 
-def point_timing(slew_s, load_f, ramp_share):
+@dataclass(frozen=True)
+class Line:
+    """A value against load, in ps and ps per fF."""
+    intercept_ps: float
+    slope_ps_per_ff: float
+
+    def at(self, load_ff):
+        return self.intercept_ps + self.slope_ps_per_ff * load_ff
+
+
+@dataclass(frozen=True)
+class Drive:
+    """Output transition and delay against load at the smallest slew, for each output edge."""
+    transition: dict
+    delay: dict
+
+
+class TimingError(Exception):
+    pass
+
+
+def uniform_timing(slew_s, load_f, ramp_share):
+    """The first library's timing: 1 ps or ramp/1000, and a settle time fixed per fF."""
     ramp = slew_s / ramp_share
-    settle = SETTLE_BASE_S + SETTLE_PER_FF_S * load_f * 1e15 + ramp
+    settle = UNIFORM_SETTLE_BASE_S + UNIFORM_SETTLE_PER_FF_S * load_f * 1e15 + ramp
     t1 = START_S
     t2 = t1 + ramp + settle
     stop = t2 + ramp + settle
-    return t1, t2, max_step(slew_s, ramp_share), stop
+    return Timing(t1, t2, max(UNIFORM_MIN_STEP_S, ramp / UNIFORM_STEPS_PER_RAMP), stop)
+
+
+def time_constant_ratio(thresholds):
+    # slew thresholds span this many time constants of an exponential edge
+    return math.log((1.0 - thresholds.slew_lower_rise) / (1.0 - thresholds.slew_upper_rise))
+
+
+def expected_transition_s(drive, edge, slew_s, load_f):
+    return SLEW_SHARE * slew_s + drive.transition[edge].at(load_f * 1e15) * 1e-12
+
+
+def half_window_s(drive, edge, slew_s, load_f, ramp_share, ratio, constants):
+    time_constant = expected_transition_s(drive, edge, slew_s, load_f) / ratio
+    delay = max(0.0, drive.delay[edge].at(load_f * 1e15) * 1e-12)
+    return slew_s / ramp_share + delay + constants * time_constant
+
+
+def rule_timing(slew_s, load_f, thresholds, drive, edges, factor=1.0,
+                constants=SETTLE_CONSTANTS, step=None):
+    """Step from the faster expected output edge; each half window settles its own edge."""
+    ratio = time_constant_ratio(thresholds)
+    ramp_share = thresholds.ramp_share
+    if step is None:
+        fastest = min(expected_transition_s(drive, edge, slew_s, load_f) for edge in edges)
+        step = factor * fastest / STEPS_PER_TRANSITION
+    first, second = (half_window_s(drive, edge, slew_s, load_f, ramp_share, ratio, constants)
+                     for edge in edges)
+    t1 = START_S
+    t2 = t1 + first
+    return Timing(t1, t2, step, t2 + second)
+
+
+def reference_timing(slew_s, load_f, thresholds, drive, edges):
+    return rule_timing(slew_s, load_f, thresholds, drive, edges,
+                       constants=REFERENCE_SETTLE_CONSTANTS, step=REFERENCE_STEP_S)
+
+
+def fit_line(first, second):
+    (x1, y1), (x2, y2) = first, second
+    if x1 == x2:
+        raise TimingError("a line needs two different loads")
+    slope = (y2 - y1) / (x2 - x1)
+    return Line(y1 - slope * x1, slope)
+
+
+def drive_from_probe(arc, measures):
+    """Lines through the two probe loads; a transition that does not grow with load fails."""
+    transition, delay = {}, {}
+    for edge in output_edges(arc):
+        tag = edge[0]
+        points = []
+        for column, load_ff in enumerate(PROBE_LOADS_FF):
+            try:
+                points.append((load_ff, measures[f"s{tag}_p_{column}"] * 1e12,
+                               measures[f"d{tag}_p_{column}"] * 1e12))
+            except KeyError as missing:
+                raise TimingError(f"{arc.tag}: probe measure {missing} is missing") from None
+        transition[edge] = fit_line(*[(load, slew) for load, slew, _ in points])
+        delay[edge] = fit_line(*[(load, delay) for load, _, delay in points])
+        if not transition[edge].slope_ps_per_ff > 0:
+            raise TimingError(f"{arc.tag}: {edge} transition does not grow with load "
+                              f"({points[0][1]:.4g} ps at {points[0][0]:g} fF, "
+                              f"{points[1][1]:.4g} ps at {points[1][0]:g} fF)")
+    return Drive(transition, delay)
 
 
 def output_edges(arc):
@@ -80,7 +199,7 @@ def output_edges(arc):
     return ("rise", "fall")
 
 
-def point_measures(arc, row, column, vdd, thresholds, charge_window=None):
+def point_measures(arc, row, column, vdd, thresholds, timing, charge=False):
     lines, names = [], []
     for input_edge, output_edge in zip(("rise", "fall"), output_edges(arc)):
         tag = output_edge[0]
@@ -89,12 +208,51 @@ def point_measures(arc, row, column, vdd, thresholds, charge_window=None):
         lines.append(measures.delay(delay, "in", input_edge, "out", output_edge, thresholds, vdd))
         lines.append(measures.slew(slew, "out", output_edge, thresholds, vdd))
         names += [delay, slew]
-    if charge_window:
-        t1, t2, stop = charge_window
-        lines.append(f"qrise integ i(vin) from={t1:.6g} to={t2:.6g}")
-        lines.append(f"qfall integ i(vin) from={t2:.6g} to={stop:.6g}")
+
+    # output just before the second input edge, and one step before the stop, which the
+    # last time point can miss by a rounding error
+    for name, time in ((f"e1_{row}_{column}", timing.t2),
+                       (f"e2_{row}_{column}", timing.stop - timing.step)):
+        lines.append(f"{name} find v(out) at={time:.12g}")
+        names.append(name)
+
+    # time of the last crossing of the final slew threshold of each edge
+    for name, edge in zip((f"x1_{row}_{column}", f"x2_{row}_{column}"), output_edges(arc)):
+        final = thresholds.slew_upper_rise if edge == "rise" else thresholds.slew_lower_fall
+        lines.append(f"{name} when v(out)={final * vdd:.6g} {edge}=last")
+        names.append(name)
+    if charge:
+        lines.append(f"qrise integ i(vin) from={timing.t1:.12g} to={timing.t2:.12g}")
+        lines.append(f"qfall integ i(vin) from={timing.t2:.12g} to={timing.stop:.12g}")
         names += ["qrise", "qfall"]
     return lines, names
+
+
+def settle_faults(arc, measures, row, column, vdd, timing=None, ratio=None):
+    """Output near its rail at the end of each half window; given the timing, also 7 time
+    constants of the measured edge between its last crossing and that end."""
+    faults = []
+    where = f"{arc.tag} point {row},{column}"
+    ends = (timing.t2, timing.stop) if timing else (None, None)
+    for half, edge, end in zip((1, 2), output_edges(arc), ends):
+        tag = edge[0]
+        names = [f"e{half}_{row}_{column}", f"x{half}_{row}_{column}", f"s{tag}_{row}_{column}"]
+        missing = [name for name in names if name not in measures]
+        if missing:
+            raise TimingError(f"{where}: settle measure {', '.join(missing)} is missing")
+        level, crossing, transition = (measures[name] for name in names)
+        rail = vdd if edge == "rise" else 0.0
+        residual = abs(level - rail)
+        if not residual <= SETTLE_SHARE * vdd:
+            faults.append(f"{where}: output {residual * 1000:.3g} mV from the {edge} rail at the end "
+                          f"of its half window (limit {SETTLE_SHARE * vdd * 1000:.3g} mV)")
+        if timing is not None:
+            needed = REFERENCE_CHECKED_CONSTANTS * transition / ratio
+            if not end - crossing >= needed:
+                faults.append(f"{where}: {(end - crossing) * 1e12:.1f} ps after the last {edge} crossing, "
+                              f"less than {REFERENCE_CHECKED_CONSTANTS} time constants "
+                              f"({needed * 1e12:.1f} ps)")
+    return faults
 
 
 def dut_nodes(kit, arc):
@@ -115,28 +273,89 @@ def dut_nodes(kit, arc):
     return " ".join(nodes)
 
 
-def arc_decks(kit, arc, configuration, thresholds, model_lines, netlist, vdd):
-    slews = slew_index_ps()
-    loads = load_index_ff()
+def ramp_source(vdd, ramp, timing, segments=RAMP_SEGMENTS):
+    """Rise at t1 and fall at t2, each a straight ramp cut into equal collinear segments."""
+    pairs = [(0.0, 0.0), (timing.t1, 0.0)]
+    for start, low, high in ((timing.t1, 0.0, vdd), (timing.t2, vdd, 0.0)):
+        if start == timing.t2:
+            pairs.append((timing.t2, vdd))
+        for index in range(1, segments + 1):
+            share = index / segments
+            pairs.append((start + ramp * share, low + (high - low) * share))
+    return " ".join(f"{time:.12g} {level:.6g}" for time, level in pairs)
+
+
+def deck_point(arc, row, column, slew_s, load_f, timing, vdd, thresholds, charge=False):
+    # Window times go out at full precision. Rounded to a few digits, the second edge can
+    # fall within rounding of a time point of the settled output, and ngspice then aborts
+    # with 'timestep too small' at that breakpoint.
+    lines, names = point_measures(arc, row, column, vdd, thresholds, timing, charge)
+    source = ramp_source(vdd, slew_s / thresholds.ramp_share, timing)
+    return Point(row, column, f"{slew_s:.6g}", f"{load_f:.6g}", f"{timing.t1:.12g}",
+                 f"{timing.t2:.12g}", f"{timing.step:.6g}", f"{timing.stop:.12g}", lines, names,
+                 source)
+
+
+def render_deck(inputs, arc, rows, points, template="characterise.sp.j2"):
+    return TEMPLATES.get_template(template).render(
+        arc=arc, rows=rows, row=rows, points=points, model_lines=inputs.model_lines,
+        option_line=inputs.configuration.option_line(), netlist=inputs.netlist, vdd=f"{inputs.vdd:g}",
+        ramp_share=f"{inputs.thresholds.ramp_share:.6g}", ramp_segments=RAMP_SEGMENTS,
+        dut_nodes=dut_nodes(inputs.kit, arc))
+
+
+def table_points(inputs, arc, timing, row):
+    slews, loads = slew_index_ps(), load_index_ff()
     middle = (len(slews) // 2, len(loads) // 2)
+    points = []
+    for column, load_ff in enumerate(loads):
+        slew_s, load_f = slews[row] * 1e-12, load_ff * 1e-15
+        points.append(deck_point(arc, row, column, slew_s, load_f, timing(slew_s, load_f), inputs.vdd,
+                                 inputs.thresholds, charge=(row, column) == middle))
+    return points
+
+
+def arc_deck(inputs, arc, timing, rows=None, suffix=""):
+    """Every point of the rows given (all by default) in one deck, looped with alter."""
+    rows = list(range(len(slew_index_ps()))) if rows is None else sorted(rows)
+    points = [point for row in rows for point in table_points(inputs, arc, timing, row)]
+    text = render_deck(inputs, arc, " ".join(str(row) for row in rows), points)
+    return Deck(f"char_{arc.tag}{suffix}", text, [name for point in points for name in point.names])
+
+
+def uniform_decks(inputs, arc, rows=None, suffix=""):
+    """The first library's decks: one a slew row, looped with alterparam and reset."""
+    timing = lambda slew_s, load_f: uniform_timing(slew_s, load_f, inputs.thresholds.ramp_share)
     decks = []
-    for row, slew_ps in enumerate(slews):
-        points = []
-        for column, load_ff in enumerate(loads):
-            slew_s, load_f = slew_ps * 1e-12, load_ff * 1e-15
-            t1, t2, step, stop = point_timing(slew_s, load_f, thresholds.ramp_share)
-            window = (t1, t2, stop) if (row, column) == middle else None
-            measures, names = point_measures(arc, row, column, vdd, thresholds, window)
-            points.append(Point(row, column, f"{slew_s:.6g}", f"{load_f:.6g}",
-                                f"{t1:.6g}", f"{t2:.6g}", f"{step:.4g}", f"{stop:.6g}",
-                                measures, names))
-        text = TEMPLATES.get_template("characterise.sp.j2").render(
-            arc=arc, row=row, points=points, model_lines=model_lines,
-            option_line=configuration.option_line(), netlist=netlist, vdd=f"{vdd:g}",
-            ramp_share=f"{thresholds.ramp_share:.6g}", dut_nodes=dut_nodes(kit, arc))
-        names = [name for point in points for name in point.names]
-        decks.append(Deck(f"char_{arc.tag}_s{row}", text, names))
+    for row in range(len(slew_index_ps())):
+        if rows is not None and row not in rows:
+            continue
+        points = table_points(inputs, arc, timing, row)
+        text = render_deck(inputs, arc, row, points, "characterise_uniform.sp.j2")
+        decks.append(Deck(f"char_{arc.tag}_s{row}{suffix}", text,
+                          [name for point in points for name in point.names]))
     return decks
+
+
+def probe_deck(inputs, arc):
+    """Two loads at the smallest slew, in a fixed window, for the drive lines of the arc."""
+    slew_s = slew_index_ps()[0] * 1e-12
+    ramp = slew_s / inputs.thresholds.ramp_share
+    timing = Timing(START_S, START_S + ramp + PROBE_HALF_WINDOW_S, PROBE_STEP_S,
+                    START_S + 2 * (ramp + PROBE_HALF_WINDOW_S))
+    points = [deck_point(arc, "p", column, slew_s, load_ff * 1e-15, timing, inputs.vdd, inputs.thresholds)
+              for column, load_ff in enumerate(PROBE_LOADS_FF)]
+    text = render_deck(inputs, arc, "probe", points)
+    return Deck(f"probe_{arc.tag}", text, [name for point in points for name in point.names])
+
+
+def read_probe(arc, measures, vdd):
+    faults = []
+    for column in range(len(PROBE_LOADS_FF)):
+        faults += settle_faults(arc, measures, "p", column, vdd)
+    if faults:
+        raise TimingError("the drive probe window is too short: " + "; ".join(faults))
+    return drive_from_probe(arc, measures)
 
 
 # ---------------------------------------------------------------------------
@@ -159,21 +378,19 @@ class CellTables:
     capacitance: dict    # pin -> (rise pF, fall pF)
 
 
-def collect(arc, results, vdd):
+def collect(arc, measures, vdd):
+    """Tables and pin capacitance of one arc from the measures of all its points."""
     slews, loads = slew_index_ps(), load_index_ff()
     delay = {"rise": [], "fall": []}
     transition = {"rise": [], "fall": []}
-    charge = None
     for row in range(len(slews)):
-        measures = results[f"char_{arc.tag}_s{row}"].measures
         for edge in ("rise", "fall"):
             tag = edge[0]
             delay[edge].append([measures[f"d{tag}_{row}_{column}"] * 1e9 for column in range(len(loads))])
             transition[edge].append([measures[f"s{tag}_{row}_{column}"] * 1e9 for column in range(len(loads))])
-        if "qrise" in measures:
-            charge = (measures["qrise"], measures["qfall"])
-    if charge is None:
+    if "qrise" not in measures or "qfall" not in measures:
         raise ValueError(f"{arc.tag}: no input charge was measured")
+    charge = (measures["qrise"], measures["qfall"])
     for edge in ("rise", "fall"):
         for row in transition[edge]:
             if min(row) <= 0:
@@ -186,28 +403,126 @@ def collect(arc, results, vdd):
     return ArcTables(arc, slews, loads, delay, transition), (rise_cap, fall_cap)
 
 
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+TIMINGS = ("rule", "reference", "uniform")
+
+
+@dataclass
+class Inputs:
+    """Models, cells, supply and thresholds of one characterisation."""
+    kit: object
+    configuration: object
+    thresholds: object
+    model_lines: str
+    netlist: str
+    vdd: float
+
+    @classmethod
+    def of(cls, kit, configuration, model_lines=None, netlist=None, vdd=None):
+        return cls(kit, configuration, kit.thresholds(configuration.shipped_lib),
+                   model_lines or configuration.model_lines(kit), netlist or str(kit.cell_netlist),
+                   configuration.vdd if vdd is None else vdd)
+
+
+@dataclass
+class ArcRun:
+    arc: object
+    drive: Drive
+    measures: dict           # measure name -> value, every deck of the arc
+    core_seconds: float
+    points: int
+
+
+def probe_arcs(inputs, arcs, work_dir, executor=None, workers=None, progress=True):
+    decks = [probe_deck(inputs, arc) for arc in arcs]
+    results = run_decks(decks, work_dir, inputs.kit, workers=workers, executor=executor,
+                        progress=progress, label="probe")
+    drives = {arc.tag: read_probe(arc, results[f"probe_{arc.tag}"].measures, inputs.vdd) for arc in arcs}
+    seconds = {arc.tag: results[f"probe_{arc.tag}"].core_seconds for arc in arcs}
+    return drives, seconds
+
+
+def timing_of(mode, inputs, arc, drive):
+    edges = output_edges(arc)
+    if mode == "rule":
+        return lambda slew_s, load_f: rule_timing(slew_s, load_f, inputs.thresholds, drive, edges,
+                                                  factor=inputs.configuration.step_factor)
+    if mode == "reference":
+        return lambda slew_s, load_f: reference_timing(slew_s, load_f, inputs.thresholds, drive, edges)
+    raise TimingError(f"timing '{mode}' is not one of {', '.join(TIMINGS[:2])}")
+
+
+def merged(results, names):
+    measures = {}
+    for name in names:
+        for key, value in results[name].measures.items():
+            if key in measures:
+                raise TimingError(f"measure {key} comes from two decks")
+            measures[key] = value
+    return measures
+
+
+def run_arcs(inputs, arcs, work_dir, mode="rule", rows=None, drives=None, executor=None,
+             workers=None, progress=True):
+    """Probe (unless drives are given, or the timing is the uniform one), then the decks of
+    every arc in one pool, and the settle check of every point."""
+    if mode not in TIMINGS:
+        raise TimingError(f"timing '{mode}' is not one of {', '.join(TIMINGS)}")
+    probe_seconds = {arc.tag: 0.0 for arc in arcs}
+    if drives is None and mode != "uniform":
+        drives, probe_seconds = probe_arcs(inputs, arcs, Path(work_dir) / "probe", executor,
+                                           workers, progress)
+    drives = drives or {}
+    suffix = "" if mode == "rule" else f"_{mode}"
+    selected = list(range(len(slew_index_ps()))) if rows is None else sorted(rows)
+    plan = {}
+    for arc in arcs:
+        if mode == "uniform":
+            plan[arc.tag] = uniform_decks(inputs, arc, rows, suffix)
+        else:
+            # the reference runs a deck a row to spread its long runs over the workers
+            timing = timing_of(mode, inputs, arc, drives[arc.tag])
+            chunks = [[row] for row in selected] if mode == "reference" else [selected]
+            plan[arc.tag] = [arc_deck(inputs, arc, timing, chunk,
+                                      suffix + (f"_s{chunk[0]}" if len(chunks) > 1 else ""))
+                             for chunk in chunks]
+    decks = [deck for group in plan.values() for deck in group]
+    results = run_decks(decks, Path(work_dir) / mode, inputs.kit, workers=workers, executor=executor,
+                        progress=progress, label=mode)
+
+    runs = []
+    ratio = time_constant_ratio(inputs.thresholds)
+    slews, loads = slew_index_ps(), load_index_ff()
+    for arc in arcs:
+        names = [deck.name for deck in plan[arc.tag]]
+        measures = merged(results, names)
+        timing = timing_of(mode, inputs, arc, drives[arc.tag]) if mode == "reference" else None
+        faults = []
+        for row in selected:
+            for column, load_ff in enumerate(loads):
+                given = timing(slews[row] * 1e-12, load_ff * 1e-15) if timing else None
+                faults += settle_faults(arc, measures, row, column, inputs.vdd, given, ratio)
+        if faults:
+            raise TimingError(f"{len(faults)} points of {arc.tag} did not settle: " + "; ".join(faults[:4]))
+        seconds = probe_seconds[arc.tag] + sum(results[name].core_seconds for name in names)
+        runs.append(ArcRun(arc, drives.get(arc.tag), measures, seconds, len(selected) * len(loads)))
+    return runs
+
+
 def characterise(kit, configuration, cell_names, work_dir, model_lines=None, netlist=None,
-                 vdd=None, executor=None, workers=None, progress=True):
-    thresholds = kit.thresholds(configuration.shipped_lib)
-    model_lines = model_lines or configuration.model_lines(kit)
-    netlist = netlist or str(kit.cell_netlist)
-    vdd = configuration.vdd if vdd is None else vdd
-
-    plan = []
-    decks = []
-    for name in cell_names:
-        spec = cell_table.cell_spec(name)
-        for arc in cell_table.arcs(spec):
-            plan.append(arc)
-            decks += arc_decks(kit, arc, configuration, thresholds, model_lines, netlist, vdd)
-
-    results = run_decks(decks, work_dir, kit, workers=workers, executor=executor,
-                        progress=progress, label="characterise")
+                 vdd=None, executor=None, workers=None, progress=True, mode="rule"):
+    inputs = Inputs.of(kit, configuration, model_lines, netlist, vdd)
+    arcs = [arc for name in cell_names for arc in cell_table.arcs(cell_table.cell_spec(name))]
+    runs = run_arcs(inputs, arcs, work_dir, mode, executor=executor, workers=workers,
+                    progress=progress)
 
     tables = {}
-    for arc in plan:
-        arc_tables, capacitance = collect(arc, results, vdd)
-        entry = tables.setdefault(arc.cell, CellTables(arc.cell, [], {}))
+    for run in runs:
+        arc_tables, capacitance = collect(run.arc, run.measures, inputs.vdd)
+        entry = tables.setdefault(run.arc.cell, CellTables(run.arc.cell, [], {}))
         entry.arcs.append(arc_tables)
-        entry.capacitance.setdefault(arc.pin, capacitance)
-    return [tables[name] for name in cell_names], thresholds
+        entry.capacitance.setdefault(run.arc.pin, capacitance)
+    return [tables[name] for name in cell_names], inputs.thresholds

@@ -57,6 +57,11 @@ class DeckResult:
     log: Path
     wall_seconds: float
     user_seconds: float
+    system_seconds: float = 0.0
+
+    @property
+    def core_seconds(self):
+        return self.user_seconds + self.system_seconds
 
 
 # worker folders
@@ -126,7 +131,7 @@ def run_deck(deck, work_dir, kit):
     if process.returncode != 0:
         raise NgspiceError(f"ngspice exited with {process.returncode}", deck_path, log_path)
     measures = parse_measures(text, deck.measures, deck_path, log_path)
-    return DeckResult(deck.name, measures, deck_path, log_path, wall, usage.ru_utime)
+    return DeckResult(deck.name, measures, deck_path, log_path, wall, usage.ru_utime, usage.ru_stime)
 
 
 def parse_measures(text, expected, deck_path=None, log_path=None):

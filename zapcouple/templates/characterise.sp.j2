@@ -1,9 +1,7 @@
-* zapcouple characterisation: {{ arc.cell }} {{ arc.pin }} to {{ arc.output }}{% if arc.side %} ({{ arc.when }}){% endif %}, slew row {{ row }}
+* zapcouple characterisation: {{ arc.cell }} {{ arc.pin }} to {{ arc.output }}{% if arc.side %} ({{ arc.when }}){% endif %}, slew rows {{ rows }}
 {{ model_lines }}
 {{ option_line }}
 .include {{ netlist }}
-
-.param slew={{ points[0].slew_s }} cl={{ points[0].load_f }} t1={{ points[0].t1 }} t2={{ points[0].t2 }}
 
 * supplies and side inputs
 vdd vdd 0 {{ vdd }}
@@ -11,24 +9,22 @@ vss vss 0 0
 {% for pin, level in arc.side -%}
 vside_{{ pin|lower }} side_{{ pin|lower }} 0 {{ level * vdd }}
 {% endfor %}
-* straight ramp, full swing in slew / {{ ramp_share }}
-vin in 0 pwl(0 0 't1' 0 't1+slew/{{ ramp_share }}' {{ vdd }} 't2' {{ vdd }} 't2+slew/{{ ramp_share }}' 0)
+* straight ramps, full swing in slew / {{ ramp_share }}, with a breakpoint at every {{ ramp_segments }}th of each
+vin in 0 pwl({{ points[0].source }})
 
 xdut {{ dut_nodes }} {{ arc.cell }}
-cload out 0 'cl'
+cload out 0 {{ points[0].load_f }}
 
 .control
 set num_threads=1
 {% for point in points %}
-alterparam slew={{ point.slew_s }}
-alterparam cl={{ point.load_f }}
-alterparam t1={{ point.t1 }}
-alterparam t2={{ point.t2 }}
-reset
+alter cload = {{ point.load_f }}
+alter @vin[pwl] = [ {{ point.source }} ]
 tran {{ point.step }} {{ point.stop }}
 {% for measure in point.measures -%}
 meas tran {{ measure }}
 {% endfor %}
+destroy all
 {% endfor %}
 .endc
 .end
