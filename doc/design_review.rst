@@ -184,7 +184,9 @@ rule of every other finding is written into the ``signoff/pending`` row named in
      - medium
      - Every maximum step of tt_step is five times that of the step rule. The factor is printed in the drift
        report and tested at one point.
-     - Not built yet. The rule stands in ``brief:drift:options``.
+     - The factor is built for characterisation and structure decks and tested at one point in
+       ``tests/test_characterise.py::test_rule_step_factor`` and ``tests/test_looped.py``. The drift report
+       that prints it is not built yet and stands in ``brief:drift:options``.
    * - 18
      - The kit ships no 1.20 V Liberty at -40 C or 125 C. A tt_hot library that copies the typ header states
        25 C, so it fails its own header test and the liberty check of ``signoff``.
@@ -207,7 +209,9 @@ rule of every other finding is written into the ``signoff/pending`` row named in
      - medium
      - The expected transition is computed at the configuration being characterised, the reference run has its
        own window of 7 output time constants, and the agreement test runs at tt, ss and ff.
-     - Not built yet. The rule stands in ``brief:characterise:step_rule``.
+     - ``tests/test_step_rule.py::test_row_agrees_with_reference`` (sg13g2_inv_1 at the fastest slew and
+       sg13g2_nand2_1 at the slowest, at tt, ss and ff), ``tests/test_step_rule.py::test_drive_taken_at_tt_misses_at_ss``
+       and the study of every sg13g2_nand2_1 point in ``reports/step_rule.md``.
    * - 21
      - Taken literally, refinement rounds that each cover the whole coarse interval at a sixteenth of the step
        come to as many as 81 points a sweep and 164 runs a case.

@@ -205,7 +205,7 @@ def case_measures(plans, simulated):
 class QuietRun:
     label: str
     measures: dict          # case index -> measure -> value (SI)
-    user_seconds: float
+    core_seconds: float
     processes: int
 
 
@@ -228,7 +228,7 @@ def run_quiet(setup, results, label, workers=None, executor=None, progress=True,
     missing = [results[index].case.name for index in range(len(results)) if index not in found]
     if missing:
         raise BenchError(f"{label}: no deck held {', '.join(missing)}")
-    seconds = sum(result.user_seconds for result in simulated.values())
+    seconds = sum(result.core_seconds for result in simulated.values())
     return QuietRun(label, found, seconds, len(decks))
 
 
@@ -290,7 +290,7 @@ class StudyCase:
 @dataclass
 class Study:
     cases: list
-    seconds: dict               # run label -> core-seconds, the sum of ngspice user time
+    seconds: dict               # run label -> core-seconds, ngspice user and system time
     processes: dict             # run label -> ngspice processes
 
     @property
@@ -356,7 +356,7 @@ def structure_study(setup, cases, workers=None, singles=(), executor=None, progr
         entries.append(StudyCase(
             result.case, result.step_ps, values, references, steps.compare(values, references),
             {run.label: figures_ps(run.measures[index]) for run in runs[2:]}))
-    return Study(entries, {run.label: run.user_seconds for run in runs},
+    return Study(entries, {run.label: run.core_seconds for run in runs},
                  {run.label: run.processes for run in runs})
 
 

@@ -8,14 +8,15 @@ import sys
 import time
 from pathlib import Path
 
-from . import bench, cells, characterise, liberty, structure
-from .configs import ConfigurationError, configuration
+from . import bench, cells, characterise, liberty, steps, structure, study
+from .configs import ConfigurationError, configuration, defined
 from .folders import RUN_FOLDER, FolderError, RunFolder, output_folder
 from .kit import Kit, KitError
 from .runner import NGSPICE, NgspiceError, ToolError, require_tools, worker_count
 from .sta import STA, StaError
 
 CI_SAMPLE = Path("tests/cases/ci_sample.toml")
+NAND2_GRID = Path("tests/cases/nand2_1_grid.toml")
 SAMPLE_CELLS = ("sg13g2_nand2_1",)
 
 
@@ -143,6 +144,78 @@ def command_run(arguments):
     return command_bench(arguments)
 
 
+def structure_study(arguments, kit, workers):
+    config = configuration("tt")
+    cases = structure.load_grid(arguments.grid)
+    lib = library_path(arguments.build, config.name)
+    bench.check_library(existing_liberty(lib), cases)
+    base = output_folder(Path(arguments.build) / arguments.command, config.name, arguments.grid)
+    with RunFolder(base, arguments.grid) as folder:
+        setup = bench.standalone_setup(kit, config, lib, folder.run)
+        return bench.structure_study(setup, cases, workers=workers,
+                                     singles=(1.0,) if arguments.command == "cost" else ())
+
+
+def command_steps(arguments):
+    """Every table value of one cell at each configuration, and the quiet figures of a grid,
+    at the step rule against the 0.5 ps reference."""
+    configs = [defined(name) for name in arguments.configs]
+    require_tools([NGSPICE, STA])
+    kit = Kit()
+    tables = []
+    for config in configs:
+        with RunFolder(Path(arguments.build) / "steps" / config.name / arguments.cell) as folder:
+            tables.append(study.table_study(kit, config, arguments.cell, folder.run,
+                                            workers=arguments.workers))
+        print("\n".join(study.table_lines(tables[-1])), flush=True)
+    structures = structure_study(arguments, kit, arguments.workers) if arguments.grid else None
+    if structures is not None:
+        print("\n".join(structures.lines()[-6:]))
+    if arguments.report:
+        text = study.step_report(arguments.line, tables, structures, RULE_TEXT)
+        print(f"report in {study.write_report(arguments.report, text)}")
+    misses = sum(len(table.misses) for table in tables)
+    if structures is not None:
+        misses += sum(not deviation.agrees for entry in structures.cases for deviation in entry.deviations)
+    print(f"values outside the bound of {steps.AGREEMENT_PCT:g} % or {steps.AGREEMENT_PS:g} ps: {misses}")
+    return 1 if misses else 0
+
+
+def command_cost(arguments):
+    """Core-seconds a characterisation point and a structure case, before and after the step rule."""
+    config = configuration("tt")
+    structure.load_grid(arguments.grid)
+    require_tools([NGSPICE, STA])
+    kit = Kit()
+    workers = arguments.workers or worker_count()
+    with RunFolder(Path(arguments.build) / "cost" / config.name / "characterise") as folder:
+        tables = study.table_cost(kit, config, cells.LIBRARY_CELLS, folder.run, workers=workers)
+    structures = structure_study(arguments, kit, workers)
+    before, after = structures.per_case(study.SINGLE_LABEL), structures.per_case("rule")
+    print(f"{'runs':<34} {'count':>6} {'before':>10} {'after':>10} {'ratio':>7}")
+    print(f"{'characterisation points':<34} {tables.points:>6} {tables.per_point('uniform'):>10.3f} "
+          f"{tables.per_point('rule'):>10.3f} {tables.ratio:>7.2f}")
+    print(f"{'quiet structure cases':<34} {len(structures.cases):>6} {before:>10.3f} {after:>10.3f} "
+          f"{before / after:>7.2f}")
+    print("core-seconds each, before and after the step rule, in one run")
+    if arguments.report:
+        text = study.cost_report(arguments.line, tables, structures, workers)
+        print(f"report in {study.write_report(arguments.report, text)}")
+    return 0
+
+
+RULE_TEXT = (
+    "The expected output transition of a characterisation point is a tenth of its input slew "
+    "plus the transition that a drive probe at the configuration gives at its load. The probe runs "
+    "each arc at the smallest slew and two loads, and a straight line through the two transitions "
+    "and delays gives the drive at any load. The maximum step is the faster edge's expected "
+    "transition over 40. Each half window is the input ramp, the probe delay and 7 expected time "
+    "constants (the expected transition over the span of the slew thresholds, ln 4 for 20 % to "
+    "80 %). The input ramp is cut into 8 collinear segments, because ngspice takes a time point "
+    "at every breakpoint. A structure case steps at an eighth of the fastest of its input slew and "
+    "its STA slews at the receiver pin and the output, at least 1 ps and at most 6 ps.")
+
+
 # ---------------------------------------------------------------------------
 # Parser
 # ---------------------------------------------------------------------------
@@ -177,15 +250,30 @@ def parser():
     check.add_argument("--grid", default=str(CI_SAMPLE))
     check.add_argument("--liberty", default=None)
     check.set_defaults(handler=command_check)
+
+    study_parser = commands.add_parser("steps", help="step rule against the 0.5 ps reference")
+    study_parser.add_argument("--cell", default="sg13g2_nand2_1")
+    study_parser.add_argument("--configs", nargs="+", default=["tt", "ss", "ff"])
+    study_parser.add_argument("--grid", default=None, help="grid file of the structure study (default: none)")
+    study_parser.add_argument("--report", default=None, help="Markdown report to write")
+    study_parser.set_defaults(handler=command_steps)
+
+    cost = commands.add_parser("cost", help="core-seconds before and after the step rule")
+    cost.add_argument("--grid", default=str(NAND2_GRID))
+    cost.add_argument("--report", default=None, help="Markdown report to write")
+    cost.set_defaults(handler=command_cost)
     return top
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     arguments = parser().parse_args(argv)
+    arguments.line = " ".join(["zapcouple"] + argv)
     try:
         return arguments.handler(arguments)
     except (KitError, NgspiceError, StaError, structure.GridError, liberty.LibertyError,
             ConfigurationError, FolderError, ToolError, bench.BenchError,
+            characterise.TimingError, steps.StepError,
             KeyError, FileNotFoundError, ValueError) as error:
         # KeyError quotes its message when printed, so take the text itself
         message = error.args[0] if isinstance(error, KeyError) and error.args else error

@@ -71,3 +71,11 @@ def configuration(name):
     if not config.built:
         raise ConfigurationError(f"configuration '{name}' is defined but not built yet ({_known()})")
     return config
+
+
+def defined(name):
+    """Any defined configuration, built or not, for studies that write no library."""
+    config = CONFIGURATIONS.get(name)
+    if config is None:
+        raise ConfigurationError(f"configuration '{name}' is not defined ({_known()})")
+    return config

@@ -1,0 +1,66 @@
+# ---------------------------------------------------------------------------
+# test_step_rule.py : table rows at the rule against the 0.5 ps reference
+# ---------------------------------------------------------------------------
+
+import pytest
+
+from zapcouple import cells, characterise, configs, steps
+from zapcouple.study import table_values
+
+# The weakest drive at the fastest slew, where the window must hold the most time
+# constants, and a two-input cell at the slowest slew, where the study found the rule
+# closest to its bound.
+ROWS = [("sg13g2_inv_1", 0), ("sg13g2_nand2_1", 8)]
+WORKERS = 2
+
+runs = {}
+
+
+def reference_run(kit, tmp_path_factory, config, cell, row):
+    """Probe and reference of one row, run once a session."""
+    key = (config, cell, row)
+    if key not in runs:
+        inputs = characterise.Inputs.of(kit, configs.CONFIGURATIONS[config])
+        arcs = cells.arcs(cells.cell_spec(cell))
+        folder = tmp_path_factory.mktemp(f"reference_{config}_{cell}")
+        drives, _ = characterise.probe_arcs(inputs, arcs, folder / "probe", workers=WORKERS, progress=False)
+        reference = characterise.run_arcs(inputs, arcs, folder, "reference", rows=[row], drives=drives,
+                                          workers=WORKERS, progress=False)
+        runs[key] = (inputs, arcs, drives, reference)
+    return runs[key]
+
+
+def deviations(rule, reference):
+    found = []
+    for ruled, fine in zip(rule, reference):
+        found += steps.compare(table_values(ruled.arc, ruled.measures), table_values(fine.arc, fine.measures))
+    return found
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("config", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("cell, row", ROWS)
+def test_row_agrees_with_reference(kit, tmp_path_factory, tmp_path, config, cell, row):
+    inputs, arcs, drives, reference = reference_run(kit, tmp_path_factory, config, cell, row)
+    rule = characterise.run_arcs(inputs, arcs, tmp_path, "rule", rows=[row], drives=drives,
+                                 workers=WORKERS, progress=False)
+    found = deviations(rule, reference)
+    assert len(found) == 4 * len(characterise.load_index_ff()) * len(arcs)
+    misses = [entry.line() for entry in found if not entry.agrees]
+    assert not misses, "\n".join(misses)
+
+
+@pytest.mark.slow
+def test_drive_taken_at_tt_misses_at_ss(kit, tmp_path_factory, tmp_path):
+    # The rule fed the drive of tt at ss has too short a window at 300 fF: the run is
+    # refused by its settle check or its values leave the bound.
+    inputs, arcs, _, reference = reference_run(kit, tmp_path_factory, "ss", "sg13g2_inv_1", 0)
+    typical = characterise.Inputs.of(kit, configs.CONFIGURATIONS["tt"])
+    drives, _ = characterise.probe_arcs(typical, arcs, tmp_path / "probe", workers=WORKERS, progress=False)
+    try:
+        rule = characterise.run_arcs(inputs, arcs, tmp_path, "rule", rows=[0], drives=drives,
+                                     workers=WORKERS, progress=False)
+    except characterise.TimingError as error:
+        assert "did not settle" in str(error)
+        return
+    assert any(not entry.agrees for entry in deviations(rule, reference))
