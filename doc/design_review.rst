@@ -210,8 +210,9 @@ rule of every other finding is written into the ``signoff/pending`` row named in
      - The expected transition is computed at the configuration being characterised, the reference run has its
        own window of 7 output time constants, and the agreement test runs at tt, ss and ff.
      - ``tests/test_step_rule.py::test_row_agrees_with_reference`` (sg13g2_inv_1 at the fastest slew and
-       sg13g2_nand2_1 at the slowest, at tt, ss and ff), ``tests/test_step_rule.py::test_drive_taken_at_tt_misses_at_ss``
-       and the study of every sg13g2_nand2_1 point in ``reports/step_rule.md``.
+       sg13g2_nand2_1 at the slowest, at tt, ss and ff) and the study of every sg13g2_nand2_1 point in
+       ``reports/step_rule.md``. A planted tt drive at ss is not caught on the row tested, a listed miss in
+       ``brief:characterise:tt_drive_at_ss``.
    * - 21
      - Taken literally, refinement rounds that each cover the whole coarse interval at a sixteenth of the step
        come to as many as 81 points a sweep and 164 runs a case.

@@ -16,6 +16,8 @@ python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/zapcouple run
 python3 -m venv .venv && .venv/bin/pip install -q -e ".[test]" && .venv/bin/zapcouple characterise && .venv/bin/python -m pytest -q -p no:cacheprovider
 ```
 
+`.ci/run` runs on a clean clone with two cores. It checks that the tools are on `PATH`, runs the second command (install, `zapcouple characterise` at tt, then every test), runs `signoff run signoff/zapcouple.toml` whole, prints `signoff/pending`, and fails when `signoff` fails or an accuracy check stands on the pending list. The tests include the step rule rows of section 5.3 at tt, ss and ff, which take about four minutes of the run. The last run on a clean clone took CI_TIME.
+
 The subcommands are listed in the following table.
 
 | Command | Does |
@@ -25,6 +27,8 @@ The subcommands are listed in the following table.
 | `zapcouple bench --grid FILE` | runs the cases of a grid file and writes `build/bench/CONFIG/GRID/summary.csv` |
 | `zapcouple bench --signoff` | the same under `signoff`, with its corner, models and cells |
 | `zapcouple check --grid FILE` | the independent checks on the first case of a grid |
+| `zapcouple steps` | the step rule against the 0.5 ps reference (section 5.3) |
+| `zapcouple cost` | core-seconds before and after the step rule (section 5.3) |
 
 Grid files are TOML with the keys `cells`, `lengths_um`, `fractions`, `slews_ps` and `edges`. `tests/cases/ci_sample.toml` is the CI sample and `tests/cases/nand2_1_grid.toml` is the sg13g2_nand2_1 part of the full grid. A user can pass a grid file of its own.
 
@@ -93,6 +97,26 @@ The crosstalk figures, the other five cells, the ss and ff corners, the drift re
 
 ## 5 Simulation
 
+Every deck runs in batch ngspice with one thread, in a worker folder that holds a copy of the kit's `.spiceinit`. The maximum step and the window of each run are set from the transitions expected at that run, and a study checks them against runs at a 0.5 ps step.
+
+### 5.1 Characterisation
+
+Each arc is first probed at the configuration being characterised, at the smallest slew and at two loads (20 fF and 60 fF). A straight line through the two output transitions, and one through the two delays, give the drive of each output edge at any load. The expected output transition of a table point is a tenth of its input slew plus the probe transition at its load. The values of the rule are given in the following table.
+
+| Value | Setting |
+|---|---|
+| Maximum step | expected transition of the faster output edge / 40 |
+| Half window, from each input edge | input ramp + probe delay + 7 expected time constants |
+| Expected time constant | expected transition / ln 4 (the 20 % to 80 % span of an exponential edge) |
+| Input ramp | straight, cut into 8 collinear segments |
+| Settle check, every point | output within 1 % of the supply from its rail at the end of each half window |
+
+The ramp is cut into segments because ngspice takes a time point at every breakpoint, so a coarse step never spans a fast input ramp. All points of one arc run in one ngspice process, which changes the load and the source between points with `alter` and reloads nothing. The window times are written at full precision, because a breakpoint that falls within rounding of an earlier time point of the settled output makes ngspice abort with 'timestep too small'.
+
+The reference runs the same point at a 0.5 ps maximum step with 10 expected time constants in each half window. Its own measured edge must leave 7 time constants (measured transition / ln 4) between its last crossing and the end of each half window, or the reference run fails.
+
+### 5.2 Structure decks
+
 The cases of a run are simulated in a few looped ngspice decks. The cases of one cell are shared among at most as many decks as there are workers, balanced by the number of steps that each case takes. A deck states the wire, coupling, source level and ramp values of its first case as `.param` lines. Every later case restates all of them with `alterparam`, is reset and runs its own transient. Measure names carry the index of the case in the run (`quiet_delay_3`), so every name is unique within a deck and each result is mapped back to its case. Coupling capacitors are written at every node, at zero value where no coupled span falls, so that the decks of one cell share one netlist.
 
 Each case folder also holds `quiet.sp`, the deck of that case alone, written by the same function with that case's values. It runs on its own and is the deck that the independent checks read. Those checks resolve a capacitor value given as a `.param` name, and an unknown name fails.
@@ -105,9 +129,15 @@ The maximum step of a case is set from its fastest transition, which is the leas
 | Floor | 1 ps |
 | Ceiling | 6 ps |
 
-The step of the rule is multiplied by the step factor of the configuration, which is 5 for tt_step and 1 for every other. The write_path_spice deck of `zapcouple check` runs at the step and in the window of the bench deck of its case.
+The write_path_spice deck of `zapcouple check` runs at the step and in the window of the bench deck of its case.
 
-`bench.structure_study` runs every case at the rule and at the 0.5 ps reference step, both looped and in the same window. Every figure must lie within 0.2 % or 0.5 ps of the reference, whichever is larger.
+### 5.3 Study, step factor and cost
+
+The step factor of the configuration multiplies every maximum step. It is 5 for tt_step and 1 for every other configuration.
+
+`zapcouple steps` runs every point of one cell at the rule and at the reference, at each configuration given (ss and ff included, which are not built as libraries yet), and with `--grid` the quiet figures of every case of a grid file at tt. Every table value and every quiet figure must lie within 0.2 % or 0.5 ps of its reference, whichever is larger, and the command exits 1 when one does not. `reports/step_rule.md` was written by it.
+
+`zapcouple cost` runs, one after the other in one run, the characterisation of the library cells at tt with the first library's timing (1 ps or a thousandth of the ramp, with windows fixed per fF, one deck a slew row) and with the rule, and the cases of a grid file (the sg13g2_nand2_1 grid by default) in one process a case at 1 ps and looped at the rule. It prints the core-seconds (user and system time of ngspice) of a point and of a case before and after. It is a benchmark, and no test holds it to a time. `reports/simulation_cost.md` was written by it.
 
 ## 6 Results
 
@@ -115,16 +145,16 @@ The results below come from the runs named in each row, on this kit at tt. The `
 
 | Figure | Value | Run |
 |---|---|---|
-| Worst quiet path error, CI sample (2 cases) | 1.53 % (300 um, 0.5, 40 ps, fall) | `zapcouple bench --grid tests/cases/ci_sample.toml` |
+| Worst quiet path error, CI sample (2 cases) | 1.56 % (300 um, 0.5, 40 ps, fall) | `zapcouple bench` |
 | Worst quiet path error, sg13g2_nand2_1 grid (24 cases) | 3.69 % (100 um, 0.5, 40 ps, fall) | `zapcouple bench --grid tests/cases/nand2_1_grid.toml` |
-| Worst arc error against fresh ngspice runs | 2.67 % (sg13g2_nand2_1 A to Y fall slew, between grid points) | `signoff run signoff/zapcouple.toml` |
-| Kit median error of the library | 6.21 % (at most 25 %) | `signoff run signoff/zapcouple.toml` |
+| Worst arc error against fresh ngspice runs | 2.66 % (sg13g2_nand2_1 A to Y fall slew, between grid points, 144.70 ps against 148.65 ps) | `signoff run signoff/zapcouple.toml` |
+| Kit median error of the library | 6.20 % (at most 25 %) | `signoff run signoff/zapcouple.toml` |
 | quiet_delay against the write_path_spice deck | 243.99 ps and 245.49 ps | `zapcouple check` |
 | quiet_slew against the write_path_spice deck | 300.78 ps and 299.97 ps | `zapcouple check` |
-| Worst quiet_delay at the rule against 0.5 ps, grid | -0.066 ps, 0.13 of its allowance (300 um, 1.0, 40 ps, fall) | `bench.structure_study`, 4 workers |
-| Worst quiet_slew at the rule against 0.5 ps, grid | +0.121 ps, 0.24 of its allowance (100 um, 0.5, 200 ps, fall) | `bench.structure_study`, 4 workers |
-| Worst quiet_path at the rule against 0.5 ps, grid | -0.080 ps, 0.12 of its allowance (300 um, 0.5, 40 ps, fall) | `bench.structure_study`, 4 workers |
-| ngspice core-seconds a case, one process at 1 ps against the rule looped | 1.49 to 1.60 s against 0.35 to 0.36 s (4.2 to 4.6 times, two runs) | `bench.structure_study`, 4 workers |
+| Table values at the step rule against 0.5 ps, sg13g2_nand2_1 at tt, ss and ff | 1,944 values, none outside, worst +0.27 ps (0.39 of its allowance, B to Y fall transition at ff, 5000 ps, 1.1 fF) | `zapcouple --workers 6 steps --cell sg13g2_nand2_1 --configs tt ss ff --grid tests/cases/nand2_1_grid.toml --report reports/step_rule.md` |
+| Quiet figures at the step rule against 0.5 ps, sg13g2_nand2_1 grid | 72 figures, none outside, worst quiet_slew +0.12 ps (0.24 of its allowance, 100 um, 0.5, 200 ps, fall) | the same run |
+| ngspice core-seconds a characterisation point, before and after the rule | 0.696 and 0.166 (4.20 times fewer, 324 points) | `zapcouple --workers 4 cost --report reports/simulation_cost.md` |
+| ngspice core-seconds a quiet structure case, before and after the rule | 1.736 and 0.361 (4.81 times fewer, 24 cases) | the same run |
 
 OpenSTA's `write_path_spice` leaves out the load that the SDC sets on the end port, so the check places that load at `vout` in the written deck. Without it the receiver pin slew of the 100 um case is 6 % slow.
 
@@ -140,4 +170,5 @@ The repository is laid out as below.
 | `signoff/` | the `signoff` configuration and the pending list |
 | `lib/` | a committed sample of the tt Liberty, rebuilt and compared in CI |
 | `doc/` | the design review |
+| `reports/` | short generated reports, each naming the command that wrote it |
 | `tests/` | pytest tests, `tests/cases/` for inputs written here (grids, the Yosys design and the mutant patches of `tests/cases/mutants/`), `tests/fixtures/` for files taken from elsewhere |
