@@ -428,3 +428,14 @@ def test_arc_deck_loops_with_alter(kit):
     assert float(trans[0][1]) == pytest.approx(first.stop, rel=1e-11)
     assert deck.measures[:4] == ["df_0_0", "sf_0_0", "dr_0_0", "sr_0_0"]
     assert "qrise" not in deck.measures
+
+
+@pytest.mark.parametrize("intercept, refused", [(-2.0 - 1e-9, True), (-2.0, True), (-2.0 + 1e-6, False)])
+def test_rule_refuses_transition_not_positive(intercept, refused):
+    # 4 ps/fF at 0.5 fF adds 2 ps to the intercept
+    lines = drive(fall=(intercept, 4.0))
+    if refused:
+        with pytest.raises(characterise.TimingError, match="fall transition"):
+            characterise.rule_timing(10e-12, 0.5e-15, THRESHOLDS, lines, ("fall", "rise"))
+    else:
+        characterise.rule_timing(10e-12, 0.5e-15, THRESHOLDS, lines, ("fall", "rise"))

@@ -134,7 +134,11 @@ def time_constant_ratio(thresholds):
 
 
 def expected_transition_s(drive, edge, slew_s, load_f):
-    return SLEW_SHARE * slew_s + drive.transition[edge].at(load_f * 1e15) * 1e-12
+    probe = drive.transition[edge].at(load_f * 1e15)
+    if not probe > 0:
+        raise TimingError(f"the drive line gives a {edge} transition of {probe:.4g} ps at "
+                          f"{load_f * 1e15:g} fF, so no step can be set from it")
+    return SLEW_SHARE * slew_s + probe * 1e-12
 
 
 def half_window_s(drive, edge, slew_s, load_f, ramp_share, ratio, constants):
