@@ -20,7 +20,7 @@ from zapcouple.characterise import (
 )
 from conftest import HEADER_THRESHOLDS
 from zapcouple.kit import parse_thresholds
-from zapcouple.runner import Deck, DeckResult, run_decks
+from zapcouple.runner import DeckResult
 
 VDD = 1.2
 TIMING = characterise.Timing(50e-12, 1e-9, 2e-12, 2e-9)

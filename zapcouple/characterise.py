@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells as cell_table
-from . import measures
+from . import measures, steps
 from .runner import Deck, run_decks
 
 TEMPLATES = measures.templates("templates")
@@ -26,32 +26,31 @@ EXTRA_LOADS_FF = ()
 START_S = 50e-12
 
 # Uniform timing of the first library, kept as the cost benchmark's baseline
-UNIFORM_SETTLE_BASE_S = 300e-12
+UNIFORM_SETTLE_BASE_S   = 300e-12
 UNIFORM_SETTLE_PER_FF_S = 40e-12
-UNIFORM_MIN_STEP_S = 1e-12
-UNIFORM_STEPS_PER_RAMP = 1000
+UNIFORM_MIN_STEP_S      = 1e-12
+UNIFORM_STEPS_PER_RAMP  = 1000
 
 # Step rule. The maximum step follows the expected output transition, and the input
 # ramp is cut by breakpoints, where ngspice always takes a time point, so a coarse
 # step never spans a fast input ramp.
-RAMP_SEGMENTS = 8
-STEPS_PER_TRANSITION = 40
-SLEW_SHARE = 0.1
-SETTLE_CONSTANTS = 7
+RAMP_SEGMENTS              = 8
+STEPS_PER_TRANSITION       = 40
+SLEW_SHARE                 = 0.1
+SETTLE_CONSTANTS           = 7
 REFERENCE_SETTLE_CONSTANTS = 10
-REFERENCE_STEP_S = 0.5e-12
+REFERENCE_STEP_S           = steps.REFERENCE_STEP_PS * 1e-12
 
 # Drive probe at the smallest slew; its window is checked by the settle measures
-PROBE_LOADS_FF = (20.0, 60.0)
+PROBE_LOADS_FF      = (20.0, 60.0)
 PROBE_HALF_WINDOW_S = 4e-9
-PROBE_STEP_S = 2e-12
+PROBE_STEP_S        = 2e-12
 
 # Every point: output within this share of the supply from its rail at the end of each
 # half window. The reference must also leave 7 time constants of its own measured
 # edge (transition over the span of the slew thresholds) after its last crossing.
-SETTLE_SHARE = 0.01
+SETTLE_SHARE                = 0.01
 REFERENCE_CHECKED_CONSTANTS = 7
-
 
 def geometric(low, high, count):
     ratio = (high / low) ** (1.0 / (count - 1))
