@@ -261,7 +261,7 @@ def test_groups_refuse_no_deck():
 def fake_values(item):
     # values that name their case
     return {"quiet_delay": item.length_um * 1e-12, "quiet_slew": item.slew_ps * 1e-12,
-            "quiet_path": item.fraction * 1e-9, "settle_far": 0.0 if item.edge == "rise" else 1.2,
+            "quiet_path": item.fraction * 1e-9, "quiet_half": item.slew_ps * 0.5e-12, "settle_far": 0.0 if item.edge == "rise" else 1.2,
             "settle_out": 1.2 if item.edge == "rise" else 0.0}
 
 

@@ -282,7 +282,7 @@ def test_spef_totals_and_ends(spef_text):
 def deck_text(kit, tmp_path, edge):
     text, names = write_deck(kit, case(edge), WIRE, THRESHOLDS, tmp_path / "quiet.sp",
                              "* models", "* options", "cells.spice", VDD)
-    assert names == ["quiet_delay_0", "quiet_slew_0", "quiet_path_0", "settle_far_0", "settle_out_0"]
+    assert names == ["quiet_delay_0", "quiet_slew_0", "quiet_path_0", "quiet_half_0", "settle_far_0", "settle_out_0"]
     assert (tmp_path / "quiet.sp").read_text() == text
     return text
 
@@ -307,8 +307,10 @@ def test_deck_measures_last_crossing(kit, tmp_path, edge):
     pin, out = item.pin_edge, item.output_edge
     found = measures(deck_text(kit, tmp_path, edge))
     far = f"victim_{SEGMENTS}"
-    assert set(found) == {"quiet_delay", "quiet_slew", "quiet_path", "settle_far", "settle_out"}
+    assert set(found) == {"quiet_delay", "quiet_slew", "quiet_path", "quiet_half", "settle_far", "settle_out"}
     assert re.search(rf"targ v\({far}\) \S+ {pin}=last$", found["quiet_delay"])
+    assert re.fullmatch(rf"trig v\({far}\) \S+ {pin}=last targ v\({far}\) \S+ {pin}=last",
+                        found["quiet_half"])
     assert re.fullmatch(rf"trig v\({far}\) \S+ {pin}=last targ v\({far}\) \S+ {pin}=last",
                         found["quiet_slew"])
     assert re.search(rf"targ v\(vout\) \S+ {out}=last$", found["quiet_path"])

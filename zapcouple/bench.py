@@ -4,10 +4,14 @@
 
 import csv
 import io
+import math
 import os
+import sys
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import annotate, crosstalk
 from . import liberty as liberty_file
 from . import steps, structure
 from .folders import write_atomic
@@ -16,6 +20,15 @@ from .sta import check_indexes, point, quiet_paths
 
 QUIET_PATH_LIMIT_PCT = 10.0
 FIGURES = ("quiet_delay", "quiet_slew", "quiet_path")
+
+# annotated timings: label -> (SDF deltas, slews), from the figures of a case
+TIMINGS = {
+    "annotated":    (("delta_same", "delta_opposite"), ("delta_same_slew", "delta_opposite_slew")),
+    "delay_only":   (("delta_same", "delta_opposite"), None),
+    "path_aligned": (("path_same_pin_delta", "path_opposite_pin_delta"),
+                     ("path_same_pin_slew", "path_opposite_pin_slew")),
+}
+GATED_TIMING = "annotated"
 
 
 @dataclass
@@ -49,6 +62,10 @@ class CaseResult:
     folder: Path = None
     stop_ps: float = None
     step_ps: float = None
+    paths: dict = None          # quiet STA paths, (port, edge) -> points
+    half_ps: float = None       # quiet half edge at the receiver pin
+    crosstalk: object = None    # crosstalk.CaseCrosstalk
+    annotated: dict = None      # figure -> (value, unit) of the annotated timing
 
     @property
     def path_error_pct(self):
@@ -117,7 +134,7 @@ def time_case(setup, case, folder, ranges):
     }
     stop = structure.window_stop_ps(case, setup.thresholds, [receiver_pin, output])
     step = structure.step_ps(case, [receiver_pin, output], setup.configuration.step_factor)
-    return figures, sorted(set(faults)), stop, step
+    return figures, sorted(set(faults)), stop, step, paths
 
 
 def prepare_cases(setup, cases, ranges=None):
@@ -126,8 +143,8 @@ def prepare_cases(setup, cases, ranges=None):
     results = []
     for case in cases:
         folder = write_views(setup, case)
-        sta, faults, stop, step = time_case(setup, case, folder, ranges)
-        results.append(CaseResult(case, {}, sta, faults, folder, stop, step))
+        sta, faults, stop, step, paths = time_case(setup, case, folder, ranges)
+        results.append(CaseResult(case, {}, sta, faults, folder, stop, step, paths))
     return results
 
 
@@ -258,15 +275,137 @@ def simulate_cases(setup, results, executor=None, workers=None, progress=True):
 
     for index, result in enumerate(results):
         result.spice = figures_ps(run.measures[index])
+        result.half_ps = run.measures[index]["quiet_half"] * 1e12
     faults = unsettled(setup, results, run)
     if faults:
         raise BenchError("the window is too short: " + "; ".join(faults))
     return results
 
 
+# ---------------------------------------------------------------------------
+# Crosstalk
+# ---------------------------------------------------------------------------
+
+def aggressor_edge(case, direction, vdd):
+    start, end = structure.aggressor_levels(case, direction, vdd)
+    return "rise" if end > start else "fall"
+
+
+def crosstalk_step(setup, result):
+    """The quiet rule step, also held to the aggressor's far-end slews."""
+    victim = result.paths[("vin", result.case.edge)]
+    points = [point(victim, f"receiver/{result.case.bench.path_pin}"), point(victim, "vout")]
+    points += [point(result.paths[("ain", edge)], "sink/A") for edge in ("rise", "fall")]
+    return structure.step_ps(result.case, points, setup.configuration.step_factor)
+
+
+def crosstalk_plan(setup, result):
+    if not result.spice or result.half_ps is None:
+        raise BenchError(f"{result.case.name}: the quiet run has not been made")
+    quiet = dict(result.spice, quiet_half=result.half_ps)
+    centres = {}
+    for direction in crosstalk.DIRECTIONS:
+        sink = point(result.paths[("ain", aggressor_edge(result.case, direction, setup.vdd))], "sink/A")
+        centres[direction] = crosstalk.window(quiet["quiet_delay"], quiet["quiet_slew"], sink.arrival_ps,
+                                              sink.slew_ps, setup.thresholds.ramp_share)
+    return crosstalk.Plan(result.case, setup.thresholds, setup.vdd, crosstalk_step(setup, result),
+                          result.stop_ps - structure.START_PS, quiet, centres)
+
+
+def session_text(setup, case):
+    return structure.session_deck(setup.kit, case, setup.wire, setup.thresholds, setup.model_lines,
+                                  setup.configuration.option_line(), setup.netlist, setup.vdd)
+
+
+def run_crosstalk(setup, results, workers=None, executor=None, progress=True, alignments=None):
+    """Glitch runs and alignment sweeps of every case, one ngspice session a case."""
+    work_dir = setup.work_dir / "crosstalk"
+    work_dir.mkdir(parents=True, exist_ok=True)
+    owned = executor is None
+    if owned:
+        executor = ProcessPoolExecutor(max_workers=workers or worker_count())
+    try:
+        futures = {}
+        for index, result in enumerate(results):
+            plan = crosstalk_plan(setup, result)
+            futures[executor.submit(crosstalk.run_case, plan, setup.kit, session_text(setup, result.case),
+                                    work_dir, alignments=alignments)] = index
+        for done, future in enumerate(as_completed(futures), 1):
+            index = futures[future]
+            try:
+                results[index].crosstalk = future.result()
+            except (NgspiceError, crosstalk.SweepError) as error:
+                raise BenchError(f"{results[index].case.name}: {error}") from None
+            if progress:
+                entry = results[index].crosstalk
+                print(f"  crosstalk {done}/{len(results)}  {results[index].case.name}  {entry.runs} runs, "
+                      f"{entry.core_seconds:.1f} core-s", file=sys.stderr, flush=True)
+    finally:
+        if owned:
+            executor.shutdown(cancel_futures=True)
+    return results
+
+
 def run_cases(setup, cases, executor=None, workers=None, progress=True):
     results = prepare_cases(setup, cases)
     return simulate_cases(setup, results, executor=executor, workers=workers, progress=progress)
+
+
+# ---------------------------------------------------------------------------
+# Annotation
+# ---------------------------------------------------------------------------
+
+def quiet_wire(setup, result):
+    victim = annotate.quiet_victim_paths(result.folder, setup.liberty, result.case)
+    return annotate.quiet_interconnect(annotate.quiet_points(victim), result.case)
+
+
+def case_annotation(result, quiet, deltas):
+    figures = result.crosstalk.figures()
+    return annotate.interconnect_annotation(result.case, quiet, figures[deltas[0]], figures[deltas[1]])
+
+
+def annotate_case(setup, result):
+    """SDF and slew files of a case, timed as annotated, delay-only and path-aligned."""
+    if result.crosstalk is None:
+        raise BenchError(f"{result.case.name}: no crosstalk figures to annotate")
+    case, folder = result.case, result.folder
+    figures = result.crosstalk.figures()
+    quiet = quiet_wire(setup, result)
+    values = {"sta_quiet_wire": (quiet[case.pin_edge], "ps")}
+    timings = {}
+    for label, (deltas, slews) in TIMINGS.items():
+        sdf = folder / f"{'path_aligned' if label == 'path_aligned' else 'crosstalk'}.sdf"
+        annotate.write_sdf(case, case_annotation(result, quiet, deltas), sdf)
+        slew_file = None
+        if slews:
+            slew_file = annotate.write_slews(case, setup.liberty, figures[slews[0]], figures[slews[1]],
+                                             folder / f"{label}_slews.tcl")
+        timing = annotate.annotated_timing(folder, setup.liberty, case, sdf, slew_file, label=label)
+        timings[label] = timing
+        for kind, reference in (("max", "path_opposite"), ("min", "path_same")):
+            values[f"sta_{label}_{kind}"] = (timing.arrival_ps(kind), "ps")
+            values[f"{label}_{kind}_error"] = (relative_error_pct(timing.arrival_ps(kind), figures[reference]), "%")
+    result.annotated = values
+    return timings
+
+
+def annotate_cases(setup, results):
+    for result in results:
+        annotate_case(setup, result)
+    return results
+
+
+def worst_annotated_error(results, label, kind):
+    """Largest magnitude of one annotated path error over every case; none may be missing."""
+    if not results:
+        raise ValueError("no case was run")
+    name = f"{label}_{kind}_error"
+    missing = [result.case.name for result in results if not result.annotated or name not in result.annotated]
+    if missing:
+        raise BenchError(f"{name} is missing for {', '.join(missing)}")
+    worst = max(results, key=lambda result: abs(result.annotated[name][0]))
+    return worst, abs(worst.annotated[name][0])
 
 
 # ---------------------------------------------------------------------------
@@ -388,7 +527,25 @@ def write_summary(results, path):
         if result.spice:
             writer.writerow(key + ["quiet_path_error", f"{result.path_error_pct:.4f}", "%"])
         writer.writerow(key + ["outside_index", str(len(result.index_faults)), "lookups"])
+        if result.crosstalk is not None:
+            for name, value in result.crosstalk.figures().items():
+                writer.writerow(key + [name, summary_value(name, value), crosstalk_unit(name)])
+            writer.writerow(key + ["window_edge", str(len(result.crosstalk.edge_reasons)), "count"])
+        for name, (value, unit) in (result.annotated or {}).items():
+            writer.writerow(key + [name, f"{value:.4f}", unit])
     return write_atomic(path, buffer.getvalue())
+
+
+def crosstalk_unit(name):
+    if name.startswith(("glitch_peak", "glitch_out")):
+        return "mV"
+    if name == "crossings" or name.startswith("sweep_points"):
+        return "count"
+    return "ps"
+
+
+def summary_value(name, value):
+    return str(value) if crosstalk_unit(name) == "count" else f"{value:.4f}"
 
 
 def table(results):
@@ -404,4 +561,27 @@ def table(results):
                          f"{result.sta['quiet_path']:9.1f} {'-':>8}")
         for fault in result.index_faults:
             lines.append(f"    outside the characterised indexes: {fault}")
+    return "\n".join(lines)
+
+
+def crosstalk_table(results):
+    header = (f"{'case':<44} {'d_same':>8} {'d_opp':>8} {'p_same':>8} {'p_opp':>8} {'peak lo':>8} "
+              f"{'peak hi':>8} {'cross':>5} {'points':>6} {'max err':>8} {'min err':>8}")
+    lines = [header, "-" * len(header)]
+    for result in results:
+        if result.crosstalk is None:
+            lines.append(f"{result.case.name:<44} not run")
+            continue
+        figures = result.crosstalk.figures()
+        errors = result.annotated or {}
+        max_error = errors.get(f"{GATED_TIMING}_max_error", (math.nan, "%"))[0]
+        min_error = errors.get(f"{GATED_TIMING}_min_error", (math.nan, "%"))[0]
+        lines.append(f"{result.case.name:<44} {figures['delta_same']:8.2f} {figures['delta_opposite']:8.2f} "
+                     f"{figures['path_same']:8.1f} {figures['path_opposite']:8.1f} "
+                     f"{figures['glitch_peak_low']:8.1f} {figures['glitch_peak_high']:8.1f} "
+                     f"{figures['crossings']:5d} {result.crosstalk.runs:6d} {max_error:7.2f}% {min_error:7.2f}%")
+        for reason in result.crosstalk.edge_reasons:
+            lines.append(f"    {reason}")
+    lines.append("deltas and paths in ps, glitch peaks in mV; errors of the annotated paths against "
+                 "path_opposite and path_same")
     return "\n".join(lines)

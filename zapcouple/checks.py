@@ -481,15 +481,105 @@ def path_spice(setup, case, bench_figures, stop_ps, step_ps):
 
 
 # ---------------------------------------------------------------------------
+# Crosstalk against the hand-written deck
+# ---------------------------------------------------------------------------
+
+HAND_DECK = Path("tests/cases/nand2_1_L300_f0p5_s40_rise_hand.sp")
+HAND_CASE = structure.Case("sg13g2_nand2_1", 300.0, 0.5, 40.0, "rise")
+
+# Both deltas of the hand case are large here (about -120 ps and +135 ps), so an
+# aggressor switched the wrong way cannot agree by landing near zero.
+FIXED_ALIGNMENT_PS = 0.0
+
+CROSSTALK_CHECKS = ("hand_delta_same", "hand_delta_opposite", "fixed_delta_same", "fixed_delta_opposite",
+                    "hand_glitch_peak_low", "hand_glitch_peak_high", "hand_glitch_width_low",
+                    "hand_glitch_width_high", "miller_same", "miller_opposite", "sdf_readback",
+                    "receiver_delay")
+
+
+def not_run(names, reason):
+    return [Outcome(name, False, f"not run: {reason}") for name in names]
+
+
+def crosstalk_checks(setup, result, timings, hand_deck=HAND_DECK):
+    from . import annotate, bench, crosstalk, hand
+
+    case = result.case
+    if case != HAND_CASE:
+        return not_run(CROSSTALK_CHECKS, f"the hand-written deck is of {HAND_CASE.name}, not {case.name}")
+    figures = result.crosstalk.figures()
+    plan = bench.crosstalk_plan(setup, result)
+    folder = setup.work_dir / "hand" / case.name
+    outcomes = []
+
+    # reported worst alignments
+    worst = hand.run_hand_deck(setup, hand_deck, plan.step_ps, figures["delta_same_alignment"],
+                               figures["delta_opposite_alignment"], folder / "worst")
+    for direction in crosstalk.DIRECTIONS:
+        outcomes.append(hand.compare_delta(f"hand_delta_{direction}", figures[f"delta_{direction}"],
+                                           worst[f"delta_{direction}"]))
+
+    # fixed alignment, the bench's own deck writer against the hand deck
+    fixed = crosstalk.run_case(plan, setup.kit, bench.session_text(setup, case), setup.work_dir / "fixed",
+                               alignments={direction: [FIXED_ALIGNMENT_PS] for direction in crosstalk.DIRECTIONS})
+    hand_fixed = hand.run_hand_deck(setup, hand_deck, plan.step_ps, FIXED_ALIGNMENT_PS, FIXED_ALIGNMENT_PS,
+                                    folder / "fixed")
+    for direction in crosstalk.DIRECTIONS:
+        delta = fixed.sweeps[direction].points[0].pin_ps - result.spice["quiet_delay"]
+        outcomes.append(hand.compare_delta(f"fixed_delta_{direction}", delta, hand_fixed[f"delta_{direction}"]))
+
+    # held states
+    for held in crosstalk.HELD:
+        outcomes.append(hand.compare_glitch_peak(f"hand_glitch_peak_{held}", figures[f"glitch_peak_{held}"],
+                                                 worst[f"glitch_peak_{held}"]))
+        outcomes.append(hand.compare_glitch_width(f"hand_glitch_width_{held}", figures[f"glitch_width_{held}"],
+                                                  worst[f"glitch_width_{held}"]))
+
+    # sign against the Miller estimate
+    estimate = hand.miller_estimate(setup.liberty, case, result.folder / "structure.spef")
+    for direction in crosstalk.DIRECTIONS:
+        outcomes.append(hand.miller_check(f"miller_{direction}", figures[f"delta_{direction}"],
+                                          estimate[direction]))
+
+    # SDF read back, and the receiver at the assigned slews
+    quiet = bench.quiet_wire(setup, result)
+    written = bench.case_annotation(result, quiet, bench.TIMINGS[bench.GATED_TIMING][0])
+    outcomes.append(annotate.sdf_readback(result.folder, setup.liberty, case, written,
+                                          result.folder / "crosstalk.sdf"))
+    spice = {direction: result.crosstalk.extreme(direction, "pin_ps") for direction in crosstalk.DIRECTIONS}
+    outcomes.append(annotate.receiver_delay_check(
+        timings[bench.GATED_TIMING], spice["same"].path_ps - spice["same"].pin_ps,
+        spice["opposite"].path_ps - spice["opposite"].pin_ps))
+    return outcomes
+
+
+# ---------------------------------------------------------------------------
 # All checks on one case
 # ---------------------------------------------------------------------------
 
-def run_all(setup, case):
-    from .bench import run_cases
-    result = run_cases(setup, [case], workers=1, progress=False)[0]
-    outcomes = [spef_totals(case, setup.wire, result.folder / "structure.spef"),
-                deck_connections(setup.kit, case, result.folder / "quiet.sp",
-                                 result.folder / "structure.v", result.folder / "structure.spef",
-                                 result.folder / "structure.sdc")]
+LATER_CHECKS = ("deck_connections", "path_spice_quiet_delay", "path_spice_quiet_slew") + CROSSTALK_CHECKS
+
+
+def run_all(setup, case, hand_deck=HAND_DECK):
+    from .bench import annotate_case, prepare_cases, run_crosstalk, simulate_cases
+
+    results = prepare_cases(setup, [case])
+    result = results[0]
+    outcomes = [spef_totals(case, setup.wire, result.folder / "structure.spef")]
+    if not outcomes[0].passed:
+        return outcomes + not_run(LATER_CHECKS, "the SPEF totals failed, so no deck was simulated")
+
+    simulate_cases(setup, results, workers=1, progress=False)
+    outcomes.append(deck_connections(setup.kit, case, result.folder / "quiet.sp",
+                                     result.folder / "structure.v", result.folder / "structure.spef",
+                                     result.folder / "structure.sdc"))
     outcomes += path_spice(setup, case, result.spice, result.stop_ps, result.step_ps)
+
+    run_crosstalk(setup, results, workers=1, progress=False)
+    timings = annotate_case(setup, result)
+    outcomes += crosstalk_checks(setup, result, timings, hand_deck)
     return outcomes
+
+
+def check_names():
+    return ("spef_totals",) + LATER_CHECKS

@@ -100,8 +100,12 @@ def command_bench(arguments):
             print(f"summary in {summary}, with no case simulated")
             return 1
         bench.simulate_cases(setup, results, workers=arguments.workers)
+        bench.run_crosstalk(setup, results, workers=arguments.workers)
+        bench.annotate_cases(setup, results)
         summary = bench.write_summary(results, folder.path / "summary.csv")
     print(bench.table(results))
+    print()
+    print(bench.crosstalk_table(results))
     print(f"summary in {summary}")
 
     # figures for signoff, one per line
@@ -110,6 +114,18 @@ def command_bench(arguments):
     print("quiet_cases_outside_index = 0")
     print(f"quiet_path_error_pct = {error:.4f}")
     print(f"worst quiet path: {worst.case.name}")
+    print(f"crosstalk_cases = {sum(1 for result in results if result.annotated)}")
+    for label in bench.TIMINGS:
+        for kind in ("max", "min"):
+            worst, error = bench.worst_annotated_error(results, label, kind)
+            note = "" if label == bench.GATED_TIMING else ", a study figure that gates nothing"
+            print(f"{label}_{kind}_path_error_pct = {error:.4f}")
+            print(f"worst {label} {kind} path: {worst.case.name}{note}")
+    noisy = [result.case.name for result in results if result.crosstalk.crossings > 1]
+    edged = [f"{result.case.name} ({', '.join(result.crosstalk.edge_reasons)})" for result in results
+             if result.crosstalk.edge_reasons]
+    print(f"noise_event_cases = {len(noisy)}" + (f": {', '.join(noisy)}" if noisy else ""))
+    print(f"window_edge_cases = {len(edged)}" + (f": {'; '.join(edged)}" if edged else ""))
     return 0
 
 
@@ -121,15 +137,21 @@ def command_check(arguments):
     bench.check_library(existing_liberty(lib), [case])
     require_tools([NGSPICE, STA])
     kit = Kit()
+    names = checks.check_names()
+    unknown = sorted(set(arguments.checks or ()) - set(names))
+    if unknown:
+        raise ValueError(f"unknown checks {', '.join(unknown)} (known: {', '.join(names)})")
     with RunFolder(output_folder(Path(arguments.build) / "check", config.name, arguments.grid),
                    arguments.grid) as folder:
         setup = bench.standalone_setup(kit, config, lib, folder.run)
         outcomes = checks.run_all(setup, case)
-    failed = 0
+    judged = [outcome for outcome in outcomes if not arguments.checks or outcome.name in arguments.checks]
     for outcome in outcomes:
-        print(outcome.line())
-        failed += not outcome.passed
-    return 1 if failed else 0
+        print(outcome.line() + ("" if outcome in judged else "  (not judged in this call)"))
+    failed = sum(not outcome.passed for outcome in judged)
+    if arguments.checks:
+        print(f"judged {len(judged)} of {len(outcomes)} checks: {', '.join(arguments.checks)}")
+    return 1 if failed or not judged else 0
 
 
 def command_run(arguments):
@@ -249,6 +271,8 @@ def parser():
     check.add_argument("--config", default="tt")
     check.add_argument("--grid", default=str(CI_SAMPLE))
     check.add_argument("--liberty", default=None)
+    check.add_argument("--checks", nargs="+", default=None,
+                       help="judge only these checks; every check still runs and prints")
     check.set_defaults(handler=command_check)
 
     study_parser = commands.add_parser("steps", help="step rule against the 0.5 ps reference")

@@ -195,3 +195,139 @@ def read_pin_capacitance(path):
     if not any(found.values()):
         raise LibertyError(f"{path}: no input pin was found")
     return found
+
+
+# ---------------------------------------------------------------------------
+# Reading back units and timing tables
+# ---------------------------------------------------------------------------
+
+TIME_UNITS_PS = {"ps": 1.0, "ns": 1000.0, "us": 1.0e6}
+CAP_UNITS_FF  = {"ff": 1.0, "pf": 1000.0}
+TABLE_AXES    = ("input_net_transition", "total_output_net_capacitance")
+
+TIMING_START = re.compile(r"^\s*timing\s*\(\s*\)\s*\{", re.MULTILINE)
+
+
+def _header(text):
+    first = CELL_START.search(text)
+    return text[:first.start()] if first else text
+
+
+def _unit_scale(path, key, found, scales):
+    if found is None:
+        raise LibertyError(f"{path}: header attribute {key} is missing")
+    number, name = found
+    try:
+        value = float(number)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value) or value <= 0 or name.lower() not in scales:
+        raise LibertyError(f"{path}: unreadable {key} '{number}{name}'")
+    return value * scales[name.lower()]
+
+
+def units(path, text):
+    """Picoseconds per time unit and femtofarads per capacitive load unit of a library."""
+    header = _header(text)
+    time = re.search(r'^\s*time_unit\s*:\s*"?\s*([^"a-zA-Z;\s]*)\s*(\w*)\s*"?\s*;', header, re.MULTILINE)
+    load = re.search(r'^\s*capacitive_load_unit\s*\(\s*([^,\s)]*)\s*,\s*"?(\w*)"?\s*\)\s*;', header, re.MULTILINE)
+    return (_unit_scale(path, "time_unit", time and time.groups(), TIME_UNITS_PS),
+            _unit_scale(path, "capacitive_load_unit", load and load.groups(), CAP_UNITS_FF))
+
+
+def read_units(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"library {path} does not exist")
+    return units(path, path.read_text())
+
+
+def _group(path, text, start, where):
+    """Body of the group whose opening brace ends at start, by counting braces."""
+    depth = 1
+    for index in range(start, len(text)):
+        if text[index] == "{":
+            depth += 1
+        elif text[index] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[start:index]
+    raise LibertyError(f"{path}: {where} is not closed")
+
+
+def _numbers(path, where, text):
+    values = []
+    for field in text.split(","):
+        try:
+            value = float(field)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise LibertyError(f"{path}: {where} has an unreadable number '{field.strip()}'")
+        values.append(value)
+    return values
+
+
+def _index(path, where, name, body):
+    found = re.findall(rf'^\s*{name}\s*\(\s*"([^"]*)"\s*\)\s*;', body, re.MULTILINE)
+    if len(found) != 1:
+        raise LibertyError(f"{path}: {where} states {name} {len(found)} times")
+    values = _numbers(path, f"{where} {name}", found[0])
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise LibertyError(f"{path}: {where} {name} does not rise")
+    return values
+
+
+def _template_axes(path, text, template):
+    match = re.search(rf'^\s*lu_table_template\s*\(\s*"?{re.escape(template)}"?\s*\)\s*\{{([^}}]*)\}}',
+                      text, re.MULTILINE)
+    if not match:
+        raise LibertyError(f"{path}: table template {template} is missing")
+    axes = tuple(re.findall(rf"^\s*variable_{number}\s*:\s*(\w+)\s*;", match.group(1), re.MULTILINE)
+                 for number in (1, 2))
+    if axes != tuple([axis] for axis in TABLE_AXES):
+        raise LibertyError(f"{path}: template {template} has axes {axes}, not {' and '.join(TABLE_AXES)}")
+
+
+def read_table(path, cell, pin, related_pin, table_name):
+    """Slew index (ps), load index (fF) and values (ps, a row a slew) of one timing table."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"library {path} does not exist")
+    text = path.read_text()
+    time_ps, cap_ff = units(path, text)
+    where = f"{cell}/{pin} from {related_pin}"
+
+    # cell, pin and timing group
+    cells = [body for name, body in _bodies(CELL_START, text) if name == cell]
+    if len(cells) != 1:
+        raise LibertyError(f"{path}: cell {cell} is stated {len(cells)} times")
+    pins = [body for name, body in _bodies(PIN_START, cells[0]) if name == pin]
+    if len(pins) != 1:
+        raise LibertyError(f"{path}: pin {cell}/{pin} is stated {len(pins)} times")
+    tables = []
+    for timing in TIMING_START.finditer(pins[0]):
+        body = _group(path, pins[0], timing.end(), f"a timing group of {cell}/{pin}")
+        related = re.findall(r'^\s*related_pin\s*:\s*"?([^";]*?)"?\s*;', body, re.MULTILINE)
+        if related != [related_pin]:
+            continue
+        tables += re.findall(rf'^\s*{table_name}\s*\(\s*"?(\w+)"?\s*\)\s*\{{([^}}]*)\}}', body, re.MULTILINE)
+    if len(tables) != 1:
+        raise LibertyError(f"{path}: {where} states {table_name} {len(tables)} times")
+    template, body = tables[0]
+    _template_axes(path, text, template)
+
+    # indexes and values
+    where = f"{table_name} of {where}"
+    slews = _index(path, where, "index_1", body)
+    loads = _index(path, where, "index_2", body)
+    values = re.findall(r"^\s*values\s*\((.*?)\)\s*;", body, re.MULTILINE | re.DOTALL)
+    if len(values) != 1:
+        raise LibertyError(f"{path}: {where} states values {len(values)} times")
+    if re.sub(r'"[^"]*"|[\s,\\]', "", values[0]):
+        raise LibertyError(f"{path}: {where} has unreadable values")
+    rows = [_numbers(path, where, row) for row in re.findall(r'"([^"]*)"', values[0])]
+    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+        raise LibertyError(f"{path}: {where} values do not fill its {len(slews)} x {len(loads)} indexes")
+    return ([slew * time_ps for slew in slews], [load * cap_ff for load in loads],
+            [[value * time_ps for value in row] for row in rows])

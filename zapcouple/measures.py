@@ -31,3 +31,15 @@ def slew(name, node, edge, thresholds, vdd):
         first, second = thresholds.slew_upper_fall, thresholds.slew_lower_fall
     return (f"{name} trig v({node}) val={first * vdd:.6g} {edge}=last "
             f"targ v({node}) val={second * vdd:.6g} {edge}=last")
+
+
+def far_threshold(edge, thresholds):
+    """Slew threshold at which an edge ends: the lower one of a fall, the upper one of a rise."""
+    return thresholds.slew_upper_rise if edge == "rise" else thresholds.slew_lower_fall
+
+
+def half_edge(name, node, edge, thresholds, vdd):
+    """Last delay threshold crossing to the last crossing of the slew threshold beyond it."""
+    middle = thresholds.delay_rise if edge == "rise" else thresholds.delay_fall
+    return (f"{name} trig v({node}) val={middle * vdd:.6g} {edge}=last "
+            f"targ v({node}) val={far_threshold(edge, thresholds) * vdd:.6g} {edge}=last")

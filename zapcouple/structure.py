@@ -28,7 +28,7 @@ QUIET_SETTLE_PS = 3000.0
 SETTLE_SLEWS = 5.0
 SETTLE_MARGIN_PS = 500.0
 SETTLE_SHARE = 0.01
-DECK_MEASURES = ("quiet_delay", "quiet_slew", "quiet_path", "settle_far", "settle_out")
+DECK_MEASURES = ("quiet_delay", "quiet_slew", "quiet_path", "quiet_half", "settle_far", "settle_out")
 
 
 @dataclass(frozen=True)
@@ -324,7 +324,10 @@ class DeckRun:
 
 
 def deck_parameters(case, wire, thresholds, vdd, segments=SEGMENTS):
-    """Wire, coupling, source level and ramp values of a case, as the deck states them."""
+    """Wire, coupling, source level and ramp values of a case, as the deck states them.
+
+    The aggressor input is held low, which is the quiet run.
+    """
     net = network(case, wire, segments)
     rise = case.edge == "rise"
     values = {"rseg": f"{net.resistance:.6g}"}
@@ -334,7 +337,35 @@ def deck_parameters(case, wire, thresholds, vdd, segments=SEGMENTS):
     values["vto"] = f"{vdd if rise else 0.0:g}"
     values["tstart"] = f"{START_PS:.6g}p"
     values["tend"] = f"{START_PS + case.slew_ps / thresholds.ramp_share:.6g}p"
+    values.update(afrom="0", ato="0", astart=values["tstart"], aend=values["tend"])
     return values
+
+
+def aggressor_levels(case, direction, vdd):
+    """Aggressor input levels (from, to) of a sweep.
+
+    The aggressor driver is a buffer, so its net follows its input. A same-direction
+    aggressor moves with the victim net at the receiver pin, an opposite one against it.
+    """
+    if direction not in ("same", "opposite"):
+        raise ValueError(f"aggressor direction '{direction}' is neither same nor opposite")
+    rises = case.pin_edge == "rise"
+    if direction == "opposite":
+        rises = not rises
+    return (0.0, vdd) if rises else (vdd, 0.0)
+
+
+def held_levels(case, held, vdd):
+    """Victim input level and aggressor input levels (from, to) of a glitch run.
+
+    A victim held low sees the aggressor rise, and one held high sees it fall.
+    """
+    if held not in ("low", "high"):
+        raise ValueError(f"held state '{held}' is neither low nor high")
+    victim_high = held == "high"
+    input_high = victim_high if case.bench.sense == "positive" else not victim_high
+    aggressor = (vdd, 0.0) if victim_high else (0.0, vdd)
+    return (vdd if input_high else 0.0), aggressor
 
 
 def parameter_groups(values):
@@ -354,6 +385,7 @@ def deck_measures(run, thresholds, vdd, segments=SEGMENTS):
         measures.delay(f"quiet_delay{tag}", "vin", case.edge, far, case.pin_edge, thresholds, vdd),
         measures.slew(f"quiet_slew{tag}", far, case.pin_edge, thresholds, vdd),
         measures.delay(f"quiet_path{tag}", "vin", case.edge, "vout", case.output_edge, thresholds, vdd),
+        measures.half_edge(f"quiet_half{tag}", far, case.pin_edge, thresholds, vdd),
         f"settle_far{tag} find v({far}) at={stop}",
         f"settle_out{tag} find v(vout) at={stop}",
     ]
@@ -393,13 +425,26 @@ def deck_text(kit, runs, wire, thresholds, model_lines, option_line, netlist, vd
         names += tagged
 
     first = runs[0].case
-    text = TEMPLATES.get_template("structure.sp.j2").render(
-        title=first.name if len(runs) == 1 else f"{first.cell}, {len(runs)} cases",
-        model_lines=model_lines, option_line=option_line, netlist=netlist, vdd=f"{vdd:g}",
-        instances=deck_instances(kit, first), segments=segments,
-        parameters=parameter_groups(blocks[0]["parameters"]), first_index=runs[0].index,
-        receiver_load_ff=RECEIVER_LOAD_FF, sink_load_ff=SINK_LOAD_FF, blocks=blocks)
+    text = render_deck(kit, first, blocks[0]["parameters"], runs[0].index, blocks, model_lines,
+                       option_line, netlist, vdd, segments,
+                       first.name if len(runs) == 1 else f"{first.cell}, {len(runs)} cases")
     return text, names
+
+
+def render_deck(kit, case, parameters, index, blocks, model_lines, option_line, netlist, vdd, segments,
+                title):
+    return TEMPLATES.get_template("structure.sp.j2").render(
+        title=title, model_lines=model_lines, option_line=option_line, netlist=netlist, vdd=f"{vdd:g}",
+        instances=deck_instances(kit, case), segments=segments,
+        parameters=parameter_groups(parameters), first_index=index,
+        receiver_load_ff=RECEIVER_LOAD_FF, sink_load_ff=SINK_LOAD_FF, blocks=blocks)
+
+
+def session_deck(kit, case, wire, thresholds, model_lines, option_line, netlist, vdd, segments=SEGMENTS):
+    """Netlist of one case with no analysis, for a session that sends its runs one by one."""
+    parameters = deck_parameters(case, wire, thresholds, vdd, segments)
+    return render_deck(kit, case, parameters, 0, [], model_lines, option_line, netlist, vdd, segments,
+                       f"{case.name}, crosstalk session")
 
 
 def write_deck(kit, case, wire, thresholds, path, model_lines, option_line, netlist, vdd,

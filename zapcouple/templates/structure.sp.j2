@@ -12,7 +12,7 @@
 vdd vdd 0 {{ vdd }}
 vss vss 0 0
 vvin vin 0 pwl(0 {vfrom} {tstart} {vfrom} {tend} {vto})
-vain ain 0 0
+vain ain 0 pwl(0 {afrom} {astart} {afrom} {aend} {ato})
 
 * cells
 {% for name, cell, nodes in instances %}

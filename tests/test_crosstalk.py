@@ -1,0 +1,378 @@
+# ---------------------------------------------------------------------------
+# test_crosstalk.py : alignment sweeps, glitch runs and sessions
+# ---------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from zapcouple import bench, configs, crosstalk, structure
+from zapcouple.crosstalk import (
+    COARSE_POINTS,
+    Glitch,
+    Plan,
+    Point,
+    Session,
+    Sweep,
+    SweepError,
+    coarse_alignments,
+    final_edge_slew,
+    read_glitch,
+    read_point,
+    sweep,
+    window,
+    worst,
+)
+from zapcouple.runner import NgspiceError
+
+CELL     = "sg13g2_nand2_1"
+RISE     = structure.Case(CELL, 300.0, 0.5, 40.0, "rise")
+FALL     = structure.Case(CELL, 300.0, 0.5, 40.0, "fall")
+VDD      = 1.2
+QUIET    = {"quiet_delay": 244.0, "quiet_slew": 300.0, "quiet_path": 385.0, "quiet_half": 150.0}
+CENTRE   = 130.0
+SPAN     = 600.0
+STEP     = 2 * SPAN / (COARSE_POINTS - 1)
+
+
+def point(alignment, pin, path=None, slew=300.0, crossings=1):
+    return Point(alignment, pin, pin + 140.0 if path is None else path, slew, crossings)
+
+
+def fake(pin, path=None, log=None):
+    """A measure from functions of the alignment; log collects every batch asked for."""
+    def measure(alignments):
+        if log is not None:
+            log.append(list(alignments))
+        return [point(value, pin(value), None if path is None else path(value)) for value in alignments]
+    return measure
+
+
+# ---------------------------------------------------------------------------
+# Worst point
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_greatest_either_order(order):
+    points = [point(-10.0, 250.0), point(0.0, 260.0), point(10.0, 255.0)][::order]
+    assert worst(points, "pin_ps", "greatest").alignment_ps == 0.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_least_either_order(order):
+    points = [point(-10.0, 250.0), point(0.0, 260.0), point(10.0, 249.0)][::order]
+    assert worst(points, "pin_ps", "least").alignment_ps == 10.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_tie_goes_to_earlier_alignment(order):
+    points = [point(-10.0, 250.0), point(20.0, 250.0)][::order]
+    assert worst(points, "pin_ps", "greatest").alignment_ps == -10.0
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(SweepError, match="no point"):
+        worst([], "pin_ps", "least")
+
+
+def test_worst_not_finite_fails():
+    with pytest.raises(SweepError, match="not finite"):
+        worst([point(0.0, 250.0), point(1.0, math.nan)], "pin_ps", "least")
+
+
+def test_worst_unknown_pick():
+    with pytest.raises(ValueError, match="neither"):
+        worst([point(0.0, 250.0)], "pin_ps", "largest")
+
+
+# ---------------------------------------------------------------------------
+# Window
+# ---------------------------------------------------------------------------
+
+def test_window_by_hand():
+    # victim far end at 244 ps, aggressor far end at 114 ps: centre 130 ps;
+    # full transitions 300 / 0.6 + 62 / 0.6 = 603.33 ps
+    centre, span = window(244.0, 300.0, 114.0, 62.0, 0.6)
+    assert centre == pytest.approx(130.0)
+    assert span == pytest.approx(603.3333333)
+
+
+@pytest.mark.parametrize("values", [(math.nan, 300.0, 114.0, 62.0, 0.6), (244.0, 0.0, 114.0, 62.0, 0.6),
+                                    (244.0, 300.0, 114.0, -1.0, 0.6), (244.0, 300.0, "114", 62.0, 0.6)])
+def test_window_garbled_fails(values):
+    with pytest.raises(SweepError):
+        window(*values)
+
+
+def test_coarse_points():
+    alignments, step = coarse_alignments(CENTRE, SPAN)
+    assert len(alignments) == 21
+    assert step == pytest.approx(60.0)
+    assert alignments[0] == pytest.approx(-470.0) and alignments[-1] == pytest.approx(730.0)
+    assert alignments[10] == pytest.approx(CENTRE)
+
+
+def test_single_point_sweep_fails():
+    with pytest.raises(SweepError, match="1 point"):
+        coarse_alignments(CENTRE, SPAN, count=1)
+
+
+# ---------------------------------------------------------------------------
+# Sweep
+# ---------------------------------------------------------------------------
+
+def bump(peak, width=40.0, height=100.0, sign=1.0):
+    return lambda alignment: 244.0 + sign * height * math.exp(-((alignment - peak) / width) ** 2)
+
+
+@pytest.mark.parametrize("offset", [0.9, 0.1, 0.5, -0.9])
+def test_sweep_reaches_peak_between_coarse_points(offset):
+    # a peak 0.9 of a step after a coarse point needs a round on both sides of the worst
+    peak = CENTRE + offset * STEP
+    result = sweep(fake(bump(peak)), "opposite", CENTRE, SPAN)
+    found = worst(result.points, "pin_ps", "greatest")
+    assert abs(found.alignment_ps - peak) <= STEP / 32 + 1e-9
+    assert result.edges == [] and result.widened == []
+
+
+def test_sweep_same_finds_least():
+    peak = CENTRE - 2.3 * STEP
+    result = sweep(fake(bump(peak, sign=-1.0)), "same", CENTRE, SPAN)
+    assert abs(worst(result.points, "pin_ps", "least").alignment_ps - peak) <= STEP / 32 + 1e-9
+
+
+def test_sweep_point_count_pin_and_path_apart():
+    # 21 coarse points and four rounds of 6 new points
+    log = []
+    result = sweep(fake(bump(CENTRE + 0.37 * STEP), bump(CENTRE - 3.41 * STEP), log), "opposite", CENTRE, SPAN)
+    assert len(result.points) == 45
+    assert [len(batch) for batch in log] == [21, 6, 6, 6, 6]
+
+
+def test_sweep_point_count_pin_and_path_together():
+    # the path extreme sits on the pin extreme, so its first round adds nothing and its
+    # second only the points around a pin worst of the second round
+    pin = bump(CENTRE + 0.37 * STEP)
+    log = []
+    result = sweep(fake(pin, lambda value: pin(value) + 140.0, log), "opposite", CENTRE, SPAN)
+    assert [len(batch) for batch in log][:3] == [21, 6, 6]
+    assert sum(len(batch) for batch in log[3:]) <= 3
+    assert len(result.points) <= 36
+    assert worst(result.points, "path_ps", "greatest") == worst(result.points, "pin_ps", "greatest")
+
+
+def test_sweep_points_run_once():
+    log = []
+    sweep(fake(bump(CENTRE + 0.37 * STEP), bump(CENTRE - 3.41 * STEP), log), "opposite", CENTRE, SPAN)
+    asked = [round(value, 6) for batch in log for value in batch]
+    assert len(asked) == len(set(asked))
+
+
+def test_sweep_widens_once_and_keeps_edge():
+    # rising to the last point: widened on the high side and still there
+    log = []
+    result = sweep(fake(lambda value: 244.0 + value / 100.0, log=log), "opposite", CENTRE, SPAN)
+    assert result.widened == ["high"]
+    assert result.high_ps == pytest.approx(CENTRE + SPAN + 10 * STEP)
+    assert [len(batch) for batch in log][:2] == [21, 10]
+    assert result.edges == ["pin_ps", "path_ps"]
+
+
+def test_sweep_widened_worst_inside():
+    # worst 4 steps before the window: found after widening, not on the edge
+    peak = CENTRE - SPAN - 4 * STEP
+    result = sweep(fake(bump(peak)), "opposite", CENTRE, SPAN)
+    assert result.widened == ["low"]
+    assert result.edges == []
+    assert abs(worst(result.points, "pin_ps", "greatest").alignment_ps - peak) <= STEP / 32 + 1e-9
+
+
+@pytest.mark.parametrize("side, sign", [("low", -1.0), ("high", 1.0)])
+def test_sweep_edge_either_side(side, sign):
+    result = sweep(fake(lambda value: 244.0 + sign * value / 100.0), "opposite", CENTRE, SPAN)
+    assert result.widened == [side]
+    assert "pin_ps" in result.edges
+
+
+def test_sweep_missing_point_fails():
+    def measure(alignments):
+        return [point(value, 250.0) for value in alignments[:-1]]
+    with pytest.raises(SweepError, match="21 alignments"):
+        sweep(measure, "same", CENTRE, SPAN)
+
+
+def test_sweep_unknown_direction():
+    with pytest.raises(ValueError, match="neither"):
+        sweep(fake(bump(CENTRE)), "across", CENTRE, SPAN)
+
+
+# ---------------------------------------------------------------------------
+# Reading runs
+# ---------------------------------------------------------------------------
+
+@pytest.fixture
+def plan():
+    thresholds = bench_thresholds()
+    return Plan(RISE, thresholds, VDD, 5.0, 3066.67, QUIET,
+                {"same": (CENTRE, SPAN), "opposite": (CENTRE, SPAN)})
+
+
+def bench_thresholds():
+    from zapcouple.kit import Kit
+    return Kit().thresholds(configs.configuration("tt").shipped_lib)
+
+
+def values(tag="_1", far=0.0, out=VDD, crossings=1.0, half=150e-12):
+    return {f"pin{tag}": 380e-12, f"path{tag}": 520e-12, f"last{tag}": 900e-12,
+            f"beyond{tag}": 900e-12 + half, f"crossings{tag}": crossings, f"far{tag}": far, f"out{tag}": out}
+
+
+def test_read_point(plan):
+    entry = read_point(plan, 130.0, values(), "_1")
+    assert entry == Point(130.0, pytest.approx(380.0), pytest.approx(520.0), pytest.approx(300.0), 1)
+
+
+def test_final_edge_slew_by_hand():
+    # half of the final edge 1.5 times the quiet half: 1.5 times the quiet slew
+    assert final_edge_slew(225.0, QUIET) == pytest.approx(450.0)
+    assert final_edge_slew(QUIET["quiet_half"], QUIET) == pytest.approx(QUIET["quiet_slew"])
+
+
+def test_final_edge_slew_no_quiet_half():
+    with pytest.raises(SweepError, match="not positive"):
+        final_edge_slew(100.0, dict(QUIET, quiet_half=0.0))
+
+
+@pytest.mark.parametrize("far, out, passed", [(0.0119, VDD, True), (0.0121, VDD, False),
+                                               (0.0, VDD - 0.0119, True), (0.0, VDD - 0.0121, False),
+                                               (-0.0121, VDD, False)])
+def test_read_point_settle_limit(plan, far, out, passed):
+    if passed:
+        read_point(plan, 0.0, values(far=far, out=out), "_1")
+    else:
+        with pytest.raises(SweepError, match="end of the window"):
+            read_point(plan, 0.0, values(far=far, out=out), "_1")
+
+
+@pytest.mark.parametrize("crossings", [1.5, -1.0, math.nan])
+def test_read_point_garbled_count(plan, crossings):
+    with pytest.raises(SweepError, match="not a count"):
+        read_point(plan, 0.0, values(crossings=crossings), "_1")
+
+
+def test_read_point_missing_measure(plan):
+    incomplete = values()
+    del incomplete["beyond_1"]
+    with pytest.raises(KeyError):
+        read_point(plan, 0.0, incomplete, "_1")
+
+
+def test_read_point_final_edge_backwards(plan):
+    with pytest.raises(SweepError, match="final edge"):
+        read_point(plan, 0.0, values(half=-1e-12), "_1")
+
+
+def glitch_values(extreme, output, far, out, tag="_low"):
+    return {f"extreme{tag}": extreme, f"width{tag}": 150e-12, f"output{tag}": output,
+            f"crossings{tag}": 0.0, f"far{tag}": far, f"out{tag}": out}
+
+
+def test_read_glitch_held_low(plan):
+    # nand2 receiver: victim held low keeps vout high
+    entry = read_glitch(plan, "low", glitch_values(0.227, 1.1973, 0.0, VDD), "_low")
+    assert entry == Glitch("low", pytest.approx(227.0), pytest.approx(150.0), pytest.approx(2.7), 0)
+
+
+def test_read_glitch_held_high(plan):
+    entry = read_glitch(plan, "high", glitch_values(0.958, 0.0039, VDD, 0.0, "_high"), "_high")
+    assert entry.peak_mv == pytest.approx(242.0) and entry.out_mv == pytest.approx(3.9)
+
+
+def test_read_glitch_unsettled(plan):
+    with pytest.raises(SweepError, match="held low"):
+        read_glitch(plan, "low", glitch_values(0.227, 1.1973, 0.013, VDD), "_low")
+
+
+# ---------------------------------------------------------------------------
+# Sources and commands
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("item, direction, levels", [
+    (RISE, "same", (VDD, 0.0)), (RISE, "opposite", (0.0, VDD)),
+    (FALL, "same", (0.0, VDD)), (FALL, "opposite", (VDD, 0.0))])
+def test_aggressor_levels(item, direction, levels):
+    # nand2: a rising input makes the victim net fall
+    assert structure.aggressor_levels(item, direction, VDD) == levels
+
+
+@pytest.mark.parametrize("held, victim_input, aggressor", [("low", VDD, (0.0, VDD)), ("high", 0.0, (VDD, 0.0))])
+def test_held_levels(held, victim_input, aggressor):
+    assert structure.held_levels(RISE, held, VDD) == (victim_input, aggressor)
+
+
+def test_point_commands_shift_early_aggressor(plan):
+    lines, names = crosstalk.point_commands(plan, "opposite", -300.0, "_7")
+    assert "alterparam tstart=400p" in lines and "alterparam astart=100p" in lines
+    assert "alterparam afrom=0" in lines and "alterparam ato=1.2" in lines
+    assert any(line.startswith("meas tran beyond_7 when v(victim_10)=0.24 fall=1 td=$&last_7") for line in lines)
+    assert names == [f"{name}_7" for name in ("pin", "path", "last", "beyond", "crossings", "far", "out")]
+
+
+def test_point_commands_window_whole_ps(plan):
+    lines, _ = crosstalk.point_commands(plan, "same", 200.3, "_2")
+    tran = next(line for line in lines if line.startswith("tran "))
+    # 100 ps start, quiet window, and the aggressor 70.3 ps past the centre
+    assert tran == "tran 5p 3237p"
+
+
+# ---------------------------------------------------------------------------
+# Sessions in ngspice
+# ---------------------------------------------------------------------------
+
+RC_DECK = """* rc session
+vin in 0 pwl(0 0 100p 0 200p 1)
+r1 in out 1k
+c1 out 0 100f
+.control
+set num_threads=1
+.endc
+.end
+"""
+
+
+def test_session_runs_and_replays(kit, tmp_path):
+    session = Session("rc", RC_DECK, tmp_path, kit)
+    found = session.run(["tran 1p 1n", "meas tran delay trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1"],
+                        ["delay"])
+    session.close()
+    # RC of 100 ps behind a 100 ps ramp: the 50 % crossing lags by about 0.69 RC less half the ramp effect
+    assert 50e-12 < found["delay"] < 110e-12
+    replay = session.deck.read_text()
+    assert "tran 1p 1n\nmeas tran delay" in replay and replay.index("tran 1p") > replay.index("num_threads")
+    assert session.core_seconds > 0
+
+
+def test_session_failed_measure(kit, tmp_path):
+    session = Session("rc", RC_DECK, tmp_path, kit)
+    with pytest.raises(NgspiceError, match="missed failed"):
+        session.run(["tran 1p 1n", "meas tran missed when v(out)=2 rise=1"], ["missed"])
+    session.close()
+    assert "missed" in session.log.read_text()
+
+
+@pytest.mark.slow
+def test_far_aggressor_gives_quiet_figures(kit, tt_liberty, tmp_path):
+    # An aggressor that fell long before the victim leaves the quiet circuit, so the
+    # pin arrival and final-edge slew must equal those of the quiet run.
+    setup = bench.standalone_setup(kit, configs.configuration("tt"), tt_liberty, tmp_path)
+    results = bench.prepare_cases(setup, [RISE])
+    bench.simulate_cases(setup, results, workers=1, progress=False)
+    plan = bench.crosstalk_plan(setup, results[0])
+    entry = crosstalk.run_case(plan, kit, bench.session_text(setup, RISE), tmp_path / "crosstalk",
+                               directions=("same",), alignments={"same": [-2500.0]})
+    far = entry.sweeps["same"].points[0]
+    assert far.pin_ps == pytest.approx(results[0].spice["quiet_delay"], abs=0.1)
+    assert far.path_ps == pytest.approx(results[0].spice["quiet_path"], abs=0.1)
+    assert far.pin_slew_ps == pytest.approx(results[0].spice["quiet_slew"], abs=0.5)
+    assert far.crossings == 1
+    assert entry.glitches["low"].peak_mv > 100 and entry.glitches["high"].peak_mv > 100

@@ -1,0 +1,421 @@
+# ---------------------------------------------------------------------------
+# annotate.py : crosstalk SDF and pin slews timed in OpenSTA
+# ---------------------------------------------------------------------------
+
+import dataclasses
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .checks import Outcome
+from .sta import TEMPLATES, PathPoint, StaError, point, run_sta
+
+# ---------------------------------------------------------------------------
+# Limits and formats
+# ---------------------------------------------------------------------------
+
+READBACK_LIMIT_PS       = 0.01
+RECEIVER_DELAY_LIMIT_PS = 2.0
+SDF_DECIMALS            = 4
+REPORT_DIGITS           = 6
+DESIGN                  = "structure"
+VIEWS                   = ("structure.v", "structure.spef", "structure.sdc")
+
+TIME_PS = {"fs": 1e-3, "ps": 1.0, "ns": 1e3, "us": 1e6}
+CAPACITANCE_FF = {"ff": 1.0, "pf": 1e3, "nf": 1e6}
+
+
+class AnnotateError(Exception):
+    pass
+
+
+def _finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+# ---------------------------------------------------------------------------
+# Liberty units
+# ---------------------------------------------------------------------------
+
+def liberty_units(liberty):
+    """Picoseconds and femtofarads in one time and one capacitance unit of the Liberty."""
+    liberty = Path(liberty)
+    if not liberty.is_file():
+        raise AnnotateError(f"Liberty {liberty} does not exist")
+    text = liberty.read_text(errors="replace")
+
+    time = re.search(r"^\s*time_unit\s*:\s*(.*?)\s*;", text, re.MULTILINE)
+    if not time:
+        raise AnnotateError(f"{liberty}: the header has no time_unit")
+    match = re.fullmatch(r'"?\s*([0-9.]+)\s*([a-zA-Z]+)\s*"?', time.group(1))
+    if not match or match.group(2).lower() not in TIME_PS:
+        raise AnnotateError(f"{liberty}: time_unit {time.group(1)} is not a time")
+    time_ps = float(match.group(1)) * TIME_PS[match.group(2).lower()]
+
+    load = re.search(r"^\s*capacitive_load_unit\s*\(\s*([^,\s]+)\s*,\s*([a-zA-Z]+)\s*\)", text, re.MULTILINE)
+    if not load or load.group(2).lower() not in CAPACITANCE_FF:
+        raise AnnotateError(f"{liberty}: the header has no readable capacitive_load_unit")
+    try:
+        load_ff = float(load.group(1)) * CAPACITANCE_FF[load.group(2).lower()]
+    except ValueError:
+        raise AnnotateError(f"{liberty}: capacitive_load_unit {load.group(1)} is not a number") from None
+
+    if not (_finite(time_ps) and time_ps > 0 and _finite(load_ff) and load_ff > 0):
+        raise AnnotateError(f"{liberty}: units {time.group(1)} and {load.group(0).strip()} are not positive")
+    return time_ps, load_ff
+
+
+def liberty_time_unit_ps(liberty):
+    return liberty_units(liberty)[0]
+
+
+# ---------------------------------------------------------------------------
+# Path reports
+# ---------------------------------------------------------------------------
+
+@dataclass
+class TimedPath:
+    kind: str               # min or max
+    points: list            # PathPoint from the start port to the end port
+    edges: list             # rise or fall at each point
+    arrival_ps: float       # data arrival time of the report
+
+    def edge(self, pin):
+        for entry, edge in zip(self.points, self.edges):
+            if entry.pin == pin:
+                return edge
+        raise StaError(f"pin {pin} is not on the {self.kind} path")
+
+
+NUMBER   = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+POINT    = re.compile(rf"((?:{NUMBER}\s+){{2,4}})([\^v])\s+(\S+)\s+\(([^)]*)\)")
+EXTERNAL = re.compile(rf"(?:{NUMBER}\s+){{2}}[\^v]\s+input external delay")
+ARRIVAL  = re.compile(rf"({NUMBER})\s+data arrival time")
+COLUMNS  = ["Cap", "Slew", "Delay", "Time", "Description"]
+
+
+def read_report(report, time_ps, load_ff):
+    """Min and max paths of a report_checks text report with cap, slew and input pin fields."""
+    report = Path(report)
+    if not report.is_file():
+        raise StaError(f"OpenSTA wrote no report {report}")
+    paths = []
+    current = None
+    for number, line in enumerate(report.read_text(errors="replace").splitlines(), 1):
+        text = line.strip()
+        where = f"{report}:{number}"
+        if not text or set(text) == {"-"} or text == "(Path is unconstrained)":
+            continue
+        if text.startswith("Startpoint:"):
+            current = {"kind": None, "columns": False, "points": [], "edges": [], "arrival": None}
+            paths.append(current)
+            continue
+        if current is None:
+            raise StaError(f"{where}: unparsed line '{text}' before the first path")
+        if text.startswith(("Endpoint:", "Path Group:")):
+            continue
+        kind = re.fullmatch(r"Path Type:\s*(min|max)", text)
+        if kind:
+            current["kind"] = kind.group(1)
+            continue
+        if text.split() == COLUMNS:
+            current["columns"] = True
+            continue
+        if EXTERNAL.fullmatch(text):
+            continue
+        arrival = ARRIVAL.fullmatch(text)
+        if arrival:
+            current["arrival"] = float(arrival.group(1)) * time_ps
+            continue
+        entry = POINT.fullmatch(text)
+        if not entry or not current["columns"]:
+            raise StaError(f"{where}: unparsed line '{text}'")
+        values = [float(value) for value in entry.group(1).split()]
+        if len(values) == 2:
+            raise StaError(f"{where}: no slew on '{text}'")
+        capacitance = values[0] * load_ff if len(values) == 4 else None
+        slew, arrival_time = values[-3] * time_ps, values[-1] * time_ps
+        cell = entry.group(4) if "/" in entry.group(3) else DESIGN
+        current["points"].append(PathPoint(entry.group(3), cell, arrival_time, slew, capacitance))
+        current["edges"].append("rise" if entry.group(2) == "^" else "fall")
+
+    found = {}
+    for path in paths:
+        if path["kind"] is None or not path["points"] or path["arrival"] is None:
+            raise StaError(f"{report}: a path lacks its type, points or data arrival time")
+        if path["kind"] in found:
+            raise StaError(f"{report}: two {path['kind']} paths where one was expected")
+        if abs(path["arrival"] - path["points"][-1].arrival_ps) > 10 ** -REPORT_DIGITS * time_ps:
+            raise StaError(f"{report}: data arrival time {path['arrival']:.3f} ps is not the arrival "
+                           f"{path['points'][-1].arrival_ps:.3f} ps of the last point")
+        found[path["kind"]] = TimedPath(path["kind"], path["points"], path["edges"], path["arrival"])
+    for kind in ("min", "max"):
+        if kind not in found:
+            raise StaError(f"{report}: no {kind} path")
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Victim path runs
+# ---------------------------------------------------------------------------
+
+def receiver_pin(case):
+    return f"receiver/{case.bench.path_pin}"
+
+
+def driver_pin(case):
+    return f"driver/{case.bench.output}"
+
+
+def victim_paths(folder, liberty, case, label, edges, sdf=None, slews=None):
+    """Min and max victim paths for each input edge: edge -> {"min": TimedPath, "max": TimedPath}."""
+    folder = Path(folder)
+    missing = [name for name in VIEWS if not (folder / name).is_file()]
+    for extra in (sdf, slews):
+        if extra is not None and not Path(extra).is_file():
+            missing.append(str(extra))
+    if missing:
+        raise StaError(f"{folder}: {', '.join(missing)} missing, so OpenSTA was not run")
+    time_ps, load_ff = liberty_units(liberty)
+
+    reports = {edge: folder / f"{label}_{edge}.rpt" for edge in edges}
+    script = folder / f"{label}.tcl"
+    script.write_text(TEMPLATES.get_template("annotated.tcl").render(
+        liberty=Path(liberty).resolve(), verilog=VIEWS[0], spef=VIEWS[1], sdc=VIEWS[2],
+        sdf=Path(sdf).resolve() if sdf else None, slews=Path(slews).resolve() if slews else None,
+        paths=[(edge, report.name) for edge, report in reports.items()], digits=REPORT_DIGITS))
+    for report in reports.values():
+        report.unlink(missing_ok=True)
+    run_sta(script, folder)
+
+    found = {}
+    for edge, report in reports.items():
+        paths = read_report(report, time_ps, load_ff)
+        expected = dataclasses.replace(case, edge=edge)
+        for path in paths.values():
+            # edge at the receiver pin and at the output against the cell's sense
+            for pin, wanted in ((receiver_pin(case), expected.pin_edge), ("vout", expected.output_edge)):
+                if path.edge(pin) != wanted:
+                    raise StaError(f"{report}: {pin} has a {path.edge(pin)} edge on the {path.kind} "
+                                   f"path from a vin {edge}, where {wanted} was expected")
+        found[edge] = paths
+    return found
+
+
+def quiet_victim_paths(folder, liberty, case, label="quiet_victim"):
+    """Quiet victim paths of both input edges, to the report's 0.001 ps."""
+    return victim_paths(folder, liberty, case, label, ("rise", "fall"))
+
+
+# ---------------------------------------------------------------------------
+# Quiet interconnect delay
+# ---------------------------------------------------------------------------
+
+def quiet_interconnect(paths, case):
+    """Wire delay from the driver output to the receiver pin, keyed by the pin edge.
+
+    paths maps ("vin", edge) to path points for both input edges, as sta.quiet_paths
+    returns them or as quiet_points gives them from quiet_victim_paths.
+    """
+    delays = {}
+    for edge in ("rise", "fall"):
+        if ("vin", edge) not in paths:
+            raise StaError(f"{case.name}: no quiet vin {edge} path")
+        points = paths[("vin", edge)]
+        pin_edge = dataclasses.replace(case, edge=edge).pin_edge
+        delays[pin_edge] = point(points, receiver_pin(case)).arrival_ps - point(points, driver_pin(case)).arrival_ps
+    return delays
+
+
+def quiet_points(victim, kind="max"):
+    """("vin", edge) -> points of quiet_victim_paths, the shape quiet_interconnect takes."""
+    return {("vin", edge): paths[kind].points for edge, paths in victim.items()}
+
+
+# ---------------------------------------------------------------------------
+# SDF
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Triple:
+    min_ps: float
+    typ_ps: float
+    max_ps: float
+
+    def values(self):
+        return (self.min_ps, self.typ_ps, self.max_ps)
+
+
+@dataclass(frozen=True)
+class Annotation:
+    rise: Triple
+    fall: Triple
+
+    def triple(self, edge):
+        return self.rise if edge == "rise" else self.fall
+
+
+def interconnect_annotation(case, quiet, delta_same_ps, delta_opposite_ps):
+    """Quiet wire delays with the crosstalk deltas on the case's pin edge."""
+    values = {"delta_same": delta_same_ps, "delta_opposite": delta_opposite_ps}
+    values.update({f"quiet {edge}": quiet.get(edge) for edge in ("rise", "fall")})
+    refused = [f"{name} {value!r}" for name, value in values.items() if not _finite(value)]
+    if refused:
+        raise AnnotateError(f"{case.name}: not finite, so no SDF is written: {', '.join(refused)}")
+    triples = {edge: Triple(quiet[edge], quiet[edge], quiet[edge]) for edge in ("rise", "fall")}
+    typical = quiet[case.pin_edge]
+    triples[case.pin_edge] = Triple(typical + delta_same_ps, typical, typical + delta_opposite_ps)
+    return Annotation(triples["rise"], triples["fall"])
+
+
+def sdf_text(case, annotation):
+    values = [value for edge in ("rise", "fall") for value in annotation.triple(edge).values()]
+    if not all(_finite(value) for value in values):
+        raise AnnotateError(f"{case.name}: SDF values {values} are not all finite")
+
+    def triple(edge):
+        return "(" + ":".join(f"{value:.{SDF_DECIMALS}f}" for value in annotation.triple(edge).values()) + ")"
+
+    lines = [
+        "(DELAYFILE",
+        '  (SDFVERSION "3.0")',
+        f'  (DESIGN "{DESIGN}")',
+        '  (PROGRAM "zapcouple")',
+        "  (DIVIDER /)",
+        "  (TIMESCALE 1ps)",
+        "  (CELL",
+        f'    (CELLTYPE "{DESIGN}")',
+        "    (INSTANCE)",
+        "    (DELAY",
+        "      (ABSOLUTE",
+        f"        (INTERCONNECT {driver_pin(case)} {receiver_pin(case)} {triple('rise')} {triple('fall')})",
+        "      )",
+        "    )",
+        "  )",
+        ")",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def write_sdf(case, annotation, path):
+    Path(path).write_text(sdf_text(case, annotation))
+    return path
+
+
+# ---------------------------------------------------------------------------
+# Receiver pin slews
+# ---------------------------------------------------------------------------
+
+def slew_text(case, slew_same_ps, slew_opposite_ps, time_ps):
+    """set_assigned_transition lines in the Liberty's time unit, time_ps picoseconds."""
+    values = {"slew_same": slew_same_ps, "slew_opposite": slew_opposite_ps}
+    refused = [f"{name} {value!r}" for name, value in values.items() if not _finite(value) or value <= 0]
+    if refused:
+        raise AnnotateError(f"{case.name}: not a positive slew, so no slew file is written: {', '.join(refused)}")
+    if not _finite(time_ps) or time_ps <= 0:
+        raise AnnotateError(f"time unit of {time_ps!r} ps is not positive")
+    return TEMPLATES.get_template("slews.tcl").render(
+        pin=receiver_pin(case), edge=case.pin_edge,
+        slews=[("min", f"{slew_same_ps / time_ps:.9g}"), ("max", f"{slew_opposite_ps / time_ps:.9g}")])
+
+
+def write_slews(case, liberty, slew_same_ps, slew_opposite_ps, path):
+    Path(path).write_text(slew_text(case, slew_same_ps, slew_opposite_ps, liberty_time_unit_ps(liberty)))
+    return path
+
+
+# ---------------------------------------------------------------------------
+# Annotated timing
+# ---------------------------------------------------------------------------
+
+@dataclass
+class AnnotatedTiming:
+    case: object
+    min_path: TimedPath
+    max_path: TimedPath
+
+    def path(self, kind):
+        return self.min_path if kind == "min" else self.max_path
+
+    def arrival_ps(self, kind):
+        return point(self.path(kind).points, "vout").arrival_ps
+
+    def pin(self, kind):
+        return point(self.path(kind).points, receiver_pin(self.case))
+
+    def receiver_delay_ps(self, kind):
+        return self.arrival_ps(kind) - self.pin(kind).arrival_ps
+
+    @property
+    def min_arrival_ps(self):
+        return self.arrival_ps("min")
+
+    @property
+    def max_arrival_ps(self):
+        return self.arrival_ps("max")
+
+
+def annotated_timing(folder, liberty, case, sdf, slews=None, label="annotated"):
+    """Victim path of the case's input edge after read_sdf and, when given, the pin slews.
+
+    Without slews this is the delay-only timing; with the study SDF it is the
+    path-aligned timing. Each call needs its own label in a shared folder.
+    """
+    if sdf is None:
+        raise StaError(f"{case.name}: annotated timing needs an SDF")
+    paths = victim_paths(folder, liberty, case, label, (case.edge,), sdf=sdf, slews=slews)[case.edge]
+    return AnnotatedTiming(case, paths["min"], paths["max"])
+
+
+# ---------------------------------------------------------------------------
+# SDF read-back check
+# ---------------------------------------------------------------------------
+
+def sdf_readback(folder, liberty, case, annotation, sdf, label="readback"):
+    """Net delay of each pin edge in OpenSTA's min and max paths against the values written."""
+    def written(edge, kind):
+        return getattr(annotation.triple(edge), f"{kind}_ps")
+
+    # swapped triples only show where rise and fall differ
+    alike = [kind for kind in ("min", "max")
+             if not abs(written("rise", kind) - written("fall", kind)) > READBACK_LIMIT_PS]
+    if alike:
+        return Outcome("sdf_readback", False,
+                       f"rise and fall {' and '.join(alike)} values lie within {READBACK_LIMIT_PS} ps of "
+                       "each other, so a swap of the triples would pass unseen")
+
+    paths = victim_paths(folder, liberty, case, label, ("rise", "fall"), sdf=sdf)
+    faults, found = [], []
+    for edge, pair in paths.items():
+        pin_edge = dataclasses.replace(case, edge=edge).pin_edge
+        for kind in ("min", "max"):
+            points = pair[kind].points
+            delay = point(points, receiver_pin(case)).arrival_ps - point(points, driver_pin(case)).arrival_ps
+            value = written(pin_edge, kind)
+            found.append(f"{pin_edge} {kind} {delay:.3f}")
+            if not abs(delay - value) <= READBACK_LIMIT_PS:
+                faults.append(f"{pin_edge} {kind} net delay {delay:.4f} ps in OpenSTA, {value:.4f} ps written")
+    detail = "; ".join(faults) if faults else (
+        f"net delays {', '.join(found)} ps as written, within {READBACK_LIMIT_PS} ps")
+    return Outcome("sdf_readback", not faults, detail)
+
+
+# ---------------------------------------------------------------------------
+# Receiver delay at the assigned slew
+# ---------------------------------------------------------------------------
+
+def receiver_delay_check(timing, spice_min_ps, spice_max_ps):
+    """Receiver delay of the annotated min and max paths against ngspice at those alignments."""
+    faults, found = [], []
+    for kind, spice in (("max", spice_max_ps), ("min", spice_min_ps)):
+        if not _finite(spice):
+            faults.append(f"ngspice {kind} receiver delay {spice!r} is not a number")
+            continue
+        delay = timing.receiver_delay_ps(kind)
+        found.append(f"{kind} {delay:.2f} against {spice:.2f}")
+        if not abs(delay - spice) <= RECEIVER_DELAY_LIMIT_PS:
+            faults.append(f"{kind} receiver delay {delay:.3f} ps in OpenSTA, {spice:.3f} ps in ngspice")
+    detail = "; ".join(faults) if faults else (
+        f"receiver delay {', '.join(found)} ps, within {RECEIVER_DELAY_LIMIT_PS} ps")
+    return Outcome("receiver_delay", not faults, detail)
