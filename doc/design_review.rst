@@ -36,15 +36,19 @@ The findings of the first review are listed below, most serious first.
      - Wire values come from the Metal2 over Metal1 under Metal3 pattern, and the grid has coupled fractions 0.5
        and 1.0. An arrival is the last crossing in the window. Extra crossings are a noise figure, and a window-edge
        worst is a listed miss with its reason.
-     - Wire values: ``tests/test_kit.py``. Last-crossing measures: ``tests/test_structure.py``. Sweeps, noise
-       events and the window-edge rule belong to the crosstalk issue and are not built yet.
+     - Wire values: ``tests/test_kit.py``. Last-crossing measures: ``tests/test_structure.py``. Sweeps, the
+       crossing count and the window-edge rule: ``tests/test_crosstalk.py``. The bench prints the cases with a
+       noise event and those with a window-edge worst.
    * - 2
      - The same case with the aggressor switching with the victim. SDF moves the receiver-pin arrival but not its
        slew, so the SDF minimum path is 16 % to 58 % above path_same.
      - high
      - The annotation is the SDF plus a Tcl file of ``set_assigned_transition -min`` and ``-max`` at the receiver
        pin. The delay-only result is a study figure and is not gated.
-     - Not built yet. The annotation belongs to the crosstalk issue.
+     - ``zapcouple/annotate.py`` and ``tests/test_annotate.py``. The ``annotated_max_path_error`` and
+       ``annotated_min_path_error`` rows of ``signoff/zapcouple.toml``. On this kit the delay-only minimum path of
+       the CI sample is 0.03 % off, because the final-edge slew stays near the quiet slew there, and 13.6 % off on
+       the worst case of the sg13g2_nand2_1 grid (section 6 of the README).
    * - 3
      - ngspice 45 starts two OpenMP threads and ``OMP_NUM_THREADS=1`` does not reach it. Two decks on two cores took
        84 s each instead of 1 s.
@@ -60,23 +64,27 @@ The findings of the first review are listed below, most serious first.
      - Sweeps loop in one ngspice process, windows come from the quiet run, ``signoff`` runs the CI sample itself,
        and each fault is one case at tt.
      - The CI sample runs once, under ``signoff``. Characterisation decks loop over their table with
-       ``alterparam`` and ``reset``. The CI time of each landing is printed by ``.ci/run``. Sweeps and faults are
-       not built yet.
+       ``alterparam`` and ``reset``. The sweeps and glitch runs of a case share one ngspice session, and each
+       fault is a ``zapcouple check`` command on the CI rise case. The CI time of each landing is printed by
+       ``.ci/run``.
    * - 5
      - Faults 2 and 3 against the quiet path limit. Coupling times 1000 makes the measures find no crossing, and
        the receiver pin swap on sg13g2_nand2_1 moves the quiet path by only 0.5 % to 2.7 %.
      - high
      - The catchers are value checks. The SPEF total check catches fault 2, and the deck connection check and the
        baseline regression catch fault 3.
-     - Both checks are built and fail on the faulted values in ``tests/test_checks.py``. The ``[[fault]]`` entries
-       are not built yet.
+     - Both checks are built and fail on the faulted values in ``tests/test_checks.py``. Fault 2 is the
+       ``coupling_x1000`` ``[[fault]]`` of ``signoff/zapcouple.toml`` (``tests/faults/coupling_x1000.patch``),
+       caught by the SPEF total check before any deck runs. The fault 3 entry comes with the other five cells.
    * - 6
      - The Miller estimate as the independent value for delta_opposite. The measured delta is 1.9 to 2.9 times the
        estimate, so any tolerance that passes it also passes a halved figure.
      - medium
      - A hand-written deck of one structure, run at the reported worst alignment, within 5 % or 2 ps. The Miller
        estimate checks the sign only.
-     - Not built yet. It belongs to the crosstalk issue (see also case 14 of section 3).
+     - ``tests/cases/nand2_1_L300_f0p5_s40_rise_hand.sp`` run by ``zapcouple check`` at the reported worst
+       alignments and at a fixed alignment (``tests/test_crosstalk_checks.py``, ``tests/test_hand.py``). The
+       Miller estimate checks sign and a quarter of its size.
    * - 7
      - Reading the OpenRCX rules. The resistance column under OVER is half the RESOVER and ITF value, coupling is
        given only at 0.21 um, and the ITF plate estimate is far from the rules.
@@ -97,7 +105,8 @@ The findings of the first review are listed below, most serious first.
      - medium
      - The check reads back the net delay per edge that OpenSTA reports after ``read_sdf``, on a case whose rise
        and fall differ.
-     - Not built yet. It belongs to the crosstalk issue.
+     - ``annotate.sdf_readback`` in ``zapcouple check``, with swapped triples, an SDF in ns and equal rise and
+       fall values failing in ``tests/test_annotate.py``.
    * - 10
      - sg13g2_nor3_2 at 1000 um in the ss configuration. The receiver-pin slew is about 3 ns, beyond the 2.5 ns
        top of the slew index, so OpenSTA extrapolates.
@@ -112,8 +121,7 @@ The findings of the first review are listed below, most serious first.
 3 Second review
 ---------------
 
-The cases of the second review are listed below with their outcome. The quiet bench is the only part built so
-far, so the rule of each case that concerns a later part is written into its pending row.
+The cases of the second review are listed below with their outcome.
 
 .. list-table::
    :header-rows: 1
@@ -125,27 +133,27 @@ far, so the rule of each case that concerns a later part is written into its pen
      - Fix and cover
    * - 11
      - A timed-path row that drops the cases that miss it can never fail.
-     - fixed for the quiet row, not built yet for the annotated rows
-     - The quiet path row is the worst error over every case of the CI sample, and a case that fails to simulate
-       or to time makes the bench exit non-zero. The ``quiet_cases`` row fails when a case is missing. The rule
-       stands in the pending row of the annotated path rows.
+     - fixed
+     - Each path row is the worst error over every case of the CI sample, noise events and window-edge cases
+       included, and a case that fails to simulate or to time makes the bench exit non-zero. The ``quiet_cases``
+       and ``crosstalk_cases`` rows fail when a case is missing (``bench.worst_annotated_error``,
+       ``tests/test_bench.py``).
    * - 12
      - The alignment refinement cannot reach a worst point close to the next coarse point.
-     - not built yet
-     - Each refinement round must span the interval on both sides of the current worst, for the pin and output
-       extremes separately. Finding 21 narrows each round, and the rule stands in the pending row of the sweeps.
+     - fixed
+     - Each refinement round spans the interval on both sides of the current worst, for the pin and output
+       extremes separately. ``tests/test_crosstalk.py`` reaches a peak 0.9 of a coarse step past a coarse point.
    * - 13
      - The SDF written at the alignment of the worst path does not carry the worst crosstalk delta.
-     - not built yet
+     - fixed
      - The SDF carries delta_same and delta_opposite with the pin slews of their own alignments, and the
-       path-aligned annotation becomes a study. Finding 16 sets which slew is taken, and the rule stands in the
-       pending row of the annotation.
+       path-aligned annotation is a study figure (``bench.TIMINGS``).
    * - 14
      - With the aggressor inverted, both catchers can agree with the fault near zero delta.
-     - not built yet
-     - The generated and hand-written decks run at one fixed alignment where the correct delta is large and
-       compare signed values, and the sign check needs a least magnitude. Finding 22 sets the steps of the deck,
-       and the rule stands in the pending row of the hand-written deck.
+     - fixed
+     - The generated and hand-written decks run at 0 ps, where the deltas of the CI rise case are -120 ps and
+       +135 ps, and compare signed values. The sign check needs a quarter of the Miller estimate. The
+       ``aggressor_inverted`` ``[[fault]]`` is caught by ``fixed_delta_opposite`` and ``miller_opposite``.
    * - 15
      - No step maps a design with Yosys, so a wrong Liberty function could ship.
      - fixed
@@ -156,8 +164,8 @@ far, so the rule of each case that concerns a later part is written into its pen
 4 Review of the changed parts
 -----------------------------
 
-The findings of the third round are listed below. Only the summary folder of finding 23 is built so far. The
-rule of every other finding is written into the ``signoff/pending`` row named in its last column.
+The findings of the third round are listed below. The rule of each finding that is not built yet is written
+into the ``signoff/pending`` row named in its last column.
 
 .. list-table::
    :header-rows: 1
@@ -177,7 +185,9 @@ rule of every other finding is written into the ``signoff/pending`` row named in
      - ``set_assigned_transition`` takes the slew of the final edge at the receiver pin. At one point the STA
        receiver delay at the assigned slew must agree with the ngspice receiver delay at the same alignment
        within 2 ps.
-     - Not built yet. The rule stands in ``brief:crosstalk:annotation``.
+     - ``crosstalk.final_edge_slew`` (``tests/test_crosstalk.py``). The receiver delay check of
+       ``zapcouple check`` misses its 2 ps by 3.6 ps and 6.2 ps on the CI rise case, a listed miss in
+       ``brief:crosstalk:receiver_delay``.
    * - 17
      - tt_step was stated once as a 5 ps step and once as five times the step of the rule. The step rule already
        runs near 6 ps, so a 5 ps step is no coarser than tt and shows no drift.
@@ -219,13 +229,15 @@ rule of every other finding is written into the ``signoff/pending`` row named in
      - low
      - A round spans only the interval around the worst point of the round before and adds 6 points, so a sweep
        takes at most 45 points and a case at most 93 runs. The CI budget counts these.
-     - Not built yet. The rule stands in ``brief:crosstalk:sweeps``.
+     - ``tests/test_crosstalk.py`` counts 45 points a sweep with the pin and path extremes apart. The runs of
+       each case are printed by the bench, 69 to 86 on the sg13g2_nand2_1 grid.
    * - 22
      - The hand-written ss deck was held to 1 ps, tighter than the 0.2 % of the step rule itself (about 1.2 ps
        at ss).
      - low
      - The hand-written deck runs with the same steps as the bench.
-     - Not built yet. The rule stands in ``brief:crosstalk:hand_deck``.
+     - The crosstalk hand-written deck runs at the step of the bench case. The ss deck comes with the corners
+       and its rule stands in ``brief:corners:ss``.
    * - 23
      - With the summary folder named from the grid alone, tt, ss and drift runs of one grid overwrite each other.
      - low

@@ -20,6 +20,8 @@ from zapcouple.bench import (
     signoff_setup,
     simulate_cases,
     standalone_setup,
+    crosstalk_unit,
+    worst_annotated_error,
     worst_path_error,
     write_summary,
 )
@@ -77,6 +79,49 @@ def test_worst_positive(order):
 def test_worst_empty():
     with pytest.raises(ValueError):
         worst_path_error([])
+
+
+# ---------------------------------------------------------------------------
+# Annotated path errors
+# ---------------------------------------------------------------------------
+
+def annotated(max_error, min_error, length=300.0):
+    entry = result(100.0, length=length)
+    entry.annotated = {"annotated_max_error": (max_error, "%"), "annotated_min_error": (min_error, "%")}
+    return entry
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_annotated_either_order(order):
+    small, large = annotated(0.4, -9.9, length=100.0), annotated(-10.1, 0.9, length=600.0)
+    worst, error = worst_annotated_error([small, large][::order], "annotated", "max")
+    assert worst is large and error == pytest.approx(10.1)
+    worst, error = worst_annotated_error([small, large][::order], "annotated", "min")
+    assert worst is small and error == pytest.approx(9.9)
+
+
+@pytest.mark.parametrize("error, passed", [(9.999, True), (10.001, False), (-10.001, False)])
+def test_worst_annotated_against_limit(error, passed):
+    _, worst = worst_annotated_error([annotated(error, 0.0)], "annotated", "max")
+    assert (worst <= 10.0) is passed
+
+
+def test_worst_annotated_missing_case():
+    # a case without annotated timing fails the row rather than leaving it
+    with pytest.raises(BenchError, match="sg13g2_nand2_1_L600"):
+        worst_annotated_error([annotated(0.4, 0.4), result(100.0, length=600.0)], "annotated", "max")
+
+
+def test_worst_annotated_empty():
+    with pytest.raises(ValueError):
+        worst_annotated_error([], "annotated", "min")
+
+
+@pytest.mark.parametrize("name, unit", [("glitch_peak_low", "mV"), ("glitch_out_high", "mV"),
+                                        ("glitch_width_low", "ps"), ("crossings", "count"),
+                                        ("sweep_points_same", "count"), ("delta_opposite", "ps")])
+def test_crosstalk_units(name, unit):
+    assert crosstalk_unit(name) == unit
 
 
 # ---------------------------------------------------------------------------
@@ -366,8 +411,9 @@ GRID_B = "tests/cases/nand2_1_fall.toml"
 
 
 def bench_command(build, grid, liberty):
+    # the summary folders are the point here, so the crosstalk half is left out
     return [sys.executable, "-m", "zapcouple", "--build", str(build), "--workers", "1", "bench",
-            "--grid", grid, "--liberty", str(liberty)]
+            "--grid", grid, "--liberty", str(liberty), "--quiet-only"]
 
 
 def summary_cases(path):
@@ -452,3 +498,13 @@ def test_characterise_starts_from_empty_run_folder(tmp_path, monkeypatch):
     monkeypatch.setattr(cli.characterise, "characterise", record)
     assert cli.main(["--build", str(tmp_path), "characterise"]) == 1
     assert seen == [[]]
+
+
+def test_quiet_only_refuses_signoff(capsys):
+    assert cli.main(["bench", "--quiet-only", "--signoff"]) == 1
+    assert "--quiet-only runs no crosstalk" in capsys.readouterr().err
+
+
+def test_quiet_only_refuses_report(capsys):
+    assert cli.main(["bench", "--quiet-only", "--report", "x.md"]) == 1
+    assert "--quiet-only runs no crosstalk" in capsys.readouterr().err

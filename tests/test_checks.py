@@ -604,25 +604,3 @@ def test_path_deck_end_load(rewritten):
     lines = rewritten.splitlines()
     assert "cendload vout 0 10f" in lines
     assert lines.index("cendload vout 0 10f") < lines.index(".control")
-
-
-# ---------------------------------------------------------------------------
-# All checks on the CI sample
-# ---------------------------------------------------------------------------
-
-@pytest.mark.slow
-def test_run_all_ci_sample(kit, tt_liberty, tmp_path, request):
-    case = structure.load_grid(request.config.rootpath / CI_SAMPLE)[0]
-    setup = bench.standalone_setup(kit, configs.configuration("tt"), tt_liberty, tmp_path / "work")
-    outcomes = checks.run_all(setup, case)
-    assert [outcome.name for outcome in outcomes] == [
-        "spef_totals", "deck_connections", "path_spice_quiet_delay", "path_spice_quiet_slew"]
-    failed = [outcome.line() for outcome in outcomes if not outcome.passed]
-    assert not failed, "\n".join(failed)
-
-    # the write_path_spice deck runs at the step and window of the bench deck
-    quiet = tmp_path / "work" / "cases" / case.name / "quiet.sp"
-    written = list((tmp_path / "work" / "path_spice" / case.name / "run").glob(f"worker-*/path_spice_{case.name}.sp"))
-    assert len(written) == 1
-    tran = [re.findall(r"^tran \S+ \S+$", path.read_text(), re.MULTILINE) for path in (quiet, written[0])]
-    assert tran[0] == tran[1] == ["tran 5p 3166.67p"]

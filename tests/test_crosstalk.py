@@ -376,3 +376,78 @@ def test_far_aggressor_gives_quiet_figures(kit, tt_liberty, tmp_path):
     assert far.pin_slew_ps == pytest.approx(results[0].spice["quiet_slew"], abs=0.5)
     assert far.crossings == 1
     assert entry.glitches["low"].peak_mv > 100 and entry.glitches["high"].peak_mv > 100
+
+
+# ---------------------------------------------------------------------------
+# Case figures
+# ---------------------------------------------------------------------------
+
+def case_crosstalk(order=1):
+    same = [Point(-60.0, 107.0, 248.0, 297.0, 1), Point(0.0, 124.0, 251.0, 259.0, 1),
+            Point(30.0, 150.0, 247.0, 240.0, 1)][::order]
+    opposite = [Point(0.0, 379.0, 520.0, 301.0, 1), Point(150.0, 385.0, 526.0, 305.0, 3),
+                Point(170.0, 386.0, 525.0, 307.0, 1)][::order]
+    sweeps = {"same": Sweep("same", same, -470.0, 730.0, 60.0),
+              "opposite": Sweep("opposite", opposite, -470.0, 730.0, 60.0, edges=["path_ps"])}
+    glitches = {"low": Glitch("low", 227.0, 181.0, 2.7, 0), "high": Glitch("high", 242.0, 144.0, 3.9, 0)}
+    return crosstalk.CaseCrosstalk(RISE, QUIET, sweeps, glitches, 1.0, None, None)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_case_figures_by_hand(order):
+    figures = case_crosstalk(order).figures()
+    # quiet pin arrival 244 ps: least pin 107 ps, greatest 386 ps
+    assert figures["delta_same"] == pytest.approx(-137.0)
+    assert figures["delta_same_alignment"] == -60.0 and figures["delta_same_slew"] == 297.0
+    assert figures["delta_opposite"] == pytest.approx(142.0) and figures["delta_opposite_alignment"] == 170.0
+    # least path at 30 ps, greatest at 150 ps, each with the pin delta there
+    assert figures["path_same"] == 247.0 and figures["path_same_pin_delta"] == pytest.approx(-94.0)
+    assert figures["path_opposite"] == 526.0 and figures["path_opposite_pin_slew"] == 305.0
+    assert figures["crossings"] == 3
+    assert figures["sweep_points_same"] == 3 and figures["glitch_out_high"] == 3.9
+
+
+def test_case_runs_and_edges():
+    entry = case_crosstalk()
+    assert entry.runs == 8
+    assert entry.edge_reasons == ["opposite path worst on the window edge"]
+
+
+def test_summary_crosstalk_rows(tmp_path):
+    import csv
+    result = bench.CaseResult(RISE, {"quiet_delay": 244.0, "quiet_slew": 300.0, "quiet_path": 385.0},
+                              {"quiet_delay": 250.0, "quiet_slew": 299.0, "quiet_path": 384.0})
+    result.crosstalk = case_crosstalk()
+    result.annotated = {"annotated_max_error": (0.37, "%")}
+    with open(bench.write_summary([result], tmp_path / "summary.csv"), newline="") as handle:
+        rows = {row[5]: (row[6], row[7]) for row in csv.reader(handle)}
+    assert rows["delta_same"] == ("-137.0000", "ps")
+    assert rows["glitch_peak_low"] == ("227.0000", "mV")
+    assert rows["crossings"] == ("3", "count")
+    assert rows["window_edge"] == ("1", "count")
+    assert rows["annotated_max_error"] == ("0.3700", "%")
+
+
+def test_crossing_count_by_hand(kit, tmp_path):
+    # a source that passes 0.6 V three times, counted by the sweep's own lines
+    deck = RC_DECK.replace("vin in 0 pwl(0 0 100p 0 200p 1)", "vin victim_10 0 pwl(0 0 1n 1.2 2n 0 3n 1.2 4n 1.2)")
+    session = Session("count", deck, tmp_path, kit)
+    found = session.run(["tran 10p 4n"] + crosstalk.crossing_lines("_1", 0.6), ["crossings_1"])
+    session.close()
+    assert found["crossings_1"] == 3
+
+
+def test_crosstalk_report_rows():
+    results = []
+    for length, error in ((100.0, 0.5), (600.0, -7.5)):
+        result = bench.CaseResult(structure.Case(CELL, length, 0.5, 40.0, "rise"),
+                                  {"quiet_delay": 244.0, "quiet_slew": 300.0, "quiet_path": 385.0},
+                                  {"quiet_delay": 250.0, "quiet_slew": 299.0, "quiet_path": 384.0})
+        result.crosstalk = case_crosstalk()
+        result.annotated = {f"{label}_{kind}_error": (error, "%") for label in bench.TIMINGS for kind in ("max", "min")}
+        results.append(result)
+    text = bench.crosstalk_report("zapcouple bench --report x.md", "tt", "tests/cases/nand2_1_grid.toml", results)
+    assert text.startswith("# Crosstalk bench: nand2_1_grid.toml at tt")
+    assert "| sg13g2_nand2_1_L100_f0p5_s40_rise | -137.00 | 142.00 | 247.0 | 526.0 |" in text
+    assert "| annotated min path | 7.50 % | sg13g2_nand2_1_L600_f0p5_s40_rise |" in text
+    assert "noise event (more than one crossing at the receiver pin in some run): 2 of 2" in text

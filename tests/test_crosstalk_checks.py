@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import dataclasses
+import re
 
 import pytest
 
@@ -44,9 +45,13 @@ def test_unknown_check_refused(capsys):
 # ---------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def outcomes(kit, tt_liberty, tmp_path_factory):
-    setup = bench.standalone_setup(kit, configs.configuration("tt"), tt_liberty,
-                                   tmp_path_factory.mktemp("check"))
+def work(tmp_path_factory):
+    return tmp_path_factory.mktemp("check")
+
+
+@pytest.fixture(scope="module")
+def outcomes(kit, tt_liberty, work):
+    setup = bench.standalone_setup(kit, configs.configuration("tt"), tt_liberty, work)
     found = checks.run_all(setup, HAND_CASE)
     for outcome in found:
         print(outcome.line())
@@ -56,6 +61,18 @@ def outcomes(kit, tt_liberty, tmp_path_factory):
 @pytest.mark.slow
 def test_every_check_ran(outcomes):
     assert sorted(outcomes) == sorted(checks.check_names())
+    assert list(outcomes)[:4] == ["spef_totals", "deck_connections", "path_spice_quiet_delay",
+                                  "path_spice_quiet_slew"]
+
+
+@pytest.mark.slow
+def test_path_spice_at_bench_step(outcomes, work):
+    # the write_path_spice deck runs at the step and window of the bench deck
+    quiet = work / "cases" / HAND_CASE.name / "quiet.sp"
+    written = list((work / "path_spice" / HAND_CASE.name / "run").glob(f"worker-*/path_spice_{HAND_CASE.name}.sp"))
+    assert len(written) == 1
+    tran = [re.findall(r"^tran \S+ \S+$", path.read_text(), re.MULTILINE) for path in (quiet, written[0])]
+    assert tran[0] == tran[1] == ["tran 5p 3166.67p"]
 
 
 @pytest.mark.slow

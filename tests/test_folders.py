@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import multiprocessing
+import shutil
 from pathlib import Path
 
 import pytest
@@ -65,6 +66,34 @@ def test_run_folder_same_grid_again(tmp_path):
     for _ in range(2):
         with RunFolder(tmp_path / "out", source) as folder:
             assert folder.run.is_dir()
+
+
+def test_run_folder_in_a_copy_of_the_project(tmp_path, monkeypatch):
+    # a copied project keeps owning its folders, because the grid is recorded relative
+    # to the working folder
+    project = tmp_path / "project"
+    grid(project, "tests/cases")
+    monkeypatch.chdir(project)
+    with RunFolder(Path("build/check"), "tests/cases/sample.toml"):
+        pass
+    copy = tmp_path / "copy"
+    shutil.copytree(project, copy)
+    monkeypatch.chdir(copy)
+    with RunFolder(Path("build/check"), "tests/cases/sample.toml") as folder:
+        assert folder.run.is_dir()
+    assert (copy / "build" / "check" / "grid.txt").read_text() == "tests/cases/sample.toml\n"
+
+
+def test_run_folder_copy_still_refuses_another_grid(tmp_path, monkeypatch):
+    project = tmp_path / "project"
+    grid(project, "tests/cases")
+    grid(project, "other")
+    monkeypatch.chdir(project)
+    with RunFolder(Path("build/check"), "tests/cases/sample.toml"):
+        pass
+    with pytest.raises(FolderError, match="holds the results of grid tests/cases/sample.toml"):
+        with RunFolder(Path("build/check"), "other/sample.toml"):
+            pass
 
 
 def test_run_folder_held_by_another_process(tmp_path):

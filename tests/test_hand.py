@@ -199,14 +199,15 @@ def test_figures():
     assert figures["glitch_width_high"] == pytest.approx(144.1)
 
 
-@pytest.mark.parametrize("top, bottom, excursion", [(1.2073, 1.1973, 7.3), (1.2027, 1.1927, 7.3)])
-def test_glitch_out_low_larger_side(top, bottom, excursion):
+@pytest.mark.parametrize("top, bottom, excursion", [(1.2073, 1.1973, 2.7), (1.2027, 1.1927, 7.3)])
+def test_glitch_out_low_toward_other_rail(top, bottom, excursion):
+    # vout held high: only the dip counts, whichever side is larger
     figures = hand_figures(measured(low_out_max=top, low_out_min=bottom), 0.0, 0.0)
     assert figures["glitch_out_low"] == pytest.approx(excursion)
 
 
-@pytest.mark.parametrize("top, bottom, excursion", [(0.0039, -0.0103, 10.3), (0.0103, -0.0039, 10.3)])
-def test_glitch_out_high_larger_side(top, bottom, excursion):
+@pytest.mark.parametrize("top, bottom, excursion", [(0.0039, -0.0103, 3.9), (0.0103, -0.0039, 10.3)])
+def test_glitch_out_high_toward_other_rail(top, bottom, excursion):
     figures = hand_figures(measured(high_out_max=top, high_out_min=bottom), 0.0, 0.0)
     assert figures["glitch_out_high"] == pytest.approx(excursion)
 

@@ -492,9 +492,10 @@ HAND_CASE = structure.Case("sg13g2_nand2_1", 300.0, 0.5, 40.0, "rise")
 FIXED_ALIGNMENT_PS = 0.0
 
 CROSSTALK_CHECKS = ("hand_delta_same", "hand_delta_opposite", "fixed_delta_same", "fixed_delta_opposite",
-                    "hand_glitch_peak_low", "hand_glitch_peak_high", "hand_glitch_width_low",
-                    "hand_glitch_width_high", "miller_same", "miller_opposite", "sdf_readback",
-                    "receiver_delay")
+                    "fixed_path_same", "fixed_path_opposite", "hand_glitch_peak_low",
+                    "hand_glitch_width_low", "hand_glitch_out_low", "hand_glitch_peak_high",
+                    "hand_glitch_width_high", "hand_glitch_out_high", "miller_same", "miller_opposite",
+                    "sdf_readback", "receiver_delay")
 
 
 def not_run(names, reason):
@@ -527,13 +528,15 @@ def crosstalk_checks(setup, result, timings, hand_deck=HAND_DECK):
     for direction in crosstalk.DIRECTIONS:
         delta = fixed.sweeps[direction].points[0].pin_ps - result.spice["quiet_delay"]
         outcomes.append(hand.compare_delta(f"fixed_delta_{direction}", delta, hand_fixed[f"delta_{direction}"]))
+    for direction in crosstalk.DIRECTIONS:
+        outcomes.append(hand.compare(f"fixed_path_{direction}", "path", fixed.sweeps[direction].points[0].path_ps,
+                                     hand_fixed[f"path_{direction}"]))
 
     # held states
     for held in crosstalk.HELD:
-        outcomes.append(hand.compare_glitch_peak(f"hand_glitch_peak_{held}", figures[f"glitch_peak_{held}"],
-                                                 worst[f"glitch_peak_{held}"]))
-        outcomes.append(hand.compare_glitch_width(f"hand_glitch_width_{held}", figures[f"glitch_width_{held}"],
-                                                  worst[f"glitch_width_{held}"]))
+        for figure in ("glitch_peak", "glitch_width", "glitch_out"):
+            outcomes.append(hand.compare(f"hand_{figure}_{held}", figure, figures[f"{figure}_{held}"],
+                                         worst[f"{figure}_{held}"]))
 
     # sign against the Miller estimate
     estimate = hand.miller_estimate(setup.liberty, case, result.folder / "structure.spef")

@@ -87,6 +87,8 @@ def bench_inputs(arguments):
 
 
 def command_bench(arguments):
+    if arguments.quiet_only and (arguments.signoff or arguments.report):
+        raise ValueError("--quiet-only runs no crosstalk, so it takes neither --signoff nor --report")
     setup, cases, ranges, out = bench_inputs(arguments)
     with RunFolder(out, arguments.grid) as folder:
         setup.work_dir = folder.run
@@ -100,12 +102,14 @@ def command_bench(arguments):
             print(f"summary in {summary}, with no case simulated")
             return 1
         bench.simulate_cases(setup, results, workers=arguments.workers)
-        bench.run_crosstalk(setup, results, workers=arguments.workers)
-        bench.annotate_cases(setup, results)
+        if not arguments.quiet_only:
+            bench.run_crosstalk(setup, results, workers=arguments.workers)
+            bench.annotate_cases(setup, results)
         summary = bench.write_summary(results, folder.path / "summary.csv")
     print(bench.table(results))
-    print()
-    print(bench.crosstalk_table(results))
+    if not arguments.quiet_only:
+        print()
+        print(bench.crosstalk_table(results))
     print(f"summary in {summary}")
 
     # figures for signoff, one per line
@@ -114,6 +118,9 @@ def command_bench(arguments):
     print("quiet_cases_outside_index = 0")
     print(f"quiet_path_error_pct = {error:.4f}")
     print(f"worst quiet path: {worst.case.name}")
+    if arguments.quiet_only:
+        print("crosstalk not run (--quiet-only), so no crosstalk figure is printed")
+        return 0
     print(f"crosstalk_cases = {sum(1 for result in results if result.annotated)}")
     for label in bench.TIMINGS:
         for kind in ("max", "min"):
@@ -126,6 +133,9 @@ def command_bench(arguments):
              if result.crosstalk.edge_reasons]
     print(f"noise_event_cases = {len(noisy)}" + (f": {', '.join(noisy)}" if noisy else ""))
     print(f"window_edge_cases = {len(edged)}" + (f": {'; '.join(edged)}" if edged else ""))
+    if arguments.report:
+        text = bench.crosstalk_report(arguments.line, setup.configuration.name, arguments.grid, results)
+        print(f"report in {study.write_report(arguments.report, text)}")
     return 0
 
 
@@ -163,6 +173,8 @@ def command_run(arguments):
     arguments.config = config.name
     arguments.signoff = False
     arguments.liberty = None
+    arguments.report = None
+    arguments.quiet_only = False
     return command_bench(arguments)
 
 
@@ -263,6 +275,9 @@ def parser():
     bench_parser.add_argument("--grid", default=str(CI_SAMPLE))
     bench_parser.add_argument("--liberty", default=None)
     bench_parser.add_argument("--out", default=None, help="summary folder (default: build/bench/CONFIG/GRID)")
+    bench_parser.add_argument("--report", default=None, help="Markdown report of the crosstalk figures")
+    bench_parser.add_argument("--quiet-only", action="store_true",
+                              help="run the quiet half only, with no sweep, glitch run or annotation")
     bench_parser.add_argument("--signoff", action="store_true",
                               help="take corner, models and cells from signoff's environment")
     bench_parser.set_defaults(handler=command_bench)

@@ -32,7 +32,7 @@ class RunFolder:
     def __init__(self, path, grid_path=None):
         self.path = Path(path)
         self.run = self.path / RUN_FOLDER
-        self.grid = str(Path(grid_path).resolve()) if grid_path else None
+        self.grid = grid_key(grid_path) if grid_path else None
         self._lock = None
 
     def __enter__(self):
@@ -72,6 +72,16 @@ class RunFolder:
                                   f"remove it or give another --out")
         else:
             write_atomic(owner, self.grid + "\n")
+
+
+def grid_key(grid_path):
+    # A grid inside the working folder is recorded relative to it, so a copy of the
+    # project (signoff runs each fault in one) still owns the folders it copied.
+    resolved = Path(grid_path).resolve()
+    try:
+        return str(resolved.relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return str(resolved)
 
 
 def write_atomic(path, text):

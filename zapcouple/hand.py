@@ -118,8 +118,9 @@ def hand_figures(measures, align_same_ps, align_opposite_ps):
     def ps(name):
         return measures[name] * 1e12
 
-    # v_out can move further against the pin's glitch than with it, through the
-    # receiver's gate to drain capacitance, so its excursion is taken on both sides.
+    # The output glitch is the excursion toward the other rail, the one that the
+    # receiver passes on. The overshoot beyond its own rail, through the receiver's
+    # gate to drain capacitance, can be larger (7.3 mV held low) and is not counted.
 
     return {
         "quiet_delay":       ps("quiet_delay"),
@@ -132,8 +133,8 @@ def hand_figures(measures, align_same_ps, align_opposite_ps):
         "glitch_peak_high":  high_peak * 1000,
         "glitch_width_low":  ps("low_width"),
         "glitch_width_high": ps("high_width"),
-        "glitch_out_low":    max(VDD - measures["low_out_min"], measures["low_out_max"] - VDD) * 1000,
-        "glitch_out_high":   max(measures["high_out_max"], -measures["high_out_min"]) * 1000,
+        "glitch_out_low":    (VDD - measures["low_out_min"]) * 1000,
+        "glitch_out_high":   measures["high_out_max"] * 1000,
     }
 
 
@@ -174,10 +175,14 @@ def run_hand_deck(setup, deck_path, step_ps, align_same_ps, align_opposite_ps, f
 # ---------------------------------------------------------------------------
 
 # figure kind: percent, absolute, unit
+# The output glitch is a few mV, so 10 mV would pass twice its value; it is held
+# to 0.5 mV instead.
 LIMITS = {
     "delta":        (5.0,  2.0, "ps"),
+    "path":         (5.0,  2.0, "ps"),
     "glitch_peak":  (5.0, 10.0, "mV"),
     "glitch_width": (5.0,  2.0, "ps"),
+    "glitch_out":   (5.0,  0.5, "mV"),
 }
 
 

@@ -6,7 +6,7 @@ Every number comes from the project's own ngspice runs of the kit's transistor n
 
 ## 1 Commands
 
-The two commands below are run from a clone, with `PDK_ROOT` naming the folder that holds `ihp-sg13g2`. The first sets up and runs the main job: it characterises the built cells at tt, runs the CI sample and prints a table of figures and errors. The second sets up and passes the tests, and `.ci/run` calls it.
+The two commands below are run from a clone, with `PDK_ROOT` naming the folder that holds `ihp-sg13g2`. The first sets up and runs the main job: it characterises the built cells at tt, runs the CI sample (quiet runs, alignment sweeps, glitch runs and annotated timing) and prints tables of figures and errors. The second sets up and passes the tests, and `.ci/run` calls it.
 
 ```sh
 python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/zapcouple run
@@ -26,11 +26,14 @@ The subcommands are listed in the following table.
 | `zapcouple characterise --config tt` | writes `build/lib/tt/zapcouple_tt.lib` and its sample |
 | `zapcouple bench --grid FILE` | runs the cases of a grid file and writes `build/bench/CONFIG/GRID/summary.csv` |
 | `zapcouple bench --signoff` | the same under `signoff`, with its corner, models and cells |
-| `zapcouple check --grid FILE` | the independent checks on the first case of a grid |
+| `zapcouple bench --report FILE` | also writes the crosstalk figures and path errors as a Markdown report |
+| `zapcouple bench --quiet-only` | the quiet half alone, with no sweep, glitch run or annotation (the folder tests use it) |
+| `zapcouple check --grid FILE` | the independent checks (section 7) on the first case of a grid |
+| `zapcouple check --checks NAME ...` | the same, with only the named checks judged for the exit status |
 | `zapcouple steps` | the step rule against the 0.5 ps reference (section 5.3) |
 | `zapcouple cost` | core-seconds before and after the step rule (section 5.3) |
 
-Grid files are TOML with the keys `cells`, `lengths_um`, `fractions`, `slews_ps` and `edges`. `tests/cases/ci_sample.toml` is the CI sample and `tests/cases/nand2_1_grid.toml` is the sg13g2_nand2_1 part of the full grid. A user can pass a grid file of its own.
+The summary holds one row for each case and figure (cell, length, coupled fraction, slew, edge, figure, value, unit), quiet and crosstalk, and no waveform. Grid files are TOML with the keys `cells`, `lengths_um`, `fractions`, `slews_ps` and `edges`. `tests/cases/ci_sample.toml` is the CI sample and `tests/cases/nand2_1_grid.toml` is the sg13g2_nand2_1 part of the full grid. A user can pass a grid file of its own.
 
 Each bench run writes its summary in a folder named from its configuration and the grid file's name (GRID above), or in the folder given with `--out`. The summary is written to a temporary file and renamed when complete. A folder is held by one run at a time and records the grid that owns it, so a second run of the same folder, or a run of another grid file of the same name, is refused. Every run starts from an empty `run/` folder inside it, which holds the views of each case and one folder for each ngspice worker.
 
@@ -93,7 +96,35 @@ Every case is timed in OpenSTA before ngspice runs. When the input slew or outpu
 
 The transient window of a case ends five slews after the later of its STA arrivals at the receiver pin and at the output, plus 500 ps. It never ends less than 3 ns after the input ramp, which is the window of a short wire. The far end and the output must lie within 1 % of the supply from their final rail at the end of the window, or the run fails.
 
-The crosstalk figures, the other five cells, the ss and ff corners, the drift reports and the planted faults are not built yet. Each stands in `signoff/pending` with its reason.
+The crosstalk figures of a case are given in the following table. Each comes from `.measure` statements of its run.
+
+| Figure | Definition | Unit |
+|---|---|---|
+| delta_same | most negative change of the receiver pin arrival over the sweep with the aggressor switching with the victim net | ps |
+| delta_opposite | most positive change of the receiver pin arrival over the sweep with the aggressor switching against it | ps |
+| path_same, path_opposite | least and greatest output arrival over each sweep, with the pin delta and pin slew at that alignment | ps |
+| delta and path alignments | aggressor input 50 % time minus victim input 50 % time at each extreme | ps |
+| pin slew | final-edge slew at the receiver pin at the alignment of each extreme | ps |
+| crossings | largest number of delay threshold crossings at the receiver pin in any run of the case | count |
+| glitch_peak_low, glitch_peak_high | largest excursion from the held rail at the receiver pin, victim held low (aggressor rising) or high (aggressor falling) | mV |
+| glitch_width_low, glitch_width_high | time that the pin stays beyond half of glitch_peak | ps |
+| glitch_out_low, glitch_out_high | largest excursion of the receiver output toward its other rail | mV |
+
+The sg13g2_buf_4 aggressor driver is positive, so a same-direction sweep moves the aggressor input in the direction of the victim net at the receiver pin. The sweep window is centred where the aggressor's far-end delay crossing meets the victim's quiet one, from the quiet pin arrival of ngspice and the STA arrival at the aggressor sink. Its half span is the sum of both full transitions (slew / 0.6). The points of a sweep are set as in the following table.
+
+| Step | Points |
+|---|---|
+| Coarse | 21, evenly over the window |
+| Widening | 10 more coarse steps, once, on the side of a worst point that lies on the window edge |
+| Pin round 1 | 3 on each side of the worst coarse pin arrival, a quarter of the coarse step apart |
+| Pin round 2 | 3 on each side of the worst pin arrival so far, a sixteenth of the coarse step apart |
+| Path rounds 1 and 2 | the same for the output arrival |
+
+A point already run is not run again, so a sweep takes at most 45 points, or 55 when widened. A worst point that is still on the window edge after widening is reported with the reason 'window edge', and the bench lists such cases. More than one crossing at the receiver pin is a noise event. The case keeps its last-crossing figures, and the bench lists the cases with a noise event.
+
+The pin slew of a crosstalk run is taken on its final edge. The half of the edge beyond the delay threshold (the last 50 % crossing to the first 20 % crossing after it, for a falling pin) is scaled by the quiet run's slew over the same half of the quiet edge. A clean edge gives the quiet slew. A bump that stays between the thresholds is not counted, whereas a slew between the last 20 % and 80 % crossings would span it.
+
+The glitch runs hold the victim input so that the victim net stays low, with the aggressor rising, or high, with it falling. Every sweep point and glitch run must settle within 1 % of the supply at the receiver pin and the output by the end of its window, or the case fails.
 
 ## 5 Simulation
 
@@ -131,6 +162,8 @@ The maximum step of a case is set from its fastest transition, which is the leas
 
 The write_path_spice deck of `zapcouple check` runs at the step and in the window of the bench deck of its case.
 
+The glitch runs and both sweeps of a case run in one ngspice session (`ngspice -p`), which the bench feeds one block of commands at a time and reads back at an end mark, because each refinement round depends on the round before. Each point restates the source values with `alterparam`, is reset and runs its own transient. The session leaves a replay deck in its worker folder under `crosstalk/`, which holds every command sent in its control block, so `ngspice -b` on it repeats the session, and the log of the whole session beside it. A crosstalk run steps at the rule of its case, also held to an eighth of the STA slews at the aggressor sink. Its window is that of the quiet run, moved by the victim ramp's later start when the aggressor leads and lengthened by the alignment past the window centre. Each window ends on a whole picosecond, because a `find ... at=` on an end time written to 12 digits fell outside the run.
+
 ### 5.3 Study, step factor and cost
 
 The step factor of the configuration multiplies every maximum step. It is 5 for tt_step and 1 for every other configuration.
@@ -139,7 +172,60 @@ The step factor of the configuration multiplies every maximum step. It is 5 for 
 
 `zapcouple cost` runs, one after the other in one run, the characterisation of the library cells at tt with the first library's timing (1 ps or a thousandth of the ramp, with windows fixed per fF, one deck a slew row) and with the rule, and the cases of a grid file (the sg13g2_nand2_1 grid by default) in one process a case at 1 ps and looped at the rule. It prints the core-seconds (user and system time of ngspice) of a point and of a case before and after. It is a benchmark, and no test holds it to a time. `reports/simulation_cost.md` was written by it.
 
-## 6 Results
+## 6 Annotation and timing
+
+The crosstalk figures are handed to OpenSTA over the quiet views of each case (Verilog, SPEF and SDC). The SDF carries one `INTERCONNECT` from the driver output to the receiver pin, and a Tcl file of `set_assigned_transition` carries the pin slews. Min analysis takes the same-direction figures and max analysis the opposite ones. OpenSTA reads the Liberty, the views, the SDF with `read_sdf` and the slew file, and reports the path from vin to vout with `report_checks -path_delay min_max`. Any warning or error in its log fails the case. The SDF content is given in the following table.
+
+| Entry | Content |
+|---|---|
+| Header | `SDFVERSION "3.0"`, `DESIGN "structure"`, `PROGRAM "zapcouple"`, `DIVIDER /`, `TIMESCALE 1ps` |
+| Triple of the case's pin edge | min = quiet + delta_same, typ = quiet, max = quiet + delta_opposite |
+| Triple of the other edge | its own quiet wire delay three times |
+| Quiet wire delay | receiver pin arrival minus driver output arrival in OpenSTA's quiet path |
+| Values | ps with four decimals, a negative minimum written as measured |
+
+The slew file sets `-min` to the pin slew at the delta_same alignment and `-max` to that at the delta_opposite alignment, for the pin edge of the case, in the time unit of the Liberty header. The SDF replaces the computed wire delay only, so the driver keeps its SPEF load.
+
+Three timings are made of each case, as listed below. Only the first is held to a limit.
+
+| Timing | SDF deltas | Slew file | Use |
+|---|---|---|---|
+| annotated | delta_same, delta_opposite | pin slews at their alignments | `annotated_max_path_error` and `annotated_min_path_error` rows, at most 10 % on every case of the CI sample |
+| delay_only | delta_same, delta_opposite | none | study figure, gates nothing, because SDF holds no slew and the receiver is then timed at its quiet input slew |
+| path_aligned | pin deltas at the alignments of path_same and path_opposite | pin slews there | study figure, gates nothing |
+
+The errors are the STA max path against path_opposite and the STA min path against path_same. OpenSTA's paths are read from text reports with six decimals in ns, because its JSON format prints four significant digits whatever `-digits` says, which is 0.1 ps at a few hundred ps.
+
+## 7 Independent checks and faults
+
+`zapcouple check` runs the first case of a grid through the whole bench and holds its figures to values made another way. The checks of the crosstalk half need the hand-written deck `tests/cases/nand2_1_L300_f0p5_s40_rise_hand.sp`, which is written element by element for the CI rise case at tt and states its own measures, so on any other case they fail as not run. The deck is filled in with the bench's step and two alignments, and runs the quiet, same, opposite and both held states in one process. The checks are listed in the following table.
+
+| Check | Compares | Limit |
+|---|---|---|
+| spef_totals | SPEF totals against the per-um values times length and coupled fraction | 0.1 % |
+| deck_connections | pins of the Verilog and SPEF against the deck's instance lines, port loads against the SDC | exact, 0.1 % |
+| path_spice_quiet_delay, path_spice_quiet_slew | quiet figures against OpenSTA's `write_path_spice` deck run in ngspice | 2 % or 1 ps |
+| hand_delta_same, hand_delta_opposite | reported deltas against the hand-written deck at the reported alignments | 5 % or 2 ps |
+| fixed_delta_same, fixed_delta_opposite | the bench's deck writer against the hand-written deck at 0 ps, where the deltas are about -120 ps and +135 ps | 5 % or 2 ps |
+| fixed_path_same, fixed_path_opposite | output arrivals of the same two runs | 5 % or 2 ps |
+| hand_glitch_peak, hand_glitch_width | glitch figures against the held runs of the hand-written deck | 5 % or 10 mV, 5 % or 2 ps |
+| hand_glitch_out | output glitch against the hand-written deck | 5 % or 0.5 mV |
+| miller_same, miller_opposite | sign of each delta against the driver's delay slope in the Liberty times the SPEF coupling | same sign, at least a quarter |
+| sdf_readback | net delay per edge in OpenSTA's min and max paths after `read_sdf` against the values written, on a case whose rise and fall differ | 0.01 ps |
+| receiver_delay | STA receiver delay at the assigned slews against ngspice at those alignments | 2 ps |
+
+When the SPEF totals fail, no deck is simulated and every later check fails as not run. The receiver delay check misses its limit on the CI rise case and stands in `signoff/pending` with its figures. The output glitch is taken toward the other rail because the overshoot beyond the output's own rail, through the receiver's gate to drain capacitance, is larger and is not passed on.
+
+The planted faults are patches in `tests/faults/`, which `signoff` applies to a copy of the project. Each is a `[[fault]]` with a `zapcouple check` command on the CI rise case that judges only the checks that catch it. They are listed below.
+
+| Fault | Planted in | Caught by |
+|---|---|---|
+| Aggressor direction inverted | `structure.aggressor_levels` | fixed_delta_opposite and miller_opposite |
+| Coupling capacitance scaled by 1000 | `structure.network` | spef_totals, before any simulation |
+
+The receiver pin swap comes with the other five cells and stands in `signoff/pending`.
+
+## 8 Results
 
 The results below come from the runs named in each row, on this kit at tt. The `signoff` figures are read from its `report.json`.
 
@@ -158,7 +244,7 @@ The results below come from the runs named in each row, on this kit at tt. The `
 
 OpenSTA's `write_path_spice` leaves out the load that the SDC sets on the end port, so the check places that load at `vout` in the written deck. Without it the receiver pin slew of the 100 um case is 6 % slow.
 
-## 7 Layout
+## 9 Layout
 
 The repository is laid out as below.
 
@@ -171,4 +257,4 @@ The repository is laid out as below.
 | `lib/` | a committed sample of the tt Liberty, rebuilt and compared in CI |
 | `doc/` | the design review |
 | `reports/` | short generated reports, each naming the command that wrote it |
-| `tests/` | pytest tests, `tests/cases/` for inputs written here (grids, the Yosys design and the mutant patches of `tests/cases/mutants/`), `tests/fixtures/` for files taken from elsewhere |
+| `tests/` | pytest tests, `tests/cases/` for inputs written here (grids, the hand-written deck, the Yosys design and the mutant patches of `tests/cases/mutants/`), `tests/faults/` for the fault patches, `tests/fixtures/` for files taken from elsewhere |
