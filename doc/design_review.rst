@@ -48,7 +48,7 @@ The findings of the first review are listed below, most serious first.
      - ``zapcouple/annotate.py`` and ``tests/test_annotate.py``. The ``annotated_max_path_error`` and
        ``annotated_min_path_error`` rows of ``signoff/zapcouple.toml``. On this kit the delay-only minimum path of
        the CI sample is 0.03 % off, because the final-edge slew stays near the quiet slew there, and 13.6 % off on
-       the worst case of the sg13g2_nand2_1 grid (section 6 of the README).
+       the worst case of the sg13g2_nand2_1 grid (zapcouple read-me, section 8).
    * - 3
      - ngspice 45 starts two OpenMP threads and ``OMP_NUM_THREADS=1`` does not reach it. Two decks on two cores took
        84 s each instead of 1 s.

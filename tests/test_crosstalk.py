@@ -439,7 +439,7 @@ def test_crossing_count_by_hand(kit, tmp_path):
 
 def test_crosstalk_report_rows():
     results = []
-    for length, error in ((100.0, 0.5), (600.0, -7.5)):
+    for length, error in ((100.0, 0.5), (600.0, -10.01)):
         result = bench.CaseResult(structure.Case(CELL, length, 0.5, 40.0, "rise"),
                                   {"quiet_delay": 244.0, "quiet_slew": 300.0, "quiet_path": 385.0},
                                   {"quiet_delay": 250.0, "quiet_slew": 299.0, "quiet_path": 384.0})
@@ -449,5 +449,7 @@ def test_crosstalk_report_rows():
     text = bench.crosstalk_report("zapcouple bench --report x.md", "tt", "tests/cases/nand2_1_grid.toml", results)
     assert text.startswith("# Crosstalk bench: nand2_1_grid.toml at tt")
     assert "| sg13g2_nand2_1_L100_f0p5_s40_rise | -137.00 | 142.00 | 247.0 | 526.0 |" in text
-    assert "| annotated min path | 7.50 % | sg13g2_nand2_1_L600_f0p5_s40_rise |" in text
+    assert "| annotated min path | 10.01 % | sg13g2_nand2_1_L600_f0p5_s40_rise |" in text
+    assert ("past the 10 % limit: sg13g2_nand2_1_L600_f0p5_s40_rise (max -10.01 %); "
+            "sg13g2_nand2_1_L600_f0p5_s40_rise (min -10.01 %).") in text
     assert "noise event (more than one crossing at the receiver pin in some run): 2 of 2" in text

@@ -18,7 +18,7 @@ from .folders import write_atomic
 from .runner import Deck, NgspiceError, run_decks, worker_count
 from .sta import check_indexes, point, quiet_paths
 
-QUIET_PATH_LIMIT_PCT = 10.0
+QUIET_PATH_LIMIT_PCT = 10.0        # every timed path row of the specification
 FIGURES = ("quiet_delay", "quiet_slew", "quiet_path")
 
 # annotated timings: label -> (SDF deltas, slews), from the figures of a case
@@ -619,6 +619,10 @@ def crosstalk_report(line, config_name, grid, results):
         for kind in ("max", "min"):
             worst, error = worst_annotated_error(results, label, kind)
             out.append(f"| {label} {kind} path | {error:.2f} % | {worst.case.name} |")
+    past = [f"{result.case.name} ({kind} {result.annotated[f'{GATED_TIMING}_{kind}_error'][0]:+.2f} %)"
+            for result in results for kind in ("max", "min")
+            if abs(result.annotated[f"{GATED_TIMING}_{kind}_error"][0]) > QUIET_PATH_LIMIT_PCT]
+    out += ["", f"Annotated paths past the 10 % limit: {'; '.join(past) if past else 'none'}."]
     noisy = sum(1 for result in results if result.crosstalk.crossings > 1)
     edged = sum(1 for result in results if result.crosstalk.edge_reasons)
     out += ["", f"Cases with a noise event (more than one crossing at the receiver pin in some run): {noisy} of "

@@ -241,6 +241,17 @@ The results below come from the runs named in each row, on this kit at tt. The `
 | Quiet figures at the step rule against 0.5 ps, sg13g2_nand2_1 grid | 72 figures, none outside, worst quiet_slew +0.12 ps (0.24 of its allowance, 100 um, 0.5, 200 ps, fall) | the same run |
 | ngspice core-seconds a characterisation point, before and after the rule | 0.696 and 0.166 (4.20 times fewer, 324 points) | `zapcouple --workers 4 cost --report reports/simulation_cost.md` |
 | ngspice core-seconds a quiet structure case, before and after the rule | 1.736 and 0.361 (4.81 times fewer, 24 cases) | the same run |
+| delta_same and delta_opposite, CI sample | -137.29 ps and +141.50 ps (rise), -86.66 ps and +102.95 ps (fall) | `zapcouple --workers 2 bench --report reports/crosstalk_ci_sample.md` |
+| glitch_peak, glitch_width and glitch_out, CI sample | 227.3 mV, 180.7 ps and 2.69 mV held low, 241.9 mV, 144.1 ps and 3.88 mV held high | the same run |
+| Crossings and runs a case, CI sample | 3 crossings in both cases (noise events), 77 and 76 runs | the same run |
+| Worst annotated max and min path errors, CI sample | 0.37 % (rise) and 0.94 % (fall), limit 10 % | the same run, and the `structures` rows of `signoff run signoff/zapcouple.toml` |
+| Worst delay-only max and min path errors, CI sample (study) | 0.56 % and 0.03 % | the same run |
+| delta_same and delta_opposite, sg13g2_nand2_1 grid | -536.02 ps to -29.23 ps and +32.50 ps to +622.13 ps | `zapcouple --workers 4 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` |
+| Worst annotated max and min path errors, sg13g2_nand2_1 grid | 7.97 % and 10.85 % (600 um, 1.0, 40 ps, fall), two min paths past 10 % and listed in `signoff/pending` | the same run |
+| Worst delay-only and path-aligned path errors, sg13g2_nand2_1 grid (study) | 7.27 % and 13.56 %, 2.61 % and 10.69 % (max and min) | the same run |
+| Noise events and window-edge worsts, sg13g2_nand2_1 grid | 21 and 0 of 24 cases, 69 to 86 runs a case | the same run |
+| Hand-written deck against the bench, CI rise case | every delta, path and glitch figure within 0.01 ps or 0.01 mV | `zapcouple check` |
+| STA receiver delay at the assigned slews against ngspice, CI rise case | 136.35 ps against 139.98 ps (max), 134.52 ps against 140.76 ps (min), past the 2 ps of the check and listed in `signoff/pending` | `zapcouple check` |
 
 OpenSTA's `write_path_spice` leaves out the load that the SDC sets on the end port, so the check places that load at `vout` in the written deck. Without it the receiver pin slew of the 100 um case is 6 % slow.
 
