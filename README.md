@@ -16,7 +16,7 @@ python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/zapcouple run
 python3 -m venv .venv && .venv/bin/pip install -q -e ".[test]" && .venv/bin/zapcouple characterise && .venv/bin/python -m pytest -q -p no:cacheprovider
 ```
 
-`.ci/run` runs on a clean clone with two cores. It checks that the tools are on `PATH`, runs the second command (install, `zapcouple characterise` at tt, then every test), runs `signoff run signoff/zapcouple.toml` whole, prints `signoff/pending`, and fails when `signoff` fails or an accuracy check stands on the pending list. The tests include the step rule rows of section 5.3 at tt, ss and ff, which take about four minutes of the run. A run on a clean clone of the commit that added the step study and cost reports took 332 s (its last line, `CI took 332 s, status 0`), of which the characterisation took 32 s and the tests 274 s.
+`.ci/run` runs on a clean clone with two cores. It checks that the tools are on `PATH`, runs the second command (install, `zapcouple characterise` at tt, then every test), runs `signoff run signoff/zapcouple.toml` whole, prints `signoff/pending`, and fails when `signoff` fails or an accuracy check stands on the pending list. The tests include the step rule rows of section 5.3 at tt, ss and ff, which take about four minutes of the run, and every check of section 7 on the CI rise case. A run on a clean clone of the commit that added the crosstalk reports took 497 s (its last line, `CI took 497 s, status 0`), of which the characterisation took 30 s, the tests 317 s and `signoff` about 140 s, most of it the bench (54 s) and the two faults (74 s).
 
 The subcommands are listed in the following table.
 
