@@ -17,8 +17,6 @@ from zapcouple.annotate import (
     Triple,
     annotated_timing,
     interconnect_annotation,
-    liberty_time_unit_ps,
-    liberty_units,
     quiet_interconnect,
     quiet_points,
     quiet_victim_paths,
@@ -30,6 +28,7 @@ from zapcouple.annotate import (
     write_sdf,
     write_slews,
 )
+from zapcouple.liberty import LibertyError, read_units
 from zapcouple.sta import PathPoint, StaError, point, quiet_paths
 
 CELL           = "sg13g2_nand2_1"
@@ -55,29 +54,29 @@ def header(tmp_path, time_line='  time_unit : "1ns";'):
 
 
 def test_liberty_units(tt_liberty):
-    assert liberty_units(tt_liberty) == (NS, PF)
+    assert read_units(tt_liberty) == (NS, PF)
 
 
 @pytest.mark.parametrize("unit, picoseconds", [('"1ps"', 1.0), ('"10ps"', 10.0), ('"100ps"', 100.0),
                                                ('"1ns"', 1000.0), ("1ns", 1000.0)])
 def test_time_unit_from_header(tmp_path, unit, picoseconds):
-    assert liberty_time_unit_ps(header(tmp_path, f"  time_unit : {unit};")) == picoseconds
+    assert read_units(header(tmp_path, f"  time_unit : {unit};"))[0] == picoseconds
 
 
 def test_time_unit_missing(tmp_path):
-    with pytest.raises(AnnotateError, match="no time_unit"):
-        liberty_time_unit_ps(header(tmp_path, None))
+    with pytest.raises(LibertyError, match="time_unit is missing"):
+        read_units(header(tmp_path, None))
 
 
 @pytest.mark.parametrize("unit", ['"1fortnight"', '"ns"', '"1pf"', '""'])
 def test_time_unit_garbled(tmp_path, unit):
-    with pytest.raises(AnnotateError, match="time_unit"):
-        liberty_time_unit_ps(header(tmp_path, f"  time_unit : {unit};"))
+    with pytest.raises(LibertyError, match="time_unit"):
+        read_units(header(tmp_path, f"  time_unit : {unit};"))
 
 
 def test_liberty_missing(tmp_path):
-    with pytest.raises(AnnotateError, match="does not exist"):
-        liberty_units(tmp_path / "nokit.lib")
+    with pytest.raises(LibertyError, match="does not exist"):
+        read_units(tmp_path / "nokit.lib")
 
 
 # ---------------------------------------------------------------------------
@@ -169,7 +168,7 @@ def test_write_slews_unit_from_header(tmp_path):
 
 
 def test_write_slews_header_without_time_unit(tmp_path):
-    with pytest.raises(AnnotateError, match="no time_unit"):
+    with pytest.raises(LibertyError, match="time_unit is missing"):
         write_slews(CASE, header(tmp_path, None), 250.0, 350.0, tmp_path / "slews.tcl")
     assert not (tmp_path / "slews.tcl").exists()
 

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .checks import Outcome
+from .liberty import read_units
 from .sta import TEMPLATES, PathPoint, StaError, point, run_sta
 
 # ---------------------------------------------------------------------------
@@ -22,8 +23,6 @@ REPORT_DIGITS           = 6
 DESIGN                  = "structure"
 VIEWS                   = ("structure.v", "structure.spef", "structure.sdc")
 
-TIME_PS = {"fs": 1e-3, "ps": 1.0, "ns": 1e3, "us": 1e6}
-CAPACITANCE_FF = {"ff": 1.0, "pf": 1e3, "nf": 1e6}
 
 
 class AnnotateError(Exception):
@@ -32,42 +31,6 @@ class AnnotateError(Exception):
 
 def _finite(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
-# ---------------------------------------------------------------------------
-# Liberty units
-# ---------------------------------------------------------------------------
-
-def liberty_units(liberty):
-    """Picoseconds and femtofarads in one time and one capacitance unit of the Liberty."""
-    liberty = Path(liberty)
-    if not liberty.is_file():
-        raise AnnotateError(f"Liberty {liberty} does not exist")
-    text = liberty.read_text(errors="replace")
-
-    time = re.search(r"^\s*time_unit\s*:\s*(.*?)\s*;", text, re.MULTILINE)
-    if not time:
-        raise AnnotateError(f"{liberty}: the header has no time_unit")
-    match = re.fullmatch(r'"?\s*([0-9.]+)\s*([a-zA-Z]+)\s*"?', time.group(1))
-    if not match or match.group(2).lower() not in TIME_PS:
-        raise AnnotateError(f"{liberty}: time_unit {time.group(1)} is not a time")
-    time_ps = float(match.group(1)) * TIME_PS[match.group(2).lower()]
-
-    load = re.search(r"^\s*capacitive_load_unit\s*\(\s*([^,\s]+)\s*,\s*([a-zA-Z]+)\s*\)", text, re.MULTILINE)
-    if not load or load.group(2).lower() not in CAPACITANCE_FF:
-        raise AnnotateError(f"{liberty}: the header has no readable capacitive_load_unit")
-    try:
-        load_ff = float(load.group(1)) * CAPACITANCE_FF[load.group(2).lower()]
-    except ValueError:
-        raise AnnotateError(f"{liberty}: capacitive_load_unit {load.group(1)} is not a number") from None
-
-    if not (_finite(time_ps) and time_ps > 0 and _finite(load_ff) and load_ff > 0):
-        raise AnnotateError(f"{liberty}: units {time.group(1)} and {load.group(0).strip()} are not positive")
-    return time_ps, load_ff
-
-
-def liberty_time_unit_ps(liberty):
-    return liberty_units(liberty)[0]
 
 
 # ---------------------------------------------------------------------------
@@ -177,7 +140,7 @@ def victim_paths(folder, liberty, case, label, edges, sdf=None, slews=None):
             missing.append(str(extra))
     if missing:
         raise StaError(f"{folder}: {', '.join(missing)} missing, so OpenSTA was not run")
-    time_ps, load_ff = liberty_units(liberty)
+    time_ps, load_ff = read_units(liberty)
 
     reports = {edge: folder / f"{label}_{edge}.rpt" for edge in edges}
     script = folder / f"{label}.tcl"
@@ -321,7 +284,7 @@ def slew_text(case, slew_same_ps, slew_opposite_ps, time_ps):
 
 
 def write_slews(case, liberty, slew_same_ps, slew_opposite_ps, path):
-    Path(path).write_text(slew_text(case, slew_same_ps, slew_opposite_ps, liberty_time_unit_ps(liberty)))
+    Path(path).write_text(slew_text(case, slew_same_ps, slew_opposite_ps, read_units(liberty)[0]))
     return path
 
 

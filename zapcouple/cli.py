@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import bench, cells, characterise, liberty, steps, structure, study
+from . import annotate, bench, cells, characterise, checks, crosstalk, hand, liberty, steps, structure, study
 from .configs import ConfigurationError, configuration, defined
 from .folders import RUN_FOLDER, FolderError, RunFolder, output_folder
 from .kit import Kit, KitError
@@ -140,7 +140,6 @@ def command_bench(arguments):
 
 
 def command_check(arguments):
-    from . import checks
     config = configuration(arguments.config)
     case = structure.load_grid(arguments.grid)[0]
     lib = Path(arguments.liberty) if arguments.liberty else library_path(arguments.build, config.name)
@@ -312,7 +311,8 @@ def main(argv=None):
         return arguments.handler(arguments)
     except (KitError, NgspiceError, StaError, structure.GridError, liberty.LibertyError,
             ConfigurationError, FolderError, ToolError, bench.BenchError,
-            characterise.TimingError, steps.StepError,
+            characterise.TimingError, steps.StepError, annotate.AnnotateError, crosstalk.SweepError,
+            checks.CheckError, hand.HandError,
             KeyError, FileNotFoundError, ValueError) as error:
         # KeyError quotes its message when printed, so take the text itself
         message = error.args[0] if isinstance(error, KeyError) and error.args else error
