@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import dataclasses
-import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,6 +10,7 @@ from pathlib import Path
 from .checks import Outcome
 from .liberty import read_units
 from .sta import TEMPLATES, PathPoint, StaError, point, run_sta
+from .structure import finite_number
 
 # ---------------------------------------------------------------------------
 # Limits and formats
@@ -27,10 +27,6 @@ VIEWS                   = ("structure.v", "structure.spef", "structure.sdc")
 
 class AnnotateError(Exception):
     pass
-
-
-def _finite(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 # ---------------------------------------------------------------------------
@@ -223,7 +219,7 @@ def interconnect_annotation(case, quiet, delta_same_ps, delta_opposite_ps):
     """Quiet wire delays with the crosstalk deltas on the case's pin edge."""
     values = {"delta_same": delta_same_ps, "delta_opposite": delta_opposite_ps}
     values.update({f"quiet {edge}": quiet.get(edge) for edge in ("rise", "fall")})
-    refused = [f"{name} {value!r}" for name, value in values.items() if not _finite(value)]
+    refused = [f"{name} {value!r}" for name, value in values.items() if not finite_number(value)]
     if refused:
         raise AnnotateError(f"{case.name}: not finite, so no SDF is written: {', '.join(refused)}")
     triples = {edge: Triple(quiet[edge], quiet[edge], quiet[edge]) for edge in ("rise", "fall")}
@@ -234,7 +230,7 @@ def interconnect_annotation(case, quiet, delta_same_ps, delta_opposite_ps):
 
 def sdf_text(case, annotation):
     values = [value for edge in ("rise", "fall") for value in annotation.triple(edge).values()]
-    if not all(_finite(value) for value in values):
+    if not all(finite_number(value) for value in values):
         raise AnnotateError(f"{case.name}: SDF values {values} are not all finite")
 
     def triple(edge):
@@ -273,10 +269,10 @@ def write_sdf(case, annotation, path):
 def slew_text(case, slew_same_ps, slew_opposite_ps, time_ps):
     """set_assigned_transition lines in the Liberty's time unit, time_ps picoseconds."""
     values = {"slew_same": slew_same_ps, "slew_opposite": slew_opposite_ps}
-    refused = [f"{name} {value!r}" for name, value in values.items() if not _finite(value) or value <= 0]
+    refused = [f"{name} {value!r}" for name, value in values.items() if not finite_number(value) or value <= 0]
     if refused:
         raise AnnotateError(f"{case.name}: not a positive slew, so no slew file is written: {', '.join(refused)}")
-    if not _finite(time_ps) or time_ps <= 0:
+    if not finite_number(time_ps) or time_ps <= 0:
         raise AnnotateError(f"time unit of {time_ps!r} ps is not positive")
     return TEMPLATES.get_template("slews.tcl").render(
         pin=receiver_pin(case), edge=case.pin_edge,
@@ -372,7 +368,7 @@ def receiver_delay_check(timing, spice_min_ps, spice_max_ps):
     """Receiver delay of the annotated min and max paths against ngspice at those alignments."""
     faults, found = [], []
     for kind, spice in (("max", spice_max_ps), ("min", spice_min_ps)):
-        if not _finite(spice):
+        if not finite_number(spice):
             faults.append(f"ngspice {kind} receiver delay {spice!r} is not a number")
             continue
         delay = timing.receiver_delay_ps(kind)

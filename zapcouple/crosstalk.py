@@ -91,7 +91,7 @@ def window(quiet_delay_ps, quiet_slew_ps, aggressor_delay_ps, aggressor_slew_ps,
     and the half span is the sum of both full transitions.
     """
     values = (quiet_delay_ps, quiet_slew_ps, aggressor_delay_ps, aggressor_slew_ps, ramp_share)
-    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+    if not all(structure.finite_number(value) for value in values):
         raise SweepError(f"window inputs {values} are not all finite numbers")
     if quiet_slew_ps <= 0 or aggressor_slew_ps <= 0 or ramp_share <= 0:
         raise SweepError(f"window inputs {values} hold a slew or share that is not positive")

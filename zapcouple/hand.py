@@ -2,7 +2,6 @@
 # hand.py : hand-written crosstalk deck and its cross-checks
 # ---------------------------------------------------------------------------
 
-import math
 import re
 from pathlib import Path
 
@@ -10,6 +9,7 @@ from . import liberty
 from .checks import CheckError, Outcome, read_spef, within
 from .configs import ConfigurationError
 from .runner import Deck, run_decks
+from .structure import finite_number
 
 # The hand deck states its supply and thresholds as literals, so it holds for tt only.
 CONFIGURATION = "tt"
@@ -34,15 +34,11 @@ MARKERS = ("STEP_PS", "ALIGN_SAME_PS", "ALIGN_OPPOSITE_PS")
 MARKER  = re.compile(r"%(\w+)%")
 
 
-def _finite(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
 def fill_markers(text, step_ps, align_same_ps, align_opposite_ps):
     """The deck with each marker replaced by its value in ps; every marker must stand once."""
     values = dict(zip(MARKERS, (step_ps, align_same_ps, align_opposite_ps)))
     for name, value in values.items():
-        if not _finite(value):
+        if not finite_number(value):
             raise HandError(f"{name} = {value!r} is not a finite number")
     if step_ps <= 0:
         raise HandError(f"step of {step_ps!r} ps is not positive")
@@ -190,7 +186,7 @@ def compare(name, kind, bench, hand):
     """Bench value within the limit of its kind around the hand value, signs kept."""
     percent, absolute, unit = LIMITS[kind]
     limit = f"limit {percent:g} % or {absolute:g} {unit}"
-    if not (_finite(bench) and _finite(hand)):
+    if not (finite_number(bench) and finite_number(hand)):
         return Outcome(name, False, f"bench {bench!r} {unit}, hand deck {hand!r} {unit}: "
                                     f"not both finite numbers ({limit})")
     passed = within(bench, hand, percent, absolute)
@@ -218,7 +214,7 @@ MILLER_SHARE = 0.25
 
 
 def _bracket(index, value, what):
-    if not (_finite(value) and index[0] <= value <= index[-1]):
+    if not (finite_number(value) and index[0] <= value <= index[-1]):
         raise HandError(f"{what} {value!r} is outside the index {index[0]:g} to {index[-1]:g}")
     for number in range(len(index) - 1):
         if value <= index[number + 1]:
@@ -266,7 +262,7 @@ def miller_estimate(liberty_path, case, spef_path):
 def miller_check(name, measured_ps, estimate_ps):
     """The measured delta has the estimate's sign and at least a quarter of its size."""
     rule = f"same sign and at least {MILLER_SHARE:g} of the estimate"
-    if not (_finite(measured_ps) and _finite(estimate_ps)) or estimate_ps == 0:
+    if not (finite_number(measured_ps) and finite_number(estimate_ps)) or estimate_ps == 0:
         return Outcome(name, False, f"measured {measured_ps!r} ps, estimate {estimate_ps!r} ps: "
                                     f"no sign to compare ({rule})")
     passed = measured_ps * estimate_ps > 0 and abs(measured_ps) >= MILLER_SHARE * abs(estimate_ps)

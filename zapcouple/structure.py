@@ -89,7 +89,7 @@ class Case:
 GRID_KEYS = {"cells", "lengths_um", "fractions", "slews_ps", "edges"}
 
 
-def _number(value):
+def finite_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
@@ -116,10 +116,10 @@ def load_grid(path):
             raise GridError(f"{path}: edge '{edge}' is neither rise nor fall")
     for key in ("lengths_um", "slews_ps"):
         for value in grid[key]:
-            if not _number(value) or value <= 0:
+            if not finite_number(value) or value <= 0:
                 raise GridError(f"{path}: {key} value {value!r} is not a positive number")
     for value in grid["fractions"]:
-        if not _number(value) or not 0 < value <= 1:
+        if not finite_number(value) or not 0 < value <= 1:
             raise GridError(f"{path}: coupled fraction {value!r} is not in (0, 1]")
     return [Case(cell, float(length), float(fraction), float(slew), edge)
             for cell in grid["cells"] for length in grid["lengths_um"]
@@ -302,9 +302,9 @@ STEP_CEILING_PS      = 6.0
 def step_ps(case, points, factor=1.0):
     """Maximum step of a case from its fastest transition, times the configuration's factor."""
     transitions = [case.slew_ps] + [entry.slew_ps for entry in points]
-    if not points or not all(_number(value) and value > 0 for value in transitions):
+    if not points or not all(finite_number(value) and value > 0 for value in transitions):
         raise ValueError(f"{case.name}: transitions {transitions} cannot size the step")
-    if not _number(factor) or factor <= 0:
+    if not finite_number(factor) or factor <= 0:
         raise ValueError(f"{case.name}: step factor {factor!r} is not a positive number")
     rule = min(max(min(transitions) / STEPS_PER_TRANSITION, STEP_FLOOR_PS), STEP_CEILING_PS)
     return rule * factor
@@ -414,7 +414,7 @@ def deck_text(kit, runs, wire, thresholds, model_lines, option_line, netlist, vd
         ramp_end = START_PS + run.case.slew_ps / thresholds.ramp_share
         if run.stop_ps <= ramp_end:
             raise ValueError(f"{run.case.name}: window of {run.stop_ps:g} ps ends before the input ramp does")
-        if not _number(run.step_ps) or run.step_ps <= 0:
+        if not finite_number(run.step_ps) or run.step_ps <= 0:
             raise ValueError(f"{run.case.name}: step {run.step_ps!r} ps is not a positive number")
         lines, tagged = deck_measures(run, thresholds, vdd, segments)
         blocks.append({
