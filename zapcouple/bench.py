@@ -66,6 +66,7 @@ class CaseResult:
     half_ps: float = None       # quiet half edge at the receiver pin
     crosstalk: object = None    # crosstalk.CaseCrosstalk
     annotated: dict = None      # figure -> (value, unit) of the annotated timing
+    sdf: tuple = None           # (annotate.Annotation, path) of the gated SDF
 
     @property
     def path_error_pct(self):
@@ -376,7 +377,10 @@ def annotate_case(setup, result):
     timings = {}
     for label, (deltas, slews) in TIMINGS.items():
         sdf = folder / f"{'path_aligned' if label == 'path_aligned' else 'crosstalk'}.sdf"
-        annotate.write_sdf(case, case_annotation(result, quiet, deltas), sdf)
+        annotation = case_annotation(result, quiet, deltas)
+        annotate.write_sdf(case, annotation, sdf)
+        if label == GATED_TIMING:
+            result.sdf = (annotation, sdf)
         slew_file = None
         if slews:
             slew_file = annotate.write_slews(case, setup.liberty, figures[slews[0]], figures[slews[1]],

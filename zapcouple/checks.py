@@ -545,10 +545,8 @@ def crosstalk_checks(setup, result, timings, hand_deck=HAND_DECK):
                                           estimate[direction]))
 
     # SDF read back, and the receiver at the assigned slews
-    quiet = bench.quiet_wire(setup, result)
-    written = bench.case_annotation(result, quiet, bench.TIMINGS[bench.GATED_TIMING][0])
-    outcomes.append(annotate.sdf_readback(result.folder, setup.liberty, case, written,
-                                          result.folder / "crosstalk.sdf"))
+    written, sdf = result.sdf
+    outcomes.append(annotate.sdf_readback(result.folder, setup.liberty, case, written, sdf))
     spice = {direction: result.crosstalk.extreme(direction, "pin_ps") for direction in crosstalk.DIRECTIONS}
     outcomes.append(annotate.receiver_delay_check(
         timings[bench.GATED_TIMING], spice["same"].path_ps - spice["same"].pin_ps,
