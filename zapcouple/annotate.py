@@ -7,10 +7,10 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .checks import Outcome
 from .liberty import read_units
 from .sta import TEMPLATES, PathPoint, StaError, point, run_sta
 from .structure import finite_number
+from .verdicts import Outcome
 
 # ---------------------------------------------------------------------------
 # Limits and formats

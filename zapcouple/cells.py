@@ -10,11 +10,33 @@ from .kit import KitError
 
 
 @dataclass(frozen=True)
+class Bench:
+    cell: str
+    path_pin: str
+    side: tuple
+    output: str
+    sense: str
+
+
+@dataclass(frozen=True)
 class CellSpec:
     name: str
     inputs: tuple
     output: str
     function: str
+    path_pin: str = None        # bench cells only
+    side: tuple = ()            # side inputs tied so that the path pin controls the output
+
+    @property
+    def bench(self):
+        if self.path_pin is None:
+            raise KitError(f"cell {self.name} is a helper cell and has no structure")
+        levels = dict(self.side)
+        low = evaluate(self.function, {**levels, self.path_pin: 0})
+        high = evaluate(self.function, {**levels, self.path_pin: 1})
+        if low == high:
+            raise KitError(f"cell {self.name}: the side inputs {self.side} do not sensitise {self.path_pin}")
+        return Bench(self.name, self.path_pin, self.side, self.output, "positive" if high else "negative")
 
 
 @dataclass(frozen=True)
@@ -44,23 +66,31 @@ class Arc:
         return f"{self.cell}__{self.pin}" + (f"__{state}" if state else "")
 
 
-# Functions are written here in Liberty syntax; the logic check of signoff holds them to the transistors.
+# Functions are written here in Liberty syntax; the logic check of signoff holds them to the
+# transistors. A cell with a path pin is a bench cell, and the others drive and load the aggressor.
 CELLS = {
     spec.name: spec for spec in [
-        CellSpec("sg13g2_nand2_1", ("A", "B"), "Y", "!(A&B)"),
-        CellSpec("sg13g2_buf_4", ("A",), "X", "A"),
-        CellSpec("sg13g2_inv_1", ("A",), "Y", "!A"),
+        CellSpec("sg13g2_nand2_1", ("A", "B"), "Y", "!(A&B)", "A", (("B", 1),)),
+        CellSpec("sg13g2_buf_4",   ("A",),     "X", "A"),
+        CellSpec("sg13g2_inv_1",   ("A",),     "Y", "!A"),
     ]
 }
 
-LIBRARY_CELLS = ("sg13g2_nand2_1", "sg13g2_buf_4", "sg13g2_inv_1")
+LIBRARY_CELLS = tuple(CELLS)
+BENCH_CELLS = tuple(name for name, spec in CELLS.items() if spec.path_pin is not None)
 
 
 def cell_spec(name):
     try:
         return CELLS[name]
     except KeyError:
-        raise KitError(f"cell {name} is not a bench cell (known: {', '.join(CELLS)})") from None
+        raise KitError(f"cell {name} is not a library cell (known: {', '.join(CELLS)})") from None
+
+
+def bench(name):
+    if name not in BENCH_CELLS:
+        raise KitError(f"cell {name} has no structure (built: {', '.join(BENCH_CELLS)})")
+    return CELLS[name].bench
 
 
 # function evaluation

@@ -4,12 +4,13 @@
 
 import math
 import re
-from dataclasses import dataclass
 from pathlib import Path
 
-from . import measures, structure
+from . import annotate, bench, crosstalk, hand, measures, structure
 from .runner import Deck, run_decks
+from .spef import read_spef
 from .sta import run_sta
+from .verdicts import CheckError, Outcome, within
 
 TEMPLATES = measures.templates("sta")
 
@@ -22,86 +23,9 @@ PATH_SPICE_PS = 1.0
 SPEF_TOTAL_PCT = 0.1
 
 
-class CheckError(Exception):
-    pass
-
-
-@dataclass
-class Outcome:
-    name: str
-    passed: bool
-    detail: str
-
-    def line(self):
-        return f"{'PASS' if self.passed else 'FAIL'}  {self.name:<24} {self.detail}"
-
-
-def within(value, reference, percent, absolute=0.0):
-    """True when value is within percent of reference, or within absolute where that is larger."""
-    bound = max(abs(reference) * percent / 100.0, absolute)
-    return abs(value - reference) <= bound
-
-
 # ---------------------------------------------------------------------------
 # SPEF totals
 # ---------------------------------------------------------------------------
-
-def read_spef(path):
-    """Ground and coupling capacitance (fF) and resistance (ohm) of each net."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"SPEF {path} does not exist")
-    units = {}
-    nets = {}
-    section = None
-    current = None
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.split("//")[0].strip()
-        if not text:
-            continue
-        unit = re.match(r"\*(C|R)_UNIT\s+(\S+)\s+(\S+)$", text)
-        if unit:
-            units[unit.group(1)] = (float(unit.group(2)), unit.group(3).upper())
-            continue
-        if text.startswith("*D_NET"):
-            fields = text.split()
-            try:
-                stated = float(fields[2]) if len(fields) == 3 else None
-            except ValueError:
-                stated = None
-            if stated is None:
-                raise CheckError(f"{path}:{number}: unreadable *D_NET line '{text}'")
-            current = nets.setdefault(fields[1], {"ground": 0.0, "coupling": 0.0, "resistance": 0.0,
-                                                  "stated": stated})
-            section = None
-            continue
-        if text in ("*CONN", "*CAP", "*RES"):
-            section = text
-            continue
-        if text == "*END":
-            current, section = None, None
-            continue
-        if current is None or section not in ("*CAP", "*RES"):
-            continue
-        fields = text.split()
-        try:
-            value = float(fields[-1])
-        except ValueError:
-            raise CheckError(f"{path}:{number}: unreadable value in '{text}'") from None
-        if section == "*CAP" and len(fields) == 3:
-            current["ground"] += value
-        elif section == "*CAP" and len(fields) == 4:
-            current["coupling"] += value
-        elif section == "*RES" and len(fields) == 4:
-            current["resistance"] += value
-        else:
-            raise CheckError(f"{path}:{number}: unreadable line '{text}'")
-    if units.get("C") != (1.0, "FF") or units.get("R") != (1.0, "OHM"):
-        raise CheckError(f"{path}: units {units} are not 1 FF and 1 OHM")
-    if not nets:
-        raise CheckError(f"{path}: no *D_NET")
-    return nets
-
 
 def spef_totals(case, wire, spef_path):
     nets = read_spef(spef_path)
@@ -503,8 +427,6 @@ def not_run(names, reason):
 
 
 def crosstalk_checks(setup, result, timings, hand_deck=HAND_DECK):
-    from . import annotate, bench, crosstalk, hand
-
     case = result.case
     if case != HAND_CASE:
         return not_run(CROSSTALK_CHECKS, f"the hand-written deck is of {HAND_CASE.name}, not {case.name}")
@@ -562,22 +484,20 @@ LATER_CHECKS = ("deck_connections", "path_spice_quiet_delay", "path_spice_quiet_
 
 
 def run_all(setup, case, hand_deck=HAND_DECK):
-    from .bench import annotate_case, prepare_cases, run_crosstalk, simulate_cases
-
-    results = prepare_cases(setup, [case])
+    results = bench.prepare_cases(setup, [case])
     result = results[0]
     outcomes = [spef_totals(case, setup.wire, result.folder / "structure.spef")]
     if not outcomes[0].passed:
         return outcomes + not_run(LATER_CHECKS, "the SPEF totals failed, so no deck was simulated")
 
-    simulate_cases(setup, results, workers=1, progress=False)
+    bench.simulate_cases(setup, results, workers=1, progress=False)
     outcomes.append(deck_connections(setup.kit, case, result.folder / "quiet.sp",
                                      result.folder / "structure.v", result.folder / "structure.spef",
                                      result.folder / "structure.sdc"))
     outcomes += path_spice(setup, case, result.spice, result.stop_ps, result.step_ps)
 
-    run_crosstalk(setup, results, workers=1, progress=False)
-    timings = annotate_case(setup, result)
+    bench.run_crosstalk(setup, results, workers=1, progress=False)
+    timings = bench.annotate_case(setup, result)
     outcomes += crosstalk_checks(setup, result, timings, hand_deck)
     return outcomes
 

@@ -6,10 +6,11 @@ import re
 from pathlib import Path
 
 from . import liberty
-from .checks import CheckError, Outcome, read_spef, within
 from .configs import ConfigurationError
 from .runner import Deck, run_decks
+from .spef import read_spef
 from .structure import finite_number
+from .verdicts import CheckError, Outcome, within
 
 # The hand deck states its supply and thresholds as literals, so it holds for tt only.
 CONFIGURATION = "tt"

@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import measures
+from . import cells, measures
 
 TEMPLATES = measures.templates("templates")
 
@@ -31,22 +31,6 @@ SETTLE_SHARE = 0.01
 DECK_MEASURES = ("quiet_delay", "quiet_slew", "quiet_path", "quiet_half", "settle_far", "settle_out")
 
 
-@dataclass(frozen=True)
-class Bench:
-    cell: str
-    path_pin: str
-    side: tuple
-    output: str
-    sense: str
-
-
-BENCH_CELLS = {
-    bench.cell: bench for bench in [
-        Bench("sg13g2_nand2_1", "A", (("B", 1),), "Y", "negative"),
-    ]
-}
-
-
 class GridError(Exception):
     pass
 
@@ -66,7 +50,7 @@ class Case:
 
     @property
     def bench(self):
-        return BENCH_CELLS[self.cell]
+        return cells.bench(self.cell)
 
     @property
     def pin_edge(self):
@@ -109,8 +93,8 @@ def load_grid(path):
         if not isinstance(grid[key], list) or not grid[key]:
             raise GridError(f"{path}: {key} must be a list that is not empty")
     for cell in grid["cells"]:
-        if cell not in BENCH_CELLS:
-            raise GridError(f"{path}: cell {cell} has no structure (built: {', '.join(BENCH_CELLS)})")
+        if cell not in cells.BENCH_CELLS:
+            raise GridError(f"{path}: cell {cell} has no structure (built: {', '.join(cells.BENCH_CELLS)})")
     for edge in grid["edges"]:
         if edge not in ("rise", "fall"):
             raise GridError(f"{path}: edge '{edge}' is neither rise nor fall")
@@ -401,9 +385,9 @@ def deck_text(kit, runs, wire, thresholds, model_lines, option_line, netlist, vd
     """
     if not runs:
         raise ValueError("a deck needs at least one case")
-    cells = {run.case.cell for run in runs}
-    if len(cells) != 1:
-        raise ValueError(f"one deck holds one cell, not {', '.join(sorted(cells))}")
+    cell_names = {run.case.cell for run in runs}
+    if len(cell_names) != 1:
+        raise ValueError(f"one deck holds one cell, not {', '.join(sorted(cell_names))}")
     indices = [run.index for run in runs]
     if len(set(indices)) != len(indices):
         raise ValueError(f"case indices {indices} repeat within a deck")
