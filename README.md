@@ -56,7 +56,7 @@ The Python packages (Jinja2 for the deck, SPEF and Tcl templates, pytest for the
 
 ## 3 Structure
 
-The driver and the receiver are the same cell. The victim wire joins the driver output to the receiver's path pin, and the side inputs are tied so that the path pin controls the output. The aggressor wire runs from the aggressor driver to the aggressor sink, beside the centred coupled share of the victim at minimum Metal2 spacing. Both wires are split into pi segments. The receiver output (vout) and the sink output (aout) each carry a fixed load, and the SDC sets the same loads on those ports. The structure values are given in the following table.
+The driver and the receiver are the same cell. The victim wire joins the driver output to the receiver's path pin, and the side inputs are tied so that the path pin controls the output. The aggressor wire runs from the aggressor driver to the aggressor sink. It is as long as the victim wire and has the same ground capacitance per um over its whole length, but it runs beside the victim at minimum Metal2 spacing only over the centred coupled share (the coupled fraction of the case), so coupling capacitance is placed only there. The aggressor input ramp has the input slew of the victim. Both wires are split into the same number of pi segments. The receiver output (vout) and the sink output (aout) each carry a fixed load, and the SDC sets the same loads on those ports. The structure values are given in the following table.
 
 | Value | Setting |
 |---|---|
