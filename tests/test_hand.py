@@ -23,6 +23,7 @@ from zapcouple.hand import (
     hand_figures,
     miller_check,
     miller_estimate,
+    miller_ratio,
     run_hand_deck,
 )
 from zapcouple.liberty import LibertyError, read_indexes, read_pin_capacitance, read_table
@@ -341,14 +342,37 @@ def test_compare_not_finite(compare, bench_value, hand_value):
 # Miller estimate
 # ---------------------------------------------------------------------------
 
+# An estimate of 70 ps gives a band of 84 to 210 ps, one of -70 ps a band of -210 to -84 ps.
 @pytest.mark.parametrize("measured_ps, estimate_ps, passed", [
-    (17.6, 70.0, True), (17.4, 70.0, False), (-17.6, -70.0, True), (-17.4, -70.0, False),
-    (-100.0, 70.0, False), (100.0, -70.0, False), (0.0, 70.0, False),
-    (10.0, 0.0, False), (math.nan, 70.0, False), (10.0, None, False),
+    (84.1, 70.0, True), (83.9, 70.0, False), (209.9, 70.0, True), (210.1, 70.0, False),
+    (-84.1, -70.0, True), (-83.9, -70.0, False), (-209.9, -70.0, True), (-210.1, -70.0, False),
+    (-140.0, 70.0, False), (140.0, -70.0, False), (0.0, 70.0, False),
+    (10.0, 0.0, False), (math.nan, 70.0, False), (10.0, None, False), (10.0, math.inf, False),
 ])
 def test_miller_check(measured_ps, estimate_ps, passed):
     outcome = miller_check("miller", measured_ps, estimate_ps)
     assert outcome.passed is passed, outcome.detail
+
+
+def test_miller_band_constants():
+    assert (hand.MILLER_RATIO_LOW, hand.MILLER_RATIO_HIGH) == (0.6, 1.5)
+
+
+@pytest.mark.parametrize("measured_ps, estimate_ps, ratio", [(-137.3, -60.0, 1.144167), (141.5, 60.0, 1.179167),
+                                                             (141.5, -60.0, -1.179167)])
+def test_miller_ratio_by_hand(measured_ps, estimate_ps, ratio):
+    assert miller_ratio(measured_ps, estimate_ps) == pytest.approx(ratio, rel=1e-6)
+
+
+@pytest.mark.parametrize("measured_ps, estimate_ps", [(10.0, 0.0), (math.nan, 60.0), (10.0, -math.inf),
+                                                      ("10", 60.0)])
+def test_miller_ratio_refused(measured_ps, estimate_ps):
+    with pytest.raises(HandError, match="no ratio"):
+        miller_ratio(measured_ps, estimate_ps)
+
+
+def test_miller_check_states_ratio():
+    assert "ratio 1.144 (delta over twice the estimate within 0.6 to 1.5)" in miller_check("m", -137.3, -60.0).detail
 
 
 def test_miller_estimate(kit, tt_liberty, tmp_path):

@@ -211,7 +211,11 @@ def compare_glitch_width(name, bench_ps, hand_ps):
 # Miller estimate
 # ---------------------------------------------------------------------------
 
-MILLER_SHARE = 0.25
+# A fast aggressor moves a full Cc times Vdd, so a delta lies near twice the
+# single estimate. Over the 24 sg13g2_nand2_1 grid cases the ratio ran from 0.82
+# to 1.32, and the band catches half and double the delta of the CI rise case.
+MILLER_RATIO_LOW  = 0.6
+MILLER_RATIO_HIGH = 1.5
 
 
 def _bracket(index, value, what):
@@ -260,12 +264,20 @@ def miller_estimate(liberty_path, case, spef_path):
     return {"same": -shift, "opposite": shift}
 
 
-def miller_check(name, measured_ps, estimate_ps):
-    """The measured delta has the estimate's sign and at least a quarter of its size."""
-    rule = f"same sign and at least {MILLER_SHARE:g} of the estimate"
+def miller_ratio(measured_ps, estimate_ps):
+    """Measured delta over twice the signed Miller estimate."""
     if not (finite_number(measured_ps) and finite_number(estimate_ps)) or estimate_ps == 0:
-        return Outcome(name, False, f"measured {measured_ps!r} ps, estimate {estimate_ps!r} ps: "
-                                    f"no sign to compare ({rule})")
-    passed = measured_ps * estimate_ps > 0 and abs(measured_ps) >= MILLER_SHARE * abs(estimate_ps)
-    return Outcome(name, passed, f"measured {measured_ps:+.2f} ps, Miller estimate {estimate_ps:+.2f} ps "
-                                 f"({rule})")
+        raise HandError(f"measured {measured_ps!r} ps, estimate {estimate_ps!r} ps: no ratio to take")
+    return measured_ps / (2.0 * estimate_ps)
+
+
+def miller_check(name, measured_ps, estimate_ps):
+    """The measured delta over twice the estimate lies within the band, so its sign agrees."""
+    rule = f"delta over twice the estimate within {MILLER_RATIO_LOW:g} to {MILLER_RATIO_HIGH:g}"
+    try:
+        ratio = miller_ratio(measured_ps, estimate_ps)
+    except HandError as error:
+        return Outcome(name, False, f"{error} ({rule})")
+    passed = MILLER_RATIO_LOW <= ratio <= MILLER_RATIO_HIGH
+    return Outcome(name, passed, f"measured {measured_ps:+.2f} ps, Miller estimate {estimate_ps:+.2f} ps, "
+                                 f"ratio {ratio:.3f} ({rule})")
