@@ -119,7 +119,10 @@ def test_worst_annotated_empty():
 
 @pytest.mark.parametrize("name, unit", [("glitch_peak_low", "mV"), ("glitch_out_high", "mV"),
                                         ("glitch_width_low", "ps"), ("crossings", "count"),
-                                        ("sweep_points_same", "count"), ("delta_opposite", "ps")])
+                                        ("sweep_points_same", "count"), ("delta_opposite", "ps"),
+                                        ("delta_same_pin_crossings", "count"), ("path_opposite_out_crossings", "count"),
+                                        ("propagated_noise", "count"), ("held_offset", "ps"),
+                                        ("held_high_delay", "ps")])
 def test_crosstalk_units(name, unit):
     assert crosstalk_unit(name) == unit
 

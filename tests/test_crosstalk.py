@@ -18,6 +18,7 @@ from zapcouple.crosstalk import (
     coarse_alignments,
     final_edge_slew,
     read_glitch,
+    read_held,
     read_point,
     sweep,
     window,
@@ -35,8 +36,8 @@ SPAN     = 600.0
 STEP     = 2 * SPAN / (COARSE_POINTS - 1)
 
 
-def point(alignment, pin, path=None, slew=300.0, crossings=1):
-    return Point(alignment, pin, pin + 140.0 if path is None else path, slew, crossings)
+def point(alignment, pin, path=None, slew=300.0, crossings=1, out_crossings=1):
+    return Point(alignment, pin, pin + 140.0 if path is None else path, slew, crossings, out_crossings)
 
 
 def fake(pin, path=None, log=None):
@@ -75,9 +76,12 @@ def test_worst_of_nothing_fails():
         worst([], "pin_ps", "least")
 
 
-def test_worst_not_finite_fails():
+@pytest.mark.parametrize("pick", ["least", "greatest"])
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+def test_worst_not_finite_fails(pick, value):
+    # an infinite arrival would otherwise be picked as the worst, or pass unseen
     with pytest.raises(SweepError, match="not finite"):
-        worst([point(0.0, 250.0), point(1.0, math.nan)], "pin_ps", "least")
+        worst([point(0.0, 250.0), point(1.0, value)], "pin_ps", pick)
 
 
 def test_worst_unknown_pick():
@@ -194,6 +198,31 @@ def test_sweep_edge_either_side(side, sign):
     assert "pin_ps" in result.edges
 
 
+def test_sweep_reports_every_round():
+    rounds = []
+    result = sweep(fake(bump(CENTRE + 0.37 * STEP), bump(CENTRE - 3.41 * STEP)), "opposite", CENTRE, SPAN,
+                   report=lambda *entry: rounds.append(entry))
+    assert rounds == [("coarse", 21, 21), ("pin round 1", 6, 27), ("pin round 2", 6, 33),
+                      ("path round 1", 6, 39), ("path round 2", 6, 45)]
+    assert len(result.points) == 45
+
+
+def test_sweep_reports_widening():
+    rounds = []
+    sweep(fake(lambda value: 244.0 + value / 100.0), "opposite", CENTRE, SPAN,
+          report=lambda *entry: rounds.append(entry))
+    assert rounds[:2] == [("coarse", 21, 21), ("widened high", 10, 31)]
+    assert [entry[0] for entry in rounds[2:]] == ["pin round 1", "pin round 2", "path round 1", "path round 2"]
+    assert rounds[-1][2] == 31 + sum(entry[1] for entry in rounds[2:])
+
+
+def test_round_printer(capsys):
+    crosstalk.round_printer(RISE, "same")("pin round 2", 6, 33)
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err == "  sweep sg13g2_nand2_1_L300_f0p5_s40_rise same pin round 2: 6 new, 33 points\n"
+
+
 def test_sweep_missing_point_fails():
     def measure(alignments):
         return [point(value, 250.0) for value in alignments[:-1]]
@@ -222,14 +251,21 @@ def bench_thresholds():
     return Kit().thresholds(configs.configuration("tt").shipped_lib)
 
 
-def values(tag="_1", far=0.0, out=VDD, crossings=1.0, half=150e-12):
+def values(tag="_1", far=0.0, out=VDD, crossings=1.0, half=150e-12, out_crossings=1.0):
     return {f"pin{tag}": 380e-12, f"path{tag}": 520e-12, f"last{tag}": 900e-12,
-            f"beyond{tag}": 900e-12 + half, f"crossings{tag}": crossings, f"far{tag}": far, f"out{tag}": out}
+            f"beyond{tag}": 900e-12 + half, f"crossings{tag}": crossings, f"outcross{tag}": out_crossings,
+            f"far{tag}": far, f"out{tag}": out}
 
 
 def test_read_point(plan):
     entry = read_point(plan, 130.0, values(), "_1")
-    assert entry == Point(130.0, pytest.approx(380.0), pytest.approx(520.0), pytest.approx(300.0), 1)
+    assert entry == Point(130.0, pytest.approx(380.0), pytest.approx(520.0), pytest.approx(300.0), 1, 1)
+
+
+@pytest.mark.parametrize("crossings, out_crossings", [(1.0, 3.0), (3.0, 1.0)])
+def test_read_point_crossings_apart(plan, crossings, out_crossings):
+    entry = read_point(plan, 0.0, values(crossings=crossings, out_crossings=out_crossings), "_1")
+    assert (entry.crossings, entry.out_crossings) == (crossings, out_crossings)
 
 
 def test_final_edge_slew_by_hand():
@@ -256,13 +292,20 @@ def test_read_point_settle_limit(plan, far, out, passed):
 
 @pytest.mark.parametrize("crossings", [1.5, -1.0, math.nan])
 def test_read_point_garbled_count(plan, crossings):
-    with pytest.raises(SweepError, match="not a count"):
+    with pytest.raises(SweepError, match="crossings_1 .* not a count"):
         read_point(plan, 0.0, values(crossings=crossings), "_1")
 
 
-def test_read_point_missing_measure(plan):
+@pytest.mark.parametrize("crossings", [2.5, -1.0, math.inf])
+def test_read_point_garbled_out_count(plan, crossings):
+    with pytest.raises(SweepError, match="outcross_1 .* not a count"):
+        read_point(plan, 0.0, values(out_crossings=crossings), "_1")
+
+
+@pytest.mark.parametrize("name", ["beyond_1", "outcross_1"])
+def test_read_point_missing_measure(plan, name):
     incomplete = values()
-    del incomplete["beyond_1"]
+    del incomplete[name]
     with pytest.raises(KeyError):
         read_point(plan, 0.0, incomplete, "_1")
 
@@ -270,6 +313,27 @@ def test_read_point_missing_measure(plan):
 def test_read_point_final_edge_backwards(plan):
     with pytest.raises(SweepError, match="final edge"):
         read_point(plan, 0.0, values(half=-1e-12), "_1")
+
+
+def held_values(pin=243.0e-12, far=0.0, out=VDD, tag="_held_high"):
+    return {f"pin{tag}": pin, f"far{tag}": far, f"out{tag}": out}
+
+
+def test_read_held(plan):
+    assert read_held(plan, "high", held_values(), "_held_high") == pytest.approx(243.0)
+
+
+@pytest.mark.parametrize("far, out", [(0.0121, VDD), (0.0, VDD - 0.0121)])
+def test_read_held_unsettled(plan, far, out):
+    with pytest.raises(SweepError, match="held high: .* end of the window"):
+        read_held(plan, "high", held_values(far=far, out=out), "_held_high")
+
+
+def test_read_held_missing_measure(plan):
+    incomplete = held_values()
+    del incomplete["pin_held_high"]
+    with pytest.raises(KeyError):
+        read_held(plan, "high", incomplete, "_held_high")
 
 
 def glitch_values(extreme, output, far, out, tag="_low"):
@@ -315,7 +379,27 @@ def test_point_commands_shift_early_aggressor(plan):
     assert "alterparam tstart=400p" in lines and "alterparam astart=100p" in lines
     assert "alterparam afrom=0" in lines and "alterparam ato=1.2" in lines
     assert any(line.startswith("meas tran beyond_7 when v(victim_10)=0.24 fall=1 td=$&last_7") for line in lines)
-    assert names == [f"{name}_7" for name in ("pin", "path", "last", "beyond", "crossings", "far", "out")]
+    assert names == [f"{name}_7" for name in ("pin", "path", "last", "beyond", "crossings", "outcross", "far",
+                                              "out")]
+    # rise case: the pin falls and the output rises, both counted at 50 % of the supply
+    assert "let cross_v = v(victim_10) - 0.6" in lines and "let cross_v = v(vout) - 0.6" in lines
+    assert lines.index("print outcross_7") > lines.index("print crossings_7")
+
+
+@pytest.mark.parametrize("held, level", [("low", "0"), ("high", "1.2")])
+def test_held_commands(plan, held, level):
+    lines, names = crosstalk.held_commands(plan, held, f"_held_{held}")
+    assert f"alterparam afrom={level}" in lines and f"alterparam ato={level}" in lines
+    assert "alterparam vfrom=0" in lines and "alterparam vto=1.2" in lines
+    assert "alterparam tstart=100p" in lines and "alterparam astart=100p" in lines
+    # quiet window from the 100 ps start, ended on a whole picosecond
+    assert "tran 5p 3167p" in lines
+    assert names == [f"{name}_held_{held}" for name in ("pin", "far", "out")]
+
+
+def test_held_commands_unknown_level(plan):
+    with pytest.raises(ValueError, match="neither low nor high"):
+        crosstalk.held_commands(plan, "middle", "_held_middle")
 
 
 def test_point_commands_window_whole_ps(plan):
@@ -374,23 +458,54 @@ def test_far_aggressor_gives_quiet_figures(kit, tt_liberty, tmp_path):
     assert far.pin_ps == pytest.approx(results[0].spice["quiet_delay"], abs=0.1)
     assert far.path_ps == pytest.approx(results[0].spice["quiet_path"], abs=0.1)
     assert far.pin_slew_ps == pytest.approx(results[0].spice["quiet_slew"], abs=0.5)
-    assert far.crossings == 1
+    assert far.crossings == 1 and far.out_crossings == 1
     assert entry.glitches["low"].peak_mv > 100 and entry.glitches["high"].peak_mv > 100
+
+    # The held-low run is the quiet run at the crosstalk step, which is the rule step here.
+    # Held high, the weaker pull-up of sg13g2_buf_4 lets the aggressor net follow the
+    # victim further (about 1 ps earlier).
+    assert plan.step_ps == results[0].step_ps
+    assert entry.held["low"] == pytest.approx(results[0].spice["quiet_delay"], abs=0.05)
+    assert -2.0 < entry.held["high"] - entry.held["low"] < -0.5
+
+
+@pytest.mark.slow
+def test_held_offset_vanishes_with_ideal_aggressor(kit, tt_liberty, tmp_path):
+    # With the aggressor net held by an ideal source at its driver end, the coupling
+    # capacitors see a static level only, so the held level cannot move the victim.
+    setup = bench.standalone_setup(kit, configs.configuration("tt"), tt_liberty, tmp_path)
+    results = bench.prepare_cases(setup, [RISE])
+    bench.simulate_cases(setup, results, workers=1, progress=False)
+    plan = bench.crosstalk_plan(setup, results[0])
+    driver = "xaggressor aggr_0 ain vdd vss sg13g2_buf_4\n"
+    text = bench.session_text(setup, RISE)
+    assert text.count(driver) == 1
+    arrivals = {}
+    for name, deck in (("cell", text), ("ideal", text.replace(driver, "vhold aggr_0 0 {ato}\n"))):
+        session = Session(f"held_{name}", deck, tmp_path / name, kit)
+        try:
+            arrivals[name] = crosstalk.held_arrivals(session, plan)
+        finally:
+            session.close()
+    assert arrivals["ideal"]["high"] - arrivals["ideal"]["low"] == pytest.approx(0.0, abs=0.01)
+    assert arrivals["cell"]["high"] - arrivals["cell"]["low"] < -0.5
 
 
 # ---------------------------------------------------------------------------
 # Case figures
 # ---------------------------------------------------------------------------
 
-def case_crosstalk(order=1):
-    same = [Point(-60.0, 107.0, 248.0, 297.0, 1), Point(0.0, 124.0, 251.0, 259.0, 1),
-            Point(30.0, 150.0, 247.0, 240.0, 1)][::order]
-    opposite = [Point(0.0, 379.0, 520.0, 301.0, 1), Point(150.0, 385.0, 526.0, 305.0, 3),
-                Point(170.0, 386.0, 525.0, 307.0, 1)][::order]
+def case_crosstalk(order=1, out_crossings=(1, 1, 2, 3, 1, 1), held=(244.6, 241.2)):
+    counts = out_crossings
+    same = [Point(-60.0, 107.0, 248.0, 297.0, 1, counts[0]), Point(0.0, 124.0, 251.0, 259.0, 1, counts[1]),
+            Point(30.0, 150.0, 247.0, 240.0, 1, counts[2])][::order]
+    opposite = [Point(0.0, 379.0, 520.0, 301.0, 1, counts[3]), Point(150.0, 385.0, 526.0, 305.0, 3, counts[4]),
+                Point(170.0, 386.0, 525.0, 307.0, 1, counts[5])][::order]
     sweeps = {"same": Sweep("same", same, -470.0, 730.0, 60.0),
               "opposite": Sweep("opposite", opposite, -470.0, 730.0, 60.0, edges=["path_ps"])}
     glitches = {"low": Glitch("low", 227.0, 181.0, 2.7, 0), "high": Glitch("high", 242.0, 144.0, 3.9, 0)}
-    return crosstalk.CaseCrosstalk(RISE, QUIET, sweeps, glitches, 1.0, None, None)
+    return crosstalk.CaseCrosstalk(RISE, QUIET, sweeps, glitches, {"low": held[0], "high": held[1]}, 1.0,
+                                   None, None)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -407,9 +522,46 @@ def test_case_figures_by_hand(order):
     assert figures["sweep_points_same"] == 3 and figures["glitch_out_high"] == 3.9
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_case_crossings_at_extremes(order):
+    # extremes: delta_same at -60 ps, path_same at 30 ps, delta_opposite at 170 ps, path_opposite at 150 ps
+    figures = case_crosstalk(order).figures()
+    assert [figures[f"delta_same_{end}_crossings"] for end in ("pin", "out")] == [1, 1]
+    assert [figures[f"path_same_{end}_crossings"] for end in ("pin", "out")] == [1, 2]
+    assert [figures[f"delta_opposite_{end}_crossings"] for end in ("pin", "out")] == [1, 1]
+    assert [figures[f"path_opposite_{end}_crossings"] for end in ("pin", "out")] == [3, 1]
+    assert figures["propagated_noise"] == 1
+
+
+# output crossings of the points at -60, 0 and 30 ps (same) and 0, 150 and 170 ps (opposite)
+@pytest.mark.parametrize("counts, events", [
+    ((1, 1, 1, 1, 1, 1), 0),
+    ((1, 3, 1, 3, 1, 1), 0),        # off the extremes
+    ((1, 1, 1, 1, 3, 1), 1),        # path_opposite
+    ((1, 1, 1, 1, 1, 2), 1),        # delta_opposite
+    ((2, 1, 3, 1, 3, 3), 4),        # every extreme
+])
+def test_propagated_noise_count(counts, events):
+    assert case_crosstalk(out_crossings=counts).figures()["propagated_noise"] == events
+
+
+@pytest.mark.parametrize("low, high, offset", [(244.6, 241.2, -3.4), (241.2, 244.6, 3.4)])
+def test_held_figures(low, high, offset):
+    figures = case_crosstalk(held=(low, high)).figures()
+    assert (figures["held_low_delay"], figures["held_high_delay"]) == (low, high)
+    assert figures["held_offset"] == pytest.approx(offset)
+
+
+def test_held_figures_missing_run():
+    entry = case_crosstalk()
+    del entry.held["high"]
+    with pytest.raises(KeyError):
+        entry.figures()
+
+
 def test_case_runs_and_edges():
     entry = case_crosstalk()
-    assert entry.runs == 8
+    assert entry.runs == 10
     assert entry.edge_reasons == ["opposite path worst on the window edge"]
 
 
@@ -426,6 +578,24 @@ def test_summary_crosstalk_rows(tmp_path):
     assert rows["crossings"] == ("3", "count")
     assert rows["window_edge"] == ("1", "count")
     assert rows["annotated_max_error"] == ("0.3700", "%")
+    assert rows["path_same_out_crossings"] == ("2", "count")
+    assert rows["path_opposite_pin_crossings"] == ("3", "count")
+    assert rows["propagated_noise"] == ("1", "count")
+    assert rows["held_offset"] == ("-3.4000", "ps")
+    assert rows["held_low_delay"] == ("244.6000", "ps")
+    assert "miller_ratio_same" not in rows
+
+
+def test_summary_miller_rows(tmp_path):
+    import csv
+    result = bench.CaseResult(RISE, {"quiet_delay": 244.0, "quiet_slew": 300.0, "quiet_path": 385.0},
+                              {"quiet_delay": 250.0, "quiet_slew": 299.0, "quiet_path": 384.0})
+    result.crosstalk = case_crosstalk()
+    result.miller = {"same": 1.14412, "opposite": 0.98765}
+    with open(bench.write_summary([result], tmp_path / "summary.csv"), newline="") as handle:
+        rows = {row[5]: (row[6], row[7]) for row in csv.reader(handle)}
+    assert rows["miller_ratio_same"] == ("1.1441", "ratio")
+    assert rows["miller_ratio_opposite"] == ("0.9877", "ratio")
 
 
 def test_crossing_count_by_hand(kit, tmp_path):
@@ -435,6 +605,22 @@ def test_crossing_count_by_hand(kit, tmp_path):
     found = session.run(["tran 10p 4n"] + crosstalk.crossing_lines("_1", 0.6), ["crossings_1"])
     session.close()
     assert found["crossings_1"] == 3
+
+
+# made-up outputs: a clean rise, and a rise that dips back through 0.6 V and rises again
+OUTPUTS = {1: "pwl(0 0 1n 0 1.5n 1.2 4n 1.2)", 3: "pwl(0 0 1n 0 1.5n 1.2 2n 0.3 2.5n 1.2 4n 1.2)"}
+
+
+@pytest.mark.parametrize("crossings", sorted(OUTPUTS))
+def test_output_crossing_count_by_hand(kit, tmp_path, plan, crossings):
+    # the output lines of a sweep point, run on the made-up waveform at vout
+    deck = RC_DECK.replace("vin in 0 pwl(0 0 100p 0 200p 1)", f"vin vout 0 {OUTPUTS[crossings]}")
+    lines, _ = crosstalk.point_commands(plan, "same", 0.0, "_1")
+    start = lines.index("let cross_v = v(vout) - 0.6")
+    session = Session("count", deck, tmp_path, kit)
+    found = session.run(["tran 10p 4n"] + lines[start:start + 6], ["outcross_1"])
+    session.close()
+    assert found["outcross_1"] == crossings
 
 
 def test_crosstalk_report_rows():

@@ -11,12 +11,13 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import annotate, crosstalk
+from . import annotate, crosstalk, hand
 from . import liberty as liberty_file
 from . import steps, structure
 from .folders import write_atomic
 from .runner import Deck, NgspiceError, run_decks, worker_count
 from .sta import check_indexes, point, quiet_paths
+from .verdicts import CheckError
 
 QUIET_PATH_LIMIT_PCT = 10.0        # every timed path row of the specification
 FIGURES = ("quiet_delay", "quiet_slew", "quiet_path")
@@ -67,6 +68,7 @@ class CaseResult:
     crosstalk: object = None    # crosstalk.CaseCrosstalk
     annotated: dict = None      # figure -> (value, unit) of the annotated timing
     sdf: tuple = None           # (annotate.Annotation, path) of the gated SDF
+    miller: dict = None         # direction -> delta over twice the Miller estimate
 
     @property
     def path_error_pct(self):
@@ -330,13 +332,14 @@ def run_crosstalk(setup, results, workers=None, executor=None, progress=True, al
         for index, result in enumerate(results):
             plan = crosstalk_plan(setup, result)
             futures[executor.submit(crosstalk.run_case, plan, setup.kit, session_text(setup, result.case),
-                                    work_dir, alignments=alignments)] = index
+                                    work_dir, alignments=alignments, progress=progress)] = index
         for done, future in enumerate(as_completed(futures), 1):
             index = futures[future]
             try:
                 results[index].crosstalk = future.result()
             except (NgspiceError, crosstalk.SweepError) as error:
                 raise BenchError(f"{results[index].case.name}: {error}") from None
+            results[index].miller = miller_ratios(setup, results[index])
             if progress:
                 entry = results[index].crosstalk
                 print(f"  crosstalk {done}/{len(results)}  {results[index].case.name}  {entry.runs} runs, "
@@ -345,6 +348,17 @@ def run_crosstalk(setup, results, workers=None, executor=None, progress=True, al
         if owned:
             executor.shutdown(cancel_futures=True)
     return results
+
+
+def miller_ratios(setup, result):
+    """Each delta over twice the Miller estimate of its case, a study figure that gates nothing."""
+    figures = result.crosstalk.figures()
+    try:
+        estimate = hand.miller_estimate(setup.liberty, result.case, result.folder / "structure.spef")
+        return {direction: hand.miller_ratio(figures[f"delta_{direction}"], estimate[direction])
+                for direction in crosstalk.DIRECTIONS}
+    except (hand.HandError, CheckError, liberty_file.LibertyError) as error:
+        raise BenchError(f"{result.case.name}: Miller estimate: {error}") from None
 
 
 def run_cases(setup, cases, executor=None, workers=None, progress=True):
@@ -535,6 +549,8 @@ def write_summary(results, path):
             for name, value in result.crosstalk.figures().items():
                 writer.writerow(key + [name, summary_value(name, value), crosstalk_unit(name)])
             writer.writerow(key + ["window_edge", str(len(result.crosstalk.edge_reasons)), "count"])
+        for direction, ratio in (result.miller or {}).items():
+            writer.writerow(key + [f"miller_ratio_{direction}", f"{ratio:.4f}", "ratio"])
         for name, (value, unit) in (result.annotated or {}).items():
             writer.writerow(key + [name, f"{value:.4f}", unit])
     return write_atomic(path, buffer.getvalue())
@@ -543,7 +559,7 @@ def write_summary(results, path):
 def crosstalk_unit(name):
     if name.startswith(("glitch_peak", "glitch_out")):
         return "mV"
-    if name == "crossings" or name.startswith("sweep_points"):
+    if name.endswith("crossings") or name.startswith("sweep_points") or name == "propagated_noise":
         return "count"
     return "ps"
 
@@ -588,6 +604,45 @@ def crosstalk_table(results):
             lines.append(f"    {reason}")
     lines.append("deltas and paths in ps, glitch peaks in mV; errors of the annotated paths against "
                  "path_opposite and path_same")
+    return "\n".join(lines)
+
+
+EXTREMES = ("delta_same", "path_same", "delta_opposite", "path_opposite")
+
+
+def study_table(results):
+    """Miller ratios, held runs, crossings at each extreme, alignments and errors side by side."""
+    header = (f"{'case':<44} {'r_same':>6} {'r_opp':>6} {'held lo':>8} {'held hi':>8} {'offset':>6} "
+              + " ".join(f"{name:>9}" for name in ("x d_same", "x p_same", "x d_opp", "x p_opp")))
+    lines = [header, "-" * len(header)]
+    for result in results:
+        if result.crosstalk is None:
+            lines.append(f"{result.case.name:<44} not run")
+            continue
+        figures = result.crosstalk.figures()
+        crossings = [f"{figures[f'{name}_pin_crossings']}/{figures[f'{name}_out_crossings']}" for name in EXTREMES]
+        ratios = [f"{result.miller[direction]:6.3f}" if result.miller else f"{'-':>6}"
+                  for direction in crosstalk.DIRECTIONS]
+        lines.append(f"{result.case.name:<44} {ratios[0]} {ratios[1]} {figures['held_low_delay']:8.2f} "
+                     f"{figures['held_high_delay']:8.2f} {figures['held_offset']:+6.2f} "
+                     + " ".join(f"{entry:>9}" for entry in crossings))
+    lines.append("ratios are each delta over twice the Miller estimate; held runs in ps, victim switching with "
+                 "the aggressor input held low or high; crossings pin/out at each extreme")
+
+    header = (f"{'case':<44} " + " ".join(f"{name:>8}" for name in ("a d_same", "a p_same", "a d_opp", "a p_opp"))
+              + " " + " ".join(f"{name:>8}" for name in ("ann max", "ann min", "pal max", "pal min")))
+    lines += ["", header, "-" * len(header)]
+    for result in results:
+        if result.crosstalk is None:
+            lines.append(f"{result.case.name:<44} not run")
+            continue
+        figures = result.crosstalk.figures()
+        errors = result.annotated or {}
+        cells = [f"{figures[f'{name}_alignment']:8.1f}" for name in EXTREMES]
+        cells += [f"{errors[f'{label}_{kind}_error'][0]:+7.2f}%" if f"{label}_{kind}_error" in errors else f"{'-':>8}"
+                  for label in (GATED_TIMING, "path_aligned") for kind in ("max", "min")]
+        lines.append(f"{result.case.name:<44} " + " ".join(cells))
+    lines.append("alignments of the pin and path extremes in ps; annotated and path-aligned path errors")
     return "\n".join(lines)
 
 

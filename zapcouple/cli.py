@@ -110,6 +110,8 @@ def command_bench(arguments):
     if not arguments.quiet_only:
         print()
         print(bench.crosstalk_table(results))
+        print()
+        print(bench.study_table(results))
     print(f"summary in {summary}")
 
     # figures for signoff, one per line
@@ -131,7 +133,10 @@ def command_bench(arguments):
     noisy = [result.case.name for result in results if result.crosstalk.crossings > 1]
     edged = [f"{result.case.name} ({', '.join(result.crosstalk.edge_reasons)})" for result in results
              if result.crosstalk.edge_reasons]
+    propagated = [f"{result.case.name} ({result.crosstalk.propagated_noise} of 4 extremes)" for result in results
+                  if result.crosstalk.propagated_noise]
     print(f"noise_event_cases = {len(noisy)}" + (f": {', '.join(noisy)}" if noisy else ""))
+    print(f"propagated_noise_cases = {len(propagated)}" + (f": {', '.join(propagated)}" if propagated else ""))
     print(f"window_edge_cases = {len(edged)}" + (f": {'; '.join(edged)}" if edged else ""))
     if arguments.report:
         text = bench.crosstalk_report(arguments.line, setup.configuration.name, arguments.grid, results)

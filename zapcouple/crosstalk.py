@@ -5,6 +5,7 @@
 import math
 import os
 import subprocess
+import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -40,6 +41,7 @@ class Point:
     path_ps: float          # victim input to the last crossing at the receiver output
     pin_slew_ps: float      # slew of the final edge at the receiver pin
     crossings: int          # delay threshold crossings at the receiver pin
+    out_crossings: int      # delay threshold crossings at the receiver output
 
 
 @dataclass(frozen=True)
@@ -130,20 +132,27 @@ def on_edge(entry, low, high):
     return abs(entry.alignment_ps - low) <= SAME_KEY_PS or abs(entry.alignment_ps - high) <= SAME_KEY_PS
 
 
-def sweep(measure, direction, centre, span):
+def sweep(measure, direction, centre, span, report=None):
     """Coarse points, one widening, then two rounds for the pin and the path extremes.
 
     measure takes a list of alignments and returns their Points. Each round spans the
     interval on both sides of the current worst, so a peak just before the next coarse
-    point is reached.
+    point is reached. report, when given, is called after every round with its name,
+    the points it added and the points so far.
     """
     if direction not in DIRECTIONS:
         raise ValueError(f"aggressor direction '{direction}' is neither same nor opposite")
     pick = PICKS[direction]
+
+    def done(name, added):
+        if report is not None:
+            report(name, added, len(points))
+
     alignments, step = coarse_alignments(centre, span)
     low, high = alignments[0], alignments[-1]
     points = {}
     take(points, measure, alignments)
+    done("coarse", len(alignments))
 
     # widen once on the side of an edge worst
     widened = []
@@ -161,16 +170,18 @@ def sweep(measure, direction, centre, span):
         high += WIDEN_STEPS * step
     if extra:
         take(points, measure, extra)
+        done(f"widened {' and '.join(widened)}", len(extra))
 
     # refinement, the first round from the worst coarse point
     coarse = list(points.values())
     for figure in ("pin_ps", "path_ps"):
-        for divisor in REFINE_DIVISORS:
-            extreme = worst(coarse if divisor == REFINE_DIVISORS[0] else list(points.values()), figure, pick)
+        for number, divisor in enumerate(REFINE_DIVISORS, 1):
+            extreme = worst(coarse if number == 1 else list(points.values()), figure, pick)
             fresh = new_alignments(around(extreme.alignment_ps, step, divisor), points_alignments(points),
                                    low, high)
             if fresh:
                 take(points, measure, fresh)
+            done(f"{figure[:-3]} round {number}", len(fresh))
 
     ordered = sorted(points.values(), key=lambda entry: entry.alignment_ps)
     edges = [figure for figure in ("pin_ps", "path_ps")
@@ -216,16 +227,20 @@ def far_node():
     return structure.node_name("victim", structure.SEGMENTS)
 
 
-def crossing_lines(tag, level):
-    # count the samples between which the pin passes the delay threshold
+def crossing_lines(tag, level, node=None, name="crossings"):
+    # count the samples between which the node passes the delay threshold
     return [
-        f"let cross_v = v({far_node()}) - {level:.6g}",
+        f"let cross_v = v({node or far_node()}) - {level:.6g}",
         "let cross_n = length(cross_v)",
         "let cross_p = cross_v[0,cross_n-2] * cross_v[1,cross_n-1]",
         "let cross_b = cross_p lt 0",
-        f"let crossings{tag} = mean(cross_b) * length(cross_b)",
-        f"print crossings{tag}",
+        f"let {name}{tag} = mean(cross_b) * length(cross_b)",
+        f"print {name}{tag}",
     ]
+
+
+def delay_level(thresholds, edge, vdd):
+    return (thresholds.delay_rise if edge == "rise" else thresholds.delay_fall) * vdd
 
 
 def source_lines(victim_start, ramp, victim_levels, aggressor_start, aggressor_levels):
@@ -256,7 +271,7 @@ def point_commands(plan, direction, alignment, tag):
     victim_start, stop = point_stop(plan, direction, alignment)
     victim_levels = (0.0, vdd) if case.edge == "rise" else (vdd, 0.0)
     far = far_node()
-    middle = (thresholds.delay_rise if case.pin_edge == "rise" else thresholds.delay_fall) * vdd
+    middle = delay_level(thresholds, case.pin_edge, vdd)
     beyond = measures.far_threshold(case.pin_edge, thresholds) * vdd
     lines = source_lines(victim_start, plan.ramp_ps, victim_levels, victim_start + alignment,
                          structure.aggressor_levels(case, direction, vdd))
@@ -269,11 +284,33 @@ def point_commands(plan, direction, alignment, tag):
         f"meas tran beyond{tag} when v({far})={beyond:.6g} {case.pin_edge}=1 td=$&last{tag}",
     ]
     lines += crossing_lines(tag, middle)
+    lines += crossing_lines(tag, delay_level(thresholds, case.output_edge, vdd), "vout", "outcross")
     lines += [f"meas tran far{tag} find v({far}) at={stop:.0f}p",
               f"meas tran out{tag} find v(vout) at={stop:.0f}p",
               "destroy all"]
-    names = [f"{name}{tag}" for name in ("pin", "path", "last", "beyond", "crossings", "far", "out")]
+    names = [f"{name}{tag}" for name in ("pin", "path", "last", "beyond", "crossings", "outcross", "far", "out")]
     return lines, names
+
+
+def held_commands(plan, held, tag):
+    """Victim switching in the quiet window with the aggressor input held at one rail."""
+    if held not in HELD:
+        raise ValueError(f"held state '{held}' is neither low nor high")
+    case, thresholds, vdd = plan.case, plan.thresholds, plan.vdd
+    level = vdd if held == "high" else 0.0
+    start = structure.START_PS
+    stop = whole_ps(start + plan.quiet_stop_ps)
+    far = far_node()
+    victim_levels = (0.0, vdd) if case.edge == "rise" else (vdd, 0.0)
+    lines = source_lines(start, plan.ramp_ps, victim_levels, start, (level, level))
+    lines += [
+        f"tran {plan.step_ps:.6g}p {stop:.0f}p",
+        "meas tran " + measures.delay(f"pin{tag}", "vin", case.edge, far, case.pin_edge, thresholds, vdd),
+        f"meas tran far{tag} find v({far}) at={stop:.0f}p",
+        f"meas tran out{tag} find v(vout) at={stop:.0f}p",
+        "destroy all",
+    ]
+    return lines, [f"{name}{tag}" for name in ("pin", "far", "out")]
 
 
 def glitch_commands(plan, held, tag):
@@ -336,7 +373,20 @@ def read_point(plan, alignment, values, tag):
     if not half > 0:
         raise SweepError(f"{case.name} at alignment {alignment:g} ps: the final edge takes {half:g} ps")
     return Point(alignment, values[f"pin{tag}"] * 1e12, values[f"path{tag}"] * 1e12,
-                 final_edge_slew(half, plan.quiet), count(values[f"crossings{tag}"], f"crossings{tag}"))
+                 final_edge_slew(half, plan.quiet), count(values[f"crossings{tag}"], f"crossings{tag}"),
+                 count(values[f"outcross{tag}"], f"outcross{tag}"))
+
+
+def read_held(plan, held, values, tag):
+    """Victim pin arrival (ps) of a held run; the pin and the output must settle."""
+    case, vdd = plan.case, plan.vdd
+    faults = [fault for fault in (
+        settle_fault("the receiver pin", values[f"far{tag}"], vdd if case.pin_edge == "rise" else 0.0, vdd),
+        settle_fault("vout", values[f"out{tag}"], vdd if case.output_edge == "rise" else 0.0, vdd))
+        if fault]
+    if faults:
+        raise SweepError(f"{case.name} with the aggressor input held {held}: " + "; ".join(faults))
+    return values[f"pin{tag}"] * 1e12
 
 
 def final_edge_slew(half_ps, quiet):
@@ -462,13 +512,14 @@ class CaseCrosstalk:
     quiet: dict
     sweeps: dict                # direction -> Sweep
     glitches: dict              # held -> Glitch
+    held: dict                  # aggressor input level -> victim pin arrival (ps), victim switching
     core_seconds: float
     deck: Path
     log: Path
 
     @property
     def runs(self):
-        return sum(len(entry.points) for entry in self.sweeps.values()) + len(self.glitches)
+        return sum(len(entry.points) for entry in self.sweeps.values()) + len(self.glitches) + len(self.held)
 
     def extreme(self, direction, figure):
         return worst(self.sweeps[direction].points, figure, PICKS[direction])
@@ -477,6 +528,15 @@ class CaseCrosstalk:
     def crossings(self):
         counts = [entry.crossings for sweep in self.sweeps.values() for entry in sweep.points]
         return max(counts + [entry.crossings for entry in self.glitches.values()])
+
+    def extremes(self):
+        """(figure prefix, direction, Point) of the pin and path extremes of each sweep."""
+        return [(prefix, direction, self.extreme(direction, figure)) for direction in DIRECTIONS
+                for prefix, figure in (("delta", "pin_ps"), ("path", "path_ps"))]
+
+    @property
+    def propagated_noise(self):
+        return sum(1 for _, _, entry in self.extremes() if entry.out_crossings > 1)
 
     @property
     def edge_reasons(self):
@@ -505,6 +565,13 @@ class CaseCrosstalk:
             values.update({f"glitch_peak_{held}": entry.peak_mv, f"glitch_width_{held}": entry.width_ps,
                            f"glitch_out_{held}": entry.out_mv})
         values["crossings"] = self.crossings
+        for prefix, direction, entry in self.extremes():
+            values[f"{prefix}_{direction}_pin_crossings"] = entry.crossings
+            values[f"{prefix}_{direction}_out_crossings"] = entry.out_crossings
+        values["propagated_noise"] = self.propagated_noise
+        values["held_low_delay"] = self.held["low"]
+        values["held_high_delay"] = self.held["high"]
+        values["held_offset"] = self.held["high"] - self.held["low"]
         return values
 
 
@@ -522,11 +589,34 @@ def measure_points(session, plan, direction, alignments):
     return points
 
 
-def run_case(plan, kit, deck_text, work_dir, directions=DIRECTIONS, alignments=None):
-    """Glitch runs and both sweeps of one case in one ngspice session.
+def held_arrivals(session, plan):
+    """Victim pin arrival (ps) with the aggressor input held low and held high."""
+    arrivals = {}
+    for held in HELD:
+        tag = f"_held_{held}"
+        lines, names = held_commands(plan, held, tag)
+        values = session.run(lines, names)
+        try:
+            arrivals[held] = read_held(plan, held, values, tag)
+        except SweepError as error:
+            session.save()
+            raise SweepError(f"{error} (deck {session.deck}, log {session.log})") from None
+    return arrivals
+
+
+def round_printer(case, direction):
+    def report(name, added, total):
+        print(f"  sweep {case.name} {direction} {name}: {added} new, {total} points",
+              file=sys.stderr, flush=True)
+    return report
+
+
+def run_case(plan, kit, deck_text, work_dir, directions=DIRECTIONS, alignments=None, progress=False):
+    """Glitch runs, held runs and both sweeps of one case in one ngspice session.
 
     alignments, when given, maps a direction to fixed alignments that run in place of
-    its sweep, which the independent checks use.
+    its sweep, which the independent checks use. progress prints a line on stderr
+    after every sweep round.
     """
     session = Session(f"crosstalk_{plan.case.name}", deck_text, work_dir, kit)
     try:
@@ -536,6 +626,8 @@ def run_case(plan, kit, deck_text, work_dir, directions=DIRECTIONS, alignments=N
             lines, names = glitch_commands(plan, held, tag)
             values = session.run(lines, names)
             glitches[held] = read_glitch(plan, held, values, tag)
+
+        arrivals = held_arrivals(session, plan)
 
         sweeps = {}
         for direction in directions:
@@ -547,9 +639,11 @@ def run_case(plan, kit, deck_text, work_dir, directions=DIRECTIONS, alignments=N
                                           min(alignments[direction]), max(alignments[direction]), 0.0)
             else:
                 centre, span = plan.centres[direction]
-                sweeps[direction] = sweep(measure, direction, centre, span)
+                report = round_printer(plan.case, direction) if progress else None
+                sweeps[direction] = sweep(measure, direction, centre, span, report)
     except BaseException:
         session.close()
         raise
     seconds = session.close()
-    return CaseCrosstalk(plan.case, dict(plan.quiet), sweeps, glitches, seconds, session.deck, session.log)
+    return CaseCrosstalk(plan.case, dict(plan.quiet), sweeps, glitches, arrivals, seconds, session.deck,
+                         session.log)
