@@ -326,6 +326,25 @@ def test_failed_measure_fails(setup):
         simulate(setup, prepared(CASES), 2, log)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_quiet_seconds_summed(setup, monkeypatch, order):
+    # stubbed decks of known core-seconds, unequal and in both orders
+    seconds = [(1.25, 0.5), (3.0, 0.25), (0.5, 0.0)][::order]
+
+    def run_decks(decks, work_dir, kit, **options):
+        text = fake_log({"all": [run for deck in decks for run in plans[deck.name]]})
+        return {deck.name: DeckResult(deck.name, parse_measures(text, deck.measures), None, None, 9.0, *spent)
+                for deck, spent in zip(decks, seconds)}
+
+    results = prepared(CASES)
+    _, plans = bench.quiet_decks(setup, results, bench.deck_groups(results, 3), "quiet")
+    monkeypatch.setattr(bench, "run_decks", run_decks)
+    run = bench.run_quiet(setup, results, "quiet", workers=3, progress=False)
+    assert run.processes == 3
+    assert run.core_seconds == pytest.approx(5.5)
+    assert sorted(run.measures) == list(range(len(CASES)))
+
+
 def test_case_without_measure_fails():
     run = DeckRun(3, CASES[0], 5.0, 3166.67)
     measures = {f"{name}_3": 1e-10 for name in DECK_MEASURES if name != "settle_out"}

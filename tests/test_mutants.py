@@ -21,6 +21,10 @@ CATCHERS = {
                                     "vout carries 0 fF in the deck, 10 fF by the SDC"),
     "receiver_load_doubled.patch": ("tests/test_structure.py::test_readme_structure_values",
                                     "RECEIVER_LOAD_FF is 20.0, README 10.0"),
+    "worst_nan_only.patch":        ("tests/test_crosstalk.py::test_worst_not_finite_fails[inf-least]",
+                                    "DID NOT RAISE"),
+    "quiet_seconds_max.patch":     ("tests/test_looped.py::test_quiet_seconds_summed[1]",
+                                    "assert 3.25 == 5.5"),
 }
 
 
