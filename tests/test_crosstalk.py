@@ -623,6 +623,21 @@ def test_output_crossing_count_by_hand(kit, tmp_path, plan, crossings):
     assert found["outcross_1"] == crossings
 
 
+def test_study_table_rows():
+    result = bench.CaseResult(RISE, {"quiet_delay": 244.0, "quiet_slew": 300.0, "quiet_path": 385.0},
+                              {"quiet_delay": 250.0, "quiet_slew": 299.0, "quiet_path": 384.0})
+    result.crosstalk = case_crosstalk()
+    result.miller = {"same": 0.9783, "opposite": 1.0082}
+    result.annotated = {f"{label}_{kind}_error": (error, "%") for label, kind, error in (
+        ("annotated", "max", 0.37), ("annotated", "min", -0.12), ("path_aligned", "max", 0.26),
+        ("path_aligned", "min", -0.13))}
+    other = bench.CaseResult(FALL, {}, {})
+    lines = bench.study_table([result, other]).splitlines()
+    assert lines[2].split() == [RISE.name, "0.978", "1.008", "244.60", "241.20", "-3.40", "1/1", "1/2", "1/1", "3/1"]
+    assert lines[3].split() == [FALL.name, "not", "run"]
+    assert lines[8].split() == [RISE.name, "-60.0", "30.0", "170.0", "150.0", "+0.37%", "-0.12%", "+0.26%", "-0.13%"]
+
+
 def test_crosstalk_report_rows():
     results = []
     for length, error in ((100.0, 0.5), (600.0, -10.01)):
