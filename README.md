@@ -86,7 +86,7 @@ Delays and slews use the thresholds of the kit's shipped Liberty header (50 % fo
 
 | Figure | Definition | Unit |
 |---|---|---|
-| quiet_delay | victim input to the receiver input pin, aggressor held low | ps |
+| quiet_delay | victim input to the receiver input pin, aggressor input held low | ps |
 | quiet_slew | 20 % to 80 % at the receiver input pin | ps |
 | quiet_path | victim input to the receiver output | ps |
 
@@ -106,6 +106,11 @@ The crosstalk figures of a case are given in the following table. Each comes fro
 | delta and path alignments | aggressor input 50 % time minus victim input 50 % time at each extreme | ps |
 | pin slew | final-edge slew at the receiver pin at the alignment of each extreme | ps |
 | crossings | largest number of delay threshold crossings at the receiver pin in any run of the case | count |
+| delta_same_pin_crossings, delta_same_out_crossings (and for path_same, delta_opposite, path_opposite) | delay threshold crossings at the receiver pin and at the receiver output in the run at that extreme | count |
+| propagated_noise | extremes, of those four, with more than one crossing at the receiver output | count |
+| held_low_delay, held_high_delay | victim input to the receiver pin with the aggressor input held low or high, run in the crosstalk session | ps |
+| held_offset | held_high_delay minus held_low_delay | ps |
+| miller_ratio_same, miller_ratio_opposite | each delta over twice the Miller estimate (section 7), a study figure that gates nothing | ratio |
 | glitch_peak_low, glitch_peak_high | largest excursion from the held rail at the receiver pin, victim held low (aggressor rising) or high (aggressor falling) | mV |
 | glitch_width_low, glitch_width_high | time that the pin stays beyond half of glitch_peak | ps |
 | glitch_out_low, glitch_out_high | largest excursion of the receiver output toward its other rail | mV |
@@ -120,9 +125,11 @@ The sg13g2_buf_4 aggressor driver is positive, so a same-direction sweep moves t
 | Pin round 2 | 3 on each side of the worst pin arrival so far, a sixteenth of the coarse step apart |
 | Path rounds 1 and 2 | the same for the output arrival |
 
-A point already run is not run again, so a sweep takes at most 45 points, or 55 when widened. A worst point that is still on the window edge after widening is reported with the reason 'window edge', and the bench lists such cases. More than one crossing at the receiver pin is a noise event. The case keeps its last-crossing figures, and the bench lists the cases with a noise event.
+A point already run is not run again, so a sweep takes at most 45 points, or 55 when widened. The bench prints a line on the terminal after each round. A worst point that is still on the window edge after widening is reported with the reason 'window edge', and the bench lists such cases. More than one crossing at the receiver pin is a noise event. The case keeps its last-crossing figures, and the bench lists the cases with a noise event. More than one crossing at the receiver output in the run of an extreme is a propagated noise event, because the pulse reached the next stage. The path figure at that extreme is then the last output crossing, and the bench lists the case.
 
 The pin slew of a crosstalk run is taken on its final edge. The half of the edge beyond the delay threshold (the last 50 % crossing to the first 20 % crossing after it, for a falling pin) is scaled by the quiet run's slew over the same half of the quiet edge. A clean edge gives the quiet slew. A bump that stays between the thresholds is not counted, whereas a slew between the last 20 % and 80 % crossings would span it.
+
+Both deltas are measured against quiet_delay of the quiet deck, whose aggressor input is held low, at the rule step of the case. The crosstalk session also runs the victim edge with the aggressor input held low and held high, at its own step. The two arrivals differ (held_offset, from -0.22 ps to -6.44 ps over the sg13g2_nand2_1 grid), although the coupling capacitors are linear. The sg13g2_buf_4 aggressor driver holds its net more weakly through its pull-up than through its pull-down, so a victim edge lifts the held-high aggressor net further (20.5 mV against 11.5 mV at the driver end on the CI rise case), less charge crosses the coupling, and the victim arrives earlier. With the aggressor net held by an ideal source in place of sg13g2_buf_4, the offset of the CI rise case vanishes (`tests/test_crosstalk.py::test_held_offset_vanishes_with_ideal_aggressor`, within 0.01 ps, against -1.00 ps with the cell). OpenSTA grounds the coupling at full value and does not model this hold, so a delta near a held aggressor contains up to the offset.
 
 The glitch runs hold the victim input so that the victim net stays low, with the aggressor rising, or high, with it falling. Every sweep point and glitch run must settle within 1 % of the supply at the receiver pin and the output by the end of its window, or the case fails.
 
@@ -210,7 +217,7 @@ The errors are the STA max path against path_opposite and the STA min path again
 | fixed_path_same, fixed_path_opposite | output arrivals of the same two runs | 5 % or 2 ps |
 | hand_glitch_peak, hand_glitch_width | glitch figures against the held runs of the hand-written deck | 5 % or 10 mV, 5 % or 2 ps |
 | hand_glitch_out | output glitch against the hand-written deck | 5 % or 0.5 mV |
-| miller_same, miller_opposite | sign of each delta against the driver's delay slope in the Liberty times the SPEF coupling | same sign, at least a quarter |
+| miller_same, miller_opposite | each delta over twice the Miller estimate, the driver's delay slope in the Liberty times the SPEF coupling | 0.6 to 1.5 |
 | sdf_readback | net delay per edge in OpenSTA's min and max paths after `read_sdf` against the values written, on a case whose rise and fall differ | 0.01 ps |
 | receiver_delay | STA receiver delay at the assigned slews against ngspice at those alignments | 2 ps |
 
