@@ -10,7 +10,8 @@ was fixed where a case failed. A second set of cases came from reading the fixed
 without simulating, and is entered in section 3. After the first slice landed, the cost figures, the step rule,
 the drift configurations and the annotation slews of the architecture were changed. A third round was made on
 those parts by one reviewer with no part in the changes, with short ngspice runs of the CI case at tt, and is
-entered in section 4. Findings are numbered 1 to 23 as in the Design Review of the Architecture. This document
+entered in section 4. A fourth round, on the parts changed after the crosstalk landing, is entered in section 5.
+Findings are numbered 1 to 28 as in the Design Review of the Architecture. This document
 keeps the result. Where the part that a finding concerns is not built yet, the row says so, and the part stands
 in ``signoff/pending``.
 
@@ -37,8 +38,9 @@ The findings of the first review are listed below, most serious first.
        and 1.0. An arrival is the last crossing in the window. Extra crossings are a noise figure, and a window-edge
        worst is a listed miss with its reason.
      - Wire values: ``tests/test_kit.py``. Last-crossing measures: ``tests/test_structure.py``. Sweeps, the
-       crossing count and the window-edge rule: ``tests/test_crosstalk.py``. The bench prints the cases with a
-       noise event and those with a window-edge worst.
+       crossing count and the window-edge rule: ``tests/test_crosstalk.py``, with the output crossings at each
+       extreme counted in ngspice on made-up waveforms of one and three crossings. The bench prints the cases
+       with a noise event, those with a propagated noise event and those with a window-edge worst.
    * - 2
      - The same case with the aggressor switching with the victim. SDF moves the receiver-pin arrival but not its
        slew, so the SDF minimum path is 16 % to 58 % above path_same.
@@ -83,8 +85,9 @@ The findings of the first review are listed below, most serious first.
      - A hand-written deck of one structure, run at the reported worst alignment, within 5 % or 2 ps. The Miller
        estimate checks the sign only.
      - ``tests/cases/nand2_1_L300_f0p5_s40_rise_hand.sp`` run by ``zapcouple check`` at the reported worst
-       alignments and at a fixed alignment (``tests/test_crosstalk_checks.py``, ``tests/test_hand.py``). The
-       Miller estimate checks sign and a quarter of its size.
+       alignments and at a fixed alignment (``tests/test_crosstalk_checks.py``, ``tests/test_hand.py``). Each
+       delta over twice the Miller estimate must lie within 0.6 to 1.5 on the CI rise case, which catches half and
+       double the delta there (``hand.miller_check``, ``tests/test_hand.py::test_miller_check``).
    * - 7
      - Reading the OpenRCX rules. The resistance column under OVER is half the RESOVER and ITF value, coupling is
        given only at 0.21 um, and the ITF plate estimate is far from the rules.
@@ -152,7 +155,8 @@ The cases of the second review are listed below with their outcome.
      - With the aggressor inverted, both catchers can agree with the fault near zero delta.
      - fixed
      - The generated and hand-written decks run at 0 ps, where the deltas of the CI rise case are -120 ps and
-       +135 ps, and compare signed values. The sign check needs a quarter of the Miller estimate. The
+       +135 ps, and compare signed values. The Miller check needs each delta over twice the estimate within 0.6
+       to 1.5. The
        ``aggressor_inverted`` ``[[fault]]`` is caught by ``fixed_delta_opposite`` and ``miller_opposite``.
    * - 15
      - No step maps a design with Yosys, so a wrong Liberty function could ship.
@@ -229,8 +233,10 @@ into the ``signoff/pending`` row named in its last column.
      - low
      - A round spans only the interval around the worst point of the round before and adds 6 points, so a sweep
        takes at most 45 points and a case at most 93 runs. The CI budget counts these.
-     - ``tests/test_crosstalk.py`` counts 45 points a sweep with the pin and path extremes apart. The runs of
-       each case are printed by the bench, 69 to 86 on the sg13g2_nand2_1 grid.
+     - ``tests/test_crosstalk.py`` counts 45 points a sweep with the pin and path extremes apart. The two held
+       runs of the held-level offset add 2 runs a case, so a case takes at most 95. The runs of each case are
+       printed by the bench, 71 to 88 on the sg13g2_nand2_1 grid
+       (``zapcouple --workers 4 bench --grid tests/cases/nand2_1_grid.toml``).
    * - 22
      - The hand-written ss deck was held to 1 ps, tighter than the 0.2 % of the step rule itself (about 1.2 ps
        at ss).
@@ -245,3 +251,64 @@ into the ``signoff/pending`` row named in its last column.
        temporary file that is renamed when complete. Each run starts from an empty run folder of its own.
      - ``tests/test_bench.py::test_summaries_of_two_grids_in_turn`` and
        ``tests/test_bench.py::test_summaries_of_two_grids_at_once``.
+
+5 Review of the parts changed after the crosstalk landing
+---------------------------------------------------------
+
+After the crosstalk slice landed, the aggressor length, the output crossings, the index target, the delta-size
+band, the handling of killed and reused runs and the budget of the architecture were changed. A fourth round was
+made on those parts by one reviewer with no part in the changes, with short ngspice runs at tt. Its findings are
+listed below. The rule of each finding that is not built yet is written into the ``signoff/pending`` row named in
+its last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The budget took the point cost of sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 for every cell. Looped
+       points of sg13g2_a21oi_2, sg13g2_xor2_1 and sg13g2_mux2_1 cost 0.209 s, 0.334 s and 0.376 s, so the whole
+       library costs about 1.9 times as much a point, and with four drift libraries CI reaches about 80 min.
+     - high
+     - CI characterises the whole library at tt only, and the bench cells at the other configurations, judged by
+       a second ``signoff`` configuration. The budget is recomputed from the cost of each cell.
+     - Not built yet. The five cells stand in the ``brief:cells`` rows, the other configurations in
+       ``brief:corners`` and ``brief:drift``, and the index that sets the point count in
+       ``brief:characterise:index_density``.
+   * - 25
+     - Nine loads cannot meet the target of 1 % or 1 ps at every midpoint. At 5000 ps the load midpoints of
+       sg13g2_nand2_1 A to Y are 2.2 % short (2263.6 ps against 2316.5 ps at 217.4 fF), and rise_transition is
+       1.65 % long at 1057 ps.
+     - medium
+     - The index gets about 16 slews and 12 loads, placed by a midpoint study, and the budget counts 192 points a
+       table.
+     - Not built yet. The rule stands in ``brief:characterise:index_density``.
+   * - 26
+     - A bench run killed by SIGTERM or SIGKILL leaves its forked workers alive, still holding the folder lock and
+       writing into ``run/``. The next run is refused, and once they are gone it deletes the files they left.
+     - medium
+     - The folder lock is a record lock that forked workers do not share, the workers and their ngspice
+       processes end with the main process, and SIGTERM unwinds like Ctrl-C.
+     - COVER26
+   * - 27
+     - The gated maximum row times the path with the worst pin delta, but the worst output arrival can lie at
+       another alignment when the receiver filters the recrossing bump. On a case outside the grid the pin was
+       368 ps late where the output was 5.7 ps early.
+     - medium
+     - Not changed, because the SDF carries the worst pin delta as the user's request asks (finding 13). The
+       report gives for every case the alignments of the pin and path extremes and the annotated and
+       path-aligned errors side by side, so a miss shows its cause, and a case of the CI sample past 10 % fails
+       CI.
+     - COVER27
+   * - 28
+     - ``--out`` was refused only for another grid, so an ss run into the tt folder of the same grid would replace
+       tt figures, and a quiet-only run would cut a full summary.
+     - medium
+     - A bench folder records its configuration, grid and kind, and ``--out`` into a folder that differs in any of
+       them, or is no bench folder, is refused. A quiet-only run writes a folder of its own kind.
+     - COVER28
