@@ -140,6 +140,27 @@ def test_grid_fraction_inside(tmp_path, value):
     assert {item.fraction for item in cases} == {float(value)}
 
 
+@pytest.mark.parametrize("key, values", [
+    ("cells",      '["sg13g2_nand2_1", "sg13g2_nand2_1"]'),
+    ("lengths_um", "[100, 300, 100]"),
+    ("lengths_um", "[300, 300.0]"),
+    ("lengths_um", "[300, 300.0000001]"),
+    ("fractions",  "[0.5, 0.5]"),
+    ("slews_ps",   "[40, 200, 40.0]"),
+    ("edges",      '["rise", "fall", "rise"]'),
+])
+def test_grid_repeated_value(tmp_path, key, values):
+    with pytest.raises(GridError, match=f"{key} .* so those cases would run twice"):
+        load_grid(grid_file(tmp_path, **{key: values}))
+
+
+@pytest.mark.parametrize("key, values", [("lengths_um", "[300, 300.001]"), ("fractions", "[0.5, 0.50001]"),
+                                         ("slews_ps", "[40, 40.0001]")])
+def test_grid_close_values_kept(tmp_path, key, values):
+    cases = load_grid(grid_file(tmp_path, **{"lengths_um": "[300]", key: values}))
+    assert len({item.name for item in cases}) == len(cases) == 4
+
+
 @pytest.mark.parametrize("key, value", [("lengths_um", "nan"), ("slews_ps", "inf"),
                                         ("fractions", "true")])
 def test_grid_not_a_number(tmp_path, key, value):

@@ -105,6 +105,17 @@ def load_grid(path):
     for value in grid["fractions"]:
         if not finite_number(value) or not 0 < value <= 1:
             raise GridError(f"{path}: coupled fraction {value!r} is not in (0, 1]")
+
+    # repeated values, compared as the case name writes them
+    for key in sorted(GRID_KEYS):
+        seen = {}
+        for value in grid[key]:
+            label = value if isinstance(value, str) else f"{value:g}"
+            if label in seen:
+                repeat = (f"states {value!r} twice" if seen[label] == value else
+                          f"holds {seen[label]!r} and {value!r}, which give the same case names")
+                raise GridError(f"{path}: {key} {repeat}, so those cases would run twice")
+            seen[label] = value
     return [Case(cell, float(length), float(fraction), float(slew), edge)
             for cell in grid["cells"] for length in grid["lengths_um"]
             for fraction in grid["fractions"] for slew in grid["slews_ps"] for edge in grid["edges"]]
