@@ -11,7 +11,7 @@ from test_characterise import fake_results
 from zapcouple import cells, configs
 from zapcouple.characterise import ArcTables, CellTables, collect
 from zapcouple.kit import THRESHOLD_KEYS, parse_thresholds
-from zapcouple.liberty import LibertyError, read_indexes, read_pin_capacitance, write_liberty
+from zapcouple.liberty import LibertyError, check_numbers, read_indexes, read_pin_capacitance, write_liberty
 
 SLEWS_PS = [10.0, 100.0, 1000.0]
 LOADS_FF = [1.0, 10.0, 100.0]
@@ -202,6 +202,115 @@ def test_read_garbled_index(tmp_path, slews, loads):
 def test_read_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         read_indexes(tmp_path / "none.lib")
+
+
+@pytest.mark.parametrize("slews, loads", [("0.01, nan", "0.001, 0.01"), ("0.01, 0.1", "-inf, 0.01"),
+                                          ("0.01, 1e999", "0.001, 0.01")])
+def test_read_index_not_finite(tmp_path, slews, loads):
+    path = write(tmp_path, "library (x) {\n  cell (a) {\n" + table(slews, loads) + "  }\n}\n")
+    with pytest.raises(LibertyError, match="cell a has an unreadable index, with a value that is not finite"):
+        read_indexes(path)
+
+
+# ---------------------------------------------------------------------------
+# Every number of a library
+# ---------------------------------------------------------------------------
+
+def test_written_numbers_finite(written, tt_liberty):
+    assert check_numbers(written) == written
+    assert check_numbers(tt_liberty) == tt_liberty
+
+
+def test_committed_sample_finite(request):
+    path = request.config.rootpath / "lib" / "zapcouple_tt_nand2_1.lib"
+    assert check_numbers(path) == path
+
+
+def planted(written, pattern, value):
+    """The written library with the first match of pattern replaced by value, and that line."""
+    text = written.read_text()
+    match = re.search(pattern, text)
+    assert match, pattern
+    start, end = match.span(1)
+    written.write_text(text[:start] + value + text[end:])
+    return text.count("\n", 0, start) + 1
+
+
+# a value that no lookup of the bench reaches (largest slew, largest load) and one that it does
+@pytest.mark.parametrize("pattern", [r'values \( \\\n(?:\s*"[^"]*", \\\n)*\s*"[^"]*, ([\d.e+-]+)" \\\n\s*\);',
+                                     r'values \( \\\n\s*"([\d.e+-]+),'],
+                         ids=["corner", "first"])
+@pytest.mark.parametrize("value", ["nan", "NaN", "inf", "-inf", "1e999"])
+def test_table_value_not_finite(written, pattern, value):
+    line = planted(written, pattern, value)
+    with pytest.raises(LibertyError, match=rf":{line}: values holds '{re.escape(value)}', which is not a finite"):
+        check_numbers(written)
+
+
+def test_table_nan_throughout(written):
+    text = written.read_text()
+    start = text.index("values", text.index("cell_fall (delay_template)"))
+    end = text.index(");", start)
+    written.write_text(text[:start] + re.sub(r'"[^"]*"', '"nan, nan, nan"', text[start:end]) + text[end:])
+    with pytest.raises(LibertyError, match="values holds 'nan'"):
+        check_numbers(written)
+
+
+@pytest.mark.parametrize("pattern, name", [(r'index_1 \("([\d.e+-]+),', "index_1"),
+                                           (r'index_2 \("[\d.e+-]+, ([\d.e+-]+)', "index_2"),
+                                           (r"cell_rise \(delay_template\) \{\n\s*index_1 \(\"([\d.e+-]+)", "index_1")],
+                         ids=["template", "template-load", "table"])
+@pytest.mark.parametrize("value", ["nan", "inf"])
+def test_index_not_finite(written, pattern, name, value):
+    line = planted(written, pattern, value)
+    with pytest.raises(LibertyError, match=rf":{line}: {name} holds '{value}'"):
+        check_numbers(written)
+
+
+@pytest.mark.parametrize("pattern, name", [(r"area : ([\d.]+);", "area"),
+                                           (r"rise_capacitance : ([\d.]+);", "rise_capacitance"),
+                                           (r"max_capacitance : ([\d.]+);", "max_capacitance"),
+                                           (r"nom_voltage : ([\d.]+);", "nom_voltage")])
+@pytest.mark.parametrize("value", ["nan", "-inf", '"nan"'])
+def test_attribute_not_finite(written, pattern, name, value):
+    line = planted(written, pattern, value)
+    bare = value.strip('"')
+    with pytest.raises(LibertyError, match=rf":{line}: {name} holds '{bare}', which is not a finite number"):
+        check_numbers(written)
+
+
+@pytest.mark.parametrize("value", ["0.05x", "", "0.05 0.06"])
+def test_table_value_garbled(written, value):
+    planted(written, r'values \( \\\n\s*"([\d.e+-]+),', value)
+    with pytest.raises(LibertyError, match="values holds"):
+        check_numbers(written)
+
+
+def test_values_outside_quotes(written):
+    line = planted(written, r'values \( \\\n\s*("[\d.e+-]+),', "0.05,")
+    with pytest.raises(LibertyError, match=f":{line}: values holds '0.05' outside its quoted rows"):
+        check_numbers(written)
+
+
+def test_check_numbers_missing(tmp_path):
+    with pytest.raises(LibertyError, match="does not exist"):
+        check_numbers(tmp_path / "nokit.lib")
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+@pytest.mark.parametrize("where", ["delay", "slew index", "capacitance"])
+def test_write_refuses_not_finite(kit, tmp_path, where, value):
+    tables = [cell_tables("sg13g2_inv_1", 0.05)]
+    if where == "delay":
+        tables[0].arcs[0].delay["fall"][2][1] = value
+    elif where == "slew index":
+        tables[0].arcs[0].slews_ps[1] = value
+    else:
+        tables[0].capacitance["A"] = (0.002, value)
+    path = tmp_path / "bench_tt.lib"
+    with pytest.raises(LibertyError, match="not a finite number, so no Liberty is written"):
+        write_liberty(path, "bench_tt", kit, configs.configuration(CORNER), tables, "test_liberty")
+    assert not path.exists()
 
 
 # ---------------------------------------------------------------------------

@@ -96,8 +96,9 @@ def signoff_setup(kit, configuration, liberty, environment=os.environ, work_dir=
 
 
 def check_library(liberty, cases):
-    """Index ranges of the library, which must hold every cell that the cases place."""
-    ranges = liberty_file.read_indexes(Path(liberty))
+    """Index ranges of the library, which must hold every cell that the cases place and
+    nothing but finite numbers."""
+    ranges = liberty_file.read_indexes(liberty_file.check_numbers(liberty))
     needed = {case.cell for case in cases} | {structure.AGGRESSOR_DRIVER, structure.AGGRESSOR_SINK}
     missing = sorted(needed - set(ranges))
     if missing:

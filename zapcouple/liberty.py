@@ -7,6 +7,7 @@ import re
 from pathlib import Path
 
 from . import cells as cell_table
+from .folders import write_atomic
 
 # Header attributes copied from the shipped Liberty of the matching corner
 HEADER_KEYS = (
@@ -45,7 +46,13 @@ def _row(values):
     return ", ".join(f"{value:.6g}" for value in values)
 
 
-def _table(name, slews_ps, loads_ff, rows, indent):
+def _finite(where, values):
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise LibertyError(f"{where} holds a value that is not a finite number, so no Liberty is written")
+
+
+def _table(name, slews_ps, loads_ff, rows, indent, where):
+    _finite(f"{where} {name}", [value for row in rows for value in row] + list(slews_ps) + list(loads_ff))
     pad = " " * indent
     lines = [f"{pad}{name} ({TEMPLATE}) {{",
              f'{pad}  index_1 ("{_row([s / 1000 for s in slews_ps])}");',
@@ -82,6 +89,7 @@ def write_liberty(path, library_name, kit, configuration, tables, generator):
         out.append(f"    area : {cell_table.cell_area(kit, cell.cell):g};")
         for pin in spec.inputs:
             rise, fall = cell.capacitance[pin]
+            _finite(f"{cell.cell}/{pin} capacitance", (rise, fall))
             out += [f"    pin ({pin}) {{",
                     "      direction : input;",
                     f"      capacitance : {(rise + fall) / 2:.6g};",
@@ -101,15 +109,14 @@ def write_liberty(path, library_name, kit, configuration, tables, generator):
             if arc.states > 1:
                 out.append(f'        when : "{arc.when}";')
                 out.append(f'        sdf_cond : "{arc.sdf_cond}";')
+            where = f"{cell.cell}/{spec.output} from {arc.pin}"
             for edge in ("rise", "fall"):
-                out += _table(f"cell_{edge}", slews, loads, arc_tables.delay[edge], 8)
-                out += _table(f"{edge}_transition", slews, loads, arc_tables.transition[edge], 8)
+                out += _table(f"cell_{edge}", slews, loads, arc_tables.delay[edge], 8, where)
+                out += _table(f"{edge}_transition", slews, loads, arc_tables.transition[edge], 8, where)
             out.append("      }")
         out += ["    }", "  }"]
     out.append("}")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(out) + "\n")
-    return path
+    return write_atomic(path, "\n".join(out) + "\n")
 
 
 # ---------------------------------------------------------------------------
@@ -131,12 +138,65 @@ def read_indexes(path):
                 loads += [float(v) * 1000 for v in second.split(",")]
             except ValueError:
                 raise LibertyError(f"{path}: cell {cell_match.group(1)} has an unreadable index") from None
+        if not all(math.isfinite(value) for value in slews + loads):
+            raise LibertyError(f"{path}: cell {cell_match.group(1)} has an unreadable index, "
+                               "with a value that is not finite")
         if not slews:
             raise LibertyError(f"{path}: cell {cell_match.group(1)} has no timing table")
         ranges[cell_match.group(1)] = (min(slews), max(slews), min(loads), max(loads))
     if not ranges:
         raise LibertyError(f"{path}: no cell was found")
     return ranges
+
+
+# ---------------------------------------------------------------------------
+# Every number of a library
+# ---------------------------------------------------------------------------
+
+SIMPLE_VALUE = re.compile(r'^\s*(\w+)\s*:\s*"?([^";\n]*?)"?\s*;', re.MULTILINE)
+TABLE_VALUES = re.compile(r"^\s*(index_\d+|values)\s*\((.*?)\)\s*;", re.MULTILINE | re.DOTALL)
+
+
+def check_numbers(path):
+    """Every table entry and every numeric attribute of a library is a finite number.
+
+    OpenSTA reads nan and inf from a table without a word, and only a lookup that
+    lands on one shows it; a table that is nan throughout leaves no path to report.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"library {path} does not exist")
+    text = path.read_text()
+
+    def refuse(position, name, field):
+        line = text.count("\n", 0, position) + 1
+        raise LibertyError(f"{path}:{line}: {name} holds '{field.strip()}', which is not a finite number")
+
+    for match in SIMPLE_VALUE.finditer(text):
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            continue
+        if not math.isfinite(value):
+            refuse(match.start(2), match.group(1), match.group(2))
+    for match in TABLE_VALUES.finditer(text):
+        name, body = match.groups()
+        blanked = re.sub(r'"[^"]*"', lambda row: " " * len(row.group()), body)
+        stray = re.search(r'[^\s,\\]+', blanked)
+        if stray:
+            line = text.count("\n", 0, match.start(2) + stray.start()) + 1
+            raise LibertyError(f"{path}:{line}: {name} holds '{stray.group()[:20]}' outside its quoted rows")
+        for row in re.finditer(r'"([^"]*)"', body):
+            offset = match.start(2) + row.start(1)
+            for field in row.group(1).split(","):
+                try:
+                    value = float(field)
+                except ValueError:
+                    value = math.nan
+                if not math.isfinite(value):
+                    refuse(offset, name, field)
+                offset += len(field) + 1
+    return path
 
 
 # ---------------------------------------------------------------------------
