@@ -35,6 +35,19 @@ def existing_liberty(path):
     return path
 
 
+def report_target(path):
+    """A report path whose folder can be written, checked before the run that fills it."""
+    path = Path(path)
+    if path.is_dir():
+        raise ValueError(f"report {path} is a folder")
+    folder = path.parent
+    while not folder.exists():
+        folder = folder.parent
+    if not folder.is_dir() or not os.access(folder, os.W_OK | os.X_OK):
+        raise ValueError(f"report {path} cannot be written, because {folder} is not a writable folder")
+    return path
+
+
 # ---------------------------------------------------------------------------
 # Commands
 # ---------------------------------------------------------------------------
@@ -52,6 +65,8 @@ def characterise_library(arguments, kit, config):
         tables, _ = characterise.characterise(kit, config, cells.LIBRARY_CELLS, folder.run,
                                               workers=arguments.workers)
     generator = f"zapcouple characterise --config {config.name}"
+    will_write(arguments, "Liberty", library_path(arguments.build, config.name))
+    will_write(arguments, "sample Liberty", sample_path(arguments.build, config.name))
     path = liberty.write_liberty(library_path(arguments.build, config.name), f"zapcouple_{config.name}",
                                  kit, config, tables, generator)
     sample = [table for table in tables if table.cell in SAMPLE_CELLS]
@@ -89,7 +104,12 @@ def bench_inputs(arguments):
 def command_bench(arguments):
     if arguments.quiet_only and (arguments.signoff or arguments.report):
         raise ValueError("--quiet-only runs no crosstalk, so it takes neither --signoff nor --report")
+    if arguments.report:
+        report_target(arguments.report)
     setup, cases, ranges, out = bench_inputs(arguments)
+    will_write(arguments, "summary", out / "summary.csv")
+    if arguments.report:
+        will_write(arguments, "report", arguments.report)
     with RunFolder(out, arguments.grid) as folder:
         setup.work_dir = folder.run
         results = bench.prepare_cases(setup, cases, ranges)
@@ -177,13 +197,26 @@ def command_run(arguments):
     return command_bench(arguments)
 
 
-def structure_study(arguments, kit, workers):
+def study_cases(arguments, kit):
+    """Cases of a structure study, timed in OpenSTA and refused when one lies outside the
+    indexes, before any simulation."""
     config = configuration("tt")
     cases = structure.load_grid(arguments.grid)
     lib = library_path(arguments.build, config.name)
-    bench.check_library(existing_liberty(lib), cases)
-    base = output_folder(Path(arguments.build) / arguments.command, config.name, arguments.grid)
-    with RunFolder(base, arguments.grid) as folder:
+    ranges = bench.check_library(existing_liberty(lib), cases)
+    with RunFolder(study_folder(arguments, config), arguments.grid) as folder:
+        setup = bench.standalone_setup(kit, config, lib, folder.run)
+        bench.refuse_outside(bench.prepare_cases(setup, cases, ranges))
+    return config, cases, lib
+
+
+def study_folder(arguments, config):
+    return output_folder(Path(arguments.build) / arguments.command, config.name, arguments.grid)
+
+
+def structure_study(arguments, kit, workers, inputs):
+    config, cases, lib = inputs
+    with RunFolder(study_folder(arguments, config), arguments.grid) as folder:
         setup = bench.standalone_setup(kit, config, lib, folder.run)
         return bench.structure_study(setup, cases, workers=workers,
                                      singles=(1.0,) if arguments.command == "cost" else ())
@@ -193,15 +226,24 @@ def command_steps(arguments):
     """Every table value of one cell at each configuration, and the quiet figures of a grid,
     at the step rule against the 0.5 ps reference."""
     configs = [defined(name) for name in arguments.configs]
+    repeated = sorted({name for name in arguments.configs if arguments.configs.count(name) > 1})
+    if repeated:
+        raise ValueError(f"--configs names {', '.join(repeated)} more than once")
+    cells.cell_spec(arguments.cell)
+    if arguments.report:
+        report_target(arguments.report)
     require_tools([NGSPICE, STA])
     kit = Kit()
+    grid = study_cases(arguments, kit) if arguments.grid else None
+    if arguments.report:
+        will_write(arguments, "report", arguments.report)
     tables = []
     for config in configs:
         with RunFolder(Path(arguments.build) / "steps" / config.name / arguments.cell) as folder:
             tables.append(study.table_study(kit, config, arguments.cell, folder.run,
                                             workers=arguments.workers))
         print("\n".join(study.table_lines(tables[-1])), flush=True)
-    structures = structure_study(arguments, kit, arguments.workers) if arguments.grid else None
+    structures = structure_study(arguments, kit, arguments.workers, grid) if grid else None
     if structures is not None:
         print("\n".join(structures.lines()[-6:]))
     if arguments.report:
@@ -217,13 +259,17 @@ def command_steps(arguments):
 def command_cost(arguments):
     """Core-seconds a characterisation point and a structure case, before and after the step rule."""
     config = configuration("tt")
-    structure.load_grid(arguments.grid)
+    if arguments.report:
+        report_target(arguments.report)
     require_tools([NGSPICE, STA])
     kit = Kit()
+    grid = study_cases(arguments, kit)
+    if arguments.report:
+        will_write(arguments, "report", arguments.report)
     workers = arguments.workers or worker_count()
     with RunFolder(Path(arguments.build) / "cost" / config.name / "characterise") as folder:
         tables = study.table_cost(kit, config, cells.LIBRARY_CELLS, folder.run, workers=workers)
-    structures = structure_study(arguments, kit, workers)
+    structures = structure_study(arguments, kit, workers, grid)
     before, after = structures.per_case(study.SINGLE_LABEL), structures.per_case("rule")
     print(f"{'runs':<34} {'count':>6} {'before':>10} {'after':>10} {'ratio':>7}")
     print(f"{'characterisation points':<34} {tables.points:>6} {tables.per_point('uniform'):>10.3f} "
@@ -253,10 +299,26 @@ RULE_TEXT = (
 # Parser
 # ---------------------------------------------------------------------------
 
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        # one line, as every other refusal, with no usage block
+        self.exit(2, f"{self.prog}: error: {' '.join(message.split())} (see zapcouple --help)\n")
+
+
+def process_count(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{count} is not a count of processes; give 1 or more")
+    return count
+
+
 def parser():
-    top = argparse.ArgumentParser(prog="zapcouple", description="Crosstalk timing bench for IHP SG13G2")
+    top = Parser(prog="zapcouple", description="Crosstalk timing bench for IHP SG13G2")
     top.add_argument("--build", default="build", help="build folder (default: build)")
-    top.add_argument("--workers", type=int, default=None,
+    top.add_argument("--workers", type=process_count, default=None,
                      help=f"ngspice processes at once (default: cores granted, here {worker_count()})")
     commands = top.add_subparsers(dest="command", required=True)
 
@@ -305,19 +367,67 @@ def parser():
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    arguments = parser().parse_args(argv)
-    arguments.line = " ".join(["zapcouple"] + argv)
+    arguments = None
     try:
+        arguments = parser().parse_args(argv)
+        arguments.line = " ".join(["zapcouple"] + argv)
+        arguments.products = []
         return arguments.handler(arguments)
+    except SystemExit as exit:
+        # argparse has printed its one line, or the help
+        return exit.code
+    except KeyboardInterrupt:
+        print(f"zapcouple: interrupted; {kept_products(arguments)}", file=sys.stderr)
+        return 130
     except (KitError, NgspiceError, StaError, structure.GridError, liberty.LibertyError,
             ConfigurationError, FolderError, ToolError, bench.BenchError,
             characterise.TimingError, steps.StepError, annotate.AnnotateError, crosstalk.SweepError,
-            checks.CheckError, hand.HandError,
-            KeyError, FileNotFoundError, ValueError) as error:
-        # KeyError quotes its message when printed, so take the text itself
-        message = error.args[0] if isinstance(error, KeyError) and error.args else error
-        print(f"zapcouple: error: {message}", file=sys.stderr)
+            checks.CheckError, hand.HandError, KeyError, ValueError, OSError) as error:
+        print(f"zapcouple: error: {error_text(error)}", file=sys.stderr)
         return 1
+
+
+def error_text(error):
+    # KeyError quotes its message when printed, so take the text itself
+    if isinstance(error, KeyError) and error.args:
+        text = str(error.args[0])
+    elif isinstance(error, OSError) and error.filename is not None:
+        where = error.filename if error.filename2 is None else f"{error.filename} to {error.filename2}"
+        text = f"{where}: {(error.strerror or str(error)).lower()}"
+    else:
+        text = str(error)
+    return " ".join(text.split())
+
+
+# ---------------------------------------------------------------------------
+# Result files and interrupts
+# ---------------------------------------------------------------------------
+
+def file_state(path):
+    try:
+        status = os.stat(path)
+    except OSError:
+        return None
+    return status.st_ino, status.st_mtime_ns, status.st_size
+
+
+def will_write(arguments, label, path):
+    """Note a result file before the run can replace it, so an interrupt can tell whether it did."""
+    arguments.products.append((label, Path(path), file_state(path)))
+
+
+def kept_products(arguments):
+    products = getattr(arguments, "products", None)
+    if not products:
+        return "no summary, Liberty or report was written"
+    parts = []
+    for label, path, before in products:
+        after = file_state(path)
+        if after == before:
+            parts.append(f"the {label} {path} {'is unchanged' if before else 'was not written'}")
+        else:
+            parts.append(f"the {label} {path} was written before the interrupt")
+    return ", ".join(parts)
 
 
 if __name__ == "__main__":

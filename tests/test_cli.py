@@ -1,0 +1,272 @@
+# ---------------------------------------------------------------------------
+# test_cli.py : refusals, errors and interrupts of the command line
+# ---------------------------------------------------------------------------
+
+import argparse
+import errno
+import re
+import shutil
+
+import pytest
+
+from zapcouple import bench, cli, study
+from zapcouple.folders import RunFolder
+
+CI_SAMPLE = "tests/cases/ci_sample.toml"
+
+
+def one_line(capsys):
+    error = capsys.readouterr().err
+    assert "Traceback" not in error
+    lines = error.splitlines()
+    assert len(lines) == 1, error
+    return lines[0]
+
+
+@pytest.fixture
+def no_study(monkeypatch):
+    def refuse(*arguments, **options):
+        raise AssertionError("a table run was started before every input was checked")
+    monkeypatch.setattr(study, "table_study", refuse)
+    monkeypatch.setattr(study, "table_cost", refuse)
+
+
+@pytest.fixture
+def build(tmp_path, tt_liberty):
+    """A build folder holding the tt Liberty, as characterise leaves it."""
+    folder = tmp_path / "build"
+    (folder / "lib" / "tt").mkdir(parents=True)
+    shutil.copyfile(tt_liberty, cli.library_path(folder, "tt"))
+    return folder
+
+
+def grid(tmp_path, lengths="[300]"):
+    path = tmp_path / "grid.toml"
+    path.write_text(f'cells = ["sg13g2_nand2_1"]\nlengths_um = {lengths}\nfractions = [0.5]\n'
+                    'slews_ps = [40]\nedges = ["rise"]\n')
+    return path
+
+
+# ---------------------------------------------------------------------------
+# Worker count
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value, message", [("0", "0 is not a count of processes"),
+                                            ("-1", "-1 is not a count of processes"),
+                                            ("x", "'x' is not a whole number")])
+def test_workers_refused(value, message, capsys, no_study):
+    assert cli.main(["--workers", value, "steps", "--configs", "tt"]) == 2
+    assert one_line(capsys) == (f"zapcouple: error: argument --workers: {message}"
+                                + ("; give 1 or more" if "count" in message else "")
+                                + " (see zapcouple --help)")
+
+
+@pytest.mark.parametrize("value", ["1", "3"])
+def test_workers_taken(value):
+    assert cli.parser().parse_args(["--workers", value, "steps"]).workers == int(value)
+
+
+def test_process_count_edge():
+    assert cli.process_count("1") == 1
+    with pytest.raises(argparse.ArgumentTypeError):
+        cli.process_count("0")
+
+
+def test_unknown_option_one_line(capsys):
+    assert cli.main(["bench", "--nokit"]) == 2
+    assert one_line(capsys).startswith("zapcouple: error: unrecognized arguments: --nokit")
+
+
+@pytest.mark.parametrize("value", ["none", "0"])
+def test_granted_cores_garbled(value, monkeypatch, capsys):
+    monkeypatch.setenv("OMP_NUM_THREADS", value)
+    assert cli.main(["steps"]) == 1
+    assert f"OMP_NUM_THREADS='{value}'" in one_line(capsys)
+
+
+# ---------------------------------------------------------------------------
+# Grid files through the command line
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("lengths", ["[300, 300]", "[300, 300.0]", "[100, 300, 100]"])
+def test_bench_repeated_length(lengths, tmp_path, tt_liberty, capsys):
+    status = cli.main(["--build", str(tmp_path / "build"), "bench", "--grid", str(grid(tmp_path, lengths)),
+                       "--liberty", str(tt_liberty)])
+    assert status == 1
+    assert "lengths_um states" in one_line(capsys)
+    assert not (tmp_path / "build").exists()
+
+
+# ---------------------------------------------------------------------------
+# Every input before the first simulation
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, message", [(None, "does not exist"),
+                                           ('cells = ["sg13g2_nand2_1"\n', "grid.toml"),
+                                           ("lengths_um = [300, 300]", "lengths_um states 300 twice")])
+@pytest.mark.parametrize("command", [["steps", "--configs", "tt"], ["cost"]])
+def test_bad_grid_before_table_runs(command, text, message, build, tmp_path, capsys, no_study):
+    path = tmp_path / "grid.toml"
+    if text is not None:
+        path.write_text(grid(tmp_path).read_text().replace("lengths_um = [300]", text)
+                        if text.startswith("lengths") else text)
+    status = cli.main(["--build", str(build), *command, "--grid", str(path)])
+    assert status == 1
+    assert message in one_line(capsys)
+
+
+@pytest.mark.parametrize("command", [["steps", "--configs", "tt", "--grid", CI_SAMPLE], ["cost", "--grid", CI_SAMPLE]])
+def test_missing_liberty_before_table_runs(command, tmp_path, capsys, no_study):
+    assert cli.main(["--build", str(tmp_path / "build"), *command]) == 1
+    line = one_line(capsys)
+    assert "zapcouple_tt.lib does not exist; run zapcouple characterise first" in line
+
+
+def plant_nan(lib, throughout=False):
+    """NaN in the last value of the first table (5 ns and 300 fF, which no bench case looks up),
+    or in every value of that table; returns the line of the first NaN."""
+    text = lib.read_text()
+    start = text.index("values (")
+    end = text.index(");", start)
+    if throughout:
+        first = text.index('"', start) + 1
+        table = re.sub(r'"[^"]*"', lambda row: '"' + ", ".join(["nan"] * (row.group().count(",") + 1)) + '"',
+                       text[start:end])
+        lib.write_text(text[:start] + table + text[end:])
+    else:
+        closing = text.rindex('"', start, end)
+        first = text.rindex(",", start, closing) + 1
+        lib.write_text(text[:first] + " nan" + text[closing:])
+    return text.count("\n", 0, first) + 1
+
+
+@pytest.mark.parametrize("throughout", [False, True], ids=["corner", "throughout"])
+@pytest.mark.parametrize("command", [["steps", "--configs", "tt", "--grid", CI_SAMPLE], ["cost", "--grid", CI_SAMPLE]])
+def test_nan_liberty_before_table_runs(command, throughout, build, capsys, no_study):
+    line = plant_nan(cli.library_path(build, "tt"), throughout)
+    assert cli.main(["--build", str(build), *command]) == 1
+    assert one_line(capsys).endswith(f":{line}: values holds 'nan', which is not a finite number")
+
+
+@pytest.mark.parametrize("throughout", [False, True], ids=["corner", "throughout"])
+@pytest.mark.parametrize("command", [["bench"], ["check"]])
+def test_nan_liberty_refused(command, throughout, build, tmp_path, capsys, request):
+    lib = cli.library_path(build, "tt")
+    line = plant_nan(lib, throughout)
+    status = cli.main(["--build", str(tmp_path / "out"), *command, "--grid", str(request.config.rootpath / CI_SAMPLE),
+                       "--liberty", str(lib)])
+    assert status == 1
+    assert one_line(capsys) == f"zapcouple: error: {lib}:{line}: values holds 'nan', which is not a finite number"
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("command", [["steps", "--configs", "tt"], ["cost"]])
+def test_outside_index_before_table_runs(command, build, capsys, no_study, request):
+    grid_path = request.config.rootpath / "tests" / "cases" / "just_past_index.toml"
+    assert cli.main(["--build", str(build), *command, "--grid", str(grid_path)]) == 1
+    line = one_line(capsys)
+    assert "outside the characterised indexes, so nothing was simulated" in line
+    assert "driver/Y: load 300.1 fF" in line
+
+
+def test_steps_unknown_cell(capsys, no_study):
+    assert cli.main(["steps", "--cell", "nokit_cell", "--configs", "tt"]) == 1
+    assert "nokit_cell is not a library cell" in one_line(capsys)
+
+
+def test_steps_repeated_configuration(capsys, no_study):
+    assert cli.main(["steps", "--configs", "tt", "ff", "tt"]) == 1
+    assert one_line(capsys) == "zapcouple: error: --configs names tt more than once"
+
+
+@pytest.mark.parametrize("command", [["steps", "--configs", "tt"], ["cost"], ["bench"]])
+def test_report_in_a_file_refused(command, tmp_path, capsys, no_study):
+    blocker = tmp_path / "notes"
+    blocker.write_text("a file, not a folder\n")
+    status = cli.main(["--build", str(tmp_path / "build"), *command, "--report", str(blocker / "report.md")])
+    assert status == 1
+    assert f"{tmp_path / 'notes'} is not a writable folder" in one_line(capsys)
+    assert not (tmp_path / "build").exists()
+
+
+def test_report_that_is_a_folder(tmp_path, capsys, no_study):
+    assert cli.main(["steps", "--configs", "tt", "--report", str(tmp_path)]) == 1
+    assert "is a folder" in one_line(capsys)
+
+
+# ---------------------------------------------------------------------------
+# Operating system errors
+# ---------------------------------------------------------------------------
+
+def test_permission_error_one_line(tmp_path, monkeypatch, capsys):
+    folder = tmp_path / "build" / "characterise" / "tt"
+
+    def refuse(self):
+        raise PermissionError(errno.EACCES, "Permission denied", str(folder / ".lock"))
+    monkeypatch.setattr(RunFolder, "__enter__", refuse)
+    assert cli.main(["--build", str(tmp_path / "build"), "characterise"]) == 1
+    assert one_line(capsys) == f"zapcouple: error: {folder / '.lock'}: permission denied"
+
+
+def test_build_under_a_file(tmp_path, capsys):
+    blocker = tmp_path / "build"
+    blocker.write_text("a file, not a folder\n")
+    assert cli.main(["--build", str(blocker / "inner"), "characterise"]) == 1
+    line = one_line(capsys)
+    assert line.startswith(f"zapcouple: error: {blocker / 'inner'}")
+    assert line.endswith("not a directory")
+
+
+def test_error_text_keeps_one_line():
+    assert cli.error_text(ValueError("first\nsecond")) == "first second"
+    assert cli.error_text(KeyError("SIGNOFF_DIR is not set")) == "SIGNOFF_DIR is not set"
+    assert cli.error_text(OSError(errno.EXDEV, "Invalid cross-device link", "a", None, "b")) == \
+        "a to b: invalid cross-device link"
+
+
+# ---------------------------------------------------------------------------
+# Interrupts
+# ---------------------------------------------------------------------------
+
+def test_interrupt_keeps_summary(tmp_path, tt_liberty, monkeypatch, capsys, request):
+    out = tmp_path / "out"
+    out.mkdir()
+    summary = out / "summary.csv"
+    summary.write_text("cell,length_um,fraction,slew_ps,edge,figure,value,unit\n")
+    before = (summary.read_bytes(), cli.file_state(summary))
+
+    def interrupt(*arguments, **options):
+        raise KeyboardInterrupt
+    monkeypatch.setattr(bench, "prepare_cases", interrupt)
+    status = cli.main(["bench", "--grid", str(request.config.rootpath / CI_SAMPLE), "--liberty", str(tt_liberty),
+                       "--out", str(out)])
+    assert status == 130
+    assert one_line(capsys) == f"zapcouple: interrupted; the summary {summary} is unchanged"
+    assert (summary.read_bytes(), cli.file_state(summary)) == before
+
+    # no lock is left behind
+    with RunFolder(out, request.config.rootpath / CI_SAMPLE):
+        pass
+
+
+def test_interrupt_before_any_result(monkeypatch, capsys, tmp_path):
+    def interrupt(*arguments, **options):
+        raise KeyboardInterrupt
+    monkeypatch.setattr(cli.characterise, "characterise", interrupt)
+    assert cli.main(["--build", str(tmp_path), "characterise"]) == 130
+    assert one_line(capsys) == "zapcouple: interrupted; no summary, Liberty or report was written"
+
+
+def test_interrupt_names_what_was_written(tmp_path):
+    arguments = argparse.Namespace(products=[])
+    kept, written, absent = tmp_path / "summary.csv", tmp_path / "report.md", tmp_path / "other.md"
+    kept.write_text("old\n")
+    written.write_text("old\n")
+    for label, path in (("summary", kept), ("report", written), ("second report", absent)):
+        cli.will_write(arguments, label, path)
+    (tmp_path / ".report.md.new").write_text("new\n")
+    (tmp_path / ".report.md.new").replace(written)
+    assert cli.kept_products(arguments) == (f"the summary {kept} is unchanged, "
+                                            f"the report {written} was written before the interrupt, "
+                                            f"the second report {absent} was not written")
