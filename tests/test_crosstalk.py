@@ -2,6 +2,7 @@
 # test_crosstalk.py : alignment sweeps, glitch runs and sessions
 # ---------------------------------------------------------------------------
 
+import io
 import math
 
 import pytest
@@ -358,6 +359,74 @@ def test_session_failed_measure(kit, tmp_path):
         session.run(["tran 1p 1n", "meas tran missed when v(out)=2 rise=1"], ["missed"])
     session.close()
     assert "missed" in session.log.read_text()
+
+
+class FakeProcess:
+    """Stands in for ngspice -p: takes the block sent and answers with a fixed transcript."""
+
+    def __init__(self, answer, ends=False):
+        self.stdin = io.StringIO()
+        self.answer = answer
+        self.ends = ends
+
+    @property
+    def stdout(self):
+        block = self.stdin.getvalue().splitlines()
+        lines = [line + "\n" for line in self.answer.splitlines()]
+        return iter(lines if self.ends else lines + [block[-1].split()[-1] + "\n"])
+
+
+def fake_session(tmp_path, answer, ends=False):
+    session = Session.__new__(Session)
+    session.name, session.deck_text = "fake", RC_DECK
+    session.deck, session.log = tmp_path / "fake.sp", tmp_path / "fake.log"
+    session.sent, session.transcript, session.blocks = [], [], 0
+    session.core_seconds = 0.0      # nothing to wait for on close
+    session.process = FakeProcess(answer, ends)
+    return session
+
+
+ABORTED_BLOCK = ("No. of Data Rows : 709\n"
+                 'doAnalyses: TRAN:  Timestep too small; time = 8.17782e-10, timestep = 2.44219e-24: '
+                 'trouble with node "vss#branch"\n\ntran simulation(s) aborted\n'
+                 "pin_3               =  3.600272e-11 targ=  2.737460e-10 trig=  2.377433e-10\n"
+                 "Error: measure  far_3  find(AT) : out of interval\n"
+                 " meas tran far_3 find v(victim_10) at=3272p failed!\n")
+
+
+def test_session_names_abort(tmp_path):
+    session = fake_session(tmp_path, ABORTED_BLOCK)
+    with pytest.raises(NgspiceError, match=r"the analysis aborted: doAnalyses: TRAN: Timestep too small; "
+                                           r".* \(deck .*fake\.sp, log .*fake\.log\)$"):
+        session.run(["tran 1p 3272p", "meas tran pin_3 when v(in)=0.6 rise=1"], ["pin_3", "far_3"])
+    assert "Timestep too small" in session.log.read_text()
+    assert "tran 1p 3272p" in session.deck.read_text()
+
+
+def test_session_names_abort_when_ended(tmp_path):
+    session = fake_session(tmp_path, ABORTED_BLOCK, ends=True)
+    with pytest.raises(NgspiceError, match="ended before block 1 was done, after the analysis aborted: doAnalyses"):
+        session.run(["tran 1p 3272p"], ["pin_3"])
+
+
+def test_session_clean_block(tmp_path):
+    session = fake_session(tmp_path, "pin_1               =  3.6e-11 targ=  2.7e-10 trig=  2.3e-10\n")
+    assert session.run(["tran 1p 1n"], ["pin_1"]) == {"pin_1": 3.6e-11}
+
+
+@pytest.mark.slow
+def test_aborted_transient_named(kit, tt_liberty, tmp_path):
+    # A 0.001 um wire aborts with 'Timestep too small' at the first point of its
+    # same-direction sweep, after the pin and path crossings have printed.
+    case = structure.Case(CELL, 0.001, 0.5, 40.0, "fall")
+    setup = bench.standalone_setup(kit, configs.configuration("tt"), tt_liberty, tmp_path)
+    results = bench.prepare_cases(setup, [case])
+    bench.simulate_cases(setup, results, workers=1, progress=False)
+    plan = bench.crosstalk_plan(setup, results[0])
+    with pytest.raises(NgspiceError, match=r"the analysis aborted: doAnalyses: TRAN: Timestep too small.*\(deck .*, log "
+                                           ) as caught:
+        crosstalk.run_case(plan, kit, bench.session_text(setup, case), tmp_path / "crosstalk", directions=("same",))
+    assert "simulation(s) aborted" in caught.value.log.read_text()
 
 
 @pytest.mark.slow

@@ -7,7 +7,8 @@ import os
 
 import pytest
 
-from zapcouple.runner import Deck, NgspiceError, check_deck, parse_measures, run_decks, worker_count
+from zapcouple.runner import (Deck, NgspiceError, abort_reason, check_deck, parse_measures, run_deck, run_decks,
+                              worker_count)
 
 RC_OHM           = 1e3
 RC_FARAD         = 1e-9
@@ -114,6 +115,65 @@ def test_parse_printed_twice():
     log = GOOD_LOG + "tpd                 =  7.0e-07\n"
     with pytest.raises(NgspiceError, match="twice"):
         parse_measures(log, ["tpd", "tslew"])
+
+
+# ---------------------------------------------------------------------------
+# Aborted analyses
+# ---------------------------------------------------------------------------
+
+# The end of a crosstalk session log of ngspice 45 on a 0.001 um case, with the
+# progress lines that end in carriage returns; the measures before the abort print.
+ABORT_REASON = ('doAnalyses: TRAN:  Timestep too small; time = 8.17782e-10, timestep = 2.44219e-24: '
+                'trouble with node "vss#branch"')
+ABORTED_LOG = (" Reference value :  7.83927e-10\r Reference value :  8.17772e-10\r"
+               "No. of Data Rows : 709\n" + ABORT_REASON + "\n\n\ntran simulation(s) aborted\n"
+               "pin_3               =  3.600272e-11 targ=  2.737460e-10 trig=  2.377433e-10\n"
+               "Error: measure  far_3  find(AT) : out of interval\n"
+               " meas tran far_3 find v(victim_10) at=3272p failed!\n")
+
+
+def test_abort_named_over_failed_measure():
+    with pytest.raises(NgspiceError) as caught:
+        parse_measures(ABORTED_LOG, ["pin_3", "far_3"], "deck.sp", "deck.log")
+    reason = " ".join(ABORT_REASON.split())
+    assert str(caught.value) == f"the analysis aborted: {reason} (deck deck.sp, log deck.log)"
+
+
+def test_abort_named_when_every_measure_printed():
+    # the crossings came before the abort, so only the log tells that the run is cut short
+    with pytest.raises(NgspiceError, match="aborted: doAnalyses: TRAN: Timestep too small"):
+        parse_measures(ABORTED_LOG, ["pin_3"])
+
+
+def test_abort_reason_mid_line():
+    log = " Reference value :  8.17623e-10\r Reference value :  8.17781e-10" + ABORT_REASON + "\n"
+    assert abort_reason(log) == " ".join(ABORT_REASON.split())
+
+
+@pytest.mark.parametrize("line", ["tran simulation(s) aborted", "simulation aborted",
+                                  "Error: timestep too small"])
+def test_abort_line_alone(line):
+    assert abort_reason(GOOD_LOG + line + "\n") == line
+    with pytest.raises(NgspiceError, match="the analysis aborted"):
+        parse_measures(GOOD_LOG + line + "\n", ["tpd"])
+
+
+def test_no_abort_in_good_log():
+    assert abort_reason(GOOD_LOG) is None
+
+
+def test_run_deck_names_abort_over_exit_status(kit, tmp_path, monkeypatch):
+    # a stand-in ngspice on PATH that prints the aborted log and exits 1, as ngspice -b does
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "aborted.log").write_text(ABORTED_LOG)
+    script = tools / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat '{tools / 'aborted.log'}'\nexit 1\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    deck = Deck("aborted", tran_deck("tran 1n 10n").text, ["pin_3"])
+    with pytest.raises(NgspiceError, match=r"aborted: doAnalyses: TRAN: Timestep too small.*log .*aborted\.log"):
+        run_deck(deck, tmp_path / "work", kit)
 
 
 # ---------------------------------------------------------------------------

@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import measures, structure
-from .runner import KIT_ENV, NgspiceError, parse_measures, place_spiceinit, worker_folder
+from .runner import KIT_ENV, NgspiceError, abort_reason, parse_measures, place_spiceinit, worker_folder
 
 # ---------------------------------------------------------------------------
 # Sweep settings
@@ -419,7 +419,9 @@ class Session:
             received.append(line)
         else:
             self.transcript += received
-            self.fail(f"ngspice ended before block {self.blocks} was done")
+            reason = abort_reason("".join(received))
+            self.fail(f"ngspice ended before block {self.blocks} was done"
+                      + (f", after the analysis aborted: {reason}" if reason else ""))
         self.transcript += received
         try:
             return parse_measures("".join(received), names, self.deck, self.log)

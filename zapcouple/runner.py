@@ -20,6 +20,14 @@ FAILED_MEASURE = re.compile(r"^\s*(?:Error: measure\s+(\S+)|meas\S*\s+\S+\s+(\S+
 ANALYSIS = re.compile(r"^\s*(tran|ac|dc|op|noise)\b", re.IGNORECASE | re.MULTILINE)
 THREADS = re.compile(r"^\s*set\s+num_threads\s*=\s*1\s*$", re.MULTILINE)
 
+# What ngspice 45 prints when an analysis gives up, for example
+#   doAnalyses: TRAN:  Timestep too small; time = 8.17782e-10, timestep = 2.44219e-24: trouble with node "vss#branch"
+#   tran simulation(s) aborted
+# The last progress line before it has no line end, so the reason can start mid-line.
+ABORTS = (re.compile(r"doAnalyses:.*"),
+          re.compile(r".*timestep too small.*", re.IGNORECASE),
+          re.compile(r".*\bsimulation(?:\(s\))? aborted.*", re.IGNORECASE))
+
 
 class ToolError(Exception):
     pass
@@ -128,13 +136,33 @@ def run_deck(deck, work_dir, kit):
     wall = time.monotonic() - start
 
     text = log_path.read_text(errors="replace")
+    check_abort(text, deck_path, log_path)
     if process.returncode != 0:
         raise NgspiceError(f"ngspice exited with {process.returncode}", deck_path, log_path)
     measures = parse_measures(text, deck.measures, deck_path, log_path)
     return DeckResult(deck.name, measures, deck_path, log_path, wall, usage.ru_utime, usage.ru_stime)
 
 
+def abort_reason(text):
+    """The line in which ngspice gave up an analysis, or None."""
+    for pattern in ABORTS:
+        for line in text.replace("\r", "\n").splitlines():
+            match = pattern.search(line)
+            if match:
+                return " ".join(match.group().split())
+    return None
+
+
+def check_abort(text, deck_path=None, log_path=None):
+    # An aborted analysis keeps the points before the abort, so measures of an early
+    # crossing still print; the abort is named rather than any measure that it broke.
+    reason = abort_reason(text)
+    if reason:
+        raise NgspiceError(f"the analysis aborted: {reason}", deck_path, log_path)
+
+
 def parse_measures(text, expected, deck_path=None, log_path=None):
+    check_abort(text, deck_path, log_path)
     found = {}
     wanted = {name.lower() for name in expected}
     for line in text.splitlines():
