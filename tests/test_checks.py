@@ -604,3 +604,83 @@ def test_path_deck_end_load(rewritten):
     lines = rewritten.splitlines()
     assert "cendload vout 0 10f" in lines
     assert lines.index("cendload vout 0 10f") < lines.index(".control")
+
+
+# ---------------------------------------------------------------------------
+# write_path_spice deck settling
+# ---------------------------------------------------------------------------
+
+VDD        = 1.2
+BENCH      = {"quiet_delay": 244.0, "quiet_slew": 300.0}
+PIN        = "receiver_A"
+
+
+def deck_measures(far=0.0, out=VDD, delay=244.5e-12, slew=299.5e-12):
+    # the rise case: the receiver pin falls to 0 V and the output rises to the supply
+    return {"quiet_delay": delay, "quiet_slew": slew, "settle_far": far, "settle_out": out}
+
+
+@pytest.mark.parametrize("far, out, passed", [
+    (0.0, VDD, True),
+    (0.0119, VDD - 0.0119, True),
+    (0.0121, VDD, False),
+    (-0.0121, VDD, False),
+    (0.0, VDD - 0.0121, False),
+    (0.0, VDD + 0.0121, False),
+])
+def test_path_spice_settle_limit(far, out, passed):
+    outcomes = checks.path_spice_verdicts(CASE, deck_measures(far, out), BENCH, VDD, PIN)
+    assert [outcome.name for outcome in outcomes] == ["path_spice_quiet_delay", "path_spice_quiet_slew"]
+    assert [outcome.passed for outcome in outcomes] == [passed, passed]
+    if not passed:
+        node = PIN if abs(far) > 0.012 else "vout"
+        assert all(f"window of the write_path_spice deck is too short: {node} is at" in outcome.detail
+                   for outcome in outcomes)
+
+
+def test_path_spice_settle_fault_wins_over_agreement():
+    # figures that agree do not pass a deck whose far end has not settled
+    outcomes = checks.path_spice_verdicts(CASE, deck_measures(far=0.3), BENCH, VDD, PIN)
+    assert not any(outcome.passed for outcome in outcomes)
+
+
+def test_path_spice_fall_case_rails():
+    fall = dataclasses.replace(CASE, edge="fall")
+    settled = deck_measures(far=VDD, out=0.0)
+    assert all(outcome.passed for outcome in checks.path_spice_verdicts(fall, settled, BENCH, VDD, PIN))
+    assert not any(outcome.passed for outcome in checks.path_spice_verdicts(fall, deck_measures(), BENCH, VDD, PIN))
+
+
+@pytest.mark.parametrize("delay, passed", [(248.8e-12, True), (249.0e-12, False),
+                                           (239.3e-12, True), (239.0e-12, False)])
+def test_path_spice_delay_limit(delay, passed):
+    # 2 % of the deck's own figure, about 4.8 ps here, so the 1 ps floor does not apply
+    outcome = checks.path_spice_verdicts(CASE, deck_measures(delay=delay), BENCH, VDD, PIN)[0]
+    assert outcome.passed is passed
+
+
+@pytest.mark.parametrize("name", ["settle_far", "settle_out"])
+def test_path_spice_settle_missing(name):
+    measured = deck_measures()
+    del measured[name]
+    with pytest.raises(KeyError, match=name):
+        checks.path_spice_verdicts(CASE, measured, BENCH, VDD, PIN)
+
+
+def test_path_spice_measures_in_deck(kit, tt_liberty, tmp_path, monkeypatch):
+    # the deck that would run carries both settle measures at the window end
+    setup = bench.standalone_setup(kit, configs.configuration("tt"), tt_liberty, tmp_path)
+    decks = []
+
+    def capture(found, *arguments, **options):
+        decks.extend(found)
+        raise CheckError("stopped before ngspice")
+    monkeypatch.setattr(checks, "run_decks", capture)
+    monkeypatch.setattr(checks, "run_sta", lambda script, folder: (folder / "path.sp").write_text(WRITTEN))
+    with pytest.raises(CheckError, match="stopped before ngspice"):
+        checks.path_spice(setup, CASE, BENCH, 3166.67, 5.0)
+    assert decks[0].measures == ["quiet_delay", "quiet_slew", "settle_far", "settle_out"]
+    control = decks[0].text.split(".control\n", 1)[1]
+    assert "tran 5p 3166.67p\n" in control
+    assert "meas tran settle_far find v(receiver_A) at=3166.67p\n" in control
+    assert "meas tran settle_out find v(vout) at=3166.67p\n" in control

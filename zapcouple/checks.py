@@ -20,6 +20,7 @@ TEMPLATES = measures.templates("sta")
 
 PATH_SPICE_PCT = 2.0
 PATH_SPICE_PS = 1.0
+PATH_SPICE_MEASURES = ("quiet_delay", "quiet_slew", "settle_far", "settle_out")
 SPEF_TOTAL_PCT = 0.1
 
 
@@ -386,16 +387,28 @@ def path_spice(setup, case, bench_figures, stop_ps, step_ps):
     lines = [
         measures.delay("quiet_delay", "vin", case.edge, pin, case.pin_edge, thresholds, vdd),
         measures.slew("quiet_slew", pin, case.pin_edge, thresholds, vdd),
+        f"settle_far find v({pin}) at={stop_ps:.6g}p",
+        f"settle_out find v(vout) at={stop_ps:.6g}p",
     ]
     deck = Deck(f"path_spice_{case.name}",
                 path_spice_deck(text, lines, step_ps, stop_ps,
                                 structure.RECEIVER_LOAD_FF),
-                ["quiet_delay", "quiet_slew"])
+                list(PATH_SPICE_MEASURES))
     result = run_decks([deck], folder / "run", setup.kit, workers=1, progress=False)[deck.name]
+    return path_spice_verdicts(case, result.measures, bench_figures, vdd, pin)
 
+
+def path_spice_verdicts(case, measured, bench_figures, vdd, pin):
+    """Quiet figures of the write_path_spice deck against the bench's, once the deck has settled
+    within the bench's limit."""
+    faults = structure.settle_faults(case, measured, vdd, far=pin)
     outcomes = []
     for name in ("quiet_delay", "quiet_slew"):
-        value = result.measures[name] * 1e12
+        if faults:
+            outcomes.append(Outcome(f"path_spice_{name}", False,
+                                    "the window of the write_path_spice deck is too short: " + "; ".join(faults)))
+            continue
+        value = measured[name] * 1e12
         reference = bench_figures[name]
         passed = within(reference, value, PATH_SPICE_PCT, PATH_SPICE_PS)
         outcomes.append(Outcome(f"path_spice_{name}", passed,

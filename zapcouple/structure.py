@@ -463,11 +463,14 @@ def run_measures(run, measures):
     return values
 
 
-def settle_faults(case, values, vdd):
-    """Far end and output must sit within the settle limit of their final rail at the window's end."""
+def settle_faults(case, values, vdd, far=None):
+    """Far end and output must sit within the settle limit of their final rail at the window's end.
+
+    far names the far-end node in the messages, for a deck that is not the bench's own.
+    """
     faults = []
     limit = settle_limit_v(vdd)
-    for name, node, edge in (("settle_far", node_name("victim", SEGMENTS), case.pin_edge),
+    for name, node, edge in (("settle_far", far or node_name("victim", SEGMENTS), case.pin_edge),
                              ("settle_out", "vout", case.output_edge)):
         if name not in values:
             raise KeyError(f"{case.name}: {name} was not measured")
