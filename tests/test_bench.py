@@ -18,6 +18,7 @@ from zapcouple.bench import (
     prepare_cases,
     relative_error_pct,
     signoff_setup,
+    table,
     simulate_cases,
     standalone_setup,
     crosstalk_unit,
@@ -149,6 +150,31 @@ def test_summary_rows(tmp_path):
     assert values["sta_quiet_path"] == (95.0, "ps")
     assert values["quiet_path_error"] == (-5.0, "%")
     assert values["outside_index"] == (0.0, "lookups")
+
+
+def test_summary_outside_case_without_sta_values(tmp_path):
+    # nothing simulated; the outside case's STA figures are extrapolated and are left out
+    inside = CaseResult(Case(CELL, 1828.0, 0.5, 40.0, "rise"), {},
+                        {"quiet_delay": 1520.0, "quiet_slew": 2990.0, "quiet_path": 1900.0})
+    outside = CaseResult(Case(CELL, 1829.0, 0.5, 40.0, "rise"), {},
+                         {"quiet_delay": 1521.0, "quiet_slew": 2991.0, "quiet_path": 1901.0},
+                         ["driver/Y: load 300.1 fF is outside the load index of sg13g2_nand2_1, 0.5 to 300 fF"])
+    for order in (1, -1):
+        path = write_summary([inside, outside][::order], tmp_path / "summary.csv")
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))[1:]
+        by_length = {length: [(row[5], row[6]) for row in rows if row[1] == length] for length in ("1828", "1829")}
+        assert by_length["1829"] == [("outside_index", "1")]
+        assert by_length["1828"] == [("sta_quiet_delay", "1520.0000"), ("sta_quiet_slew", "2990.0000"),
+                                     ("sta_quiet_path", "1900.0000"), ("outside_index", "0")]
+
+
+def test_table_outside_case_without_sta_path():
+    outside = CaseResult(Case(CELL, 1829.0, 0.5, 40.0, "rise"), {}, {"quiet_path": 1901.0},
+                         ["driver/Y: load 300.1 fF is outside"])
+    text = table([outside])
+    assert "1901" not in text
+    assert "outside the characterised indexes: driver/Y: load 300.1 fF is outside" in text
 
 
 def test_summary_missing_figure(tmp_path):
@@ -358,7 +384,7 @@ def test_outside_index_fails_before_simulation(grid, length, load, tt_liberty, t
     rows = summary_rows(tmp_path / "bench" / "tt" / grid / "summary.csv")
     marks = [row for row in rows if row[5] == "outside_index"]
     assert len(marks) == 1 and marks[0][1] == length and int(marks[0][6]) >= 1
-    assert not [row for row in rows if row[5] in FIGURES]
+    assert [row[5] for row in rows] == ["outside_index"]
 
 
 # ---------------------------------------------------------------------------

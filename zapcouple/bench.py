@@ -517,7 +517,10 @@ def worst_path_error(results):
 
 
 def write_summary(results, path):
-    """One row a case and figure; an unsimulated case carries its STA figures and index count."""
+    """One row a case and figure; an unsimulated case carries its STA figures and index count.
+
+    STA figures of a case outside the indexes are extrapolated, so its index count stands alone.
+    """
     buffer = io.StringIO()
     writer = csv.writer(buffer, lineterminator="\n")
     writer.writerow(["cell", "length_um", "fraction", "slew_ps", "edge", "figure", "value", "unit"])
@@ -527,8 +530,9 @@ def write_summary(results, path):
         if result.spice:
             for name in FIGURES:
                 writer.writerow(key + [name, f"{result.spice[name]:.4f}", "ps"])
-        for name in FIGURES:
-            writer.writerow(key + [f"sta_{name}", f"{result.sta[name]:.4f}", "ps"])
+        if not result.index_faults:
+            for name in FIGURES:
+                writer.writerow(key + [f"sta_{name}", f"{result.sta[name]:.4f}", "ps"])
         if result.spice:
             writer.writerow(key + ["quiet_path_error", f"{result.path_error_pct:.4f}", "%"])
         writer.writerow(key + ["outside_index", str(len(result.index_faults)), "lookups"])
@@ -562,8 +566,8 @@ def table(results):
                          f"{result.spice['quiet_slew']:8.1f} {result.spice['quiet_path']:8.1f} "
                          f"{result.sta['quiet_path']:9.1f} {result.path_error_pct:7.2f}%")
         else:
-            lines.append(f"{result.case.name:<44} {'-':>8} {'-':>8} {'-':>8} "
-                         f"{result.sta['quiet_path']:9.1f} {'-':>8}")
+            sta_path = "-" if result.index_faults else f"{result.sta['quiet_path']:.1f}"
+            lines.append(f"{result.case.name:<44} {'-':>8} {'-':>8} {'-':>8} {sta_path:>9} {'-':>8}")
         for fault in result.index_faults:
             lines.append(f"    outside the characterised indexes: {fault}")
     return "\n".join(lines)
