@@ -20,7 +20,6 @@ from zapcouple.annotate import (
     quiet_interconnect,
     quiet_points,
     quiet_victim_paths,
-    read_report,
     receiver_delay_check,
     sdf_readback,
     sdf_text,
@@ -181,94 +180,6 @@ def test_slew_text_refuses(same, opposite):
 
 
 # ---------------------------------------------------------------------------
-# Path reports
-# ---------------------------------------------------------------------------
-
-REPORT = """\
-Startpoint: vin (input port)
-Endpoint: vout (output port)
-Path Group: unconstrained
-Path Type: {kind}
-
-        Cap        Slew       Delay        Time   Description
----------------------------------------------------------------------------------------
-                           0.000000    0.000000 ^ input external delay
-   0.003749    0.040000    0.000000    0.000000 ^ vin (in)
-               0.040000    0.000000    0.000000 ^ driver/A (sg13g2_nand2_1)
-   0.052352    0.298991    0.246217    0.246217 v driver/Y (sg13g2_nand2_1)
-               0.299055    0.003697    0.249914 v receiver/A (sg13g2_nand2_1)
-   0.010000    0.102858    0.134890    0.384805 ^ receiver/Y (sg13g2_nand2_1)
-               0.102858    0.000000    0.384805 ^ vout (out)
-                                       {arrival}   data arrival time
----------------------------------------------------------------------------------------
-(Path is unconstrained)
-
-
-"""
-
-
-def write_report(tmp_path, kinds=("min", "max"), arrival="0.384805", extra=""):
-    path = tmp_path / "annotated_rise.rpt"
-    path.write_text("".join(REPORT.format(kind=kind, arrival=arrival) for kind in kinds) + extra)
-    return path
-
-
-def test_read_report(tmp_path):
-    paths = read_report(write_report(tmp_path), NS, PF)
-    assert set(paths) == {"min", "max"}
-    found = paths["max"]
-    assert [entry.pin for entry in found.points] == \
-        ["vin", "driver/A", "driver/Y", "receiver/A", "receiver/Y", "vout"]
-    pin = point(found.points, "receiver/A")
-    assert pin.arrival_ps == pytest.approx(249.914)
-    assert pin.slew_ps == pytest.approx(299.055)
-    assert pin.capacitance_ff is None
-    assert pin.cell == CELL
-    assert point(found.points, "driver/Y").capacitance_ff == pytest.approx(52.352)
-    assert point(found.points, "vout").cell == "structure"
-    assert found.edge("receiver/A") == "fall" and found.edge("vout") == "rise"
-    assert found.arrival_ps == pytest.approx(384.805)
-
-
-def test_read_report_missing(tmp_path):
-    with pytest.raises(StaError, match="no report"):
-        read_report(tmp_path / "annotated_rise.rpt", NS, PF)
-
-
-@pytest.mark.parametrize("kinds, message", [(("min",), "no max path"), (("max",), "no min path"),
-                                            (("min", "max", "max"), "two max paths"), ((), "no min path")])
-def test_read_report_path_count(tmp_path, kinds, message):
-    with pytest.raises(StaError, match=message):
-        read_report(write_report(tmp_path, kinds), NS, PF)
-
-
-def test_read_report_arrival_disagrees(tmp_path):
-    with pytest.raises(StaError, match="data arrival time"):
-        read_report(write_report(tmp_path, arrival="0.384905"), NS, PF)
-
-
-@pytest.mark.parametrize("old, new", [
-    ("0.299055    0.003697", "0.299055    0.0036x7"),
-    ("               0.299055    0.003697    0.249914 v receiver/A (sg13g2_nand2_1)",
-     "                           0.003697    0.249914 v receiver/A (sg13g2_nand2_1)"),
-    ("Cap        Slew", "Slew        Cap"),
-    ("(Path is unconstrained)", "(Path is unconstrained) slack 0.1"),
-])
-def test_read_report_garbled(tmp_path, old, new):
-    path = write_report(tmp_path)
-    path.write_text(path.read_text().replace(old, new))
-    with pytest.raises(StaError, match="unparsed line|no slew"):
-        read_report(path, NS, PF)
-
-
-def test_read_report_line_before_path(tmp_path):
-    path = write_report(tmp_path)
-    path.write_text("Warning: nokit\n" + path.read_text())
-    with pytest.raises(StaError, match="before the first path"):
-        read_report(path, NS, PF)
-
-
-# ---------------------------------------------------------------------------
 # Quiet interconnect
 # ---------------------------------------------------------------------------
 
@@ -388,16 +299,14 @@ def hand_sdf(path, rise, fall, scale=1.0):
 
 
 @pytest.mark.slow
-def test_quiet_victim_agrees_with_json(views, tt_liberty, quiet):
-    coarse = quiet_paths(views, tt_liberty, views / "structure.v", views / "structure.spef", views / "structure.sdc")
+def test_quiet_victim_agrees_with_quiet_paths(views, tt_liberty, quiet):
+    # one text reader at six decimals, so the bench's quiet paths and the max victim paths agree exactly
+    bench_paths = quiet_paths(views, tt_liberty, views / "structure.v", views / "structure.spef",
+                              views / "structure.sdc")
     for edge in ("rise", "fall"):
-        for kind in ("min", "max"):
-            fine = quiet[edge][kind].points
-            assert [entry.pin for entry in fine] == [entry.pin for entry in coarse[("vin", edge)]]
-            # JSON holds four significant digits, 0.05 ps below 1 ns
-            for mine, theirs in zip(fine, coarse[("vin", edge)]):
-                assert mine.arrival_ps == pytest.approx(theirs.arrival_ps, abs=0.05)
-                assert mine.slew_ps == pytest.approx(theirs.slew_ps, abs=0.05)
+        assert quiet[edge]["max"].points == bench_paths[("vin", edge)]
+        fine = quiet[edge]["min"].points
+        assert [entry.pin for entry in fine] == [entry.pin for entry in bench_paths[("vin", edge)]]
 
 
 @pytest.mark.slow

@@ -2,12 +2,13 @@
 # test_sta.py : OpenSTA runs, path reports and index checks
 # ---------------------------------------------------------------------------
 
-import json
+import csv
+from pathlib import Path
 
 import pytest
 
-from zapcouple import structure
-from zapcouple.sta import PathPoint, StaError, check_indexes, point, quiet_paths, read_path, run_sta
+from zapcouple import bench, configs, structure
+from zapcouple.sta import PathPoint, StaError, check_indexes, point, quiet_paths, read_report, run_sta
 
 CELL = "sg13g2_nand2_1"
 CI_SAMPLE = "tests/cases/ci_sample.toml"
@@ -15,89 +16,145 @@ CI_SAMPLE = "tests/cases/ci_sample.toml"
 # slew low, slew high, load low, load high (ps, fF)
 RANGES = {CELL: (12.0, 4800.0, 0.7, 260.0)}
 
-DRIVER_Y = {"instance": "driver", "cell": CELL, "pin": "driver/Y", "net": "victim",
-            "arrival": 2.462e-10, "capacitance": 5.235e-14, "slew": 2.99e-10}
-RECEIVER_A = {"instance": "receiver", "cell": CELL, "pin": "receiver/A", "net": "victim",
-              "arrival": 2.499e-10, "slew": 2.99e-10}
+# ns per Liberty time unit and pF per capacitance unit, in ps and fF
+NS, PF = 1000.0, 1000.0
+
+# quiet.tcl's report of the CI rise case (vin rise, max path) with the tt Liberty of
+# zapcouple characterise, as OpenSTA wrote it through sta.quiet_paths
+QUIET_REPORT = Path(__file__).parent / "cases" / "quiet_vin_rise_L300.rpt"
 
 
 # ---------------------------------------------------------------------------
 # Path reports
 # ---------------------------------------------------------------------------
 
-def report(tmp_path, checks):
-    path = tmp_path / "vin_rise.json"
-    path.write_text(json.dumps({"checks": checks}))
+REPORT = """\
+Startpoint: vin (input port)
+Endpoint: vout (output port)
+Path Group: unconstrained
+Path Type: {kind}
+
+        Cap        Slew       Delay        Time   Description
+---------------------------------------------------------------------------------------
+                           0.000000    0.000000 ^ input external delay
+   0.003749    0.040000    0.000000    0.000000 ^ vin (in)
+               0.040000    0.000000    0.000000 ^ driver/A (sg13g2_nand2_1)
+   0.052352    0.298991    0.246217    0.246217 v driver/Y (sg13g2_nand2_1)
+               0.299055    0.003697    0.249914 v receiver/A (sg13g2_nand2_1)
+   0.010000    0.102858    0.134890    0.384805 ^ receiver/Y (sg13g2_nand2_1)
+               0.102858    0.000000    0.384805 ^ vout (out)
+                                       {arrival}   data arrival time
+---------------------------------------------------------------------------------------
+(Path is unconstrained)
+
+
+"""
+
+
+def write_report(tmp_path, kinds=("min", "max"), arrival="0.384805", extra=""):
+    path = tmp_path / "annotated_rise.rpt"
+    path.write_text("".join(REPORT.format(kind=kind, arrival=arrival) for kind in kinds) + extra)
     return path
 
 
-def one_path(*points):
-    return [{"type": "unconstrained", "source_path": list(points)}]
+def test_read_report(tmp_path):
+    paths = read_report(write_report(tmp_path), NS, PF)
+    assert set(paths) == {"min", "max"}
+    found = paths["max"]
+    assert [entry.pin for entry in found.points] == \
+        ["vin", "driver/A", "driver/Y", "receiver/A", "receiver/Y", "vout"]
+    pin = point(found.points, "receiver/A")
+    assert pin.arrival_ps == pytest.approx(249.914)
+    assert pin.slew_ps == pytest.approx(299.055)
+    assert pin.capacitance_ff is None
+    assert pin.cell == CELL
+    assert point(found.points, "driver/Y").capacitance_ff == pytest.approx(52.352)
+    assert point(found.points, "vout").cell == "structure"
+    assert found.edge("receiver/A") == "fall" and found.edge("vout") == "rise"
+    assert found.arrival_ps == pytest.approx(384.805)
 
 
-def test_read_path(tmp_path):
-    points = read_path(report(tmp_path, one_path(DRIVER_Y, RECEIVER_A)))
-    assert [entry.pin for entry in points] == ["driver/Y", "receiver/A"]
-    assert points[0].arrival_ps == pytest.approx(246.2)
-    assert points[0].slew_ps == pytest.approx(299.0)
-    assert points[0].capacitance_ff == pytest.approx(52.35)
-    assert points[1].capacitance_ff is None
-    assert point(points, "receiver/A").arrival_ps == pytest.approx(249.9)
-
-
-def test_point_not_on_path(tmp_path):
-    points = read_path(report(tmp_path, one_path(DRIVER_Y)))
-    with pytest.raises(StaError, match="receiver/A"):
-        point(points, "receiver/A")
-
-
-def test_read_path_missing(tmp_path):
+def test_read_report_missing(tmp_path):
     with pytest.raises(StaError, match="no report"):
-        read_path(tmp_path / "vin_rise.json")
+        read_report(tmp_path / "annotated_rise.rpt", NS, PF)
 
 
-@pytest.mark.parametrize("text", ['{"checks": [', "", "report_checks", '{"paths": []}', "[1, 2]"])
-def test_read_path_garbled(tmp_path, text):
-    path = tmp_path / "vin_rise.json"
-    path.write_text(text)
-    with pytest.raises(StaError, match="not a path report"):
-        read_path(path)
+@pytest.mark.parametrize("kinds, message", [(("min",), "no max path"), (("max",), "no min path"),
+                                            (("min", "max", "max"), "two max paths"), ((), "no min path")])
+def test_read_report_path_count(tmp_path, kinds, message):
+    with pytest.raises(StaError, match=message):
+        read_report(write_report(tmp_path, kinds), NS, PF)
 
 
-@pytest.mark.parametrize("count", [0, 2])
-def test_read_path_count(tmp_path, count):
-    checks = one_path(DRIVER_Y, RECEIVER_A) * count
-    with pytest.raises(StaError, match=f"{count} paths"):
-        read_path(report(tmp_path, checks))
+@pytest.mark.parametrize("kinds, message", [(("min",), "a min path where only max was asked for"),
+                                            ((), "no max path"), (("max", "max"), "two max paths")])
+def test_read_report_max_only(tmp_path, kinds, message):
+    with pytest.raises(StaError, match=message):
+        read_report(write_report(tmp_path, kinds), NS, PF, ("max",))
 
 
-@pytest.mark.parametrize("key", ["slew", "arrival", "pin"])
-def test_read_path_point_missing_field(tmp_path, key):
-    broken = {name: value for name, value in RECEIVER_A.items() if name != key}
-    with pytest.raises(StaError, match="unreadable path point"):
-        read_path(report(tmp_path, one_path(DRIVER_Y, broken)))
+def test_read_report_arrival_disagrees(tmp_path):
+    with pytest.raises(StaError, match="data arrival time"):
+        read_report(write_report(tmp_path, arrival="0.384905"), NS, PF)
 
 
-@pytest.mark.parametrize("key, value", [("slew", "fast"), ("arrival", None), ("capacitance", "1fF")])
-def test_read_path_point_garbled_field(tmp_path, key, value):
-    with pytest.raises(StaError, match="unreadable path point"):
-        read_path(report(tmp_path, one_path({**DRIVER_Y, key: value}, RECEIVER_A)))
+@pytest.mark.parametrize("old, new", [
+    ("0.299055    0.003697", "0.299055    0.0036x7"),
+    ("               0.299055    0.003697    0.249914 v receiver/A (sg13g2_nand2_1)",
+     "                           0.003697    0.249914 v receiver/A (sg13g2_nand2_1)"),
+    ("Cap        Slew", "Slew        Cap"),
+    ("(Path is unconstrained)", "(Path is unconstrained) slack 0.1"),
+    ("0.299055    0.003697", "nan    0.003697"),
+    ("0.299055    0.003697", "inf    0.003697"),
+])
+def test_read_report_garbled(tmp_path, old, new):
+    path = write_report(tmp_path)
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(StaError, match="unparsed line|no slew"):
+        read_report(path, NS, PF)
 
 
-def test_read_path_checks_not_a_list(tmp_path):
-    with pytest.raises(StaError, match="not a path report"):
-        read_path(report(tmp_path, None))
+def test_read_report_line_before_path(tmp_path):
+    path = write_report(tmp_path)
+    path.write_text("Warning: nokit\n" + path.read_text())
+    with pytest.raises(StaError, match="before the first path"):
+        read_report(path, NS, PF)
 
 
-@pytest.mark.parametrize("key, value", [("arrival", "nan"), ("slew", "inf"), ("capacitance", "nan")])
-def test_read_path_point_not_finite(tmp_path, key, value):
-    with pytest.raises(StaError, match="not finite"):
-        read_path(report(tmp_path, one_path({**DRIVER_Y, key: value}, RECEIVER_A)))
+def test_read_report_no_path(tmp_path):
+    # what OpenSTA writes when a table holds NaN throughout
+    path = tmp_path / "vin_rise.rpt"
+    path.write_text("No paths found.\n")
+    with pytest.raises(StaError, match="vin_rise.rpt:1: OpenSTA found no path"):
+        read_report(path, NS, PF, ("max",))
 
 
-def test_read_path_no_points(tmp_path):
-    with pytest.raises(StaError, match="no points"):
-        read_path(report(tmp_path, one_path()))
+# ---------------------------------------------------------------------------
+# Quiet figures from OpenSTA's own report
+# ---------------------------------------------------------------------------
+
+def test_quiet_report_six_decimals():
+    points = read_report(QUIET_REPORT, NS, PF, ("max",))["max"].points
+    pin, output = point(points, "receiver/A"), point(points, "vout")
+    # the JSON report of the same run gave 249.9, 299.1 and 384.8 ps
+    assert pin.arrival_ps == pytest.approx(249.914, abs=1e-9)
+    assert pin.slew_ps == pytest.approx(299.055, abs=1e-9)
+    assert output.arrival_ps == pytest.approx(384.805, abs=1e-9)
+    assert point(points, "driver/Y").capacitance_ff == pytest.approx(52.352, abs=1e-9)
+
+
+def test_quiet_figures_in_summary(kit, tmp_path, monkeypatch):
+    points = read_report(QUIET_REPORT, NS, PF, ("max",))["max"].points
+    monkeypatch.setattr(bench, "quiet_paths", lambda *arguments: {
+        (port, edge): points for port in ("vin", "ain") for edge in ("rise", "fall")})
+    setup = bench.standalone_setup(kit, configs.configuration("tt"), tmp_path / "nokit.lib", tmp_path)
+    case = structure.Case(CELL, 300.0, 0.5, 40.0, "rise")
+    results = bench.prepare_cases(setup, [case], ranges={CELL: (10.0, 5000.0, 0.5, 300.0)})
+    with open(bench.write_summary(results, tmp_path / "summary.csv"), newline="") as handle:
+        rows = {row[5]: row[6] for row in csv.reader(handle)}
+    assert rows["sta_quiet_delay"] == "249.9140"
+    assert rows["sta_quiet_slew"] == "299.0550"
+    assert rows["sta_quiet_path"] == "384.8050"
 
 
 # ---------------------------------------------------------------------------
@@ -202,7 +259,7 @@ def test_quiet_paths(kit, tt_liberty, tmp_path, request):
     # four reports
     assert set(paths) == {(port, edge) for port in ("vin", "ain") for edge in ("rise", "fall")}
     for port, edge in paths:
-        assert (tmp_path / f"{port}_{edge}.json").is_file()
+        assert (tmp_path / f"{port}_{edge}.rpt").is_file()
 
     # victim path in order
     victim = paths[("vin", case.edge)]

@@ -3,12 +3,11 @@
 # ---------------------------------------------------------------------------
 
 import dataclasses
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from .liberty import read_units
-from .sta import TEMPLATES, PathPoint, StaError, point, run_sta
+from .sta import DESIGN, REPORT_DIGITS, TEMPLATES, StaError, TimedPath, point, read_report, run_sta
 from .structure import finite_number
 from .verdicts import Outcome
 
@@ -19,100 +18,11 @@ from .verdicts import Outcome
 READBACK_LIMIT_PS       = 0.01
 RECEIVER_DELAY_LIMIT_PS = 2.0
 SDF_DECIMALS            = 4
-REPORT_DIGITS           = 6
-DESIGN                  = "structure"
 VIEWS                   = ("structure.v", "structure.spef", "structure.sdc")
-
 
 
 class AnnotateError(Exception):
     pass
-
-
-# ---------------------------------------------------------------------------
-# Path reports
-# ---------------------------------------------------------------------------
-
-@dataclass
-class TimedPath:
-    kind: str               # min or max
-    points: list            # PathPoint from the start port to the end port
-    edges: list             # rise or fall at each point
-    arrival_ps: float       # data arrival time of the report
-
-    def edge(self, pin):
-        for entry, edge in zip(self.points, self.edges):
-            if entry.pin == pin:
-                return edge
-        raise StaError(f"pin {pin} is not on the {self.kind} path")
-
-
-NUMBER   = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
-POINT    = re.compile(rf"((?:{NUMBER}\s+){{2,4}})([\^v])\s+(\S+)\s+\(([^)]*)\)")
-EXTERNAL = re.compile(rf"(?:{NUMBER}\s+){{2}}[\^v]\s+input external delay")
-ARRIVAL  = re.compile(rf"({NUMBER})\s+data arrival time")
-COLUMNS  = ["Cap", "Slew", "Delay", "Time", "Description"]
-
-
-def read_report(report, time_ps, load_ff):
-    """Min and max paths of a report_checks text report with cap, slew and input pin fields."""
-    report = Path(report)
-    if not report.is_file():
-        raise StaError(f"OpenSTA wrote no report {report}")
-    paths = []
-    current = None
-    for number, line in enumerate(report.read_text(errors="replace").splitlines(), 1):
-        text = line.strip()
-        where = f"{report}:{number}"
-        if not text or set(text) == {"-"} or text == "(Path is unconstrained)":
-            continue
-        if text.startswith("Startpoint:"):
-            current = {"kind": None, "columns": False, "points": [], "edges": [], "arrival": None}
-            paths.append(current)
-            continue
-        if current is None:
-            raise StaError(f"{where}: unparsed line '{text}' before the first path")
-        if text.startswith(("Endpoint:", "Path Group:")):
-            continue
-        kind = re.fullmatch(r"Path Type:\s*(min|max)", text)
-        if kind:
-            current["kind"] = kind.group(1)
-            continue
-        if text.split() == COLUMNS:
-            current["columns"] = True
-            continue
-        if EXTERNAL.fullmatch(text):
-            continue
-        arrival = ARRIVAL.fullmatch(text)
-        if arrival:
-            current["arrival"] = float(arrival.group(1)) * time_ps
-            continue
-        entry = POINT.fullmatch(text)
-        if not entry or not current["columns"]:
-            raise StaError(f"{where}: unparsed line '{text}'")
-        values = [float(value) for value in entry.group(1).split()]
-        if len(values) == 2:
-            raise StaError(f"{where}: no slew on '{text}'")
-        capacitance = values[0] * load_ff if len(values) == 4 else None
-        slew, arrival_time = values[-3] * time_ps, values[-1] * time_ps
-        cell = entry.group(4) if "/" in entry.group(3) else DESIGN
-        current["points"].append(PathPoint(entry.group(3), cell, arrival_time, slew, capacitance))
-        current["edges"].append("rise" if entry.group(2) == "^" else "fall")
-
-    found = {}
-    for path in paths:
-        if path["kind"] is None or not path["points"] or path["arrival"] is None:
-            raise StaError(f"{report}: a path lacks its type, points or data arrival time")
-        if path["kind"] in found:
-            raise StaError(f"{report}: two {path['kind']} paths where one was expected")
-        if abs(path["arrival"] - path["points"][-1].arrival_ps) > 10 ** -REPORT_DIGITS * time_ps:
-            raise StaError(f"{report}: data arrival time {path['arrival']:.3f} ps is not the arrival "
-                           f"{path['points'][-1].arrival_ps:.3f} ps of the last point")
-        found[path["kind"]] = TimedPath(path["kind"], path["points"], path["edges"], path["arrival"])
-    for kind in ("min", "max"):
-        if kind not in found:
-            raise StaError(f"{report}: no {kind} path")
-    return found
 
 
 # ---------------------------------------------------------------------------

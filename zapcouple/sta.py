@@ -2,18 +2,22 @@
 # sta.py : OpenSTA runs, path reports and index checks
 # ---------------------------------------------------------------------------
 
-import json
-import math
 import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import measures
+from .liberty import read_units
 
 STA = "sta"
 TEMPLATES = measures.templates("sta")
 COMPLAINT = re.compile(r"\b(warning|error)\b", re.IGNORECASE)
+
+# Text reports at six decimals in the Liberty's time unit, 0.001 ps in ns. The JSON
+# format prints four significant digits whatever -digits says, 0.1 ps at a few hundred ps.
+REPORT_DIGITS = 6
+DESIGN        = "structure"
 
 
 class StaError(Exception):
@@ -43,35 +47,97 @@ def run_sta(script, folder):
     return text
 
 
-def read_path(report):
+# ---------------------------------------------------------------------------
+# Text path reports
+# ---------------------------------------------------------------------------
+
+@dataclass
+class TimedPath:
+    kind: str               # min or max
+    points: list            # PathPoint from the start port to the end port
+    edges: list             # rise or fall at each point
+    arrival_ps: float       # data arrival time of the report
+
+    def edge(self, pin):
+        for entry, edge in zip(self.points, self.edges):
+            if entry.pin == pin:
+                return edge
+        raise StaError(f"pin {pin} is not on the {self.kind} path")
+
+
+NUMBER   = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+POINT    = re.compile(rf"((?:{NUMBER}\s+){{2,4}})([\^v])\s+(\S+)\s+\(([^)]*)\)")
+EXTERNAL = re.compile(rf"(?:{NUMBER}\s+){{2}}[\^v]\s+input external delay")
+ARRIVAL  = re.compile(rf"({NUMBER})\s+data arrival time")
+COLUMNS  = ["Cap", "Slew", "Delay", "Time", "Description"]
+
+
+def read_report(report, time_ps, load_ff, kinds=("min", "max")):
+    """Paths of a report_checks text report with cap, slew and input pin fields, by path type.
+
+    Every kind asked for must be there once, and no other.
+    """
     report = Path(report)
     if not report.is_file():
         raise StaError(f"OpenSTA wrote no report {report}")
-    try:
-        data = json.loads(report.read_text())
-        checks = data["checks"]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise StaError(f"{report}: not a path report ({error})") from None
-    if not isinstance(checks, list):
-        raise StaError(f"{report}: not a path report (checks is not a list)")
-    if len(checks) != 1:
-        raise StaError(f"{report}: {len(checks)} paths where one was expected")
-    points = []
-    for entry in checks[0].get("source_path", []):
-        try:
-            points.append(PathPoint(
-                pin=entry["pin"], cell=entry.get("cell", ""),
-                arrival_ps=float(entry["arrival"]) * 1e12,
-                slew_ps=float(entry["slew"]) * 1e12,
-                capacitance_ff=float(entry["capacitance"]) * 1e15 if "capacitance" in entry else None))
-        except (KeyError, TypeError, ValueError) as error:
-            raise StaError(f"{report}: unreadable path point {entry} ({error})") from None
-        values = [points[-1].arrival_ps, points[-1].slew_ps, points[-1].capacitance_ff or 0.0]
-        if not all(math.isfinite(value) for value in values):
-            raise StaError(f"{report}: path point {entry['pin']} holds a value that is not finite")
-    if not points:
-        raise StaError(f"{report}: the path has no points")
-    return points
+    paths = []
+    current = None
+    for number, line in enumerate(report.read_text(errors="replace").splitlines(), 1):
+        text = line.strip()
+        where = f"{report}:{number}"
+        if not text or set(text) == {"-"} or text == "(Path is unconstrained)":
+            continue
+        if text == "No paths found.":
+            raise StaError(f"{where}: OpenSTA found no path")
+        if text.startswith("Startpoint:"):
+            current = {"kind": None, "columns": False, "points": [], "edges": [], "arrival": None}
+            paths.append(current)
+            continue
+        if current is None:
+            raise StaError(f"{where}: unparsed line '{text}' before the first path")
+        if text.startswith(("Endpoint:", "Path Group:")):
+            continue
+        kind = re.fullmatch(r"Path Type:\s*(min|max)", text)
+        if kind:
+            current["kind"] = kind.group(1)
+            continue
+        if text.split() == COLUMNS:
+            current["columns"] = True
+            continue
+        if EXTERNAL.fullmatch(text):
+            continue
+        arrival = ARRIVAL.fullmatch(text)
+        if arrival:
+            current["arrival"] = float(arrival.group(1)) * time_ps
+            continue
+        entry = POINT.fullmatch(text)
+        if not entry or not current["columns"]:
+            raise StaError(f"{where}: unparsed line '{text}'")
+        values = [float(value) for value in entry.group(1).split()]
+        if len(values) == 2:
+            raise StaError(f"{where}: no slew on '{text}'")
+        capacitance = values[0] * load_ff if len(values) == 4 else None
+        slew, arrival_time = values[-3] * time_ps, values[-1] * time_ps
+        cell = entry.group(4) if "/" in entry.group(3) else DESIGN
+        current["points"].append(PathPoint(entry.group(3), cell, arrival_time, slew, capacitance))
+        current["edges"].append("rise" if entry.group(2) == "^" else "fall")
+
+    found = {}
+    for path in paths:
+        if path["kind"] is None or not path["points"] or path["arrival"] is None:
+            raise StaError(f"{report}: a path lacks its type, points or data arrival time")
+        if path["kind"] in found:
+            raise StaError(f"{report}: two {path['kind']} paths where one was expected")
+        if path["kind"] not in kinds:
+            raise StaError(f"{report}: a {path['kind']} path where only {' and '.join(kinds)} was asked for")
+        if abs(path["arrival"] - path["points"][-1].arrival_ps) > 10 ** -REPORT_DIGITS * time_ps:
+            raise StaError(f"{report}: data arrival time {path['arrival']:.3f} ps is not the arrival "
+                           f"{path['points'][-1].arrival_ps:.3f} ps of the last point")
+        found[path["kind"]] = TimedPath(path["kind"], path["points"], path["edges"], path["arrival"])
+    for kind in kinds:
+        if kind not in found:
+            raise StaError(f"{report}: no {kind} path")
+    return found
 
 
 def point(points, pin):
@@ -102,18 +168,20 @@ def check_indexes(points, ranges):
 
 
 def quiet_paths(folder, liberty, verilog, spef, sdc):
+    """Max path points of the victim and aggressor, both edges, to the report's 0.001 ps."""
     folder = Path(folder)
+    time_ps, load_ff = read_units(liberty)
     paths, reports = [], {}
     for port, end in (("vin", "vout"), ("ain", "aout")):
         for edge in ("rise", "fall"):
-            report = f"{port}_{edge}.json"
+            report = f"{port}_{edge}.rpt"
             paths.append((port, end, edge, report))
             reports[(port, edge)] = folder / report
     script = folder / "quiet.tcl"
     script.write_text(TEMPLATES.get_template("quiet.tcl").render(
         liberty=Path(liberty).resolve(), verilog=Path(verilog).name, spef=Path(spef).name,
-        sdc=Path(sdc).name, paths=paths))
+        sdc=Path(sdc).name, paths=paths, digits=REPORT_DIGITS))
     for report in reports.values():
         report.unlink(missing_ok=True)
     run_sta(script, folder)
-    return {key: read_path(report) for key, report in reports.items()}
+    return {key: read_report(report, time_ps, load_ff, ("max",))["max"].points for key, report in reports.items()}

@@ -9,6 +9,7 @@ read_spef {{ spef }}
 read_sdc {{ sdc }}
 
 # victim and aggressor paths, both edges
+# The text report keeps 0.001 ps, where the JSON format prints four significant digits.
 {% for port, end, edge, report in paths %}
-report_checks -{{ edge }}_from [get_ports {{ port }}] -to [get_ports {{ end }}] -unconstrained -path_delay max -format json > {{ report }}
+report_checks -{{ edge }}_from [get_ports {{ port }}] -to [get_ports {{ end }}] -unconstrained -path_delay max -fields {slew cap input_pins} -digits {{ digits }} > {{ report }}
 {% endfor %}
