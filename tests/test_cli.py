@@ -9,7 +9,7 @@ import shutil
 
 import pytest
 
-from zapcouple import bench, cli, study
+from zapcouple import bench, cli, steps, study
 from zapcouple.folders import RunFolder
 
 CI_SAMPLE = "tests/cases/ci_sample.toml"
@@ -51,14 +51,12 @@ def grid(tmp_path, lengths="[300]"):
 # Worker count
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("value, message", [("0", "0 is not a count of processes"),
-                                            ("-1", "-1 is not a count of processes"),
+@pytest.mark.parametrize("value, message", [("0", "0 is not a count of processes; give 1 or more"),
+                                            ("-1", "-1 is not a count of processes; give 1 or more"),
                                             ("x", "'x' is not a whole number")])
 def test_workers_refused(value, message, capsys, no_study):
     assert cli.main(["--workers", value, "steps", "--configs", "tt"]) == 2
-    assert one_line(capsys) == (f"zapcouple: error: argument --workers: {message}"
-                                + ("; give 1 or more" if "count" in message else "")
-                                + " (see zapcouple --help)")
+    assert one_line(capsys) == f"zapcouple: error: argument --workers: {message} (see zapcouple --help)"
 
 
 @pytest.mark.parametrize("value", ["1", "3"])
@@ -101,15 +99,15 @@ def test_bench_repeated_length(lengths, tmp_path, tt_liberty, capsys):
 # Every input before the first simulation
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("text, message", [(None, "does not exist"),
-                                           ('cells = ["sg13g2_nand2_1"\n', "grid.toml"),
-                                           ("lengths_um = [300, 300]", "lengths_um states 300 twice")])
+@pytest.mark.parametrize("fault, message", [("missing", "does not exist"), ("garbled", "grid.toml"),
+                                            ("repeated", "lengths_um states 300 twice")])
 @pytest.mark.parametrize("command", [["steps", "--configs", "tt"], ["cost"]])
-def test_bad_grid_before_table_runs(command, text, message, build, tmp_path, capsys, no_study):
-    path = tmp_path / "grid.toml"
-    if text is not None:
-        path.write_text(grid(tmp_path).read_text().replace("lengths_um = [300]", text)
-                        if text.startswith("lengths") else text)
+def test_bad_grid_before_table_runs(command, fault, message, build, tmp_path, capsys, no_study):
+    path = grid(tmp_path, "[300, 300]" if fault == "repeated" else "[300]")
+    if fault == "missing":
+        path.unlink()
+    elif fault == "garbled":
+        path.write_text('cells = ["sg13g2_nand2_1"\n')
     status = cli.main(["--build", str(build), *command, "--grid", str(path)])
     assert status == 1
     assert message in one_line(capsys)
@@ -168,6 +166,19 @@ def test_outside_index_before_table_runs(command, build, capsys, no_study, reque
     line = one_line(capsys)
     assert "outside the characterised indexes, so nothing was simulated" in line
     assert "driver/Y: load 300.1 fF" in line
+
+
+@pytest.mark.slow
+def test_steps_and_cost_run_structure_study_after_checks(build, monkeypatch, capsys):
+    # stand-in table runs, so only the structure study of the CI sample simulates
+    monkeypatch.setattr(study, "table_study", lambda kit, config, cell, folder, workers=None: study.TableStudy(
+        config.name, cell, [0], [steps.deviation("d_0_0", 100.1, 100.0)], [], {"rule": 1.0, "reference": 2.0}, 1))
+    monkeypatch.setattr(study, "table_cost", lambda kit, config, names, folder, workers=None: study.TableCost(
+        list(names), 4, {"uniform": 4.0, "rule": 1.0}))
+    assert cli.main(["--build", str(build), "--workers", "2", "steps", "--configs", "tt", "--grid", CI_SAMPLE]) == 0
+    assert "values outside the bound of 0.2 % or 0.5 ps: 0" in capsys.readouterr().out
+    assert cli.main(["--build", str(build), "--workers", "2", "cost", "--grid", CI_SAMPLE]) == 0
+    assert "quiet structure cases" in capsys.readouterr().out
 
 
 def test_steps_unknown_cell(capsys, no_study):
