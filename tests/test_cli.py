@@ -91,7 +91,7 @@ def test_bench_repeated_length(lengths, tmp_path, tt_liberty, capsys):
     status = cli.main(["--build", str(tmp_path / "build"), "bench", "--grid", str(grid(tmp_path, lengths)),
                        "--liberty", str(tt_liberty)])
     assert status == 1
-    assert "lengths_um states" in one_line(capsys)
+    assert "lengths_um repeats " in one_line(capsys)
     assert not (tmp_path / "build").exists()
 
 
@@ -100,7 +100,7 @@ def test_bench_repeated_length(lengths, tmp_path, tt_liberty, capsys):
 # ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("fault, message", [("missing", "does not exist"), ("garbled", "grid.toml"),
-                                            ("repeated", "lengths_um states 300 twice")])
+                                            ("repeated", "lengths_um repeats 300, so those cases would run twice")])
 @pytest.mark.parametrize("command", [["steps", "--configs", "tt"], ["cost"]])
 def test_bad_grid_before_table_runs(command, fault, message, build, tmp_path, capsys, no_study):
     path = grid(tmp_path, "[300, 300]" if fault == "repeated" else "[300]")

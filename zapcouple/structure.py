@@ -112,7 +112,7 @@ def load_grid(path):
         for value in grid[key]:
             label = value if isinstance(value, str) else f"{value:g}"
             if label in seen:
-                repeat = (f"states {value!r} twice" if seen[label] == value else
+                repeat = (f"repeats {value!r}" if seen[label] == value else
                           f"holds {seen[label]!r} and {value!r}, which give the same case names")
                 raise GridError(f"{path}: {key} {repeat}, so those cases would run twice")
             seen[label] = value
