@@ -247,6 +247,17 @@ def test_table_value_not_finite(written, pattern, value):
         check_numbers(written)
 
 
+@pytest.mark.parametrize("value, finite", [("1e308", True), ("-1.7e308", True), ("1e309", False),
+                                           ("-1.8e308", False)])
+def test_table_value_largest(written, value, finite):
+    planted(written, r'values \( \\\n\s*"([\d.e+-]+),', value)
+    if finite:
+        assert check_numbers(written) == written
+    else:
+        with pytest.raises(LibertyError, match=f"values holds '{value}', which is not a finite number"):
+            check_numbers(written)
+
+
 def test_table_nan_throughout(written):
     text = written.read_text()
     start = text.index("values", text.index("cell_fall (delay_template)"))
