@@ -37,7 +37,7 @@ The summary holds one row for each case and figure (cell, length, coupled fracti
 
 Each bench run writes its summary in a folder named from its configuration and the grid file's name (GRID above), or in the folder given with `--out`. The summary is written to a temporary file and renamed when complete. A folder is held by one run at a time and records the grid that owns it, so a second run of the same folder, or a run of another grid file of the same name, is refused. Every run starts from an empty `run/` folder inside it, which holds the views of each case and one folder for each ngspice worker.
 
-Every command checks its configuration, grid file, Liberty and tools before the first simulation. Only the built configurations are accepted (tt so far). The others are defined and stand in `signoff/pending`.
+Every command checks its configuration, grid file, Liberty, report path and tools before the first simulation, and `steps --grid` and `cost` also time every case of the grid in OpenSTA and check its indexes first. A grid file that states a value twice, `--workers` below 1, and a Liberty that holds a value that is not finite (NaN or inf, anywhere in the file) are refused. Bad input ends on one line naming the cause, with no traceback. Ctrl-C ends with exit status 130 and one line that says whether the summary is unchanged. Only the built configurations are accepted (tt so far). The others are defined and stand in `signoff/pending`.
 
 ## 2 Tools
 
@@ -92,7 +92,7 @@ Delays and slews use the thresholds of the kit's shipped Liberty header (50 % fo
 
 The quiet STA path is held to the quiet_path of ngspice within 10 % on every case of the CI sample.
 
-Every case is timed in OpenSTA before ngspice runs. When the input slew or output load of any cell on a path falls outside the characterised indexes, the run fails without simulating anything, prints the pin, the value and the index, and marks the case in the summary (`outside_index`, the number of lookups outside). At coupled fraction 0.5 the longest sg13g2_nand2_1 wire inside the indexes is 1828 um, where the driver and aggressor loads come within 0.1 fF of the 300 fF top of the load index. That case runs with `zapcouple bench --grid tests/cases/longest_inside.toml`, and 1829 um (`tests/cases/just_past_index.toml`) fails.
+Every case is timed in OpenSTA before ngspice runs. When the input slew or output load of any cell on a path falls outside the characterised indexes, the run fails without simulating anything, prints the pin, the value and the index, and marks the case in the summary (`outside_index`, the number of lookups outside). Such a case carries no STA figure in the summary, because OpenSTA would have extrapolated it. At coupled fraction 0.5 the longest sg13g2_nand2_1 wire inside the indexes is 1828 um, where the driver and aggressor loads come within 0.1 fF of the 300 fF top of the load index. That case runs with `zapcouple bench --grid tests/cases/longest_inside.toml`, and 1829 um (`tests/cases/just_past_index.toml`) fails.
 
 The transient window of a case ends five slews after the later of its STA arrivals at the receiver pin and at the output, plus 500 ps. It never ends less than 3 ns after the input ramp, which is the window of a short wire. The far end and the output must lie within 1 % of the supply from their final rail at the end of the window, or the run fails.
 
@@ -167,7 +167,9 @@ The maximum step of a case is set from its fastest transition, which is the leas
 | Floor | 1 ps |
 | Ceiling | 6 ps |
 
-The write_path_spice deck of `zapcouple check` runs at the step and in the window of the bench deck of its case.
+The write_path_spice deck of `zapcouple check` runs at the step and in the window of the bench deck of its case, and its receiver pin and output are held to the same 1 % settle rule.
+
+Every ngspice log is read for an aborted analysis ('Timestep too small', 'simulation(s) aborted'). An abort fails the run with the ngspice message, the deck and the log, ahead of any measure that it broke.
 
 The glitch runs and both sweeps of a case run in one ngspice session (`ngspice -p`), which the bench feeds one block of commands at a time and reads back at an end mark, because each refinement round depends on the round before. Each point restates the source values with `alterparam`, is reset and runs its own transient. The session leaves a replay deck in its worker folder under `crosstalk/`, which holds every command sent in its control block, so `ngspice -b` on it repeats the session, and the log of the whole session beside it. A crosstalk run steps at the rule of its case, also held to an eighth of the STA slews at the aggressor sink. Its window is that of the quiet run, moved by the victim ramp's later start when the aggressor leads and lengthened by the alignment past the window centre. Each window ends on a whole picosecond, because a `find ... at=` on an end time written to 12 digits fell outside the run.
 
@@ -201,7 +203,7 @@ Three timings are made of each case, as listed below. Only the first is held to 
 | delay_only | delta_same, delta_opposite | none | study figure, gates nothing, because SDF holds no slew and the receiver is then timed at its quiet input slew |
 | path_aligned | pin deltas at the alignments of path_same and path_opposite | pin slews there | study figure, gates nothing |
 
-The errors are the STA max path against path_opposite and the STA min path against path_same. OpenSTA's paths are read from text reports with six decimals in ns, because its JSON format prints four significant digits whatever `-digits` says, which is 0.1 ps at a few hundred ps.
+The errors are the STA max path against path_opposite and the STA min path against path_same. OpenSTA's paths, quiet and annotated, are read from text reports with six decimals in ns by one reader, because its JSON format prints four significant digits whatever `-digits` says, which is 0.1 ps at a few hundred ps.
 
 ## 7 Independent checks and faults
 
