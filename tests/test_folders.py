@@ -3,7 +3,10 @@
 # ---------------------------------------------------------------------------
 
 import multiprocessing
+import os
 import shutil
+import signal
+import time
 from pathlib import Path
 
 import pytest
@@ -147,3 +150,78 @@ def test_write_atomic_keeps_old_file_on_failure(tmp_path, monkeypatch):
         write_atomic(path, "new\n")
     assert path.read_text() == "old\n"
     assert [item.name for item in Path(tmp_path).iterdir()] == ["summary.csv"]
+
+
+# ---------------------------------------------------------------------------
+# Locks of killed runs
+# ---------------------------------------------------------------------------
+
+def hold_with_child(path, grid_path, started, pids):
+    # the forked child keeps the lock file open, as a pool worker does
+    with RunFolder(path, grid_path):
+        child = os.fork()
+        if child == 0:
+            signal.pthread_sigmask(signal.SIG_BLOCK, [signal.SIGTERM])
+            time.sleep(600)
+            os._exit(0)
+        pids.put(child)
+        started.set()
+        time.sleep(600)
+
+
+def running(pid):
+    try:
+        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+    except FileNotFoundError:
+        return False
+    return state not in ("Z", "X")
+
+
+def test_forked_child_does_not_hold_the_lock(tmp_path):
+    source = grid(tmp_path, "cases")
+    out = tmp_path / "out"
+    context = multiprocessing.get_context("fork")
+    started, pids = context.Event(), context.Queue()
+    holder = context.Process(target=hold_with_child, args=(out, source, started, pids))
+    holder.start()
+    child = None
+    try:
+        assert started.wait(60)
+        child = pids.get(timeout=60)
+        with pytest.raises(FolderError, match="in use by another run"):
+            with RunFolder(out, source):
+                pass
+        holder.kill()
+        holder.join()
+        assert running(child)
+        with RunFolder(out, source) as folder:
+            assert folder.run.is_dir()
+    finally:
+        holder.kill()
+        if child is not None:
+            os.kill(child, signal.SIGKILL)
+
+
+def test_run_folder_held_twice_in_one_process(tmp_path):
+    # a second hold in the same process is refused, and it does not drop the first
+    source = grid(tmp_path, "cases")
+    out = tmp_path / "out"
+    context = multiprocessing.get_context("fork")
+    with RunFolder(out, source):
+        with pytest.raises(FolderError, match="in use by another run"):
+            with RunFolder(out, source):
+                pass
+        checker = context.Process(target=refused_elsewhere, args=(out, source))
+        checker.start()
+        checker.join(60)
+        assert checker.exitcode == 0
+    with RunFolder(out, source) as folder:
+        assert folder.run.is_dir()
+
+
+def refused_elsewhere(out, source):
+    try:
+        with RunFolder(out, source):
+            os._exit(1)
+    except FolderError:
+        os._exit(0)

@@ -7,7 +7,7 @@ import io
 import math
 import os
 import sys
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -15,7 +15,7 @@ from . import annotate, crosstalk
 from . import liberty as liberty_file
 from . import steps, structure
 from .folders import write_atomic
-from .runner import Deck, NgspiceError, run_decks, worker_count
+from .runner import Deck, NgspiceError, pool, run_decks, stop_pool, worker_count
 from .sta import check_indexes, point, quiet_paths
 
 QUIET_PATH_LIMIT_PCT = 10.0        # every timed path row of the specification
@@ -324,7 +324,7 @@ def run_crosstalk(setup, results, workers=None, executor=None, progress=True, al
     work_dir.mkdir(parents=True, exist_ok=True)
     owned = executor is None
     if owned:
-        executor = ProcessPoolExecutor(max_workers=workers or worker_count())
+        executor = pool(workers)
     try:
         futures = {}
         for index, result in enumerate(results):
@@ -341,6 +341,10 @@ def run_crosstalk(setup, results, workers=None, executor=None, progress=True, al
                 entry = results[index].crosstalk
                 print(f"  crosstalk {done}/{len(results)}  {results[index].case.name}  {entry.runs} runs, "
                       f"{entry.core_seconds:.1f} core-s", file=sys.stderr, flush=True)
+    except (KeyboardInterrupt, SystemExit):
+        if owned:
+            stop_pool(executor)
+        raise
     finally:
         if owned:
             executor.shutdown(cancel_futures=True)

@@ -12,7 +12,7 @@ from . import annotate, bench, cells, characterise, checks, crosstalk, hand, lib
 from .configs import ConfigurationError, configuration, defined
 from .folders import RUN_FOLDER, FolderError, RunFolder, output_folder
 from .kit import Kit, KitError
-from .runner import NGSPICE, NgspiceError, ToolError, require_tools, worker_count
+from .runner import NGSPICE, NgspiceError, ToolError, require_tools, terminate_as_interrupt, worker_count
 from .sta import STA, StaError
 
 CI_SAMPLE = Path("tests/cases/ci_sample.toml")
@@ -308,7 +308,8 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     arguments.line = " ".join(["zapcouple"] + argv)
     try:
-        return arguments.handler(arguments)
+        with terminate_as_interrupt():
+            return arguments.handler(arguments)
     except (KitError, NgspiceError, StaError, structure.GridError, liberty.LibertyError,
             ConfigurationError, FolderError, ToolError, bench.BenchError,
             characterise.TimingError, steps.StepError, annotate.AnnotateError, crosstalk.SweepError,

@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import measures, structure
-from .runner import KIT_ENV, NgspiceError, parse_measures, place_spiceinit, worker_folder
+from .runner import KIT_ENV, NgspiceError, end_with_caller, parse_measures, place_spiceinit, worker_folder
 
 # ---------------------------------------------------------------------------
 # Sweep settings
@@ -399,7 +399,8 @@ class Session:
         self.started = time.monotonic()
         self.process = subprocess.Popen(["ngspice", "-p", self.netlist.name], cwd=self.folder,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True, bufsize=1, env=environment)
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1, env=environment,
+                                        preexec_fn=end_with_caller())
 
     def run(self, lines, names):
         """Send one block and return its measures (SI) once its end mark comes back."""

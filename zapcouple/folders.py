@@ -2,6 +2,7 @@
 # folders.py : output folders held by one run
 # ---------------------------------------------------------------------------
 
+import errno
 import fcntl
 import os
 import shutil
@@ -11,6 +12,9 @@ from pathlib import Path
 OWNER_FILE = "grid.txt"
 LOCK_FILE = ".lock"
 RUN_FOLDER = "run"
+
+# folders held by this process, by device and inode
+_HELD = set()
 
 
 class FolderError(Exception):
@@ -34,16 +38,28 @@ class RunFolder:
         self.run = self.path / RUN_FOLDER
         self.grid = grid_key(grid_path) if grid_path else None
         self._lock = None
+        self._held = None
 
     def __enter__(self):
         self.path.mkdir(parents=True, exist_ok=True)
-        self._lock = open(self.path / LOCK_FILE, "w")
-        try:
-            fcntl.flock(self._lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            self._lock.close()
-            self._lock = None
+
+        # Closing any descriptor of the lock file drops a record lock of this process,
+        # so a folder already held here is refused before the file is opened again.
+        status = self.path.stat()
+        held = (status.st_dev, status.st_ino)
+        if held in _HELD:
             raise FolderError(f"{self.path} is in use by another run; wait for it or give another --out")
+        lock = open(self.path / LOCK_FILE, "w")
+        try:
+            fcntl.lockf(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except OSError as error:
+            lock.close()
+            if error.errno not in (errno.EACCES, errno.EAGAIN):
+                raise
+            raise FolderError(f"{self.path} is in use by another run; wait for it or give another --out") from None
+        self._lock, self._held = lock, held
+        _HELD.add(held)
+
         try:
             self._claim()
             if self.run.exists():
@@ -56,9 +72,10 @@ class RunFolder:
 
     def __exit__(self, *exception):
         if self._lock is not None:
-            fcntl.flock(self._lock, fcntl.LOCK_UN)
+            fcntl.lockf(self._lock, fcntl.LOCK_UN)
             self._lock.close()
-            self._lock = None
+            _HELD.discard(self._held)
+            self._lock, self._held = None, None
         return False
 
     def _claim(self):

@@ -2,9 +2,13 @@
 # runner.py : ngspice batch runs in worker folders
 # ---------------------------------------------------------------------------
 
+import contextlib
+import ctypes
+import functools
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -19,6 +23,9 @@ MEASURE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_.]*)\s*=\s*(\S+)(.*)$")
 FAILED_MEASURE = re.compile(r"^\s*(?:Error: measure\s+(\S+)|meas\S*\s+\S+\s+(\S+)\s.*failed!)", re.IGNORECASE)
 ANALYSIS = re.compile(r"^\s*(tran|ac|dc|op|noise)\b", re.IGNORECASE | re.MULTILINE)
 THREADS = re.compile(r"^\s*set\s+num_threads\s*=\s*1\s*$", re.MULTILINE)
+
+PR_SET_PDEATHSIG = 1
+LIBC = ctypes.CDLL(None, use_errno=True)
 
 
 class ToolError(Exception):
@@ -62,6 +69,55 @@ class DeckResult:
     @property
     def core_seconds(self):
         return self.user_seconds + self.system_seconds
+
+
+# process lifetime
+def end_with_parent(parent):
+    """Have the kernel kill this process when its parent ends; a parent already gone ends it now."""
+    if LIBC.prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
+        error = ctypes.get_errno()
+        raise OSError(error, f"prctl(PR_SET_PDEATHSIG): {os.strerror(error)}")
+    if os.getppid() != parent:
+        os._exit(1)
+
+
+def end_with_caller():
+    """preexec_fn of a tool process, which then ends with the process that started it."""
+    return functools.partial(end_with_parent, os.getpid())
+
+
+def worker_start(parent):
+    # Forked workers inherit the SIGTERM handler of the main process, so put back the
+    # default action to let a SIGTERM end a worker.
+    signal.signal(signal.SIGTERM, signal.SIG_DFL)
+    end_with_parent(parent)
+
+
+def pool(workers=None):
+    """Process pool whose workers end with the process that made it."""
+    return ProcessPoolExecutor(max_workers=workers or worker_count(), initializer=worker_start,
+                               initargs=(os.getpid(),))
+
+
+def stop_pool(executor):
+    """Kill the workers at once; shutdown alone would wait for the decks that are running."""
+    # ProcessPoolExecutor of Python 3.11 has no public call that ends its workers
+    for process in list((executor._processes or {}).values()):
+        process.kill()
+
+
+def raise_interrupt(number, frame):
+    raise KeyboardInterrupt
+
+
+@contextlib.contextmanager
+def terminate_as_interrupt():
+    """SIGTERM unwinds like Ctrl-C while the block runs, so folders and workers are let go."""
+    previous = signal.signal(signal.SIGTERM, raise_interrupt)
+    try:
+        yield
+    finally:
+        signal.signal(signal.SIGTERM, previous)
 
 
 # worker folders
@@ -121,8 +177,8 @@ def run_deck(deck, work_dir, kit):
 
     start = time.monotonic()
     with open(log_path, "w") as log:
-        process = subprocess.Popen([NGSPICE, "-b", deck_path.name], cwd=folder,
-                                   stdout=log, stderr=subprocess.STDOUT, env=environment)
+        process = subprocess.Popen([NGSPICE, "-b", deck_path.name], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, env=environment, preexec_fn=end_with_caller())
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     wall = time.monotonic() - start
@@ -172,7 +228,7 @@ def run_decks(decks, work_dir, kit, workers=None, executor=None, progress=True, 
     results = {}
     owned = executor is None
     if owned:
-        executor = ProcessPoolExecutor(max_workers=workers or worker_count())
+        executor = pool(workers)
     try:
         futures = {executor.submit(run_deck, deck, work_dir, kit): deck.name for deck in decks}
         for done, future in enumerate(as_completed(futures), 1):
@@ -181,6 +237,10 @@ def run_decks(decks, work_dir, kit, workers=None, executor=None, progress=True, 
             if progress:
                 print(f"  {label} {done}/{len(decks)}  {result.name}  {result.wall_seconds:.1f} s",
                       file=sys.stderr, flush=True)
+    except (KeyboardInterrupt, SystemExit):
+        if owned:
+            stop_pool(executor)
+        raise
     finally:
         if owned:
             executor.shutdown(cancel_futures=True)

@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import measures
+from .runner import end_with_caller
 
 STA = "sta"
 TEMPLATES = measures.templates("sta")
@@ -34,7 +35,7 @@ def run_sta(script, folder):
     log = folder / "sta.log"
     with open(log, "w") as handle:
         process = subprocess.run([STA, "-no_init", "-no_splash", "-exit", Path(script).name], cwd=folder,
-                                 stdout=handle, stderr=subprocess.STDOUT)
+                                 stdout=handle, stderr=subprocess.STDOUT, preexec_fn=end_with_caller())
     text = log.read_text(errors="replace")
     complaints = [line for line in text.splitlines() if COMPLAINT.search(line)]
     if process.returncode != 0 or complaints:
