@@ -25,7 +25,7 @@ from zapcouple.bench import (
     worst_path_error,
     write_summary,
 )
-from zapcouple.folders import RunFolder
+from zapcouple.folders import QUIET_ONLY, RunFolder
 from zapcouple.runner import ToolError, require_tools
 from zapcouple.structure import Case, load_grid, quiet_stop_ps
 
@@ -425,9 +425,13 @@ def expected_cases(path):
                   for case in load_grid(path))
 
 
+def quiet_folder(build, grid):
+    return build / "bench" / "tt" / f"{Path(grid).stem}_quiet"
+
+
 def check_own_summaries(build, root):
     for grid in (GRID_A, GRID_B):
-        summary = build / "bench" / "tt" / Path(grid).stem / "summary.csv"
+        summary = quiet_folder(build, grid) / "summary.csv"
         assert summary_cases(summary) == expected_cases(root / grid), grid
         names = [row[5] for row in summary_rows(summary)]
         assert names.count("quiet_path") == len(expected_cases(root / grid))
@@ -442,13 +446,13 @@ def test_summaries_of_two_grids_in_turn(tt_liberty, tmp_path, request):
     for grid in (GRID_A, GRID_B):
         run = subprocess.run(bench_command(build, grid, tt_liberty), cwd=root, capture_output=True, text=True)
         assert run.returncode == 0, run.stderr
-        assert f"summary in {build / 'bench' / 'tt' / Path(grid).stem / 'summary.csv'}" in run.stdout
+        assert f"summary in {quiet_folder(build, grid) / 'summary.csv'}" in run.stdout
     check_own_summaries(build, root)
 
     # a run starts from an empty run folder, so worker folders do not pile up
     again = subprocess.run(bench_command(build, GRID_A, tt_liberty), cwd=root, capture_output=True, text=True)
     assert again.returncode == 0, again.stderr
-    workers = list((build / "bench" / "tt" / "nand2_1_100um" / "run" / "spice").glob("worker-*"))
+    workers = list((quiet_folder(build, GRID_A) / "run" / "spice").glob("worker-*"))
     assert len(workers) == 1
     check_own_summaries(build, root)
 
@@ -469,7 +473,7 @@ def test_summaries_of_two_grids_at_once(tt_liberty, tmp_path, request):
 def test_same_grid_at_once_refused(tt_liberty, tmp_path, request):
     root = request.config.rootpath
     build = tmp_path / "build"
-    with RunFolder(build / "bench" / "tt" / "nand2_1_100um", root / GRID_A):
+    with RunFolder(quiet_folder(build, GRID_A), root / GRID_A, "tt", QUIET_ONLY):
         run = subprocess.run(bench_command(build, GRID_A, tt_liberty), cwd=root, capture_output=True, text=True)
     assert run.returncode == 1
     assert "is in use by another run" in run.stderr

@@ -6,12 +6,14 @@ import multiprocessing
 import os
 import shutil
 import signal
+import stat
 import time
 from pathlib import Path
 
 import pytest
 
-from zapcouple.folders import FolderError, RunFolder, output_folder, write_atomic
+from zapcouple.folders import (CHECK, FULL, QUIET_ONLY, FolderError, RunFolder, check_writable, output_folder,
+                               read_record, write_atomic)
 
 
 def grid(tmp_path, folder, name="sample.toml"):
@@ -34,6 +36,13 @@ def hold(path, grid_path, started, release):
 def test_output_folder_named_from_configuration_and_grid(tmp_path):
     assert output_folder(tmp_path, "tt", "tests/cases/ci_sample.toml") == tmp_path / "tt" / "ci_sample"
     assert output_folder(tmp_path, "tt", "a/nand2_1_grid.toml") != output_folder(tmp_path, "tt", "ci_sample.toml")
+
+
+def test_output_folder_of_quiet_only_runs(tmp_path):
+    grid_path = "tests/cases/ci_sample.toml"
+    assert output_folder(tmp_path, "tt", grid_path, QUIET_ONLY) == tmp_path / "tt" / "ci_sample_quiet"
+    assert output_folder(tmp_path, "tt", grid_path, FULL) == output_folder(tmp_path, "tt", grid_path)
+    assert output_folder(tmp_path, "tt", grid_path, CHECK) == tmp_path / "tt" / "ci_sample"
 
 
 # ---------------------------------------------------------------------------
@@ -84,7 +93,7 @@ def test_run_folder_in_a_copy_of_the_project(tmp_path, monkeypatch):
     monkeypatch.chdir(copy)
     with RunFolder(Path("build/check"), "tests/cases/sample.toml") as folder:
         assert folder.run.is_dir()
-    assert (copy / "build" / "check" / "grid.txt").read_text() == "tests/cases/sample.toml\n"
+    assert (copy / "build" / "check" / "folder.toml").read_text() == 'grid = "tests/cases/sample.toml"\n'
 
 
 def test_run_folder_copy_still_refuses_another_grid(tmp_path, monkeypatch):
@@ -150,6 +159,128 @@ def test_write_atomic_keeps_old_file_on_failure(tmp_path, monkeypatch):
         write_atomic(path, "new\n")
     assert path.read_text() == "old\n"
     assert [item.name for item in Path(tmp_path).iterdir()] == ["summary.csv"]
+
+
+# ---------------------------------------------------------------------------
+# Folder records
+# ---------------------------------------------------------------------------
+
+def filled(out):
+    """A folder of earlier results, with a file in its run folder."""
+    (out / "run").mkdir(parents=True, exist_ok=True)
+    (out / "run" / "kept.sp").write_text("* kept\n")
+    (out / "summary.csv").write_text("kept\n")
+    return out
+
+
+def contents(out):
+    return {path.relative_to(out): path.read_bytes() for path in sorted(out.rglob("*")) if path.is_file()}
+
+
+def test_record_written_once(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    source = grid(tmp_path, "cases")
+    out = tmp_path / "out"
+    with RunFolder(out, source, "tt", FULL):
+        pass
+    assert (out / "folder.toml").read_text() == 'kind = "full"\nconfiguration = "tt"\ngrid = "cases/sample.toml"\n'
+    assert read_record(out / "folder.toml") == {"kind": "full", "configuration": "tt", "grid": "cases/sample.toml"}
+    with RunFolder(out, source, "tt", FULL) as folder:
+        assert folder.run.is_dir()
+
+
+@pytest.mark.parametrize("recorded, asked, named", [
+    (("tt", FULL), ("tt_hot", FULL), "configuration tt and this run is of configuration tt_hot"),
+    (("tt_hot", FULL), ("tt", FULL), "configuration tt_hot and this run is of configuration tt"),
+    (("tt", FULL), ("tt", QUIET_ONLY), "kind full and this run is of kind quiet-only"),
+    (("tt", QUIET_ONLY), ("tt", FULL), "kind quiet-only and this run is of kind full"),
+    (("tt", FULL), ("tt", CHECK), "kind full and this run is of kind check"),
+])
+def test_record_refuses_another_run(recorded, asked, named, tmp_path):
+    source = grid(tmp_path, "cases")
+    out = tmp_path / "out"
+    with RunFolder(out, source, *recorded):
+        pass
+    filled(out)
+    before = contents(out)
+    with pytest.raises(FolderError, match=named):
+        with RunFolder(out, source, *asked):
+            pass
+    assert contents(out) == before
+
+
+def test_record_refuses_another_grid(tmp_path):
+    first, second = grid(tmp_path, "one"), grid(tmp_path, "two")
+    out = tmp_path / "out"
+    with RunFolder(out, first, "tt", FULL):
+        pass
+    filled(out)
+    before = contents(out)
+    with pytest.raises(FolderError, match=f"grid {first} and this run is of grid {second}"):
+        with RunFolder(out, second, "tt", FULL):
+            pass
+    assert contents(out) == before
+
+
+def test_record_refuses_a_folder_of_other_files(tmp_path):
+    out = filled(tmp_path / "mine")
+    (out / "notes.txt").write_text("mine\n")
+    before = contents(out)
+    with pytest.raises(FolderError, match=r"holds files of no zapcouple run \(notes.txt, run, summary.csv\) "
+                                          r"and no folder.toml"):
+        with RunFolder(out, grid(tmp_path, "cases"), "tt", FULL):
+            pass
+    # nothing is left behind either, not even the lock file
+    assert contents(out) == before
+    assert sorted(path.name for path in out.iterdir()) == ["notes.txt", "run", "summary.csv"]
+
+
+def test_record_refuses_a_folder_of_an_older_bench(tmp_path):
+    # folders of the first bench recorded the grid alone in grid.txt
+    out = filled(tmp_path / "out")
+    (out / "grid.txt").write_text("cases/sample.toml\n")
+    with pytest.raises(FolderError, match=r"\(grid.txt, run, summary.csv\) and no folder.toml"):
+        with RunFolder(out, grid(tmp_path, "cases"), "tt", FULL):
+            pass
+
+
+def test_record_takes_an_empty_folder(tmp_path):
+    out = tmp_path / "empty"
+    out.mkdir()
+    with RunFolder(out, grid(tmp_path, "cases"), "tt", FULL) as folder:
+        assert folder.run.is_dir()
+    assert (out / "folder.toml").is_file()
+
+
+def test_record_refuses_a_file(tmp_path):
+    out = tmp_path / "summary.csv"
+    out.write_text("kept\n")
+    with pytest.raises(FolderError, match="is a file, not a folder"):
+        with RunFolder(out, grid(tmp_path, "cases"), "tt", FULL):
+            pass
+    assert out.read_text() == "kept\n"
+
+
+@pytest.mark.parametrize("text, cause", [
+    ('kind = "full"\nconfiguration = \n', "garbled"),
+    ('kind = "full"\nconfiguration = "tt"\ncorner = "tt"\n', "must hold only"),
+    ('kind = "full"\nconfiguration = 1\n', "must hold only"),
+    ('kind = ""\n', "must hold only"),
+    ("\xff\n", "garbled"),
+])
+def test_record_garbled(text, cause, tmp_path):
+    out = filled(tmp_path / "out")
+    (out / "folder.toml").write_bytes(text.encode("latin-1"))
+    before = contents(out)
+    with pytest.raises(FolderError, match=f"folder.toml is {cause}" if cause == "garbled" else cause):
+        with RunFolder(out, grid(tmp_path, "cases"), "tt", FULL):
+            pass
+    assert contents(out) == before
+
+
+def test_record_missing(tmp_path):
+    with pytest.raises(FolderError, match="folder.toml does not exist"):
+        read_record(tmp_path / "folder.toml")
 
 
 # ---------------------------------------------------------------------------
@@ -225,3 +356,45 @@ def refused_elsewhere(out, source):
             os._exit(1)
     except FolderError:
         os._exit(0)
+
+
+# ---------------------------------------------------------------------------
+# File modes and writable paths
+# ---------------------------------------------------------------------------
+
+@pytest.fixture
+def umask():
+    previous = os.umask(0o022)
+    yield
+    os.umask(previous)
+
+
+@pytest.mark.parametrize("mask, mode", [(0o022, 0o644), (0o027, 0o640), (0o077, 0o600)])
+def test_write_atomic_mode_under_umask(mask, mode, tmp_path, umask):
+    os.umask(mask)
+    path = write_atomic(tmp_path / "summary.csv", "a,b\n")
+    assert stat.S_IMODE(path.stat().st_mode) == mode
+    write_atomic(path, "c,d\n")
+    assert stat.S_IMODE(path.stat().st_mode) == mode
+
+
+def test_record_mode_under_umask(tmp_path, umask):
+    with RunFolder(tmp_path / "out", grid(tmp_path, "cases"), "tt", FULL):
+        pass
+    assert stat.S_IMODE((tmp_path / "out" / "folder.toml").stat().st_mode) == 0o644
+
+
+def test_check_writable(tmp_path):
+    path = check_writable(tmp_path / "reports" / "report.md")
+    assert path.parent.is_dir() and list(path.parent.iterdir()) == []
+
+
+def test_check_writable_under_a_file(tmp_path):
+    (tmp_path / "taken").write_text("kept\n")
+    with pytest.raises(FolderError, match=r"taken/report.md cannot be written: "):
+        check_writable(tmp_path / "taken" / "report.md")
+
+
+def test_check_writable_a_folder(tmp_path):
+    with pytest.raises(FolderError, match="is a folder, not a file"):
+        check_writable(tmp_path)

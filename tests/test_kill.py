@@ -124,3 +124,16 @@ def test_killed_run_leaves_no_lock_and_no_process(number, complete, tt_liberty, 
     assert again.returncode == 0, again.stderr
     assert "is in use by another run" not in again.stderr
     assert f"summary in {summary}" in again.stdout
+
+
+@pytest.mark.slow
+def test_quiet_only_writes_a_folder_of_its_own(complete, tt_liberty, request):
+    build, summary = complete
+    before = summary.read_bytes()
+    run = subprocess.run(command(build, tt_liberty) + ["--quiet-only"], cwd=request.config.rootpath,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    quiet = build / "bench" / "tt" / f"{FOLDER}_quiet"
+    assert f"summary in {quiet / 'summary.csv'}" in run.stdout
+    assert 'kind = "quiet-only"' in (quiet / "folder.toml").read_text()
+    assert summary.read_bytes() == before

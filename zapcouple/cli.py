@@ -10,7 +10,8 @@ from pathlib import Path
 
 from . import annotate, bench, cells, characterise, checks, crosstalk, hand, liberty, steps, structure, study
 from .configs import ConfigurationError, configuration, defined
-from .folders import RUN_FOLDER, FolderError, RunFolder, output_folder
+from .folders import (CHECK, FULL, QUIET_ONLY, RECORD_FILE, RUN_FOLDER, FolderError, RunFolder, check_writable,
+                      output_folder)
 from .kit import Kit, KitError
 from .runner import NGSPICE, NgspiceError, ToolError, require_tools, terminate_as_interrupt, worker_count
 from .sta import STA, StaError
@@ -80,37 +81,52 @@ def bench_inputs(arguments):
         base = setup.work_dir
     else:
         base = Path(arguments.build) / "bench"
-    out = Path(arguments.out) if arguments.out else output_folder(base, config.name, arguments.grid)
+    out = Path(arguments.out) if arguments.out else output_folder(base, config.name, arguments.grid,
+                                                                  bench_kind(arguments))
     if not arguments.signoff:
         setup = bench.standalone_setup(kit, config, lib, out / RUN_FOLDER)
     return setup, cases, ranges, out
+
+
+def bench_kind(arguments):
+    return QUIET_ONLY if arguments.quiet_only else FULL
+
+
+def check_report_path(report, out):
+    """The report must be writable and must not stand on a file of the output folder."""
+    target, folder = Path(report).resolve(), Path(out).resolve()
+    if target in (folder / "summary.csv", folder / RECORD_FILE) or folder / RUN_FOLDER in target.parents:
+        raise FolderError(f"report {report} would replace a file of the output folder {out}")
+    check_writable(report)
 
 
 def command_bench(arguments):
     if arguments.quiet_only and (arguments.signoff or arguments.report):
         raise ValueError("--quiet-only runs no crosstalk, so it takes neither --signoff nor --report")
     setup, cases, ranges, out = bench_inputs(arguments)
-    with RunFolder(out, arguments.grid) as folder:
+    if arguments.report:
+        check_report_path(arguments.report, out)
+    with RunFolder(out, arguments.grid, setup.configuration.name, bench_kind(arguments)) as folder:
         setup.work_dir = folder.run
         results = bench.prepare_cases(setup, cases, ranges)
         outside = bench.index_report(results)
         if outside:
-            summary = bench.write_summary(results, folder.path / "summary.csv")
+            summary_path = bench.write_summary(results, folder.path / "summary.csv")
             for line in outside:
                 print(f"outside the characterised indexes: {line}", file=sys.stderr)
             print(f"quiet_cases_outside_index = {sum(1 for result in results if result.index_faults)}")
-            print(f"summary in {summary}, with no case simulated")
+            print(f"summary in {summary_path}, with no case simulated")
             return 1
         bench.simulate_cases(setup, results, workers=arguments.workers)
         if not arguments.quiet_only:
             bench.run_crosstalk(setup, results, workers=arguments.workers)
             bench.annotate_cases(setup, results)
-        summary = bench.write_summary(results, folder.path / "summary.csv")
+        summary_path = bench.write_summary(results, folder.path / "summary.csv")
     print(bench.table(results))
     if not arguments.quiet_only:
         print()
         print(bench.crosstalk_table(results))
-    print(f"summary in {summary}")
+    print(f"summary in {summary_path}")
 
     # figures for signoff, one per line
     worst, error = bench.worst_path_error(results)
@@ -151,7 +167,7 @@ def command_check(arguments):
     if unknown:
         raise ValueError(f"unknown checks {', '.join(unknown)} (known: {', '.join(names)})")
     with RunFolder(output_folder(Path(arguments.build) / "check", config.name, arguments.grid),
-                   arguments.grid) as folder:
+                   arguments.grid, config.name, CHECK) as folder:
         setup = bench.standalone_setup(kit, config, lib, folder.run)
         outcomes = checks.run_all(setup, case)
     judged = [outcome for outcome in outcomes if not arguments.checks or outcome.name in arguments.checks]
