@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from zapcouple import bench, configs, crosstalk, structure
+from zapcouple import bench, configs, crosstalk, structure, summary
 from zapcouple.crosstalk import (
     COARSE_POINTS,
     Glitch,
@@ -425,6 +425,7 @@ def test_summary_crosstalk_rows(tmp_path):
     assert rows["glitch_peak_low"] == ("227.0000", "mV")
     assert rows["crossings"] == ("3", "count")
     assert rows["window_edge"] == ("1", "count")
+    assert rows["runs"] == ("8", "count")
     assert rows["annotated_max_error"] == ("0.3700", "%")
 
 
@@ -437,7 +438,8 @@ def test_crossing_count_by_hand(kit, tmp_path):
     assert found["crossings_1"] == 3
 
 
-def test_crosstalk_report_rows():
+def test_crosstalk_report_rows(tmp_path):
+    # the report is built from the summary that the bench writes of these results
     results = []
     for length, error in ((100.0, 0.5), (600.0, -10.01)):
         result = bench.CaseResult(structure.Case(CELL, length, 0.5, 40.0, "rise"),
@@ -445,11 +447,18 @@ def test_crosstalk_report_rows():
                                   {"quiet_delay": 250.0, "quiet_slew": 299.0, "quiet_path": 384.0})
         result.crosstalk = case_crosstalk()
         result.annotated = {f"{label}_{kind}_error": (error, "%") for label in bench.TIMINGS for kind in ("max", "min")}
+        result.annotated["path_aligned_min_error"] = (error / 2, "%")
         results.append(result)
-    text = bench.crosstalk_report("zapcouple bench --report x.md", "tt", "tests/cases/nand2_1_grid.toml", results)
+    cases = summary.read_summary(bench.write_summary(results, tmp_path / "summary.csv"))
+    record = {"kind": "full", "configuration": "tt", "grid": "tests/cases/nand2_1_grid.toml"}
+    text = summary.crosstalk_report("zapcouple bench --report x.md", record, cases)
     assert text.startswith("# Crosstalk bench: nand2_1_grid.toml at tt")
     assert "| sg13g2_nand2_1_L100_f0p5_s40_rise | -137.00 | 142.00 | 247.0 | 526.0 |" in text
+    assert "| 227.0, 242.0 | 181.0, 144.0 | 2.70, 3.90 | 3 | 8 |" in text
+    assert "| sg13g2_nand2_1_L600_f0p5_s40_rise | same, min path | -60.0 | +30.0 | -10.01 | -5.00 |" in text
+    assert "| sg13g2_nand2_1_L600_f0p5_s40_rise | opposite, max path | +170.0 | +150.0 | -10.01 | -10.01 |" in text
     assert "| annotated min path | 10.01 % | sg13g2_nand2_1_L600_f0p5_s40_rise |" in text
     assert ("past the 10 % limit: sg13g2_nand2_1_L600_f0p5_s40_rise (max -10.01 %); "
             "sg13g2_nand2_1_L600_f0p5_s40_rise (min -10.01 %).") in text
     assert "noise event (more than one crossing at the receiver pin in some run): 2 of 2" in text
+    assert "Cases with a worst point on the window edge: 2." in text

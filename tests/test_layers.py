@@ -16,7 +16,7 @@ LAYERS = [
     {"structure", "liberty", "sta"},
     {"characterise", "crosstalk", "annotate", "hand", "study"},
     {"bench"},
-    {"checks"},
+    {"checks", "summary"},
     {"cli", "__main__"},
 ]
 

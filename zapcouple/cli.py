@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import annotate, bench, cells, characterise, checks, crosstalk, hand, liberty, steps, structure, study
+from . import annotate, bench, cells, characterise, checks, crosstalk, hand, liberty, steps, structure, study, summary
 from .configs import ConfigurationError, configuration, defined
 from .folders import (CHECK, FULL, QUIET_ONLY, RECORD_FILE, RUN_FOLDER, FolderError, RunFolder, check_writable,
                       output_folder)
@@ -122,6 +122,7 @@ def command_bench(arguments):
             bench.run_crosstalk(setup, results, workers=arguments.workers)
             bench.annotate_cases(setup, results)
         summary_path = bench.write_summary(results, folder.path / "summary.csv")
+        report = summary.report_of(summary_path, arguments.line) if arguments.report else None
     print(bench.table(results))
     if not arguments.quiet_only:
         print()
@@ -150,8 +151,19 @@ def command_bench(arguments):
     print(f"noise_event_cases = {len(noisy)}" + (f": {', '.join(noisy)}" if noisy else ""))
     print(f"window_edge_cases = {len(edged)}" + (f": {'; '.join(edged)}" if edged else ""))
     if arguments.report:
-        text = bench.crosstalk_report(arguments.line, setup.configuration.name, arguments.grid, results)
-        print(f"report in {study.write_report(arguments.report, text)}")
+        print(f"report in {study.write_report(arguments.report, report)}")
+    return 0
+
+
+def command_report(arguments):
+    """Crosstalk report rebuilt from a bench summary and its folder record, simulating nothing."""
+    if arguments.out:
+        check_report_path(arguments.out, Path(arguments.summary).parent)
+    text = summary.report_of(arguments.summary, arguments.line)
+    if arguments.out:
+        print(f"report in {study.write_report(arguments.out, text)}")
+    else:
+        print(text, end="")
     return 0
 
 
@@ -305,6 +317,11 @@ def parser():
                        help="judge only these checks; every check still runs and prints")
     check.set_defaults(handler=command_check)
 
+    report = commands.add_parser("report", help="rebuild the crosstalk report of a bench summary")
+    report.add_argument("summary", help="summary.csv of a full bench run, beside its folder.toml")
+    report.add_argument("--out", default=None, help="Markdown file to write (default: print the report)")
+    report.set_defaults(handler=command_report)
+
     study_parser = commands.add_parser("steps", help="step rule against the 0.5 ps reference")
     study_parser.add_argument("--cell", default="sg13g2_nand2_1")
     study_parser.add_argument("--configs", nargs="+", default=["tt", "ss", "ff"])
@@ -329,7 +346,7 @@ def main(argv=None):
     except (KitError, NgspiceError, StaError, structure.GridError, liberty.LibertyError,
             ConfigurationError, FolderError, ToolError, bench.BenchError,
             characterise.TimingError, steps.StepError, annotate.AnnotateError, crosstalk.SweepError,
-            checks.CheckError, hand.HandError,
+            checks.CheckError, hand.HandError, summary.SummaryError,
             KeyError, FileNotFoundError, ValueError) as error:
         # KeyError quotes its message when printed, so take the text itself
         message = error.args[0] if isinstance(error, KeyError) and error.args else error

@@ -1,0 +1,216 @@
+# ---------------------------------------------------------------------------
+# summary.py : bench summaries read back, and the crosstalk report
+# ---------------------------------------------------------------------------
+
+import csv
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from .bench import GATED_TIMING, QUIET_PATH_LIMIT_PCT, SUMMARY_HEADER, TIMINGS, crosstalk_unit
+from .folders import FULL, QUIET_ONLY, RECORD_FILE, FolderError, read_record
+from .structure import Case
+
+EDGES  = ("rise", "fall")
+PATHS  = ("max", "min")
+SWEEPS = {"same": "min", "opposite": "max"}     # sweep -> path it is held against
+
+# figures the report reads, other than the crosstalk figures of crosstalk_unit
+OWN_UNITS = {"quiet_path_error": "%", "window_edge": "count", "runs": "count"}
+
+
+class SummaryError(Exception):
+    pass
+
+
+@dataclass
+class CaseRows:
+    case: Case
+    figures: dict           # figure -> (value, unit)
+    source: str
+
+    def value(self, name):
+        if name not in self.figures:
+            raise SummaryError(f"{self.source}: {self.case.name} has no {name} row")
+        value, unit = self.figures[name]
+        if unit != expected_unit(name):
+            raise SummaryError(f"{self.source}: {self.case.name} gives {name} in '{unit}', "
+                               f"not in '{expected_unit(name)}'")
+        if unit == "count":
+            if not value.is_integer() or value < 0:
+                raise SummaryError(f"{self.source}: {self.case.name} gives {name} = {value:g}, not a count")
+            return int(value)
+        return value
+
+
+def expected_unit(name):
+    if name in OWN_UNITS:
+        return OWN_UNITS[name]
+    if name.endswith("_error"):
+        return "%"
+    return crosstalk_unit(name)
+
+
+# ---------------------------------------------------------------------------
+# Reading
+# ---------------------------------------------------------------------------
+
+def read_summary(path):
+    """Cases of a summary in file order, each with every figure row it holds."""
+    path = Path(path)
+    if not path.is_file():
+        raise SummaryError(f"summary {path} does not exist")
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except (UnicodeDecodeError, csv.Error) as error:
+        raise SummaryError(f"summary {path} is garbled: {error}") from None
+    if not rows or rows[0] != SUMMARY_HEADER:
+        raise SummaryError(f"summary {path} is garbled: its first line is not {','.join(SUMMARY_HEADER)}")
+
+    cases = {}
+    for number, row in enumerate(rows[1:], 2):
+        where = f"summary {path} line {number}"
+        if len(row) != len(SUMMARY_HEADER):
+            raise SummaryError(f"{where} is garbled: {len(row)} fields where {len(SUMMARY_HEADER)} were expected")
+        cell, length, fraction, slew, edge, name, value, unit = row
+        if not cell or not name or not unit or edge not in EDGES:
+            raise SummaryError(f"{where} is garbled: an empty field or an edge other than rise or fall")
+        numbers = [number_of(text, where) for text in (length, fraction, slew, value)]
+        key = (cell, length, fraction, slew, edge)
+        if key not in cases:
+            cases[key] = CaseRows(Case(cell, *numbers[:3], edge), {}, str(path))
+        if name in cases[key].figures:
+            raise SummaryError(f"{where} is garbled: {name} of {cases[key].case.name} is given twice")
+        cases[key].figures[name] = (numbers[3], unit)
+    if not cases:
+        raise SummaryError(f"summary {path} holds no case")
+    return list(cases.values())
+
+
+def number_of(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SummaryError(f"{where} is garbled: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise SummaryError(f"{where} is garbled: '{text}' is not finite")
+    return value
+
+
+def read_bench(path):
+    """Folder record and cases of the summary of a full bench run."""
+    path = Path(path)
+    cases = read_summary(path)
+    record_path = path.parent / RECORD_FILE
+    if not record_path.is_file():
+        raise SummaryError(f"summary {path} has no {RECORD_FILE} beside it, so its configuration "
+                           f"and grid are unknown")
+    try:
+        record = read_record(record_path)
+    except FolderError as error:
+        raise SummaryError(str(error)) from None
+    missing = [name for name in ("kind", "configuration", "grid") if name not in record]
+    if missing:
+        raise SummaryError(f"{record_path} records no {' or '.join(missing)}")
+    if record["kind"] == QUIET_ONLY:
+        raise SummaryError(f"summary {path} is of a quiet-only run, which has no crosstalk figures")
+    if record["kind"] != FULL:
+        raise SummaryError(f"summary {path} is of a {record['kind']} run, not of a full bench run")
+    return record, cases
+
+
+# ---------------------------------------------------------------------------
+# Crosstalk report
+# ---------------------------------------------------------------------------
+
+def worst(cases, name):
+    """Case with the largest magnitude of one figure; a tie goes to the earlier case."""
+    if not cases:
+        raise SummaryError("no case to pick a worst from")
+    chosen = max(cases, key=lambda entry: abs(entry.value(name)))
+    return chosen, abs(chosen.value(name))
+
+
+def figure_rows(cases):
+    out = ["The figures of each case are given below.", "",
+           "| Case | delta_same | delta_opposite | path_same | path_opposite | glitch_peak low, high | "
+           "glitch_width low, high | glitch_out low, high | crossings | runs |",
+           "|---|---|---|---|---|---|---|---|---|---|"]
+    for entry in cases:
+        value = entry.value
+        out.append(f"| {entry.case.name} | {value('delta_same'):.2f} | {value('delta_opposite'):.2f} | "
+                   f"{value('path_same'):.1f} | {value('path_opposite'):.1f} | "
+                   f"{value('glitch_peak_low'):.1f}, {value('glitch_peak_high'):.1f} | "
+                   f"{value('glitch_width_low'):.1f}, {value('glitch_width_high'):.1f} | "
+                   f"{value('glitch_out_low'):.2f}, {value('glitch_out_high'):.2f} | "
+                   f"{value('crossings')} | {value('runs')} |")
+    return out
+
+
+def alignment_rows(cases):
+    out = ["The alignments of the pin and path extremes of each sweep, in ps, and the errors of the two "
+           "timings made at them, in %, are given below. The annotated timing takes the pin delta and slew "
+           "at the pin extreme, and the path-aligned timing takes them at the path extreme. An annotated "
+           "error well past the path-aligned one, with the two extremes apart, shows that the receiver "
+           "filtered the bump that set the pin extreme.",
+           "", "| Case | Sweep | Pin extreme | Path extreme | annotated | path_aligned |", "|---|---|---|---|---|---|"]
+    for entry in cases:
+        for sweep, kind in SWEEPS.items():
+            out.append(f"| {entry.case.name} | {sweep}, {kind} path | "
+                       f"{entry.value(f'delta_{sweep}_alignment'):+.1f} | "
+                       f"{entry.value(f'path_{sweep}_alignment'):+.1f} | "
+                       f"{entry.value(f'{GATED_TIMING}_{kind}_error'):+.2f} | "
+                       f"{entry.value(f'path_aligned_{kind}_error'):+.2f} |")
+    return out
+
+
+def error_rows(cases):
+    out = ["The path errors of each case, in %, are given below.", "",
+           "| Case | quiet | " + " | ".join(f"{label} {kind}" for label in TIMINGS for kind in PATHS) + " |",
+           "|---|---|" + "---|" * (len(TIMINGS) * len(PATHS))]
+    for entry in cases:
+        errors = [f"{entry.value(f'{label}_{kind}_error'):+.2f}" for label in TIMINGS for kind in PATHS]
+        out.append(f"| {entry.case.name} | {entry.value('quiet_path_error'):+.2f} | " + " | ".join(errors) + " |")
+    return out
+
+
+def worst_rows(cases):
+    out = ["The worst of each row over every case is given below.", "",
+           "| Row | Worst error | Case |", "|---|---|---|"]
+    chosen, error = worst(cases, "quiet_path_error")
+    out.append(f"| quiet path | {error:.2f} % | {chosen.case.name} |")
+    for label in TIMINGS:
+        for kind in PATHS:
+            chosen, error = worst(cases, f"{label}_{kind}_error")
+            out.append(f"| {label} {kind} path | {error:.2f} % | {chosen.case.name} |")
+    return out
+
+
+def crosstalk_report(line, record, cases):
+    """Markdown report of the crosstalk figures and path errors of a full bench summary."""
+    if not cases:
+        raise SummaryError("no case to report")
+    out = [f"# Crosstalk bench: {Path(record['grid']).name} at {record['configuration']}", "",
+           f"Generated by `{line}`. Deltas, paths and widths are in ps, glitch peaks and output glitches in mV. "
+           "Errors are the STA path against path_opposite (max) and path_same (min). Only the annotated "
+           "errors are held to the 10 % limit of the specification, and only on the CI sample.", ""]
+    out += figure_rows(cases) + [""]
+    out += alignment_rows(cases) + [""]
+    out += error_rows(cases) + [""]
+    out += worst_rows(cases)
+
+    past = [f"{entry.case.name} ({kind} {entry.value(f'{GATED_TIMING}_{kind}_error'):+.2f} %)"
+            for entry in cases for kind in PATHS
+            if abs(entry.value(f"{GATED_TIMING}_{kind}_error")) > QUIET_PATH_LIMIT_PCT]
+    out += ["", f"Annotated paths past the {QUIET_PATH_LIMIT_PCT:g} % limit: {'; '.join(past) if past else 'none'}."]
+    noisy = sum(1 for entry in cases if entry.value("crossings") > 1)
+    edged = sum(1 for entry in cases if entry.value("window_edge") > 0)
+    out += ["", f"Cases with a noise event (more than one crossing at the receiver pin in some run): {noisy} of "
+            f"{len(cases)}. Cases with a worst point on the window edge: {edged}.", ""]
+    return "\n".join(out)
+
+
+def report_of(summary_path, line):
+    record, cases = read_bench(summary_path)
+    return crosstalk_report(line, record, cases)
