@@ -22,8 +22,8 @@ QUIET_SUFFIX = "_quiet"
 
 RECORD_KEYS = ("kind", "configuration", "grid")
 
-# folders held by this process, by device and inode
-_HELD = set()
+# folders held, by device and inode, with the holding pid, which a forked child does not share
+_HELD = {}
 
 
 class FolderError(Exception):
@@ -64,7 +64,7 @@ class RunFolder:
         # so a folder already held here is refused before the file is opened again.
         status = self.path.stat()
         held = (status.st_dev, status.st_ino)
-        if held in _HELD:
+        if _HELD.get(held) == os.getpid():
             raise FolderError(f"{self.path} is in use by another run; wait for it or give another --out")
         lock = open(self.path / LOCK_FILE, "w")
         try:
@@ -75,7 +75,7 @@ class RunFolder:
                 raise
             raise FolderError(f"{self.path} is in use by another run; wait for it or give another --out") from None
         self._lock, self._held = lock, held
-        _HELD.add(held)
+        _HELD[held] = os.getpid()
 
         try:
             self._claim()
@@ -91,7 +91,7 @@ class RunFolder:
         if self._lock is not None:
             fcntl.lockf(self._lock, fcntl.LOCK_UN)
             self._lock.close()
-            _HELD.discard(self._held)
+            _HELD.pop(self._held, None)
             self._lock, self._held = None, None
         return False
 
