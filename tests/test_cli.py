@@ -10,7 +10,7 @@ import shutil
 import pytest
 
 from zapcouple import bench, cli, steps, study
-from zapcouple.folders import RunFolder
+from zapcouple.folders import FULL, RunFolder
 
 CI_SAMPLE = "tests/cases/ci_sample.toml"
 
@@ -197,7 +197,7 @@ def test_report_in_a_file_refused(command, tmp_path, capsys, no_study):
     blocker.write_text("a file, not a folder\n")
     status = cli.main(["--build", str(tmp_path / "build"), *command, "--report", str(blocker / "report.md")])
     assert status == 1
-    assert f"{tmp_path / 'notes'} is not a writable folder" in one_line(capsys)
+    assert f"{blocker / 'report.md'} cannot be written" in one_line(capsys)
     assert not (tmp_path / "build").exists()
 
 
@@ -242,7 +242,8 @@ def test_error_text_keeps_one_line():
 
 def test_interrupt_keeps_summary(tmp_path, tt_liberty, monkeypatch, capsys, request):
     out = tmp_path / "out"
-    out.mkdir()
+    with RunFolder(out, request.config.rootpath / CI_SAMPLE, "tt", FULL):
+        pass
     summary = out / "summary.csv"
     summary.write_text("cell,length_um,fraction,slew_ps,edge,figure,value,unit\n")
     before = (summary.read_bytes(), cli.file_state(summary))
@@ -257,7 +258,7 @@ def test_interrupt_keeps_summary(tmp_path, tt_liberty, monkeypatch, capsys, requ
     assert (summary.read_bytes(), cli.file_state(summary)) == before
 
     # no lock is left behind
-    with RunFolder(out, request.config.rootpath / CI_SAMPLE):
+    with RunFolder(out, request.config.rootpath / CI_SAMPLE, "tt", FULL):
         pass
 
 

@@ -7,7 +7,7 @@ import math
 
 import pytest
 
-from zapcouple import bench, configs, crosstalk, structure
+from zapcouple import bench, configs, crosstalk, structure, summary
 from zapcouple.crosstalk import (
     COARSE_POINTS,
     Glitch,
@@ -646,6 +646,7 @@ def test_summary_crosstalk_rows(tmp_path):
     assert rows["glitch_peak_low"] == ("227.0000", "mV")
     assert rows["crossings"] == ("3", "count")
     assert rows["window_edge"] == ("1", "count")
+    assert rows["runs"] == ("10", "count")
     assert rows["annotated_max_error"] == ("0.3700", "%")
     assert rows["path_same_out_crossings"] == ("2", "count")
     assert rows["path_opposite_pin_crossings"] == ("3", "count")
@@ -707,19 +708,32 @@ def test_study_table_rows():
     assert lines[8].split() == [RISE.name, "-60.0", "30.0", "170.0", "150.0", "+0.37%", "-0.12%", "+0.26%", "-0.13%"]
 
 
-def test_crosstalk_report_rows():
+def test_crosstalk_report_rows(tmp_path):
+    # the report is built from the summary that the bench writes of these results
     results = []
     for length, error in ((100.0, 0.5), (600.0, -10.01)):
         result = bench.CaseResult(structure.Case(CELL, length, 0.5, 40.0, "rise"),
                                   {"quiet_delay": 244.0, "quiet_slew": 300.0, "quiet_path": 385.0},
                                   {"quiet_delay": 250.0, "quiet_slew": 299.0, "quiet_path": 384.0})
         result.crosstalk = case_crosstalk()
+        result.miller = {"same": 0.9783, "opposite": 1.0082}
         result.annotated = {f"{label}_{kind}_error": (error, "%") for label in bench.TIMINGS for kind in ("max", "min")}
+        result.annotated["path_aligned_min_error"] = (error / 2, "%")
         results.append(result)
-    text = bench.crosstalk_report("zapcouple bench --report x.md", "tt", "tests/cases/nand2_1_grid.toml", results)
+    cases = summary.read_summary(bench.write_summary(results, tmp_path / "summary.csv"))
+    record = {"kind": "full", "configuration": "tt", "grid": "tests/cases/nand2_1_grid.toml"}
+    text = summary.crosstalk_report("zapcouple bench --report x.md", record, cases)
     assert text.startswith("# Crosstalk bench: nand2_1_grid.toml at tt")
     assert "| sg13g2_nand2_1_L100_f0p5_s40_rise | -137.00 | 142.00 | 247.0 | 526.0 |" in text
+    assert "| 227.0, 242.0 | 181.0, 144.0 | 2.70, 3.90 | 3 | 10 |" in text
+    assert "| sg13g2_nand2_1_L600_f0p5_s40_rise | same, min path | -60.0 | +30.0 | -10.01 | -5.00 |" in text
+    assert "| sg13g2_nand2_1_L600_f0p5_s40_rise | opposite, max path | +170.0 | +150.0 | -10.01 | -10.01 |" in text
     assert "| annotated min path | 10.01 % | sg13g2_nand2_1_L600_f0p5_s40_rise |" in text
     assert ("past the 10 % limit: sg13g2_nand2_1_L600_f0p5_s40_rise (max -10.01 %); "
             "sg13g2_nand2_1_L600_f0p5_s40_rise (min -10.01 %).") in text
     assert "noise event (more than one crossing at the receiver pin in some run): 2 of 2" in text
+    assert "Cases with a worst point on the window edge: 2." in text
+    assert ("| sg13g2_nand2_1_L100_f0p5_s40_rise | 1/1 | 1/2 | 1/1 | 3/1 | 1 | 244.60, 241.20 | -3.40 | "
+            "0.978, 1.008 |") in text
+    assert ("propagated noise event (more than one crossing at the receiver output at an extreme): 2: "
+            "sg13g2_nand2_1_L100_f0p5_s40_rise, sg13g2_nand2_1_L600_f0p5_s40_rise.") in text

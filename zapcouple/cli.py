@@ -8,11 +8,12 @@ import sys
 import time
 from pathlib import Path
 
-from . import annotate, bench, cells, characterise, checks, crosstalk, hand, liberty, steps, structure, study
+from . import annotate, bench, cells, characterise, checks, crosstalk, hand, liberty, steps, structure, study, summary
 from .configs import ConfigurationError, configuration, defined
-from .folders import RUN_FOLDER, FolderError, RunFolder, output_folder
+from .folders import (CHECK, FULL, QUIET_ONLY, RECORD_FILE, RUN_FOLDER, FolderError, RunFolder, check_writable,
+                      output_folder)
 from .kit import Kit, KitError
-from .runner import NGSPICE, NgspiceError, ToolError, require_tools, worker_count
+from .runner import NGSPICE, NgspiceError, ToolError, require_tools, terminate_as_interrupt, worker_count
 from .sta import STA, StaError
 
 CI_SAMPLE = Path("tests/cases/ci_sample.toml")
@@ -32,19 +33,6 @@ def existing_liberty(path):
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"Liberty {path} does not exist; run zapcouple characterise first")
-    return path
-
-
-def report_target(path):
-    """A report path whose folder can be written, checked before the run that fills it."""
-    path = Path(path)
-    if path.is_dir():
-        raise ValueError(f"report {path} is a folder")
-    folder = path.parent
-    while not folder.exists():
-        folder = folder.parent
-    if not folder.is_dir() or not os.access(folder, os.W_OK | os.X_OK):
-        raise ValueError(f"report {path} cannot be written, because {folder} is not a writable folder")
     return path
 
 
@@ -95,44 +83,59 @@ def bench_inputs(arguments):
         base = setup.work_dir
     else:
         base = Path(arguments.build) / "bench"
-    out = Path(arguments.out) if arguments.out else output_folder(base, config.name, arguments.grid)
+    out = Path(arguments.out) if arguments.out else output_folder(base, config.name, arguments.grid,
+                                                                  bench_kind(arguments))
     if not arguments.signoff:
         setup = bench.standalone_setup(kit, config, lib, out / RUN_FOLDER)
     return setup, cases, ranges, out
+
+
+def bench_kind(arguments):
+    return QUIET_ONLY if arguments.quiet_only else FULL
+
+
+def check_report_path(report, out):
+    """The report must be writable and must not stand on a file of the output folder."""
+    target, folder = Path(report).resolve(), Path(out).resolve()
+    if target in (folder / "summary.csv", folder / RECORD_FILE) or folder / RUN_FOLDER in target.parents:
+        raise FolderError(f"report {report} would replace a file of the output folder {out}")
+    check_writable(report)
 
 
 def command_bench(arguments):
     if arguments.quiet_only and (arguments.signoff or arguments.report):
         raise ValueError("--quiet-only runs no crosstalk, so it takes neither --signoff nor --report")
     if arguments.report:
-        report_target(arguments.report)
+        check_writable(arguments.report)
     setup, cases, ranges, out = bench_inputs(arguments)
     will_write(arguments, "summary", out / "summary.csv")
     if arguments.report:
+        check_report_path(arguments.report, out)
         will_write(arguments, "report", arguments.report)
-    with RunFolder(out, arguments.grid) as folder:
+    with RunFolder(out, arguments.grid, setup.configuration.name, bench_kind(arguments)) as folder:
         setup.work_dir = folder.run
         results = bench.prepare_cases(setup, cases, ranges)
         outside = bench.index_report(results)
         if outside:
-            summary = bench.write_summary(results, folder.path / "summary.csv")
+            summary_path = bench.write_summary(results, folder.path / "summary.csv")
             for line in outside:
                 print(f"outside the characterised indexes: {line}", file=sys.stderr)
             print(f"quiet_cases_outside_index = {sum(1 for result in results if result.index_faults)}")
-            print(f"summary in {summary}, with no case simulated")
+            print(f"summary in {summary_path}, with no case simulated")
             return 1
         bench.simulate_cases(setup, results, workers=arguments.workers)
         if not arguments.quiet_only:
             bench.run_crosstalk(setup, results, workers=arguments.workers)
             bench.annotate_cases(setup, results)
-        summary = bench.write_summary(results, folder.path / "summary.csv")
+        summary_path = bench.write_summary(results, folder.path / "summary.csv")
+        report = summary.report_of(summary_path, arguments.line) if arguments.report else None
     print(bench.table(results))
     if not arguments.quiet_only:
         print()
         print(bench.crosstalk_table(results))
         print()
         print(bench.study_table(results))
-    print(f"summary in {summary}")
+    print(f"summary in {summary_path}")
 
     # figures for signoff, one per line
     worst, error = bench.worst_path_error(results)
@@ -159,8 +162,19 @@ def command_bench(arguments):
     print(f"propagated_noise_cases = {len(propagated)}" + (f": {', '.join(propagated)}" if propagated else ""))
     print(f"window_edge_cases = {len(edged)}" + (f": {'; '.join(edged)}" if edged else ""))
     if arguments.report:
-        text = bench.crosstalk_report(arguments.line, setup.configuration.name, arguments.grid, results)
-        print(f"report in {study.write_report(arguments.report, text)}")
+        print(f"report in {study.write_report(arguments.report, report)}")
+    return 0
+
+
+def command_report(arguments):
+    """Crosstalk report rebuilt from a bench summary and its folder record, simulating nothing."""
+    if arguments.out:
+        check_report_path(arguments.out, Path(arguments.summary).parent)
+    text = summary.report_of(arguments.summary, arguments.line)
+    if arguments.out:
+        print(f"report in {study.write_report(arguments.out, text)}")
+    else:
+        print(text, end="")
     return 0
 
 
@@ -176,7 +190,7 @@ def command_check(arguments):
     if unknown:
         raise ValueError(f"unknown checks {', '.join(unknown)} (known: {', '.join(names)})")
     with RunFolder(output_folder(Path(arguments.build) / "check", config.name, arguments.grid),
-                   arguments.grid) as folder:
+                   arguments.grid, config.name, CHECK) as folder:
         setup = bench.standalone_setup(kit, config, lib, folder.run)
         outcomes = checks.run_all(setup, case)
     judged = [outcome for outcome in outcomes if not arguments.checks or outcome.name in arguments.checks]
@@ -236,7 +250,7 @@ def command_steps(arguments):
         raise ValueError(f"--configs names {', '.join(repeated)} more than once")
     cells.cell_spec(arguments.cell)
     if arguments.report:
-        report_target(arguments.report)
+        check_writable(arguments.report)
     require_tools([NGSPICE, STA])
     kit = Kit()
     grid = study_cases(arguments, kit) if arguments.grid else None
@@ -265,7 +279,7 @@ def command_cost(arguments):
     """Core-seconds a characterisation point and a structure case, before and after the step rule."""
     config = configuration("tt")
     if arguments.report:
-        report_target(arguments.report)
+        check_writable(arguments.report)
     require_tools([NGSPICE, STA])
     kit = Kit()
     grid = study_cases(arguments, kit)
@@ -356,6 +370,11 @@ def parser():
                        help="judge only these checks; every check still runs and prints")
     check.set_defaults(handler=command_check)
 
+    report = commands.add_parser("report", help="rebuild the crosstalk report of a bench summary")
+    report.add_argument("summary", help="summary.csv of a full bench run, beside its folder.toml")
+    report.add_argument("--out", default=None, help="Markdown file to write (default: print the report)")
+    report.set_defaults(handler=command_report)
+
     study_parser = commands.add_parser("steps", help="step rule against the 0.5 ps reference")
     study_parser.add_argument("--cell", default="sg13g2_nand2_1")
     study_parser.add_argument("--configs", nargs="+", default=["tt", "ss", "ff"])
@@ -377,7 +396,8 @@ def main(argv=None):
         arguments = parser().parse_args(argv)
         arguments.line = " ".join(["zapcouple"] + argv)
         arguments.products = []
-        return arguments.handler(arguments)
+        with terminate_as_interrupt():
+            return arguments.handler(arguments)
     except SystemExit as exit:
         # argparse has printed its one line, or the help
         return exit.code
@@ -387,7 +407,7 @@ def main(argv=None):
     except (KitError, NgspiceError, StaError, structure.GridError, liberty.LibertyError,
             ConfigurationError, FolderError, ToolError, bench.BenchError,
             characterise.TimingError, steps.StepError, annotate.AnnotateError, crosstalk.SweepError,
-            checks.CheckError, hand.HandError, KeyError, ValueError, OSError) as error:
+            checks.CheckError, hand.HandError, summary.SummaryError, KeyError, ValueError, OSError) as error:
         print(f"zapcouple: error: {error_text(error)}", file=sys.stderr)
         return 1
 

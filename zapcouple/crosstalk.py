@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import measures, structure
-from .runner import KIT_ENV, NgspiceError, abort_reason, parse_measures, place_spiceinit, worker_folder
+from .runner import KIT_ENV, NgspiceError, abort_reason, end_with_caller, parse_measures, place_spiceinit, worker_folder
 
 # ---------------------------------------------------------------------------
 # Sweep settings
@@ -449,7 +449,8 @@ class Session:
         self.started = time.monotonic()
         self.process = subprocess.Popen(["ngspice", "-p", self.netlist.name], cwd=self.folder,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True, bufsize=1, env=environment)
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1, env=environment,
+                                        preexec_fn=end_with_caller())
 
     def run(self, lines, names):
         """Send one block and return its measures (SI) once its end mark comes back."""
