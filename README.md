@@ -27,15 +27,18 @@ The subcommands are listed in the following table.
 | `zapcouple bench --grid FILE` | runs the cases of a grid file and writes `build/bench/CONFIG/GRID/summary.csv` |
 | `zapcouple bench --signoff` | the same under `signoff`, with its corner, models and cells |
 | `zapcouple bench --report FILE` | also writes the crosstalk figures and path errors as a Markdown report |
-| `zapcouple bench --quiet-only` | the quiet half alone, with no sweep, glitch run or annotation (the folder tests use it) |
+| `zapcouple bench --quiet-only` | the quiet half alone, with no sweep, glitch run or annotation, in `build/bench/CONFIG/GRID_quiet/` |
+| `zapcouple report SUMMARY [--out FILE]` | rebuilds the crosstalk report from the summary of a full run and its folder record, simulating nothing |
 | `zapcouple check --grid FILE` | the independent checks (section 7) on the first case of a grid |
 | `zapcouple check --checks NAME ...` | the same, with only the named checks judged for the exit status |
 | `zapcouple steps` | the step rule against the 0.5 ps reference (section 5.3) |
 | `zapcouple cost` | core-seconds before and after the step rule (section 5.3) |
 
-The summary holds one row for each case and figure (cell, length, coupled fraction, slew, edge, figure, value, unit), quiet and crosstalk, and no waveform. Grid files are TOML with the keys `cells`, `lengths_um`, `fractions`, `slews_ps` and `edges`. `tests/cases/ci_sample.toml` is the CI sample and `tests/cases/nand2_1_grid.toml` is the sg13g2_nand2_1 part of the full grid. A user can pass a grid file of its own.
+The summary holds one row for each case and figure (cell, length, coupled fraction, slew, edge, figure, value, unit), quiet and crosstalk, with the number of runs of each case, and no waveform. Grid files are TOML with the keys `cells`, `lengths_um`, `fractions`, `slews_ps` and `edges`. `tests/cases/ci_sample.toml` is the CI sample and `tests/cases/nand2_1_grid.toml` is the sg13g2_nand2_1 part of the full grid. A user can pass a grid file of its own.
 
-Each bench run writes its summary in a folder named from its configuration and the grid file's name (GRID above), or in the folder given with `--out`. The summary is written to a temporary file and renamed when complete. A folder is held by one run at a time and records the grid that owns it, so a second run of the same folder, or a run of another grid file of the same name, is refused. Every run starts from an empty `run/` folder inside it, which holds the views of each case and one folder for each ngspice worker.
+Each bench run writes its summary in a folder named from its configuration and the grid file's name (GRID above), or in the folder given with `--out`. The folder records its kind (full, quiet-only or check), configuration and grid in `folder.toml`. A run into a folder whose record differs in any of them, or into a folder that holds files and no record, is refused before anything is written there. The summary is written to a temporary file and renamed when complete, with the mode of an ordinary file under the user's umask, and the report path is checked by writing a probe file before the first simulation. Every run starts from an empty `run/` folder inside its own folder, which holds the views of each case and one folder for each ngspice worker.
+
+A folder is held by one run at a time through a POSIX record lock, which the forked pool workers do not hold. The workers, and every ngspice and OpenSTA process, get a parent-death signal, so they end with the main process, and SIGTERM unwinds like Ctrl-C. A run that is interrupted or killed (SIGINT, SIGTERM or SIGKILL) therefore leaves the last complete summary as it was and no lock behind, and the same command can be run again at once. A run killed during the rename of its summary can leave a temporary `.summary.csv.*` file beside it.
 
 Every command checks its configuration, grid file, Liberty, report path and tools before the first simulation, and `steps --grid` and `cost` also time every case of the grid in OpenSTA and check its indexes first. A grid file that states a value twice, `--workers` below 1, and a Liberty that holds a value that is not finite (NaN or inf, anywhere in the file) are refused. Bad input ends on one line naming the cause, with no traceback. Ctrl-C ends with exit status 130 and one line that says whether the summary is unchanged. Only the built configurations are accepted (tt so far). The others are defined and stand in `signoff/pending`.
 
