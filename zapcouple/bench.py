@@ -594,12 +594,14 @@ def table(results):
             lines.append(f"{result.case.name:<44} {'-':>8} {'-':>8} {'-':>8} {sta_path:>9} {'-':>8}")
         for fault in result.index_faults:
             lines.append(f"    outside the characterised indexes: {fault}")
+    lines.append("delay, slew and path of ngspice and the STA path in ps; error of the STA path against the "
+                 "ngspice path")
     return "\n".join(lines)
 
 
 def crosstalk_table(results):
     header = (f"{'case':<44} {'d_same':>8} {'d_opp':>8} {'p_same':>8} {'p_opp':>8} {'peak lo':>8} "
-              f"{'peak hi':>8} {'cross':>5} {'points':>6} {'max err':>8} {'min err':>8}")
+              f"{'peak hi':>8} {'cross':>5} {'runs':>6} {'max err':>8} {'min err':>8}")
     lines = [header, "-" * len(header)]
     for result in results:
         if result.crosstalk is None:
@@ -615,8 +617,9 @@ def crosstalk_table(results):
                      f"{figures['crossings']:5d} {result.crosstalk.runs:6d} {max_error:7.2f}% {min_error:7.2f}%")
         for reason in result.crosstalk.edge_reasons:
             lines.append(f"    {reason}")
-    lines.append("deltas and paths in ps, glitch peaks in mV; errors of the annotated paths against "
-                 "path_opposite and path_same")
+    lines.append("deltas and paths in ps, glitch peaks in mV; cross is the largest number of delay threshold "
+                 "crossings at the receiver pin in any run of the case, runs the ngspice runs of the case; errors "
+                 "of the annotated paths against path_opposite and path_same")
     return "\n".join(lines)
 
 

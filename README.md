@@ -132,6 +132,8 @@ A point already run is not run again, so a sweep takes at most 45 points, or 55 
 
 The pin slew of a crosstalk run is taken on its final edge. The half of the edge beyond the delay threshold (the last 50 % crossing to the first 20 % crossing after it, for a falling pin) is scaled by the quiet run's slew over the same half of the quiet edge. A clean edge gives the quiet slew. A bump that stays between the thresholds is not counted, whereas a slew between the last 20 % and 80 % crossings would span it.
 
+The bench prints three tables on the terminal. The quiet table gives the ngspice delay, slew and path and the STA path of each case in ps, and the error of the STA path in %. The crosstalk table gives the deltas and paths in ps, the glitch peaks in mV, `cross` (the crossings figure above), `runs` (the ngspice runs of the case) and the annotated errors in %. The study table gives the Miller ratios, the held runs, the crossings at each extreme and the alignments of the extremes beside the annotated and path-aligned errors.
+
 Both deltas are measured against quiet_delay of the quiet deck, whose aggressor input is held low, at the rule step of the case. The crosstalk session also runs the victim edge with the aggressor input held low and held high, at its own step. The two arrivals differ (held_offset, from -0.22 ps to -6.44 ps over the sg13g2_nand2_1 grid), although the coupling capacitors are linear. The sg13g2_buf_4 aggressor driver holds its net more weakly through its pull-up than through its pull-down, so a victim edge lifts the held-high aggressor net further (20.5 mV against 11.5 mV at the driver end on the CI rise case), less charge crosses the coupling, and the victim arrives earlier. With the aggressor net held by an ideal source in place of sg13g2_buf_4, the offset of the CI rise case vanishes (`tests/test_crosstalk.py::test_held_offset_vanishes_with_ideal_aggressor`, within 0.01 ps, against -1.00 ps with the cell). OpenSTA grounds the coupling at full value and does not model this hold, so a delta near a held aggressor contains up to the offset.
 
 The glitch runs hold the victim input so that the victim net stays low, with the aggressor rising, or high, with it falling. Every sweep point and glitch run must settle within 1 % of the supply at the receiver pin and the output by the end of its window, or the case fails.
