@@ -294,7 +294,11 @@ its last column.
      - medium
      - The folder lock is a record lock that forked workers do not share, the workers and their ngspice
        processes end with the main process, and SIGTERM unwinds like Ctrl-C.
-     - COVER26
+     - ``tests/test_kill.py`` kills a one-case bench run with SIGTERM and with SIGKILL during its crosstalk
+       session, checks by process id that no worker or ngspice process of it survives, that the earlier summary
+       is unchanged byte for byte, and that the same command then runs to completion.
+       ``tests/test_lifetime.py`` and ``tests/test_folders.py`` hold the parent-death signal and the record
+       lock.
    * - 27
      - The gated maximum row times the path with the worst pin delta, but the worst output arrival can lie at
        another alignment when the receiver filters the recrossing bump. On a case outside the grid the pin was
@@ -304,11 +308,14 @@ its last column.
        report gives for every case the alignments of the pin and path extremes and the annotated and
        path-aligned errors side by side, so a miss shows its cause, and a case of the CI sample past 10 % fails
        CI.
-     - COVER27
+     - The alignment table of the crosstalk report (``zapcouple/summary.py``, ``tests/test_summary.py``), the
+       study table that the bench prints, and the ``annotated_max_path_error`` row of
+       ``signoff/zapcouple.toml``.
    * - 28
      - ``--out`` was refused only for another grid, so an ss run into the tt folder of the same grid would replace
        tt figures, and a quiet-only run would cut a full summary.
      - medium
      - A bench folder records its configuration, grid and kind, and ``--out`` into a folder that differs in any of
        them, or is no bench folder, is refused. A quiet-only run writes a folder of its own kind.
-     - COVER28
+     - ``tests/test_out_folders.py`` (another configuration, grid or kind, and a folder of other files, each
+       refused with the folder left unchanged) and ``tests/test_kill.py::test_quiet_only_writes_a_folder_of_its_own``.
