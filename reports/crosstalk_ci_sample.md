@@ -6,21 +6,37 @@ The figures of each case are given below.
 
 | Case | delta_same | delta_opposite | path_same | path_opposite | glitch_peak low, high | glitch_width low, high | glitch_out low, high | crossings | runs |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_nand2_1_L300_f0p5_s40_rise | -137.29 | 141.50 | 247.4 | 525.8 | 227.3, 241.9 | 180.7, 144.1 | 2.69, 3.88 | 3 | 77 |
-| sg13g2_nand2_1_L300_f0p5_s40_fall | -86.66 | 102.95 | 228.1 | 420.1 | 227.3, 241.9 | 180.7, 144.1 | 2.69, 3.88 | 3 | 76 |
+| sg13g2_nand2_1_L300_f0p5_s40_rise | -137.29 | 141.50 | 247.4 | 525.8 | 227.3, 241.9 | 180.7, 144.1 | 2.69, 3.88 | 3 | 79 |
+| sg13g2_nand2_1_L300_f0p5_s40_fall | -86.66 | 102.95 | 228.1 | 420.1 | 227.3, 241.9 | 180.7, 144.1 | 2.69, 3.88 | 3 | 78 |
+
+The alignments of the pin and path extremes of each sweep, in ps, and the errors of the two timings made at them, in %, are given below. The annotated timing takes the pin delta and slew at the pin extreme, and the path-aligned timing takes them at the path extreme. An annotated error well past the path-aligned one, with the two extremes apart, shows that the receiver filtered the bump that set the pin extreme.
+
+| Case | Sweep | Pin extreme | Path extreme | annotated | path_aligned |
+|---|---|---|---|---|---|
+| sg13g2_nand2_1_L300_f0p5_s40_rise | same, min path | -61.9 | -58.3 | -0.12 | -0.13 |
+| sg13g2_nand2_1_L300_f0p5_s40_rise | opposite, max path | +168.0 | +152.9 | +0.37 | +0.26 |
+| sg13g2_nand2_1_L300_f0p5_s40_fall | same, min path | -92.4 | -68.8 | -0.94 | -1.66 |
+| sg13g2_nand2_1_L300_f0p5_s40_fall | opposite, max path | +118.7 | +107.4 | +0.31 | +0.02 |
+
+The threshold crossings at the receiver pin and output (pin/out) in the run of each extreme, the victim arrivals at the receiver pin with the aggressor input held low and high, in ps, and each delta over twice the Miller estimate are given below. The held runs and the ratios are study figures that gate nothing.
+
+| Case | delta_same | path_same | delta_opposite | path_opposite | propagated noise | held low, high | held offset | Miller ratio same, opposite |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_nand2_1_L300_f0p5_s40_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 243.99, 242.99 | -1.00 | 0.978, 1.008 |
+| sg13g2_nand2_1_L300_f0p5_s40_fall | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 172.01, 171.13 | -0.88 | 0.911, 1.082 |
 
 The path errors of each case, in %, are given below.
 
 | Case | quiet | annotated max | annotated min | delay_only max | delay_only min | path_aligned max | path_aligned min |
 |---|---|---|---|---|---|---|---|
 | sg13g2_nand2_1_L300_f0p5_s40_rise | +0.04 | +0.37 | -0.12 | +0.09 | +0.03 | +0.26 | -0.13 |
-| sg13g2_nand2_1_L300_f0p5_s40_fall | -1.56 | +0.30 | -0.94 | -0.56 | -0.01 | +0.02 | -1.66 |
+| sg13g2_nand2_1_L300_f0p5_s40_fall | -1.54 | +0.31 | -0.94 | -0.56 | -0.01 | +0.02 | -1.66 |
 
 The worst of each row over every case is given below.
 
 | Row | Worst error | Case |
 |---|---|---|
-| quiet path | 1.56 % | sg13g2_nand2_1_L300_f0p5_s40_fall |
+| quiet path | 1.54 % | sg13g2_nand2_1_L300_f0p5_s40_fall |
 | annotated max path | 0.37 % | sg13g2_nand2_1_L300_f0p5_s40_rise |
 | annotated min path | 0.94 % | sg13g2_nand2_1_L300_f0p5_s40_fall |
 | delay_only max path | 0.56 % | sg13g2_nand2_1_L300_f0p5_s40_fall |
@@ -30,4 +46,4 @@ The worst of each row over every case is given below.
 
 Annotated paths past the 10 % limit: none.
 
-Cases with a noise event (more than one crossing at the receiver pin in some run): 2 of 2. Cases with a worst point on the window edge: 0.
+Cases with a noise event (more than one crossing at the receiver pin in some run): 2 of 2. Cases with a propagated noise event (more than one crossing at the receiver output at an extreme): 0. Cases with a worst point on the window edge: 0.
