@@ -11,6 +11,7 @@ import time
 from pathlib import Path
 
 import pytest
+from test_lifetime import running
 
 from zapcouple.folders import (CHECK, FULL, QUIET_ONLY, FolderError, RunFolder, check_writable, output_folder,
                                read_record, write_atomic)
@@ -298,14 +299,6 @@ def hold_with_child(path, grid_path, started, pids):
         pids.put(child)
         started.set()
         time.sleep(600)
-
-
-def running(pid):
-    try:
-        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
-    except FileNotFoundError:
-        return False
-    return state not in ("Z", "X")
 
 
 def test_forked_child_does_not_hold_the_lock(tmp_path):

@@ -361,12 +361,18 @@ def count(value, name):
     return int(round(value))
 
 
-def read_point(plan, alignment, values, tag):
+def edge_settle_faults(plan, values, tag):
+    """Receiver pin and output of a run with a victim edge, against their final rails."""
     case, vdd = plan.case, plan.vdd
-    faults = [fault for fault in (
+    return [fault for fault in (
         settle_fault("the receiver pin", values[f"far{tag}"], vdd if case.pin_edge == "rise" else 0.0, vdd),
         settle_fault("vout", values[f"out{tag}"], vdd if case.output_edge == "rise" else 0.0, vdd))
         if fault]
+
+
+def read_point(plan, alignment, values, tag):
+    case = plan.case
+    faults = edge_settle_faults(plan, values, tag)
     if faults:
         raise SweepError(f"{case.name} at alignment {alignment:g} ps: " + "; ".join(faults))
     half = (values[f"beyond{tag}"] - values[f"last{tag}"]) * 1e12
@@ -379,13 +385,9 @@ def read_point(plan, alignment, values, tag):
 
 def read_held(plan, held, values, tag):
     """Victim pin arrival (ps) of a held run; the pin and the output must settle."""
-    case, vdd = plan.case, plan.vdd
-    faults = [fault for fault in (
-        settle_fault("the receiver pin", values[f"far{tag}"], vdd if case.pin_edge == "rise" else 0.0, vdd),
-        settle_fault("vout", values[f"out{tag}"], vdd if case.output_edge == "rise" else 0.0, vdd))
-        if fault]
+    faults = edge_settle_faults(plan, values, tag)
     if faults:
-        raise SweepError(f"{case.name} with the aggressor input held {held}: " + "; ".join(faults))
+        raise SweepError(f"{plan.case.name} with the aggressor input held {held}: " + "; ".join(faults))
     return values[f"pin{tag}"] * 1e12
 
 
