@@ -16,7 +16,7 @@ python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/zapcouple run
 python3 -m venv .venv && .venv/bin/pip install -q -e ".[test]" && .venv/bin/zapcouple characterise && .venv/bin/python -m pytest -q -p no:cacheprovider
 ```
 
-`.ci/run` runs on a clean clone with two cores. It checks that the tools are on `PATH`, runs the second command (install, `zapcouple characterise` at tt, then every test), runs `signoff run signoff/zapcouple.toml` whole, prints `signoff/pending`, and fails when `signoff` fails or an accuracy check stands on the pending list. The tests include the step rule rows of section 5.3 at tt, ss and ff, which take about four minutes of the run, and every check of section 7 on the CI rise case. A run on a clean clone of the commit that added the crosstalk reports took 497 s (its last line, `CI took 497 s, status 0`), of which the characterisation took 30 s and the tests 317 s, and `signoff` reported 54 s for the bench and 74 s for the two faults.
+`.ci/run` runs on a clean clone with two cores. It checks that the tools are on `PATH`, runs the second command (install, `zapcouple characterise` at tt, then every test), runs `signoff run signoff/zapcouple.toml` whole, prints `signoff/pending`, and fails when `signoff` fails or an accuracy check stands on the pending list. The tests include the step rule rows of section 5.3 at tt, ss and ff, which take about four minutes of the run, the kill tests of section 1 (about 1.5 minutes), and every check of section 7 on the CI rise case. A run on a clean clone of the commit that merged the folder, check and crosstalk repairs, with an empty HOME on two cores, took 626 s (its last line, `CI took 626 s, status 0`), of which the tests took 453 s, and `signoff` reported 52 s for the bench and 76 s for the two faults.
 
 The subcommands are listed in the following table.
 
