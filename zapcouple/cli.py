@@ -94,12 +94,11 @@ def bench_kind(arguments):
     return QUIET_ONLY if arguments.quiet_only else FULL
 
 
-def check_report_path(report, out):
-    """The report must be writable and must not stand on a file of the output folder."""
+def refuse_report_in_folder(report, out):
+    """A report must not stand on a file of the output folder."""
     target, folder = Path(report).resolve(), Path(out).resolve()
     if target in (folder / "summary.csv", folder / RECORD_FILE) or folder / RUN_FOLDER in target.parents:
         raise FolderError(f"report {report} would replace a file of the output folder {out}")
-    check_writable(report)
 
 
 def command_bench(arguments):
@@ -110,7 +109,7 @@ def command_bench(arguments):
     setup, cases, ranges, out = bench_inputs(arguments)
     will_write(arguments, "summary", out / "summary.csv")
     if arguments.report:
-        check_report_path(arguments.report, out)
+        refuse_report_in_folder(arguments.report, out)
         will_write(arguments, "report", arguments.report)
     with RunFolder(out, arguments.grid, setup.configuration.name, bench_kind(arguments)) as folder:
         setup.work_dir = folder.run
@@ -169,7 +168,8 @@ def command_bench(arguments):
 def command_report(arguments):
     """Crosstalk report rebuilt from a bench summary and its folder record, simulating nothing."""
     if arguments.out:
-        check_report_path(arguments.out, Path(arguments.summary).parent)
+        refuse_report_in_folder(arguments.out, Path(arguments.summary).parent)
+        check_writable(arguments.out)
     text = summary.report_of(arguments.summary, arguments.line)
     if arguments.out:
         print(f"report in {study.write_report(arguments.out, text)}")
