@@ -57,12 +57,57 @@ def geometric(low, high, count):
     return [round(low * ratio ** index, 4) for index in range(count)]
 
 
+class TableIndexError(ValueError):
+    pass
+
+
+def rising_axis(name, values, unit):
+    """The values of one table axis, which must be finite, positive and strictly rising."""
+    values = tuple(values)
+    if len(values) < 2:
+        raise TableIndexError(f"the {name} index has {len(values)} points; a table needs at least 2")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or value <= 0:
+            raise TableIndexError(f"the {name} index holds {value!r} {unit}, which is not a positive number")
+    for earlier, later in zip(values, values[1:]):
+        if not later > earlier:
+            raise TableIndexError(f"the {name} index does not rise: {later:g} {unit} follows {earlier:g} {unit}")
+    return tuple(float(value) for value in values)
+
+
+@dataclass(frozen=True)
+class Index:
+    """Slew (ps) and load (fF) axes of the tables of one characterisation."""
+    slews_ps: tuple
+    loads_ff: tuple
+
+    def __post_init__(self):
+        object.__setattr__(self, "slews_ps", rising_axis("slew", self.slews_ps, "ps"))
+        object.__setattr__(self, "loads_ff", rising_axis("load", self.loads_ff, "fF"))
+
+    @property
+    def points(self):
+        return len(self.slews_ps) * len(self.loads_ff)
+
+    def label(self):
+        return f"{len(self.slews_ps)} slews by {len(self.loads_ff)} loads"
+
+
+def library_index():
+    """The index of every written library: geometric, with the points added where the
+    bound between points needs them."""
+    slews = sorted(set(geometric(*SLEW_RANGE_PS, INDEX_POINTS)) | set(EXTRA_SLEWS_PS))
+    loads = sorted(set(geometric(*LOAD_RANGE_FF, INDEX_POINTS)) | set(EXTRA_LOADS_FF))
+    return Index(tuple(slews), tuple(loads))
+
+
 def slew_index_ps():
-    return sorted(set(geometric(*SLEW_RANGE_PS, INDEX_POINTS)) | set(EXTRA_SLEWS_PS))
+    return list(library_index().slews_ps)
 
 
 def load_index_ff():
-    return sorted(set(geometric(*LOAD_RANGE_FF, INDEX_POINTS)) | set(EXTRA_LOADS_FF))
+    return list(library_index().loads_ff)
 
 
 # ---------------------------------------------------------------------------
@@ -307,33 +352,64 @@ def render_deck(inputs, arc, rows, points, template="characterise.sp.j2"):
         dut_nodes=dut_nodes(inputs.kit, arc))
 
 
-def table_points(inputs, arc, timing, row):
-    slews, loads = slew_index_ps(), load_index_ff()
-    middle = (len(slews) // 2, len(loads) // 2)
+@dataclass(frozen=True)
+class Spot:
+    """One point of a deck: its labels in the measure names, its slew (ps) and load (fF)."""
+    row: object
+    column: object
+    slew_ps: float
+    load_ff: float
+
+
+def grid_spots(index, rows):
+    return [Spot(row, column, index.slews_ps[row], load_ff)
+            for row in rows for column, load_ff in enumerate(index.loads_ff)]
+
+
+def middle_of(index):
+    """The grid point at which the pin charge is measured."""
+    return (len(index.slews_ps) // 2, len(index.loads_ff) // 2)
+
+
+def spot_points(inputs, arc, timing, spots, charge_at=None):
     points = []
-    for column, load_ff in enumerate(loads):
-        slew_s, load_f = slews[row] * 1e-12, load_ff * 1e-15
-        points.append(deck_point(arc, row, column, slew_s, load_f, timing(slew_s, load_f), inputs.vdd,
-                                 inputs.thresholds, charge=(row, column) == middle))
+    for spot in spots:
+        slew_s, load_f = spot.slew_ps * 1e-12, spot.load_ff * 1e-15
+        points.append(deck_point(arc, spot.row, spot.column, slew_s, load_f, timing(slew_s, load_f),
+                                 inputs.vdd, inputs.thresholds, charge=(spot.row, spot.column) == charge_at))
     return points
 
 
-def arc_deck(inputs, arc, timing, rows=None, suffix=""):
+def table_points(inputs, arc, timing, row, index=None):
+    index = index or library_index()
+    return spot_points(inputs, arc, timing, grid_spots(index, [row]), middle_of(index))
+
+
+def arc_deck(inputs, arc, timing, rows=None, suffix="", index=None):
     """Every point of the rows given (all by default) in one deck, looped with alter."""
-    rows = list(range(len(slew_index_ps()))) if rows is None else sorted(rows)
-    points = [point for row in rows for point in table_points(inputs, arc, timing, row)]
+    index = index or library_index()
+    rows = list(range(len(index.slews_ps))) if rows is None else sorted(rows)
+    points = [point for row in rows for point in table_points(inputs, arc, timing, row, index)]
     text = render_deck(inputs, arc, " ".join(str(row) for row in rows), points)
     return Deck(f"char_{arc.tag}{suffix}", text, [name for point in points for name in point.names])
 
 
-def uniform_decks(inputs, arc, rows=None, suffix=""):
+def spot_deck(inputs, arc, timing, spots, name):
+    """Points off the grid, looped with alter like a table's; no pin charge is measured."""
+    points = spot_points(inputs, arc, timing, spots)
+    text = render_deck(inputs, arc, f"at {len(spots)} points off the grid", points)
+    return Deck(name, text, [name for point in points for name in point.names])
+
+
+def uniform_decks(inputs, arc, rows=None, suffix="", index=None):
     """The first library's decks: one a slew row, looped with alterparam and reset."""
+    index = index or library_index()
     timing = lambda slew_s, load_f: uniform_timing(slew_s, load_f, inputs.thresholds.ramp_share)
     decks = []
-    for row in range(len(slew_index_ps())):
+    for row in range(len(index.slews_ps)):
         if rows is not None and row not in rows:
             continue
-        points = table_points(inputs, arc, timing, row)
+        points = table_points(inputs, arc, timing, row, index)
         text = render_deck(inputs, arc, row, points, "characterise_uniform.sp.j2")
         decks.append(Deck(f"char_{arc.tag}_s{row}{suffix}", text,
                           [name for point in points for name in point.names]))
@@ -342,7 +418,7 @@ def uniform_decks(inputs, arc, rows=None, suffix=""):
 
 def probe_deck(inputs, arc):
     """Two loads at the smallest slew, in a fixed window, for the drive lines of the arc."""
-    slew_s = slew_index_ps()[0] * 1e-12
+    slew_s = SLEW_RANGE_PS[0] * 1e-12
     ramp = slew_s / inputs.thresholds.ramp_share
     timing = Timing(START_S, START_S + ramp + PROBE_HALF_WINDOW_S, PROBE_STEP_S,
                     START_S + 2 * (ramp + PROBE_HALF_WINDOW_S))
@@ -381,9 +457,10 @@ class CellTables:
     capacitance: dict    # pin -> (rise pF, fall pF)
 
 
-def collect(arc, measures, vdd):
+def collect(arc, measures, vdd, index=None):
     """Tables and pin capacitance of one arc from the measures of all its points."""
-    slews, loads = slew_index_ps(), load_index_ff()
+    index = index or library_index()
+    slews, loads = list(index.slews_ps), list(index.loads_ff)
     delay = {"rise": [], "fall": []}
     transition = {"rise": [], "fall": []}
     for row in range(len(slews)):
@@ -468,29 +545,42 @@ def merged(results, names):
     return measures
 
 
+SPOTS_PER_DECK = 24
+
+
 def run_arcs(inputs, arcs, work_dir, mode="rule", rows=None, drives=None, executor=None,
-             workers=None, progress=True):
+             workers=None, progress=True, index=None, spots=None):
     """Probe (unless drives are given, or the timing is the uniform one), then the decks of
-    every arc in one pool, and the settle check of every point."""
+    every arc in one pool, and the settle check of every point. The points are the rows
+    given (all by default) of the index, or else the spots given, the same for every arc,
+    in decks of SPOTS_PER_DECK."""
     if mode not in TIMINGS:
         raise TimingError(f"timing '{mode}' is not one of {', '.join(TIMINGS)}")
+    index = index or library_index()
+    if spots is not None and (mode == "uniform" or rows is not None):
+        raise TimingError("points off the grid run with the rule or the reference timing, and take no rows")
     probe_seconds = {arc.tag: 0.0 for arc in arcs}
     if drives is None and mode != "uniform":
         drives, probe_seconds = probe_arcs(inputs, arcs, Path(work_dir) / "probe", executor,
                                            workers, progress)
     drives = drives or {}
     suffix = "" if mode == "rule" else f"_{mode}"
-    selected = list(range(len(slew_index_ps()))) if rows is None else sorted(rows)
+    selected = list(range(len(index.slews_ps))) if rows is None else sorted(rows)
     plan = {}
     for arc in arcs:
         if mode == "uniform":
-            plan[arc.tag] = uniform_decks(inputs, arc, rows, suffix)
+            plan[arc.tag] = uniform_decks(inputs, arc, rows, suffix, index)
+        elif spots is not None:
+            timing = timing_of(mode, inputs, arc, drives[arc.tag])
+            chunks = [spots[start:start + SPOTS_PER_DECK] for start in range(0, len(spots), SPOTS_PER_DECK)]
+            plan[arc.tag] = [spot_deck(inputs, arc, timing, chunk, f"spots_{arc.tag}{suffix}_{number}")
+                             for number, chunk in enumerate(chunks)]
         else:
             # the reference runs a deck a row to spread its long runs over the workers
             timing = timing_of(mode, inputs, arc, drives[arc.tag])
             chunks = [[row] for row in selected] if mode == "reference" else [selected]
             plan[arc.tag] = [arc_deck(inputs, arc, timing, chunk,
-                                      suffix + (f"_s{chunk[0]}" if len(chunks) > 1 else ""))
+                                      suffix + (f"_s{chunk[0]}" if len(chunks) > 1 else ""), index)
                              for chunk in chunks]
     decks = [deck for group in plan.values() for deck in group]
     results = run_decks(decks, Path(work_dir) / mode, inputs.kit, workers=workers, executor=executor,
@@ -498,33 +588,33 @@ def run_arcs(inputs, arcs, work_dir, mode="rule", rows=None, drives=None, execut
 
     runs = []
     ratio = time_constant_ratio(inputs.thresholds)
-    slews, loads = slew_index_ps(), load_index_ff()
+    checked = spots if spots is not None else grid_spots(index, selected)
     for arc in arcs:
         names = [deck.name for deck in plan[arc.tag]]
         measures = merged(results, names)
         timing = timing_of(mode, inputs, arc, drives[arc.tag]) if mode == "reference" else None
         faults = []
-        for row in selected:
-            for column, load_ff in enumerate(loads):
-                given = timing(slews[row] * 1e-12, load_ff * 1e-15) if timing else None
-                faults += settle_faults(arc, measures, row, column, inputs.vdd, given, ratio)
+        for spot in checked:
+            given = timing(spot.slew_ps * 1e-12, spot.load_ff * 1e-15) if timing else None
+            faults += settle_faults(arc, measures, spot.row, spot.column, inputs.vdd, given, ratio)
         if faults:
             raise TimingError(f"{len(faults)} points of {arc.tag} did not settle: " + "; ".join(faults[:4]))
         seconds = probe_seconds[arc.tag] + sum(results[name].core_seconds for name in names)
-        runs.append(ArcRun(arc, drives.get(arc.tag), measures, seconds, len(selected) * len(loads)))
+        runs.append(ArcRun(arc, drives.get(arc.tag), measures, seconds, len(checked)))
     return runs
 
 
 def characterise(kit, configuration, cell_names, work_dir, model_lines=None, netlist=None,
-                 vdd=None, executor=None, workers=None, progress=True, mode="rule"):
+                 vdd=None, executor=None, workers=None, progress=True, mode="rule", index=None):
+    index = index or library_index()
     inputs = Inputs.of(kit, configuration, model_lines, netlist, vdd)
     arcs = [arc for name in cell_names for arc in cell_table.arcs(cell_table.cell_spec(name))]
     runs = run_arcs(inputs, arcs, work_dir, mode, executor=executor, workers=workers,
-                    progress=progress)
+                    progress=progress, index=index)
 
     tables = {}
     for run in runs:
-        arc_tables, capacitance = collect(run.arc, run.measures, inputs.vdd)
+        arc_tables, capacitance = collect(run.arc, run.measures, inputs.vdd, index)
         entry = tables.setdefault(run.arc.cell, CellTables(run.arc.cell, [], {}))
         entry.arcs.append(arc_tables)
         entry.capacitance.setdefault(run.arc.pin, capacitance)

@@ -73,7 +73,7 @@ def table_study(kit, configuration, cell, work_dir, rows=None, workers=None, pro
         capacitance += pin_charges(ruled.arc, ruled.measures, fine.measures, inputs.vdd)
     seconds = {"rule": sum(probe_seconds.values()) + sum(run.core_seconds for run in rule),
                "reference": sum(run.core_seconds for run in reference)}
-    chosen = list(range(len(characterise.slew_index_ps()))) if rows is None else sorted(rows)
+    chosen = list(range(len(characterise.library_index().slews_ps))) if rows is None else sorted(rows)
     return TableStudy(configuration.name, cell, chosen, deviations, capacitance, seconds,
                       sum(run.points for run in rule))
 
