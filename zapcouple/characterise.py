@@ -102,6 +102,11 @@ def library_index():
     return Index(tuple(slews), tuple(loads))
 
 
+# The nine-by-nine geometric index of the libraries before the midpoint study, kept as the
+# cost benchmark's baseline
+FIRST_INDEX = Index(tuple(geometric(*SLEW_RANGE_PS, 9)), tuple(geometric(*LOAD_RANGE_FF, 9)))
+
+
 def slew_index_ps():
     return list(library_index().slews_ps)
 
