@@ -14,7 +14,7 @@ LAYERS = [
     {"kit", "configs", "measures", "verdicts", "folders"},
     {"runner", "cells", "spef", "steps"},
     {"structure", "liberty", "sta"},
-    {"characterise", "crosstalk", "annotate", "hand", "study"},
+    {"characterise", "crosstalk", "annotate", "hand", "study", "midpoints"},
     {"bench"},
     {"checks", "summary"},
     {"cli", "__main__"},

@@ -8,7 +8,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import annotate, bench, cells, characterise, checks, crosstalk, hand, liberty, steps, structure, study, summary
+from . import (annotate, bench, cells, characterise, checks, crosstalk, hand, liberty, midpoints, steps, structure,
+               study, summary)
 from .configs import ConfigurationError, configuration, defined
 from .folders import (CHECK, FULL, QUIET_ONLY, RECORD_FILE, RUN_FOLDER, FolderError, RunFolder, check_writable,
                       output_folder)
@@ -302,6 +303,47 @@ def command_cost(arguments):
     return 0
 
 
+def axis_values(text):
+    """A comma list of index points, in ps or fF."""
+    try:
+        return tuple(float(value) for value in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a comma list of numbers") from None
+
+
+def study_index(arguments):
+    base = characterise.FIRST_INDEX if arguments.index == "first" else characterise.library_index()
+    return characterise.Index(arguments.slews or base.slews_ps, arguments.loads or base.loads_ff)
+
+
+def command_midpoints(arguments):
+    """Every table of each cell at the middle of every index interval, against ngspice."""
+    config = defined(arguments.config)
+    for name in arguments.cells:
+        cells.cell_spec(name)
+    repeated = sorted({name for name in arguments.cells if arguments.cells.count(name) > 1})
+    if repeated:
+        raise ValueError(f"--cells names {', '.join(repeated)} more than once")
+    index = study_index(arguments)
+    if arguments.report:
+        check_writable(arguments.report)
+    require_tools([NGSPICE])
+    kit = Kit()
+    if arguments.report:
+        will_write(arguments, "report", arguments.report)
+    studies = []
+    for name in arguments.cells:
+        with RunFolder(Path(arguments.build) / "midpoints" / config.name / name) as folder:
+            studies.append(midpoints.cell_study(kit, config, name, index, folder.run, workers=arguments.workers))
+        print("\n".join(midpoints.study_lines(studies[-1], arguments.lines)), flush=True)
+    if arguments.report:
+        text = midpoints.report(arguments.line, studies, arguments.lines)
+        print(f"report in {study.write_report(arguments.report, text)}")
+    outside = sum(len(entry.outside) for entry in studies)
+    print(f"midpoints outside {midpoints.TARGET_PCT:g} % or {midpoints.TARGET_PS:g} ps: {outside}")
+    return 0
+
+
 RULE_TEXT = (
     "The expected output transition of a characterisation point is a tenth of its input slew "
     "plus the transition that a drive probe at the configuration gives at its load. The probe runs "
@@ -382,6 +424,18 @@ def parser():
     study_parser.add_argument("--report", default=None, help="Markdown report to write")
     study_parser.set_defaults(handler=command_steps)
 
+    middle = commands.add_parser("midpoints", help="table values between index points against ngspice")
+    middle.add_argument("--cells", nargs="+", default=list(cells.LIBRARY_CELLS))
+    middle.add_argument("--config", default="tt")
+    middle.add_argument("--index", choices=("library", "first"), default="library",
+                        help="the library's index or the first nine-by-nine one (default: library)")
+    middle.add_argument("--slews", type=axis_values, default=None, help="slew index in ps, a comma list")
+    middle.add_argument("--loads", type=axis_values, default=None, help="load index in fF, a comma list")
+    middle.add_argument("--lines", type=process_count, default=midpoints.WORST_LINES,
+                        help=f"worst midpoints printed for each cell (default: {midpoints.WORST_LINES})")
+    middle.add_argument("--report", default=None, help="Markdown report to write")
+    middle.set_defaults(handler=command_midpoints)
+
     cost = commands.add_parser("cost", help="core-seconds before and after the step rule")
     cost.add_argument("--grid", default=str(NAND2_GRID))
     cost.add_argument("--report", default=None, help="Markdown report to write")
@@ -407,7 +461,7 @@ def main(argv=None):
     except (KitError, NgspiceError, StaError, structure.GridError, liberty.LibertyError,
             ConfigurationError, FolderError, ToolError, bench.BenchError,
             characterise.TimingError, steps.StepError, annotate.AnnotateError, crosstalk.SweepError,
-            checks.CheckError, hand.HandError, summary.SummaryError, KeyError, ValueError, OSError) as error:
+            checks.CheckError, hand.HandError, summary.SummaryError, midpoints.MidpointError, KeyError, ValueError, OSError) as error:
         print(f"zapcouple: error: {error_text(error)}", file=sys.stderr)
         return 1
 

@@ -1,0 +1,233 @@
+# ---------------------------------------------------------------------------
+# test_midpoints.py : midpoint spots, interpolation, worst pick, bad input
+# ---------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from zapcouple import characterise, midpoints
+from zapcouple.characterise import Index, TableIndexError
+from zapcouple.cli import main
+from zapcouple.midpoints import Midpoint, MidpointError
+
+# corners all differ and the surface is no plane, so a wrong row, column or share shows
+SLEWS  = (10.0, 30.0, 100.0)
+LOADS  = (1.0, 5.0, 20.0, 50.0)
+VALUES = [[11.0, 19.0, 47.0, 101.0],
+          [23.0, 33.0, 64.0, 125.0],
+          [71.0, 86.0, 130.0, 211.0]]
+INDEX  = Index(SLEWS, LOADS)
+
+
+def by_hand(slew, load, row, column):
+    """Bilinear value written out for one cell of the table."""
+    s0, s1 = SLEWS[row], SLEWS[row + 1]
+    l0, l1 = LOADS[column], LOADS[column + 1]
+    q00, q01 = VALUES[row][column], VALUES[row][column + 1]
+    q10, q11 = VALUES[row + 1][column], VALUES[row + 1][column + 1]
+    return (q00 * (s1 - slew) * (l1 - load) + q01 * (s1 - slew) * (load - l0)
+            + q10 * (slew - s0) * (l1 - load) + q11 * (slew - s0) * (load - l0)) / ((s1 - s0) * (l1 - l0))
+
+
+# ---------------------------------------------------------------------------
+# Interpolation
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slew, load, row, column", [
+    (17.0,  2.5,  0, 0),      # off the grid in both axes, first cells
+    (64.0,  33.0, 1, 2),      # off the grid in both axes, last interval of each axis
+    (64.0,  5.0,  1, 1),      # on a load point, between slews
+    (30.0,  12.0, 0, 1),      # on a slew point, between loads
+    (100.0, 50.0, 1, 2),      # the far corner
+    (10.0,  1.0,  0, 0),      # the near corner
+], ids=["inside", "last_interval", "on_load", "on_slew", "far_corner", "near_corner"])
+def test_interpolate_by_hand(slew, load, row, column):
+    assert midpoints.interpolate(SLEWS, LOADS, VALUES, slew, load) == pytest.approx(
+        by_hand(slew, load, row, column), rel=1e-12)
+
+
+def test_interpolate_last_interval_value():
+    # 64 ps is 34/70 of the way from 30 to 100 ps, and 33 fF 13/30 from 20 to 50 fF
+    low = 64.0 + 13 / 30 * (125.0 - 64.0)
+    high = 130.0 + 13 / 30 * (211.0 - 130.0)
+    assert midpoints.interpolate(SLEWS, LOADS, VALUES, 64.0, 33.0) == pytest.approx(
+        low + 34 / 70 * (high - low), rel=1e-12)
+
+
+@pytest.mark.parametrize("slew, load, what", [
+    (9.999, 2.0, "slew"), (100.001, 2.0, "slew"), (20.0, 0.999, "load"), (20.0, 50.01, "load"),
+    (math.nan, 2.0, "slew"), (20.0, math.inf, "load"),
+])
+def test_interpolate_outside_fails(slew, load, what):
+    with pytest.raises(MidpointError, match=f"{what}.*outside the index"):
+        midpoints.interpolate(SLEWS, LOADS, VALUES, slew, load)
+
+
+# ---------------------------------------------------------------------------
+# Spots
+# ---------------------------------------------------------------------------
+
+def test_midpoint_spots():
+    spots = midpoints.midpoint_spots(INDEX)
+    assert len(spots) == 2 * 4 + 3 * 3
+    slew_spots = [spot for spot in spots if str(spot.row).startswith("m")]
+    load_spots = [spot for spot in spots if str(spot.column).startswith("m")]
+    assert {spot.slew_ps for spot in slew_spots} == {20.0, 65.0}
+    assert {spot.load_ff for spot in load_spots} == {3.0, 12.5, 35.0}
+    assert {spot.load_ff for spot in slew_spots} == set(LOADS)
+    assert {spot.slew_ps for spot in load_spots} == set(SLEWS)
+    # the last interval of each axis is there
+    assert any(spot.row == "m1" and spot.slew_ps == 65.0 for spot in spots)
+    assert any(spot.column == "m2" and spot.load_ff == 35.0 for spot in spots)
+
+
+# ---------------------------------------------------------------------------
+# Index
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slews, loads, words", [
+    ((10.0, 30.0, 20.0), LOADS, "slew index does not rise: 20 ps follows 30 ps"),
+    (SLEWS, (1.0, 5.0, 5.0), "load index does not rise: 5 fF follows 5 fF"),
+    ((10.0,), LOADS, "slew index has 1 points"),
+    (SLEWS, (0.0, 5.0), "load index holds 0.0 fF"),
+    (SLEWS, (-1.0, 5.0), "load index holds -1.0 fF"),
+    ((10.0, math.nan), LOADS, "slew index holds nan ps"),
+    ((10.0, "20"), LOADS, "slew index holds '20' ps"),
+])
+def test_index_refused(slews, loads, words):
+    with pytest.raises(TableIndexError, match=words):
+        Index(slews, loads)
+
+
+def test_library_index_rises():
+    index = characterise.library_index()
+    assert index.slews_ps[0] == 10.0 and index.slews_ps[-1] == 5000.0
+    assert index.loads_ff[0] == 0.5 and index.loads_ff[-1] == 300.0
+    assert set(characterise.FIRST_INDEX.slews_ps) <= set(index.slews_ps)
+    assert set(characterise.FIRST_INDEX.loads_ff) <= set(index.loads_ff)
+
+
+def test_cli_refuses_falling_index(capsys):
+    assert main(["midpoints", "--cells", "sg13g2_inv_1", "--slews", "10,50,20"]) == 1
+    err = capsys.readouterr().err.strip().splitlines()
+    assert err == ["zapcouple: error: the slew index does not rise: 20 ps follows 50 ps"]
+
+
+def test_cli_refuses_garbled_index(capsys):
+    assert main(["midpoints", "--loads", "0.5,1,x"]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "'0.5,1,x' is not a comma list of numbers" in err[0]
+
+
+def test_cli_refuses_unknown_cell(capsys):
+    assert main(["midpoints", "--cells", "nokit_inv_1"]) == 1
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "nokit_inv_1" in err[0]
+
+
+# ---------------------------------------------------------------------------
+# Comparison
+# ---------------------------------------------------------------------------
+
+def entry(table_ps, spice_ps, table="cell_rise", slew=20.0):
+    return Midpoint("arc", table, "slew", slew, 5.0, table_ps, spice_ps)
+
+
+@pytest.mark.parametrize("table_ps, spice_ps, within", [
+    (201.99, 200.0, True),     # 1.99 ps under the 1 % of 200 ps
+    (202.01, 200.0, False),    # just past 1 %
+    (197.99, 200.0, False),    # just past 1 % below
+    (50.99, 50.0, True),       # the 1 ps floor of a small value
+    (51.01, 50.0, False),      # just past the floor
+    (48.99, 50.0, False),
+])
+def test_target(table_ps, spice_ps, within):
+    assert entry(table_ps, spice_ps).within is within
+
+
+def test_share_and_sign():
+    found = entry(195.0, 200.0)
+    assert found.difference_ps == pytest.approx(-5.0)
+    assert found.difference_pct == pytest.approx(-2.5)
+    assert found.share == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["worse_last", "worse_first"])
+def test_worst_in_both_orders(order):
+    small = entry(203.0, 200.0, slew=20.0)      # share 1.5
+    large = entry(60.0, 62.0, slew=65.0)        # share 2.0, from the 1 ps floor
+    study = midpoints.CellStudy("tt", "cell", INDEX, [small, large][::order], 1.0)
+    assert study.worst is large
+    assert midpoints.ordered(study.midpoints)[0] is large
+    assert study.worst_of("cell_rise") is large
+
+
+def test_no_midpoint_fails():
+    study = midpoints.CellStudy("tt", "cell", INDEX, [], 1.0)
+    with pytest.raises(MidpointError, match="no midpoint"):
+        study.worst
+    with pytest.raises(MidpointError, match="no cell_fall midpoint"):
+        midpoints.CellStudy("tt", "cell", INDEX, [entry(1.0, 1.0)], 1.0).worst_of("cell_fall")
+
+
+def measures_of(index, spots, edges=("fall", "rise")):
+    grid, between = {}, {}
+    for edge in edges:
+        for letter in ("d", "s"):
+            prefix = f"{letter}{edge[0]}"
+            for row in range(len(index.slews_ps)):
+                for column in range(len(index.loads_ff)):
+                    grid[f"{prefix}_{row}_{column}"] = VALUES[row][column] * 1e-12
+            for spot in spots:
+                between[f"{prefix}_{spot.row}_{spot.column}"] = 40e-12
+    return grid, between
+
+
+def test_compare_counts_every_table():
+    spots = midpoints.midpoint_spots(INDEX)
+    grid, between = measures_of(INDEX, spots)
+    found = midpoints.compare("arc", ("fall", "rise"), grid, spots, between, INDEX)
+    assert len(found) == 4 * len(spots)
+    assert {entry.table for entry in found} == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+    first = [entry for entry in found if entry.table == "cell_fall"][0]
+    assert first.spice_ps == pytest.approx(40.0)
+    assert first.table_ps == pytest.approx((11.0 + 23.0) / 2)
+
+
+@pytest.mark.parametrize("name, value, words", [
+    ("dr_m1_2", None, "measure dr_m1_2 is missing"),
+    ("dr_m1_2", math.nan, "measure dr_m1_2 is nan"),
+    ("sf_2_m0", "0.1n", "measure sf_2_m0 is '0.1n'"),
+    ("sf_2_m0", -1e-12, "transition sf_2_m0 is -1e-12"),
+    ("sr_1_1", 0.0, "transition sr_1_1 is 0.0"),
+])
+def test_compare_refuses_bad_measure(name, value, words):
+    spots = midpoints.midpoint_spots(INDEX)
+    grid, between = measures_of(INDEX, spots)
+    target = grid if name in grid else between
+    if value is None:
+        del target[name]
+    else:
+        target[name] = value
+    with pytest.raises(MidpointError, match=words):
+        midpoints.compare("arc", ("fall", "rise"), grid, spots, between, INDEX)
+
+
+def test_negative_delay_is_a_value():
+    spots = midpoints.midpoint_spots(INDEX)
+    grid, between = measures_of(INDEX, spots)
+    between["dr_m1_2"] = -3e-12
+    found = midpoints.compare("arc", ("fall", "rise"), grid, spots, between, INDEX)
+    assert any(entry.spice_ps == pytest.approx(-3.0) for entry in found)
+
+
+def test_report_names_command_and_tables():
+    spots = midpoints.midpoint_spots(INDEX)
+    grid, between = measures_of(INDEX, spots)
+    found = midpoints.compare("arc", ("fall", "rise"), grid, spots, between, INDEX)
+    text = midpoints.report("zapcouple midpoints --cells cell", [midpoints.CellStudy("tt", "cell", INDEX, found, 2.0)])
+    assert "Generated by `zapcouple midpoints --cells cell`" in text
+    for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert f"| cell | tt | {table} |" in text
+    assert "| slew (ps) | 3 | 10, 30, 100 |" in text
