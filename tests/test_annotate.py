@@ -13,6 +13,7 @@ from zapcouple.annotate import (
     AnnotateError,
     Annotation,
     AnnotatedTiming,
+    ReceiverDelay,
     TimedPath,
     Triple,
     annotated_timing,
@@ -21,12 +22,14 @@ from zapcouple.annotate import (
     quiet_points,
     quiet_victim_paths,
     receiver_delay_check,
+    receiver_delays,
     sdf_readback,
     sdf_text,
     slew_text,
     write_sdf,
     write_slews,
 )
+from zapcouple.crosstalk import CaseCrosstalk, Point, Sweep
 from zapcouple.liberty import LibertyError, read_units
 from zapcouple.sta import PathPoint, StaError, point, quiet_paths
 
@@ -215,12 +218,37 @@ def timing(min_delay, max_delay):
     return AnnotatedTiming(CASE, path("min", min_delay), path("max", max_delay))
 
 
+def sweeps(same_path_ps=315.0, opposite_path_ps=445.0):
+    """Sweeps whose pin and path extremes lie at different alignments.
+
+    The pin extremes give receiver delays of 125 ps (same) and 145 ps (opposite),
+    the path extremes 110 ps and 160 ps.
+    """
+    def entry(alignment, pin, path):
+        return Point(alignment, pin, path, 300.0, 1, 1)
+
+    same = [entry(-10.0, 200.0, 330.0), entry(0.0, 190.0, same_path_ps), entry(10.0, 195.0, 305.0)]
+    opposite = [entry(-10.0, 300.0, opposite_path_ps), entry(0.0, 290.0, 450.0)]
+    return CaseCrosstalk(CASE, {}, {"same": Sweep("same", same, -10.0, 10.0, 10.0),
+                                    "opposite": Sweep("opposite", opposite, -10.0, 0.0, 10.0)},
+                         {}, {}, 0.0, None, None)
+
+
+def test_receiver_delays_at_pin_extremes():
+    delays = receiver_delays(timing(126.5, 141.0), sweeps())
+    assert sorted(delays) == ["max", "min"]
+    assert (delays["min"].sta_ps, delays["min"].spice_ps) == pytest.approx((126.5, 125.0))
+    assert (delays["max"].sta_ps, delays["max"].spice_ps) == pytest.approx((141.0, 145.0))
+    assert delays["min"].difference_ps == pytest.approx(1.5)
+    assert delays["max"].difference_ps == pytest.approx(-4.0)
+
+
 @pytest.mark.parametrize("offset, passed", [(1.99, True), (2.01, False), (-1.99, True), (-2.01, False)])
 @pytest.mark.parametrize("kind", ["min", "max"])
 def test_receiver_delay_limit(kind, offset, passed):
-    spice = {"min": 125.0, "max": 145.0}
-    spice[kind] += offset
-    outcome = receiver_delay_check(timing(125.0, 145.0), spice["min"], spice["max"])
+    sta = {"min": 125.0, "max": 145.0}
+    sta[kind] += offset
+    outcome = receiver_delay_check(receiver_delays(timing(sta["min"], sta["max"]), sweeps()))
     assert outcome.passed is passed
     assert RECEIVER_DELAY_LIMIT_PS == 2.0
     if not passed:
@@ -229,21 +257,37 @@ def test_receiver_delay_limit(kind, offset, passed):
 
 def test_receiver_delay_kinds_not_swapped():
     # the min path against the max figure is 20 ps off
-    assert not receiver_delay_check(timing(125.0, 145.0), 145.0, 125.0).passed
-
-
-@pytest.mark.parametrize("spice_min, spice_max", [(math.nan, 145.0), (125.0, None), (125.0, math.inf)])
-def test_receiver_delay_not_a_number(spice_min, spice_max):
-    outcome = receiver_delay_check(timing(125.0, 145.0), spice_min, spice_max)
+    outcome = receiver_delay_check(receiver_delays(timing(145.0, 125.0), sweeps()))
     assert not outcome.passed
-    assert "not a number" in outcome.detail
+    assert "max receiver delay 125.000 ps in OpenSTA, 145.000 ps in ngspice" in outcome.detail
+
+
+@pytest.mark.parametrize("same_path, opposite_path, sta_min", [(math.nan, 445.0, 125.0), (315.0, math.inf, 125.0),
+                                                               (315.0, 445.0, math.nan)])
+def test_receiver_delay_not_a_number(same_path, opposite_path, sta_min):
+    with pytest.raises(AnnotateError, match="not both finite numbers"):
+        receiver_delays(timing(sta_min, 145.0), sweeps(same_path, opposite_path))
+
+
+@pytest.mark.parametrize("sta, spice", [(None, 125.0), (125.0, "125.0"), (True, 125.0)])
+def test_receiver_delay_refuses_garbled(sta, spice):
+    with pytest.raises(AnnotateError, match="min receiver delay"):
+        ReceiverDelay("min", sta, spice)
+
+
+def test_receiver_delay_kind_missing():
+    delays = receiver_delays(timing(125.0, 145.0), sweeps())
+    del delays["max"]
+    outcome = receiver_delay_check(delays)
+    assert not outcome.passed
+    assert outcome.detail == "no max receiver delay"
 
 
 def test_receiver_delay_pin_missing():
     broken = timing(125.0, 145.0)
     broken.max_path.points = broken.max_path.points[1:]
     with pytest.raises(StaError, match="receiver/A"):
-        receiver_delay_check(broken, 125.0, 145.0)
+        receiver_delays(broken, sweeps())
 
 
 # ---------------------------------------------------------------------------

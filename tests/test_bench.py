@@ -11,11 +11,15 @@ from pathlib import Path
 import pytest
 
 from zapcouple import cli, configs
+from zapcouple.annotate import AnnotateError, ReceiverDelay
 from zapcouple.bench import (
     FIGURES,
     BenchError,
     CaseResult,
     prepare_cases,
+    quiet_receiver,
+    receiver_figures,
+    receiver_names,
     relative_error_pct,
     signoff_setup,
     table,
@@ -139,7 +143,8 @@ def test_summary_rows(tmp_path):
         rows = list(csv.reader(handle))
     assert rows[0] == HEADER
 
-    names = list(FIGURES) + [f"sta_{name}" for name in FIGURES] + ["quiet_path_error", "outside_index"]
+    names = list(FIGURES) + [f"sta_{name}" for name in FIGURES] + [
+        "quiet_path_error", "sta_quiet_receiver", "quiet_receiver", "quiet_receiver_difference", "outside_index"]
     assert len(rows) == 1 + len(results) * len(names)
     first, second = rows[1:1 + len(names)], rows[1 + len(names):]
     assert [row[5] for row in first] == names
@@ -153,6 +158,11 @@ def test_summary_rows(tmp_path):
     assert values["sta_quiet_path"] == (95.0, "ps")
     assert values["quiet_path_error"] == (-5.0, "%")
     assert values["outside_index"] == (0.0, "lookups")
+
+    # receiver delays: STA 95 - 250 ps, ngspice 100 - 244 ps
+    assert values["sta_quiet_receiver"] == (-155.0, "ps")
+    assert values["quiet_receiver"] == (-144.0, "ps")
+    assert values["quiet_receiver_difference"] == (-11.0, "ps")
 
 
 def test_summary_outside_case_without_sta_values(tmp_path):
@@ -178,6 +188,52 @@ def test_table_outside_case_without_sta_path():
     text = table([outside])
     assert "1901" not in text
     assert "outside the characterised indexes: driver/Y: load 300.1 fF is outside" in text
+
+
+def test_receiver_names():
+    assert receiver_names("quiet") == ("sta_quiet_receiver", "quiet_receiver", "quiet_receiver_difference")
+    assert receiver_names("max") == ("sta_annotated_max_receiver", "delta_opposite_receiver",
+                                     "annotated_max_receiver_difference")
+    assert receiver_names("min") == ("sta_annotated_min_receiver", "delta_same_receiver",
+                                     "annotated_min_receiver_difference")
+    with pytest.raises(ValueError, match="'typ' is not a receiver delay kind"):
+        receiver_names("typ")
+
+
+def test_receiver_figures():
+    delays = {"max": ReceiverDelay("max", 136.35, 139.98), "min": ReceiverDelay("min", 134.52, 130.0)}
+    values = receiver_figures(delays)
+    assert list(values) == list(receiver_names("max") + receiver_names("min"))
+    assert values["sta_annotated_max_receiver"] == (136.35, "ps")
+    assert values["delta_opposite_receiver"] == (139.98, "ps")
+    assert values["annotated_max_receiver_difference"][0] == pytest.approx(-3.63)
+    assert values["annotated_min_receiver_difference"][0] == pytest.approx(4.52)
+    assert all(unit == "ps" for _, unit in values.values())
+
+
+def test_quiet_receiver():
+    entry = CaseResult(Case(CELL, 300.0, 0.5, 40.0, "rise"),
+                       {"quiet_delay": 240.5, "quiet_slew": 300.0, "quiet_path": 381.17},
+                       {"quiet_delay": 246.0, "quiet_slew": 299.0, "quiet_path": 380.89})
+    delay = quiet_receiver(entry)
+    assert (delay.sta_ps, delay.spice_ps) == pytest.approx((134.89, 140.67))
+    assert delay.difference_ps == pytest.approx(-5.78)
+
+
+@pytest.mark.parametrize("side, value", [("spice", float("nan")), ("sta", float("inf"))])
+def test_quiet_receiver_not_finite(side, value):
+    entry = result(95.0)
+    getattr(entry, side)["quiet_path"] = value
+    with pytest.raises(AnnotateError, match="quiet receiver delay"):
+        quiet_receiver(entry)
+
+
+@pytest.mark.parametrize("side", ["spice", "sta"])
+def test_quiet_receiver_missing(side):
+    entry = result(95.0)
+    del getattr(entry, side)["quiet_delay"]
+    with pytest.raises(KeyError, match="quiet_delay"):
+        quiet_receiver(entry)
 
 
 def test_summary_missing_figure(tmp_path):

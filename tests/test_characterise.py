@@ -288,6 +288,12 @@ def test_fit_line_either_order(order):
     assert line.at(300.0) == pytest.approx(1210.0)
 
 
+@pytest.mark.parametrize("load, value", [(20.0, 90.0), (60.0, 250.0), (35.0, 90.0 + 4.0 * 15.0),
+                                         (5.0, 90.0 - 4.0 * 15.0)])
+def test_fit_line_on_and_between_probe_loads(load, value):
+    assert characterise.fit_line((20.0, 90.0), (60.0, 250.0)).at(load) == pytest.approx(value)
+
+
 def test_fit_line_same_load():
     with pytest.raises(characterise.TimingError, match="two different loads"):
         characterise.fit_line((20.0, 90.0), (20.0, 91.0))

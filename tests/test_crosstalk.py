@@ -8,6 +8,7 @@ import math
 import pytest
 
 from zapcouple import bench, configs, crosstalk, structure, summary
+from zapcouple.annotate import ReceiverDelay
 from zapcouple.crosstalk import (
     COARSE_POINTS,
     Glitch,
@@ -719,6 +720,8 @@ def test_crosstalk_report_rows(tmp_path):
         result.miller = {"same": 0.9783, "opposite": 1.0082}
         result.annotated = {f"{label}_{kind}_error": (error, "%") for label in bench.TIMINGS for kind in ("max", "min")}
         result.annotated["path_aligned_min_error"] = (error / 2, "%")
+        result.annotated.update(bench.receiver_figures({
+            "max": ReceiverDelay("max", 136.35, 139.98 + error / 10), "min": ReceiverDelay("min", 134.52, 140.76)}))
         results.append(result)
     cases = summary.read_summary(bench.write_summary(results, tmp_path / "summary.csv"))
     record = {"kind": "full", "configuration": "tt", "grid": "tests/cases/nand2_1_grid.toml"}
@@ -737,3 +740,11 @@ def test_crosstalk_report_rows(tmp_path):
             "0.978, 1.008 |") in text
     assert ("propagated noise event (more than one crossing at the receiver output at an extreme): 2: "
             "sg13g2_nand2_1_L100_f0p5_s40_rise, sg13g2_nand2_1_L600_f0p5_s40_rise.") in text
+
+    # receiver delays: quiet 384 - 250 ps in OpenSTA, 385 - 244 ps in ngspice
+    assert "| sg13g2_nand2_1_L100_f0p5_s40_rise | quiet | quiet | 134.00 | 141.00 | -7.00 |" in text
+    assert "| sg13g2_nand2_1_L100_f0p5_s40_rise | max | delta_opposite | 136.35 | 140.03 | -3.68 |" in text
+    assert "| sg13g2_nand2_1_L600_f0p5_s40_rise | max | delta_opposite | 136.35 | 138.98 | -2.63 |" in text
+    assert "| sg13g2_nand2_1_L600_f0p5_s40_rise | min | delta_same | 134.52 | 140.76 | -6.24 |" in text
+    assert "| max | -3.68 ps | sg13g2_nand2_1_L100_f0p5_s40_rise |" in text
+    assert "| min | -6.24 ps | sg13g2_nand2_1_L100_f0p5_s40_rise |" in text

@@ -536,3 +536,92 @@ def test_drive_slope(tmp_path, slew, load, slope):
 def test_drive_slope_outside(tmp_path, slew, load):
     with pytest.raises(HandError, match="outside the index"):
         drive_slope(small(tmp_path), "nand", "Y", "A", "cell_fall", slew, load)
+
+
+# ---------------------------------------------------------------------------
+# Drive slope on a table whose corners all differ
+# ---------------------------------------------------------------------------
+
+SLOPE_TABLE = Path(__file__).parent / "cases" / "slope_table.lib"
+
+# cell_fall of SLOPE_TABLE in ps, a row a slew (10, 40, 100 ps), a column a load (1, 3, 8, 20 fF)
+FALL = [[12.0, 19.0, 33.0, 61.0],
+        [20.0, 29.0, 47.0, 85.0],
+        [31.0, 43.0, 68.0, 118.0]]
+
+
+def slope_of(slew, load, table="cell_fall"):
+    return drive_slope(SLOPE_TABLE, "slope", "Y", "A", table, slew, load)
+
+
+def test_slope_table_as_written():
+    slews, loads, values = read_table(SLOPE_TABLE, "slope", "Y", "A", "cell_fall")
+    assert slews == pytest.approx([10.0, 40.0, 100.0]) and loads == pytest.approx([1.0, 3.0, 8.0, 20.0])
+    assert values == [pytest.approx(row) for row in FALL]
+
+
+# A load on a grid point takes the interval below it (the first interval at the first
+# point), and a slew on a grid point takes its own row at a share of 0 or 1.
+@pytest.mark.parametrize("slew, load, slope", [
+    # off the grid in both axes: slew share 1/3 of 10 to 40 ps, loads 3 and 8 fF
+    (20.0, 5.0, ((33 + (47 - 33) / 3) - (19 + (29 - 19) / 3)) / (8 - 3)),
+    # first interval of both axes, share 1/2
+    (25.0, 2.0, ((19 + (29 - 19) / 2) - (12 + (20 - 12) / 2)) / (3 - 1)),
+    # last interval of both axes: slew share 1/2 of 40 to 100 ps, loads 8 and 20 fF
+    (70.0, 14.0, ((85 + (118 - 85) / 2) - (47 + (68 - 47) / 2)) / (20 - 8)),
+    # last slew interval, share 5/6, middle load interval
+    (90.0, 4.0, ((47 + (68 - 47) * 5 / 6) - (29 + (43 - 29) * 5 / 6)) / (8 - 3)),
+    # first slew interval, last load interval
+    (13.0, 19.0, ((61 + (85 - 61) / 10) - (33 + (47 - 33) / 10)) / (20 - 8)),
+    # on the middle slew point, off the load grid: the 40 ps row
+    (40.0, 5.0, (47 - 29) / (8 - 3)),
+    # on a load point, off the slew grid: the interval below 8 fF
+    (20.0, 8.0, ((33 + (47 - 33) / 3) - (19 + (29 - 19) / 3)) / (8 - 3)),
+    (20.0, 3.0, ((19 + (29 - 19) / 3) - (12 + (20 - 12) / 3)) / (3 - 1)),
+    # on grid points of both axes
+    (40.0, 8.0, (47 - 29) / (8 - 3)),
+    (10.0, 1.0, (19 - 12) / (3 - 1)),
+    (100.0, 20.0, (118 - 68) / (20 - 8)),
+    (100.0, 1.0, (43 - 31) / (3 - 1)),
+    (10.0, 20.0, (61 - 33) / (20 - 8)),
+])
+def test_drive_slope_by_hand(slew, load, slope):
+    assert slope_of(slew, load) == pytest.approx(slope, rel=1e-12)
+
+
+def test_drive_slope_reads_its_own_table():
+    # cell_rise of the same arc, at the point of the first row above
+    assert slope_of(20.0, 5.0, "cell_rise") == pytest.approx(((52 + (64 - 52) / 3) - (27 + (36 - 27) / 3)) / 5)
+
+
+@pytest.mark.parametrize("slew, load, cause", [
+    (9.99, 5.0, "input slew (ps) 9.99 is outside the index 10 to 100"),
+    (100.01, 5.0, "input slew (ps) 100.01 is outside the index 10 to 100"),
+    (20.0, 0.99, "load (fF) 0.99 is outside the index 1 to 20"),
+    (20.0, 20.01, "load (fF) 20.01 is outside the index 1 to 20"),
+    (math.nan, 5.0, "input slew (ps) nan is outside the index"),
+    (20.0, math.inf, "load (fF) inf is outside the index"),
+    (None, 5.0, "input slew (ps) None is outside the index"),
+    # the load index read as a slew index, and the other way round
+    (3.0, 40.0, "input slew (ps) 3.0 is outside the index 10 to 100"),
+])
+def test_drive_slope_outside_by_one_line(slew, load, cause):
+    with pytest.raises(HandError) as error:
+        slope_of(slew, load)
+    assert str(error.value).startswith(cause)
+    assert "\n" not in str(error.value)
+
+
+@pytest.mark.parametrize("value, interval", [(10.0, 0), (25.0, 0), (40.0, 0), (40.01, 1), (99.9, 1), (100.0, 1)])
+def test_bracket(value, interval):
+    assert hand._bracket([10.0, 40.0, 100.0], value, "slew") == interval
+
+
+def test_drive_slope_single_row(tmp_path):
+    path = tmp_path / "single.lib"
+    text = SLOPE_TABLE.read_text()
+    text = text.replace('index_1 ("0.01, 0.04, 0.1");', 'index_1 ("0.01");')
+    text = re.sub(r'values \( \\\n\s*("[^"]*"), \\\n\s*"[^"]*", \\\n\s*"[^"]*" \\', r"values ( \\\n \1 \\", text)
+    path.write_text(text)
+    with pytest.raises(HandError, match="too few points for a slope"):
+        drive_slope(path, "slope", "Y", "A", "cell_fall", 10.0, 5.0)

@@ -190,6 +190,17 @@ def test_overlap_half_covered_edge():
     assert overlaps == pytest.approx([0, 0, 0, 0.5, 1, 1, 0.5, 0, 0, 0])
 
 
+# coupled span 0.5 - f/2 to 0.5 + f/2 of the wire; each segment covers a tenth
+@pytest.mark.parametrize("fraction, overlaps", [
+    (0.37, [0, 0, 0, (0.4 - 0.315) * 10, 1, 1, (0.685 - 0.6) * 10, 0, 0, 0]),
+    (0.95, [(0.1 - 0.025) * 10, 1, 1, 1, 1, 1, 1, 1, 1, (0.975 - 0.9) * 10]),
+    (0.05, [0, 0, 0, 0, (0.5 - 0.475) * 10, (0.525 - 0.5) * 10, 0, 0, 0, 0]),
+    (0.2, [0, 0, 0, 0, 1, 1, 0, 0, 0, 0]),
+], ids=["inner segments partly", "end segments partly", "inside two segments", "on segment ends"])
+def test_overlap_by_hand(fraction, overlaps):
+    assert [coupled_overlap(k, SEGMENTS, fraction) for k in range(SEGMENTS)] == pytest.approx(overlaps, abs=1e-12)
+
+
 def test_overlap_full():
     assert [coupled_overlap(k, SEGMENTS, 1.0) for k in range(SEGMENTS)] == pytest.approx([1.0] * SEGMENTS)
 

@@ -9,6 +9,7 @@ import stat
 import pytest
 
 from zapcouple import cli, summary
+from zapcouple.bench import RECEIVER_KINDS, receiver_names
 from zapcouple.structure import Case
 
 SAMPLE = "tests/cases/report_sample/summary.csv"
@@ -70,6 +71,13 @@ def test_report_of_the_sample(capsys, sample, monkeypatch, request):
         "Cases with a noise event (more than one crossing at the receiver pin in some run): 1 of 2. "
         "Cases with a propagated noise event (more than one crossing at the receiver output at an extreme): 0. "
         "Cases with a worst point on the window edge: 0.",
+        f"| {RISE} | quiet | quiet | 88.52 | 95.28 | -6.76 |",
+        f"| {RISE} | max | delta_opposite | 88.85 | 95.16 | -6.32 |",
+        f"| {RISE} | min | delta_same | 87.87 | 95.59 | -7.72 |",
+        f"| {FALL} | min | delta_same | 92.18 | 102.85 | -10.68 |",
+        f"| quiet | -10.12 ps | {FALL} |",
+        f"| max | -9.19 ps | {FALL} |",
+        f"| min | -10.68 ps | {FALL} |",
     ]
     for row in rows:
         assert row in text.splitlines(), row
@@ -114,8 +122,8 @@ def reversed_cases(lines):
 def test_report_in_either_case_order(capsys, sample, tmp_path):
     _, first, _ = report(capsys, copy(sample, tmp_path / "a"))
     _, second, _ = report(capsys, copy(sample, tmp_path / "b", reversed_cases))
-    worst = [line for line in first.splitlines() if line.endswith(" % | " + FALL + " |")]
-    assert len(worst) == 7
+    worst = [line for line in first.splitlines() if line.endswith((" % | " + FALL + " |", " ps | " + FALL + " |"))]
+    assert len(worst) == 10
     for line in worst:
         assert line in second.splitlines()
     assert first.index(f"| {RISE} | -46.08") < first.index(f"| {FALL} | -29.23")
@@ -132,13 +140,13 @@ def test_report_leaves_out_unknown_figures(capsys, sample, tmp_path):
     assert more.replace(str(tmp_path / "b"), str(tmp_path / "a")) == plain
 
 
-def rows_of(name, value):
-    """Set one figure of the rise case."""
+def rows_of(name, value, edge="rise"):
+    """Set one figure of one case."""
     def edit(lines):
         out = []
         for line in lines:
             fields = line.split(",")
-            if fields[4:6] == ["rise", name]:
+            if fields[4:6] == [edge, name]:
                 fields[6] = value
             out.append(",".join(fields))
         return out
@@ -164,6 +172,52 @@ def test_worst_in_either_order(order, low, high):
     large, small = entry("quiet_path_error", low, 100.0), entry("quiet_path_error", high, 600.0)
     chosen, error = summary.worst([large, small][::order], "quiet_path_error")
     assert chosen is large and error == 4.0
+
+
+def receiver_entry(length, differences):
+    """A case with the receiver delays of each kind, its ngspice values 100 ps."""
+    figures = {}
+    for kind, difference in zip(RECEIVER_KINDS, differences):
+        sta, spice, name = receiver_names(kind)
+        figures.update({sta: (100.0 + difference, "ps"), spice: (100.0, "ps"), name: (difference, "ps")})
+    return summary.CaseRows(Case("sg13g2_nand2_1", length, 0.5, 40.0, "rise"), figures, "test")
+
+
+def worst_receiver_lines(cases):
+    lines = summary.receiver_rows(cases)
+    return lines[lines.index("| Path | Worst difference | Case |") + 2:]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_worst_receiver_difference_in_either_order(order, sign):
+    # quiet and max: the larger magnitude has the other sign; min: the larger is the second case
+    first = receiver_entry(100.0, (-4.0 * sign, 3.0 * sign, 0.5 * sign))
+    second = receiver_entry(600.0, (3.0 * sign, -2.5 * sign, -0.75 * sign))
+    assert worst_receiver_lines([first, second][::order]) == [
+        f"| quiet | {-4.0 * sign:+.2f} ps | {first.case.name} |",
+        f"| max | {3.0 * sign:+.2f} ps | {first.case.name} |",
+        f"| min | {-0.75 * sign:+.2f} ps | {second.case.name} |"]
+
+
+def test_receiver_rows_of_each_case():
+    lines = summary.receiver_rows([receiver_entry(100.0, (-4.0, 3.0, 0.5))])
+    name = "sg13g2_nand2_1_L100_f0p5_s40_rise"
+    assert f"| {name} | quiet | quiet | 96.00 | 100.00 | -4.00 |" in lines
+    assert f"| {name} | max | delta_opposite | 103.00 | 100.00 | +3.00 |" in lines
+    assert f"| {name} | min | delta_same | 100.50 | 100.00 | +0.50 |" in lines
+
+
+@pytest.mark.parametrize("difference, passed", [(3.0002, True), (2.9998, True), (3.0003, False), (-3.0, False)])
+def test_receiver_difference_against_its_values(difference, passed):
+    entry = receiver_entry(100.0, (-4.0, 3.0, 0.5))
+    entry.figures["annotated_max_receiver_difference"] = (difference, "ps")
+    if passed:
+        assert summary.receiver_delay(entry, "max")[2] == difference
+    else:
+        with pytest.raises(summary.SummaryError, match="gives annotated_max_receiver_difference = .*, not "
+                                                       "sta_annotated_max_receiver less delta_opposite_receiver"):
+            summary.receiver_delay(entry, "max")
 
 
 def test_worst_of_nothing():
@@ -192,9 +246,12 @@ def drop(name, edge="rise"):
     (rows_of("delta_same", "n/a"), "'n/a' is not a number"),
     (rows_of("delta_same", "nan"), "'nan' is not finite"),
     (rows_of("delta_same", ""), "'' is not a number"),
+    (rows_of("sta_annotated_min_receiver", "87.87.2"), "'87.87.2' is not a number"),
+    (rows_of("quiet_receiver", "inf"), "'inf' is not finite"),
     (lambda lines: [line.replace(",rise,", ",up,") for line in lines], "an edge other than rise or fall"),
     (lambda lines: [line.replace(",rise,delta_same,", ",rise,,") for line in lines], "an empty field"),
-], ids=["empty", "header only", "header", "short row", "twice", "word", "nan", "blank", "edge", "no name"])
+], ids=["empty", "header only", "header", "short row", "twice", "word", "nan", "blank", "receiver word",
+        "receiver inf", "edge", "no name"])
 def test_garbled_summary(edit, cause, capsys, sample, tmp_path):
     assert cause in one_line_error(capsys, copy(sample, tmp_path, edit))
 
@@ -208,9 +265,23 @@ def test_summary_not_text(capsys, sample, tmp_path):
 @pytest.mark.parametrize("name", ["delta_same", "delta_opposite_alignment", "path_same_alignment",
                                   "path_opposite_alignment", "glitch_out_high", "crossings", "runs",
                                   "window_edge", "quiet_path_error", "annotated_min_error",
-                                  "path_aligned_max_error", "delay_only_min_error"])
+                                  "path_aligned_max_error", "delay_only_min_error"]
+                         + [name for kind in RECEIVER_KINDS for name in receiver_names(kind)])
 def test_summary_lacks_a_figure(name, capsys, sample, tmp_path):
     assert f"{RISE} has no {name} row" in one_line_error(capsys, copy(sample, tmp_path, drop(name)))
+
+
+def test_summary_without_receiver_delays(capsys, sample, tmp_path):
+    # a summary written before the receiver delays were, which the report refuses
+    def older(lines):
+        return [line for line in lines if "_receiver" not in line]
+    assert f"{RISE} has no sta_quiet_receiver row" in one_line_error(capsys, copy(sample, tmp_path, older))
+
+
+def test_summary_with_a_garbled_receiver_difference(capsys, sample, tmp_path):
+    cause = f"{FALL} gives quiet_receiver_difference = 10.1249, not sta_quiet_receiver less quiet_receiver"
+    assert cause in one_line_error(capsys, copy(sample, tmp_path, rows_of("quiet_receiver_difference", "10.1249",
+                                                                         edge="fall")))
 
 
 @pytest.mark.parametrize("name, value, unit, cause", [
@@ -218,6 +289,7 @@ def test_summary_lacks_a_figure(name, capsys, sample, tmp_path):
     ("delta_same", "-46.0800", "mV", "gives delta_same in 'mV', not in 'ps'"),
     ("crossings", "2.5", "count", "crossings = 2.5, not a count"),
     ("window_edge", "-1", "count", "window_edge = -1, not a count"),
+    ("delta_same_receiver", "95.5899", "%", "gives delta_same_receiver in '%', not in 'ps'"),
 ])
 def test_summary_wrong_unit_or_count(name, value, unit, cause, capsys, sample, tmp_path):
     def edit(lines):

@@ -274,17 +274,52 @@ def sdf_readback(folder, liberty, case, annotation, sdf, label="readback"):
 # Receiver delay at the assigned slew
 # ---------------------------------------------------------------------------
 
-def receiver_delay_check(timing, spice_min_ps, spice_max_ps):
-    """Receiver delay of the annotated min and max paths against ngspice at those alignments."""
+# path kind -> sweep whose pin extreme it is compared with
+RECEIVER_SWEEPS = {"max": "opposite", "min": "same"}
+
+
+@dataclass(frozen=True)
+class ReceiverDelay:
+    kind: str
+    sta_ps: float
+    spice_ps: float
+
+    def __post_init__(self):
+        if not (finite_number(self.sta_ps) and finite_number(self.spice_ps)):
+            raise AnnotateError(f"{self.kind} receiver delay of {self.sta_ps!r} ps in OpenSTA and "
+                                f"{self.spice_ps!r} ps in ngspice: not both finite numbers")
+
+    @property
+    def difference_ps(self):
+        return self.sta_ps - self.spice_ps
+
+
+def receiver_delays(timing, sweeps):
+    """Receiver delay of the annotated min and max paths in OpenSTA and in ngspice.
+
+    sweeps is the crosstalk.CaseCrosstalk of the case. ngspice's receiver delay is
+    taken in the run of the pin extreme of the matching sweep (delta_same for min,
+    delta_opposite for max), the run whose pin delta and slew were annotated.
+    """
+    delays = {}
+    for kind, direction in RECEIVER_SWEEPS.items():
+        extreme = sweeps.extreme(direction, "pin_ps")
+        delays[kind] = ReceiverDelay(kind, timing.receiver_delay_ps(kind), extreme.path_ps - extreme.pin_ps)
+    return delays
+
+
+def receiver_delay_check(delays):
+    """receiver_delays of the gated timing held to the limit, kind by kind."""
     faults, found = [], []
-    for kind, spice in (("max", spice_max_ps), ("min", spice_min_ps)):
-        if not finite_number(spice):
-            faults.append(f"ngspice {kind} receiver delay {spice!r} is not a number")
+    for kind in RECEIVER_SWEEPS:
+        if kind not in delays:
+            faults.append(f"no {kind} receiver delay")
             continue
-        delay = timing.receiver_delay_ps(kind)
-        found.append(f"{kind} {delay:.2f} against {spice:.2f}")
-        if not abs(delay - spice) <= RECEIVER_DELAY_LIMIT_PS:
-            faults.append(f"{kind} receiver delay {delay:.3f} ps in OpenSTA, {spice:.3f} ps in ngspice")
+        delay = delays[kind]
+        found.append(f"{kind} {delay.sta_ps:.2f} against {delay.spice_ps:.2f}")
+        if not abs(delay.difference_ps) <= RECEIVER_DELAY_LIMIT_PS:
+            faults.append(f"{kind} receiver delay {delay.sta_ps:.3f} ps in OpenSTA, "
+                          f"{delay.spice_ps:.3f} ps in ngspice")
     detail = "; ".join(faults) if faults else (
         f"receiver delay {', '.join(found)} ps, within {RECEIVER_DELAY_LIMIT_PS} ps")
     return Outcome("receiver_delay", not faults, detail)

@@ -31,6 +31,7 @@ TIMINGS = {
                      ("path_same_pin_slew", "path_opposite_pin_slew")),
 }
 GATED_TIMING = "annotated"
+RECEIVER_KINDS = ("quiet", "max", "min")
 
 
 @dataclass
@@ -410,8 +411,34 @@ def annotate_case(setup, result):
         for kind, reference in (("max", "path_opposite"), ("min", "path_same")):
             values[f"sta_{label}_{kind}"] = (timing.arrival_ps(kind), "ps")
             values[f"{label}_{kind}_error"] = (relative_error_pct(timing.arrival_ps(kind), figures[reference]), "%")
+    values.update(receiver_figures(annotate.receiver_delays(timings[GATED_TIMING], result.crosstalk)))
     result.annotated = values
     return timings
+
+
+def receiver_names(kind):
+    """Summary figures of the receiver delay of a path kind: OpenSTA, ngspice and their difference."""
+    if kind == "quiet":
+        return "sta_quiet_receiver", "quiet_receiver", "quiet_receiver_difference"
+    if kind not in annotate.RECEIVER_SWEEPS:
+        raise ValueError(f"'{kind}' is not a receiver delay kind")
+    return (f"sta_{GATED_TIMING}_{kind}_receiver", f"delta_{annotate.RECEIVER_SWEEPS[kind]}_receiver",
+            f"{GATED_TIMING}_{kind}_receiver_difference")
+
+
+def receiver_figures(delays):
+    """Figure -> (value, unit) of annotate.ReceiverDelay values, keyed by kind."""
+    values = {}
+    for kind, delay in delays.items():
+        for name, value in zip(receiver_names(kind), (delay.sta_ps, delay.spice_ps, delay.difference_ps)):
+            values[name] = (value, "ps")
+    return values
+
+
+def quiet_receiver(result):
+    """Quiet receiver delay, vout less the receiver pin, in OpenSTA and ngspice."""
+    return annotate.ReceiverDelay("quiet", result.sta["quiet_path"] - result.sta["quiet_delay"],
+                                  result.spice["quiet_path"] - result.spice["quiet_delay"])
 
 
 def annotate_cases(setup, results):
@@ -554,6 +581,8 @@ def write_summary(results, path):
                 writer.writerow(key + [f"sta_{name}", f"{result.sta[name]:.4f}", "ps"])
         if result.spice:
             writer.writerow(key + ["quiet_path_error", f"{result.path_error_pct:.4f}", "%"])
+            for name, (value, unit) in receiver_figures({"quiet": quiet_receiver(result)}).items():
+                writer.writerow(key + [name, f"{value:.4f}", unit])
         writer.writerow(key + ["outside_index", str(len(result.index_faults)), "lookups"])
         if result.crosstalk is not None:
             for name, value in result.crosstalk.figures().items():

@@ -482,10 +482,12 @@ def crosstalk_checks(setup, result, timings, hand_deck=HAND_DECK):
     # SDF read back, and the receiver at the assigned slews
     written, sdf = result.sdf
     outcomes.append(annotate.sdf_readback(result.folder, setup.liberty, case, written, sdf))
-    spice = {direction: result.crosstalk.extreme(direction, "pin_ps") for direction in crosstalk.DIRECTIONS}
-    outcomes.append(annotate.receiver_delay_check(
-        timings[bench.GATED_TIMING], spice["same"].path_ps - spice["same"].pin_ps,
-        spice["opposite"].path_ps - spice["opposite"].pin_ps))
+    try:
+        delays = annotate.receiver_delays(timings[bench.GATED_TIMING], result.crosstalk)
+    except annotate.AnnotateError as error:
+        outcomes.append(Outcome("receiver_delay", False, str(error)))
+    else:
+        outcomes.append(annotate.receiver_delay_check(delays))
     return outcomes
 
 

@@ -7,13 +7,18 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .bench import GATED_TIMING, QUIET_PATH_LIMIT_PCT, SUMMARY_HEADER, TIMINGS, crosstalk_unit
+from .annotate import RECEIVER_SWEEPS
+from .bench import (GATED_TIMING, QUIET_PATH_LIMIT_PCT, RECEIVER_KINDS, SUMMARY_HEADER, TIMINGS, crosstalk_unit,
+                    receiver_names)
 from .folders import FULL, QUIET_ONLY, RECORD_FILE, FolderError, read_record
 from .structure import Case
 
 EDGES  = ("rise", "fall")
 PATHS  = ("max", "min")
 SWEEPS = {"same": "min", "opposite": "max"}     # sweep -> path it is held against
+
+# A difference is written to four decimals, as are the two values it is taken from.
+ROUNDING_PS = 0.0002
 
 # figures the report reads, other than the crosstalk figures of crosstalk_unit
 OWN_UNITS = {"quiet_path_error": "%", "window_edge": "count", "runs": "count"}
@@ -195,6 +200,38 @@ def error_rows(cases):
     return out
 
 
+def receiver_delay(entry, kind):
+    """OpenSTA, ngspice and difference (ps) of one kind; a difference other than the two values' fails."""
+    names = receiver_names(kind)
+    sta, spice, difference = (entry.value(name) for name in names)
+    if not abs(difference - (sta - spice)) <= ROUNDING_PS:
+        raise SummaryError(f"{entry.source}: {entry.case.name} gives {names[2]} = {difference:.4f}, "
+                           f"not {names[0]} less {names[1]} ({sta - spice:.4f})")
+    return sta, spice, difference
+
+
+def receiver_rows(cases):
+    out = ["The receiver delay, OpenSTA against ngspice, is given below for each case in ps, from the "
+           "receiver pin to vout. The quiet row compares the quiet timing with the quiet run. The max and min "
+           "rows compare the annotated timing with the ngspice run of the delta_opposite and delta_same "
+           "extremes, whose pin deltas and slews were annotated. The difference is OpenSTA less ngspice. "
+           "These are study figures that gate nothing.", "",
+           "| Case | Path | ngspice run | OpenSTA | ngspice | Difference |", "|---|---|---|---|---|---|"]
+    runs = {"quiet": "quiet"} | {kind: f"delta_{direction}" for kind, direction in RECEIVER_SWEEPS.items()}
+    for entry in cases:
+        for kind in RECEIVER_KINDS:
+            sta, spice, difference = receiver_delay(entry, kind)
+            out.append(f"| {entry.case.name} | {kind} | {runs[kind]} | {sta:.2f} | {spice:.2f} | "
+                       f"{difference:+.2f} |")
+
+    out += ["", "The largest difference of each path over every case is given below.", "",
+            "| Path | Worst difference | Case |", "|---|---|---|"]
+    for kind in RECEIVER_KINDS:
+        chosen, _ = worst(cases, receiver_names(kind)[2])
+        out.append(f"| {kind} | {receiver_delay(chosen, kind)[2]:+.2f} ps | {chosen.case.name} |")
+    return out
+
+
 def worst_rows(cases):
     out = ["The worst of each row over every case is given below.", "",
            "| Row | Worst error | Case |", "|---|---|---|"]
@@ -232,6 +269,7 @@ def crosstalk_report(line, record, cases):
             f"{len(cases)}. Cases with a propagated noise event (more than one crossing at the receiver output "
             f"at an extreme): {len(propagated)}{': ' + ', '.join(propagated) if propagated else ''}. Cases with "
             f"a worst point on the window edge: {edged}.", ""]
+    out += receiver_rows(cases) + [""]
     return "\n".join(out)
 
 
