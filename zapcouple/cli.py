@@ -318,12 +318,13 @@ def study_index(arguments):
 
 def command_midpoints(arguments):
     """Every table of each cell at the middle of every index interval, against ngspice."""
-    config = defined(arguments.config)
+    configs = [defined(name) for name in arguments.configs]
     for name in arguments.cells:
         cells.cell_spec(name)
-    repeated = sorted({name for name in arguments.cells if arguments.cells.count(name) > 1})
-    if repeated:
-        raise ValueError(f"--cells names {', '.join(repeated)} more than once")
+    for option, names in (("--configs", arguments.configs), ("--cells", arguments.cells)):
+        repeated = sorted({name for name in names if names.count(name) > 1})
+        if repeated:
+            raise ValueError(f"{option} names {', '.join(repeated)} more than once")
     index = study_index(arguments)
     if arguments.report:
         check_writable(arguments.report)
@@ -332,12 +333,14 @@ def command_midpoints(arguments):
     if arguments.report:
         will_write(arguments, "report", arguments.report)
     studies = []
-    for name in arguments.cells:
-        with RunFolder(Path(arguments.build) / "midpoints" / config.name / name) as folder:
-            studies.append(midpoints.cell_study(kit, config, name, index, folder.run, workers=arguments.workers))
-        print("\n".join(midpoints.study_lines(studies[-1], arguments.lines)), flush=True)
+    for config in configs:
+        for name in arguments.cells:
+            with RunFolder(Path(arguments.build) / "midpoints" / config.name / name) as folder:
+                studies.append(midpoints.cell_study(kit, config, name, index, folder.run,
+                                                    workers=arguments.workers))
+            print("\n".join(midpoints.study_lines(studies[-1], arguments.lines)), flush=True)
     if arguments.report:
-        text = midpoints.report(arguments.line, studies, arguments.lines)
+        text = midpoints.report(arguments.line, studies)
         print(f"report in {study.write_report(arguments.report, text)}")
     outside = sum(len(entry.outside) for entry in studies)
     print(f"midpoints outside {midpoints.TARGET_PCT:g} % or {midpoints.TARGET_PS:g} ps: {outside}")
@@ -426,7 +429,7 @@ def parser():
 
     middle = commands.add_parser("midpoints", help="table values between index points against ngspice")
     middle.add_argument("--cells", nargs="+", default=list(cells.LIBRARY_CELLS))
-    middle.add_argument("--config", default="tt")
+    middle.add_argument("--configs", nargs="+", default=["tt"])
     middle.add_argument("--index", choices=("library", "first"), default="library",
                         help="the library's index or the first nine-by-nine one (default: library)")
     middle.add_argument("--slews", type=axis_values, default=None, help="slew index in ps, a comma list")

@@ -13,6 +13,7 @@ from .characterise import Spot
 TARGET_PCT = 1.0
 TARGET_PS  = 1.0
 WORST_LINES = 20
+REPORT_LINES = 5
 
 # measure prefix and Liberty name of each table, by output edge
 TABLES = (("d", "cell_{edge}"), ("s", "{edge}_transition"))
@@ -211,7 +212,7 @@ def axis_text(values):
     return ", ".join(f"{value:g}" for value in values)
 
 
-def report(command, studies, count=WORST_LINES):
+def report(command, studies, count=REPORT_LINES):
     """Markdown report of one midpoint study run."""
     indexes = {study.index for study in studies}
     out = ["# Table values between index points against ngspice", "",
@@ -230,7 +231,19 @@ def report(command, studies, count=WORST_LINES):
     for index in sorted(indexes, key=lambda index: (index.slews_ps, index.loads_ff)):
         out.append(f"| slew (ps) | {len(index.slews_ps)} | {axis_text(index.slews_ps)} |")
         out.append(f"| load (fF) | {len(index.loads_ff)} | {axis_text(index.loads_ff)} |")
-    out += ["", "## 2 Worst midpoint of each table", "",
+    out += ["", "## 2 Worst midpoint of each cell", "",
+            "The table below gives, for each cell and configuration, the midpoints outside the target "
+            "and the worst of them. Core-seconds count the probes, the grid and the midpoints.", "",
+            "| Cell | Configuration | Midpoints | Outside | Worst table | At (ps, fF) | Axis | Table (ps) | "
+            "ngspice (ps) | Difference (ps) | Difference (%) | Share | Core-seconds |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for study in studies:
+        worst = study.worst
+        out.append(f"| {study.cell} | {study.configuration} | {len(study.midpoints)} | {len(study.outside)} | "
+                   f"{worst.table} | {worst.slew_ps:.4g}, {worst.load_ff:.4g} | {worst.axis} | "
+                   f"{worst.table_ps:.3f} | {worst.spice_ps:.3f} | {worst.difference_ps:+.3f} | "
+                   f"{worst.difference_pct:+.2f} | {worst.share:.2f} | {study.seconds:.0f} |")
+    out += ["", "## 3 Worst midpoint of each table", "",
             "The table below gives the worst midpoint of each table of each cell.", "",
             "| Cell | Configuration | Table | Midpoints | Outside | Worst at (ps, fF) | Axis | Table (ps) | "
             "ngspice (ps) | Difference (ps) | Difference (%) | Share |",
@@ -244,11 +257,10 @@ def report(command, studies, count=WORST_LINES):
                        f"{worst.slew_ps:.4g}, {worst.load_ff:.4g} | {worst.axis} | {worst.table_ps:.3f} | "
                        f"{worst.spice_ps:.3f} | {worst.difference_ps:+.3f} | {worst.difference_pct:+.2f} | "
                        f"{worst.share:.2f} |")
-    out += ["", "## 3 Worst midpoints", "",
-            f"The {count} worst midpoints of each cell follow, worst first.", ""]
+    out += ["", "## 4 Worst midpoints", "",
+            f"The {count} worst midpoints of each cell at each configuration follow, worst first.", ""]
     for study in studies:
-        out += [f"{study.cell} at {study.configuration} ({study.seconds:.0f} core-seconds for the grid, "
-                "the midpoints and the probes):", "", "```"]
+        out += [f"{study.cell} at {study.configuration}:", "", "```"]
         out += [entry.line() for entry in ordered(study.midpoints)[:count]]
         out += ["```", ""]
     return "\n".join(out).rstrip() + "\n"
