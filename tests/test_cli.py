@@ -9,7 +9,7 @@ import shutil
 
 import pytest
 
-from zapcouple import bench, cli, steps, study
+from zapcouple import bench, characterise, cli, steps, study
 from zapcouple.folders import FULL, RunFolder
 
 CI_SAMPLE = "tests/cases/ci_sample.toml"
@@ -28,7 +28,7 @@ def no_study(monkeypatch):
     def refuse(*arguments, **options):
         raise AssertionError("a table run was started before every input was checked")
     monkeypatch.setattr(study, "table_study", refuse)
-    monkeypatch.setattr(study, "table_cost", refuse)
+    monkeypatch.setattr(study, "cost_study", refuse)
 
 
 @pytest.fixture
@@ -173,12 +173,19 @@ def test_steps_and_cost_run_structure_study_after_checks(build, monkeypatch, cap
     # stand-in table runs, so only the structure study of the CI sample simulates
     monkeypatch.setattr(study, "table_study", lambda kit, config, cell, folder, workers=None: study.TableStudy(
         config.name, cell, [0], [steps.deviation("d_0_0", 100.1, 100.0)], [], {"rule": 1.0, "reference": 2.0}, 1))
-    monkeypatch.setattr(study, "table_cost", lambda kit, config, names, folder, workers=None: study.TableCost(
-        list(names), 4, {"uniform": 4.0, "rule": 1.0}))
+    def cost_study(kit, config, names, folder, workers=None):
+        indexes = {study.BEFORE: characterise.FIRST_INDEX, study.AFTER: characterise.library_index()}
+        cells = [study.CellCost(name, 1, {label: index.points for label, index in indexes.items()},
+                                {label: float(index.points) for label, index in indexes.items()}) for name in names]
+        library = study.IndexCost(indexes, cells, 1.0)
+        return study.CostStudy(config.name, study.TableCost(list(names), 4, {"uniform": 4.0, "rule": 1.0}), library)
+    monkeypatch.setattr(study, "cost_study", cost_study)
     assert cli.main(["--build", str(build), "--workers", "2", "steps", "--configs", "tt", "--grid", CI_SAMPLE]) == 0
     assert "values outside the bound of 0.2 % or 0.5 ps: 0" in capsys.readouterr().out
     assert cli.main(["--build", str(build), "--workers", "2", "cost", "--grid", CI_SAMPLE]) == 0
-    assert "quiet structure cases" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "quiet structure cases (tt)" in out
+    assert "whole library" in out
 
 
 def test_steps_unknown_cell(capsys, no_study):

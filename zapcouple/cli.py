@@ -216,26 +216,27 @@ def command_run(arguments):
     return command_bench(arguments)
 
 
-def study_cases(arguments, kit):
+def study_cases(arguments, kit, folder_name=None):
     """Cases of a structure study, timed in OpenSTA and refused when one lies outside the
-    indexes, before any simulation."""
+    indexes, before any simulation. The cases run at tt, whose library is written, in the
+    folder named folder_name (tt unless given)."""
     config = configuration("tt")
     cases = structure.load_grid(arguments.grid)
     lib = library_path(arguments.build, config.name)
     ranges = bench.check_library(existing_liberty(lib), cases)
-    with RunFolder(study_folder(arguments, config), arguments.grid) as folder:
+    with RunFolder(study_folder(arguments, folder_name or config.name), arguments.grid) as folder:
         setup = bench.standalone_setup(kit, config, lib, folder.run)
         bench.refuse_outside(bench.prepare_cases(setup, cases, ranges))
     return config, cases, lib
 
 
-def study_folder(arguments, config):
-    return output_folder(Path(arguments.build) / arguments.command, config.name, arguments.grid)
+def study_folder(arguments, folder_name):
+    return output_folder(Path(arguments.build) / arguments.command, folder_name, arguments.grid)
 
 
-def structure_study(arguments, kit, workers, inputs):
+def structure_study(arguments, kit, workers, inputs, folder_name=None):
     config, cases, lib = inputs
-    with RunFolder(study_folder(arguments, config), arguments.grid) as folder:
+    with RunFolder(study_folder(arguments, folder_name or config.name), arguments.grid) as folder:
         setup = bench.standalone_setup(kit, config, lib, folder.run)
         return bench.structure_study(setup, cases, workers=workers,
                                      singles=(1.0,) if arguments.command == "cost" else ())
@@ -276,28 +277,39 @@ def command_steps(arguments):
 
 
 def command_cost(arguments):
-    """Core-seconds a characterisation point and a structure case, before and after the step rule."""
-    config = configuration("tt")
+    """Core-seconds a characterisation point and a structure case, before and after the step
+    rule, and a point of every library cell at the first and at the library index."""
+    config = defined(arguments.config)
     if arguments.report:
         check_writable(arguments.report)
     require_tools([NGSPICE, STA])
     kit = Kit()
-    grid = study_cases(arguments, kit)
+    grid = study_cases(arguments, kit, config.name)
     if arguments.report:
         will_write(arguments, "report", arguments.report)
     workers = arguments.workers or worker_count()
     with RunFolder(Path(arguments.build) / "cost" / config.name / "characterise") as folder:
-        tables = study.table_cost(kit, config, cells.LIBRARY_CELLS, folder.run, workers=workers)
-    structures = structure_study(arguments, kit, workers, grid)
+        costs = study.cost_study(kit, config, cells.LIBRARY_CELLS, folder.run, workers=workers)
+    structures = structure_study(arguments, kit, workers, grid, config.name)
+    structure_config = grid[0].name
+    step = costs.step
     before, after = structures.per_case(study.SINGLE_LABEL), structures.per_case("rule")
+    first = costs.library.indexes[study.BEFORE]
+    print(f"step rule, characterisation points at the first index ({first.label()})")
     print(f"{'runs':<34} {'count':>6} {'before':>10} {'after':>10} {'ratio':>7}")
-    print(f"{'characterisation points':<34} {tables.points:>6} {tables.per_point('uniform'):>10.3f} "
-          f"{tables.per_point('rule'):>10.3f} {tables.ratio:>7.2f}")
-    print(f"{'quiet structure cases':<34} {len(structures.cases):>6} {before:>10.3f} {after:>10.3f} "
-          f"{before / after:>7.2f}")
+    print(f"{f'characterisation points ({config.name})':<34} {step.points:>6} "
+          f"{step.per_point('uniform'):>10.3f} {step.per_point('rule'):>10.3f} {step.ratio:>7.2f}")
+    print(f"{f'quiet structure cases ({structure_config})':<34} {len(structures.cases):>6} {before:>10.3f} "
+          f"{after:>10.3f} {before / after:>7.2f}")
     print("core-seconds each, before and after the step rule, in one run")
+    print()
+    print(f"step rule at {config.name}, before at the first index ({first.label()}), after at the library "
+          f"index ({costs.library.indexes[study.AFTER].label()})")
+    print("\n".join(study.index_table(costs.library)))
+    print(f"drive probes run once for each timing group, {costs.library.probe_seconds:.1f} core-s, "
+          "counted at both indexes")
     if arguments.report:
-        text = study.cost_report(arguments.line, tables, structures, workers)
+        text = study.cost_report(arguments.line, costs, structures, workers, structure_config)
         print(f"report in {study.write_report(arguments.report, text)}")
     return 0
 
@@ -382,8 +394,11 @@ def parser():
     study_parser.add_argument("--report", default=None, help="Markdown report to write")
     study_parser.set_defaults(handler=command_steps)
 
-    cost = commands.add_parser("cost", help="core-seconds before and after the step rule")
-    cost.add_argument("--grid", default=str(NAND2_GRID))
+    cost = commands.add_parser("cost", help="core-seconds of the step rule and of each library cell "
+                                            "at the first and the library index")
+    cost.add_argument("--config", default="tt",
+                      help="configuration of the characterisation points, built or only defined (default: tt)")
+    cost.add_argument("--grid", default=str(NAND2_GRID), help="grid file of the structure cases, run at tt")
     cost.add_argument("--report", default=None, help="Markdown report to write")
     cost.set_defaults(handler=command_cost)
     return top

@@ -2,6 +2,7 @@
 # study.py : step rule against the fine reference, and its cost
 # ---------------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -78,6 +79,20 @@ def table_study(kit, configuration, cell, work_dir, rows=None, workers=None, pro
                       sum(run.points for run in rule))
 
 
+# ---------------------------------------------------------------------------
+# Cost
+# ---------------------------------------------------------------------------
+
+BEFORE      = "before"
+AFTER       = "after"
+INDEXES     = (BEFORE, AFTER)
+INDEX_NAMES = {BEFORE: "the first index", AFTER: "the library index"}
+
+
+class CostError(ValueError):
+    pass
+
+
 @dataclass
 class TableCost:
     cells: list
@@ -92,21 +107,131 @@ class TableCost:
         return self.seconds["uniform"] / self.seconds["rule"]
 
 
-def table_cost(kit, configuration, cell_names, work_dir, workers=None, progress=True):
-    """Core-seconds of the first library's uniform decks and of the rule, probes included,
-    for every point of the cells, in one run."""
+@dataclass
+class CellCost:
+    cell: str
+    arcs: int
+    table_points: dict          # index label -> points a table
+    seconds: dict               # index label -> core-seconds, probes included
+
+    def points(self, label):
+        return self.arcs * self.table_points[label]
+
+    def per_point(self, label):
+        return self.seconds[label] / self.points(label)
+
+
+@dataclass
+class IndexCost:
+    indexes: dict               # label -> characterise.Index
+    cells: list                 # CellCost, in the order of the cells given
+    probe_seconds: float
+
+    @property
+    def arcs(self):
+        return sum(cell.arcs for cell in self.cells)
+
+    def points(self, label):
+        return sum(cell.points(label) for cell in self.cells)
+
+    def seconds(self, label):
+        return sum(cell.seconds[label] for cell in self.cells)
+
+    def per_point(self, label):
+        """Mean over every point of the library, so each cell weighs by its points."""
+        return self.seconds(label) / self.points(label)
+
+
+@dataclass
+class CostStudy:
+    configuration: str
+    step: TableCost             # uniform against rule, at the first index
+    library: IndexCost
+
+
+def positive_seconds(what, seconds):
+    if isinstance(seconds, bool) or not isinstance(seconds, (int, float)) or not math.isfinite(seconds) \
+            or seconds <= 0:
+        raise CostError(f"{what} took {seconds!r} core-seconds, which is not a positive number")
+    return float(seconds)
+
+
+def checked_runs(where, index, runs):
+    """Core-seconds of each arc run at one index; every run must hold exactly the index's points."""
+    found = {}
+    for run in runs:
+        tag = run.arc.tag
+        if tag in found:
+            raise CostError(f"{tag} ran twice {where}")
+        if run.points != index.points:
+            raise CostError(f"{tag} ran {run.points} points {where}, which has {index.points} "
+                            f"({index.label()})")
+        found[tag] = positive_seconds(f"{tag} {where}", run.core_seconds)
+    return found
+
+
+def cell_costs(cell_names, indexes, runs, probe_seconds):
+    """Points and core-seconds of every cell at each index. The probe of an arc runs once and
+    is counted at every index, so the indexes compare like with like."""
+    where = {label: f"at {INDEX_NAMES[label]}" for label in indexes}
+    seconds = {label: checked_runs(where[label], index, runs.get(label, ())) for label, index in indexes.items()}
+    costs, expected = [], set()
+    for name in cell_names:
+        tags = [arc.tag for arc in cell_table.arcs(cell_table.cell_spec(name))]
+        expected.update(tags)
+        for label in indexes:
+            missing = [tag for tag in tags if tag not in seconds[label]]
+            if len(missing) == len(tags):
+                raise CostError(f"{name} has no run {where[label]}")
+            if missing:
+                raise CostError(f"{name} has no run of {', '.join(missing)} {where[label]}")
+        probes = {}
+        for tag in tags:
+            if tag not in probe_seconds:
+                raise CostError(f"{tag} has no drive probe time")
+            probes[tag] = positive_seconds(f"the drive probe of {tag}", probe_seconds[tag])
+        costs.append(CellCost(name, len(tags), {label: index.points for label, index in indexes.items()},
+                              {label: sum(seconds[label][tag] + probes[tag] for tag in tags)
+                               for label in indexes}))
+
+    stray = sorted({tag for found in seconds.values() for tag in found} - expected)
+    if stray:
+        raise CostError(f"runs of {', '.join(stray)} are of no cell costed here")
+    probe_total = sum(probe_seconds[tag] for tag in expected)
+    return IndexCost(dict(indexes), costs, probe_total)
+
+
+def step_cost(library, uniform_runs):
+    """The first library's uniform decks against the rule, both at the first index."""
+    index = library.indexes[BEFORE]
+    uniform = checked_runs(f"with the uniform timing at {INDEX_NAMES[BEFORE]}", index, uniform_runs)
+    ruled = {arc.tag for cell in library.cells for arc in cell_table.arcs(cell_table.cell_spec(cell.cell))}
+    if set(uniform) != ruled:
+        differing = sorted(set(uniform) ^ ruled)
+        raise CostError(f"the uniform and rule runs differ in {', '.join(differing)}")
+    return TableCost([cell.cell for cell in library.cells], library.points(BEFORE),
+                     {"uniform": sum(uniform.values()), "rule": library.seconds(BEFORE)})
+
+
+def cost_study(kit, configuration, cell_names, work_dir, workers=None, progress=True):
+    """One probe of every arc, then one after the other the first library's uniform decks at
+    the first index, and the rule at the first index and at the library index with the same
+    drive lines."""
     inputs = characterise.Inputs.of(kit, configuration)
     arcs = [arc for name in cell_names for arc in cell_table.arcs(cell_table.cell_spec(name))]
-    seconds, points = {}, {}
-    for timing in ("uniform", "rule"):
-        runs = characterise.run_arcs(inputs, arcs, Path(work_dir) / timing, timing,
-                                     workers=workers, progress=progress)
-        seconds[timing] = sum(run.core_seconds for run in runs)
-        points[timing] = sum(run.points for run in runs)
-    if points["uniform"] != points["rule"]:
-        raise steps.StepError(f"the uniform run has {points['uniform']} points and the rule "
-                              f"{points['rule']}")
-    return TableCost(list(cell_names), points["rule"], seconds)
+    work_dir = Path(work_dir)
+    options = {"workers": workers, "progress": progress}
+    indexes = {BEFORE: characterise.FIRST_INDEX, AFTER: characterise.library_index()}
+
+    drives, probe_seconds = characterise.probe_arcs(inputs, arcs, work_dir / "probe", **options)
+    uniform = characterise.run_arcs(inputs, arcs, work_dir / BEFORE, "uniform", index=indexes[BEFORE],
+                                    **options)
+    runs = {label: characterise.run_arcs(inputs, arcs, work_dir / label, "rule", drives=drives,
+                                         index=index, **options)
+            for label, index in indexes.items()}
+
+    library = cell_costs(cell_names, indexes, runs, probe_seconds)
+    return CostStudy(configuration.name, step_cost(library, uniform), library)
 
 
 # ---------------------------------------------------------------------------
@@ -168,25 +293,77 @@ def step_report(command, tables, structures, rule_text):
     return "\n".join(out) + "\n"
 
 
-def cost_report(command, tables, structures, workers):
-    out = ["# Simulation cost of the step rule", "",
-           f"Generated by `{command}`, which ran the old and the new decks one after the other "
-           f"with {workers} workers on this machine. Core-seconds are the user and system time of "
-           "the ngspice processes.", "",
+def index_rows(library):
+    """Cells and the whole library at both indexes: groups, points a table, points, core-s a
+    point and core-s in all."""
+    rows = []
+    for cell in library.cells:
+        rows.append((cell.cell, cell.arcs, cell.table_points, {label: cell.points(label) for label in INDEXES},
+                     {label: cell.per_point(label) for label in INDEXES}, cell.seconds))
+    rows.append(("whole library", library.arcs, {label: library.indexes[label].points for label in INDEXES},
+                 {label: library.points(label) for label in INDEXES},
+                 {label: library.per_point(label) for label in INDEXES},
+                 {label: library.seconds(label) for label in INDEXES}))
+    return rows
+
+
+def cost_report(command, costs, structures, workers, structure_configuration):
+    step, library = costs.step, costs.library
+    first, after = library.indexes[BEFORE], library.indexes[AFTER]
+    out = ["# Simulation cost of the characterisation", "",
+           f"Generated by `{command}`, which ran the decks below one after the other with {workers} "
+           "workers on this machine. Core-seconds are the user and system time of the ngspice processes.",
+           "", "## 1 Step rule", "",
+           f"The step rule is compared with the timing that it replaced. The characterisation points run "
+           f"at the first index ({first.label()}) so that the figures stay comparable with the runs "
+           "made before the library index changed.", "",
            "| Runs | Count | Before (core-s each) | After (core-s each) | Fewer core-seconds |",
            "|---|---|---|---|---|"]
-    out.append(f"| Characterisation points ({', '.join(tables.cells)}, tt) | {tables.points} | "
-               f"{tables.per_point('uniform'):.3f} | {tables.per_point('rule'):.3f} | {tables.ratio:.2f} times |")
+    out.append(f"| Characterisation points ({', '.join(step.cells)}, {costs.configuration}) | {step.points} | "
+               f"{step.per_point('uniform'):.3f} | {step.per_point('rule'):.3f} | {step.ratio:.2f} times |")
     if structures is not None:
-        before, after = structures.per_case(SINGLE_LABEL), structures.per_case("rule")
-        out.append(f"| Quiet structure cases | {len(structures.cases)} | {before:.3f} | {after:.3f} | "
-                   f"{before / after:.2f} times |")
+        before, rule = structures.per_case(SINGLE_LABEL), structures.per_case("rule")
+        out.append(f"| Quiet structure cases ({structure_configuration}) | {len(structures.cases)} | "
+                   f"{before:.3f} | {rule:.3f} | {before / rule:.2f} times |")
     out += ["", "Before is the first library's timing (a maximum step of 1 ps or a thousandth of the "
             "ramp, one deck a slew row looped with alterparam and reset) and one ngspice process a "
             "structure case at a 1 ps step. After is the step rule, with the drive probes counted, "
             "one deck an arc looped with alter, and the structure cases looped in as many decks as "
             "there are workers."]
+    if structures is not None and structure_configuration != costs.configuration:
+        out += ["", f"The structure cases run at {structure_configuration}, because their STA timing needs "
+                "a written library."]
+    out += ["", "## 2 Library index", "",
+            f"Every library cell is characterised at {costs.configuration} with the step rule at the first "
+            f"index ({first.label()}, before) and at the library index ({after.label()}, after). "
+            "Both runs take the same drive lines. The drive probe runs once for each timing group, and "
+            f"its core-seconds ({library.probe_seconds:.1f} in all) are counted in the figures of both "
+            "indexes.", "",
+            "The costs of each cell and of one characterisation of the whole library are listed below. "
+            "The library's core-seconds a point are the mean over every point, so each cell weighs by "
+            "its points.", "",
+            "| Cell | Timing groups | Points a table before | Points a table after | Points before | "
+            "Points after | Core-s a point before | Core-s a point after | Core-s before | Core-s after |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
+    for name, arcs, table_points, points, per_point, seconds in index_rows(library):
+        out.append(f"| {name} | {arcs} | {table_points[BEFORE]} | {table_points[AFTER]} | {points[BEFORE]} | "
+                   f"{points[AFTER]} | {per_point[BEFORE]:.3f} | {per_point[AFTER]:.3f} | "
+                   f"{seconds[BEFORE]:.1f} | {seconds[AFTER]:.1f} |")
     return "\n".join(out) + "\n"
+
+
+def index_table(library):
+    """The per-cell cost as printed by the command."""
+    header = (f"{'cell':<16} {'groups':>6} {'table':>6} {'table':>6} {'points':>7} {'points':>7} "
+              f"{'core-s/pt':>10} {'core-s/pt':>10} {'core-s':>8} {'core-s':>8}")
+    labels = (f"{'':<16} {'':>6} {'before':>6} {'after':>6} {'before':>7} {'after':>7} "
+              f"{'before':>10} {'after':>10} {'before':>8} {'after':>8}")
+    out = [header, labels, "-" * len(header)]
+    for name, arcs, table_points, points, per_point, seconds in index_rows(library):
+        out.append(f"{name:<16} {arcs:>6} {table_points[BEFORE]:>6} {table_points[AFTER]:>6} "
+                   f"{points[BEFORE]:>7} {points[AFTER]:>7} {per_point[BEFORE]:>10.3f} "
+                   f"{per_point[AFTER]:>10.3f} {seconds[BEFORE]:>8.1f} {seconds[AFTER]:>8.1f}")
+    return out
 
 
 SINGLE_LABEL = "single_1ps"
