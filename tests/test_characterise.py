@@ -49,15 +49,36 @@ def test_geometric():
     assert ratios == pytest.approx([ratios[0]] * 8, rel=1e-4)
 
 
-@pytest.mark.parametrize("index, low, high", [
-    (slew_index_ps, 10.0, 5000.0),
-    (load_index_ff, 0.5,  300.0),
+@pytest.mark.parametrize("index, low, high, count", [
+    (slew_index_ps, 10.0, 5000.0, 16),
+    (load_index_ff, 0.5,  300.0,  15),
 ], ids=["slew", "load"])
-def test_index(index, low, high):
+def test_index(index, low, high, count):
     points = index()
-    assert len(points) == 9
+    assert len(points) == count
     assert points[0] == low and points[-1] == high
     assert strictly_increasing(points)
+    assert set(geometric(low, high, 9)) <= set(points)
+
+
+def test_split_by_hand():
+    # 10 to 1000 in two intervals, the second cut in three: 100 * 10 ** (1/3) and ** (2/3)
+    assert characterise.split((10.0, 100.0, 1000.0), (1, 3)) == (10.0, 100.0, 215.4435, 464.1589, 1000.0)
+    assert characterise.split((10.0, 100.0, 1000.0), (2, 1)) == (10.0, 31.6228, 100.0, 1000.0)
+
+
+@pytest.mark.parametrize("parts", [(1,), (1, 1, 1), (0, 1), (1, 1.5), (-1, 2)])
+def test_split_refuses_parts(parts):
+    with pytest.raises(characterise.TableIndexError, match="2 intervals need as many whole part counts"):
+        characterise.split((10.0, 100.0, 1000.0), parts)
+
+
+def test_library_index_from_parts():
+    index = characterise.library_index()
+    assert len(index.slews_ps) == 1 + sum(characterise.SLEW_PARTS)
+    assert len(index.loads_ff) == 1 + sum(characterise.LOAD_PARTS)
+    assert 2978.8994 in index.slews_ps and 3859.3389 in index.slews_ps
+    assert 201.1346 in index.loads_ff
 
 
 # ---------------------------------------------------------------------------
@@ -424,7 +445,7 @@ def test_arc_deck_loops_with_alter(kit):
                                                               characterise.output_edges(arc))
     deck = characterise.arc_deck(inputs, arc, timing, rows=[2, 0])
     trans = re.findall(r"^tran (\S+) (\S+)$", deck.text, re.MULTILINE)
-    assert len(trans) == 18
+    assert len(trans) == 2 * len(load_index_ff())
     assert "reset" not in deck.text and "alterparam" not in deck.text
     loads = re.findall(r"^alter cload = (\S+)$", deck.text, re.MULTILINE)
     assert [float(load) for load in loads] == pytest.approx([load * 1e-15 for load in load_index_ff()] * 2,

@@ -10,7 +10,7 @@ from zapcouple.study import table_values
 # The weakest drive at the fastest slew, where the window must hold the most time
 # constants, and a two-input cell at the slowest slew, where the study found the rule
 # closest to its bound.
-ROWS = [("sg13g2_inv_1", 0), ("sg13g2_nand2_1", 8)]
+ROWS = [("sg13g2_inv_1", 0), ("sg13g2_nand2_1", len(characterise.library_index().slews_ps) - 1)]
 WORKERS = 2
 
 runs = {}

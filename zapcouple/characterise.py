@@ -19,9 +19,13 @@ TEMPLATES = measures.templates("templates")
 SLEW_RANGE_PS = (10.0, 5000.0)
 LOAD_RANGE_FF = (0.5, 300.0)
 INDEX_POINTS = 9
-# Points added where the bound between grid points needs them (none so far).
-EXTRA_SLEWS_PS = ()
-EXTRA_LOADS_FF = ()
+
+# Parts into which each interval of the nine geometric points is cut, geometrically, so that
+# every midpoint lies within 1 % or 1 ps of ngspice (midpoint study). Delay is concave in
+# slew and in load, and most of all at the slowest slews, so the last slew interval is cut
+# in three.
+SLEW_PARTS = (1, 1, 2, 2, 2, 2, 2, 3)
+LOAD_PARTS = (1, 1, 2, 2, 2, 2, 2, 2)
 
 START_S = 50e-12
 
@@ -94,12 +98,21 @@ class Index:
         return f"{len(self.slews_ps)} slews by {len(self.loads_ff)} loads"
 
 
+def split(points, parts):
+    """Each interval of points cut into its number of geometric parts."""
+    if len(parts) != len(points) - 1 or any(not isinstance(count, int) or count < 1 for count in parts):
+        raise TableIndexError(f"{len(points) - 1} intervals need as many whole part counts, not {parts!r}")
+    found = [points[0]]
+    for low, high, count in zip(points, points[1:], parts):
+        found += [round(low * (high / low) ** (step / count), 4) for step in range(1, count)] + [high]
+    return tuple(found)
+
+
 def library_index():
-    """The index of every written library: geometric, with the points added where the
-    bound between points needs them."""
-    slews = sorted(set(geometric(*SLEW_RANGE_PS, INDEX_POINTS)) | set(EXTRA_SLEWS_PS))
-    loads = sorted(set(geometric(*LOAD_RANGE_FF, INDEX_POINTS)) | set(EXTRA_LOADS_FF))
-    return Index(tuple(slews), tuple(loads))
+    """The index of every written library: the nine geometric points of each range, with the
+    points added where the bound between points needs them."""
+    return Index(split(geometric(*SLEW_RANGE_PS, INDEX_POINTS), SLEW_PARTS),
+                 split(geometric(*LOAD_RANGE_FF, INDEX_POINTS), LOAD_PARTS))
 
 
 # The nine-by-nine geometric index of the libraries before the midpoint study, kept as the
