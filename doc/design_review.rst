@@ -277,9 +277,10 @@ its last column.
      - high
      - CI characterises the whole library at tt only, and the bench cells at the other configurations, judged by
        a second ``signoff`` configuration. The budget is recomputed from the cost of each cell.
-     - Not built yet. The five cells stand in the ``brief:cells`` rows, the other configurations in
-       ``brief:corners`` and ``brief:drift``, and the index that sets the point count in
-       ``brief:characterise:index_density``.
+     - ``zapcouple cost`` gives the core-seconds a point of each library cell at the first and the library
+       index, and the README recomputes the budget from them (section 5.5). ``tests/test_cost.py`` holds the
+       arithmetic. The five cells are not built yet and stand in the ``brief:cells`` rows, the other
+       configurations in ``brief:corners`` and ``brief:drift``.
    * - 25
      - Nine loads cannot meet the target of 1 % or 1 ps at every midpoint. At 5000 ps the load midpoints of
        sg13g2_nand2_1 A to Y are 2.2 % short (2263.6 ps against 2316.5 ps at 217.4 fF), and rise_transition is
@@ -287,7 +288,15 @@ its last column.
      - medium
      - The index gets about 16 slews and 12 loads, placed by a midpoint study, and the budget counts 192 points a
        table.
-     - Not built yet. The rule stands in ``brief:characterise:index_density``.
+     - Built with 16 slews and 15 loads, the nine geometric points of each range with intervals cut in two
+       or three (``characterise.SLEW_PARTS`` and ``LOAD_PARTS``). There are 15 loads rather than the 12 of the
+       estimate, because every load interval of the first index above 2.5 fF reached 1.2 to 2.3 times the
+       target, so each was halved. The
+       midpoint study (``zapcouple midpoints``, ``reports/midpoints.md``) puts every midpoint of
+       sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff within 1 % or 1 ps, at worst 0.85 of
+       the allowance, where the first index had 395 of 1,152 outside on sg13g2_nand2_1 at tt
+       (``reports/midpoints_first_index.md``). ``tests/test_midpoints.py`` holds the interpolation, the pick
+       of the worst and one midpoint against a deck written out in the test.
    * - 26
      - A bench run killed by SIGTERM or SIGKILL leaves its forked workers alive, still holding the folder lock and
        writing into ``run/``. The next run is refused, and once they are gone it deletes the files they left.

@@ -83,10 +83,10 @@ def test_check_passes(outcomes, name):
 
 @pytest.mark.slow
 @pytest.mark.xfail(strict=True, reason=(
-    "listed miss: the STA receiver delay at the assigned slew is 136.35 ps against 139.98 ps in ngspice at "
-    "the delta_opposite alignment and 134.52 ps against 140.76 ps at the delta_same alignment, beyond the "
-    "2 ps of the check (zapcouple check); the quiet receiver delay already differs by 5.8 ps (134.89 ps "
-    "in OpenSTA against 140.67 ps in ngspice)"))
+    "listed miss: with the 16 by 15 index the STA receiver delay at the assigned slew is 137.87 ps against "
+    "140.85 ps in ngspice at the delta_same alignment, beyond the 2 ps of the check (zapcouple check); the max "
+    "path holds (139.87 ps against 139.99 ps), and the quiet receiver delay differs by 2.51 ps (138.16 ps in "
+    "OpenSTA against 140.67 ps in ngspice)"))
 def test_receiver_delay_within_2ps(outcomes):
     assert outcomes["receiver_delay"].passed, outcomes["receiver_delay"].line()
 

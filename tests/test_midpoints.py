@@ -231,3 +231,59 @@ def test_report_names_command_and_tables():
     for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         assert f"| cell | tt | {table} |" in text
     assert "| slew (ps) | 3 | 10, 30, 100 |" in text
+
+
+# ---------------------------------------------------------------------------
+# Second simulation at one midpoint
+# ---------------------------------------------------------------------------
+
+# sg13g2_inv_1 at tt, the middle of the last slew interval below 5000 ps at the second load,
+# where the first index was 2.5 % short
+SECOND_SLEW_PS = (2978.8994 + 3859.3389) / 2
+SECOND_LOAD_FF = 1.1123
+
+
+def hand_deck(kit, slew_ps, load_ff):
+    """A falling input ramp into sg13g2_inv_1, written out here with a fixed 1 ps step."""
+    ramp_ps = slew_ps / 0.6
+    start_ps = 100.0
+    return f"""* second simulation of one midpoint: sg13g2_inv_1 A falling, Y rising
+.lib {kit.models_dir}/cornerMOSlv.lib mos_tt
+.temp 25
+.param vdd=1.2
+.include {kit.cell_netlist}
+vdd vdd 0 1.2
+vss vss 0 0
+vin in 0 pwl(0 1.2 {start_ps}p 1.2 {start_ps + ramp_ps}p 0)
+xdut out in vdd vss sg13g2_inv_1
+cload out 0 {load_ff}f
+.control
+set num_threads=1
+tran 1p {start_ps + ramp_ps + 3000}p
+meas tran hand_delay trig v(in) val=0.6 fall=1 targ v(out) val=0.6 rise=1
+meas tran hand_slew trig v(out) val=0.24 rise=1 targ v(out) val=0.96 rise=1
+.endc
+.end
+"""
+
+
+@pytest.mark.slow
+def test_midpoint_against_second_simulation(kit, tmp_path):
+    from zapcouple import cells, configs
+    from zapcouple.runner import Deck, run_decks
+
+    assert kit.subckt_ports("sg13g2_inv_1") == ["Y", "A", "VDD", "VSS"]
+    inputs = characterise.Inputs.of(kit, configs.configuration("tt"))
+    assert (inputs.thresholds.ramp_share, inputs.vdd) == (pytest.approx(0.6), 1.2)
+    arc = cells.arcs(cells.cell_spec("sg13g2_inv_1"))[0]
+    spot = characterise.Spot("m13", 1, SECOND_SLEW_PS, SECOND_LOAD_FF)
+    run = characterise.run_arcs(inputs, [arc], tmp_path / "study", "rule", spots=[spot], workers=1,
+                                progress=False)[0]
+    hand = run_decks([Deck("hand", hand_deck(kit, SECOND_SLEW_PS, SECOND_LOAD_FF), ["hand_delay", "hand_slew"])],
+                     tmp_path / "hand", kit, workers=1, progress=False)["hand"].measures
+    study_delay = midpoints.measure_ps(run.measures, "dr_m13_1", "study")
+    study_slew = midpoints.measure_ps(run.measures, "sr_m13_1", "study")
+    print(f"cell_rise {study_delay:.3f} ps against {hand['hand_delay'] * 1e12:.3f} ps, "
+          f"rise_transition {study_slew:.3f} ps against {hand['hand_slew'] * 1e12:.3f} ps")
+    assert study_delay == pytest.approx(hand["hand_delay"] * 1e12, abs=0.5)
+    assert study_slew == pytest.approx(hand["hand_slew"] * 1e12, abs=0.5)

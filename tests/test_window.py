@@ -4,6 +4,8 @@
 
 import re
 
+import math
+
 import pytest
 
 from zapcouple import structure
@@ -48,7 +50,7 @@ def points(pin_arrival, pin_slew, out_arrival, out_slew):
 
 def test_short_wire_keeps_quiet_window():
     item = case()
-    assert window_stop_ps(item, THRESHOLDS, points(245.0, 300.0, 385.0, 60.0)) == quiet_stop_ps(item, THRESHOLDS)
+    assert window_stop_ps(item, THRESHOLDS, points(245.0, 300.0, 385.0, 60.0)) == math.ceil(quiet_stop_ps(item, THRESHOLDS))
     assert quiet_stop_ps(item, THRESHOLDS) == pytest.approx(START_PS + 40.0 / 0.6 + QUIET_SETTLE_PS)
 
 
@@ -58,14 +60,24 @@ def test_long_wire_window_from_latest_point(order):
     item = case(length=1828.0)
     found = window_stop_ps(item, THRESHOLDS, points(1300.0, 1700.0, 1570.0, 80.0)[::order])
     ramp = 40.0 / 0.6
-    assert found == pytest.approx(START_PS + ramp + 1300.0 + SETTLE_SLEWS * 1700.0 + SETTLE_MARGIN_PS)
+    assert found == math.ceil(START_PS + ramp + 1300.0 + SETTLE_SLEWS * 1700.0 + SETTLE_MARGIN_PS)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_long_wire_window_output_last(order):
     item = case(length=1828.0)
     found = window_stop_ps(item, THRESHOLDS, points(1300.0, 900.0, 2000.0, 1500.0)[::order])
-    assert found == pytest.approx(START_PS + 40.0 / 0.6 + 2000.0 + SETTLE_SLEWS * 1500.0 + SETTLE_MARGIN_PS)
+    assert found == math.ceil(START_PS + 40.0 / 0.6 + 2000.0 + SETTLE_SLEWS * 1500.0 + SETTLE_MARGIN_PS)
+
+
+@pytest.mark.parametrize("late", [4347.14, 4346.0 - 200.0 / 3])
+def test_window_ends_on_a_whole_picosecond(late):
+    # the first stop falls between picoseconds, the second on one, which it keeps
+    item = case(length=1828.0)
+    raw = START_PS + 40.0 / 0.6 + late + SETTLE_SLEWS * 60.0 + SETTLE_MARGIN_PS
+    found = window_stop_ps(item, THRESHOLDS, points(100.0, 10.0, late, 60.0))
+    assert found == int(found)
+    assert raw - 1e-6 <= found < raw + 1.0
 
 
 def test_window_without_points():

@@ -256,13 +256,7 @@ def source_lines(victim_start, ramp, victim_levels, aggressor_start, aggressor_l
 def point_stop(plan, direction, alignment):
     centre, _ = plan.centres[direction]
     victim_start = structure.START_PS + max(0.0, -alignment)
-    return victim_start, whole_ps(victim_start + plan.quiet_stop_ps + max(0.0, alignment - centre))
-
-
-def whole_ps(stop):
-    # A find at a window end written to 12 digits fell outside the run, so every
-    # window ends on a whole picosecond.
-    return float(math.ceil(stop - 1e-9))
+    return victim_start, structure.whole_ps(victim_start + plan.quiet_stop_ps + max(0.0, alignment - centre))
 
 
 def point_commands(plan, direction, alignment, tag):
@@ -299,7 +293,7 @@ def held_commands(plan, held, tag):
     case, thresholds, vdd = plan.case, plan.thresholds, plan.vdd
     level = vdd if held == "high" else 0.0
     start = structure.START_PS
-    stop = whole_ps(start + plan.quiet_stop_ps)
+    stop = structure.whole_ps(start + plan.quiet_stop_ps)
     far = far_node()
     victim_levels = (0.0, vdd) if case.edge == "rise" else (vdd, 0.0)
     lines = source_lines(start, plan.ramp_ps, victim_levels, start, (level, level))
@@ -317,7 +311,7 @@ def glitch_commands(plan, held, tag):
     case, thresholds, vdd = plan.case, plan.thresholds, plan.vdd
     victim_input, aggressor = structure.held_levels(case, held, vdd)
     start = structure.START_PS
-    stop = whole_ps(start + plan.quiet_stop_ps)
+    stop = structure.whole_ps(start + plan.quiet_stop_ps)
     far = far_node()
     middle = (thresholds.delay_rise + thresholds.delay_fall) / 2 * vdd
     rail_high = held == "high"

@@ -188,6 +188,12 @@ def quiet_stop_ps(case, thresholds):
     return START_PS + case.slew_ps / thresholds.ramp_share + QUIET_SETTLE_PS
 
 
+def whole_ps(stop):
+    # A find at a window end such as 5047.14p fell outside the run that ended there, so
+    # every window ends on a whole picosecond.
+    return float(math.ceil(stop - 1e-9))
+
+
 def window_stop_ps(case, thresholds, points):
     """End of the transient window from the STA arrivals and slews of the path.
 
@@ -198,7 +204,7 @@ def window_stop_ps(case, thresholds, points):
         raise ValueError(f"{case.name}: no path point to size the window from")
     latest = max(entry.arrival_ps + SETTLE_SLEWS * entry.slew_ps for entry in points)
     ramp = case.slew_ps / thresholds.ramp_share
-    return max(quiet_stop_ps(case, thresholds), START_PS + ramp + latest + SETTLE_MARGIN_PS)
+    return whole_ps(max(quiet_stop_ps(case, thresholds), START_PS + ramp + latest + SETTLE_MARGIN_PS))
 
 
 def write_verilog(case, path):

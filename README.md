@@ -32,7 +32,8 @@ The subcommands are listed in the following table.
 | `zapcouple check --grid FILE` | the independent checks (section 7) on the first case of a grid |
 | `zapcouple check --checks NAME ...` | the same, with only the named checks judged for the exit status |
 | `zapcouple steps` | the step rule against the 0.5 ps reference (section 5.3) |
-| `zapcouple cost` | core-seconds before and after the step rule (section 5.3) |
+| `zapcouple midpoints` | every table of the library cells between index points against ngspice (section 5.4) |
+| `zapcouple cost` | core-seconds of the step rule, and of a point of each library cell at the first and the library index (section 5.3) |
 
 The summary holds one row for each case and figure (cell, length, coupled fraction, slew, edge, figure, value, unit), quiet and crosstalk, with the number of runs of each case, and no waveform. Grid files are TOML with the keys `cells`, `lengths_um`, `fractions`, `slews_ps` and `edges`. `tests/cases/ci_sample.toml` is the CI sample and `tests/cases/nand2_1_grid.toml` is the sg13g2_nand2_1 part of the full grid. A user can pass a grid file of its own.
 
@@ -114,6 +115,8 @@ The crosstalk figures of a case are given in the following table. Each comes fro
 | held_low_delay, held_high_delay | victim input to the receiver pin with the aggressor input held low or high, run in the crosstalk session | ps |
 | held_offset | held_high_delay minus held_low_delay | ps |
 | miller_ratio_same, miller_ratio_opposite | each delta over twice the Miller estimate (section 7), a study figure that gates nothing | ratio |
+| sta_quiet_receiver, quiet_receiver, quiet_receiver_difference | receiver delay (output less receiver pin) of the quiet path in OpenSTA and in ngspice (quiet_path less quiet_delay), and OpenSTA less ngspice, a study figure | ps |
+| sta_annotated_max_receiver, delta_opposite_receiver, annotated_max_receiver_difference (and min, delta_same) | receiver delay of the annotated max (min) path in OpenSTA, ngspice's at the delta_opposite (delta_same) alignment, and OpenSTA less ngspice, a study figure | ps |
 | glitch_peak_low, glitch_peak_high | largest excursion from the held rail at the receiver pin, victim held low (aggressor rising) or high (aggressor falling) | mV |
 | glitch_width_low, glitch_width_high | time that the pin stays beyond half of glitch_peak | ps |
 | glitch_out_low, glitch_out_high | largest excursion of the receiver output toward its other rail | mV |

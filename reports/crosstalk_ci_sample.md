@@ -6,44 +6,63 @@ The figures of each case are given below.
 
 | Case | delta_same | delta_opposite | path_same | path_opposite | glitch_peak low, high | glitch_width low, high | glitch_out low, high | crossings | runs |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_nand2_1_L300_f0p5_s40_rise | -137.29 | 141.50 | 247.4 | 525.8 | 227.3, 241.9 | 180.7, 144.1 | 2.69, 3.88 | 3 | 79 |
+| sg13g2_nand2_1_L300_f0p5_s40_rise | -137.30 | 141.50 | 247.4 | 525.8 | 227.3, 241.9 | 180.7, 144.1 | 2.69, 3.88 | 3 | 79 |
 | sg13g2_nand2_1_L300_f0p5_s40_fall | -86.66 | 102.95 | 228.1 | 420.1 | 227.3, 241.9 | 180.7, 144.1 | 2.69, 3.88 | 3 | 78 |
 
 The alignments of the pin and path extremes of each sweep, in ps, and the errors of the two timings made at them, in %, are given below. The annotated timing takes the pin delta and slew at the pin extreme, and the path-aligned timing takes them at the path extreme. An annotated error well past the path-aligned one, with the two extremes apart, shows that the receiver filtered the bump that set the pin extreme.
 
 | Case | Sweep | Pin extreme | Path extreme | annotated | path_aligned |
 |---|---|---|---|---|---|
-| sg13g2_nand2_1_L300_f0p5_s40_rise | same, min path | -61.9 | -58.3 | -0.12 | -0.13 |
-| sg13g2_nand2_1_L300_f0p5_s40_rise | opposite, max path | +168.0 | +152.9 | +0.37 | +0.26 |
-| sg13g2_nand2_1_L300_f0p5_s40_fall | same, min path | -92.4 | -68.8 | -0.94 | -1.66 |
-| sg13g2_nand2_1_L300_f0p5_s40_fall | opposite, max path | +118.7 | +107.4 | +0.31 | +0.02 |
+| sg13g2_nand2_1_L300_f0p5_s40_rise | same, min path | -65.6 | -58.3 | +1.24 | +1.18 |
+| sg13g2_nand2_1_L300_f0p5_s40_rise | opposite, max path | +167.8 | +152.7 | +1.04 | +0.92 |
+| sg13g2_nand2_1_L300_f0p5_s40_fall | same, min path | -92.4 | -68.8 | -0.45 | -1.08 |
+| sg13g2_nand2_1_L300_f0p5_s40_fall | opposite, max path | +118.5 | +107.2 | +0.55 | +0.23 |
 
 The threshold crossings at the receiver pin and output (pin/out) in the run of each extreme, the victim arrivals at the receiver pin with the aggressor input held low and high, in ps, and each delta over twice the Miller estimate are given below. The held runs and the ratios are study figures that gate nothing.
 
 | Case | delta_same | path_same | delta_opposite | path_opposite | propagated noise | held low, high | held offset | Miller ratio same, opposite |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_nand2_1_L300_f0p5_s40_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 243.99, 242.99 | -1.00 | 0.978, 1.008 |
-| sg13g2_nand2_1_L300_f0p5_s40_fall | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 172.01, 171.13 | -0.88 | 0.911, 1.082 |
+| sg13g2_nand2_1_L300_f0p5_s40_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 243.99, 242.99 | -1.00 | 0.979, 1.009 |
+| sg13g2_nand2_1_L300_f0p5_s40_fall | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 172.01, 171.13 | -0.88 | 0.912, 1.083 |
 
 The path errors of each case, in %, are given below.
 
 | Case | quiet | annotated max | annotated min | delay_only max | delay_only min | path_aligned max | path_aligned min |
 |---|---|---|---|---|---|---|---|
-| sg13g2_nand2_1_L300_f0p5_s40_rise | +0.04 | +0.37 | -0.12 | +0.09 | +0.03 | +0.26 | -0.13 |
-| sg13g2_nand2_1_L300_f0p5_s40_fall | -1.54 | +0.31 | -0.94 | -0.56 | -0.01 | +0.02 | -1.66 |
+| sg13g2_nand2_1_L300_f0p5_s40_rise | +0.90 | +1.04 | +1.24 | +0.72 | +1.36 | +0.92 | +1.18 |
+| sg13g2_nand2_1_L300_f0p5_s40_fall | -1.23 | +0.55 | -0.45 | -0.32 | +0.43 | +0.23 | -1.08 |
 
 The worst of each row over every case is given below.
 
 | Row | Worst error | Case |
 |---|---|---|
-| quiet path | 1.54 % | sg13g2_nand2_1_L300_f0p5_s40_fall |
-| annotated max path | 0.37 % | sg13g2_nand2_1_L300_f0p5_s40_rise |
-| annotated min path | 0.94 % | sg13g2_nand2_1_L300_f0p5_s40_fall |
-| delay_only max path | 0.56 % | sg13g2_nand2_1_L300_f0p5_s40_fall |
-| delay_only min path | 0.03 % | sg13g2_nand2_1_L300_f0p5_s40_rise |
-| path_aligned max path | 0.26 % | sg13g2_nand2_1_L300_f0p5_s40_rise |
-| path_aligned min path | 1.66 % | sg13g2_nand2_1_L300_f0p5_s40_fall |
+| quiet path | 1.23 % | sg13g2_nand2_1_L300_f0p5_s40_fall |
+| annotated max path | 1.04 % | sg13g2_nand2_1_L300_f0p5_s40_rise |
+| annotated min path | 1.24 % | sg13g2_nand2_1_L300_f0p5_s40_rise |
+| delay_only max path | 0.72 % | sg13g2_nand2_1_L300_f0p5_s40_rise |
+| delay_only min path | 1.36 % | sg13g2_nand2_1_L300_f0p5_s40_rise |
+| path_aligned max path | 0.92 % | sg13g2_nand2_1_L300_f0p5_s40_rise |
+| path_aligned min path | 1.18 % | sg13g2_nand2_1_L300_f0p5_s40_rise |
 
 Annotated paths past the 10 % limit: none.
 
 Cases with a noise event (more than one crossing at the receiver pin in some run): 2 of 2. Cases with a propagated noise event (more than one crossing at the receiver output at an extreme): 0. Cases with a worst point on the window edge: 0.
+
+The receiver delay, OpenSTA against ngspice, is given below for each case in ps, from the receiver pin to vout. The quiet row compares the quiet timing with the quiet run. The max and min rows compare the annotated timing with the ngspice run of the delta_opposite and delta_same extremes, whose pin deltas and slews were annotated. The difference is OpenSTA less ngspice. These are study figures that gate nothing.
+
+| Case | Path | ngspice run | OpenSTA | ngspice | Difference |
+|---|---|---|---|---|---|
+| sg13g2_nand2_1_L300_f0p5_s40_rise | quiet | quiet | 138.16 | 140.67 | -2.51 |
+| sg13g2_nand2_1_L300_f0p5_s40_rise | max | delta_opposite | 139.87 | 139.99 | -0.12 |
+| sg13g2_nand2_1_L300_f0p5_s40_rise | min | delta_same | 137.87 | 140.85 | -2.99 |
+| sg13g2_nand2_1_L300_f0p5_s40_fall | quiet | quiet | 139.42 | 147.67 | -8.25 |
+| sg13g2_nand2_1_L300_f0p5_s40_fall | max | delta_opposite | 143.10 | 144.45 | -1.35 |
+| sg13g2_nand2_1_L300_f0p5_s40_fall | min | delta_same | 137.43 | 144.30 | -6.87 |
+
+The largest difference of each path over every case is given below.
+
+| Path | Worst difference | Case |
+|---|---|---|
+| quiet | -8.25 ps | sg13g2_nand2_1_L300_f0p5_s40_fall |
+| max | -1.35 ps | sg13g2_nand2_1_L300_f0p5_s40_fall |
+| min | -6.87 ps | sg13g2_nand2_1_L300_f0p5_s40_fall |
