@@ -98,7 +98,7 @@ The quiet STA path is held to the quiet_path of ngspice within 10 % on every cas
 
 Every case is timed in OpenSTA before ngspice runs. When the input slew or output load of any cell on a path falls outside the characterised indexes, the run fails without simulating anything, prints the pin, the value and the index, and marks the case in the summary (`outside_index`, the number of lookups outside). Such a case carries no STA figure in the summary, because OpenSTA would have extrapolated it. At coupled fraction 0.5 the longest sg13g2_nand2_1 wire inside the indexes is 1828 um, where the driver and aggressor loads come within 0.1 fF of the 300 fF top of the load index. That case runs with `zapcouple bench --grid tests/cases/longest_inside.toml`, and 1829 um (`tests/cases/just_past_index.toml`) fails.
 
-The transient window of a case ends five slews after the later of its STA arrivals at the receiver pin and at the output, plus 500 ps. It never ends less than 3 ns after the input ramp, which is the window of a short wire. The far end and the output must lie within 1 % of the supply from their final rail at the end of the window, or the run fails.
+The transient window of a case ends five slews after the later of its STA arrivals at the receiver pin and at the output, plus 500 ps, rounded up to a whole picosecond. It never ends less than 3 ns after the input ramp, which is the window of a short wire. A `find` at an end such as 5047.14 ps fell outside the run that ended there, which whole picoseconds avoid. The far end and the output must lie within 1 % of the supply from their final rail at the end of the window, or the run fails.
 
 The crosstalk figures of a case are given in the following table. Each comes from `.measure` statements of its run.
 
@@ -187,7 +187,18 @@ The step factor of the configuration multiplies every maximum step. It is 5 for 
 
 `zapcouple steps` runs every point of one cell at the rule and at the reference, at each configuration given (ss and ff included, which are not built as libraries yet), and with `--grid` the quiet figures of every case of a grid file at tt. Every table value and every quiet figure must lie within 0.2 % or 0.5 ps of its reference, whichever is larger, and the command exits 1 when one does not. `reports/step_rule.md` was written by it.
 
-`zapcouple cost` runs, one after the other in one run, the characterisation of the library cells at tt with the first library's timing (1 ps or a thousandth of the ramp, with windows fixed per fF, one deck a slew row) and with the rule, and the cases of a grid file (the sg13g2_nand2_1 grid by default) in one process a case at 1 ps and looped at the rule. It prints the core-seconds (user and system time of ngspice) of a point and of a case before and after. It is a benchmark, and no test holds it to a time. `reports/simulation_cost.md` was written by it.
+`zapcouple cost --config NAME` probes each arc of the library cells once at the configuration, and then runs, one after the other, the first library's timing (1 ps or a thousandth of the ramp, with windows fixed per fF, one deck a slew row) and the rule on the first index, and the rule on the library index. It also runs the cases of a grid file (the sg13g2_nand2_1 grid by default, always at tt, because only tt has a library) in one process a case at 1 ps and looped at the rule. It prints the core-seconds (user and system time of ngspice) of a point and of a case before and after the rule, and of a point of each library cell at each index, with the probes counted at both. It is a benchmark, and no test holds it to a time. `reports/simulation_cost.md` was written by it.
+
+### 5.4 Index and midpoint study
+
+Every table of a library has the same index, the nine geometric points of each range with intervals cut into geometric parts where the midpoint study needs them. Delay and transition are concave in slew and in load, so a table reads short between its points, and most of all at the slowest slews. The axes are given in the following table.
+
+| Axis | Range | Parts of each of the eight geometric intervals | Points |
+|---|---|---|---|
+| input_net_transition | 10 to 5000 ps | 1, 1, 2, 2, 2, 2, 2, 3 | 16 |
+| total_output_net_capacitance | 0.5 to 300 fF | 1, 1, 2, 2, 2, 2, 2, 2 | 15 |
+
+`zapcouple midpoints --configs tt ss ff` characterises each library cell on the index and runs it in ngspice at the arithmetic middle of every slew interval (at each index load) and of every load interval (at each index slew), with the same drive lines. It compares every table value there, interpolated bilinearly as OpenSTA reads it, with ngspice, and prints the worst first. The target is 1 % or 1 ps of ngspice, whichever is larger. `--index first` runs the first nine-by-nine index, and `--slews` and `--loads` any other, as comma lists in ps and fF. The study places the index points and is not a gate. `reports/midpoints.md` and `reports/midpoints_first_index.md` were written by it.
 
 ## 6 Annotation and timing
 
