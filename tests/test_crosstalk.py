@@ -746,5 +746,5 @@ def test_crosstalk_report_rows(tmp_path):
     assert "| sg13g2_nand2_1_L100_f0p5_s40_rise | max | delta_opposite | 136.35 | 140.03 | -3.68 |" in text
     assert "| sg13g2_nand2_1_L600_f0p5_s40_rise | max | delta_opposite | 136.35 | 138.98 | -2.63 |" in text
     assert "| sg13g2_nand2_1_L600_f0p5_s40_rise | min | delta_same | 134.52 | 140.76 | -6.24 |" in text
-    assert "| max | -3.68 ps | sg13g2_nand2_1_L100_f0p5_s40_rise |" in text
-    assert "| min | -6.24 ps | sg13g2_nand2_1_L100_f0p5_s40_rise |" in text
+    assert "| max | -3.68 ps | sg13g2_nand2_1_L100_f0p5_s40_rise | 0 |" in text
+    assert "| min | -6.24 ps | sg13g2_nand2_1_L100_f0p5_s40_rise | 0 |" in text

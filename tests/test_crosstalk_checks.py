@@ -72,7 +72,7 @@ def test_path_spice_at_bench_step(outcomes, work):
     written = list((work / "path_spice" / HAND_CASE.name / "run").glob(f"worker-*/path_spice_{HAND_CASE.name}.sp"))
     assert len(written) == 1
     tran = [re.findall(r"^tran \S+ \S+$", path.read_text(), re.MULTILINE) for path in (quiet, written[0])]
-    assert tran[0] == tran[1] == ["tran 5p 3166.67p"]
+    assert tran[0] == tran[1] == ["tran 5p 3167p"]
 
 
 @pytest.mark.slow

@@ -75,9 +75,9 @@ def test_report_of_the_sample(capsys, sample, monkeypatch, request):
         f"| {RISE} | max | delta_opposite | 88.85 | 95.16 | -6.32 |",
         f"| {RISE} | min | delta_same | 87.87 | 95.59 | -7.72 |",
         f"| {FALL} | min | delta_same | 92.18 | 102.85 | -10.68 |",
-        f"| quiet | -10.12 ps | {FALL} |",
-        f"| max | -9.19 ps | {FALL} |",
-        f"| min | -10.68 ps | {FALL} |",
+        f"| quiet | -10.12 ps | {FALL} | 0 |",
+        f"| max | -9.19 ps | {FALL} | 0 |",
+        f"| min | -10.68 ps | {FALL} | 0 |",
     ]
     for row in rows:
         assert row in text.splitlines(), row
@@ -122,7 +122,7 @@ def reversed_cases(lines):
 def test_report_in_either_case_order(capsys, sample, tmp_path):
     _, first, _ = report(capsys, copy(sample, tmp_path / "a"))
     _, second, _ = report(capsys, copy(sample, tmp_path / "b", reversed_cases))
-    worst = [line for line in first.splitlines() if line.endswith((" % | " + FALL + " |", " ps | " + FALL + " |"))]
+    worst = [line for line in first.splitlines() if line.endswith((" % | " + FALL + " |", " ps | " + FALL + " | 0 |"))]
     assert len(worst) == 10
     for line in worst:
         assert line in second.splitlines()
@@ -174,18 +174,20 @@ def test_worst_in_either_order(order, low, high):
     assert chosen is large and error == 4.0
 
 
-def receiver_entry(length, differences):
-    """A case with the receiver delays of each kind, its ngspice values 100 ps."""
+def receiver_entry(length, differences, spice_ps=100.0):
+    """A case with the receiver delays of each kind, its ngspice values 100 ps unless given."""
     figures = {}
     for kind, difference in zip(RECEIVER_KINDS, differences):
         sta, spice, name = receiver_names(kind)
-        figures.update({sta: (100.0 + difference, "ps"), spice: (100.0, "ps"), name: (difference, "ps")})
+        figures.update({sta: (spice_ps + difference, "ps"), spice: (spice_ps, "ps"), name: (difference, "ps")})
     return summary.CaseRows(Case("sg13g2_nand2_1", length, 0.5, 40.0, "rise"), figures, "test")
 
 
-def worst_receiver_lines(cases):
+def worst_receiver_lines(cases, left=0):
     lines = summary.receiver_rows(cases)
-    return lines[lines.index("| Path | Worst difference | Case |") + 2:]
+    found = lines[lines.index("| Path | Worst difference | Case | Rows left out |") + 2:]
+    assert all(line.endswith(f" | {left} |") for line in found)
+    return [line[:line.rindex(f" {left} |")] for line in found]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -198,6 +200,25 @@ def test_worst_receiver_difference_in_either_order(order, sign):
         f"| quiet | {-4.0 * sign:+.2f} ps | {first.case.name} |",
         f"| max | {3.0 * sign:+.2f} ps | {first.case.name} |",
         f"| min | {-0.75 * sign:+.2f} ps | {second.case.name} |"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("spice_ps, left", [(-149.16, 1), (0.0, 1), (0.01, 0)])
+def test_receiver_without_a_delay_left_out(order, spice_ps, left):
+    # vout crossed before the last pin crossing: no receiver delay in that run
+    filtered = receiver_entry(300.0, (308.58, 308.58, 308.58), spice_ps=spice_ps)
+    plain = receiver_entry(100.0, (-4.0, 3.0, 0.5))
+    lines = summary.receiver_rows([filtered, plain][::order])
+    kept = filtered if left == 0 else plain
+    assert worst_receiver_lines([filtered, plain][::order], left) == [
+        f"| {kind} | {kept.value(receiver_names(kind)[2]):+.2f} ps | {kept.case.name} |" for kind in RECEIVER_KINDS]
+    shown = "none, vout crossed first" if left else "+308.58"
+    assert f"| {filtered.case.name} | max | delta_opposite | {spice_ps + 308.58:.2f} | {spice_ps:.2f} | {shown} |" in lines
+
+
+def test_receiver_none_compared():
+    lines = summary.receiver_rows([receiver_entry(300.0, (5.0, 5.0, 5.0), spice_ps=-10.0)])
+    assert "| min | none compared | | 1 |" in lines
 
 
 def test_receiver_rows_of_each_case():

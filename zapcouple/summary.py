@@ -215,20 +215,27 @@ def receiver_rows(cases):
            "receiver pin to vout. The quiet row compares the quiet timing with the quiet run. The max and min "
            "rows compare the annotated timing with the ngspice run of the delta_opposite and delta_same "
            "extremes, whose pin deltas and slews were annotated. The difference is OpenSTA less ngspice. "
-           "These are study figures that gate nothing.", "",
+           "Where the ngspice value is not positive, vout crossed before the last crossing of a pin bump that "
+           "the receiver filtered, so that run has no receiver delay to compare, and the row is left out of "
+           "the worst. These are study figures that gate nothing.", "",
            "| Case | Path | ngspice run | OpenSTA | ngspice | Difference |", "|---|---|---|---|---|---|"]
     runs = {"quiet": "quiet"} | {kind: f"delta_{direction}" for kind, direction in RECEIVER_SWEEPS.items()}
     for entry in cases:
         for kind in RECEIVER_KINDS:
             sta, spice, difference = receiver_delay(entry, kind)
-            out.append(f"| {entry.case.name} | {kind} | {runs[kind]} | {sta:.2f} | {spice:.2f} | "
-                       f"{difference:+.2f} |")
+            shown = f"{difference:+.2f}" if spice > 0 else "none, vout crossed first"
+            out.append(f"| {entry.case.name} | {kind} | {runs[kind]} | {sta:.2f} | {spice:.2f} | {shown} |")
 
-    out += ["", "The largest difference of each path over every case is given below.", "",
-            "| Path | Worst difference | Case |", "|---|---|---|"]
+    out += ["", "The largest difference of each path over the cases that have one is given below.", "",
+            "| Path | Worst difference | Case | Rows left out |", "|---|---|---|---|"]
     for kind in RECEIVER_KINDS:
-        chosen, _ = worst(cases, receiver_names(kind)[2])
-        out.append(f"| {kind} | {receiver_delay(chosen, kind)[2]:+.2f} ps | {chosen.case.name} |")
+        compared = [entry for entry in cases if receiver_delay(entry, kind)[1] > 0]
+        left = len(cases) - len(compared)
+        if not compared:
+            out.append(f"| {kind} | none compared | | {left} |")
+            continue
+        chosen, _ = worst(compared, receiver_names(kind)[2])
+        out.append(f"| {kind} | {receiver_delay(chosen, kind)[2]:+.2f} ps | {chosen.case.name} | {left} |")
     return out
 
 

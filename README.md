@@ -259,31 +259,34 @@ The results below come from the runs named in each row, on this kit at tt. The `
 
 | Figure | Value | Run |
 |---|---|---|
-| Worst quiet path error, CI sample (2 cases) | 1.54 % (300 um, 0.5, 40 ps, fall) | `zapcouple --workers 2 bench --report reports/crosstalk_ci_sample.md` |
-| Worst quiet path error, sg13g2_nand2_1 grid (24 cases) | 3.70 % (100 um, 0.5, 40 ps, fall) | `zapcouple --workers 3 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` |
-| Worst arc error against fresh ngspice runs | 2.66 % (sg13g2_nand2_1 A to Y fall slew, between grid points, 144.70 ps against 148.65 ps) | `signoff run signoff/zapcouple.toml` |
-| Kit median error of the library | 6.20 % (at most 25 %) | `signoff run signoff/zapcouple.toml` |
+| Worst quiet path error, CI sample (2 cases) | 1.23 % (300 um, 0.5, 40 ps, fall), 1.54 % on the nine-by-nine index | `zapcouple --workers 2 bench --report reports/crosstalk_ci_sample.md` |
+| Worst quiet path error, sg13g2_nand2_1 grid (24 cases) | 3.65 % (100 um, 0.5, 40 ps, fall), 3.70 % on the nine-by-nine index | `zapcouple --workers 3 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` |
+| Worst arc error against fresh ngspice runs | 1.94 % (sg13g2_nand2_1 B to Y rise slew, between grid points, 27.53 ps against 27.01 ps), 2.66 % on the nine-by-nine index (A to Y fall slew, 144.70 ps against 148.65 ps) | `signoff run signoff/zapcouple.toml` |
+| Kit median error of the library | 6.57 % (at most 25 %), 6.20 % on the nine-by-nine index | `signoff run signoff/zapcouple.toml` |
 | quiet_delay against the write_path_spice deck | 243.99 ps and 245.49 ps | `zapcouple check` |
 | quiet_slew against the write_path_spice deck | 300.78 ps and 299.97 ps | `zapcouple check` |
 | Table values at the step rule against 0.5 ps, sg13g2_nand2_1 at tt, ss and ff | 1,944 values, none outside, worst +0.27 ps (0.39 of its allowance, B to Y fall transition at ff, 5000 ps, 1.1 fF) | `zapcouple --workers 6 steps --cell sg13g2_nand2_1 --configs tt ss ff --grid tests/cases/nand2_1_grid.toml --report reports/step_rule.md` |
 | Quiet figures at the step rule against 0.5 ps, sg13g2_nand2_1 grid | 72 figures, none outside, worst quiet_slew +0.12 ps (0.24 of its allowance, 100 um, 0.5, 200 ps, fall) | the same run |
 | ngspice core-seconds a characterisation point, before and after the rule | 0.696 and 0.166 (4.20 times fewer, 324 points) | `zapcouple --workers 4 cost --report reports/simulation_cost.md` |
 | ngspice core-seconds a quiet structure case, before and after the rule | 1.736 and 0.361 (4.81 times fewer, 24 cases) | the same run |
-| delta_same and delta_opposite, CI sample | -137.29 ps and +141.50 ps (rise), -86.66 ps and +102.95 ps (fall) | the same run |
+| delta_same and delta_opposite, CI sample | -137.30 ps and +141.50 ps (rise), -86.66 ps and +102.95 ps (fall) | the same run |
 | glitch_peak, glitch_width and glitch_out, CI sample | 227.3 mV, 180.7 ps and 2.69 mV held low, 241.9 mV, 144.1 ps and 3.88 mV held high | the same run |
 | Crossings and runs a case, CI sample | 3 crossings in both cases (noise events), one output crossing at every extreme (no propagated noise event), 79 and 78 runs | the same run |
-| Miller ratios, CI sample | 0.978 and 1.008 (rise), 0.911 and 1.082 (fall), same and opposite | the same run |
+| Miller ratios, CI sample | 0.979 and 1.009 (rise), 0.912 and 1.083 (fall), same and opposite | the same run |
 | held_offset, CI sample | -1.00 ps (rise) and -0.88 ps (fall) | the same run |
-| Worst annotated max and min path errors, CI sample | 0.37 % (rise) and 0.94 % (fall), limit 10 % | the same run, and the `structures` rows of `signoff run signoff/zapcouple.toml` |
-| Worst delay-only max and min path errors, CI sample (study) | 0.56 % and 0.03 % | the same run |
-| delta_same and delta_opposite, sg13g2_nand2_1 grid | -536.02 ps to -29.23 ps and +32.50 ps to +622.13 ps | the same run as the grid row above |
-| Worst annotated max and min path errors, sg13g2_nand2_1 grid | 7.97 % and 10.85 % (600 um, 1.0, 40 ps, fall), two min paths past 10 % and listed in `signoff/pending` | the same run |
-| Worst delay-only and path-aligned path errors, sg13g2_nand2_1 grid (study) | 7.27 % and 13.56 %, 2.61 % and 10.69 % (max and min) | the same run |
-| Noise events, propagated noise events and window-edge worsts, sg13g2_nand2_1 grid | 21, 0 and 0 of 24 cases, 71 to 90 runs a case | the same run |
-| Miller ratios, sg13g2_nand2_1 grid | 0.827 to 1.196 (same), 0.876 to 1.319 (opposite) | the same run |
+| Worst annotated max and min path errors, CI sample | 1.04 % and 1.24 % (both rise), limit 10 %, 0.37 % and 0.94 % on the nine-by-nine index | the same run, and the `structures` rows of `signoff run signoff/zapcouple.toml` |
+| Worst delay-only max and min path errors, CI sample (study) | 0.72 % and 1.36 % | the same run |
+| delta_same and delta_opposite, sg13g2_nand2_1 grid | -536.02 ps to -29.23 ps and +32.52 ps to +622.13 ps | the same run as the grid row above |
+| Worst annotated max and min path errors, sg13g2_nand2_1 grid | 8.30 % (600 um, 1.0, 40 ps, fall) and 12.27 % (600 um, 1.0, 40 ps, rise), two min paths past 10 % and listed in `signoff/pending`, 7.97 % and 10.85 % on the nine-by-nine index | the same run |
+| Worst delay-only and path-aligned path errors, sg13g2_nand2_1 grid (study) | 7.51 % and 14.80 %, 2.56 % and 12.30 % (max and min) | the same run |
+| Noise events, propagated noise events and window-edge worsts, sg13g2_nand2_1 grid | 21, 0 and 0 of 24 cases, 71 to 88 runs a case | the same run |
+| Miller ratios, sg13g2_nand2_1 grid | 0.827 to 1.310 (same), 0.960 to 1.318 (opposite) | the same run |
 | held_offset, sg13g2_nand2_1 grid | -6.44 ps (600 um, 1.0, 200 ps, rise) to -0.22 ps (100 um, 0.5, 200 ps, fall) | the same run |
 | Hand-written deck against the bench, CI rise case | every delta, path and glitch figure within 0.01 ps or 0.01 mV | `zapcouple check` |
-| STA receiver delay at the assigned slews against ngspice, CI rise case | 136.35 ps against 139.98 ps (max), 134.52 ps against 140.76 ps (min), past the 2 ps of the check and listed in `signoff/pending` | `zapcouple check` |
+| STA receiver delay at the assigned slews against ngspice, CI rise case | 139.87 ps against 139.99 ps (max), 137.87 ps against 140.85 ps (min, past the 2 ps of the check and listed in `signoff/pending`), 136.35 against 139.98 ps and 134.52 against 140.76 ps on the nine-by-nine index | `zapcouple check` |
+| Receiver delay, OpenSTA less ngspice, sg13g2_nand2_1 grid (study) | quiet -10.56 to -0.57 ps, annotated max -9.13 to +9.40 ps and min -10.77 to +9.35 ps; 8 max rows have no ngspice receiver delay, because vout crossed before the last crossing of a filtered pin bump | `zapcouple --workers 3 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` |
+| Midpoints outside 1 % or 1 ps, sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff | none of 21,552 on the 16 by 15 index, at worst 0.85 of the allowance (sg13g2_nand2_1 rise_transition at ss, 34.52 ps, 0.5 fF, +0.85 ps) | `zapcouple --workers 4 midpoints --configs tt ss ff --report reports/midpoints.md` |
+| Midpoints outside 1 % or 1 ps on the nine-by-nine index, the same cells and configurations | 2,080 of 6,912, at worst 4.11 times the allowance (sg13g2_nand2_1 cell_rise at ff, 3650 ps, 5.5 fF, -4.11 %) | `zapcouple --workers 4 midpoints --configs tt ss ff --index first --report reports/midpoints_first_index.md` |
 
 OpenSTA's `write_path_spice` leaves out the load that the SDC sets on the end port, so the check places that load at `vout` in the written deck. Without it the receiver pin slew of the 100 um case is 6 % slow.
 
