@@ -9,7 +9,7 @@ import pytest
 from zapcouple import characterise, midpoints
 from zapcouple.characterise import Index, TableIndexError
 from zapcouple.cli import main
-from zapcouple.midpoints import Midpoint, MidpointError
+from zapcouple.midpoints import MidpointError, midpoint
 
 # corners all differ and the surface is no plane, so a wrong row, column or share shows
 SLEWS  = (10.0, 30.0, 100.0)
@@ -131,7 +131,7 @@ def test_cli_refuses_unknown_cell(capsys):
 # ---------------------------------------------------------------------------
 
 def entry(table_ps, spice_ps, table="cell_rise", slew=20.0):
-    return Midpoint("arc", table, "slew", slew, 5.0, table_ps, spice_ps)
+    return midpoint("arc", table, "slew", slew, 5.0, table_ps, spice_ps)
 
 
 @pytest.mark.parametrize("table_ps, spice_ps, within", [
@@ -143,13 +143,13 @@ def entry(table_ps, spice_ps, table="cell_rise", slew=20.0):
     (48.99, 50.0, False),
 ])
 def test_target(table_ps, spice_ps, within):
-    assert entry(table_ps, spice_ps).within is within
+    assert entry(table_ps, spice_ps).agrees is within
 
 
 def test_share_and_sign():
     found = entry(195.0, 200.0)
-    assert found.difference_ps == pytest.approx(-5.0)
-    assert found.difference_pct == pytest.approx(-2.5)
+    assert found.change_ps == pytest.approx(-5.0)
+    assert found.change_pct == pytest.approx(-2.5)
     assert found.share == pytest.approx(2.5)
 
 
@@ -191,8 +191,8 @@ def test_compare_counts_every_table():
     assert len(found) == 4 * len(spots)
     assert {entry.table for entry in found} == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
     first = [entry for entry in found if entry.table == "cell_fall"][0]
-    assert first.spice_ps == pytest.approx(40.0)
-    assert first.table_ps == pytest.approx((11.0 + 23.0) / 2)
+    assert first.reference_ps == pytest.approx(40.0)
+    assert first.value_ps == pytest.approx((11.0 + 23.0) / 2)
 
 
 @pytest.mark.parametrize("name, value, words", [
@@ -219,7 +219,7 @@ def test_negative_delay_is_a_value():
     grid, between = measures_of(INDEX, spots)
     between["dr_m1_2"] = -3e-12
     found = midpoints.compare("arc", ("fall", "rise"), grid, spots, between, INDEX)
-    assert any(entry.spice_ps == pytest.approx(-3.0) for entry in found)
+    assert any(entry.reference_ps == pytest.approx(-3.0) for entry in found)
 
 
 def test_report_names_command_and_tables():

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells as cell_table
-from . import characterise
+from . import characterise, steps
 from .characterise import Spot
 
 TARGET_PCT = 1.0
@@ -67,39 +67,25 @@ def interpolate(slews, loads, values, slew, load):
 # ---------------------------------------------------------------------------
 
 @dataclass(frozen=True)
-class Midpoint:
+class Midpoint(steps.Deviation):
+    """The table value (value_ps) against ngspice (reference_ps) in the middle of an interval."""
     arc: str
     table: str
     axis: str               # slew or load: the axis whose interval is halved
     slew_ps: float
     load_ff: float
-    table_ps: float
-    spice_ps: float
 
-    @property
-    def difference_ps(self):
-        return self.table_ps - self.spice_ps
-
-    @property
-    def difference_pct(self):
-        return self.difference_ps / abs(self.spice_ps) * 100.0
-
-    @property
-    def allowance_ps(self):
-        return max(TARGET_PCT / 100.0 * abs(self.spice_ps), TARGET_PS)
-
-    @property
-    def share(self):
-        return abs(self.difference_ps) / self.allowance_ps
-
-    @property
-    def within(self):
-        return abs(self.difference_ps) <= self.allowance_ps
+    bound_pct = TARGET_PCT
+    bound_ps = TARGET_PS
 
     def line(self):
         return (f"{self.arc} {self.table} at {self.slew_ps:.4g} ps, {self.load_ff:.4g} fF ({self.axis} midpoint): "
-                f"table {self.table_ps:.3f} ps, ngspice {self.spice_ps:.3f} ps, "
-                f"{self.difference_ps:+.3f} ps ({self.difference_pct:+.2f} %), share {self.share:.2f}")
+                f"table {self.value_ps:.3f} ps, ngspice {self.reference_ps:.3f} ps, "
+                f"{self.change_ps:+.3f} ps ({self.change_pct:+.2f} %), share {self.share:.2f}")
+
+
+def midpoint(arc, table, axis, slew_ps, load_ff, table_ps, spice_ps):
+    return Midpoint(f"{arc}:{table}", table_ps, spice_ps, arc, table, axis, slew_ps, load_ff)
 
 
 def ordered(midpoints):
@@ -138,7 +124,7 @@ def compare(arc_tag, edges, grid, spots, between, index):
                 spice = measure_ps(between, f"{prefix}_{spot.row}_{spot.column}", f"{arc_tag} midpoint")
                 value = interpolate(index.slews_ps, index.loads_ff, table, spot.slew_ps, spot.load_ff)
                 axis = "slew" if str(spot.row).startswith("m") else "load"
-                found.append(Midpoint(arc_tag, pattern.format(edge=edge), axis, spot.slew_ps, spot.load_ff,
+                found.append(midpoint(arc_tag, pattern.format(edge=edge), axis, spot.slew_ps, spot.load_ff,
                                       value, spice))
     return found
 
@@ -157,7 +143,7 @@ class CellStudy:
 
     @property
     def outside(self):
-        return [entry for entry in self.midpoints if not entry.within]
+        return [entry for entry in self.midpoints if not entry.agrees]
 
     @property
     def worst(self):
@@ -241,8 +227,8 @@ def report(command, studies, count=REPORT_LINES):
         worst = study.worst
         out.append(f"| {study.cell} | {study.configuration} | {len(study.midpoints)} | {len(study.outside)} | "
                    f"{worst.table} | {worst.slew_ps:.4g}, {worst.load_ff:.4g} | {worst.axis} | "
-                   f"{worst.table_ps:.3f} | {worst.spice_ps:.3f} | {worst.difference_ps:+.3f} | "
-                   f"{worst.difference_pct:+.2f} | {worst.share:.2f} | {study.seconds:.0f} |")
+                   f"{worst.value_ps:.3f} | {worst.reference_ps:.3f} | {worst.change_ps:+.3f} | "
+                   f"{worst.change_pct:+.2f} | {worst.share:.2f} | {study.seconds:.0f} |")
     out += ["", "## 3 Worst midpoint of each table", "",
             "The table below gives the worst midpoint of each table of each cell.", "",
             "| Cell | Configuration | Table | Midpoints | Outside | Worst at (ps, fF) | Axis | Table (ps) | "
@@ -252,10 +238,10 @@ def report(command, studies, count=REPORT_LINES):
         for table in table_names():
             entries = [entry for entry in study.midpoints if entry.table == table]
             worst = study.worst_of(table)
-            outside = sum(1 for entry in entries if not entry.within)
+            outside = sum(1 for entry in entries if not entry.agrees)
             out.append(f"| {study.cell} | {study.configuration} | {table} | {len(entries)} | {outside} | "
-                       f"{worst.slew_ps:.4g}, {worst.load_ff:.4g} | {worst.axis} | {worst.table_ps:.3f} | "
-                       f"{worst.spice_ps:.3f} | {worst.difference_ps:+.3f} | {worst.difference_pct:+.2f} | "
+                       f"{worst.slew_ps:.4g}, {worst.load_ff:.4g} | {worst.axis} | {worst.value_ps:.3f} | "
+                       f"{worst.reference_ps:.3f} | {worst.change_ps:+.3f} | {worst.change_pct:+.2f} | "
                        f"{worst.share:.2f} |")
     out += ["", "## 4 Worst midpoints", "",
             f"The {count} worst midpoints of each cell at each configuration follow, worst first.", ""]

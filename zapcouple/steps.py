@@ -20,6 +20,10 @@ class Deviation:
     value_ps: float
     reference_ps: float
 
+    # bound of the allowance, whichever is larger
+    bound_pct = AGREEMENT_PCT
+    bound_ps = AGREEMENT_PS
+
     @property
     def change_ps(self):
         return self.value_ps - self.reference_ps
@@ -30,7 +34,7 @@ class Deviation:
 
     @property
     def allowance_ps(self):
-        return max(AGREEMENT_PCT / 100.0 * abs(self.reference_ps), AGREEMENT_PS)
+        return max(self.bound_pct / 100.0 * abs(self.reference_ps), self.bound_ps)
 
     @property
     def share(self):

@@ -200,6 +200,34 @@ Every table of a library has the same index, the nine geometric points of each r
 
 `zapcouple midpoints --configs tt ss ff` characterises each library cell on the index and runs it in ngspice at the arithmetic middle of every slew interval (at each index load) and of every load interval (at each index slew), with the same drive lines. It compares every table value there, interpolated bilinearly as OpenSTA reads it, with ngspice, and prints the worst first. The target is 1 % or 1 ps of ngspice, whichever is larger. `--index first` runs the first nine-by-nine index, and `--slews` and `--loads` any other, as comma lists in ps and fF. The study places the index points and is not a gate. `reports/midpoints.md` and `reports/midpoints_first_index.md` were written by it.
 
+### 5.5 Budget
+
+The CI budget is recomputed here from the point costs of `zapcouple --workers 4 cost --report reports/simulation_cost.md` at tt on the library index (240 points a table). The cells that are not built yet take the looped-point costs of the design review scaled by that run's sg13g2_nand2_1 (0.209 s, 0.334 s and 0.376 s for sg13g2_a21oi_2, sg13g2_xor2_1 and sg13g2_mux2_1 against 0.154 s for sg13g2_nand2_1). The review measured no point of sg13g2_nor3_2 or sg13g2_buf_8, so they take the cost of sg13g2_a21oi_2 and sg13g2_buf_4. The cost of each cell is given in the following table.
+
+| Cell | Timing groups | Core-s a point | Source | Core-s at tt |
+|---|---|---|---|---|
+| sg13g2_nand2_1 | 2 | 0.107 | measured | 51 |
+| sg13g2_buf_4 | 1 | 0.121 | measured | 29 |
+| sg13g2_inv_1 | 1 | 0.057 | measured | 14 |
+| sg13g2_a21oi_2 | 5 | 0.145 | scaled | 174 |
+| sg13g2_mux2_1 | 6 | 0.261 | scaled | 376 |
+| sg13g2_xor2_1 | 4 | 0.232 | scaled | 223 |
+| sg13g2_nor3_2 | 3 | 0.145 | taken as sg13g2_a21oi_2 | 104 |
+| sg13g2_buf_8 | 1 | 0.121 | taken as sg13g2_buf_4 | 29 |
+| Whole library | 23 | | | 1000 |
+
+The whole library at tt therefore takes about 8.3 min of two cores, against about 2.8 min on the first index (81 points a table) at the same costs, and the three bench cells about 47 s at each of ss and ff. Today CI characterises the three built cells at tt (94 core-seconds). The steps of a CI run on two cores are given below, with the figures that the whole library and the corners will add.
+
+| Step | Today | With the five cells, ss and ff |
+|---|---|---|
+| Install | 1 min | 1 min |
+| Characterise tt | 1 min (three cells) | 8.5 min (23 groups) |
+| Characterise ss and ff | none | 1.6 min (the bench cells) |
+| Tests | TESTS_MIN | TESTS_MIN and the step rule rows of the new cells |
+| `signoff`, model checks and bench | SIGNOFF_MIN | about 11 min for 12 cases at tt and 2 each at ss and ff |
+| Faults | FAULTS_MIN | about 3 min for three faults |
+| Total | CI_MIN, measured | about 35 min, against the 60 min limit |
+
 ## 6 Annotation and timing
 
 The crosstalk figures are handed to OpenSTA over the quiet views of each case (Verilog, SPEF and SDC). The SDF carries one `INTERCONNECT` from the driver output to the receiver pin, and a Tcl file of `set_assigned_transition` carries the pin slews. Min analysis takes the same-direction figures and max analysis the opposite ones. OpenSTA reads the Liberty, the views, the SDF with `read_sdf` and the slew file, and reports the path from vin to vout with `report_checks -path_delay min_max`. Any warning or error in its log fails the case. The SDF content is given in the following table.
