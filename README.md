@@ -16,7 +16,7 @@ python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/zapcouple run
 python3 -m venv .venv && .venv/bin/pip install -q -e ".[test]" && .venv/bin/zapcouple characterise && .venv/bin/python -m pytest -q -p no:cacheprovider
 ```
 
-`.ci/run` runs on a clean clone with two cores. It checks that the tools are on `PATH`, runs the second command (install, `zapcouple characterise` at tt, then every test), runs `signoff run signoff/zapcouple.toml` whole, prints `signoff/pending`, and fails when `signoff` fails or an accuracy check stands on the pending list. The tests include the step rule rows of section 5.3 at tt, ss and ff, which take about four minutes of the run, the kill tests of section 1 (about 1.5 minutes), and every check of section 7 on the CI rise case. A run on a clean clone of the commit that merged the folder, check and crosstalk repairs, with an empty HOME on two cores, took 626 s (its last line, `CI took 626 s, status 0`), of which the tests took 453 s, and `signoff` reported 52 s for the bench and 76 s for the two faults.
+`.ci/run` runs on a clean clone with two cores. It checks that the tools are on `PATH`, runs the second command (install, `zapcouple characterise` at tt, then every test), runs `signoff run signoff/zapcouple.toml` whole, prints `signoff/pending`, and fails when `signoff` fails or an accuracy check stands on the pending list. The tests include the step rule rows of section 5.3 at tt, ss and ff, which take about 3.5 minutes of the run, the kill tests of section 1 (about 1.5 minutes), and every check of section 7 on the CI rise case. A run on a clean clone of commit c82c6bd, which brought the 16 by 15 index, with an empty HOME on two cores, took 486 s (its last line, `CI took 486 s, status 0`), of which the tests took 350 s, and `signoff` reported 30 s for the bench and 48 s for the two faults. Section 5.5 gives the budget.
 
 The subcommands are listed in the following table.
 
@@ -218,15 +218,17 @@ The CI budget is recomputed here from the point costs of `zapcouple --workers 4 
 
 The whole library at tt therefore takes about 8.3 min of two cores, against about 2.8 min on the first index (81 points a table) at the same costs, and the three bench cells about 47 s at each of ss and ff. Today CI characterises the three built cells at tt (94 core-seconds). The steps of a CI run on two cores are given below, with the figures that the whole library and the corners will add.
 
-| Step | Today | With the five cells, ss and ff |
+| Step | Today, measured | With the five cells, ss and ff, estimated |
 |---|---|---|
-| Install | 1 min | 1 min |
-| Characterise tt | 1 min (three cells) | 8.5 min (23 groups) |
+| Install and characterise tt | 51 s (three cells in 43 s) | 9 min (23 groups) |
 | Characterise ss and ff | none | 1.6 min (the bench cells) |
-| Tests | TESTS_MIN | TESTS_MIN and the step rule rows of the new cells |
-| `signoff`, model checks and bench | SIGNOFF_MIN | about 11 min for 12 cases at tt and 2 each at ss and ff |
-| Faults | FAULTS_MIN | about 3 min for three faults |
-| Total | CI_MIN, measured | about 35 min, against the 60 min limit |
+| Tests | 350 s | 6 min |
+| `signoff` model checks | 7 s | 1 min |
+| Bench under `signoff` | 30 s for 2 cases at tt | 6 min for 12 cases at tt and 2 each at ss and ff, at 15 s a case scaled by 1.5 for the larger cells |
+| Faults | 48 s for two faults | 1.2 min for three |
+| Total | 486 s | about 25 min, against the 60 min limit |
+
+The measured column is the clean-clone run of commit c82c6bd with an empty HOME on two cores (`CI took 486 s, status 0`). The five cells are not built yet, so their column is an estimate and not a measurement.
 
 ## 6 Annotation and timing
 
