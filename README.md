@@ -272,7 +272,7 @@ The errors are the STA max path against path_opposite and the STA min path again
 | sdf_readback | net delay per edge in OpenSTA's min and max paths after `read_sdf` against the values written, on a case whose rise and fall differ | 0.01 ps |
 | receiver_delay | STA receiver delay at the assigned slews against ngspice at those alignments | 2 ps |
 
-When the SPEF totals fail, no deck is simulated and every later check fails as not run. The receiver delay check misses its limit on the CI rise case and stands in `signoff/pending` with its figures. The output glitch is taken toward the other rail because the overshoot beyond the output's own rail, through the receiver's gate to drain capacitance, is larger and is not passed on.
+When the SPEF totals fail, no deck is simulated and every later check fails as not run. The receiver delay check misses its limit on the CI rise case and stands in `signoff/pending` with its figures. The bench makes the same comparison, by the same function, on every case of a full run, and the crosstalk report gives it as a study table with the quiet receiver delay beside it. A run in which vout crossed before the last crossing of a pin bump that the receiver filtered has no receiver delay, so the report shows it and leaves it out of the worst. The output glitch is taken toward the other rail because the overshoot beyond the output's own rail, through the receiver's gate to drain capacitance, is larger and is not passed on.
 
 The planted faults are patches in `tests/faults/`, which `signoff` applies to a copy of the project. Each is a `[[fault]]` with a `zapcouple check` command on the CI rise case that judges only the checks that catch it. They are listed below.
 
@@ -295,11 +295,9 @@ The results below come from the runs named in each row, on this kit at tt. The `
 | Kit median error of the library | 6.57 % (at most 25 %), 6.20 % on the nine-by-nine index | `signoff run signoff/zapcouple.toml` |
 | quiet_delay against the write_path_spice deck | 243.99 ps and 245.49 ps | `zapcouple check` |
 | quiet_slew against the write_path_spice deck | 300.78 ps and 299.97 ps | `zapcouple check` |
-| Table values at the step rule against 0.5 ps, sg13g2_nand2_1 at tt, ss and ff | 1,944 values, none outside, worst +0.27 ps (0.39 of its allowance, B to Y fall transition at ff, 5000 ps, 1.1 fF) | `zapcouple --workers 6 steps --cell sg13g2_nand2_1 --configs tt ss ff --grid tests/cases/nand2_1_grid.toml --report reports/step_rule.md` |
+| Table values at the step rule against 0.5 ps, sg13g2_nand2_1 at tt, ss and ff | 5,760 values of the 16 by 15 index, none outside, worst +0.27 ps (0.39 of its allowance, B to Y fall transition at ff, 5000 ps, 1.1 fF) | `zapcouple --workers 6 steps --cell sg13g2_nand2_1 --configs tt ss ff --grid tests/cases/nand2_1_grid.toml --report reports/step_rule.md` |
 | Quiet figures at the step rule against 0.5 ps, sg13g2_nand2_1 grid | 72 figures, none outside, worst quiet_slew +0.12 ps (0.24 of its allowance, 100 um, 0.5, 200 ps, fall) | the same run |
-| ngspice core-seconds a characterisation point, before and after the rule | 0.696 and 0.166 (4.20 times fewer, 324 points) | `zapcouple --workers 4 cost --report reports/simulation_cost.md` |
-| ngspice core-seconds a quiet structure case, before and after the rule | 1.736 and 0.361 (4.81 times fewer, 24 cases) | the same run |
-| delta_same and delta_opposite, CI sample | -137.30 ps and +141.50 ps (rise), -86.66 ps and +102.95 ps (fall) | the same run |
+| delta_same and delta_opposite, CI sample | -137.30 ps and +141.50 ps (rise), -86.66 ps and +102.95 ps (fall) | the CI sample run of the first row |
 | glitch_peak, glitch_width and glitch_out, CI sample | 227.3 mV, 180.7 ps and 2.69 mV held low, 241.9 mV, 144.1 ps and 3.88 mV held high | the same run |
 | Crossings and runs a case, CI sample | 3 crossings in both cases (noise events), one output crossing at every extreme (no propagated noise event), 79 and 78 runs | the same run |
 | Miller ratios, CI sample | 0.979 and 1.009 (rise), 0.912 and 1.083 (fall), same and opposite | the same run |
@@ -317,6 +315,9 @@ The results below come from the runs named in each row, on this kit at tt. The `
 | Receiver delay, OpenSTA less ngspice, sg13g2_nand2_1 grid (study) | quiet -10.56 to -0.57 ps, annotated max -9.13 to +9.40 ps and min -10.77 to +9.35 ps; 8 max rows have no ngspice receiver delay, because vout crossed before the last crossing of a filtered pin bump | `zapcouple --workers 3 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` |
 | Midpoints outside 1 % or 1 ps, sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff | none of 21,552 on the 16 by 15 index, at worst 0.85 of the allowance (sg13g2_nand2_1 rise_transition at ss, 34.52 ps, 0.5 fF, +0.85 ps) | `zapcouple --workers 4 midpoints --configs tt ss ff --report reports/midpoints.md` |
 | Midpoints outside 1 % or 1 ps on the nine-by-nine index, the same cells and configurations | 2,080 of 6,912, at worst 4.11 times the allowance (sg13g2_nand2_1 cell_rise at ff, 3650 ps, 5.5 fF, -4.11 %) | `zapcouple --workers 4 midpoints --configs tt ss ff --index first --report reports/midpoints_first_index.md` |
+| ngspice core-seconds a characterisation point, before and after the rule, first index | 0.435 and 0.105 (4.13 times fewer, 324 points) | `zapcouple --workers 4 cost --report reports/simulation_cost.md` |
+| ngspice core-seconds a quiet structure case, before and after the rule | 1.037 and 0.265 (3.91 times fewer, 24 cases) | the same run |
+| ngspice core-seconds a point at the first and the library index | sg13g2_nand2_1 0.113 and 0.107, sg13g2_buf_4 0.133 and 0.121, sg13g2_inv_1 0.062 and 0.057, with the probes; the library 34.1 and 93.7 core-seconds in all (324 and 960 points) | the same run |
 
 OpenSTA's `write_path_spice` leaves out the load that the SDC sets on the end port, so the check places that load at `vout` in the written deck. Without it the receiver pin slew of the 100 um case is 6 % slow.
 

@@ -12,26 +12,26 @@ Every delay and transition of every point is compared with a run of the same poi
 
 | Cell | Configuration | Values | Outside | Worst value | Rule (ps) | Reference (ps) | Change (%) | Share |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_nand2_1 | tt | 648 | 0 | sg13g2_nand2_1__B__A1:sf_8_0 | 368.7353 | 368.5329 | +0.0549 | 0.275 |
-| sg13g2_nand2_1 | ss | 648 | 0 | sg13g2_nand2_1__A__B1:df_8_0 | 367.7318 | 367.5609 | +0.0465 | 0.232 |
-| sg13g2_nand2_1 | ff | 648 | 0 | sg13g2_nand2_1__B__A1:sf_8_1 | 348.6152 | 348.3428 | +0.0782 | 0.391 |
+| sg13g2_nand2_1 | tt | 1920 | 0 | sg13g2_nand2_1__B__A1:sf_15_0 | 368.7353 | 368.5329 | +0.0549 | 0.275 |
+| sg13g2_nand2_1 | ss | 1920 | 0 | sg13g2_nand2_1__A__B1:df_15_0 | 367.7318 | 367.5609 | +0.0465 | 0.232 |
+| sg13g2_nand2_1 | ff | 1920 | 0 | sg13g2_nand2_1__B__A1:sf_15_1 | 348.6152 | 348.3428 | +0.0782 | 0.391 |
 
 The pin capacitance (input charge over the swing, middle point) is not a table value and has no bound. Its change is listed for each pin.
 
 | Cell | Configuration | Pin and edge | Rule (pF) | Reference (pF) | Change (%) |
 |---|---|---|---|---|---|
-| sg13g2_nand2_1 | tt | A rise | 0.003749 | 0.003749 | +0.0020 |
-| sg13g2_nand2_1 | tt | A fall | 0.003748 | 0.003749 | -0.0160 |
-| sg13g2_nand2_1 | tt | B rise | 0.003693 | 0.003693 | +0.0011 |
-| sg13g2_nand2_1 | tt | B fall | 0.003606 | 0.003610 | -0.1198 |
-| sg13g2_nand2_1 | ss | A rise | 0.003557 | 0.003557 | -0.0005 |
-| sg13g2_nand2_1 | ss | A fall | 0.003556 | 0.003557 | -0.0281 |
-| sg13g2_nand2_1 | ss | B rise | 0.003497 | 0.003497 | -0.0029 |
-| sg13g2_nand2_1 | ss | B fall | 0.003411 | 0.003416 | -0.1645 |
-| sg13g2_nand2_1 | ff | A rise | 0.003955 | 0.003955 | +0.0042 |
-| sg13g2_nand2_1 | ff | A fall | 0.003955 | 0.003955 | -0.0040 |
-| sg13g2_nand2_1 | ff | B rise | 0.003901 | 0.003901 | -0.0103 |
-| sg13g2_nand2_1 | ff | B fall | 0.003823 | 0.003827 | -0.0964 |
+| sg13g2_nand2_1 | tt | A rise | 0.003749 | 0.003749 | +0.0000 |
+| sg13g2_nand2_1 | tt | A fall | 0.003749 | 0.003749 | -0.0007 |
+| sg13g2_nand2_1 | tt | B rise | 0.003693 | 0.003694 | -0.0088 |
+| sg13g2_nand2_1 | tt | B fall | 0.003613 | 0.003615 | -0.0804 |
+| sg13g2_nand2_1 | ss | A rise | 0.003557 | 0.003557 | +0.0023 |
+| sg13g2_nand2_1 | ss | A fall | 0.003556 | 0.003557 | -0.0252 |
+| sg13g2_nand2_1 | ss | B rise | 0.003497 | 0.003497 | -0.0026 |
+| sg13g2_nand2_1 | ss | B fall | 0.003419 | 0.003422 | -0.1093 |
+| sg13g2_nand2_1 | ff | A rise | 0.003955 | 0.003955 | -0.0067 |
+| sg13g2_nand2_1 | ff | A fall | 0.003955 | 0.003955 | +0.0004 |
+| sg13g2_nand2_1 | ff | B rise | 0.003901 | 0.003902 | -0.0140 |
+| sg13g2_nand2_1 | ff | B fall | 0.003828 | 0.003831 | -0.0635 |
 
 ## 3 Structure decks
 
