@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from zapcouple import bench, configs, hand, structure
+from zapcouple import bench, configs, hand, liberty, structure
 from zapcouple.checks import CheckError
 from zapcouple.configs import ConfigurationError
 from zapcouple.hand import (
@@ -614,7 +614,7 @@ def test_drive_slope_outside_by_one_line(slew, load, cause):
 
 @pytest.mark.parametrize("value, interval", [(10.0, 0), (25.0, 0), (40.0, 0), (40.01, 1), (99.9, 1), (100.0, 1)])
 def test_bracket(value, interval):
-    assert hand._bracket([10.0, 40.0, 100.0], value, "slew") == interval
+    assert liberty.bracket([10.0, 40.0, 100.0], value, "slew") == interval
 
 
 def test_drive_slope_single_row(tmp_path):

@@ -218,28 +218,19 @@ MILLER_RATIO_LOW  = 0.6
 MILLER_RATIO_HIGH = 1.5
 
 
-def _bracket(index, value, what):
-    if not (finite_number(value) and index[0] <= value <= index[-1]):
-        raise HandError(f"{what} {value!r} is outside the index {index[0]:g} to {index[-1]:g}")
-    for number in range(len(index) - 1):
-        if value <= index[number + 1]:
-            return number
-    return len(index) - 2
-
-
 def drive_slope(liberty_path, cell, pin, related_pin, table_name, slew_ps, load_ff):
     """d(delay)/d(load) in ps/fF between the load points around load_ff, interpolated in slew."""
     slews, loads, values = liberty.read_table(liberty_path, cell, pin, related_pin, table_name)
     if len(slews) < 2 or len(loads) < 2:
         raise HandError(f"{table_name} of {cell}/{pin} has too few points for a slope")
-    row = _bracket(slews, slew_ps, "input slew (ps)")
-    column = _bracket(loads, load_ff, "load (fF)")
-    share = (slew_ps - slews[row]) / (slews[row + 1] - slews[row])
-
-    def delay(load):
-        return values[row][load] + share * (values[row + 1][load] - values[row][load])
-
-    return (delay(column + 1) - delay(column)) / (loads[column + 1] - loads[column])
+    try:
+        liberty.bracket(slews, slew_ps, "input slew (ps)")
+        column = liberty.bracket(loads, load_ff, "load (fF)")
+        near, far = (liberty.interpolate(slews, loads, values, slew_ps, loads[number])
+                     for number in (column, column + 1))
+    except liberty.OutsideIndex as error:
+        raise HandError(str(error)) from None
+    return (far - near) / (loads[column + 1] - loads[column])
 
 
 def miller_estimate(liberty_path, case, spef_path):

@@ -120,6 +120,36 @@ def write_liberty(path, library_name, kit, configuration, tables, generator):
 
 
 # ---------------------------------------------------------------------------
+# Table lookup
+# ---------------------------------------------------------------------------
+
+class OutsideIndex(LibertyError):
+    pass
+
+
+def bracket(axis, value, what):
+    """The interval of a rising axis that holds value; the last one for its top point."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or not axis[0] <= value <= axis[-1]:
+        raise OutsideIndex(f"{what} {value!r} is outside the index {axis[0]:g} to {axis[-1]:g}")
+    for number in range(len(axis) - 1):
+        if value <= axis[number + 1]:
+            return number
+    return len(axis) - 2
+
+
+def interpolate(slews, loads, values, slew, load, what=("input slew (ps)", "load (fF)")):
+    """Bilinear in slew and load, as a Liberty reader does inside a table."""
+    row = bracket(slews, slew, what[0])
+    column = bracket(loads, load, what[1])
+    across = (slew - slews[row]) / (slews[row + 1] - slews[row])
+    along = (load - loads[column]) / (loads[column + 1] - loads[column])
+    low = values[row][column] + along * (values[row][column + 1] - values[row][column])
+    high = values[row + 1][column] + along * (values[row + 1][column + 1] - values[row + 1][column])
+    return low + across * (high - low)
+
+
+# ---------------------------------------------------------------------------
 # Reading back the indexes of a written library
 # ---------------------------------------------------------------------------
 

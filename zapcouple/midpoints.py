@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells as cell_table
-from . import characterise, steps
+from . import characterise, liberty, steps
 from .characterise import Spot
 
 TARGET_PCT = 1.0
@@ -41,25 +41,11 @@ def midpoint_spots(index):
     return spots
 
 
-def bracket(axis, value, what):
-    """The interval of a rising axis that holds value; the last one for its top point."""
-    if not (isinstance(value, (int, float)) and math.isfinite(value) and axis[0] <= value <= axis[-1]):
-        raise MidpointError(f"{what} {value!r} is outside the index {axis[0]:g} to {axis[-1]:g}")
-    for number in range(len(axis) - 1):
-        if value <= axis[number + 1]:
-            return number
-    return len(axis) - 2
-
-
 def interpolate(slews, loads, values, slew, load):
-    """Bilinear in slew and load, as a Liberty reader does inside a table."""
-    row = bracket(slews, slew, "slew (ps)")
-    column = bracket(loads, load, "load (fF)")
-    across = (slew - slews[row]) / (slews[row + 1] - slews[row])
-    along = (load - loads[column]) / (loads[column + 1] - loads[column])
-    low = values[row][column] + along * (values[row][column + 1] - values[row][column])
-    high = values[row + 1][column] + along * (values[row + 1][column + 1] - values[row + 1][column])
-    return low + across * (high - low)
+    try:
+        return liberty.interpolate(slews, loads, values, slew, load, ("slew (ps)", "load (fF)"))
+    except liberty.OutsideIndex as error:
+        raise MidpointError(str(error)) from None
 
 
 # ---------------------------------------------------------------------------
