@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from zapcouple import structure
+from zapcouple.cells import BENCH_CELLS
 from zapcouple.kit import Thresholds, WireValues
 from zapcouple.runner import Deck, check_deck
 from zapcouple.structure import (
@@ -61,8 +62,23 @@ def case(edge="rise", length=300.0, fraction=0.5):
 
 def test_ci_sample_grid():
     cases = load_grid(CASES / "ci_sample.toml")
-    assert len(cases) == 2
-    assert {item.edge for item in cases} == {"rise", "fall"}
+    assert len(cases) == 12
+    assert {item.cell for item in cases} == set(BENCH_CELLS)
+    assert {(item.length_um, item.fraction, item.slew_ps) for item in cases} == {(300.0, 0.5, 40.0)}
+    for cell in BENCH_CELLS:
+        assert sorted(item.edge for item in cases if item.cell == cell) == ["fall", "rise"]
+    # the checks run on the first case, the sg13g2_nand2_1 rise case of the review
+    assert cases[0] == Case("sg13g2_nand2_1", 300.0, 0.5, 40.0, "rise")
+
+
+def test_full_grid():
+    cases = load_grid(CASES / "full_grid.toml")
+    assert len(cases) == 144
+    assert len({item.name for item in cases}) == 144
+    assert {item.cell for item in cases} == set(BENCH_CELLS)
+    assert {item.length_um for item in cases} == {100.0, 300.0, 600.0}
+    assert {item.fraction for item in cases} == {0.5, 1.0}
+    assert {item.slew_ps for item in cases} == {40.0, 200.0}
 
 
 def test_nand2_1_grid():

@@ -38,6 +38,21 @@ class CellSpec:
             raise KitError(f"cell {self.name}: the side inputs {self.side} do not sensitise {self.path_pin}")
         return Bench(self.name, self.path_pin, self.side, self.output, "positive" if high else "negative")
 
+    @property
+    def bench_arc(self):
+        """The timing group of the path pin at the side state of the structure."""
+        bench = self.bench
+        found = [arc for arc in arcs(self) if arc.pin == bench.path_pin and arc.side_dict == dict(bench.side)]
+        if len(found) != 1:
+            raise KitError(f"cell {self.name}: {len(found)} timing groups of {bench.path_pin} at {bench.side}")
+        return found[0]
+
+    @property
+    def bench_when(self):
+        """The when of the structure's timing group, or None for an arc of one state."""
+        arc = self.bench_arc
+        return arc.when if arc.states > 1 else None
+
 
 @dataclass(frozen=True)
 class Arc:
@@ -71,6 +86,11 @@ class Arc:
 CELLS = {
     spec.name: spec for spec in [
         CellSpec("sg13g2_nand2_1", ("A", "B"), "Y", "!(A&B)", "A", (("B", 1),)),
+        CellSpec("sg13g2_a21oi_2", ("A1", "A2", "B1"), "Y", "!((A1&A2)|B1)", "A1", (("A2", 1), ("B1", 0))),
+        CellSpec("sg13g2_mux2_1",  ("A0", "A1", "S"), "X", "(A0&!S)|(A1&S)", "A0", (("A1", 0), ("S", 0))),
+        CellSpec("sg13g2_xor2_1",  ("A", "B"), "X", "(A^B)", "A", (("B", 0),)),
+        CellSpec("sg13g2_nor3_2",  ("A", "B", "C"), "Y", "!((A|B)|C)", "A", (("B", 0), ("C", 0))),
+        CellSpec("sg13g2_buf_8",   ("A",),     "X", "A", "A", ()),
         CellSpec("sg13g2_buf_4",   ("A",),     "X", "A"),
         CellSpec("sg13g2_inv_1",   ("A",),     "Y", "!A"),
     ]

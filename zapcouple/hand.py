@@ -5,7 +5,7 @@
 import re
 from pathlib import Path
 
-from . import liberty
+from . import cells, liberty
 from .configs import ConfigurationError
 from .runner import Deck, run_decks
 from .spef import read_spef
@@ -218,9 +218,9 @@ MILLER_RATIO_LOW  = 0.6
 MILLER_RATIO_HIGH = 1.5
 
 
-def drive_slope(liberty_path, cell, pin, related_pin, table_name, slew_ps, load_ff):
+def drive_slope(liberty_path, cell, pin, related_pin, table_name, slew_ps, load_ff, when=None):
     """d(delay)/d(load) in ps/fF between the load points around load_ff, interpolated in slew."""
-    slews, loads, values = liberty.read_table(liberty_path, cell, pin, related_pin, table_name)
+    slews, loads, values = liberty.read_table(liberty_path, cell, pin, related_pin, table_name, when)
     if len(slews) < 2 or len(loads) < 2:
         raise HandError(f"{table_name} of {cell}/{pin} has too few points for a slope")
     try:
@@ -250,7 +250,7 @@ def miller_estimate(liberty_path, case, spef_path):
 
     load = victim["ground"] + victim["coupling"] + pin_ff
     slope = drive_slope(liberty_path, case.cell, bench.output, bench.path_pin, f"cell_{case.pin_edge}",
-                        case.slew_ps, load)
+                        case.slew_ps, load, cells.cell_spec(case.cell).bench_when)
     shift = slope * victim["coupling"]
     return {"same": -shift, "opposite": shift}
 

@@ -379,14 +379,18 @@ def _template_axes(path, text, template):
         raise LibertyError(f"{path}: template {template} has axes {axes}, not {' and '.join(TABLE_AXES)}")
 
 
-def read_table(path, cell, pin, related_pin, table_name):
-    """Slew index (ps), load index (fF) and values (ps, a row a slew) of one timing table."""
+def read_table(path, cell, pin, related_pin, table_name, when=None):
+    """Slew index (ps), load index (fF) and values (ps, a row a slew) of one timing table.
+
+    when names the side state of an arc with several timing groups, as the group's when
+    attribute gives it; a group is taken only when its when is the one asked for (none for
+    an arc of one state)."""
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"library {path} does not exist")
     text = path.read_text()
     time_ps, cap_ff = units(path, text)
-    where = f"{cell}/{pin} from {related_pin}"
+    where = f"{cell}/{pin} from {related_pin}" + (f" when {when}" if when else "")
 
     # cell, pin and timing group
     cells = [body for name, body in _bodies(CELL_START, text) if name == cell]
@@ -400,6 +404,12 @@ def read_table(path, cell, pin, related_pin, table_name):
         body = _group(path, pins[0], timing.end(), f"a timing group of {cell}/{pin}")
         related = re.findall(r'^\s*related_pin\s*:\s*"?([^";]*?)"?\s*;', body, re.MULTILINE)
         if related != [related_pin]:
+            continue
+        conditions = re.findall(r'^\s*when\s*:\s*"([^"]*)"\s*;', body, re.MULTILINE)
+        if len(conditions) > 1:
+            raise LibertyError(f"{path}: a timing group of {cell}/{pin} from {related_pin} "
+                               f"states when {len(conditions)} times")
+        if (conditions[0].replace(" ", "") if conditions else None) != (when.replace(" ", "") if when else None):
             continue
         tables += re.findall(rf'^\s*{table_name}\s*\(\s*"?(\w+)"?\s*\)\s*\{{([^}}]*)\}}', body, re.MULTILINE)
     if len(tables) != 1:
