@@ -513,6 +513,73 @@ def test_read_table_garbled(tmp_path, old, new, message):
         read_table(small(tmp_path, old, new), "nand", "Y", "A", "cell_fall")
 
 
+# Two timing groups from A, told apart by their when, as the written library states
+# a multi-state arc such as sg13g2_xor2_1 from A.
+WHEN_GROUPS = """      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        when : "!B";
+        sdf_cond : "B == 1'b0";
+        cell_fall (delay) {
+          index_1 ("0.01, 0.03");
+          index_2 ("0.001, 0.002, 0.004");
+          values ("0.011, 0.021, 0.031", "0.021, 0.041, 0.071");
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        when : "B";
+        sdf_cond : "B == 1'b1";
+        cell_fall (delay) {
+          index_1 ("0.01, 0.03");
+          index_2 ("0.001, 0.002, 0.004");
+          values ("0.012, 0.022, 0.032", "0.022, 0.042, 0.072");
+        }
+      }
+"""
+FIRST_GROUP  = WHEN_GROUPS[:WHEN_GROUPS.index("      timing () {", 10)]
+SECOND_GROUP = WHEN_GROUPS[len(FIRST_GROUP):]
+PLAIN_A      = '      timing () {\n        related_pin : "A";\n        cell_fall'
+
+
+def with_when_groups(tmp_path, groups):
+    """The small library with its one group from A replaced by the given groups."""
+    start = SMALL.index(PLAIN_A)
+    end = SMALL.index("      timing () {", start + 10)
+    path = tmp_path / "when.lib"
+    path.write_text(SMALL[:start] + groups + SMALL[end:])
+    return path
+
+
+@pytest.mark.parametrize("groups", [WHEN_GROUPS, SECOND_GROUP + FIRST_GROUP], ids=["in_order", "swapped"])
+def test_read_table_when(tmp_path, groups):
+    path = with_when_groups(tmp_path, groups)
+    assert read_table(path, "nand", "Y", "A", "cell_fall", "!B")[2][1] == pytest.approx([21.0, 41.0, 71.0])
+    assert read_table(path, "nand", "Y", "A", "cell_fall", "B")[2][1] == pytest.approx([22.0, 42.0, 72.0])
+    assert read_table(path, "nand", "Y", "A", "cell_fall", " ! B ")[2][0][0] == pytest.approx(11.0)
+
+
+@pytest.mark.parametrize("when, message", [(None, "cell_fall 0 times"),
+                                           ("!A", "when !A states cell_fall 0 times"),
+                                           ("B&!C", "when B&!C states cell_fall 0 times")])
+def test_read_table_when_missing(tmp_path, when, message):
+    with pytest.raises(LibertyError, match=re.escape(message)):
+        read_table(with_when_groups(tmp_path, WHEN_GROUPS), "nand", "Y", "A", "cell_fall", when)
+
+
+def test_read_table_when_stated_twice(tmp_path):
+    groups = WHEN_GROUPS.replace('when : "B";', 'when : "B";\n        when : "!B";')
+    with pytest.raises(LibertyError, match="states when 2 times"):
+        read_table(with_when_groups(tmp_path, groups), "nand", "Y", "A", "cell_fall", "B")
+
+
+def test_read_table_one_state_has_no_when(tmp_path):
+    # the group of an arc of one state is found only without a when
+    with pytest.raises(LibertyError, match="cell_fall 0 times"):
+        read_table(small(tmp_path), "nand", "Y", "A", "cell_fall", "B")
+
+
 def test_read_table_unclosed(tmp_path):
     path = small(tmp_path)
     path.write_text(SMALL.rsplit("      timing ()", 1)[0] + "      timing () {\n")
