@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_mutants.py : planted product bugs caught by their tests
+# test_mutants.py : planted product bugs caught by their tests and checks
 # ---------------------------------------------------------------------------
 
 import os
@@ -10,8 +10,11 @@ from pathlib import Path
 
 import pytest
 
+from zapcouple import cells, structure
+
 ROOT = Path(__file__).parent.parent
 MUTANTS = Path(__file__).parent / "cases" / "mutants"
+FAULTS = Path(__file__).parent / "faults"
 
 # patch -> test that must fail on it, and a line of its failure
 CATCHERS = {
@@ -49,6 +52,12 @@ def run_test(folder, node):
     return run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-x", node], folder)
 
 
+def apply_patch(source, folder):
+    code, output = run(["patch", "-p1", "--batch", "--forward", "-F", "0", "--no-backup-if-mismatch",
+                        "-i", str(source)], folder)
+    assert code == 0, f"{source.name} does not apply:\n{output}"
+
+
 def imported_package(folder):
     code, output = run([sys.executable, "-c", "import zapcouple; print(zapcouple.__file__)"], folder)
     assert code == 0, output
@@ -71,10 +80,54 @@ def test_mutant_caught(tmp_path, patch):
 
     # patched copy
     mutant = tree_copy(tmp_path / "mutant")
-    code, output = run(["patch", "-p1", "--batch", "--forward", "-F", "0", "--no-backup-if-mismatch",
-                        "-i", str(source)], mutant)
-    assert code == 0, f"{patch} does not apply:\n{output}"
+    apply_patch(source, mutant)
     assert imported_package(mutant) == (mutant / "zapcouple" / "__init__.py").resolve()
     code, output = run_test(mutant, node)
     assert code != 0 and "1 failed" in output, f"{patch} is not caught by {node}:\n{output}"
     assert reason in output, output
+
+
+# ---------------------------------------------------------------------------
+# Planted faults of the signoff configuration
+# ---------------------------------------------------------------------------
+
+def check_command(liberty, name):
+    return [sys.executable, "-m", "zapcouple", "check", "--grid", "tests/cases/ci_sample.toml",
+            "--liberty", str(liberty), "--checks", name]
+
+
+def check_line(output, name):
+    lines = [line for line in output.splitlines() if line.split()[1:2] == [name]]
+    assert len(lines) == 1, output
+    return lines[0]
+
+
+@pytest.mark.slow
+def test_receiver_pin_swap_caught(tmp_path, tt_liberty):
+    source = FAULTS / "receiver_pin_swap.patch"
+    assert source.read_text().startswith("Deliberate test bug:"), f"{source.name} does not say it is a test bug"
+    assert shutil.which("patch"), "patch is not on PATH"
+    case = structure.load_grid(ROOT / "tests" / "cases" / "ci_sample.toml")[0]
+    bench = cells.bench(case.cell)
+    side, level = bench.side[0]
+    far = structure.node_name("victim", structure.SEGMENTS)
+    rail = "vdd" if level else "vss"
+    command = check_command(tt_liberty, "deck_connections")
+
+    # unpatched copy
+    plain = tree_copy(tmp_path / "plain")
+    assert imported_package(plain) == (plain / "zapcouple" / "__init__.py").resolve()
+    code, output = run(command, plain)
+    assert code == 0, output
+    assert check_line(output, "deck_connections").startswith("PASS  deck_connections"), output
+
+    # patched copy, caught on the pins and not by a crash
+    swapped = tree_copy(tmp_path / "swapped")
+    apply_patch(source, swapped)
+    assert imported_package(swapped) == (swapped / "zapcouple" / "__init__.py").resolve()
+    code, output = run(command, swapped)
+    assert code == 1 and "Traceback" not in output and "zapcouple: error" not in output, output
+    line = check_line(output, "deck_connections")
+    assert line.startswith("FAIL  deck_connections"), output
+    assert f"receiver/{bench.path_pin} is on {rail} in the deck, {far} by the Verilog and SPEF" in line
+    assert f"receiver/{side} is on {far} in the deck, {rail} by the Verilog and SPEF" in line
