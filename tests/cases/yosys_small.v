@@ -1,15 +1,18 @@
 // ---------------------------------------------------------------------------
-// yosys_small.v : parity and compare for mapping tests
+// yosys_small.v : parity, compare and select for mapping tests
 // ---------------------------------------------------------------------------
 
 module yosys_small (
     input  wire [3:0] a,
     input  wire [3:0] b,
     input  wire       enable,
+    input  wire       select,
     output wire       parity,
     output wire       equal,
     output wire       greater,
-    output wire       enable_out
+    output wire       enable_out,
+    output wire [1:0] chosen,
+    output wire       idle
 );
     wire [3:0] same = ~(a ^ b);
 
@@ -20,4 +23,6 @@ module yosys_small (
                       | (same[3] & same[2] & a[1] & ~b[1])
                       | (same[3] & same[2] & same[1] & a[0] & ~b[0]);
     assign enable_out = enable;
+    assign chosen     = select ? b[1:0] : a[1:0];
+    assign idle       = ~((a[0] & b[0]) | (a[1] & b[1]) | select);
 endmodule
