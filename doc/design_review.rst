@@ -77,7 +77,11 @@ The findings of the first review are listed below, most serious first.
        baseline regression catch fault 3.
      - Both checks are built and fail on the faulted values in ``tests/test_checks.py``. Fault 2 is the
        ``coupling_x1000`` ``[[fault]]`` of ``signoff/zapcouple.toml`` (``tests/faults/coupling_x1000.patch``),
-       caught by the SPEF total check before any deck runs. The fault 3 entry comes with the other five cells.
+       caught by the SPEF total check before any deck runs. Fault 3 is the ``receiver_pin_swap`` ``[[fault]]``
+       (``tests/faults/receiver_pin_swap.patch``), which swaps the receiver's path pin with its first side pin
+       in the deck writer. The deck connection check names both pins and their nets, and the swap moves the
+       quiet path of the CI rise case by 9.81 ps (2.55 %). The baseline regression, its second catcher, is not
+       built yet.
    * - 6
      - The Miller estimate as the independent value for delta_opposite. The measured delta is 1.9 to 2.9 times the
        estimate, so any tolerance that passes it also passes a halved figure.
@@ -163,7 +167,11 @@ The cases of the second review are listed below with their outcome.
      - fixed
      - ``tests/test_yosys.py`` maps ``tests/cases/yosys_small.v`` with every written library, fails on any
        warning, and proves the mapped netlist equal to the source with the Liberty functions and with the kit's
-       cell Verilog. A library with a wrong sg13g2_nand2_1 function fails the proof in the same file.
+       cell Verilog. A library with a wrong sg13g2_nand2_1 function fails the proof in the same file. With the
+       eight library cells the mapping uses sg13g2_a21oi_2, sg13g2_mux2_1, sg13g2_nand2_1, sg13g2_nor3_2,
+       sg13g2_xor2_1 and sg13g2_inv_1, and a mux table with an inverted select fails the proof. The kit's
+       sg13g2_mux2_1 model is a UDP, which neither Verilog reader takes, so the test turns its table into an
+       assignment and fails on a table that it cannot read.
 
 4 Review of the changed parts
 -----------------------------
@@ -281,8 +289,8 @@ its last column.
        a second ``signoff`` configuration. The budget is recomputed from the cost of each cell.
      - ``zapcouple cost`` gives the core-seconds a point of each library cell at the first and the library
        index, and the README recomputes the budget from them (section 5.5). ``tests/test_cost.py`` holds the
-       arithmetic. The five cells are not built yet and stand in the ``brief:cells`` rows, the other
-       configurations in ``brief:corners`` and ``brief:drift``.
+       arithmetic. CI characterises the whole library of eight cells and 23 timing groups at tt. The other
+       configurations stand in ``brief:corners`` and ``brief:drift``.
    * - 25
      - Nine loads cannot meet the target of 1 % or 1 ps at every midpoint. At 5000 ps the load midpoints of
        sg13g2_nand2_1 A to Y are 2.2 % short (2263.6 ps against 2316.5 ps at 217.4 fF), and rise_transition is
@@ -321,7 +329,9 @@ its last column.
        CI.
      - The alignment table of the crosstalk report (``zapcouple/summary.py``, ``tests/test_summary.py``), the
        study table that the bench prints, and the ``annotated_max_path_error`` row of
-       ``signoff/zapcouple.toml``.
+       ``signoff/zapcouple.toml``. On the full grid of the six cells, the 4 max rows past 10 % (sg13g2_xor2_1
+       rise and sg13g2_nor3_2 fall at 600 um and coupled fraction 1.0, up to 12.32 %) are of this kind, with
+       path-aligned errors of 1.02 % to 1.62 %, and stand in ``signoff/pending``.
    * - 28
      - ``--out`` was refused only for another grid, so an ss run into the tt folder of the same grid would replace
        tt figures, and a quiet-only run would cut a full summary.

@@ -308,7 +308,8 @@ The results below come from the runs named in each row, on this kit at tt. The `
 
 | Figure | Value | Run |
 |---|---|---|
-| Worst quiet path error, CI sample (2 cases) | 1.23 % (300 um, 0.5, 40 ps, fall), 1.54 % on the nine-by-nine index | `zapcouple --workers 2 bench --report reports/crosstalk_ci_sample.md` |
+| Worst quiet path error, CI sample (12 cases) | 6.17 % (sg13g2_xor2_1, fall, through the merged output slew of `brief:sta:tied_state_slew`), sg13g2_nand2_1 1.23 % (fall) as before | `zapcouple --workers 4 bench`, report rebuilt by `zapcouple report build/bench/tt/ci_sample/summary.csv --out reports/crosstalk_ci_sample.md` |
+| Worst quiet path error, full grid (144 cases) | 7.30 % (sg13g2_xor2_1, 600 um, 1.0, 40 ps, fall), none past 10 % | `zapcouple --workers 4 bench --grid tests/cases/full_grid.toml`, report rebuilt by `zapcouple report build/bench/tt/full_grid/summary.csv --out reports/crosstalk_full_grid.md` |
 | Worst quiet path error, sg13g2_nand2_1 grid (24 cases) | 3.65 % (100 um, 0.5, 40 ps, fall), 3.70 % on the nine-by-nine index | `zapcouple --workers 3 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` |
 | Worst arc error against fresh ngspice runs | 1.94 % (sg13g2_nand2_1 B to Y rise slew, between grid points, 27.53 ps against 27.01 ps), 2.66 % on the nine-by-nine index (A to Y fall slew, 144.70 ps against 148.65 ps) | `signoff run signoff/zapcouple.toml` |
 | Kit median error of the library | 6.57 % (at most 25 %), 6.20 % on the nine-by-nine index | `signoff run signoff/zapcouple.toml` |
@@ -316,13 +317,19 @@ The results below come from the runs named in each row, on this kit at tt. The `
 | quiet_slew against the write_path_spice deck | 300.78 ps and 299.97 ps | `zapcouple check` |
 | Table values at the step rule against 0.5 ps, sg13g2_nand2_1 at tt, ss and ff | 5,760 values of the 16 by 15 index, none outside, worst +0.27 ps (0.39 of its allowance, B to Y fall transition at ff, 5000 ps, 1.1 fF) | `zapcouple --workers 6 steps --cell sg13g2_nand2_1 --configs tt ss ff --grid tests/cases/nand2_1_grid.toml --report reports/step_rule.md` |
 | Quiet figures at the step rule against 0.5 ps, sg13g2_nand2_1 grid | 72 figures, none outside, worst quiet_slew +0.12 ps (0.24 of its allowance, 100 um, 0.5, 200 ps, fall) | the same run |
-| delta_same and delta_opposite, CI sample | -137.30 ps and +141.50 ps (rise), -86.66 ps and +102.95 ps (fall) | the CI sample run of the first row |
-| glitch_peak, glitch_width and glitch_out, CI sample | 227.3 mV, 180.7 ps and 2.69 mV held low, 241.9 mV, 144.1 ps and 3.88 mV held high | the same run |
-| Crossings and runs a case, CI sample | 3 crossings in both cases (noise events), one output crossing at every extreme (no propagated noise event), 79 and 78 runs | the same run |
-| Miller ratios, CI sample | 0.979 and 1.009 (rise), 0.912 and 1.083 (fall), same and opposite | the same run |
-| held_offset, CI sample | -1.00 ps (rise) and -0.88 ps (fall) | the same run |
-| Worst annotated max and min path errors, CI sample | 1.04 % and 1.24 % (both rise), limit 10 %, 0.37 % and 0.94 % on the nine-by-nine index | the same run, and the `structures` rows of `signoff run signoff/zapcouple.toml` |
-| Worst delay-only max and min path errors, CI sample (study) | 0.72 % and 1.36 % | the same run |
+| delta_same and delta_opposite, CI sample | -194.31 ps (sg13g2_xor2_1, rise) to -6.57 ps (sg13g2_buf_8, rise), and +5.54 ps (sg13g2_buf_8, fall) to +226.16 ps (sg13g2_xor2_1, rise); sg13g2_nand2_1 -137.30 ps and +141.50 ps (rise) | the CI sample run of the first row |
+| glitch_peak, CI sample | 41.1 mV (sg13g2_buf_8, held low) to 280.2 mV (sg13g2_xor2_1, held high); sg13g2_nand2_1 227.3 mV held low and 241.9 mV held high, with glitch_width 180.7 ps and 144.1 ps and glitch_out 2.69 mV and 3.88 mV | the same run |
+| Crossings and runs a case, CI sample | noise events in 6 of 12 cases (3 crossings), no propagated noise event, 74 to 91 runs a case | the same run |
+| Miller ratios, CI sample | 0.477 (sg13g2_buf_8, fall, opposite) to 1.142 (sg13g2_xor2_1, rise, opposite); sg13g2_nand2_1 0.979 and 1.009 (rise), 0.912 and 1.083 (fall) | the same run |
+| held_offset, CI sample | -1.00 ps (sg13g2_nand2_1, rise) to -0.27 ps (sg13g2_buf_8, rise) | the same run |
+| Worst annotated max and min path errors, CI sample | -3.66 % (sg13g2_buf_8, rise) and -4.52 % (sg13g2_nor3_2, rise), limit 10 %; sg13g2_nand2_1 1.04 % and 1.24 % (both rise) | the same run, and the `structures` rows of `signoff run signoff/zapcouple.toml` |
+| Worst delay-only max and min path errors, CI sample (study) | -5.46 % (sg13g2_buf_8, rise) and -4.45 % (sg13g2_nor3_2, rise) | the same run |
+| Worst annotated max and min path errors, full grid | 12.32 % and 12.94 % (sg13g2_xor2_1, 600 um, 1.0, 40 ps, rise); 10 rows of 7 cases past 10 %, all at 600 um and coupled fraction 1.0, each listed in `signoff/pending` | the full grid run |
+| Worst delay-only and path-aligned path errors, full grid (study) | 12.08 % and 16.44 %, -4.34 % and 12.46 % (max and min) | the same run |
+| Noise events, propagated noise events and window-edge worsts, full grid | 75, 4 and 0 of 144 cases, 70 to 94 runs a case; the 4 propagated ones are sg13g2_xor2_1 rise and sg13g2_nor3_2 fall at 600 um and 1.0, and their annotated max paths are the 4 max rows past 10 %, whose path-aligned errors are 1.02 % to 1.62 % | the same run |
+| Miller ratios, full grid | 0.459 to 1.351 (same), 0.422 to 1.441 (opposite); sg13g2_buf_8 lies below 0.63 throughout, because the wire resistance, not the strong driver, sets its delta | the same run |
+| held_offset, full grid | -6.62 ps (sg13g2_mux2_1, 600 um, 1.0, 200 ps, fall) to -0.08 ps (sg13g2_buf_8, 100 um, 0.5, 200 ps, rise) | the same run |
+| Receiver delay, OpenSTA less ngspice, full grid (study) | quiet -13.08 ps (sg13g2_nor3_2) to +35.81 ps (sg13g2_xor2_1 fall, at the merged slew), annotated min -13.63 to +34.17 ps | the same run |
 | delta_same and delta_opposite, sg13g2_nand2_1 grid | -536.02 ps to -29.23 ps and +32.52 ps to +622.13 ps | the same run as the grid row above |
 | Worst annotated max and min path errors, sg13g2_nand2_1 grid | 8.30 % (600 um, 1.0, 40 ps, fall) and 12.27 % (600 um, 1.0, 40 ps, rise), two min paths past 10 % and listed in `signoff/pending`, 7.97 % and 10.85 % on the nine-by-nine index | the same run |
 | Worst delay-only and path-aligned path errors, sg13g2_nand2_1 grid (study) | 7.51 % and 14.80 %, 2.56 % and 12.30 % (max and min) | the same run |
