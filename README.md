@@ -16,7 +16,7 @@ python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/zapcouple run
 python3 -m venv .venv && .venv/bin/pip install -q -e ".[test]" && .venv/bin/zapcouple characterise && .venv/bin/python -m pytest -q -p no:cacheprovider
 ```
 
-`.ci/run` runs on a clean clone with two cores. It checks that the tools are on `PATH`, runs the second command (install, `zapcouple characterise` at tt, then every test), runs `signoff run signoff/zapcouple.toml` whole, prints `signoff/pending`, and fails when `signoff` fails or an accuracy check stands on the pending list. The tests include the step rule rows of section 5.3 at tt, ss and ff, which take about 3.5 minutes of the run, the kill tests of section 1 (about 1.5 minutes), and every check of section 7 on the CI rise case. A run on a clean clone of commit c82c6bd, which brought the 16 by 15 index, with an empty HOME on two cores, took 486 s (its last line, `CI took 486 s, status 0`), of which the tests took 350 s, and `signoff` reported 30 s for the bench and 48 s for the two faults. Section 5.5 gives the budget.
+`.ci/run` runs on a clean clone with two cores. It checks that the tools are on `PATH`, runs the second command (install, `zapcouple characterise` at tt, then every test), runs `signoff run signoff/zapcouple.toml` whole, prints `signoff/pending`, and fails when `signoff` fails or an accuracy check stands on the pending list. The tests include the step rule rows of section 5.3 at tt, ss and ff, which take about 3.5 minutes of the run, the kill tests of section 1 (about 1.5 minutes), and every check of section 7 on the CI rise case. A run on a clean clone of commit 882ec12, which brought the six bench cells, with an empty HOME on two cores, took 1291 s (its last line, `CI took 1291 s, status 0`). Of that, `zapcouple characterise` took 473 s, the tests 443 s, and `signoff` reported 309 s for the bench of 12 cases and 52 s for the three faults. Section 5.5 gives the budget.
 
 The subcommands are listed in the following table.
 
@@ -216,37 +216,37 @@ Every table of a library has the same index, the nine geometric points of each r
 | input_net_transition | 10 to 5000 ps | 1, 1, 2, 2, 2, 2, 2, 3 | 16 |
 | total_output_net_capacitance | 0.5 to 300 fF | 1, 1, 2, 2, 2, 2, 2, 2 | 15 |
 
-`zapcouple midpoints --configs tt ss ff` characterises each library cell on the index and runs it in ngspice at the arithmetic middle of every slew interval (at each index load) and of every load interval (at each index slew), with the same drive lines. It compares every table value there, interpolated bilinearly as OpenSTA reads it, with ngspice, and prints the worst first. The target is 1 % or 1 ps of ngspice, whichever is larger. `--index first` runs the first nine-by-nine index, and `--slews` and `--loads` any other, as comma lists in ps and fF. The study places the index points and is not a gate. `reports/midpoints.md` and `reports/midpoints_first_index.md` were written by it.
+`zapcouple midpoints --configs tt ss ff` characterises each library cell on the index and runs it in ngspice at the arithmetic middle of every slew interval (at each index load) and of every load interval (at each index slew), with the same drive lines. It compares every table value there, interpolated bilinearly as OpenSTA reads it, with ngspice, and prints the worst first. The target is 1 % or 1 ps of ngspice, whichever is larger. `--index first` runs the first nine-by-nine index, and `--slews` and `--loads` any other, as comma lists in ps and fF. The study places the index points and is not a gate. `reports/midpoints.md` and `reports/midpoints_first_index.md` were written by it for sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff, and `reports/midpoints_bench_cells.md` for the other five cells at tt. Two midpoints of sg13g2_nor3_2 lie outside the target and stand in `signoff/pending`.
 
 ### 5.5 Budget
 
-The CI budget is recomputed here from the point costs of `zapcouple --workers 4 cost --report reports/simulation_cost.md` at tt on the library index (240 points a table). The cells that are not built yet take the looped-point costs of the design review scaled by that run's sg13g2_nand2_1 (0.209 s, 0.334 s and 0.376 s for sg13g2_a21oi_2, sg13g2_xor2_1 and sg13g2_mux2_1 against 0.154 s for sg13g2_nand2_1). The review measured no point of sg13g2_nor3_2 or sg13g2_buf_8, so they take the cost of sg13g2_a21oi_2 and sg13g2_buf_4. The cost of each cell is given in the following table.
+The CI budget is recomputed here from the point costs of `zapcouple --workers 4 cost --report reports/simulation_cost.md` at tt on the library index (240 points a table). The same command run earlier on a busier machine gave 0.154 core-seconds a point for the library against 0.203 here, so the costs move by about a third from run to run, and the table gives the run whose report is committed. The cost of each cell is given in the following table.
 
-| Cell | Timing groups | Core-s a point | Source | Core-s at tt |
-|---|---|---|---|---|
-| sg13g2_nand2_1 | 2 | 0.107 | measured | 51 |
-| sg13g2_buf_4 | 1 | 0.121 | measured | 29 |
-| sg13g2_inv_1 | 1 | 0.057 | measured | 14 |
-| sg13g2_a21oi_2 | 5 | 0.145 | scaled | 174 |
-| sg13g2_mux2_1 | 6 | 0.261 | scaled | 376 |
-| sg13g2_xor2_1 | 4 | 0.232 | scaled | 223 |
-| sg13g2_nor3_2 | 3 | 0.145 | taken as sg13g2_a21oi_2 | 104 |
-| sg13g2_buf_8 | 1 | 0.121 | taken as sg13g2_buf_4 | 29 |
-| Whole library | 23 | | | 1000 |
+| Cell | Timing groups | Core-s a point | Core-s at tt |
+|---|---|---|---|
+| sg13g2_nand2_1 | 2 | 0.081 | 38.8 |
+| sg13g2_a21oi_2 | 5 | 0.149 | 178.4 |
+| sg13g2_mux2_1 | 6 | 0.310 | 445.9 |
+| sg13g2_xor2_1 | 4 | 0.243 | 233.4 |
+| sg13g2_nor3_2 | 3 | 0.206 | 148.6 |
+| sg13g2_buf_8 | 1 | 0.130 | 31.2 |
+| sg13g2_buf_4 | 1 | 0.128 | 30.8 |
+| sg13g2_inv_1 | 1 | 0.059 | 14.1 |
+| Whole library | 23 | 0.203 | 1121.2 |
 
-The whole library at tt therefore takes about 8.3 min of two cores, against about 2.8 min on the first index (81 points a table) at the same costs, and the three bench cells about 47 s at each of ss and ff. Today CI characterises the three built cells at tt (94 core-seconds). The steps of a CI run on two cores are given below, with the figures that the whole library and the corners will add.
+The whole library at tt therefore takes about 9.3 min of two cores, and the clean-clone CI run characterised it in 473 s. The three bench cells that the corners add at ss and ff (4 groups) take about 84 core-seconds at each, about 45 s of two cores. The steps of a CI run on two cores are given below, with the figures that ss and ff will add.
 
-| Step | Today, measured | With the five cells, ss and ff, estimated |
+| Step | Measured | With ss and ff, estimated |
 |---|---|---|
-| Install and characterise tt | 51 s (three cells in 43 s) | 9 min (23 groups) |
-| Characterise ss and ff | none | 1.6 min (the bench cells) |
-| Tests | 350 s | 6 min |
-| `signoff` model checks | 7 s | 1 min |
-| Bench under `signoff` | 30 s for 2 cases at tt | 6 min for 12 cases at tt and 2 each at ss and ff, at 15 s a case scaled by 1.5 for the larger cells |
-| Faults | 48 s for two faults | 1.2 min for three |
-| Total | 486 s | about 25 min, against the 60 min limit |
+| Install and characterise tt | 473 s for the characterisation | the same |
+| Characterise ss and ff | none | 1.5 min (the bench cells) |
+| Tests | 443 s | the same |
+| `signoff` model checks | 27 s | 1 min with the second configuration |
+| Bench under `signoff` | 309 s for 12 cases at tt | 7 min with 2 cases each at ss and ff, at the 26 s a case of tt |
+| Faults | 52 s for three faults | the same |
+| Total | 1291 s | about 25 min, against the 60 min limit |
 
-The measured column is the clean-clone run of commit c82c6bd with an empty HOME on two cores (`CI took 486 s, status 0`). The five cells are not built yet, so their column is an estimate and not a measurement.
+The measured column is the clean-clone run of commit 882ec12 with an empty HOME on two cores (`CI took 1291 s, status 0`). The corner column is an estimate and not a measurement.
 
 ## 6 Annotation and timing
 
@@ -311,8 +311,11 @@ The results below come from the runs named in each row, on this kit at tt. The `
 | Worst quiet path error, CI sample (12 cases) | 6.17 % (sg13g2_xor2_1, fall, through the merged output slew of `brief:sta:tied_state_slew`), sg13g2_nand2_1 1.23 % (fall) as before | `zapcouple --workers 4 bench`, report rebuilt by `zapcouple report build/bench/tt/ci_sample/summary.csv --out reports/crosstalk_ci_sample.md` |
 | Worst quiet path error, full grid (144 cases) | 7.30 % (sg13g2_xor2_1, 600 um, 1.0, 40 ps, fall), none past 10 % | `zapcouple --workers 4 bench --grid tests/cases/full_grid.toml`, report rebuilt by `zapcouple report build/bench/tt/full_grid/summary.csv --out reports/crosstalk_full_grid.md` |
 | Worst quiet path error, sg13g2_nand2_1 grid (24 cases) | 3.65 % (100 um, 0.5, 40 ps, fall), 3.70 % on the nine-by-nine index | `zapcouple --workers 3 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` |
-| Worst arc error against fresh ngspice runs | 1.94 % (sg13g2_nand2_1 B to Y rise slew, between grid points, 27.53 ps against 27.01 ps), 2.66 % on the nine-by-nine index (A to Y fall slew, 144.70 ps against 148.65 ps) | `signoff run signoff/zapcouple.toml` |
-| Kit median error of the library | 6.57 % (at most 25 %), 6.20 % on the nine-by-nine index | `signoff run signoff/zapcouple.toml` |
+| Timing groups of the library | 23 in eight cells, 13 of them with a `when` | `zapcouple characterise` |
+| Worst arc error against fresh ngspice runs | 5.49 % or 1.52 ps, inside the 2 ps floor (sg13g2_mux2_1 A1 to X fall slew at A0 = 0 and S = 1, between grid points, 26.20 ps against 27.73 ps); sg13g2_nand2_1 alone 1.94 % | `signoff run signoff/zapcouple.toml` in the clean-clone CI run of 882ec12 |
+| Kit median error of the library | 3.96 % over the eight cells (at most 25 %), 6.57 % over the first three | the same run |
+| OpenSTA delay under a tied side input, sg13g2_xor2_1 (B = 0 and 1) and sg13g2_mux2_1 (S = 0, A1 = 0 and 1) | the table of the tied state within 0.002 ps at 170 ps and 15 fF and at 4200 ps and 250 fF, both edges; the output slew is merged over both groups (`brief:sta:tied_state_slew`) | `pytest tests/test_arc_selection.py` |
+| Cells in the Yosys mapping of `tests/cases/yosys_small.v` | sg13g2_nand2_1 17, sg13g2_inv_1 10, sg13g2_xor2_1 6, sg13g2_mux2_1 2, sg13g2_a21oi_2 1, sg13g2_nor3_2 1, and sg13g2_buf_4 1 from `insbuf`; sg13g2_buf_8 is not chosen | `pytest -rP tests/test_yosys.py` |
 | quiet_delay against the write_path_spice deck | 243.99 ps and 245.49 ps | `zapcouple check` |
 | quiet_slew against the write_path_spice deck | 300.78 ps and 299.97 ps | `zapcouple check` |
 | Table values at the step rule against 0.5 ps, sg13g2_nand2_1 at tt, ss and ff | 5,760 values of the 16 by 15 index, none outside, worst +0.27 ps (0.39 of its allowance, B to Y fall transition at ff, 5000 ps, 1.1 fF) | `zapcouple --workers 6 steps --cell sg13g2_nand2_1 --configs tt ss ff --grid tests/cases/nand2_1_grid.toml --report reports/step_rule.md` |
@@ -340,10 +343,13 @@ The results below come from the runs named in each row, on this kit at tt. The `
 | STA receiver delay at the assigned slews against ngspice, CI rise case | 139.87 ps against 139.99 ps (max), 137.87 ps against 140.85 ps (min, past the 2 ps of the check and listed in `signoff/pending`), 136.35 against 139.98 ps and 134.52 against 140.76 ps on the nine-by-nine index | `zapcouple check` |
 | Receiver delay, OpenSTA less ngspice, sg13g2_nand2_1 grid (study) | quiet -10.56 to -0.57 ps, annotated max -9.13 to +9.40 ps and min -10.77 to +9.35 ps; 8 max rows have no ngspice receiver delay, because vout crossed before the last crossing of a filtered pin bump | `zapcouple --workers 3 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` |
 | Midpoints outside 1 % or 1 ps, sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff | none of 21,552 on the 16 by 15 index, at worst 0.85 of the allowance (sg13g2_nand2_1 rise_transition at ss, 34.52 ps, 0.5 fF, +0.85 ps) | `zapcouple --workers 4 midpoints --configs tt ss ff --report reports/midpoints.md` |
-| Midpoints outside 1 % or 1 ps on the nine-by-nine index, the same cells and configurations | 2,080 of 6,912, at worst 4.11 times the allowance (sg13g2_nand2_1 cell_rise at ff, 3650 ps, 5.5 fF, -4.11 %) | `zapcouple --workers 4 midpoints --configs tt ss ff --index first --report reports/midpoints_first_index.md` |
-| ngspice core-seconds a characterisation point, before and after the rule, first index | 0.435 and 0.105 (4.13 times fewer, 324 points) | `zapcouple --workers 4 cost --report reports/simulation_cost.md` |
-| ngspice core-seconds a quiet structure case, before and after the rule | 1.037 and 0.265 (3.91 times fewer, 24 cases) | the same run |
-| ngspice core-seconds a point at the first and the library index | sg13g2_nand2_1 0.113 and 0.107, sg13g2_buf_4 0.133 and 0.121, sg13g2_inv_1 0.062 and 0.057, with the probes; the library 34.1 and 93.7 core-seconds in all (324 and 960 points) | the same run |
+| Midpoints outside 1 % or 1 ps, the other five cells at tt | 2 of 34,124, both sg13g2_nor3_2 C to Y rise_transition (1.30 and 1.18 of the allowance, at 187.6 ps and 5.505 fF and at 34.52 ps and 0.5 fF), listed in `signoff/pending`; the worst of the other cells 0.91 (sg13g2_a21oi_2 rise_transition at 34.52 ps and 0.5 fF) | `zapcouple --workers 6 midpoints --cells sg13g2_a21oi_2 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_nor3_2 sg13g2_buf_8 --configs tt --report reports/midpoints_bench_cells.md` |
+| Midpoints outside 1 % or 1 ps on the nine-by-nine index, sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff | 2,080 of 6,912, at worst 4.11 times the allowance (sg13g2_nand2_1 cell_rise at ff, 3650 ps, 5.5 fF, -4.11 %) | `zapcouple --workers 4 midpoints --configs tt ss ff --index first --report reports/midpoints_first_index.md` |
+| ngspice core-seconds a characterisation point, before and after the rule, first index | 0.822 and 0.165 (4.98 times fewer, 1,863 points of the eight cells) | `zapcouple --workers 4 cost --report reports/simulation_cost.md` |
+| ngspice core-seconds a quiet structure case, before and after the rule | 1.195 and 0.273 (4.37 times fewer, 24 cases) | the same run |
+| ngspice core-seconds a point at the first and the library index | the library 0.165 and 0.203 (307.4 and 1121.2 core-seconds for 1,863 and 5,520 points), with the probes; each cell in section 5.5 | the same run |
+
+OpenSTA takes each cell delay from the timing group of the tied side state, but it keeps one slew for each pin and edge, taken over every group of the path pin, the group that the tie disables included (the largest on a max path, the least on a min path). The group of sg13g2_xor2_1 at B = 1 falls more slowly than that at B = 0, so the sg13g2_xor2_1 fall cases are timed with a receiver pin slew far above that of ngspice (318.3 ps against 177.9 ps on the CI sample), and they carry the worst quiet path errors (6.17 % on the CI sample, 7.30 % on the full grid). `tests/test_arc_selection.py` holds both behaviours, the second as a listed miss.
 
 OpenSTA's `write_path_spice` leaves out the load that the SDC sets on the end port, so the check places that load at `vout` in the written deck. Without it the receiver pin slew of the 100 um case is 6 % slow.
 

@@ -8,20 +8,25 @@ The step rule is compared with the timing that it replaced. The characterisation
 
 | Runs | Count | Before (core-s each) | After (core-s each) | Fewer core-seconds |
 |---|---|---|---|---|
-| Characterisation points (sg13g2_nand2_1, sg13g2_buf_4, sg13g2_inv_1, tt) | 324 | 0.435 | 0.105 | 4.13 times |
-| Quiet structure cases (tt) | 24 | 1.037 | 0.265 | 3.91 times |
+| Characterisation points (sg13g2_nand2_1, sg13g2_a21oi_2, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_nor3_2, sg13g2_buf_8, sg13g2_buf_4, sg13g2_inv_1, tt) | 1863 | 0.822 | 0.165 | 4.98 times |
+| Quiet structure cases (tt) | 24 | 1.195 | 0.273 | 4.37 times |
 
 Before is the first library's timing (a maximum step of 1 ps or a thousandth of the ramp, one deck a slew row looped with alterparam and reset) and one ngspice process a structure case at a 1 ps step. After is the step rule, with the drive probes counted, one deck an arc looped with alter, and the structure cases looped in as many decks as there are workers.
 
 ## 2 Library index
 
-Every library cell is characterised at tt with the step rule at the first index (9 slews by 9 loads, before) and at the library index (16 slews by 15 loads, after). Both runs take the same drive lines. The drive probe runs once for each timing group, and its core-seconds (2.8 in all) are counted in the figures of both indexes.
+Every library cell is characterised at tt with the step rule at the first index (9 slews by 9 loads, before) and at the library index (16 slews by 15 loads, after). Both runs take the same drive lines. The drive probe runs once for each timing group, and its core-seconds (26.2 in all) are counted in the figures of both indexes.
 
 The costs of each cell and of one characterisation of the whole library are listed below. The library's core-seconds a point are the mean over every point, so each cell weighs by its points.
 
 | Cell | Timing groups | Points a table before | Points a table after | Points before | Points after | Core-s a point before | Core-s a point after | Core-s before | Core-s after |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_nand2_1 | 2 | 81 | 240 | 162 | 480 | 0.113 | 0.107 | 18.3 | 51.2 |
-| sg13g2_buf_4 | 1 | 81 | 240 | 81 | 240 | 0.133 | 0.121 | 10.8 | 28.9 |
-| sg13g2_inv_1 | 1 | 81 | 240 | 81 | 240 | 0.062 | 0.057 | 5.0 | 13.6 |
-| whole library | 4 | 81 | 240 | 324 | 960 | 0.105 | 0.098 | 34.1 | 93.7 |
+| sg13g2_nand2_1 | 2 | 81 | 240 | 162 | 480 | 0.078 | 0.081 | 12.7 | 38.8 |
+| sg13g2_a21oi_2 | 5 | 81 | 240 | 405 | 1200 | 0.144 | 0.149 | 58.5 | 178.4 |
+| sg13g2_mux2_1 | 6 | 81 | 240 | 486 | 1440 | 0.236 | 0.310 | 114.5 | 445.9 |
+| sg13g2_xor2_1 | 4 | 81 | 240 | 324 | 960 | 0.189 | 0.243 | 61.2 | 233.4 |
+| sg13g2_nor3_2 | 3 | 81 | 240 | 243 | 720 | 0.158 | 0.206 | 38.4 | 148.6 |
+| sg13g2_buf_8 | 1 | 81 | 240 | 81 | 240 | 0.095 | 0.130 | 7.7 | 31.2 |
+| sg13g2_buf_4 | 1 | 81 | 240 | 81 | 240 | 0.105 | 0.128 | 8.5 | 30.8 |
+| sg13g2_inv_1 | 1 | 81 | 240 | 81 | 240 | 0.076 | 0.059 | 6.2 | 14.1 |
+| whole library | 23 | 81 | 240 | 1863 | 5520 | 0.165 | 0.203 | 307.4 | 1121.2 |
