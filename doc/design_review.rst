@@ -305,8 +305,11 @@ its last column.
        midpoint study (``zapcouple midpoints``, ``reports/midpoints.md``) puts every midpoint of
        sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff within 1 % or 1 ps, at worst 0.85 of
        the allowance, where the first index had 395 of 1,152 outside on sg13g2_nand2_1 at tt
-       (``reports/midpoints_first_index.md``). ``tests/test_midpoints.py`` holds the interpolation, the pick
-       of the worst and one midpoint against a deck written out in the test.
+       (``reports/midpoints_first_index.md``). For the other five cells at tt, 2 of 34,124 midpoints lie
+       outside, both in the rise_transition of sg13g2_nor3_2 from C (1.30 and 1.18 of the allowance,
+       ``reports/midpoints_bench_cells.md``), and stand in ``signoff/pending``.
+       ``tests/test_midpoints.py`` holds the interpolation, the pick of the worst and one midpoint against a
+       deck written out in the test.
    * - 26
      - A bench run killed by SIGTERM or SIGKILL leaves its forked workers alive, still holding the folder lock and
        writing into ``run/``. The next run is refused, and once they are gone it deletes the files they left.
