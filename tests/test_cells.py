@@ -24,7 +24,8 @@ STRUCTURES = {
     "sg13g2_buf_8":   ("A",  {},                 "X", "positive"),
 }
 
-# Timing groups of each cell: (pin, side state, sense), by hand from each function
+# Timing groups of each cell: (pin, side state, sense), written out from each function
+# rather than taken from cells.arcs
 GROUPS = {
     "sg13g2_nand2_1": {("A", "B1", "negative_unate"), ("B", "A1", "negative_unate")},
     "sg13g2_a21oi_2": {("A1", "A21B10", "negative_unate"), ("A2", "A11B10", "negative_unate"),
