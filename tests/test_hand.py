@@ -568,6 +568,14 @@ def test_read_table_when_missing(tmp_path, when, message):
         read_table(with_when_groups(tmp_path, WHEN_GROUPS), "nand", "Y", "A", "cell_fall", when)
 
 
+def test_read_table_when_unquoted(tmp_path):
+    groups = WHEN_GROUPS.replace('when : "B";', "when : B;")
+    path = with_when_groups(tmp_path, groups)
+    assert read_table(path, "nand", "Y", "A", "cell_fall", "B")[2][1] == pytest.approx([22.0, 42.0, 72.0])
+    with pytest.raises(LibertyError, match="cell_fall 0 times"):
+        read_table(path, "nand", "Y", "A", "cell_fall")
+
+
 def test_read_table_when_stated_twice(tmp_path):
     groups = WHEN_GROUPS.replace('when : "B";', 'when : "B";\n        when : "!B";')
     with pytest.raises(LibertyError, match="states when 2 times"):

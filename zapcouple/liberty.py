@@ -405,7 +405,7 @@ def read_table(path, cell, pin, related_pin, table_name, when=None):
         related = re.findall(r'^\s*related_pin\s*:\s*"?([^";]*?)"?\s*;', body, re.MULTILINE)
         if related != [related_pin]:
             continue
-        conditions = re.findall(r'^\s*when\s*:\s*"([^"]*)"\s*;', body, re.MULTILINE)
+        conditions = re.findall(r'^\s*when\s*:\s*"?([^";]*?)"?\s*;', body, re.MULTILINE)
         if len(conditions) > 1:
             raise LibertyError(f"{path}: a timing group of {cell}/{pin} from {related_pin} "
                                f"states when {len(conditions)} times")
