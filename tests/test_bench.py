@@ -253,7 +253,9 @@ def environment(tmp_path):
         "SIGNOFF_HEADER":  "signoff/models_tt.spice",
         "SIGNOFF_NETLIST": "signoff/cells.spice",
         "SIGNOFF_DIR":     str(tmp_path),
-        "SIGNOFF_VDD":     "1.08",
+        "SIGNOFF_VDD":     "1.2",
+        "SIGNOFF_TEMP":    "25",
+        "SIGNOFF_CORNER":  "tt",
     }
 
 
@@ -261,12 +263,35 @@ def test_signoff_setup(kit, environment, tmp_path):
     setup = signoff_setup(kit, configs.configuration("tt"), "zapcouple_tt.lib", environment)
     assert setup.model_lines == ".include signoff/models_tt.spice"
     assert setup.netlist == "signoff/cells.spice"
-    assert setup.vdd == 1.08
+    assert setup.vdd == 1.2
     assert setup.work_dir == tmp_path / "zapcouple"
     assert setup.liberty == Path("zapcouple_tt.lib")
 
 
-@pytest.mark.parametrize("key", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"])
+def test_signoff_setup_at_ss(kit, environment):
+    environment.update(SIGNOFF_VDD="1.08", SIGNOFF_TEMP="125", SIGNOFF_CORNER="ss")
+    assert signoff_setup(kit, configs.configuration("ss"), "zapcouple_ss.lib", environment).vdd == 1.08
+
+
+@pytest.mark.parametrize("key, value", [("SIGNOFF_VDD", "1.08"), ("SIGNOFF_VDD", "1.32"),
+                                        ("SIGNOFF_VDD", "1.2000013"), ("SIGNOFF_TEMP", "125"),
+                                        ("SIGNOFF_TEMP", "-40"), ("SIGNOFF_TEMP", "25.00003")])
+def test_signoff_corner_differs(kit, environment, key, value):
+    # supply and temperature above and below the configuration's, and just past the match
+    environment[key] = value
+    with pytest.raises(BenchError, match=f"signoff corner tt has {key} .* but configuration tt is at"):
+        signoff_setup(kit, configs.configuration("tt"), "zapcouple_tt.lib", environment)
+
+
+@pytest.mark.parametrize("key", ["SIGNOFF_VDD", "SIGNOFF_TEMP"])
+def test_signoff_corner_garbled(kit, environment, key):
+    environment[key] = "1.2V"
+    with pytest.raises(BenchError, match=f"{key} '1.2V' is not a number"):
+        signoff_setup(kit, configs.configuration("tt"), "zapcouple_tt.lib", environment)
+
+
+@pytest.mark.parametrize("key", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                                 "SIGNOFF_TEMP"])
 def test_signoff_setup_missing(kit, environment, key):
     del environment[key]
     with pytest.raises(KeyError, match=key):
@@ -308,18 +333,18 @@ def test_configuration_unknown_lists_built_and_defined():
         configs.configuration("nokit")
     message = str(raised.value)
     assert "configuration 'nokit' is not defined" in message
-    assert "built: tt;" in message
-    assert "defined but not built yet: ss, ff, sf, fs," in message
+    assert "built: tt, ss, ff;" in message
+    assert "defined but not built yet: sf, fs," in message
 
 
-@pytest.mark.parametrize("name", ["ss", "tt_gear"])
+@pytest.mark.parametrize("name", ["sf", "tt_gear"])
 def test_configuration_defined_only(name):
     with pytest.raises(configs.ConfigurationError, match=f"'{name}' is defined but not built yet"):
         configs.configuration(name)
 
 
 def test_configuration_lists_partition():
-    assert configs.built_names() == ["tt"]
+    assert configs.built_names() == ["tt", "ss", "ff"]
     assert set(configs.built_names()) | set(configs.defined_names()) == set(configs.CONFIGURATIONS)
     assert not set(configs.built_names()) & set(configs.defined_names())
 

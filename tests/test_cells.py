@@ -9,9 +9,15 @@ import pytest
 
 from zapcouple import cells
 from zapcouple.cells import BENCH_CELLS, CELLS, LIBRARY_CELLS, CellSpec, arcs, cell_spec, evaluate
+from zapcouple.cli import library_path
+from zapcouple.configs import configuration
 from zapcouple.kit import KitError
+from zapcouple.structure import load_grid, placed_cells
 
-SIGNOFF = Path(__file__).resolve().parent.parent / "signoff" / "zapcouple.toml"
+ROOT = Path(__file__).resolve().parent.parent
+SIGNOFF = ROOT / "signoff" / "zapcouple.toml"
+CORNER_SIGNOFF = ROOT / "signoff" / "zapcouple_corners.toml"
+CORNER_SAMPLE = ROOT / "tests" / "cases" / "corner_sample.toml"
 
 # Path pin, side inputs, output and sense of each structure, as the architecture's
 # structure table gives them
@@ -80,6 +86,27 @@ def test_signoff_lists_the_cell_table():
     assert configuration["library"]["cells"] == list(LIBRARY_CELLS)
     benches = {name for entry in configuration["bench"] for name in entry["cell"]}
     assert benches == set(LIBRARY_CELLS)
+
+
+def test_corner_signoff_lists_the_sample_cells():
+    configuration = tomllib.loads(CORNER_SIGNOFF.read_text())
+    placed = list(placed_cells(load_grid(CORNER_SAMPLE)))
+    assert placed == ["sg13g2_nand2_1", "sg13g2_buf_4", "sg13g2_inv_1"]
+    assert configuration["library"]["cells"] == placed
+    [bench] = configuration["bench"]
+    assert bench["cell"] == placed
+    assert f"--grid {CORNER_SAMPLE.relative_to(ROOT)}" in bench["command"]
+
+
+@pytest.mark.parametrize("path, names", [(SIGNOFF, ["tt"]), (CORNER_SIGNOFF, ["ss", "ff"])])
+def test_signoff_corners_are_the_configurations(path, names):
+    corners = tomllib.loads(path.read_text())["corner"]
+    assert [corner["name"] for corner in corners] == names
+    for corner in corners:
+        config = configuration(corner["name"])
+        assert (corner["process"], corner["vdd"], corner["temp"]) == \
+            (config.section.removeprefix("mos_"), config.vdd, config.temperature)
+        assert corner["lib"] == [str(library_path("build", config.name))]
 
 
 # ---------------------------------------------------------------------------

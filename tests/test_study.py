@@ -69,8 +69,8 @@ def test_steps_refuses_unknown_configuration(capsys, monkeypatch):
 
 
 def test_defined_takes_unbuilt_configuration():
-    assert configs.defined("ss").section == "mos_ss"
+    assert configs.defined("sf").section == "mos_sf"
     with pytest.raises(configs.ConfigurationError, match="not built yet"):
-        configs.configuration("ss")
+        configs.configuration("sf")
     with pytest.raises(configs.ConfigurationError, match="not defined"):
         configs.defined("nokit")

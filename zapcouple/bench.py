@@ -20,6 +20,7 @@ from .sta import check_indexes, point, quiet_paths
 from .verdicts import CheckError
 
 QUIET_PATH_LIMIT_PCT = 10.0        # every timed path row of the specification
+CORNER_MATCH         = 1e-6        # relative, signoff corner against the configuration
 FIGURES = ("quiet_delay", "quiet_slew", "quiet_path")
 SUMMARY_HEADER = ["cell", "length_um", "fraction", "slew_ps", "edge", "figure", "value", "unit"]
 
@@ -90,9 +91,23 @@ def standalone_setup(kit, configuration, liberty, work_dir):
 
 def signoff_setup(kit, configuration, liberty, environment=os.environ, work_dir=None):
     """Models, temperature, supply and cells as signoff hands them to a bench command."""
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         if not environment.get(key):
             raise KeyError(f"{key} is not set; the bench is not running under signoff")
+
+    # the corner's supply and temperature must be those of the configuration and its Liberty
+    for key, unit, expected in (("SIGNOFF_VDD", "V", configuration.vdd),
+                                ("SIGNOFF_TEMP", "C", configuration.temperature)):
+        try:
+            value = float(environment[key])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise BenchError(f"{key} '{environment[key]}' is not a number")
+        if abs(value - expected) > CORNER_MATCH * max(abs(expected), 1.0):
+            raise BenchError(f"signoff corner {environment.get('SIGNOFF_CORNER', '?')} has {key} {value:g} {unit}, "
+                             f"but configuration {configuration.name} is at {expected:g} {unit}")
+
     model_lines = f".include {environment['SIGNOFF_HEADER']}"
     work_dir = Path(work_dir) if work_dir else Path(environment["SIGNOFF_DIR"]) / "zapcouple"
     return Setup(kit, configuration, Path(liberty), model_lines, environment["SIGNOFF_NETLIST"],
@@ -103,8 +118,7 @@ def check_library(liberty, cases):
     """Index ranges of the library, which must hold every cell that the cases place and
     nothing but finite numbers."""
     ranges = liberty_file.read_indexes(liberty_file.check_numbers(liberty))
-    needed = {case.cell for case in cases} | {structure.AGGRESSOR_DRIVER, structure.AGGRESSOR_SINK}
-    missing = sorted(needed - set(ranges))
+    missing = sorted(set(structure.placed_cells(cases)) - set(ranges))
     if missing:
         raise liberty_file.LibertyError(f"{liberty} has no timing tables for {', '.join(missing)}")
     return ranges

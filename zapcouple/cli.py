@@ -43,25 +43,33 @@ def existing_liberty(path):
 
 def command_characterise(arguments):
     config = configuration(arguments.config)
+    if arguments.grid:
+        structure.load_grid(arguments.grid)
     require_tools([NGSPICE])
     kit = Kit()
-    return characterise_library(arguments, kit, config)
+    return characterise_library(arguments, kit, config, arguments.grid)
 
 
-def characterise_library(arguments, kit, config):
+def characterise_library(arguments, kit, config, grid=None):
+    """The whole library of a configuration, or with a grid file only the cells that its
+    structures place."""
     start = time.monotonic()
+    names = structure.placed_cells(structure.load_grid(grid)) if grid else cells.LIBRARY_CELLS
+    kit.check_header_conditions(config.shipped_lib, config.vdd, config.temperature)
     with RunFolder(Path(arguments.build) / "characterise" / config.name) as folder:
-        tables, _ = characterise.characterise(kit, config, cells.LIBRARY_CELLS, folder.run,
-                                              workers=arguments.workers)
-    generator = f"zapcouple characterise --config {config.name}"
+        tables, _ = characterise.characterise(kit, config, names, folder.run, workers=arguments.workers)
+    generator = f"zapcouple characterise --config {config.name}" + (f" --grid {grid}" if grid else "")
     will_write(arguments, "Liberty", library_path(arguments.build, config.name))
-    will_write(arguments, "sample Liberty", sample_path(arguments.build, config.name))
     path = liberty.write_liberty(library_path(arguments.build, config.name), f"zapcouple_{config.name}",
                                  kit, config, tables, generator)
     sample = [table for table in tables if table.cell in SAMPLE_CELLS]
-    liberty.write_liberty(sample_path(arguments.build, config.name), f"zapcouple_{config.name}",
-                          kit, config, sample, generator)
-    print(f"wrote {path} ({len(tables)} cells) in {time.monotonic() - start:.0f} s")
+    if sample:
+        will_write(arguments, "sample Liberty", sample_path(arguments.build, config.name))
+        liberty.write_liberty(sample_path(arguments.build, config.name), f"zapcouple_{config.name}",
+                              kit, config, sample, generator)
+    else:
+        print(f"no sample Liberty written, because {', '.join(SAMPLE_CELLS)} is not characterised")
+    print(f"wrote {path} ({len(tables)} cells: {', '.join(names)}) in {time.monotonic() - start:.0f} s")
     return 0
 
 
@@ -405,6 +413,9 @@ def parser():
 
     char = commands.add_parser("characterise", help="write the Liberty of one configuration")
     char.add_argument("--config", default="tt")
+    char.add_argument("--grid", default=None,
+                      help="characterise only the cells that the structures of this grid file place "
+                           "(default: the whole library)")
     char.set_defaults(handler=command_characterise)
 
     bench_parser = commands.add_parser("bench", help="run the structures of a grid file")

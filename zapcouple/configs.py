@@ -29,12 +29,13 @@ class Configuration:
         return f".options method={self.method} reltol={self.reltol:g}"
 
 
-# Only tt is built so far; the others are defined and stand in signoff/pending.
+# The drift configurations are defined and stand in signoff/pending until they are built.
+# Each built one takes the header of the kit's shipped Liberty of its own supply and temperature.
 CONFIGURATIONS = {
     c.name: c for c in [
         Configuration("tt",        "mos_tt", 1.20,  25.0, "typ_1p20V_25C", built=True),
-        Configuration("ss",        "mos_ss", 1.08, 125.0, "slow_1p08V_125C"),
-        Configuration("ff",        "mos_ff", 1.32, -40.0, "fast_1p32V_m40C"),
+        Configuration("ss",        "mos_ss", 1.08, 125.0, "slow_1p08V_125C", built=True),
+        Configuration("ff",        "mos_ff", 1.32, -40.0, "fast_1p32V_m40C", built=True),
         Configuration("sf",        "mos_sf", 1.20,  25.0, "typ_1p20V_25C"),
         Configuration("fs",        "mos_fs", 1.20,  25.0, "typ_1p20V_25C"),
         Configuration("tt_cold",   "mos_tt", 1.20, -40.0, "typ_1p20V_25C"),

@@ -77,6 +77,12 @@ def finite_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
+def placed_cells(cases):
+    """Library cells that the structures of the cases place, in the order of the cell table."""
+    needed = {case.cell for case in cases} | {AGGRESSOR_DRIVER, AGGRESSOR_SINK}
+    return tuple(name for name in cells.LIBRARY_CELLS if name in needed)
+
+
 def load_grid(path):
     path = Path(path)
     if not path.is_file():
