@@ -353,7 +353,7 @@ def test_cli_unknown_configuration(tmp_path, capsys):
     status = cli.main(["--build", str(tmp_path), "bench", "--config", "nokit"])
     assert status == 1
     error = capsys.readouterr().err
-    assert error.startswith("zapcouple: error: configuration 'nokit' is not defined (built: tt;")
+    assert error.startswith("zapcouple: error: configuration 'nokit' is not defined (built: tt, ss, ff;")
     assert not (tmp_path / "bench").exists()
 
 

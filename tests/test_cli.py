@@ -289,3 +289,54 @@ def test_interrupt_names_what_was_written(tmp_path):
     assert cli.kept_products(arguments) == (f"the summary {kept} is unchanged, "
                                             f"the report {written} was written before the interrupt, "
                                             f"the second report {absent} was not written")
+
+
+# ---------------------------------------------------------------------------
+# Characterisation of a grid's cells
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("grid_cells", [["sg13g2_xor2_1", "sg13g2_a21oi_2"], ["sg13g2_a21oi_2", "sg13g2_xor2_1"]])
+def test_characterise_grid_cells(tmp_path, monkeypatch, grid_cells):
+    grid = tmp_path / "grid.toml"
+    grid.write_text(f"cells = {grid_cells!r}\nlengths_um = [300]\nfractions = [0.5]\nslews_ps = [40]\n"
+                    "edges = [\"rise\"]\n".replace("'", '"'))
+    taken = []
+
+    def stop(kit, config, names, *arguments, **options):
+        taken.append((config.name, tuple(names)))
+        raise KeyboardInterrupt
+    monkeypatch.setattr(cli.characterise, "characterise", stop)
+    assert cli.main(["--build", str(tmp_path / "build"), "characterise", "--config", "ss",
+                     "--grid", str(grid)]) == 130
+    assert taken == [("ss", ("sg13g2_a21oi_2", "sg13g2_xor2_1", "sg13g2_buf_4", "sg13g2_inv_1"))]
+
+
+def test_characterise_whole_library_by_default(tmp_path, monkeypatch):
+    taken = []
+
+    def stop(kit, config, names, *arguments, **options):
+        taken.append(tuple(names))
+        raise KeyboardInterrupt
+    monkeypatch.setattr(cli.characterise, "characterise", stop)
+    assert cli.main(["--build", str(tmp_path / "build"), "characterise", "--config", "ff"]) == 130
+    assert taken == [cli.cells.LIBRARY_CELLS]
+
+
+@pytest.mark.parametrize("text, cause", [
+    (None, "does not exist"),
+    ("cells = [\"sg13g2_nokit_1\"]\n", "unknown keys"),
+    ("cells = [\n", "grid.toml"),
+])
+def test_characterise_bad_grid(tmp_path, monkeypatch, capsys, text, cause):
+    grid = tmp_path / "grid.toml"
+    if text is not None:
+        grid.write_text(text)
+
+    def refuse(*arguments, **options):
+        raise AssertionError("simulated before the grid was read")
+    monkeypatch.setattr(cli.characterise, "characterise", refuse)
+    assert cli.main(["--build", str(tmp_path / "build"), "characterise", "--config", "ss",
+                     "--grid", str(grid)]) == 1
+    line = one_line(capsys)
+    assert line.startswith("zapcouple: error:") and cause in line
+    assert not (tmp_path / "build" / "lib").exists()

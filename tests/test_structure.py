@@ -18,6 +18,7 @@ from zapcouple.structure import (
     GridError,
     coupled_overlap,
     load_grid,
+    placed_cells,
     network,
     write_deck,
     write_spef,
@@ -85,6 +86,19 @@ def test_nand2_1_grid():
     cases = load_grid(CASES / "nand2_1_grid.toml")
     assert len(cases) == 24
     assert len({item.name for item in cases}) == 24
+
+
+def test_corner_sample_grid():
+    cases = load_grid(CASES / "corner_sample.toml")
+    assert cases == [Case("sg13g2_nand2_1", 300.0, 0.5, 40.0, "rise"), Case("sg13g2_nand2_1", 300.0, 0.5, 40.0, "fall")]
+    assert set(cases) < set(load_grid(CASES / "ci_sample.toml"))
+    assert placed_cells(cases) == ("sg13g2_nand2_1", "sg13g2_buf_4", "sg13g2_inv_1")
+
+
+@pytest.mark.parametrize("first, second", [("sg13g2_buf_8", "sg13g2_mux2_1"), ("sg13g2_mux2_1", "sg13g2_buf_8")])
+def test_placed_cells_in_table_order(first, second):
+    cases = [Case(first, 300.0, 0.5, 40.0, "rise"), Case(second, 300.0, 0.5, 40.0, "fall")]
+    assert placed_cells(cases) == ("sg13g2_mux2_1", "sg13g2_buf_8", "sg13g2_buf_4", "sg13g2_inv_1")
 
 
 def test_good_grid(tmp_path):
