@@ -50,7 +50,7 @@ def test_geometric():
 
 
 @pytest.mark.parametrize("index, low, high, count", [
-    (slew_index_ps, 10.0, 5000.0, 18),
+    (slew_index_ps, 10.0, 5000.0, 19),
     (load_index_ff, 0.5,  300.0,  15),
 ], ids=["slew", "load"])
 def test_index(index, low, high, count):

@@ -23,9 +23,9 @@ INDEX_POINTS = 9
 # Parts into which each interval of the nine geometric points is cut, geometrically, so that
 # every midpoint lies within 1 % or 1 ps of ngspice (midpoint study). Delay is concave in
 # slew and in load, and most of all at the slowest slews, so the last slew interval is cut
-# in three. The sg13g2_nor3_2 rise_transition from C bends near 30 ps and 190 ps, so the
-# second interval is halved and the fourth cut in three.
-SLEW_PARTS = (1, 2, 2, 3, 2, 2, 2, 3)
+# in three. The sg13g2_nor3_2 rise_transition from C bends near 30 ps, 86 ps (at ff) and
+# 190 ps, so the second interval is halved and the third and fourth are cut in three.
+SLEW_PARTS = (1, 2, 3, 3, 2, 2, 2, 3)
 LOAD_PARTS = (1, 1, 2, 2, 2, 2, 2, 2)
 
 START_S = 50e-12
