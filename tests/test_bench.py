@@ -411,7 +411,7 @@ def test_cli_garbled_liberty(tmp_path, capsys, no_simulation, request):
     status = cli.main(["--build", str(tmp_path / "build"), "bench", "--grid",
                        str(request.config.rootpath / CI_SAMPLE), "--liberty", str(lib)])
     assert status == 1
-    assert "has no timing table" in capsys.readouterr().err
+    assert "nokit.lib:3:0: Liberty does not parse, the file ends inside an unclosed group" in capsys.readouterr().err
 
 
 # ---------------------------------------------------------------------------

@@ -120,14 +120,17 @@ def test_missing_liberty_before_table_runs(command, tmp_path, capsys, no_study):
     assert "zapcouple_tt.lib does not exist; run zapcouple characterise first" in line
 
 
+# first table of the built library, as check_numbers names it
+FIRST_TABLE = "cell (sg13g2_nand2_1) / pin (Y) / timing (related_pin A) / cell_rise (delay_template)"
+
+
 def plant_nan(lib, throughout=False):
     """NaN in the last value of the first table (5 ns and 300 fF, which no bench case looks up),
-    or in every value of that table; returns the line of the first NaN."""
+    or in every value of that table."""
     text = lib.read_text()
     start = text.index("values (")
     end = text.index(");", start)
     if throughout:
-        first = text.index('"', start) + 1
         table = re.sub(r'"[^"]*"', lambda row: '"' + ", ".join(["nan"] * (row.group().count(",") + 1)) + '"',
                        text[start:end])
         lib.write_text(text[:start] + table + text[end:])
@@ -135,26 +138,25 @@ def plant_nan(lib, throughout=False):
         closing = text.rindex('"', start, end)
         first = text.rindex(",", start, closing) + 1
         lib.write_text(text[:first] + " nan" + text[closing:])
-    return text.count("\n", 0, first) + 1
 
 
 @pytest.mark.parametrize("throughout", [False, True], ids=["corner", "throughout"])
 @pytest.mark.parametrize("command", [["steps", "--configs", "tt", "--grid", CI_SAMPLE], ["cost", "--grid", CI_SAMPLE]])
 def test_nan_liberty_before_table_runs(command, throughout, build, capsys, no_study):
-    line = plant_nan(cli.library_path(build, "tt"), throughout)
+    plant_nan(cli.library_path(build, "tt"), throughout)
     assert cli.main(["--build", str(build), *command]) == 1
-    assert one_line(capsys).endswith(f":{line}: values holds 'nan', which is not a finite number")
+    assert one_line(capsys).endswith(f": {FIRST_TABLE}: values holds 'nan', which is not a finite number")
 
 
 @pytest.mark.parametrize("throughout", [False, True], ids=["corner", "throughout"])
 @pytest.mark.parametrize("command", [["bench"], ["check"]])
 def test_nan_liberty_refused(command, throughout, build, tmp_path, capsys, request):
     lib = cli.library_path(build, "tt")
-    line = plant_nan(lib, throughout)
+    plant_nan(lib, throughout)
     status = cli.main(["--build", str(tmp_path / "out"), *command, "--grid", str(request.config.rootpath / CI_SAMPLE),
                        "--liberty", str(lib)])
     assert status == 1
-    assert one_line(capsys) == f"zapcouple: error: {lib}:{line}: values holds 'nan', which is not a finite number"
+    assert one_line(capsys) == f"zapcouple: error: {lib}: {FIRST_TABLE}: values holds 'nan', which is not a finite number"
     assert not (tmp_path / "out").exists()
 
 

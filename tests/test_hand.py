@@ -492,7 +492,8 @@ def test_read_table_units(tmp_path):
     ('"0.020, 0.040, 0.070"', '"0.020, 0.040, nan"', "unreadable number 'nan'"),
     ('"0.020, 0.040, 0.070"', '"0.020, 0.040"', "do not fill"),
     ('"0.020, 0.040, 0.070" \\', '"0.020, 0.040, 0.070", "1, 2, 3" \\', "do not fill"),
-    ('"0.010, 0.020, 0.030", \\', '"0.010, 0.020, 0.030", x \\', "unreadable values"),
+    ('"0.010, 0.020, 0.030", \\', '"0.010, 0.020, 0.030", x \\', "small.lib:23:33: Liberty does not parse"),
+    ('"0.010, 0.020, 0.030", \\', '"0.010, 0.020, 0.030", x, \\', "unreadable values"),
     ('index_1 ("0.01, 0.03")', 'index_1 ("0.01, 0.03x")', "unreadable number '0.03x'"),
     ('index_2 ("0.001, 0.002, 0.004")', 'index_2 ("0.001, 0.004, 0.002")', "index_2 does not rise"),
     ('index_1 ("0.01, 0.03");', "", "index_1 0 times"),
@@ -591,7 +592,7 @@ def test_read_table_one_state_has_no_when(tmp_path):
 def test_read_table_unclosed(tmp_path):
     path = small(tmp_path)
     path.write_text(SMALL.rsplit("      timing ()", 1)[0] + "      timing () {\n")
-    with pytest.raises(LibertyError, match="not closed"):
+    with pytest.raises(LibertyError, match="ends inside an unclosed group"):
         read_table(path, "nand", "Y", "A", "cell_fall")
 
 

@@ -11,7 +11,7 @@ PACKAGE = Path(__file__).resolve().parent.parent / "zapcouple"
 
 # Lowest first; a module may import only modules of its own or a lower layer.
 LAYERS = [
-    {"kit", "configs", "measures", "verdicts", "folders"},
+    {"libparse", "kit", "configs", "measures", "verdicts", "folders"},
     {"runner", "cells", "spef", "steps"},
     {"structure", "liberty", "sta"},
     {"characterise", "crosstalk", "annotate", "hand", "study", "midpoints"},

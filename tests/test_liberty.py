@@ -2,6 +2,7 @@
 # test_liberty.py : Liberty writer, readers and OpenSTA load
 # ---------------------------------------------------------------------------
 
+import dataclasses
 import re
 import shutil
 import subprocess
@@ -10,7 +11,7 @@ from test_characterise import fake_results
 
 from zapcouple import cells, configs
 from zapcouple.characterise import ArcTables, CellTables, collect
-from zapcouple.kit import THRESHOLD_KEYS, parse_thresholds
+from zapcouple.kit import THRESHOLD_KEYS, KitError, parse_thresholds
 from zapcouple.liberty import LibertyError, check_numbers, read_indexes, read_pin_capacitance, write_liberty
 
 SLEWS_PS = [10.0, 100.0, 1000.0]
@@ -88,6 +89,25 @@ def test_header_thresholds(kit, written):
     for key in THRESHOLD_KEYS:
         assert float(values[key]) == float(shipped[key]), key
     assert parse_thresholds(values) == parse_thresholds(shipped)
+
+
+def test_written_header(written):
+    text = written.read_text()
+    for line in ["  capacitive_load_unit (1, pf);", '  time_unit : "1ns";', "  delay_model : table_lookup;",
+                 "  nom_voltage : 1.2;", "  operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {\n"
+                 "    process : 1;\n    temperature : 25;\n    voltage : 1.2;\n  }\n"
+                 "  default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;"]:
+        assert f"\n{line}\n" in text, line
+
+
+@pytest.mark.parametrize("change, message", [({"vdd": 1.32}, "nom_voltage is 1.2, which differs"),
+                                             ({"temperature": -40.0}, "nom_temperature is 25, which differs")])
+def test_written_only_under_own_conditions(kit, tmp_path, change, message):
+    configuration = dataclasses.replace(configs.configuration(CORNER), **change)
+    path = tmp_path / "bench_tt.lib"
+    with pytest.raises(KitError, match=message):
+        write_liberty(path, "bench_tt", kit, configuration, [cell_tables("sg13g2_inv_1", 0.05)], "test_liberty")
+    assert not path.exists()
 
 
 def test_read_written_pin_capacitance(written):
@@ -200,7 +220,7 @@ def test_read_garbled_index(tmp_path, slews, loads):
 
 
 def test_read_missing_file(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(LibertyError, match="none.lib does not exist"):
         read_indexes(tmp_path / "none.lib")
 
 
@@ -226,6 +246,11 @@ def test_committed_sample_finite(request):
     assert check_numbers(path) == path
 
 
+# Places that check_numbers names for the first match of each planted pattern
+FIRST_TABLE = "cell (sg13g2_inv_1) / pin (Y) / timing (related_pin A) / cell_rise (delay_template)"
+TEMPLATE    = "lu_table_template (delay_template)"
+
+
 def planted(written, pattern, value):
     """The written library with the first match of pattern replaced by value, and that line."""
     text = written.read_text()
@@ -242,8 +267,9 @@ def planted(written, pattern, value):
                          ids=["corner", "first"])
 @pytest.mark.parametrize("value", ["nan", "NaN", "inf", "-inf", "1e999"])
 def test_table_value_not_finite(written, pattern, value):
-    line = planted(written, pattern, value)
-    with pytest.raises(LibertyError, match=rf":{line}: values holds '{re.escape(value)}', which is not a finite"):
+    planted(written, pattern, value)
+    with pytest.raises(LibertyError, match=rf"{re.escape(FIRST_TABLE)}: values holds '{re.escape(value)}', "
+                                           "which is not a finite"):
         check_numbers(written)
 
 
@@ -267,26 +293,29 @@ def test_table_nan_throughout(written):
         check_numbers(written)
 
 
-@pytest.mark.parametrize("pattern, name", [(r'index_1 \("([\d.e+-]+),', "index_1"),
-                                           (r'index_2 \("[\d.e+-]+, ([\d.e+-]+)', "index_2"),
-                                           (r"cell_rise \(delay_template\) \{\n\s*index_1 \(\"([\d.e+-]+)", "index_1")],
-                         ids=["template", "template-load", "table"])
+@pytest.mark.parametrize("pattern, place, name", [
+    (r'index_1 \("([\d.e+-]+),', TEMPLATE, "index_1"),
+    (r'index_2 \("[\d.e+-]+, ([\d.e+-]+)', TEMPLATE, "index_2"),
+    (r"cell_rise \(delay_template\) \{\n\s*index_1 \(\"([\d.e+-]+)", FIRST_TABLE, "index_1"),
+], ids=["template", "template-load", "table"])
 @pytest.mark.parametrize("value", ["nan", "inf"])
-def test_index_not_finite(written, pattern, name, value):
-    line = planted(written, pattern, value)
-    with pytest.raises(LibertyError, match=rf":{line}: {name} holds '{value}'"):
+def test_index_not_finite(written, pattern, place, name, value):
+    planted(written, pattern, value)
+    with pytest.raises(LibertyError, match=rf"{re.escape(place)}: {name} holds '{value}'"):
         check_numbers(written)
 
 
-@pytest.mark.parametrize("pattern, name", [(r"area : ([\d.]+);", "area"),
-                                           (r"rise_capacitance : ([\d.]+);", "rise_capacitance"),
-                                           (r"max_capacitance : ([\d.]+);", "max_capacitance"),
-                                           (r"nom_voltage : ([\d.]+);", "nom_voltage")])
+@pytest.mark.parametrize("pattern, place, name", [
+    (r"area : ([\d.]+);",             "cell (sg13g2_inv_1)",           "area"),
+    (r"rise_capacitance : ([\d.]+);", "cell (sg13g2_inv_1) / pin (A)", "rise_capacitance"),
+    (r"max_capacitance : ([\d.]+);",  "cell (sg13g2_inv_1) / pin (Y)", "max_capacitance"),
+    (r"nom_voltage : ([\d.]+);",      "library (bench_tt)",            "nom_voltage"),
+])
 @pytest.mark.parametrize("value", ["nan", "-inf", '"nan"'])
-def test_attribute_not_finite(written, pattern, name, value):
-    line = planted(written, pattern, value)
+def test_attribute_not_finite(written, pattern, place, name, value):
+    planted(written, pattern, value)
     bare = value.strip('"')
-    with pytest.raises(LibertyError, match=rf":{line}: {name} holds '{bare}', which is not a finite number"):
+    with pytest.raises(LibertyError, match=rf"{re.escape(place)}: {name} holds '{bare}', which is not a finite number"):
         check_numbers(written)
 
 
@@ -298,8 +327,15 @@ def test_table_value_garbled(written, value):
 
 
 def test_values_outside_quotes(written):
+    # the first row loses its opening quote, so the file no longer parses
     line = planted(written, r'values \( \\\n\s*("[\d.e+-]+),', "0.05,")
-    with pytest.raises(LibertyError, match=f":{line}: values holds '0.05' outside its quoted rows"):
+    with pytest.raises(LibertyError, match=rf"bench_tt.lib:{line}:\d+: Liberty does not parse"):
+        check_numbers(written)
+
+
+def test_row_outside_quotes(written):
+    planted(written, r'values \( \\\n\s*("[^"]*")', "0.05, 0.06, 0.07")
+    with pytest.raises(LibertyError, match=rf"{re.escape(FIRST_TABLE)}: values holds '0.05' outside its quoted rows"):
         check_numbers(written)
 
 
@@ -376,10 +412,16 @@ def test_read_pin_capacitance_fall_named_rise(tmp_path):
         read_pin_capacitance(write(tmp_path, text))
 
 
-@pytest.mark.parametrize("value", ["0.00x3", "", "nan", "0.002 0.003", "inf"])
-def test_read_pin_capacitance_garbled(tmp_path, value):
+@pytest.mark.parametrize("value, message", [
+    ("0.00x3",      "a/A has an unreadable fall_capacitance"),
+    ("",            "a/A has an unreadable fall_capacitance"),
+    ("nan",         "a/A has an unreadable fall_capacitance"),
+    ("0.002 0.003", r"case.lib:6:\d+: Liberty does not parse"),
+    ("inf",         "a/A has an unreadable fall_capacitance"),
+])
+def test_read_pin_capacitance_garbled(tmp_path, value, message):
     path = write(tmp_path, library(("a", pin_group("A", fall=value) + OUTPUT_PIN)))
-    with pytest.raises(LibertyError, match="a/A has an unreadable fall_capacitance"):
+    with pytest.raises(LibertyError, match=message):
         read_pin_capacitance(path)
 
 

@@ -2,10 +2,13 @@
 # kit.py : IHP SG13G2 kit files, thresholds and wire values
 # ---------------------------------------------------------------------------
 
+import math
 import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
+
+from . import libparse
 
 KIT_NAME = "ihp-sg13g2"
 CELL_LIBRARY = "sg13g2_stdcell"
@@ -26,6 +29,9 @@ THRESHOLD_KEYS = (
 RCX_RESISTANCE_ROW = "Metal 2 RESOVER 0"
 RCX_PATTERN_ROW = "Metal 2 OVER 1 UNDER 3"
 ITF_CONDUCTOR = "Metal2"
+
+# Relative difference allowed between a header's supply or temperature and the corner's
+CONDITION_TOLERANCE = 1e-6
 
 
 class KitError(Exception):
@@ -120,26 +126,52 @@ class Kit:
         return first[2:]
 
     # shipped Liberty header
-    def liberty_header(self, corner_lib):
+    def shipped_header(self, corner_lib):
         path = self.shipped_liberty(corner_lib)
-        header = []
-        with open(path) as handle:
-            for line in handle:
-                if re.match(r"\s*(wire_load|lu_table_template|power_lut_template|cell)\s*\(", line):
-                    break
-                header.append(line)
-        return "".join(header), path
+        return libparse.read_library(path, KitError), path
 
     def header_attributes(self, corner_lib):
-        text, path = self.liberty_header(corner_lib)
-        values = {}
-        for key, value in re.findall(r"^\s*(\w+)\s*:\s*([^;]+);", text, re.MULTILINE):
-            values[key] = value.strip().strip('"')
-        return values, path
+        """Simple attributes of the library group, as written without quotes."""
+        library, path = self.shipped_header(corner_lib)
+        return simple_attributes(library, f"{path}: library"), path
 
     def thresholds(self, corner_lib):
         values, path = self.header_attributes(corner_lib)
         return parse_thresholds(values, path)
+
+    def operating_conditions(self, corner_lib):
+        """Name and group of the operating conditions that default_operating_conditions names."""
+        library, path = self.shipped_header(corner_lib)
+        values, _ = self.header_attributes(corner_lib)
+        if "default_operating_conditions" not in values:
+            raise KitError(f"{path}: default_operating_conditions is missing")
+        name = values["default_operating_conditions"]
+        groups = [group for group in library.get_groups("operating_conditions")
+                  if [libparse.name(argument) for argument in group.args] == [name]]
+        if len(groups) != 1:
+            raise KitError(f"{path}: operating_conditions ({name}) is stated {len(groups)} times")
+        return name, groups[0]
+
+    def check_header_conditions(self, corner_lib, vdd, temperature):
+        """The shipped header states the supply and temperature of the corner."""
+        values, path = self.header_attributes(corner_lib)
+        name, group = self.operating_conditions(corner_lib)
+        conditions = simple_attributes(group, f"{path}: operating_conditions ({name})")
+        supply, heat = (vdd, "supply", "V"), (temperature, "temperature", "C")
+        stated = [("nom_voltage",     "nom_voltage",     values,     supply),
+                  ("nom_temperature", "nom_temperature", values,     heat),
+                  (f"operating_conditions ({name}) voltage",     "voltage",     conditions, supply),
+                  (f"operating_conditions ({name}) temperature", "temperature", conditions, heat)]
+        for attribute, key, found, (wanted, quantity, unit) in stated:
+            corner = f"the corner's {quantity} of {wanted:.10g} {unit}"
+            if key not in found:
+                raise KitError(f"{path}: {attribute} is missing, so {corner} cannot be checked")
+            try:
+                value = float(found[key])
+            except ValueError:
+                value = math.nan
+            if not abs(value - wanted) <= CONDITION_TOLERANCE * abs(wanted):
+                raise KitError(f"{path}: {attribute} is {found[key]}, which differs from {corner}")
 
     # wire values
     def wire_values(self):
@@ -174,6 +206,18 @@ class Kit:
             return float(fields["RPSQ"]), float(fields["WMIN"])
         except (KeyError, ValueError):
             raise KitError(f"{self.itf}: {ITF_CONDUCTOR} lacks RPSQ or WMIN") from None
+
+
+def simple_attributes(group, where):
+    """Simple attributes of one group by name, as written without quotes; a repeated one fails."""
+    values = {}
+    for attribute in group.attributes:
+        if isinstance(attribute.value, list):
+            continue
+        if attribute.name in values:
+            raise KitError(f"{where} states {attribute.name} more than once")
+        values[attribute.name] = libparse.text(attribute.value)
+    return values
 
 
 def parse_thresholds(values, source="header"):
