@@ -1,0 +1,130 @@
+# ---------------------------------------------------------------------------
+# test_corners.py : corner configurations against their shipped headers
+# ---------------------------------------------------------------------------
+
+import dataclasses
+import re
+
+import pytest
+
+from zapcouple import characterise, cli, configs, liberty
+from zapcouple.kit import CELL_LIBRARY, KIT_NAME, Kit, KitError
+
+BUILT = configs.built_names()
+
+
+def shipped_relative(corner_lib):
+    return f"libs.ref/{CELL_LIBRARY}/lib/{CELL_LIBRARY}_{corner_lib}.lib"
+
+
+def header_kit(kit, tmp_path, corner_lib, change=None):
+    """A kit tree whose shipped Liberty of one corner is its header alone, edited by change."""
+    text = kit.shipped_liberty(corner_lib).read_text()
+    header = text[:re.search(r"^\s*cell\s*\(", text, re.MULTILINE).start()] + "}\n"
+    target = tmp_path / KIT_NAME / shipped_relative(corner_lib)
+    target.parent.mkdir(parents=True)
+    target.write_text(change(header) if change else header)
+    return Kit(root=tmp_path)
+
+
+def drop_line(key):
+    def change(header):
+        edited, count = re.subn(rf"^\s*{key}\s*:[^\n]*\n", "", header, flags=re.MULTILINE)
+        assert count == 1
+        return edited
+    return change
+
+
+# ---------------------------------------------------------------------------
+# Configuration table
+# ---------------------------------------------------------------------------
+
+def test_built_corners():
+    assert BUILT == ["tt", "ss", "ff"]
+    assert [(configs.configuration(name).section, configs.configuration(name).vdd,
+             configs.configuration(name).temperature) for name in BUILT] == \
+        [("mos_tt", 1.2, 25.0), ("mos_ss", 1.08, 125.0), ("mos_ff", 1.32, -40.0)]
+
+
+@pytest.mark.parametrize("name", BUILT)
+def test_each_corner_has_its_own_header(kit, name):
+    config = configs.configuration(name)
+    kit.check_header_conditions(config.shipped_lib, config.vdd, config.temperature)
+    assert [other for other in BUILT if configs.configuration(other).shipped_lib == config.shipped_lib] == [name]
+
+
+@pytest.mark.parametrize("name, header", [(name, configs.configuration(other).shipped_lib)
+                                          for name in BUILT for other in BUILT if other != name])
+def test_header_of_another_corner_fails(kit, name, header):
+    config = configs.configuration(name)
+    with pytest.raises(KitError, match="differs from the corner's"):
+        kit.check_header_conditions(header, config.vdd, config.temperature)
+
+
+# ---------------------------------------------------------------------------
+# Header of the ss corner
+# ---------------------------------------------------------------------------
+
+def test_ss_header_thresholds(kit, tmp_path):
+    fake = header_kit(kit, tmp_path, "slow_1p08V_125C")
+    assert fake.thresholds("slow_1p08V_125C") == kit.thresholds("slow_1p08V_125C")
+
+
+@pytest.mark.parametrize("key", ["slew_upper_threshold_pct_rise", "output_threshold_pct_fall",
+                                 "slew_derate_from_library"])
+def test_ss_threshold_missing(kit, tmp_path, key):
+    fake = header_kit(kit, tmp_path, "slow_1p08V_125C", drop_line(key))
+    with pytest.raises(KitError, match=f"threshold {key} is missing"):
+        characterise.Inputs.of(fake, configs.configuration("ss"))
+
+
+def test_ss_threshold_missing_writes_no_library(kit, tmp_path, monkeypatch, capsys):
+    header_kit(kit, tmp_path / "kit", "slow_1p08V_125C", drop_line("slew_lower_threshold_pct_fall"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    build = tmp_path / "build"
+    assert cli.main(["--build", str(build), "characterise", "--config", "ss"]) == 1
+    line = capsys.readouterr().err.strip()
+    assert line.startswith("zapcouple: error:") and "slew_lower_threshold_pct_fall is missing" in line
+    assert "\n" not in line
+    assert not (build / "lib").exists()
+
+
+@pytest.mark.parametrize("key", ["slew_upper_threshold_pct_fall", "nom_voltage"])
+def test_ss_header_line_missing_from_written_library(kit, tmp_path, key):
+    fake = header_kit(kit, tmp_path, "slow_1p08V_125C", drop_line(key))
+    with pytest.raises((KitError, liberty.LibertyError), match=key):
+        liberty.header_lines(fake, configs.configuration("ss"))
+
+
+# ---------------------------------------------------------------------------
+# A corner whose supply or temperature is not that of its header
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("field, value, attribute", [
+    ("vdd", 1.2, "nom_voltage"), ("vdd", 1.0, "nom_voltage"),
+    ("temperature", 25.0, "nom_temperature"), ("temperature", 150.0, "nom_temperature"),
+    ("shipped_lib", "typ_1p20V_25C", "nom_voltage"),
+])
+def test_corner_unlike_its_header_fails(kit, tmp_path, monkeypatch, capsys, field, value, attribute):
+    changed = dataclasses.replace(configs.CONFIGURATIONS["ss"], **{field: value})
+    monkeypatch.setitem(configs.CONFIGURATIONS, "ss", changed)
+
+    def refuse(*arguments, **options):
+        raise AssertionError("simulated before the header was checked")
+    monkeypatch.setattr(cli.characterise, "characterise", refuse)
+    build = tmp_path / "build"
+    assert cli.main(["--build", str(build), "characterise", "--config", "ss"]) == 1
+    line = capsys.readouterr().err.strip()
+    assert line.startswith("zapcouple: error:") and attribute in line and "differs from the corner's" in line
+    assert not (build / "lib").exists()
+    with pytest.raises(KitError, match=attribute):
+        liberty.header_lines(kit, changed)
+
+
+def test_ff_header_copied_into_library(kit):
+    text = "\n".join(liberty.header_lines(kit, configs.configuration("ff")))
+    assert re.search(r"nom_voltage\s*:\s*1\.32\s*;", text)
+    assert re.search(r"nom_temperature\s*:\s*-40\s*;", text)
+    conditions = re.search(r"operating_conditions\s*\([^)]*\)\s*\{([^}]*)\}", text).group(1)
+    assert re.search(r"\btemperature\s*:\s*-40\s*;", conditions)
+    assert re.search(r"\bvoltage\s*:\s*1\.32\s*;", conditions)
