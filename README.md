@@ -13,7 +13,7 @@ python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/zapcouple run
 ```
 
 ```sh
-python3 -m venv .venv && .venv/bin/pip install -q -e ".[test]" && .venv/bin/zapcouple characterise && .venv/bin/python -m pytest -q -p no:cacheprovider
+python3 -m venv .venv && .venv/bin/pip install -q -e ".[test]" && .venv/bin/zapcouple characterise && .venv/bin/zapcouple characterise --config ss --grid tests/cases/corner_sample.toml && .venv/bin/zapcouple characterise --config ff --grid tests/cases/corner_sample.toml && .venv/bin/python -m pytest -q -p no:cacheprovider
 ```
 
 `.ci/run` runs on a clean clone with two cores. It checks that the tools are on `PATH`, runs the second command (install, `zapcouple characterise` at tt, then every test), runs `signoff run signoff/zapcouple.toml` whole, prints `signoff/pending`, and fails when `signoff` fails or an accuracy check stands on the pending list. The tests include the step rule rows of section 5.3 at tt, ss and ff, which take about 3.5 minutes of the run, the kill tests of section 1 (about 1.5 minutes), and every check of section 7 on the CI rise case. A run on a clean clone of commit 882ec12, which brought the six bench cells, with an empty HOME on two cores, took 1291 s (its last line, `CI took 1291 s, status 0`). Of that, `zapcouple characterise` took 473 s, the tests 443 s, and `signoff` reported 309 s for the bench of 12 cases and 52 s for the three faults. Section 5.5 gives the budget.
@@ -23,7 +23,8 @@ The subcommands are listed in the following table.
 | Command | Does |
 |---|---|
 | `zapcouple run` | `characterise` at tt, then `bench` on the CI sample |
-| `zapcouple characterise --config tt` | writes `build/lib/tt/zapcouple_tt.lib` and its sample |
+| `zapcouple characterise --config NAME` | writes the whole library `build/lib/NAME/zapcouple_NAME.lib` and its sg13g2_nand2_1 sample |
+| `zapcouple characterise --config NAME --grid FILE` | the same with only the cells that the structures of a grid file place |
 | `zapcouple bench --grid FILE` | runs the cases of a grid file and writes `build/bench/CONFIG/GRID/summary.csv` |
 | `zapcouple bench --signoff` | the same under `signoff`, with its corner, models and cells |
 | `zapcouple bench --report FILE` | also writes the crosstalk figures and path errors as a Markdown report |
@@ -41,7 +42,7 @@ Each bench run writes its summary in a folder named from its configuration and t
 
 A folder is held by one run at a time through a POSIX record lock, which the forked pool workers do not hold. The workers, and every ngspice and OpenSTA process, get a parent-death signal, so they end with the main process, and SIGTERM unwinds like Ctrl-C. A run that is interrupted or killed (SIGINT, SIGTERM or SIGKILL) therefore leaves the last complete summary as it was and no lock behind, and the same command can be run again at once. A run killed during the rename of its summary can leave a temporary `.summary.csv.*` file beside it.
 
-Every command checks its configuration, grid file, Liberty, report path and tools before the first simulation, and `steps --grid` and `cost` also time every case of the grid in OpenSTA and check its indexes first. A grid file that states a value twice, `--workers` below 1, and a Liberty that holds a value that is not finite (NaN or inf, anywhere in the file) are refused. Bad input ends on one line naming the cause, with no traceback. Ctrl-C ends with exit status 130 and one line that says whether the summary is unchanged. Only the built configurations are accepted (tt so far). The others are defined and stand in `signoff/pending`.
+Every command checks its configuration, grid file, Liberty, report path and tools before the first simulation, and `steps --grid` and `cost` also time every case of the grid in OpenSTA and check its indexes first. A grid file that states a value twice, `--workers` below 1, and a Liberty that holds a value that is not finite (NaN or inf, anywhere in the file) are refused. Bad input ends on one line naming the cause, with no traceback. Ctrl-C ends with exit status 130 and one line that says whether the summary is unchanged. Only the built configurations are accepted (tt, ss and ff). The others are defined and stand in `signoff/pending`.
 
 ## 2 Tools
 
@@ -56,7 +57,7 @@ The bench needs the tools below on `PATH`, and the kit under `$PDK_ROOT`.
 
 `signoff` is the project's sign-off and is needed to sign anything off. CI runs `signoff run signoff/zapcouple.toml` whole. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, and it is not a sign-off.
 
-The Python packages (Jinja2 for the deck, SPEF and Tcl templates, pytest for the tests) are installed from the registry, which serves both.
+The Python packages (Jinja2 for the deck, SPEF and Tcl templates, liberty-parser for reading every Liberty, pytest for the tests) are installed from the registry, which serves all three.
 
 ## 3 Structure
 
@@ -203,9 +204,9 @@ The glitch runs and both sweeps of a case run in one ngspice session (`ngspice -
 
 The step factor of the configuration multiplies every maximum step. It is 5 for tt_step and 1 for every other configuration.
 
-`zapcouple steps` runs every point of one cell at the rule and at the reference, at each configuration given (ss and ff included, which are not built as libraries yet), and with `--grid` the quiet figures of every case of a grid file at tt. Every table value and every quiet figure must lie within 0.2 % or 0.5 ps of its reference, whichever is larger, and the command exits 1 when one does not. `reports/step_rule.md` was written by it.
+`zapcouple steps` runs every point of one cell at the rule and at the reference, at each configuration given, and with `--grid` the quiet figures of every case of a grid file at tt. Every table value and every quiet figure must lie within 0.2 % or 0.5 ps of its reference, whichever is larger, and the command exits 1 when one does not. `reports/step_rule.md` was written by it.
 
-`zapcouple cost --config NAME` probes each arc of the library cells once at the configuration, and then runs, one after the other, the first library's timing (1 ps or a thousandth of the ramp, with windows fixed per fF, one deck a slew row) and the rule on the first index, and the rule on the library index. It also runs the cases of a grid file (the sg13g2_nand2_1 grid by default, always at tt, because only tt has a library) in one process a case at 1 ps and looped at the rule. It prints the core-seconds (user and system time of ngspice) of a point and of a case before and after the rule, and of a point of each library cell at each index, with the probes counted at both. It is a benchmark, and no test holds it to a time. `reports/simulation_cost.md` was written by it.
+`zapcouple cost --config NAME` probes each arc of the library cells once at the configuration, and then runs, one after the other, the first library's timing (1 ps or a thousandth of the ramp, with windows fixed per fF, one deck a slew row) and the rule on the first index, and the rule on the library index. It also runs the cases of a grid file (the sg13g2_nand2_1 grid by default, always at tt, whose library is whole) in one process a case at 1 ps and looped at the rule. It prints the core-seconds (user and system time of ngspice) of a point and of a case before and after the rule, and of a point of each library cell at each index, with the probes counted at both. It is a benchmark, and no test holds it to a time. `reports/simulation_cost.md` was written by it.
 
 ### 5.4 Index and midpoint study
 

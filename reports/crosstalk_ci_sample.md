@@ -25,28 +25,28 @@ The alignments of the pin and path extremes of each sweep, in ps, and the errors
 |---|---|---|---|---|---|
 | sg13g2_nand2_1_L300_f0p5_s40_rise | same, min path | -65.6 | -58.3 | +1.24 | +1.18 |
 | sg13g2_nand2_1_L300_f0p5_s40_rise | opposite, max path | +167.8 | +152.7 | +1.04 | +0.92 |
-| sg13g2_nand2_1_L300_f0p5_s40_fall | same, min path | -92.4 | -68.8 | -0.45 | -1.08 |
+| sg13g2_nand2_1_L300_f0p5_s40_fall | same, min path | -92.4 | -68.8 | -0.39 | -0.97 |
 | sg13g2_nand2_1_L300_f0p5_s40_fall | opposite, max path | +118.5 | +107.2 | +0.55 | +0.23 |
-| sg13g2_a21oi_2_L300_f0p5_s40_rise | same, min path | -72.9 | -66.0 | -0.72 | -0.76 |
-| sg13g2_a21oi_2_L300_f0p5_s40_rise | opposite, max path | -0.2 | +9.5 | -0.37 | -0.33 |
-| sg13g2_a21oi_2_L300_f0p5_s40_fall | same, min path | -77.5 | -64.9 | +0.62 | +0.54 |
-| sg13g2_a21oi_2_L300_f0p5_s40_fall | opposite, max path | +141.2 | +123.1 | +0.85 | +0.50 |
-| sg13g2_mux2_1_L300_f0p5_s40_rise | same, min path | -29.0 | -11.2 | -0.07 | -0.37 |
-| sg13g2_mux2_1_L300_f0p5_s40_rise | opposite, max path | +177.0 | +165.6 | +0.76 | +0.48 |
-| sg13g2_mux2_1_L300_f0p5_s40_fall | same, min path | +3.0 | +12.2 | -2.53 | -2.58 |
-| sg13g2_mux2_1_L300_f0p5_s40_fall | opposite, max path | +114.2 | +136.1 | -1.77 | -1.60 |
-| sg13g2_xor2_1_L300_f0p5_s40_rise | same, min path | -24.9 | -13.8 | +1.01 | +1.02 |
+| sg13g2_a21oi_2_L300_f0p5_s40_rise | same, min path | -72.9 | -66.0 | -0.62 | -0.68 |
+| sg13g2_a21oi_2_L300_f0p5_s40_rise | opposite, max path | -0.1 | +9.6 | -0.28 | -0.23 |
+| sg13g2_a21oi_2_L300_f0p5_s40_fall | same, min path | -77.5 | -64.9 | +0.65 | +0.57 |
+| sg13g2_a21oi_2_L300_f0p5_s40_fall | opposite, max path | +141.3 | +123.1 | +0.87 | +0.51 |
+| sg13g2_mux2_1_L300_f0p5_s40_rise | same, min path | -29.0 | -11.2 | -0.03 | -0.30 |
+| sg13g2_mux2_1_L300_f0p5_s40_rise | opposite, max path | +177.0 | +165.6 | +0.75 | +0.48 |
+| sg13g2_mux2_1_L300_f0p5_s40_fall | same, min path | +3.0 | +12.2 | -2.45 | -2.50 |
+| sg13g2_mux2_1_L300_f0p5_s40_fall | opposite, max path | +114.2 | +136.1 | -1.72 | -1.55 |
+| sg13g2_xor2_1_L300_f0p5_s40_rise | same, min path | -24.8 | -13.8 | +1.00 | +1.01 |
 | sg13g2_xor2_1_L300_f0p5_s40_rise | opposite, max path | +452.8 | +371.9 | +2.30 | +0.67 |
-| sg13g2_xor2_1_L300_f0p5_s40_fall | same, min path | -8.2 | +3.7 | -1.70 | -1.75 |
-| sg13g2_xor2_1_L300_f0p5_s40_fall | opposite, max path | +94.7 | +97.2 | -1.10 | -1.08 |
-| sg13g2_nor3_2_L300_f0p5_s40_rise | same, min path | -90.5 | -78.2 | -4.52 | -4.62 |
-| sg13g2_nor3_2_L300_f0p5_s40_rise | opposite, max path | -71.8 | -56.8 | -3.40 | -3.33 |
-| sg13g2_nor3_2_L300_f0p5_s40_fall | same, min path | -63.7 | -59.2 | +0.17 | +0.20 |
-| sg13g2_nor3_2_L300_f0p5_s40_fall | opposite, max path | +308.8 | +242.6 | +1.70 | +0.43 |
-| sg13g2_buf_8_L300_f0p5_s40_rise | same, min path | -49.8 | -32.9 | -2.67 | -2.81 |
-| sg13g2_buf_8_L300_f0p5_s40_rise | opposite, max path | -40.1 | -25.3 | -3.66 | -3.33 |
-| sg13g2_buf_8_L300_f0p5_s40_fall | same, min path | -40.6 | -22.2 | -1.10 | -1.27 |
-| sg13g2_buf_8_L300_f0p5_s40_fall | opposite, max path | -46.7 | -35.6 | -2.08 | -2.04 |
+| sg13g2_xor2_1_L300_f0p5_s40_fall | same, min path | -8.2 | +3.7 | -1.55 | -1.59 |
+| sg13g2_xor2_1_L300_f0p5_s40_fall | opposite, max path | +94.8 | +97.3 | -1.01 | -0.99 |
+| sg13g2_nor3_2_L300_f0p5_s40_rise | same, min path | -90.4 | -78.2 | -4.52 | -4.62 |
+| sg13g2_nor3_2_L300_f0p5_s40_rise | opposite, max path | -71.7 | -56.8 | -3.41 | -3.34 |
+| sg13g2_nor3_2_L300_f0p5_s40_fall | same, min path | -63.7 | -59.1 | +0.19 | +0.21 |
+| sg13g2_nor3_2_L300_f0p5_s40_fall | opposite, max path | +308.8 | +242.7 | +1.70 | +0.44 |
+| sg13g2_buf_8_L300_f0p5_s40_rise | same, min path | -49.7 | -33.9 | -2.70 | -2.87 |
+| sg13g2_buf_8_L300_f0p5_s40_rise | opposite, max path | -40.1 | -25.3 | -3.67 | -3.34 |
+| sg13g2_buf_8_L300_f0p5_s40_fall | same, min path | -40.6 | -22.2 | -1.14 | -1.31 |
+| sg13g2_buf_8_L300_f0p5_s40_fall | opposite, max path | -46.6 | -35.6 | -2.11 | -2.07 |
 
 The threshold crossings at the receiver pin and output (pin/out) in the run of each extreme, the victim arrivals at the receiver pin with the aggressor input held low and high, in ps, and each delta over twice the Miller estimate are given below. The held runs and the ratios are study figures that gate nothing.
 
@@ -61,8 +61,8 @@ The threshold crossings at the receiver pin and output (pin/out) in the run of e
 | sg13g2_xor2_1_L300_f0p5_s40_rise | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 387.15, 386.30 | -0.86 | 0.981, 1.142 |
 | sg13g2_xor2_1_L300_f0p5_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 223.71, 222.78 | -0.93 | 0.958, 0.962 |
 | sg13g2_nor3_2_L300_f0p5_s40_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 93.63, 92.82 | -0.81 | 0.906, 0.879 |
-| sg13g2_nor3_2_L300_f0p5_s40_fall | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 304.43, 303.58 | -0.85 | 0.977, 1.080 |
-| sg13g2_buf_8_L300_f0p5_s40_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 78.99, 78.72 | -0.27 | 0.511, 0.588 |
+| sg13g2_nor3_2_L300_f0p5_s40_fall | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 304.43, 303.58 | -0.85 | 0.977, 1.079 |
+| sg13g2_buf_8_L300_f0p5_s40_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 79.00, 78.72 | -0.27 | 0.511, 0.588 |
 | sg13g2_buf_8_L300_f0p5_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 85.35, 85.03 | -0.32 | 0.628, 0.477 |
 
 The path errors of each case, in %, are given below.
@@ -70,28 +70,28 @@ The path errors of each case, in %, are given below.
 | Case | quiet | annotated max | annotated min | delay_only max | delay_only min | path_aligned max | path_aligned min |
 |---|---|---|---|---|---|---|---|
 | sg13g2_nand2_1_L300_f0p5_s40_rise | +0.90 | +1.04 | +1.24 | +0.72 | +1.36 | +0.92 | +1.18 |
-| sg13g2_nand2_1_L300_f0p5_s40_fall | -1.23 | +0.55 | -0.45 | -0.32 | +0.43 | +0.23 | -1.08 |
-| sg13g2_a21oi_2_L300_f0p5_s40_rise | -0.80 | -0.37 | -0.72 | -0.86 | -0.79 | -0.33 | -0.76 |
-| sg13g2_a21oi_2_L300_f0p5_s40_fall | -0.29 | +0.85 | +0.62 | +0.28 | +0.86 | +0.50 | +0.54 |
-| sg13g2_mux2_1_L300_f0p5_s40_rise | -0.80 | +0.76 | -0.07 | -0.02 | +0.45 | +0.48 | -0.37 |
-| sg13g2_mux2_1_L300_f0p5_s40_fall | -2.09 | -1.77 | -2.53 | -2.14 | -3.32 | -1.60 | -2.58 |
-| sg13g2_xor2_1_L300_f0p5_s40_rise | +0.42 | +2.30 | +1.01 | +2.24 | +0.66 | +0.67 | +1.02 |
-| sg13g2_xor2_1_L300_f0p5_s40_fall | +6.17 | -1.10 | -1.70 | +4.94 | -1.79 | -1.08 | -1.75 |
-| sg13g2_nor3_2_L300_f0p5_s40_rise | -4.13 | -3.40 | -4.52 | -3.93 | -4.45 | -3.33 | -4.62 |
-| sg13g2_nor3_2_L300_f0p5_s40_fall | -0.47 | +1.70 | +0.17 | +1.27 | -0.48 | +0.43 | +0.20 |
-| sg13g2_buf_8_L300_f0p5_s40_rise | -3.68 | -3.66 | -2.67 | -5.46 | -1.13 | -3.33 | -2.81 |
-| sg13g2_buf_8_L300_f0p5_s40_fall | -1.64 | -2.08 | -1.10 | -2.51 | -0.43 | -2.04 | -1.27 |
+| sg13g2_nand2_1_L300_f0p5_s40_fall | -1.21 | +0.55 | -0.39 | -0.31 | +0.46 | +0.23 | -0.97 |
+| sg13g2_a21oi_2_L300_f0p5_s40_rise | -0.73 | -0.28 | -0.62 | -0.81 | -0.70 | -0.23 | -0.68 |
+| sg13g2_a21oi_2_L300_f0p5_s40_fall | -0.28 | +0.87 | +0.65 | +0.29 | +0.89 | +0.51 | +0.57 |
+| sg13g2_mux2_1_L300_f0p5_s40_rise | -0.78 | +0.75 | -0.03 | -0.01 | +0.47 | +0.48 | -0.30 |
+| sg13g2_mux2_1_L300_f0p5_s40_fall | -2.03 | -1.72 | -2.45 | -2.09 | -3.27 | -1.55 | -2.50 |
+| sg13g2_xor2_1_L300_f0p5_s40_rise | +0.41 | +2.30 | +1.00 | +2.24 | +0.65 | +0.67 | +1.01 |
+| sg13g2_xor2_1_L300_f0p5_s40_fall | +6.18 | -1.01 | -1.55 | +4.95 | -1.63 | -0.99 | -1.59 |
+| sg13g2_nor3_2_L300_f0p5_s40_rise | -4.13 | -3.41 | -4.52 | -3.93 | -4.46 | -3.34 | -4.62 |
+| sg13g2_nor3_2_L300_f0p5_s40_fall | -0.47 | +1.70 | +0.19 | +1.27 | -0.47 | +0.44 | +0.21 |
+| sg13g2_buf_8_L300_f0p5_s40_rise | -3.70 | -3.67 | -2.70 | -5.49 | -1.16 | -3.34 | -2.87 |
+| sg13g2_buf_8_L300_f0p5_s40_fall | -1.68 | -2.11 | -1.14 | -2.55 | -0.47 | -2.07 | -1.31 |
 
 The worst of each row over every case is given below.
 
 | Row | Worst error | Case |
 |---|---|---|
-| quiet path | 6.17 % | sg13g2_xor2_1_L300_f0p5_s40_fall |
-| annotated max path | 3.66 % | sg13g2_buf_8_L300_f0p5_s40_rise |
+| quiet path | 6.18 % | sg13g2_xor2_1_L300_f0p5_s40_fall |
+| annotated max path | 3.67 % | sg13g2_buf_8_L300_f0p5_s40_rise |
 | annotated min path | 4.52 % | sg13g2_nor3_2_L300_f0p5_s40_rise |
-| delay_only max path | 5.46 % | sg13g2_buf_8_L300_f0p5_s40_rise |
-| delay_only min path | 4.45 % | sg13g2_nor3_2_L300_f0p5_s40_rise |
-| path_aligned max path | 3.33 % | sg13g2_nor3_2_L300_f0p5_s40_rise |
+| delay_only max path | 5.49 % | sg13g2_buf_8_L300_f0p5_s40_rise |
+| delay_only min path | 4.46 % | sg13g2_nor3_2_L300_f0p5_s40_rise |
+| path_aligned max path | 3.34 % | sg13g2_nor3_2_L300_f0p5_s40_rise |
 | path_aligned min path | 4.62 % | sg13g2_nor3_2_L300_f0p5_s40_rise |
 
 Annotated paths past the 10 % limit: none.
@@ -103,46 +103,46 @@ The receiver delay, OpenSTA against ngspice, is given below for each case in ps,
 | Case | Path | ngspice run | OpenSTA | ngspice | Difference |
 |---|---|---|---|---|---|
 | sg13g2_nand2_1_L300_f0p5_s40_rise | quiet | quiet | 138.16 | 140.67 | -2.51 |
-| sg13g2_nand2_1_L300_f0p5_s40_rise | max | delta_opposite | 139.87 | 139.99 | -0.12 |
+| sg13g2_nand2_1_L300_f0p5_s40_rise | max | delta_opposite | 139.87 | 139.99 | -0.11 |
 | sg13g2_nand2_1_L300_f0p5_s40_rise | min | delta_same | 137.87 | 140.85 | -2.99 |
-| sg13g2_nand2_1_L300_f0p5_s40_fall | quiet | quiet | 139.42 | 147.67 | -8.25 |
-| sg13g2_nand2_1_L300_f0p5_s40_fall | max | delta_opposite | 143.10 | 144.45 | -1.35 |
-| sg13g2_nand2_1_L300_f0p5_s40_fall | min | delta_same | 137.43 | 144.30 | -6.87 |
-| sg13g2_a21oi_2_L300_f0p5_s40_rise | quiet | quiet | 106.83 | 113.79 | -6.97 |
-| sg13g2_a21oi_2_L300_f0p5_s40_rise | max | delta_opposite | 108.45 | 114.50 | -6.05 |
-| sg13g2_a21oi_2_L300_f0p5_s40_rise | min | delta_same | 106.97 | 113.37 | -6.41 |
-| sg13g2_a21oi_2_L300_f0p5_s40_fall | quiet | quiet | 122.96 | 127.27 | -4.30 |
+| sg13g2_nand2_1_L300_f0p5_s40_fall | quiet | quiet | 139.49 | 147.67 | -8.17 |
+| sg13g2_nand2_1_L300_f0p5_s40_fall | max | delta_opposite | 143.11 | 144.45 | -1.34 |
+| sg13g2_nand2_1_L300_f0p5_s40_fall | min | delta_same | 137.56 | 144.29 | -6.73 |
+| sg13g2_a21oi_2_L300_f0p5_s40_rise | quiet | quiet | 107.03 | 113.79 | -6.76 |
+| sg13g2_a21oi_2_L300_f0p5_s40_rise | max | delta_opposite | 108.80 | 114.50 | -5.71 |
+| sg13g2_a21oi_2_L300_f0p5_s40_rise | min | delta_same | 107.19 | 113.37 | -6.18 |
+| sg13g2_a21oi_2_L300_f0p5_s40_fall | quiet | quiet | 122.95 | 127.27 | -4.31 |
 | sg13g2_a21oi_2_L300_f0p5_s40_fall | max | delta_opposite | 125.41 | 124.16 | +1.25 |
 | sg13g2_a21oi_2_L300_f0p5_s40_fall | min | delta_same | 122.41 | 124.84 | -2.43 |
-| sg13g2_mux2_1_L300_f0p5_s40_rise | quiet | quiet | 175.87 | 183.45 | -7.58 |
-| sg13g2_mux2_1_L300_f0p5_s40_rise | max | delta_opposite | 179.85 | 179.46 | +0.40 |
-| sg13g2_mux2_1_L300_f0p5_s40_rise | min | delta_same | 174.11 | 179.68 | -5.57 |
-| sg13g2_mux2_1_L300_f0p5_s40_fall | quiet | quiet | 182.95 | 192.68 | -9.73 |
-| sg13g2_mux2_1_L300_f0p5_s40_fall | max | delta_opposite | 184.82 | 194.00 | -9.18 |
-| sg13g2_mux2_1_L300_f0p5_s40_fall | min | delta_same | 185.09 | 194.91 | -9.81 |
+| sg13g2_mux2_1_L300_f0p5_s40_rise | quiet | quiet | 175.95 | 183.45 | -7.50 |
+| sg13g2_mux2_1_L300_f0p5_s40_rise | max | delta_opposite | 179.86 | 179.46 | +0.40 |
+| sg13g2_mux2_1_L300_f0p5_s40_rise | min | delta_same | 174.25 | 179.68 | -5.43 |
+| sg13g2_mux2_1_L300_f0p5_s40_fall | quiet | quiet | 183.30 | 192.68 | -9.38 |
+| sg13g2_mux2_1_L300_f0p5_s40_fall | max | delta_opposite | 185.19 | 194.00 | -8.81 |
+| sg13g2_mux2_1_L300_f0p5_s40_fall | min | delta_same | 185.45 | 194.91 | -9.46 |
 | sg13g2_xor2_1_L300_f0p5_s40_rise | quiet | quiet | 251.74 | 253.98 | -2.24 |
-| sg13g2_xor2_1_L300_f0p5_s40_rise | max | delta_opposite | 252.21 | 163.23 | +88.98 |
+| sg13g2_xor2_1_L300_f0p5_s40_rise | max | delta_opposite | 252.21 | 163.19 | +89.02 |
 | sg13g2_xor2_1_L300_f0p5_s40_rise | min | delta_same | 251.77 | 252.56 | -0.79 |
-| sg13g2_xor2_1_L300_f0p5_s40_fall | quiet | quiet | 192.66 | 169.75 | +22.91 |
-| sg13g2_xor2_1_L300_f0p5_s40_fall | max | delta_opposite | 164.39 | 170.89 | -6.49 |
-| sg13g2_xor2_1_L300_f0p5_s40_fall | min | delta_same | 162.48 | 169.52 | -7.04 |
-| sg13g2_nor3_2_L300_f0p5_s40_rise | quiet | quiet | 119.53 | 132.09 | -12.56 |
-| sg13g2_nor3_2_L300_f0p5_s40_rise | max | delta_opposite | 120.91 | 132.85 | -11.94 |
-| sg13g2_nor3_2_L300_f0p5_s40_rise | min | delta_same | 119.41 | 131.46 | -12.05 |
-| sg13g2_nor3_2_L300_f0p5_s40_fall | quiet | quiet | 134.20 | 137.22 | -3.03 |
-| sg13g2_nor3_2_L300_f0p5_s40_fall | max | delta_opposite | 136.76 | 106.72 | +30.04 |
+| sg13g2_xor2_1_L300_f0p5_s40_fall | quiet | quiet | 192.65 | 169.75 | +22.90 |
+| sg13g2_xor2_1_L300_f0p5_s40_fall | max | delta_opposite | 164.76 | 170.89 | -6.12 |
+| sg13g2_xor2_1_L300_f0p5_s40_fall | min | delta_same | 162.92 | 169.52 | -6.60 |
+| sg13g2_nor3_2_L300_f0p5_s40_rise | quiet | quiet | 119.55 | 132.09 | -12.54 |
+| sg13g2_nor3_2_L300_f0p5_s40_rise | max | delta_opposite | 120.92 | 132.85 | -11.93 |
+| sg13g2_nor3_2_L300_f0p5_s40_rise | min | delta_same | 119.43 | 131.46 | -12.03 |
+| sg13g2_nor3_2_L300_f0p5_s40_fall | quiet | quiet | 134.18 | 137.22 | -3.04 |
+| sg13g2_nor3_2_L300_f0p5_s40_fall | max | delta_opposite | 136.76 | 106.71 | +30.05 |
 | sg13g2_nor3_2_L300_f0p5_s40_fall | min | delta_same | 136.12 | 136.56 | -0.44 |
-| sg13g2_buf_8_L300_f0p5_s40_rise | quiet | quiet | 58.10 | 65.60 | -7.50 |
-| sg13g2_buf_8_L300_f0p5_s40_rise | max | delta_opposite | 60.89 | 68.02 | -7.13 |
-| sg13g2_buf_8_L300_f0p5_s40_rise | min | delta_same | 56.04 | 62.39 | -6.35 |
-| sg13g2_buf_8_L300_f0p5_s40_fall | quiet | quiet | 63.68 | 68.17 | -4.49 |
-| sg13g2_buf_8_L300_f0p5_s40_fall | max | delta_opposite | 64.37 | 69.45 | -5.08 |
-| sg13g2_buf_8_L300_f0p5_s40_fall | min | delta_same | 62.72 | 66.93 | -4.21 |
+| sg13g2_buf_8_L300_f0p5_s40_rise | quiet | quiet | 58.08 | 65.60 | -7.53 |
+| sg13g2_buf_8_L300_f0p5_s40_rise | max | delta_opposite | 60.89 | 68.03 | -7.13 |
+| sg13g2_buf_8_L300_f0p5_s40_rise | min | delta_same | 56.01 | 62.38 | -6.37 |
+| sg13g2_buf_8_L300_f0p5_s40_fall | quiet | quiet | 63.65 | 68.17 | -4.53 |
+| sg13g2_buf_8_L300_f0p5_s40_fall | max | delta_opposite | 64.34 | 69.45 | -5.12 |
+| sg13g2_buf_8_L300_f0p5_s40_fall | min | delta_same | 62.68 | 66.93 | -4.25 |
 
 The largest difference of each path over the cases that have one is given below.
 
 | Path | Worst difference | Case | Rows left out |
 |---|---|---|---|
-| quiet | +22.91 ps | sg13g2_xor2_1_L300_f0p5_s40_fall | 0 |
-| max | +88.98 ps | sg13g2_xor2_1_L300_f0p5_s40_rise | 0 |
-| min | -12.05 ps | sg13g2_nor3_2_L300_f0p5_s40_rise | 0 |
+| quiet | +22.90 ps | sg13g2_xor2_1_L300_f0p5_s40_fall | 0 |
+| max | +89.02 ps | sg13g2_xor2_1_L300_f0p5_s40_rise | 0 |
+| min | -12.03 ps | sg13g2_nor3_2_L300_f0p5_s40_rise | 0 |
