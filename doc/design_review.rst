@@ -252,8 +252,10 @@ into the ``signoff/pending`` row named in its last column.
        at ss).
      - low
      - The hand-written deck runs with the same steps as the bench.
-     - The crosstalk hand-written deck runs at the step of the bench case. The ss deck comes with the corners
-       and its rule stands in ``brief:corners:ss``.
+     - The crosstalk hand-written deck runs at the step of the bench case. The quiet deck of the CI rise case at
+       ss (``tests/cases/nand2_1_L300_f0p5_s40_rise_ss_quiet_hand.sp``) takes the maximum step and stop time of
+       the bench's own deck of that case, and ``tests/test_corner_hand.py`` holds its three quiet figures within
+       1 ps of the bench at ss and at tt (0.0004 ps apart at most when it was written).
    * - 23
      - With the summary folder named from the grid alone, tt, ss and drift runs of one grid overwrite each other.
      - low
@@ -288,9 +290,11 @@ its last column.
      - CI characterises the whole library at tt only, and the bench cells at the other configurations, judged by
        a second ``signoff`` configuration. The budget is recomputed from the cost of each cell.
      - ``zapcouple cost`` gives the core-seconds a point of each library cell at the first and the library
-       index, and the README recomputes the budget from them (section 5.5). ``tests/test_cost.py`` holds the
-       arithmetic. CI characterises the whole library of eight cells and 23 timing groups at tt. The other
-       configurations stand in ``brief:corners`` and ``brief:drift``.
+       index, and the README recomputes the budget from them (section 5.5), at tt, ss and ff. ``tests/test_cost.py``
+       holds the arithmetic. CI characterises the whole library of eight cells and 23 timing groups at tt, and
+       sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at ss and ff, which ``signoff/zapcouple_corners.toml``
+       judges with the bench on the corner sample. The whole library at ss and ff is built by command
+       (``brief:corners:whole_library``). The drift configurations stand in ``brief:drift``.
    * - 25
      - Nine loads cannot meet the target of 1 % or 1 ps at every midpoint. At 5000 ps the load midpoints of
        sg13g2_nand2_1 A to Y are 2.2 % short (2263.6 ps against 2316.5 ps at 217.4 fF), and rise_transition is

@@ -17,6 +17,7 @@ from zapcouple.structure import load_grid, placed_cells
 ROOT = Path(__file__).resolve().parent.parent
 SIGNOFF = ROOT / "signoff" / "zapcouple.toml"
 CORNER_SIGNOFF = ROOT / "signoff" / "zapcouple_corners.toml"
+LIBRARY_CORNER_SIGNOFF = ROOT / "signoff" / "zapcouple_library_corners.toml"
 CORNER_SAMPLE = ROOT / "tests" / "cases" / "corner_sample.toml"
 
 # Path pin, side inputs, output and sense of each structure, as the architecture's
@@ -81,9 +82,13 @@ def test_twenty_three_groups():
     assert sum(len(arcs(spec)) for spec in CELLS.values()) == 23
 
 
-def test_signoff_lists_the_cell_table():
-    configuration = tomllib.loads(SIGNOFF.read_text())
+@pytest.mark.parametrize("path", [SIGNOFF, LIBRARY_CORNER_SIGNOFF])
+def test_signoff_lists_the_cell_table(path):
+    configuration = tomllib.loads(path.read_text())
     assert configuration["library"]["cells"] == list(LIBRARY_CELLS)
+    if path != SIGNOFF:
+        assert "bench" not in configuration
+        return
     benches = {name for entry in configuration["bench"] for name in entry["cell"]}
     assert benches == set(LIBRARY_CELLS)
 
@@ -95,18 +100,20 @@ def test_corner_signoff_lists_the_sample_cells():
     assert configuration["library"]["cells"] == placed
     [bench] = configuration["bench"]
     assert bench["cell"] == placed
-    assert f"--grid {CORNER_SAMPLE.relative_to(ROOT)}" in bench["command"]
+    assert f"--build build/corners bench --signoff --grid {CORNER_SAMPLE.relative_to(ROOT)}" in bench["command"]
 
 
-@pytest.mark.parametrize("path, names", [(SIGNOFF, ["tt"]), (CORNER_SIGNOFF, ["ss", "ff"])])
-def test_signoff_corners_are_the_configurations(path, names):
+@pytest.mark.parametrize("path, names, build", [(SIGNOFF, ["tt"], "build"),
+                                                (CORNER_SIGNOFF, ["ss", "ff"], "build/corners"),
+                                                (LIBRARY_CORNER_SIGNOFF, ["ss", "ff"], "build")])
+def test_signoff_corners_are_the_configurations(path, names, build):
     corners = tomllib.loads(path.read_text())["corner"]
     assert [corner["name"] for corner in corners] == names
     for corner in corners:
         config = configuration(corner["name"])
         assert (corner["process"], corner["vdd"], corner["temp"]) == \
             (config.section.removeprefix("mos_"), config.vdd, config.temperature)
-        assert corner["lib"] == [str(library_path("build", config.name))]
+        assert corner["lib"] == [str(library_path(build, config.name))]
 
 
 # ---------------------------------------------------------------------------

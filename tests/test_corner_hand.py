@@ -41,8 +41,8 @@ class Corner:
 # The hand deck states its corner here rather than taking it from the configuration
 # table, so a wrong entry there shows as a difference of the figures.
 CORNERS = {
-    "ss": Corner("mos_ss", 125.0, 1.08, "build/lib/ss/zapcouple_ss.lib",
-                 "zapcouple characterise --config ss --grid tests/cases/corner_sample.toml"),
+    "ss": Corner("mos_ss", 125.0, 1.08, "build/corners/lib/ss/zapcouple_ss.lib",
+                 "zapcouple --build build/corners characterise --config ss --grid tests/cases/corner_sample.toml"),
     "tt": Corner("mos_tt", 25.0, 1.20, "build/lib/tt/zapcouple_tt.lib",
                  "zapcouple characterise --config tt"),
 }

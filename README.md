@@ -13,7 +13,7 @@ python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/zapcouple run
 ```
 
 ```sh
-python3 -m venv .venv && .venv/bin/pip install -q -e ".[test]" && .venv/bin/zapcouple characterise && .venv/bin/zapcouple characterise --config ss --grid tests/cases/corner_sample.toml && .venv/bin/zapcouple characterise --config ff --grid tests/cases/corner_sample.toml && .venv/bin/python -m pytest -q -p no:cacheprovider
+python3 -m venv .venv && .venv/bin/pip install -q -e ".[test]" && .venv/bin/zapcouple characterise && .venv/bin/zapcouple --build build/corners characterise --config ss --grid tests/cases/corner_sample.toml && .venv/bin/zapcouple --build build/corners characterise --config ff --grid tests/cases/corner_sample.toml && .venv/bin/python -m pytest -q -p no:cacheprovider
 ```
 
 `.ci/run` runs on a clean clone with two cores. It checks that the tools are on `PATH`, runs the second command (install, `zapcouple characterise` at tt, then every test), runs `signoff run signoff/zapcouple.toml` whole, prints `signoff/pending`, and fails when `signoff` fails or an accuracy check stands on the pending list. The tests include the step rule rows of section 5.3 at tt, ss and ff, which take about 3.5 minutes of the run, the kill tests of section 1 (about 1.5 minutes), and every check of section 7 on the CI rise case. A run on a clean clone of commit 882ec12, which brought the six bench cells, with an empty HOME on two cores, took 1291 s (its last line, `CI took 1291 s, status 0`). Of that, `zapcouple characterise` took 473 s, the tests 443 s, and `signoff` reported 309 s for the bench of 12 cases and 52 s for the three faults. Section 5.5 gives the budget.
@@ -214,7 +214,7 @@ Every table of a library has the same index, the nine geometric points of each r
 
 | Axis | Range | Parts of each of the eight geometric intervals | Points |
 |---|---|---|---|
-| input_net_transition | 10 to 5000 ps | 1, 1, 2, 2, 2, 2, 2, 3 | 16 |
+| input_net_transition | 10 to 5000 ps | 1, 2, 3, 3, 2, 2, 2, 3 | 19 |
 | total_output_net_capacitance | 0.5 to 300 fF | 1, 1, 2, 2, 2, 2, 2, 2 | 15 |
 
 `zapcouple midpoints --configs tt ss ff` characterises each library cell on the index and runs it in ngspice at the arithmetic middle of every slew interval (at each index load) and of every load interval (at each index slew), with the same drive lines. It compares every table value there, interpolated bilinearly as OpenSTA reads it, with ngspice, and prints the worst first. The target is 1 % or 1 ps of ngspice, whichever is larger. `--index first` runs the first nine-by-nine index, and `--slews` and `--loads` any other, as comma lists in ps and fF. The study places the index points and is not a gate. `reports/midpoints.md` and `reports/midpoints_first_index.md` were written by it for sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff, and `reports/midpoints_bench_cells.md` for the other five cells at tt. Two midpoints of sg13g2_nor3_2 lie outside the target and stand in `signoff/pending`.
@@ -248,6 +248,24 @@ The whole library at tt therefore takes about 9.3 min of two cores, and the clea
 | Total | 1291 s | about 25 min, against the 60 min limit |
 
 The measured column is the clean-clone run of commit 882ec12 with an empty HOME on two cores (`CI took 1291 s, status 0`). The corner column is an estimate and not a measurement.
+
+### 5.6 Corners
+
+The library is characterised at three sections of the kit's cornerMOSlv models. Each configuration takes its thresholds, units and operating conditions from the kit's shipped Liberty of the same supply and temperature, read with liberty-parser, so a comment, a quoted name or a line break in a header cannot be taken for a value. Before any simulation, the nominal voltage and temperature of that header, and the voltage and temperature of the operating conditions that it names as default, must equal those of the configuration within 1e-6 relative, and every threshold must be present, or the command stops on one line naming the file and the attribute. The corners are given in the following table.
+
+| Configuration | Section | Supply | Temperature | Shipped header | Characterised in CI | Judged by |
+|---|---|---|---|---|---|---|
+| tt | mos_tt | 1.20 V | 25 C | typ_1p20V_25C | the whole library | `signoff/zapcouple.toml` |
+| ss | mos_ss | 1.08 V | 125 C | slow_1p08V_125C | sg13g2_nand2_1, sg13g2_buf_4, sg13g2_inv_1 | `signoff/zapcouple_corners.toml` |
+| ff | mos_ff | 1.32 V | -40 C | fast_1p32V_m40C | sg13g2_nand2_1, sg13g2_buf_4, sg13g2_inv_1 | `signoff/zapcouple_corners.toml` |
+
+At ss and ff, CI characterises only the cells that the structures of the corner sample place, with `zapcouple --build build/corners characterise --config ss --grid tests/cases/corner_sample.toml` (and ff). The corner sample holds both edges of sg13g2_nand2_1 at 300 um, coupled fraction 0.5 and 40 ps. `signoff` judges every cell of a library at every corner of one configuration, and fails a library that holds a cell that the configuration does not list, so the sample libraries are written under `build/corners` and are the corners of a second configuration, `signoff/zapcouple_corners.toml`. It lists the three cells and runs the bench on the corner sample at each corner. Both configurations include the timed path rows of `signoff/structures.limits.toml`, and each holds its own count of cases.
+
+The whole library of ss or ff is written to `build/lib/ss/` by `zapcouple characterise --config ss` (or ff), and `signoff run signoff/zapcouple_library_corners.toml` judges both whole libraries, with no bench. CI runs neither, because of the budget of section 5.5 (`brief:corners:whole_library`).
+
+Under `signoff`, the bench takes its configuration from `SIGNOFF_CORNER` and refuses a corner whose `SIGNOFF_VDD` or `SIGNOFF_TEMP` differs from that configuration. Standalone, `zapcouple bench --config ss --grid FILE` runs any grid at ss with `build/lib/ss/zapcouple_ss.lib`, and `--build build/corners` takes the sample library of CI. The wire values are those of the OpenRCX rules at every corner.
+
+The quiet deck `tests/cases/nand2_1_L300_f0p5_s40_rise_ss_quiet_hand.sp` is written element by element for the CI rise case and is not made by the deck generator. Its model lines, supply, maximum step and stop time are markers. `tests/test_corner_hand.py` writes the ss model lines out in the test, takes the step and stop time of the bench's own deck of that case, runs both, and holds quiet_delay, quiet_slew and quiet_path within 1 ps of the bench, at ss and again at tt.
 
 ## 6 Annotation and timing
 
