@@ -302,16 +302,18 @@ its last column.
      - medium
      - The index gets about 16 slews and 12 loads, placed by a midpoint study, and the budget counts 192 points a
        table.
-     - Built with 16 slews and 15 loads, the nine geometric points of each range with intervals cut in two
+     - Built with 19 slews and 15 loads, the nine geometric points of each range with intervals cut in two
        or three (``characterise.SLEW_PARTS`` and ``LOAD_PARTS``). There are 15 loads rather than the 12 of the
        estimate, because every load interval of the first index above 2.5 fF reached 1.2 to 2.3 times the
-       target, so each was halved. The
+       target, so each was halved. There are 19 slews rather than 16, because the rise_transition of
+       sg13g2_nor3_2 from C missed the target at 34.52 ps and 187.6 ps at tt and at 86.28 ps at ff, so the
+       second slew interval was halved and the third and fourth cut in three. The
        midpoint study (``zapcouple midpoints``, ``reports/midpoints.md``) puts every midpoint of
-       sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff within 1 % or 1 ps, at worst 0.85 of
+       sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff within 1 % or 1 ps, at worst 0.78 of
        the allowance, where the first index had 395 of 1,152 outside on sg13g2_nand2_1 at tt
-       (``reports/midpoints_first_index.md``). For the other five cells at tt, 2 of 34,124 midpoints lie
-       outside, both in the rise_transition of sg13g2_nor3_2 from C (1.30 and 1.18 of the allowance,
-       ``reports/midpoints_bench_cells.md``), and stand in ``signoff/pending``.
+       (``reports/midpoints_first_index.md``). For the other five cells at tt none of 40,736 lies outside,
+       at worst 0.87 (``reports/midpoints_bench_cells.md``). sg13g2_nor3_2 was also run at ff on the 19 slews
+       and at ss on the 18 before the last cut, none outside. The other four cells were not run at ss or ff.
        ``tests/test_midpoints.py`` holds the interpolation, the pick of the worst and one midpoint against a
        deck written out in the test.
    * - 26
