@@ -199,7 +199,7 @@ into the ``signoff/pending`` row named in its last column.
        within 2 ps.
      - ``crosstalk.final_edge_slew`` (``tests/test_crosstalk.py``). The receiver delay check of
        ``zapcouple check`` missed its 2 ps by 3.6 ps and 6.2 ps on the CI rise case with the nine-by-nine
-       index. With the 16 by 15 index (finding 25) the max path holds (0.12 ps) and the min path misses by
+       index. With the 19 by 15 index (finding 25) the max path holds (0.12 ps) and the min path misses by
        2.99 ps, a listed miss in ``brief:crosstalk:receiver_delay``. The same comparison on every case of a
        bench run is a study table of the crosstalk report (``annotate.receiver_delays``).
    * - 17

@@ -265,6 +265,8 @@ The whole library of ss or ff is written to `build/lib/ss/` by `zapcouple charac
 
 Under `signoff`, the bench takes its configuration from `SIGNOFF_CORNER` and refuses a corner whose `SIGNOFF_VDD` or `SIGNOFF_TEMP` differs from that configuration. Standalone, `zapcouple bench --config ss --grid FILE` runs any grid at ss with `build/lib/ss/zapcouple_ss.lib`, and `--build build/corners` takes the sample library of CI. The wire values are those of the OpenRCX rules at every corner.
 
+Every library has the index of section 5.4 at every corner. It covers every case of the full grid at ss and ff, so no point was added for a slow-corner structure, and the three slew points added in this version came from the midpoint target.
+
 The quiet deck `tests/cases/nand2_1_L300_f0p5_s40_rise_ss_quiet_hand.sp` is written element by element for the CI rise case and is not made by the deck generator. Its model lines, supply, maximum step and stop time are markers. `tests/test_corner_hand.py` writes the ss model lines out in the test, takes the step and stop time of the bench's own deck of that case, runs both, and holds quiet_delay, quiet_slew and quiet_path within 1 ps of the bench, at ss and again at tt.
 
 ## 6 Annotation and timing
@@ -323,16 +325,24 @@ The pin swap moves the quiet path of the CI rise case from 384.66 ps to 394.47 p
 
 ## 8 Results
 
-The results below come from the runs named in each row, on this kit at tt. The `signoff` figures are read from its `report.json`.
+The results below come from the runs named in each row, on this kit at tt unless the row names ss or ff. The `signoff` figures are read from its `report.json`, and an arc error is the distance of the table value from the range of `signoff`'s ngspice runs over that range.
 
 | Figure | Value | Run |
 |---|---|---|
-| Worst quiet path error, CI sample (12 cases) | 6.17 % (sg13g2_xor2_1, fall, through the merged output slew of `brief:sta:tied_state_slew`), sg13g2_nand2_1 1.23 % (fall) as before | `zapcouple --workers 4 bench`, report rebuilt by `zapcouple report build/bench/tt/ci_sample/summary.csv --out reports/crosstalk_ci_sample.md` |
+| Worst quiet path error, CI sample (12 cases) | 6.17 % (sg13g2_xor2_1, fall, through the merged output slew of `brief:sta:tied_state_slew`), sg13g2_nand2_1 1.23 % (fall) as before | `zapcouple --workers 5 bench` on the 19 by 15 index, report rebuilt by `zapcouple report build/bench/tt/ci_sample/summary.csv --out reports/crosstalk_ci_sample.md` |
 | Worst quiet path error, full grid (144 cases) | 7.30 % (sg13g2_xor2_1, 600 um, 1.0, 40 ps, fall), none past 10 % | `zapcouple --workers 4 bench --grid tests/cases/full_grid.toml`, report rebuilt by `zapcouple report build/bench/tt/full_grid/summary.csv --out reports/crosstalk_full_grid.md` |
 | Worst quiet path error, sg13g2_nand2_1 grid (24 cases) | 3.65 % (100 um, 0.5, 40 ps, fall), 3.70 % on the nine-by-nine index | `zapcouple --workers 3 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` |
 | Timing groups of the library | 23 in eight cells, 13 of them with a `when` | `zapcouple characterise` |
-| Worst arc error against fresh ngspice runs | 5.49 % or 1.52 ps, inside the 2 ps floor (sg13g2_mux2_1 A1 to X fall slew at A0 = 0 and S = 1, between grid points, 26.20 ps against 27.73 ps); sg13g2_nand2_1 alone 1.94 % | `signoff run signoff/zapcouple.toml` in the clean-clone CI run of 882ec12 |
-| Kit median error of the library | 3.96 % over the eight cells (at most 25 %), 6.57 % over the first three | the same run |
+| Worst arc error against fresh ngspice runs | 4.72 % or 4.25 ps (sg13g2_nor3_2 B to Y rise delay between grid points, 70.32 ps and 4.598 fF, 85.87 ps in the table against 90.12 ps, `brief:characterise:stack_history`); sg13g2_nand2_1 alone 1.24 % | `signoff run signoff/zapcouple.toml --only logic,liberty,arcs,reference,rebuilt` on the 19 by 15 index (commit 9762082) |
+| Kit median error of the library | 3.81 % over the eight cells (at most 25 %) | the same run |
+| Worst arc error and kit median at ss, corner sample cells | 0.95 % or 5.82 ps (sg13g2_nand2_1 B to Y fall slew between points, 3419 ps and 15.26 fF), kit median 5.33 % | `signoff run signoff/zapcouple_corners.toml` on the same commit |
+| Worst arc error and kit median at ff, corner sample cells | 1.19 % or 2.96 ps (sg13g2_nand2_1 B to Y rise slew between points, 601.6 ps and 50.63 fF), kit median 6.25 % | the same run |
+| Quiet, annotated max and annotated min path errors at ss, corner sample (2 cases) | quiet 0.88 % (rise) and -1.59 % (fall); annotated 1.12 % and 1.05 % (rise), -0.07 % and -1.07 % (fall); limit 10 % | the `structures` rows of the same run |
+| Quiet, annotated max and annotated min path errors at ff, corner sample (2 cases) | quiet 1.19 % (rise) and -0.96 % (fall); annotated 1.64 % and 2.02 % (rise), 0.50 % and 0.10 % (fall) | the same run |
+| delta_same and delta_opposite of sg13g2_nand2_1 at ss and ff | ss -228.80 ps and +237.35 ps (rise), -135.32 ps and +159.56 ps (fall); ff -93.56 ps and +98.07 ps (rise), -54.96 ps and +64.43 ps (fall); glitch_peak 207.9 mV and 212.0 mV at ss, 260.7 mV and 259.5 mV at ff | the same run |
+| Hand-written quiet deck against the bench, CI rise case at ss and tt | ss: quiet_delay 393.4539 against 393.4542 ps, quiet_slew 492.3295 against 492.3298 ps, quiet_path 634.5359 against 634.5363 ps; tt within 0.0003 ps of 243.99, 300.78 and 384.66 ps; limit 1 ps | `pytest -s tests/test_corner_hand.py` |
+| Quiet half of the full grid at ss and ff, with the whole library of each (144 cases) | every case inside the tt index at both corners; worst quiet path error 8.06 % at ss (sg13g2_xor2_1, 300 um, 1.0, 40 ps, fall) and 7.04 % at ff (sg13g2_xor2_1, 600 um, 1.0, 40 ps, fall), both through the merged output slew of `brief:sta:tied_state_slew`; of the other cells at worst -4.75 % at ss and -4.11 % at ff (sg13g2_nor3_2, 100 um, 0.5, 40 ps, rise) | `zapcouple --workers 2 bench --config ss --quiet-only --grid tests/cases/full_grid.toml`, and `--config ff` |
+| Whole library at ss and ff | `signoff` passes both; kit median 3.38 % at ss and 3.86 % at ff; worst arc 4.97 % (sg13g2_xor2_1 B to X at A = 1 rise slew at ss, at a grid point, 98.59 ps against 93.92 ps, `brief:characterise:stack_history`) | `zapcouple characterise --config ss` and `--config ff`, then `signoff run signoff/zapcouple_library_corners.toml` |
 | OpenSTA delay under a tied side input, sg13g2_xor2_1 (B = 0 and 1) and sg13g2_mux2_1 (S = 0, A1 = 0 and 1) | the table of the tied state within 0.002 ps at 170 ps and 15 fF and at 4200 ps and 250 fF, both edges; the output slew is merged over both groups (`brief:sta:tied_state_slew`) | `pytest tests/test_arc_selection.py` |
 | Cells in the Yosys mapping of `tests/cases/yosys_small.v` | sg13g2_nand2_1 17, sg13g2_inv_1 10, sg13g2_xor2_1 6, sg13g2_mux2_1 2, sg13g2_a21oi_2 1, sg13g2_nor3_2 1, and sg13g2_buf_4 1 from `insbuf`; sg13g2_buf_8 is not chosen | `pytest -rP tests/test_yosys.py` |
 | quiet_delay against the write_path_spice deck | 243.99 ps and 245.49 ps | `zapcouple check` |
@@ -344,7 +354,7 @@ The results below come from the runs named in each row, on this kit at tt. The `
 | Crossings and runs a case, CI sample | noise events in 6 of 12 cases (3 crossings), no propagated noise event, 74 to 91 runs a case | the same run |
 | Miller ratios, CI sample | 0.477 (sg13g2_buf_8, fall, opposite) to 1.142 (sg13g2_xor2_1, rise, opposite); sg13g2_nand2_1 0.979 and 1.009 (rise), 0.912 and 1.083 (fall) | the same run |
 | held_offset, CI sample | -1.00 ps (sg13g2_nand2_1, rise) to -0.27 ps (sg13g2_buf_8, rise) | the same run |
-| Worst annotated max and min path errors, CI sample | -3.66 % (sg13g2_buf_8, rise) and -4.52 % (sg13g2_nor3_2, rise), limit 10 %; sg13g2_nand2_1 1.04 % and 1.24 % (both rise) | the same run, and the `structures` rows of `signoff run signoff/zapcouple.toml` |
+| Worst annotated max and min path errors, CI sample | -3.67 % (sg13g2_buf_8, rise) and -4.52 % (sg13g2_nor3_2, rise), limit 10 %; sg13g2_nand2_1 1.04 % and 1.24 % (both rise) | the same run, and the `structures` rows of `signoff run signoff/zapcouple.toml` |
 | Worst delay-only max and min path errors, CI sample (study) | -5.46 % (sg13g2_buf_8, rise) and -4.45 % (sg13g2_nor3_2, rise) | the same run |
 | Worst annotated max and min path errors, full grid | 12.32 % and 12.94 % (sg13g2_xor2_1, 600 um, 1.0, 40 ps, rise); 10 rows of 7 cases past 10 %, all at 600 um and coupled fraction 1.0, each listed in `signoff/pending` | the full grid run |
 | Worst delay-only and path-aligned path errors, full grid (study) | 12.08 % and 16.44 %, -4.34 % and 12.46 % (max and min) | the same run |
