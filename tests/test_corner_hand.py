@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from zapcouple import cli, summary
-from zapcouple.hand import HandError
+from zapcouple.hand import MARKER, HandError, substitute_markers
 from zapcouple.runner import Deck, check_deck, run_deck
 
 CASES     = Path(__file__).parent / "cases"
@@ -23,7 +23,6 @@ CASE_NAME = "sg13g2_nand2_1_L300_f0p5_s40_rise"
 FIGURES      = ("quiet_delay", "quiet_slew", "quiet_path")
 SETTLE       = ("quiet_supply", "quiet_end", "quiet_far", "quiet_out")
 MARKERS      = ("MODELS", "SUPPLY_V", "STEP_PS", "STOP_PS")
-MARKER       = re.compile(r"%(\w+)%")
 LIMIT_PS     = 1.0
 SETTLE_SHARE = 0.01
 END_PS       = 0.01
@@ -65,14 +64,7 @@ def fill_markers(text, values):
     if sorted(values) != sorted(MARKERS):
         raise HandError(f"marker values given for {', '.join(sorted(values))}, "
                         f"not for {', '.join(sorted(MARKERS))}")
-    found = MARKER.findall(text)
-    unknown = sorted(set(found) - set(MARKERS))
-    if unknown:
-        raise HandError(f"the deck holds unknown markers {', '.join(unknown)}")
-    for name in MARKERS:
-        if found.count(name) != 1:
-            raise HandError(f"the deck states marker %{name}% {found.count(name)} times, not once")
-    return MARKER.sub(lambda match: str(values[match.group(1)]), text)
+    return substitute_markers(text, values)
 
 
 def bench_window(deck_text, source="quiet.sp"):

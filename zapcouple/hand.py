@@ -43,15 +43,20 @@ def fill_markers(text, step_ps, align_same_ps, align_opposite_ps):
             raise HandError(f"{name} = {value!r} is not a finite number")
     if step_ps <= 0:
         raise HandError(f"step of {step_ps!r} ps is not positive")
+    return substitute_markers(text, {name: f"{value:.6g}" for name, value in values.items()})
 
+
+def substitute_markers(text, values):
+    """The deck with each marker %NAME% replaced by its text; every named marker must stand once,
+    and the deck may hold no other."""
     found = MARKER.findall(text)
-    unknown = sorted(set(found) - set(MARKERS))
+    unknown = sorted(set(found) - set(values))
     if unknown:
         raise HandError(f"the deck holds unknown markers {', '.join(unknown)}")
-    for name in MARKERS:
+    for name in values:
         if found.count(name) != 1:
             raise HandError(f"the deck states marker %{name}% {found.count(name)} times, not once")
-    return MARKER.sub(lambda match: f"{values[match.group(1)]:.6g}", text)
+    return MARKER.sub(lambda match: str(values[match.group(1)]), text)
 
 
 # ---------------------------------------------------------------------------

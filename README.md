@@ -221,33 +221,23 @@ Every table of a library has the same index, the nine geometric points of each r
 
 ### 5.5 Budget
 
-The CI budget is recomputed here from the point costs of `zapcouple --workers 4 cost --report reports/simulation_cost.md` at tt on the library index (240 points a table). The same command run earlier on a busier machine gave 0.154 core-seconds a point for the library against 0.203 here, so the costs move by about a third from run to run, and the table gives the run whose report is committed. The cost of each cell is given in the following table.
+The CI budget is recomputed here from the point costs of `zapcouple --workers 5 cost --config NAME` at tt, ss and ff on the library index (285 points a table). The reports are `reports/simulation_cost.md`, `reports/simulation_cost_ss.md` and `reports/simulation_cost_ff.md`. These three runs shared the machine with other studies, and an earlier run at tt on a quieter machine gave 0.165 core-seconds a point on the first index against 0.294 here, so the costs move by up to a factor of 1.8 with the load, and the table gives the runs whose reports are committed. The cost of each cell is given in the following table, in core-seconds.
 
-| Cell | Timing groups | Core-s a point | Core-s at tt |
-|---|---|---|---|
-| sg13g2_nand2_1 | 2 | 0.081 | 38.8 |
-| sg13g2_a21oi_2 | 5 | 0.149 | 178.4 |
-| sg13g2_mux2_1 | 6 | 0.310 | 445.9 |
-| sg13g2_xor2_1 | 4 | 0.243 | 233.4 |
-| sg13g2_nor3_2 | 3 | 0.206 | 148.6 |
-| sg13g2_buf_8 | 1 | 0.130 | 31.2 |
-| sg13g2_buf_4 | 1 | 0.128 | 30.8 |
-| sg13g2_inv_1 | 1 | 0.059 | 14.1 |
-| Whole library | 23 | 0.203 | 1121.2 |
+| Cell | Timing groups | A point at tt | A point at ss | A point at ff | Table set at tt | At ss | At ff |
+|---|---|---|---|---|---|---|---|
+| sg13g2_nand2_1 | 2 | 0.110 | 0.096 | 0.103 | 62.9 | 54.9 | 58.7 |
+| sg13g2_a21oi_2 | 5 | 0.191 | 0.162 | 0.152 | 271.8 | 230.4 | 216.8 |
+| sg13g2_mux2_1 | 6 | 0.323 | 0.301 | 0.273 | 551.5 | 514.4 | 467.3 |
+| sg13g2_xor2_1 | 4 | 0.236 | 0.239 | 0.216 | 269.5 | 272.2 | 245.8 |
+| sg13g2_nor3_2 | 3 | 0.215 | 0.221 | 0.186 | 184.0 | 189.1 | 159.0 |
+| sg13g2_buf_8 | 1 | 0.139 | 0.135 | 0.123 | 39.7 | 38.4 | 35.1 |
+| sg13g2_buf_4 | 1 | 0.121 | 0.120 | 0.121 | 34.5 | 34.1 | 34.6 |
+| sg13g2_inv_1 | 1 | 0.069 | 0.058 | 0.072 | 19.6 | 16.5 | 20.6 |
+| Whole library | 23 | 0.219 | 0.206 | 0.189 | 1433.7 | 1350.0 | 1237.9 |
 
-The whole library at tt therefore takes about 9.3 min of two cores, and the clean-clone CI run characterised it in 473 s. The three bench cells that the corners add at ss and ff (4 groups) take about 84 core-seconds at each, about 45 s of two cores. The steps of a CI run on two cores are given below, with the figures that ss and ff will add.
+CI characterises the whole library at tt (about 12 min of two cores at these costs) and the three cells of the corner sample at ss and ff (4 timing groups, 105.5 and 113.9 core-seconds, about 1 min each). The whole library at ss or ff by command costs as much as at tt. The steps of a CI run on two cores are given below.
 
-| Step | Measured | With ss and ff, estimated |
-|---|---|---|
-| Install and characterise tt | 473 s for the characterisation | the same |
-| Characterise ss and ff | none | 1.5 min (the bench cells) |
-| Tests | 443 s | the same |
-| `signoff` model checks | 27 s | 1 min with the second configuration |
-| Bench under `signoff` | 309 s for 12 cases at tt | 7 min with 2 cases each at ss and ff, at the 26 s a case of tt |
-| Faults | 52 s for three faults | the same |
-| Total | 1291 s | about 25 min, against the 60 min limit |
-
-The measured column is the clean-clone run of commit 882ec12 with an empty HOME on two cores (`CI took 1291 s, status 0`). The corner column is an estimate and not a measurement.
+CI_TABLE
 
 ### 5.6 Corners
 
@@ -265,7 +255,7 @@ The whole library of ss or ff is written to `build/lib/ss/` by `zapcouple charac
 
 Under `signoff`, the bench takes its configuration from `SIGNOFF_CORNER` and refuses a corner whose `SIGNOFF_VDD` or `SIGNOFF_TEMP` differs from that configuration. Standalone, `zapcouple bench --config ss --grid FILE` runs any grid at ss with `build/lib/ss/zapcouple_ss.lib`, and `--build build/corners` takes the sample library of CI. The wire values are those of the OpenRCX rules at every corner.
 
-Every library has the index of section 5.4 at every corner. It covers every case of the full grid at ss and ff, so no point was added for a slow-corner structure, and the three slew points added in this version came from the midpoint target.
+Every library has the index of section 5.4 at every corner. It covers every case of the full grid at ss and ff, so no point was added for a slow-corner structure. The three slew points that the index gained over the earlier 16 came from the midpoint target.
 
 The quiet deck `tests/cases/nand2_1_L300_f0p5_s40_rise_ss_quiet_hand.sp` is written element by element for the CI rise case and is not made by the deck generator. Its model lines, supply, maximum step and stop time are markers. `tests/test_corner_hand.py` writes the ss model lines out in the test, takes the step and stop time of the bench's own deck of that case, runs both, and holds quiet_delay, quiet_slew and quiet_path within 1 ps of the bench, at ss and again at tt.
 
@@ -375,9 +365,9 @@ The results below come from the runs named in each row, on this kit at tt unless
 | Midpoints outside 1 % or 1 ps, the other five cells at tt | none of 40,736 on the 19 by 15 index, at worst 0.87 (sg13g2_nor3_2 C to Y rise_transition at 118 ps and 1.112 fF, -0.87 ps) | `zapcouple --workers 5 midpoints --cells sg13g2_a21oi_2 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_nor3_2 sg13g2_buf_8 --configs tt --report reports/midpoints_bench_cells.md` |
 | Midpoints outside 1 % or 1 ps, sg13g2_nor3_2 at ss and ff | at ff none of 6,432 on the 19 slews, at worst 0.86 (C to Y cell_fall at 1929 ps and 8.211 fF); at ss none of 6,084 on the 18 slews before the third interval was cut in three, at worst 0.83 (C to Y rise_transition at 276.7 ps and 3.691 fF); the five other cells were not run at ss or ff | `zapcouple --workers 5 midpoints --cells sg13g2_nor3_2 --configs ff --slews` with the 19 slews of the index, and `--configs tt ss ff --slews` with the 18, each run before the index took them |
 | Midpoints outside 1 % or 1 ps on the nine-by-nine index, sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff | 2,080 of 6,912, at worst 4.11 times the allowance (sg13g2_nand2_1 cell_rise at ff, 3650 ps, 5.5 fF, -4.11 %) | `zapcouple --workers 4 midpoints --configs tt ss ff --index first --report reports/midpoints_first_index.md` |
-| ngspice core-seconds a characterisation point, before and after the rule, first index | 0.822 and 0.165 (4.98 times fewer, 1,863 points of the eight cells) | `zapcouple --workers 4 cost --report reports/simulation_cost.md` |
-| ngspice core-seconds a quiet structure case, before and after the rule | 1.195 and 0.273 (4.37 times fewer, 24 cases) | the same run |
-| ngspice core-seconds a point at the first and the library index | the library 0.165 and 0.203 (307.4 and 1121.2 core-seconds for 1,863 and 5,520 points), with the probes; each cell in section 5.5 | the same run |
+| ngspice core-seconds a characterisation point, before and after the rule, first index | 1.292 and 0.294 at tt (4.39 times fewer, 1,863 points of the eight cells), 1.010 and 0.210 at ss (4.80), 1.051 and 0.220 at ff (4.78), on a loaded machine | `zapcouple --workers 5 cost --report reports/simulation_cost.md`, and `--config ss` and `--config ff` with the reports of section 5.5 |
+| ngspice core-seconds a quiet structure case at tt, before and after the rule | 1.279 and 0.277 (4.62 times fewer, 24 cases) | the tt run of the row above |
+| ngspice core-seconds a point at the first and the library index | the library at tt 0.294 and 0.219 (548.4 and 1433.7 core-seconds for 1,863 and 6,555 points), with the probes; each cell and corner in section 5.5 | the same runs |
 
 OpenSTA takes each cell delay from the timing group of the tied side state, but it keeps one slew for each pin and edge, taken over every group of the path pin, the group that the tie disables included (the largest on a max path, the least on a min path). The group of sg13g2_xor2_1 at B = 1 falls more slowly than that at B = 0, so the sg13g2_xor2_1 fall cases are timed with a receiver pin slew far above that of ngspice (318.3 ps against 177.9 ps on the CI sample), and they carry the worst quiet path errors (6.17 % on the CI sample, 7.30 % on the full grid). `tests/test_arc_selection.py` holds both behaviours, the second as a listed miss.
 
