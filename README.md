@@ -337,7 +337,7 @@ The results below come from the runs named in each row, on this kit at tt unless
 | Cells in the Yosys mapping of `tests/cases/yosys_small.v` | sg13g2_nand2_1 17, sg13g2_inv_1 10, sg13g2_xor2_1 6, sg13g2_mux2_1 2, sg13g2_a21oi_2 1, sg13g2_nor3_2 1, and sg13g2_buf_4 1 from `insbuf`; sg13g2_buf_8 is not chosen | `pytest -rP tests/test_yosys.py` |
 | quiet_delay against the write_path_spice deck | 243.99 ps and 245.49 ps | `zapcouple check` |
 | quiet_slew against the write_path_spice deck | 300.78 ps and 299.97 ps | `zapcouple check` |
-| Table values at the step rule against 0.5 ps, sg13g2_nand2_1 at tt, ss and ff | 5,760 values of the 16 by 15 index, none outside, worst +0.27 ps (0.39 of its allowance, B to Y fall transition at ff, 5000 ps, 1.1 fF) | `zapcouple --workers 6 steps --cell sg13g2_nand2_1 --configs tt ss ff --grid tests/cases/nand2_1_grid.toml --report reports/step_rule.md` |
+| Table values at the step rule against 0.5 ps, sg13g2_nand2_1 at tt, ss and ff | 6,840 values of the 19 by 15 index, none outside, worst +0.27 ps (0.39 of its allowance, B to Y fall transition at ff, 5000 ps, 1.1 fF) | `zapcouple --workers 5 steps --cell sg13g2_nand2_1 --configs tt ss ff --grid tests/cases/nand2_1_grid.toml --report reports/step_rule.md` |
 | Quiet figures at the step rule against 0.5 ps, sg13g2_nand2_1 grid | 72 figures, none outside, worst quiet_slew +0.12 ps (0.24 of its allowance, 100 um, 0.5, 200 ps, fall) | the same run |
 | delta_same and delta_opposite, CI sample | -194.31 ps (sg13g2_xor2_1, rise) to -6.57 ps (sg13g2_buf_8, rise), and +5.54 ps (sg13g2_buf_8, fall) to +226.16 ps (sg13g2_xor2_1, rise); sg13g2_nand2_1 -137.30 ps and +141.50 ps (rise) | the CI sample run of the first row |
 | glitch_peak, CI sample | 41.1 mV (sg13g2_buf_8, held low) to 280.2 mV (sg13g2_xor2_1, held high); sg13g2_nand2_1 227.3 mV held low and 241.9 mV held high, with glitch_width 180.7 ps and 144.1 ps and glitch_out 2.69 mV and 3.88 mV | the same run |
