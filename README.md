@@ -320,7 +320,7 @@ The results below come from the runs named in each row, on this kit at tt unless
 | Figure | Value | Run |
 |---|---|---|
 | Worst quiet path error, CI sample (12 cases) | 6.17 % (sg13g2_xor2_1, fall, through the merged output slew of `brief:sta:tied_state_slew`), sg13g2_nand2_1 1.23 % (fall) as before | `zapcouple --workers 5 bench` on the 19 by 15 index, report rebuilt by `zapcouple report build/bench/tt/ci_sample/summary.csv --out reports/crosstalk_ci_sample.md` |
-| Worst quiet path error, full grid (144 cases) | 7.30 % (sg13g2_xor2_1, 600 um, 1.0, 40 ps, fall), none past 10 % | `zapcouple --workers 4 bench --grid tests/cases/full_grid.toml`, report rebuilt by `zapcouple report build/bench/tt/full_grid/summary.csv --out reports/crosstalk_full_grid.md` |
+| Worst quiet path error, full grid (144 cases) | 7.31 % (sg13g2_xor2_1, 600 um, 1.0, 40 ps, fall), none past 10 % | `zapcouple --workers 5 bench --grid tests/cases/full_grid.toml` on the 19 by 15 index, report rebuilt by `zapcouple report build/bench/tt/full_grid/summary.csv --out reports/crosstalk_full_grid.md` |
 | Worst quiet path error, sg13g2_nand2_1 grid (24 cases) | 3.65 % (100 um, 0.5, 40 ps, fall), 3.70 % on the nine-by-nine index | `zapcouple --workers 3 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` |
 | Timing groups of the library | 23 in eight cells, 13 of them with a `when` | `zapcouple characterise` |
 | Worst arc error against fresh ngspice runs | 4.72 % or 4.25 ps (sg13g2_nor3_2 B to Y rise delay between grid points, 70.32 ps and 4.598 fF, 85.87 ps in the table against 90.12 ps, `brief:characterise:stack_history`); sg13g2_nand2_1 alone 1.24 % | `signoff run signoff/zapcouple.toml --only logic,liberty,arcs,reference,rebuilt` on the 19 by 15 index (commit 9762082) |
@@ -346,12 +346,12 @@ The results below come from the runs named in each row, on this kit at tt unless
 | held_offset, CI sample | -1.00 ps (sg13g2_nand2_1, rise) to -0.27 ps (sg13g2_buf_8, rise) | the same run |
 | Worst annotated max and min path errors, CI sample | -3.67 % (sg13g2_buf_8, rise) and -4.52 % (sg13g2_nor3_2, rise), limit 10 %; sg13g2_nand2_1 1.04 % and 1.24 % (both rise) | the same run, and the `structures` rows of `signoff run signoff/zapcouple.toml` |
 | Worst delay-only max and min path errors, CI sample (study) | -5.46 % (sg13g2_buf_8, rise) and -4.45 % (sg13g2_nor3_2, rise) | the same run |
-| Worst annotated max and min path errors, full grid | 12.32 % and 12.94 % (sg13g2_xor2_1, 600 um, 1.0, 40 ps, rise); 10 rows of 7 cases past 10 %, all at 600 um and coupled fraction 1.0, each listed in `signoff/pending` | the full grid run |
-| Worst delay-only and path-aligned path errors, full grid (study) | 12.08 % and 16.44 %, -4.34 % and 12.46 % (max and min) | the same run |
+| Worst annotated max and min path errors, full grid | 12.32 % and 12.93 % (sg13g2_xor2_1, 600 um, 1.0, 40 ps, rise); 10 rows of 7 cases past 10 %, all at 600 um and coupled fraction 1.0, each listed in `signoff/pending` | the full grid run |
+| Worst delay-only and path-aligned path errors, full grid (study) | 12.08 % and 16.43 %, -4.36 % and 12.45 % (max and min) | the same run |
 | Noise events, propagated noise events and window-edge worsts, full grid | 75, 4 and 0 of 144 cases, 70 to 94 runs a case; the 4 propagated ones are sg13g2_xor2_1 rise and sg13g2_nor3_2 fall at 600 um and 1.0, and their annotated max paths are the 4 max rows past 10 %, whose path-aligned errors are 1.02 % to 1.62 % | the same run |
-| Miller ratios, full grid | 0.459 to 1.351 (same), 0.422 to 1.441 (opposite); sg13g2_buf_8 lies below 0.63 throughout, because the wire resistance, not the strong driver, sets its delta | the same run |
+| Miller ratios, full grid | 0.459 to 1.349 (same), 0.422 to 1.441 (opposite); sg13g2_buf_8 lies below 0.63 throughout, because the wire resistance, not the strong driver, sets its delta | the same run |
 | held_offset, full grid | -6.62 ps (sg13g2_mux2_1, 600 um, 1.0, 200 ps, fall) to -0.08 ps (sg13g2_buf_8, 100 um, 0.5, 200 ps, rise) | the same run |
-| Receiver delay, OpenSTA less ngspice, full grid (study) | quiet -13.08 ps (sg13g2_nor3_2) to +35.81 ps (sg13g2_xor2_1 fall, at the merged slew), annotated min -13.63 to +34.17 ps | the same run |
+| Receiver delay, OpenSTA less ngspice, full grid (study) | quiet -13.00 ps (sg13g2_nor3_2) to +35.81 ps (sg13g2_xor2_1 fall, at the merged slew), annotated min -13.62 to +34.18 ps | the same run |
 | delta_same and delta_opposite, sg13g2_nand2_1 grid | -536.02 ps to -29.23 ps and +32.52 ps to +622.13 ps | the same run as the grid row above |
 | Worst annotated max and min path errors, sg13g2_nand2_1 grid | 8.30 % (600 um, 1.0, 40 ps, fall) and 12.27 % (600 um, 1.0, 40 ps, rise), two min paths past 10 % and listed in `signoff/pending`, 7.97 % and 10.85 % on the nine-by-nine index | the same run |
 | Worst delay-only and path-aligned path errors, sg13g2_nand2_1 grid (study) | 7.51 % and 14.80 %, 2.56 % and 12.30 % (max and min) | the same run |
@@ -369,7 +369,7 @@ The results below come from the runs named in each row, on this kit at tt unless
 | ngspice core-seconds a quiet structure case at tt, before and after the rule | 1.279 and 0.277 (4.62 times fewer, 24 cases) | the tt run of the row above |
 | ngspice core-seconds a point at the first and the library index | the library at tt 0.294 and 0.219 (548.4 and 1433.7 core-seconds for 1,863 and 6,555 points), with the probes; each cell and corner in section 5.5 | the same runs |
 
-OpenSTA takes each cell delay from the timing group of the tied side state, but it keeps one slew for each pin and edge, taken over every group of the path pin, the group that the tie disables included (the largest on a max path, the least on a min path). The group of sg13g2_xor2_1 at B = 1 falls more slowly than that at B = 0, so the sg13g2_xor2_1 fall cases are timed with a receiver pin slew far above that of ngspice (318.3 ps against 177.9 ps on the CI sample), and they carry the worst quiet path errors (6.17 % on the CI sample, 7.30 % on the full grid). `tests/test_arc_selection.py` holds both behaviours, the second as a listed miss.
+OpenSTA takes each cell delay from the timing group of the tied side state, but it keeps one slew for each pin and edge, taken over every group of the path pin, the group that the tie disables included (the largest on a max path, the least on a min path). The group of sg13g2_xor2_1 at B = 1 falls more slowly than that at B = 0, so the sg13g2_xor2_1 fall cases are timed with a receiver pin slew far above that of ngspice (318.3 ps against 177.9 ps on the CI sample), and they carry the worst quiet path errors (6.17 % on the CI sample, 7.31 % on the full grid). `tests/test_arc_selection.py` holds both behaviours, the second as a listed miss.
 
 OpenSTA's `write_path_spice` leaves out the load that the SDC sets on the end port, so the check places that load at `vout` in the written deck. Without it the receiver pin slew of the 100 um case is 6 % slow.
 
