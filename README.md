@@ -16,7 +16,7 @@ python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/zapcouple run
 python3 -m venv .venv && .venv/bin/pip install -q -e ".[test]" && .venv/bin/zapcouple characterise && .venv/bin/zapcouple --build build/corners characterise --config ss --grid tests/cases/corner_sample.toml && .venv/bin/zapcouple --build build/corners characterise --config ff --grid tests/cases/corner_sample.toml && .venv/bin/python -m pytest -q -p no:cacheprovider
 ```
 
-`.ci/run` runs on a clean clone with two cores. It checks that the tools are on `PATH`, runs the second command (install, `zapcouple characterise` at tt, then every test), runs `signoff run signoff/zapcouple.toml` whole, prints `signoff/pending`, and fails when `signoff` fails or an accuracy check stands on the pending list. The tests include the step rule rows of section 5.3 at tt, ss and ff, which take about 3.5 minutes of the run, the kill tests of section 1 (about 1.5 minutes), and every check of section 7 on the CI rise case. A run on a clean clone of commit 882ec12, which brought the six bench cells, with an empty HOME on two cores, took 1291 s (its last line, `CI took 1291 s, status 0`). Of that, `zapcouple characterise` took 473 s, the tests 443 s, and `signoff` reported 309 s for the bench of 12 cases and 52 s for the three faults. Section 5.5 gives the budget.
+`.ci/run` runs on a clean clone with two cores. It checks that the tools are on `PATH` and runs the second command: install, `zapcouple characterise` at tt, the three cells of the corner sample at ss and ff under `build/corners` (section 5.6), then every test. It then runs `signoff run signoff/zapcouple.toml` and `signoff run signoff/zapcouple_corners.toml` whole, prints `signoff/pending`, and fails when either `signoff` run fails or an accuracy check stands on the pending list. The tests include the step rule rows of section 5.3 at tt, ss and ff, the kill tests of section 1, every check of section 7 on the CI rise case, and the hand-written quiet deck of section 5.6 at ss. A run on a clean clone of commit c8d6efa with an empty HOME on two cores took 2710 s (its last line, `CI took 2710 s, status 0`). Its bench of the same 12 cases took 482 s against 309 s in the run of commit 882ec12 (1291 s in all), so this machine ran about 1.6 times slower than that one. Section 5.5 gives the steps.
 
 The subcommands are listed in the following table.
 
@@ -237,7 +237,16 @@ The CI budget is recomputed here from the point costs of `zapcouple --workers 5 
 
 CI characterises the whole library at tt (about 12 min of two cores at these costs) and the three cells of the corner sample at ss and ff (4 timing groups, 105.5 and 113.9 core-seconds, about 1 min each). The whole library at ss or ff by command costs as much as at tt. The steps of a CI run on two cores are given below.
 
-CI_TABLE
+| Step | Measured |
+|---|---|
+| Install and characterise tt | 980 s for the characterisation of the whole library |
+| Characterise ss and ff | 80 s and 102 s (the three cells of the corner sample) |
+| Tests | 821 s (1622 passed, 3 listed misses) |
+| `signoff/zapcouple.toml` | model checks about 20 s, the bench of 12 cases 482 s, the three faults 130 s |
+| `signoff/zapcouple_corners.toml` | about 70 s, its checks and the bench of 2 cases at ss and ff running side by side |
+| Total | 2710 s, against the 60 min limit |
+
+The measured column is the clean-clone run of commit c8d6efa named in section 1. The earlier run of commit 882ec12 took 473 s to characterise 16 slews by 15 loads at tt and 443 s for the tests, on a machine about 1.6 times faster by the bench of the same 12 cases. The 285 points a table of the 19-slew index add about a fifth to the characterisation, and the corners add about 4 min (the two sample characterisations, the corner tests and the second `signoff` run).
 
 ### 5.6 Corners
 
@@ -321,11 +330,11 @@ The results below come from the runs named in each row, on this kit at tt unless
 |---|---|---|
 | Worst quiet path error, CI sample (12 cases) | 6.17 % (sg13g2_xor2_1, fall, through the merged output slew of `brief:sta:tied_state_slew`), sg13g2_nand2_1 1.23 % (fall) as before | `zapcouple --workers 5 bench` on the 19 by 15 index, report rebuilt by `zapcouple report build/bench/tt/ci_sample/summary.csv --out reports/crosstalk_ci_sample.md` |
 | Worst quiet path error, full grid (144 cases) | 7.31 % (sg13g2_xor2_1, 600 um, 1.0, 40 ps, fall), none past 10 % | `zapcouple --workers 5 bench --grid tests/cases/full_grid.toml` on the 19 by 15 index, report rebuilt by `zapcouple report build/bench/tt/full_grid/summary.csv --out reports/crosstalk_full_grid.md` |
-| Worst quiet path error, sg13g2_nand2_1 grid (24 cases) | 3.65 % (100 um, 0.5, 40 ps, fall), 3.70 % on the nine-by-nine index | `zapcouple --workers 3 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` |
+| Worst quiet path error, sg13g2_nand2_1 grid (24 cases) | 3.67 % (100 um, 0.5, 40 ps, fall), 3.70 % on the nine-by-nine index | `zapcouple --workers 5 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` on the 19 by 15 index |
 | Timing groups of the library | 23 in eight cells, 13 of them with a `when` | `zapcouple characterise` |
-| Worst arc error against fresh ngspice runs | 4.72 % or 4.25 ps (sg13g2_nor3_2 B to Y rise delay between grid points, 70.32 ps and 4.598 fF, 85.87 ps in the table against 90.12 ps, `brief:characterise:stack_history`); sg13g2_nand2_1 alone 1.24 % | `signoff run signoff/zapcouple.toml --only logic,liberty,arcs,reference,rebuilt` on the 19 by 15 index (commit 9762082) |
+| Worst arc error against fresh ngspice runs | 4.72 % or 4.25 ps (sg13g2_nor3_2 B to Y rise delay between grid points, 70.32 ps and 4.598 fF, 85.87 ps in the table against 90.12 ps, `brief:characterise:stack_history`); sg13g2_nand2_1 alone 1.24 % | `signoff run signoff/zapcouple.toml` in the clean-clone CI run of c8d6efa |
 | Kit median error of the library | 3.81 % over the eight cells (at most 25 %) | the same run |
-| Worst arc error and kit median at ss, corner sample cells | 0.95 % or 5.82 ps (sg13g2_nand2_1 B to Y fall slew between points, 3419 ps and 15.26 fF), kit median 5.33 % | `signoff run signoff/zapcouple_corners.toml` on the same commit |
+| Worst arc error and kit median at ss, corner sample cells | 0.95 % or 5.82 ps (sg13g2_nand2_1 B to Y fall slew between points, 3419 ps and 15.26 fF), kit median 5.33 % | `signoff run signoff/zapcouple_corners.toml` in the same CI run |
 | Worst arc error and kit median at ff, corner sample cells | 1.19 % or 2.96 ps (sg13g2_nand2_1 B to Y rise slew between points, 601.6 ps and 50.63 fF), kit median 6.25 % | the same run |
 | Quiet, annotated max and annotated min path errors at ss, corner sample (2 cases) | quiet 0.88 % (rise) and -1.59 % (fall); annotated 1.12 % and 1.05 % (rise), -0.07 % and -1.07 % (fall); limit 10 % | the `structures` rows of the same run |
 | Quiet, annotated max and annotated min path errors at ff, corner sample (2 cases) | quiet 1.19 % (rise) and -0.96 % (fall); annotated 1.64 % and 2.02 % (rise), 0.50 % and 0.10 % (fall) | the same run |
@@ -354,13 +363,13 @@ The results below come from the runs named in each row, on this kit at tt unless
 | Receiver delay, OpenSTA less ngspice, full grid (study) | quiet -13.00 ps (sg13g2_nor3_2) to +35.81 ps (sg13g2_xor2_1 fall, at the merged slew), annotated min -13.62 to +34.18 ps | the same run |
 | delta_same and delta_opposite, sg13g2_nand2_1 grid | -536.02 ps to -29.23 ps and +32.52 ps to +622.13 ps | the same run as the grid row above |
 | Worst annotated max and min path errors, sg13g2_nand2_1 grid | 8.30 % (600 um, 1.0, 40 ps, fall) and 12.27 % (600 um, 1.0, 40 ps, rise), two min paths past 10 % and listed in `signoff/pending`, 7.97 % and 10.85 % on the nine-by-nine index | the same run |
-| Worst delay-only and path-aligned path errors, sg13g2_nand2_1 grid (study) | 7.51 % and 14.80 %, 2.56 % and 12.30 % (max and min) | the same run |
+| Worst delay-only and path-aligned path errors, sg13g2_nand2_1 grid (study) | 7.51 % and 14.79 %, 2.54 % and 12.30 % (max and min) | the same run |
 | Noise events, propagated noise events and window-edge worsts, sg13g2_nand2_1 grid | 21, 0 and 0 of 24 cases, 71 to 88 runs a case | the same run |
-| Miller ratios, sg13g2_nand2_1 grid | 0.827 to 1.310 (same), 0.960 to 1.318 (opposite) | the same run |
+| Miller ratios, sg13g2_nand2_1 grid | 0.827 to 1.325 (same), 0.971 to 1.318 (opposite) | the same run |
 | held_offset, sg13g2_nand2_1 grid | -6.44 ps (600 um, 1.0, 200 ps, rise) to -0.22 ps (100 um, 0.5, 200 ps, fall) | the same run |
 | Hand-written deck against the bench, CI rise case | every delta, path and glitch figure within 0.01 ps or 0.01 mV | `zapcouple check` |
 | STA receiver delay at the assigned slews against ngspice, CI rise case | 139.87 ps against 139.99 ps (max), 137.87 ps against 140.85 ps (min, past the 2 ps of the check and listed in `signoff/pending`), 136.35 against 139.98 ps and 134.52 against 140.76 ps on the nine-by-nine index | `zapcouple check` |
-| Receiver delay, OpenSTA less ngspice, sg13g2_nand2_1 grid (study) | quiet -10.56 to -0.57 ps, annotated max -9.13 to +9.40 ps and min -10.77 to +9.35 ps; 8 max rows have no ngspice receiver delay, because vout crossed before the last crossing of a filtered pin bump | `zapcouple --workers 3 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` |
+| Receiver delay, OpenSTA less ngspice, sg13g2_nand2_1 grid (study) | quiet -10.50 to -0.57 ps, annotated max -9.15 to +9.41 ps and min -10.77 to +9.36 ps; 8 max rows have no ngspice receiver delay, because vout crossed before the last crossing of a filtered pin bump | `zapcouple --workers 3 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` |
 | Midpoints outside 1 % or 1 ps, sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff | none of 25,728 on the 19 by 15 index, at worst 0.78 of the allowance (sg13g2_nand2_1 cell_rise at ff, 1929 ps, 5.505 fF, -0.90 ps) | `zapcouple --workers 5 midpoints --cells sg13g2_nand2_1 sg13g2_buf_4 sg13g2_inv_1 --configs tt ss ff --report reports/midpoints.md` |
 | Midpoints outside 1 % or 1 ps, the other five cells at tt | none of 40,736 on the 19 by 15 index, at worst 0.87 (sg13g2_nor3_2 C to Y rise_transition at 118 ps and 1.112 fF, -0.87 ps) | `zapcouple --workers 5 midpoints --cells sg13g2_a21oi_2 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_nor3_2 sg13g2_buf_8 --configs tt --report reports/midpoints_bench_cells.md` |
 | Midpoints outside 1 % or 1 ps, sg13g2_nor3_2 at ss and ff | at ff none of 6,432 on the 19 slews, at worst 0.86 (C to Y cell_fall at 1929 ps and 8.211 fF); at ss none of 6,084 on the 18 slews before the third interval was cut in three, at worst 0.83 (C to Y rise_transition at 276.7 ps and 3.691 fF); the five other cells were not run at ss or ff | `zapcouple --workers 5 midpoints --cells sg13g2_nor3_2 --configs ff --slews` with the 19 slews of the index, and `--configs tt ss ff --slews` with the 18, each run before the index took them |
