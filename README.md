@@ -221,7 +221,7 @@ Every table of a library has the same index, the nine geometric points of each r
 
 ### 5.5 Budget
 
-The CI budget is recomputed here from the point costs of `zapcouple --workers 5 cost --config NAME` at tt, ss and ff on the library index (285 points a table). The reports are `reports/simulation_cost.md`, `reports/simulation_cost_ss.md` and `reports/simulation_cost_ff.md`. These three runs shared the machine with other studies, and an earlier run at tt on a quieter machine gave 0.165 core-seconds a point on the first index against 0.294 here, so the costs move by up to a factor of 1.8 with the load, and the table gives the runs whose reports are committed. The cost of each cell is given in the following table, in core-seconds.
+The CI budget is recomputed here from the point costs of `zapcouple --workers 5 cost --config NAME` at tt, ss and ff on the library index (285 points a table). The reports are `reports/simulation_cost.md`, `reports/simulation_cost_ss.md` and `reports/simulation_cost_ff.md`. These three runs shared the machine with other studies. A run at tt in an earlier version, on another machine, gave 0.165 core-seconds a point on the first index against 0.294 here, so the costs move by up to a factor of 1.8 between runs and machines, and the table gives the runs whose reports are committed. The cost of each cell is given in the following table, in core-seconds.
 
 | Cell | Timing groups | A point at tt | A point at ss | A point at ff | Table set at tt | At ss | At ff |
 |---|---|---|---|---|---|---|---|
