@@ -55,7 +55,7 @@ The bench needs the tools below on `PATH`, and the kit under `$PDK_ROOT`.
 | Yosys | mapping a small design with each written library |
 | `signoff` | sign-off of the libraries and the bench |
 
-`signoff` is the project's sign-off and is needed to sign anything off. CI runs `signoff run signoff/zapcouple.toml` whole. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, and it is not a sign-off.
+`signoff` is the project's sign-off and is needed to sign anything off. CI runs `signoff run signoff/zapcouple.toml` and `signoff run signoff/zapcouple_corners.toml` whole. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, and it is not a sign-off.
 
 The Python packages (Jinja2 for the deck, SPEF and Tcl templates, liberty-parser for reading every Liberty, pytest for the tests) are installed from the registry, which serves all three.
 
