@@ -328,32 +328,18 @@ def test_cli_missing_liberty(tmp_path, capsys, request):
 # Configurations
 # ---------------------------------------------------------------------------
 
-def test_configuration_unknown_lists_built_and_defined():
+def test_configuration_unknown_lists_defined():
     with pytest.raises(configs.ConfigurationError) as raised:
         configs.configuration("nokit")
-    message = str(raised.value)
-    assert "configuration 'nokit' is not defined" in message
-    assert "built: tt, ss, ff;" in message
-    assert "defined but not built yet: sf, fs," in message
-
-
-@pytest.mark.parametrize("name", ["sf", "tt_gear"])
-def test_configuration_defined_only(name):
-    with pytest.raises(configs.ConfigurationError, match=f"'{name}' is defined but not built yet"):
-        configs.configuration(name)
-
-
-def test_configuration_lists_partition():
-    assert configs.built_names() == ["tt", "ss", "ff"]
-    assert set(configs.built_names()) | set(configs.defined_names()) == set(configs.CONFIGURATIONS)
-    assert not set(configs.built_names()) & set(configs.defined_names())
+    assert str(raised.value) == ("configuration 'nokit' is not defined (defined: tt, ss, ff, sf, fs, tt_cold, "
+                                 "tt_hot, tt_gear, tt_reltol, tt_step)")
 
 
 def test_cli_unknown_configuration(tmp_path, capsys):
     status = cli.main(["--build", str(tmp_path), "bench", "--config", "nokit"])
     assert status == 1
     error = capsys.readouterr().err
-    assert error.startswith("zapcouple: error: configuration 'nokit' is not defined (built: tt, ss, ff;")
+    assert error.startswith("zapcouple: error: configuration 'nokit' is not defined (defined: tt, ss, ff,")
     assert not (tmp_path / "bench").exists()
 
 

@@ -324,6 +324,33 @@ def test_characterise_whole_library_by_default(tmp_path, monkeypatch):
     assert taken == [cli.cells.LIBRARY_CELLS]
 
 
+def test_characterise_configurations_in_order(tmp_path, monkeypatch):
+    taken = []
+
+    def record(kit, config, names, *arguments, **options):
+        taken.append(config.name)
+        raise KeyboardInterrupt
+    monkeypatch.setattr(cli.characterise, "characterise", record)
+    assert cli.main(["--build", str(tmp_path / "build"), "characterise", "--config", "tt_hot", "sf",
+                     "--grid", "tests/cases/corner_sample.toml"]) == 130
+    assert taken == ["tt_hot"]
+
+
+@pytest.mark.parametrize("names, cause", [
+    (["ss", "tt_gear"], "configuration 'tt_gear' changes only ngspice's options"),
+    (["ss", "nokit"], "configuration 'nokit' is not defined"),
+    (["sf", "ss", "sf"], "--config names sf more than once"),
+])
+def test_characterise_configurations_checked_first(tmp_path, monkeypatch, capsys, names, cause):
+    def refuse(*arguments, **options):
+        raise AssertionError("simulated before every configuration was checked")
+    monkeypatch.setattr(cli.characterise, "characterise", refuse)
+    assert cli.main(["--build", str(tmp_path / "build"), "characterise", "--config", *names]) == 1
+    line = one_line(capsys)
+    assert line.startswith("zapcouple: error:") and cause in line
+    assert not (tmp_path / "build").exists()
+
+
 @pytest.mark.parametrize("text, cause", [
     (None, "does not exist"),
     ("cells = [\"sg13g2_nokit_1\"]\n", "unknown keys"),

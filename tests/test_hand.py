@@ -149,7 +149,7 @@ def test_deck_missing(setup, tmp_path):
 
 @pytest.mark.parametrize("name", ["ss", "tt_hot", "tt_gear"])
 def test_other_configuration_refused(kit, tt_liberty, tmp_path, name):
-    setup = bench.standalone_setup(kit, configs.defined(name), tt_liberty, tmp_path)
+    setup = bench.standalone_setup(kit, configs.configuration(name), tt_liberty, tmp_path)
     with pytest.raises(ConfigurationError, match=f"tt only, not for configuration '{name}'"):
         run_hand_deck(setup, HAND_DECK, STEP_PS, 0.0, 0.0, tmp_path / "run")
 

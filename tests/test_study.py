@@ -68,9 +68,7 @@ def test_steps_refuses_unknown_configuration(capsys, monkeypatch):
     assert "configuration 'nokit' is not defined" in capsys.readouterr().err
 
 
-def test_defined_takes_unbuilt_configuration():
-    assert configs.defined("sf").section == "mos_sf"
-    with pytest.raises(configs.ConfigurationError, match="not built yet"):
-        configs.configuration("sf")
+def test_every_configuration_taken():
+    assert configs.configuration("sf").section == "mos_sf"
     with pytest.raises(configs.ConfigurationError, match="not defined"):
-        configs.defined("nokit")
+        configs.configuration("nokit")

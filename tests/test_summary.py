@@ -259,9 +259,9 @@ def drop(name, edge="rise"):
 
 
 @pytest.mark.parametrize("edit, cause", [
-    (lambda lines: [], "is garbled: its first line is not cell,length_um"),
+    (lambda lines: [], "is garbled: line 1 is not cell,length_um"),
     (lambda lines: lines[:1], "holds no case"),
-    (lambda lines: ["cell,length,fraction,slew,edge,figure,value,unit"] + lines[1:], "its first line is not"),
+    (lambda lines: ["cell,length,fraction,slew,edge,figure,value,unit"] + lines[1:], "line 1 is not"),
     (lambda lines: lines + ["sg13g2_nand2_1,100,0.5,40,rise,runs,69"], "7 fields where 8 were expected"),
     (lambda lines: lines + ["sg13g2_nand2_1,100,0.5,40,rise,runs,69,count"], "runs of " + RISE + " is given twice"),
     (rows_of("delta_same", "n/a"), "'n/a' is not a number"),

@@ -8,9 +8,9 @@ import sys
 import time
 from pathlib import Path
 
-from . import (annotate, bench, cells, characterise, checks, crosstalk, hand, liberty, midpoints, steps, structure,
-               study, summary)
-from .configs import ConfigurationError, configuration, defined
+from . import (annotate, baseline, bench, cells, characterise, checks, crosstalk, hand, liberty, midpoints, steps,
+               structure, study, summary)
+from .configs import ConfigurationError, configuration, with_liberty
 from .folders import (CHECK, FULL, QUIET_ONLY, RECORD_FILE, RUN_FOLDER, FolderError, RunFolder, check_writable,
                       output_folder)
 from .kit import Kit, KitError
@@ -42,12 +42,21 @@ def existing_liberty(path):
 # ---------------------------------------------------------------------------
 
 def command_characterise(arguments):
-    config = configuration(arguments.config)
+    """One library a configuration, in the order given; every configuration and header is checked
+    before the first simulation."""
+    configs = [with_liberty(name) for name in arguments.config]
+    repeated = sorted({name for name in arguments.config if arguments.config.count(name) > 1})
+    if repeated:
+        raise ValueError(f"--config names {', '.join(repeated)} more than once")
     if arguments.grid:
         structure.load_grid(arguments.grid)
     require_tools([NGSPICE])
     kit = Kit()
-    return characterise_library(arguments, kit, config, arguments.grid)
+    for config in configs:
+        kit.check_header_conditions(config.shipped_lib, config.vdd, config.header_temperature)
+    for config in configs:
+        characterise_library(arguments, kit, config, arguments.grid)
+    return 0
 
 
 def characterise_library(arguments, kit, config, grid=None):
@@ -55,7 +64,7 @@ def characterise_library(arguments, kit, config, grid=None):
     structures place."""
     start = time.monotonic()
     names = structure.placed_cells(structure.load_grid(grid)) if grid else cells.LIBRARY_CELLS
-    kit.check_header_conditions(config.shipped_lib, config.vdd, config.temperature)
+    kit.check_header_conditions(config.shipped_lib, config.vdd, config.header_temperature)
     with RunFolder(Path(arguments.build) / "characterise" / config.name) as folder:
         tables, _ = characterise.characterise(kit, config, names, folder.run, workers=arguments.workers)
     generator = f"zapcouple characterise --config {config.name}" + (f" --grid {grid}" if grid else "")
@@ -83,7 +92,7 @@ def bench_inputs(arguments):
     else:
         config = configuration(arguments.config)
     cases = structure.load_grid(arguments.grid)
-    lib = Path(arguments.liberty) if arguments.liberty else library_path(arguments.build, config.name)
+    lib = Path(arguments.liberty) if arguments.liberty else library_path(arguments.build, config.liberty_name)
     ranges = bench.check_library(existing_liberty(lib), cases)
     require_tools([NGSPICE, STA])
     kit = Kit()
@@ -113,9 +122,14 @@ def refuse_report_in_folder(report, out):
 def command_bench(arguments):
     if arguments.quiet_only and (arguments.signoff or arguments.report):
         raise ValueError("--quiet-only runs no crosstalk, so it takes neither --signoff nor --report")
+    if arguments.baseline and arguments.quiet_only:
+        raise ValueError("--baseline compares every figure of a case, so it takes a full run, not --quiet-only")
     if arguments.report:
         check_writable(arguments.report)
+    held = baseline.read_baseline(arguments.baseline) if arguments.baseline else None
     setup, cases, ranges, out = bench_inputs(arguments)
+    if held:
+        baseline.check_cases(held, setup.configuration.name, arguments.grid, [case.name for case in cases])
     will_write(arguments, "summary", out / "summary.csv")
     if arguments.report:
         refuse_report_in_folder(arguments.report, out)
@@ -171,6 +185,27 @@ def command_bench(arguments):
     print(f"window_edge_cases = {len(edged)}" + (f": {'; '.join(edged)}" if edged else ""))
     if arguments.report:
         print(f"report in {study.write_report(arguments.report, report)}")
+    if held:
+        regressions = baseline.compare(held, summary.read_summary(summary_path))
+        for regression in regressions:
+            print(regression.line())
+        print(f"baseline_regressions = {len(regressions)}")
+        print(f"compared with baseline {held.path}, bound {baseline.BOUND_PCT:g} % or {baseline.BOUND_PS:g} ps "
+              f"whichever is larger, counts exact")
+        # under signoff the printed figure gates, so the run itself still ends well
+        if regressions and not arguments.signoff:
+            return 1
+    return 0
+
+
+def command_baseline(arguments):
+    """A baseline from the summary of a full bench run, written only by this command."""
+    record, _ = summary.read_bench(arguments.summary)
+    path = Path(arguments.out) if arguments.out else baseline.default_path(record["configuration"], record["grid"])
+    will_write(arguments, "baseline", path)
+    written, count = baseline.write_baseline(arguments.summary, path, arguments.line)
+    print(f"wrote baseline {written} ({count} cases of {record['grid']} at {record['configuration']}) "
+          f"from {arguments.summary}")
     return 0
 
 
@@ -190,7 +225,7 @@ def command_report(arguments):
 def command_check(arguments):
     config = configuration(arguments.config)
     case = structure.load_grid(arguments.grid)[0]
-    lib = Path(arguments.liberty) if arguments.liberty else library_path(arguments.build, config.name)
+    lib = Path(arguments.liberty) if arguments.liberty else library_path(arguments.build, config.liberty_name)
     bench.check_library(existing_liberty(lib), [case])
     require_tools([NGSPICE, STA])
     kit = Kit()
@@ -213,7 +248,14 @@ def command_check(arguments):
 
 def command_run(arguments):
     config = configuration("tt")
-    structure.load_grid(arguments.grid)
+    cases = structure.load_grid(arguments.grid)
+    held = baseline.default_path(config.name, arguments.grid)
+    arguments.baseline = str(held) if held.is_file() else None
+    if arguments.baseline:
+        baseline.check_cases(baseline.read_baseline(held), config.name, arguments.grid,
+                             [case.name for case in cases])
+    else:
+        print(f"no baseline {held} for {arguments.grid} at {config.name}, so the run is compared with none")
     require_tools([NGSPICE, STA])
     kit = Kit()
     characterise_library(arguments, kit, config)
@@ -254,7 +296,7 @@ def structure_study(arguments, kit, workers, inputs, folder_name=None):
 def command_steps(arguments):
     """Every table value of one cell at each configuration, and the quiet figures of a grid,
     at the step rule against the 0.5 ps reference."""
-    configs = [defined(name) for name in arguments.configs]
+    configs = [configuration(name) for name in arguments.configs]
     repeated = sorted({name for name in arguments.configs if arguments.configs.count(name) > 1})
     if repeated:
         raise ValueError(f"--configs names {', '.join(repeated)} more than once")
@@ -288,7 +330,7 @@ def command_steps(arguments):
 def command_cost(arguments):
     """Core-seconds a characterisation point and a structure case, before and after the step
     rule, and a point of every library cell at the first and at the library index."""
-    config = defined(arguments.config)
+    config = configuration(arguments.config)
     if arguments.report:
         check_writable(arguments.report)
     require_tools([NGSPICE, STA])
@@ -338,7 +380,7 @@ def study_index(arguments):
 
 def command_midpoints(arguments):
     """Every table of each cell at the middle of every index interval, against ngspice."""
-    configs = [defined(name) for name in arguments.configs]
+    configs = [configuration(name) for name in arguments.configs]
     for name in arguments.cells:
         cells.cell_spec(name)
     for option, names in (("--configs", arguments.configs), ("--cells", arguments.cells)):
@@ -411,8 +453,8 @@ def parser():
     run.add_argument("--out", default=None, help="summary folder (default: build/bench/tt/GRID)")
     run.set_defaults(handler=command_run)
 
-    char = commands.add_parser("characterise", help="write the Liberty of one configuration")
-    char.add_argument("--config", default="tt")
+    char = commands.add_parser("characterise", help="write the Liberty of each configuration given")
+    char.add_argument("--config", nargs="+", default=["tt"])
     char.add_argument("--grid", default=None,
                       help="characterise only the cells that the structures of this grid file place "
                            "(default: the whole library)")
@@ -428,7 +470,14 @@ def parser():
                               help="run the quiet half only, with no sweep, glitch run or annotation")
     bench_parser.add_argument("--signoff", action="store_true",
                               help="take corner, models and cells from signoff's environment")
+    bench_parser.add_argument("--baseline", default=None,
+                              help="compare every figure of each case with this baseline, and fail past the bound")
     bench_parser.set_defaults(handler=command_bench)
+
+    base = commands.add_parser("baseline", help="write a baseline from the summary of a full bench run")
+    base.add_argument("summary", help="summary.csv of a full bench run, beside its folder.toml")
+    base.add_argument("--out", default=None, help="baseline file (default: baselines/CONFIG_GRID.csv)")
+    base.set_defaults(handler=command_baseline)
 
     check = commands.add_parser("check", help="independent checks on the first case of a grid")
     check.add_argument("--config", default="tt")
@@ -490,7 +539,8 @@ def main(argv=None):
     except (KitError, NgspiceError, StaError, structure.GridError, liberty.LibertyError,
             ConfigurationError, FolderError, ToolError, bench.BenchError,
             characterise.TimingError, steps.StepError, annotate.AnnotateError, crosstalk.SweepError,
-            checks.CheckError, hand.HandError, summary.SummaryError, midpoints.MidpointError, KeyError, ValueError, OSError) as error:
+            checks.CheckError, hand.HandError, summary.SummaryError, baseline.BaselineError, midpoints.MidpointError,
+            KeyError, ValueError, OSError) as error:
         print(f"zapcouple: error: {error_text(error)}", file=sys.stderr)
         return 1
 

@@ -153,7 +153,8 @@ class Kit:
         return name, groups[0]
 
     def check_header_conditions(self, corner_lib, vdd, temperature):
-        """The shipped header states the supply and temperature of the corner."""
+        """The shipped header states the supply and temperature of the corner; a temperature
+        of None is not held to the header, because the configuration writes its own."""
         values, path = self.header_attributes(corner_lib)
         name, group = self.operating_conditions(corner_lib)
         conditions = simple_attributes(group, f"{path}: operating_conditions ({name})")
@@ -162,6 +163,8 @@ class Kit:
                   ("nom_temperature", "nom_temperature", values,     heat),
                   (f"operating_conditions ({name}) voltage",     "voltage",     conditions, supply),
                   (f"operating_conditions ({name}) temperature", "temperature", conditions, heat)]
+        if temperature is None:
+            stated = [entry for entry in stated if entry[3] is supply]
         for attribute, key, found, (wanted, quantity, unit) in stated:
             corner = f"the corner's {quantity} of {wanted:.10g} {unit}"
             if key not in found:

@@ -28,9 +28,14 @@ class LibertyError(Exception):
 
 
 def header_lines(kit, configuration):
-    """Header of the shipped Liberty of the corner, whose supply and temperature must be the configuration's."""
-    kit.check_header_conditions(configuration.shipped_lib, configuration.vdd, configuration.temperature)
+    """Header of the shipped Liberty of the corner, whose supply and temperature must be the configuration's.
+
+    A configuration with its own conditions (tt_cold, tt_hot) takes thresholds, units and supply
+    from that header, and writes its own temperature and operating conditions, under a name of
+    its own so that no kit corner is claimed."""
+    kit.check_header_conditions(configuration.shipped_lib, configuration.vdd, configuration.header_temperature)
     library, path = kit.shipped_header(configuration.shipped_lib)
+    own = configuration.header_temperature is None
     lines = []
     for key in HEADER_KEYS:
         values = library.get_attributes(key)
@@ -38,14 +43,26 @@ def header_lines(kit, configuration):
             raise LibertyError(f"{path}: header attribute {key} is missing")
         if len(values) > 1:
             raise LibertyError(f"{path}: header attribute {key} is stated {len(values)} times")
-        lines.append(libparse.statement(key, values[0], 2))
+        value = f"{configuration.temperature:g}" if own and key == "nom_temperature" else values[0]
+        lines.append(libparse.statement(key, value, 2))
 
     name, conditions = kit.operating_conditions(configuration.shipped_lib)
+    if own:
+        name = own_conditions_name(configuration)
     lines.append(f"  operating_conditions ({name}) {{")
-    lines += [libparse.statement(attribute.name, attribute.value, 4) for attribute in conditions.attributes]
+    for attribute in conditions.attributes:
+        value = f"{configuration.temperature:g}" if own and attribute.name == "temperature" else attribute.value
+        lines.append(libparse.statement(attribute.name, value, 4))
     lines.append("  }")
     lines.append(f"  default_operating_conditions : {name};")
     return lines
+
+
+def own_conditions_name(configuration):
+    """Operating conditions of a configuration that writes its own, as zapcouple_tt_cold_1p20V_m40C."""
+    volts = f"{configuration.vdd:.2f}".replace(".", "p")
+    heat = f"{configuration.temperature:g}".replace("-", "m")
+    return f"zapcouple_{configuration.name}_{volts}V_{heat}C"
 
 
 def _row(values):

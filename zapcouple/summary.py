@@ -66,30 +66,38 @@ def read_summary(path):
     if not path.is_file():
         raise SummaryError(f"summary {path} does not exist")
     try:
-        with open(path, newline="") as handle:
-            rows = list(csv.reader(handle))
-    except (UnicodeDecodeError, csv.Error) as error:
+        lines = path.read_text().splitlines()
+    except UnicodeDecodeError as error:
         raise SummaryError(f"summary {path} is garbled: {error}") from None
+    return parse_summary(lines, f"summary {path}", str(path))
+
+
+def parse_summary(lines, where, source, first_line=1):
+    """Cases of the CSV lines of a summary, whose header stands on line first_line of its file."""
+    try:
+        rows = list(csv.reader(lines))
+    except csv.Error as error:
+        raise SummaryError(f"{where} is garbled: {error}") from None
     if not rows or rows[0] != SUMMARY_HEADER:
-        raise SummaryError(f"summary {path} is garbled: its first line is not {','.join(SUMMARY_HEADER)}")
+        raise SummaryError(f"{where} is garbled: line {first_line} is not {','.join(SUMMARY_HEADER)}")
 
     cases = {}
-    for number, row in enumerate(rows[1:], 2):
-        where = f"summary {path} line {number}"
+    for number, row in enumerate(rows[1:], first_line + 1):
+        at = f"{where} line {number}"
         if len(row) != len(SUMMARY_HEADER):
-            raise SummaryError(f"{where} is garbled: {len(row)} fields where {len(SUMMARY_HEADER)} were expected")
+            raise SummaryError(f"{at} is garbled: {len(row)} fields where {len(SUMMARY_HEADER)} were expected")
         cell, length, fraction, slew, edge, name, value, unit = row
         if not cell or not name or not unit or edge not in EDGES:
-            raise SummaryError(f"{where} is garbled: an empty field or an edge other than rise or fall")
-        numbers = [number_of(text, where) for text in (length, fraction, slew, value)]
+            raise SummaryError(f"{at} is garbled: an empty field or an edge other than rise or fall")
+        numbers = [number_of(text, at) for text in (length, fraction, slew, value)]
         key = (cell, length, fraction, slew, edge)
         if key not in cases:
-            cases[key] = CaseRows(Case(cell, *numbers[:3], edge), {}, str(path))
+            cases[key] = CaseRows(Case(cell, *numbers[:3], edge), {}, source)
         if name in cases[key].figures:
-            raise SummaryError(f"{where} is garbled: {name} of {cases[key].case.name} is given twice")
+            raise SummaryError(f"{at} is garbled: {name} of {cases[key].case.name} is given twice")
         cases[key].figures[name] = (numbers[3], unit)
     if not cases:
-        raise SummaryError(f"summary {path} holds no case")
+        raise SummaryError(f"{where} holds no case")
     return list(cases.values())
 
 
