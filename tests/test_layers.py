@@ -16,7 +16,7 @@ LAYERS = [
     {"structure", "liberty", "sta"},
     {"characterise", "crosstalk", "annotate", "hand", "study", "midpoints"},
     {"bench"},
-    {"checks", "summary"},
+    {"checks", "summary", "drift"},
     {"cli", "__main__"},
 ]
 
