@@ -8,7 +8,8 @@ from dataclasses import dataclass, replace
 
 import pytest
 
-from zapcouple import drift
+from zapcouple import cli, drift
+from zapcouple.configs import CONFIGURATIONS
 from zapcouple.bench import QUIET_PATH_LIMIT_PCT
 from zapcouple.structure import Case
 from zapcouple.summary import CaseRows, read_summary
@@ -34,19 +35,8 @@ XOR  = "sg13g2_xor2_1_L300_f0p5_s40_rise"
 BUF  = "sg13g2_buf_8_L300_f0p5_s40_fall"
 
 
-@dataclass(frozen=True)
-class Setting:
-    """The part of a configuration that the report reads."""
-    name: str
-    timed_with: str
-    text: str
-
-    def describe(self):
-        return self.text
-
-
-GEAR = Setting("tt_gear", "tt", "mos_tt, 1.20 V, 25 C, method gear, reltol 0.001")
-COLD = Setting("tt_cold", "", "mos_tt, 1.20 V, -40 C, method trap, reltol 0.001")
+GEAR = CONFIGURATIONS["tt_gear"]
+COLD = CONFIGURATIONS["tt_cold"]
 
 
 @pytest.fixture
@@ -350,7 +340,11 @@ def test_report_head(pair):
 def test_report_of_a_configuration_with_its_own_liberty(pair):
     text = make_report(*pair, configuration=COLD)
     assert "The tt_cold configuration is mos_tt, 1.20 V, -40 C, method trap, reltol 0.001. It is timed with its " \
-           "own tt_cold Liberty." in text
+           "own tt_cold Liberty, whose thresholds and units are those of the kit's typ_1p20V_25C header and whose " \
+           "temperature and operating conditions are its own, because the kit ships no Liberty at 1.20 V and " \
+           "-40 C." in text
+    sf = make_report(*pair, configuration=CONFIGURATIONS["sf"])
+    assert "It is timed with its own sf Liberty." in sf
 
 
 def test_relative_change_recomputed(pair, root):
@@ -424,3 +418,67 @@ def test_missing_gated_error_fails(pair):
     with pytest.raises(drift.DriftError, match=f"case {BUF} has no annotated_min_error, so the "
                                                 f"{QUIET_PATH_LIMIT_PCT:g} % limit can't be checked"):
         make_report([strip(entry) for entry in base], [strip(entry) for entry in run])
+
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+def bench_folder(tmp_path, root, configuration, grid="tests/cases/ci_sample.toml"):
+    folder = tmp_path / "bench" / configuration / "ci_sample"
+    folder.mkdir(parents=True)
+    (folder / "summary.csv").write_text((root / TT_SUMMARY).read_text())
+    (folder / "folder.toml").write_text(f'kind = "full"\nconfiguration = "{configuration}"\ngrid = "{grid}"\n')
+    return folder / "summary.csv"
+
+
+def refuse_bench(monkeypatch):
+    def refuse(arguments):
+        raise AssertionError("the bench ran before the inputs were checked")
+    monkeypatch.setattr(cli, "command_bench", refuse)
+
+
+@pytest.mark.parametrize("name, liberty", [
+    ("tt_step", "timed with the tt Liberty"), ("tt_hot", "timed with its own tt_hot Liberty, whose thresholds and units are those of the kit's typ_1p20V_25C header")])
+def test_drift_from_a_summary(tmp_path, root, capsys, name, liberty):
+    source = bench_folder(tmp_path, root, name)
+    report = tmp_path / "reports" / f"drift_{name}.md"
+    build = tmp_path / "build"
+    assert cli.main(["--build", str(build), "drift", "--config", name, "--summary", str(source),
+                     "--report", str(report)]) == 0
+    text = report.read_text()
+    assert text.startswith(f"# Drift: ci_sample.toml at {name} against the tt baseline")
+    assert "The baseline is baselines/tt_ci_sample.csv, written by `zapcouple baseline " \
+           "build/bench/tt/ci_sample/summary.csv`." in text
+    assert liberty in text
+    if name == "tt_step":
+        assert "every maximum step 5 times that of the step rule" in text
+    images = sorted((build / "drift" / name / "ci_sample").glob("*.png"))
+    assert images and all(f"- {path}" in text for path in images)
+    assert f"report in {report}" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("arguments, cause", [
+    (["--config", "tt"], "tt is the configuration of the baselines"),
+    (["--config", "nokit"], "configuration 'nokit' is not defined"),
+    (["--config", "sf", "--grid", "tests/cases/nand2_1_100um_rise.toml", "--baseline", "baselines/tt_ci_sample.csv"],
+     "lacks case sg13g2_nand2_1_L100_f0p5_s40_rise"),
+    (["--config", "sf", "--grid", "tests/cases/nand2_1_100um_rise.toml", "--baseline", "tests/cases/none.csv"],
+     "baseline tests/cases/none.csv does not exist"),
+])
+def test_drift_refused_before_the_bench(tmp_path, monkeypatch, capsys, arguments, cause):
+    refuse_bench(monkeypatch)
+    report = tmp_path / "drift.md"
+    assert cli.main(["--build", str(tmp_path / "build"), "drift", *arguments, "--report", str(report)]) == 1
+    line = capsys.readouterr().err.strip()
+    assert line.startswith("zapcouple: error:") and cause in line and "\n" not in line
+    assert not report.exists()
+
+
+def test_drift_summary_of_another_configuration_refused(tmp_path, root, capsys):
+    source = bench_folder(tmp_path, root, "sf")
+    report = tmp_path / "drift.md"
+    assert cli.main(["--build", str(tmp_path / "build"), "drift", "--config", "fs", "--summary", str(source),
+                     "--report", str(report)]) == 1
+    assert "is of configuration sf, not of configuration fs" in capsys.readouterr().err
+    assert not report.exists()

@@ -8,11 +8,11 @@ import sys
 import time
 from pathlib import Path
 
-from . import (annotate, baseline, bench, cells, characterise, checks, crosstalk, hand, liberty, midpoints, steps,
-               structure, study, summary)
-from .configs import ConfigurationError, configuration, with_liberty
+from . import (annotate, baseline, bench, cells, characterise, checks, crosstalk, drift, hand, liberty, midpoints,
+               steps, structure, study, summary)
+from .configs import BASE, ConfigurationError, configuration, with_liberty
 from .folders import (CHECK, FULL, QUIET_ONLY, RECORD_FILE, RUN_FOLDER, FolderError, RunFolder, check_writable,
-                      output_folder)
+                      grid_key, output_folder)
 from .kit import Kit, KitError
 from .runner import NGSPICE, NgspiceError, ToolError, require_tools, terminate_as_interrupt, worker_count
 from .sta import STA, StaError
@@ -206,6 +206,53 @@ def command_baseline(arguments):
     written, count = baseline.write_baseline(arguments.summary, path, arguments.line)
     print(f"wrote baseline {written} ({count} cases of {record['grid']} at {record['configuration']}) "
           f"from {arguments.summary}")
+    return 0
+
+
+def command_drift(arguments):
+    """A run at another configuration against the tt baseline: the change of each figure, the
+    STA errors at both, and histograms as text and images."""
+    config = configuration(arguments.config)
+    if config.name == BASE:
+        raise ValueError(f"{BASE} is the configuration of the baselines; a {BASE} run is compared with "
+                         f"zapcouple bench --baseline")
+    cases = structure.load_grid(arguments.grid)
+    held = baseline.read_baseline(arguments.baseline or baseline.default_path(BASE, arguments.grid))
+    if held.configuration != BASE:
+        raise baseline.BaselineError(f"baseline {held.path} is of configuration {held.configuration}; drift is "
+                                     f"taken against a {BASE} baseline")
+    lacking = [case.name for case in cases if held.case(case.name) is None]
+    if lacking:
+        raise baseline.BaselineError(f"baseline {held.path} lacks case {', '.join(lacking)}")
+    grid = Path(arguments.grid).stem
+    report_path = Path(arguments.report) if arguments.report else Path("reports") / f"drift_{config.name}_{grid}.md"
+    check_writable(report_path)
+    images = Path(arguments.build) / "drift" / config.name / grid
+
+    if arguments.summary:
+        record, run_cases = summary.read_bench(arguments.summary)
+        wanted = {"configuration": config.name, "grid": grid_key(arguments.grid)}
+        differing = [f"{key} {record[key]}" for key, value in wanted.items() if record[key] != value]
+        if differing:
+            raise ValueError(f"summary {arguments.summary} is of {', '.join(differing)}, not of "
+                             f"configuration {config.name} and grid {arguments.grid}")
+        summary_path = Path(arguments.summary)
+    else:
+        arguments.signoff, arguments.liberty, arguments.out, arguments.report = False, None, None, None
+        arguments.quiet_only, arguments.baseline = False, None
+        status = command_bench(arguments)
+        if status:
+            return status
+        summary_path = output_folder(Path(arguments.build) / "bench", config.name, arguments.grid) / "summary.csv"
+        run_cases = summary.read_summary(summary_path)
+
+    drifted = drift.changes(held.cases, run_cases)
+    will_write(arguments, "drift report", report_path)
+    written = drift.write_images(images, drifted, run_cases, config.name)
+    text = drift.report(arguments.line, grid=arguments.grid, configuration=config, base_name=BASE,
+                        baseline=str(held.path), baseline_command=held.command, base_cases=held.cases,
+                        run_cases=run_cases, image_paths=[str(path) for path in written])
+    print(f"report in {study.write_report(report_path, text)}, images in {images}, from {summary_path}")
     return 0
 
 
@@ -487,6 +534,16 @@ def parser():
                        help="judge only these checks; every check still runs and prints")
     check.set_defaults(handler=command_check)
 
+    drifting = commands.add_parser("drift", help="run the bench at another configuration and report its drift "
+                                                 "against the tt baseline")
+    drifting.add_argument("--config", required=True)
+    drifting.add_argument("--grid", default=str(CI_SAMPLE))
+    drifting.add_argument("--baseline", default=None, help="tt baseline (default: baselines/tt_GRID.csv)")
+    drifting.add_argument("--report", default=None, help="Markdown report (default: reports/drift_CONFIG_GRID.md)")
+    drifting.add_argument("--summary", default=None,
+                          help="report on the summary of an earlier full bench run at CONFIG, simulating nothing")
+    drifting.set_defaults(handler=command_drift)
+
     report = commands.add_parser("report", help="rebuild the crosstalk report of a bench summary")
     report.add_argument("summary", help="summary.csv of a full bench run, beside its folder.toml")
     report.add_argument("--out", default=None, help="Markdown file to write (default: print the report)")
@@ -540,7 +597,7 @@ def main(argv=None):
             ConfigurationError, FolderError, ToolError, bench.BenchError,
             characterise.TimingError, steps.StepError, annotate.AnnotateError, crosstalk.SweepError,
             checks.CheckError, hand.HandError, summary.SummaryError, baseline.BaselineError, midpoints.MidpointError,
-            KeyError, ValueError, OSError) as error:
+            drift.DriftError, KeyError, ValueError, OSError) as error:
         print(f"zapcouple: error: {error_text(error)}", file=sys.stderr)
         return 1
 

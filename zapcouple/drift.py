@@ -309,7 +309,12 @@ def liberty_text(configuration):
     if configuration.timed_with:
         return (f"It is timed with the {configuration.timed_with} Liberty, because only the transistor-level "
                 f"reference moved.")
-    return f"It is timed with its own {configuration.name} Liberty."
+    text = f"It is timed with its own {configuration.name} Liberty"
+    if configuration.own_conditions:
+        return (f"{text}, whose thresholds and units are those of the kit's {configuration.shipped_lib} header "
+                f"and whose temperature and operating conditions are its own, because the kit ships no Liberty "
+                f"at {configuration.vdd:.2f} V and {configuration.temperature:g} C.")
+    return f"{text}."
 
 
 def summary_rows(change_list, base_cases, past, name):

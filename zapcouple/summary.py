@@ -21,7 +21,7 @@ SWEEPS = {"same": "min", "opposite": "max"}     # sweep -> path it is held again
 ROUNDING_PS = 0.0002
 
 # figures the report reads, other than the crosstalk figures of crosstalk_unit
-OWN_UNITS = {"quiet_path_error": "%", "window_edge": "count", "runs": "count"}
+OWN_UNITS = {"quiet_path_error": "%", "window_edge": "count", "runs": "count", "outside_index": "lookups"}
 
 
 class SummaryError(Exception):
