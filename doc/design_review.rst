@@ -80,8 +80,10 @@ The findings of the first review are listed below, most serious first.
        caught by the SPEF total check before any deck runs. Fault 3 is the ``receiver_pin_swap`` ``[[fault]]``
        (``tests/faults/receiver_pin_swap.patch``), which swaps the receiver's path pin with its first side pin
        in the deck writer. The deck connection check names both pins and their nets, and the swap moves the
-       quiet path of the CI rise case by 9.81 ps (2.55 %). The baseline regression, its second catcher, is not
-       built yet.
+       quiet path of the CI rise case by 9.81 ps (2.55 %). Its second catcher is the baseline regression. The
+       ``receiver_pin_swap_baseline`` ``[[fault]]`` runs the bench on the CI rise case against
+       ``baselines/tt_ci_sample.csv``, which fails on 25 figures, quiet_path among them (394.47 ps against
+       384.66 ps, bound 1.92 ps).
    * - 6
      - The Miller estimate as the independent value for delta_opposite. The measured delta is 1.9 to 2.9 times the
        estimate, so any tolerance that passes it also passes a halved figure.
@@ -210,14 +212,19 @@ into the ``signoff/pending`` row named in its last column.
        report and tested at one point.
      - The factor is built for characterisation and structure decks and tested at one point in
        ``tests/test_characterise.py::test_rule_step_factor`` and ``tests/test_looped.py``. The drift report
-       that prints it is not built yet and stands in ``brief:drift:options``.
+       prints it in its configuration line (``reports/drift_tt_step_ci_sample.md``), which
+       ``tests/test_drift.py`` checks.
    * - 18
      - The kit ships no 1.20 V Liberty at -40 C or 125 C. A tt_hot library that copies the typ header states
        25 C, so it fails its own header test and the liberty check of ``signoff``.
      - medium
      - Thresholds and units are taken from the typ 1.20 V header. Temperature, voltage and operating conditions
        are written from the configuration.
-     - Not built yet. The rule stands in ``brief:drift:temperature``.
+     - ``liberty.header_lines`` writes the typ header with the configuration's nominal temperature and an
+       operating conditions group of its own name (``zapcouple_tt_cold_1p20V_m40C``), and the supply is still
+       held to the header. ``tests/test_corners.py`` compares the rest of the header line for line with that of
+       tt. The tt_cold and tt_hot libraries of the corner sample are ``[[corner]]`` entries of
+       ``signoff/zapcouple_corners.toml`` with ``unlike_kit``, and its liberty check passes both.
    * - 19
      - A fault command runs a single case. A regression that fails any run lacking baseline cases also fails the
        clean copy, and the fault proves nothing. The tolerance stated as 0.2 ps was in effect 0.5 % of about
@@ -225,7 +232,11 @@ into the ``signoff/pending`` row named in its last column.
      - medium
      - Each case of a run is compared with its own baseline rows, a case that the baseline lacks fails, and the
        CI run must cover every case of the baseline. The bound is 0.5 % or 0.2 ps, whichever is larger.
-     - Not built yet. The rule stands in ``brief:drift:baselines``.
+     - ``zapcouple/baseline.py``. The committed ``baselines/tt_ci_sample.csv`` names its grid, and a run of
+       that grid must hold every case of it, while a run of another grid, such as the one-case fault commands,
+       is compared case by case. The bound takes 0.2 ps on the path of an error in %, and counts must not
+       change. ``tests/test_baseline.py`` holds each bound just inside and just past in both directions, a
+       case or figure on one side only, and garbled baselines.
    * - 20
      - A step rule tuned at tt, checked against a reference run in the same window, leaves a point at ss with
        300 fF only 4.2 output time constants. Its cell_rise comes out about 20 ps (1.5 %) short, and the reference
@@ -294,7 +305,8 @@ its last column.
        holds the arithmetic. CI characterises the whole library of eight cells and 23 timing groups at tt, and
        sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at ss and ff, which ``signoff/zapcouple_corners.toml``
        judges with the bench on the corner sample. The whole library at ss and ff is built by command
-       (``brief:corners:whole_library``). The drift configurations stand in ``brief:drift``.
+       (``brief:corners:whole_library``). The same three cells are characterised and judged at sf, fs, tt_cold
+       and tt_hot, and the drift runs of the CI sample characterise the whole library there by command.
    * - 25
      - Nine loads cannot meet the target of 1 % or 1 ps at every midpoint. At 5000 ps the load midpoints of
        sg13g2_nand2_1 A to Y are 2.2 % short (2263.6 ps against 2316.5 ps at 217.4 fF), and rise_transition is

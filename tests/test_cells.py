@@ -105,7 +105,7 @@ def test_corner_signoff_lists_the_sample_cells():
 
 @pytest.mark.parametrize("path, names, build", [(SIGNOFF, ["tt"], "build"),
                                                 (CORNER_SIGNOFF, ["ss", "ff", "sf", "fs", "tt_cold", "tt_hot"], "build/corners"),
-                                                (LIBRARY_CORNER_SIGNOFF, ["ss", "ff"], "build")])
+                                                (LIBRARY_CORNER_SIGNOFF, ["ss", "ff", "sf", "fs", "tt_cold", "tt_hot"], "build")])
 def test_signoff_corners_are_the_configurations(path, names, build):
     corners = tomllib.loads(path.read_text())["corner"]
     assert [corner["name"] for corner in corners] == names

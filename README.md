@@ -13,7 +13,7 @@ python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/zapcouple run
 ```
 
 ```sh
-python3 -m venv .venv && .venv/bin/pip install -q -e ".[test]" && .venv/bin/zapcouple characterise && .venv/bin/zapcouple --build build/corners characterise --config ss --grid tests/cases/corner_sample.toml && .venv/bin/zapcouple --build build/corners characterise --config ff --grid tests/cases/corner_sample.toml && .venv/bin/python -m pytest -q -p no:cacheprovider
+python3 -m venv .venv && .venv/bin/pip install -q -e ".[test]" && .venv/bin/zapcouple characterise && .venv/bin/zapcouple --build build/corners characterise --config ss ff sf fs tt_cold tt_hot --grid tests/cases/corner_sample.toml && .venv/bin/python -m pytest -q -p no:cacheprovider
 ```
 
 `.ci/run` runs on a clean clone with two cores. It checks that the tools are on `PATH` and runs the second command: install, `zapcouple characterise` at tt, the three cells of the corner sample at ss and ff under `build/corners` (section 5.6), then every test. It then runs `signoff run signoff/zapcouple.toml` and `signoff run signoff/zapcouple_corners.toml` whole, prints `signoff/pending`, and fails when either `signoff` run fails or an accuracy check stands on the pending list. The tests include the step rule rows of section 5.3 at tt, ss and ff, the kill tests of section 1, every check of section 7 on the CI rise case, and the hand-written quiet deck of section 5.6 at ss. A run on a clean clone of commit c8d6efa with an empty HOME on two cores took 2710 s (its last line, `CI took 2710 s, status 0`). Its bench of the same 12 cases took 482 s against 309 s in the run of commit 882ec12 (1291 s in all), so this machine ran about 1.6 times slower than that one. Section 5.5 gives the steps.
@@ -22,13 +22,17 @@ The subcommands are listed in the following table.
 
 | Command | Does |
 |---|---|
-| `zapcouple run` | `characterise` at tt, then `bench` on the CI sample |
-| `zapcouple characterise --config NAME` | writes the whole library `build/lib/NAME/zapcouple_NAME.lib` and its sg13g2_nand2_1 sample |
+| `zapcouple run` | `characterise` at tt, then `bench` on the CI sample, compared with `baselines/tt_ci_sample.csv` |
+| `zapcouple characterise --config NAME ...` | writes the whole library `build/lib/NAME/zapcouple_NAME.lib` and its sg13g2_nand2_1 sample, for each configuration in turn |
 | `zapcouple characterise --config NAME --grid FILE` | the same with only the cells that the structures of a grid file place |
 | `zapcouple bench --grid FILE` | runs the cases of a grid file and writes `build/bench/CONFIG/GRID/summary.csv` |
 | `zapcouple bench --signoff` | the same under `signoff`, with its corner, models and cells |
 | `zapcouple bench --report FILE` | also writes the crosstalk figures and path errors as a Markdown report |
 | `zapcouple bench --quiet-only` | the quiet half alone, with no sweep, glitch run or annotation, in `build/bench/CONFIG/GRID_quiet/` |
+| `zapcouple bench --baseline FILE` | also compares every figure of each case with a baseline, and fails past the bound (section 5.7) |
+| `zapcouple baseline SUMMARY [--out FILE]` | writes `baselines/CONFIG_GRID.csv` from the summary of a full run; the only command that writes a baseline |
+| `zapcouple drift --config NAME [--grid FILE]` | runs the bench at another configuration and writes its drift against the tt baseline to `reports/drift_NAME_GRID.md`, with images under `build/drift/NAME/GRID/` |
+| `zapcouple drift --config NAME --summary FILE` | the same from the summary of an earlier run at NAME, simulating nothing |
 | `zapcouple report SUMMARY [--out FILE]` | rebuilds the crosstalk report from the summary of a full run and its folder record, simulating nothing |
 | `zapcouple check --grid FILE` | the independent checks (section 7) on the first case of a grid |
 | `zapcouple check --checks NAME ...` | the same, with only the named checks judged for the exit status |
@@ -36,13 +40,13 @@ The subcommands are listed in the following table.
 | `zapcouple midpoints` | every table of the library cells between index points against ngspice (section 5.4) |
 | `zapcouple cost` | core-seconds of the step rule, and of a point of each library cell at the first and the library index (section 5.3) |
 
-The summary holds one row for each case and figure (cell, length, coupled fraction, slew, edge, figure, value, unit), quiet and crosstalk, with the number of runs of each case, and no waveform. Grid files are TOML with the keys `cells`, `lengths_um`, `fractions`, `slews_ps` and `edges`. `tests/cases/ci_sample.toml` is the CI sample (the six cells at 300 um, coupled fraction 0.5, 40 ps and both edges, 12 cases), `tests/cases/corner_sample.toml` its two sg13g2_nand2_1 cases, which also run at ss and ff (section 5.6), `tests/cases/full_grid.toml` is the full grid of 144 cases, which runs on demand, and `tests/cases/nand2_1_grid.toml` is its sg13g2_nand2_1 part. A user can pass a grid file of its own.
+The summary holds one row for each case and figure (cell, length, coupled fraction, slew, edge, figure, value, unit), quiet and crosstalk, with the number of runs of each case, and no waveform. Grid files are TOML with the keys `cells`, `lengths_um`, `fractions`, `slews_ps` and `edges`. `tests/cases/ci_sample.toml` is the CI sample (the six cells at 300 um, coupled fraction 0.5, 40 ps and both edges, 12 cases), `tests/cases/corner_sample.toml` its two sg13g2_nand2_1 cases, which also run at ss, ff and the drift corners (section 5.6), `tests/cases/full_grid.toml` is the full grid of 144 cases, which runs on demand, and `tests/cases/nand2_1_grid.toml` is its sg13g2_nand2_1 part. A user can pass a grid file of its own.
 
 Each bench run writes its summary in a folder named from its configuration and the grid file's name (GRID above), or in the folder given with `--out`. The folder records its kind (full, quiet-only or check), configuration and grid in `folder.toml`. A run into a folder whose record differs in any of them, or into a folder that holds files and no record, is refused before anything is written there. The summary is written to a temporary file and renamed when complete, with the mode of an ordinary file under the user's umask, and the report path is checked by writing a probe file before the first simulation. An existing file at the report path is replaced only when it is a report that zapcouple wrote (its 'Generated by' line names a zapcouple command). Every run starts from an empty `run/` folder inside its own folder, which holds the views of each case and one folder for each ngspice worker.
 
 A folder is held by one run at a time through a POSIX record lock, which the forked pool workers do not hold. The workers, and every ngspice and OpenSTA process, get a parent-death signal, so they end with the main process, and SIGTERM unwinds like Ctrl-C. A run that is interrupted or killed (SIGINT, SIGTERM or SIGKILL) therefore leaves the last complete summary as it was and no lock behind, and the same command can be run again at once. A run killed during the rename of its summary can leave a temporary `.summary.csv.*` file beside it.
 
-Every command checks its configuration, grid file, Liberty, report path and tools before the first simulation, and `steps --grid` and `cost` also time every case of the grid in OpenSTA and check its indexes first. A grid file that states a value twice, `--workers` below 1, and a Liberty that holds a value that is not finite (NaN or inf, anywhere in the file) are refused. Bad input ends on one line naming the cause, with no traceback. Ctrl-C ends with exit status 130 and one line that says whether the summary is unchanged. Only the built configurations are accepted (tt, ss and ff). The others are defined and stand in `signoff/pending`.
+Every command checks its configuration, grid file, Liberty, report path and tools before the first simulation, and `steps --grid` and `cost` also time every case of the grid in OpenSTA and check its indexes first. A grid file that states a value twice, `--workers` below 1, and a Liberty that holds a value that is not finite (NaN or inf, anywhere in the file) are refused. Bad input ends on one line naming the cause, with no traceback. Ctrl-C ends with exit status 130 and one line that says whether the summary is unchanged. Every configuration of section 5.7 is accepted, but `characterise` refuses one that changes only ngspice's options, because it has no Liberty of its own.
 
 ## 2 Tools
 
@@ -55,9 +59,9 @@ The bench needs the tools below on `PATH`, and the kit under `$PDK_ROOT`.
 | Yosys | mapping a small design with each written library |
 | `signoff` | sign-off of the libraries and the bench |
 
-`signoff` is the project's sign-off and is needed to sign anything off. CI runs `signoff run signoff/zapcouple.toml` and `signoff run signoff/zapcouple_corners.toml` whole. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, and it is not a sign-off.
+`signoff` is the project's sign-off and is needed to sign anything off. CI runs `signoff run signoff/zapcouple.toml` and `signoff run signoff/zapcouple_corners.toml` whole. The baseline regression of section 5.7 is the project's own check, and `signoff` gates the count that the bench prints. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, and it is not a sign-off.
 
-The Python packages (Jinja2 for the deck, SPEF and Tcl templates, liberty-parser for reading every Liberty, pytest for the tests) are installed from the registry, which serves all three.
+The Python packages (Jinja2 for the deck, SPEF and Tcl templates, liberty-parser for reading every Liberty, Matplotlib for the drift histograms, pytest for the tests) are installed from the registry, which serves all four.
 
 ## 3 Structure
 
@@ -250,23 +254,49 @@ The measured column is the clean-clone run of commit c8d6efa named in section 1.
 
 ### 5.6 Corners
 
-The library is characterised at three sections of the kit's cornerMOSlv models. Each configuration takes its thresholds, units and operating conditions from the kit's shipped Liberty of the same supply and temperature, read with liberty-parser, so a comment, a quoted name or a line break in a header cannot be taken for a value. Before any simulation, the nominal voltage and temperature of that header, and the voltage and temperature of the operating conditions that it names as default, must equal those of the configuration within 1e-6 relative, and every threshold must be present, or the command stops on one line naming the file and the attribute. The corners are given in the following table.
+The library is characterised at every section of the kit's cornerMOSlv models and at two temperatures beside tt. Each configuration takes its thresholds, units and operating conditions from the kit's shipped Liberty of the same supply and temperature, read with liberty-parser, so a comment, a quoted name or a line break in a header cannot be taken for a value. Before any simulation, the nominal voltage and temperature of that header, and the voltage and temperature of the operating conditions that it names as default, must equal those of the configuration within 1e-6 relative, and every threshold must be present, or the command stops on one line naming the file and the attribute. The corners are given in the following table.
 
 | Configuration | Section | Supply | Temperature | Shipped header | Characterised in CI | Judged by |
 |---|---|---|---|---|---|---|
 | tt | mos_tt | 1.20 V | 25 C | typ_1p20V_25C | the whole library | `signoff/zapcouple.toml` |
 | ss | mos_ss | 1.08 V | 125 C | slow_1p08V_125C | sg13g2_nand2_1, sg13g2_buf_4, sg13g2_inv_1 | `signoff/zapcouple_corners.toml` |
 | ff | mos_ff | 1.32 V | -40 C | fast_1p32V_m40C | sg13g2_nand2_1, sg13g2_buf_4, sg13g2_inv_1 | `signoff/zapcouple_corners.toml` |
+| sf | mos_sf | 1.20 V | 25 C | typ_1p20V_25C | sg13g2_nand2_1, sg13g2_buf_4, sg13g2_inv_1 | `signoff/zapcouple_corners.toml`, `unlike_kit` |
+| fs | mos_fs | 1.20 V | 25 C | typ_1p20V_25C | sg13g2_nand2_1, sg13g2_buf_4, sg13g2_inv_1 | `signoff/zapcouple_corners.toml`, `unlike_kit` |
+| tt_cold | mos_tt | 1.20 V | -40 C | typ_1p20V_25C, own conditions | sg13g2_nand2_1, sg13g2_buf_4, sg13g2_inv_1 | `signoff/zapcouple_corners.toml`, `unlike_kit` |
+| tt_hot | mos_tt | 1.20 V | 125 C | typ_1p20V_25C, own conditions | sg13g2_nand2_1, sg13g2_buf_4, sg13g2_inv_1 | `signoff/zapcouple_corners.toml`, `unlike_kit` |
 
-At ss and ff, CI characterises only the cells that the structures of the corner sample place, with `zapcouple --build build/corners characterise --config ss --grid tests/cases/corner_sample.toml` (and ff). The corner sample holds both edges of sg13g2_nand2_1 at 300 um, coupled fraction 0.5 and 40 ps. `signoff` judges every cell of a library at every corner of one configuration, and fails a library that holds a cell that the configuration does not list, so the sample libraries are written under `build/corners` and are the corners of a second configuration, `signoff/zapcouple_corners.toml`. It lists the three cells and runs the bench on the corner sample at each corner. Both configurations include the timed path rows of `signoff/structures.limits.toml`, and each holds its own count of cases.
+The kit ships no Liberty of mos_sf or mos_fs, and none at 1.20 V away from 25 C, so these four corners set `unlike_kit` and are not held to the kit's tables. tt_cold and tt_hot take thresholds, units and supply from the typ 1.20 V header, which must still state 1.20 V, and write their own nominal temperature and an operating conditions group of their own name (`zapcouple_tt_cold_1p20V_m40C`, `zapcouple_tt_hot_1p20V_125C`), so no kit corner is claimed.
 
-The whole library of ss or ff is written to `build/lib/ss/` by `zapcouple characterise --config ss` (or ff), and `signoff run signoff/zapcouple_library_corners.toml` judges both whole libraries, with no bench. CI runs neither, because of the budget of section 5.5 (`brief:corners:whole_library`).
+At every corner but tt, CI characterises only the cells that the structures of the corner sample place, with `zapcouple --build build/corners characterise --config ss ff sf fs tt_cold tt_hot --grid tests/cases/corner_sample.toml`. The corner sample holds both edges of sg13g2_nand2_1 at 300 um, coupled fraction 0.5 and 40 ps. `signoff` judges every cell of a library at every corner of one configuration, and fails a library that holds a cell that the configuration does not list, so the sample libraries are written under `build/corners` and are the corners of a second configuration, `signoff/zapcouple_corners.toml`. It lists the three cells and runs the bench on the corner sample at each corner. Both configurations include the timed path rows of `signoff/structures.limits.toml`, and each holds its own count of cases.
+
+The whole library of ss or any other corner is written to `build/lib/ss/` by `zapcouple characterise --config ss`, and `signoff run signoff/zapcouple_library_corners.toml` judges the six whole libraries, with no bench. CI runs neither, because of the budget of section 5.5 (`brief:corners:whole_library`).
 
 Under `signoff`, the bench takes its configuration from `SIGNOFF_CORNER` and refuses a corner whose `SIGNOFF_VDD` or `SIGNOFF_TEMP` differs from that configuration. Standalone, `zapcouple bench --config ss --grid FILE` runs any grid at ss with `build/lib/ss/zapcouple_ss.lib`, and `--build build/corners` takes the sample library of CI. The wire values are those of the OpenRCX rules at every corner.
 
 Every library has the index of section 5.4 at every corner. It covers every case of the full grid at ss and ff, so no point was added for a slow-corner structure. The three slew points that the index gained over the earlier 16 came from the midpoint target.
 
 The quiet deck `tests/cases/nand2_1_L300_f0p5_s40_rise_ss_quiet_hand.sp` is written element by element for the CI rise case and is not made by the deck generator. Its model lines, supply, maximum step and stop time are markers. `tests/test_corner_hand.py` writes the ss model lines out in the test, takes the step and stop time of the bench's own deck of that case, runs both, and holds quiet_delay, quiet_slew and quiet_path within 1 ps of the bench, at ss and again at tt.
+
+### 5.7 Baselines and drift
+
+A configuration names the cornerMOSlv section, the supply, the temperature and ngspice's options. The configurations are given in the following table. One that changes the models or the temperature is timed with a Liberty of its own, and one that changes only ngspice's options is timed with the tt Liberty, because only the transistor-level reference moved.
+
+| Configuration | Section | Supply | Temperature | Options | Liberty |
+|---|---|---|---|---|---|
+| tt | mos_tt | 1.20 V | 25 C | trap, reltol 1e-3, the step rule | tt |
+| ss, ff | mos_ss, mos_ff | 1.08 V, 1.32 V | 125 C, -40 C | as tt | own |
+| sf, fs | mos_sf, mos_fs | 1.20 V | 25 C | as tt | own |
+| tt_cold, tt_hot | mos_tt | 1.20 V | -40 C, 125 C | as tt | own |
+| tt_gear | mos_tt | 1.20 V | 25 C | method gear | tt |
+| tt_reltol | mos_tt | 1.20 V | 25 C | reltol 1e-4 | tt |
+| tt_step | mos_tt | 1.20 V | 25 C | every maximum step 5 times that of the step rule | tt |
+
+The baseline `baselines/tt_ci_sample.csv` holds every row of the summary of the CI sample at tt (12 cases, 69 figures each), and no waveform. Its first line names the command that wrote it, and the next two its configuration and grid. It was written by `zapcouple baseline build/bench/tt/ci_sample/summary.csv`, and the summary of `signoff run signoff/zapcouple.toml --only spec` with the same code and Liberty was identical to that summary byte for byte. Only `zapcouple baseline` writes a baseline, and only from the summary of a full run whose every case was simulated, so a failing run never replaces one.
+
+`zapcouple bench --baseline FILE` compares every figure of every case with the baseline after the summary is written. A figure may move by 0.5 % of its baseline value or 0.2 ps, whichever is larger. An error in % takes the 0.2 ps on the path it is taken against (0.052 percentage points on the 384.66 ps quiet path of the CI rise case), a figure in mV or as a ratio has the 0.5 % alone, and a count must not change. A case that the baseline lacks, or a figure on one side only, fails. Before the first simulation, a run at another configuration or with a case that the baseline lacks is refused, and a run of the baseline's own grid must hold every case of it, so the CI sample can lose no case. A run of another grid is compared case by case, which lets a fault command run one case. Each figure past its bound is printed on one line naming the case, the figure and both values, and the bench prints `baseline_regressions = N`. Under `signoff` the `baseline_regressions` row of `signoff/zapcouple.toml` holds N at 0, and standalone the bench exits with status 1.
+
+`zapcouple drift --config NAME` runs the bench at NAME with that configuration's Liberty (the tt Liberty for tt_gear, tt_reltol and tt_step), and compares its summary with the tt baseline of the same grid. The drift libraries of the CI sample are the whole libraries, written by `zapcouple --workers 4 characterise --config sf` (and fs, tt_cold and tt_hot). The report, `reports/drift_NAME_GRID.md`, names the command, the baseline and the command in its first line, the configuration and the Liberty that timed it (the step factor of tt_step is printed there), and then gives the largest change of each kind of figure, the gated STA errors of every case at tt and at NAME against the 10 % limit, the 10 largest relative movers, a text histogram of each kind, and the counts that changed. Delays, slews, glitches and Miller ratios are compared as a relative change, while alignments, offsets and receiver differences (in ps) and STA errors (in percentage points) sit near zero and are compared as a plain change. The same histograms are drawn with Matplotlib in `build/drift/NAME/GRID/`. Bins have a round width (1, 2 or 5 times a power of ten) chosen for at most 12 bins, and are closed below. `tests/test_drift.py` recomputes one relative change and one bin count from the two summaries with its own arithmetic and finds both in the report.
 
 ## 6 Annotation and timing
 
@@ -320,7 +350,12 @@ The planted faults are patches in `tests/faults/`, which `signoff` applies to a 
 | Coupling capacitance scaled by 1000 | `structure.network` | spef_totals, before any simulation |
 | Receiver path pin swapped with its first side pin (A and B of sg13g2_nand2_1, 3.749 fF and 3.653 fF) | `structure.deck_instances` | deck_connections, which names both pins and their nets |
 
-The pin swap moves the quiet path of the CI rise case from 384.66 ps to 394.47 ps (+2.55 %), and the quiet path error from 0.90 % to -1.61 %, so the quiet path row cannot see it (`zapcouple --workers 1 bench --quiet-only --grid tests/cases/nand2_1_300um_rise.toml` on a plain and a patched copy). Its second catcher, the baseline regression, is not built yet (`brief:drift:baselines`).
+The pin swap moves the quiet path of the CI rise case from 384.66 ps to 394.47 ps (+2.55 %), and the quiet path error from 0.90 % to -1.61 %, so the quiet path row cannot see it (`zapcouple --workers 1 bench --quiet-only --grid tests/cases/nand2_1_300um_rise.toml` on a plain and a patched copy). The baseline regression is its second catcher. Two more `[[fault]]` entries run the whole bench on the CI rise case alone against `baselines/tt_ci_sample.csv`, so only that case is compared, and are caught when the bench prints `FAIL  baseline`. They are listed below, with the figures of `signoff run signoff/zapcouple.toml --only faults`.
+
+| Fault | Patch | Figures past the bound | quiet_path |
+|---|---|---|---|
+| receiver_pin_swap_baseline | `tests/faults/receiver_pin_swap.patch` | 25 of 69 | 394.47 ps against 384.66 ps, bound 1.92 ps |
+| receiver_load_doubled | `tests/cases/mutants/receiver_load_doubled.patch` (20 fF at vout) | 38 of 69 | 435.93 ps against 384.66 ps |
 
 ## 8 Results
 
