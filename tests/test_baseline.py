@@ -263,3 +263,21 @@ def test_bench_past_the_bound_fails_and_keeps_baseline(tmp_path, tt_liberty, cap
     assert "baseline_regressions = 1" in out
     assert path.read_bytes() == before
     shutil.rmtree(tmp_path / "build")
+
+
+@pytest.mark.parametrize("existing", ["notes\n", None])
+def test_baseline_command_replaces_only_a_baseline(tmp_path, held, capsys, existing):
+    source = bench_folder(tmp_path, held)
+    out = tmp_path / "out.csv"
+    if existing is None:
+        out.mkdir()
+    else:
+        out.write_text(existing)
+    assert cli.main(["baseline", str(source), "--out", str(out)]) == 1
+    assert "exists and is no zapcouple baseline, so it is not replaced" in capsys.readouterr().err
+    assert out.is_dir() if existing is None else out.read_text() == existing
+
+    old = tmp_path / "old.csv"
+    shutil.copy(COMMITTED, old)
+    assert cli.main(["baseline", str(source), "--out", str(old)]) == 0
+    assert baseline.read_baseline(old).command == f"zapcouple baseline {source} --out {old}"

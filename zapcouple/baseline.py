@@ -68,7 +68,11 @@ def default_path(configuration, grid):
 # ---------------------------------------------------------------------------
 
 def write_baseline(summary_path, path, line):
-    """The summary of a full bench run, every case simulated, as a baseline."""
+    """The summary of a full bench run, every case simulated, as a baseline; an existing file is
+    replaced only when it is a baseline."""
+    path = Path(path)
+    if path.is_dir() or (path.exists() and not is_baseline(path)):
+        raise BaselineError(f"{path} exists and is no zapcouple baseline, so it is not replaced; give another path")
     try:
         record, cases = read_bench(summary_path)
     except SummaryError as error:
@@ -91,6 +95,14 @@ def write_baseline(summary_path, path, line):
             text = str(int(value)) if unit in EXACT_UNITS else f"{value:.4f}"
             writer.writerow(key + [name, text, unit])
     return write_atomic(path, buffer.getvalue()), len(cases)
+
+
+def is_baseline(path):
+    try:
+        with open(path, errors="replace") as stream:
+            return stream.readline().startswith(MARK)
+    except OSError:
+        return False
 
 
 def read_baseline(path):
