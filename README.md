@@ -359,7 +359,7 @@ The pin swap moves the quiet path of the CI rise case from 384.66 ps to 394.47 p
 
 ## 8 Results
 
-The results below come from the runs named in each row, on this kit at tt unless the row names ss or ff. The `signoff` figures are read from its `report.json`, and an arc error is the distance of the table value from the range of `signoff`'s ngspice runs over that range.
+The results below come from the runs named in each row, on this kit at tt unless the row names another configuration. The `signoff` figures are read from its `report.json`, and an arc error is the distance of the table value from the range of `signoff`'s ngspice runs over that range.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -367,6 +367,18 @@ The results below come from the runs named in each row, on this kit at tt unless
 | Worst quiet path error, full grid (144 cases) | 7.31 % (sg13g2_xor2_1, 600 um, 1.0, 40 ps, fall), none past 10 % | `zapcouple --workers 5 bench --grid tests/cases/full_grid.toml` on the 19 by 15 index, report rebuilt by `zapcouple report build/bench/tt/full_grid/summary.csv --out reports/crosstalk_full_grid.md` |
 | Worst quiet path error, sg13g2_nand2_1 grid (24 cases) | 3.67 % (100 um, 0.5, 40 ps, fall), 3.70 % on the nine-by-nine index | `zapcouple --workers 5 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` on the 19 by 15 index |
 | Timing groups of the library | 23 in eight cells, 13 of them with a `when` | `zapcouple characterise` |
+| Baseline regression, CI sample at tt | 0 of 828 figures past the bound; the summary was identical byte for byte to the one the baseline was written from | `signoff run signoff/zapcouple.toml --only spec`, the `baseline_regressions` row |
+| Baseline faults on the CI rise case | receiver_pin_swap_baseline 25 figures past the bound, receiver_load_doubled 38 (quiet_path 394.47 ps and 435.93 ps against 384.66 ps) | `signoff run signoff/zapcouple.toml --only faults` |
+| Drift of the CI sample at sf | largest relative change +46.51 % (sg13g2_xor2_1 rise, delta_opposite_receiver, 163.19 to 239.09 ps); quiet_path at most -6.14 % (sg13g2_nor3_2 fall); worst gated STA error 5.21 % (sg13g2_xor2_1 fall, quiet), none past 10 % | `zapcouple --workers 2 drift --config sf`, `reports/drift_sf_ci_sample.md` |
+| Drift at fs | largest -100.89 % (the same figure, 163.19 to -1.46 ps, a noise event whose output crossed before the last pin crossing); quiet_path at most +5.09 % (sg13g2_nor3_2 fall); worst gated 6.70 % (sg13g2_xor2_1 fall, quiet), none past 10 % | `zapcouple --workers 2 drift --config fs`, `reports/drift_fs_ci_sample.md` |
+| Drift at tt_cold | largest +25.07 % (the same figure); quiet_path at most -1.59 % (sg13g2_mux2_1 rise); worst gated 7.09 % (sg13g2_xor2_1 fall, quiet), none past 10 % | `zapcouple --workers 2 drift --config tt_cold`, `reports/drift_tt_cold_ci_sample.md` |
+| Drift at tt_hot | largest -19.29 % (the same figure); quiet_path at most +3.73 % (sg13g2_nand2_1 rise); worst gated 5.31 % (sg13g2_xor2_1 fall, quiet), none past 10 % | `zapcouple --workers 2 drift --config tt_hot`, `reports/drift_tt_hot_ci_sample.md` |
+| Drift at tt_gear | largest -1.21 % (sg13g2_xor2_1 fall, glitch_out_low of 0.20 mV); quiet_path at most -0.06 %; worst gated 6.19 %, none past 10 % | `zapcouple --workers 2 drift --config tt_gear`, `reports/drift_tt_gear_ci_sample.md` |
+| Drift at tt_reltol | largest +1.08 % (sg13g2_buf_8 rise, path_same_pin_delta of -6.09 ps); quiet_path at most 0.001 %; worst gated 6.18 %, none past 10 % | `zapcouple --workers 2 drift --config tt_reltol`, `reports/drift_tt_reltol_ci_sample.md` |
+| Drift at tt_step (every maximum step 5 times) | largest +17.91 % (sg13g2_xor2_1 rise, delta_opposite_receiver); quiet_path at most -0.52 % (sg13g2_a21oi_2 fall), past the 0.5 % regression bound; worst gated 6.31 %, none past 10 % | `zapcouple --workers 2 drift --config tt_step`, `reports/drift_tt_step_ci_sample.md` |
+| Worst arc error of the corner sample cells at sf, fs, tt_cold and tt_hot | 0.68 % (sg13g2_buf_4 A to X rise slew between points at sf), 1.27 % (sg13g2_inv_1 fall slew between points at fs, 7.13 ps), 1.44 % (sg13g2_nand2_1 B to Y rise slew between points at tt_cold), 1.15 % (the same arc at tt_hot, 15.9 ps at 3419 ps and 168 fF); the kit's tables are not compared there (`unlike_kit`) | `signoff run signoff/zapcouple_corners.toml` |
+| Quiet and annotated path errors of the corner sample at sf, fs, tt_cold and tt_hot | worst quiet 2.43 % (sf, fall), worst annotated max 1.89 % (fs, fall), worst annotated min 1.77 % (sf, fall); limit 10 % | the `structures` rows of the same run |
+| Whole library at sf, fs, tt_cold and tt_hot | `signoff` passes all four; worst arcs 4.86 % at sf, 4.91 % at fs, 4.99 % at tt_cold and 1.68 ps at tt_hot (`brief:corners:whole_library`) | `zapcouple --workers 4 characterise --config NAME`, then `signoff run signoff/zapcouple_library_corners.toml` |
 | Worst arc error against fresh ngspice runs | 4.72 % or 4.25 ps (sg13g2_nor3_2 B to Y rise delay between grid points, 70.32 ps and 4.598 fF, 85.87 ps in the table against 90.12 ps, `brief:characterise:stack_history`); sg13g2_nand2_1 alone 1.24 % | `signoff run signoff/zapcouple.toml` in the clean-clone CI run of c8d6efa |
 | Kit median error of the library | 3.81 % over the eight cells (at most 25 %) | the same run |
 | Worst arc error and kit median at ss, corner sample cells | 0.95 % or 5.82 ps (sg13g2_nand2_1 B to Y fall slew between points, 3419 ps and 15.26 fF), kit median 5.33 % | `signoff run signoff/zapcouple_corners.toml` in the same CI run |
@@ -426,8 +438,9 @@ The repository is laid out as below.
 | `zapcouple/` | the Python package |
 | `zapcouple/templates/` | SPICE deck, Verilog, SPEF and SDC templates |
 | `zapcouple/sta/` | Tcl templates for OpenSTA |
-| `signoff/` | the `signoff` configurations (tt, the corner sample at ss and ff, and the whole library at ss and ff), their shared path rows and the pending list |
-| `lib/` | committed sg13g2_nand2_1 samples of the tt, ss and ff Liberty, rebuilt and compared in CI |
+| `signoff/` | the `signoff` configurations (tt, the corner sample at the other six corners, and the whole library at those corners), their shared path rows and the pending list |
+| `lib/` | committed sg13g2_nand2_1 samples of the Liberty of every configuration with a library of its own, rebuilt and compared in CI |
+| `baselines/` | the committed tt baseline of the CI sample (section 5.7) |
 | `doc/` | the design review |
-| `reports/` | short generated reports, each naming the command that wrote it |
+| `reports/` | short generated reports, each naming the command that wrote it, the drift reports of the CI sample among them |
 | `tests/` | pytest tests, `tests/cases/` for inputs written here (grids, the hand-written decks, a small Liberty header, the Yosys design and the mutant patches of `tests/cases/mutants/`), `tests/faults/` for the fault patches, `tests/fixtures/` for files taken from elsewhere |
