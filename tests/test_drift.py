@@ -333,7 +333,8 @@ def test_report_head(pair):
                            "`zapcouple bench tests/cases/ci_sample.toml --config tt`. The tt_gear configuration is "
                            "mos_tt, 1.20 V, 25 C, method gear, reltol 0.001. It is timed with the tt Liberty, because "
                            "only the transistor-level reference moved.\n")
-    assert "The run holds 3 of the 3 baseline cases, and 207 figures were compared." in text
+    assert "The run holds 3 of the 3 baseline cases, and 207 figures were compared, of which 8 moved past the " \
+           "regression bound (0.5 % or 0.2 ps, whichever is larger, counts unchanged)." in text
     assert "- drift/tt_gear/quiet_spice.png" in text
 
 
@@ -377,9 +378,9 @@ def test_histogram_counts_recomputed(pair, root):
 def test_report_tables(pair):
     text = make_report(*pair)
     assert f"| {XOR} | +0.41 | +0.41 | +2.30 | +10.40 | +1.00 | +1.00 |" in text
-    assert f"| Miller ratios | 6 | -10.005 % | {BUF} | miller_ratio_same |" in text
-    assert f"| Alignments and offsets | 24 | +5.000 ps | {NAND} | delta_same_alignment |" in text
-    assert "| Annotated STA | 24 | none changed | | |" in text
+    assert f"| Miller ratios | 6 | 1 | -10.005 % | {BUF} | miller_ratio_same |" in text
+    assert f"| Alignments and offsets | 24 | 1 | +5.000 ps | {NAND} | delta_same_alignment |" in text
+    assert "| Annotated STA | 24 | 0 | none changed | | |" in text
     assert f"| {BUF} | crossings | 1 | 3 | +2 |" in text
     assert "| Quiet ngspice delays and slews | 12 | % | +0.000 | +0.000 | +5.000 |" in text
     movers = text.split("## 3. Largest movers")[1].split("## 4.")[0]
@@ -482,3 +483,21 @@ def test_drift_summary_of_another_configuration_refused(tmp_path, root, capsys):
                      "--report", str(report)]) == 1
     assert "is of configuration sf, not of configuration fs" in capsys.readouterr().err
     assert not report.exists()
+
+
+def test_regression_bound_in_drift(pair):
+    """sta_quiet_path of the rise case moved by 1 %, past the 0.5 %; a change of 0.4 % in its place
+    is inside, and 0.2 ps on the 3.698 ps sta_quiet_wire is just inside while 0.21 ps is past."""
+    base, run = pair
+    rise = next(entry for entry in run if entry.case.name == NAND)
+    path = next(entry for entry in base if entry.case.name == NAND).figures["sta_quiet_path"][0]
+    wire = rise.figures["sta_quiet_wire"][0]
+
+    def moved(**values):
+        changed = drift.changes(base, [edited(rise, **values)] + [entry for entry in run if entry is not rise])
+        return sorted(entry.figure for entry in drift.past_regression_bound(changed, base) if entry.case == NAND)
+
+    assert "sta_quiet_path" in moved()
+    assert "sta_quiet_path" not in moved(sta_quiet_path=round(path * 1.004, 4))
+    assert "sta_quiet_wire" not in moved(sta_quiet_wire=round(wire + 0.2, 4))
+    assert "sta_quiet_wire" in moved(sta_quiet_wire=round(wire - 0.21, 4))

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from decimal import ROUND_FLOOR, Decimal
 from pathlib import Path
 
+from .baseline import BOUND_PCT, BOUND_PS, beyond, bound
 from .bench import GATED_TIMING, QUIET_PATH_LIMIT_PCT
 
 RELATIVE = "relative"       # change in % of the magnitude of the base
@@ -317,21 +318,33 @@ def liberty_text(configuration):
     return f"{text}."
 
 
+def past_regression_bound(change_list, base_cases):
+    """Changes that a run at the baseline's own configuration would fail on."""
+    base = by_name(base_cases, "baseline")
+    return [entry for entry in change_list
+            if beyond(entry.change, bound(base[entry.case], entry.figure), entry.base)]
+
+
 def summary_rows(change_list, base_cases, past, name):
     compared = len({entry.case for entry in change_list})
+    moved = past_regression_bound(change_list, base_cases)
     out = ["## 1. Summary", "",
            f"The run holds {compared} of the {len(base_cases)} baseline cases, and {len(change_list)} figures "
-           f"were compared. The largest change of each kind is given below.", "",
-           "| Kind | Figures | Largest change | Case | Figure |", "|---|---|---|---|---|"]
+           f"were compared, of which {len(moved)} moved past the regression bound ({BOUND_PCT:g} % or "
+           f"{BOUND_PS:g} ps, whichever is larger, counts unchanged). The largest change of each kind is given "
+           f"below.", "",
+           "| Kind | Figures | Past the regression bound | Largest change | Case | Figure |",
+           "|---|---|---|---|---|---|"]
     for kind in KINDS.values():
         members = [entry for entry in change_list if entry.kind is kind]
         if not members:
             continue
+        count = sum(1 for entry in moved if entry.kind is kind)
         top = ranked(members)[0]
         if top.change == 0:
-            out.append(f"| {kind.title} | {len(members)} | none changed | | |")
+            out.append(f"| {kind.title} | {len(members)} | {count} | none changed | | |")
             continue
-        out.append(f"| {kind.title} | {len(members)} | {changed_text(top)} | {top.case} | {top.figure} |")
+        out.append(f"| {kind.title} | {len(members)} | {count} | {changed_text(top)} | {top.case} | {top.figure} |")
 
     if past:
         listed = "; ".join(f"{case} ({figure} {value:+.2f} %)" for case, figure, value in past)

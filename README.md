@@ -296,7 +296,7 @@ The baseline `baselines/tt_ci_sample.csv` holds every row of the summary of the 
 
 `zapcouple bench --baseline FILE` compares every figure of every case with the baseline after the summary is written. A figure may move by 0.5 % of its baseline value or 0.2 ps, whichever is larger. An error in % takes the 0.2 ps on the path it is taken against (0.052 percentage points on the 384.66 ps quiet path of the CI rise case), a figure in mV or as a ratio has the 0.5 % alone, and a count must not change. A case that the baseline lacks, or a figure on one side only, fails. Before the first simulation, a run at another configuration or with a case that the baseline lacks is refused, and a run of the baseline's own grid must hold every case of it, so the CI sample can lose no case. A run of another grid is compared case by case, which lets a fault command run one case. Each figure past its bound is printed on one line naming the case, the figure and both values, and the bench prints `baseline_regressions = N`. Under `signoff` the `baseline_regressions` row of `signoff/zapcouple.toml` holds N at 0, and standalone the bench exits with status 1.
 
-`zapcouple drift --config NAME` runs the bench at NAME with that configuration's Liberty (the tt Liberty for tt_gear, tt_reltol and tt_step), and compares its summary with the tt baseline of the same grid. The drift libraries of the CI sample are the whole libraries, written by `zapcouple --workers 4 characterise --config sf` (and fs, tt_cold and tt_hot). The report, `reports/drift_NAME_GRID.md`, names the command, the baseline and the command in its first line, the configuration and the Liberty that timed it (the step factor of tt_step is printed there), and then gives the largest change of each kind of figure, the gated STA errors of every case at tt and at NAME against the 10 % limit, the 10 largest relative movers, a text histogram of each kind, and the counts that changed. Delays, slews, glitches and Miller ratios are compared as a relative change, while alignments, offsets and receiver differences (in ps) and STA errors (in percentage points) sit near zero and are compared as a plain change. The same histograms are drawn with Matplotlib in `build/drift/NAME/GRID/`. Bins have a round width (1, 2 or 5 times a power of ten) chosen for at most 12 bins, and are closed below. `tests/test_drift.py` recomputes one relative change and one bin count from the two summaries with its own arithmetic and finds both in the report.
+`zapcouple drift --config NAME` runs the bench at NAME with that configuration's Liberty (the tt Liberty for tt_gear, tt_reltol and tt_step), and compares its summary with the tt baseline of the same grid. The drift libraries of the CI sample are the whole libraries, written by `zapcouple --workers 4 characterise --config sf` (and fs, tt_cold and tt_hot). The report, `reports/drift_NAME_GRID.md`, names the command, the baseline and the command in its first line, the configuration and the Liberty that timed it (the step factor of tt_step is printed there), and then gives, for each kind of figure, how many figures moved past the regression bound and the largest change, the gated STA errors of every case at tt and at NAME against the 10 % limit, the 10 largest relative movers, a text histogram of each kind, and the counts that changed. Delays, slews, glitches and Miller ratios are compared as a relative change, while alignments, offsets and receiver differences (in ps) and STA errors (in percentage points) sit near zero and are compared as a plain change. The same histograms are drawn with Matplotlib in `build/drift/NAME/GRID/`. Bins have a round width (1, 2 or 5 times a power of ten) chosen for at most 12 bins, and are closed below. `tests/test_drift.py` recomputes one relative change and one bin count from the two summaries with its own arithmetic and finds both in the report.
 
 ## 6 Annotation and timing
 
@@ -369,13 +369,13 @@ The results below come from the runs named in each row, on this kit at tt unless
 | Timing groups of the library | 23 in eight cells, 13 of them with a `when` | `zapcouple characterise` |
 | Baseline regression, CI sample at tt | 0 of 828 figures past the bound; the summary was identical byte for byte to the one the baseline was written from | `signoff run signoff/zapcouple.toml --only spec`, the `baseline_regressions` row |
 | Baseline faults on the CI rise case | receiver_pin_swap_baseline 25 figures past the bound, receiver_load_doubled 38 (quiet_path 394.47 ps and 435.93 ps against 384.66 ps) | `signoff run signoff/zapcouple.toml --only faults` |
-| Drift of the CI sample at sf | largest relative change +46.51 % (sg13g2_xor2_1 rise, delta_opposite_receiver, 163.19 to 239.09 ps); quiet_path at most -6.14 % (sg13g2_nor3_2 fall); worst gated STA error 5.21 % (sg13g2_xor2_1 fall, quiet), none past 10 % | `zapcouple --workers 2 drift --config sf`, `reports/drift_sf_ci_sample.md` |
-| Drift at fs | largest -100.89 % (the same figure, 163.19 to -1.46 ps, a noise event whose output crossed before the last pin crossing); quiet_path at most +5.09 % (sg13g2_nor3_2 fall); worst gated 6.70 % (sg13g2_xor2_1 fall, quiet), none past 10 % | `zapcouple --workers 2 drift --config fs`, `reports/drift_fs_ci_sample.md` |
-| Drift at tt_cold | largest +25.07 % (the same figure); quiet_path at most -1.59 % (sg13g2_mux2_1 rise); worst gated 7.09 % (sg13g2_xor2_1 fall, quiet), none past 10 % | `zapcouple --workers 2 drift --config tt_cold`, `reports/drift_tt_cold_ci_sample.md` |
-| Drift at tt_hot | largest -19.29 % (the same figure); quiet_path at most +3.73 % (sg13g2_nand2_1 rise); worst gated 5.31 % (sg13g2_xor2_1 fall, quiet), none past 10 % | `zapcouple --workers 2 drift --config tt_hot`, `reports/drift_tt_hot_ci_sample.md` |
-| Drift at tt_gear | largest -1.21 % (sg13g2_xor2_1 fall, glitch_out_low of 0.20 mV); quiet_path at most -0.06 %; worst gated 6.19 %, none past 10 % | `zapcouple --workers 2 drift --config tt_gear`, `reports/drift_tt_gear_ci_sample.md` |
-| Drift at tt_reltol | largest +1.08 % (sg13g2_buf_8 rise, path_same_pin_delta of -6.09 ps); quiet_path at most 0.001 %; worst gated 6.18 %, none past 10 % | `zapcouple --workers 2 drift --config tt_reltol`, `reports/drift_tt_reltol_ci_sample.md` |
-| Drift at tt_step (every maximum step 5 times) | largest +17.91 % (sg13g2_xor2_1 rise, delta_opposite_receiver); quiet_path at most -0.52 % (sg13g2_a21oi_2 fall), past the 0.5 % regression bound; worst gated 6.31 %, none past 10 % | `zapcouple --workers 2 drift --config tt_step`, `reports/drift_tt_step_ci_sample.md` |
+| Drift of the CI sample at sf | 641 of 828 figures past the regression bound; largest relative change +46.51 % (sg13g2_xor2_1 rise, delta_opposite_receiver, 163.19 to 239.09 ps); quiet_path at most -6.14 % (sg13g2_nor3_2 fall); worst gated STA error 5.21 % (sg13g2_xor2_1 fall, quiet), none past 10 % | `zapcouple --workers 2 drift --config sf`, report rebuilt by `zapcouple drift --config sf --summary build/bench/sf/ci_sample/summary.csv` into `reports/drift_sf_ci_sample.md` |
+| Drift at fs | 615 of 828 figures past the regression bound; largest -100.89 % (the same figure, 163.19 to -1.46 ps, a noise event whose output crossed before the last pin crossing); quiet_path at most +5.09 % (sg13g2_nor3_2 fall); worst gated 6.70 % (sg13g2_xor2_1 fall, quiet), none past 10 % | `zapcouple --workers 2 drift --config fs`, report rebuilt by `zapcouple drift --config fs --summary build/bench/fs/ci_sample/summary.csv` into `reports/drift_fs_ci_sample.md` |
+| Drift at tt_cold | 571 of 828 figures past the regression bound; largest +25.07 % (the same figure); quiet_path at most -1.59 % (sg13g2_mux2_1 rise); worst gated 7.09 % (sg13g2_xor2_1 fall, quiet), none past 10 % | `zapcouple --workers 2 drift --config tt_cold`, report rebuilt by `zapcouple drift --config tt_cold --summary build/bench/tt_cold/ci_sample/summary.csv` into `reports/drift_tt_cold_ci_sample.md` |
+| Drift at tt_hot | 604 of 828 figures past the regression bound; largest -19.29 % (the same figure); quiet_path at most +3.73 % (sg13g2_nand2_1 rise); worst gated 5.31 % (sg13g2_xor2_1 fall, quiet), none past 10 % | `zapcouple --workers 2 drift --config tt_hot`, report rebuilt by `zapcouple drift --config tt_hot --summary build/bench/tt_hot/ci_sample/summary.csv` into `reports/drift_tt_hot_ci_sample.md` |
+| Drift at tt_gear | 32 of 828 figures past the regression bound; largest -1.21 % (sg13g2_xor2_1 fall, glitch_out_low of 0.20 mV); quiet_path at most -0.06 %; worst gated 6.19 %, none past 10 % | `zapcouple --workers 2 drift --config tt_gear`, report rebuilt by `zapcouple drift --config tt_gear --summary build/bench/tt_gear/ci_sample/summary.csv` into `reports/drift_tt_gear_ci_sample.md` |
+| Drift at tt_reltol | 3 of 828 figures past the regression bound; largest +1.08 % (sg13g2_buf_8 rise, path_same_pin_delta of -6.09 ps); quiet_path at most 0.001 %; worst gated 6.18 %, none past 10 % | `zapcouple --workers 2 drift --config tt_reltol`, report rebuilt by `zapcouple drift --config tt_reltol --summary build/bench/tt_reltol/ci_sample/summary.csv` into `reports/drift_tt_reltol_ci_sample.md` |
+| Drift at tt_step (every maximum step 5 times) | 299 of 828 figures past the regression bound; largest +17.91 % (sg13g2_xor2_1 rise, delta_opposite_receiver); quiet_path at most -0.52 % (sg13g2_a21oi_2 fall), past the 0.5 % regression bound; worst gated 6.31 %, none past 10 % | `zapcouple --workers 2 drift --config tt_step`, report rebuilt by `zapcouple drift --config tt_step --summary build/bench/tt_step/ci_sample/summary.csv` into `reports/drift_tt_step_ci_sample.md` |
 | Worst arc error of the corner sample cells at sf, fs, tt_cold and tt_hot | 0.68 % (sg13g2_buf_4 A to X rise slew between points at sf), 1.27 % (sg13g2_inv_1 fall slew between points at fs, 7.13 ps), 1.44 % (sg13g2_nand2_1 B to Y rise slew between points at tt_cold), 1.15 % (the same arc at tt_hot, 15.9 ps at 3419 ps and 168 fF); the kit's tables are not compared there (`unlike_kit`) | `signoff run signoff/zapcouple_corners.toml` |
 | Quiet and annotated path errors of the corner sample at sf, fs, tt_cold and tt_hot | worst quiet 2.43 % (sf, fall), worst annotated max 1.89 % (fs, fall), worst annotated min 1.77 % (sf, fall); limit 10 % | the `structures` rows of the same run |
 | Whole library at sf, fs, tt_cold and tt_hot | `signoff` passes all four; worst arcs 4.86 % at sf, 4.91 % at fs, 4.99 % at tt_cold and 1.68 ps at tt_hot (`brief:corners:whole_library`) | `zapcouple --workers 4 characterise --config NAME`, then `signoff run signoff/zapcouple_library_corners.toml` |
