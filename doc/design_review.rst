@@ -306,7 +306,8 @@ its last column.
        sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at ss and ff, which ``signoff/zapcouple_corners.toml``
        judges with the bench on the corner sample. The whole library at ss and ff is built by command
        (``brief:corners:whole_library``). The same three cells are characterised and judged at sf, fs, tt_cold
-       and tt_hot, and the drift runs of the CI sample characterise the whole library there by command.
+       and tt_hot, and the drift runs of the CI sample characterise the whole library there by command. The
+       clean-clone CI run of commit 78a6aa0, with the four drift corners, took 3051 s on two cores.
    * - 25
      - Nine loads cannot meet the target of 1 % or 1 ps at every midpoint. At 5000 ps the load midpoints of
        sg13g2_nand2_1 A to Y are 2.2 % short (2263.6 ps against 2316.5 ps at 217.4 fF), and rise_transition is

@@ -16,7 +16,7 @@ python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/zapcouple run
 python3 -m venv .venv && .venv/bin/pip install -q -e ".[test]" && .venv/bin/zapcouple characterise && .venv/bin/zapcouple --build build/corners characterise --config ss ff sf fs tt_cold tt_hot --grid tests/cases/corner_sample.toml && .venv/bin/python -m pytest -q -p no:cacheprovider
 ```
 
-`.ci/run` runs on a clean clone with two cores. It checks that the tools are on `PATH` and runs the second command: install, `zapcouple characterise` at tt, the three cells of the corner sample at ss and ff under `build/corners` (section 5.6), then every test. It then runs `signoff run signoff/zapcouple.toml` and `signoff run signoff/zapcouple_corners.toml` whole, prints `signoff/pending`, and fails when either `signoff` run fails or an accuracy check stands on the pending list. The tests include the step rule rows of section 5.3 at tt, ss and ff, the kill tests of section 1, every check of section 7 on the CI rise case, and the hand-written quiet deck of section 5.6 at ss. A run on a clean clone of commit c8d6efa with an empty HOME on two cores took 2710 s (its last line, `CI took 2710 s, status 0`). Its bench of the same 12 cases took 482 s against 309 s in the run of commit 882ec12 (1291 s in all), so this machine ran about 1.6 times slower than that one. Section 5.5 gives the steps.
+`.ci/run` runs on a clean clone with two cores. It checks that the tools are on `PATH` and runs the second command: install, `zapcouple characterise` at tt, the three cells of the corner sample at ss, ff, sf, fs, tt_cold and tt_hot under `build/corners` (section 5.6), then every test. It then runs `signoff run signoff/zapcouple.toml` and `signoff run signoff/zapcouple_corners.toml` whole, prints `signoff/pending`, and fails when either `signoff` run fails or an accuracy check stands on the pending list. The first `signoff` run also holds every figure of the CI sample to the committed tt baseline (section 5.7). The tests include the step rule rows of section 5.3 at tt, ss and ff, the kill tests of section 1, every check of section 7 on the CI rise case, and the hand-written quiet deck of section 5.6 at ss. A run on a clean clone of commit 78a6aa0 with an empty HOME on two cores took 3051 s (its last line, `CI took 3051 s, status 0`), against the 60 min limit. Its bench of the 12 cases took 483 s against 309 s in the run of commit 882ec12 (1291 s in all), so this machine ran about 1.6 times slower than that one. Section 5.5 gives the steps.
 
 The subcommands are listed in the following table.
 
@@ -239,18 +239,18 @@ The CI budget is recomputed here from the point costs of `zapcouple --workers 5 
 | sg13g2_inv_1 | 1 | 0.069 | 0.058 | 0.072 | 19.6 | 16.5 | 20.6 |
 | Whole library | 23 | 0.219 | 0.206 | 0.189 | 1433.7 | 1350.0 | 1237.9 |
 
-CI characterises the whole library at tt (about 12 min of two cores at these costs) and the three cells of the corner sample at ss and ff (4 timing groups, 105.5 and 113.9 core-seconds, about 1 min each). The whole library at ss or ff by command costs as much as at tt. The steps of a CI run on two cores are given below.
+CI characterises the whole library at tt (about 12 min of two cores at these costs) and the three cells of the corner sample at the six other corners (4 timing groups, 105.5 and 113.9 core-seconds at ss and ff, about 1.5 min each). The whole library at another corner by command costs as much as at tt. The steps of a CI run on two cores are given below.
 
 | Step | Measured |
 |---|---|
-| Install and characterise tt | 980 s for the characterisation of the whole library |
-| Characterise ss and ff | 80 s and 102 s (the three cells of the corner sample) |
-| Tests | 821 s (1622 passed, 3 listed misses) |
-| `signoff/zapcouple.toml` | model checks about 20 s, the bench of 12 cases 482 s, the three faults 130 s |
-| `signoff/zapcouple_corners.toml` | about 70 s, its checks and the bench of 2 cases at ss and ff running side by side |
-| Total | 2710 s, against the 60 min limit |
+| Install and characterise tt | about 45 s to install, then 852 s for the characterisation of the whole library |
+| Characterise the corner sample cells | 86 s at ss, 102 s at ff, 89 s at sf, 75 s at fs, 77 s at tt_cold and 85 s at tt_hot (514 s) |
+| Tests | 827 s (1721 passed, 3 listed misses) |
+| `signoff/zapcouple.toml` | about 610 s: model checks about 20 s, the bench of 12 cases with the baseline regression 483 s, the five faults 125 s |
+| `signoff/zapcouple_corners.toml` | about 185 s, its checks and the bench of 2 cases at six corners running side by side |
+| Total | 3051 s, against the 60 min limit |
 
-The measured column is the clean-clone run of commit c8d6efa named in section 1. The earlier run of commit 882ec12 took 473 s to characterise 16 slews by 15 loads at tt and 443 s for the tests, on a machine about 1.6 times faster by the bench of the same 12 cases. The 285 points a table of the 19-slew index add about a fifth to the characterisation, and the corners add about 4 min (the two sample characterisations, the corner tests and the second `signoff` run).
+The measured column is the clean-clone run of commit 78a6aa0 named in section 1, with the step times taken from the times of its files. The earlier run of commit 882ec12 took 473 s to characterise 16 slews by 15 loads at tt and 443 s for the tests, on a machine about 1.6 times faster by the bench of the same 12 cases. The four drift corners add about 8 min to CI (their sample characterisations, the longer second `signoff` run and their tests), and the two baseline faults about 1 min. The whole libraries of the drift corners are built only by command (`brief:corners:whole_library`), because each costs as much as tt.
 
 ### 5.6 Corners
 
@@ -367,8 +367,8 @@ The results below come from the runs named in each row, on this kit at tt unless
 | Worst quiet path error, full grid (144 cases) | 7.31 % (sg13g2_xor2_1, 600 um, 1.0, 40 ps, fall), none past 10 % | `zapcouple --workers 5 bench --grid tests/cases/full_grid.toml` on the 19 by 15 index, report rebuilt by `zapcouple report build/bench/tt/full_grid/summary.csv --out reports/crosstalk_full_grid.md` |
 | Worst quiet path error, sg13g2_nand2_1 grid (24 cases) | 3.67 % (100 um, 0.5, 40 ps, fall), 3.70 % on the nine-by-nine index | `zapcouple --workers 5 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` on the 19 by 15 index |
 | Timing groups of the library | 23 in eight cells, 13 of them with a `when` | `zapcouple characterise` |
-| Baseline regression, CI sample at tt | 0 of 828 figures past the bound; the summary was identical byte for byte to the one the baseline was written from | `signoff run signoff/zapcouple.toml --only spec`, the `baseline_regressions` row |
-| Baseline faults on the CI rise case | receiver_pin_swap_baseline 25 figures past the bound, receiver_load_doubled 38 (quiet_path 394.47 ps and 435.93 ps against 384.66 ps) | `signoff run signoff/zapcouple.toml --only faults` |
+| Baseline regression, CI sample at tt | 0 of 828 figures past the bound | the `baseline_regressions` row of `signoff run signoff/zapcouple.toml` in the clean-clone CI run of 78a6aa0 |
+| Baseline faults on the CI rise case | receiver_pin_swap_baseline 25 figures past the bound, receiver_load_doubled 38 (quiet_path 394.47 ps and 435.93 ps against 384.66 ps) | `signoff run signoff/zapcouple.toml --only faults`; the same five faults pass in the CI run of 78a6aa0 |
 | Drift of the CI sample at sf | 641 of 828 figures past the regression bound; largest relative change +46.51 % (sg13g2_xor2_1 rise, delta_opposite_receiver, 163.19 to 239.09 ps); quiet_path at most -6.14 % (sg13g2_nor3_2 fall); worst gated STA error 5.21 % (sg13g2_xor2_1 fall, quiet), none past 10 % | `zapcouple --workers 2 drift --config sf`, report rebuilt by `zapcouple drift --config sf --summary build/bench/sf/ci_sample/summary.csv` into `reports/drift_sf_ci_sample.md` |
 | Drift at fs | 615 of 828 figures past the regression bound; largest -100.89 % (the same figure, 163.19 to -1.46 ps, a noise event whose output crossed before the last pin crossing); quiet_path at most +5.09 % (sg13g2_nor3_2 fall); worst gated 6.70 % (sg13g2_xor2_1 fall, quiet), none past 10 % | `zapcouple --workers 2 drift --config fs`, report rebuilt by `zapcouple drift --config fs --summary build/bench/fs/ci_sample/summary.csv` into `reports/drift_fs_ci_sample.md` |
 | Drift at tt_cold | 571 of 828 figures past the regression bound; largest +25.07 % (the same figure); quiet_path at most -1.59 % (sg13g2_mux2_1 rise); worst gated 7.09 % (sg13g2_xor2_1 fall, quiet), none past 10 % | `zapcouple --workers 2 drift --config tt_cold`, report rebuilt by `zapcouple drift --config tt_cold --summary build/bench/tt_cold/ci_sample/summary.csv` into `reports/drift_tt_cold_ci_sample.md` |
