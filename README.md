@@ -350,7 +350,7 @@ The planted faults are patches in `tests/faults/`, which `signoff` applies to a 
 | Coupling capacitance scaled by 1000 | `structure.network` | spef_totals, before any simulation |
 | Receiver path pin swapped with its first side pin (A and B of sg13g2_nand2_1, 3.749 fF and 3.653 fF) | `structure.deck_instances` | deck_connections, which names both pins and their nets |
 
-The pin swap moves the quiet path of the CI rise case from 384.66 ps to 394.47 ps (+2.55 %), and the quiet path error from 0.90 % to -1.61 %, so the quiet path row cannot see it (`zapcouple --workers 1 bench --quiet-only --grid tests/cases/nand2_1_300um_rise.toml` on a plain and a patched copy). The baseline regression is its second catcher. Two more `[[fault]]` entries run the whole bench on the CI rise case alone against `baselines/tt_ci_sample.csv`, so only that case is compared, and are caught when the bench prints `FAIL  baseline`. They are listed below, with the figures of `signoff run signoff/zapcouple.toml --only faults`.
+The pin swap moves the quiet path of the CI rise case from 384.66 ps to 394.47 ps (+2.55 %), and the quiet path error from 0.90 % to -1.61 %, so the quiet path row cannot see it (`zapcouple --workers 1 bench --quiet-only --grid tests/cases/nand2_1_300um_rise.toml` on a plain and a patched copy). The baseline regression is its second catcher. Two more `[[fault]]` entries, the pin swap again and the doubled receiver load of `tests/cases/mutants/`, run the whole bench on the CI rise case alone against `baselines/tt_ci_sample.csv`, so only that case is compared, and are caught when the bench prints `FAIL  baseline`. They are listed below, with the figures of `signoff run signoff/zapcouple.toml --only faults`.
 
 | Fault | Patch | Figures past the bound | quiet_path |
 |---|---|---|---|
