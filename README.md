@@ -250,7 +250,7 @@ CI characterises the whole library at tt (about 12 min of two cores at these cos
 | `signoff/zapcouple_corners.toml` | about 185 s, its checks and the bench of 2 cases at six corners running side by side |
 | Total | 3051 s, against the 60 min limit |
 
-The measured column is the clean-clone run of commit 78a6aa0 named in section 1, with the step times taken from the times of its files. A second clean-clone run, of commit 583c6e5 (README text changed since 78a6aa0), took 3445 s, with every step about 13 % slower (997 s to characterise tt, 588 s for the corner samples, 895 s of tests, the bench 538 s and the faults 155 s), so on this machine the margin to the 60 min limit lies between 3 and 9 min. The earlier run of commit 882ec12 took 473 s to characterise 16 slews by 15 loads at tt and 443 s for the tests, on a machine about 1.6 times faster by the bench of the same 12 cases. The four drift corners add about 8 min to CI (their sample characterisations, the longer second `signoff` run and their tests), and the two baseline faults about 1 min. The whole libraries of the drift corners are built only by command (`brief:corners:whole_library`), because each costs as much as tt.
+The measured column is the clean-clone run of commit 78a6aa0 named in section 1, with the step times taken from the times of its files. A second clean-clone run, of commit 583c6e5 (README text changed since 78a6aa0), took 3445 s, with every step about 13 % slower (997 s to characterise tt, 583 s for the corner samples, 895 s of tests, the bench 538 s and the faults 155 s), so on this machine the margin to the 60 min limit lies between 3 and 9 min. The earlier run of commit 882ec12 took 473 s to characterise 16 slews by 15 loads at tt and 443 s for the tests, on a machine about 1.6 times faster by the bench of the same 12 cases. The four drift corners add about 8 min to CI (their sample characterisations, the longer second `signoff` run and their tests), and the two baseline faults about 1 min. The whole libraries of the drift corners are built only by command (`brief:corners:whole_library`), because each costs as much as tt.
 
 ### 5.6 Corners
 
