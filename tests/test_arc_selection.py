@@ -6,8 +6,8 @@ from dataclasses import dataclass
 
 import pytest
 
-from zapcouple.liberty import LibertyError, interpolate, read_table, read_units
-from zapcouple.sta import REPORT_DIGITS, StaError, point, read_report, run_sta
+from zapcouple.liberty import LibertyError, interpolate, read_pin_capacitance, read_table, read_units
+from zapcouple.sta import REPORT_DIGITS, TEMPLATES, StaError, point, read_report, run_sta
 
 DESIGN   = "arc_case"
 INSTANCE = "gate"
@@ -21,6 +21,7 @@ POINTS = {
 
 # The report keeps 0.001 ps, and OpenSTA holds its tables in single precision.
 TOLERANCE_PS = 0.002
+
 
 OPPOSITE = {"rise": "fall", "fall": "rise"}
 
@@ -67,12 +68,16 @@ def netlist(cell, output, ports, ties):
     ])
 
 
-def time_arcs(folder, liberty, verilog, start, end, edges=("rise", "fall"), points=POINTS):
-    """Min and max paths from start to end for each point and input edge, by (point, edge)."""
+def time_arcs(folder, liberty, verilog, start, end, edges=("rise", "fall"), points=POINTS, tied_step=True):
+    """Min and max paths from start to end for each point and input edge, by (point, edge).
+
+    tied_step adds the project's step that disables the edges which the constants disable."""
     time_ps, cap_ff = read_units(liberty)
 
     # script
     lines = [f"read_liberty {liberty}", f"read_verilog {verilog.name}", f"link_design {DESIGN}"]
+    if tied_step:
+        lines.append(TEMPLATES.get_template("tied.tcl").render())
     reports = {}
     for label, (slew, load) in points.items():
         lines += [f"set_input_transition {slew / time_ps:.9g} [all_inputs]",
@@ -161,9 +166,6 @@ def test_tied_groups_in_both_orders(tt_liberty):
     assert orders == {True, False}
 
 
-# OpenSTA keeps one slew per pin and edge, merged over every timing group into
-# the pin, and the group that the tied state turns off still takes part.
-@pytest.mark.xfail(strict=True, reason="OpenSTA merges the output slew over every timing group of the pin")
 def test_tied_state_sets_output_slew(tt_liberty, tied_paths):
     faults = []
     for case in TIED:
@@ -171,12 +173,101 @@ def test_tied_state_sets_output_slew(tt_liberty, tied_paths):
             table = f"{case.output_edge(edge)}_transition"
             for label in POINTS:
                 expected = table_value(tt_liberty, case.cell, case.pin, case.output, table, case.when, label)
+                other    = table_value(tt_liberty, case.cell, case.pin, case.output, table, case.other, label)
+                assert abs(expected - other) > 10 * TOLERANCE_PS, f"{case.name}: {table} groups agree at {label}"
                 for kind, path in tied_paths[case.name][(label, edge)].items():
                     slew = gate_delay(path, case.pin, case.output)[2]
                     if abs(slew - expected) > TOLERANCE_PS:
                         faults.append(f"{case.name} {edge} {label} {kind}: {slew:.3f} ps, "
-                                      f"{case.when} {table} {expected:.3f} ps")
+                                      f"{case.when} {table} {expected:.3f} ps, {case.other} {other:.3f} ps")
     assert not faults, "\n".join(faults)
+
+
+# Without the step OpenSTA 3.1.0 keeps one slew per pin and edge, merged over every timing
+# group into the pin, the group that the constant turns off included (largest on the max
+# path, least on the min path). A newer OpenSTA that fixes its delay calculator fails here.
+def test_merged_slew_without_the_step(tt_liberty, tmp_path):
+    case = TIED[0]
+    paths = run_case(tmp_path, tt_liberty, case.cell, case.pin, case.output, [case.pin], case.ties,
+                     edges=("fall",), points={"last": POINTS["last"]}, tied_step=False)
+    table = f"{case.output_edge('fall')}_transition"
+    values = {when: table_value(tt_liberty, case.cell, case.pin, case.output, table, when, "last")
+              for when in (case.when, case.other)}
+    merged = {"max": max(values.values()), "min": min(values.values())}
+    assert merged["max"] != pytest.approx(merged["min"], abs=10 * TOLERANCE_PS)
+    for kind, path in paths[("last", "fall")].items():
+        slew = gate_delay(path, case.pin, case.output)[2]
+        assert slew == pytest.approx(merged[kind], abs=TOLERANCE_PS), (
+            f"{kind}: OpenSTA {slew:.3f} ps at {case.output}, {values}; the delay calculator no longer "
+            f"merges the disabled group, so the tied step may be dropped")
+
+
+# ---------------------------------------------------------------------------
+# Tied cells in a chain
+# ---------------------------------------------------------------------------
+
+# The second cell is timed at the first cell's output slew, so a merged slew shows in the
+# path arrival as well.
+def chain_netlist(case):
+    ties = "".join(f", .{pin}(1'b{level})" for pin, level in case.ties)
+    return "\n".join([
+        f"module {DESIGN} (a, x);",
+        "  input a;",
+        "  output x;",
+        "  wire middle;",
+        f"  {case.cell} first (.{case.pin}(a){ties}, .{case.output}(middle));",
+        f"  {case.cell} {INSTANCE} (.{case.pin}(middle){ties}, .{case.output}(x));",
+        "endmodule",
+        "",
+    ])
+
+
+@pytest.fixture(scope="module")
+def chain_paths(tt_liberty, tmp_path_factory):
+    found = {}
+    for case in TIED:
+        folder = tmp_path_factory.mktemp(f"chain_{case.name}")
+        verilog = folder / f"{DESIGN}.v"
+        verilog.write_text(chain_netlist(case))
+        found[case.name] = time_arcs(folder, tt_liberty, verilog, "a", "x")
+    return found
+
+
+def chain_arrival(liberty, case, edge, slew, load, first_load, when):
+    """Arrival at x and slew between the cells, from the tables of one group."""
+    middle_edge = case.output_edge(edge)
+    end_edge = case.output_edge(middle_edge)
+
+    def table(name, output_edge, at_slew, at_load):
+        slews, loads, values = read_table(liberty, case.cell, case.output, case.pin,
+                                          f"{name}_{output_edge}" if name == "cell" else f"{output_edge}_{name}",
+                                          when=when)
+        return interpolate(slews, loads, values, at_slew, at_load)
+
+    first_delay = table("cell", middle_edge, slew, first_load)
+    first_slew  = table("transition", middle_edge, slew, first_load)
+    return first_delay + table("cell", end_edge, first_slew, load), first_slew
+
+
+@pytest.mark.parametrize("label", POINTS)
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("case", TIED, ids=[case.name for case in TIED])
+def test_tied_chain_arrival(tt_liberty, chain_paths, case, edge, label):
+    slew, load = POINTS[label]
+    rise, fall = read_pin_capacitance(tt_liberty)[case.cell][case.pin]
+    middle_load = (rise if case.output_edge(edge) == "rise" else fall) * 1000.0
+    expected, first_slew = chain_arrival(tt_liberty, case, edge, slew, load, middle_load, case.when)
+    other, other_slew = chain_arrival(tt_liberty, case, edge, slew, load, middle_load, case.other)
+    assert abs(first_slew - other_slew) > 10 * TOLERANCE_PS
+    for kind, path in chain_paths[case.name][(label, edge)].items():
+        middle = point(path.points, f"first/{case.output}")
+        assert middle.capacitance_ff == pytest.approx(middle_load, abs=0.001)
+        assert middle.slew_ps == pytest.approx(first_slew, abs=TOLERANCE_PS), (
+            f"{case.name} {kind} {edge} {label}: slew at first/{case.output} {middle.slew_ps:.3f} ps, "
+            f"{case.when} table {first_slew:.3f} ps")
+        assert path.arrival_ps == pytest.approx(expected, abs=TOLERANCE_PS), (
+            f"{case.name} {kind} {edge} {label}: arrival {path.arrival_ps:.3f} ps, "
+            f"{case.when} tables {expected:.3f} ps, {case.other} tables {other:.3f} ps")
 
 
 # ---------------------------------------------------------------------------

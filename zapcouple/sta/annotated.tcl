@@ -7,6 +7,8 @@ read_verilog {{ verilog }}
 link_design structure
 read_spef {{ spef }}
 read_sdc {{ sdc }}
+
+{% include "tied.tcl" %}
 {% if sdf %}
 read_sdf {{ sdf }}
 {% endif %}

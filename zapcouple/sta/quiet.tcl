@@ -8,6 +8,8 @@ link_design structure
 read_spef {{ spef }}
 read_sdc {{ sdc }}
 
+{% include "tied.tcl" %}
+
 # victim and aggressor paths, both edges
 # The text report keeps 0.001 ps, where the JSON format prints four significant digits.
 {% for port, end, edge, report in paths %}
