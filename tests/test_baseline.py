@@ -147,6 +147,32 @@ def test_figure_missing_or_added_fails(held):
         (FALL, "new_figure", "the baseline lacks this figure")]
 
 
+def set_to(name, figure, value):
+    def change(cases):
+        entry = next(entry for entry in cases if entry.case.name == name)
+        entry.figures[figure] = (value, entry.figures[figure][1])
+    return change
+
+
+@pytest.mark.parametrize("side", ["run", "baseline"])
+def test_difference_without_a_number_on_one_side_fails(held, side):
+    figure = "annotated_max_receiver_difference"
+    changed = baseline.Baseline(held.path, held.command, held.configuration, held.grid,
+                                run_of(held, set_to(RISE, figure, None)))
+    base, run = (held, changed.cases) if side == "run" else (changed, run_of(held))
+    found = baseline.compare(base, run)
+    assert [(entry.case, entry.figure) for entry in found] == [(RISE, figure)]
+    expected = "none against " if side == "run" else " ps against none in the baseline"
+    assert expected in found[0].line()
+
+
+def test_difference_without_a_number_on_both_sides_passes(held):
+    figure = "annotated_max_receiver_difference"
+    changed = baseline.Baseline(held.path, held.command, held.configuration, held.grid,
+                                run_of(held, set_to(RISE, figure, None)))
+    assert baseline.compare(changed, run_of(changed)) == []
+
+
 def test_unit_changed_fails(held):
     def change(cases):
         cases[0].figures["quiet_path"] = (cases[0].figures["quiet_path"][0], "ns")

@@ -153,16 +153,29 @@ def test_summary_rows(tmp_path):
     assert {tuple(row[:5]) for row in second} == {(CELL, "300", "0.5", "40", "fall")}
     assert all(len(row) == len(HEADER) for row in rows)
 
-    values = {row[5]: (float(row[6]), row[7]) for row in first}
+    values = {row[5]: (row[6] if row[6] == "none" else float(row[6]), row[7]) for row in first}
     assert values["quiet_slew"] == (300.5, "ps")
     assert values["sta_quiet_path"] == (95.0, "ps")
     assert values["quiet_path_error"] == (-5.0, "%")
     assert values["outside_index"] == (0.0, "lookups")
 
-    # receiver delays: STA 95 - 250 ps, ngspice 100 - 244 ps
+    # receiver delays: STA 95 - 250 ps, ngspice 100 - 244 ps, which is no receiver delay
     assert values["sta_quiet_receiver"] == (-155.0, "ps")
     assert values["quiet_receiver"] == (-144.0, "ps")
-    assert values["quiet_receiver_difference"] == (-11.0, "ps")
+    assert values["quiet_receiver_difference"] == ("none", "ps")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_receiver_difference_number_or_none(tmp_path, order):
+    timed = CaseResult(Case(CELL, 100.0, 0.5, 40.0, "rise"),
+                       {"quiet_delay": 240.5, "quiet_slew": 300.0, "quiet_path": 381.17},
+                       {"quiet_delay": 246.0, "quiet_slew": 299.0, "quiet_path": 380.89})
+    crossed_first = result(95.0)
+    path = write_summary([timed, crossed_first][::order], tmp_path / "summary.csv")
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))[1:]
+    found = {row[1]: row[6] for row in rows if row[5] == "quiet_receiver_difference"}
+    assert found == {"100": "-5.7800", "300": "none"}
 
 
 def test_summary_outside_case_without_sta_values(tmp_path):
@@ -209,6 +222,21 @@ def test_receiver_figures():
     assert values["annotated_max_receiver_difference"][0] == pytest.approx(-3.63)
     assert values["annotated_min_receiver_difference"][0] == pytest.approx(4.52)
     assert all(unit == "ps" for _, unit in values.values())
+
+
+@pytest.mark.parametrize("spice, crossings, gap", [(139.98, 1, None), (0.001, 1, None), (0.0, 1, "vout crossed first"),
+                                                   (-12.5, 1, "vout crossed first"),
+                                                   (139.98, 2, "vout crossed 2 times"),
+                                                   (139.98, 0, "vout crossed 0 times")])
+def test_receiver_figures_without_a_delay(spice, crossings, gap):
+    delay = ReceiverDelay("max", 136.35, spice, crossings)
+    assert delay.gap == gap
+    values = receiver_figures({"max": delay})
+    assert values["delta_opposite_receiver"] == (spice, "ps")
+    if gap:
+        assert values["annotated_max_receiver_difference"] == (None, "ps")
+    else:
+        assert values["annotated_max_receiver_difference"][0] == pytest.approx(136.35 - spice)
 
 
 def test_quiet_receiver():

@@ -138,6 +138,22 @@ def test_changes_of_each_measure():
     assert found["runs"].kind.measure == drift.COUNT and found["runs"].change == 2
 
 
+@pytest.mark.parametrize("base_value, run_value, listed", [(None, None, False), (None, -3.5, True),
+                                                           (-3.5, None, True), (-3.5, -3.5, False)])
+def test_figure_without_a_number(pair, base_value, run_value, listed):
+    figure = "annotated_max_receiver_difference"
+    base_cases, run_cases = pair
+    name = run_cases[0].case.name
+    base = [edited(entry, **{figure: base_value}) if entry.case.name == name else entry for entry in base_cases]
+    run = [edited(run_cases[0], **{figure: run_value})] + run_cases[1:]
+    compared = {(entry.case, entry.figure) for entry in drift.changes(base, run)}
+    assert ((run[0].case.name, figure) in compared) is (base_value is not None and run_value is not None)
+    assert len(drift.unnumbered(base, run)) == listed
+    text = make_report(base, run)
+    assert (f"Figures with a number on one side only, which are not compared: {run[0].case.name} {figure}"
+            in text) is listed
+
+
 def test_run_case_missing_from_the_baseline():
     base = [rows("sg13g2_nand2_1", "rise", {"quiet_delay": (100.0, "ps")})]
     run = [rows("sg13g2_nand2_1", "fall", {"quiet_delay": (100.0, "ps")}, "run.csv")]

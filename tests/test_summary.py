@@ -174,12 +174,15 @@ def test_worst_in_either_order(order, low, high):
     assert chosen is large and error == 4.0
 
 
-def receiver_entry(length, differences, spice_ps=100.0):
-    """A case with the receiver delays of each kind, its ngspice values 100 ps unless given."""
-    figures = {}
+def receiver_entry(length, differences, spice_ps=100.0, out_crossings=1):
+    """A case with the receiver delays of each kind, its ngspice values 100 ps and one vout crossing
+    in each extreme run unless given. A difference with no receiver delay to compare is None."""
+    figures = {f"delta_{sweep}_out_crossings": (float(out_crossings), "count") for sweep in ("same", "opposite")}
     for kind, difference in zip(RECEIVER_KINDS, differences):
         sta, spice, name = receiver_names(kind)
-        figures.update({sta: (spice_ps + difference, "ps"), spice: (spice_ps, "ps"), name: (difference, "ps")})
+        crossings = 1 if kind == "quiet" else out_crossings
+        shown = difference if spice_ps > 0 and crossings == 1 else None
+        figures.update({sta: (spice_ps + difference, "ps"), spice: (spice_ps, "ps"), name: (shown, "ps")})
     return summary.CaseRows(Case("sg13g2_nand2_1", length, 0.5, 40.0, "rise"), figures, "test")
 
 
@@ -214,6 +217,32 @@ def test_receiver_without_a_delay_left_out(order, spice_ps, left):
         f"| {kind} | {kept.value(receiver_names(kind)[2]):+.2f} ps | {kept.case.name} |" for kind in RECEIVER_KINDS]
     shown = "none, vout crossed first" if left else "+308.58"
     assert f"| {filtered.case.name} | max | delta_opposite | {spice_ps + 308.58:.2f} | {spice_ps:.2f} | {shown} |" in lines
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("crossings", [2, 3])
+def test_receiver_with_propagated_noise_left_out(order, crossings):
+    # vout crossed more than once in the extreme run: max and min left out, quiet kept
+    noisy = receiver_entry(300.0, (1.0, 308.58, -308.58), out_crossings=crossings)
+    plain = receiver_entry(100.0, (-4.0, 3.0, 0.5))
+    lines = summary.receiver_rows([noisy, plain][::order])
+    assert f"| {noisy.case.name} | max | delta_opposite | 408.58 | 100.00 | none, vout crossed {crossings} times |" in lines
+    assert f"| {noisy.case.name} | quiet | quiet | 101.00 | 100.00 | +1.00 |" in lines
+    found = lines[lines.index("| Path | Worst difference | Case | Rows left out |") + 2:]
+    assert found == [f"| quiet | -4.00 ps | {plain.case.name} | 0 |", f"| max | +3.00 ps | {plain.case.name} | 1 |",
+                     f"| min | +0.50 ps | {plain.case.name} | 1 |"]
+
+
+@pytest.mark.parametrize("spice_ps, crossings, difference, cause", [
+    (-10.0, 1, 5.0, "where the ngspice run has no receiver delay \\(vout crossed first\\)"),
+    (100.0, 2, 5.0, "where the ngspice run has no receiver delay \\(vout crossed 2 times\\)"),
+    (100.0, 1, None, "as none, where sta_annotated_max_receiver less delta_opposite_receiver is 5.0000"),
+])
+def test_receiver_difference_against_the_rule(spice_ps, crossings, difference, cause):
+    entry = receiver_entry(100.0, (5.0, 5.0, 5.0), spice_ps=spice_ps, out_crossings=crossings)
+    entry.figures["annotated_max_receiver_difference"] = (difference, "ps")
+    with pytest.raises(summary.SummaryError, match=cause):
+        summary.receiver_delay(entry, "max")
 
 
 def test_receiver_none_compared():
@@ -269,10 +298,12 @@ def drop(name, edge="rise"):
     (rows_of("delta_same", ""), "'' is not a number"),
     (rows_of("sta_annotated_min_receiver", "87.87.2"), "'87.87.2' is not a number"),
     (rows_of("quiet_receiver", "inf"), "'inf' is not finite"),
+    (rows_of("quiet_receiver", "none"), "'none' is not a number"),
+    (rows_of("annotated_max_receiver_difference", "none"), "gives annotated_max_receiver_difference as none"),
     (lambda lines: [line.replace(",rise,", ",up,") for line in lines], "an edge other than rise or fall"),
     (lambda lines: [line.replace(",rise,delta_same,", ",rise,,") for line in lines], "an empty field"),
 ], ids=["empty", "header only", "header", "short row", "twice", "word", "nan", "blank", "receiver word",
-        "receiver inf", "edge", "no name"])
+        "receiver inf", "receiver none", "difference none", "edge", "no name"])
 def test_garbled_summary(edit, cause, capsys, sample, tmp_path):
     assert cause in one_line_error(capsys, copy(sample, tmp_path, edit))
 

@@ -278,11 +278,24 @@ def sdf_readback(folder, liberty, case, annotation, sdf, label="readback"):
 RECEIVER_SWEEPS = {"max": "opposite", "min": "same"}
 
 
+def receiver_gap(spice_ps, out_crossings):
+    """Why an ngspice run has no receiver delay to compare, or None when it has one.
+
+    vout must cross once, after the last crossing of the pin. A receiver that filtered a pin bump
+    lets vout cross first, and a propagated noise event leaves several vout crossings."""
+    if out_crossings != 1:
+        return f"vout crossed {out_crossings} times"
+    if not spice_ps > 0:
+        return "vout crossed first"
+    return None
+
+
 @dataclass(frozen=True)
 class ReceiverDelay:
     kind: str
     sta_ps: float
     spice_ps: float
+    out_crossings: int = 1      # vout crossings in the ngspice run
 
     def __post_init__(self):
         if not (finite_number(self.sta_ps) and finite_number(self.spice_ps)):
@@ -290,8 +303,13 @@ class ReceiverDelay:
                                 f"{self.spice_ps!r} ps in ngspice: not both finite numbers")
 
     @property
+    def gap(self):
+        return receiver_gap(self.spice_ps, self.out_crossings)
+
+    @property
     def difference_ps(self):
-        return self.sta_ps - self.spice_ps
+        """OpenSTA less ngspice, or None where the run has no receiver delay to compare."""
+        return None if self.gap else self.sta_ps - self.spice_ps
 
 
 def receiver_delays(timing, sweeps):
@@ -304,7 +322,8 @@ def receiver_delays(timing, sweeps):
     delays = {}
     for kind, direction in RECEIVER_SWEEPS.items():
         extreme = sweeps.extreme(direction, "pin_ps")
-        delays[kind] = ReceiverDelay(kind, timing.receiver_delay_ps(kind), extreme.path_ps - extreme.pin_ps)
+        delays[kind] = ReceiverDelay(kind, timing.receiver_delay_ps(kind), extreme.path_ps - extreme.pin_ps,
+                                     extreme.out_crossings)
     return delays
 
 
@@ -317,6 +336,9 @@ def receiver_delay_check(delays):
             continue
         delay = delays[kind]
         found.append(f"{kind} {delay.sta_ps:.2f} against {delay.spice_ps:.2f}")
+        if delay.gap:
+            faults.append(f"{kind} receiver delay not compared: {delay.gap} in the ngspice run")
+            continue
         if not abs(delay.difference_ps) <= RECEIVER_DELAY_LIMIT_PS:
             faults.append(f"{kind} receiver delay {delay.sta_ps:.3f} ps in OpenSTA, "
                           f"{delay.spice_ps:.3f} ps in ngspice")

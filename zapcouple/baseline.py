@@ -7,7 +7,7 @@ import io
 from dataclasses import dataclass
 from pathlib import Path
 
-from .bench import SUMMARY_HEADER, TIMINGS
+from .bench import NO_NUMBER, SUMMARY_HEADER, TIMINGS
 from .folders import grid_key, write_atomic
 from .summary import SWEEPS, SummaryError, parse_summary, read_bench
 
@@ -92,7 +92,10 @@ def write_baseline(summary_path, path, line):
         case = entry.case
         key = [case.cell, f"{case.length_um:g}", f"{case.fraction:g}", f"{case.slew_ps:g}", case.edge]
         for name, (value, unit) in entry.figures.items():
-            text = str(int(value)) if unit in EXACT_UNITS else f"{value:.4f}"
+            if value is None:
+                text = NO_NUMBER
+            else:
+                text = str(int(value)) if unit in EXACT_UNITS else f"{value:.4f}"
             writer.writerow(key + [name, text, unit])
     return write_atomic(path, buffer.getvalue()), len(cases)
 
@@ -212,6 +215,12 @@ def compare(baseline, run_cases):
             if run_unit != unit:
                 found.append(Regression(name, figure, base, value, unit,
                                         reason=f"given in '{run_unit}' against '{unit}' in the baseline"))
+                continue
+            if base is None or value is None:
+                if (base is None) != (value is None):
+                    shown = [NO_NUMBER if number is None else f"{number:.4f} {unit}" for number in (value, base)]
+                    found.append(Regression(name, figure, base, value, unit,
+                                            reason=f"{shown[0]} against {shown[1]} in the baseline"))
                 continue
             allowed = bound(held, figure)
             if beyond(value - base, allowed, base):

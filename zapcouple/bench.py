@@ -23,6 +23,7 @@ QUIET_PATH_LIMIT_PCT = 10.0        # every timed path row of the specification
 CORNER_MATCH         = 1e-6        # relative, signoff corner against the configuration
 FIGURES = ("quiet_delay", "quiet_slew", "quiet_path")
 SUMMARY_HEADER = ["cell", "length_um", "fraction", "slew_ps", "edge", "figure", "value", "unit"]
+NO_NUMBER      = "none"    # value of a figure that the run can't give
 
 # annotated timings: label -> (SDF deltas, slews), from the figures of a case
 TIMINGS = {
@@ -441,12 +442,22 @@ def receiver_names(kind):
 
 
 def receiver_figures(delays):
-    """Figure -> (value, unit) of annotate.ReceiverDelay values, keyed by kind."""
+    """Figure -> (value, unit) of annotate.ReceiverDelay values, keyed by kind. A difference that the
+    run can't give (annotate.receiver_gap) is None, written as NO_NUMBER."""
     values = {}
     for kind, delay in delays.items():
         for name, value in zip(receiver_names(kind), (delay.sta_ps, delay.spice_ps, delay.difference_ps)):
             values[name] = (value, "ps")
     return values
+
+
+def may_lack_number(name):
+    """Figures that a summary may give as NO_NUMBER."""
+    return name.endswith("_receiver_difference")
+
+
+def figure_text(value):
+    return NO_NUMBER if value is None else f"{value:.4f}"
 
 
 def quiet_receiver(result):
@@ -596,7 +607,7 @@ def write_summary(results, path):
         if result.spice:
             writer.writerow(key + ["quiet_path_error", f"{result.path_error_pct:.4f}", "%"])
             for name, (value, unit) in receiver_figures({"quiet": quiet_receiver(result)}).items():
-                writer.writerow(key + [name, f"{value:.4f}", unit])
+                writer.writerow(key + [name, figure_text(value), unit])
         writer.writerow(key + ["outside_index", str(len(result.index_faults)), "lookups"])
         if result.crosstalk is not None:
             for name, value in result.crosstalk.figures().items():
@@ -606,7 +617,7 @@ def write_summary(results, path):
         for direction, ratio in (result.miller or {}).items():
             writer.writerow(key + [f"miller_ratio_{direction}", f"{ratio:.4f}", crosstalk_unit("miller_ratio")])
         for name, (value, unit) in (result.annotated or {}).items():
-            writer.writerow(key + [name, f"{value:.4f}", unit])
+            writer.writerow(key + [name, figure_text(value), unit])
     return write_atomic(path, buffer.getvalue())
 
 

@@ -7,9 +7,9 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .annotate import RECEIVER_SWEEPS
-from .bench import (GATED_TIMING, QUIET_PATH_LIMIT_PCT, RECEIVER_KINDS, SUMMARY_HEADER, TIMINGS, crosstalk_unit,
-                    receiver_names)
+from .annotate import RECEIVER_SWEEPS, receiver_gap
+from .bench import (GATED_TIMING, NO_NUMBER, QUIET_PATH_LIMIT_PCT, RECEIVER_KINDS, SUMMARY_HEADER, TIMINGS,
+                    crosstalk_unit, may_lack_number, receiver_names)
 from .folders import FULL, QUIET_ONLY, RECORD_FILE, FolderError, read_record
 from .structure import Case
 
@@ -41,6 +41,8 @@ class CaseRows:
         if unit != expected_unit(name):
             raise SummaryError(f"{self.source}: {self.case.name} gives {name} in '{unit}', "
                                f"not in '{expected_unit(name)}'")
+        if value is None:
+            return None
         if unit == "count":
             if not value.is_integer() or value < 0:
                 raise SummaryError(f"{self.source}: {self.case.name} gives {name} = {value:g}, not a count")
@@ -89,7 +91,11 @@ def parse_summary(lines, where, source, first_line=1):
         cell, length, fraction, slew, edge, name, value, unit = row
         if not cell or not name or not unit or edge not in EDGES:
             raise SummaryError(f"{at} is garbled: an empty field or an edge other than rise or fall")
-        numbers = [number_of(text, at) for text in (length, fraction, slew, value)]
+        numbers = [number_of(text, at) for text in (length, fraction, slew)]
+        if value == NO_NUMBER and may_lack_number(name):
+            numbers.append(None)
+        else:
+            numbers.append(number_of(value, at))
         key = (cell, length, fraction, slew, edge)
         if key not in cases:
             cases[key] = CaseRows(Case(cell, *numbers[:3], edge), {}, source)
@@ -209,13 +215,24 @@ def error_rows(cases):
 
 
 def receiver_delay(entry, kind):
-    """OpenSTA, ngspice and difference (ps) of one kind; a difference other than the two values' fails."""
+    """OpenSTA, ngspice, difference (ps) and the reason for no difference, of one kind.
+
+    The difference must be the two values' where the run has a receiver delay to compare
+    (annotate.receiver_gap), and none where it has not."""
     names = receiver_names(kind)
     sta, spice, difference = (entry.value(name) for name in names)
-    if not abs(difference - (sta - spice)) <= ROUNDING_PS:
+    crossings = 1 if kind == "quiet" else entry.value(f"delta_{RECEIVER_SWEEPS[kind]}_out_crossings")
+    gap = receiver_gap(spice, crossings)
+    if gap and difference is not None:
+        raise SummaryError(f"{entry.source}: {entry.case.name} gives {names[2]} = {difference:.4f}, where the "
+                           f"ngspice run has no receiver delay ({gap})")
+    if not gap and difference is None:
+        raise SummaryError(f"{entry.source}: {entry.case.name} gives {names[2]} as {NO_NUMBER}, where "
+                           f"{names[0]} less {names[1]} is {sta - spice:.4f}")
+    if not gap and not abs(difference - (sta - spice)) <= ROUNDING_PS:
         raise SummaryError(f"{entry.source}: {entry.case.name} gives {names[2]} = {difference:.4f}, "
                            f"not {names[0]} less {names[1]} ({sta - spice:.4f})")
-    return sta, spice, difference
+    return sta, spice, difference, gap
 
 
 def receiver_rows(cases):
@@ -223,21 +240,22 @@ def receiver_rows(cases):
            "receiver pin to vout. The quiet row compares the quiet timing with the quiet run. The max and min "
            "rows compare the annotated timing with the ngspice run of the delta_opposite and delta_same "
            "extremes, whose pin deltas and slews were annotated. The difference is OpenSTA less ngspice. "
-           "Where the ngspice value is not positive, vout crossed before the last crossing of a pin bump that "
-           "the receiver filtered, so that run has no receiver delay to compare, and the row is left out of "
-           "the worst. These are study figures that gate nothing.", "",
+           "A run in which vout crossed more than once (a propagated noise event), or crossed before the "
+           "last crossing of a pin bump that the receiver filtered, has no receiver delay to compare. Its "
+           "row gives none, the summary gives no number, and the row is left out of the worst. These are "
+           "study figures that gate nothing.", "",
            "| Case | Path | ngspice run | OpenSTA | ngspice | Difference |", "|---|---|---|---|---|---|"]
     runs = {"quiet": "quiet"} | {kind: f"delta_{direction}" for kind, direction in RECEIVER_SWEEPS.items()}
     for entry in cases:
         for kind in RECEIVER_KINDS:
-            sta, spice, difference = receiver_delay(entry, kind)
-            shown = f"{difference:+.2f}" if spice > 0 else "none, vout crossed first"
+            sta, spice, difference, gap = receiver_delay(entry, kind)
+            shown = f"none, {gap}" if gap else f"{difference:+.2f}"
             out.append(f"| {entry.case.name} | {kind} | {runs[kind]} | {sta:.2f} | {spice:.2f} | {shown} |")
 
     out += ["", "The largest difference of each path over the cases that have one is given below.", "",
             "| Path | Worst difference | Case | Rows left out |", "|---|---|---|---|"]
     for kind in RECEIVER_KINDS:
-        compared = [entry for entry in cases if receiver_delay(entry, kind)[1] > 0]
+        compared = [entry for entry in cases if not receiver_delay(entry, kind)[3]]
         left = len(cases) - len(compared)
         if not compared:
             out.append(f"| {kind} | none compared | | {left} |")
