@@ -16,6 +16,7 @@ from zapcouple.bench import (
     FIGURES,
     BenchError,
     CaseResult,
+    check_library,
     prepare_cases,
     quiet_receiver,
     receiver_figures,
@@ -31,7 +32,9 @@ from zapcouple.bench import (
     write_summary,
 )
 from zapcouple.folders import QUIET_ONLY, RunFolder
+from zapcouple.liberty import LibertyError, interpolate, read_table
 from zapcouple.runner import ToolError, require_tools
+from zapcouple.sta import point
 from zapcouple.structure import Case, load_grid, quiet_stop_ps
 
 CELL      = "sg13g2_nand2_1"
@@ -423,6 +426,110 @@ def test_cli_garbled_liberty(tmp_path, capsys, no_simulation, request):
                        str(request.config.rootpath / CI_SAMPLE), "--liberty", str(lib)])
     assert status == 1
     assert "nokit.lib:3:0: Liberty does not parse, the file ends inside an unclosed group" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# Cells that no case places
+# ---------------------------------------------------------------------------
+
+PLACED_AND_UNUSED = "tests/cases/placed_and_unused.lib"
+NAND2_CASE        = Case(CELL, 300.0, 0.5, 40.0, "rise")
+
+
+@pytest.fixture
+def placed_and_unused(request):
+    return request.config.rootpath / PLACED_AND_UNUSED
+
+
+def planted_in(source, target, old, new):
+    text = source.read_text()
+    assert text.count(old) == 1, old
+    target.write_text(text.replace(old, new))
+    return target
+
+
+def test_unplaced_cells_need_no_tables(placed_and_unused):
+    assert check_library(placed_and_unused, [NAND2_CASE]) == {
+        "sg13g2_nand2_1": pytest.approx((20.0, 2500.0, 1.0, 300.0)),
+        "sg13g2_buf_4":   pytest.approx((20.0, 2500.0, 1.0, 1200.0)),
+        "sg13g2_inv_1":   pytest.approx((20.0, 2500.0, 1.0, 300.0)),
+    }
+
+
+def test_placed_cell_without_tables(placed_and_unused):
+    with pytest.raises(LibertyError, match="placed_and_unused.lib: cell sg13g2_xor2_1 has no timing table$"):
+        check_library(placed_and_unused, [NAND2_CASE, Case("sg13g2_xor2_1", 300.0, 0.5, 40.0, "fall")])
+
+
+def test_placed_cell_missing(placed_and_unused):
+    with pytest.raises(LibertyError, match="placed_and_unused.lib has no timing tables for sg13g2_a21oi_2$"):
+        check_library(placed_and_unused, [Case("sg13g2_a21oi_2", 300.0, 0.5, 40.0, "rise"), NAND2_CASE])
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('"0.02, 0.9"', '"0.02, 0.9x"',
+     r"cell \(sg13g2_nand2_1\) / pin \(Y\) / timing \(related_pin A\) / cell_rise \(delay_2x2\): "
+     r"values holds '0.9x', which is not a finite number$"),
+    ('"0.02, 0.9"', '"0.02, nan"', r"cell \(sg13g2_nand2_1\) / .* values holds 'nan'"),
+    ("capacitance : 0.0032;", "capacitance : 0.0032x;",
+     r"cell \(sg13g2_nand2_1\) / pin \(B\): capacitance holds '0.0032x', which is not a number$"),
+    ('"-0.0003, -0.0003"', '"-0.0003, -0.0003x"', r"cell \(sg13g2_antennanp\) / .* values holds '-0.0003x'"),
+    ("area : 12.7;", "area : 12..7;", r"cell \(sg13g2_xor2_1\): area holds '12..7', which is not a number$"),
+], ids=["placed-garbled", "placed-nan", "placed-pin", "unplaced-table", "unplaced-area"])
+def test_garbled_number_anywhere(placed_and_unused, tmp_path, old, new, message):
+    garbled = planted_in(placed_and_unused, tmp_path / "nokit.lib", old, new)
+    with pytest.raises(LibertyError, match=message):
+        check_library(garbled, [NAND2_CASE])
+
+
+def test_cli_placed_cell_without_tables(placed_and_unused, tmp_path, capsys, no_simulation, request):
+    status = cli.main(["--build", str(tmp_path / "build"), "bench", "--grid",
+                       str(request.config.rootpath / CI_SAMPLE), "--liberty", str(placed_and_unused)])
+    assert status == 1
+    error = capsys.readouterr().err
+    assert error.startswith("zapcouple: error: ") and error.count("\n") == 1
+    assert "cell sg13g2_xor2_1 has no timing table" in error
+    assert not (tmp_path / "build").exists()
+
+
+# ---------------------------------------------------------------------------
+# The kit's own Liberty
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def kit_liberty(kit):
+    return kit.shipped_liberty(configs.configuration("tt").shipped_lib)
+
+
+@pytest.mark.slow
+def test_kit_liberty_quiet_case(kit, kit_liberty, tmp_path, request):
+    cases = load_grid(request.config.rootpath / CI_SAMPLE)[:1]
+    setup = standalone_setup(kit, configs.configuration("tt"), kit_liberty, tmp_path / "run")
+    results = simulate_cases(setup, prepare_cases(setup, cases), workers=1, progress=False)
+    for name in FIGURES:
+        assert results[0].spice[name] > 0.0 and results[0].sta[name] > 0.0, name
+    assert abs(results[0].path_error_pct) < 100.0
+
+    # The receiver drives the lumped output load, so its delay is a plain table lookup. The
+    # driver's is not, because OpenSTA reduces the wire to an effective capacitance.
+    case = results[0].case
+    victim = results[0].paths[("vin", case.edge)]
+    pin, output = point(victim, f"receiver/{case.bench.path_pin}"), point(victim, "receiver/Y")
+    slews, loads, values = read_table(kit_liberty, case.cell, case.bench.output, case.bench.path_pin,
+                                      f"cell_{case.output_edge}")
+    table_ps = interpolate(slews, loads, values, pin.slew_ps, output.capacitance_ff)
+    assert output.arrival_ps - pin.arrival_ps == pytest.approx(table_ps, abs=0.03)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("grid, load", [("outside_3000um", "489.2"), ("just_past_kit_index", "300.1")])
+def test_kit_liberty_outside_index_fails(grid, load, kit_liberty, tmp_path, capsys, no_simulation, request):
+    status = cli.main(["--build", str(tmp_path), "bench", "--quiet-only", "--grid",
+                       str(request.config.rootpath / "tests" / "cases" / f"{grid}.toml"),
+                       "--liberty", str(kit_liberty)])
+    assert status == 1
+    assert (f"driver/Y: load {load} fF is outside the load index of sg13g2_nand2_1, 1 to 300 fF"
+            in capsys.readouterr().err)
 
 
 # ---------------------------------------------------------------------------

@@ -65,6 +65,12 @@ def table(slews, loads):
             f'values ("1, 2", "3, 4"); }}\n')
 
 
+def indexed(cells, time="1ns", load="1, pf"):
+    """A library of cells in the given units, each a (name, body) pair."""
+    return (f'library (x) {{\n  time_unit : "{time}";\n  capacitive_load_unit ({load});\n'
+            + "".join(f"  cell ({name}) {{\n{body}  }}\n" for name, body in cells) + "}\n")
+
+
 # ---------------------------------------------------------------------------
 # Written library
 # ---------------------------------------------------------------------------
@@ -180,14 +186,13 @@ def test_opensta_reads_library(written, tmp_path):
     (table("0.1, 0.01", "0.02, 0.002"), table("0.05, 0.005", "0.03, 0.001")),
 ], ids=["first-wider", "second-wider", "descending"])
 def test_read_range_any_order(tmp_path, first, second):
-    path = write(tmp_path, "library (x) {\n  cell (a) {\n" + first + second + "  }\n}\n")
+    path = write(tmp_path, indexed([("a", first + second)]))
     assert read_indexes(path)["a"] == pytest.approx((5.0, 100.0, 1.0, 30.0))
 
 
 def test_read_two_cells(tmp_path):
-    path = write(tmp_path, "library (x) {\n"
-                           "  cell (a) {\n" + table("0.01, 0.1", "0.001, 0.01") + "  }\n"
-                           "  cell (\"b\") {\n" + table("0.02, 0.2", "0.002, 0.02") + "  }\n}\n")
+    path = write(tmp_path, indexed([("a", table("0.01, 0.1", "0.001, 0.01")),
+                                    ('"b"', table("0.02, 0.2", "0.002, 0.02"))]))
     ranges = read_indexes(path)
     assert set(ranges) == {"a", "b"}
     assert ranges["a"] == pytest.approx((10.0, 100.0, 1.0, 10.0))
@@ -201,9 +206,7 @@ def test_read_no_cell(tmp_path):
 
 
 def test_read_cell_without_table(tmp_path):
-    path = write(tmp_path, "library (x) {\n"
-                           "  cell (a) {\n" + table("0.01, 0.1", "0.001, 0.01") + "  }\n"
-                           "  cell (b) {\n    area : 1;\n  }\n}\n")
+    path = write(tmp_path, indexed([("a", table("0.01, 0.1", "0.001, 0.01")), ("b", "    area : 1;\n")]))
     with pytest.raises(LibertyError, match="cell b has no timing table"):
         read_indexes(path)
 
@@ -214,7 +217,7 @@ def test_read_cell_without_table(tmp_path):
     ("", "0.001, 0.01"),
 ])
 def test_read_garbled_index(tmp_path, slews, loads):
-    path = write(tmp_path, "library (x) {\n  cell (a) {\n" + table(slews, loads) + "  }\n}\n")
+    path = write(tmp_path, indexed([("a", table(slews, loads))]))
     with pytest.raises(LibertyError, match="unreadable index"):
         read_indexes(path)
 
@@ -227,9 +230,45 @@ def test_read_missing_file(tmp_path):
 @pytest.mark.parametrize("slews, loads", [("0.01, nan", "0.001, 0.01"), ("0.01, 0.1", "-inf, 0.01"),
                                           ("0.01, 1e999", "0.001, 0.01")])
 def test_read_index_not_finite(tmp_path, slews, loads):
-    path = write(tmp_path, "library (x) {\n  cell (a) {\n" + table(slews, loads) + "  }\n}\n")
+    path = write(tmp_path, indexed([("a", table(slews, loads))]))
     with pytest.raises(LibertyError, match="cell a has an unreadable index, with a value that is not finite"):
         read_indexes(path)
+
+
+@pytest.mark.parametrize("time, load, slews, loads", [
+    ("1ns", "1, pf", "0.01, 0.1", "0.001, 0.01"),
+    ("1ps", "1, ff", "10, 100", "1, 10"),
+    ("10ps", "10, ff", "1, 10", "0.1, 1"),
+], ids=["ns-pf", "ps-ff", "10ps-10ff"])
+def test_read_index_units(tmp_path, time, load, slews, loads):
+    path = write(tmp_path, indexed([("a", table(slews, loads))], time, load))
+    assert read_indexes(path)["a"] == pytest.approx((10.0, 100.0, 1.0, 10.0))
+
+
+def test_read_index_without_units(tmp_path):
+    path = write(tmp_path, "library (x) {\n  cell (a) {\n" + table("0.01, 0.1", "0.001, 0.01") + "  }\n}\n")
+    with pytest.raises(LibertyError, match="header attribute time_unit is missing"):
+        read_indexes(path)
+
+
+@pytest.mark.parametrize("cells", [("a",), ("a", "nokit_c")], ids=["named", "one-missing"])
+def test_read_named_cells_only(tmp_path, cells):
+    # b has no table, which matters only when it is named
+    path = write(tmp_path, indexed([("a", table("0.01, 0.1", "0.001, 0.01")), ("b", "    area : 1;\n")]))
+    assert read_indexes(path, cells) == {"a": pytest.approx((10.0, 100.0, 1.0, 10.0))}
+
+
+def test_read_named_cell_without_table(tmp_path):
+    path = write(tmp_path, indexed([("a", table("0.01, 0.1", "0.001, 0.01")), ("b", "    area : 1;\n")]))
+    with pytest.raises(LibertyError, match="cell b has no timing table"):
+        read_indexes(path, ("b", "a"))
+
+
+def test_read_named_cell_garbled_index(tmp_path):
+    path = write(tmp_path, indexed([("a", table("0.01, 0.1x", "0.001, 0.01")), ("b", table("0.01, 0.1", "0.001, 0.01"))]))
+    assert set(read_indexes(path, ("b",))) == {"b"}
+    with pytest.raises(LibertyError, match="cell a has an unreadable index"):
+        read_indexes(path, ("a", "b"))
 
 
 # ---------------------------------------------------------------------------
@@ -317,6 +356,30 @@ def test_attribute_not_finite(written, pattern, place, name, value):
     bare = value.strip('"')
     with pytest.raises(LibertyError, match=rf"{re.escape(place)}: {name} holds '{bare}', which is not a finite number"):
         check_numbers(written)
+
+
+@pytest.mark.parametrize("pattern, place, name", [
+    (r"area : ([\d.]+);",             "cell (sg13g2_inv_1)",           "area"),
+    (r"rise_capacitance : ([\d.]+);", "cell (sg13g2_inv_1) / pin (A)", "rise_capacitance"),
+    (r"nom_voltage : ([\d.]+);",      "library (bench_tt)",            "nom_voltage"),
+])
+@pytest.mark.parametrize("value", ["0.003x", "0..003", "3e", "-1.2.3"])
+def test_attribute_garbled(written, pattern, place, name, value):
+    planted(written, pattern, value)
+    with pytest.raises(LibertyError, match=rf"{re.escape(place)}: {name} holds '{re.escape(value)}', "
+                                           "which is not a number$"):
+        check_numbers(written)
+
+
+@pytest.mark.parametrize("pattern, value", [
+    (r"(nom_voltage) : ",   "revision : 1.0.0;\n  nom_voltage"),
+    (r"time_unit : (\S+);", "1ns"),
+    (r"area : ([\d.]+);",   '"12.5"'),
+    (r"area : ([\d.]+);",   "+12.5"),
+], ids=["revision", "bare-unit", "quoted", "signed"])
+def test_attribute_not_garbled(written, pattern, value):
+    planted(written, pattern, value)
+    assert check_numbers(written) == written
 
 
 @pytest.mark.parametrize("value", ["0.05x", "", "0.05 0.06"])

@@ -115,10 +115,13 @@ def signoff_setup(kit, configuration, liberty, environment=os.environ, work_dir=
 
 
 def check_library(liberty, cases):
-    """Index ranges of the library, which must hold every cell that the cases place and
-    nothing but finite numbers."""
-    ranges = liberty_file.read_indexes(liberty_file.check_numbers(liberty))
-    missing = sorted(set(structure.placed_cells(cases)) - set(ranges))
+    """Index ranges of the cells that the cases place, each of which must have tables.
+
+    Other cells of the library (fillers, antenna and tie cells of a kit's file) need no
+    tables, but every number of the file must be finite, because OpenSTA reads them all."""
+    placed = structure.placed_cells(cases)
+    ranges = liberty_file.read_indexes(liberty_file.check_numbers(liberty), placed)
+    missing = [cell for cell in placed if cell not in ranges]
     if missing:
         raise liberty_file.LibertyError(f"{liberty} has no timing tables for {', '.join(missing)}")
     return ranges

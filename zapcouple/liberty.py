@@ -210,18 +210,27 @@ def _index_values(table, name):
     return [float(field) for field in libparse.fields(found[0][0])]
 
 
-def read_indexes(path):
-    """Slew and load index ranges (ps, fF) of each cell's tables."""
+def read_indexes(path, cells=None):
+    """Slew and load index ranges (ps, fF) of each cell's tables, or of the named cells only.
+
+    A named cell that the library lacks is left out, so the caller names it; a cell that
+    is read must have a table."""
     path = Path(path)
+    library = _library(path)
+    found = _cells(path, library)
+    if cells is not None:
+        found = {name: found[name] for name in cells if name in found}
+    time_ps, cap_ff = units(path, library)
+
     ranges = {}
-    for cell, group in _cells(path, _library(path)).items():
+    for cell, group in found.items():
         slews, loads = [], []
         for table in _groups(group):
             if "index_1" not in table or "index_2" not in table:
                 continue
             try:
-                slews += [value * 1000 for value in _index_values(table, "index_1")]
-                loads += [value * 1000 for value in _index_values(table, "index_2")]
+                slews += [value * time_ps for value in _index_values(table, "index_1")]
+                loads += [value * cap_ff for value in _index_values(table, "index_2")]
             except ValueError:
                 raise LibertyError(f"{path}: cell {cell} has an unreadable index") from None
         if not all(math.isfinite(value) for value in slews + loads):
@@ -237,8 +246,13 @@ def read_indexes(path):
 # Every number of a library
 # ---------------------------------------------------------------------------
 
+# Attributes of free text, such as revision : 1.0.0
+FREE_TEXT = ("comment", "date", "revision")
+
+
 def check_numbers(path):
-    """Every table entry and every numeric attribute of a library is a finite number.
+    """Every table entry and every numeric attribute of a library is a finite number, and no
+    simple attribute holds a garbled one.
 
     OpenSTA reads nan and inf from a table without a word, and only a lookup that
     lands on one shows it; a table that is nan throughout leaves no path to report.
@@ -281,6 +295,11 @@ def _check_group(path, group, place):
             number = libparse.any_number(item)
             if number is not None and not math.isfinite(number):
                 refuse(name, libparse.text(item))
+
+        # OpenSTA reads a garbled number such as 0.003x as zero, without a word
+        if not isinstance(value, list) and name not in FREE_TEXT \
+                and libparse.garbled_number(value, name.endswith("_unit")):
+            raise LibertyError(f"{path}: {place}: {name} holds '{libparse.text(value)}', which is not a number")
 
 
 # ---------------------------------------------------------------------------

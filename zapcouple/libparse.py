@@ -150,6 +150,16 @@ def any_number(value):
     return number(value.value if quoted(value) else value)
 
 
+def garbled_number(value, unit_allowed=False):
+    """A bare value that begins as a number and does not read as one (0..003, 12.7x where
+    no unit may stand)."""
+    if _with_unit(value):
+        return not unit_allowed
+    if not isinstance(value, str) or quoted(value) or not value:
+        return False
+    return value[0] in "0123456789+-." and number(value) is None
+
+
 def name(argument):
     """A group argument as a name, quotes removed."""
     return text(argument)
