@@ -10,8 +10,9 @@ was fixed where a case failed. A second set of cases came from reading the fixed
 without simulating, and is entered in section 3. After the first slice landed, the cost figures, the step rule,
 the drift configurations and the annotation slews of the architecture were changed. A third round was made on
 those parts by one reviewer with no part in the changes, with short ngspice runs of the CI case at tt, and is
-entered in section 4. A fourth round, on the parts changed after the crosstalk landing, is entered in section 5.
-Findings are numbered 1 to 28 as in the Design Review of the Architecture. This document
+entered in section 4. A fourth round, on the parts changed after the crosstalk landing, is entered in section 5,
+and a fifth, on the linear playback and the handling of tied side inputs in OpenSTA, in section 6.
+Findings are numbered 1 to 32 as in the Design Review of the Architecture. This document
 keeps the result. Where the part that a finding concerns is not built yet, the row says so, and the part stands
 in ``signoff/pending``.
 
@@ -362,3 +363,62 @@ its last column.
        them, or is no bench folder, is refused. A quiet-only run writes a folder of its own kind.
      - ``tests/test_out_folders.py`` (another configuration, grid or kind, and a folder of other files, each
        refused with the folder left unchanged) and ``tests/test_kill.py::test_quiet_only_writes_a_folder_of_its_own``.
+
+6 Review of the playback and the tied-input step
+------------------------------------------------
+
+After the six bench cells landed, the linear playback, the later steps and the handling of tied side inputs in
+OpenSTA were added to the architecture. One reviewer with no part in them worked cases through them with linear
+ngspice decks and OpenSTA runs on the written tt Liberty. The playback is not built yet, so the rules of findings
+29 to 31 are written into the ``brief:playback:coupled_rc`` row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - A Thevenin source fitted only to the table delay and transition has three unknowns and two equations. At
+       the CI fall point of sg13g2_nand2_1 (40 ps, 52.3 fF lumped) every resistance from 0 to 4.10 kohm
+       reproduces both values, and on the 300 um coupled wire delta_opposite then ranges from 68.2 ps to
+       146.5 ps. Taking the resistance from the delay slope leaves no solution.
+     - high
+     - The source resistance is taken first, from the slope of the transition table against load at the case's
+       input slew, divided by ln 4. The ramp start and duration are then fitted at the effective capacitance. A
+       case with no solution fails with that reason, and no other source stands in.
+     - Not built. ``brief:playback:coupled_rc``.
+   * - 30
+     - A one-point check of the fitted source (the quiet CI rise pin arrival within 5 % or 2 ps) passes
+       resistances a factor of 2 apart, whose quiet arrivals differ by 1.2 ps.
+     - medium
+     - The test computes the resistance from two table values in its own code, within 1 %, and the fitted
+       source driving its effective capacitance in ngspice must give the table's delay and transition within
+       1 % or 0.5 ps, which separates R from 2R and a rise from a fall.
+     - Not built. ``brief:playback:coupled_rc``.
+   * - 31
+     - The comparison at the transistor-level extreme alignment sits on the cliff of the last crossing. On the
+       linear CI fall deck the pin arrival drops from 341.2 ps to 256.7 ps between alignments of 250 ps and
+       252 ps, and two equally good fits move the cliff by 34 ps, so a nearly right model can miss by the whole
+       delta.
+     - medium
+     - The deltas are compared worst against worst. A comparison at one alignment is held to the limit only
+       where the transistor-level pin crosses once and moves by less than the limit between the neighbouring
+       points of the last refinement round, and is a study figure elsewhere.
+     - Not built. ``brief:playback:coupled_rc``.
+   * - 32
+     - The plan said that disabling the edges which the tied constants disable changes no arrival. On two
+       sg13g2_xor2_1 cells in a chain with B = 0, 50 fF and 40 ps, the pin fall slew moves from 326.4 ps to
+       179.3 ps and the fall path from 420.5 ps to 389.6 ps, so quiet figures move.
+     - low
+     - Path arrivals move through the slew at the next pin. Every STA script disables, after the constants
+       are set, the timing edges whose ``is_disabled_constant`` is true (``zapcouple/sta/tied.tcl``), the
+       tests hold the path arrival as well as the slew, and the quiet figures and the baseline were rebuilt
+       after the step.
+     - ``tests/test_arc_selection.py``: the output slew of the tied group on the max and the min path for
+       sg13g2_xor2_1 at B = 0 and B = 1 and sg13g2_mux2_1 at both states of A1, at two points whose groups
+       differ; the arrival through two tied cells in a chain against the tied group's tables; and the merged
+       slew that OpenSTA 3.1.0 gives without the step. RESULTS_32

@@ -447,6 +447,24 @@ def test_cli_liberty_without_cell(tt_liberty, tmp_path, capsys, no_simulation, r
     assert "has no timing tables for sg13g2_buf_4" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("command", ["bench", "check"])
+@pytest.mark.parametrize("threshold, value, field", [("output_threshold_pct_rise", "45", "delay_rise"),
+                                                     ("input_threshold_pct_fall", "50.1", "input_fall")])
+def test_cli_liberty_with_other_thresholds(tt_liberty, tmp_path, capsys, no_simulation, request, command,
+                                           threshold, value, field):
+    text = tt_liberty.read_text()
+    line = next(line for line in text.splitlines() if line.strip().startswith(f"{threshold} :"))
+    lib = tmp_path / "nokit.lib"
+    lib.write_text(text.replace(line, f"  {threshold} : {value};", 1))
+    status = cli.main(["--build", str(tmp_path / "build"), command, "--grid",
+                       str(request.config.rootpath / CI_SAMPLE), "--liberty", str(lib)])
+    error = capsys.readouterr().err
+    assert status == 1
+    assert f"has other thresholds than the kit's typ_1p20V_25C header ({field}), so its tables" in error
+    assert len(error.strip().splitlines()) == 1, error
+    assert not (tmp_path / "build").exists()
+
+
 def test_cli_garbled_liberty(tmp_path, capsys, no_simulation, request):
     lib = tmp_path / "nokit.lib"
     lib.write_text("library (nokit) {\n  cell (sg13g2_nand2_1) {\n")

@@ -130,6 +130,24 @@ def test_kit_thresholds(kit):
         slew_derate=1.0)
 
 
+@pytest.mark.parametrize("which", ["kit", "own"])
+def test_liberty_thresholds_of_the_header(kit, tt_liberty, which):
+    liberty = kit.shipped_liberty("typ_1p20V_25C") if which == "kit" else tt_liberty
+    kit.check_liberty_thresholds(liberty, "typ_1p20V_25C")
+
+
+def test_liberty_thresholds_of_another_corner_pass_when_equal(kit, tt_liberty):
+    # the kit's corners share their thresholds, so the ss header accepts the tt file
+    kit.check_liberty_thresholds(tt_liberty, "slow_1p08V_125C")
+
+
+def test_liberty_with_missing_thresholds(kit, tmp_path):
+    liberty = tmp_path / "nokit.lib"
+    liberty.write_text("library (nokit) {\n  time_unit : \"1ns\";\n}\n")
+    with pytest.raises(KitError, match="nokit.lib: threshold .* is missing"):
+        kit.check_liberty_thresholds(liberty, "typ_1p20V_25C")
+
+
 def test_good_thresholds():
     assert parse_thresholds(HEADER_THRESHOLDS).delay_rise == 0.5
 

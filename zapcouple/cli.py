@@ -96,6 +96,7 @@ def bench_inputs(arguments):
     ranges = bench.check_library(existing_liberty(lib), cases)
     require_tools([NGSPICE, STA])
     kit = Kit()
+    kit.check_liberty_thresholds(lib, config.shipped_lib)
     if arguments.signoff:
         setup = bench.signoff_setup(kit, config, lib.resolve())
         base = setup.work_dir
@@ -276,6 +277,7 @@ def command_check(arguments):
     bench.check_library(existing_liberty(lib), [case])
     require_tools([NGSPICE, STA])
     kit = Kit()
+    kit.check_liberty_thresholds(lib, config.shipped_lib)
     names = checks.check_names()
     unknown = sorted(set(arguments.checks or ()) - set(names))
     if unknown:

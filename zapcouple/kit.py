@@ -139,6 +139,14 @@ class Kit:
         values, path = self.header_attributes(corner_lib)
         return parse_thresholds(values, path)
 
+    def check_liberty_thresholds(self, liberty, corner_lib):
+        """A Liberty that times the bench must measure at the thresholds of the corner's header."""
+        given, expected = liberty_thresholds(liberty), self.thresholds(corner_lib)
+        if given != expected:
+            changed = [name for name, value in vars(expected).items() if vars(given)[name] != value]
+            raise KitError(f"Liberty {liberty} has other thresholds than the kit's {corner_lib} header "
+                           f"({', '.join(changed)}), so its tables would not match the ngspice measurements")
+
     def operating_conditions(self, corner_lib):
         """Name and group of the operating conditions that default_operating_conditions names."""
         library, path = self.shipped_header(corner_lib)
@@ -221,6 +229,11 @@ def simple_attributes(group, where):
             raise KitError(f"{where} states {attribute.name} more than once")
         values[attribute.name] = libparse.text(attribute.value)
     return values
+
+
+def liberty_thresholds(path):
+    library = libparse.read_library(path, KitError)
+    return parse_thresholds(simple_attributes(library, f"{path}: library"), path)
 
 
 def parse_thresholds(values, source="header"):

@@ -310,6 +310,8 @@ The crosstalk figures are handed to OpenSTA over the quiet views of each case (V
 | Quiet wire delay | receiver pin arrival minus driver output arrival in OpenSTA's quiet path |
 | Values | ps with four decimals, a negative minimum written as measured |
 
+Every OpenSTA script of the project (quiet, annotated, delay-only, path-aligned, `write_path_spice`, and the timing of `steps --grid` and `cost`) disables, after the constants are set, each timing edge of the structure's cells whose `is_disabled_constant` is true (`zapcouple/sta/tied.tcl`). OpenSTA 3.1.0 skips such a timing group in its arrival search, but its delay calculator still merges the group's slew into the output pin, the largest on a max path and the least on a min path. The step disables the same edges that the search already skips, so no path is hidden, and it moves path arrivals only through the slew at the next pin. TIED_FIGURES
+
 The slew file sets `-min` to the pin slew at the delta_same alignment and `-max` to that at the delta_opposite alignment, for the pin edge of the case, in the time unit of the Liberty header. The SDF replaces the computed wire delay only, so the driver keeps its SPEF load.
 
 Three timings are made of each case, as listed below. Only the first is held to a limit.
