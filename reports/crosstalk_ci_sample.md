@@ -73,10 +73,10 @@ The path errors of each case, in %, are given below.
 | sg13g2_nand2_1_L300_f0p5_s40_fall | -1.21 | +0.55 | -0.39 | -0.31 | +0.46 | +0.23 | -0.97 |
 | sg13g2_a21oi_2_L300_f0p5_s40_rise | -0.73 | -0.28 | -0.62 | -0.81 | -0.70 | -0.23 | -0.68 |
 | sg13g2_a21oi_2_L300_f0p5_s40_fall | -0.28 | +0.87 | +0.65 | +0.29 | +0.89 | +0.51 | +0.57 |
-| sg13g2_mux2_1_L300_f0p5_s40_rise | -0.78 | +0.75 | -0.03 | -0.01 | +0.47 | +0.48 | -0.30 |
-| sg13g2_mux2_1_L300_f0p5_s40_fall | -2.03 | -1.72 | -2.45 | -2.09 | -3.27 | -1.55 | -2.50 |
-| sg13g2_xor2_1_L300_f0p5_s40_rise | +0.41 | +2.30 | +1.00 | +2.24 | +0.65 | +0.67 | +1.01 |
-| sg13g2_xor2_1_L300_f0p5_s40_fall | +6.18 | -1.01 | -1.55 | +4.95 | -1.63 | -0.99 | -1.59 |
+| sg13g2_mux2_1_L300_f0p5_s40_rise | -0.78 | +0.75 | -0.03 | -0.01 | +0.50 | +0.48 | -0.30 |
+| sg13g2_mux2_1_L300_f0p5_s40_fall | -2.03 | -1.72 | -2.45 | -2.09 | -3.05 | -1.55 | -2.50 |
+| sg13g2_xor2_1_L300_f0p5_s40_rise | +0.18 | +2.30 | +1.00 | +2.06 | +0.65 | +0.67 | +1.01 |
+| sg13g2_xor2_1_L300_f0p5_s40_fall | -1.45 | -1.01 | -1.55 | -1.46 | -1.63 | -0.99 | -1.59 |
 | sg13g2_nor3_2_L300_f0p5_s40_rise | -4.13 | -3.41 | -4.52 | -3.93 | -4.46 | -3.34 | -4.62 |
 | sg13g2_nor3_2_L300_f0p5_s40_fall | -0.47 | +1.70 | +0.19 | +1.27 | -0.47 | +0.44 | +0.21 |
 | sg13g2_buf_8_L300_f0p5_s40_rise | -3.70 | -3.67 | -2.70 | -5.49 | -1.16 | -3.34 | -2.87 |
@@ -86,7 +86,7 @@ The worst of each row over every case is given below.
 
 | Row | Worst error | Case |
 |---|---|---|
-| quiet path | 6.18 % | sg13g2_xor2_1_L300_f0p5_s40_fall |
+| quiet path | 4.13 % | sg13g2_nor3_2_L300_f0p5_s40_rise |
 | annotated max path | 3.67 % | sg13g2_buf_8_L300_f0p5_s40_rise |
 | annotated min path | 4.52 % | sg13g2_nor3_2_L300_f0p5_s40_rise |
 | delay_only max path | 5.49 % | sg13g2_buf_8_L300_f0p5_s40_rise |
@@ -98,7 +98,7 @@ Annotated paths past the 10 % limit: none.
 
 Cases with a noise event (more than one crossing at the receiver pin in some run): 6 of 12. Cases with a propagated noise event (more than one crossing at the receiver output at an extreme): 0. Cases with a worst point on the window edge: 0.
 
-The receiver delay, OpenSTA against ngspice, is given below for each case in ps, from the receiver pin to vout. The quiet row compares the quiet timing with the quiet run. The max and min rows compare the annotated timing with the ngspice run of the delta_opposite and delta_same extremes, whose pin deltas and slews were annotated. The difference is OpenSTA less ngspice. Where the ngspice value is not positive, vout crossed before the last crossing of a pin bump that the receiver filtered, so that run has no receiver delay to compare, and the row is left out of the worst. These are study figures that gate nothing.
+The receiver delay, OpenSTA against ngspice, is given below for each case in ps, from the receiver pin to vout. The quiet row compares the quiet timing with the quiet run. The max and min rows compare the annotated timing with the ngspice run of the delta_opposite and delta_same extremes, whose pin deltas and slews were annotated. The difference is OpenSTA less ngspice. A run in which vout crossed more than once (a propagated noise event), or crossed before the last crossing of a pin bump that the receiver filtered, has no receiver delay to compare. Its row gives none, the summary gives no number, and the row is left out of the worst. These are study figures that gate nothing.
 
 | Case | Path | ngspice run | OpenSTA | ngspice | Difference |
 |---|---|---|---|---|---|
@@ -120,10 +120,10 @@ The receiver delay, OpenSTA against ngspice, is given below for each case in ps,
 | sg13g2_mux2_1_L300_f0p5_s40_fall | quiet | quiet | 183.30 | 192.68 | -9.38 |
 | sg13g2_mux2_1_L300_f0p5_s40_fall | max | delta_opposite | 185.19 | 194.00 | -8.81 |
 | sg13g2_mux2_1_L300_f0p5_s40_fall | min | delta_same | 185.45 | 194.91 | -9.46 |
-| sg13g2_xor2_1_L300_f0p5_s40_rise | quiet | quiet | 251.74 | 253.98 | -2.24 |
+| sg13g2_xor2_1_L300_f0p5_s40_rise | quiet | quiet | 250.21 | 253.98 | -3.77 |
 | sg13g2_xor2_1_L300_f0p5_s40_rise | max | delta_opposite | 252.21 | 163.19 | +89.02 |
 | sg13g2_xor2_1_L300_f0p5_s40_rise | min | delta_same | 251.77 | 252.56 | -0.79 |
-| sg13g2_xor2_1_L300_f0p5_s40_fall | quiet | quiet | 192.65 | 169.75 | +22.90 |
+| sg13g2_xor2_1_L300_f0p5_s40_fall | quiet | quiet | 162.65 | 169.75 | -7.10 |
 | sg13g2_xor2_1_L300_f0p5_s40_fall | max | delta_opposite | 164.76 | 170.89 | -6.12 |
 | sg13g2_xor2_1_L300_f0p5_s40_fall | min | delta_same | 162.92 | 169.52 | -6.60 |
 | sg13g2_nor3_2_L300_f0p5_s40_rise | quiet | quiet | 119.55 | 132.09 | -12.54 |
@@ -143,6 +143,6 @@ The largest difference of each path over the cases that have one is given below.
 
 | Path | Worst difference | Case | Rows left out |
 |---|---|---|---|
-| quiet | +22.90 ps | sg13g2_xor2_1_L300_f0p5_s40_fall | 0 |
+| quiet | -12.54 ps | sg13g2_nor3_2_L300_f0p5_s40_rise | 0 |
 | max | +89.02 ps | sg13g2_xor2_1_L300_f0p5_s40_rise | 0 |
 | min | -12.03 ps | sg13g2_nor3_2_L300_f0p5_s40_rise | 0 |
