@@ -9,10 +9,12 @@ import subprocess
 import pytest
 from test_characterise import fake_results
 
-from zapcouple import cells, configs
+from zapcouple import cells, configs, libparse
 from zapcouple.characterise import ArcTables, CellTables, collect
 from zapcouple.kit import THRESHOLD_KEYS, KitError, parse_thresholds
-from zapcouple.liberty import LibertyError, check_numbers, read_indexes, read_pin_capacitance, write_liberty
+from zapcouple.liberty import (LibertyError, check_numbers, read_indexes, read_pin_capacitance, read_units,
+                               write_liberty)
+from zapcouple.sta import run_sta
 
 SLEWS_PS = [10.0, 100.0, 1000.0]
 LOADS_FF = [1.0, 10.0, 100.0]
@@ -108,6 +110,149 @@ def test_written_only_under_own_conditions(kit, tmp_path, change, message):
     with pytest.raises(KitError, match=message):
         write_liberty(path, "bench_tt", kit, configuration, [cell_tables("sg13g2_inv_1", 0.05)], "test_liberty")
     assert not path.exists()
+
+
+# ---------------------------------------------------------------------------
+# Slew and load limits
+# ---------------------------------------------------------------------------
+
+def single(group, key):
+    values = group.get_attributes(key)
+    assert len(values) == 1, f"{libparse.label(group)} states {key} {len(values)} times"
+    return libparse.text(values[0])
+
+
+def index_top(library, name):
+    template = library.get_groups("lu_table_template")[0]
+    return libparse.fields(template.get_attributes(name)[0][0])[-1].strip()
+
+
+def limits(path):
+    """Slew and load index tops of a library, which its limits must equal, and its input pin count."""
+    library = libparse.read_library(path)
+    slew_top, load_top = index_top(library, "index_1"), index_top(library, "index_2")
+    assert single(library, "default_max_transition") == slew_top
+    inputs = 0
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            if single(pin, "direction") == "input":
+                assert single(pin, "max_transition") == slew_top, libparse.label(pin)
+                inputs += 1
+            else:
+                assert single(pin, "max_capacitance") == load_top, libparse.label(pin)
+                assert not pin.get_attributes("max_transition"), libparse.label(pin)
+    return slew_top, load_top, inputs
+
+
+def test_written_limits_at_index_top(written):
+    assert limits(written) == ("1", "0.1", 3)
+
+
+def test_limits_follow_another_index(kit, tmp_path):
+    tables = [cell_tables("sg13g2_inv_1", 0.05), cell_tables("sg13g2_nand2_1", 10.05)]
+    for cell in tables:
+        for arc in cell.arcs:
+            arc.slews_ps = [10.0, 100.0, 2345.6]
+            arc.loads_ff = [1.0, 10.0, 234.5]
+    path = write_liberty(tmp_path / "other_tt.lib", "other_tt", kit, configs.configuration(CORNER), tables,
+                         "test_liberty")
+    assert limits(path) == ("2.3456", "0.2345", 3)
+
+
+@pytest.mark.parametrize("pattern", [r"\n\s+max_transition : [^;]*;", r"\n\s+default_max_transition : [^;]*;",
+                                     r"\n\s+max_capacitance : [^;]*;"], ids=["pin", "default", "load"])
+def test_limit_missing_is_seen(written, pattern):
+    written.write_text(re.sub(pattern, "", written.read_text(), count=1))
+    with pytest.raises(AssertionError, match="states [a-z_]+ 0 times"):
+        limits(written)
+
+
+# ---------------------------------------------------------------------------
+# Slew limit in OpenSTA
+# ---------------------------------------------------------------------------
+
+LIMIT_CELL  = "sg13g2_nand2_1"
+SLEW_ROW    = re.compile(r"^(\S+)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+) \((VIOLATED|MET)\)$")
+PIN_SLEW    = re.compile(r"^slew (\S+) (-?[\d.]+)$")
+REPORT_HEAD = ("max slew", "Pin                                        Limit        Slew       Slack")
+
+# Lines dropped from the written library: none, the pin limits only, every slew limit
+STRIPPED = {"written": None, "default_only": r"\n\s+max_transition : [^;]*;",
+            "no_limit": r"\n\s+(default_)?max_transition : [^;]*;"}
+
+
+def slew_cases(text):
+    """Pin slews and max_slew violators of each case of the log, in library units."""
+    cases, case = {}, None
+    for line in text.splitlines():
+        line = line.rstrip()
+        marker = re.match(r"^== (\w+)$", line)
+        if marker:
+            case = marker.group(1)
+            cases[case] = ({}, {})
+            continue
+        if not line or line in REPORT_HEAD or set(line) == {"-"}:
+            continue
+        slew, row = PIN_SLEW.match(line), SLEW_ROW.match(line)
+        if case is None or not (slew or row):
+            pytest.fail(f"unparsed line in the OpenSTA log: {line!r}")
+        if slew:
+            cases[case][0][slew.group(1)] = float(slew.group(2))
+        else:
+            cases[case][1][row.group(1)] = (float(row.group(2)), float(row.group(3)), row.group(5))
+    return cases
+
+
+@pytest.mark.parametrize("text", ["== past\nslew u1/A 5.001\nu1/A 5.0 5.001 (VIOLATED)\n",
+                                  "== past\nu1/A   5.000000    5.001000   -0.001000 VIOLATED\n",
+                                  "slew u1/A 5.001\n"])
+def test_slew_report_garbled(text):
+    with pytest.raises(pytest.fail.Exception, match="unparsed line"):
+        slew_cases(text)
+
+
+# OpenSTA applies default_max_transition to output pins only, so the input pins
+# are flagged by their own max_transition and by nothing else.
+@pytest.mark.slow
+@pytest.mark.parametrize("variant, flagged", [("written", True), ("default_only", False), ("no_limit", False)])
+def test_opensta_flags_slew_past_index(tt_liberty, tmp_path, variant, flagged):
+    limits(tt_liberty)
+    text = tt_liberty.read_text()
+    if STRIPPED[variant]:
+        text, count = re.subn(STRIPPED[variant], "", text)
+        assert count > 0
+    library = tmp_path / "limits.lib"
+    library.write_text(text)
+
+    # one cell, every input just past and just inside the top of its slew index
+    spec = cells.cell_spec(LIMIT_CELL)
+    time_ps = read_units(library)[0]
+    top_ps = read_indexes(library)[LIMIT_CELL][1]
+    slews = {"past": (top_ps + 1) / time_ps, "inside": (top_ps - 1) / time_ps}
+    ports = [pin.lower() for pin in spec.inputs]
+    (tmp_path / "one.v").write_text(
+        f"module one ({', '.join(ports)}, y);\n  input {', '.join(ports)};\n  output y;\n"
+        f"  {LIMIT_CELL} u1 ({', '.join(f'.{pin}({port})' for pin, port in zip(spec.inputs, ports))}, "
+        f".{spec.output}(y));\nendmodule\n")
+    pins = " ".join(f"u1/{pin}" for pin in spec.inputs)
+    script = tmp_path / "limits.tcl"
+    script.write_text(
+        f"read_liberty {library.name}\nread_verilog one.v\nlink_design one\n"
+        f"foreach {{case slew}} {{past {slews['past']:.6f} inside {slews['inside']:.6f}}} {{\n"
+        "  set_input_transition $slew [all_inputs]\n"
+        "  puts \"== $case\"\n"
+        f"  foreach pin {{{pins}}} {{ puts \"slew $pin [get_property [get_pins $pin] slew_max]\" }}\n"
+        "  report_check_types -max_slew -violators -digits 6 -no_line_splits\n"
+        "}\n")
+    cases = slew_cases(run_sta(script, tmp_path))
+
+    assert set(cases) == {"past", "inside"}
+    for case, (found, violators) in cases.items():
+        assert found == {f"u1/{pin}": pytest.approx(slews[case], abs=1e-6) for pin in spec.inputs}, case
+        past = case == "past" and flagged
+        assert violators == ({f"u1/{pin}": (pytest.approx(top_ps / time_ps, abs=1e-6),
+                                             pytest.approx(slews[case], abs=1e-6), "VIOLATED")
+                              for pin in spec.inputs} if past else {}), case
 
 
 def test_read_written_pin_capacitance(written):
@@ -306,10 +451,12 @@ def test_index_not_finite(written, pattern, place, name, value):
 
 
 @pytest.mark.parametrize("pattern, place, name", [
-    (r"area : ([\d.]+);",             "cell (sg13g2_inv_1)",           "area"),
-    (r"rise_capacitance : ([\d.]+);", "cell (sg13g2_inv_1) / pin (A)", "rise_capacitance"),
-    (r"max_capacitance : ([\d.]+);",  "cell (sg13g2_inv_1) / pin (Y)", "max_capacitance"),
-    (r"nom_voltage : ([\d.]+);",      "library (bench_tt)",            "nom_voltage"),
+    (r"area : ([\d.]+);",                   "cell (sg13g2_inv_1)",           "area"),
+    (r"rise_capacitance : ([\d.]+);",       "cell (sg13g2_inv_1) / pin (A)", "rise_capacitance"),
+    (r"max_capacitance : ([\d.]+);",        "cell (sg13g2_inv_1) / pin (Y)", "max_capacitance"),
+    (r"\n\s+max_transition : ([\d.]+);",    "cell (sg13g2_inv_1) / pin (A)", "max_transition"),
+    (r"default_max_transition : ([\d.]+);", "library (bench_tt)",            "default_max_transition"),
+    (r"nom_voltage : ([\d.]+);",            "library (bench_tt)",            "nom_voltage"),
 ])
 @pytest.mark.parametrize("value", ["nan", "-inf", '"nan"'])
 def test_attribute_not_finite(written, pattern, place, name, value):
