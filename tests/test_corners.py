@@ -110,6 +110,24 @@ def test_ss_header_line_missing_from_written_library(kit, tmp_path, key):
         liberty.header_lines(fake, configs.configuration("ss"))
 
 
+def replace_line(pattern, line):
+    def change(header):
+        edited, count = re.subn(pattern, line, header, flags=re.MULTILINE)
+        assert count == 1
+        return edited
+    return change
+
+
+@pytest.mark.parametrize("pattern, line", [
+    (r'^\s*time_unit\s*:[^\n]*$', '  time_unit : "1ps" ;'),
+    (r'^\s*capacitive_load_unit[^\n]*$', '  capacitive_load_unit (1,ff) ;'),
+])
+def test_header_in_other_units_writes_no_library(kit, tmp_path, pattern, line):
+    fake = header_kit(kit, tmp_path, "slow_1p08V_125C", replace_line(pattern, line))
+    with pytest.raises(liberty.LibertyError, match="header units are not 1 ns and 1 pF"):
+        liberty.header_lines(fake, configs.configuration("ss"))
+
+
 # ---------------------------------------------------------------------------
 # A corner whose supply or temperature is not that of its header
 # ---------------------------------------------------------------------------

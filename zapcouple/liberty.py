@@ -21,6 +21,7 @@ HEADER_KEYS = (
     "nom_process", "nom_temperature", "nom_voltage",
 )
 TEMPLATE = "delay_template"
+WRITTEN_UNITS = (1000.0, 1000.0)     # ps a time unit and fF a load unit of the written tables
 
 
 class LibertyError(Exception):
@@ -35,6 +36,11 @@ def header_lines(kit, configuration):
     its own so that no kit corner is claimed."""
     kit.check_header_conditions(configuration.shipped_lib, configuration.vdd, configuration.header_temperature)
     library, path = kit.shipped_header(configuration.shipped_lib)
+
+    # the tables are written in ns and pF, so the copied units must be those
+    if units(path, library) != WRITTEN_UNITS:
+        raise LibertyError(f"{path}: header units are not 1 ns and 1 pF, in which the tables are written, "
+                           f"so no Liberty is written")
     own = configuration.header_temperature is None
     lines = []
     for key in HEADER_KEYS:
