@@ -29,6 +29,7 @@ The subcommands are listed in the following table.
 | `zapcouple bench --signoff` | the same under `signoff`, with its corner, models and cells |
 | `zapcouple bench --report FILE` | also writes the crosstalk figures and path errors as a Markdown report |
 | `zapcouple bench --quiet-only` | the quiet half alone, with no sweep, glitch run or annotation, in `build/bench/CONFIG/GRID_quiet/` |
+| `zapcouple bench --liberty FILE` | times the cases with another Liberty, such as the kit's own (section 8); only the cells that the cases place need tables, and its thresholds must be those of the configuration's header |
 | `zapcouple bench --baseline FILE` | also compares every figure of each case with a baseline, and fails past the bound (section 5.7) |
 | `zapcouple baseline SUMMARY [--out FILE]` | writes `baselines/CONFIG_GRID.csv` from the summary of a full run; the only command that writes a baseline |
 | `zapcouple drift --config NAME [--grid FILE]` | runs the bench at another configuration and writes its drift against the tt baseline to `reports/drift_NAME_GRID.md`, with images under `build/drift/NAME/GRID/` |
@@ -167,6 +168,8 @@ The library holds the six bench cells and the helper cells sg13g2_buf_4 and sg13
 | sg13g2_xor2_1 | 4 | A positive at B = 0 and negative at B = 1, and B in the same way |
 | sg13g2_nor3_2 | 3 | none |
 | sg13g2_buf_8, sg13g2_buf_4, sg13g2_inv_1 | 1 each | none |
+
+The written library takes its header from the kit's shipped Liberty of the configuration, whose units must be 1 ns and 1 pF because the tables are written in them. Every input pin carries `max_transition` and the library `default_max_transition` at the top of the slew index (5 ns), and every output pin `max_capacitance` at the top of the load index (300 fF), so OpenSTA's `report_check_types -max_slew` flags an input slew past the tables (`tests/test_liberty.py` sets one 1 ps past the top and one 1 ps inside). The bench does not rely on them, because it refuses a case outside the indexes before any simulation.
 
 Each point starts from the operating point of its side state, so an internal node of a transistor stack holds the charge of a long idle time. `signoff` also runs an arc after other inputs have switched first, which leaves such a node at another charge, and it reports the range of its runs. Where a stack node sits between the switching transistor and the output, the range reaches above the table (section 8).
 
@@ -310,7 +313,7 @@ The crosstalk figures are handed to OpenSTA over the quiet views of each case (V
 | Quiet wire delay | receiver pin arrival minus driver output arrival in OpenSTA's quiet path |
 | Values | ps with four decimals, a negative minimum written as measured |
 
-Every OpenSTA script of the project (quiet, annotated, delay-only, path-aligned, `write_path_spice`, and the timing of `steps --grid` and `cost`) disables, after the constants are set, each timing edge of the structure's cells whose `is_disabled_constant` is true (`zapcouple/sta/tied.tcl`). OpenSTA 3.1.0 skips such a timing group in its arrival search, but its delay calculator still merges the group's slew into the output pin, the largest on a max path and the least on a min path. The step disables the same edges that the search already skips, so no path is hidden, and it moves path arrivals only through the slew at the next pin. TIED_FIGURES
+Every OpenSTA script of the project (quiet, annotated, delay-only, path-aligned, `write_path_spice`, and the timing of `steps --grid` and `cost`) disables, after the constants are set, each timing edge of the structure's cells whose `is_disabled_constant` is true (`zapcouple/sta/tied.tcl`). OpenSTA 3.1.0 skips such a timing group in its arrival search, but its delay calculator still merges the group's slew into the output pin, the largest on a max path and the least on a min path. The step disables the same edges that the search already skips, so no path is hidden, and it moves path arrivals only through the slew at the next pin. On the sg13g2_xor2_1 fall case of the CI sample it moves the OpenSTA receiver pin slew from 318.32 ps to 174.82 ps (177.91 ps in ngspice) and the quiet path from 417.77 ps to 387.77 ps (393.47 ps in ngspice), so that the quiet path error goes from 6.18 % to -1.45 %. Against the baseline written before the step, 13 figures of 3 cases moved past the regression bound, all of them quiet or delay-only figures of sg13g2_xor2_1 and sg13g2_mux2_1 (`zapcouple --workers 2 bench`). The annotated timings assign the pin slew themselves and did not move. `tests/test_arc_selection.py` holds the output slew and the arrival through two chained cells of the tied group on both paths, and the merged slew that OpenSTA gives without the step, so a newer OpenSTA that fixes its delay calculator is noticed.
 
 The slew file sets `-min` to the pin slew at the delta_same alignment and `-max` to that at the delta_opposite alignment, for the pin edge of the case, in the time unit of the Liberty header. The SDF replaces the computed wire delay only, so the driver keeps its SPEF load.
 
@@ -365,7 +368,7 @@ The results below come from the runs named in each row, on this kit at tt unless
 
 | Figure | Value | Run |
 |---|---|---|
-| Worst quiet path error, CI sample (12 cases) | 6.17 % (sg13g2_xor2_1, fall, through the merged output slew of `brief:sta:tied_state_slew`), sg13g2_nand2_1 1.23 % (fall) as before | `zapcouple --workers 5 bench` on the 19 by 15 index, report rebuilt by `zapcouple report build/bench/tt/ci_sample/summary.csv --out reports/crosstalk_ci_sample.md` |
+| Worst quiet path error, CI sample (12 cases) | -4.13 % (sg13g2_nor3_2, rise), sg13g2_xor2_1 -1.45 % (fall) where it was 6.18 % before the tied-input step of section 6, sg13g2_nand2_1 -1.21 % (fall) | `zapcouple --workers 2 bench` on the 19 by 15 index with the tied-input step, report rebuilt by `zapcouple report build/bench/tt/ci_sample/summary.csv --out reports/crosstalk_ci_sample.md` |
 | Worst quiet path error, full grid (144 cases) | 7.31 % (sg13g2_xor2_1, 600 um, 1.0, 40 ps, fall), none past 10 % | `zapcouple --workers 5 bench --grid tests/cases/full_grid.toml` on the 19 by 15 index, report rebuilt by `zapcouple report build/bench/tt/full_grid/summary.csv --out reports/crosstalk_full_grid.md` |
 | Worst quiet path error, sg13g2_nand2_1 grid (24 cases) | 3.67 % (100 um, 0.5, 40 ps, fall), 3.70 % on the nine-by-nine index | `zapcouple --workers 5 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` on the 19 by 15 index |
 | Timing groups of the library | 23 in eight cells, 13 of them with a `when` | `zapcouple characterise` |
@@ -389,9 +392,9 @@ The results below come from the runs named in each row, on this kit at tt unless
 | Quiet, annotated max and annotated min path errors at ff, corner sample (2 cases) | quiet 1.19 % (rise) and -0.96 % (fall); annotated 1.64 % and 2.02 % (rise), 0.50 % and 0.10 % (fall) | the same run |
 | delta_same and delta_opposite of sg13g2_nand2_1 at ss and ff | ss -228.80 ps and +237.35 ps (rise), -135.32 ps and +159.56 ps (fall); ff -93.56 ps and +98.07 ps (rise), -54.96 ps and +64.43 ps (fall); glitch_peak 207.9 mV and 212.0 mV at ss, 260.7 mV and 259.5 mV at ff | the same run |
 | Hand-written quiet deck against the bench, CI rise case at ss and tt | ss: quiet_delay 393.4539 against 393.4542 ps, quiet_slew 492.3295 against 492.3298 ps, quiet_path 634.5359 against 634.5363 ps; tt within 0.0003 ps of 243.99, 300.78 and 384.66 ps; limit 1 ps | `pytest -s tests/test_corner_hand.py` |
-| Quiet half of the full grid at ss and ff, with the whole library of each (144 cases) | every case inside the tt index at both corners; worst quiet path error 8.06 % at ss (sg13g2_xor2_1, 300 um, 1.0, 40 ps, fall) and 7.04 % at ff (sg13g2_xor2_1, 600 um, 1.0, 40 ps, fall), both through the merged output slew of `brief:sta:tied_state_slew`; of the other cells at worst -4.75 % at ss and -4.11 % at ff (sg13g2_nor3_2, 100 um, 0.5, 40 ps, rise) | `zapcouple --workers 2 bench --config ss --quiet-only --grid tests/cases/full_grid.toml`, and `--config ff` |
+| Quiet half of the full grid at ss and ff, with the whole library of each (144 cases) | every case inside the tt index at both corners; worst quiet path error -4.75 % at ss and -4.11 % at ff (sg13g2_nor3_2, 100 um, 0.5, 40 ps, rise); sg13g2_xor2_1 at worst -2.22 % at ss and -2.17 % at ff (100 um, 0.5, 40 ps, fall), where the merged output slew that OpenSTA gave before the tied-input step of section 6 put it at 8.06 % and 7.04 % | `zapcouple --workers 2 bench --config ss --quiet-only --grid tests/cases/full_grid.toml`, and `--config ff` |
 | Whole library at ss and ff | `signoff` passes both; kit median 3.38 % at ss and 3.86 % at ff; worst arc 4.97 % (sg13g2_xor2_1 B to X at A = 1 rise slew at ss, at a grid point, 98.59 ps against 93.92 ps, `brief:characterise:stack_history`) | `zapcouple characterise --config ss` and `--config ff`, then `signoff run signoff/zapcouple_library_corners.toml` |
-| OpenSTA delay under a tied side input, sg13g2_xor2_1 (B = 0 and 1) and sg13g2_mux2_1 (S = 0, A1 = 0 and 1) | the table of the tied state within 0.002 ps at 170 ps and 15 fF and at 4200 ps and 250 fF, both edges; the output slew is merged over both groups (`brief:sta:tied_state_slew`) | `pytest tests/test_arc_selection.py` |
+| OpenSTA delay under a tied side input, sg13g2_xor2_1 (B = 0 and 1) and sg13g2_mux2_1 (S = 0, A1 = 0 and 1) | the delay and output slew of the tied state's tables within 0.002 ps at 170 ps and 15 fF and at 4200 ps and 250 fF, both edges, on the min and the max path, and the arrival through two chained cells within 0.002 ps of the tied tables; without the tied-input step the output slew is merged over both groups (1788.049 ps against 776.640 ps at 4200 ps and 250 fF, sg13g2_xor2_1 at B = 0, fall) | `pytest tests/test_arc_selection.py` |
 | Cells in the Yosys mapping of `tests/cases/yosys_small.v` | sg13g2_nand2_1 17, sg13g2_inv_1 10, sg13g2_xor2_1 6, sg13g2_mux2_1 2, sg13g2_a21oi_2 1, sg13g2_nor3_2 1, and sg13g2_buf_4 1 from `insbuf`; sg13g2_buf_8 is not chosen | `pytest -rP tests/test_yosys.py` |
 | quiet_delay against the write_path_spice deck | 243.99 ps and 245.49 ps | `zapcouple check` |
 | quiet_slew against the write_path_spice deck | 300.78 ps and 299.97 ps | `zapcouple check` |
@@ -403,7 +406,7 @@ The results below come from the runs named in each row, on this kit at tt unless
 | Miller ratios, CI sample | 0.477 (sg13g2_buf_8, fall, opposite) to 1.142 (sg13g2_xor2_1, rise, opposite); sg13g2_nand2_1 0.979 and 1.009 (rise), 0.912 and 1.083 (fall) | the same run |
 | held_offset, CI sample | -1.00 ps (sg13g2_nand2_1, rise) to -0.27 ps (sg13g2_buf_8, rise) | the same run |
 | Worst annotated max and min path errors, CI sample | -3.67 % (sg13g2_buf_8, rise) and -4.52 % (sg13g2_nor3_2, rise), limit 10 %; sg13g2_nand2_1 1.04 % and 1.24 % (both rise) | the same run, and the `structures` rows of `signoff run signoff/zapcouple.toml` |
-| Worst delay-only max and min path errors, CI sample (study) | -5.46 % (sg13g2_buf_8, rise) and -4.45 % (sg13g2_nor3_2, rise) | the same run |
+| Worst delay-only max and min path errors, CI sample (study) | -5.49 % (sg13g2_buf_8, rise) and -4.46 % (sg13g2_nor3_2, rise) | the same run |
 | Worst annotated max and min path errors, full grid | 12.32 % and 12.93 % (sg13g2_xor2_1, 600 um, 1.0, 40 ps, rise); 10 rows of 7 cases past 10 %, all at 600 um and coupled fraction 1.0, each listed in `signoff/pending` | the full grid run |
 | Worst delay-only and path-aligned path errors, full grid (study) | 12.08 % and 16.43 %, -4.36 % and 12.45 % (max and min) | the same run |
 | Noise events, propagated noise events and window-edge worsts, full grid | 75, 4 and 0 of 144 cases, 70 to 94 runs a case; the 4 propagated ones are sg13g2_xor2_1 rise and sg13g2_nor3_2 fall at 600 um and 1.0, and their annotated max paths are the 4 max rows past 10 %, whose path-aligned errors are 1.02 % to 1.62 % | the same run |
@@ -427,7 +430,22 @@ The results below come from the runs named in each row, on this kit at tt unless
 | ngspice core-seconds a quiet structure case at tt, before and after the rule | 1.279 and 0.277 (4.62 times fewer, 24 cases) | the tt run of the row above |
 | ngspice core-seconds a point at the first and the library index | the library at tt 0.294 and 0.219 (548.4 and 1433.7 core-seconds for 1,863 and 6,555 points), with the probes; each cell and corner in section 5.5 | the same runs |
 
-OpenSTA takes each cell delay from the timing group of the tied side state, but it keeps one slew for each pin and edge, taken over every group of the path pin, the group that the tie disables included (the largest on a max path, the least on a min path). The group of sg13g2_xor2_1 at B = 1 falls more slowly than that at B = 0, so the sg13g2_xor2_1 fall cases are timed with a receiver pin slew far above that of ngspice (318.3 ps against 177.9 ps on the CI sample), and they carry the worst quiet path errors (6.17 % on the CI sample, 7.31 % on the full grid). `tests/test_arc_selection.py` holds both behaviours, the second as a listed miss.
+The kit's shipped tt Liberty can time the same structures in place of the project's (`bench --liberty`). The quiet errors of the CI sample with both libraries are given below in %, each OpenSTA figure against the ngspice run of the same case: the quiet path, and the arrival and slew at the receiver pin. The project's column is the CI sample run of the first row above (`zapcouple --workers 2 bench`), the kit's column `zapcouple --workers 2 bench --quiet-only --liberty $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib --out build/bench/kit_typ/ci_sample_quiet`. The kit's tables put every receiver pin late, by 2.26 % to 15.61 %, and its sg13g2_buf_8 paths 12.10 % (rise) and 11.47 % (fall) long, past the 10 % that the specification sets for the project's own library, where the project's library stays within 4.13 % on the path and 3.43 % on the pin arrival.
+
+| Case | Quiet path, project | Quiet path, kit | Pin arrival, project | Pin arrival, kit | Pin slew, project | Pin slew, kit |
+|---|---|---|---|---|---|---|
+| sg13g2_nand2_1 rise | +0.90 | -2.58 | +2.44 | +4.01 | -0.59 | -1.16 |
+| sg13g2_nand2_1 fall | -1.21 | -3.53 | +2.51 | +4.34 | -2.01 | -2.70 |
+| sg13g2_a21oi_2 rise | -0.73 | +4.38 | +3.22 | +9.78 | -2.35 | +0.41 |
+| sg13g2_a21oi_2 fall | -0.28 | +1.29 | +1.70 | +6.18 | -2.38 | -0.88 |
+| sg13g2_mux2_1 rise | -0.78 | -0.35 | +1.85 | +3.28 | -3.01 | -2.80 |
+| sg13g2_mux2_1 fall | -2.03 | -0.93 | +0.23 | +2.26 | -0.53 | -0.02 |
+| sg13g2_xor2_1 rise | +0.18 | +1.10 | +1.27 | +3.80 | -2.53 | -0.76 |
+| sg13g2_xor2_1 fall | -1.45 | +0.32 | +0.63 | +3.56 | -1.74 | +1.35 |
+| sg13g2_nor3_2 rise | -4.13 | +7.23 | +3.43 | +12.99 | -2.22 | +2.78 |
+| sg13g2_nor3_2 fall | -0.47 | +1.23 | +0.32 | +4.93 | -3.73 | -2.33 |
+| sg13g2_buf_8 rise | -3.70 | +12.10 | +2.75 | +15.61 | -3.47 | +7.25 |
+| sg13g2_buf_8 fall | -1.68 | +11.47 | +2.28 | +12.38 | -0.14 | +9.55 |
 
 OpenSTA's `write_path_spice` leaves out the load that the SDC sets on the end port, so the check places that load at `vout` in the written deck. Without it the receiver pin slew of the 100 um case is 6 % slow.
 
