@@ -270,3 +270,29 @@ def test_quiet_paths(kit, tt_liberty, tmp_path, request):
     arrivals = [point(victim, pin).arrival_ps for pin in stages]
     assert arrivals == sorted(set(arrivals))
     assert arrivals[0] > 0
+
+
+# ---------------------------------------------------------------------------
+# Tied-input step in every script
+# ---------------------------------------------------------------------------
+
+SCRIPTS = {
+    "quiet.tcl": dict(liberty="x.lib", verilog="structure.v", spef="structure.spef", sdc="structure.sdc",
+                      paths=[("vin", "vout", "rise", "vin_rise.rpt")], digits=6),
+    "annotated.tcl": dict(liberty="x.lib", verilog="structure.v", spef="structure.spef", sdc="structure.sdc",
+                          sdf="crosstalk.sdf", slews="slews.tcl", paths=[("rise", "annotated_rise.rpt")], digits=6),
+    "path_spice.tcl": dict(liberty="x.lib", edge="rise", spice="path.sp"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(SCRIPTS))
+def test_every_script_disables_the_tied_edges(name):
+    from zapcouple.sta import TEMPLATES
+    text = TEMPLATES.get_template(name).render(**SCRIPTS[name])
+    lines = [line.strip() for line in text.splitlines()]
+    step = next(number for number, line in enumerate(lines) if "is_disabled_constant" in line)
+    constraints = next(number for number, line in enumerate(lines) if line.startswith("read_sdc"))
+    timed = next(number for number, line in enumerate(lines)
+                 if line.startswith(("report_checks", "write_path_spice")))
+    assert constraints < step < timed
+    assert text.count("set_disable_timing $edge") == 1
