@@ -369,3 +369,151 @@ def test_characterise_bad_grid(tmp_path, monkeypatch, capsys, text, cause):
     line = one_line(capsys)
     assert line.startswith("zapcouple: error:") and cause in line
     assert not (tmp_path / "build" / "lib").exists()
+
+
+# ---------------------------------------------------------------------------
+# Worker bound and options placed after the command
+# ---------------------------------------------------------------------------
+
+@pytest.fixture
+def four_cores(monkeypatch):
+    monkeypatch.delenv("OMP_NUM_THREADS", raising=False)
+    monkeypatch.setattr(cli.os, "sched_getaffinity", lambda pid: {0, 1, 2, 3})
+
+
+def test_workers_at_the_cores(four_cores):
+    assert cli.parser().parse_args(["--workers", "4", "bench"]).workers == 4
+
+
+@pytest.mark.parametrize("value", ["5", "200"])
+def test_workers_past_the_cores(value, four_cores, capsys, no_study):
+    assert cli.main(["--workers", value, "steps", "--configs", "tt"]) == 2
+    assert one_line(capsys) == (f"zapcouple: error: argument --workers: {value} is more than the 4 cores this "
+                                f"process may run on; give 4 or fewer (see zapcouple --help)")
+
+
+@pytest.mark.parametrize("words, advice", [
+    (["bench", "--workers", "2"], "--workers 2; --workers goes before the command, as in zapcouple --workers 2 bench"),
+    (["report", "s.csv", "--workers=2"], "--workers=2; --workers goes before the command, as in zapcouple "
+                                         "--workers=2 report"),
+    (["check", "--build", "b", "--workers"], "--build b --workers; --build and --workers go before the command, "
+                                             "as in zapcouple --build b --workers WORKERS check"),
+])
+def test_top_option_after_the_command(words, advice, capsys):
+    assert cli.main(words) == 2
+    assert one_line(capsys) == f"zapcouple: error: unrecognized arguments: {advice} (see zapcouple --help)"
+
+
+def test_unknown_option_has_no_advice(capsys):
+    assert cli.main(["bench", "--nokit", "2"]) == 2
+    assert one_line(capsys) == "zapcouple: error: unrecognized arguments: --nokit 2 (see zapcouple --help)"
+
+
+# ---------------------------------------------------------------------------
+# Input files that are folders or not text
+# ---------------------------------------------------------------------------
+
+@pytest.fixture
+def not_inputs(tmp_path):
+    folder = tmp_path / "x.toml"
+    folder.mkdir()
+    binary = tmp_path / "binary.toml"
+    binary.write_bytes(b"cells = [\"\xff\xfe\"]\n")
+    return folder, binary
+
+
+@pytest.mark.parametrize("command", [["bench"], ["characterise"], ["check"], ["run"]])
+def test_grid_file_that_is_a_folder_or_binary(command, not_inputs, tmp_path, capsys, no_study):
+    folder, binary = not_inputs
+    assert cli.main(["--build", str(tmp_path / "build"), *command, "--grid", str(folder)]) == 1
+    assert one_line(capsys) == f"zapcouple: error: {folder} is a folder, not a grid file"
+    assert cli.main(["--build", str(tmp_path / "build"), *command, "--grid", str(binary)]) == 1
+    assert one_line(capsys) == f"zapcouple: error: grid file {binary} is not UTF-8 text: byte 10 cannot be decoded"
+    assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("command", [["report"], ["baseline"], ["drift", "--config", "ss", "--summary"]])
+def test_summary_that_is_a_folder(command, not_inputs, capsys):
+    folder, _ = not_inputs
+    assert cli.main([*command, str(folder)]) == 1
+    assert one_line(capsys) == f"zapcouple: error: {folder} is a folder, not a summary"
+
+
+def test_liberty_and_baseline_that_are_folders(not_inputs, capsys, request):
+    folder, binary = not_inputs
+    grid_path = str(request.config.rootpath / CI_SAMPLE)
+    assert cli.main(["bench", "--grid", grid_path, "--liberty", str(folder)]) == 1
+    assert one_line(capsys) == f"zapcouple: error: {folder} is a folder, not a Liberty file"
+    assert cli.main(["bench", "--grid", grid_path, "--baseline", str(folder)]) == 1
+    assert one_line(capsys) == f"zapcouple: error: {folder} is a folder, not a baseline"
+    assert cli.main(["bench", "--grid", grid_path, "--baseline", str(binary)]) == 1
+    assert one_line(capsys) == f"zapcouple: error: baseline {binary} is not UTF-8 text: byte 10 cannot be decoded"
+
+
+# ---------------------------------------------------------------------------
+# Output folder of zapcouple run, before the characterisation
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("default", [False, True], ids=["out", "default"])
+@pytest.mark.parametrize("record, cause", [
+    (None, "holds files of no zapcouple run (notes.txt) and no folder.toml; give a new or empty folder"),
+    ('kind = "full"\nconfiguration = "tt_hot"\ngrid = "grid.toml"\n', "holds the results of configuration tt_hot "
+     "and this run is of configuration tt; remove it or give another --out"),
+])
+def test_run_refuses_the_folder_before_characterising(record, cause, default, tmp_path, monkeypatch, capsys):
+    def refuse(*arguments, **options):
+        raise AssertionError("characterised before the output folder was checked")
+    monkeypatch.setattr(cli.characterise, "characterise", refuse)
+    monkeypatch.chdir(tmp_path)
+    path = grid(tmp_path)
+    out = tmp_path / "build" / "bench" / "tt" / "grid" if default else tmp_path / "mine"
+    out.mkdir(parents=True)
+    (out / "notes.txt").write_text("mine\n")
+    if record:
+        (out / "folder.toml").write_text(record)
+    before = sorted(out.iterdir())
+    status = cli.main(["--build", "build", "run", "--grid", str(path)] + ([] if default else ["--out", str(out)]))
+    assert status == 1
+    assert one_line(capsys) == f"zapcouple: error: {out.relative_to(tmp_path) if default else out} {cause}"
+    assert sorted(out.iterdir()) == before
+    assert not (tmp_path / "build" / "characterise").exists()
+
+
+# ---------------------------------------------------------------------------
+# What a failed or refused run leaves
+# ---------------------------------------------------------------------------
+
+def test_failed_characterisation_leaves_no_folder(tmp_path, monkeypatch, capsys):
+    def fail(kit, config, names, work_dir, **options):
+        (work_dir / "worker-1").mkdir()
+        (work_dir / "worker-1" / "probe.sp").write_text("* probe\n")
+        raise characterise.TimingError("the drive probe window is too short")
+    monkeypatch.setattr(cli.characterise, "characterise", fail)
+    assert cli.main(["--build", str(tmp_path / "build"), "characterise"]) == 1
+    assert one_line(capsys) == "zapcouple: error: the drive probe window is too short"
+    assert not (tmp_path / "build").exists()
+
+
+def test_failed_characterisation_keeps_earlier_files(tmp_path, monkeypatch, capsys):
+    folder = tmp_path / "build" / "characterise" / "tt"
+    (folder / "run" / "worker-1").mkdir(parents=True)
+    (folder / "run" / "worker-1" / "old.sp").write_text("* old\n")
+    (folder / ".lock").write_text("")
+    (folder / "notes.txt").write_text("mine\n")
+
+    def fail(*arguments, **options):
+        raise characterise.TimingError("the drive probe window is too short")
+    monkeypatch.setattr(cli.characterise, "characterise", fail)
+    assert cli.main(["--build", str(tmp_path / "build"), "characterise"]) == 1
+    one_line(capsys)
+    # the old run folder was emptied when the run started, as every run does
+    assert sorted(path.name for path in folder.iterdir()) == [".lock", "notes.txt"]
+
+
+def test_refused_bench_leaves_no_report_folder(tmp_path, capsys, request):
+    report = tmp_path / "reports" / "new" / "report.md"
+    status = cli.main(["--build", str(tmp_path / "build"), "bench", "--grid", str(request.config.rootpath / CI_SAMPLE),
+                       "--liberty", str(tmp_path / "nokit.lib"), "--report", str(report)])
+    assert status == 1
+    assert "nokit.lib does not exist" in one_line(capsys)
+    assert sorted(tmp_path.iterdir()) == []

@@ -449,10 +449,11 @@ def test_session_failed_measure(kit, tmp_path):
 class FakeProcess:
     """Stands in for ngspice -p: takes the block sent and answers with a fixed transcript."""
 
-    def __init__(self, answer, ends=False):
+    def __init__(self, answer, ends=False, returncode=0):
         self.stdin = io.StringIO()
         self.answer = answer
         self.ends = ends
+        self.returncode = returncode
 
     @property
     def stdout(self):
@@ -461,13 +462,13 @@ class FakeProcess:
         return iter(lines if self.ends else lines + [block[-1].split()[-1] + "\n"])
 
 
-def fake_session(tmp_path, answer, ends=False):
+def fake_session(tmp_path, answer, ends=False, returncode=0):
     session = Session.__new__(Session)
     session.name, session.deck_text = "fake", RC_DECK
     session.deck, session.log = tmp_path / "fake.sp", tmp_path / "fake.log"
     session.sent, session.transcript, session.blocks = [], [], 0
     session.core_seconds = 0.0      # nothing to wait for on close
-    session.process = FakeProcess(answer, ends)
+    session.process = FakeProcess(answer, ends, returncode)
     return session
 
 
@@ -590,6 +591,11 @@ def test_case_figures_by_hand(order):
     assert figures["path_opposite"] == 526.0 and figures["path_opposite_pin_slew"] == 305.0
     assert figures["crossings"] == 3
     assert figures["sweep_points_same"] == 3 and figures["glitch_out_high"] == 3.9
+
+
+def test_figure_names_of_a_case():
+    # the summary check takes its list of crosstalk figures from figure_names
+    assert crosstalk.figure_names() == list(case_crosstalk().figures())
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -141,6 +141,84 @@ def test_run_folder_released_after_refusal(tmp_path):
 
 
 # ---------------------------------------------------------------------------
+# Failed runs
+# ---------------------------------------------------------------------------
+
+class Failed(Exception):
+    pass
+
+
+def fail_in(out, source, error=None, write=None):
+    """Enter a run folder, write a deck in its run folder and fail."""
+    with pytest.raises(type(error) if error else Failed):
+        with RunFolder(out, source, "tt", FULL) as folder:
+            (folder.run / "worker-1").mkdir()
+            (folder.run / "worker-1" / "deck.sp").write_text("* deck\n")
+            if write:
+                write()
+            raise error or Failed("stopped")
+
+
+@pytest.mark.parametrize("error", [None, KeyboardInterrupt()], ids=["failed", "interrupted"])
+def test_failed_run_removes_the_folders_it_made(error, tmp_path):
+    source = grid(tmp_path, "cases")
+    fail_in(tmp_path / "build" / "bench" / "out", source, error)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["cases"]
+
+
+def test_failed_run_keeps_earlier_results(tmp_path):
+    source = grid(tmp_path, "cases")
+    out = tmp_path / "out"
+    with RunFolder(out, source, "tt", FULL):
+        pass
+    filled(out)
+    fail_in(out, source)
+    assert sorted(path.name for path in out.iterdir()) == [".lock", "folder.toml", "summary.csv"]
+    assert (out / "summary.csv").read_text() == "kept\n"
+
+
+def test_failed_run_leaves_an_empty_folder_empty(tmp_path):
+    source = grid(tmp_path, "cases")
+    out = tmp_path / "out"
+    out.mkdir()
+    fail_in(out, source)
+    assert list(out.iterdir()) == []
+
+
+def test_failed_run_keeps_a_folder_another_wrote_into(tmp_path):
+    source = grid(tmp_path, "cases")
+    out = tmp_path / "build" / "bench" / "out"
+    fail_in(out, source, write=lambda: (tmp_path / "build" / "notes.txt").write_text("mine\n"))
+    assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["notes.txt"]
+
+
+def test_failed_run_keeps_the_deck_its_error_names(tmp_path):
+    source = grid(tmp_path, "cases")
+    out = tmp_path / "out"
+    deck = out / "run" / "worker-1" / "deck.sp"
+    fail_in(out, source, Failed(f"ngspice exited with 1 (deck {deck}, log {deck.with_suffix('.log')})"))
+    assert deck.read_text() == "* deck\n"
+    assert (out / "folder.toml").is_file()
+
+
+def test_lock_file_removed_before_it_was_locked(tmp_path, monkeypatch):
+    # a run that opened the lock file of a failed run before that run removed it
+    source = grid(tmp_path, "cases")
+    out = tmp_path / "out"
+    out.mkdir()
+
+    def open_then_removed(path, mode):
+        stream = open(path, mode)
+        Path(path).unlink()
+        return stream
+    monkeypatch.setattr("zapcouple.folders.open", open_then_removed, raising=False)
+    with pytest.raises(FolderError, match="is in use by another run"):
+        with RunFolder(out, source, "tt", FULL):
+            pass
+    assert not (out / "folder.toml").exists()
+
+
+# ---------------------------------------------------------------------------
 # Atomic writes
 # ---------------------------------------------------------------------------
 
@@ -378,8 +456,10 @@ def test_record_mode_under_umask(tmp_path, umask):
 
 
 def test_check_writable(tmp_path):
-    path = check_writable(tmp_path / "reports" / "report.md")
-    assert path.parent.is_dir() and list(path.parent.iterdir()) == []
+    # the folders made for the probe go again, and the report makes them when it is written
+    path = check_writable(tmp_path / "reports" / "new" / "report.md")
+    assert path == tmp_path / "reports" / "new" / "report.md"
+    assert list(tmp_path.iterdir()) == []
 
 
 def test_check_writable_under_a_file(tmp_path):

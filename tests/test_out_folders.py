@@ -2,6 +2,8 @@
 # test_out_folders.py : bench output folders and report paths, before any run
 # ---------------------------------------------------------------------------
 
+from pathlib import Path
+
 import pytest
 
 from zapcouple import cli
@@ -15,13 +17,20 @@ class Reached(Exception):
     pass
 
 
+class Stops(list):
+    """Run folders where the bench was stopped, and what each held then."""
+    held = None
+
+
 @pytest.fixture
 def stopped(monkeypatch):
-    """Stop a bench run where its first case would be timed, and note its run folder."""
-    seen = []
+    """Stop a bench run where its first case would be timed, and note its run folder and what
+    the output folder held at that point."""
+    seen = Stops()
 
     def stop(setup, cases, ranges=None):
         seen.append(setup.work_dir)
+        seen.held = contents(setup.work_dir.parent), sorted(setup.work_dir.iterdir())
         raise Reached("stopped before OpenSTA")
     monkeypatch.setattr("zapcouple.bench.prepare_cases", stop)
     return seen
@@ -90,17 +99,25 @@ def test_out_refuses_another_run(record, extra, named, tmp_path, tt_liberty, req
 @pytest.mark.parametrize("kind, extra", [(FULL, []), (QUIET_ONLY, ["--quiet-only"])])
 def test_out_takes_its_own_folder(kind, extra, tmp_path, tt_liberty, request, stopped):
     out = earlier(tmp_path / "out", request, kind=kind)
+    record = (out / "folder.toml").read_bytes()
     assert bench(tmp_path, tt_liberty, request, "--out", str(out), *extra) == "reached"
     assert stopped == [out / "run"]
-    assert list((out / "run").iterdir()) == []
+    assert stopped.held[1] == []
+
+    # the stopped run removes the run folder and lock file it made, and keeps the earlier results and record
+    assert sorted(path.name for path in out.iterdir()) == ["folder.toml", "summary.csv"]
     assert (out / "summary.csv").read_text() == "kept\n"
+    assert (out / "folder.toml").read_bytes() == record
 
 
 def test_out_takes_a_new_folder(tmp_path, tt_liberty, request, stopped):
-    out = tmp_path / "new"
+    out = tmp_path / "new" / "out"
     assert bench(tmp_path, tt_liberty, request, "--out", str(out), "--quiet-only") == "reached"
-    assert (out / "folder.toml").read_text() == record_text(
+    assert stopped.held[0][Path("folder.toml")].decode() == record_text(
         {"kind": QUIET_ONLY, "configuration": "tt", "grid": grid_key(request.config.rootpath / GRID)})
+
+    # the stopped run made both folders, and removes them
+    assert not (tmp_path / "new").exists()
 
 
 @pytest.mark.parametrize("extra, folder", [([], "nand2_1_100um"), (["--quiet-only"], "nand2_1_100um_quiet")])

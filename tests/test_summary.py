@@ -9,7 +9,8 @@ import stat
 import pytest
 
 from zapcouple import cli, summary
-from zapcouple.bench import RECEIVER_KINDS, receiver_names
+from zapcouple.bench import RECEIVER_KINDS, CaseResult, receiver_names, summary_figures, write_summary
+from zapcouple.folders import CHECK, FULL, QUIET_ONLY
 from zapcouple.structure import Case
 
 SAMPLE = "tests/cases/report_sample/summary.csv"
@@ -280,7 +281,7 @@ def test_garbled_summary(edit, cause, capsys, sample, tmp_path):
 def test_summary_not_text(capsys, sample, tmp_path):
     path = copy(sample, tmp_path)
     path.write_bytes(b"\xff\xfe" + path.read_bytes())
-    assert "is garbled" in one_line_error(capsys, path)
+    assert f"summary {path} is not UTF-8 text: byte 0 cannot be decoded" in one_line_error(capsys, path)
 
 
 @pytest.mark.parametrize("name", ["delta_same", "delta_opposite_alignment", "path_same_alignment",
@@ -290,6 +291,69 @@ def test_summary_not_text(capsys, sample, tmp_path):
                          + [name for kind in RECEIVER_KINDS for name in receiver_names(kind)])
 def test_summary_lacks_a_figure(name, capsys, sample, tmp_path):
     assert f"{RISE} has no {name} row" in one_line_error(capsys, copy(sample, tmp_path, drop(name)))
+
+
+def test_sample_carries_the_figures_of_a_full_run(sample):
+    # the sample was written by a full bench run, so it ties the list to what the bench writes
+    for entry in summary.read_summary(sample):
+        assert list(entry.figures) == summary_figures(FULL)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("name", summary_figures(FULL))
+def test_summary_lacks_any_figure_of_a_full_run(name, edge, capsys, sample, tmp_path):
+    case = RISE if edge == "rise" else FALL
+    path = copy(sample, tmp_path, drop(name, edge))
+    if name == "quiet_path":
+        cause = f"summary {path} holds cases that were not simulated ({case})"
+    else:
+        cause = f"{path}: {case} has no {name} row"
+    assert one_line_error(capsys, path) == f"zapcouple: error: {cause}\n"
+
+
+def test_summary_lacks_figures_of_both_cases(capsys, sample, tmp_path):
+    def edit(lines):
+        return drop("glitch_out_high", "fall")(drop("sweep_points_same")(drop("sta_quiet_wire")(lines)))
+    path = copy(sample, tmp_path, edit)
+    assert one_line_error(capsys, path) == (f"zapcouple: error: {path}: {RISE} has no sweep_points_same row, nor "
+                                            f"those of 1 other figure of a full run (sta_quiet_wire)\n")
+
+
+def test_baseline_refuses_a_summary_that_lacks_a_figure(capsys, sample, tmp_path):
+    path = copy(sample, tmp_path, drop("sweep_points_opposite", "fall"))
+    out = tmp_path / "baseline.csv"
+    assert cli.main(["baseline", str(path), "--out", str(out)]) == 1
+    assert capsys.readouterr().err == f"zapcouple: error: {path}: {FALL} has no sweep_points_opposite row\n"
+    assert not out.exists()
+
+
+def quiet_result(length):
+    spice = {"quiet_delay": 240.0, "quiet_slew": 300.0, "quiet_path": 700.0}
+    sta = {"quiet_delay": 238.0, "quiet_slew": 296.0, "quiet_path": 690.0}
+    return CaseResult(Case("sg13g2_nand2_1", length, 0.5, 40.0, "rise"), spice, sta)
+
+
+def test_quiet_only_summary_carries_its_figures(tmp_path):
+    written = write_summary([quiet_result(100.0), quiet_result(300.0)], tmp_path / "summary.csv")
+    cases = summary.read_summary(written)
+    assert [list(entry.figures) for entry in cases] == [summary_figures(QUIET_ONLY)] * 2
+    assert summary.check_figures(cases, QUIET_ONLY) == cases
+    with pytest.raises(summary.SummaryError, match=f"{RISE} has no delta_same row, nor those of 57 other figures "
+                                                   r"of a full run \(delta_same_alignment, delta_same_slew, path_same "
+                                                   r"\.\.\.\)$"):
+        summary.check_figures(cases, FULL)
+
+
+def test_quiet_only_summary_lacks_a_figure(tmp_path):
+    written = write_summary([quiet_result(100.0)], tmp_path / "summary.csv")
+    written.write_text("\n".join(line for line in written.read_text().splitlines() if ",quiet_receiver," not in line))
+    with pytest.raises(summary.SummaryError, match=f"{RISE} has no quiet_receiver row$"):
+        summary.check_figures(summary.read_summary(written), QUIET_ONLY)
+
+
+def test_no_figure_list_for_a_check_run():
+    with pytest.raises(ValueError, match="a check run writes no bench summary"):
+        summary_figures(CHECK)
 
 
 def test_summary_without_receiver_delays(capsys, sample, tmp_path):
@@ -324,7 +388,8 @@ def test_summary_of_an_unsimulated_run(capsys, sample, tmp_path):
     def unsimulated(lines):
         kept = ("sta_quiet_delay", "sta_quiet_slew", "sta_quiet_path", "outside_index")
         return lines[:1] + [line for line in lines[1:] if line.split(",")[5] in kept]
-    assert "has no " in one_line_error(capsys, copy(sample, tmp_path, unsimulated))
+    assert f"holds cases that were not simulated ({RISE}, {FALL})" in one_line_error(
+        capsys, copy(sample, tmp_path, unsimulated))
 
 
 # ---------------------------------------------------------------------------

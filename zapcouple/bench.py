@@ -14,7 +14,7 @@ from pathlib import Path
 from . import annotate, crosstalk, hand
 from . import liberty as liberty_file
 from . import steps, structure
-from .folders import write_atomic
+from .folders import FULL, QUIET_ONLY, write_atomic
 from .runner import Deck, NgspiceError, pool, run_decks, stop_pool, worker_count
 from .sta import check_indexes, point, quiet_paths
 from .verdicts import CheckError
@@ -608,6 +608,26 @@ def write_summary(results, path):
         for name, (value, unit) in (result.annotated or {}).items():
             writer.writerow(key + [name, f"{value:.4f}", unit])
     return write_atomic(path, buffer.getvalue())
+
+
+def summary_figures(kind):
+    """Figures that write_summary gives a simulated case inside the indexes, in its order, for a
+    full or a quiet-only run."""
+    if kind not in (FULL, QUIET_ONLY):
+        raise ValueError(f"a {kind} run writes no bench summary")
+    names = [*FIGURES, *(f"sta_{name}" for name in FIGURES), "quiet_path_error", *receiver_names("quiet"),
+             "outside_index"]
+    if kind == QUIET_ONLY:
+        return names
+    names += crosstalk.figure_names() + ["window_edge", "runs"]
+    names += [f"miller_ratio_{direction}" for direction in crosstalk.DIRECTIONS]
+    names.append("sta_quiet_wire")
+    for label in TIMINGS:
+        for path in ("max", "min"):
+            names += [f"sta_{label}_{path}", f"{label}_{path}_error"]
+    for path in annotate.RECEIVER_SWEEPS:
+        names += receiver_names(path)
+    return names
 
 
 def crosstalk_unit(name):

@@ -14,7 +14,8 @@ from .configs import BASE, ConfigurationError, configuration, with_liberty
 from .folders import (CHECK, FULL, QUIET_ONLY, RECORD_FILE, RUN_FOLDER, FolderError, RunFolder, check_writable,
                       grid_key, output_folder)
 from .kit import Kit, KitError
-from .runner import NGSPICE, NgspiceError, ToolError, require_tools, terminate_as_interrupt, worker_count
+from .runner import (NGSPICE, NgspiceError, ToolError, available_cores, require_tools, terminate_as_interrupt,
+                     worker_count)
 from .sta import STA, StaError
 
 CI_SAMPLE = Path("tests/cases/ci_sample.toml")
@@ -32,6 +33,8 @@ def sample_path(build, config_name):
 
 def existing_liberty(path):
     path = Path(path)
+    if path.is_dir():
+        raise IsADirectoryError(f"{path} is a folder, not a Liberty file")
     if not path.is_file():
         raise FileNotFoundError(f"Liberty {path} does not exist; run zapcouple characterise first")
     return path
@@ -296,6 +299,9 @@ def command_check(arguments):
 def command_run(arguments):
     config = configuration("tt")
     cases = structure.load_grid(arguments.grid)
+    out = Path(arguments.out) if arguments.out else output_folder(Path(arguments.build) / "bench", config.name,
+                                                                  arguments.grid)
+    RunFolder(out, arguments.grid, config.name, FULL).check()
     held = baseline.default_path(config.name, arguments.grid)
     arguments.baseline = str(held) if held.is_file() else None
     if arguments.baseline:
@@ -473,9 +479,43 @@ RULE_TEXT = (
 # ---------------------------------------------------------------------------
 
 class Parser(argparse.ArgumentParser):
+    def parse_known_args(self, args=None, namespace=None):
+        self.given = sys.argv[1:] if args is None else list(args)
+        return super().parse_known_args(args, namespace)
+
     def error(self, message):
         # one line, as every other refusal, with no usage block
-        self.exit(2, f"{self.prog}: error: {' '.join(message.split())} (see zapcouple --help)\n")
+        text = " ".join(message.split()) + self.misplaced(message)
+        self.exit(2, f"{self.prog}: error: {text} (see zapcouple --help)\n")
+
+    def misplaced(self, message):
+        """Advice for options of zapcouple itself that were given after the command."""
+        prefix = "unrecognized arguments: "
+        if not message.startswith(prefix):
+            return ""
+        own, commands = set(), set()
+        for action in self._actions:
+            if isinstance(action, argparse._SubParsersAction):
+                commands.update(action.choices)
+            elif not isinstance(action, argparse._HelpAction):
+                own.update(action.option_strings)
+        words = message[len(prefix):].split()
+        found, moved = [], []
+        for index, word in enumerate(words):
+            name = word.split("=", 1)[0]
+            if name not in own:
+                continue
+            found.append(name)
+            if "=" in word:
+                moved.append(word)
+            else:
+                value = words[index + 1] if index + 1 < len(words) else name.lstrip("-").upper()
+                moved += [name, value]
+        if not found:
+            return ""
+        command = next((word for word in getattr(self, "given", []) if word in commands), "COMMAND")
+        return (f"; {' and '.join(found)} {'goes' if len(found) == 1 else 'go'} before the command, "
+                f"as in zapcouple {' '.join(moved)} {command}")
 
 
 def process_count(text):
@@ -488,11 +528,21 @@ def process_count(text):
     return count
 
 
+def worker_option(text):
+    count = process_count(text)
+    cores = available_cores()
+    if count > cores:
+        raise argparse.ArgumentTypeError(f"{count} is more than the {cores} cores this process may run on; "
+                                         f"give {cores} or fewer")
+    return count
+
+
 def parser():
     top = Parser(prog="zapcouple", description="Crosstalk timing bench for IHP SG13G2")
     top.add_argument("--build", default="build", help="build folder (default: build)")
-    top.add_argument("--workers", type=process_count, default=None,
-                     help=f"ngspice processes at once (default: cores granted, here {worker_count()})")
+    top.add_argument("--workers", type=worker_option, default=None,
+                     help=f"ngspice processes at once, at most the {available_cores()} cores available "
+                          f"(default: cores granted, here {worker_count()})")
     commands = top.add_subparsers(dest="command", required=True)
 
     run = commands.add_parser("run", help="characterise at tt and run the CI sample")
@@ -590,8 +640,9 @@ def main(argv=None):
     except SystemExit as exit:
         # argparse has printed its one line, or the help
         return exit.code
-    except KeyboardInterrupt:
-        print(f"zapcouple: interrupted; {kept_products(arguments)}", file=sys.stderr)
+    except KeyboardInterrupt as interrupt:
+        cause = f" ({interrupt})" if str(interrupt) else ""
+        print(f"zapcouple: interrupted{cause}; {kept_products(arguments)}", file=sys.stderr)
         return 130
     except (KitError, NgspiceError, StaError, structure.GridError, liberty.LibertyError,
             ConfigurationError, FolderError, ToolError, bench.BenchError,

@@ -11,7 +11,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import measures, structure
-from .runner import KIT_ENV, NgspiceError, abort_reason, end_with_caller, parse_measures, place_spiceinit, worker_folder
+from .runner import (KIT_ENV, NgspiceError, abort_reason, check_interrupt, end_with_caller, parse_measures,
+                     place_spiceinit, worker_folder)
 
 # ---------------------------------------------------------------------------
 # Sweep settings
@@ -466,6 +467,8 @@ class Session:
             received.append(line)
         else:
             self.transcript += received
+            self.close()
+            check_interrupt("".join(received), self.deck, self.process.returncode)
             reason = abort_reason("".join(received))
             self.fail(f"ngspice ended before block {self.blocks} was done"
                       + (f", after the analysis aborted: {reason}" if reason else ""))
@@ -572,6 +575,20 @@ class CaseCrosstalk:
         values["held_high_delay"] = self.held["high"]
         values["held_offset"] = self.held["high"] - self.held["low"]
         return values
+
+
+def figure_names():
+    """Names of CaseCrosstalk.figures, in its order."""
+    names = []
+    for direction in DIRECTIONS:
+        names += [f"delta_{direction}", f"delta_{direction}_alignment", f"delta_{direction}_slew",
+                  f"path_{direction}", f"path_{direction}_alignment", f"path_{direction}_pin_delta",
+                  f"path_{direction}_pin_slew", f"sweep_points_{direction}"]
+    names += [f"glitch_{part}_{held}" for held in HELD for part in ("peak", "width", "out")]
+    names.append("crossings")
+    names += [f"{prefix}_{direction}_{end}_crossings" for direction in DIRECTIONS for prefix in ("delta", "path")
+              for end in ("pin", "out")]
+    return names + ["propagated_noise", "held_low_delay", "held_high_delay", "held_offset"]
 
 
 def measure_points(session, plan, direction, alignments):

@@ -7,6 +7,7 @@ import fcntl
 import json
 import os
 import shutil
+import sys
 import tempfile
 import tomllib
 from pathlib import Path
@@ -46,6 +47,10 @@ class RunFolder:
     A folder given a grid, configuration or kind records them when it is first taken,
     and a run that differs in any of them is refused rather than allowed to replace
     the results. So is a folder that holds files and no record.
+
+    A run that fails removes what it made here: the run folder, and the record, lock
+    file and folders that it created. The run folder stays when the error names a
+    file in it, so the deck and log of the failure can be read.
     """
 
     def __init__(self, path, grid_path=None, configuration=None, kind=None):
@@ -56,12 +61,19 @@ class RunFolder:
         self.record = {name: value for name, value in values.items() if value is not None}
         self._lock = None
         self._held = None
+        self._created = []
 
-    def __enter__(self):
+    def check(self):
+        """Refuse the folder as entering it would, writing nothing, so a run can be refused
+        before its first simulation."""
         if self.path.exists() and not self.path.is_dir():
             raise FolderError(f"{self.path} is a file, not a folder; give another --out")
         if self.path.is_dir():
             self._check_record()
+
+    def __enter__(self):
+        self.check()
+        created = missing_folders(self.path)
         self.path.mkdir(parents=True, exist_ok=True)
 
         # Closing any descriptor of the lock file drops a record lock of this process,
@@ -70,34 +82,62 @@ class RunFolder:
         held = (status.st_dev, status.st_ino)
         if _HELD.get(held) == os.getpid():
             raise FolderError(f"{self.path} is in use by another run; wait for it or give another --out")
-        lock = open(self.path / LOCK_FILE, "w")
+        lock_path = self.path / LOCK_FILE
+        if not lock_path.exists():
+            created.append(lock_path)
+        lock = open(lock_path, "w")
         try:
             fcntl.lockf(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            # a failed run removes a lock file that it made, so a lock taken on a removed file holds nothing
+            if os.fstat(lock.fileno()).st_ino != lock_path.stat().st_ino:
+                raise BlockingIOError(errno.EAGAIN, "lock file replaced")
         except OSError as error:
             lock.close()
-            if error.errno not in (errno.EACCES, errno.EAGAIN):
+            if error.errno not in (errno.EACCES, errno.EAGAIN, errno.ENOENT):
                 raise
             raise FolderError(f"{self.path} is in use by another run; wait for it or give another --out") from None
         self._lock, self._held = lock, held
         _HELD[held] = os.getpid()
+        self._created = created
 
         try:
-            self._claim()
+            if self._claim():
+                self._created.append(self.path / RECORD_FILE)
             if self.run.exists():
                 shutil.rmtree(self.run)
             self.run.mkdir()
+            self._created.append(self.run)
         except BaseException:
-            self.__exit__(None, None, None)
+            self.__exit__(*sys.exc_info())
             raise
         return self
 
-    def __exit__(self, *exception):
+    def __exit__(self, kind, error, trace):
         if self._lock is not None:
+            if kind is not None:
+                self._remove_created(error)
             fcntl.lockf(self._lock, fcntl.LOCK_UN)
             self._lock.close()
             _HELD.pop(self._held, None)
             self._lock, self._held = None, None
         return False
+
+    def _remove_created(self, error):
+        """Remove what this run made, newest first, while the lock is still held."""
+        if self.run in self._created and f"{self.run}{os.sep}" in str(error or ""):
+            return
+        try:
+            for path in reversed(self._created):
+                if path == self.run:
+                    shutil.rmtree(path)
+                elif path.is_dir():
+                    path.rmdir()
+                else:
+                    path.unlink()
+        except OSError:
+            # A folder that another process has written into since is kept, as is all
+            # above it; the error of the run is what gets reported.
+            pass
 
     def _check_record(self):
         """Refuse a folder taken for another run, or one of files and no record; None when it is new."""
@@ -119,9 +159,12 @@ class RunFolder:
         return recorded
 
     def _claim(self):
+        """Write the record of a folder newly taken; True when it was written."""
         # checked again under the lock, because another run may have taken the folder since
         if self.record and self._check_record() is None:
             write_atomic(self.path / RECORD_FILE, record_text(self.record))
+            return True
+        return False
 
 
 # ---------------------------------------------------------------------------
@@ -167,6 +210,40 @@ def grid_key(grid_path):
 # Files
 # ---------------------------------------------------------------------------
 
+def input_text(path, label, error):
+    """Text of an input file, or error naming the file and why it cannot be read as text."""
+    path = Path(path)
+    if path.is_dir():
+        raise error(f"{path} is a folder, not a {label}")
+    if not path.exists():
+        raise error(f"{label} {path} does not exist")
+    if not path.is_file():
+        raise error(f"{path} is not a regular file, so it is no {label}")
+    try:
+        return path.read_text()
+    except UnicodeDecodeError as fault:
+        raise error(f"{label} {path} is not UTF-8 text: byte {fault.start} cannot be decoded") from None
+
+
+def missing_folders(path):
+    """Path and those of its parents that do not exist, outermost first."""
+    missing = []
+    for folder in [Path(path), *Path(path).parents]:
+        if folder.exists():
+            break
+        missing.append(folder)
+    return missing[::-1]
+
+
+def remove_folders(folders):
+    """Remove empty folders, innermost first, stopping at the first that holds anything."""
+    for folder in reversed(folders):
+        try:
+            folder.rmdir()
+        except OSError:
+            return
+
+
 def file_mode():
     """Mode of an ordinary new file under the process umask."""
     mask = os.umask(0)
@@ -194,13 +271,15 @@ def write_atomic(path, text):
 def check_writable(path):
     """Refuse a report that could not be written, before any run, by writing a probe beside it.
 
-    An existing file is replaced only when it is a report that zapcouple wrote.
+    An existing file is replaced only when it is a report that zapcouple wrote. Folders
+    made for the probe are removed again, and the report makes them when it is written.
     """
     path = Path(path)
     if path.is_dir():
         raise FolderError(f"{path} is a folder, not a file")
     if path.exists() and not written_here(path):
         raise FolderError(f"{path} exists and is no zapcouple report, so it is not replaced; give another path")
+    created = missing_folders(path.parent)
     try:
         path.parent.mkdir(parents=True, exist_ok=True)
         handle, probe = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
@@ -208,6 +287,8 @@ def check_writable(path):
         os.unlink(probe)
     except OSError as error:
         raise FolderError(f"{path} cannot be written: {error.strerror} ({error.filename or path.parent})") from None
+    finally:
+        remove_folders(created)
     return path
 
 

@@ -32,6 +32,14 @@ ABORTS = (re.compile(r"doAnalyses:.*"),
           re.compile(r".*timestep too small.*", re.IGNORECASE),
           re.compile(r".*\bsimulation(?:\(s\))? aborted.*", re.IGNORECASE))
 
+# What ngspice 45 prints when a SIGINT reaches an interactive session, which it survives
+#   Interrupted once . . .
+#   doAnalyses: pause requested
+#   tran simulation interrupted
+INTERRUPTS = re.compile(r"^\s*Interrupted (?:once|again)\b|\bpause requested\b|\binterrupts have been requested\b",
+                        re.MULTILINE)
+STOPPING_SIGNALS = (signal.SIGINT, signal.SIGTERM)
+
 PR_SET_PDEATHSIG = 1
 LIBC = ctypes.CDLL(None, use_errno=True)
 
@@ -47,6 +55,10 @@ def require_tools(names):
         raise ToolError(f"{', '.join(missing)} not found; the bench calls "
                         f"{'it' if len(missing) == 1 else 'them'} from PATH, so install "
                         f"{'it' if len(missing) == 1 else 'them'} and put the folder on PATH")
+
+
+class NgspiceInterrupted(KeyboardInterrupt):
+    """ngspice stopped at a signal sent to it, which ends the run as an interrupt does."""
 
 
 class NgspiceError(Exception):
@@ -129,6 +141,10 @@ def terminate_as_interrupt():
 
 
 # worker folders
+def available_cores():
+    return max(1, len(os.sched_getaffinity(0)))
+
+
 def worker_count():
     granted = os.environ.get("OMP_NUM_THREADS")
     if granted:
@@ -139,7 +155,7 @@ def worker_count():
         if count < 1:
             raise ValueError(f"OMP_NUM_THREADS='{granted}' grants no core")
         return count
-    return max(1, len(os.sched_getaffinity(0)))
+    return available_cores()
 
 
 def worker_folder(work_dir):
@@ -192,6 +208,7 @@ def run_deck(deck, work_dir, kit):
     wall = time.monotonic() - start
 
     text = log_path.read_text(errors="replace")
+    check_interrupt(text, deck_path, process.returncode)
     check_abort(text, deck_path, log_path)
     if process.returncode != 0:
         raise NgspiceError(f"ngspice exited with {process.returncode}", deck_path, log_path)
@@ -209,9 +226,19 @@ def abort_reason(text):
     return None
 
 
+def check_interrupt(text, deck_path=None, returncode=0):
+    """A SIGINT or SIGTERM that reached ngspice ends the run as an interrupt does, not as a failure."""
+    name = f"deck {Path(deck_path).stem}" if deck_path else "a deck"
+    if -returncode in STOPPING_SIGNALS:
+        raise NgspiceInterrupted(f"ngspice of {name} ended at {signal.Signals(-returncode).name}")
+    if INTERRUPTS.search(text):
+        raise NgspiceInterrupted(f"ngspice of {name} stopped at SIGINT")
+
+
 def check_abort(text, deck_path=None, log_path=None):
     # An aborted analysis keeps the points before the abort, so measures of an early
     # crossing still print; the abort is named rather than any measure that it broke.
+    check_interrupt(text, deck_path)
     reason = abort_reason(text)
     if reason:
         raise NgspiceError(f"the analysis aborted: {reason}", deck_path, log_path)

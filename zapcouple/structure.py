@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells, measures
+from .folders import input_text
 
 TEMPLATES = measures.templates("templates")
 
@@ -85,10 +86,8 @@ def placed_cells(cases):
 
 def load_grid(path):
     path = Path(path)
-    if not path.is_file():
-        raise GridError(f"grid file {path} does not exist")
     try:
-        grid = tomllib.loads(path.read_text())
+        grid = tomllib.loads(input_text(path, "grid file", GridError))
     except tomllib.TOMLDecodeError as error:
         raise GridError(f"{path}: {error}") from None
     unknown = set(grid) - GRID_KEYS

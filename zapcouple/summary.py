@@ -9,8 +9,8 @@ from pathlib import Path
 
 from .annotate import RECEIVER_SWEEPS
 from .bench import (GATED_TIMING, QUIET_PATH_LIMIT_PCT, RECEIVER_KINDS, SUMMARY_HEADER, TIMINGS, crosstalk_unit,
-                    receiver_names)
-from .folders import FULL, QUIET_ONLY, RECORD_FILE, FolderError, read_record
+                    receiver_names, summary_figures)
+from .folders import FULL, QUIET_ONLY, RECORD_FILE, FolderError, input_text, read_record
 from .structure import Case
 
 EDGES  = ("rise", "fall")
@@ -63,12 +63,7 @@ def expected_unit(name):
 def read_summary(path):
     """Cases of a summary in file order, each with every figure row it holds."""
     path = Path(path)
-    if not path.is_file():
-        raise SummaryError(f"summary {path} does not exist")
-    try:
-        lines = path.read_text().splitlines()
-    except UnicodeDecodeError as error:
-        raise SummaryError(f"summary {path} is garbled: {error}") from None
+    lines = input_text(path, "summary", SummaryError).splitlines()
     return parse_summary(lines, f"summary {path}", str(path))
 
 
@@ -130,7 +125,25 @@ def read_bench(path):
         raise SummaryError(f"summary {path} is of a quiet-only run, which has no crosstalk figures")
     if record["kind"] != FULL:
         raise SummaryError(f"summary {path} is of a {record['kind']} run, not of a full bench run")
+    unsimulated = [entry.case.name for entry in cases if "quiet_path" not in entry.figures]
+    if unsimulated:
+        raise SummaryError(f"summary {path} holds cases that were not simulated ({', '.join(unsimulated)})")
+    check_figures(cases, record["kind"])
     return record, cases
+
+
+def check_figures(cases, kind):
+    """Every case carries each figure that a run of its kind writes; other rows are let through."""
+    expected = summary_figures(kind)
+    for entry in cases:
+        missing = [name for name in expected if name not in entry.figures]
+        if not missing:
+            continue
+        others = len(missing) - 1
+        shown = ", ".join(missing[1:4]) + (" ..." if others > 3 else "")
+        rest = f", nor those of {others} other figure{'s' if others > 1 else ''} of a {kind} run ({shown})"
+        raise SummaryError(f"{entry.source}: {entry.case.name} has no {missing[0]} row" + (rest if others else ""))
+    return cases
 
 
 # ---------------------------------------------------------------------------
