@@ -421,4 +421,8 @@ ngspice decks and OpenSTA runs on the written tt Liberty. The playback is not bu
      - ``tests/test_arc_selection.py``: the output slew of the tied group on the max and the min path for
        sg13g2_xor2_1 at B = 0 and B = 1 and sg13g2_mux2_1 at both states of A1, at two points whose groups
        differ; the arrival through two tied cells in a chain against the tied group's tables; and the merged
-       slew that OpenSTA 3.1.0 gives without the step. RESULTS_32
+       slew that OpenSTA 3.1.0 gives without the step. With the step the sg13g2_xor2_1 fall case of the CI
+       sample is timed at 174.82 ps at the receiver pin against 177.91 ps in ngspice (318.32 ps before), its
+       quiet path error moved from 6.18 % to -1.45 %, and ``baselines/tt_ci_sample.csv`` was rewritten from
+       that run. The twelve sg13g2_xor2_1 fall cases of the full grid moved from +3.38 % to +7.31 % to
+       -2.34 % to +0.50 %, and no annotated error past 10 % changed.

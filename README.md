@@ -47,7 +47,7 @@ Each bench run writes its summary in a folder named from its configuration and t
 
 A folder is held by one run at a time through a POSIX record lock, which the forked pool workers do not hold. The workers, and every ngspice and OpenSTA process, get a parent-death signal, so they end with the main process, and SIGTERM unwinds like Ctrl-C. A run that is interrupted or killed (SIGINT, SIGTERM or SIGKILL) therefore leaves the last complete summary as it was and no lock behind, and the same command can be run again at once. A run killed during the rename of its summary can leave a temporary `.summary.csv.*` file beside it.
 
-Every command checks its configuration, grid file, Liberty, report path and tools before the first simulation, and `steps --grid` and `cost` also time every case of the grid in OpenSTA and check its indexes first. A grid file that states a value twice, `--workers` below 1, and a Liberty that holds a value that is not finite (NaN or inf, anywhere in the file) are refused. Bad input ends on one line naming the cause, with no traceback. Ctrl-C ends with exit status 130 and one line that says whether the summary is unchanged. Every configuration of section 5.7 is accepted, but `characterise` refuses one that changes only ngspice's options, because it has no Liberty of its own.
+Every command checks its configuration, grid file, Liberty, report path and tools before the first simulation, and `steps --grid` and `cost` also time every case of the grid in OpenSTA and check its indexes first. A grid file that states a value twice, `--workers` below 1 or above the cores that the process may run on, an option of the main command given after the subcommand (`--workers` and `--build` go before it), a file that is a folder or not UTF-8 text, a summary in which a case lacks a figure that its kind of run writes, and a Liberty that holds a value that is not finite (NaN or inf, anywhere in the file) or a numeric simple attribute that does not read as a number are refused. `run --out` checks its folder before it characterises. Bad input ends on one line naming the cause, with no traceback. Ctrl-C ends with exit status 130 and one line that says whether the summary is unchanged, also when the signal reaches an ngspice session first. A run that fails or is interrupted removes the run folder, record, lock file and folders that it created, and nothing else, but keeps a run folder whose deck or log the error names. Every configuration of section 5.7 is accepted, but `characterise` refuses one that changes only ngspice's options, because it has no Liberty of its own.
 
 ## 2 Tools
 
@@ -369,18 +369,18 @@ The results below come from the runs named in each row, on this kit at tt unless
 | Figure | Value | Run |
 |---|---|---|
 | Worst quiet path error, CI sample (12 cases) | -4.13 % (sg13g2_nor3_2, rise), sg13g2_xor2_1 -1.45 % (fall) where it was 6.18 % before the tied-input step of section 6, sg13g2_nand2_1 -1.21 % (fall) | `zapcouple --workers 2 bench` on the 19 by 15 index with the tied-input step, report rebuilt by `zapcouple report build/bench/tt/ci_sample/summary.csv --out reports/crosstalk_ci_sample.md` |
-| Worst quiet path error, full grid (144 cases) | 7.31 % (sg13g2_xor2_1, 600 um, 1.0, 40 ps, fall), none past 10 % | `zapcouple --workers 5 bench --grid tests/cases/full_grid.toml` on the 19 by 15 index, report rebuilt by `zapcouple report build/bench/tt/full_grid/summary.csv --out reports/crosstalk_full_grid.md` |
-| Worst quiet path error, sg13g2_nand2_1 grid (24 cases) | 3.67 % (100 um, 0.5, 40 ps, fall), 3.70 % on the nine-by-nine index | `zapcouple --workers 5 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` on the 19 by 15 index |
+| Worst quiet path error, full grid (144 cases) | -4.92 % (sg13g2_nor3_2, 100 um, 0.5, 40 ps, rise), none past 10 %; the twelve sg13g2_xor2_1 fall cases -2.34 % to +0.50 %, where they were +3.38 % to +7.31 % before the tied-input step of section 6 | `zapcouple --workers 4 bench --grid tests/cases/full_grid.toml` on the 19 by 15 index with the tied-input step, report rebuilt by `zapcouple report build/bench/tt/full_grid/summary.csv --out reports/crosstalk_full_grid.md` |
+| Worst quiet path error, sg13g2_nand2_1 grid (24 cases) | 3.67 % (100 um, 0.5, 40 ps, fall), 3.70 % on the nine-by-nine index; no figure of the grid moved with the tied-input step | `zapcouple --workers 2 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` on the 19 by 15 index |
 | Timing groups of the library | 23 in eight cells, 13 of them with a `when` | `zapcouple characterise` |
 | Baseline regression, CI sample at tt | 0 of 828 figures past the bound | the `baseline_regressions` row of `signoff run signoff/zapcouple.toml` in the clean-clone CI run of 78a6aa0 |
 | Baseline faults on the CI rise case | receiver_pin_swap_baseline 25 figures past the bound, receiver_load_doubled 38 (quiet_path 394.47 ps and 435.93 ps against 384.66 ps) | `signoff run signoff/zapcouple.toml --only faults`; the same five faults pass in the CI run of 78a6aa0 |
-| Drift of the CI sample at sf | 641 of 828 figures past the regression bound; largest relative change +46.51 % (sg13g2_xor2_1 rise, delta_opposite_receiver, 163.19 to 239.09 ps); quiet_path at most -6.14 % (sg13g2_nor3_2 fall); worst gated STA error 5.21 % (sg13g2_xor2_1 fall, quiet), none past 10 % | `zapcouple --workers 2 drift --config sf`, report rebuilt by `zapcouple drift --config sf --summary build/bench/sf/ci_sample/summary.csv` into `reports/drift_sf_ci_sample.md` |
-| Drift at fs | 615 of 828 figures past the regression bound; largest -100.89 % (the same figure, 163.19 to -1.46 ps, a noise event whose output crossed before the last pin crossing); quiet_path at most +5.09 % (sg13g2_nor3_2 fall); worst gated 6.70 % (sg13g2_xor2_1 fall, quiet), none past 10 % | `zapcouple --workers 2 drift --config fs`, report rebuilt by `zapcouple drift --config fs --summary build/bench/fs/ci_sample/summary.csv` into `reports/drift_fs_ci_sample.md` |
-| Drift at tt_cold | 571 of 828 figures past the regression bound; largest +25.07 % (the same figure); quiet_path at most -1.59 % (sg13g2_mux2_1 rise); worst gated 7.09 % (sg13g2_xor2_1 fall, quiet), none past 10 % | `zapcouple --workers 2 drift --config tt_cold`, report rebuilt by `zapcouple drift --config tt_cold --summary build/bench/tt_cold/ci_sample/summary.csv` into `reports/drift_tt_cold_ci_sample.md` |
-| Drift at tt_hot | 604 of 828 figures past the regression bound; largest -19.29 % (the same figure); quiet_path at most +3.73 % (sg13g2_nand2_1 rise); worst gated 5.31 % (sg13g2_xor2_1 fall, quiet), none past 10 % | `zapcouple --workers 2 drift --config tt_hot`, report rebuilt by `zapcouple drift --config tt_hot --summary build/bench/tt_hot/ci_sample/summary.csv` into `reports/drift_tt_hot_ci_sample.md` |
-| Drift at tt_gear | 32 of 828 figures past the regression bound; largest -1.21 % (sg13g2_xor2_1 fall, glitch_out_low of 0.20 mV); quiet_path at most -0.06 %; worst gated 6.19 %, none past 10 % | `zapcouple --workers 2 drift --config tt_gear`, report rebuilt by `zapcouple drift --config tt_gear --summary build/bench/tt_gear/ci_sample/summary.csv` into `reports/drift_tt_gear_ci_sample.md` |
-| Drift at tt_reltol | 3 of 828 figures past the regression bound; largest +1.08 % (sg13g2_buf_8 rise, path_same_pin_delta of -6.09 ps); quiet_path at most 0.001 %; worst gated 6.18 %, none past 10 % | `zapcouple --workers 2 drift --config tt_reltol`, report rebuilt by `zapcouple drift --config tt_reltol --summary build/bench/tt_reltol/ci_sample/summary.csv` into `reports/drift_tt_reltol_ci_sample.md` |
-| Drift at tt_step (every maximum step 5 times) | 299 of 828 figures past the regression bound; largest +17.91 % (sg13g2_xor2_1 rise, delta_opposite_receiver); quiet_path at most -0.52 % (sg13g2_a21oi_2 fall), past the 0.5 % regression bound; worst gated 6.31 %, none past 10 % | `zapcouple --workers 2 drift --config tt_step`, report rebuilt by `zapcouple drift --config tt_step --summary build/bench/tt_step/ci_sample/summary.csv` into `reports/drift_tt_step_ci_sample.md` |
+| Drift of the CI sample at sf | 641 of 828 figures past the regression bound; largest relative change +46.51 % (sg13g2_xor2_1 rise, delta_opposite_receiver, 163.19 to 239.09 ps); quiet_path at most -6.14 % (sg13g2_nor3_2 fall); worst gated STA error -4.15 % (sg13g2_buf_8 rise, annotated max), none past 10 % | `zapcouple --workers 2 drift --config sf`, which wrote `reports/drift_sf_ci_sample.md`, against the baseline rebuilt after the tied-input step |
+| Drift at fs | 614 of 827 figures past the regression bound; largest -100.89 % (the same figure, 163.19 to -1.46 ps, a noise event whose output crossed before the last pin crossing, so its receiver difference has no number at fs and is listed apart); quiet_path at most +5.09 % (sg13g2_nor3_2 fall); worst gated -5.66 % (sg13g2_nor3_2 rise, annotated min), none past 10 % | `zapcouple --workers 2 drift --config fs`, which wrote `reports/drift_fs_ci_sample.md`, against the baseline rebuilt after the tied-input step |
+| Drift at tt_cold | 572 of 828 figures past the regression bound; largest +25.07 % (the same figure); quiet_path at most -1.60 % (sg13g2_mux2_1 rise); worst gated -4.86 % (sg13g2_nor3_2 rise, annotated min), none past 10 % | `zapcouple --workers 2 drift --config tt_cold`, which wrote `reports/drift_tt_cold_ci_sample.md`, against the baseline rebuilt after the tied-input step |
+| Drift at tt_hot | 604 of 828 figures past the regression bound; largest -19.29 % (the same figure); quiet_path at most +3.73 % (sg13g2_nand2_1 rise); worst gated -3.25 % (sg13g2_nor3_2 rise, annotated min), none past 10 % | `zapcouple --workers 2 drift --config tt_hot`, which wrote `reports/drift_tt_hot_ci_sample.md`, against the baseline rebuilt after the tied-input step |
+| Drift at tt_gear | 32 of 828 figures past the regression bound; largest -1.21 % (sg13g2_xor2_1 fall, glitch_out_low of 0.20 mV); quiet_path at most -0.06 %; worst gated -4.44 % (sg13g2_nor3_2 rise, annotated min), none past 10 % | `zapcouple --workers 2 drift --config tt_gear`, which wrote `reports/drift_tt_gear_ci_sample.md`, against the baseline rebuilt after the tied-input step |
+| Drift at tt_reltol | 3 of 828 figures past the regression bound; largest +1.08 % (sg13g2_buf_8 rise, path_same_pin_delta of -6.09 ps); quiet_path at most 0.001 %; worst gated -4.52 % (as at tt), none past 10 % | `zapcouple --workers 2 drift --config tt_reltol`, which wrote `reports/drift_tt_reltol_ci_sample.md`, against the baseline rebuilt after the tied-input step |
+| Drift at tt_step (every maximum step 5 times) | 299 of 828 figures past the regression bound; largest +17.91 % (sg13g2_xor2_1 rise, delta_opposite_receiver); quiet_path at most -0.52 % (sg13g2_a21oi_2 fall), past the 0.5 % regression bound; worst gated -4.01 % (sg13g2_buf_8 rise, quiet), none past 10 % | `zapcouple --workers 2 drift --config tt_step`, which wrote `reports/drift_tt_step_ci_sample.md`, against the baseline rebuilt after the tied-input step |
 | Worst arc error of the corner sample cells at sf, fs, tt_cold and tt_hot | 0.68 % (sg13g2_buf_4 A to X rise slew between points at sf), 1.27 % (sg13g2_inv_1 fall slew between points at fs, 7.13 ps), 1.44 % (sg13g2_nand2_1 B to Y rise slew between points at tt_cold), 1.15 % (the same arc at tt_hot, 15.9 ps at 3419 ps and 168 fF); the kit's tables are not compared there (`unlike_kit`) | `signoff run signoff/zapcouple_corners.toml` |
 | Quiet and annotated path errors of the corner sample at sf, fs, tt_cold and tt_hot | worst quiet 2.43 % (sf, fall), worst annotated max 1.89 % (fs, fall), worst annotated min 1.77 % (sf, fall); limit 10 % | the `structures` rows of the same run |
 | Whole library at sf, fs, tt_cold and tt_hot | `signoff` passes all four; worst arcs 4.86 % at sf, 4.91 % at fs, 4.99 % at tt_cold and 1.68 ps at tt_hot (`brief:corners:whole_library`) | `zapcouple --workers 4 characterise --config NAME`, then `signoff run signoff/zapcouple_library_corners.toml` |
@@ -408,11 +408,11 @@ The results below come from the runs named in each row, on this kit at tt unless
 | Worst annotated max and min path errors, CI sample | -3.67 % (sg13g2_buf_8, rise) and -4.52 % (sg13g2_nor3_2, rise), limit 10 %; sg13g2_nand2_1 1.04 % and 1.24 % (both rise) | the same run, and the `structures` rows of `signoff run signoff/zapcouple.toml` |
 | Worst delay-only max and min path errors, CI sample (study) | -5.49 % (sg13g2_buf_8, rise) and -4.46 % (sg13g2_nor3_2, rise) | the same run |
 | Worst annotated max and min path errors, full grid | 12.32 % and 12.93 % (sg13g2_xor2_1, 600 um, 1.0, 40 ps, rise); 10 rows of 7 cases past 10 %, all at 600 um and coupled fraction 1.0, each listed in `signoff/pending` | the full grid run |
-| Worst delay-only and path-aligned path errors, full grid (study) | 12.08 % and 16.43 %, -4.36 % and 12.45 % (max and min) | the same run |
+| Worst delay-only and path-aligned path errors, full grid (study) | 12.04 % and 16.43 %, -4.36 % and 12.45 % (max and min) | the same run |
 | Noise events, propagated noise events and window-edge worsts, full grid | 75, 4 and 0 of 144 cases, 70 to 94 runs a case; the 4 propagated ones are sg13g2_xor2_1 rise and sg13g2_nor3_2 fall at 600 um and 1.0, and their annotated max paths are the 4 max rows past 10 %, whose path-aligned errors are 1.02 % to 1.62 % | the same run |
 | Miller ratios, full grid | 0.459 to 1.349 (same), 0.422 to 1.441 (opposite); sg13g2_buf_8 lies below 0.63 throughout, because the wire resistance, not the strong driver, sets its delta | the same run |
 | held_offset, full grid | -6.62 ps (sg13g2_mux2_1, 600 um, 1.0, 200 ps, fall) to -0.08 ps (sg13g2_buf_8, 100 um, 0.5, 200 ps, rise) | the same run |
-| Receiver delay, OpenSTA less ngspice, full grid (study) | quiet -13.00 ps (sg13g2_nor3_2) to +35.81 ps (sg13g2_xor2_1 fall, at the merged slew), annotated min -13.62 to +34.18 ps | the same run |
+| Receiver delay, OpenSTA less ngspice, full grid (study) | quiet -13.00 ps (sg13g2_nor3_2, 300 um, 1.0, 40 ps, rise) to -0.18 ps (sg13g2_xor2_1, 600 um, 1.0, 40 ps, rise), where the merged slew put sg13g2_xor2_1 fall at up to +35.81 ps before the tied-input step; annotated max -12.35 to +101.90 ps (sg13g2_xor2_1, 100 um, 1.0, 40 ps, rise), with 28 rows of no ngspice receiver delay (vout crossed first), which the summary gives as none; annotated min -13.62 to +34.18 ps | the same run |
 | delta_same and delta_opposite, sg13g2_nand2_1 grid | -536.02 ps to -29.23 ps and +32.52 ps to +622.13 ps | the same run as the grid row above |
 | Worst annotated max and min path errors, sg13g2_nand2_1 grid | 8.30 % (600 um, 1.0, 40 ps, fall) and 12.27 % (600 um, 1.0, 40 ps, rise), two min paths past 10 % and listed in `signoff/pending`, 7.97 % and 10.85 % on the nine-by-nine index | the same run |
 | Worst delay-only and path-aligned path errors, sg13g2_nand2_1 grid (study) | 7.51 % and 14.79 %, 2.54 % and 12.30 % (max and min) | the same run |
@@ -421,7 +421,7 @@ The results below come from the runs named in each row, on this kit at tt unless
 | held_offset, sg13g2_nand2_1 grid | -6.44 ps (600 um, 1.0, 200 ps, rise) to -0.22 ps (100 um, 0.5, 200 ps, fall) | the same run |
 | Hand-written deck against the bench, CI rise case | every delta, path and glitch figure within 0.01 ps or 0.01 mV | `zapcouple check` |
 | STA receiver delay at the assigned slews against ngspice, CI rise case | 139.87 ps against 139.99 ps (max), 137.87 ps against 140.85 ps (min, past the 2 ps of the check and listed in `signoff/pending`), 136.35 against 139.98 ps and 134.52 against 140.76 ps on the nine-by-nine index | `zapcouple check` |
-| Receiver delay, OpenSTA less ngspice, sg13g2_nand2_1 grid (study) | quiet -10.50 to -0.57 ps, annotated max -9.15 to +9.41 ps and min -10.77 to +9.36 ps; 8 max rows have no ngspice receiver delay, because vout crossed before the last crossing of a filtered pin bump | `zapcouple --workers 3 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` |
+| Receiver delay, OpenSTA less ngspice, sg13g2_nand2_1 grid (study) | quiet -10.50 to -0.57 ps, annotated max -9.15 to +9.41 ps and min -10.77 to +9.36 ps; 8 max rows have no ngspice receiver delay, because vout crossed before the last crossing of a filtered pin bump, and the summary gives them as none | `zapcouple --workers 2 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` |
 | Midpoints outside 1 % or 1 ps, sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff | none of 25,728 on the 19 by 15 index, at worst 0.78 of the allowance (sg13g2_nand2_1 cell_rise at ff, 1929 ps, 5.505 fF, -0.90 ps) | `zapcouple --workers 5 midpoints --cells sg13g2_nand2_1 sg13g2_buf_4 sg13g2_inv_1 --configs tt ss ff --report reports/midpoints.md` |
 | Midpoints outside 1 % or 1 ps, the other five cells at tt | none of 40,736 on the 19 by 15 index, at worst 0.87 (sg13g2_nor3_2 C to Y rise_transition at 118 ps and 1.112 fF, -0.87 ps) | `zapcouple --workers 5 midpoints --cells sg13g2_a21oi_2 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_nor3_2 sg13g2_buf_8 --configs tt --report reports/midpoints_bench_cells.md` |
 | Midpoints outside 1 % or 1 ps, sg13g2_nor3_2 at ss and ff | at ff none of 6,432 on the 19 slews, at worst 0.86 (C to Y cell_fall at 1929 ps and 8.211 fF); at ss none of 6,084 on the 18 slews before the third interval was cut in three, at worst 0.83 (C to Y rise_transition at 276.7 ps and 3.691 fF); the five other cells were not run at ss or ff | `zapcouple --workers 5 midpoints --cells sg13g2_nor3_2 --configs ff --slews` with the 19 slews of the index, and `--configs tt ss ff --slews` with the 18, each run before the index took them |

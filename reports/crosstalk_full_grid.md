@@ -81,7 +81,7 @@ The figures of each case are given below.
 | sg13g2_xor2_1_L100_f0p5_s40_rise | -65.10 | 71.97 | 331.6 | 465.0 | 110.8, 207.3 | 60.9, 101.0 | 0.23, 2.85 | 3 | 79 |
 | sg13g2_xor2_1_L100_f0p5_s40_fall | -26.23 | 24.75 | 267.3 | 317.5 | 110.8, 207.3 | 60.9, 101.0 | 0.23, 2.85 | 1 | 79 |
 | sg13g2_xor2_1_L100_f0p5_s200_rise | -64.57 | 71.07 | 389.8 | 523.1 | 102.2, 199.4 | 64.3, 104.1 | 0.14, 2.51 | 3 | 85 |
-| sg13g2_xor2_1_L100_f0p5_s200_fall | -26.40 | 24.75 | 316.1 | 366.4 | 102.2, 199.4 | 64.3, 104.1 | 0.14, 2.51 | 1 | 86 |
+| sg13g2_xor2_1_L100_f0p5_s200_fall | -26.40 | 24.75 | 316.1 | 366.4 | 102.2, 199.4 | 64.3, 104.1 | 0.14, 2.51 | 1 | 85 |
 | sg13g2_xor2_1_L100_f1_s40_rise | -127.36 | 162.65 | 311.0 | 580.5 | 198.0, 351.6 | 73.0, 128.7 | 0.36, 4.84 | 3 | 82 |
 | sg13g2_xor2_1_L100_f1_s40_fall | -52.36 | 49.78 | 260.5 | 360.8 | 198.0, 351.6 | 73.0, 128.7 | 0.36, 4.84 | 1 | 80 |
 | sg13g2_xor2_1_L100_f1_s200_rise | -125.57 | 159.24 | 370.5 | 638.6 | 185.4, 341.5 | 75.6, 131.2 | 0.23, 4.33 | 3 | 85 |
@@ -305,7 +305,7 @@ The alignments of the pin and path extremes of each sweep, in ps, and the errors
 | sg13g2_xor2_1_L100_f0p5_s40_fall | opposite, max path | +48.7 | +53.4 | -1.90 | -1.86 |
 | sg13g2_xor2_1_L100_f0p5_s200_rise | same, min path | -8.9 | +8.6 | -0.11 | -0.08 |
 | sg13g2_xor2_1_L100_f0p5_s200_rise | opposite, max path | +157.6 | +142.8 | +0.57 | +0.29 |
-| sg13g2_xor2_1_L100_f0p5_s200_fall | same, min path | +6.7 | +16.2 | -2.22 | -2.24 |
+| sg13g2_xor2_1_L100_f0p5_s200_fall | same, min path | +6.7 | +16.2 | -2.21 | -2.24 |
 | sg13g2_xor2_1_L100_f0p5_s200_fall | opposite, max path | +28.5 | +36.0 | -1.87 | -1.82 |
 | sg13g2_xor2_1_L100_f1_s40_rise | same, min path | -26.4 | -17.3 | +0.82 | +0.76 |
 | sg13g2_xor2_1_L100_f1_s40_rise | opposite, max path | +281.7 | +210.9 | +3.98 | +0.69 |
@@ -313,7 +313,7 @@ The alignments of the pin and path extremes of each sweep, in ps, and the errors
 | sg13g2_xor2_1_L100_f1_s40_fall | opposite, max path | +76.4 | +73.6 | -1.37 | -1.43 |
 | sg13g2_xor2_1_L100_f1_s200_rise | same, min path | -33.0 | -14.7 | +0.73 | +0.94 |
 | sg13g2_xor2_1_L100_f1_s200_rise | opposite, max path | +275.1 | +212.1 | +3.10 | +0.58 |
-| sg13g2_xor2_1_L100_f1_s200_fall | same, min path | -11.3 | +1.3 | -2.19 | -2.19 |
+| sg13g2_xor2_1_L100_f1_s200_fall | same, min path | -11.3 | +1.2 | -2.20 | -2.19 |
 | sg13g2_xor2_1_L100_f1_s200_fall | opposite, max path | +58.1 | +55.2 | -1.42 | -1.46 |
 | sg13g2_xor2_1_L300_f0p5_s40_rise | same, min path | -24.8 | -13.8 | +1.00 | +1.01 |
 | sg13g2_xor2_1_L300_f0p5_s40_rise | opposite, max path | +452.8 | +371.9 | +2.30 | +0.67 |
@@ -322,10 +322,10 @@ The alignments of the pin and path extremes of each sweep, in ps, and the errors
 | sg13g2_xor2_1_L300_f0p5_s200_rise | same, min path | -27.8 | -5.6 | +0.90 | +0.97 |
 | sg13g2_xor2_1_L300_f0p5_s200_rise | opposite, max path | +448.3 | +372.4 | +2.01 | +0.59 |
 | sg13g2_xor2_1_L300_f0p5_s200_fall | same, min path | -16.8 | -2.4 | -1.54 | -1.56 |
-| sg13g2_xor2_1_L300_f0p5_s200_fall | opposite, max path | +75.1 | +80.2 | -1.08 | -1.04 |
+| sg13g2_xor2_1_L300_f0p5_s200_fall | opposite, max path | +75.1 | +80.2 | -1.08 | -1.05 |
 | sg13g2_xor2_1_L300_f1_s40_rise | same, min path | -49.7 | -28.3 | +6.29 | +6.59 |
 | sg13g2_xor2_1_L300_f1_s40_rise | opposite, max path | +852.9 | +588.1 | +9.69 | +0.79 |
-| sg13g2_xor2_1_L300_f1_s40_fall | same, min path | -41.3 | -20.0 | -0.07 | -0.25 |
+| sg13g2_xor2_1_L300_f1_s40_fall | same, min path | -41.3 | -20.0 | -0.08 | -0.25 |
 | sg13g2_xor2_1_L300_f1_s40_fall | opposite, max path | +187.6 | +149.0 | +0.44 | -0.12 |
 | sg13g2_xor2_1_L300_f1_s200_rise | same, min path | -72.0 | -43.4 | +5.09 | +5.21 |
 | sg13g2_xor2_1_L300_f1_s200_rise | opposite, max path | +847.4 | +588.8 | +8.99 | +0.75 |
@@ -333,20 +333,20 @@ The alignments of the pin and path extremes of each sweep, in ps, and the errors
 | sg13g2_xor2_1_L300_f1_s200_fall | opposite, max path | +170.9 | +132.1 | +0.27 | -0.23 |
 | sg13g2_xor2_1_L600_f0p5_s40_rise | same, min path | -32.0 | -21.9 | +1.98 | +2.04 |
 | sg13g2_xor2_1_L600_f0p5_s40_rise | opposite, max path | +871.4 | +732.8 | +2.61 | +0.70 |
-| sg13g2_xor2_1_L600_f0p5_s40_fall | same, min path | -34.5 | -17.1 | -0.28 | -0.33 |
-| sg13g2_xor2_1_L600_f0p5_s40_fall | opposite, max path | +157.2 | +161.7 | -0.23 | -0.22 |
+| sg13g2_xor2_1_L600_f0p5_s40_fall | same, min path | -34.5 | -17.1 | -0.29 | -0.34 |
+| sg13g2_xor2_1_L600_f0p5_s40_fall | opposite, max path | +157.2 | +161.7 | -0.24 | -0.22 |
 | sg13g2_xor2_1_L600_f0p5_s200_rise | same, min path | -49.5 | -19.1 | +1.79 | +1.92 |
 | sg13g2_xor2_1_L600_f0p5_s200_rise | opposite, max path | +871.8 | +733.1 | +2.46 | +0.65 |
-| sg13g2_xor2_1_L600_f0p5_s200_fall | same, min path | -49.2 | -31.8 | -0.46 | -0.51 |
-| sg13g2_xor2_1_L600_f0p5_s200_fall | opposite, max path | +135.7 | +140.3 | -0.34 | -0.33 |
+| sg13g2_xor2_1_L600_f0p5_s200_fall | same, min path | -49.2 | -31.8 | -0.47 | -0.52 |
+| sg13g2_xor2_1_L600_f0p5_s200_fall | opposite, max path | +135.7 | +140.3 | -0.35 | -0.33 |
 | sg13g2_xor2_1_L600_f1_s40_rise | same, min path | -83.2 | -42.9 | +12.93 | +12.45 |
 | sg13g2_xor2_1_L600_f1_s40_rise | opposite, max path | +1743.1 | +1284.2 | +12.32 | +1.62 |
-| sg13g2_xor2_1_L600_f1_s40_fall | same, min path | -116.1 | -64.6 | +2.73 | +2.87 |
+| sg13g2_xor2_1_L600_f1_s40_fall | same, min path | -116.1 | -64.6 | +2.71 | +2.85 |
 | sg13g2_xor2_1_L600_f1_s40_fall | opposite, max path | +358.6 | +364.7 | +0.98 | +1.01 |
 | sg13g2_xor2_1_L600_f1_s200_rise | same, min path | -103.7 | -63.4 | +10.54 | +10.64 |
 | sg13g2_xor2_1_L600_f1_s200_rise | opposite, max path | +1743.9 | +1271.5 | +11.91 | +1.35 |
-| sg13g2_xor2_1_L600_f1_s200_fall | same, min path | -120.6 | -80.5 | +2.22 | +2.21 |
-| sg13g2_xor2_1_L600_f1_s200_fall | opposite, max path | +335.9 | +348.0 | +0.83 | +0.89 |
+| sg13g2_xor2_1_L600_f1_s200_fall | same, min path | -120.6 | -80.5 | +2.20 | +2.19 |
+| sg13g2_xor2_1_L600_f1_s200_fall | opposite, max path | +335.9 | +348.0 | +0.83 | +0.88 |
 | sg13g2_nor3_2_L100_f0p5_s40_rise | same, min path | -61.0 | -56.4 | -5.06 | -5.11 |
 | sg13g2_nor3_2_L100_f0p5_s40_rise | opposite, max path | -59.0 | -51.6 | -4.40 | -4.36 |
 | sg13g2_nor3_2_L100_f0p5_s40_fall | same, min path | -55.1 | -52.9 | -1.85 | -1.85 |
@@ -645,54 +645,54 @@ The path errors of each case, in %, are given below.
 | sg13g2_a21oi_2_L600_f1_s40_fall | +1.56 | +6.91 | +11.97 | +6.36 | +15.81 | +1.64 | +10.55 |
 | sg13g2_a21oi_2_L600_f1_s200_rise | +1.21 | +1.48 | +2.86 | +1.08 | +2.79 | +1.15 | +2.81 |
 | sg13g2_a21oi_2_L600_f1_s200_fall | +1.38 | +6.55 | +8.02 | +6.00 | +9.41 | +1.57 | +7.89 |
-| sg13g2_mux2_1_L100_f0p5_s40_rise | -1.98 | -1.39 | -2.26 | -1.55 | -2.08 | -1.26 | -2.47 |
-| sg13g2_mux2_1_L100_f0p5_s40_fall | -2.58 | -2.25 | -2.78 | -2.09 | -4.73 | -2.17 | -2.74 |
-| sg13g2_mux2_1_L100_f0p5_s200_rise | -1.58 | -1.27 | -1.73 | -1.34 | -1.69 | -1.20 | -2.01 |
-| sg13g2_mux2_1_L100_f0p5_s200_fall | -2.19 | -1.97 | -2.29 | -1.79 | -4.10 | -1.89 | -2.34 |
-| sg13g2_mux2_1_L100_f1_s40_rise | -1.75 | +0.79 | -1.72 | +0.13 | -1.01 | -0.21 | -2.32 |
-| sg13g2_mux2_1_L100_f1_s40_fall | -2.47 | -1.91 | -3.04 | -1.94 | -7.27 | -1.87 | -3.11 |
-| sg13g2_mux2_1_L100_f1_s200_rise | -1.47 | +0.22 | -1.30 | -0.23 | -1.19 | -0.19 | -1.93 |
-| sg13g2_mux2_1_L100_f1_s200_fall | -2.13 | -1.74 | -2.47 | -1.71 | -6.37 | -1.66 | -2.58 |
-| sg13g2_mux2_1_L300_f0p5_s40_rise | -0.78 | +0.75 | -0.03 | -0.01 | +0.47 | +0.48 | -0.30 |
-| sg13g2_mux2_1_L300_f0p5_s40_fall | -2.03 | -1.72 | -2.45 | -2.09 | -3.27 | -1.55 | -2.50 |
-| sg13g2_mux2_1_L300_f0p5_s200_rise | -0.75 | +0.55 | -0.09 | -0.12 | +0.26 | +0.31 | -0.32 |
-| sg13g2_mux2_1_L300_f0p5_s200_fall | -1.85 | -1.59 | -2.16 | -1.92 | -2.91 | -1.46 | -2.23 |
-| sg13g2_mux2_1_L300_f1_s40_rise | -0.14 | +5.89 | +3.51 | +5.12 | +6.11 | +1.09 | +2.16 |
-| sg13g2_mux2_1_L300_f1_s40_fall | -1.19 | -0.74 | -1.55 | -1.43 | -3.08 | -0.71 | -1.61 |
-| sg13g2_mux2_1_L300_f1_s200_rise | -0.20 | +5.24 | +2.52 | +4.51 | +4.04 | +0.87 | +1.78 |
-| sg13g2_mux2_1_L300_f1_s200_fall | -1.12 | -0.74 | -1.71 | -1.35 | -3.44 | -0.71 | -1.62 |
-| sg13g2_mux2_1_L600_f0p5_s40_rise | -0.02 | +1.35 | +2.06 | +0.59 | +2.90 | +0.74 | +1.89 |
-| sg13g2_mux2_1_L600_f0p5_s40_fall | -1.02 | -0.99 | -0.93 | -1.44 | -0.74 | -0.92 | -1.04 |
-| sg13g2_mux2_1_L600_f0p5_s200_rise | -0.09 | +1.21 | +1.63 | +0.48 | +2.15 | +0.65 | +1.50 |
-| sg13g2_mux2_1_L600_f0p5_s200_fall | -0.98 | -0.96 | -0.90 | -1.37 | -0.79 | -0.89 | -1.00 |
-| sg13g2_mux2_1_L600_f1_s40_rise | +0.86 | +8.12 | +8.07 | +7.32 | +12.29 | +1.38 | +6.56 |
+| sg13g2_mux2_1_L100_f0p5_s40_rise | -2.09 | -1.39 | -2.26 | -1.64 | -2.08 | -1.26 | -2.47 |
+| sg13g2_mux2_1_L100_f0p5_s40_fall | -2.58 | -2.25 | -2.78 | -2.09 | -4.22 | -2.17 | -2.74 |
+| sg13g2_mux2_1_L100_f0p5_s200_rise | -1.76 | -1.27 | -1.73 | -1.50 | -1.69 | -1.20 | -2.01 |
+| sg13g2_mux2_1_L100_f0p5_s200_fall | -2.19 | -1.97 | -2.29 | -1.79 | -3.59 | -1.89 | -2.34 |
+| sg13g2_mux2_1_L100_f1_s40_rise | -1.81 | +0.79 | -1.72 | +0.09 | -1.01 | -0.21 | -2.32 |
+| sg13g2_mux2_1_L100_f1_s40_fall | -2.47 | -1.91 | -3.04 | -1.94 | -6.74 | -1.87 | -3.11 |
+| sg13g2_mux2_1_L100_f1_s200_rise | -1.58 | +0.22 | -1.30 | -0.32 | -1.19 | -0.19 | -1.93 |
+| sg13g2_mux2_1_L100_f1_s200_fall | -2.13 | -1.74 | -2.47 | -1.71 | -5.87 | -1.66 | -2.58 |
+| sg13g2_mux2_1_L300_f0p5_s40_rise | -0.78 | +0.75 | -0.03 | -0.01 | +0.50 | +0.48 | -0.30 |
+| sg13g2_mux2_1_L300_f0p5_s40_fall | -2.03 | -1.72 | -2.45 | -2.09 | -3.05 | -1.55 | -2.50 |
+| sg13g2_mux2_1_L300_f0p5_s200_rise | -0.75 | +0.55 | -0.09 | -0.12 | +0.27 | +0.31 | -0.32 |
+| sg13g2_mux2_1_L300_f0p5_s200_fall | -1.85 | -1.59 | -2.16 | -1.92 | -2.70 | -1.46 | -2.23 |
+| sg13g2_mux2_1_L300_f1_s40_rise | -0.14 | +5.89 | +3.51 | +5.12 | +6.14 | +1.09 | +2.16 |
+| sg13g2_mux2_1_L300_f1_s40_fall | -1.19 | -0.74 | -1.55 | -1.43 | -2.96 | -0.71 | -1.61 |
+| sg13g2_mux2_1_L300_f1_s200_rise | -0.20 | +5.24 | +2.52 | +4.51 | +4.06 | +0.87 | +1.78 |
+| sg13g2_mux2_1_L300_f1_s200_fall | -1.12 | -0.74 | -1.71 | -1.35 | -3.33 | -0.71 | -1.62 |
+| sg13g2_mux2_1_L600_f0p5_s40_rise | -0.02 | +1.35 | +2.06 | +0.59 | +2.92 | +0.74 | +1.89 |
+| sg13g2_mux2_1_L600_f0p5_s40_fall | -1.02 | -0.99 | -0.93 | -1.44 | -0.72 | -0.92 | -1.04 |
+| sg13g2_mux2_1_L600_f0p5_s200_rise | -0.09 | +1.21 | +1.63 | +0.48 | +2.17 | +0.65 | +1.50 |
+| sg13g2_mux2_1_L600_f0p5_s200_fall | -0.98 | -0.96 | -0.90 | -1.37 | -0.76 | -0.89 | -1.00 |
+| sg13g2_mux2_1_L600_f1_s40_rise | +0.86 | +8.12 | +8.07 | +7.32 | +12.31 | +1.38 | +6.56 |
 | sg13g2_mux2_1_L600_f1_s40_fall | -0.03 | -0.11 | +2.35 | -0.79 | +3.44 | -0.03 | +1.98 |
-| sg13g2_mux2_1_L600_f1_s200_rise | +0.78 | +7.59 | +6.84 | +6.93 | +9.59 | +1.32 | +5.58 |
+| sg13g2_mux2_1_L600_f1_s200_rise | +0.78 | +7.59 | +6.84 | +6.93 | +9.61 | +1.32 | +5.58 |
 | sg13g2_mux2_1_L600_f1_s200_fall | -0.07 | -0.16 | +1.51 | -0.78 | +2.09 | -0.08 | +1.41 |
-| sg13g2_xor2_1_L100_f0p5_s40_rise | -0.15 | +0.86 | -0.09 | +0.69 | -0.79 | +0.39 | -0.10 |
-| sg13g2_xor2_1_L100_f0p5_s40_fall | +3.97 | -1.90 | -2.36 | +3.60 | -2.91 | -1.86 | -2.38 |
-| sg13g2_xor2_1_L100_f0p5_s200_rise | -0.06 | +0.57 | -0.11 | +0.53 | -0.63 | +0.29 | -0.08 |
-| sg13g2_xor2_1_L100_f0p5_s200_fall | +3.38 | -1.87 | -2.22 | +3.11 | -2.72 | -1.82 | -2.24 |
-| sg13g2_xor2_1_L100_f1_s40_rise | +0.04 | +3.98 | +0.82 | +4.13 | +0.50 | +0.69 | +0.76 |
-| sg13g2_xor2_1_L100_f1_s40_fall | +4.91 | -1.37 | -2.34 | +4.19 | -3.34 | -1.43 | -2.38 |
-| sg13g2_xor2_1_L100_f1_s200_rise | +0.01 | +3.10 | +0.73 | +3.22 | +0.48 | +0.58 | +0.94 |
-| sg13g2_xor2_1_L100_f1_s200_fall | +4.11 | -1.42 | -2.19 | +3.55 | -3.18 | -1.46 | -2.19 |
-| sg13g2_xor2_1_L300_f0p5_s40_rise | +0.41 | +2.30 | +1.00 | +2.24 | +0.65 | +0.67 | +1.01 |
-| sg13g2_xor2_1_L300_f0p5_s40_fall | +6.18 | -1.01 | -1.55 | +4.95 | -1.63 | -0.99 | -1.59 |
-| sg13g2_xor2_1_L300_f0p5_s200_rise | +0.33 | +2.01 | +0.90 | +1.97 | +0.64 | +0.59 | +0.97 |
-| sg13g2_xor2_1_L300_f0p5_s200_fall | +5.32 | -1.08 | -1.54 | +4.33 | -1.65 | -1.04 | -1.56 |
-| sg13g2_xor2_1_L300_f1_s40_rise | +0.72 | +9.69 | +6.29 | +9.49 | +8.39 | +0.79 | +6.59 |
-| sg13g2_xor2_1_L300_f1_s40_fall | +6.77 | +0.44 | -0.07 | +5.47 | +0.13 | -0.12 | -0.25 |
-| sg13g2_xor2_1_L300_f1_s200_rise | +0.62 | +8.99 | +5.09 | +8.83 | +6.26 | +0.75 | +5.21 |
-| sg13g2_xor2_1_L300_f1_s200_fall | +5.92 | +0.27 | -0.62 | +4.90 | -0.59 | -0.23 | -0.57 |
-| sg13g2_xor2_1_L600_f0p5_s40_rise | +0.68 | +2.61 | +1.98 | +2.49 | +2.04 | +0.70 | +2.04 |
-| sg13g2_xor2_1_L600_f0p5_s40_fall | +6.50 | -0.23 | -0.28 | +4.88 | +0.05 | -0.22 | -0.33 |
-| sg13g2_xor2_1_L600_f0p5_s200_rise | +0.59 | +2.46 | +1.79 | +2.34 | +1.78 | +0.65 | +1.92 |
-| sg13g2_xor2_1_L600_f0p5_s200_fall | +5.81 | -0.34 | -0.46 | +4.43 | -0.22 | -0.33 | -0.51 |
-| sg13g2_xor2_1_L600_f1_s40_rise | +1.20 | +12.32 | +12.93 | +12.08 | +16.43 | +1.62 | +12.45 |
-| sg13g2_xor2_1_L600_f1_s40_fall | +7.31 | +0.98 | +2.73 | +5.00 | +3.49 | +1.01 | +2.87 |
-| sg13g2_xor2_1_L600_f1_s200_rise | +1.10 | +11.91 | +10.54 | +11.66 | +13.38 | +1.35 | +10.64 |
-| sg13g2_xor2_1_L600_f1_s200_fall | +6.66 | +0.83 | +2.22 | +4.67 | +3.00 | +0.89 | +2.21 |
+| sg13g2_xor2_1_L100_f0p5_s40_rise | -0.71 | +0.86 | -0.09 | +0.22 | -0.79 | +0.39 | -0.10 |
+| sg13g2_xor2_1_L100_f0p5_s40_fall | -2.34 | -1.90 | -2.36 | -2.21 | -2.91 | -1.86 | -2.38 |
+| sg13g2_xor2_1_L100_f0p5_s200_rise | -0.69 | +0.57 | -0.11 | -0.01 | -0.63 | +0.29 | -0.08 |
+| sg13g2_xor2_1_L100_f0p5_s200_fall | -2.22 | -1.87 | -2.21 | -2.11 | -2.72 | -1.82 | -2.24 |
+| sg13g2_xor2_1_L100_f1_s40_rise | -0.39 | +3.98 | +0.82 | +3.81 | +0.50 | +0.69 | +0.76 |
+| sg13g2_xor2_1_L100_f1_s40_fall | -2.15 | -1.37 | -2.34 | -1.90 | -3.34 | -1.43 | -2.38 |
+| sg13g2_xor2_1_L100_f1_s200_rise | -0.41 | +3.10 | +0.73 | +2.89 | +0.48 | +0.58 | +0.94 |
+| sg13g2_xor2_1_L100_f1_s200_fall | -2.07 | -1.42 | -2.20 | -1.88 | -3.18 | -1.46 | -2.19 |
+| sg13g2_xor2_1_L300_f0p5_s40_rise | +0.18 | +2.30 | +1.00 | +2.06 | +0.65 | +0.67 | +1.01 |
+| sg13g2_xor2_1_L300_f0p5_s40_fall | -1.45 | -1.01 | -1.55 | -1.46 | -1.63 | -0.99 | -1.59 |
+| sg13g2_xor2_1_L300_f0p5_s200_rise | +0.11 | +2.01 | +0.90 | +1.80 | +0.64 | +0.59 | +0.97 |
+| sg13g2_xor2_1_L300_f0p5_s200_fall | -1.49 | -1.08 | -1.54 | -1.50 | -1.65 | -1.05 | -1.56 |
+| sg13g2_xor2_1_L300_f1_s40_rise | +0.55 | +9.69 | +6.29 | +9.39 | +8.39 | +0.79 | +6.59 |
+| sg13g2_xor2_1_L300_f1_s40_fall | -0.69 | +0.44 | -0.08 | -0.11 | +0.13 | -0.12 | -0.25 |
+| sg13g2_xor2_1_L300_f1_s200_rise | +0.47 | +8.99 | +5.09 | +8.73 | +6.26 | +0.75 | +5.21 |
+| sg13g2_xor2_1_L300_f1_s200_fall | -0.79 | +0.27 | -0.62 | -0.24 | -0.59 | -0.23 | -0.57 |
+| sg13g2_xor2_1_L600_f0p5_s40_rise | +0.57 | +2.61 | +1.98 | +2.42 | +2.03 | +0.70 | +2.04 |
+| sg13g2_xor2_1_L600_f0p5_s40_fall | -0.54 | -0.24 | -0.29 | -0.63 | +0.04 | -0.22 | -0.34 |
+| sg13g2_xor2_1_L600_f0p5_s200_rise | +0.50 | +2.46 | +1.79 | +2.27 | +1.78 | +0.65 | +1.92 |
+| sg13g2_xor2_1_L600_f0p5_s200_fall | -0.64 | -0.35 | -0.47 | -0.70 | -0.23 | -0.33 | -0.52 |
+| sg13g2_xor2_1_L600_f1_s40_rise | +1.13 | +12.32 | +12.93 | +12.04 | +16.43 | +1.62 | +12.45 |
+| sg13g2_xor2_1_L600_f1_s40_fall | +0.50 | +0.98 | +2.71 | +0.44 | +3.47 | +1.01 | +2.85 |
+| sg13g2_xor2_1_L600_f1_s200_rise | +1.04 | +11.91 | +10.54 | +11.62 | +13.38 | +1.35 | +10.64 |
+| sg13g2_xor2_1_L600_f1_s200_fall | +0.35 | +0.83 | +2.20 | +0.33 | +2.98 | +0.88 | +2.19 |
 | sg13g2_nor3_2_L100_f0p5_s40_rise | -4.92 | -4.40 | -5.06 | -4.72 | -5.25 | -4.36 | -5.11 |
 | sg13g2_nor3_2_L100_f0p5_s40_fall | -2.25 | -0.46 | -1.85 | -1.26 | -2.74 | -0.92 | -1.85 |
 | sg13g2_nor3_2_L100_f0p5_s200_rise | -1.75 | -1.30 | -1.47 | -0.79 | -3.77 | -1.27 | -1.46 |
@@ -746,10 +746,10 @@ The worst of each row over every case is given below.
 
 | Row | Worst error | Case |
 |---|---|---|
-| quiet path | 7.31 % | sg13g2_xor2_1_L600_f1_s40_fall |
+| quiet path | 4.92 % | sg13g2_nor3_2_L100_f0p5_s40_rise |
 | annotated max path | 12.32 % | sg13g2_xor2_1_L600_f1_s40_rise |
 | annotated min path | 12.93 % | sg13g2_xor2_1_L600_f1_s40_rise |
-| delay_only max path | 12.08 % | sg13g2_xor2_1_L600_f1_s40_rise |
+| delay_only max path | 12.04 % | sg13g2_xor2_1_L600_f1_s40_rise |
 | delay_only min path | 16.43 % | sg13g2_xor2_1_L600_f1_s40_rise |
 | path_aligned max path | 4.36 % | sg13g2_nor3_2_L100_f0p5_s40_rise |
 | path_aligned min path | 12.45 % | sg13g2_xor2_1_L600_f1_s40_rise |
@@ -758,7 +758,7 @@ Annotated paths past the 10 % limit: sg13g2_nand2_1_L600_f1_s40_rise (min +12.27
 
 Cases with a noise event (more than one crossing at the receiver pin in some run): 75 of 144. Cases with a propagated noise event (more than one crossing at the receiver output at an extreme): 4: sg13g2_xor2_1_L600_f1_s40_rise, sg13g2_xor2_1_L600_f1_s200_rise, sg13g2_nor3_2_L600_f1_s40_fall, sg13g2_nor3_2_L600_f1_s200_fall. Cases with a worst point on the window edge: 0.
 
-The receiver delay, OpenSTA against ngspice, is given below for each case in ps, from the receiver pin to vout. The quiet row compares the quiet timing with the quiet run. The max and min rows compare the annotated timing with the ngspice run of the delta_opposite and delta_same extremes, whose pin deltas and slews were annotated. The difference is OpenSTA less ngspice. Where the ngspice value is not positive, vout crossed before the last crossing of a pin bump that the receiver filtered, so that run has no receiver delay to compare, and the row is left out of the worst. These are study figures that gate nothing.
+The receiver delay, OpenSTA against ngspice, is given below for each case in ps, from the receiver pin to vout. The quiet row compares the quiet timing with the quiet run. The max and min rows compare the annotated timing with the ngspice run of the delta_opposite and delta_same extremes, whose pin deltas and slews were annotated. The difference is OpenSTA less ngspice. A run in which vout crossed more than once (a propagated noise event), or crossed before the last crossing of a pin bump that the receiver filtered, has no receiver delay to compare. Its row gives none, the summary gives no number, and the row is left out of the worst. These are study figures that gate nothing.
 
 | Case | Path | ngspice run | OpenSTA | ngspice | Difference |
 |---|---|---|---|---|---|
@@ -906,25 +906,25 @@ The receiver delay, OpenSTA against ngspice, is given below for each case in ps,
 | sg13g2_a21oi_2_L600_f1_s200_fall | quiet | quiet | 183.02 | 186.24 | -3.22 |
 | sg13g2_a21oi_2_L600_f1_s200_fall | max | delta_opposite | 189.07 | -304.20 | none, vout crossed first |
 | sg13g2_a21oi_2_L600_f1_s200_fall | min | delta_same | 178.82 | 170.58 | +8.25 |
-| sg13g2_mux2_1_L100_f0p5_s40_rise | quiet | quiet | 132.63 | 141.59 | -8.95 |
+| sg13g2_mux2_1_L100_f0p5_s40_rise | quiet | quiet | 132.33 | 141.59 | -9.25 |
 | sg13g2_mux2_1_L100_f0p5_s40_rise | max | delta_opposite | 133.11 | 140.71 | -7.60 |
 | sg13g2_mux2_1_L100_f0p5_s40_rise | min | delta_same | 131.88 | 141.29 | -9.42 |
 | sg13g2_mux2_1_L100_f0p5_s40_fall | quiet | quiet | 150.52 | 158.51 | -8.00 |
 | sg13g2_mux2_1_L100_f0p5_s40_fall | max | delta_opposite | 149.98 | 157.43 | -7.45 |
 | sg13g2_mux2_1_L100_f0p5_s40_fall | min | delta_same | 154.77 | 162.66 | -7.89 |
-| sg13g2_mux2_1_L100_f0p5_s200_rise | quiet | quiet | 133.18 | 141.57 | -8.39 |
+| sg13g2_mux2_1_L100_f0p5_s200_rise | quiet | quiet | 132.58 | 141.57 | -8.98 |
 | sg13g2_mux2_1_L100_f0p5_s200_rise | max | delta_opposite | 133.45 | 140.95 | -7.50 |
 | sg13g2_mux2_1_L100_f0p5_s200_rise | min | delta_same | 132.45 | 141.46 | -9.01 |
 | sg13g2_mux2_1_L100_f0p5_s200_fall | quiet | quiet | 151.01 | 158.65 | -7.64 |
 | sg13g2_mux2_1_L100_f0p5_s200_fall | max | delta_opposite | 150.27 | 157.52 | -7.25 |
 | sg13g2_mux2_1_L100_f0p5_s200_fall | min | delta_same | 155.59 | 162.99 | -7.40 |
-| sg13g2_mux2_1_L100_f1_s40_rise | quiet | quiet | 141.12 | 150.51 | -9.39 |
+| sg13g2_mux2_1_L100_f1_s40_rise | quiet | quiet | 140.95 | 150.51 | -9.56 |
 | sg13g2_mux2_1_L100_f1_s40_rise | max | delta_opposite | 143.56 | 142.77 | +0.79 |
 | sg13g2_mux2_1_L100_f1_s40_rise | min | delta_same | 139.21 | 148.75 | -9.55 |
 | sg13g2_mux2_1_L100_f1_s40_fall | quiet | quiet | 156.52 | 165.21 | -8.69 |
 | sg13g2_mux2_1_L100_f1_s40_fall | max | delta_opposite | 156.66 | 164.38 | -7.73 |
 | sg13g2_mux2_1_L100_f1_s40_fall | min | delta_same | 167.22 | 176.24 | -9.02 |
-| sg13g2_mux2_1_L100_f1_s200_rise | quiet | quiet | 141.49 | 150.51 | -9.01 |
+| sg13g2_mux2_1_L100_f1_s200_rise | quiet | quiet | 141.11 | 150.51 | -9.40 |
 | sg13g2_mux2_1_L100_f1_s200_rise | max | delta_opposite | 143.41 | 145.62 | -2.21 |
 | sg13g2_mux2_1_L100_f1_s200_rise | min | delta_same | 140.79 | 150.05 | -9.27 |
 | sg13g2_mux2_1_L100_f1_s200_fall | quiet | quiet | 156.91 | 165.30 | -8.39 |
@@ -969,7 +969,7 @@ The receiver delay, OpenSTA against ngspice, is given below for each case in ps,
 | sg13g2_mux2_1_L600_f1_s40_rise | quiet | quiet | 245.34 | 251.98 | -6.64 |
 | sg13g2_mux2_1_L600_f1_s40_rise | max | delta_opposite | 254.39 | -252.25 | none, vout crossed first |
 | sg13g2_mux2_1_L600_f1_s40_rise | min | delta_same | 229.81 | 219.25 | +10.56 |
-| sg13g2_mux2_1_L600_f1_s40_fall | quiet | quiet | 245.71 | 255.54 | -9.83 |
+| sg13g2_mux2_1_L600_f1_s40_fall | quiet | quiet | 245.70 | 255.54 | -9.84 |
 | sg13g2_mux2_1_L600_f1_s40_fall | max | delta_opposite | 252.44 | 262.71 | -10.27 |
 | sg13g2_mux2_1_L600_f1_s40_fall | min | delta_same | 241.44 | 247.38 | -5.94 |
 | sg13g2_mux2_1_L600_f1_s200_rise | quiet | quiet | 245.77 | 251.99 | -6.22 |
@@ -978,76 +978,76 @@ The receiver delay, OpenSTA against ngspice, is given below for each case in ps,
 | sg13g2_mux2_1_L600_f1_s200_fall | quiet | quiet | 245.72 | 255.53 | -9.81 |
 | sg13g2_mux2_1_L600_f1_s200_fall | max | delta_opposite | 252.22 | 262.42 | -10.20 |
 | sg13g2_mux2_1_L600_f1_s200_fall | min | delta_same | 243.10 | 250.01 | -6.90 |
-| sg13g2_xor2_1_L100_f0p5_s40_rise | quiet | quiet | 192.42 | 197.40 | -4.98 |
+| sg13g2_xor2_1_L100_f0p5_s40_rise | quiet | quiet | 190.22 | 197.40 | -7.18 |
 | sg13g2_xor2_1_L100_f0p5_s40_rise | max | delta_opposite | 193.18 | 192.12 | +1.06 |
 | sg13g2_xor2_1_L100_f0p5_s40_rise | min | delta_same | 192.54 | 197.22 | -4.68 |
-| sg13g2_xor2_1_L100_f0p5_s40_fall | quiet | quiet | 153.20 | 141.87 | +11.32 |
+| sg13g2_xor2_1_L100_f0p5_s40_fall | quiet | quiet | 134.75 | 141.87 | -7.13 |
 | sg13g2_xor2_1_L100_f0p5_s40_fall | max | delta_opposite | 135.75 | 141.99 | -6.24 |
 | sg13g2_xor2_1_L100_f0p5_s40_fall | min | delta_same | 136.22 | 142.88 | -6.66 |
-| sg13g2_xor2_1_L100_f0p5_s200_rise | quiet | quiet | 193.08 | 197.42 | -4.34 |
+| sg13g2_xor2_1_L100_f0p5_s200_rise | quiet | quiet | 190.23 | 197.42 | -7.19 |
 | sg13g2_xor2_1_L100_f0p5_s200_rise | max | delta_opposite | 193.27 | 193.60 | -0.32 |
 | sg13g2_xor2_1_L100_f0p5_s200_rise | min | delta_same | 192.28 | 197.00 | -4.72 |
-| sg13g2_xor2_1_L100_f0p5_s200_fall | quiet | quiet | 154.28 | 141.96 | +12.31 |
-| sg13g2_xor2_1_L100_f0p5_s200_fall | max | delta_opposite | 136.00 | 142.01 | -6.00 |
-| sg13g2_xor2_1_L100_f0p5_s200_fall | min | delta_same | 136.73 | 143.12 | -6.39 |
-| sg13g2_xor2_1_L100_f1_s40_rise | quiet | quiet | 204.62 | 209.37 | -4.75 |
+| sg13g2_xor2_1_L100_f0p5_s200_fall | quiet | quiet | 135.13 | 141.96 | -6.83 |
+| sg13g2_xor2_1_L100_f0p5_s200_fall | max | delta_opposite | 136.01 | 142.01 | -6.00 |
+| sg13g2_xor2_1_L100_f0p5_s200_fall | min | delta_same | 136.74 | 143.12 | -6.38 |
+| sg13g2_xor2_1_L100_f1_s40_rise | quiet | quiet | 202.74 | 209.37 | -6.63 |
 | sg13g2_xor2_1_L100_f1_s40_rise | max | delta_opposite | 203.72 | 101.82 | +101.90 |
 | sg13g2_xor2_1_L100_f1_s40_rise | min | delta_same | 203.75 | 207.11 | -3.36 |
-| sg13g2_xor2_1_L100_f1_s40_fall | quiet | quiet | 161.84 | 147.55 | +14.29 |
+| sg13g2_xor2_1_L100_f1_s40_fall | quiet | quiet | 139.88 | 147.55 | -7.67 |
 | sg13g2_xor2_1_L100_f1_s40_fall | max | delta_opposite | 141.77 | 147.66 | -5.88 |
 | sg13g2_xor2_1_L100_f1_s40_fall | min | delta_same | 142.50 | 149.83 | -7.32 |
-| sg13g2_xor2_1_L100_f1_s200_rise | quiet | quiet | 204.85 | 209.38 | -4.53 |
+| sg13g2_xor2_1_L100_f1_s200_rise | quiet | quiet | 202.76 | 209.38 | -6.62 |
 | sg13g2_xor2_1_L100_f1_s200_rise | max | delta_opposite | 204.14 | 127.40 | +76.74 |
 | sg13g2_xor2_1_L100_f1_s200_rise | min | delta_same | 203.67 | 206.92 | -3.24 |
-| sg13g2_xor2_1_L100_f1_s200_fall | quiet | quiet | 162.38 | 147.61 | +14.78 |
-| sg13g2_xor2_1_L100_f1_s200_fall | max | delta_opposite | 142.05 | 147.81 | -5.77 |
+| sg13g2_xor2_1_L100_f1_s200_fall | quiet | quiet | 140.15 | 147.61 | -7.45 |
+| sg13g2_xor2_1_L100_f1_s200_fall | max | delta_opposite | 142.04 | 147.81 | -5.77 |
 | sg13g2_xor2_1_L100_f1_s200_fall | min | delta_same | 143.20 | 150.39 | -7.19 |
-| sg13g2_xor2_1_L300_f0p5_s40_rise | quiet | quiet | 251.74 | 253.98 | -2.24 |
+| sg13g2_xor2_1_L300_f0p5_s40_rise | quiet | quiet | 250.21 | 253.98 | -3.77 |
 | sg13g2_xor2_1_L300_f0p5_s40_rise | max | delta_opposite | 252.21 | 163.19 | +89.02 |
 | sg13g2_xor2_1_L300_f0p5_s40_rise | min | delta_same | 251.77 | 252.56 | -0.79 |
-| sg13g2_xor2_1_L300_f0p5_s40_fall | quiet | quiet | 192.65 | 169.75 | +22.90 |
+| sg13g2_xor2_1_L300_f0p5_s40_fall | quiet | quiet | 162.65 | 169.75 | -7.10 |
 | sg13g2_xor2_1_L300_f0p5_s40_fall | max | delta_opposite | 164.76 | 170.89 | -6.12 |
 | sg13g2_xor2_1_L300_f0p5_s40_fall | min | delta_same | 162.92 | 169.52 | -6.60 |
-| sg13g2_xor2_1_L300_f0p5_s200_rise | quiet | quiet | 251.78 | 254.01 | -2.23 |
+| sg13g2_xor2_1_L300_f0p5_s200_rise | quiet | quiet | 250.25 | 254.01 | -3.76 |
 | sg13g2_xor2_1_L300_f0p5_s200_rise | max | delta_opposite | 252.15 | 178.08 | +74.08 |
 | sg13g2_xor2_1_L300_f0p5_s200_rise | min | delta_same | 251.60 | 252.26 | -0.66 |
-| sg13g2_xor2_1_L300_f0p5_s200_fall | quiet | quiet | 192.70 | 169.77 | +22.93 |
+| sg13g2_xor2_1_L300_f0p5_s200_fall | quiet | quiet | 162.55 | 169.77 | -7.22 |
 | sg13g2_xor2_1_L300_f0p5_s200_fall | max | delta_opposite | 164.75 | 170.89 | -6.14 |
 | sg13g2_xor2_1_L300_f0p5_s200_fall | min | delta_same | 162.96 | 169.54 | -6.58 |
-| sg13g2_xor2_1_L300_f1_s40_rise | quiet | quiet | 275.55 | 277.52 | -1.98 |
+| sg13g2_xor2_1_L300_f1_s40_rise | quiet | quiet | 274.30 | 277.52 | -3.23 |
 | sg13g2_xor2_1_L300_f1_s40_rise | max | delta_opposite | 277.90 | -262.52 | none, vout crossed first |
 | sg13g2_xor2_1_L300_f1_s40_rise | min | delta_same | 266.33 | 254.72 | +11.62 |
-| sg13g2_xor2_1_L300_f1_s40_fall | quiet | quiet | 207.62 | 181.66 | +25.96 |
+| sg13g2_xor2_1_L300_f1_s40_fall | quiet | quiet | 174.67 | 181.66 | -6.98 |
 | sg13g2_xor2_1_L300_f1_s40_fall | max | delta_opposite | 177.91 | 177.33 | +0.58 |
 | sg13g2_xor2_1_L300_f1_s40_fall | min | delta_same | 174.07 | 180.13 | -6.06 |
-| sg13g2_xor2_1_L300_f1_s200_rise | quiet | quiet | 275.57 | 277.55 | -1.97 |
+| sg13g2_xor2_1_L300_f1_s200_rise | quiet | quiet | 274.32 | 277.55 | -3.22 |
 | sg13g2_xor2_1_L300_f1_s200_rise | max | delta_opposite | 277.63 | -259.89 | none, vout crossed first |
 | sg13g2_xor2_1_L300_f1_s200_rise | min | delta_same | 269.19 | 260.95 | +8.24 |
-| sg13g2_xor2_1_L300_f1_s200_fall | quiet | quiet | 207.63 | 181.67 | +25.96 |
+| sg13g2_xor2_1_L300_f1_s200_fall | quiet | quiet | 174.74 | 181.67 | -6.93 |
 | sg13g2_xor2_1_L300_f1_s200_fall | max | delta_opposite | 178.05 | 177.34 | +0.71 |
 | sg13g2_xor2_1_L300_f1_s200_fall | min | delta_same | 174.66 | 181.04 | -6.38 |
-| sg13g2_xor2_1_L600_f0p5_s40_rise | quiet | quiet | 313.38 | 314.08 | -0.70 |
+| sg13g2_xor2_1_L600_f0p5_s40_rise | quiet | quiet | 312.38 | 314.08 | -1.71 |
 | sg13g2_xor2_1_L600_f0p5_s40_rise | max | delta_opposite | 315.08 | -142.41 | none, vout crossed first |
 | sg13g2_xor2_1_L600_f0p5_s40_rise | min | delta_same | 312.03 | 308.13 | +3.89 |
-| sg13g2_xor2_1_L600_f0p5_s40_fall | quiet | quiet | 230.83 | 199.69 | +31.14 |
+| sg13g2_xor2_1_L600_f0p5_s40_fall | quiet | quiet | 193.34 | 199.69 | -6.35 |
 | sg13g2_xor2_1_L600_f0p5_s40_fall | max | delta_opposite | 196.01 | 201.07 | -5.05 |
 | sg13g2_xor2_1_L600_f0p5_s40_fall | min | delta_same | 192.07 | 197.26 | -5.19 |
-| sg13g2_xor2_1_L600_f0p5_s200_rise | quiet | quiet | 313.40 | 314.10 | -0.70 |
+| sg13g2_xor2_1_L600_f0p5_s200_rise | quiet | quiet | 312.38 | 314.10 | -1.72 |
 | sg13g2_xor2_1_L600_f0p5_s200_rise | max | delta_opposite | 315.19 | -142.73 | none, vout crossed first |
 | sg13g2_xor2_1_L600_f0p5_s200_rise | min | delta_same | 312.45 | 309.30 | +3.15 |
-| sg13g2_xor2_1_L600_f0p5_s200_fall | quiet | quiet | 230.83 | 199.70 | +31.14 |
+| sg13g2_xor2_1_L600_f0p5_s200_fall | quiet | quiet | 193.36 | 199.70 | -6.34 |
 | sg13g2_xor2_1_L600_f0p5_s200_fall | max | delta_opposite | 195.94 | 201.06 | -5.12 |
 | sg13g2_xor2_1_L600_f0p5_s200_fall | min | delta_same | 192.31 | 197.54 | -5.23 |
-| sg13g2_xor2_1_L600_f1_s40_rise | quiet | quiet | 349.08 | 348.44 | +0.64 |
+| sg13g2_xor2_1_L600_f1_s40_rise | quiet | quiet | 348.26 | 348.44 | -0.18 |
 | sg13g2_xor2_1_L600_f1_s40_rise | max | delta_opposite | 354.10 | -796.45 | none, vout crossed first |
 | sg13g2_xor2_1_L600_f1_s40_rise | min | delta_same | 331.99 | 297.81 | +34.18 |
-| sg13g2_xor2_1_L600_f1_s40_fall | quiet | quiet | 251.80 | 215.99 | +35.81 |
+| sg13g2_xor2_1_L600_f1_s40_fall | quiet | quiet | 209.57 | 215.99 | -6.42 |
 | sg13g2_xor2_1_L600_f1_s40_fall | max | delta_opposite | 214.55 | 214.82 | -0.27 |
 | sg13g2_xor2_1_L600_f1_s40_fall | min | delta_same | 206.97 | 210.06 | -3.09 |
-| sg13g2_xor2_1_L600_f1_s200_rise | quiet | quiet | 349.09 | 348.46 | +0.63 |
+| sg13g2_xor2_1_L600_f1_s200_rise | quiet | quiet | 348.25 | 348.46 | -0.21 |
 | sg13g2_xor2_1_L600_f1_s200_rise | max | delta_opposite | 354.54 | -794.62 | none, vout crossed first |
 | sg13g2_xor2_1_L600_f1_s200_rise | min | delta_same | 333.42 | 300.76 | +32.66 |
-| sg13g2_xor2_1_L600_f1_s200_fall | quiet | quiet | 251.80 | 215.99 | +35.81 |
+| sg13g2_xor2_1_L600_f1_s200_fall | quiet | quiet | 209.58 | 215.99 | -6.41 |
 | sg13g2_xor2_1_L600_f1_s200_fall | max | delta_opposite | 214.39 | 214.65 | -0.26 |
 | sg13g2_xor2_1_L600_f1_s200_fall | min | delta_same | 206.53 | 209.38 | -2.85 |
 | sg13g2_nor3_2_L100_f0p5_s40_rise | quiet | quiet | 105.76 | 116.63 | -10.87 |
@@ -1199,6 +1199,6 @@ The largest difference of each path over the cases that have one is given below.
 
 | Path | Worst difference | Case | Rows left out |
 |---|---|---|---|
-| quiet | +35.81 ps | sg13g2_xor2_1_L600_f1_s200_fall | 0 |
+| quiet | -13.00 ps | sg13g2_nor3_2_L300_f1_s40_rise | 0 |
 | max | +101.90 ps | sg13g2_xor2_1_L100_f1_s40_rise | 28 |
 | min | +34.18 ps | sg13g2_xor2_1_L600_f1_s40_rise | 0 |
