@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_midpoints.py : midpoint spots, interpolation, worst pick, bad input
+# test_midpoints.py : midpoint spots, interpolation, worst pick, outside list
 # ---------------------------------------------------------------------------
 
 import math
@@ -41,7 +41,10 @@ def by_hand(slew, load, row, column):
     (30.0,  12.0, 0, 1),      # on a slew point, between loads
     (100.0, 50.0, 1, 2),      # the far corner
     (10.0,  1.0,  0, 0),      # the near corner
-], ids=["inside", "last_interval", "on_load", "on_slew", "far_corner", "near_corner"])
+    (math.sqrt(10.0 * 30.0),  math.sqrt(1.0 * 5.0),   0, 0),    # geometric middles, first cells
+    (math.sqrt(30.0 * 100.0), math.sqrt(20.0 * 50.0), 1, 2),    # geometric middles, last cells
+], ids=["inside", "last_interval", "on_load", "on_slew", "far_corner", "near_corner", "geometric_first",
+        "geometric_last"])
 def test_interpolate_by_hand(slew, load, row, column):
     assert midpoints.interpolate(SLEWS, LOADS, VALUES, slew, load) == pytest.approx(
         by_hand(slew, load, row, column), rel=1e-12)
@@ -53,6 +56,18 @@ def test_interpolate_last_interval_value():
     high = 130.0 + 13 / 30 * (211.0 - 130.0)
     assert midpoints.interpolate(SLEWS, LOADS, VALUES, 64.0, 33.0) == pytest.approx(
         low + 34 / 70 * (high - low), rel=1e-12)
+
+
+def test_interpolate_geometric_last_interval_value():
+    # 54.772 ps is 0.3539 of the way from 30 to 100 ps, and 31.623 fF 0.3874 from 20 to 50 fF
+    slew, load = math.sqrt(3000.0), math.sqrt(1000.0)
+    across, along = (slew - 30.0) / 70.0, (load - 20.0) / 30.0
+    assert (across, along) == (pytest.approx(0.35389, abs=1e-5), pytest.approx(0.38743, abs=1e-5))
+    low = 64.0 + along * (125.0 - 64.0)
+    high = 130.0 + along * (211.0 - 130.0)
+    value = midpoints.interpolate(SLEWS, LOADS, VALUES, slew, load)
+    assert value == pytest.approx(low + across * (high - low), rel=1e-12)
+    assert value == pytest.approx(113.7318, abs=1e-4)
 
 
 @pytest.mark.parametrize("slew, load, what", [
@@ -70,16 +85,56 @@ def test_interpolate_outside_fails(slew, load, what):
 
 def test_midpoint_spots():
     spots = midpoints.midpoint_spots(INDEX)
-    assert len(spots) == 2 * 4 + 3 * 3
-    slew_spots = [spot for spot in spots if str(spot.row).startswith("m")]
-    load_spots = [spot for spot in spots if str(spot.column).startswith("m")]
-    assert {spot.slew_ps for spot in slew_spots} == {20.0, 65.0}
-    assert {spot.load_ff for spot in load_spots} == {3.0, 12.5, 35.0}
-    assert {spot.load_ff for spot in slew_spots} == set(LOADS)
-    assert {spot.slew_ps for spot in load_spots} == set(SLEWS)
-    # the last interval of each axis is there
+    assert len(spots) == 2 * (2 * 4 + 3 * 3)
+    for kind, letter in (("arithmetic", "m"), ("geometric", "g")):
+        slew_spots = [spot for spot in spots if spot.kind == kind and spot.axis == "slew"]
+        load_spots = [spot for spot in spots if spot.kind == kind and spot.axis == "load"]
+        assert (len(slew_spots), len(load_spots)) == (2 * 4, 3 * 3)
+        assert {spot.row for spot in slew_spots} == {f"{letter}0", f"{letter}1"}
+        assert {spot.column for spot in load_spots} == {f"{letter}0", f"{letter}1", f"{letter}2"}
+        assert {spot.column for spot in slew_spots} == {0, 1, 2, 3}
+        assert {spot.row for spot in load_spots} == {0, 1, 2}
+        assert {spot.load_ff for spot in slew_spots} == set(LOADS)
+        assert {spot.slew_ps for spot in load_spots} == set(SLEWS)
+
+
+def test_midpoint_spot_values():
+    spots = midpoints.midpoint_spots(INDEX)
+    values = {(spot.kind, spot.axis): set() for spot in spots}
+    for spot in spots:
+        values[spot.kind, spot.axis].add(spot.slew_ps if spot.axis == "slew" else spot.load_ff)
+    assert values["arithmetic", "slew"] == {20.0, 65.0}
+    assert values["arithmetic", "load"] == {3.0, 12.5, 35.0}
+    assert sorted(values["geometric", "slew"]) == pytest.approx([17.3205, 54.7723], abs=1e-4)
+    assert sorted(values["geometric", "load"]) == pytest.approx([2.2361, 10.0, 31.6228], abs=1e-4)
+
+    # the last interval of each axis, by its label
     assert any(spot.row == "m1" and spot.slew_ps == 65.0 for spot in spots)
     assert any(spot.column == "m2" and spot.load_ff == 35.0 for spot in spots)
+    assert any(spot.row == "g1" and spot.slew_ps == pytest.approx(math.sqrt(3000.0)) for spot in spots)
+    assert any(spot.column == "g2" and spot.load_ff == pytest.approx(math.sqrt(1000.0)) for spot in spots)
+
+
+@pytest.mark.parametrize("index", [INDEX, characterise.library_index(), characterise.FIRST_INDEX],
+                         ids=["small", "library", "first"])
+def test_midpoint_spots_no_place_twice(index):
+    spots = midpoints.midpoint_spots(index)
+    places = [(spot.slew_ps, spot.load_ff) for spot in spots]
+    labels = [(spot.row, spot.column) for spot in spots]
+    assert len(set(places)) == len(places)
+    assert len(set(labels)) == len(labels)
+    slews, loads = len(index.slews_ps), len(index.loads_ff)
+    assert len(spots) == 2 * ((slews - 1) * loads + slews * (loads - 1))
+
+
+def test_equal_middles_run_once():
+    # one ulp apart, the two middles of the first slew interval are the same number
+    close = Index((10.0, math.nextafter(10.0, 11.0), 30.0), LOADS)
+    spots = midpoints.midpoint_spots(close)
+    assert not any(spot.row == "g0" for spot in spots)
+    assert sum(1 for spot in spots if spot.row == "m0") == 4
+    assert sum(1 for spot in spots if spot.row == "g1") == 4
+    assert len(spots) == 2 * (2 * 4 + 3 * 3) - 4
 
 
 # ---------------------------------------------------------------------------
@@ -130,8 +185,8 @@ def test_cli_refuses_unknown_cell(capsys):
 # Comparison
 # ---------------------------------------------------------------------------
 
-def entry(table_ps, spice_ps, table="cell_rise", slew=20.0):
-    return midpoint("arc", table, "slew", slew, 5.0, table_ps, spice_ps)
+def entry(table_ps, spice_ps, table="cell_rise", slew=20.0, kind="arithmetic", arc="arc"):
+    return midpoint(arc, table, "slew", kind, slew, 5.0, table_ps, spice_ps)
 
 
 @pytest.mark.parametrize("table_ps, spice_ps, within", [
@@ -163,12 +218,26 @@ def test_worst_in_both_orders(order):
     assert study.worst_of("cell_rise") is large
 
 
+@pytest.mark.parametrize("order", [1, -1], ids=["worse_last", "worse_first"])
+def test_worst_of_each_kind_in_both_orders(order):
+    arithmetic_small = entry(202.5, 200.0, kind="arithmetic")                 # share 1.25
+    arithmetic_large = entry(60.0, 61.5, slew=65.0, kind="arithmetic")        # share 1.5
+    geometric_small = entry(100.2, 100.0, slew=17.3, kind="geometric")        # share 0.2
+    geometric_large = entry(99.3, 100.0, slew=54.8, kind="geometric")         # share 0.7
+    found = [arithmetic_small, geometric_small, arithmetic_large, geometric_large][::order]
+    study = midpoints.CellStudy("tt", "cell", INDEX, found, 1.0)
+    assert study.worst_kind("arithmetic") is arithmetic_large
+    assert study.worst_kind("geometric") is geometric_large
+
+
 def test_no_midpoint_fails():
     study = midpoints.CellStudy("tt", "cell", INDEX, [], 1.0)
     with pytest.raises(MidpointError, match="no midpoint"):
         study.worst
     with pytest.raises(MidpointError, match="no cell_fall midpoint"):
         midpoints.CellStudy("tt", "cell", INDEX, [entry(1.0, 1.0)], 1.0).worst_of("cell_fall")
+    with pytest.raises(MidpointError, match="no geometric midpoint"):
+        midpoints.CellStudy("tt", "cell", INDEX, [entry(1.0, 1.0)], 1.0).worst_kind("geometric")
 
 
 def measures_of(index, spots, edges=("fall", "rise")):
@@ -193,6 +262,21 @@ def test_compare_counts_every_table():
     first = [entry for entry in found if entry.table == "cell_fall"][0]
     assert first.reference_ps == pytest.approx(40.0)
     assert first.value_ps == pytest.approx((11.0 + 23.0) / 2)
+    assert (first.kind, first.axis) == ("arithmetic", "slew")
+    assert sum(1 for entry in found if entry.kind == "geometric") == 2 * len(spots)
+
+
+def test_compare_geometric_middle():
+    spots = midpoints.midpoint_spots(INDEX)
+    grid, between = measures_of(INDEX, spots)
+    between["df_g1_2"] = 100e-12
+    found = midpoints.compare("arc", ("fall", "rise"), grid, spots, between, INDEX)
+    picked = [entry for entry in found if entry.table == "cell_fall" and entry.reference_ps == pytest.approx(100.0)]
+    assert len(picked) == 1
+    assert (picked[0].kind, picked[0].axis) == ("geometric", "slew")
+    assert picked[0].slew_ps == pytest.approx(math.sqrt(3000.0)) and picked[0].load_ff == 20.0
+    assert picked[0].value_ps == pytest.approx(by_hand(math.sqrt(3000.0), 20.0, 1, 2), rel=1e-12)
+    assert "(geometric slew midpoint)" in picked[0].line()
 
 
 @pytest.mark.parametrize("name, value, words", [
@@ -231,6 +315,79 @@ def test_report_names_command_and_tables():
     for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         assert f"| cell | tt | {table} |" in text
     assert "| slew (ps) | 3 | 10, 30, 100 |" in text
+    for kind in ("arithmetic", "geometric"):
+        assert f"| cell | tt | {kind} | {4 * 17} |" in text
+
+
+# ---------------------------------------------------------------------------
+# Midpoints outside the target
+# ---------------------------------------------------------------------------
+
+def agreeing_measures(spots):
+    """Grid and midpoint measures of both edges, with ngspice equal to the table at every spot."""
+    grid, between = measures_of(INDEX, spots)
+    for spot in spots:
+        value = midpoints.interpolate(SLEWS, LOADS, VALUES, spot.slew_ps, spot.load_ff)
+        for name in between:
+            if name.endswith(f"_{spot.row}_{spot.column}"):
+                between[name] = value * 1e-12
+    return grid, between
+
+
+def study_of(between_ps, order=1):
+    """One study with ngspice moved off the table at the measures given (ps from the table)."""
+    spots = midpoints.midpoint_spots(INDEX)
+    grid, between = agreeing_measures(spots)
+    for name, shift_ps in between_ps.items():
+        between[name] -= shift_ps * 1e-12
+    found = midpoints.compare("arc", ("fall", "rise"), grid, spots, between, INDEX)
+    return midpoints.CellStudy("tt", "cell", INDEX, found[::order], 1.0)
+
+
+def outside_rows(study):
+    text = midpoints.report("zapcouple midpoints", [study])
+    section = text.split("## 5 Midpoints outside the target")[1].split("## 6")[0]
+    return section, [line for line in section.splitlines() if line.startswith("| cell |")]
+
+
+def test_report_with_none_outside():
+    section, rows = outside_rows(study_of({}))
+    assert rows == [] and "No midpoint lies outside the target." in section
+
+
+def test_outside_listing_edge():
+    # the table reads under 100 ps at both spots, so the allowance is the 1 ps floor
+    study = study_of({"df_g1_2": 1.01, "dr_m0_1": 0.99})
+    past = [entry for entry in study.midpoints if not entry.agrees]
+    assert len(past) == 1 and past[0].share == pytest.approx(1.01)
+    assert midpoints.outside_of([study]) == [(study, past[0])]
+    section, rows = outside_rows(study)
+    assert "every one of the 1 midpoints" in section
+    assert len(rows) == 1
+    assert rows[0].startswith("| cell | tt | arc | cell_fall | 54.77, 20 | geometric | slew | 87.357 | 86.347 | "
+                              "+1.010 |")
+    assert rows[0].endswith("| 1.01 |")
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["in_order", "reversed"])
+def test_outside_listing_both_orders(order):
+    study = study_of({"df_g1_2": 1.5, "sr_m1_0": -2.0, "dr_0_g2": 0.5}, order)
+    listed = midpoints.outside_of([study])
+    assert [(entry.table, entry.kind, entry.share) for _, entry in listed] == [
+        ("rise_transition", "arithmetic", pytest.approx(2.0)), ("cell_fall", "geometric", pytest.approx(1.5))]
+    _, rows = outside_rows(study)
+    assert [row.split(" | ")[3:7] for row in rows] == [
+        ["rise_transition", "65, 1", "arithmetic", "slew"], ["cell_fall", "54.77, 20", "geometric", "slew"]]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["worse_last", "worse_first"])
+def test_outside_listing_across_studies(order):
+    smaller = entry(203.0, 200.0)                   # share 1.5
+    larger = entry(60.0, 62.0, kind="geometric")    # share 2.0
+    studies = [midpoints.CellStudy("tt", "cell", INDEX, [smaller], 1.0),
+               midpoints.CellStudy("ss", "cell", INDEX, [larger], 1.0)][::order]
+    listed = midpoints.outside_of(studies)
+    assert [(study.configuration, found) for study, found in listed] == [("ss", larger), ("tt", smaller)]
 
 
 # ---------------------------------------------------------------------------

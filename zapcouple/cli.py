@@ -426,7 +426,7 @@ def study_index(arguments):
 
 
 def command_midpoints(arguments):
-    """Every table of each cell at the middle of every index interval, against ngspice."""
+    """Every table of each cell at both middles of every index interval, against ngspice."""
     configs = [configuration(name) for name in arguments.configs]
     for name in arguments.cells:
         cells.cell_spec(name)

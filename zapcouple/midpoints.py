@@ -27,17 +27,44 @@ class MidpointError(Exception):
 # Points between the index points
 # ---------------------------------------------------------------------------
 
+# label letter of each kind of middle in the measure names
+KINDS = (("arithmetic", "m"), ("geometric", "g"))
+
+
+def interval_middle(low, high, kind):
+    arithmetic = (low + high) / 2
+    if kind == "arithmetic":
+        return arithmetic
+    geometric = math.sqrt(low * high)
+
+    # Two index points within a rounding error of each other have equal middles. The
+    # geometric one is then left out, so that no place is run twice.
+    return None if geometric == arithmetic else geometric
+
+
+@dataclass(frozen=True)
+class Middle(Spot):
+    """A spot in the middle of one interval: the axis of that interval and the kind of middle."""
+    axis: str
+    kind: str
+
+
 def midpoint_spots(index):
-    """The middle of every slew interval at each grid load, and of every load interval at
-    each grid slew. Row and column labels m0, m1, ... name the interval."""
+    """Both middles of every slew interval at each grid load, and of every load interval at
+    each grid slew. Labels m0, m1, ... name the arithmetic middle of an interval and g0,
+    g1, ... its geometric one."""
     slews, loads = index.slews_ps, index.loads_ff
     spots = []
-    for row in range(len(slews) - 1):
-        middle = (slews[row] + slews[row + 1]) / 2
-        spots += [Spot(f"m{row}", column, middle, load) for column, load in enumerate(loads)]
-    for row, slew in enumerate(slews):
-        spots += [Spot(row, f"m{column}", slew, (loads[column] + loads[column + 1]) / 2)
-                  for column in range(len(loads) - 1)]
+    for kind, letter in KINDS:
+        slew_middles = [interval_middle(low, high, kind) for low, high in zip(slews, slews[1:])]
+        load_middles = [interval_middle(low, high, kind) for low, high in zip(loads, loads[1:])]
+        for row, middle in enumerate(slew_middles):
+            if middle is not None:
+                spots += [Middle(f"{letter}{row}", column, middle, load, "slew", kind)
+                          for column, load in enumerate(loads)]
+        for row, slew in enumerate(slews):
+            spots += [Middle(row, f"{letter}{column}", slew, middle, "load", kind)
+                      for column, middle in enumerate(load_middles) if middle is not None]
     return spots
 
 
@@ -57,7 +84,8 @@ class Midpoint(steps.Deviation):
     """The table value (value_ps) against ngspice (reference_ps) in the middle of an interval."""
     arc: str
     table: str
-    axis: str               # slew or load: the axis whose interval is halved
+    axis: str               # slew or load: the axis whose interval is split
+    kind: str               # arithmetic or geometric middle
     slew_ps: float
     load_ff: float
 
@@ -65,19 +93,23 @@ class Midpoint(steps.Deviation):
     bound_ps = TARGET_PS
 
     def line(self):
-        return (f"{self.arc} {self.table} at {self.slew_ps:.4g} ps, {self.load_ff:.4g} fF ({self.axis} midpoint): "
-                f"table {self.value_ps:.3f} ps, ngspice {self.reference_ps:.3f} ps, "
-                f"{self.change_ps:+.3f} ps ({self.change_pct:+.2f} %), share {self.share:.2f}")
+        return (f"{self.arc} {self.table} at {self.slew_ps:.4g} ps, {self.load_ff:.4g} fF "
+                f"({self.kind} {self.axis} midpoint): table {self.value_ps:.3f} ps, "
+                f"ngspice {self.reference_ps:.3f} ps, {self.change_ps:+.3f} ps ({self.change_pct:+.2f} %), "
+                f"share {self.share:.2f}")
 
 
-def midpoint(arc, table, axis, slew_ps, load_ff, table_ps, spice_ps):
-    return Midpoint(f"{arc}:{table}", table_ps, spice_ps, arc, table, axis, slew_ps, load_ff)
+def midpoint(arc, table, axis, kind, slew_ps, load_ff, table_ps, spice_ps):
+    return Midpoint(f"{arc}:{table}", table_ps, spice_ps, arc, table, axis, kind, slew_ps, load_ff)
+
+
+def rank(entry):
+    """Worst first: largest share of the allowance, ties by arc, table, place and kind."""
+    return (-entry.share, entry.arc, entry.table, entry.slew_ps, entry.load_ff, entry.kind)
 
 
 def ordered(midpoints):
-    """Worst first: largest share of the allowance, ties by arc, table and place."""
-    return sorted(midpoints, key=lambda entry: (-entry.share, entry.arc, entry.table, entry.slew_ps,
-                                                entry.load_ff))
+    return sorted(midpoints, key=rank)
 
 
 def measure_ps(measures, name, where):
@@ -109,9 +141,8 @@ def compare(arc_tag, edges, grid, spots, between, index):
             for spot in spots:
                 spice = measure_ps(between, f"{prefix}_{spot.row}_{spot.column}", f"{arc_tag} midpoint")
                 value = interpolate(index.slews_ps, index.loads_ff, table, spot.slew_ps, spot.load_ff)
-                axis = "slew" if str(spot.row).startswith("m") else "load"
-                found.append(midpoint(arc_tag, pattern.format(edge=edge), axis, spot.slew_ps, spot.load_ff,
-                                      value, spice))
+                found.append(midpoint(arc_tag, pattern.format(edge=edge), spot.axis, spot.kind, spot.slew_ps,
+                                      spot.load_ff, value, spice))
     return found
 
 
@@ -133,14 +164,17 @@ class CellStudy:
 
     @property
     def worst(self):
-        if not self.midpoints:
-            raise MidpointError(f"{self.cell} at {self.configuration}: no midpoint was compared")
-        return ordered(self.midpoints)[0]
+        return self.worst_among(self.midpoints, "")
 
     def worst_of(self, table):
-        entries = [entry for entry in self.midpoints if entry.table == table]
+        return self.worst_among([entry for entry in self.midpoints if entry.table == table], f"{table} ")
+
+    def worst_kind(self, kind):
+        return self.worst_among([entry for entry in self.midpoints if entry.kind == kind], f"{kind} ")
+
+    def worst_among(self, entries, what):
         if not entries:
-            raise MidpointError(f"{self.cell} at {self.configuration}: no {table} midpoint was compared")
+            raise MidpointError(f"{self.cell} at {self.configuration}: no {what}midpoint was compared")
         return ordered(entries)[0]
 
 
@@ -172,16 +206,40 @@ def table_names():
     return [pattern.format(edge=edge) for edge in ("rise", "fall") for _, pattern in TABLES]
 
 
+def kind_names():
+    return [kind for kind, _ in KINDS]
+
+
 def study_lines(study, count=WORST_LINES):
-    lines = [f"{study.cell} at {study.configuration}, {study.index.label()}: {len(study.midpoints)} midpoints, "
-             f"{len(study.outside)} outside {TARGET_PCT:g} % or {TARGET_PS:g} ps, "
+    kinds = ", ".join(f"{sum(1 for entry in study.midpoints if entry.kind == kind)} {kind}"
+                      for kind in kind_names())
+    lines = [f"{study.cell} at {study.configuration}, {study.index.label()}: {len(study.midpoints)} midpoints "
+             f"({kinds}), {len(study.outside)} outside {TARGET_PCT:g} % or {TARGET_PS:g} ps, "
              f"{study.seconds:.0f} core-seconds"]
     lines += [f"  {entry.line()}" for entry in ordered(study.midpoints)[:count]]
     return lines
 
 
+def outside_of(studies):
+    """Every midpoint outside the target in every study, worst first."""
+    found = [(study, entry) for study in studies for entry in study.outside]
+    return sorted(found, key=lambda pair: (rank(pair[1]), pair[0].configuration))
+
+
 def axis_text(values):
     return ", ".join(f"{value:g}" for value in values)
+
+
+def place(entry):
+    return f"{entry.slew_ps:.4g}, {entry.load_ff:.4g}"
+
+
+def figures(entry):
+    return (f"{entry.value_ps:.3f} | {entry.reference_ps:.3f} | {entry.change_ps:+.3f} | "
+            f"{entry.change_pct:+.2f} | {entry.share:.2f}")
+
+
+FIGURE_HEADS = "Table (ps) | ngspice (ps) | Difference (ps) | Difference (%) | Share"
 
 
 def report(command, studies, count=REPORT_LINES):
@@ -191,45 +249,77 @@ def report(command, studies, count=REPORT_LINES):
            f"Generated by `{command}`. The figures below are from that run on this machine.", "",
            "## 1 Method", "",
            "Each arc is characterised on the index below with the step rule, and then run in ngspice "
-           "at the middle of every slew interval (at each index load) and of every load interval (at "
-           "each index slew), with the same drive lines. The middle is the arithmetic mean of the two "
-           "index points. The table value there is the bilinear interpolation of the grid, as OpenSTA "
-           f"reads it. The interpolation target is {TARGET_PCT:g} % or {TARGET_PS:g} ps of ngspice, "
-           "whichever is larger, and the share is the difference over that allowance. This study places "
-           "the index points. It is not a gate.", ""]
+           "at the middles of every slew interval (at each index load) and of every load interval (at "
+           "each index slew), with the same drive lines. Every interval is sampled at two middles, the "
+           "arithmetic mean of its two index points and their geometric mean (the square root of their "
+           "product). The index points are spaced geometrically, so the geometric middle is the centre "
+           "of an interval on a logarithmic axis. The table value there is the bilinear interpolation of the "
+           f"grid, as OpenSTA reads it. The interpolation target is {TARGET_PCT:g} % or {TARGET_PS:g} ps "
+           "of ngspice, whichever is larger, and the share is the difference over that allowance. This "
+           "study places the index points. It is not a gate.", ""]
     out.append("The index of this run is as follows.")
     out.append("")
     out += ["| Axis | Points | Values |", "|---|---|---|"]
     for index in sorted(indexes, key=lambda index: (index.slews_ps, index.loads_ff)):
         out.append(f"| slew (ps) | {len(index.slews_ps)} | {axis_text(index.slews_ps)} |")
         out.append(f"| load (fF) | {len(index.loads_ff)} | {axis_text(index.loads_ff)} |")
+
+    # worst of each cell
     out += ["", "## 2 Worst midpoint of each cell", "",
             "The table below gives, for each cell and configuration, the midpoints outside the target "
             "and the worst of them. Core-seconds count the probes, the grid and the midpoints.", "",
-            "| Cell | Configuration | Midpoints | Outside | Worst table | At (ps, fF) | Axis | Table (ps) | "
-            "ngspice (ps) | Difference (ps) | Difference (%) | Share | Core-seconds |",
-            "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+            f"| Cell | Configuration | Midpoints | Outside | Worst table | At (ps, fF) | Middle | Axis | "
+            f"{FIGURE_HEADS} | Core-seconds |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for study in studies:
         worst = study.worst
         out.append(f"| {study.cell} | {study.configuration} | {len(study.midpoints)} | {len(study.outside)} | "
-                   f"{worst.table} | {worst.slew_ps:.4g}, {worst.load_ff:.4g} | {worst.axis} | "
-                   f"{worst.value_ps:.3f} | {worst.reference_ps:.3f} | {worst.change_ps:+.3f} | "
-                   f"{worst.change_pct:+.2f} | {worst.share:.2f} | {study.seconds:.0f} |")
-    out += ["", "## 3 Worst midpoint of each table", "",
+                   f"{worst.table} | {place(worst)} | {worst.kind} | {worst.axis} | {figures(worst)} | "
+                   f"{study.seconds:.0f} |")
+
+    # worst of each kind of middle
+    out += ["", "## 3 Worst midpoint of each kind", "",
+            "The table below gives the worst arithmetic and the worst geometric midpoint of each cell.", "",
+            f"| Cell | Configuration | Middle | Midpoints | Outside | Worst table | At (ps, fF) | Axis | "
+            f"{FIGURE_HEADS} |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for study in studies:
+        for kind in kind_names():
+            entries = [entry for entry in study.midpoints if entry.kind == kind]
+            worst = study.worst_kind(kind)
+            outside = sum(1 for entry in entries if not entry.agrees)
+            out.append(f"| {study.cell} | {study.configuration} | {kind} | {len(entries)} | {outside} | "
+                       f"{worst.table} | {place(worst)} | {worst.axis} | {figures(worst)} |")
+
+    # worst of each table
+    out += ["", "## 4 Worst midpoint of each table", "",
             "The table below gives the worst midpoint of each table of each cell.", "",
-            "| Cell | Configuration | Table | Midpoints | Outside | Worst at (ps, fF) | Axis | Table (ps) | "
-            "ngspice (ps) | Difference (ps) | Difference (%) | Share |",
-            "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+            f"| Cell | Configuration | Table | Midpoints | Outside | Worst at (ps, fF) | Middle | Axis | "
+            f"{FIGURE_HEADS} |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for study in studies:
         for table in table_names():
             entries = [entry for entry in study.midpoints if entry.table == table]
             worst = study.worst_of(table)
             outside = sum(1 for entry in entries if not entry.agrees)
             out.append(f"| {study.cell} | {study.configuration} | {table} | {len(entries)} | {outside} | "
-                       f"{worst.slew_ps:.4g}, {worst.load_ff:.4g} | {worst.axis} | {worst.value_ps:.3f} | "
-                       f"{worst.reference_ps:.3f} | {worst.change_ps:+.3f} | {worst.change_pct:+.2f} | "
-                       f"{worst.share:.2f} |")
-    out += ["", "## 4 Worst midpoints", "",
+                       f"{place(worst)} | {worst.kind} | {worst.axis} | {figures(worst)} |")
+
+    # every one outside
+    outside = outside_of(studies)
+    out += ["", "## 5 Midpoints outside the target", ""]
+    if outside:
+        out += [f"The table below gives every one of the {len(outside)} midpoints outside the target, "
+                "worst first.", "",
+                f"| Cell | Configuration | Arc | Table | At (ps, fF) | Middle | Axis | {FIGURE_HEADS} |",
+                "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for study, entry in outside:
+            out.append(f"| {study.cell} | {study.configuration} | {entry.arc} | {entry.table} | {place(entry)} | "
+                       f"{entry.kind} | {entry.axis} | {figures(entry)} |")
+    else:
+        out.append("No midpoint lies outside the target.")
+
+    out += ["", "## 6 Worst midpoints", "",
             f"The {count} worst midpoints of each cell at each configuration follow, worst first.", ""]
     for study in studies:
         out += [f"{study.cell} at {study.configuration}:", "", "```"]
