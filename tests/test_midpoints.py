@@ -85,7 +85,7 @@ def test_interpolate_outside_fails(slew, load, what):
 
 def test_midpoint_spots():
     spots = midpoints.midpoint_spots(INDEX)
-    assert len(spots) == 2 * (2 * 4 + 3 * 3)
+    assert len(spots) == 2 * (2 * 4 + 3 * 3) + 2 * 3
     for kind, letter in (("arithmetic", "m"), ("geometric", "g")):
         slew_spots = [spot for spot in spots if spot.kind == kind and spot.axis == "slew"]
         load_spots = [spot for spot in spots if spot.kind == kind and spot.axis == "load"]
@@ -115,6 +115,15 @@ def test_midpoint_spot_values():
     assert any(spot.column == "g2" and spot.load_ff == pytest.approx(math.sqrt(1000.0)) for spot in spots)
 
 
+def test_centre_spots():
+    centres = [spot for spot in midpoints.midpoint_spots(INDEX) if spot.axis == midpoints.BOTH]
+    assert len(centres) == 2 * 3 and {spot.kind for spot in centres} == {"geometric"}
+    assert {(spot.row, spot.column) for spot in centres} == {(f"g{row}", f"g{column}")
+                                                             for row in range(2) for column in range(3)}
+    last = next(spot for spot in centres if (spot.row, spot.column) == ("g1", "g2"))
+    assert (last.slew_ps, last.load_ff) == pytest.approx((math.sqrt(3000.0), math.sqrt(1000.0)))
+
+
 @pytest.mark.parametrize("index", [INDEX, characterise.library_index(), characterise.FIRST_INDEX],
                          ids=["small", "library", "first"])
 def test_midpoint_spots_no_place_twice(index):
@@ -124,7 +133,7 @@ def test_midpoint_spots_no_place_twice(index):
     assert len(set(places)) == len(places)
     assert len(set(labels)) == len(labels)
     slews, loads = len(index.slews_ps), len(index.loads_ff)
-    assert len(spots) == 2 * ((slews - 1) * loads + slews * (loads - 1))
+    assert len(spots) == 2 * ((slews - 1) * loads + slews * (loads - 1)) + (slews - 1) * (loads - 1)
 
 
 def test_equal_middles_run_once():
@@ -133,8 +142,9 @@ def test_equal_middles_run_once():
     spots = midpoints.midpoint_spots(close)
     assert not any(spot.row == "g0" for spot in spots)
     assert sum(1 for spot in spots if spot.row == "m0") == 4
-    assert sum(1 for spot in spots if spot.row == "g1") == 4
-    assert len(spots) == 2 * (2 * 4 + 3 * 3) - 4
+    assert sum(1 for spot in spots if spot.row == "g1" and spot.axis == "slew") == 4
+    assert not any(spot.row == "g0" and spot.axis == midpoints.BOTH for spot in spots)
+    assert len(spots) == 2 * (2 * 4 + 3 * 3) - 4 + 3
 
 
 # ---------------------------------------------------------------------------
@@ -263,7 +273,7 @@ def test_compare_counts_every_table():
     assert first.reference_ps == pytest.approx(40.0)
     assert first.value_ps == pytest.approx((11.0 + 23.0) / 2)
     assert (first.kind, first.axis) == ("arithmetic", "slew")
-    assert sum(1 for entry in found if entry.kind == "geometric") == 2 * len(spots)
+    assert sum(1 for entry in found if entry.kind == "geometric") == 4 * (17 + 6)
 
 
 def test_compare_geometric_middle():
@@ -277,6 +287,20 @@ def test_compare_geometric_middle():
     assert picked[0].slew_ps == pytest.approx(math.sqrt(3000.0)) and picked[0].load_ff == 20.0
     assert picked[0].value_ps == pytest.approx(by_hand(math.sqrt(3000.0), 20.0, 1, 2), rel=1e-12)
     assert "(geometric slew midpoint)" in picked[0].line()
+
+
+def test_compare_centre_in_the_last_cell():
+    # off the grid in both axes, in the last interval of each, on a table whose corners all differ
+    spots = midpoints.midpoint_spots(INDEX)
+    grid, between = measures_of(INDEX, spots)
+    between["df_g1_g2"] = 100e-12
+    found = midpoints.compare("arc", ("fall", "rise"), grid, spots, between, INDEX)
+    picked = [entry for entry in found if entry.table == "cell_fall" and entry.reference_ps == pytest.approx(100.0)]
+    assert len(picked) == 1
+    slew, load = math.sqrt(3000.0), math.sqrt(1000.0)
+    assert (picked[0].axis, picked[0].slew_ps, picked[0].load_ff) == ("both", pytest.approx(slew), pytest.approx(load))
+    assert picked[0].value_ps == pytest.approx(by_hand(slew, load, 1, 2), rel=1e-12)
+    assert "(geometric centre)" in picked[0].line()
 
 
 @pytest.mark.parametrize("name, value, words", [
@@ -316,7 +340,7 @@ def test_report_names_command_and_tables():
         assert f"| cell | tt | {table} |" in text
     assert "| slew (ps) | 3 | 10, 30, 100 |" in text
     for kind in ("arithmetic", "geometric"):
-        assert f"| cell | tt | {kind} | {4 * 17} |" in text
+        assert f"| cell | tt | {kind} | {4 * (17 if kind == 'arithmetic' else 17 + 6)} |" in text
 
 
 # ---------------------------------------------------------------------------

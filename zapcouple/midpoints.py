@@ -29,6 +29,7 @@ class MidpointError(Exception):
 
 # label letter of each kind of middle in the measure names
 KINDS = (("arithmetic", "m"), ("geometric", "g"))
+BOTH  = "both"          # axis of a centre, the middle of a slew and of a load interval
 
 
 def interval_middle(low, high, kind):
@@ -51,8 +52,9 @@ class Middle(Spot):
 
 def midpoint_spots(index):
     """Both middles of every slew interval at each grid load, and of every load interval at
-    each grid slew. Labels m0, m1, ... name the arithmetic middle of an interval and g0,
-    g1, ... its geometric one."""
+    each grid slew, and the geometric centre of every grid cell, off the grid in both axes.
+    Labels m0, m1, ... name the arithmetic middle of an interval and g0, g1, ... its
+    geometric one."""
     slews, loads = index.slews_ps, index.loads_ff
     spots = []
     for kind, letter in KINDS:
@@ -65,6 +67,13 @@ def midpoint_spots(index):
         for row, slew in enumerate(slews):
             spots += [Middle(row, f"{letter}{column}", slew, middle, "load", kind)
                       for column, middle in enumerate(load_middles) if middle is not None]
+
+    # centres, where the interpolation leans on all four corners of a grid cell
+    slew_middles = [interval_middle(low, high, "geometric") for low, high in zip(slews, slews[1:])]
+    load_middles = [interval_middle(low, high, "geometric") for low, high in zip(loads, loads[1:])]
+    for row, slew in enumerate(slew_middles):
+        spots += [Middle(f"g{row}", f"g{column}", slew, load, BOTH, "geometric")
+                  for column, load in enumerate(load_middles) if slew is not None and load is not None]
     return spots
 
 
@@ -84,7 +93,7 @@ class Midpoint(steps.Deviation):
     """The table value (value_ps) against ngspice (reference_ps) in the middle of an interval."""
     arc: str
     table: str
-    axis: str               # slew or load: the axis whose interval is split
+    axis: str               # slew or load: the axis whose interval is split; both for a centre
     kind: str               # arithmetic or geometric middle
     slew_ps: float
     load_ff: float
@@ -94,7 +103,8 @@ class Midpoint(steps.Deviation):
 
     def line(self):
         return (f"{self.arc} {self.table} at {self.slew_ps:.4g} ps, {self.load_ff:.4g} fF "
-                f"({self.kind} {self.axis} midpoint): table {self.value_ps:.3f} ps, "
+                f"({self.kind} {'centre' if self.axis == BOTH else self.axis + ' midpoint'}): "
+                f"table {self.value_ps:.3f} ps, "
                 f"ngspice {self.reference_ps:.3f} ps, {self.change_ps:+.3f} ps ({self.change_pct:+.2f} %), "
                 f"share {self.share:.2f}")
 
@@ -253,7 +263,9 @@ def report(command, studies, count=REPORT_LINES):
            "each index slew), with the same drive lines. Every interval is sampled at two middles, the "
            "arithmetic mean of its two index points and their geometric mean (the square root of their "
            "product). The index points are spaced geometrically, so the geometric middle is the centre "
-           "of an interval on a logarithmic axis. The table value there is the bilinear interpolation of the "
+           "of an interval on a logarithmic axis. Every grid cell is also sampled at its centre, the "
+           "geometric middles of its slew and its load interval at once (axis both), where the "
+           "interpolation leans on all four corners. The table value there is the bilinear interpolation of the "
            f"grid, as OpenSTA reads it. The interpolation target is {TARGET_PCT:g} % or {TARGET_PS:g} ps "
            "of ngspice, whichever is larger, and the share is the difference over that allowance. This "
            "study places the index points. It is not a gate.", ""]
