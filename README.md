@@ -224,7 +224,7 @@ Every table of a library has the same index, the nine geometric points of each r
 | input_net_transition | 10 to 5000 ps | 1, 2, 3, 3, 2, 2, 2, 3 | 19 |
 | total_output_net_capacitance | 0.5 to 300 fF | 1, 1, 2, 2, 2, 2, 2, 2 | 15 |
 
-`zapcouple midpoints --configs tt ss ff` characterises each library cell on the index and runs it in ngspice at the arithmetic middle of every slew interval (at each index load) and of every load interval (at each index slew), with the same drive lines. It compares every table value there, interpolated bilinearly as OpenSTA reads it, with ngspice, and prints the worst first. The target is 1 % or 1 ps of ngspice, whichever is larger. `--index first` runs the first nine-by-nine index, and `--slews` and `--loads` any other, as comma lists in ps and fF. The study places the index points and is not a gate. `reports/midpoints.md` and `reports/midpoints_first_index.md` were written by it for sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff, and `reports/midpoints_bench_cells.md` for the other five cells at tt. On the 16 slews of the earlier index, two midpoints of the sg13g2_nor3_2 rise_transition from C lay outside the target at tt (1.30 and 1.18 of the allowance, at 187.6 ps and 34.52 ps), so the second interval was halved and the fourth cut in three. That index left one outside at ff (1.01 of the allowance at 86.28 ps), so the third interval was cut in three as well. No midpoint of the 19 slews lies outside at tt, where every cell was run, and sg13g2_nor3_2 was also run at ss and ff (section 8).
+`zapcouple midpoints --configs tt ss ff` characterises each library cell on the index and runs it in ngspice at the arithmetic and the geometric middle of every slew interval (at each index load) and of every load interval (at each index slew), and at the geometric centre of every grid cell (both middles at once), with the same drive lines. Because the index is geometric, the geometric middle is the centre of an interval on a logarithmic axis. It compares every table value there, interpolated bilinearly as OpenSTA reads it, with ngspice, prints the worst first, and lists in its report every point outside the target with its figures. The target is 1 % or 1 ps of ngspice, whichever is larger. `--index first` runs the first nine-by-nine index, and `--slews` and `--loads` any other, as comma lists in ps and fF. The study places the index points and is not a gate. `reports/midpoints.md` was written by it for sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff, and `reports/midpoints_bench_cells.md` for the other five cells at tt, both with every kind of middle. `reports/midpoints_first_index.md` was written by an earlier version, with the arithmetic middles alone, for the three cells on the first index. On the 16 slews of the earlier index, two midpoints of the sg13g2_nor3_2 rise_transition from C lay outside the target at tt (1.30 and 1.18 of the allowance, at 187.6 ps and 34.52 ps), so the second interval was halved and the fourth cut in three. That index left one outside at ff (1.01 of the allowance at 86.28 ps), so the third interval was cut in three as well. No midpoint of the 19 slews lies outside at tt, where every cell was run, and sg13g2_nor3_2 was also run at ss and ff (section 8).
 
 ### 5.5 Budget
 
@@ -463,4 +463,4 @@ The repository is laid out as below.
 | `baselines/` | the committed tt baseline of the CI sample (section 5.7) |
 | `doc/` | the design review |
 | `reports/` | short generated reports, each naming the command that wrote it, the drift reports of the CI sample among them |
-| `tests/` | pytest tests, `tests/cases/` for inputs written here (grids, the hand-written decks, a small Liberty header, the Yosys design and the mutant patches of `tests/cases/mutants/`), `tests/faults/` for the fault patches, `tests/fixtures/` for files taken from elsewhere |
+| `tests/` | pytest tests, `tests/cases/` for inputs written here (grids, the hand-written decks, a small Liberty header, a small library of placed and unused cells, the Yosys design and the mutant patches of `tests/cases/mutants/`), `tests/faults/` for the fault patches, `tests/fixtures/` for files taken from elsewhere |
