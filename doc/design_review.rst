@@ -322,11 +322,14 @@ its last column.
        target, so each was halved. There are 19 slews rather than 16, because the rise_transition of
        sg13g2_nor3_2 from C missed the target at 34.52 ps and 187.6 ps at tt and at 86.28 ps at ff, so the
        second slew interval was halved and the third and fourth cut in three. The
-       midpoint study (``zapcouple midpoints``, ``reports/midpoints.md``) puts every midpoint of
+       midpoint study (``zapcouple midpoints``, ``reports/midpoints.md``) put every arithmetic middle of
        sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff within 1 % or 1 ps, at worst 0.78 of
        the allowance, where the first index had 395 of 1,152 outside on sg13g2_nand2_1 at tt
        (``reports/midpoints_first_index.md``). For the other five cells at tt none of 40,736 lies outside,
-       at worst 0.87 (``reports/midpoints_bench_cells.md``). sg13g2_nor3_2 was also run at ff on the 19 slews
+       at worst 0.87 (``reports/midpoints_bench_cells.md``). The study now also samples the geometric
+       middle of every interval and the geometric centre of every grid cell. No middle of a single interval
+       lies outside, but 509 of 31,248 centres do, at worst 1.26 of the allowance, all at slews from 271.5 ps
+       to 4393 ps (``brief:characterise:index_centres``). sg13g2_nor3_2 was also run at ff on the 19 slews
        and at ss on the 18 before the last cut, none outside. The other four cells were not run at ss or ff.
        ``tests/test_midpoints.py`` holds the interpolation, the pick of the worst and one midpoint against a
        deck written out in the test.

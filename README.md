@@ -224,7 +224,7 @@ Every table of a library has the same index, the nine geometric points of each r
 | input_net_transition | 10 to 5000 ps | 1, 2, 3, 3, 2, 2, 2, 3 | 19 |
 | total_output_net_capacitance | 0.5 to 300 fF | 1, 1, 2, 2, 2, 2, 2, 2 | 15 |
 
-`zapcouple midpoints --configs tt ss ff` characterises each library cell on the index and runs it in ngspice at the arithmetic and the geometric middle of every slew interval (at each index load) and of every load interval (at each index slew), and at the geometric centre of every grid cell (both middles at once), with the same drive lines. Because the index is geometric, the geometric middle is the centre of an interval on a logarithmic axis. It compares every table value there, interpolated bilinearly as OpenSTA reads it, with ngspice, prints the worst first, and lists in its report every point outside the target with its figures. The target is 1 % or 1 ps of ngspice, whichever is larger. `--index first` runs the first nine-by-nine index, and `--slews` and `--loads` any other, as comma lists in ps and fF. The study places the index points and is not a gate. `reports/midpoints.md` was written by it for sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff, and `reports/midpoints_bench_cells.md` for the other five cells at tt, both with every kind of middle. `reports/midpoints_first_index.md` was written by an earlier version, with the arithmetic middles alone, for the three cells on the first index. On the 16 slews of the earlier index, two midpoints of the sg13g2_nor3_2 rise_transition from C lay outside the target at tt (1.30 and 1.18 of the allowance, at 187.6 ps and 34.52 ps), so the second interval was halved and the fourth cut in three. That index left one outside at ff (1.01 of the allowance at 86.28 ps), so the third interval was cut in three as well. No midpoint of the 19 slews lies outside at tt, where every cell was run, and sg13g2_nor3_2 was also run at ss and ff (section 8).
+`zapcouple midpoints --configs tt ss ff` characterises each library cell on the index and runs it in ngspice at the arithmetic and the geometric middle of every slew interval (at each index load) and of every load interval (at each index slew), and at the geometric centre of every grid cell (both middles at once), with the same drive lines. Because the index is geometric, the geometric middle is the centre of an interval on a logarithmic axis. It compares every table value there, interpolated bilinearly as OpenSTA reads it, with ngspice, prints the worst first, and lists in its report every point outside the target with its figures. The target is 1 % or 1 ps of ngspice, whichever is larger. `--index first` runs the first nine-by-nine index, and `--slews` and `--loads` any other, as comma lists in ps and fF. The study places the index points and is not a gate. `reports/midpoints.md` was written by it for sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff, and `reports/midpoints_bench_cells.md` for the other five cells at tt, both with every kind of middle. `reports/midpoints_first_index.md` was written by an earlier version, with the arithmetic middles alone, for the three cells on the first index. On the 16 slews of the earlier index, two midpoints of the sg13g2_nor3_2 rise_transition from C lay outside the target at tt (1.30 and 1.18 of the allowance, at 187.6 ps and 34.52 ps), so the second interval was halved and the fourth cut in three. That index left one outside at ff (1.01 of the allowance at 86.28 ps), so the third interval was cut in three as well. No middle of a single interval of the 19 slews lies outside at tt, where every cell was run, and sg13g2_nor3_2 was also run at ss and ff (section 8). The centres of the grid cells are another matter: 509 of 31,248 lie outside, at worst 1.26 of the allowance, all at slews from 271.5 ps to 4393 ps and most at 1284 ps and 1893 ps, so the slew index needs more points above 1 ns to meet the target there (`brief:characterise:index_centres`).
 
 ### 5.5 Budget
 
@@ -422,8 +422,8 @@ The results below come from the runs named in each row, on this kit at tt unless
 | Hand-written deck against the bench, CI rise case | every delta, path and glitch figure within 0.01 ps or 0.01 mV | `zapcouple check` |
 | STA receiver delay at the assigned slews against ngspice, CI rise case | 139.87 ps against 139.99 ps (max), 137.87 ps against 140.85 ps (min, past the 2 ps of the check and listed in `signoff/pending`), 136.35 against 139.98 ps and 134.52 against 140.76 ps on the nine-by-nine index | `zapcouple check` |
 | Receiver delay, OpenSTA less ngspice, sg13g2_nand2_1 grid (study) | quiet -10.50 to -0.57 ps, annotated max -9.15 to +9.41 ps and min -10.77 to +9.36 ps; 8 max rows have no ngspice receiver delay, because vout crossed before the last crossing of a filtered pin bump, and the summary gives them as none | `zapcouple --workers 2 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` |
-| Midpoints outside 1 % or 1 ps, sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff | none of 25,728 on the 19 by 15 index, at worst 0.78 of the allowance (sg13g2_nand2_1 cell_rise at ff, 1929 ps, 5.505 fF, -0.90 ps) | `zapcouple --workers 5 midpoints --cells sg13g2_nand2_1 sg13g2_buf_4 sg13g2_inv_1 --configs tt ss ff --report reports/midpoints.md` |
-| Midpoints outside 1 % or 1 ps, the other five cells at tt | none of 40,736 on the 19 by 15 index, at worst 0.87 (sg13g2_nor3_2 C to Y rise_transition at 118 ps and 1.112 fF, -0.87 ps) | `zapcouple --workers 5 midpoints --cells sg13g2_a21oi_2 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_nor3_2 sg13g2_buf_8 --configs tt --report reports/midpoints_bench_cells.md` |
+| Midpoints outside 1 % or 1 ps, sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff | 334 of 63,552, every one a geometric centre of a grid cell (`brief:characterise:index_centres`), at worst 1.26 of the allowance (sg13g2_inv_1 cell_rise at tt, 1893 ps, 1.659 fF, -1.49 ps); no arithmetic or geometric middle of a single interval outside, at worst 0.78 (sg13g2_nand2_1 cell_rise at ff, 1929 ps, 5.505 fF, arithmetic) | `zapcouple --workers 3 midpoints --cells sg13g2_nand2_1 sg13g2_buf_4 sg13g2_inv_1 --configs tt ss ff --report reports/midpoints.md` |
+| Midpoints outside 1 % or 1 ps, the other five cells at tt | 175 of 100,624, every one a geometric centre (sg13g2_a21oi_2 112, sg13g2_nor3_2 63), at worst 1.14 (sg13g2_nor3_2 C to Y cell_fall at 1893 ps and 110.4 fF, -8.03 ps); sg13g2_xor2_1 at the centre (271.5 ps, 1.659 fF) of A to X at B = 0, cell_fall, lies inside; no middle of a single interval outside | `zapcouple --workers 4 midpoints --cells sg13g2_a21oi_2 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_nor3_2 sg13g2_buf_8 --configs tt --report reports/midpoints_bench_cells.md` |
 | Midpoints outside 1 % or 1 ps, sg13g2_nor3_2 at ss and ff | at ff none of 6,432 on the 19 slews, at worst 0.86 (C to Y cell_fall at 1929 ps and 8.211 fF); at ss none of 6,084 on the 18 slews before the third interval was cut in three, at worst 0.83 (C to Y rise_transition at 276.7 ps and 3.691 fF); the five other cells were not run at ss or ff | `zapcouple --workers 5 midpoints --cells sg13g2_nor3_2 --configs ff --slews` with the 19 slews of the index, and `--configs tt ss ff --slews` with the 18, each run before the index took them |
 | Midpoints outside 1 % or 1 ps on the nine-by-nine index, sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff | 2,080 of 6,912, at worst 4.11 times the allowance (sg13g2_nand2_1 cell_rise at ff, 3650 ps, 5.5 fF, -4.11 %) | `zapcouple --workers 4 midpoints --configs tt ss ff --index first --report reports/midpoints_first_index.md` |
 | ngspice core-seconds a characterisation point, before and after the rule, first index | 1.292 and 0.294 at tt (4.39 times fewer, 1,863 points of the eight cells), 1.010 and 0.210 at ss (4.80), 1.051 and 0.220 at ff (4.78), on a loaded machine | `zapcouple --workers 5 cost --report reports/simulation_cost.md`, and `--config ss` and `--config ff` with the reports of section 5.5 |
