@@ -60,7 +60,7 @@ def test_workers_refused(value, message, capsys, no_study):
 
 
 @pytest.mark.parametrize("value", ["1", "3"])
-def test_workers_taken(value):
+def test_workers_taken(value, four_cores):
     assert cli.parser().parse_args(["--workers", value, "steps"]).workers == int(value)
 
 
