@@ -16,7 +16,7 @@ python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/zapcouple run
 python3 -m venv .venv && .venv/bin/pip install -q -e ".[test]" && .venv/bin/zapcouple characterise && .venv/bin/zapcouple --build build/corners characterise --config ss ff sf fs tt_cold tt_hot --grid tests/cases/corner_sample.toml && .venv/bin/python -m pytest -q -p no:cacheprovider
 ```
 
-`.ci/run` runs on a clean clone with two cores. It checks that the tools are on `PATH` and runs the second command: install, `zapcouple characterise` at tt, the three cells of the corner sample at ss, ff, sf, fs, tt_cold and tt_hot under `build/corners` (section 5.6), then every test. It then runs `signoff run signoff/zapcouple.toml` and `signoff run signoff/zapcouple_corners.toml` whole, prints `signoff/pending`, and fails when either `signoff` run fails or an accuracy check stands on the pending list. The first `signoff` run also holds every figure of the CI sample to the committed tt baseline (section 5.7). The tests include the step rule rows of section 5.3 at tt, ss and ff, the kill tests of section 1, every check of section 7 on the CI rise case, and the hand-written quiet deck of section 5.6 at ss. A run on a clean clone of commit 78a6aa0 with an empty HOME on two cores took 3051 s (its last line, `CI took 3051 s, status 0`), against the 60 min limit. Its bench of the 12 cases took 483 s against 309 s in the run of commit 882ec12 (1291 s in all), so this machine ran about 1.6 times slower than that one. Section 5.5 gives the steps.
+`.ci/run` runs on a clean clone with two cores. It checks that the tools are on `PATH` and runs the second command: install, `zapcouple characterise` at tt, the three cells of the corner sample at ss, ff, sf, fs, tt_cold and tt_hot under `build/corners` (section 5.6), then every test. It then runs `signoff run signoff/zapcouple.toml` and `signoff run signoff/zapcouple_corners.toml` whole, prints `signoff/pending`, and fails when either `signoff` run fails or an accuracy check stands on the pending list. The first `signoff` run also holds every figure of the CI sample to the committed tt baseline (section 5.7). The tests include the step rule rows of section 5.3 at tt, ss and ff, the kill tests of section 1, every check of section 7 on the CI rise case, and the hand-written quiet deck of section 5.6 at ss. A run on a clean clone of commit 528f171 with an empty HOME on two cores took 3046 s (its last line, `CI took 3046 s, status 0`), against the 60 min limit. Its bench of the 12 cases took 465 s against 309 s in the run of commit 882ec12 (1291 s in all), so this machine ran about 1.5 times slower than that one. Section 5.5 gives the steps.
 
 The subcommands are listed in the following table.
 
@@ -246,14 +246,14 @@ CI characterises the whole library at tt (about 12 min of two cores at these cos
 
 | Step | Measured |
 |---|---|
-| Install and characterise tt | about 45 s to install, then 852 s for the characterisation of the whole library |
-| Characterise the corner sample cells | 86 s at ss, 102 s at ff, 89 s at sf, 75 s at fs, 77 s at tt_cold and 85 s at tt_hot (514 s) |
-| Tests | 827 s (1721 passed, 3 listed misses) |
-| `signoff/zapcouple.toml` | about 610 s: model checks about 20 s, the bench of 12 cases with the baseline regression 483 s, the five faults 125 s |
-| `signoff/zapcouple_corners.toml` | about 185 s, its checks and the bench of 2 cases at six corners running side by side |
-| Total | 3051 s, against the 60 min limit |
+| Install and characterise tt | about 45 s to install, then 895 s for the characterisation of the whole library |
+| Characterise the corner sample cells | 79 s at ss, 91 s at ff, 85 s at sf, 84 s at fs, 92 s at tt_cold and 86 s at tt_hot (517 s) |
+| Tests | 801 s (2037 passed, 2 listed misses) |
+| `signoff/zapcouple.toml` | about 595 s: model checks about 20 s, the bench of 12 cases with the baseline regression 465 s, the five faults 125 s |
+| `signoff/zapcouple_corners.toml` | about 190 s, its checks and the bench of 2 cases at six corners running side by side |
+| Total | 3046 s, against the 60 min limit |
 
-The measured column is the clean-clone run of commit 78a6aa0 named in section 1, with the step times taken from the times of its files. A second clean-clone run, of commit 583c6e5 (README text changed since 78a6aa0), took 3445 s, with every step about 13 % slower (997 s to characterise tt, 583 s for the corner samples, 895 s of tests, the bench 538 s and the faults 155 s), so on this machine the margin to the 60 min limit lies between 3 and 9 min. The earlier run of commit 882ec12 took 473 s to characterise 16 slews by 15 loads at tt and 443 s for the tests, on a machine about 1.6 times faster by the bench of the same 12 cases. The four drift corners add about 8 min to CI (their sample characterisations, the longer second `signoff` run and their tests), and the two baseline faults about 1 min. The whole libraries of the drift corners are built only by command (`brief:corners:whole_library`), because each costs as much as tt.
+The measured column is the clean-clone run of commit 528f171 named in section 1, with the step times taken from its log and the times of its files. The run of commit 7e2b314 before it took 3054 s and failed one test, which expected `--workers 3` to be taken on two cores. The run of commit 78a6aa0 took 3051 s, and one of commit 583c6e5 (README text changed since 78a6aa0) took 3445 s, with every step about 13 % slower (997 s to characterise tt, 583 s for the corner samples, 895 s of tests, the bench 538 s and the faults 155 s), so on this machine the margin to the 60 min limit lies between 3 and 9 min. The earlier run of commit 882ec12 took 473 s to characterise 16 slews by 15 loads at tt and 443 s for the tests, on a machine about 1.6 times faster by the bench of the same 12 cases. The four drift corners add about 8 min to CI (their sample characterisations, the longer second `signoff` run and their tests), and the two baseline faults about 1 min. The whole libraries of the drift corners are built only by command (`brief:corners:whole_library`), because each costs as much as tt.
 
 ### 5.6 Corners
 
@@ -372,8 +372,8 @@ The results below come from the runs named in each row, on this kit at tt unless
 | Worst quiet path error, full grid (144 cases) | -4.92 % (sg13g2_nor3_2, 100 um, 0.5, 40 ps, rise), none past 10 %; the twelve sg13g2_xor2_1 fall cases -2.34 % to +0.50 %, where they were +3.38 % to +7.31 % before the tied-input step of section 6 | `zapcouple --workers 4 bench --grid tests/cases/full_grid.toml` on the 19 by 15 index with the tied-input step, report rebuilt by `zapcouple report build/bench/tt/full_grid/summary.csv --out reports/crosstalk_full_grid.md` |
 | Worst quiet path error, sg13g2_nand2_1 grid (24 cases) | 3.67 % (100 um, 0.5, 40 ps, fall), 3.70 % on the nine-by-nine index; no figure of the grid moved with the tied-input step | `zapcouple --workers 2 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` on the 19 by 15 index |
 | Timing groups of the library | 23 in eight cells, 13 of them with a `when` | `zapcouple characterise` |
-| Baseline regression, CI sample at tt | 0 of 828 figures past the bound | the `baseline_regressions` row of `signoff run signoff/zapcouple.toml` in the clean-clone CI run of 78a6aa0 |
-| Baseline faults on the CI rise case | receiver_pin_swap_baseline 25 figures past the bound, receiver_load_doubled 38 (quiet_path 394.47 ps and 435.93 ps against 384.66 ps) | `signoff run signoff/zapcouple.toml --only faults`; the same five faults pass in the CI run of 78a6aa0 |
+| Baseline regression, CI sample at tt | 0 of 828 figures past the bound, against the baseline rewritten after the tied-input step | the `baseline_regressions` row of `signoff run signoff/zapcouple.toml` in the clean-clone CI run of 528f171 |
+| Baseline faults on the CI rise case | receiver_pin_swap_baseline 25 figures past the bound, receiver_load_doubled 38 (quiet_path 394.47 ps and 435.93 ps against 384.66 ps) | `signoff run signoff/zapcouple.toml --only faults`; the same five faults pass in the CI run of 528f171 |
 | Drift of the CI sample at sf | 641 of 828 figures past the regression bound; largest relative change +46.51 % (sg13g2_xor2_1 rise, delta_opposite_receiver, 163.19 to 239.09 ps); quiet_path at most -6.14 % (sg13g2_nor3_2 fall); worst gated STA error -4.15 % (sg13g2_buf_8 rise, annotated max), none past 10 % | `zapcouple --workers 2 drift --config sf`, which wrote `reports/drift_sf_ci_sample.md`, against the baseline rebuilt after the tied-input step |
 | Drift at fs | 614 of 827 figures past the regression bound; largest -100.89 % (the same figure, 163.19 to -1.46 ps, a noise event whose output crossed before the last pin crossing, so its receiver difference has no number at fs and is listed apart); quiet_path at most +5.09 % (sg13g2_nor3_2 fall); worst gated -5.66 % (sg13g2_nor3_2 rise, annotated min), none past 10 % | `zapcouple --workers 2 drift --config fs`, which wrote `reports/drift_fs_ci_sample.md`, against the baseline rebuilt after the tied-input step |
 | Drift at tt_cold | 572 of 828 figures past the regression bound; largest +25.07 % (the same figure); quiet_path at most -1.60 % (sg13g2_mux2_1 rise); worst gated -4.86 % (sg13g2_nor3_2 rise, annotated min), none past 10 % | `zapcouple --workers 2 drift --config tt_cold`, which wrote `reports/drift_tt_cold_ci_sample.md`, against the baseline rebuilt after the tied-input step |
