@@ -429,3 +429,22 @@ ngspice decks and OpenSTA runs on the written tt Liberty. The playback is not bu
        quiet path error moved from 6.18 % to -1.45 %, and ``baselines/tt_ci_sample.csv`` was rewritten from
        that run. The twelve sg13g2_xor2_1 fall cases of the full grid moved from +3.38 % to +7.31 % to
        -2.34 % to +0.50 %, and no annotated error past 10 % changed.
+
+7 Faults found after landing
+----------------------------
+
+A fault found in landed code is entered below with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 8 28 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Both edges of a point shared one transient, so sg13g2_nor3_2 A to Y cell_rise (10 ps, 0.5 fF) read
+       49.43 ps against 57.91 ps from the operating point.
+     - high
+     - Each edge runs alone from the operating point.
+     - ``tests/test_stack_history.py``

@@ -93,35 +93,46 @@ def test_output_edges(cell, edges):
     assert output_edges(arc_of(cell)) == edges
 
 
-@pytest.mark.parametrize("cell, names", [
-    ("sg13g2_inv_1", ["df_2_3", "sf_2_3", "dr_2_3", "sr_2_3"]),
-    ("sg13g2_buf_4", ["dr_2_3", "sr_2_3", "df_2_3", "sf_2_3"]),
+@pytest.mark.parametrize("cell, first, second", [
+    ("sg13g2_inv_1", ["df_2_3", "sf_2_3"], ["dr_2_3", "sr_2_3"]),
+    ("sg13g2_buf_4", ["dr_2_3", "sr_2_3"], ["df_2_3", "sf_2_3"]),
 ])
-def test_point_measure_names(cell, names):
+def test_point_measure_names(cell, first, second):
     thresholds = parse_thresholds(HEADER_THRESHOLDS)
-    settle = ["e1_2_3", "e2_2_3", "x1_2_3", "x2_2_3"]
-    measures, found = point_measures(arc_of(cell), 2, 3, VDD, thresholds, TIMING)
-    assert found == names + settle
-    assert [measure.split()[0] for measure in measures] == names + settle
+    first, second = first + ["e1_2_3", "x1_2_3"], second + ["e2_2_3", "x2_2_3"]
+    runs, found = point_measures(arc_of(cell), 2, 3, VDD, thresholds, TIMING)
+    assert found == first + second
+    assert [[measure.split()[0] for measure in lines] for lines in runs] == [first, second]
 
-    _, charged = point_measures(arc_of(cell), 2, 3, VDD, thresholds, TIMING, charge=True)
-    assert charged == names + settle + ["qrise", "qfall"]
+    runs, charged = point_measures(arc_of(cell), 2, 3, VDD, thresholds, TIMING, charge=True)
+    assert charged == first + ["qrise"] + second + ["qfall"]
+    assert [lines[-1].split()[0] for lines in runs] == ["qrise", "qfall"]
 
 
 def test_point_measure_levels():
     thresholds = parse_thresholds(HEADER_THRESHOLDS)
-    measures, _ = point_measures(arc_of("sg13g2_inv_1"), 0, 0, VDD, thresholds, TIMING)
-    by_name = {measure.split()[0]: measure for measure in measures}
+    runs, _ = point_measures(arc_of("sg13g2_inv_1"), 0, 0, VDD, thresholds, TIMING, charge=True)
+    by_name = {measure.split()[0]: measure for lines in runs for measure in lines}
     assert by_name["df_0_0"] == "df_0_0 trig v(in) val=0.6 rise=1 targ v(out) val=0.6 fall=last"
     assert by_name["sf_0_0"] == "sf_0_0 trig v(out) val=0.96 fall=last targ v(out) val=0.24 fall=last"
+    assert by_name["dr_0_0"] == "dr_0_0 trig v(in) val=0.6 fall=1 targ v(out) val=0.6 rise=last"
     assert by_name["sr_0_0"] == "sr_0_0 trig v(out) val=0.24 rise=last targ v(out) val=0.96 rise=last"
+
+    # each run ends at its own stop; the input edge of both lies at the start
+    assert by_name["e1_0_0"] == "e1_0_0 find v(out) at=9.98e-10"
+    assert by_name["e2_0_0"] == "e2_0_0 find v(out) at=1.998e-09"
+    assert by_name["x1_0_0"] == "x1_0_0 when v(out)=0.24 fall=last"
+    assert by_name["x2_0_0"] == "x2_0_0 when v(out)=0.96 rise=last"
+    assert by_name["qrise"] == "qrise integ i(vin) from=5e-11 to=9.98e-10"
+    assert by_name["qfall"] == "qfall integ i(vin) from=5e-11 to=1.998e-09"
 
 
 def test_point_measure_input_threshold():
     thresholds = parse_thresholds(dict(HEADER_THRESHOLDS, input_threshold_pct_rise="40",
                                        input_threshold_pct_fall="40"))
-    measures, _ = point_measures(arc_of("sg13g2_inv_1"), 0, 0, VDD, thresholds, TIMING)
-    assert measures[0].startswith("df_0_0 trig v(in) val=0.48 rise=1 ")
+    runs, _ = point_measures(arc_of("sg13g2_inv_1"), 0, 0, VDD, thresholds, TIMING)
+    assert runs[0][0].startswith("df_0_0 trig v(in) val=0.48 rise=1 ")
+    assert runs[1][0].startswith("dr_0_0 trig v(in) val=0.48 fall=1 ")
 
 
 def test_dut_nodes_nand2(kit):
@@ -243,9 +254,8 @@ def test_uniform_step_floor(slew_s, step_s):
 def test_uniform_window_by_hand():
     timing = characterise.uniform_timing(5e-9, 300e-15, 0.6)
     half = 5e-9 / 0.6 + 300e-12 + 40e-12 * 300 + 5e-9 / 0.6
-    assert timing.t1 == pytest.approx(50e-12)
-    assert timing.t2 == pytest.approx(50e-12 + half)
-    assert timing.stop == pytest.approx(50e-12 + 2 * half)
+    assert timing.start == pytest.approx(50e-12)
+    assert timing.stops == pytest.approx((50e-12 + half, 50e-12 + half))
 
 
 def test_time_constant_ratio():
@@ -259,9 +269,9 @@ def test_rule_timing_by_hand():
     assert timing.step == pytest.approx((0.1 * 100 + fall) * 1e-12 / 40)
     first = (100 / 0.6 + 13.0 + 2.2 * 50 + 7 * (0.1 * 100 + fall) / RATIO) * 1e-12
     second = (100 / 0.6 + 14.5 + 2.8 * 50 + 7 * (0.1 * 100 + rise) / RATIO) * 1e-12
-    assert timing.t1 == pytest.approx(50e-12)
-    assert timing.t2 == pytest.approx(50e-12 + first)
-    assert timing.stop == pytest.approx(50e-12 + first + second)
+    assert timing.start == pytest.approx(50e-12)
+    assert timing.first_stop == pytest.approx(50e-12 + first)
+    assert timing.second_stop == pytest.approx(50e-12 + second)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -276,7 +286,7 @@ def test_rule_step_factor():
     base = characterise.rule_timing(100e-12, 50e-15, THRESHOLDS, drive(), ("rise", "fall"))
     coarse = characterise.rule_timing(100e-12, 50e-15, THRESHOLDS, drive(), ("rise", "fall"), factor=5.0)
     assert coarse.step == pytest.approx(5 * base.step)
-    assert (coarse.t1, coarse.t2, coarse.stop) == (base.t1, base.t2, base.stop)
+    assert (coarse.start, coarse.stops) == (base.start, base.stops)
 
 
 def test_tt_step_configuration_factor():
@@ -290,14 +300,14 @@ def test_rule_delay_floor(intercept, counted):
     lines = drive(delay_fall=(intercept, 0.0))
     timing = characterise.rule_timing(10e-12, 1e-15, THRESHOLDS, lines, ("fall", "rise"))
     first = (10 / 0.6 + counted + 7 * (1.0 + 5.0 + 3.0) / RATIO) * 1e-12
-    assert timing.t2 - timing.t1 == pytest.approx(first, rel=1e-12)
+    assert timing.first_stop - timing.start == pytest.approx(first, rel=1e-12)
 
 
 def test_reference_timing():
     timing = characterise.reference_timing(100e-12, 50e-15, THRESHOLDS, drive(), ("fall", "rise"))
     first = (100 / 0.6 + 13.0 + 2.2 * 50 + 10 * (10.0 + 5.0 + 3.0 * 50) / RATIO) * 1e-12
     assert timing.step == 0.5e-12
-    assert timing.t2 == pytest.approx(50e-12 + first)
+    assert timing.first_stop == pytest.approx(50e-12 + first)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -399,7 +409,7 @@ def test_reference_time_constants(margin, passed, half):
     ends = {1: measures["x1_0_0"] + needed + margin, 2: measures["x2_0_0"] + needed + margin}
     other = {1: 1e-6, 2: 1e-6}
     other[half] = ends[half]
-    timing = characterise.Timing(50e-12, other[1], 1e-12, other[2] if half == 2 else 2e-6)
+    timing = characterise.Timing(50e-12, other[1], 1e-12, other[2])
     faults = characterise.settle_faults(arc, measures, 0, 0, VDD, timing, RATIO)
     assert (not faults) == passed
 
@@ -408,18 +418,18 @@ def test_reference_time_constants(margin, passed, half):
 # Decks
 # ---------------------------------------------------------------------------
 
-def test_ramp_source_collinear():
-    timing = characterise.Timing(50e-12, 1e-9, 1e-12, 2e-9)
+@pytest.mark.parametrize("edge, before", [("rise", 0.0), ("fall", VDD)])
+def test_ramp_source_collinear(edge, before):
     ramp = 100e-12
-    values = [float(value) for value in characterise.ramp_source(VDD, ramp, timing, 4).split()]
+    values = [float(value) for value in characterise.ramp_source(VDD, ramp, 50e-12, edge, 4).split()]
     pairs = list(zip(values[::2], values[1::2]))
-    assert pairs[:2] == [(0.0, 0.0), (50e-12, 0.0)]
-    assert len(pairs) == 2 + 4 + 1 + 4
+    assert pairs[:2] == [(0.0, before), (50e-12, before)]
+    assert len(pairs) == 2 + 4
     assert all(a[0] < b[0] for a, b in zip(pairs, pairs[1:]))
-    for time, level in pairs[1:6]:
-        assert level == pytest.approx(VDD * (time - 50e-12) / ramp, abs=1e-6)
-    for time, level in pairs[6:]:
-        assert level == pytest.approx(VDD * (1 - (time - 1e-9) / ramp), abs=1e-6)
+    for time, level in pairs[1:]:
+        share = (time - 50e-12) / ramp
+        assert level == pytest.approx(before + (VDD - 2 * before) * share, abs=1e-6)
+    assert pairs[-1] == (pytest.approx(150e-12), pytest.approx(VDD - before))
 
 
 def test_merged_refuses_a_name_twice():
@@ -445,16 +455,24 @@ def test_arc_deck_loops_with_alter(kit):
                                                               characterise.output_edges(arc))
     deck = characterise.arc_deck(inputs, arc, timing, rows=[2, 0])
     trans = re.findall(r"^tran (\S+) (\S+)$", deck.text, re.MULTILINE)
-    assert len(trans) == 2 * len(load_index_ff())
-    assert "reset" not in deck.text and "alterparam" not in deck.text
+    assert len(trans) == 2 * 2 * len(load_index_ff())
+    assert "reset" not in deck.text and "alterparam" not in deck.text and " uic" not in deck.text
     loads = re.findall(r"^alter cload = (\S+)$", deck.text, re.MULTILINE)
     assert [float(load) for load in loads] == pytest.approx([load * 1e-15 for load in load_index_ff()] * 2,
                                                             rel=1e-5)
     first = timing(slew_index_ps()[0] * 1e-12, load_index_ff()[0] * 1e-15)
-    assert float(trans[0][0]) == pytest.approx(first.step, rel=1e-5)
-    assert float(trans[0][1]) == pytest.approx(first.stop, rel=1e-11)
-    assert deck.measures[:4] == ["df_0_0", "sf_0_0", "dr_0_0", "sr_0_0"]
+    assert [float(value) for value in trans[0]] == pytest.approx([first.step, first.first_stop], rel=1e-11)
+    assert [float(value) for value in trans[1]] == pytest.approx([first.step, first.second_stop], rel=1e-11)
+    assert deck.measures[:8] == ["df_0_0", "sf_0_0", "e1_0_0", "x1_0_0", "dr_0_0", "sr_0_0", "e2_0_0", "x2_0_0"]
     assert "qrise" not in deck.measures
+
+    # every point runs its rising input from 0 V and its falling input from the supply, each
+    # as a transient of its own that starts from the operating point
+    sources = re.findall(r"^alter @vin\[pwl\] = \[ (\S+) (\S+) ", deck.text, re.MULTILINE)
+    assert [level for _, level in sources] == ["0", "1.2"] * 2 * len(load_index_ff())
+    assert re.findall(r"^vin in 0 pwl\((\S+) (\S+) ", deck.text, re.MULTILINE) == [("0", "0")]
+    blocks = deck.text.split("alter @vin[pwl]")[1:]
+    assert all(block.count("\ntran ") == 1 and block.count("destroy all") == 1 for block in blocks)
 
 
 @pytest.mark.parametrize("intercept, refused", [(-2.0 - 1e-9, True), (-2.0, True), (-2.0 + 1e-6, False)])

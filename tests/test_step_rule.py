@@ -52,7 +52,7 @@ def test_row_agrees_with_reference(kit, tmp_path_factory, tmp_path, config, cell
 
 @pytest.mark.slow
 @pytest.mark.xfail(strict=True, reason="listed miss: the rule fed the tt drive still agrees at ss on this "
-                   "row, because the probe delay lengthens each half window by about one time constant")
+                   "row, because the probe delay lengthens each run by about one time constant")
 def test_drive_taken_at_tt_misses_at_ss(kit, tmp_path_factory, tmp_path):
     # The rule fed the drive of tt at ss should have too short a window at 300 fF, so the
     # run is refused by its settle check or its values leave the bound.

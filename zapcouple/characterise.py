@@ -47,13 +47,13 @@ REFERENCE_SETTLE_CONSTANTS = 10
 REFERENCE_STEP_S           = steps.REFERENCE_STEP_PS * 1e-12
 
 # Drive probe at the smallest slew; its window is checked by the settle measures
-PROBE_LOADS_FF      = (20.0, 60.0)
-PROBE_HALF_WINDOW_S = 4e-9
-PROBE_STEP_S        = 2e-12
+PROBE_LOADS_FF = (20.0, 60.0)
+PROBE_WINDOW_S = 4e-9
+PROBE_STEP_S   = 2e-12
 
 # Every point: output within this share of the supply from its rail at the end of each
-# half window. The reference must also leave 7 time constants of its own measured
-# edge (transition over the span of the slew thresholds) after its last crossing.
+# run. The reference must also leave 7 time constants of its own measured edge
+# (transition over the span of the slew thresholds) after its last crossing.
 SETTLE_SHARE                = 0.01
 REFERENCE_CHECKED_CONSTANTS = 7
 
@@ -134,18 +134,23 @@ def load_index_ff():
 # ---------------------------------------------------------------------------
 
 @dataclass
+class Run:
+    """One transient of a point: the input source, the stop time and the measures."""
+    source: str
+    stop: str
+    measures: list
+
+
+@dataclass
 class Point:
     row: int
     column: int
-    slew_s: float
-    load_f: float
-    t1: float
-    t2: float
-    step: float
-    stop: float
-    measures: list = field(default_factory=list)
+    slew_s: str
+    load_f: str
+    start: str
+    step: str
+    runs: list = field(default_factory=list)
     names: list = field(default_factory=list)
-    source: str = ""
 
 
 # ---------------------------------------------------------------------------
@@ -154,10 +159,15 @@ class Point:
 
 @dataclass(frozen=True)
 class Timing:
-    t1: float
-    t2: float
+    """Input edge time and stop of the two runs of a point (input rising, then falling)."""
+    start: float
+    first_stop: float
     step: float
-    stop: float
+    second_stop: float
+
+    @property
+    def stops(self):
+        return (self.first_stop, self.second_stop)
 
 
 @dataclass(frozen=True)
@@ -185,10 +195,8 @@ def uniform_timing(slew_s, load_f, ramp_share):
     """The first library's timing: 1 ps or ramp/1000, and a settle time fixed per fF."""
     ramp = slew_s / ramp_share
     settle = UNIFORM_SETTLE_BASE_S + UNIFORM_SETTLE_PER_FF_S * load_f * 1e15 + ramp
-    t1 = START_S
-    t2 = t1 + ramp + settle
-    stop = t2 + ramp + settle
-    return Timing(t1, t2, max(UNIFORM_MIN_STEP_S, ramp / UNIFORM_STEPS_PER_RAMP), stop)
+    stop = START_S + ramp + settle
+    return Timing(START_S, stop, max(UNIFORM_MIN_STEP_S, ramp / UNIFORM_STEPS_PER_RAMP), stop)
 
 
 def time_constant_ratio(thresholds):
@@ -204,7 +212,7 @@ def expected_transition_s(drive, edge, slew_s, load_f):
     return SLEW_SHARE * slew_s + probe * 1e-12
 
 
-def half_window_s(drive, edge, slew_s, load_f, ramp_share, ratio, constants):
+def run_window_s(drive, edge, slew_s, load_f, ramp_share, ratio, constants):
     time_constant = expected_transition_s(drive, edge, slew_s, load_f) / ratio
     delay = max(0.0, drive.delay[edge].at(load_f * 1e15) * 1e-12)
     return slew_s / ramp_share + delay + constants * time_constant
@@ -212,17 +220,15 @@ def half_window_s(drive, edge, slew_s, load_f, ramp_share, ratio, constants):
 
 def rule_timing(slew_s, load_f, thresholds, drive, edges, factor=1.0,
                 constants=SETTLE_CONSTANTS, step=None):
-    """Step from the faster expected output edge; each half window settles its own edge."""
+    """Step from the faster expected output edge; each run settles its own edge."""
     ratio = time_constant_ratio(thresholds)
     ramp_share = thresholds.ramp_share
     if step is None:
         fastest = min(expected_transition_s(drive, edge, slew_s, load_f) for edge in edges)
         step = factor * fastest / STEPS_PER_TRANSITION
-    first, second = (half_window_s(drive, edge, slew_s, load_f, ramp_share, ratio, constants)
+    first, second = (run_window_s(drive, edge, slew_s, load_f, ramp_share, ratio, constants)
                      for edge in edges)
-    t1 = START_S
-    t2 = t1 + first
-    return Timing(t1, t2, step, t2 + second)
+    return Timing(START_S, START_S + first, step, START_S + second)
 
 
 def reference_timing(slew_s, load_f, thresholds, drive, edges):
@@ -267,40 +273,38 @@ def output_edges(arc):
 
 
 def point_measures(arc, row, column, vdd, thresholds, timing, charge=False):
-    lines, names = [], []
-    for input_edge, output_edge in zip(("rise", "fall"), output_edges(arc)):
+    """Measure lines of each run of a point (input rising, then falling), and every name."""
+    runs, names = [], []
+    edges = zip((1, 2), ("rise", "fall"), output_edges(arc), timing.stops)
+    for half, input_edge, output_edge, stop in edges:
         tag = output_edge[0]
         delay = f"d{tag}_{row}_{column}"
         slew = f"s{tag}_{row}_{column}"
-        lines.append(measures.delay(delay, "in", input_edge, "out", output_edge, thresholds, vdd))
-        lines.append(measures.slew(slew, "out", output_edge, thresholds, vdd))
-        names += [delay, slew]
+        lines = [measures.delay(delay, "in", input_edge, "out", output_edge, thresholds, vdd),
+                 measures.slew(slew, "out", output_edge, thresholds, vdd)]
 
-    # output just before the second input edge, and one step before the stop, which the
-    # last time point can miss by a rounding error
-    for name, time in ((f"e1_{row}_{column}", timing.t2),
-                       (f"e2_{row}_{column}", timing.stop - timing.step)):
-        lines.append(f"{name} find v(out) at={time:.12g}")
-        names.append(name)
+        # output one step before the stop, which the last time point can miss by a rounding
+        # error, and the last crossing of the final slew threshold
+        settled = f"e{half}_{row}_{column}"
+        final = f"x{half}_{row}_{column}"
+        lines.append(f"{settled} find v(out) at={stop - timing.step:.12g}")
+        lines.append(f"{final} when v(out)={measures.far_threshold(output_edge, thresholds) * vdd:.6g} "
+                     f"{output_edge}=last")
+        names += [delay, slew, settled, final]
 
-    # time of the last crossing of the final slew threshold of each edge
-    for name, edge in zip((f"x1_{row}_{column}", f"x2_{row}_{column}"), output_edges(arc)):
-        final = thresholds.slew_upper_rise if edge == "rise" else thresholds.slew_lower_fall
-        lines.append(f"{name} when v(out)={final * vdd:.6g} {edge}=last")
-        names.append(name)
-    if charge:
-        lines.append(f"qrise integ i(vin) from={timing.t1:.12g} to={timing.t2:.12g}")
-        lines.append(f"qfall integ i(vin) from={timing.t2:.12g} to={timing.stop:.12g}")
-        names += ["qrise", "qfall"]
-    return lines, names
+        if charge:
+            lines.append(f"q{input_edge} integ i(vin) from={timing.start:.12g} to={stop - timing.step:.12g}")
+            names.append(f"q{input_edge}")
+        runs.append(lines)
+    return runs, names
 
 
 def settle_faults(arc, measures, row, column, vdd, timing=None, ratio=None):
-    """Output near its rail at the end of each half window; given the timing, also 7 time
-    constants of the measured edge between its last crossing and that end."""
+    """Output near its rail at the end of each run; given the timing, also 7 time constants
+    of the measured edge between its last crossing and that end."""
     faults = []
     where = f"{arc.tag} point {row},{column}"
-    ends = (timing.t2, timing.stop) if timing else (None, None)
+    ends = timing.stops if timing else (None, None)
     for half, edge, end in zip((1, 2), output_edges(arc), ends):
         tag = edge[0]
         names = [f"e{half}_{row}_{column}", f"x{half}_{row}_{column}", f"s{tag}_{row}_{column}"]
@@ -312,7 +316,7 @@ def settle_faults(arc, measures, row, column, vdd, timing=None, ratio=None):
         residual = abs(level - rail)
         if not residual <= SETTLE_SHARE * vdd:
             faults.append(f"{where}: output {residual * 1000:.3g} mV from the {edge} rail at the end "
-                          f"of its half window (limit {SETTLE_SHARE * vdd * 1000:.3g} mV)")
+                          f"of its run (limit {SETTLE_SHARE * vdd * 1000:.3g} mV)")
         if timing is not None:
             needed = REFERENCE_CHECKED_CONSTANTS * transition / ratio
             if not end - crossing >= needed:
@@ -340,27 +344,29 @@ def dut_nodes(kit, arc):
     return " ".join(nodes)
 
 
-def ramp_source(vdd, ramp, timing, segments=RAMP_SEGMENTS):
-    """Rise at t1 and fall at t2, each a straight ramp cut into equal collinear segments."""
-    pairs = [(0.0, 0.0), (timing.t1, 0.0)]
-    for start, low, high in ((timing.t1, 0.0, vdd), (timing.t2, vdd, 0.0)):
-        if start == timing.t2:
-            pairs.append((timing.t2, vdd))
-        for index in range(1, segments + 1):
-            share = index / segments
-            pairs.append((start + ramp * share, low + (high - low) * share))
+def ramp_source(vdd, ramp, start, input_edge, segments=RAMP_SEGMENTS):
+    """One straight edge at start, cut into equal collinear segments, held before it at
+    the level from which it starts."""
+    low, high = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+    pairs = [(0.0, low), (start, low)]
+    for index in range(1, segments + 1):
+        share = index / segments
+        pairs.append((start + ramp * share, low + (high - low) * share))
     return " ".join(f"{time:.12g} {level:.6g}" for time, level in pairs)
 
 
 def deck_point(arc, row, column, slew_s, load_f, timing, vdd, thresholds, charge=False):
-    # Window times go out at full precision. Rounded to a few digits, the second edge can
-    # fall within rounding of a time point of the settled output, and ngspice then aborts
-    # with 'timestep too small' at that breakpoint.
+    # Each edge runs in a transient of its own, from the operating point with the input at
+    # its level before the edge. Run after an earlier edge, the internal node of a stack
+    # still holds that edge's charge, and input-fall delays of stacked arcs came out up to
+    # 15 % short. Times go out at full precision, because a breakpoint within rounding of a
+    # time point of the settled output makes ngspice abort with 'timestep too small'.
     lines, names = point_measures(arc, row, column, vdd, thresholds, timing, charge)
-    source = ramp_source(vdd, slew_s / thresholds.ramp_share, timing)
-    return Point(row, column, f"{slew_s:.6g}", f"{load_f:.6g}", f"{timing.t1:.12g}",
-                 f"{timing.t2:.12g}", f"{timing.step:.6g}", f"{timing.stop:.12g}", lines, names,
-                 source)
+    ramp = slew_s / thresholds.ramp_share
+    runs = [Run(ramp_source(vdd, ramp, timing.start, edge), f"{stop:.12g}", run_lines)
+            for edge, stop, run_lines in zip(("rise", "fall"), timing.stops, lines)]
+    return Point(row, column, f"{slew_s:.6g}", f"{load_f:.6g}", f"{timing.start:.12g}",
+                 f"{timing.step:.6g}", runs, names)
 
 
 def render_deck(inputs, arc, rows, points, template="characterise.sp.j2"):
@@ -439,8 +445,8 @@ def probe_deck(inputs, arc):
     """Two loads at the smallest slew, in a fixed window, for the drive lines of the arc."""
     slew_s = SLEW_RANGE_PS[0] * 1e-12
     ramp = slew_s / inputs.thresholds.ramp_share
-    timing = Timing(START_S, START_S + ramp + PROBE_HALF_WINDOW_S, PROBE_STEP_S,
-                    START_S + 2 * (ramp + PROBE_HALF_WINDOW_S))
+    stop = START_S + ramp + PROBE_WINDOW_S
+    timing = Timing(START_S, stop, PROBE_STEP_S, stop)
     points = [deck_point(arc, "p", column, slew_s, load_ff * 1e-15, timing, inputs.vdd, inputs.thresholds)
               for column, load_ff in enumerate(PROBE_LOADS_FF)]
     text = render_deck(inputs, arc, "probe", points)

@@ -469,9 +469,9 @@ RULE_TEXT = (
     "plus the transition that a drive probe at the configuration gives at its load. The probe runs "
     "each arc at the smallest slew and two loads, and a straight line through the two transitions "
     "and delays gives the drive at any load. The maximum step is the faster edge's expected "
-    "transition over 40. Each half window is the input ramp, the probe delay and 7 expected time "
-    "constants (the expected transition over the span of the slew thresholds, ln 4 for 20 % to "
-    "80 %). The input ramp is cut into 8 collinear segments, because ngspice takes a time point "
+    "transition over 40. Each edge runs on its own from the operating point, for the input "
+    "ramp, the probe delay and 7 expected time constants (the expected transition over the span "
+    "of the slew thresholds, ln 4 for 20 % to 80 %). The input ramp is cut into 8 collinear segments, because ngspice takes a time point "
     "at every breakpoint. A structure case steps at an eighth of the fastest of its input slew and "
     "its STA slews at the receiver pin and the output, at least 1 ps and at most 6 ps.")
 

@@ -1,4 +1,4 @@
-stack history deck: one input fall of a negative-unate group from the DC operating point
+stack history deck: one input fall of a timing group from the DC operating point
 * ---------------------------------------------------------------------------
 * stack_history_hand.sp : input fall from the operating point
 * ---------------------------------------------------------------------------
@@ -39,14 +39,20 @@ cload out 0 %LOAD_FF%f
 set num_threads=1
 tran %STEP_PS%p %STOP_PS%p
 
+* The output edge (rise or fall) follows the sense of the group. It is held in a
+* variable because each marker may stand only once, and $edge=last is expanded
+* before the measure is read.
+set edge = %OUTPUT_EDGE%
+
 let history_supply = @vsupply[dc]
 let level_input    = %INPUT_FALL% * history_supply
-let level_delay    = %DELAY_RISE% * history_supply
-let level_lower    = %SLEW_LOWER% * history_supply
-let level_upper    = %SLEW_UPPER% * history_supply
+let level_delay    = %DELAY_OUTPUT% * history_supply
+let level_first    = %SLEW_FIRST% * history_supply
+let level_second   = %SLEW_SECOND% * history_supply
 
-meas tran history_delay trig v(in)  val=$&level_input fall=1    targ v(out) val=$&level_delay rise=last
-meas tran history_slew  trig v(out) val=$&level_lower rise=last targ v(out) val=$&level_upper rise=last
+* slew thresholds in the order the edge crosses them, last crossings
+meas tran history_delay trig v(in)  val=$&level_input fall=1     targ v(out) val=$&level_delay  $edge=last
+meas tran history_slew  trig v(out) val=$&level_first $edge=last targ v(out) val=$&level_second $edge=last
 
 * settle check at the last time point
 let last        = length(time) - 1

@@ -9,8 +9,9 @@ vss vss 0 0
 {% for pin, level in arc.side -%}
 vside_{{ pin|lower }} side_{{ pin|lower }} 0 {{ level * vdd }}
 {% endfor %}
-* straight ramps, full swing in slew / {{ ramp_share }}, with a breakpoint at every {{ ramp_segments }}th of each
-vin in 0 pwl({{ points[0].source }})
+* straight ramps, full swing in slew / {{ ramp_share }}, with a breakpoint at every {{ ramp_segments }}th of each;
+* each edge runs from the operating point with the input at its level before the edge
+vin in 0 pwl({{ points[0].runs[0].source }})
 
 xdut {{ dut_nodes }} {{ arc.cell }}
 cload out 0 {{ points[0].load_f }}
@@ -19,12 +20,14 @@ cload out 0 {{ points[0].load_f }}
 set num_threads=1
 {% for point in points %}
 alter cload = {{ point.load_f }}
-alter @vin[pwl] = [ {{ point.source }} ]
-tran {{ point.step }} {{ point.stop }}
-{% for measure in point.measures -%}
+{% for run in point.runs %}
+alter @vin[pwl] = [ {{ run.source }} ]
+tran {{ point.step }} {{ run.stop }}
+{% for measure in run.measures -%}
 meas tran {{ measure }}
 {% endfor %}
 destroy all
+{% endfor %}
 {% endfor %}
 .endc
 .end

@@ -171,21 +171,21 @@ The library holds the six bench cells and the helper cells sg13g2_buf_4 and sg13
 
 The written library takes its header from the kit's shipped Liberty of the configuration, whose units must be 1 ns and 1 pF because the tables are written in them. Every input pin carries `max_transition` and the library `default_max_transition` at the top of the slew index (5 ns), and every output pin `max_capacitance` at the top of the load index (300 fF), so OpenSTA's `report_check_types -max_slew` flags an input slew past the tables (`tests/test_liberty.py` sets one 1 ps past the top and one 1 ps inside). The bench does not rely on them, because it refuses a case outside the indexes before any simulation.
 
-Each point starts from the operating point of its side state, so an internal node of a transistor stack holds the charge of a long idle time. `signoff` also runs an arc after other inputs have switched first, which leaves such a node at another charge, and it reports the range of its runs. Where a stack node sits between the switching transistor and the output, the range reaches above the table (section 8).
+Each output edge of a point runs in a transient of its own, which starts from the DC operating point with the input at its level before the edge (low for the input rise, high for the input fall) and the side inputs at their state. An internal node of a transistor stack therefore starts at the charge of a long idle time, not at the charge that the other edge of the point left. `tests/test_stack_history.py` runs sg13g2_nor3_2 A to Y and sg13g2_xor2_1 B to X (A = 1) at 10 ps and 0.5 fF, and at the middle of the first slew and load intervals, in a deck written apart with a 0.1 ps step, and holds cell_rise and rise_transition within 5 % or 2 ps. `signoff` also runs an arc after other inputs have switched first, which leaves such a node at another charge, and it reports the range of its runs (section 8).
 
 Each arc is first probed at the configuration being characterised, at the smallest slew and at two loads (20 fF and 60 fF). A straight line through the two output transitions, and one through the two delays, give the drive of each output edge at any load. The expected output transition of a table point is a tenth of its input slew plus the probe transition at its load. The values of the rule are given in the following table.
 
 | Value | Setting |
 |---|---|
 | Maximum step | expected transition of the faster output edge / 40 |
-| Half window, from each input edge | input ramp + probe delay + 7 expected time constants |
+| Window of each run, from its input edge | input ramp + probe delay + 7 expected time constants |
 | Expected time constant | expected transition / ln 4 (the 20 % to 80 % span of an exponential edge) |
 | Input ramp | straight, cut into 8 collinear segments |
-| Settle check, every point | output within 1 % of the supply from its rail at the end of each half window |
+| Settle check, every point | output within 1 % of the supply from its rail at the end of each run |
 
-The ramp is cut into segments because ngspice takes a time point at every breakpoint, so a coarse step never spans a fast input ramp. All points of one arc run in one ngspice process, which changes the load and the source between points with `alter` and reloads nothing. The window times are written at full precision, because a breakpoint that falls within rounding of an earlier time point of the settled output makes ngspice abort with 'timestep too small'.
+The ramp is cut into segments because ngspice takes a time point at every breakpoint, so a coarse step never spans a fast input ramp. All points of one arc run in one ngspice process, which changes the load and the source between runs with `alter` and reloads nothing. The window times are written at full precision, because a breakpoint that falls within rounding of an earlier time point of the settled output makes ngspice abort with 'timestep too small'.
 
-The reference runs the same point at a 0.5 ps maximum step with 10 expected time constants in each half window. Its own measured edge must leave 7 time constants (measured transition / ln 4) between its last crossing and the end of each half window, or the reference run fails.
+The reference runs the same point at a 0.5 ps maximum step with 10 expected time constants in each run. Its own measured edge must leave 7 time constants (measured transition / ln 4) between its last crossing and the end of its run, or the reference run fails.
 
 ### 5.2 Structure decks
 
@@ -368,8 +368,8 @@ The results below come from the runs named in each row, on this kit at tt unless
 
 | Figure | Value | Run |
 |---|---|---|
-| Worst quiet path error, CI sample (12 cases) | -4.13 % (sg13g2_nor3_2, rise), sg13g2_xor2_1 -1.45 % (fall) where it was 6.18 % before the tied-input step of section 6, sg13g2_nand2_1 -1.21 % (fall) | `zapcouple --workers 2 bench` on the 19 by 15 index with the tied-input step, report rebuilt by `zapcouple report build/bench/tt/ci_sample/summary.csv --out reports/crosstalk_ci_sample.md` |
-| Worst quiet path error, full grid (144 cases) | -4.92 % (sg13g2_nor3_2, 100 um, 0.5, 40 ps, rise), none past 10 %; the twelve sg13g2_xor2_1 fall cases -2.34 % to +0.50 %, where they were +3.38 % to +7.31 % before the tied-input step of section 6 | `zapcouple --workers 4 bench --grid tests/cases/full_grid.toml` on the 19 by 15 index with the tied-input step, report rebuilt by `zapcouple report build/bench/tt/full_grid/summary.csv --out reports/crosstalk_full_grid.md` |
+| Worst quiet path error, CI sample (12 cases) | -3.70 % (sg13g2_buf_8, rise), sg13g2_nor3_2 -0.29 % (rise) and +0.95 % (fall), sg13g2_nand2_1 -1.21 % (fall) | `zapcouple --workers 2 bench` on the 19 by 15 index with every table edge run from the operating point, report rebuilt by `zapcouple report build/bench/tt/ci_sample/summary.csv --out reports/crosstalk_ci_sample.md` |
+| Worst quiet path error, full grid (144 cases) | -3.70 % (sg13g2_buf_8, 300 um, 0.5, 40 ps, rise), none past 10 %; sg13g2_nor3_2 -0.29 % to +2.27 %, the twelve sg13g2_xor2_1 fall cases -0.77 % to +1.27 % | `zapcouple --workers 5 bench --grid tests/cases/full_grid.toml` on the 19 by 15 index with every table edge run from the operating point, report rebuilt by `zapcouple report build/bench/tt/full_grid/summary.csv --out reports/crosstalk_full_grid.md` |
 | Worst quiet path error, sg13g2_nand2_1 grid (24 cases) | 3.67 % (100 um, 0.5, 40 ps, fall), 3.70 % on the nine-by-nine index; no figure of the grid moved with the tied-input step | `zapcouple --workers 2 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` on the 19 by 15 index |
 | Timing groups of the library | 23 in eight cells, 13 of them with a `when` | `zapcouple characterise` |
 | Baseline regression, CI sample at tt | 0 of 828 figures past the bound, against the baseline rewritten after the tied-input step | the `baseline_regressions` row of `signoff run signoff/zapcouple.toml` in the clean-clone CI run of 528f171 |
@@ -400,19 +400,19 @@ The results below come from the runs named in each row, on this kit at tt unless
 | quiet_slew against the write_path_spice deck | 300.78 ps and 299.97 ps | `zapcouple check` |
 | Table values at the step rule against 0.5 ps, sg13g2_nand2_1 at tt, ss and ff | 6,840 values of the 19 by 15 index, none outside, worst +0.27 ps (0.39 of its allowance, B to Y fall transition at ff, 5000 ps, 1.1 fF) | `zapcouple --workers 5 steps --cell sg13g2_nand2_1 --configs tt ss ff --grid tests/cases/nand2_1_grid.toml --report reports/step_rule.md` |
 | Quiet figures at the step rule against 0.5 ps, sg13g2_nand2_1 grid | 72 figures, none outside, worst quiet_slew +0.12 ps (0.24 of its allowance, 100 um, 0.5, 200 ps, fall) | the same run |
-| delta_same and delta_opposite, CI sample | -194.31 ps (sg13g2_xor2_1, rise) to -6.57 ps (sg13g2_buf_8, rise), and +5.54 ps (sg13g2_buf_8, fall) to +226.16 ps (sg13g2_xor2_1, rise); sg13g2_nand2_1 -137.30 ps and +141.50 ps (rise) | the CI sample run of the first row |
+| delta_same and delta_opposite, CI sample | -194.31 ps (sg13g2_xor2_1, rise) to -6.57 ps (sg13g2_buf_8, rise), and +5.54 ps (sg13g2_buf_8, fall) to +226.16 ps (sg13g2_xor2_1, rise); sg13g2_nand2_1 -137.29 ps and +141.50 ps (rise) | the CI sample run of the first row |
 | glitch_peak, CI sample | 41.1 mV (sg13g2_buf_8, held low) to 280.2 mV (sg13g2_xor2_1, held high); sg13g2_nand2_1 227.3 mV held low and 241.9 mV held high, with glitch_width 180.7 ps and 144.1 ps and glitch_out 2.69 mV and 3.88 mV | the same run |
 | Crossings and runs a case, CI sample | noise events in 6 of 12 cases (3 crossings), no propagated noise event, 74 to 91 runs a case | the same run |
 | Miller ratios, CI sample | 0.477 (sg13g2_buf_8, fall, opposite) to 1.142 (sg13g2_xor2_1, rise, opposite); sg13g2_nand2_1 0.979 and 1.009 (rise), 0.912 and 1.083 (fall) | the same run |
 | held_offset, CI sample | -1.00 ps (sg13g2_nand2_1, rise) to -0.27 ps (sg13g2_buf_8, rise) | the same run |
-| Worst annotated max and min path errors, CI sample | -3.67 % (sg13g2_buf_8, rise) and -4.52 % (sg13g2_nor3_2, rise), limit 10 %; sg13g2_nand2_1 1.04 % and 1.24 % (both rise) | the same run, and the `structures` rows of `signoff run signoff/zapcouple.toml` |
-| Worst delay-only max and min path errors, CI sample (study) | -5.49 % (sg13g2_buf_8, rise) and -4.46 % (sg13g2_nor3_2, rise) | the same run |
-| Worst annotated max and min path errors, full grid | 12.32 % and 12.93 % (sg13g2_xor2_1, 600 um, 1.0, 40 ps, rise); 10 rows of 7 cases past 10 %, all at 600 um and coupled fraction 1.0, each listed in `signoff/pending` | the full grid run |
-| Worst delay-only and path-aligned path errors, full grid (study) | 12.04 % and 16.43 %, -4.36 % and 12.45 % (max and min) | the same run |
-| Noise events, propagated noise events and window-edge worsts, full grid | 75, 4 and 0 of 144 cases, 70 to 94 runs a case; the 4 propagated ones are sg13g2_xor2_1 rise and sg13g2_nor3_2 fall at 600 um and 1.0, and their annotated max paths are the 4 max rows past 10 %, whose path-aligned errors are 1.02 % to 1.62 % | the same run |
+| Worst annotated max and min path errors, CI sample | -3.67 % and -2.70 % (sg13g2_buf_8, rise), limit 10 %; sg13g2_nand2_1 1.04 % and 1.19 % (both rise) | the same run, and the `structures` rows of `signoff run signoff/zapcouple.toml` |
+| Worst delay-only max and min path errors, CI sample (study) | -5.49 % (sg13g2_buf_8, rise) and +1.85 % (sg13g2_a21oi_2, fall) | the same run |
+| Worst annotated max and min path errors, full grid | 12.32 % (sg13g2_xor2_1, 600 um, 1.0, 40 ps, rise) and 13.66 % (sg13g2_nor3_2, 600 um, 1.0, 40 ps, fall); 11 rows of 7 cases past 10 %, all at 600 um and coupled fraction 1.0, each listed in `signoff/pending` | the full grid run |
+| Worst delay-only and path-aligned path errors, full grid (study) | 12.04 % and 17.67 %, -3.34 % and 13.63 % (max and min) | the same run |
+| Noise events, propagated noise events and window-edge worsts, full grid | 75, 4 and 0 of 144 cases, 70 to 94 runs a case; the 4 propagated ones are sg13g2_xor2_1 rise and sg13g2_nor3_2 fall at 600 um and 1.0, and their annotated max paths are the 4 max rows past 10 %, whose path-aligned errors are 1.35 % to 1.62 % | the same run |
 | Miller ratios, full grid | 0.459 to 1.349 (same), 0.422 to 1.441 (opposite); sg13g2_buf_8 lies below 0.63 throughout, because the wire resistance, not the strong driver, sets its delta | the same run |
 | held_offset, full grid | -6.62 ps (sg13g2_mux2_1, 600 um, 1.0, 200 ps, fall) to -0.08 ps (sg13g2_buf_8, 100 um, 0.5, 200 ps, rise) | the same run |
-| Receiver delay, OpenSTA less ngspice, full grid (study) | quiet -13.00 ps (sg13g2_nor3_2, 300 um, 1.0, 40 ps, rise) to -0.18 ps (sg13g2_xor2_1, 600 um, 1.0, 40 ps, rise), where the merged slew put sg13g2_xor2_1 fall at up to +35.81 ps before the tied-input step; annotated max -12.35 to +101.90 ps (sg13g2_xor2_1, 100 um, 1.0, 40 ps, rise), with 28 rows of no ngspice receiver delay (vout crossed first), which the summary gives as none; annotated min -13.62 to +34.18 ps | the same run |
+| Receiver delay, OpenSTA less ngspice, full grid (study) | quiet -10.50 ps (sg13g2_nand2_1, 100 um, 1.0, 40 ps, fall) to +1.37 ps (sg13g2_nor3_2, 100 um, 0.5, 200 ps, rise); annotated max -9.15 to +101.90 ps (sg13g2_xor2_1, 100 um, 1.0, 40 ps, rise), with 28 rows of no ngspice receiver delay (vout crossed first), which the summary gives as none; annotated min -10.77 to +34.18 ps | the same run |
 | delta_same and delta_opposite, sg13g2_nand2_1 grid | -536.02 ps to -29.23 ps and +32.52 ps to +622.13 ps | the same run as the grid row above |
 | Worst annotated max and min path errors, sg13g2_nand2_1 grid | 8.30 % (600 um, 1.0, 40 ps, fall) and 12.27 % (600 um, 1.0, 40 ps, rise), two min paths past 10 % and listed in `signoff/pending`, 7.97 % and 10.85 % on the nine-by-nine index | the same run |
 | Worst delay-only and path-aligned path errors, sg13g2_nand2_1 grid (study) | 7.51 % and 14.79 %, 2.54 % and 12.30 % (max and min) | the same run |
@@ -420,7 +420,7 @@ The results below come from the runs named in each row, on this kit at tt unless
 | Miller ratios, sg13g2_nand2_1 grid | 0.827 to 1.325 (same), 0.971 to 1.318 (opposite) | the same run |
 | held_offset, sg13g2_nand2_1 grid | -6.44 ps (600 um, 1.0, 200 ps, rise) to -0.22 ps (100 um, 0.5, 200 ps, fall) | the same run |
 | Hand-written deck against the bench, CI rise case | every delta, path and glitch figure within 0.01 ps or 0.01 mV | `zapcouple check` |
-| STA receiver delay at the assigned slews against ngspice, CI rise case | 139.87 ps against 139.99 ps (max), 137.87 ps against 140.85 ps (min, past the 2 ps of the check and listed in `signoff/pending`), 136.35 against 139.98 ps and 134.52 against 140.76 ps on the nine-by-nine index | `zapcouple check` |
+| STA receiver delay at the assigned slews against ngspice, CI rise case | 139.87 ps against 139.99 ps (max), 137.74 ps against 140.75 ps (min, past the 2 ps of the check and listed in `signoff/pending`) | `zapcouple check` |
 | Receiver delay, OpenSTA less ngspice, sg13g2_nand2_1 grid (study) | quiet -10.50 to -0.57 ps, annotated max -9.15 to +9.41 ps and min -10.77 to +9.36 ps; 8 max rows have no ngspice receiver delay, because vout crossed before the last crossing of a filtered pin bump, and the summary gives them as none | `zapcouple --workers 2 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` |
 | Midpoints outside 1 % or 1 ps, sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff | 334 of 63,552, every one a geometric centre of a grid cell (`brief:characterise:index_centres`), at worst 1.26 of the allowance (sg13g2_inv_1 cell_rise at tt, 1893 ps, 1.659 fF, -1.49 ps); no arithmetic or geometric middle of a single interval outside, at worst 0.78 (sg13g2_nand2_1 cell_rise at ff, 1929 ps, 5.505 fF, arithmetic) | `zapcouple --workers 3 midpoints --cells sg13g2_nand2_1 sg13g2_buf_4 sg13g2_inv_1 --configs tt ss ff --report reports/midpoints.md` |
 | Midpoints outside 1 % or 1 ps, the other five cells at tt | 175 of 100,624, every one a geometric centre (sg13g2_a21oi_2 112, sg13g2_nor3_2 63), at worst 1.14 (sg13g2_nor3_2 C to Y cell_fall at 1893 ps and 110.4 fF, -8.03 ps); sg13g2_xor2_1 at the centre (271.5 ps, 1.659 fF) of A to X at B = 0, cell_fall, lies inside; no middle of a single interval outside | `zapcouple --workers 4 midpoints --cells sg13g2_a21oi_2 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_nor3_2 sg13g2_buf_8 --configs tt --report reports/midpoints_bench_cells.md` |
@@ -430,20 +430,20 @@ The results below come from the runs named in each row, on this kit at tt unless
 | ngspice core-seconds a quiet structure case at tt, before and after the rule | 1.279 and 0.277 (4.62 times fewer, 24 cases) | the tt run of the row above |
 | ngspice core-seconds a point at the first and the library index | the library at tt 0.294 and 0.219 (548.4 and 1433.7 core-seconds for 1,863 and 6,555 points), with the probes; each cell and corner in section 5.5 | the same runs |
 
-The kit's shipped tt Liberty can time the same structures in place of the project's (`bench --liberty`). The quiet errors of the CI sample with both libraries are given below in %, each OpenSTA figure against the ngspice run of the same case: the quiet path, and the arrival and slew at the receiver pin. The project's column is the CI sample run of the first row above (`zapcouple --workers 2 bench`), the kit's column `zapcouple --workers 2 bench --quiet-only --liberty $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib --out build/bench/kit_typ/ci_sample_quiet`. The kit's tables put every receiver pin late, by 2.26 % to 15.61 %, and its sg13g2_buf_8 paths 12.10 % (rise) and 11.47 % (fall) long, past the 10 % that the specification sets for the project's own library, where the project's library stays within 4.13 % on the path and 3.43 % on the pin arrival.
+The kit's shipped tt Liberty can time the same structures in place of the project's (`bench --liberty`). The quiet errors of the CI sample with both libraries are given below in %, each OpenSTA figure against the ngspice run of the same case: the quiet path, and the arrival and slew at the receiver pin. The project's column is the CI sample run of the first row above (`zapcouple --workers 2 bench`), the kit's column `zapcouple --workers 2 bench --quiet-only --liberty $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib --out build/bench/kit_typ/ci_sample_quiet`. The kit's tables put every receiver pin late, by 2.26 % to 15.61 %, and its sg13g2_buf_8 paths 12.10 % (rise) and 11.47 % (fall) long, past the 10 % that the specification sets for the project's own library, where the project's library stays within 3.70 % on the path and 3.67 % on the pin arrival.
 
 | Case | Quiet path, project | Quiet path, kit | Pin arrival, project | Pin arrival, kit | Pin slew, project | Pin slew, kit |
 |---|---|---|---|---|---|---|
 | sg13g2_nand2_1 rise | +0.90 | -2.58 | +2.44 | +4.01 | -0.59 | -1.16 |
 | sg13g2_nand2_1 fall | -1.21 | -3.53 | +2.51 | +4.34 | -2.01 | -2.70 |
-| sg13g2_a21oi_2 rise | -0.73 | +4.38 | +3.22 | +9.78 | -2.35 | +0.41 |
-| sg13g2_a21oi_2 fall | -0.28 | +1.29 | +1.70 | +6.18 | -2.38 | -0.88 |
+| sg13g2_a21oi_2 rise | +0.90 | +4.38 | +3.44 | +9.78 | -2.10 | +0.41 |
+| sg13g2_a21oi_2 fall | +0.41 | +1.29 | +2.83 | +6.18 | -2.42 | -0.88 |
 | sg13g2_mux2_1 rise | -0.78 | -0.35 | +1.85 | +3.28 | -3.01 | -2.80 |
-| sg13g2_mux2_1 fall | -2.03 | -0.93 | +0.23 | +2.26 | -0.53 | -0.02 |
+| sg13g2_mux2_1 fall | -0.51 | -0.93 | +1.58 | +2.26 | -0.50 | -0.02 |
 | sg13g2_xor2_1 rise | +0.18 | +1.10 | +1.27 | +3.80 | -2.53 | -0.76 |
-| sg13g2_xor2_1 fall | -1.45 | +0.32 | +0.63 | +3.56 | -1.74 | +1.35 |
-| sg13g2_nor3_2 rise | -4.13 | +7.23 | +3.43 | +12.99 | -2.22 | +2.78 |
-| sg13g2_nor3_2 fall | -0.47 | +1.23 | +0.32 | +4.93 | -3.73 | -2.33 |
+| sg13g2_xor2_1 fall | -0.24 | +0.32 | +1.43 | +3.56 | -1.67 | +1.35 |
+| sg13g2_nor3_2 rise | -0.29 | +7.23 | +3.67 | +12.99 | -1.92 | +2.78 |
+| sg13g2_nor3_2 fall | +0.95 | +1.23 | +2.39 | +4.93 | -3.80 | -2.33 |
 | sg13g2_buf_8 rise | -3.70 | +12.10 | +2.75 | +15.61 | -3.47 | +7.25 |
 | sg13g2_buf_8 fall | -1.68 | +11.47 | +2.28 | +12.38 | -0.14 | +9.55 |
 

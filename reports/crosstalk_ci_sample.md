@@ -6,43 +6,43 @@ The figures of each case are given below.
 
 | Case | delta_same | delta_opposite | path_same | path_opposite | glitch_peak low, high | glitch_width low, high | glitch_out low, high | crossings | runs |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_nand2_1_L300_f0p5_s40_rise | -137.30 | 141.50 | 247.4 | 525.8 | 227.3, 241.9 | 180.7, 144.1 | 2.69, 3.88 | 3 | 79 |
+| sg13g2_nand2_1_L300_f0p5_s40_rise | -137.29 | 141.50 | 247.4 | 525.8 | 227.3, 241.9 | 180.7, 144.1 | 2.69, 3.88 | 3 | 79 |
 | sg13g2_nand2_1_L300_f0p5_s40_fall | -86.66 | 102.95 | 228.1 | 420.1 | 227.3, 241.9 | 180.7, 144.1 | 2.69, 3.88 | 3 | 78 |
 | sg13g2_a21oi_2_L300_f0p5_s40_rise | -67.34 | 67.41 | 196.1 | 332.1 | 159.2, 227.6 | 132.4, 149.3 | 2.72, 2.64 | 1 | 74 |
-| sg13g2_a21oi_2_L300_f0p5_s40_fall | -93.27 | 103.61 | 231.4 | 429.1 | 159.2, 227.6 | 132.4, 149.3 | 2.72, 2.64 | 3 | 79 |
+| sg13g2_a21oi_2_L300_f0p5_s40_fall | -93.27 | 103.61 | 231.4 | 429.1 | 159.2, 227.6 | 132.4, 149.3 | 2.72, 2.64 | 3 | 80 |
 | sg13g2_mux2_1_L300_f0p5_s40_rise | -86.98 | 103.40 | 321.8 | 513.9 | 169.7, 244.3 | 128.8, 143.1 | 0.36, 0.59 | 3 | 75 |
-| sg13g2_mux2_1_L300_f0p5_s40_fall | -77.70 | 73.66 | 359.9 | 510.9 | 169.7, 244.3 | 128.8, 143.1 | 0.36, 0.59 | 1 | 82 |
+| sg13g2_mux2_1_L300_f0p5_s40_fall | -77.70 | 73.66 | 359.9 | 510.9 | 169.7, 244.3 | 128.8, 143.1 | 0.36, 0.59 | 1 | 83 |
 | sg13g2_xor2_1_L300_f0p5_s40_rise | -194.31 | 226.16 | 445.1 | 850.9 | 164.2, 280.2 | 132.2, 232.6 | 0.20, 2.84 | 3 | 79 |
 | sg13g2_xor2_1_L300_f0p5_s40_fall | -73.00 | 73.28 | 320.0 | 467.9 | 164.2, 280.2 | 132.2, 232.6 | 0.20, 2.84 | 1 | 78 |
 | sg13g2_nor3_2_L300_f0p5_s40_rise | -35.08 | 34.03 | 189.8 | 260.7 | 106.3, 249.4 | 106.1, 196.3 | 1.96, 0.93 | 1 | 85 |
-| sg13g2_nor3_2_L300_f0p5_s40_fall | -148.10 | 163.61 | 292.9 | 595.6 | 106.3, 249.4 | 106.1, 196.3 | 1.96, 0.93 | 3 | 79 |
-| sg13g2_buf_8_L300_f0p5_s40_rise | -6.57 | 7.55 | 134.2 | 155.3 | 41.1, 70.0 | 90.9, 82.4 | 0.08, 0.16 | 1 | 88 |
+| sg13g2_nor3_2_L300_f0p5_s40_fall | -148.10 | 163.61 | 292.9 | 595.6 | 106.3, 249.4 | 106.1, 196.3 | 1.96, 0.93 | 3 | 80 |
+| sg13g2_buf_8_L300_f0p5_s40_rise | -6.57 | 7.55 | 134.2 | 155.3 | 41.1, 70.0 | 90.9, 82.4 | 0.08, 0.16 | 1 | 89 |
 | sg13g2_buf_8_L300_f0p5_s40_fall | -7.28 | 5.54 | 144.3 | 160.6 | 41.1, 70.0 | 90.9, 82.4 | 0.08, 0.16 | 1 | 91 |
 
 The alignments of the pin and path extremes of each sweep, in ps, and the errors of the two timings made at them, in %, are given below. The annotated timing takes the pin delta and slew at the pin extreme, and the path-aligned timing takes them at the path extreme. An annotated error well past the path-aligned one, with the two extremes apart, shows that the receiver filtered the bump that set the pin extreme.
 
 | Case | Sweep | Pin extreme | Path extreme | annotated | path_aligned |
 |---|---|---|---|---|---|
-| sg13g2_nand2_1_L300_f0p5_s40_rise | same, min path | -65.6 | -58.3 | +1.24 | +1.18 |
+| sg13g2_nand2_1_L300_f0p5_s40_rise | same, min path | -61.9 | -58.3 | +1.19 | +1.18 |
 | sg13g2_nand2_1_L300_f0p5_s40_rise | opposite, max path | +167.8 | +152.7 | +1.04 | +0.92 |
 | sg13g2_nand2_1_L300_f0p5_s40_fall | same, min path | -92.4 | -68.8 | -0.39 | -0.97 |
 | sg13g2_nand2_1_L300_f0p5_s40_fall | opposite, max path | +118.5 | +107.2 | +0.55 | +0.23 |
-| sg13g2_a21oi_2_L300_f0p5_s40_rise | same, min path | -72.9 | -66.0 | -0.62 | -0.68 |
-| sg13g2_a21oi_2_L300_f0p5_s40_rise | opposite, max path | -0.1 | +9.6 | -0.28 | -0.23 |
-| sg13g2_a21oi_2_L300_f0p5_s40_fall | same, min path | -77.5 | -64.9 | +0.65 | +0.57 |
-| sg13g2_a21oi_2_L300_f0p5_s40_fall | opposite, max path | +141.3 | +123.1 | +0.87 | +0.51 |
+| sg13g2_a21oi_2_L300_f0p5_s40_rise | same, min path | -72.9 | -66.0 | +1.52 | +1.46 |
+| sg13g2_a21oi_2_L300_f0p5_s40_rise | opposite, max path | -0.1 | +9.6 | +1.00 | +1.05 |
+| sg13g2_a21oi_2_L300_f0p5_s40_fall | same, min path | -77.5 | -64.9 | +1.63 | +1.54 |
+| sg13g2_a21oi_2_L300_f0p5_s40_fall | opposite, max path | +141.3 | +123.1 | +1.39 | +1.04 |
 | sg13g2_mux2_1_L300_f0p5_s40_rise | same, min path | -29.0 | -11.2 | -0.03 | -0.30 |
 | sg13g2_mux2_1_L300_f0p5_s40_rise | opposite, max path | +177.0 | +165.6 | +0.75 | +0.48 |
-| sg13g2_mux2_1_L300_f0p5_s40_fall | same, min path | +3.0 | +12.2 | -2.45 | -2.50 |
-| sg13g2_mux2_1_L300_f0p5_s40_fall | opposite, max path | +114.2 | +136.1 | -1.72 | -1.55 |
+| sg13g2_mux2_1_L300_f0p5_s40_fall | same, min path | +3.0 | +12.2 | -0.60 | -0.66 |
+| sg13g2_mux2_1_L300_f0p5_s40_fall | opposite, max path | +114.2 | +136.1 | -0.42 | -0.25 |
 | sg13g2_xor2_1_L300_f0p5_s40_rise | same, min path | -24.8 | -13.8 | +1.00 | +1.01 |
 | sg13g2_xor2_1_L300_f0p5_s40_rise | opposite, max path | +452.8 | +371.9 | +2.30 | +0.67 |
-| sg13g2_xor2_1_L300_f0p5_s40_fall | same, min path | -8.2 | +3.7 | -1.55 | -1.59 |
-| sg13g2_xor2_1_L300_f0p5_s40_fall | opposite, max path | +94.8 | +97.3 | -1.01 | -0.99 |
-| sg13g2_nor3_2_L300_f0p5_s40_rise | same, min path | -90.4 | -78.2 | -4.52 | -4.62 |
-| sg13g2_nor3_2_L300_f0p5_s40_rise | opposite, max path | -71.7 | -56.8 | -3.41 | -3.34 |
-| sg13g2_nor3_2_L300_f0p5_s40_fall | same, min path | -63.7 | -59.1 | +0.19 | +0.21 |
-| sg13g2_nor3_2_L300_f0p5_s40_fall | opposite, max path | +308.8 | +242.7 | +1.70 | +0.44 |
+| sg13g2_xor2_1_L300_f0p5_s40_fall | same, min path | -8.2 | +3.7 | -0.07 | -0.12 |
+| sg13g2_xor2_1_L300_f0p5_s40_fall | opposite, max path | +94.8 | +97.3 | +0.00 | +0.02 |
+| sg13g2_nor3_2_L300_f0p5_s40_rise | same, min path | -90.4 | -78.2 | +0.01 | -0.10 |
+| sg13g2_nor3_2_L300_f0p5_s40_rise | opposite, max path | -71.7 | -56.8 | -0.09 | -0.02 |
+| sg13g2_nor3_2_L300_f0p5_s40_fall | same, min path | -63.7 | -59.1 | +2.34 | +2.36 |
+| sg13g2_nor3_2_L300_f0p5_s40_fall | opposite, max path | +308.8 | +242.7 | +2.76 | +1.49 |
 | sg13g2_buf_8_L300_f0p5_s40_rise | same, min path | -49.7 | -33.9 | -2.70 | -2.87 |
 | sg13g2_buf_8_L300_f0p5_s40_rise | opposite, max path | -40.1 | -25.3 | -3.67 | -3.34 |
 | sg13g2_buf_8_L300_f0p5_s40_fall | same, min path | -40.6 | -22.2 | -1.14 | -1.31 |
@@ -55,13 +55,13 @@ The threshold crossings at the receiver pin and output (pin/out) in the run of e
 | sg13g2_nand2_1_L300_f0p5_s40_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 243.99, 242.99 | -1.00 | 0.979, 1.009 |
 | sg13g2_nand2_1_L300_f0p5_s40_fall | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 172.01, 171.13 | -0.88 | 0.912, 1.083 |
 | sg13g2_a21oi_2_L300_f0p5_s40_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 150.15, 149.25 | -0.90 | 0.953, 0.954 |
-| sg13g2_a21oi_2_L300_f0p5_s40_fall | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 200.38, 199.53 | -0.85 | 0.938, 1.041 |
+| sg13g2_a21oi_2_L300_f0p5_s40_fall | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 200.38, 199.53 | -0.85 | 0.940, 1.044 |
 | sg13g2_mux2_1_L300_f0p5_s40_rise | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 230.22, 229.35 | -0.87 | 0.911, 1.083 |
-| sg13g2_mux2_1_L300_f0p5_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 242.74, 241.77 | -0.97 | 0.996, 0.944 |
+| sg13g2_mux2_1_L300_f0p5_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 242.74, 241.77 | -0.97 | 1.000, 0.948 |
 | sg13g2_xor2_1_L300_f0p5_s40_rise | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 387.15, 386.30 | -0.86 | 0.981, 1.142 |
-| sg13g2_xor2_1_L300_f0p5_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 223.71, 222.78 | -0.93 | 0.958, 0.962 |
+| sg13g2_xor2_1_L300_f0p5_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 223.71, 222.78 | -0.93 | 0.960, 0.964 |
 | sg13g2_nor3_2_L300_f0p5_s40_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 93.63, 92.82 | -0.81 | 0.906, 0.879 |
-| sg13g2_nor3_2_L300_f0p5_s40_fall | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 304.43, 303.58 | -0.85 | 0.977, 1.079 |
+| sg13g2_nor3_2_L300_f0p5_s40_fall | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 304.43, 303.58 | -0.85 | 0.981, 1.084 |
 | sg13g2_buf_8_L300_f0p5_s40_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 79.00, 78.72 | -0.27 | 0.511, 0.588 |
 | sg13g2_buf_8_L300_f0p5_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 85.35, 85.03 | -0.32 | 0.628, 0.477 |
 
@@ -69,16 +69,16 @@ The path errors of each case, in %, are given below.
 
 | Case | quiet | annotated max | annotated min | delay_only max | delay_only min | path_aligned max | path_aligned min |
 |---|---|---|---|---|---|---|---|
-| sg13g2_nand2_1_L300_f0p5_s40_rise | +0.90 | +1.04 | +1.24 | +0.72 | +1.36 | +0.92 | +1.18 |
+| sg13g2_nand2_1_L300_f0p5_s40_rise | +0.90 | +1.04 | +1.19 | +0.72 | +1.36 | +0.92 | +1.18 |
 | sg13g2_nand2_1_L300_f0p5_s40_fall | -1.21 | +0.55 | -0.39 | -0.31 | +0.46 | +0.23 | -0.97 |
-| sg13g2_a21oi_2_L300_f0p5_s40_rise | -0.73 | -0.28 | -0.62 | -0.81 | -0.70 | -0.23 | -0.68 |
-| sg13g2_a21oi_2_L300_f0p5_s40_fall | -0.28 | +0.87 | +0.65 | +0.29 | +0.89 | +0.51 | +0.57 |
+| sg13g2_a21oi_2_L300_f0p5_s40_rise | +0.90 | +1.00 | +1.52 | +0.48 | +1.49 | +1.05 | +1.46 |
+| sg13g2_a21oi_2_L300_f0p5_s40_fall | +0.41 | +1.39 | +1.63 | +0.82 | +1.85 | +1.04 | +1.54 |
 | sg13g2_mux2_1_L300_f0p5_s40_rise | -0.78 | +0.75 | -0.03 | -0.01 | +0.50 | +0.48 | -0.30 |
-| sg13g2_mux2_1_L300_f0p5_s40_fall | -2.03 | -1.72 | -2.45 | -2.09 | -3.05 | -1.55 | -2.50 |
+| sg13g2_mux2_1_L300_f0p5_s40_fall | -0.51 | -0.42 | -0.60 | -0.79 | -1.21 | -0.25 | -0.66 |
 | sg13g2_xor2_1_L300_f0p5_s40_rise | +0.18 | +2.30 | +1.00 | +2.06 | +0.65 | +0.67 | +1.01 |
-| sg13g2_xor2_1_L300_f0p5_s40_fall | -1.45 | -1.01 | -1.55 | -1.46 | -1.63 | -0.99 | -1.59 |
-| sg13g2_nor3_2_L300_f0p5_s40_rise | -4.13 | -3.41 | -4.52 | -3.93 | -4.46 | -3.34 | -4.62 |
-| sg13g2_nor3_2_L300_f0p5_s40_fall | -0.47 | +1.70 | +0.19 | +1.27 | -0.47 | +0.44 | +0.21 |
+| sg13g2_xor2_1_L300_f0p5_s40_fall | -0.24 | +0.00 | -0.07 | -0.45 | -0.15 | +0.02 | -0.12 |
+| sg13g2_nor3_2_L300_f0p5_s40_rise | -0.29 | -0.09 | +0.01 | -0.60 | +0.12 | -0.02 | -0.10 |
+| sg13g2_nor3_2_L300_f0p5_s40_fall | +0.95 | +2.76 | +2.34 | +2.32 | +1.66 | +1.49 | +2.36 |
 | sg13g2_buf_8_L300_f0p5_s40_rise | -3.70 | -3.67 | -2.70 | -5.49 | -1.16 | -3.34 | -2.87 |
 | sg13g2_buf_8_L300_f0p5_s40_fall | -1.68 | -2.11 | -1.14 | -2.55 | -0.47 | -2.07 | -1.31 |
 
@@ -86,13 +86,13 @@ The worst of each row over every case is given below.
 
 | Row | Worst error | Case |
 |---|---|---|
-| quiet path | 4.13 % | sg13g2_nor3_2_L300_f0p5_s40_rise |
+| quiet path | 3.70 % | sg13g2_buf_8_L300_f0p5_s40_rise |
 | annotated max path | 3.67 % | sg13g2_buf_8_L300_f0p5_s40_rise |
-| annotated min path | 4.52 % | sg13g2_nor3_2_L300_f0p5_s40_rise |
+| annotated min path | 2.70 % | sg13g2_buf_8_L300_f0p5_s40_rise |
 | delay_only max path | 5.49 % | sg13g2_buf_8_L300_f0p5_s40_rise |
-| delay_only min path | 4.46 % | sg13g2_nor3_2_L300_f0p5_s40_rise |
-| path_aligned max path | 3.34 % | sg13g2_nor3_2_L300_f0p5_s40_rise |
-| path_aligned min path | 4.62 % | sg13g2_nor3_2_L300_f0p5_s40_rise |
+| delay_only min path | 1.85 % | sg13g2_a21oi_2_L300_f0p5_s40_fall |
+| path_aligned max path | 3.34 % | sg13g2_buf_8_L300_f0p5_s40_rise |
+| path_aligned min path | 2.87 % | sg13g2_buf_8_L300_f0p5_s40_rise |
 
 Annotated paths past the 10 % limit: none.
 
@@ -104,32 +104,32 @@ The receiver delay, OpenSTA against ngspice, is given below for each case in ps,
 |---|---|---|---|---|---|
 | sg13g2_nand2_1_L300_f0p5_s40_rise | quiet | quiet | 138.16 | 140.67 | -2.51 |
 | sg13g2_nand2_1_L300_f0p5_s40_rise | max | delta_opposite | 139.87 | 139.99 | -0.11 |
-| sg13g2_nand2_1_L300_f0p5_s40_rise | min | delta_same | 137.87 | 140.85 | -2.99 |
+| sg13g2_nand2_1_L300_f0p5_s40_rise | min | delta_same | 137.74 | 140.75 | -3.01 |
 | sg13g2_nand2_1_L300_f0p5_s40_fall | quiet | quiet | 139.49 | 147.67 | -8.17 |
 | sg13g2_nand2_1_L300_f0p5_s40_fall | max | delta_opposite | 143.11 | 144.45 | -1.34 |
 | sg13g2_nand2_1_L300_f0p5_s40_fall | min | delta_same | 137.56 | 144.29 | -6.73 |
-| sg13g2_a21oi_2_L300_f0p5_s40_rise | quiet | quiet | 107.03 | 113.79 | -6.76 |
-| sg13g2_a21oi_2_L300_f0p5_s40_rise | max | delta_opposite | 108.80 | 114.50 | -5.71 |
-| sg13g2_a21oi_2_L300_f0p5_s40_rise | min | delta_same | 107.19 | 113.37 | -6.18 |
-| sg13g2_a21oi_2_L300_f0p5_s40_fall | quiet | quiet | 122.95 | 127.27 | -4.31 |
+| sg13g2_a21oi_2_L300_f0p5_s40_rise | quiet | quiet | 111.01 | 113.79 | -2.78 |
+| sg13g2_a21oi_2_L300_f0p5_s40_rise | max | delta_opposite | 112.72 | 114.50 | -1.78 |
+| sg13g2_a21oi_2_L300_f0p5_s40_rise | min | delta_same | 111.07 | 113.37 | -2.30 |
+| sg13g2_a21oi_2_L300_f0p5_s40_fall | quiet | quiet | 122.93 | 127.27 | -4.33 |
 | sg13g2_a21oi_2_L300_f0p5_s40_fall | max | delta_opposite | 125.41 | 124.16 | +1.25 |
 | sg13g2_a21oi_2_L300_f0p5_s40_fall | min | delta_same | 122.41 | 124.84 | -2.43 |
 | sg13g2_mux2_1_L300_f0p5_s40_rise | quiet | quiet | 175.95 | 183.45 | -7.50 |
 | sg13g2_mux2_1_L300_f0p5_s40_rise | max | delta_opposite | 179.86 | 179.46 | +0.40 |
 | sg13g2_mux2_1_L300_f0p5_s40_rise | min | delta_same | 174.25 | 179.68 | -5.43 |
-| sg13g2_mux2_1_L300_f0p5_s40_fall | quiet | quiet | 183.30 | 192.68 | -9.38 |
-| sg13g2_mux2_1_L300_f0p5_s40_fall | max | delta_opposite | 185.19 | 194.00 | -8.81 |
-| sg13g2_mux2_1_L300_f0p5_s40_fall | min | delta_same | 185.45 | 194.91 | -9.46 |
+| sg13g2_mux2_1_L300_f0p5_s40_fall | quiet | quiet | 186.65 | 192.68 | -6.04 |
+| sg13g2_mux2_1_L300_f0p5_s40_fall | max | delta_opposite | 188.55 | 194.00 | -5.45 |
+| sg13g2_mux2_1_L300_f0p5_s40_fall | min | delta_same | 188.81 | 194.91 | -6.10 |
 | sg13g2_xor2_1_L300_f0p5_s40_rise | quiet | quiet | 250.21 | 253.98 | -3.77 |
 | sg13g2_xor2_1_L300_f0p5_s40_rise | max | delta_opposite | 252.21 | 163.19 | +89.02 |
 | sg13g2_xor2_1_L300_f0p5_s40_rise | min | delta_same | 251.77 | 252.56 | -0.79 |
-| sg13g2_xor2_1_L300_f0p5_s40_fall | quiet | quiet | 162.65 | 169.75 | -7.10 |
-| sg13g2_xor2_1_L300_f0p5_s40_fall | max | delta_opposite | 164.76 | 170.89 | -6.12 |
-| sg13g2_xor2_1_L300_f0p5_s40_fall | min | delta_same | 162.92 | 169.52 | -6.60 |
-| sg13g2_nor3_2_L300_f0p5_s40_rise | quiet | quiet | 119.55 | 132.09 | -12.54 |
-| sg13g2_nor3_2_L300_f0p5_s40_rise | max | delta_opposite | 120.92 | 132.85 | -11.93 |
-| sg13g2_nor3_2_L300_f0p5_s40_rise | min | delta_same | 119.43 | 131.46 | -12.03 |
-| sg13g2_nor3_2_L300_f0p5_s40_fall | quiet | quiet | 134.18 | 137.22 | -3.04 |
+| sg13g2_xor2_1_L300_f0p5_s40_fall | quiet | quiet | 165.59 | 169.75 | -4.17 |
+| sg13g2_xor2_1_L300_f0p5_s40_fall | max | delta_opposite | 167.71 | 170.89 | -3.18 |
+| sg13g2_xor2_1_L300_f0p5_s40_fall | min | delta_same | 165.84 | 169.52 | -3.69 |
+| sg13g2_nor3_2_L300_f0p5_s40_rise | quiet | quiet | 128.00 | 132.09 | -4.09 |
+| sg13g2_nor3_2_L300_f0p5_s40_rise | max | delta_opposite | 129.34 | 132.85 | -3.51 |
+| sg13g2_nor3_2_L300_f0p5_s40_rise | min | delta_same | 127.80 | 131.46 | -3.66 |
+| sg13g2_nor3_2_L300_f0p5_s40_fall | quiet | quiet | 134.14 | 137.22 | -3.09 |
 | sg13g2_nor3_2_L300_f0p5_s40_fall | max | delta_opposite | 136.76 | 106.71 | +30.05 |
 | sg13g2_nor3_2_L300_f0p5_s40_fall | min | delta_same | 136.12 | 136.56 | -0.44 |
 | sg13g2_buf_8_L300_f0p5_s40_rise | quiet | quiet | 58.08 | 65.60 | -7.53 |
@@ -143,6 +143,6 @@ The largest difference of each path over the cases that have one is given below.
 
 | Path | Worst difference | Case | Rows left out |
 |---|---|---|---|
-| quiet | -12.54 ps | sg13g2_nor3_2_L300_f0p5_s40_rise | 0 |
+| quiet | -8.17 ps | sg13g2_nand2_1_L300_f0p5_s40_fall | 0 |
 | max | +89.02 ps | sg13g2_xor2_1_L300_f0p5_s40_rise | 0 |
-| min | -12.03 ps | sg13g2_nor3_2_L300_f0p5_s40_rise | 0 |
+| min | -6.73 ps | sg13g2_nand2_1_L300_f0p5_s40_fall | 0 |

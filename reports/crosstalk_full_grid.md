@@ -14,16 +14,16 @@ The figures of each case are given below.
 | sg13g2_nand2_1_L100_f1_s40_fall | -56.86 | 70.92 | 149.5 | 276.5 | 293.0, 307.7 | 97.4, 78.4 | 5.08, 6.70 | 3 | 88 |
 | sg13g2_nand2_1_L100_f1_s200_rise | -114.64 | 95.32 | 205.5 | 396.2 | 281.2, 290.3 | 99.2, 81.2 | 4.94, 6.50 | 3 | 76 |
 | sg13g2_nand2_1_L100_f1_s200_fall | -91.94 | 69.21 | 206.6 | 344.9 | 281.2, 290.3 | 99.2, 81.2 | 4.94, 6.50 | 3 | 75 |
-| sg13g2_nand2_1_L300_f0p5_s40_rise | -137.30 | 141.50 | 247.4 | 525.8 | 227.3, 241.9 | 180.7, 144.1 | 2.69, 3.88 | 3 | 79 |
+| sg13g2_nand2_1_L300_f0p5_s40_rise | -137.29 | 141.50 | 247.4 | 525.8 | 227.3, 241.9 | 180.7, 144.1 | 2.69, 3.88 | 3 | 79 |
 | sg13g2_nand2_1_L300_f0p5_s40_fall | -86.66 | 102.95 | 228.1 | 420.1 | 227.3, 241.9 | 180.7, 144.1 | 2.69, 3.88 | 3 | 78 |
 | sg13g2_nand2_1_L300_f0p5_s200_rise | -137.49 | 141.43 | 310.1 | 589.1 | 224.8, 237.5 | 181.2, 145.5 | 2.66, 3.83 | 3 | 74 |
 | sg13g2_nand2_1_L300_f0p5_s200_fall | -93.13 | 102.56 | 294.6 | 489.2 | 224.8, 237.5 | 181.2, 145.5 | 2.66, 3.83 | 3 | 79 |
 | sg13g2_nand2_1_L300_f1_s40_rise | -256.37 | 306.22 | 203.6 | 756.5 | 376.8, 395.2 | 244.2, 191.7 | 4.06, 5.66 | 3 | 85 |
-| sg13g2_nand2_1_L300_f1_s40_fall | -162.07 | 239.97 | 204.6 | 591.0 | 376.8, 395.2 | 244.2, 191.7 | 4.06, 5.66 | 3 | 86 |
-| sg13g2_nand2_1_L300_f1_s200_rise | -290.57 | 305.68 | 256.6 | 819.9 | 374.1, 390.3 | 244.1, 192.6 | 4.01, 5.58 | 3 | 88 |
+| sg13g2_nand2_1_L300_f1_s40_fall | -162.07 | 239.97 | 204.6 | 591.0 | 376.8, 395.2 | 244.2, 191.7 | 4.06, 5.66 | 3 | 85 |
+| sg13g2_nand2_1_L300_f1_s200_rise | -290.57 | 305.68 | 256.6 | 819.9 | 374.1, 390.3 | 244.1, 192.6 | 4.01, 5.58 | 3 | 89 |
 | sg13g2_nand2_1_L300_f1_s200_fall | -201.25 | 238.89 | 260.5 | 660.3 | 374.1, 390.3 | 244.1, 192.6 | 4.01, 5.58 | 3 | 85 |
 | sg13g2_nand2_1_L600_f0p5_s40_rise | -272.42 | 285.39 | 352.8 | 912.3 | 246.6, 262.5 | 344.5, 274.7 | 1.75, 2.66 | 3 | 77 |
-| sg13g2_nand2_1_L600_f0p5_s40_fall | -170.33 | 209.75 | 320.1 | 708.3 | 246.6, 262.5 | 344.5, 274.7 | 1.75, 2.66 | 3 | 76 |
+| sg13g2_nand2_1_L600_f0p5_s40_fall | -170.33 | 209.75 | 320.1 | 708.3 | 246.6, 262.5 | 344.5, 274.7 | 1.75, 2.66 | 3 | 77 |
 | sg13g2_nand2_1_L600_f0p5_s200_rise | -274.63 | 285.36 | 415.4 | 975.7 | 245.9, 261.4 | 344.4, 274.9 | 1.75, 2.65 | 3 | 73 |
 | sg13g2_nand2_1_L600_f0p5_s200_fall | -180.05 | 209.56 | 386.3 | 777.7 | 245.9, 261.4 | 344.4, 274.9 | 1.75, 2.65 | 3 | 82 |
 | sg13g2_nand2_1_L600_f1_s40_rise | -494.36 | 622.13 | 265.9 | 1365.2 | 401.5, 421.0 | 474.6, 372.0 | 3.41, 5.90 | 3 | 83 |
@@ -39,10 +39,10 @@ The figures of each case are given below.
 | sg13g2_a21oi_2_L100_f1_s200_rise | -61.97 | 45.49 | 200.4 | 298.2 | 176.6, 261.0 | 76.5, 86.4 | 4.13, 4.66 | 1 | 74 |
 | sg13g2_a21oi_2_L100_f1_s200_fall | -75.37 | 69.69 | 203.1 | 338.8 | 176.6, 261.0 | 76.5, 86.4 | 4.13, 4.66 | 3 | 77 |
 | sg13g2_a21oi_2_L300_f0p5_s40_rise | -67.34 | 67.41 | 196.1 | 332.1 | 159.2, 227.6 | 132.4, 149.3 | 2.72, 2.64 | 1 | 74 |
-| sg13g2_a21oi_2_L300_f0p5_s40_fall | -93.27 | 103.61 | 231.4 | 429.1 | 159.2, 227.6 | 132.4, 149.3 | 2.72, 2.64 | 3 | 79 |
+| sg13g2_a21oi_2_L300_f0p5_s40_fall | -93.27 | 103.61 | 231.4 | 429.1 | 159.2, 227.6 | 132.4, 149.3 | 2.72, 2.64 | 3 | 80 |
 | sg13g2_a21oi_2_L300_f0p5_s200_rise | -70.30 | 67.40 | 258.0 | 395.8 | 156.2, 223.7 | 133.3, 150.9 | 2.67, 2.60 | 1 | 73 |
 | sg13g2_a21oi_2_L300_f0p5_s200_fall | -96.77 | 103.35 | 281.2 | 480.4 | 156.2, 223.7 | 133.3, 150.9 | 2.67, 2.60 | 3 | 78 |
-| sg13g2_a21oi_2_L300_f1_s40_rise | -127.53 | 137.11 | 175.4 | 444.1 | 267.2, 374.4 | 168.7, 195.1 | 3.99, 3.53 | 3 | 89 |
+| sg13g2_a21oi_2_L300_f1_s40_rise | -127.53 | 137.11 | 175.4 | 444.1 | 267.2, 374.4 | 168.7, 195.1 | 3.99, 3.53 | 3 | 88 |
 | sg13g2_a21oi_2_L300_f1_s40_fall | -172.49 | 235.65 | 203.2 | 598.8 | 267.2, 374.4 | 168.7, 195.1 | 3.99, 3.53 | 3 | 88 |
 | sg13g2_a21oi_2_L300_f1_s200_rise | -148.78 | 137.09 | 230.1 | 507.8 | 263.9, 370.2 | 168.9, 196.0 | 3.94, 3.49 | 1 | 77 |
 | sg13g2_a21oi_2_L300_f1_s200_fall | -193.83 | 234.57 | 246.5 | 650.4 | 263.9, 370.2 | 168.9, 196.0 | 3.94, 3.49 | 3 | 85 |
@@ -63,7 +63,7 @@ The figures of each case are given below.
 | sg13g2_mux2_1_L100_f1_s200_rise | -59.17 | 70.42 | 301.7 | 429.0 | 196.3, 295.0 | 72.5, 80.3 | 0.44, 0.79 | 3 | 82 |
 | sg13g2_mux2_1_L100_f1_s200_fall | -67.74 | 52.27 | 345.1 | 452.6 | 196.3, 295.0 | 72.5, 80.3 | 0.44, 0.79 | 1 | 82 |
 | sg13g2_mux2_1_L300_f0p5_s40_rise | -86.98 | 103.40 | 321.8 | 513.9 | 169.7, 244.3 | 128.8, 143.1 | 0.36, 0.59 | 3 | 75 |
-| sg13g2_mux2_1_L300_f0p5_s40_fall | -77.70 | 73.66 | 359.9 | 510.9 | 169.7, 244.3 | 128.8, 143.1 | 0.36, 0.59 | 1 | 82 |
+| sg13g2_mux2_1_L300_f0p5_s40_fall | -77.70 | 73.66 | 359.9 | 510.9 | 169.7, 244.3 | 128.8, 143.1 | 0.36, 0.59 | 1 | 83 |
 | sg13g2_mux2_1_L300_f0p5_s200_rise | -86.99 | 103.02 | 379.8 | 571.5 | 166.3, 239.9 | 129.5, 144.5 | 0.27, 0.43 | 3 | 79 |
 | sg13g2_mux2_1_L300_f0p5_s200_fall | -77.78 | 73.63 | 416.3 | 567.3 | 166.3, 239.9 | 129.5, 144.5 | 0.27, 0.43 | 1 | 85 |
 | sg13g2_mux2_1_L300_f1_s40_rise | -159.71 | 241.53 | 298.1 | 682.8 | 288.0, 397.8 | 168.4, 191.1 | 0.51, 0.84 | 3 | 88 |
@@ -76,7 +76,7 @@ The figures of each case are given below.
 | sg13g2_mux2_1_L600_f0p5_s200_fall | -145.16 | 146.99 | 493.9 | 793.1 | 188.5, 262.7 | 245.5, 273.9 | 0.20, 0.30 | 1 | 85 |
 | sg13g2_mux2_1_L600_f1_s40_rise | -305.04 | 499.52 | 366.5 | 1133.2 | 314.7, 422.6 | 326.0, 371.2 | 0.36, 0.55 | 3 | 82 |
 | sg13g2_mux2_1_L600_f1_s40_fall | -273.89 | 305.65 | 392.1 | 993.0 | 314.7, 422.6 | 326.0, 371.2 | 0.36, 0.55 | 3 | 76 |
-| sg13g2_mux2_1_L600_f1_s200_rise | -312.08 | 499.14 | 421.7 | 1190.9 | 313.6, 421.4 | 325.6, 371.1 | 0.29, 0.42 | 3 | 82 |
+| sg13g2_mux2_1_L600_f1_s200_rise | -312.08 | 499.14 | 421.7 | 1190.9 | 313.6, 421.4 | 325.6, 371.1 | 0.29, 0.42 | 3 | 83 |
 | sg13g2_mux2_1_L600_f1_s200_fall | -279.30 | 305.78 | 447.1 | 1049.7 | 313.6, 421.4 | 325.6, 371.1 | 0.29, 0.42 | 3 | 76 |
 | sg13g2_xor2_1_L100_f0p5_s40_rise | -65.10 | 71.97 | 331.6 | 465.0 | 110.8, 207.3 | 60.9, 101.0 | 0.23, 2.85 | 3 | 79 |
 | sg13g2_xor2_1_L100_f0p5_s40_fall | -26.23 | 24.75 | 267.3 | 317.5 | 110.8, 207.3 | 60.9, 101.0 | 0.23, 2.85 | 1 | 79 |
@@ -88,7 +88,7 @@ The figures of each case are given below.
 | sg13g2_xor2_1_L100_f1_s200_fall | -52.67 | 49.65 | 309.6 | 409.8 | 185.4, 341.5 | 75.6, 131.2 | 0.23, 4.33 | 1 | 81 |
 | sg13g2_xor2_1_L300_f0p5_s40_rise | -194.31 | 226.16 | 445.1 | 850.9 | 164.2, 280.2 | 132.2, 232.6 | 0.20, 2.84 | 3 | 79 |
 | sg13g2_xor2_1_L300_f0p5_s40_fall | -73.00 | 73.28 | 320.0 | 467.9 | 164.2, 280.2 | 132.2, 232.6 | 0.20, 2.84 | 1 | 78 |
-| sg13g2_xor2_1_L300_f0p5_s200_rise | -193.56 | 225.30 | 503.7 | 909.4 | 161.0, 277.8 | 133.0, 233.6 | 0.14, 2.70 | 3 | 82 |
+| sg13g2_xor2_1_L300_f0p5_s200_rise | -193.56 | 225.30 | 503.7 | 909.4 | 161.0, 277.8 | 133.0, 233.6 | 0.14, 2.70 | 3 | 81 |
 | sg13g2_xor2_1_L300_f0p5_s200_fall | -72.87 | 73.24 | 369.2 | 517.0 | 161.0, 277.8 | 133.0, 233.6 | 0.14, 2.70 | 1 | 82 |
 | sg13g2_xor2_1_L300_f1_s40_rise | -356.11 | 537.73 | 378.1 | 1191.8 | 279.2, 450.1 | 172.1, 320.3 | 0.29, 4.46 | 3 | 83 |
 | sg13g2_xor2_1_L300_f1_s40_fall | -140.64 | 151.46 | 297.3 | 590.5 | 279.2, 450.1 | 172.1, 320.3 | 0.29, 4.46 | 3 | 85 |
@@ -111,7 +111,7 @@ The figures of each case are given below.
 | sg13g2_nor3_2_L100_f1_s200_rise | -43.46 | 28.15 | 218.6 | 278.6 | 107.3, 288.1 | 64.5, 113.9 | 2.27, 1.83 | 1 | 75 |
 | sg13g2_nor3_2_L100_f1_s200_fall | -102.04 | 112.21 | 233.4 | 435.1 | 107.3, 288.1 | 64.5, 113.9 | 2.27, 1.83 | 3 | 81 |
 | sg13g2_nor3_2_L300_f0p5_s40_rise | -35.08 | 34.03 | 189.8 | 260.7 | 106.3, 249.4 | 106.1, 196.3 | 1.96, 0.93 | 1 | 85 |
-| sg13g2_nor3_2_L300_f0p5_s40_fall | -148.10 | 163.61 | 292.9 | 595.6 | 106.3, 249.4 | 106.1, 196.3 | 1.96, 0.93 | 3 | 79 |
+| sg13g2_nor3_2_L300_f0p5_s40_fall | -148.10 | 163.61 | 292.9 | 595.6 | 106.3, 249.4 | 106.1, 196.3 | 1.96, 0.93 | 3 | 80 |
 | sg13g2_nor3_2_L300_f0p5_s200_rise | -44.25 | 34.39 | 258.5 | 334.1 | 103.3, 246.6 | 107.4, 197.6 | 1.92, 0.92 | 1 | 82 |
 | sg13g2_nor3_2_L300_f0p5_s200_fall | -147.99 | 162.96 | 336.3 | 638.7 | 103.3, 246.6 | 107.4, 197.6 | 1.92, 0.92 | 3 | 84 |
 | sg13g2_nor3_2_L300_f1_s40_rise | -67.58 | 67.59 | 179.8 | 320.0 | 179.0, 407.7 | 131.6, 261.0 | 3.02, 1.50 | 1 | 85 |
@@ -134,7 +134,7 @@ The figures of each case are given below.
 | sg13g2_buf_8_L100_f1_s40_fall | -6.17 | 4.14 | 129.7 | 141.7 | 34.8, 65.2 | 56.0, 51.1 | 0.10, 0.22 | 1 | 91 |
 | sg13g2_buf_8_L100_f1_s200_rise | -6.77 | 5.82 | 176.4 | 191.5 | 31.6, 58.1 | 59.8, 55.3 | 0.04, 0.09 | 1 | 94 |
 | sg13g2_buf_8_L100_f1_s200_fall | -7.33 | 4.68 | 188.2 | 200.6 | 31.6, 58.1 | 59.7, 55.3 | 0.04, 0.09 | 1 | 94 |
-| sg13g2_buf_8_L300_f0p5_s40_rise | -6.57 | 7.55 | 134.2 | 155.3 | 41.1, 70.0 | 90.9, 82.4 | 0.08, 0.16 | 1 | 88 |
+| sg13g2_buf_8_L300_f0p5_s40_rise | -6.57 | 7.55 | 134.2 | 155.3 | 41.1, 70.0 | 90.9, 82.4 | 0.08, 0.16 | 1 | 89 |
 | sg13g2_buf_8_L300_f0p5_s40_fall | -7.28 | 5.54 | 144.3 | 160.6 | 41.1, 70.0 | 90.9, 82.4 | 0.08, 0.16 | 1 | 91 |
 | sg13g2_buf_8_L300_f0p5_s200_rise | -7.73 | 8.04 | 193.5 | 214.5 | 39.4, 66.3 | 92.9, 85.3 | 0.04, 0.08 | 1 | 91 |
 | sg13g2_buf_8_L300_f0p5_s200_fall | -8.30 | 6.00 | 203.2 | 219.7 | 39.4, 66.3 | 92.9, 85.3 | 0.04, 0.08 | 1 | 85 |
@@ -161,7 +161,7 @@ The alignments of the pin and path extremes of each sweep, in ps, and the errors
 | sg13g2_nand2_1_L100_f0p5_s40_fall | opposite, max path | +4.9 | +13.1 | -2.79 | -2.54 |
 | sg13g2_nand2_1_L100_f0p5_s200_rise | same, min path | -56.6 | -68.4 | +1.19 | +1.31 |
 | sg13g2_nand2_1_L100_f0p5_s200_rise | opposite, max path | +15.9 | +15.9 | +1.42 | +1.42 |
-| sg13g2_nand2_1_L100_f0p5_s200_fall | same, min path | -96.6 | -93.6 | +0.63 | +0.59 |
+| sg13g2_nand2_1_L100_f0p5_s200_fall | same, min path | -96.6 | -93.6 | +0.63 | +0.60 |
 | sg13g2_nand2_1_L100_f0p5_s200_fall | opposite, max path | +12.5 | +19.7 | +0.32 | +0.54 |
 | sg13g2_nand2_1_L100_f1_s40_rise | same, min path | -68.6 | -59.1 | +0.43 | +0.24 |
 | sg13g2_nand2_1_L100_f1_s40_rise | opposite, max path | +92.9 | +65.4 | +1.73 | +0.80 |
@@ -171,7 +171,7 @@ The alignments of the pin and path extremes of each sweep, in ps, and the errors
 | sg13g2_nand2_1_L100_f1_s200_rise | opposite, max path | +88.6 | +63.8 | +1.89 | +1.22 |
 | sg13g2_nand2_1_L100_f1_s200_fall | same, min path | -131.8 | -119.8 | -0.39 | -0.49 |
 | sg13g2_nand2_1_L100_f1_s200_fall | opposite, max path | +61.7 | +53.3 | +1.39 | +0.82 |
-| sg13g2_nand2_1_L300_f0p5_s40_rise | same, min path | -65.6 | -58.3 | +1.24 | +1.18 |
+| sg13g2_nand2_1_L300_f0p5_s40_rise | same, min path | -61.9 | -58.3 | +1.19 | +1.18 |
 | sg13g2_nand2_1_L300_f0p5_s40_rise | opposite, max path | +167.8 | +152.7 | +1.04 | +0.92 |
 | sg13g2_nand2_1_L300_f0p5_s40_fall | same, min path | -92.4 | -68.8 | -0.39 | -0.97 |
 | sg13g2_nand2_1_L300_f0p5_s40_fall | opposite, max path | +118.5 | +107.2 | +0.55 | +0.23 |
@@ -183,7 +183,7 @@ The alignments of the pin and path extremes of each sweep, in ps, and the errors
 | sg13g2_nand2_1_L300_f1_s40_rise | opposite, max path | +413.2 | +294.2 | +3.93 | +1.21 |
 | sg13g2_nand2_1_L300_f1_s40_fall | same, min path | -126.6 | -91.7 | +4.67 | +2.58 |
 | sg13g2_nand2_1_L300_f1_s40_fall | opposite, max path | +294.5 | +201.8 | +6.48 | +0.99 |
-| sg13g2_nand2_1_L300_f1_s200_rise | same, min path | -151.4 | -136.9 | -0.67 | -0.28 |
+| sg13g2_nand2_1_L300_f1_s200_rise | same, min path | -151.4 | -136.9 | -0.66 | -0.28 |
 | sg13g2_nand2_1_L300_f1_s200_rise | opposite, max path | +405.9 | +291.6 | +3.52 | +1.12 |
 | sg13g2_nand2_1_L300_f1_s200_fall | same, min path | -193.4 | -162.4 | -0.67 | -0.67 |
 | sg13g2_nand2_1_L300_f1_s200_fall | opposite, max path | +302.2 | +212.8 | +5.62 | +0.93 |
@@ -191,7 +191,7 @@ The alignments of the pin and path extremes of each sweep, in ps, and the errors
 | sg13g2_nand2_1_L600_f0p5_s40_rise | opposite, max path | +390.0 | +368.7 | +0.99 | +0.91 |
 | sg13g2_nand2_1_L600_f0p5_s40_fall | same, min path | -118.8 | -85.2 | +2.60 | +2.28 |
 | sg13g2_nand2_1_L600_f0p5_s40_fall | opposite, max path | +287.5 | +255.3 | +1.39 | +0.80 |
-| sg13g2_nand2_1_L600_f0p5_s200_rise | same, min path | -112.9 | -99.1 | +1.75 | +1.72 |
+| sg13g2_nand2_1_L600_f0p5_s200_rise | same, min path | -112.9 | -99.1 | +1.75 | +1.73 |
 | sg13g2_nand2_1_L600_f0p5_s200_rise | opposite, max path | +387.6 | +366.2 | +0.91 | +0.84 |
 | sg13g2_nand2_1_L600_f0p5_s200_fall | same, min path | -177.1 | -137.9 | +1.38 | +1.33 |
 | sg13g2_nand2_1_L600_f0p5_s200_fall | opposite, max path | +292.8 | +266.0 | +1.18 | +0.73 |
@@ -203,198 +203,198 @@ The alignments of the pin and path extremes of each sweep, in ps, and the errors
 | sg13g2_nand2_1_L600_f1_s200_rise | opposite, max path | +861.6 | +653.2 | +4.16 | +1.23 |
 | sg13g2_nand2_1_L600_f1_s200_fall | same, min path | -255.3 | -210.3 | +5.85 | +6.21 |
 | sg13g2_nand2_1_L600_f1_s200_fall | opposite, max path | +664.1 | +470.5 | +7.79 | +1.44 |
-| sg13g2_a21oi_2_L100_f0p5_s40_rise | same, min path | -50.0 | -51.1 | -1.98 | -1.96 |
-| sg13g2_a21oi_2_L100_f0p5_s40_rise | opposite, max path | -29.8 | -26.3 | -1.25 | -1.23 |
-| sg13g2_a21oi_2_L100_f0p5_s40_fall | same, min path | -56.7 | -53.9 | -3.10 | -3.14 |
-| sg13g2_a21oi_2_L100_f0p5_s40_fall | opposite, max path | +28.1 | +28.1 | -1.60 | -1.60 |
-| sg13g2_a21oi_2_L100_f0p5_s200_rise | same, min path | -56.1 | -66.9 | +0.96 | +1.07 |
-| sg13g2_a21oi_2_L100_f0p5_s200_rise | opposite, max path | -32.9 | -32.9 | +0.92 | +0.92 |
-| sg13g2_a21oi_2_L100_f0p5_s200_fall | same, min path | -89.1 | -87.6 | -1.20 | -1.21 |
-| sg13g2_a21oi_2_L100_f0p5_s200_fall | opposite, max path | +16.5 | +15.0 | -0.57 | -0.59 |
-| sg13g2_a21oi_2_L100_f1_s40_rise | same, min path | -63.1 | -59.2 | -1.70 | -1.77 |
-| sg13g2_a21oi_2_L100_f1_s40_rise | opposite, max path | -2.7 | -6.8 | -0.55 | -0.61 |
-| sg13g2_a21oi_2_L100_f1_s40_fall | same, min path | -70.1 | -61.5 | -1.95 | -2.34 |
-| sg13g2_a21oi_2_L100_f1_s40_fall | opposite, max path | +78.6 | +58.7 | +0.82 | -0.31 |
-| sg13g2_a21oi_2_L100_f1_s200_rise | same, min path | -80.9 | -87.0 | +0.38 | +0.49 |
-| sg13g2_a21oi_2_L100_f1_s200_rise | opposite, max path | -7.3 | -10.4 | +0.88 | +0.85 |
-| sg13g2_a21oi_2_L100_f1_s200_fall | same, min path | -111.5 | -106.0 | -1.06 | -1.13 |
-| sg13g2_a21oi_2_L100_f1_s200_fall | opposite, max path | +65.8 | +53.4 | +0.85 | +0.33 |
-| sg13g2_a21oi_2_L300_f0p5_s40_rise | same, min path | -72.9 | -66.0 | -0.62 | -0.68 |
-| sg13g2_a21oi_2_L300_f0p5_s40_rise | opposite, max path | -0.1 | +9.6 | -0.28 | -0.23 |
-| sg13g2_a21oi_2_L300_f0p5_s40_fall | same, min path | -77.5 | -64.9 | +0.65 | +0.57 |
-| sg13g2_a21oi_2_L300_f0p5_s40_fall | opposite, max path | +141.3 | +123.1 | +0.87 | +0.51 |
-| sg13g2_a21oi_2_L300_f0p5_s200_rise | same, min path | -88.1 | -90.5 | -0.09 | -0.07 |
-| sg13g2_a21oi_2_L300_f0p5_s200_rise | opposite, max path | -8.4 | +4.0 | -0.04 | +0.01 |
-| sg13g2_a21oi_2_L300_f0p5_s200_fall | same, min path | -122.3 | -109.5 | +0.26 | +0.22 |
-| sg13g2_a21oi_2_L300_f0p5_s200_fall | opposite, max path | +131.7 | +113.3 | +0.69 | +0.37 |
-| sg13g2_a21oi_2_L300_f1_s40_rise | same, min path | -101.5 | -83.9 | +1.96 | +1.76 |
-| sg13g2_a21oi_2_L300_f1_s40_rise | opposite, max path | +90.8 | +56.7 | +0.88 | +0.55 |
-| sg13g2_a21oi_2_L300_f1_s40_fall | same, min path | -99.9 | -79.5 | +5.22 | +4.63 |
-| sg13g2_a21oi_2_L300_f1_s40_fall | opposite, max path | +316.1 | +229.8 | +5.52 | +1.44 |
-| sg13g2_a21oi_2_L300_f1_s200_rise | same, min path | -136.8 | -130.9 | -1.06 | -1.12 |
-| sg13g2_a21oi_2_L300_f1_s200_rise | opposite, max path | +88.7 | +54.3 | +0.77 | +0.48 |
-| sg13g2_a21oi_2_L300_f1_s200_fall | same, min path | -168.0 | -147.5 | +1.99 | +1.85 |
-| sg13g2_a21oi_2_L300_f1_s200_fall | opposite, max path | +305.9 | +219.3 | +4.85 | +1.15 |
-| sg13g2_a21oi_2_L600_f0p5_s40_rise | same, min path | -97.1 | -84.7 | +0.76 | +0.74 |
-| sg13g2_a21oi_2_L600_f0p5_s40_rise | opposite, max path | +37.5 | +50.7 | +0.29 | +0.32 |
-| sg13g2_a21oi_2_L600_f0p5_s40_fall | same, min path | -95.5 | -78.1 | +3.14 | +3.15 |
-| sg13g2_a21oi_2_L600_f0p5_s40_fall | opposite, max path | +314.6 | +281.1 | +1.42 | +1.06 |
-| sg13g2_a21oi_2_L600_f0p5_s200_rise | same, min path | -130.1 | -121.8 | +0.56 | +0.53 |
-| sg13g2_a21oi_2_L600_f0p5_s200_rise | opposite, max path | +35.3 | +48.4 | +0.23 | +0.26 |
-| sg13g2_a21oi_2_L600_f0p5_s200_fall | same, min path | -162.0 | -138.8 | +2.12 | +2.08 |
-| sg13g2_a21oi_2_L600_f0p5_s200_fall | opposite, max path | +302.3 | +274.4 | +1.21 | +0.93 |
-| sg13g2_a21oi_2_L600_f1_s40_rise | same, min path | -147.4 | -114.7 | +6.32 | +6.46 |
-| sg13g2_a21oi_2_L600_f1_s40_rise | opposite, max path | +208.3 | +156.3 | +1.62 | +1.29 |
-| sg13g2_a21oi_2_L600_f1_s40_fall | same, min path | -141.2 | -102.8 | +11.97 | +10.55 |
-| sg13g2_a21oi_2_L600_f1_s40_fall | opposite, max path | +671.6 | +495.3 | +6.91 | +1.64 |
-| sg13g2_a21oi_2_L600_f1_s200_rise | same, min path | -197.1 | -180.8 | +2.86 | +2.81 |
-| sg13g2_a21oi_2_L600_f1_s200_rise | opposite, max path | +206.1 | +148.4 | +1.48 | +1.15 |
-| sg13g2_a21oi_2_L600_f1_s200_fall | same, min path | -224.1 | -193.4 | +8.02 | +7.89 |
-| sg13g2_a21oi_2_L600_f1_s200_fall | opposite, max path | +665.2 | +488.7 | +6.55 | +1.57 |
+| sg13g2_a21oi_2_L100_f0p5_s40_rise | same, min path | -50.0 | -51.1 | +0.34 | +0.35 |
+| sg13g2_a21oi_2_L100_f0p5_s40_rise | opposite, max path | -29.8 | -26.3 | +0.53 | +0.56 |
+| sg13g2_a21oi_2_L100_f0p5_s40_fall | same, min path | -56.7 | -53.9 | -1.58 | -1.62 |
+| sg13g2_a21oi_2_L100_f0p5_s40_fall | opposite, max path | +28.1 | +28.1 | -0.50 | -0.50 |
+| sg13g2_a21oi_2_L100_f0p5_s200_rise | same, min path | -56.1 | -66.9 | +2.77 | +2.88 |
+| sg13g2_a21oi_2_L100_f0p5_s200_rise | opposite, max path | -32.9 | -32.9 | +2.32 | +2.32 |
+| sg13g2_a21oi_2_L100_f0p5_s200_fall | same, min path | -89.1 | -87.6 | +0.31 | +0.30 |
+| sg13g2_a21oi_2_L100_f0p5_s200_fall | opposite, max path | +16.5 | +15.0 | +0.58 | +0.56 |
+| sg13g2_a21oi_2_L100_f1_s40_rise | same, min path | -63.1 | -59.2 | +0.79 | +0.71 |
+| sg13g2_a21oi_2_L100_f1_s40_rise | opposite, max path | -2.7 | -6.8 | +0.99 | +0.92 |
+| sg13g2_a21oi_2_L100_f1_s40_fall | same, min path | -70.1 | -61.5 | -0.38 | -0.77 |
+| sg13g2_a21oi_2_L100_f1_s40_fall | opposite, max path | +78.6 | +58.7 | +1.67 | +0.54 |
+| sg13g2_a21oi_2_L100_f1_s200_rise | same, min path | -80.9 | -87.0 | +2.40 | +2.51 |
+| sg13g2_a21oi_2_L100_f1_s200_rise | opposite, max path | -7.3 | -10.4 | +2.14 | +2.10 |
+| sg13g2_a21oi_2_L100_f1_s200_fall | same, min path | -111.5 | -106.0 | +0.44 | +0.36 |
+| sg13g2_a21oi_2_L100_f1_s200_fall | opposite, max path | +65.8 | +53.4 | +1.75 | +1.22 |
+| sg13g2_a21oi_2_L300_f0p5_s40_rise | same, min path | -72.9 | -66.0 | +1.52 | +1.46 |
+| sg13g2_a21oi_2_L300_f0p5_s40_rise | opposite, max path | -0.1 | +9.6 | +1.00 | +1.05 |
+| sg13g2_a21oi_2_L300_f0p5_s40_fall | same, min path | -77.5 | -64.9 | +1.63 | +1.54 |
+| sg13g2_a21oi_2_L300_f0p5_s40_fall | opposite, max path | +141.3 | +123.1 | +1.39 | +1.04 |
+| sg13g2_a21oi_2_L300_f0p5_s200_rise | same, min path | -88.1 | -90.5 | +1.56 | +1.58 |
+| sg13g2_a21oi_2_L300_f0p5_s200_rise | opposite, max path | -8.4 | +4.0 | +1.03 | +1.09 |
+| sg13g2_a21oi_2_L300_f0p5_s200_fall | same, min path | -122.3 | -109.5 | +1.24 | +1.21 |
+| sg13g2_a21oi_2_L300_f0p5_s200_fall | opposite, max path | +131.7 | +113.3 | +1.26 | +0.95 |
+| sg13g2_a21oi_2_L300_f1_s40_rise | same, min path | -101.5 | -83.9 | +4.47 | +4.23 |
+| sg13g2_a21oi_2_L300_f1_s40_rise | opposite, max path | +90.8 | +56.7 | +1.89 | +1.56 |
+| sg13g2_a21oi_2_L300_f1_s40_fall | same, min path | -99.9 | -79.5 | +6.29 | +5.70 |
+| sg13g2_a21oi_2_L300_f1_s40_fall | opposite, max path | +316.1 | +229.8 | +5.88 | +1.80 |
+| sg13g2_a21oi_2_L300_f1_s200_rise | same, min path | -136.8 | -130.9 | +0.91 | +0.85 |
+| sg13g2_a21oi_2_L300_f1_s200_rise | opposite, max path | +88.7 | +54.3 | +1.66 | +1.36 |
+| sg13g2_a21oi_2_L300_f1_s200_fall | same, min path | -168.0 | -147.5 | +3.09 | +2.94 |
+| sg13g2_a21oi_2_L300_f1_s200_fall | opposite, max path | +305.9 | +219.3 | +5.26 | +1.57 |
+| sg13g2_a21oi_2_L600_f0p5_s40_rise | same, min path | -97.1 | -84.7 | +2.57 | +2.54 |
+| sg13g2_a21oi_2_L600_f0p5_s40_rise | opposite, max path | +37.5 | +50.7 | +1.18 | +1.21 |
+| sg13g2_a21oi_2_L600_f0p5_s40_fall | same, min path | -95.5 | -78.1 | +3.79 | +3.80 |
+| sg13g2_a21oi_2_L600_f0p5_s40_fall | opposite, max path | +314.6 | +281.1 | +1.70 | +1.35 |
+| sg13g2_a21oi_2_L600_f0p5_s200_rise | same, min path | -130.1 | -121.8 | +2.03 | +1.99 |
+| sg13g2_a21oi_2_L600_f0p5_s200_rise | opposite, max path | +35.3 | +48.4 | +1.03 | +1.06 |
+| sg13g2_a21oi_2_L600_f0p5_s200_fall | same, min path | -162.0 | -138.8 | +2.82 | +2.79 |
+| sg13g2_a21oi_2_L600_f0p5_s200_fall | opposite, max path | +302.3 | +274.4 | +1.55 | +1.27 |
+| sg13g2_a21oi_2_L600_f1_s40_rise | same, min path | -147.4 | -114.7 | +8.48 | +8.64 |
+| sg13g2_a21oi_2_L600_f1_s40_rise | opposite, max path | +208.3 | +156.3 | +2.24 | +1.91 |
+| sg13g2_a21oi_2_L600_f1_s40_fall | same, min path | -141.2 | -102.8 | +12.71 | +11.29 |
+| sg13g2_a21oi_2_L600_f1_s40_fall | opposite, max path | +671.6 | +495.3 | +7.10 | +1.82 |
+| sg13g2_a21oi_2_L600_f1_s200_rise | same, min path | -197.1 | -180.8 | +4.61 | +4.56 |
+| sg13g2_a21oi_2_L600_f1_s200_rise | opposite, max path | +206.1 | +148.4 | +2.05 | +1.72 |
+| sg13g2_a21oi_2_L600_f1_s200_fall | same, min path | -224.1 | -193.4 | +8.84 | +8.71 |
+| sg13g2_a21oi_2_L600_f1_s200_fall | opposite, max path | +665.2 | +488.7 | +6.77 | +1.80 |
 | sg13g2_mux2_1_L100_f0p5_s40_rise | same, min path | -11.2 | +0.1 | -2.26 | -2.47 |
 | sg13g2_mux2_1_L100_f0p5_s40_rise | opposite, max path | +64.6 | +71.8 | -1.39 | -1.26 |
-| sg13g2_mux2_1_L100_f0p5_s40_fall | same, min path | +25.5 | +22.2 | -2.78 | -2.74 |
-| sg13g2_mux2_1_L100_f0p5_s40_fall | opposite, max path | +66.1 | +71.9 | -2.25 | -2.17 |
+| sg13g2_mux2_1_L100_f0p5_s40_fall | same, min path | +25.5 | +22.2 | -0.46 | -0.41 |
+| sg13g2_mux2_1_L100_f0p5_s40_fall | opposite, max path | +66.1 | +71.9 | -0.27 | -0.20 |
 | sg13g2_mux2_1_L100_f0p5_s200_rise | same, min path | -20.6 | -1.1 | -1.73 | -2.01 |
 | sg13g2_mux2_1_L100_f0p5_s200_rise | opposite, max path | +61.1 | +71.1 | -1.27 | -1.20 |
-| sg13g2_mux2_1_L100_f0p5_s200_fall | same, min path | +21.7 | +26.4 | -2.29 | -2.34 |
-| sg13g2_mux2_1_L100_f0p5_s200_fall | opposite, max path | +53.4 | +59.4 | -1.97 | -1.89 |
+| sg13g2_mux2_1_L100_f0p5_s200_fall | same, min path | +21.7 | +26.4 | -0.33 | -0.38 |
+| sg13g2_mux2_1_L100_f0p5_s200_fall | opposite, max path | +53.4 | +59.4 | -0.26 | -0.19 |
 | sg13g2_mux2_1_L100_f1_s40_rise | same, min path | -23.0 | -9.0 | -1.72 | -2.32 |
 | sg13g2_mux2_1_L100_f1_s40_rise | opposite, max path | +115.9 | +101.1 | +0.79 | -0.21 |
-| sg13g2_mux2_1_L100_f1_s40_fall | same, min path | +0.6 | +4.5 | -3.04 | -3.11 |
-| sg13g2_mux2_1_L100_f1_s40_fall | opposite, max path | +98.1 | +99.5 | -1.91 | -1.87 |
-| sg13g2_mux2_1_L100_f1_s200_rise | same, min path | -36.7 | -14.4 | -1.30 | -1.93 |
+| sg13g2_mux2_1_L100_f1_s40_fall | same, min path | +0.6 | +4.5 | -0.69 | -0.75 |
+| sg13g2_mux2_1_L100_f1_s40_fall | opposite, max path | +98.1 | +99.5 | -0.18 | -0.15 |
+| sg13g2_mux2_1_L100_f1_s200_rise | same, min path | -36.7 | -14.4 | -1.30 | -1.92 |
 | sg13g2_mux2_1_L100_f1_s200_rise | opposite, max path | +109.5 | +101.8 | +0.22 | -0.19 |
-| sg13g2_mux2_1_L100_f1_s200_fall | same, min path | -3.6 | +6.0 | -2.47 | -2.58 |
-| sg13g2_mux2_1_L100_f1_s200_fall | opposite, max path | +84.4 | +88.7 | -1.74 | -1.66 |
+| sg13g2_mux2_1_L100_f1_s200_fall | same, min path | -3.6 | +6.0 | -0.49 | -0.59 |
+| sg13g2_mux2_1_L100_f1_s200_fall | opposite, max path | +84.4 | +88.7 | -0.22 | -0.14 |
 | sg13g2_mux2_1_L300_f0p5_s40_rise | same, min path | -29.0 | -11.2 | -0.03 | -0.30 |
 | sg13g2_mux2_1_L300_f0p5_s40_rise | opposite, max path | +177.0 | +165.6 | +0.75 | +0.48 |
-| sg13g2_mux2_1_L300_f0p5_s40_fall | same, min path | +3.0 | +12.2 | -2.45 | -2.50 |
-| sg13g2_mux2_1_L300_f0p5_s40_fall | opposite, max path | +114.2 | +136.1 | -1.72 | -1.55 |
+| sg13g2_mux2_1_L300_f0p5_s40_fall | same, min path | +3.0 | +12.2 | -0.60 | -0.66 |
+| sg13g2_mux2_1_L300_f0p5_s40_fall | opposite, max path | +114.2 | +136.1 | -0.42 | -0.25 |
 | sg13g2_mux2_1_L300_f0p5_s200_rise | same, min path | -41.3 | -17.4 | -0.09 | -0.32 |
 | sg13g2_mux2_1_L300_f0p5_s200_rise | opposite, max path | +173.7 | +162.3 | +0.55 | +0.31 |
-| sg13g2_mux2_1_L300_f0p5_s200_fall | same, min path | +1.4 | +15.4 | -2.16 | -2.23 |
-| sg13g2_mux2_1_L300_f0p5_s200_fall | opposite, max path | +104.4 | +121.6 | -1.59 | -1.46 |
+| sg13g2_mux2_1_L300_f0p5_s200_fall | same, min path | +1.4 | +15.4 | -0.55 | -0.62 |
+| sg13g2_mux2_1_L300_f0p5_s200_fall | opposite, max path | +104.4 | +121.6 | -0.40 | -0.27 |
 | sg13g2_mux2_1_L300_f1_s40_rise | same, min path | -53.7 | -26.4 | +3.51 | +2.16 |
 | sg13g2_mux2_1_L300_f1_s40_rise | opposite, max path | +353.9 | +257.0 | +5.89 | +1.09 |
-| sg13g2_mux2_1_L300_f1_s40_fall | same, min path | -34.9 | -14.1 | -1.55 | -1.61 |
-| sg13g2_mux2_1_L300_f1_s40_fall | opposite, max path | +211.9 | +215.1 | -0.74 | -0.71 |
+| sg13g2_mux2_1_L300_f1_s40_fall | same, min path | -34.9 | -14.1 | +0.49 | +0.40 |
+| sg13g2_mux2_1_L300_f1_s40_fall | opposite, max path | +211.9 | +215.1 | +0.33 | +0.36 |
 | sg13g2_mux2_1_L300_f1_s200_rise | same, min path | -74.3 | -43.0 | +2.52 | +1.78 |
 | sg13g2_mux2_1_L300_f1_s200_rise | opposite, max path | +350.2 | +252.8 | +5.24 | +0.87 |
-| sg13g2_mux2_1_L300_f1_s200_fall | same, min path | -44.6 | -23.6 | -1.71 | -1.62 |
-| sg13g2_mux2_1_L300_f1_s200_fall | opposite, max path | +199.4 | +202.6 | -0.74 | -0.71 |
+| sg13g2_mux2_1_L300_f1_s200_fall | same, min path | -44.6 | -23.6 | +0.07 | +0.14 |
+| sg13g2_mux2_1_L300_f1_s200_fall | opposite, max path | +199.4 | +202.6 | +0.25 | +0.29 |
 | sg13g2_mux2_1_L600_f0p5_s40_rise | same, min path | -49.2 | -26.8 | +2.06 | +1.89 |
 | sg13g2_mux2_1_L600_f0p5_s40_rise | opposite, max path | +346.1 | +308.5 | +1.35 | +0.74 |
-| sg13g2_mux2_1_L600_f0p5_s40_fall | same, min path | -26.8 | -5.6 | -0.93 | -1.04 |
-| sg13g2_mux2_1_L600_f0p5_s40_fall | opposite, max path | +172.6 | +226.3 | -0.99 | -0.92 |
+| sg13g2_mux2_1_L600_f0p5_s40_fall | same, min path | -26.8 | -5.6 | +0.72 | +0.59 |
+| sg13g2_mux2_1_L600_f0p5_s40_fall | opposite, max path | +172.6 | +226.3 | -0.00 | +0.08 |
 | sg13g2_mux2_1_L600_f0p5_s200_rise | same, min path | -68.8 | -40.8 | +1.63 | +1.50 |
 | sg13g2_mux2_1_L600_f0p5_s200_rise | opposite, max path | +345.2 | +307.6 | +1.21 | +0.65 |
-| sg13g2_mux2_1_L600_f0p5_s200_fall | same, min path | -34.1 | -8.6 | -0.90 | -1.00 |
-| sg13g2_mux2_1_L600_f0p5_s200_fall | opposite, max path | +163.1 | +212.4 | -0.96 | -0.89 |
+| sg13g2_mux2_1_L600_f0p5_s200_fall | same, min path | -34.1 | -8.6 | +0.58 | +0.48 |
+| sg13g2_mux2_1_L600_f0p5_s200_fall | opposite, max path | +163.1 | +212.4 | -0.02 | +0.06 |
 | sg13g2_mux2_1_L600_f1_s40_rise | same, min path | -86.9 | -49.5 | +8.07 | +6.56 |
 | sg13g2_mux2_1_L600_f1_s40_rise | opposite, max path | +717.9 | +503.6 | +8.12 | +1.38 |
-| sg13g2_mux2_1_L600_f1_s40_fall | same, min path | -79.4 | -40.1 | +2.35 | +1.98 |
-| sg13g2_mux2_1_L600_f1_s40_fall | opposite, max path | +381.6 | +393.5 | -0.11 | -0.03 |
+| sg13g2_mux2_1_L600_f1_s40_fall | same, min path | -79.4 | -40.1 | +4.28 | +3.85 |
+| sg13g2_mux2_1_L600_f1_s40_fall | opposite, max path | +381.6 | +393.5 | +0.68 | +0.76 |
 | sg13g2_mux2_1_L600_f1_s200_rise | same, min path | -117.5 | -72.7 | +6.84 | +5.58 |
 | sg13g2_mux2_1_L600_f1_s200_rise | opposite, max path | +710.2 | +502.8 | +7.59 | +1.32 |
-| sg13g2_mux2_1_L600_f1_s200_fall | same, min path | -93.5 | -54.0 | +1.51 | +1.41 |
-| sg13g2_mux2_1_L600_f1_s200_fall | opposite, max path | +366.4 | +378.3 | -0.16 | -0.08 |
+| sg13g2_mux2_1_L600_f1_s200_fall | same, min path | -93.5 | -54.0 | +3.23 | +3.09 |
+| sg13g2_mux2_1_L600_f1_s200_fall | opposite, max path | +366.4 | +378.3 | +0.60 | +0.68 |
 | sg13g2_xor2_1_L100_f0p5_s40_rise | same, min path | -11.7 | -9.2 | -0.09 | -0.10 |
 | sg13g2_xor2_1_L100_f0p5_s40_rise | opposite, max path | +161.1 | +141.8 | +0.86 | +0.39 |
-| sg13g2_xor2_1_L100_f0p5_s40_fall | same, min path | +17.2 | +25.1 | -2.36 | -2.38 |
-| sg13g2_xor2_1_L100_f0p5_s40_fall | opposite, max path | +48.7 | +53.4 | -1.90 | -1.86 |
+| sg13g2_xor2_1_L100_f0p5_s40_fall | same, min path | +17.2 | +25.1 | -0.66 | -0.68 |
+| sg13g2_xor2_1_L100_f0p5_s40_fall | opposite, max path | +48.7 | +53.4 | -0.46 | -0.42 |
 | sg13g2_xor2_1_L100_f0p5_s200_rise | same, min path | -8.9 | +8.6 | -0.11 | -0.08 |
 | sg13g2_xor2_1_L100_f0p5_s200_rise | opposite, max path | +157.6 | +142.8 | +0.57 | +0.29 |
-| sg13g2_xor2_1_L100_f0p5_s200_fall | same, min path | +6.7 | +16.2 | -2.21 | -2.24 |
-| sg13g2_xor2_1_L100_f0p5_s200_fall | opposite, max path | +28.5 | +36.0 | -1.87 | -1.82 |
+| sg13g2_xor2_1_L100_f0p5_s200_fall | same, min path | +6.7 | +16.2 | -0.51 | -0.53 |
+| sg13g2_xor2_1_L100_f0p5_s200_fall | opposite, max path | +28.5 | +36.0 | -0.40 | -0.35 |
 | sg13g2_xor2_1_L100_f1_s40_rise | same, min path | -26.4 | -17.3 | +0.82 | +0.76 |
-| sg13g2_xor2_1_L100_f1_s40_rise | opposite, max path | +281.7 | +210.9 | +3.98 | +0.69 |
-| sg13g2_xor2_1_L100_f1_s40_fall | same, min path | -0.7 | +8.7 | -2.34 | -2.38 |
-| sg13g2_xor2_1_L100_f1_s40_fall | opposite, max path | +76.4 | +73.6 | -1.37 | -1.43 |
+| sg13g2_xor2_1_L100_f1_s40_rise | opposite, max path | +281.7 | +210.8 | +3.98 | +0.69 |
+| sg13g2_xor2_1_L100_f1_s40_fall | same, min path | -0.7 | +8.7 | -0.58 | -0.64 |
+| sg13g2_xor2_1_L100_f1_s40_fall | opposite, max path | +76.4 | +73.6 | -0.11 | -0.16 |
 | sg13g2_xor2_1_L100_f1_s200_rise | same, min path | -33.0 | -14.7 | +0.73 | +0.94 |
 | sg13g2_xor2_1_L100_f1_s200_rise | opposite, max path | +275.1 | +212.1 | +3.10 | +0.58 |
-| sg13g2_xor2_1_L100_f1_s200_fall | same, min path | -11.3 | +1.2 | -2.20 | -2.19 |
-| sg13g2_xor2_1_L100_f1_s200_fall | opposite, max path | +58.1 | +55.2 | -1.42 | -1.46 |
+| sg13g2_xor2_1_L100_f1_s200_fall | same, min path | -11.3 | +1.2 | -0.46 | -0.47 |
+| sg13g2_xor2_1_L100_f1_s200_fall | opposite, max path | +58.1 | +55.2 | -0.11 | -0.15 |
 | sg13g2_xor2_1_L300_f0p5_s40_rise | same, min path | -24.8 | -13.8 | +1.00 | +1.01 |
 | sg13g2_xor2_1_L300_f0p5_s40_rise | opposite, max path | +452.8 | +371.9 | +2.30 | +0.67 |
-| sg13g2_xor2_1_L300_f0p5_s40_fall | same, min path | -8.2 | +3.7 | -1.55 | -1.59 |
-| sg13g2_xor2_1_L300_f0p5_s40_fall | opposite, max path | +94.8 | +97.3 | -1.01 | -0.99 |
+| sg13g2_xor2_1_L300_f0p5_s40_fall | same, min path | -8.2 | +3.7 | -0.07 | -0.12 |
+| sg13g2_xor2_1_L300_f0p5_s40_fall | opposite, max path | +94.8 | +97.3 | +0.00 | +0.02 |
 | sg13g2_xor2_1_L300_f0p5_s200_rise | same, min path | -27.8 | -5.6 | +0.90 | +0.97 |
 | sg13g2_xor2_1_L300_f0p5_s200_rise | opposite, max path | +448.3 | +372.4 | +2.01 | +0.59 |
-| sg13g2_xor2_1_L300_f0p5_s200_fall | same, min path | -16.8 | -2.4 | -1.54 | -1.56 |
-| sg13g2_xor2_1_L300_f0p5_s200_fall | opposite, max path | +75.1 | +80.2 | -1.08 | -1.05 |
+| sg13g2_xor2_1_L300_f0p5_s200_fall | same, min path | -16.8 | -2.4 | -0.07 | -0.09 |
+| sg13g2_xor2_1_L300_f0p5_s200_fall | opposite, max path | +75.1 | +80.2 | -0.02 | +0.02 |
 | sg13g2_xor2_1_L300_f1_s40_rise | same, min path | -49.7 | -28.3 | +6.29 | +6.59 |
 | sg13g2_xor2_1_L300_f1_s40_rise | opposite, max path | +852.9 | +588.1 | +9.69 | +0.79 |
-| sg13g2_xor2_1_L300_f1_s40_fall | same, min path | -41.3 | -20.0 | -0.08 | -0.25 |
-| sg13g2_xor2_1_L300_f1_s40_fall | opposite, max path | +187.6 | +149.0 | +0.44 | -0.12 |
+| sg13g2_xor2_1_L300_f1_s40_fall | same, min path | -41.3 | -20.0 | +1.56 | +1.35 |
+| sg13g2_xor2_1_L300_f1_s40_fall | opposite, max path | +187.6 | +149.0 | +1.27 | +0.71 |
 | sg13g2_xor2_1_L300_f1_s200_rise | same, min path | -72.0 | -43.4 | +5.09 | +5.21 |
 | sg13g2_xor2_1_L300_f1_s200_rise | opposite, max path | +847.4 | +588.8 | +8.99 | +0.75 |
-| sg13g2_xor2_1_L300_f1_s200_fall | same, min path | -55.3 | -33.8 | -0.62 | -0.57 |
-| sg13g2_xor2_1_L300_f1_s200_fall | opposite, max path | +170.9 | +132.1 | +0.27 | -0.23 |
+| sg13g2_xor2_1_L300_f1_s200_fall | same, min path | -55.3 | -33.8 | +0.99 | +1.02 |
+| sg13g2_xor2_1_L300_f1_s200_fall | opposite, max path | +170.9 | +132.1 | +1.15 | +0.64 |
 | sg13g2_xor2_1_L600_f0p5_s40_rise | same, min path | -32.0 | -21.9 | +1.98 | +2.04 |
 | sg13g2_xor2_1_L600_f0p5_s40_rise | opposite, max path | +871.4 | +732.8 | +2.61 | +0.70 |
-| sg13g2_xor2_1_L600_f0p5_s40_fall | same, min path | -34.5 | -17.1 | -0.29 | -0.34 |
-| sg13g2_xor2_1_L600_f0p5_s40_fall | opposite, max path | +157.2 | +161.7 | -0.24 | -0.22 |
+| sg13g2_xor2_1_L600_f0p5_s40_fall | same, min path | -34.5 | -17.1 | +0.98 | +0.92 |
+| sg13g2_xor2_1_L600_f0p5_s40_fall | opposite, max path | +157.2 | +161.7 | +0.49 | +0.50 |
 | sg13g2_xor2_1_L600_f0p5_s200_rise | same, min path | -49.5 | -19.1 | +1.79 | +1.92 |
 | sg13g2_xor2_1_L600_f0p5_s200_rise | opposite, max path | +871.8 | +733.1 | +2.46 | +0.65 |
-| sg13g2_xor2_1_L600_f0p5_s200_fall | same, min path | -49.2 | -31.8 | -0.47 | -0.52 |
-| sg13g2_xor2_1_L600_f0p5_s200_fall | opposite, max path | +135.7 | +140.3 | -0.35 | -0.33 |
+| sg13g2_xor2_1_L600_f0p5_s200_fall | same, min path | -49.2 | -31.8 | +0.81 | +0.75 |
+| sg13g2_xor2_1_L600_f0p5_s200_fall | opposite, max path | +135.7 | +140.3 | +0.42 | +0.43 |
 | sg13g2_xor2_1_L600_f1_s40_rise | same, min path | -83.2 | -42.9 | +12.93 | +12.45 |
 | sg13g2_xor2_1_L600_f1_s40_rise | opposite, max path | +1743.1 | +1284.2 | +12.32 | +1.62 |
-| sg13g2_xor2_1_L600_f1_s40_fall | same, min path | -116.1 | -64.6 | +2.71 | +2.85 |
-| sg13g2_xor2_1_L600_f1_s40_fall | opposite, max path | +358.6 | +364.7 | +0.98 | +1.01 |
+| sg13g2_xor2_1_L600_f1_s40_fall | same, min path | -116.1 | -64.6 | +4.11 | +4.25 |
+| sg13g2_xor2_1_L600_f1_s40_fall | opposite, max path | +358.6 | +364.7 | +1.49 | +1.52 |
 | sg13g2_xor2_1_L600_f1_s200_rise | same, min path | -103.7 | -63.4 | +10.54 | +10.64 |
 | sg13g2_xor2_1_L600_f1_s200_rise | opposite, max path | +1743.9 | +1271.5 | +11.91 | +1.35 |
-| sg13g2_xor2_1_L600_f1_s200_fall | same, min path | -120.6 | -80.5 | +2.20 | +2.19 |
-| sg13g2_xor2_1_L600_f1_s200_fall | opposite, max path | +335.9 | +348.0 | +0.83 | +0.88 |
-| sg13g2_nor3_2_L100_f0p5_s40_rise | same, min path | -61.0 | -56.4 | -5.06 | -5.11 |
-| sg13g2_nor3_2_L100_f0p5_s40_rise | opposite, max path | -59.0 | -51.6 | -4.40 | -4.36 |
-| sg13g2_nor3_2_L100_f0p5_s40_fall | same, min path | -55.1 | -52.9 | -1.85 | -1.85 |
-| sg13g2_nor3_2_L100_f0p5_s40_fall | opposite, max path | +102.6 | +82.1 | -0.46 | -0.92 |
-| sg13g2_nor3_2_L100_f0p5_s200_rise | same, min path | -65.3 | -66.4 | -1.47 | -1.46 |
-| sg13g2_nor3_2_L100_f0p5_s200_rise | opposite, max path | -57.5 | -52.8 | -1.30 | -1.27 |
-| sg13g2_nor3_2_L100_f0p5_s200_fall | same, min path | -60.6 | -56.2 | -1.87 | -1.89 |
-| sg13g2_nor3_2_L100_f0p5_s200_fall | opposite, max path | +82.4 | +69.6 | -0.72 | -0.94 |
-| sg13g2_nor3_2_L100_f1_s40_rise | same, min path | -70.8 | -65.4 | -5.01 | -5.08 |
-| sg13g2_nor3_2_L100_f1_s40_rise | opposite, max path | -54.6 | -43.9 | -3.92 | -3.83 |
-| sg13g2_nor3_2_L100_f1_s40_fall | same, min path | -59.1 | -56.6 | -1.20 | -1.21 |
-| sg13g2_nor3_2_L100_f1_s40_fall | opposite, max path | +187.2 | +132.6 | +2.80 | +0.00 |
-| sg13g2_nor3_2_L100_f1_s200_rise | same, min path | -85.3 | -86.5 | -1.48 | -1.47 |
-| sg13g2_nor3_2_L100_f1_s200_rise | opposite, max path | -47.9 | -41.6 | -1.15 | -1.09 |
-| sg13g2_nor3_2_L100_f1_s200_fall | same, min path | -93.2 | -88.0 | -1.83 | -1.86 |
-| sg13g2_nor3_2_L100_f1_s200_fall | opposite, max path | +166.8 | +115.9 | +1.81 | -0.32 |
-| sg13g2_nor3_2_L300_f0p5_s40_rise | same, min path | -90.4 | -78.2 | -4.52 | -4.62 |
-| sg13g2_nor3_2_L300_f0p5_s40_rise | opposite, max path | -71.7 | -56.8 | -3.41 | -3.34 |
-| sg13g2_nor3_2_L300_f0p5_s40_fall | same, min path | -63.7 | -59.1 | +0.19 | +0.21 |
-| sg13g2_nor3_2_L300_f0p5_s40_fall | opposite, max path | +308.8 | +242.7 | +1.70 | +0.44 |
-| sg13g2_nor3_2_L300_f0p5_s200_rise | same, min path | -98.0 | -101.4 | -2.22 | -2.19 |
-| sg13g2_nor3_2_L300_f0p5_s200_rise | opposite, max path | -74.7 | -53.0 | -1.67 | -1.59 |
-| sg13g2_nor3_2_L300_f0p5_s200_fall | same, min path | -101.2 | -92.1 | -0.37 | -0.38 |
-| sg13g2_nor3_2_L300_f0p5_s200_fall | opposite, max path | +289.6 | +227.5 | +1.21 | +0.13 |
-| sg13g2_nor3_2_L300_f1_s40_rise | same, min path | -115.4 | -97.9 | -3.11 | -3.42 |
-| sg13g2_nor3_2_L300_f1_s40_rise | opposite, max path | -55.9 | -32.7 | -2.17 | -1.99 |
-| sg13g2_nor3_2_L300_f1_s40_fall | same, min path | -86.0 | -74.4 | +5.19 | +5.02 |
-| sg13g2_nor3_2_L300_f1_s40_fall | opposite, max path | +586.9 | +395.3 | +8.18 | +0.99 |
-| sg13g2_nor3_2_L300_f1_s200_rise | same, min path | -139.7 | -143.8 | -2.72 | -2.66 |
-| sg13g2_nor3_2_L300_f1_s200_rise | opposite, max path | -50.6 | -28.5 | -1.15 | -1.04 |
-| sg13g2_nor3_2_L300_f1_s200_fall | same, min path | -150.1 | -132.6 | +1.84 | +1.94 |
-| sg13g2_nor3_2_L300_f1_s200_fall | opposite, max path | +567.0 | +380.4 | +7.37 | +0.75 |
-| sg13g2_nor3_2_L600_f0p5_s40_rise | same, min path | -128.2 | -109.1 | -2.69 | -2.89 |
-| sg13g2_nor3_2_L600_f0p5_s40_rise | opposite, max path | -86.0 | -68.1 | -1.94 | -1.89 |
-| sg13g2_nor3_2_L600_f0p5_s40_fall | same, min path | -74.3 | -66.1 | +1.87 | +1.96 |
-| sg13g2_nor3_2_L600_f0p5_s40_fall | opposite, max path | +614.9 | +496.2 | +2.48 | +0.86 |
-| sg13g2_nor3_2_L600_f0p5_s200_rise | same, min path | -149.6 | -141.3 | -1.66 | -1.70 |
-| sg13g2_nor3_2_L600_f0p5_s200_rise | opposite, max path | -104.0 | -70.9 | -1.40 | -1.34 |
-| sg13g2_nor3_2_L600_f0p5_s200_fall | same, min path | -129.6 | -113.3 | +1.02 | +1.07 |
-| sg13g2_nor3_2_L600_f0p5_s200_fall | opposite, max path | +592.1 | +481.1 | +2.14 | +0.64 |
-| sg13g2_nor3_2_L600_f1_s40_rise | same, min path | -178.1 | -149.4 | +0.73 | +0.19 |
-| sg13g2_nor3_2_L600_f1_s40_rise | opposite, max path | -57.1 | -21.8 | -0.47 | -0.33 |
-| sg13g2_nor3_2_L600_f1_s40_fall | same, min path | -104.2 | -93.5 | +11.88 | +11.85 |
-| sg13g2_nor3_2_L600_f1_s40_fall | opposite, max path | +1197.3 | +812.2 | +10.70 | +1.15 |
-| sg13g2_nor3_2_L600_f1_s200_rise | same, min path | -207.3 | -203.7 | -0.97 | -1.00 |
-| sg13g2_nor3_2_L600_f1_s200_rise | opposite, max path | -57.8 | -18.7 | -0.38 | -0.26 |
-| sg13g2_nor3_2_L600_f1_s200_fall | same, min path | -201.7 | -169.5 | +8.05 | +8.31 |
-| sg13g2_nor3_2_L600_f1_s200_fall | opposite, max path | +1182.7 | +797.3 | +10.24 | +1.02 |
+| sg13g2_xor2_1_L600_f1_s200_fall | same, min path | -120.6 | -80.5 | +3.59 | +3.59 |
+| sg13g2_xor2_1_L600_f1_s200_fall | opposite, max path | +335.9 | +348.0 | +1.38 | +1.43 |
+| sg13g2_nor3_2_L100_f0p5_s40_rise | same, min path | -61.0 | -56.4 | -0.10 | -0.14 |
+| sg13g2_nor3_2_L100_f0p5_s40_rise | opposite, max path | -59.0 | -51.6 | -0.07 | -0.02 |
+| sg13g2_nor3_2_L100_f0p5_s40_fall | same, min path | -55.1 | -52.9 | +1.56 | +1.55 |
+| sg13g2_nor3_2_L100_f0p5_s40_fall | opposite, max path | +102.6 | +82.1 | +1.83 | +1.38 |
+| sg13g2_nor3_2_L100_f0p5_s200_rise | same, min path | -65.3 | -66.4 | +2.39 | +2.40 |
+| sg13g2_nor3_2_L100_f0p5_s200_rise | opposite, max path | -57.5 | -52.8 | +1.97 | +2.00 |
+| sg13g2_nor3_2_L100_f0p5_s200_fall | same, min path | -60.6 | -56.2 | +1.53 | +1.52 |
+| sg13g2_nor3_2_L100_f0p5_s200_fall | opposite, max path | +82.4 | +69.6 | +1.71 | +1.49 |
+| sg13g2_nor3_2_L100_f1_s40_rise | same, min path | -70.8 | -65.4 | +0.14 | +0.06 |
+| sg13g2_nor3_2_L100_f1_s40_rise | opposite, max path | -54.6 | -43.9 | +0.04 | +0.15 |
+| sg13g2_nor3_2_L100_f1_s40_fall | same, min path | -59.1 | -56.6 | +2.40 | +2.39 |
+| sg13g2_nor3_2_L100_f1_s40_fall | opposite, max path | +187.2 | +132.6 | +4.55 | +1.75 |
+| sg13g2_nor3_2_L100_f1_s200_rise | same, min path | -85.3 | -86.5 | +2.54 | +2.56 |
+| sg13g2_nor3_2_L100_f1_s200_rise | opposite, max path | -47.9 | -41.6 | +1.86 | +1.93 |
+| sg13g2_nor3_2_L100_f1_s200_fall | same, min path | -93.2 | -88.0 | +1.76 | +1.73 |
+| sg13g2_nor3_2_L100_f1_s200_fall | opposite, max path | +166.8 | +115.9 | +3.73 | +1.61 |
+| sg13g2_nor3_2_L300_f0p5_s40_rise | same, min path | -90.4 | -78.2 | +0.01 | -0.10 |
+| sg13g2_nor3_2_L300_f0p5_s40_rise | opposite, max path | -71.7 | -56.8 | -0.09 | -0.02 |
+| sg13g2_nor3_2_L300_f0p5_s40_fall | same, min path | -63.7 | -59.1 | +2.34 | +2.36 |
+| sg13g2_nor3_2_L300_f0p5_s40_fall | opposite, max path | +308.8 | +242.7 | +2.76 | +1.49 |
+| sg13g2_nor3_2_L300_f0p5_s200_rise | same, min path | -98.0 | -101.4 | +1.19 | +1.22 |
+| sg13g2_nor3_2_L300_f0p5_s200_rise | opposite, max path | -74.7 | -53.0 | +0.94 | +1.03 |
+| sg13g2_nor3_2_L300_f0p5_s200_fall | same, min path | -101.2 | -92.1 | +2.01 | +2.01 |
+| sg13g2_nor3_2_L300_f0p5_s200_fall | opposite, max path | +289.6 | +227.5 | +2.46 | +1.38 |
+| sg13g2_nor3_2_L300_f1_s40_rise | same, min path | -115.4 | -97.9 | +1.77 | +1.43 |
+| sg13g2_nor3_2_L300_f1_s40_rise | opposite, max path | -55.9 | -32.7 | +0.60 | +0.79 |
+| sg13g2_nor3_2_L300_f1_s40_fall | same, min path | -86.0 | -74.4 | +7.71 | +7.54 |
+| sg13g2_nor3_2_L300_f1_s40_fall | opposite, max path | +586.9 | +395.3 | +8.90 | +1.71 |
+| sg13g2_nor3_2_L300_f1_s200_rise | same, min path | -139.7 | -143.8 | +1.14 | +1.21 |
+| sg13g2_nor3_2_L300_f1_s200_rise | opposite, max path | -50.6 | -28.5 | +1.12 | +1.25 |
+| sg13g2_nor3_2_L300_f1_s200_fall | same, min path | -150.1 | -132.6 | +4.64 | +4.73 |
+| sg13g2_nor3_2_L300_f1_s200_fall | opposite, max path | +567.0 | +380.4 | +8.25 | +1.63 |
+| sg13g2_nor3_2_L600_f0p5_s40_rise | same, min path | -128.2 | -109.1 | +1.33 | +1.10 |
+| sg13g2_nor3_2_L600_f0p5_s40_rise | opposite, max path | -86.0 | -68.1 | +0.62 | +0.68 |
+| sg13g2_nor3_2_L600_f0p5_s40_fall | same, min path | -74.3 | -66.1 | +3.30 | +3.39 |
+| sg13g2_nor3_2_L600_f0p5_s40_fall | opposite, max path | +614.9 | +496.2 | +3.05 | +1.42 |
+| sg13g2_nor3_2_L600_f0p5_s200_rise | same, min path | -149.6 | -141.3 | +1.47 | +1.43 |
+| sg13g2_nor3_2_L600_f0p5_s200_rise | opposite, max path | -104.0 | -70.9 | +0.74 | +0.80 |
+| sg13g2_nor3_2_L600_f0p5_s200_fall | same, min path | -129.6 | -113.3 | +2.71 | +2.76 |
+| sg13g2_nor3_2_L600_f0p5_s200_fall | opposite, max path | +592.1 | +481.1 | +2.85 | +1.36 |
+| sg13g2_nor3_2_L600_f1_s40_rise | same, min path | -178.1 | -149.4 | +5.35 | +4.74 |
+| sg13g2_nor3_2_L600_f1_s40_rise | opposite, max path | -57.1 | -21.8 | +1.60 | +1.75 |
+| sg13g2_nor3_2_L600_f1_s40_fall | same, min path | -104.2 | -93.5 | +13.66 | +13.63 |
+| sg13g2_nor3_2_L600_f1_s40_fall | opposite, max path | +1197.3 | +812.2 | +11.07 | +1.52 |
+| sg13g2_nor3_2_L600_f1_s200_rise | same, min path | -207.3 | -203.7 | +2.76 | +2.73 |
+| sg13g2_nor3_2_L600_f1_s200_rise | opposite, max path | -57.8 | -18.7 | +1.42 | +1.55 |
+| sg13g2_nor3_2_L600_f1_s200_fall | same, min path | -201.7 | -169.5 | +10.20 | +10.46 |
+| sg13g2_nor3_2_L600_f1_s200_fall | opposite, max path | +1182.7 | +797.3 | +10.71 | +1.49 |
 | sg13g2_buf_8_L100_f0p5_s40_rise | same, min path | -33.7 | -19.2 | -2.08 | -2.08 |
 | sg13g2_buf_8_L100_f0p5_s40_rise | opposite, max path | -26.6 | -12.5 | -2.91 | -2.82 |
 | sg13g2_buf_8_L100_f0p5_s40_fall | same, min path | -22.4 | -9.5 | -0.50 | -0.65 |
@@ -405,7 +405,7 @@ The alignments of the pin and path extremes of each sweep, in ps, and the errors
 | sg13g2_buf_8_L100_f0p5_s200_fall | opposite, max path | -41.2 | -26.8 | -0.40 | -0.33 |
 | sg13g2_buf_8_L100_f1_s40_rise | same, min path | -37.4 | -22.0 | -1.84 | -1.92 |
 | sg13g2_buf_8_L100_f1_s40_rise | opposite, max path | -29.9 | -14.4 | -3.36 | -3.19 |
-| sg13g2_buf_8_L100_f1_s40_fall | same, min path | -26.5 | -12.4 | -0.34 | -0.66 |
+| sg13g2_buf_8_L100_f1_s40_fall | same, min path | -26.5 | -12.4 | -0.33 | -0.66 |
 | sg13g2_buf_8_L100_f1_s40_fall | opposite, max path | -32.0 | -21.9 | -1.35 | -1.35 |
 | sg13g2_buf_8_L100_f1_s200_rise | same, min path | -52.8 | -32.2 | -0.72 | -1.02 |
 | sg13g2_buf_8_L100_f1_s200_rise | opposite, max path | -33.3 | -14.3 | -1.79 | -1.56 |
@@ -418,15 +418,15 @@ The alignments of the pin and path extremes of each sweep, in ps, and the errors
 | sg13g2_buf_8_L300_f0p5_s200_rise | same, min path | -67.7 | -46.7 | -1.54 | -1.75 |
 | sg13g2_buf_8_L300_f0p5_s200_rise | opposite, max path | -47.9 | -27.1 | -2.33 | -1.93 |
 | sg13g2_buf_8_L300_f0p5_s200_fall | same, min path | -47.7 | -24.0 | -0.45 | -0.70 |
-| sg13g2_buf_8_L300_f0p5_s200_fall | opposite, max path | -61.0 | -46.1 | -1.21 | -1.16 |
+| sg13g2_buf_8_L300_f0p5_s200_fall | opposite, max path | -61.0 | -46.1 | -1.20 | -1.15 |
 | sg13g2_buf_8_L300_f1_s40_rise | same, min path | -56.4 | -37.9 | -1.40 | -1.72 |
 | sg13g2_buf_8_L300_f1_s40_rise | opposite, max path | -44.5 | -30.7 | -2.67 | -2.08 |
 | sg13g2_buf_8_L300_f1_s40_fall | same, min path | -49.2 | -26.7 | -0.18 | -0.57 |
-| sg13g2_buf_8_L300_f1_s40_fall | opposite, max path | -53.4 | -43.4 | -1.89 | -1.83 |
+| sg13g2_buf_8_L300_f1_s40_fall | opposite, max path | -52.1 | -43.4 | -1.87 | -1.83 |
 | sg13g2_buf_8_L300_f1_s200_rise | same, min path | -76.0 | -52.9 | -0.87 | -1.19 |
 | sg13g2_buf_8_L300_f1_s200_rise | opposite, max path | -53.2 | -34.0 | -1.83 | -1.21 |
 | sg13g2_buf_8_L300_f1_s200_fall | same, min path | -58.7 | -31.6 | +0.19 | -0.34 |
-| sg13g2_buf_8_L300_f1_s200_fall | opposite, max path | -68.0 | -56.3 | -1.11 | -1.06 |
+| sg13g2_buf_8_L300_f1_s200_fall | opposite, max path | -68.0 | -56.3 | -1.12 | -1.06 |
 | sg13g2_buf_8_L600_f0p5_s40_rise | same, min path | -69.8 | -49.0 | -2.81 | -3.14 |
 | sg13g2_buf_8_L600_f0p5_s40_rise | opposite, max path | -56.5 | -38.3 | -2.54 | -1.97 |
 | sg13g2_buf_8_L600_f0p5_s40_fall | same, min path | -67.2 | -40.0 | -1.89 | -2.32 |
@@ -473,101 +473,101 @@ The threshold crossings at the receiver pin and output (pin/out) in the run of e
 | sg13g2_nand2_1_L600_f1_s200_rise | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 642.63, 636.18 | -6.44 | 0.957, 1.111 |
 | sg13g2_nand2_1_L600_f1_s200_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 469.28, 464.02 | -5.26 | 0.931, 1.317 |
 | sg13g2_a21oi_2_L100_f0p5_s40_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 82.54, 82.32 | -0.21 | 0.959, 0.936 |
-| sg13g2_a21oi_2_L100_f0p5_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 106.12, 105.89 | -0.23 | 0.947, 0.996 |
+| sg13g2_a21oi_2_L100_f0p5_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 106.12, 105.89 | -0.23 | 0.952, 1.001 |
 | sg13g2_a21oi_2_L100_f0p5_s200_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 144.73, 144.54 | -0.18 | 1.125, 0.897 |
-| sg13g2_a21oi_2_L100_f0p5_s200_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 156.51, 156.30 | -0.21 | 1.042, 0.943 |
+| sg13g2_a21oi_2_L100_f0p5_s200_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 156.51, 156.30 | -0.21 | 1.055, 0.955 |
 | sg13g2_a21oi_2_L100_f1_s40_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 94.03, 93.31 | -0.72 | 0.958, 0.951 |
-| sg13g2_a21oi_2_L100_f1_s40_fall | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 122.26, 121.55 | -0.71 | 0.936, 1.062 |
+| sg13g2_a21oi_2_L100_f1_s40_fall | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 122.26, 121.55 | -0.71 | 0.939, 1.065 |
 | sg13g2_a21oi_2_L100_f1_s200_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 157.55, 156.93 | -0.62 | 1.279, 0.939 |
-| sg13g2_a21oi_2_L100_f1_s200_fall | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 173.34, 172.68 | -0.66 | 1.119, 1.034 |
+| sg13g2_a21oi_2_L100_f1_s200_fall | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 173.34, 172.68 | -0.66 | 1.124, 1.039 |
 | sg13g2_a21oi_2_L300_f0p5_s40_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 150.15, 149.25 | -0.90 | 0.953, 0.954 |
-| sg13g2_a21oi_2_L300_f0p5_s40_fall | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 200.38, 199.53 | -0.85 | 0.938, 1.041 |
+| sg13g2_a21oi_2_L300_f0p5_s40_fall | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 200.38, 199.53 | -0.85 | 0.940, 1.044 |
 | sg13g2_a21oi_2_L300_f0p5_s200_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 213.89, 213.02 | -0.87 | 0.995, 0.954 |
-| sg13g2_a21oi_2_L300_f0p5_s200_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 251.82, 250.96 | -0.86 | 0.968, 1.034 |
+| sg13g2_a21oi_2_L300_f0p5_s200_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 251.82, 250.96 | -0.86 | 0.970, 1.036 |
 | sg13g2_a21oi_2_L300_f1_s40_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 183.57, 180.64 | -2.94 | 0.906, 0.974 |
-| sg13g2_a21oi_2_L300_f1_s40_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 247.91, 245.36 | -2.54 | 0.870, 1.188 |
+| sg13g2_a21oi_2_L300_f1_s40_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 247.91, 245.36 | -2.54 | 0.871, 1.190 |
 | sg13g2_a21oi_2_L300_f1_s200_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 247.29, 244.41 | -2.88 | 1.057, 0.974 |
-| sg13g2_a21oi_2_L300_f1_s200_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 299.54, 296.98 | -2.56 | 0.973, 1.178 |
+| sg13g2_a21oi_2_L300_f1_s200_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 299.54, 296.98 | -2.56 | 0.975, 1.180 |
 | sg13g2_a21oi_2_L600_f0p5_s40_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 251.84, 249.82 | -2.02 | 0.933, 0.964 |
-| sg13g2_a21oi_2_L600_f0p5_s40_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 342.23, 340.39 | -1.84 | 0.914, 1.058 |
+| sg13g2_a21oi_2_L600_f0p5_s40_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 342.23, 340.39 | -1.84 | 0.915, 1.059 |
 | sg13g2_a21oi_2_L600_f0p5_s200_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 315.58, 313.58 | -2.00 | 0.959, 0.963 |
-| sg13g2_a21oi_2_L600_f0p5_s200_fall | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 394.18, 392.32 | -1.86 | 0.949, 1.054 |
+| sg13g2_a21oi_2_L600_f0p5_s200_fall | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 394.18, 392.32 | -1.86 | 0.950, 1.055 |
 | sg13g2_a21oi_2_L600_f1_s40_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 318.36, 311.91 | -6.44 | 0.862, 0.983 |
-| sg13g2_a21oi_2_L600_f1_s40_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 437.17, 431.82 | -5.35 | 0.823, 1.228 |
+| sg13g2_a21oi_2_L600_f1_s40_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 437.17, 431.82 | -5.35 | 0.824, 1.229 |
 | sg13g2_a21oi_2_L600_f1_s200_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 382.11, 375.69 | -6.41 | 0.954, 0.983 |
-| sg13g2_a21oi_2_L600_f1_s200_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 489.29, 483.91 | -5.38 | 0.897, 1.225 |
+| sg13g2_a21oi_2_L600_f1_s200_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 489.29, 483.91 | -5.38 | 0.898, 1.226 |
 | sg13g2_mux2_1_L100_f0p5_s40_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 139.22, 138.97 | -0.25 | 0.936, 1.021 |
-| sg13g2_mux2_1_L100_f0p5_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 165.52, 165.27 | -0.25 | 1.101, 0.934 |
+| sg13g2_mux2_1_L100_f0p5_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 165.52, 165.27 | -0.25 | 1.104, 0.937 |
 | sg13g2_mux2_1_L100_f0p5_s200_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 196.80, 196.55 | -0.24 | 0.930, 1.007 |
-| sg13g2_mux2_1_L100_f0p5_s200_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 221.60, 221.36 | -0.25 | 1.109, 0.929 |
+| sg13g2_mux2_1_L100_f0p5_s200_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 221.60, 221.36 | -0.25 | 1.111, 0.931 |
 | sg13g2_mux2_1_L100_f1_s40_rise | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 154.85, 154.09 | -0.76 | 0.906, 1.111 |
-| sg13g2_mux2_1_L100_f1_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 179.60, 178.77 | -0.83 | 1.149, 0.898 |
+| sg13g2_mux2_1_L100_f1_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 179.60, 178.77 | -0.83 | 1.152, 0.900 |
 | sg13g2_mux2_1_L100_f1_s200_rise | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 212.42, 211.67 | -0.75 | 0.913, 1.087 |
-| sg13g2_mux2_1_L100_f1_s200_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 235.81, 234.99 | -0.82 | 1.154, 0.891 |
+| sg13g2_mux2_1_L100_f1_s200_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 235.81, 234.99 | -0.82 | 1.156, 0.892 |
 | sg13g2_mux2_1_L300_f0p5_s40_rise | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 230.22, 229.35 | -0.87 | 0.911, 1.083 |
-| sg13g2_mux2_1_L300_f0p5_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 242.74, 241.77 | -0.97 | 0.996, 0.944 |
+| sg13g2_mux2_1_L300_f0p5_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 242.74, 241.77 | -0.97 | 1.000, 0.948 |
 | sg13g2_mux2_1_L300_f0p5_s200_rise | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 287.86, 286.99 | -0.87 | 0.910, 1.078 |
-| sg13g2_mux2_1_L300_f0p5_s200_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 299.19, 298.23 | -0.96 | 0.995, 0.942 |
+| sg13g2_mux2_1_L300_f0p5_s200_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 299.19, 298.23 | -0.96 | 0.999, 0.945 |
 | sg13g2_mux2_1_L300_f1_s40_rise | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 275.94, 273.41 | -2.53 | 0.839, 1.269 |
-| sg13g2_mux2_1_L300_f1_s40_fall | 1/1 | 1/1 | 1/1 | 3/1 | 0 | 279.13, 276.03 | -3.10 | 1.013, 0.988 |
+| sg13g2_mux2_1_L300_f1_s40_fall | 1/1 | 1/1 | 1/1 | 3/1 | 0 | 279.13, 276.03 | -3.10 | 1.016, 0.991 |
 | sg13g2_mux2_1_L300_f1_s200_rise | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 333.62, 331.08 | -2.54 | 0.858, 1.262 |
-| sg13g2_mux2_1_L300_f1_s200_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 335.64, 332.54 | -3.10 | 1.032, 0.987 |
+| sg13g2_mux2_1_L300_f1_s200_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 335.64, 332.54 | -3.10 | 1.035, 0.990 |
 | sg13g2_mux2_1_L600_f0p5_s40_rise | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 367.01, 365.18 | -1.83 | 0.892, 1.107 |
-| sg13g2_mux2_1_L600_f0p5_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 352.35, 350.24 | -2.11 | 0.955, 0.969 |
+| sg13g2_mux2_1_L600_f0p5_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 352.35, 350.24 | -2.11 | 0.957, 0.971 |
 | sg13g2_mux2_1_L600_f0p5_s200_rise | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 424.78, 422.94 | -1.84 | 0.900, 1.105 |
-| sg13g2_mux2_1_L600_f0p5_s200_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 408.91, 406.81 | -2.10 | 0.956, 0.968 |
+| sg13g2_mux2_1_L600_f0p5_s200_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 408.91, 406.81 | -2.10 | 0.958, 0.970 |
 | sg13g2_mux2_1_L600_f1_s40_rise | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 458.54, 453.30 | -5.24 | 0.803, 1.315 |
-| sg13g2_mux2_1_L600_f1_s40_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 424.16, 417.55 | -6.62 | 0.905, 1.010 |
+| sg13g2_mux2_1_L600_f1_s40_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 424.16, 417.55 | -6.62 | 0.906, 1.011 |
 | sg13g2_mux2_1_L600_f1_s200_rise | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 516.33, 511.08 | -5.25 | 0.822, 1.314 |
-| sg13g2_mux2_1_L600_f1_s200_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 480.75, 474.13 | -6.62 | 0.922, 1.010 |
+| sg13g2_mux2_1_L600_f1_s200_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 480.75, 474.13 | -6.62 | 0.923, 1.011 |
 | sg13g2_xor2_1_L100_f0p5_s40_rise | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 199.49, 199.26 | -0.23 | 0.979, 1.082 |
-| sg13g2_xor2_1_L100_f0p5_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 150.74, 150.51 | -0.23 | 0.989, 0.933 |
+| sg13g2_xor2_1_L100_f0p5_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 150.74, 150.51 | -0.23 | 0.994, 0.938 |
 | sg13g2_xor2_1_L100_f0p5_s200_rise | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 257.61, 257.39 | -0.23 | 0.970, 1.067 |
-| sg13g2_xor2_1_L100_f0p5_s200_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 199.53, 199.31 | -0.22 | 0.981, 0.919 |
+| sg13g2_xor2_1_L100_f0p5_s200_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 199.53, 199.31 | -0.22 | 0.988, 0.927 |
 | sg13g2_xor2_1_L100_f1_s40_rise | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 232.25, 231.53 | -0.73 | 0.962, 1.229 |
-| sg13g2_xor2_1_L100_f1_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 163.33, 162.57 | -0.76 | 1.017, 0.967 |
+| sg13g2_xor2_1_L100_f1_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 163.33, 162.57 | -0.76 | 1.021, 0.970 |
 | sg13g2_xor2_1_L100_f1_s200_rise | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 290.46, 289.74 | -0.72 | 0.947, 1.200 |
-| sg13g2_xor2_1_L100_f1_s200_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 212.26, 211.50 | -0.76 | 1.017, 0.958 |
+| sg13g2_xor2_1_L100_f1_s200_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 212.26, 211.50 | -0.76 | 1.022, 0.963 |
 | sg13g2_xor2_1_L300_f0p5_s40_rise | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 387.15, 386.30 | -0.86 | 0.981, 1.142 |
-| sg13g2_xor2_1_L300_f0p5_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 223.71, 222.78 | -0.93 | 0.958, 0.962 |
+| sg13g2_xor2_1_L300_f0p5_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 223.71, 222.78 | -0.93 | 0.960, 0.964 |
 | sg13g2_xor2_1_L300_f0p5_s200_rise | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 445.69, 444.83 | -0.86 | 0.976, 1.135 |
-| sg13g2_xor2_1_L300_f0p5_s200_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 272.84, 271.90 | -0.94 | 0.954, 0.959 |
+| sg13g2_xor2_1_L300_f0p5_s200_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 272.84, 271.90 | -0.94 | 0.957, 0.962 |
 | sg13g2_xor2_1_L300_f1_s40_rise | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 484.20, 481.63 | -2.57 | 0.900, 1.359 |
-| sg13g2_xor2_1_L300_f1_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 259.76, 256.77 | -2.98 | 0.927, 0.999 |
+| sg13g2_xor2_1_L300_f1_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 259.76, 256.77 | -2.98 | 0.929, 1.000 |
 | sg13g2_xor2_1_L300_f1_s200_rise | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 542.88, 540.29 | -2.59 | 0.907, 1.351 |
-| sg13g2_xor2_1_L300_f1_s200_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 308.90, 305.91 | -2.99 | 0.938, 0.998 |
+| sg13g2_xor2_1_L300_f1_s200_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 308.90, 305.91 | -2.99 | 0.940, 1.000 |
 | sg13g2_xor2_1_L600_f0p5_s40_rise | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 668.39, 666.55 | -1.84 | 0.974, 1.150 |
-| sg13g2_xor2_1_L600_f0p5_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 332.94, 330.88 | -2.06 | 0.938, 0.974 |
+| sg13g2_xor2_1_L600_f0p5_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 332.94, 330.88 | -2.06 | 0.939, 0.975 |
 | sg13g2_xor2_1_L600_f0p5_s200_rise | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 727.26, 725.42 | -1.85 | 0.974, 1.149 |
-| sg13g2_xor2_1_L600_f0p5_s200_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 382.11, 380.05 | -2.06 | 0.939, 0.973 |
+| sg13g2_xor2_1_L600_f0p5_s200_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 382.11, 380.05 | -2.06 | 0.940, 0.975 |
 | sg13g2_xor2_1_L600_f1_s40_rise | 1/1 | 1/1 | 3/1 | 3/3 | 1 | 862.20, 856.76 | -5.44 | 0.864, 1.441 |
-| sg13g2_xor2_1_L600_f1_s40_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 404.96, 398.50 | -6.45 | 0.890, 1.012 |
+| sg13g2_xor2_1_L600_f1_s40_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 404.96, 398.50 | -6.45 | 0.890, 1.013 |
 | sg13g2_xor2_1_L600_f1_s200_rise | 1/1 | 1/1 | 3/1 | 3/3 | 1 | 921.15, 915.69 | -5.46 | 0.875, 1.439 |
-| sg13g2_xor2_1_L600_f1_s200_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 454.12, 447.67 | -6.46 | 0.893, 1.012 |
+| sg13g2_xor2_1_L600_f1_s200_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 454.12, 447.67 | -6.46 | 0.894, 1.013 |
 | sg13g2_nor3_2_L100_f0p5_s40_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 56.01, 55.82 | -0.19 | 0.907, 0.867 |
-| sg13g2_nor3_2_L100_f0p5_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 161.44, 161.22 | -0.22 | 0.968, 1.023 |
+| sg13g2_nor3_2_L100_f0p5_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 161.44, 161.22 | -0.22 | 0.976, 1.031 |
 | sg13g2_nor3_2_L100_f0p5_s200_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 121.86, 121.70 | -0.16 | 1.119, 0.865 |
-| sg13g2_nor3_2_L100_f0p5_s200_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 204.45, 204.23 | -0.21 | 0.985, 1.018 |
+| sg13g2_nor3_2_L100_f0p5_s200_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 204.45, 204.23 | -0.21 | 0.990, 1.024 |
 | sg13g2_nor3_2_L100_f1_s40_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 62.21, 61.54 | -0.67 | 0.915, 0.873 |
-| sg13g2_nor3_2_L100_f1_s40_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 186.25, 185.55 | -0.71 | 0.976, 1.127 |
+| sg13g2_nor3_2_L100_f1_s40_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 186.25, 185.55 | -0.71 | 0.982, 1.133 |
 | sg13g2_nor3_2_L100_f1_s200_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 130.84, 130.29 | -0.54 | 1.349, 0.874 |
-| sg13g2_nor3_2_L100_f1_s200_fall | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 229.22, 228.53 | -0.69 | 1.007, 1.107 |
+| sg13g2_nor3_2_L100_f1_s200_fall | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 229.22, 228.53 | -0.69 | 1.011, 1.111 |
 | sg13g2_nor3_2_L300_f0p5_s40_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 93.63, 92.82 | -0.81 | 0.906, 0.879 |
-| sg13g2_nor3_2_L300_f0p5_s40_fall | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 304.43, 303.58 | -0.85 | 0.977, 1.079 |
+| sg13g2_nor3_2_L300_f0p5_s40_fall | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 304.43, 303.58 | -0.85 | 0.981, 1.084 |
 | sg13g2_nor3_2_L300_f0p5_s200_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 166.87, 166.24 | -0.63 | 1.084, 0.843 |
-| sg13g2_nor3_2_L300_f0p5_s200_fall | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 347.52, 346.67 | -0.86 | 0.976, 1.075 |
+| sg13g2_nor3_2_L300_f0p5_s200_fall | 1/1 | 1/1 | 3/1 | 1/1 | 0 | 347.52, 346.67 | -0.86 | 0.979, 1.078 |
 | sg13g2_nor3_2_L300_f1_s40_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 111.11, 108.34 | -2.76 | 0.882, 0.882 |
-| sg13g2_nor3_2_L300_f1_s40_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 377.80, 375.22 | -2.58 | 0.919, 1.256 |
+| sg13g2_nor3_2_L300_f1_s40_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 377.80, 375.22 | -2.58 | 0.921, 1.259 |
 | sg13g2_nor3_2_L300_f1_s200_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 184.23, 181.91 | -2.32 | 1.216, 0.889 |
-| sg13g2_nor3_2_L300_f1_s200_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 421.05, 418.46 | -2.58 | 0.960, 1.248 |
+| sg13g2_nor3_2_L300_f1_s200_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 421.05, 418.46 | -2.58 | 0.962, 1.251 |
 | sg13g2_nor3_2_L600_f0p5_s40_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 150.32, 148.56 | -1.75 | 0.886, 0.887 |
-| sg13g2_nor3_2_L600_f0p5_s40_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 518.98, 517.12 | -1.86 | 0.967, 1.101 |
+| sg13g2_nor3_2_L600_f0p5_s40_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 518.98, 517.12 | -1.86 | 0.969, 1.103 |
 | sg13g2_nor3_2_L600_f0p5_s200_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 223.32, 221.72 | -1.60 | 0.955, 0.898 |
-| sg13g2_nor3_2_L600_f0p5_s200_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 562.53, 560.66 | -1.87 | 0.973, 1.098 |
+| sg13g2_nor3_2_L600_f0p5_s200_fall | 1/1 | 1/1 | 3/1 | 3/1 | 0 | 562.53, 560.66 | -1.87 | 0.975, 1.100 |
 | sg13g2_nor3_2_L600_f1_s40_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 184.92, 178.93 | -6.00 | 0.847, 0.890 |
-| sg13g2_nor3_2_L600_f1_s40_fall | 1/1 | 1/1 | 3/1 | 3/3 | 1 | 665.43, 659.96 | -5.47 | 0.864, 1.309 |
+| sg13g2_nor3_2_L600_f1_s40_fall | 1/1 | 1/1 | 3/1 | 3/3 | 1 | 665.43, 659.96 | -5.47 | 0.865, 1.310 |
 | sg13g2_nor3_2_L600_f1_s200_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 257.89, 252.23 | -5.66 | 1.014, 0.893 |
-| sg13g2_nor3_2_L600_f1_s200_fall | 1/1 | 1/1 | 3/1 | 3/3 | 1 | 709.15, 703.64 | -5.51 | 0.909, 1.306 |
+| sg13g2_nor3_2_L600_f1_s200_fall | 1/1 | 1/1 | 3/1 | 3/3 | 1 | 709.15, 703.64 | -5.51 | 0.910, 1.307 |
 | sg13g2_buf_8_L100_f0p5_s40_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 65.33, 65.24 | -0.09 | 0.561, 0.581 |
 | sg13g2_buf_8_L100_f0p5_s40_fall | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 72.42, 72.32 | -0.10 | 0.673, 0.502 |
 | sg13g2_buf_8_L100_f0p5_s200_rise | 1/1 | 1/1 | 1/1 | 1/1 | 0 | 123.25, 123.17 | -0.08 | 0.638, 0.598 |
@@ -597,142 +597,142 @@ The path errors of each case, in %, are given below.
 
 | Case | quiet | annotated max | annotated min | delay_only max | delay_only min | path_aligned max | path_aligned min |
 |---|---|---|---|---|---|---|---|
-| sg13g2_nand2_1_L100_f0p5_s40_rise | -0.07 | +0.17 | -0.77 | -0.01 | -0.28 | +0.15 | -0.74 |
-| sg13g2_nand2_1_L100_f0p5_s40_fall | -3.67 | -2.79 | -4.51 | -3.01 | -3.63 | -2.54 | -4.85 |
+| sg13g2_nand2_1_L100_f0p5_s40_rise | -0.07 | +0.17 | -0.77 | -0.01 | -0.27 | +0.15 | -0.74 |
+| sg13g2_nand2_1_L100_f0p5_s40_fall | -3.66 | -2.79 | -4.51 | -3.01 | -3.63 | -2.54 | -4.85 |
 | sg13g2_nand2_1_L100_f0p5_s200_rise | +1.22 | +1.42 | +1.19 | +1.00 | -1.06 | +1.42 | +1.31 |
-| sg13g2_nand2_1_L100_f0p5_s200_fall | -0.13 | +0.32 | +0.63 | +0.26 | -3.97 | +0.54 | +0.59 |
-| sg13g2_nand2_1_L100_f1_s40_rise | +0.54 | +1.73 | +0.43 | +1.13 | +1.38 | +0.80 | +0.24 |
+| sg13g2_nand2_1_L100_f0p5_s200_fall | -0.13 | +0.32 | +0.63 | +0.26 | -3.97 | +0.54 | +0.60 |
+| sg13g2_nand2_1_L100_f1_s40_rise | +0.54 | +1.73 | +0.43 | +1.13 | +1.39 | +0.80 | +0.24 |
 | sg13g2_nand2_1_L100_f1_s40_fall | -3.10 | +0.03 | -3.69 | -0.65 | -1.72 | -0.88 | -4.71 |
-| sg13g2_nand2_1_L100_f1_s200_rise | +0.98 | +1.89 | -0.90 | +1.22 | -7.04 | +1.22 | -0.92 |
+| sg13g2_nand2_1_L100_f1_s200_rise | +0.99 | +1.89 | -0.90 | +1.22 | -7.04 | +1.22 | -0.92 |
 | sg13g2_nand2_1_L100_f1_s200_fall | -0.42 | +1.39 | -0.39 | +0.55 | -10.12 | +0.82 | -0.49 |
-| sg13g2_nand2_1_L300_f0p5_s40_rise | +0.90 | +1.04 | +1.24 | +0.72 | +1.36 | +0.92 | +1.18 |
+| sg13g2_nand2_1_L300_f0p5_s40_rise | +0.90 | +1.04 | +1.19 | +0.72 | +1.36 | +0.92 | +1.18 |
 | sg13g2_nand2_1_L300_f0p5_s40_fall | -1.21 | +0.55 | -0.39 | -0.31 | +0.46 | +0.23 | -0.97 |
 | sg13g2_nand2_1_L300_f0p5_s200_rise | +0.77 | +0.92 | +1.14 | +0.63 | +1.20 | +0.81 | +1.16 |
 | sg13g2_nand2_1_L300_f0p5_s200_fall | -0.79 | +0.45 | -0.37 | -0.17 | -0.68 | +0.23 | -0.55 |
 | sg13g2_nand2_1_L300_f1_s40_rise | +1.38 | +3.93 | +6.38 | +3.47 | +8.14 | +1.21 | +6.96 |
 | sg13g2_nand2_1_L300_f1_s40_fall | -0.31 | +6.48 | +4.67 | +5.30 | +7.66 | +0.99 | +2.58 |
-| sg13g2_nand2_1_L300_f1_s200_rise | +1.20 | +3.52 | -0.67 | +3.13 | -2.85 | +1.12 | -0.28 |
+| sg13g2_nand2_1_L300_f1_s200_rise | +1.20 | +3.52 | -0.66 | +3.13 | -2.85 | +1.12 | -0.28 |
 | sg13g2_nand2_1_L300_f1_s200_fall | -0.22 | +5.62 | -0.67 | +4.61 | -3.80 | +0.93 | -0.67 |
 | sg13g2_nand2_1_L600_f0p5_s40_rise | +1.10 | +0.99 | +2.29 | +0.77 | +2.47 | +0.91 | +2.28 |
 | sg13g2_nand2_1_L600_f0p5_s40_fall | -0.18 | +1.39 | +2.60 | +0.38 | +3.38 | +0.80 | +2.28 |
-| sg13g2_nand2_1_L600_f0p5_s200_rise | +0.98 | +0.91 | +1.75 | +0.71 | +1.74 | +0.84 | +1.72 |
+| sg13g2_nand2_1_L600_f0p5_s200_rise | +0.98 | +0.91 | +1.75 | +0.71 | +1.74 | +0.84 | +1.73 |
 | sg13g2_nand2_1_L600_f0p5_s200_fall | -0.09 | +1.18 | +1.38 | +0.37 | +1.22 | +0.73 | +1.33 |
 | sg13g2_nand2_1_L600_f1_s40_rise | +1.83 | +4.40 | +12.27 | +4.14 | +14.79 | +1.27 | +12.30 |
 | sg13g2_nand2_1_L600_f1_s40_fall | +0.94 | +8.30 | +11.39 | +7.51 | +14.48 | +1.47 | +8.84 |
 | sg13g2_nand2_1_L600_f1_s200_rise | +1.68 | +4.16 | +5.35 | +3.95 | +5.59 | +1.23 | +5.96 |
 | sg13g2_nand2_1_L600_f1_s200_fall | +0.85 | +7.79 | +5.85 | +7.01 | +6.25 | +1.44 | +6.21 |
-| sg13g2_a21oi_2_L100_f0p5_s40_rise | -1.88 | -1.25 | -1.98 | -1.70 | -2.31 | -1.23 | -1.96 |
-| sg13g2_a21oi_2_L100_f0p5_s40_fall | -2.35 | -1.60 | -3.10 | -1.73 | -2.63 | -1.60 | -3.14 |
-| sg13g2_a21oi_2_L100_f0p5_s200_rise | +0.45 | +0.92 | +0.96 | +0.79 | -1.67 | +0.92 | +1.07 |
-| sg13g2_a21oi_2_L100_f0p5_s200_fall | -0.86 | -0.57 | -1.20 | -0.46 | -2.49 | -0.59 | -1.21 |
-| sg13g2_a21oi_2_L100_f1_s40_rise | -1.43 | -0.55 | -1.70 | -1.23 | -1.94 | -0.61 | -1.77 |
-| sg13g2_a21oi_2_L100_f1_s40_fall | -1.56 | +0.82 | -1.95 | +0.18 | -1.02 | -0.31 | -2.34 |
-| sg13g2_a21oi_2_L100_f1_s200_rise | +0.41 | +0.88 | +0.38 | +0.26 | -4.43 | +0.85 | +0.49 |
-| sg13g2_a21oi_2_L100_f1_s200_fall | -0.53 | +0.85 | -1.06 | +0.41 | -3.91 | +0.33 | -1.13 |
-| sg13g2_a21oi_2_L300_f0p5_s40_rise | -0.73 | -0.28 | -0.62 | -0.81 | -0.70 | -0.23 | -0.68 |
-| sg13g2_a21oi_2_L300_f0p5_s40_fall | -0.28 | +0.87 | +0.65 | +0.29 | +0.89 | +0.51 | +0.57 |
-| sg13g2_a21oi_2_L300_f0p5_s200_rise | -0.27 | -0.04 | -0.09 | -0.41 | -0.58 | +0.01 | -0.07 |
-| sg13g2_a21oi_2_L300_f0p5_s200_fall | -0.27 | +0.69 | +0.26 | +0.21 | +0.02 | +0.37 | +0.22 |
-| sg13g2_a21oi_2_L300_f1_s40_rise | +0.18 | +0.88 | +1.96 | +0.20 | +2.81 | +0.55 | +1.76 |
-| sg13g2_a21oi_2_L300_f1_s40_fall | +0.57 | +5.52 | +5.22 | +4.88 | +8.21 | +1.44 | +4.63 |
-| sg13g2_a21oi_2_L300_f1_s200_rise | +0.24 | +0.77 | -1.06 | +0.23 | -3.04 | +0.48 | -1.12 |
-| sg13g2_a21oi_2_L300_f1_s200_fall | +0.43 | +4.85 | +1.99 | +4.28 | +1.36 | +1.15 | +1.85 |
-| sg13g2_a21oi_2_L600_f0p5_s40_rise | +0.10 | +0.29 | +0.76 | -0.11 | +1.22 | +0.32 | +0.74 |
-| sg13g2_a21oi_2_L600_f0p5_s40_fall | +0.54 | +1.42 | +3.14 | +0.69 | +3.74 | +1.06 | +3.15 |
-| sg13g2_a21oi_2_L600_f0p5_s200_rise | +0.08 | +0.23 | +0.56 | -0.11 | +0.58 | +0.26 | +0.53 |
-| sg13g2_a21oi_2_L600_f0p5_s200_fall | +0.40 | +1.21 | +2.12 | +0.57 | +1.90 | +0.93 | +2.08 |
-| sg13g2_a21oi_2_L600_f1_s40_rise | +1.39 | +1.62 | +6.32 | +1.19 | +8.24 | +1.29 | +6.46 |
-| sg13g2_a21oi_2_L600_f1_s40_fall | +1.56 | +6.91 | +11.97 | +6.36 | +15.81 | +1.64 | +10.55 |
-| sg13g2_a21oi_2_L600_f1_s200_rise | +1.21 | +1.48 | +2.86 | +1.08 | +2.79 | +1.15 | +2.81 |
-| sg13g2_a21oi_2_L600_f1_s200_fall | +1.38 | +6.55 | +8.02 | +6.00 | +9.41 | +1.57 | +7.89 |
+| sg13g2_a21oi_2_L100_f0p5_s40_rise | +0.20 | +0.53 | +0.34 | +0.14 | +0.09 | +0.56 | +0.35 |
+| sg13g2_a21oi_2_L100_f0p5_s40_fall | -1.08 | -0.50 | -1.58 | -0.64 | -1.11 | -0.50 | -1.62 |
+| sg13g2_a21oi_2_L100_f0p5_s200_rise | +2.03 | +2.32 | +2.77 | +2.23 | +0.10 | +2.32 | +2.88 |
+| sg13g2_a21oi_2_L100_f0p5_s200_fall | +0.25 | +0.58 | +0.31 | +0.52 | -1.20 | +0.56 | +0.30 |
+| sg13g2_a21oi_2_L100_f1_s40_rise | +0.52 | +0.99 | +0.79 | +0.34 | +0.63 | +0.92 | +0.71 |
+| sg13g2_a21oi_2_L100_f1_s40_fall | -0.46 | +1.67 | -0.38 | +1.02 | +0.53 | +0.54 | -0.77 |
+| sg13g2_a21oi_2_L100_f1_s200_rise | +1.91 | +2.14 | +2.40 | +1.53 | -2.55 | +2.10 | +2.51 |
+| sg13g2_a21oi_2_L100_f1_s200_fall | +0.47 | +1.75 | +0.44 | +1.21 | -2.57 | +1.22 | +0.36 |
+| sg13g2_a21oi_2_L300_f0p5_s40_rise | +0.90 | +1.00 | +1.52 | +0.48 | +1.49 | +1.05 | +1.46 |
+| sg13g2_a21oi_2_L300_f0p5_s40_fall | +0.41 | +1.39 | +1.63 | +0.82 | +1.85 | +1.04 | +1.54 |
+| sg13g2_a21oi_2_L300_f0p5_s200_rise | +1.05 | +1.03 | +1.56 | +0.68 | +1.10 | +1.09 | +1.58 |
+| sg13g2_a21oi_2_L300_f0p5_s200_fall | +0.45 | +1.26 | +1.24 | +0.77 | +0.98 | +0.95 | +1.21 |
+| sg13g2_a21oi_2_L300_f1_s40_rise | +1.66 | +1.89 | +4.47 | +1.22 | +5.39 | +1.56 | +4.23 |
+| sg13g2_a21oi_2_L300_f1_s40_fall | +1.12 | +5.88 | +6.29 | +5.24 | +9.27 | +1.80 | +5.70 |
+| sg13g2_a21oi_2_L300_f1_s200_rise | +1.47 | +1.66 | +0.91 | +1.13 | -1.06 | +1.36 | +0.85 |
+| sg13g2_a21oi_2_L300_f1_s200_fall | +1.03 | +5.26 | +3.09 | +4.69 | +2.44 | +1.57 | +2.94 |
+| sg13g2_a21oi_2_L600_f0p5_s40_rise | +1.31 | +1.18 | +2.57 | +0.79 | +3.06 | +1.21 | +2.54 |
+| sg13g2_a21oi_2_L600_f0p5_s40_fall | +0.94 | +1.70 | +3.79 | +0.97 | +4.38 | +1.35 | +3.80 |
+| sg13g2_a21oi_2_L600_f0p5_s200_rise | +1.12 | +1.03 | +2.03 | +0.69 | +2.07 | +1.06 | +1.99 |
+| sg13g2_a21oi_2_L600_f0p5_s200_fall | +0.86 | +1.55 | +2.82 | +0.90 | +2.59 | +1.27 | +2.79 |
+| sg13g2_a21oi_2_L600_f1_s40_rise | +2.39 | +2.24 | +8.48 | +1.82 | +10.41 | +1.91 | +8.64 |
+| sg13g2_a21oi_2_L600_f1_s40_fall | +1.87 | +7.10 | +12.71 | +6.55 | +16.55 | +1.82 | +11.29 |
+| sg13g2_a21oi_2_L600_f1_s200_rise | +2.09 | +2.05 | +4.61 | +1.67 | +4.56 | +1.72 | +4.56 |
+| sg13g2_a21oi_2_L600_f1_s200_fall | +1.75 | +6.77 | +8.84 | +6.22 | +10.23 | +1.80 | +8.71 |
 | sg13g2_mux2_1_L100_f0p5_s40_rise | -2.09 | -1.39 | -2.26 | -1.64 | -2.08 | -1.26 | -2.47 |
-| sg13g2_mux2_1_L100_f0p5_s40_fall | -2.58 | -2.25 | -2.78 | -2.09 | -4.22 | -2.17 | -2.74 |
+| sg13g2_mux2_1_L100_f0p5_s40_fall | -0.37 | -0.27 | -0.46 | -0.05 | -1.80 | -0.20 | -0.41 |
 | sg13g2_mux2_1_L100_f0p5_s200_rise | -1.76 | -1.27 | -1.73 | -1.50 | -1.69 | -1.20 | -2.01 |
-| sg13g2_mux2_1_L100_f0p5_s200_fall | -2.19 | -1.97 | -2.29 | -1.79 | -3.59 | -1.89 | -2.34 |
+| sg13g2_mux2_1_L100_f0p5_s200_fall | -0.31 | -0.26 | -0.33 | -0.03 | -1.56 | -0.19 | -0.38 |
 | sg13g2_mux2_1_L100_f1_s40_rise | -1.81 | +0.79 | -1.72 | +0.09 | -1.01 | -0.21 | -2.32 |
-| sg13g2_mux2_1_L100_f1_s40_fall | -2.47 | -1.91 | -3.04 | -1.94 | -6.74 | -1.87 | -3.11 |
-| sg13g2_mux2_1_L100_f1_s200_rise | -1.58 | +0.22 | -1.30 | -0.32 | -1.19 | -0.19 | -1.93 |
-| sg13g2_mux2_1_L100_f1_s200_fall | -2.13 | -1.74 | -2.47 | -1.71 | -5.87 | -1.66 | -2.58 |
+| sg13g2_mux2_1_L100_f1_s40_fall | -0.44 | -0.18 | -0.69 | -0.17 | -4.31 | -0.15 | -0.75 |
+| sg13g2_mux2_1_L100_f1_s200_rise | -1.58 | +0.22 | -1.30 | -0.32 | -1.19 | -0.19 | -1.92 |
+| sg13g2_mux2_1_L100_f1_s200_fall | -0.38 | -0.22 | -0.49 | -0.16 | -3.83 | -0.14 | -0.59 |
 | sg13g2_mux2_1_L300_f0p5_s40_rise | -0.78 | +0.75 | -0.03 | -0.01 | +0.50 | +0.48 | -0.30 |
-| sg13g2_mux2_1_L300_f0p5_s40_fall | -2.03 | -1.72 | -2.45 | -2.09 | -3.05 | -1.55 | -2.50 |
+| sg13g2_mux2_1_L300_f0p5_s40_fall | -0.51 | -0.42 | -0.60 | -0.79 | -1.21 | -0.25 | -0.66 |
 | sg13g2_mux2_1_L300_f0p5_s200_rise | -0.75 | +0.55 | -0.09 | -0.12 | +0.27 | +0.31 | -0.32 |
-| sg13g2_mux2_1_L300_f0p5_s200_fall | -1.85 | -1.59 | -2.16 | -1.92 | -2.70 | -1.46 | -2.23 |
+| sg13g2_mux2_1_L300_f0p5_s200_fall | -0.48 | -0.40 | -0.55 | -0.74 | -1.09 | -0.27 | -0.62 |
 | sg13g2_mux2_1_L300_f1_s40_rise | -0.14 | +5.89 | +3.51 | +5.12 | +6.14 | +1.09 | +2.16 |
-| sg13g2_mux2_1_L300_f1_s40_fall | -1.19 | -0.74 | -1.55 | -1.43 | -2.96 | -0.71 | -1.61 |
+| sg13g2_mux2_1_L300_f1_s40_fall | +0.20 | +0.33 | +0.49 | -0.37 | -0.96 | +0.36 | +0.40 |
 | sg13g2_mux2_1_L300_f1_s200_rise | -0.20 | +5.24 | +2.52 | +4.51 | +4.06 | +0.87 | +1.78 |
-| sg13g2_mux2_1_L300_f1_s200_fall | -1.12 | -0.74 | -1.71 | -1.35 | -3.33 | -0.71 | -1.62 |
+| sg13g2_mux2_1_L300_f1_s200_fall | +0.14 | +0.25 | +0.07 | -0.37 | -1.58 | +0.29 | +0.14 |
 | sg13g2_mux2_1_L600_f0p5_s40_rise | -0.02 | +1.35 | +2.06 | +0.59 | +2.92 | +0.74 | +1.89 |
-| sg13g2_mux2_1_L600_f0p5_s40_fall | -1.02 | -0.99 | -0.93 | -1.44 | -0.72 | -0.92 | -1.04 |
+| sg13g2_mux2_1_L600_f0p5_s40_fall | +0.22 | -0.00 | +0.72 | -0.45 | +0.94 | +0.08 | +0.59 |
 | sg13g2_mux2_1_L600_f0p5_s200_rise | -0.09 | +1.21 | +1.63 | +0.48 | +2.17 | +0.65 | +1.50 |
-| sg13g2_mux2_1_L600_f0p5_s200_fall | -0.98 | -0.96 | -0.90 | -1.37 | -0.76 | -0.89 | -1.00 |
+| sg13g2_mux2_1_L600_f0p5_s200_fall | +0.16 | -0.02 | +0.58 | -0.45 | +0.72 | +0.06 | +0.48 |
 | sg13g2_mux2_1_L600_f1_s40_rise | +0.86 | +8.12 | +8.07 | +7.32 | +12.31 | +1.38 | +6.56 |
-| sg13g2_mux2_1_L600_f1_s40_fall | -0.03 | -0.11 | +2.35 | -0.79 | +3.44 | -0.03 | +1.98 |
+| sg13g2_mux2_1_L600_f1_s40_fall | +1.09 | +0.68 | +4.28 | -0.02 | +5.38 | +0.76 | +3.85 |
 | sg13g2_mux2_1_L600_f1_s200_rise | +0.78 | +7.59 | +6.84 | +6.93 | +9.61 | +1.32 | +5.58 |
-| sg13g2_mux2_1_L600_f1_s200_fall | -0.07 | -0.16 | +1.51 | -0.78 | +2.09 | -0.08 | +1.41 |
+| sg13g2_mux2_1_L600_f1_s200_fall | +0.98 | +0.60 | +3.23 | -0.04 | +3.83 | +0.68 | +3.09 |
 | sg13g2_xor2_1_L100_f0p5_s40_rise | -0.71 | +0.86 | -0.09 | +0.22 | -0.79 | +0.39 | -0.10 |
-| sg13g2_xor2_1_L100_f0p5_s40_fall | -2.34 | -1.90 | -2.36 | -2.21 | -2.91 | -1.86 | -2.38 |
+| sg13g2_xor2_1_L100_f0p5_s40_fall | -0.77 | -0.46 | -0.66 | -0.77 | -1.20 | -0.42 | -0.68 |
 | sg13g2_xor2_1_L100_f0p5_s200_rise | -0.69 | +0.57 | -0.11 | -0.01 | -0.63 | +0.29 | -0.08 |
-| sg13g2_xor2_1_L100_f0p5_s200_fall | -2.22 | -1.87 | -2.21 | -2.11 | -2.72 | -1.82 | -2.24 |
+| sg13g2_xor2_1_L100_f0p5_s200_fall | -0.65 | -0.40 | -0.51 | -0.64 | -1.02 | -0.35 | -0.53 |
 | sg13g2_xor2_1_L100_f1_s40_rise | -0.39 | +3.98 | +0.82 | +3.81 | +0.50 | +0.69 | +0.76 |
-| sg13g2_xor2_1_L100_f1_s40_fall | -2.15 | -1.37 | -2.34 | -1.90 | -3.34 | -1.43 | -2.38 |
+| sg13g2_xor2_1_L100_f1_s40_fall | -0.68 | -0.11 | -0.58 | -0.63 | -1.59 | -0.16 | -0.64 |
 | sg13g2_xor2_1_L100_f1_s200_rise | -0.41 | +3.10 | +0.73 | +2.89 | +0.48 | +0.58 | +0.94 |
-| sg13g2_xor2_1_L100_f1_s200_fall | -2.07 | -1.42 | -2.20 | -1.88 | -3.18 | -1.46 | -2.19 |
+| sg13g2_xor2_1_L100_f1_s200_fall | -0.58 | -0.11 | -0.46 | -0.57 | -1.45 | -0.15 | -0.47 |
 | sg13g2_xor2_1_L300_f0p5_s40_rise | +0.18 | +2.30 | +1.00 | +2.06 | +0.65 | +0.67 | +1.01 |
-| sg13g2_xor2_1_L300_f0p5_s40_fall | -1.45 | -1.01 | -1.55 | -1.46 | -1.63 | -0.99 | -1.59 |
+| sg13g2_xor2_1_L300_f0p5_s40_fall | -0.24 | +0.00 | -0.07 | -0.45 | -0.15 | +0.02 | -0.12 |
 | sg13g2_xor2_1_L300_f0p5_s200_rise | +0.11 | +2.01 | +0.90 | +1.80 | +0.64 | +0.59 | +0.97 |
-| sg13g2_xor2_1_L300_f0p5_s200_fall | -1.49 | -1.08 | -1.54 | -1.50 | -1.65 | -1.05 | -1.56 |
+| sg13g2_xor2_1_L300_f0p5_s200_fall | -0.26 | -0.02 | -0.07 | -0.45 | -0.18 | +0.02 | -0.09 |
 | sg13g2_xor2_1_L300_f1_s40_rise | +0.55 | +9.69 | +6.29 | +9.39 | +8.39 | +0.79 | +6.59 |
-| sg13g2_xor2_1_L300_f1_s40_fall | -0.69 | +0.44 | -0.08 | -0.11 | +0.13 | -0.12 | -0.25 |
+| sg13g2_xor2_1_L300_f1_s40_fall | +0.42 | +1.27 | +1.56 | +0.72 | +1.77 | +0.71 | +1.35 |
 | sg13g2_xor2_1_L300_f1_s200_rise | +0.47 | +8.99 | +5.09 | +8.73 | +6.26 | +0.75 | +5.21 |
-| sg13g2_xor2_1_L300_f1_s200_fall | -0.79 | +0.27 | -0.62 | -0.24 | -0.59 | -0.23 | -0.57 |
+| sg13g2_xor2_1_L300_f1_s200_fall | +0.35 | +1.15 | +0.99 | +0.63 | +1.02 | +0.64 | +1.02 |
 | sg13g2_xor2_1_L600_f0p5_s40_rise | +0.57 | +2.61 | +1.98 | +2.42 | +2.03 | +0.70 | +2.04 |
-| sg13g2_xor2_1_L600_f0p5_s40_fall | -0.54 | -0.24 | -0.29 | -0.63 | +0.04 | -0.22 | -0.34 |
+| sg13g2_xor2_1_L600_f0p5_s40_fall | +0.39 | +0.49 | +0.98 | +0.10 | +1.32 | +0.50 | +0.92 |
 | sg13g2_xor2_1_L600_f0p5_s200_rise | +0.50 | +2.46 | +1.79 | +2.27 | +1.78 | +0.65 | +1.92 |
-| sg13g2_xor2_1_L600_f0p5_s200_fall | -0.64 | -0.35 | -0.47 | -0.70 | -0.23 | -0.33 | -0.52 |
+| sg13g2_xor2_1_L600_f0p5_s200_fall | +0.33 | +0.42 | +0.81 | +0.07 | +1.06 | +0.43 | +0.75 |
 | sg13g2_xor2_1_L600_f1_s40_rise | +1.13 | +12.32 | +12.93 | +12.04 | +16.43 | +1.62 | +12.45 |
-| sg13g2_xor2_1_L600_f1_s40_fall | +0.50 | +0.98 | +2.71 | +0.44 | +3.47 | +1.01 | +2.85 |
+| sg13g2_xor2_1_L600_f1_s40_fall | +1.27 | +1.49 | +4.11 | +0.95 | +4.87 | +1.52 | +4.25 |
 | sg13g2_xor2_1_L600_f1_s200_rise | +1.04 | +11.91 | +10.54 | +11.62 | +13.38 | +1.35 | +10.64 |
-| sg13g2_xor2_1_L600_f1_s200_fall | +0.35 | +0.83 | +2.20 | +0.33 | +2.98 | +0.88 | +2.19 |
-| sg13g2_nor3_2_L100_f0p5_s40_rise | -4.92 | -4.40 | -5.06 | -4.72 | -5.25 | -4.36 | -5.11 |
-| sg13g2_nor3_2_L100_f0p5_s40_fall | -2.25 | -0.46 | -1.85 | -1.26 | -2.74 | -0.92 | -1.85 |
-| sg13g2_nor3_2_L100_f0p5_s200_rise | -1.75 | -1.30 | -1.47 | -0.79 | -3.77 | -1.27 | -1.46 |
-| sg13g2_nor3_2_L100_f0p5_s200_fall | -2.00 | -0.72 | -1.87 | -1.32 | -2.62 | -0.94 | -1.89 |
-| sg13g2_nor3_2_L100_f1_s40_rise | -4.67 | -3.92 | -5.01 | -4.40 | -5.13 | -3.83 | -5.08 |
-| sg13g2_nor3_2_L100_f1_s40_fall | -1.59 | +2.80 | -1.20 | +2.04 | -2.11 | +0.00 | -1.21 |
-| sg13g2_nor3_2_L100_f1_s200_rise | -1.60 | -1.15 | -1.48 | -0.63 | -6.10 | -1.09 | -1.47 |
-| sg13g2_nor3_2_L100_f1_s200_fall | -1.66 | +1.81 | -1.83 | +1.11 | -3.30 | -0.32 | -1.86 |
-| sg13g2_nor3_2_L300_f0p5_s40_rise | -4.13 | -3.41 | -4.52 | -3.93 | -4.46 | -3.34 | -4.62 |
-| sg13g2_nor3_2_L300_f0p5_s40_fall | -0.47 | +1.70 | +0.19 | +1.27 | -0.47 | +0.44 | +0.21 |
-| sg13g2_nor3_2_L300_f0p5_s200_rise | -2.03 | -1.67 | -2.22 | -2.14 | -3.96 | -1.59 | -2.19 |
-| sg13g2_nor3_2_L300_f0p5_s200_fall | -0.79 | +1.21 | -0.37 | +0.81 | -1.01 | +0.13 | -0.38 |
-| sg13g2_nor3_2_L300_f1_s40_rise | -2.95 | -2.17 | -3.11 | -2.93 | -2.42 | -1.99 | -3.42 |
-| sg13g2_nor3_2_L300_f1_s40_fall | +0.30 | +8.18 | +5.19 | +7.96 | +6.67 | +0.99 | +5.02 |
-| sg13g2_nor3_2_L300_f1_s200_rise | -1.63 | -1.15 | -2.72 | -1.83 | -6.61 | -1.04 | -2.66 |
-| sg13g2_nor3_2_L300_f1_s200_fall | -0.04 | +7.37 | +1.84 | +7.17 | +1.61 | +0.75 | +1.94 |
-| sg13g2_nor3_2_L600_f0p5_s40_rise | -2.50 | -1.94 | -2.69 | -2.52 | -2.06 | -1.89 | -2.89 |
-| sg13g2_nor3_2_L600_f0p5_s40_fall | +0.39 | +2.48 | +1.87 | +2.15 | +1.77 | +0.86 | +1.96 |
-| sg13g2_nor3_2_L600_f0p5_s200_rise | -1.70 | -1.40 | -1.66 | -1.73 | -1.66 | -1.34 | -1.70 |
-| sg13g2_nor3_2_L600_f0p5_s200_fall | +0.10 | +2.14 | +1.02 | +1.85 | +0.70 | +0.64 | +1.07 |
-| sg13g2_nor3_2_L600_f1_s40_rise | -0.61 | -0.47 | +0.73 | -1.13 | +2.45 | -0.33 | +0.19 |
-| sg13g2_nor3_2_L600_f1_s40_fall | +1.11 | +10.70 | +11.88 | +10.42 | +15.90 | +1.15 | +11.85 |
-| sg13g2_nor3_2_L600_f1_s200_rise | -0.42 | -0.38 | -0.97 | -0.88 | -1.80 | -0.26 | -1.00 |
-| sg13g2_nor3_2_L600_f1_s200_fall | +0.85 | +10.24 | +8.05 | +9.96 | +9.55 | +1.02 | +8.31 |
+| sg13g2_xor2_1_L600_f1_s200_fall | +1.16 | +1.38 | +3.59 | +0.89 | +4.37 | +1.43 | +3.59 |
+| sg13g2_nor3_2_L100_f0p5_s40_rise | -0.26 | -0.07 | -0.10 | -0.35 | -0.23 | -0.02 | -0.14 |
+| sg13g2_nor3_2_L100_f0p5_s40_fall | +0.49 | +1.83 | +1.56 | +1.02 | +0.65 | +1.38 | +1.55 |
+| sg13g2_nor3_2_L100_f0p5_s200_rise | +1.77 | +1.97 | +2.39 | +2.53 | +0.02 | +2.00 | +2.40 |
+| sg13g2_nor3_2_L100_f0p5_s200_fall | +0.70 | +1.71 | +1.53 | +1.00 | +0.62 | +1.49 | +1.52 |
+| sg13g2_nor3_2_L100_f1_s40_rise | -0.17 | +0.04 | +0.14 | -0.41 | +0.06 | +0.15 | +0.06 |
+| sg13g2_nor3_2_L100_f1_s40_fall | +0.76 | +4.55 | +2.40 | +3.77 | +1.47 | +1.75 | +2.39 |
+| sg13g2_nor3_2_L100_f1_s200_rise | +1.77 | +1.86 | +2.54 | +2.43 | -2.20 | +1.93 | +2.56 |
+| sg13g2_nor3_2_L100_f1_s200_fall | +0.79 | +3.73 | +1.76 | +2.98 | +0.19 | +1.61 | +1.73 |
+| sg13g2_nor3_2_L300_f0p5_s40_rise | -0.29 | -0.09 | +0.01 | -0.60 | +0.12 | -0.02 | -0.10 |
+| sg13g2_nor3_2_L300_f0p5_s40_fall | +0.95 | +2.76 | +2.34 | +2.32 | +1.66 | +1.49 | +2.36 |
+| sg13g2_nor3_2_L300_f0p5_s200_rise | +0.94 | +0.94 | +1.19 | +0.51 | -0.54 | +1.03 | +1.22 |
+| sg13g2_nor3_2_L300_f0p5_s200_fall | +0.86 | +2.46 | +2.01 | +2.06 | +1.37 | +1.38 | +2.01 |
+| sg13g2_nor3_2_L300_f1_s40_rise | +0.59 | +0.60 | +1.77 | -0.16 | +2.52 | +0.79 | +1.43 |
+| sg13g2_nor3_2_L300_f1_s40_fall | +1.43 | +8.90 | +7.71 | +8.67 | +9.17 | +1.71 | +7.54 |
+| sg13g2_nor3_2_L300_f1_s200_rise | +1.12 | +1.12 | +1.14 | +0.43 | -2.92 | +1.25 | +1.21 |
+| sg13g2_nor3_2_L300_f1_s200_fall | +1.31 | +8.25 | +4.64 | +8.05 | +4.39 | +1.63 | +4.73 |
+| sg13g2_nor3_2_L600_f0p5_s40_rise | +0.63 | +0.62 | +1.33 | +0.03 | +2.03 | +0.68 | +1.10 |
+| sg13g2_nor3_2_L600_f0p5_s40_fall | +1.20 | +3.05 | +3.30 | +2.71 | +3.18 | +1.42 | +3.39 |
+| sg13g2_nor3_2_L600_f0p5_s200_rise | +0.83 | +0.74 | +1.47 | +0.40 | +1.50 | +0.80 | +1.43 |
+| sg13g2_nor3_2_L600_f0p5_s200_fall | +1.12 | +2.85 | +2.71 | +2.57 | +2.39 | +1.36 | +2.76 |
+| sg13g2_nor3_2_L600_f1_s40_rise | +2.27 | +1.60 | +5.35 | +0.94 | +7.20 | +1.75 | +4.74 |
+| sg13g2_nor3_2_L600_f1_s40_fall | +1.74 | +11.07 | +13.66 | +10.78 | +17.67 | +1.52 | +13.63 |
+| sg13g2_nor3_2_L600_f1_s200_rise | +1.96 | +1.42 | +2.76 | +0.92 | +1.92 | +1.55 | +2.73 |
+| sg13g2_nor3_2_L600_f1_s200_fall | +1.65 | +10.71 | +10.20 | +10.42 | +11.69 | +1.49 | +10.46 |
 | sg13g2_buf_8_L100_f0p5_s40_rise | -2.56 | -2.91 | -2.08 | -3.36 | -1.69 | -2.82 | -2.08 |
 | sg13g2_buf_8_L100_f0p5_s40_fall | -0.81 | -1.01 | -0.50 | -1.19 | -0.63 | -1.00 | -0.65 |
 | sg13g2_buf_8_L100_f0p5_s200_rise | -1.28 | -1.46 | -0.83 | -1.60 | -1.08 | -1.34 | -1.00 |
 | sg13g2_buf_8_L100_f0p5_s200_fall | -0.29 | -0.40 | +0.07 | -0.43 | -0.38 | -0.33 | -0.14 |
 | sg13g2_buf_8_L100_f1_s40_rise | -2.74 | -3.36 | -1.84 | -4.31 | -0.90 | -3.19 | -1.92 |
-| sg13g2_buf_8_L100_f1_s40_fall | -0.92 | -1.35 | -0.34 | -1.68 | -0.46 | -1.35 | -0.66 |
+| sg13g2_buf_8_L100_f1_s40_fall | -0.91 | -1.35 | -0.33 | -1.68 | -0.46 | -1.35 | -0.66 |
 | sg13g2_buf_8_L100_f1_s200_rise | -1.45 | -1.79 | -0.72 | -2.22 | -0.98 | -1.56 | -1.02 |
 | sg13g2_buf_8_L100_f1_s200_fall | -0.38 | -0.64 | +0.25 | -0.74 | -0.54 | -0.58 | -0.19 |
 | sg13g2_buf_8_L300_f0p5_s40_rise | -3.70 | -3.67 | -2.70 | -5.49 | -1.16 | -3.34 | -2.87 |
 | sg13g2_buf_8_L300_f0p5_s40_fall | -1.68 | -2.11 | -1.14 | -2.55 | -0.47 | -2.07 | -1.31 |
 | sg13g2_buf_8_L300_f0p5_s200_rise | -2.33 | -2.33 | -1.54 | -3.39 | -1.05 | -1.93 | -1.75 |
-| sg13g2_buf_8_L300_f0p5_s200_fall | -1.00 | -1.21 | -0.45 | -1.47 | -0.54 | -1.16 | -0.70 |
+| sg13g2_buf_8_L300_f0p5_s200_fall | -0.99 | -1.20 | -0.45 | -1.47 | -0.54 | -1.15 | -0.70 |
 | sg13g2_buf_8_L300_f1_s40_rise | -2.97 | -2.67 | -1.40 | -5.96 | +2.45 | -2.08 | -1.72 |
-| sg13g2_buf_8_L300_f1_s40_fall | -1.33 | -1.89 | -0.18 | -2.48 | +1.50 | -1.83 | -0.57 |
+| sg13g2_buf_8_L300_f1_s40_fall | -1.33 | -1.87 | -0.18 | -2.48 | +1.50 | -1.83 | -0.57 |
 | sg13g2_buf_8_L300_f1_s200_rise | -2.00 | -1.83 | -0.87 | -3.92 | +0.85 | -1.21 | -1.19 |
-| sg13g2_buf_8_L300_f1_s200_fall | -0.82 | -1.11 | +0.19 | -1.50 | +0.30 | -1.06 | -0.34 |
+| sg13g2_buf_8_L300_f1_s200_fall | -0.82 | -1.12 | +0.19 | -1.50 | +0.30 | -1.06 | -0.34 |
 | sg13g2_buf_8_L600_f0p5_s40_rise | -3.51 | -2.54 | -2.81 | -5.93 | +0.37 | -1.97 | -3.14 |
 | sg13g2_buf_8_L600_f0p5_s40_fall | -2.05 | -2.56 | -1.89 | -3.19 | +0.41 | -2.46 | -2.32 |
 | sg13g2_buf_8_L600_f0p5_s200_rise | -2.52 | -1.91 | -1.84 | -4.16 | -0.03 | -1.36 | -2.17 |
@@ -746,15 +746,15 @@ The worst of each row over every case is given below.
 
 | Row | Worst error | Case |
 |---|---|---|
-| quiet path | 4.92 % | sg13g2_nor3_2_L100_f0p5_s40_rise |
+| quiet path | 3.70 % | sg13g2_buf_8_L300_f0p5_s40_rise |
 | annotated max path | 12.32 % | sg13g2_xor2_1_L600_f1_s40_rise |
-| annotated min path | 12.93 % | sg13g2_xor2_1_L600_f1_s40_rise |
+| annotated min path | 13.66 % | sg13g2_nor3_2_L600_f1_s40_fall |
 | delay_only max path | 12.04 % | sg13g2_xor2_1_L600_f1_s40_rise |
-| delay_only min path | 16.43 % | sg13g2_xor2_1_L600_f1_s40_rise |
-| path_aligned max path | 4.36 % | sg13g2_nor3_2_L100_f0p5_s40_rise |
-| path_aligned min path | 12.45 % | sg13g2_xor2_1_L600_f1_s40_rise |
+| delay_only min path | 17.67 % | sg13g2_nor3_2_L600_f1_s40_fall |
+| path_aligned max path | 3.34 % | sg13g2_buf_8_L300_f0p5_s40_rise |
+| path_aligned min path | 13.63 % | sg13g2_nor3_2_L600_f1_s40_fall |
 
-Annotated paths past the 10 % limit: sg13g2_nand2_1_L600_f1_s40_rise (min +12.27 %); sg13g2_nand2_1_L600_f1_s40_fall (min +11.39 %); sg13g2_a21oi_2_L600_f1_s40_fall (min +11.97 %); sg13g2_xor2_1_L600_f1_s40_rise (max +12.32 %); sg13g2_xor2_1_L600_f1_s40_rise (min +12.93 %); sg13g2_xor2_1_L600_f1_s200_rise (max +11.91 %); sg13g2_xor2_1_L600_f1_s200_rise (min +10.54 %); sg13g2_nor3_2_L600_f1_s40_fall (max +10.70 %); sg13g2_nor3_2_L600_f1_s40_fall (min +11.88 %); sg13g2_nor3_2_L600_f1_s200_fall (max +10.24 %).
+Annotated paths past the 10 % limit: sg13g2_nand2_1_L600_f1_s40_rise (min +12.27 %); sg13g2_nand2_1_L600_f1_s40_fall (min +11.39 %); sg13g2_a21oi_2_L600_f1_s40_fall (min +12.71 %); sg13g2_xor2_1_L600_f1_s40_rise (max +12.32 %); sg13g2_xor2_1_L600_f1_s40_rise (min +12.93 %); sg13g2_xor2_1_L600_f1_s200_rise (max +11.91 %); sg13g2_xor2_1_L600_f1_s200_rise (min +10.54 %); sg13g2_nor3_2_L600_f1_s40_fall (max +11.07 %); sg13g2_nor3_2_L600_f1_s40_fall (min +13.66 %); sg13g2_nor3_2_L600_f1_s200_fall (max +10.71 %); sg13g2_nor3_2_L600_f1_s200_fall (min +10.20 %).
 
 Cases with a noise event (more than one crossing at the receiver pin in some run): 75 of 144. Cases with a propagated noise event (more than one crossing at the receiver output at an extreme): 4: sg13g2_xor2_1_L600_f1_s40_rise, sg13g2_xor2_1_L600_f1_s200_rise, sg13g2_nor3_2_L600_f1_s40_fall, sg13g2_nor3_2_L600_f1_s200_fall. Cases with a worst point on the window edge: 0.
 
@@ -788,7 +788,7 @@ The receiver delay, OpenSTA against ngspice, is given below for each case in ps,
 | sg13g2_nand2_1_L100_f1_s200_fall | min | delta_same | 127.89 | 132.46 | -4.57 |
 | sg13g2_nand2_1_L300_f0p5_s40_rise | quiet | quiet | 138.16 | 140.67 | -2.51 |
 | sg13g2_nand2_1_L300_f0p5_s40_rise | max | delta_opposite | 139.87 | 139.99 | -0.11 |
-| sg13g2_nand2_1_L300_f0p5_s40_rise | min | delta_same | 137.87 | 140.85 | -2.99 |
+| sg13g2_nand2_1_L300_f0p5_s40_rise | min | delta_same | 137.74 | 140.75 | -3.01 |
 | sg13g2_nand2_1_L300_f0p5_s40_fall | quiet | quiet | 139.49 | 147.67 | -8.17 |
 | sg13g2_nand2_1_L300_f0p5_s40_fall | max | delta_opposite | 143.11 | 144.45 | -1.34 |
 | sg13g2_nand2_1_L300_f0p5_s40_fall | min | delta_same | 137.56 | 144.29 | -6.73 |
@@ -800,7 +800,7 @@ The receiver delay, OpenSTA against ngspice, is given below for each case in ps,
 | sg13g2_nand2_1_L300_f0p5_s200_fall | min | delta_same | 141.13 | 146.93 | -5.80 |
 | sg13g2_nand2_1_L300_f1_s40_rise | quiet | quiet | 155.96 | 158.18 | -2.22 |
 | sg13g2_nand2_1_L300_f1_s40_rise | max | delta_opposite | 159.42 | -149.15 | none, vout crossed first |
-| sg13g2_nand2_1_L300_f1_s40_rise | min | delta_same | 152.37 | 152.18 | +0.19 |
+| sg13g2_nand2_1_L300_f1_s40_rise | min | delta_same | 152.37 | 152.18 | +0.18 |
 | sg13g2_nand2_1_L300_f1_s40_fall | quiet | quiet | 157.87 | 165.99 | -8.12 |
 | sg13g2_nand2_1_L300_f1_s40_fall | max | delta_opposite | 164.79 | -70.69 | none, vout crossed first |
 | sg13g2_nand2_1_L300_f1_s40_fall | min | delta_same | 151.75 | 154.91 | -3.16 |
@@ -813,7 +813,7 @@ The receiver delay, OpenSTA against ngspice, is given below for each case in ps,
 | sg13g2_nand2_1_L600_f0p5_s40_rise | quiet | quiet | 182.32 | 183.74 | -1.42 |
 | sg13g2_nand2_1_L600_f0p5_s40_rise | max | delta_opposite | 184.28 | 182.32 | +1.96 |
 | sg13g2_nand2_1_L600_f0p5_s40_rise | min | delta_same | 181.67 | 182.46 | -0.79 |
-| sg13g2_nand2_1_L600_f0p5_s40_fall | quiet | quiet | 186.21 | 193.71 | -7.50 |
+| sg13g2_nand2_1_L600_f0p5_s40_fall | quiet | quiet | 186.21 | 193.71 | -7.51 |
 | sg13g2_nand2_1_L600_f0p5_s40_fall | max | delta_opposite | 193.33 | 183.92 | +9.41 |
 | sg13g2_nand2_1_L600_f0p5_s40_fall | min | delta_same | 183.73 | 184.67 | -0.93 |
 | sg13g2_nand2_1_L600_f0p5_s200_rise | quiet | quiet | 182.34 | 183.74 | -1.41 |
@@ -833,293 +833,293 @@ The receiver delay, OpenSTA against ngspice, is given below for each case in ps,
 | sg13g2_nand2_1_L600_f1_s200_rise | min | delta_same | 204.83 | 205.70 | -0.87 |
 | sg13g2_nand2_1_L600_f1_s200_fall | quiet | quiet | 212.45 | 219.49 | -7.05 |
 | sg13g2_nand2_1_L600_f1_s200_fall | max | delta_opposite | 221.10 | -285.28 | none, vout crossed first |
-| sg13g2_nand2_1_L600_f1_s200_fall | min | delta_same | 211.17 | 208.68 | +2.48 |
-| sg13g2_a21oi_2_L100_f0p5_s40_rise | quiet | quiet | 83.01 | 90.18 | -7.18 |
-| sg13g2_a21oi_2_L100_f0p5_s40_rise | max | delta_opposite | 83.89 | 90.25 | -6.36 |
-| sg13g2_a21oi_2_L100_f0p5_s40_rise | min | delta_same | 83.50 | 90.39 | -6.89 |
-| sg13g2_a21oi_2_L100_f0p5_s40_fall | quiet | quiet | 84.42 | 91.18 | -6.76 |
+| sg13g2_nand2_1_L600_f1_s200_fall | min | delta_same | 211.16 | 208.68 | +2.48 |
+| sg13g2_a21oi_2_L100_f0p5_s40_rise | quiet | quiet | 86.28 | 90.18 | -3.91 |
+| sg13g2_a21oi_2_L100_f0p5_s40_rise | max | delta_opposite | 87.04 | 90.25 | -3.21 |
+| sg13g2_a21oi_2_L100_f0p5_s40_rise | min | delta_same | 86.64 | 90.39 | -3.75 |
+| sg13g2_a21oi_2_L100_f0p5_s40_fall | quiet | quiet | 84.40 | 91.18 | -6.78 |
 | sg13g2_a21oi_2_L100_f0p5_s40_fall | max | delta_opposite | 84.72 | 90.54 | -5.82 |
 | sg13g2_a21oi_2_L100_f0p5_s40_fall | min | delta_same | 83.63 | 90.91 | -7.28 |
-| sg13g2_a21oi_2_L100_f0p5_s200_rise | quiet | quiet | 88.40 | 90.97 | -2.58 |
-| sg13g2_a21oi_2_L100_f0p5_s200_rise | max | delta_opposite | 88.72 | 89.98 | -1.26 |
-| sg13g2_a21oi_2_L100_f0p5_s200_rise | min | delta_same | 93.91 | 95.60 | -1.69 |
-| sg13g2_a21oi_2_L100_f0p5_s200_fall | quiet | quiet | 88.07 | 91.36 | -3.30 |
+| sg13g2_a21oi_2_L100_f0p5_s200_rise | quiet | quiet | 91.75 | 90.97 | +0.77 |
+| sg13g2_a21oi_2_L100_f0p5_s200_rise | max | delta_opposite | 91.97 | 89.98 | +1.99 |
+| sg13g2_a21oi_2_L100_f0p5_s200_rise | min | delta_same | 97.34 | 95.60 | +1.73 |
+| sg13g2_a21oi_2_L100_f0p5_s200_fall | quiet | quiet | 87.60 | 91.36 | -3.76 |
 | sg13g2_a21oi_2_L100_f0p5_s200_fall | max | delta_opposite | 87.78 | 90.52 | -2.75 |
 | sg13g2_a21oi_2_L100_f0p5_s200_fall | min | delta_same | 90.81 | 94.54 | -3.72 |
-| sg13g2_a21oi_2_L100_f1_s40_rise | quiet | quiet | 87.86 | 95.05 | -7.19 |
-| sg13g2_a21oi_2_L100_f1_s40_rise | max | delta_opposite | 89.47 | 95.22 | -5.74 |
-| sg13g2_a21oi_2_L100_f1_s40_rise | min | delta_same | 88.21 | 95.19 | -6.97 |
-| sg13g2_a21oi_2_L100_f1_s40_fall | quiet | quiet | 92.55 | 98.84 | -6.29 |
+| sg13g2_a21oi_2_L100_f1_s40_rise | quiet | quiet | 91.23 | 95.05 | -3.82 |
+| sg13g2_a21oi_2_L100_f1_s40_rise | max | delta_opposite | 92.75 | 95.22 | -2.47 |
+| sg13g2_a21oi_2_L100_f1_s40_rise | min | delta_same | 91.46 | 95.19 | -3.73 |
+| sg13g2_a21oi_2_L100_f1_s40_fall | quiet | quiet | 92.53 | 98.84 | -6.31 |
 | sg13g2_a21oi_2_L100_f1_s40_fall | max | delta_opposite | 94.39 | 92.77 | +1.62 |
 | sg13g2_a21oi_2_L100_f1_s40_fall | min | delta_same | 91.11 | 97.49 | -6.39 |
-| sg13g2_a21oi_2_L100_f1_s200_rise | quiet | quiet | 91.80 | 94.94 | -3.14 |
-| sg13g2_a21oi_2_L100_f1_s200_rise | max | delta_opposite | 93.65 | 95.19 | -1.53 |
-| sg13g2_a21oi_2_L100_f1_s200_rise | min | delta_same | 101.44 | 104.91 | -3.47 |
-| sg13g2_a21oi_2_L100_f1_s200_fall | quiet | quiet | 95.01 | 98.60 | -3.59 |
+| sg13g2_a21oi_2_L100_f1_s200_rise | quiet | quiet | 95.24 | 94.94 | +0.31 |
+| sg13g2_a21oi_2_L100_f1_s200_rise | max | delta_opposite | 97.07 | 95.19 | +1.88 |
+| sg13g2_a21oi_2_L100_f1_s200_rise | min | delta_same | 105.15 | 104.91 | +0.23 |
+| sg13g2_a21oi_2_L100_f1_s200_fall | quiet | quiet | 94.70 | 98.60 | -3.90 |
 | sg13g2_a21oi_2_L100_f1_s200_fall | max | delta_opposite | 96.52 | 94.86 | +1.67 |
-| sg13g2_a21oi_2_L100_f1_s200_fall | min | delta_same | 100.81 | 105.14 | -4.34 |
-| sg13g2_a21oi_2_L300_f0p5_s40_rise | quiet | quiet | 107.03 | 113.79 | -6.76 |
-| sg13g2_a21oi_2_L300_f0p5_s40_rise | max | delta_opposite | 108.80 | 114.50 | -5.71 |
-| sg13g2_a21oi_2_L300_f0p5_s40_rise | min | delta_same | 107.19 | 113.37 | -6.18 |
-| sg13g2_a21oi_2_L300_f0p5_s40_fall | quiet | quiet | 122.95 | 127.27 | -4.31 |
+| sg13g2_a21oi_2_L100_f1_s200_fall | min | delta_same | 100.81 | 105.14 | -4.33 |
+| sg13g2_a21oi_2_L300_f0p5_s40_rise | quiet | quiet | 111.01 | 113.79 | -2.78 |
+| sg13g2_a21oi_2_L300_f0p5_s40_rise | max | delta_opposite | 112.72 | 114.50 | -1.78 |
+| sg13g2_a21oi_2_L300_f0p5_s40_rise | min | delta_same | 111.07 | 113.37 | -2.30 |
+| sg13g2_a21oi_2_L300_f0p5_s40_fall | quiet | quiet | 122.93 | 127.27 | -4.33 |
 | sg13g2_a21oi_2_L300_f0p5_s40_fall | max | delta_opposite | 125.41 | 124.16 | +1.25 |
 | sg13g2_a21oi_2_L300_f0p5_s40_fall | min | delta_same | 122.41 | 124.84 | -2.43 |
-| sg13g2_a21oi_2_L300_f0p5_s200_rise | quiet | quiet | 108.15 | 113.78 | -5.63 |
-| sg13g2_a21oi_2_L300_f0p5_s200_rise | max | delta_opposite | 109.60 | 114.41 | -4.81 |
-| sg13g2_a21oi_2_L300_f0p5_s200_rise | min | delta_same | 109.40 | 114.39 | -4.99 |
-| sg13g2_a21oi_2_L300_f0p5_s200_fall | quiet | quiet | 123.33 | 127.25 | -3.93 |
+| sg13g2_a21oi_2_L300_f0p5_s200_rise | quiet | quiet | 112.15 | 113.78 | -1.62 |
+| sg13g2_a21oi_2_L300_f0p5_s200_rise | max | delta_opposite | 113.55 | 114.41 | -0.86 |
+| sg13g2_a21oi_2_L300_f0p5_s200_rise | min | delta_same | 113.34 | 114.39 | -1.05 |
+| sg13g2_a21oi_2_L300_f0p5_s200_fall | quiet | quiet | 123.25 | 127.25 | -4.00 |
 | sg13g2_a21oi_2_L300_f0p5_s200_fall | max | delta_opposite | 125.63 | 124.55 | +1.08 |
 | sg13g2_a21oi_2_L300_f0p5_s200_fall | min | delta_same | 123.98 | 126.36 | -2.38 |
-| sg13g2_a21oi_2_L300_f1_s40_rise | quiet | quiet | 116.99 | 123.73 | -6.74 |
-| sg13g2_a21oi_2_L300_f1_s40_rise | max | delta_opposite | 119.99 | 120.73 | -0.74 |
-| sg13g2_a21oi_2_L300_f1_s40_rise | min | delta_same | 115.50 | 120.97 | -5.48 |
-| sg13g2_a21oi_2_L300_f1_s40_fall | quiet | quiet | 138.32 | 142.28 | -3.95 |
+| sg13g2_a21oi_2_L300_f1_s40_rise | quiet | quiet | 121.20 | 123.73 | -2.54 |
+| sg13g2_a21oi_2_L300_f1_s40_rise | max | delta_opposite | 124.17 | 120.73 | +3.44 |
+| sg13g2_a21oi_2_L300_f1_s40_rise | min | delta_same | 119.58 | 120.97 | -1.40 |
+| sg13g2_a21oi_2_L300_f1_s40_fall | quiet | quiet | 138.30 | 142.28 | -3.97 |
 | sg13g2_a21oi_2_L300_f1_s40_fall | max | delta_opposite | 142.16 | -96.17 | none, vout crossed first |
 | sg13g2_a21oi_2_L300_f1_s40_fall | min | delta_same | 132.25 | 130.45 | +1.80 |
-| sg13g2_a21oi_2_L300_f1_s200_rise | quiet | quiet | 117.51 | 123.74 | -6.23 |
-| sg13g2_a21oi_2_L300_f1_s200_rise | max | delta_opposite | 120.25 | 120.56 | -0.31 |
-| sg13g2_a21oi_2_L300_f1_s200_rise | min | delta_same | 122.07 | 131.67 | -9.60 |
-| sg13g2_a21oi_2_L300_f1_s200_fall | quiet | quiet | 138.49 | 142.25 | -3.75 |
+| sg13g2_a21oi_2_L300_f1_s200_rise | quiet | quiet | 121.73 | 123.74 | -2.01 |
+| sg13g2_a21oi_2_L300_f1_s200_rise | max | delta_opposite | 124.43 | 120.56 | +3.87 |
+| sg13g2_a21oi_2_L300_f1_s200_rise | min | delta_same | 126.28 | 131.67 | -5.40 |
+| sg13g2_a21oi_2_L300_f1_s200_fall | quiet | quiet | 138.45 | 142.25 | -3.80 |
 | sg13g2_a21oi_2_L300_f1_s200_fall | max | delta_opposite | 142.16 | -94.51 | none, vout crossed first |
 | sg13g2_a21oi_2_L300_f1_s200_fall | min | delta_same | 140.04 | 142.09 | -2.05 |
-| sg13g2_a21oi_2_L600_f0p5_s40_rise | quiet | quiet | 132.44 | 138.74 | -6.30 |
-| sg13g2_a21oi_2_L600_f0p5_s40_rise | max | delta_opposite | 134.53 | 139.61 | -5.08 |
-| sg13g2_a21oi_2_L600_f0p5_s40_rise | min | delta_same | 131.27 | 136.38 | -5.11 |
-| sg13g2_a21oi_2_L600_f0p5_s40_fall | quiet | quiet | 161.56 | 165.10 | -3.54 |
+| sg13g2_a21oi_2_L600_f0p5_s40_rise | quiet | quiet | 136.85 | 138.74 | -1.88 |
+| sg13g2_a21oi_2_L600_f0p5_s40_rise | max | delta_opposite | 138.90 | 139.61 | -0.71 |
+| sg13g2_a21oi_2_L600_f0p5_s40_rise | min | delta_same | 135.59 | 136.38 | -0.79 |
+| sg13g2_a21oi_2_L600_f0p5_s40_fall | quiet | quiet | 161.54 | 165.10 | -3.56 |
 | sg13g2_a21oi_2_L600_f0p5_s40_fall | max | delta_opposite | 166.76 | 157.12 | +9.64 |
 | sg13g2_a21oi_2_L600_f0p5_s40_fall | min | delta_same | 159.65 | 156.83 | +2.82 |
-| sg13g2_a21oi_2_L600_f0p5_s200_rise | quiet | quiet | 132.47 | 138.74 | -6.26 |
-| sg13g2_a21oi_2_L600_f0p5_s200_rise | max | delta_opposite | 134.47 | 139.61 | -5.14 |
-| sg13g2_a21oi_2_L600_f0p5_s200_rise | min | delta_same | 132.42 | 137.32 | -4.90 |
-| sg13g2_a21oi_2_L600_f0p5_s200_fall | quiet | quiet | 161.61 | 165.11 | -3.50 |
+| sg13g2_a21oi_2_L600_f0p5_s200_rise | quiet | quiet | 136.89 | 138.74 | -1.85 |
+| sg13g2_a21oi_2_L600_f0p5_s200_rise | max | delta_opposite | 138.84 | 139.61 | -0.77 |
+| sg13g2_a21oi_2_L600_f0p5_s200_rise | min | delta_same | 136.76 | 137.32 | -0.56 |
+| sg13g2_a21oi_2_L600_f0p5_s200_fall | quiet | quiet | 161.59 | 165.11 | -3.52 |
 | sg13g2_a21oi_2_L600_f0p5_s200_fall | max | delta_opposite | 166.55 | 158.98 | +7.57 |
 | sg13g2_a21oi_2_L600_f0p5_s200_fall | min | delta_same | 162.41 | 161.31 | +1.10 |
-| sg13g2_a21oi_2_L600_f1_s40_rise | quiet | quiet | 145.87 | 152.06 | -6.19 |
-| sg13g2_a21oi_2_L600_f1_s40_rise | max | delta_opposite | 149.07 | 147.45 | +1.62 |
-| sg13g2_a21oi_2_L600_f1_s40_rise | min | delta_same | 141.71 | 143.65 | -1.94 |
-| sg13g2_a21oi_2_L600_f1_s40_fall | quiet | quiet | 182.99 | 186.25 | -3.26 |
+| sg13g2_a21oi_2_L600_f1_s40_rise | quiet | quiet | 150.25 | 152.06 | -1.81 |
+| sg13g2_a21oi_2_L600_f1_s40_rise | max | delta_opposite | 153.37 | 147.45 | +5.92 |
+| sg13g2_a21oi_2_L600_f1_s40_rise | min | delta_same | 146.07 | 143.65 | +2.42 |
+| sg13g2_a21oi_2_L600_f1_s40_fall | quiet | quiet | 182.98 | 186.25 | -3.27 |
 | sg13g2_a21oi_2_L600_f1_s40_fall | max | delta_opposite | 188.81 | -304.57 | none, vout crossed first |
 | sg13g2_a21oi_2_L600_f1_s40_fall | min | delta_same | 172.80 | 159.86 | +12.94 |
-| sg13g2_a21oi_2_L600_f1_s200_rise | quiet | quiet | 145.87 | 152.05 | -6.19 |
-| sg13g2_a21oi_2_L600_f1_s200_rise | max | delta_opposite | 149.07 | 147.41 | +1.66 |
-| sg13g2_a21oi_2_L600_f1_s200_rise | min | delta_same | 146.06 | 151.65 | -5.59 |
-| sg13g2_a21oi_2_L600_f1_s200_fall | quiet | quiet | 183.02 | 186.24 | -3.22 |
+| sg13g2_a21oi_2_L600_f1_s200_rise | quiet | quiet | 150.25 | 152.05 | -1.80 |
+| sg13g2_a21oi_2_L600_f1_s200_rise | max | delta_opposite | 153.38 | 147.41 | +5.96 |
+| sg13g2_a21oi_2_L600_f1_s200_rise | min | delta_same | 150.39 | 151.65 | -1.26 |
+| sg13g2_a21oi_2_L600_f1_s200_fall | quiet | quiet | 183.00 | 186.24 | -3.23 |
 | sg13g2_a21oi_2_L600_f1_s200_fall | max | delta_opposite | 189.07 | -304.20 | none, vout crossed first |
 | sg13g2_a21oi_2_L600_f1_s200_fall | min | delta_same | 178.82 | 170.58 | +8.25 |
-| sg13g2_mux2_1_L100_f0p5_s40_rise | quiet | quiet | 132.33 | 141.59 | -9.25 |
+| sg13g2_mux2_1_L100_f0p5_s40_rise | quiet | quiet | 132.33 | 141.59 | -9.26 |
 | sg13g2_mux2_1_L100_f0p5_s40_rise | max | delta_opposite | 133.11 | 140.71 | -7.60 |
 | sg13g2_mux2_1_L100_f0p5_s40_rise | min | delta_same | 131.88 | 141.29 | -9.42 |
-| sg13g2_mux2_1_L100_f0p5_s40_fall | quiet | quiet | 150.52 | 158.51 | -8.00 |
-| sg13g2_mux2_1_L100_f0p5_s40_fall | max | delta_opposite | 149.98 | 157.43 | -7.45 |
-| sg13g2_mux2_1_L100_f0p5_s40_fall | min | delta_same | 154.77 | 162.66 | -7.89 |
-| sg13g2_mux2_1_L100_f0p5_s200_rise | quiet | quiet | 132.58 | 141.57 | -8.98 |
+| sg13g2_mux2_1_L100_f0p5_s40_fall | quiet | quiet | 154.14 | 158.51 | -4.37 |
+| sg13g2_mux2_1_L100_f0p5_s40_fall | max | delta_opposite | 153.35 | 157.43 | -4.08 |
+| sg13g2_mux2_1_L100_f0p5_s40_fall | min | delta_same | 158.11 | 162.66 | -4.55 |
+| sg13g2_mux2_1_L100_f0p5_s200_rise | quiet | quiet | 132.58 | 141.57 | -8.99 |
 | sg13g2_mux2_1_L100_f0p5_s200_rise | max | delta_opposite | 133.45 | 140.95 | -7.50 |
 | sg13g2_mux2_1_L100_f0p5_s200_rise | min | delta_same | 132.45 | 141.46 | -9.01 |
-| sg13g2_mux2_1_L100_f0p5_s200_fall | quiet | quiet | 151.01 | 158.65 | -7.64 |
-| sg13g2_mux2_1_L100_f0p5_s200_fall | max | delta_opposite | 150.27 | 157.52 | -7.25 |
-| sg13g2_mux2_1_L100_f0p5_s200_fall | min | delta_same | 155.59 | 162.99 | -7.40 |
+| sg13g2_mux2_1_L100_f0p5_s200_fall | quiet | quiet | 154.59 | 158.65 | -4.06 |
+| sg13g2_mux2_1_L100_f0p5_s200_fall | max | delta_opposite | 153.64 | 157.52 | -3.88 |
+| sg13g2_mux2_1_L100_f0p5_s200_fall | min | delta_same | 158.93 | 162.99 | -4.06 |
 | sg13g2_mux2_1_L100_f1_s40_rise | quiet | quiet | 140.95 | 150.51 | -9.56 |
 | sg13g2_mux2_1_L100_f1_s40_rise | max | delta_opposite | 143.56 | 142.77 | +0.79 |
 | sg13g2_mux2_1_L100_f1_s40_rise | min | delta_same | 139.21 | 148.75 | -9.55 |
-| sg13g2_mux2_1_L100_f1_s40_fall | quiet | quiet | 156.52 | 165.21 | -8.69 |
-| sg13g2_mux2_1_L100_f1_s40_fall | max | delta_opposite | 156.66 | 164.38 | -7.73 |
-| sg13g2_mux2_1_L100_f1_s40_fall | min | delta_same | 167.22 | 176.24 | -9.02 |
+| sg13g2_mux2_1_L100_f1_s40_fall | quiet | quiet | 160.03 | 165.21 | -5.18 |
+| sg13g2_mux2_1_L100_f1_s40_fall | max | delta_opposite | 159.98 | 164.38 | -4.40 |
+| sg13g2_mux2_1_L100_f1_s40_fall | min | delta_same | 170.50 | 176.24 | -5.74 |
 | sg13g2_mux2_1_L100_f1_s200_rise | quiet | quiet | 141.11 | 150.51 | -9.40 |
 | sg13g2_mux2_1_L100_f1_s200_rise | max | delta_opposite | 143.41 | 145.62 | -2.21 |
 | sg13g2_mux2_1_L100_f1_s200_rise | min | delta_same | 140.79 | 150.05 | -9.27 |
-| sg13g2_mux2_1_L100_f1_s200_fall | quiet | quiet | 156.91 | 165.30 | -8.39 |
-| sg13g2_mux2_1_L100_f1_s200_fall | max | delta_opposite | 156.78 | 164.46 | -7.68 |
-| sg13g2_mux2_1_L100_f1_s200_fall | min | delta_same | 168.62 | 177.22 | -8.60 |
+| sg13g2_mux2_1_L100_f1_s200_fall | quiet | quiet | 160.38 | 165.30 | -4.92 |
+| sg13g2_mux2_1_L100_f1_s200_fall | max | delta_opposite | 160.11 | 164.46 | -4.35 |
+| sg13g2_mux2_1_L100_f1_s200_fall | min | delta_same | 171.90 | 177.22 | -5.32 |
 | sg13g2_mux2_1_L300_f0p5_s40_rise | quiet | quiet | 175.95 | 183.45 | -7.50 |
 | sg13g2_mux2_1_L300_f0p5_s40_rise | max | delta_opposite | 179.86 | 179.46 | +0.40 |
 | sg13g2_mux2_1_L300_f0p5_s40_rise | min | delta_same | 174.25 | 179.68 | -5.43 |
-| sg13g2_mux2_1_L300_f0p5_s40_fall | quiet | quiet | 183.30 | 192.68 | -9.38 |
-| sg13g2_mux2_1_L300_f0p5_s40_fall | max | delta_opposite | 185.19 | 194.00 | -8.81 |
-| sg13g2_mux2_1_L300_f0p5_s40_fall | min | delta_same | 185.45 | 194.91 | -9.46 |
-| sg13g2_mux2_1_L300_f0p5_s200_rise | quiet | quiet | 176.01 | 183.46 | -7.44 |
+| sg13g2_mux2_1_L300_f0p5_s40_fall | quiet | quiet | 186.65 | 192.68 | -6.04 |
+| sg13g2_mux2_1_L300_f0p5_s40_fall | max | delta_opposite | 188.55 | 194.00 | -5.45 |
+| sg13g2_mux2_1_L300_f0p5_s40_fall | min | delta_same | 188.81 | 194.91 | -6.10 |
+| sg13g2_mux2_1_L300_f0p5_s200_rise | quiet | quiet | 176.01 | 183.46 | -7.45 |
 | sg13g2_mux2_1_L300_f0p5_s200_rise | max | delta_opposite | 179.83 | 180.07 | -0.24 |
 | sg13g2_mux2_1_L300_f0p5_s200_rise | min | delta_same | 174.65 | 180.06 | -5.41 |
-| sg13g2_mux2_1_L300_f0p5_s200_fall | quiet | quiet | 183.42 | 192.69 | -9.27 |
-| sg13g2_mux2_1_L300_f0p5_s200_fall | max | delta_opposite | 185.35 | 194.04 | -8.69 |
-| sg13g2_mux2_1_L300_f0p5_s200_fall | min | delta_same | 185.65 | 195.02 | -9.37 |
+| sg13g2_mux2_1_L300_f0p5_s200_fall | quiet | quiet | 186.76 | 192.69 | -5.93 |
+| sg13g2_mux2_1_L300_f0p5_s200_fall | max | delta_opposite | 188.70 | 194.04 | -5.34 |
+| sg13g2_mux2_1_L300_f0p5_s200_fall | min | delta_same | 189.01 | 195.02 | -6.01 |
 | sg13g2_mux2_1_L300_f1_s40_rise | quiet | quiet | 193.37 | 200.91 | -7.54 |
 | sg13g2_mux2_1_L300_f1_s40_rise | max | delta_opposite | 198.66 | -35.66 | none, vout crossed first |
 | sg13g2_mux2_1_L300_f1_s40_rise | min | delta_same | 185.53 | 186.85 | -1.31 |
-| sg13g2_mux2_1_L300_f1_s40_fall | quiet | quiet | 199.05 | 208.25 | -9.20 |
-| sg13g2_mux2_1_L300_f1_s40_fall | max | delta_opposite | 203.43 | 211.55 | -8.12 |
-| sg13g2_mux2_1_L300_f1_s40_fall | min | delta_same | 203.79 | 214.43 | -10.64 |
+| sg13g2_mux2_1_L300_f1_s40_fall | quiet | quiet | 202.65 | 208.25 | -5.60 |
+| sg13g2_mux2_1_L300_f1_s40_fall | max | delta_opposite | 207.14 | 211.55 | -4.41 |
+| sg13g2_mux2_1_L300_f1_s40_fall | min | delta_same | 207.51 | 214.43 | -6.92 |
 | sg13g2_mux2_1_L300_f1_s200_rise | quiet | quiet | 193.34 | 200.92 | -7.57 |
 | sg13g2_mux2_1_L300_f1_s200_rise | max | delta_opposite | 198.76 | -32.88 | none, vout crossed first |
 | sg13g2_mux2_1_L300_f1_s200_rise | min | delta_same | 187.87 | 189.66 | -1.80 |
-| sg13g2_mux2_1_L300_f1_s200_fall | quiet | quiet | 199.14 | 208.25 | -9.12 |
-| sg13g2_mux2_1_L300_f1_s200_fall | max | delta_opposite | 203.40 | 211.55 | -8.15 |
-| sg13g2_mux2_1_L300_f1_s200_fall | min | delta_same | 205.47 | 216.75 | -11.28 |
+| sg13g2_mux2_1_L300_f1_s200_fall | quiet | quiet | 202.73 | 208.25 | -5.52 |
+| sg13g2_mux2_1_L300_f1_s200_fall | max | delta_opposite | 207.11 | 211.55 | -4.44 |
+| sg13g2_mux2_1_L300_f1_s200_fall | min | delta_same | 209.24 | 216.75 | -7.51 |
 | sg13g2_mux2_1_L600_f0p5_s40_rise | quiet | quiet | 220.76 | 227.38 | -6.62 |
 | sg13g2_mux2_1_L600_f0p5_s40_rise | max | delta_opposite | 226.84 | 213.41 | +13.43 |
 | sg13g2_mux2_1_L600_f0p5_s40_rise | min | delta_same | 217.21 | 217.12 | +0.09 |
-| sg13g2_mux2_1_L600_f0p5_s40_fall | quiet | quiet | 223.51 | 232.63 | -9.12 |
-| sg13g2_mux2_1_L600_f0p5_s40_fall | max | delta_opposite | 226.76 | 235.45 | -8.69 |
-| sg13g2_mux2_1_L600_f0p5_s40_fall | min | delta_same | 222.59 | 230.67 | -8.07 |
+| sg13g2_mux2_1_L600_f0p5_s40_fall | quiet | quiet | 227.75 | 232.63 | -4.87 |
+| sg13g2_mux2_1_L600_f0p5_s40_fall | max | delta_opposite | 231.08 | 235.45 | -4.37 |
+| sg13g2_mux2_1_L600_f0p5_s40_fall | min | delta_same | 226.80 | 230.67 | -3.87 |
 | sg13g2_mux2_1_L600_f0p5_s200_rise | quiet | quiet | 220.77 | 227.39 | -6.62 |
 | sg13g2_mux2_1_L600_f0p5_s200_rise | max | delta_opposite | 227.01 | 212.87 | +14.14 |
 | sg13g2_mux2_1_L600_f0p5_s200_rise | min | delta_same | 218.27 | 218.67 | -0.40 |
-| sg13g2_mux2_1_L600_f0p5_s200_fall | quiet | quiet | 223.58 | 232.62 | -9.04 |
-| sg13g2_mux2_1_L600_f0p5_s200_fall | max | delta_opposite | 226.85 | 235.52 | -8.67 |
-| sg13g2_mux2_1_L600_f0p5_s200_fall | min | delta_same | 222.90 | 231.01 | -8.11 |
+| sg13g2_mux2_1_L600_f0p5_s200_fall | quiet | quiet | 227.79 | 232.62 | -4.83 |
+| sg13g2_mux2_1_L600_f0p5_s200_fall | max | delta_opposite | 231.17 | 235.52 | -4.35 |
+| sg13g2_mux2_1_L600_f0p5_s200_fall | min | delta_same | 227.12 | 231.01 | -3.90 |
 | sg13g2_mux2_1_L600_f1_s40_rise | quiet | quiet | 245.34 | 251.98 | -6.64 |
 | sg13g2_mux2_1_L600_f1_s40_rise | max | delta_opposite | 254.39 | -252.25 | none, vout crossed first |
 | sg13g2_mux2_1_L600_f1_s40_rise | min | delta_same | 229.81 | 219.25 | +10.56 |
-| sg13g2_mux2_1_L600_f1_s40_fall | quiet | quiet | 245.70 | 255.54 | -9.84 |
-| sg13g2_mux2_1_L600_f1_s40_fall | max | delta_opposite | 252.44 | 262.71 | -10.27 |
-| sg13g2_mux2_1_L600_f1_s40_fall | min | delta_same | 241.44 | 247.38 | -5.94 |
+| sg13g2_mux2_1_L600_f1_s40_fall | quiet | quiet | 250.48 | 255.54 | -5.06 |
+| sg13g2_mux2_1_L600_f1_s40_fall | max | delta_opposite | 257.42 | 262.71 | -5.29 |
+| sg13g2_mux2_1_L600_f1_s40_fall | min | delta_same | 246.14 | 247.38 | -1.24 |
 | sg13g2_mux2_1_L600_f1_s200_rise | quiet | quiet | 245.77 | 251.99 | -6.22 |
 | sg13g2_mux2_1_L600_f1_s200_rise | max | delta_opposite | 253.71 | -251.87 | none, vout crossed first |
 | sg13g2_mux2_1_L600_f1_s200_rise | min | delta_same | 234.12 | 224.29 | +9.82 |
-| sg13g2_mux2_1_L600_f1_s200_fall | quiet | quiet | 245.72 | 255.53 | -9.81 |
-| sg13g2_mux2_1_L600_f1_s200_fall | max | delta_opposite | 252.22 | 262.42 | -10.20 |
-| sg13g2_mux2_1_L600_f1_s200_fall | min | delta_same | 243.10 | 250.01 | -6.90 |
+| sg13g2_mux2_1_L600_f1_s200_fall | quiet | quiet | 250.50 | 255.53 | -5.03 |
+| sg13g2_mux2_1_L600_f1_s200_fall | max | delta_opposite | 257.20 | 262.42 | -5.22 |
+| sg13g2_mux2_1_L600_f1_s200_fall | min | delta_same | 247.84 | 250.01 | -2.16 |
 | sg13g2_xor2_1_L100_f0p5_s40_rise | quiet | quiet | 190.22 | 197.40 | -7.18 |
 | sg13g2_xor2_1_L100_f0p5_s40_rise | max | delta_opposite | 193.18 | 192.12 | +1.06 |
 | sg13g2_xor2_1_L100_f0p5_s40_rise | min | delta_same | 192.54 | 197.22 | -4.68 |
-| sg13g2_xor2_1_L100_f0p5_s40_fall | quiet | quiet | 134.75 | 141.87 | -7.13 |
-| sg13g2_xor2_1_L100_f0p5_s40_fall | max | delta_opposite | 135.75 | 141.99 | -6.24 |
-| sg13g2_xor2_1_L100_f0p5_s40_fall | min | delta_same | 136.22 | 142.88 | -6.66 |
+| sg13g2_xor2_1_L100_f0p5_s40_fall | quiet | quiet | 137.27 | 141.87 | -4.61 |
+| sg13g2_xor2_1_L100_f0p5_s40_fall | max | delta_opposite | 138.23 | 141.99 | -3.76 |
+| sg13g2_xor2_1_L100_f0p5_s40_fall | min | delta_same | 138.71 | 142.88 | -4.17 |
 | sg13g2_xor2_1_L100_f0p5_s200_rise | quiet | quiet | 190.23 | 197.42 | -7.19 |
 | sg13g2_xor2_1_L100_f0p5_s200_rise | max | delta_opposite | 193.27 | 193.60 | -0.32 |
 | sg13g2_xor2_1_L100_f0p5_s200_rise | min | delta_same | 192.28 | 197.00 | -4.72 |
-| sg13g2_xor2_1_L100_f0p5_s200_fall | quiet | quiet | 135.13 | 141.96 | -6.83 |
-| sg13g2_xor2_1_L100_f0p5_s200_fall | max | delta_opposite | 136.01 | 142.01 | -6.00 |
-| sg13g2_xor2_1_L100_f0p5_s200_fall | min | delta_same | 136.74 | 143.12 | -6.38 |
+| sg13g2_xor2_1_L100_f0p5_s200_fall | quiet | quiet | 137.61 | 141.96 | -4.35 |
+| sg13g2_xor2_1_L100_f0p5_s200_fall | max | delta_opposite | 138.50 | 142.01 | -3.51 |
+| sg13g2_xor2_1_L100_f0p5_s200_fall | min | delta_same | 139.24 | 143.12 | -3.88 |
 | sg13g2_xor2_1_L100_f1_s40_rise | quiet | quiet | 202.74 | 209.37 | -6.63 |
 | sg13g2_xor2_1_L100_f1_s40_rise | max | delta_opposite | 203.72 | 101.82 | +101.90 |
 | sg13g2_xor2_1_L100_f1_s40_rise | min | delta_same | 203.75 | 207.11 | -3.36 |
-| sg13g2_xor2_1_L100_f1_s40_fall | quiet | quiet | 139.88 | 147.55 | -7.67 |
-| sg13g2_xor2_1_L100_f1_s40_fall | max | delta_opposite | 141.77 | 147.66 | -5.88 |
-| sg13g2_xor2_1_L100_f1_s40_fall | min | delta_same | 142.50 | 149.83 | -7.32 |
+| sg13g2_xor2_1_L100_f1_s40_fall | quiet | quiet | 142.47 | 147.55 | -5.08 |
+| sg13g2_xor2_1_L100_f1_s40_fall | max | delta_opposite | 144.34 | 147.66 | -3.31 |
+| sg13g2_xor2_1_L100_f1_s40_fall | min | delta_same | 145.08 | 149.82 | -4.74 |
 | sg13g2_xor2_1_L100_f1_s200_rise | quiet | quiet | 202.76 | 209.38 | -6.62 |
 | sg13g2_xor2_1_L100_f1_s200_rise | max | delta_opposite | 204.14 | 127.40 | +76.74 |
 | sg13g2_xor2_1_L100_f1_s200_rise | min | delta_same | 203.67 | 206.92 | -3.24 |
-| sg13g2_xor2_1_L100_f1_s200_fall | quiet | quiet | 140.15 | 147.61 | -7.45 |
-| sg13g2_xor2_1_L100_f1_s200_fall | max | delta_opposite | 142.04 | 147.81 | -5.77 |
-| sg13g2_xor2_1_L100_f1_s200_fall | min | delta_same | 143.20 | 150.39 | -7.19 |
+| sg13g2_xor2_1_L100_f1_s200_fall | quiet | quiet | 142.72 | 147.61 | -4.89 |
+| sg13g2_xor2_1_L100_f1_s200_fall | max | delta_opposite | 144.62 | 147.81 | -3.20 |
+| sg13g2_xor2_1_L100_f1_s200_fall | min | delta_same | 145.79 | 150.39 | -4.60 |
 | sg13g2_xor2_1_L300_f0p5_s40_rise | quiet | quiet | 250.21 | 253.98 | -3.77 |
 | sg13g2_xor2_1_L300_f0p5_s40_rise | max | delta_opposite | 252.21 | 163.19 | +89.02 |
 | sg13g2_xor2_1_L300_f0p5_s40_rise | min | delta_same | 251.77 | 252.56 | -0.79 |
-| sg13g2_xor2_1_L300_f0p5_s40_fall | quiet | quiet | 162.65 | 169.75 | -7.10 |
-| sg13g2_xor2_1_L300_f0p5_s40_fall | max | delta_opposite | 164.76 | 170.89 | -6.12 |
-| sg13g2_xor2_1_L300_f0p5_s40_fall | min | delta_same | 162.92 | 169.52 | -6.60 |
+| sg13g2_xor2_1_L300_f0p5_s40_fall | quiet | quiet | 165.59 | 169.75 | -4.17 |
+| sg13g2_xor2_1_L300_f0p5_s40_fall | max | delta_opposite | 167.71 | 170.89 | -3.18 |
+| sg13g2_xor2_1_L300_f0p5_s40_fall | min | delta_same | 165.84 | 169.52 | -3.69 |
 | sg13g2_xor2_1_L300_f0p5_s200_rise | quiet | quiet | 250.25 | 254.01 | -3.76 |
 | sg13g2_xor2_1_L300_f0p5_s200_rise | max | delta_opposite | 252.15 | 178.08 | +74.08 |
 | sg13g2_xor2_1_L300_f0p5_s200_rise | min | delta_same | 251.60 | 252.26 | -0.66 |
-| sg13g2_xor2_1_L300_f0p5_s200_fall | quiet | quiet | 162.55 | 169.77 | -7.22 |
-| sg13g2_xor2_1_L300_f0p5_s200_fall | max | delta_opposite | 164.75 | 170.89 | -6.14 |
-| sg13g2_xor2_1_L300_f0p5_s200_fall | min | delta_same | 162.96 | 169.54 | -6.58 |
+| sg13g2_xor2_1_L300_f0p5_s200_fall | quiet | quiet | 165.47 | 169.77 | -4.30 |
+| sg13g2_xor2_1_L300_f0p5_s200_fall | max | delta_opposite | 167.70 | 170.89 | -3.20 |
+| sg13g2_xor2_1_L300_f0p5_s200_fall | min | delta_same | 165.87 | 169.54 | -3.67 |
 | sg13g2_xor2_1_L300_f1_s40_rise | quiet | quiet | 274.30 | 277.52 | -3.23 |
 | sg13g2_xor2_1_L300_f1_s40_rise | max | delta_opposite | 277.90 | -262.52 | none, vout crossed first |
 | sg13g2_xor2_1_L300_f1_s40_rise | min | delta_same | 266.33 | 254.72 | +11.62 |
-| sg13g2_xor2_1_L300_f1_s40_fall | quiet | quiet | 174.67 | 181.66 | -6.98 |
-| sg13g2_xor2_1_L300_f1_s40_fall | max | delta_opposite | 177.91 | 177.33 | +0.58 |
-| sg13g2_xor2_1_L300_f1_s40_fall | min | delta_same | 174.07 | 180.13 | -6.06 |
+| sg13g2_xor2_1_L300_f1_s40_fall | quiet | quiet | 177.83 | 181.66 | -3.82 |
+| sg13g2_xor2_1_L300_f1_s40_fall | max | delta_opposite | 181.07 | 177.33 | +3.74 |
+| sg13g2_xor2_1_L300_f1_s40_fall | min | delta_same | 177.19 | 180.13 | -2.93 |
 | sg13g2_xor2_1_L300_f1_s200_rise | quiet | quiet | 274.32 | 277.55 | -3.22 |
 | sg13g2_xor2_1_L300_f1_s200_rise | max | delta_opposite | 277.63 | -259.89 | none, vout crossed first |
 | sg13g2_xor2_1_L300_f1_s200_rise | min | delta_same | 269.19 | 260.95 | +8.24 |
-| sg13g2_xor2_1_L300_f1_s200_fall | quiet | quiet | 174.74 | 181.67 | -6.93 |
-| sg13g2_xor2_1_L300_f1_s200_fall | max | delta_opposite | 178.05 | 177.34 | +0.71 |
-| sg13g2_xor2_1_L300_f1_s200_fall | min | delta_same | 174.66 | 181.04 | -6.38 |
+| sg13g2_xor2_1_L300_f1_s200_fall | quiet | quiet | 177.89 | 181.67 | -3.77 |
+| sg13g2_xor2_1_L300_f1_s200_fall | max | delta_opposite | 181.21 | 177.34 | +3.87 |
+| sg13g2_xor2_1_L300_f1_s200_fall | min | delta_same | 177.79 | 181.04 | -3.25 |
 | sg13g2_xor2_1_L600_f0p5_s40_rise | quiet | quiet | 312.38 | 314.08 | -1.71 |
 | sg13g2_xor2_1_L600_f0p5_s40_rise | max | delta_opposite | 315.08 | -142.41 | none, vout crossed first |
 | sg13g2_xor2_1_L600_f0p5_s40_rise | min | delta_same | 312.03 | 308.13 | +3.89 |
-| sg13g2_xor2_1_L600_f0p5_s40_fall | quiet | quiet | 193.34 | 199.69 | -6.35 |
-| sg13g2_xor2_1_L600_f0p5_s40_fall | max | delta_opposite | 196.01 | 201.07 | -5.05 |
-| sg13g2_xor2_1_L600_f0p5_s40_fall | min | delta_same | 192.07 | 197.26 | -5.19 |
+| sg13g2_xor2_1_L600_f0p5_s40_fall | quiet | quiet | 196.66 | 199.69 | -3.03 |
+| sg13g2_xor2_1_L600_f0p5_s40_fall | max | delta_opposite | 199.31 | 201.07 | -1.76 |
+| sg13g2_xor2_1_L600_f0p5_s40_fall | min | delta_same | 195.35 | 197.26 | -1.91 |
 | sg13g2_xor2_1_L600_f0p5_s200_rise | quiet | quiet | 312.38 | 314.10 | -1.72 |
 | sg13g2_xor2_1_L600_f0p5_s200_rise | max | delta_opposite | 315.19 | -142.73 | none, vout crossed first |
 | sg13g2_xor2_1_L600_f0p5_s200_rise | min | delta_same | 312.45 | 309.30 | +3.15 |
-| sg13g2_xor2_1_L600_f0p5_s200_fall | quiet | quiet | 193.36 | 199.70 | -6.34 |
-| sg13g2_xor2_1_L600_f0p5_s200_fall | max | delta_opposite | 195.94 | 201.06 | -5.12 |
-| sg13g2_xor2_1_L600_f0p5_s200_fall | min | delta_same | 192.31 | 197.54 | -5.23 |
+| sg13g2_xor2_1_L600_f0p5_s200_fall | quiet | quiet | 196.67 | 199.70 | -3.03 |
+| sg13g2_xor2_1_L600_f0p5_s200_fall | max | delta_opposite | 199.24 | 201.06 | -1.82 |
+| sg13g2_xor2_1_L600_f0p5_s200_fall | min | delta_same | 195.59 | 197.54 | -1.94 |
 | sg13g2_xor2_1_L600_f1_s40_rise | quiet | quiet | 348.26 | 348.44 | -0.18 |
 | sg13g2_xor2_1_L600_f1_s40_rise | max | delta_opposite | 354.10 | -796.45 | none, vout crossed first |
 | sg13g2_xor2_1_L600_f1_s40_rise | min | delta_same | 331.99 | 297.81 | +34.18 |
-| sg13g2_xor2_1_L600_f1_s40_fall | quiet | quiet | 209.57 | 215.99 | -6.42 |
-| sg13g2_xor2_1_L600_f1_s40_fall | max | delta_opposite | 214.55 | 214.82 | -0.27 |
-| sg13g2_xor2_1_L600_f1_s40_fall | min | delta_same | 206.97 | 210.06 | -3.09 |
+| sg13g2_xor2_1_L600_f1_s40_fall | quiet | quiet | 212.80 | 215.99 | -3.19 |
+| sg13g2_xor2_1_L600_f1_s40_fall | max | delta_opposite | 217.73 | 214.82 | +2.91 |
+| sg13g2_xor2_1_L600_f1_s40_fall | min | delta_same | 210.19 | 210.06 | +0.14 |
 | sg13g2_xor2_1_L600_f1_s200_rise | quiet | quiet | 348.25 | 348.46 | -0.21 |
 | sg13g2_xor2_1_L600_f1_s200_rise | max | delta_opposite | 354.54 | -794.62 | none, vout crossed first |
 | sg13g2_xor2_1_L600_f1_s200_rise | min | delta_same | 333.42 | 300.76 | +32.66 |
-| sg13g2_xor2_1_L600_f1_s200_fall | quiet | quiet | 209.58 | 215.99 | -6.41 |
-| sg13g2_xor2_1_L600_f1_s200_fall | max | delta_opposite | 214.39 | 214.65 | -0.26 |
-| sg13g2_xor2_1_L600_f1_s200_fall | min | delta_same | 206.53 | 209.38 | -2.85 |
-| sg13g2_nor3_2_L100_f0p5_s40_rise | quiet | quiet | 105.76 | 116.63 | -10.87 |
-| sg13g2_nor3_2_L100_f0p5_s40_rise | max | delta_opposite | 106.35 | 116.80 | -10.45 |
-| sg13g2_nor3_2_L100_f0p5_s40_rise | min | delta_same | 106.06 | 116.57 | -10.52 |
-| sg13g2_nor3_2_L100_f0p5_s40_fall | quiet | quiet | 90.03 | 95.08 | -5.05 |
+| sg13g2_xor2_1_L600_f1_s200_fall | quiet | quiet | 212.80 | 215.99 | -3.19 |
+| sg13g2_xor2_1_L600_f1_s200_fall | max | delta_opposite | 217.57 | 214.65 | +2.92 |
+| sg13g2_xor2_1_L600_f1_s200_fall | min | delta_same | 209.76 | 209.38 | +0.38 |
+| sg13g2_nor3_2_L100_f0p5_s40_rise | quiet | quiet | 113.58 | 116.63 | -3.05 |
+| sg13g2_nor3_2_L100_f0p5_s40_rise | max | delta_opposite | 114.11 | 116.80 | -2.68 |
+| sg13g2_nor3_2_L100_f0p5_s40_rise | min | delta_same | 113.80 | 116.57 | -2.77 |
+| sg13g2_nor3_2_L100_f0p5_s40_fall | quiet | quiet | 89.99 | 95.08 | -5.09 |
 | sg13g2_nor3_2_L100_f0p5_s40_fall | max | delta_opposite | 92.48 | 92.57 | -0.09 |
 | sg13g2_nor3_2_L100_f0p5_s40_fall | min | delta_same | 91.88 | 94.99 | -3.12 |
-| sg13g2_nor3_2_L100_f0p5_s200_rise | quiet | quiet | 113.31 | 120.13 | -6.81 |
-| sg13g2_nor3_2_L100_f0p5_s200_rise | max | delta_opposite | 111.99 | 117.90 | -5.91 |
-| sg13g2_nor3_2_L100_f0p5_s200_rise | min | delta_same | 118.47 | 124.36 | -5.88 |
-| sg13g2_nor3_2_L100_f0p5_s200_fall | quiet | quiet | 91.20 | 94.98 | -3.78 |
+| sg13g2_nor3_2_L100_f0p5_s200_rise | quiet | quiet | 121.49 | 120.13 | +1.37 |
+| sg13g2_nor3_2_L100_f0p5_s200_rise | max | delta_opposite | 120.05 | 117.90 | +2.15 |
+| sg13g2_nor3_2_L100_f0p5_s200_rise | min | delta_same | 126.81 | 124.36 | +2.45 |
+| sg13g2_nor3_2_L100_f0p5_s200_fall | quiet | quiet | 90.80 | 94.98 | -4.19 |
 | sg13g2_nor3_2_L100_f0p5_s200_fall | max | delta_opposite | 93.28 | 93.32 | -0.04 |
 | sg13g2_nor3_2_L100_f0p5_s200_fall | min | delta_same | 93.06 | 95.54 | -2.47 |
-| sg13g2_nor3_2_L100_f1_s40_rise | quiet | quiet | 108.27 | 119.66 | -11.38 |
-| sg13g2_nor3_2_L100_f1_s40_rise | max | delta_opposite | 109.25 | 120.08 | -10.83 |
-| sg13g2_nor3_2_L100_f1_s40_rise | min | delta_same | 108.47 | 119.30 | -10.83 |
-| sg13g2_nor3_2_L100_f1_s40_fall | quiet | quiet | 99.38 | 104.09 | -4.71 |
+| sg13g2_nor3_2_L100_f1_s40_rise | quiet | quiet | 116.23 | 119.66 | -3.43 |
+| sg13g2_nor3_2_L100_f1_s40_rise | max | delta_opposite | 117.17 | 120.08 | -2.91 |
+| sg13g2_nor3_2_L100_f1_s40_rise | min | delta_same | 116.35 | 119.30 | -2.95 |
+| sg13g2_nor3_2_L100_f1_s40_fall | quiet | quiet | 99.34 | 104.09 | -4.75 |
 | sg13g2_nor3_2_L100_f1_s40_fall | max | delta_opposite | 102.36 | 73.59 | +28.77 |
 | sg13g2_nor3_2_L100_f1_s40_fall | min | delta_same | 101.12 | 103.50 | -2.38 |
-| sg13g2_nor3_2_L100_f1_s200_rise | quiet | quiet | 114.87 | 121.92 | -7.05 |
-| sg13g2_nor3_2_L100_f1_s200_rise | max | delta_opposite | 113.41 | 119.59 | -6.18 |
-| sg13g2_nor3_2_L100_f1_s200_rise | min | delta_same | 124.95 | 131.20 | -6.25 |
-| sg13g2_nor3_2_L100_f1_s200_fall | quiet | quiet | 100.00 | 104.03 | -4.03 |
+| sg13g2_nor3_2_L100_f1_s200_rise | quiet | quiet | 123.12 | 121.92 | +1.21 |
+| sg13g2_nor3_2_L100_f1_s200_rise | max | delta_opposite | 121.54 | 119.59 | +1.95 |
+| sg13g2_nor3_2_L100_f1_s200_rise | min | delta_same | 133.48 | 131.20 | +2.28 |
+| sg13g2_nor3_2_L100_f1_s200_fall | quiet | quiet | 99.76 | 104.03 | -4.26 |
 | sg13g2_nor3_2_L100_f1_s200_fall | max | delta_opposite | 103.04 | 80.27 | +22.76 |
 | sg13g2_nor3_2_L100_f1_s200_fall | min | delta_same | 103.42 | 106.22 | -2.80 |
-| sg13g2_nor3_2_L300_f0p5_s40_rise | quiet | quiet | 119.55 | 132.09 | -12.54 |
-| sg13g2_nor3_2_L300_f0p5_s40_rise | max | delta_opposite | 120.92 | 132.85 | -11.93 |
-| sg13g2_nor3_2_L300_f0p5_s40_rise | min | delta_same | 119.43 | 131.46 | -12.03 |
-| sg13g2_nor3_2_L300_f0p5_s40_fall | quiet | quiet | 134.18 | 137.22 | -3.04 |
+| sg13g2_nor3_2_L300_f0p5_s40_rise | quiet | quiet | 128.00 | 132.09 | -4.09 |
+| sg13g2_nor3_2_L300_f0p5_s40_rise | max | delta_opposite | 129.34 | 132.85 | -3.51 |
+| sg13g2_nor3_2_L300_f0p5_s40_rise | min | delta_same | 127.80 | 131.46 | -3.66 |
+| sg13g2_nor3_2_L300_f0p5_s40_fall | quiet | quiet | 134.14 | 137.22 | -3.09 |
 | sg13g2_nor3_2_L300_f0p5_s40_fall | max | delta_opposite | 136.76 | 106.71 | +30.05 |
 | sg13g2_nor3_2_L300_f0p5_s40_fall | min | delta_same | 136.12 | 136.56 | -0.44 |
-| sg13g2_nor3_2_L300_f0p5_s200_rise | quiet | quiet | 122.67 | 131.71 | -9.04 |
-| sg13g2_nor3_2_L300_f0p5_s200_rise | max | delta_opposite | 124.25 | 132.66 | -8.40 |
-| sg13g2_nor3_2_L300_f0p5_s200_rise | min | delta_same | 127.18 | 135.91 | -8.73 |
-| sg13g2_nor3_2_L300_f0p5_s200_fall | quiet | quiet | 134.22 | 137.19 | -2.96 |
-| sg13g2_nor3_2_L300_f0p5_s200_fall | max | delta_opposite | 136.77 | 110.34 | +26.42 |
+| sg13g2_nor3_2_L300_f0p5_s200_rise | quiet | quiet | 131.30 | 131.71 | -0.41 |
+| sg13g2_nor3_2_L300_f0p5_s200_rise | max | delta_opposite | 132.77 | 132.66 | +0.11 |
+| sg13g2_nor3_2_L300_f0p5_s200_rise | min | delta_same | 135.77 | 135.91 | -0.14 |
+| sg13g2_nor3_2_L300_f0p5_s200_fall | quiet | quiet | 134.17 | 137.19 | -3.01 |
+| sg13g2_nor3_2_L300_f0p5_s200_fall | max | delta_opposite | 136.76 | 110.34 | +26.42 |
 | sg13g2_nor3_2_L300_f0p5_s200_fall | min | delta_same | 136.35 | 136.85 | -0.50 |
-| sg13g2_nor3_2_L300_f1_s40_rise | quiet | quiet | 126.28 | 139.28 | -13.00 |
-| sg13g2_nor3_2_L300_f1_s40_rise | max | delta_opposite | 128.74 | 140.79 | -12.06 |
-| sg13g2_nor3_2_L300_f1_s40_rise | min | delta_same | 125.04 | 136.88 | -11.84 |
-| sg13g2_nor3_2_L300_f1_s40_fall | quiet | quiet | 152.09 | 154.32 | -2.23 |
+| sg13g2_nor3_2_L300_f1_s40_rise | quiet | quiet | 134.93 | 139.28 | -4.36 |
+| sg13g2_nor3_2_L300_f1_s40_rise | max | delta_opposite | 137.36 | 140.79 | -3.43 |
+| sg13g2_nor3_2_L300_f1_s40_rise | min | delta_same | 133.58 | 136.88 | -3.30 |
+| sg13g2_nor3_2_L300_f1_s40_fall | quiet | quiet | 152.05 | 154.32 | -2.28 |
 | sg13g2_nor3_2_L300_f1_s40_fall | max | delta_opposite | 154.01 | -227.30 | none, vout crossed first |
 | sg13g2_nor3_2_L300_f1_s40_fall | min | delta_same | 148.53 | 142.32 | +6.21 |
-| sg13g2_nor3_2_L300_f1_s200_rise | quiet | quiet | 128.05 | 139.15 | -11.10 |
-| sg13g2_nor3_2_L300_f1_s200_rise | max | delta_opposite | 130.73 | 140.70 | -9.97 |
-| sg13g2_nor3_2_L300_f1_s200_rise | min | delta_same | 137.42 | 149.80 | -12.38 |
-| sg13g2_nor3_2_L300_f1_s200_fall | quiet | quiet | 152.12 | 154.30 | -2.19 |
+| sg13g2_nor3_2_L300_f1_s200_rise | quiet | quiet | 136.73 | 139.15 | -2.42 |
+| sg13g2_nor3_2_L300_f1_s200_rise | max | delta_opposite | 139.45 | 140.70 | -1.25 |
+| sg13g2_nor3_2_L300_f1_s200_rise | min | delta_same | 146.51 | 149.80 | -3.29 |
+| sg13g2_nor3_2_L300_f1_s200_fall | quiet | quiet | 152.08 | 154.30 | -2.22 |
 | sg13g2_nor3_2_L300_f1_s200_fall | max | delta_opposite | 153.86 | -225.57 | none, vout crossed first |
 | sg13g2_nor3_2_L300_f1_s200_fall | min | delta_same | 152.76 | 150.79 | +1.97 |
-| sg13g2_nor3_2_L600_f0p5_s40_rise | quiet | quiet | 138.18 | 150.74 | -12.56 |
-| sg13g2_nor3_2_L600_f0p5_s40_rise | max | delta_opposite | 140.31 | 152.32 | -12.00 |
-| sg13g2_nor3_2_L600_f0p5_s40_rise | min | delta_same | 136.72 | 148.51 | -11.79 |
-| sg13g2_nor3_2_L600_f0p5_s40_fall | quiet | quiet | 178.25 | 180.10 | -1.84 |
+| sg13g2_nor3_2_L600_f0p5_s40_rise | quiet | quiet | 147.39 | 150.74 | -3.35 |
+| sg13g2_nor3_2_L600_f0p5_s40_rise | max | delta_opposite | 149.56 | 152.32 | -2.75 |
+| sg13g2_nor3_2_L600_f0p5_s40_rise | min | delta_same | 145.76 | 148.51 | -2.74 |
+| sg13g2_nor3_2_L600_f0p5_s40_fall | quiet | quiet | 178.22 | 180.10 | -1.87 |
 | sg13g2_nor3_2_L600_f0p5_s40_fall | max | delta_opposite | 181.60 | -150.06 | none, vout crossed first |
 | sg13g2_nor3_2_L600_f0p5_s40_fall | min | delta_same | 178.68 | 175.78 | +2.90 |
-| sg13g2_nor3_2_L600_f0p5_s200_rise | quiet | quiet | 138.90 | 150.71 | -11.82 |
-| sg13g2_nor3_2_L600_f0p5_s200_rise | max | delta_opposite | 140.38 | 151.72 | -11.34 |
-| sg13g2_nor3_2_L600_f0p5_s200_rise | min | delta_same | 138.88 | 149.40 | -10.52 |
-| sg13g2_nor3_2_L600_f0p5_s200_fall | quiet | quiet | 178.29 | 180.08 | -1.79 |
+| sg13g2_nor3_2_L600_f0p5_s200_rise | quiet | quiet | 148.13 | 150.71 | -2.59 |
+| sg13g2_nor3_2_L600_f0p5_s200_rise | max | delta_opposite | 149.63 | 151.72 | -2.09 |
+| sg13g2_nor3_2_L600_f0p5_s200_rise | min | delta_same | 148.05 | 149.40 | -1.34 |
+| sg13g2_nor3_2_L600_f0p5_s200_fall | quiet | quiet | 178.25 | 180.08 | -1.82 |
 | sg13g2_nor3_2_L600_f0p5_s200_fall | max | delta_opposite | 181.31 | -142.47 | none, vout crossed first |
 | sg13g2_nor3_2_L600_f0p5_s200_fall | min | delta_same | 179.70 | 177.97 | +1.73 |
-| sg13g2_nor3_2_L600_f1_s40_rise | quiet | quiet | 148.61 | 161.60 | -12.98 |
-| sg13g2_nor3_2_L600_f1_s40_rise | max | delta_opposite | 151.80 | 164.15 | -12.35 |
-| sg13g2_nor3_2_L600_f1_s40_rise | min | delta_same | 144.98 | 155.53 | -10.55 |
-| sg13g2_nor3_2_L600_f1_s40_fall | quiet | quiet | 202.29 | 203.48 | -1.19 |
+| sg13g2_nor3_2_L600_f1_s40_rise | quiet | quiet | 158.39 | 161.60 | -3.21 |
+| sg13g2_nor3_2_L600_f1_s40_rise | max | delta_opposite | 161.62 | 164.15 | -2.54 |
+| sg13g2_nor3_2_L600_f1_s40_rise | min | delta_same | 154.50 | 155.53 | -1.04 |
+| sg13g2_nor3_2_L600_f1_s40_fall | quiet | quiet | 202.27 | 203.48 | -1.21 |
 | sg13g2_nor3_2_L600_f1_s40_fall | max | delta_opposite | 206.53 | -589.71 | none, vout crossed first |
 | sg13g2_nor3_2_L600_f1_s40_fall | min | delta_same | 189.89 | 166.33 | +23.56 |
-| sg13g2_nor3_2_L600_f1_s200_rise | quiet | quiet | 148.79 | 161.57 | -12.78 |
-| sg13g2_nor3_2_L600_f1_s200_rise | max | delta_opposite | 151.54 | 163.85 | -12.31 |
-| sg13g2_nor3_2_L600_f1_s200_rise | min | delta_same | 151.02 | 164.64 | -13.62 |
-| sg13g2_nor3_2_L600_f1_s200_fall | quiet | quiet | 202.32 | 203.50 | -1.18 |
+| sg13g2_nor3_2_L600_f1_s200_rise | quiet | quiet | 158.56 | 161.57 | -3.01 |
+| sg13g2_nor3_2_L600_f1_s200_rise | max | delta_opposite | 161.34 | 163.85 | -2.51 |
+| sg13g2_nor3_2_L600_f1_s200_rise | min | delta_same | 160.81 | 164.64 | -3.83 |
+| sg13g2_nor3_2_L600_f1_s200_fall | quiet | quiet | 202.29 | 203.50 | -1.20 |
 | sg13g2_nor3_2_L600_f1_s200_fall | max | delta_opposite | 206.79 | -588.84 | none, vout crossed first |
 | sg13g2_nor3_2_L600_f1_s200_fall | min | delta_same | 197.21 | 183.49 | +13.72 |
 | sg13g2_buf_8_L100_f0p5_s40_rise | quiet | quiet | 51.03 | 55.48 | -4.45 |
@@ -1135,7 +1135,7 @@ The receiver delay, OpenSTA against ngspice, is given below for each case in ps,
 | sg13g2_buf_8_L100_f0p5_s200_fall | max | delta_opposite | 60.62 | 62.32 | -1.70 |
 | sg13g2_buf_8_L100_f0p5_s200_fall | min | delta_same | 61.41 | 62.88 | -1.47 |
 | sg13g2_buf_8_L100_f1_s40_rise | quiet | quiet | 52.16 | 57.36 | -5.20 |
-| sg13g2_buf_8_L100_f1_s40_rise | max | delta_opposite | 53.41 | 58.67 | -5.25 |
+| sg13g2_buf_8_L100_f1_s40_rise | max | delta_opposite | 53.41 | 58.67 | -5.26 |
 | sg13g2_buf_8_L100_f1_s40_rise | min | delta_same | 51.06 | 55.73 | -4.67 |
 | sg13g2_buf_8_L100_f1_s40_fall | quiet | quiet | 59.14 | 62.08 | -2.94 |
 | sg13g2_buf_8_L100_f1_s40_fall | max | delta_opposite | 59.60 | 62.94 | -3.34 |
@@ -1162,14 +1162,14 @@ The receiver delay, OpenSTA against ngspice, is given below for each case in ps,
 | sg13g2_buf_8_L300_f1_s40_rise | max | delta_opposite | 67.54 | 75.58 | -8.04 |
 | sg13g2_buf_8_L300_f1_s40_rise | min | delta_same | 56.62 | 63.87 | -7.25 |
 | sg13g2_buf_8_L300_f1_s40_fall | quiet | quiet | 66.27 | 72.13 | -5.86 |
-| sg13g2_buf_8_L300_f1_s40_fall | max | delta_opposite | 67.28 | 74.03 | -6.76 |
+| sg13g2_buf_8_L300_f1_s40_fall | max | delta_opposite | 67.32 | 74.08 | -6.76 |
 | sg13g2_buf_8_L300_f1_s40_fall | min | delta_same | 63.84 | 69.14 | -5.29 |
 | sg13g2_buf_8_L300_f1_s200_rise | quiet | quiet | 62.83 | 70.91 | -8.09 |
 | sg13g2_buf_8_L300_f1_s200_rise | max | delta_opposite | 67.70 | 74.56 | -6.86 |
 | sg13g2_buf_8_L300_f1_s200_rise | min | delta_same | 59.50 | 66.05 | -6.55 |
 | sg13g2_buf_8_L300_f1_s200_fall | quiet | quiet | 67.62 | 72.72 | -5.10 |
 | sg13g2_buf_8_L300_f1_s200_fall | max | delta_opposite | 68.52 | 74.15 | -5.63 |
-| sg13g2_buf_8_L300_f1_s200_fall | min | delta_same | 67.39 | 71.77 | -4.37 |
+| sg13g2_buf_8_L300_f1_s200_fall | min | delta_same | 67.39 | 71.77 | -4.38 |
 | sg13g2_buf_8_L600_f0p5_s40_rise | quiet | quiet | 70.70 | 80.20 | -9.49 |
 | sg13g2_buf_8_L600_f0p5_s40_rise | max | delta_opposite | 77.51 | 84.97 | -7.46 |
 | sg13g2_buf_8_L600_f0p5_s40_rise | min | delta_same | 65.57 | 73.89 | -8.32 |
@@ -1179,8 +1179,8 @@ The receiver delay, OpenSTA against ngspice, is given below for each case in ps,
 | sg13g2_buf_8_L600_f0p5_s200_rise | quiet | quiet | 71.38 | 80.26 | -8.88 |
 | sg13g2_buf_8_L600_f0p5_s200_rise | max | delta_opposite | 77.24 | 84.06 | -6.82 |
 | sg13g2_buf_8_L600_f0p5_s200_rise | min | delta_same | 67.39 | 75.03 | -7.64 |
-| sg13g2_buf_8_L600_f0p5_s200_fall | quiet | quiet | 74.67 | 80.40 | -5.74 |
-| sg13g2_buf_8_L600_f0p5_s200_fall | max | delta_opposite | 75.72 | 82.27 | -6.55 |
+| sg13g2_buf_8_L600_f0p5_s200_fall | quiet | quiet | 74.67 | 80.40 | -5.73 |
+| sg13g2_buf_8_L600_f0p5_s200_fall | max | delta_opposite | 75.73 | 82.27 | -6.55 |
 | sg13g2_buf_8_L600_f0p5_s200_fall | min | delta_same | 71.86 | 77.96 | -6.10 |
 | sg13g2_buf_8_L600_f1_s40_rise | quiet | quiet | 78.59 | 88.50 | -9.91 |
 | sg13g2_buf_8_L600_f1_s40_rise | max | delta_opposite | 91.54 | 97.48 | -5.94 |
@@ -1199,6 +1199,6 @@ The largest difference of each path over the cases that have one is given below.
 
 | Path | Worst difference | Case | Rows left out |
 |---|---|---|---|
-| quiet | -13.00 ps | sg13g2_nor3_2_L300_f1_s40_rise | 0 |
+| quiet | -10.50 ps | sg13g2_nand2_1_L100_f1_s40_fall | 0 |
 | max | +101.90 ps | sg13g2_xor2_1_L100_f1_s40_rise | 28 |
 | min | +34.18 ps | sg13g2_xor2_1_L600_f1_s40_rise | 0 |
