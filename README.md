@@ -370,10 +370,10 @@ The results below come from the runs named in each row, on this kit at tt unless
 |---|---|---|
 | Worst quiet path error, CI sample (12 cases) | -3.70 % (sg13g2_buf_8, rise), sg13g2_nor3_2 -0.29 % (rise) and +0.95 % (fall), sg13g2_nand2_1 -1.21 % (fall) | `zapcouple --workers 2 bench` on the 19 by 15 index with every table edge run from the operating point, report rebuilt by `zapcouple report build/bench/tt/ci_sample/summary.csv --out reports/crosstalk_ci_sample.md` |
 | Worst quiet path error, full grid (144 cases) | -3.70 % (sg13g2_buf_8, 300 um, 0.5, 40 ps, rise), none past 10 %; sg13g2_nor3_2 -0.29 % to +2.27 %, the twelve sg13g2_xor2_1 fall cases -0.77 % to +1.27 % | `zapcouple --workers 5 bench --grid tests/cases/full_grid.toml` on the 19 by 15 index with every table edge run from the operating point, report rebuilt by `zapcouple report build/bench/tt/full_grid/summary.csv --out reports/crosstalk_full_grid.md` |
-| Worst quiet path error, sg13g2_nand2_1 grid (24 cases) | 3.67 % (100 um, 0.5, 40 ps, fall), 3.70 % on the nine-by-nine index; no figure of the grid moved with the tied-input step | `zapcouple --workers 2 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` on the 19 by 15 index |
+| Worst quiet path error, sg13g2_nand2_1 grid (24 cases) | -3.66 % (100 um, 0.5, 40 ps, fall) | `zapcouple --workers 2 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` on the 19 by 15 index with every table edge run from the operating point |
 | Timing groups of the library | 23 in eight cells, 13 of them with a `when` | `zapcouple characterise` |
 | Baseline regression, CI sample at tt | 0 of 828 figures past the bound, against the baseline rewritten after the tied-input step | the `baseline_regressions` row of `signoff run signoff/zapcouple.toml` in the clean-clone CI run of 528f171 |
-| Baseline faults on the CI rise case | receiver_pin_swap_baseline 25 figures past the bound, receiver_load_doubled 38 (quiet_path 394.47 ps and 435.93 ps against 384.66 ps) | `signoff run signoff/zapcouple.toml --only faults`; the same five faults pass in the CI run of 528f171 |
+| Baseline faults on the CI rise case | receiver_pin_swap_baseline 24 figures past the bound, receiver_load_doubled 38 (quiet_path 394.47 ps and 435.93 ps against 384.66 ps) | `signoff run signoff/zapcouple.toml`, against the baseline rewritten with every table edge run from the operating point |
 | Drift of the CI sample at sf | 641 of 828 figures past the regression bound; largest relative change +46.51 % (sg13g2_xor2_1 rise, delta_opposite_receiver, 163.19 to 239.09 ps); quiet_path at most -6.14 % (sg13g2_nor3_2 fall); worst gated STA error -4.15 % (sg13g2_buf_8 rise, annotated max), none past 10 % | `zapcouple --workers 2 drift --config sf`, which wrote `reports/drift_sf_ci_sample.md`, against the baseline rebuilt after the tied-input step |
 | Drift at fs | 614 of 827 figures past the regression bound; largest -100.89 % (the same figure, 163.19 to -1.46 ps, a noise event whose output crossed before the last pin crossing, so its receiver difference has no number at fs and is listed apart); quiet_path at most +5.09 % (sg13g2_nor3_2 fall); worst gated -5.66 % (sg13g2_nor3_2 rise, annotated min), none past 10 % | `zapcouple --workers 2 drift --config fs`, which wrote `reports/drift_fs_ci_sample.md`, against the baseline rebuilt after the tied-input step |
 | Drift at tt_cold | 572 of 828 figures past the regression bound; largest +25.07 % (the same figure); quiet_path at most -1.60 % (sg13g2_mux2_1 rise); worst gated -4.86 % (sg13g2_nor3_2 rise, annotated min), none past 10 % | `zapcouple --workers 2 drift --config tt_cold`, which wrote `reports/drift_tt_cold_ci_sample.md`, against the baseline rebuilt after the tied-input step |
@@ -384,8 +384,8 @@ The results below come from the runs named in each row, on this kit at tt unless
 | Worst arc error of the corner sample cells at sf, fs, tt_cold and tt_hot | 0.68 % (sg13g2_buf_4 A to X rise slew between points at sf), 1.27 % (sg13g2_inv_1 fall slew between points at fs, 7.13 ps), 1.44 % (sg13g2_nand2_1 B to Y rise slew between points at tt_cold), 1.15 % (the same arc at tt_hot, 15.9 ps at 3419 ps and 168 fF); the kit's tables are not compared there (`unlike_kit`) | `signoff run signoff/zapcouple_corners.toml` |
 | Quiet and annotated path errors of the corner sample at sf, fs, tt_cold and tt_hot | worst quiet 2.43 % (sf, fall), worst annotated max 1.89 % (fs, fall), worst annotated min 1.77 % (sf, fall); limit 10 % | the `structures` rows of the same run |
 | Whole library at sf, fs, tt_cold and tt_hot | `signoff` passes all four; worst arcs 4.86 % at sf, 4.91 % at fs, 4.99 % at tt_cold and 1.68 ps at tt_hot (`brief:corners:whole_library`) | `zapcouple --workers 4 characterise --config NAME`, then `signoff run signoff/zapcouple_library_corners.toml` |
-| Worst arc error against fresh ngspice runs | 4.72 % or 4.25 ps (sg13g2_nor3_2 B to Y rise delay between grid points, 70.32 ps and 4.598 fF, 85.87 ps in the table against 90.12 ps, `brief:characterise:stack_history`); sg13g2_nand2_1 alone 1.24 % | `signoff run signoff/zapcouple.toml` in the clean-clone CI run of c8d6efa |
-| Kit median error of the library | 3.81 % over the eight cells (at most 25 %) | the same run |
+| Worst arc error against fresh ngspice runs | +1.10 ps or +2.30 %, 0.46 of its 5 % or 2 ps (sg13g2_mux2_1 S to X at A0 & !A1 rise slew between grid points, 4430 ps and 6.858 fF, 48.8 ps in the table against 47.7 ps); sg13g2_nor3_2 B to Y rise delay between grid points (70.32 ps, 4.598 fF) 90.12 ps in the table and in ngspice; sg13g2_nand2_1 alone -1.24 % (A to Y rise slew between grid points, 3419 ps and 75.51 fF) | `signoff run signoff/zapcouple.toml` on the library with every table edge run from the operating point |
+| Kit median error of the library | 3.62 % over the eight cells (at most 25 %) | the same run |
 | Worst arc error and kit median at ss, corner sample cells | 0.95 % or 5.82 ps (sg13g2_nand2_1 B to Y fall slew between points, 3419 ps and 15.26 fF), kit median 5.33 % | `signoff run signoff/zapcouple_corners.toml` in the same CI run |
 | Worst arc error and kit median at ff, corner sample cells | 1.19 % or 2.96 ps (sg13g2_nand2_1 B to Y rise slew between points, 601.6 ps and 50.63 fF), kit median 6.25 % | the same run |
 | Quiet, annotated max and annotated min path errors at ss, corner sample (2 cases) | quiet 0.88 % (rise) and -1.59 % (fall); annotated 1.12 % and 1.05 % (rise), -0.07 % and -1.07 % (fall); limit 10 % | the `structures` rows of the same run |
@@ -414,9 +414,9 @@ The results below come from the runs named in each row, on this kit at tt unless
 | held_offset, full grid | -6.62 ps (sg13g2_mux2_1, 600 um, 1.0, 200 ps, fall) to -0.08 ps (sg13g2_buf_8, 100 um, 0.5, 200 ps, rise) | the same run |
 | Receiver delay, OpenSTA less ngspice, full grid (study) | quiet -10.50 ps (sg13g2_nand2_1, 100 um, 1.0, 40 ps, fall) to +1.37 ps (sg13g2_nor3_2, 100 um, 0.5, 200 ps, rise); annotated max -9.15 to +101.90 ps (sg13g2_xor2_1, 100 um, 1.0, 40 ps, rise), with 28 rows of no ngspice receiver delay (vout crossed first), which the summary gives as none; annotated min -10.77 to +34.18 ps | the same run |
 | delta_same and delta_opposite, sg13g2_nand2_1 grid | -536.02 ps to -29.23 ps and +32.52 ps to +622.13 ps | the same run as the grid row above |
-| Worst annotated max and min path errors, sg13g2_nand2_1 grid | 8.30 % (600 um, 1.0, 40 ps, fall) and 12.27 % (600 um, 1.0, 40 ps, rise), two min paths past 10 % and listed in `signoff/pending`, 7.97 % and 10.85 % on the nine-by-nine index | the same run |
+| Worst annotated max and min path errors, sg13g2_nand2_1 grid | 8.30 % (600 um, 1.0, 40 ps, fall) and 12.27 % (600 um, 1.0, 40 ps, rise), two min paths past 10 % and listed in `signoff/pending` | the same run |
 | Worst delay-only and path-aligned path errors, sg13g2_nand2_1 grid (study) | 7.51 % and 14.79 %, 2.54 % and 12.30 % (max and min) | the same run |
-| Noise events, propagated noise events and window-edge worsts, sg13g2_nand2_1 grid | 21, 0 and 0 of 24 cases, 71 to 88 runs a case | the same run |
+| Noise events, propagated noise events and window-edge worsts, sg13g2_nand2_1 grid | 21, 0 and 0 of 24 cases, 71 to 89 runs a case | the same run |
 | Miller ratios, sg13g2_nand2_1 grid | 0.827 to 1.325 (same), 0.971 to 1.318 (opposite) | the same run |
 | held_offset, sg13g2_nand2_1 grid | -6.44 ps (600 um, 1.0, 200 ps, rise) to -0.22 ps (100 um, 0.5, 200 ps, fall) | the same run |
 | Hand-written deck against the bench, CI rise case | every delta, path and glitch figure within 0.01 ps or 0.01 mV | `zapcouple check` |

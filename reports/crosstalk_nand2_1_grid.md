@@ -14,16 +14,16 @@ The figures of each case are given below.
 | sg13g2_nand2_1_L100_f1_s40_fall | -56.86 | 70.92 | 149.5 | 276.5 | 293.0, 307.7 | 97.4, 78.4 | 5.08, 6.70 | 3 | 88 |
 | sg13g2_nand2_1_L100_f1_s200_rise | -114.64 | 95.32 | 205.5 | 396.2 | 281.2, 290.3 | 99.2, 81.2 | 4.94, 6.50 | 3 | 76 |
 | sg13g2_nand2_1_L100_f1_s200_fall | -91.94 | 69.21 | 206.6 | 344.9 | 281.2, 290.3 | 99.2, 81.2 | 4.94, 6.50 | 3 | 75 |
-| sg13g2_nand2_1_L300_f0p5_s40_rise | -137.30 | 141.50 | 247.4 | 525.8 | 227.3, 241.9 | 180.7, 144.1 | 2.69, 3.88 | 3 | 79 |
+| sg13g2_nand2_1_L300_f0p5_s40_rise | -137.29 | 141.50 | 247.4 | 525.8 | 227.3, 241.9 | 180.7, 144.1 | 2.69, 3.88 | 3 | 79 |
 | sg13g2_nand2_1_L300_f0p5_s40_fall | -86.66 | 102.95 | 228.1 | 420.1 | 227.3, 241.9 | 180.7, 144.1 | 2.69, 3.88 | 3 | 78 |
 | sg13g2_nand2_1_L300_f0p5_s200_rise | -137.49 | 141.43 | 310.1 | 589.1 | 224.8, 237.5 | 181.2, 145.5 | 2.66, 3.83 | 3 | 74 |
 | sg13g2_nand2_1_L300_f0p5_s200_fall | -93.13 | 102.56 | 294.6 | 489.2 | 224.8, 237.5 | 181.2, 145.5 | 2.66, 3.83 | 3 | 79 |
 | sg13g2_nand2_1_L300_f1_s40_rise | -256.37 | 306.22 | 203.6 | 756.5 | 376.8, 395.2 | 244.2, 191.7 | 4.06, 5.66 | 3 | 85 |
-| sg13g2_nand2_1_L300_f1_s40_fall | -162.07 | 239.97 | 204.6 | 591.0 | 376.8, 395.2 | 244.2, 191.7 | 4.06, 5.66 | 3 | 86 |
-| sg13g2_nand2_1_L300_f1_s200_rise | -290.57 | 305.68 | 256.6 | 819.9 | 374.1, 390.3 | 244.1, 192.6 | 4.01, 5.58 | 3 | 88 |
+| sg13g2_nand2_1_L300_f1_s40_fall | -162.07 | 239.97 | 204.6 | 591.0 | 376.8, 395.2 | 244.2, 191.7 | 4.06, 5.66 | 3 | 85 |
+| sg13g2_nand2_1_L300_f1_s200_rise | -290.57 | 305.68 | 256.6 | 819.9 | 374.1, 390.3 | 244.1, 192.6 | 4.01, 5.58 | 3 | 89 |
 | sg13g2_nand2_1_L300_f1_s200_fall | -201.25 | 238.89 | 260.5 | 660.3 | 374.1, 390.3 | 244.1, 192.6 | 4.01, 5.58 | 3 | 85 |
 | sg13g2_nand2_1_L600_f0p5_s40_rise | -272.42 | 285.39 | 352.8 | 912.3 | 246.6, 262.5 | 344.5, 274.7 | 1.75, 2.66 | 3 | 77 |
-| sg13g2_nand2_1_L600_f0p5_s40_fall | -170.33 | 209.75 | 320.1 | 708.3 | 246.6, 262.5 | 344.5, 274.7 | 1.75, 2.66 | 3 | 76 |
+| sg13g2_nand2_1_L600_f0p5_s40_fall | -170.33 | 209.75 | 320.1 | 708.3 | 246.6, 262.5 | 344.5, 274.7 | 1.75, 2.66 | 3 | 77 |
 | sg13g2_nand2_1_L600_f0p5_s200_rise | -274.63 | 285.36 | 415.4 | 975.7 | 245.9, 261.4 | 344.4, 274.9 | 1.75, 2.65 | 3 | 73 |
 | sg13g2_nand2_1_L600_f0p5_s200_fall | -180.05 | 209.56 | 386.3 | 777.7 | 245.9, 261.4 | 344.4, 274.9 | 1.75, 2.65 | 3 | 82 |
 | sg13g2_nand2_1_L600_f1_s40_rise | -494.36 | 622.13 | 265.9 | 1365.2 | 401.5, 421.0 | 474.6, 372.0 | 3.41, 5.90 | 3 | 83 |
@@ -41,7 +41,7 @@ The alignments of the pin and path extremes of each sweep, in ps, and the errors
 | sg13g2_nand2_1_L100_f0p5_s40_fall | opposite, max path | +4.9 | +13.1 | -2.79 | -2.54 |
 | sg13g2_nand2_1_L100_f0p5_s200_rise | same, min path | -56.6 | -68.4 | +1.19 | +1.31 |
 | sg13g2_nand2_1_L100_f0p5_s200_rise | opposite, max path | +15.9 | +15.9 | +1.42 | +1.42 |
-| sg13g2_nand2_1_L100_f0p5_s200_fall | same, min path | -96.6 | -93.6 | +0.63 | +0.59 |
+| sg13g2_nand2_1_L100_f0p5_s200_fall | same, min path | -96.6 | -93.6 | +0.63 | +0.60 |
 | sg13g2_nand2_1_L100_f0p5_s200_fall | opposite, max path | +12.5 | +19.7 | +0.32 | +0.54 |
 | sg13g2_nand2_1_L100_f1_s40_rise | same, min path | -68.6 | -59.1 | +0.43 | +0.24 |
 | sg13g2_nand2_1_L100_f1_s40_rise | opposite, max path | +92.9 | +65.4 | +1.73 | +0.80 |
@@ -51,7 +51,7 @@ The alignments of the pin and path extremes of each sweep, in ps, and the errors
 | sg13g2_nand2_1_L100_f1_s200_rise | opposite, max path | +88.6 | +63.8 | +1.89 | +1.22 |
 | sg13g2_nand2_1_L100_f1_s200_fall | same, min path | -131.8 | -119.8 | -0.39 | -0.49 |
 | sg13g2_nand2_1_L100_f1_s200_fall | opposite, max path | +61.7 | +53.3 | +1.39 | +0.82 |
-| sg13g2_nand2_1_L300_f0p5_s40_rise | same, min path | -65.6 | -58.3 | +1.24 | +1.18 |
+| sg13g2_nand2_1_L300_f0p5_s40_rise | same, min path | -61.9 | -58.3 | +1.19 | +1.18 |
 | sg13g2_nand2_1_L300_f0p5_s40_rise | opposite, max path | +167.8 | +152.7 | +1.04 | +0.92 |
 | sg13g2_nand2_1_L300_f0p5_s40_fall | same, min path | -92.4 | -68.8 | -0.39 | -0.97 |
 | sg13g2_nand2_1_L300_f0p5_s40_fall | opposite, max path | +118.5 | +107.2 | +0.55 | +0.23 |
@@ -63,7 +63,7 @@ The alignments of the pin and path extremes of each sweep, in ps, and the errors
 | sg13g2_nand2_1_L300_f1_s40_rise | opposite, max path | +413.2 | +294.2 | +3.93 | +1.21 |
 | sg13g2_nand2_1_L300_f1_s40_fall | same, min path | -126.6 | -91.7 | +4.67 | +2.58 |
 | sg13g2_nand2_1_L300_f1_s40_fall | opposite, max path | +294.5 | +201.8 | +6.48 | +0.99 |
-| sg13g2_nand2_1_L300_f1_s200_rise | same, min path | -151.4 | -136.9 | -0.67 | -0.28 |
+| sg13g2_nand2_1_L300_f1_s200_rise | same, min path | -151.4 | -136.9 | -0.66 | -0.28 |
 | sg13g2_nand2_1_L300_f1_s200_rise | opposite, max path | +405.9 | +291.6 | +3.52 | +1.12 |
 | sg13g2_nand2_1_L300_f1_s200_fall | same, min path | -193.4 | -162.4 | -0.67 | -0.67 |
 | sg13g2_nand2_1_L300_f1_s200_fall | opposite, max path | +302.2 | +212.8 | +5.62 | +0.93 |
@@ -71,7 +71,7 @@ The alignments of the pin and path extremes of each sweep, in ps, and the errors
 | sg13g2_nand2_1_L600_f0p5_s40_rise | opposite, max path | +390.0 | +368.7 | +0.99 | +0.91 |
 | sg13g2_nand2_1_L600_f0p5_s40_fall | same, min path | -118.8 | -85.2 | +2.60 | +2.28 |
 | sg13g2_nand2_1_L600_f0p5_s40_fall | opposite, max path | +287.5 | +255.3 | +1.39 | +0.80 |
-| sg13g2_nand2_1_L600_f0p5_s200_rise | same, min path | -112.9 | -99.1 | +1.75 | +1.72 |
+| sg13g2_nand2_1_L600_f0p5_s200_rise | same, min path | -112.9 | -99.1 | +1.75 | +1.73 |
 | sg13g2_nand2_1_L600_f0p5_s200_rise | opposite, max path | +387.6 | +366.2 | +0.91 | +0.84 |
 | sg13g2_nand2_1_L600_f0p5_s200_fall | same, min path | -177.1 | -137.9 | +1.38 | +1.33 |
 | sg13g2_nand2_1_L600_f0p5_s200_fall | opposite, max path | +292.8 | +266.0 | +1.18 | +0.73 |
@@ -117,25 +117,25 @@ The path errors of each case, in %, are given below.
 
 | Case | quiet | annotated max | annotated min | delay_only max | delay_only min | path_aligned max | path_aligned min |
 |---|---|---|---|---|---|---|---|
-| sg13g2_nand2_1_L100_f0p5_s40_rise | -0.07 | +0.17 | -0.77 | -0.01 | -0.28 | +0.15 | -0.74 |
-| sg13g2_nand2_1_L100_f0p5_s40_fall | -3.67 | -2.79 | -4.51 | -3.01 | -3.63 | -2.54 | -4.85 |
+| sg13g2_nand2_1_L100_f0p5_s40_rise | -0.07 | +0.17 | -0.77 | -0.01 | -0.27 | +0.15 | -0.74 |
+| sg13g2_nand2_1_L100_f0p5_s40_fall | -3.66 | -2.79 | -4.51 | -3.01 | -3.63 | -2.54 | -4.85 |
 | sg13g2_nand2_1_L100_f0p5_s200_rise | +1.22 | +1.42 | +1.19 | +1.00 | -1.06 | +1.42 | +1.31 |
-| sg13g2_nand2_1_L100_f0p5_s200_fall | -0.13 | +0.32 | +0.63 | +0.26 | -3.97 | +0.54 | +0.59 |
-| sg13g2_nand2_1_L100_f1_s40_rise | +0.54 | +1.73 | +0.43 | +1.13 | +1.38 | +0.80 | +0.24 |
+| sg13g2_nand2_1_L100_f0p5_s200_fall | -0.13 | +0.32 | +0.63 | +0.26 | -3.97 | +0.54 | +0.60 |
+| sg13g2_nand2_1_L100_f1_s40_rise | +0.54 | +1.73 | +0.43 | +1.13 | +1.39 | +0.80 | +0.24 |
 | sg13g2_nand2_1_L100_f1_s40_fall | -3.10 | +0.03 | -3.69 | -0.65 | -1.72 | -0.88 | -4.71 |
-| sg13g2_nand2_1_L100_f1_s200_rise | +0.98 | +1.89 | -0.90 | +1.22 | -7.04 | +1.22 | -0.92 |
+| sg13g2_nand2_1_L100_f1_s200_rise | +0.99 | +1.89 | -0.90 | +1.22 | -7.04 | +1.22 | -0.92 |
 | sg13g2_nand2_1_L100_f1_s200_fall | -0.42 | +1.39 | -0.39 | +0.55 | -10.12 | +0.82 | -0.49 |
-| sg13g2_nand2_1_L300_f0p5_s40_rise | +0.90 | +1.04 | +1.24 | +0.72 | +1.36 | +0.92 | +1.18 |
+| sg13g2_nand2_1_L300_f0p5_s40_rise | +0.90 | +1.04 | +1.19 | +0.72 | +1.36 | +0.92 | +1.18 |
 | sg13g2_nand2_1_L300_f0p5_s40_fall | -1.21 | +0.55 | -0.39 | -0.31 | +0.46 | +0.23 | -0.97 |
 | sg13g2_nand2_1_L300_f0p5_s200_rise | +0.77 | +0.92 | +1.14 | +0.63 | +1.20 | +0.81 | +1.16 |
 | sg13g2_nand2_1_L300_f0p5_s200_fall | -0.79 | +0.45 | -0.37 | -0.17 | -0.68 | +0.23 | -0.55 |
 | sg13g2_nand2_1_L300_f1_s40_rise | +1.38 | +3.93 | +6.38 | +3.47 | +8.14 | +1.21 | +6.96 |
 | sg13g2_nand2_1_L300_f1_s40_fall | -0.31 | +6.48 | +4.67 | +5.30 | +7.66 | +0.99 | +2.58 |
-| sg13g2_nand2_1_L300_f1_s200_rise | +1.20 | +3.52 | -0.67 | +3.13 | -2.85 | +1.12 | -0.28 |
+| sg13g2_nand2_1_L300_f1_s200_rise | +1.20 | +3.52 | -0.66 | +3.13 | -2.85 | +1.12 | -0.28 |
 | sg13g2_nand2_1_L300_f1_s200_fall | -0.22 | +5.62 | -0.67 | +4.61 | -3.80 | +0.93 | -0.67 |
 | sg13g2_nand2_1_L600_f0p5_s40_rise | +1.10 | +0.99 | +2.29 | +0.77 | +2.47 | +0.91 | +2.28 |
 | sg13g2_nand2_1_L600_f0p5_s40_fall | -0.18 | +1.39 | +2.60 | +0.38 | +3.38 | +0.80 | +2.28 |
-| sg13g2_nand2_1_L600_f0p5_s200_rise | +0.98 | +0.91 | +1.75 | +0.71 | +1.74 | +0.84 | +1.72 |
+| sg13g2_nand2_1_L600_f0p5_s200_rise | +0.98 | +0.91 | +1.75 | +0.71 | +1.74 | +0.84 | +1.73 |
 | sg13g2_nand2_1_L600_f0p5_s200_fall | -0.09 | +1.18 | +1.38 | +0.37 | +1.22 | +0.73 | +1.33 |
 | sg13g2_nand2_1_L600_f1_s40_rise | +1.83 | +4.40 | +12.27 | +4.14 | +14.79 | +1.27 | +12.30 |
 | sg13g2_nand2_1_L600_f1_s40_fall | +0.94 | +8.30 | +11.39 | +7.51 | +14.48 | +1.47 | +8.84 |
@@ -146,7 +146,7 @@ The worst of each row over every case is given below.
 
 | Row | Worst error | Case |
 |---|---|---|
-| quiet path | 3.67 % | sg13g2_nand2_1_L100_f0p5_s40_fall |
+| quiet path | 3.66 % | sg13g2_nand2_1_L100_f0p5_s40_fall |
 | annotated max path | 8.30 % | sg13g2_nand2_1_L600_f1_s40_fall |
 | annotated min path | 12.27 % | sg13g2_nand2_1_L600_f1_s40_rise |
 | delay_only max path | 7.51 % | sg13g2_nand2_1_L600_f1_s40_fall |
@@ -188,7 +188,7 @@ The receiver delay, OpenSTA against ngspice, is given below for each case in ps,
 | sg13g2_nand2_1_L100_f1_s200_fall | min | delta_same | 127.89 | 132.46 | -4.57 |
 | sg13g2_nand2_1_L300_f0p5_s40_rise | quiet | quiet | 138.16 | 140.67 | -2.51 |
 | sg13g2_nand2_1_L300_f0p5_s40_rise | max | delta_opposite | 139.87 | 139.99 | -0.11 |
-| sg13g2_nand2_1_L300_f0p5_s40_rise | min | delta_same | 137.87 | 140.85 | -2.99 |
+| sg13g2_nand2_1_L300_f0p5_s40_rise | min | delta_same | 137.74 | 140.75 | -3.01 |
 | sg13g2_nand2_1_L300_f0p5_s40_fall | quiet | quiet | 139.49 | 147.67 | -8.17 |
 | sg13g2_nand2_1_L300_f0p5_s40_fall | max | delta_opposite | 143.11 | 144.45 | -1.34 |
 | sg13g2_nand2_1_L300_f0p5_s40_fall | min | delta_same | 137.56 | 144.29 | -6.73 |
@@ -200,7 +200,7 @@ The receiver delay, OpenSTA against ngspice, is given below for each case in ps,
 | sg13g2_nand2_1_L300_f0p5_s200_fall | min | delta_same | 141.13 | 146.93 | -5.80 |
 | sg13g2_nand2_1_L300_f1_s40_rise | quiet | quiet | 155.96 | 158.18 | -2.22 |
 | sg13g2_nand2_1_L300_f1_s40_rise | max | delta_opposite | 159.42 | -149.15 | none, vout crossed first |
-| sg13g2_nand2_1_L300_f1_s40_rise | min | delta_same | 152.37 | 152.18 | +0.19 |
+| sg13g2_nand2_1_L300_f1_s40_rise | min | delta_same | 152.37 | 152.18 | +0.18 |
 | sg13g2_nand2_1_L300_f1_s40_fall | quiet | quiet | 157.87 | 165.99 | -8.12 |
 | sg13g2_nand2_1_L300_f1_s40_fall | max | delta_opposite | 164.79 | -70.69 | none, vout crossed first |
 | sg13g2_nand2_1_L300_f1_s40_fall | min | delta_same | 151.75 | 154.91 | -3.16 |
@@ -213,7 +213,7 @@ The receiver delay, OpenSTA against ngspice, is given below for each case in ps,
 | sg13g2_nand2_1_L600_f0p5_s40_rise | quiet | quiet | 182.32 | 183.74 | -1.42 |
 | sg13g2_nand2_1_L600_f0p5_s40_rise | max | delta_opposite | 184.28 | 182.32 | +1.96 |
 | sg13g2_nand2_1_L600_f0p5_s40_rise | min | delta_same | 181.67 | 182.46 | -0.79 |
-| sg13g2_nand2_1_L600_f0p5_s40_fall | quiet | quiet | 186.21 | 193.71 | -7.50 |
+| sg13g2_nand2_1_L600_f0p5_s40_fall | quiet | quiet | 186.21 | 193.71 | -7.51 |
 | sg13g2_nand2_1_L600_f0p5_s40_fall | max | delta_opposite | 193.33 | 183.92 | +9.41 |
 | sg13g2_nand2_1_L600_f0p5_s40_fall | min | delta_same | 183.73 | 184.67 | -0.93 |
 | sg13g2_nand2_1_L600_f0p5_s200_rise | quiet | quiet | 182.34 | 183.74 | -1.41 |
@@ -233,7 +233,7 @@ The receiver delay, OpenSTA against ngspice, is given below for each case in ps,
 | sg13g2_nand2_1_L600_f1_s200_rise | min | delta_same | 204.83 | 205.70 | -0.87 |
 | sg13g2_nand2_1_L600_f1_s200_fall | quiet | quiet | 212.45 | 219.49 | -7.05 |
 | sg13g2_nand2_1_L600_f1_s200_fall | max | delta_opposite | 221.10 | -285.28 | none, vout crossed first |
-| sg13g2_nand2_1_L600_f1_s200_fall | min | delta_same | 211.17 | 208.68 | +2.48 |
+| sg13g2_nand2_1_L600_f1_s200_fall | min | delta_same | 211.16 | 208.68 | +2.48 |
 
 The largest difference of each path over the cases that have one is given below.
 
