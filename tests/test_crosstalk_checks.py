@@ -83,8 +83,8 @@ def test_check_passes(outcomes, name):
 
 @pytest.mark.slow
 @pytest.mark.xfail(strict=True, reason=(
-    "listed miss: with the 19 by 15 index the STA receiver delay at the assigned slew is 137.87 ps against "
-    "140.85 ps in ngspice at the delta_same alignment, beyond the 2 ps of the check (zapcouple check); the max "
+    "listed miss: with the 19 by 15 index the STA receiver delay at the assigned slew is 137.74 ps against "
+    "140.75 ps in ngspice at the delta_same alignment, beyond the 2 ps of the check (zapcouple check); the max "
     "path holds (139.87 ps against 139.99 ps), and the quiet receiver delay differs by 2.51 ps (138.16 ps in "
     "OpenSTA against 140.67 ps in ngspice)"))
 def test_receiver_delay_within_2ps(outcomes):
