@@ -63,15 +63,17 @@ POINTS = (
     ("xor2_1_B",   9,    0),
     ("mux2_1_A0",  14.5, 0),
     ("mux2_1_A1",  14.5, 0),
+    ("mux2_1_S",   18,   0),
     ("mux2_1_S",   18,   0.5),
 )
 
-# Listed misses, which are not of the input history
+# Listed misses, which are not of the input history. The step rule takes a tenth of the
+# 5000 ps slew as the output edge of this buffered output and steps at 12.8 ps.
 MISSES = {
+    ("mux2_1_S", 18, 0):   "listed miss, brief:characterise:buffered_edge_step: rise_transition 29.183 ps "
+                           "in the table against 26.778 ps at a grid point, +2.405 ps past 2 ps",
     ("mux2_1_S", 18, 0.5): "listed miss, brief:characterise:buffered_edge_step: rise_transition 30.131 ps "
-                           "in the table against 28.003 ps, +2.129 ps past 2 ps, because the step rule takes "
-                           "a tenth of the 5000 ps slew as the output edge of this buffered output and "
-                           "steps at 12.8 ps",
+                           "in the table against 28.003 ps, +2.129 ps past 2 ps",
 }
 
 

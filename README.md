@@ -295,11 +295,11 @@ A configuration names the cornerMOSlv section, the supply, the temperature and n
 | tt_reltol | mos_tt | 1.20 V | 25 C | reltol 1e-4 | tt |
 | tt_step | mos_tt | 1.20 V | 25 C | every maximum step 5 times that of the step rule | tt |
 
-The baseline `baselines/tt_ci_sample.csv` holds every row of the summary of the CI sample at tt (12 cases, 69 figures each), and no waveform. Its first line names the command that wrote it, and the next two its configuration and grid. It was written by `zapcouple baseline build/bench/tt/ci_sample/summary.csv`, and the summary of `signoff run signoff/zapcouple.toml --only spec` with the same code and Liberty was identical to that summary byte for byte. Only `zapcouple baseline` writes a baseline, and only from the summary of a full run whose every case was simulated, so a failing run never replaces one.
+The baseline `baselines/tt_ci_sample.csv` holds every row of the summary of the CI sample at tt (12 cases, 69 figures each), and no waveform. Its first line names the command that wrote it, and the next two its configuration and grid. It was written by `zapcouple baseline build/bench/tt/ci_sample/summary.csv`, and the summary of the bench that `signoff run signoff/zapcouple.toml` ran with the same code and Liberty was identical to that summary byte for byte. Only `zapcouple baseline` writes a baseline, and only from the summary of a full run whose every case was simulated, so a failing run never replaces one.
 
 `zapcouple bench --baseline FILE` compares every figure of every case with the baseline after the summary is written. A figure may move by 0.5 % of its baseline value or 0.2 ps, whichever is larger. An error in % takes the 0.2 ps on the path it is taken against (0.052 percentage points on the 384.66 ps quiet path of the CI rise case), a figure in mV or as a ratio has the 0.5 % alone, and a count must not change. A case that the baseline lacks, or a figure on one side only, fails. Before the first simulation, a run at another configuration or with a case that the baseline lacks is refused, and a run of the baseline's own grid must hold every case of it, so the CI sample can lose no case. A run of another grid is compared case by case, which lets a fault command run one case. Each figure past its bound is printed on one line naming the case, the figure and both values, and the bench prints `baseline_regressions = N`. Under `signoff` the `baseline_regressions` row of `signoff/zapcouple.toml` holds N at 0, and standalone the bench exits with status 1.
 
-`zapcouple drift --config NAME` runs the bench at NAME with that configuration's Liberty (the tt Liberty for tt_gear, tt_reltol and tt_step), and compares its summary with the tt baseline of the same grid. The drift libraries of the CI sample are the whole libraries, written by `zapcouple --workers 4 characterise --config sf` (and fs, tt_cold and tt_hot). The report, `reports/drift_NAME_GRID.md`, names the command, the baseline and the command in its first line, the configuration and the Liberty that timed it (the step factor of tt_step is printed there), and then gives, for each kind of figure, how many figures moved past the regression bound and the largest change, the gated STA errors of every case at tt and at NAME against the 10 % limit, the 10 largest relative movers, a text histogram of each kind, and the counts that changed. Delays, slews, glitches and Miller ratios are compared as a relative change, while alignments, offsets and receiver differences (in ps) and STA errors (in percentage points) sit near zero and are compared as a plain change. The same histograms are drawn with Matplotlib in `build/drift/NAME/GRID/`. Bins have a round width (1, 2 or 5 times a power of ten) chosen for at most 12 bins, and are closed below. `tests/test_drift.py` recomputes one relative change and one bin count from the two summaries with its own arithmetic and finds both in the report.
+`zapcouple drift --config NAME` runs the bench at NAME with that configuration's Liberty (the tt Liberty for tt_gear, tt_reltol and tt_step), and compares its summary with the tt baseline of the same grid. The drift libraries of the CI sample are the whole libraries, written by `zapcouple --workers 2 characterise --config sf` (and fs, tt_cold and tt_hot). The report, `reports/drift_NAME_GRID.md`, names the command, the baseline and the command in its first line, the configuration and the Liberty that timed it (the step factor of tt_step is printed there), and then gives, for each kind of figure, how many figures moved past the regression bound and the largest change, the gated STA errors of every case at tt and at NAME against the 10 % limit, the 10 largest relative movers, a text histogram of each kind, and the counts that changed. Delays, slews, glitches and Miller ratios are compared as a relative change, while alignments, offsets and receiver differences (in ps) and STA errors (in percentage points) sit near zero and are compared as a plain change. The same histograms are drawn with Matplotlib in `build/drift/NAME/GRID/`. Bins have a round width (1, 2 or 5 times a power of ten) chosen for at most 12 bins, and are closed below. `tests/test_drift.py` recomputes one relative change and one bin count from the two summaries with its own arithmetic and finds both in the report.
 
 ## 6 Annotation and timing
 
@@ -374,13 +374,13 @@ The results below come from the runs named in each row, on this kit at tt unless
 | Timing groups of the library | 23 in eight cells, 13 of them with a `when` | `zapcouple characterise` |
 | Baseline regression, CI sample at tt | 0 of 828 figures past the bound, against the baseline rewritten after the tied-input step | the `baseline_regressions` row of `signoff run signoff/zapcouple.toml` in the clean-clone CI run of 528f171 |
 | Baseline faults on the CI rise case | receiver_pin_swap_baseline 24 figures past the bound, receiver_load_doubled 38 (quiet_path 394.47 ps and 435.93 ps against 384.66 ps) | `signoff run signoff/zapcouple.toml`, against the baseline rewritten with every table edge run from the operating point |
-| Drift of the CI sample at sf | 641 of 828 figures past the regression bound; largest relative change +46.51 % (sg13g2_xor2_1 rise, delta_opposite_receiver, 163.19 to 239.09 ps); quiet_path at most -6.14 % (sg13g2_nor3_2 fall); worst gated STA error -4.15 % (sg13g2_buf_8 rise, annotated max), none past 10 % | `zapcouple --workers 2 drift --config sf`, which wrote `reports/drift_sf_ci_sample.md`, against the baseline rebuilt after the tied-input step |
-| Drift at fs | 614 of 827 figures past the regression bound; largest -100.89 % (the same figure, 163.19 to -1.46 ps, a noise event whose output crossed before the last pin crossing, so its receiver difference has no number at fs and is listed apart); quiet_path at most +5.09 % (sg13g2_nor3_2 fall); worst gated -5.66 % (sg13g2_nor3_2 rise, annotated min), none past 10 % | `zapcouple --workers 2 drift --config fs`, which wrote `reports/drift_fs_ci_sample.md`, against the baseline rebuilt after the tied-input step |
-| Drift at tt_cold | 572 of 828 figures past the regression bound; largest +25.07 % (the same figure); quiet_path at most -1.60 % (sg13g2_mux2_1 rise); worst gated -4.86 % (sg13g2_nor3_2 rise, annotated min), none past 10 % | `zapcouple --workers 2 drift --config tt_cold`, which wrote `reports/drift_tt_cold_ci_sample.md`, against the baseline rebuilt after the tied-input step |
-| Drift at tt_hot | 604 of 828 figures past the regression bound; largest -19.29 % (the same figure); quiet_path at most +3.73 % (sg13g2_nand2_1 rise); worst gated -3.25 % (sg13g2_nor3_2 rise, annotated min), none past 10 % | `zapcouple --workers 2 drift --config tt_hot`, which wrote `reports/drift_tt_hot_ci_sample.md`, against the baseline rebuilt after the tied-input step |
-| Drift at tt_gear | 32 of 828 figures past the regression bound; largest -1.21 % (sg13g2_xor2_1 fall, glitch_out_low of 0.20 mV); quiet_path at most -0.06 %; worst gated -4.44 % (sg13g2_nor3_2 rise, annotated min), none past 10 % | `zapcouple --workers 2 drift --config tt_gear`, which wrote `reports/drift_tt_gear_ci_sample.md`, against the baseline rebuilt after the tied-input step |
-| Drift at tt_reltol | 3 of 828 figures past the regression bound; largest +1.08 % (sg13g2_buf_8 rise, path_same_pin_delta of -6.09 ps); quiet_path at most 0.001 %; worst gated -4.52 % (as at tt), none past 10 % | `zapcouple --workers 2 drift --config tt_reltol`, which wrote `reports/drift_tt_reltol_ci_sample.md`, against the baseline rebuilt after the tied-input step |
-| Drift at tt_step (every maximum step 5 times) | 299 of 828 figures past the regression bound; largest +17.91 % (sg13g2_xor2_1 rise, delta_opposite_receiver); quiet_path at most -0.52 % (sg13g2_a21oi_2 fall), past the 0.5 % regression bound; worst gated -4.01 % (sg13g2_buf_8 rise, quiet), none past 10 % | `zapcouple --workers 2 drift --config tt_step`, which wrote `reports/drift_tt_step_ci_sample.md`, against the baseline rebuilt after the tied-input step |
+| Drift of the CI sample at sf | 644 of 828 figures past the regression bound; largest relative change +46.51 % (sg13g2_xor2_1 rise, delta_opposite_receiver, 163.19 to 239.09 ps); quiet_path at most -6.14 % (sg13g2_nor3_2 fall); worst gated STA error -4.15 % (sg13g2_buf_8 rise, annotated max), none past 10 % | `zapcouple --workers 2 drift --config sf`, which wrote `reports/drift_sf_ci_sample.md`, against the baseline rebuilt with every table edge run from the operating point |
+| Drift at fs | 613 of 827 figures past the regression bound; largest -100.89 % (the same figure, 163.19 to -1.46 ps, a noise event whose output crossed before the last pin crossing, so its receiver difference has no number at fs and is listed apart); quiet_path at most +5.09 % (sg13g2_nor3_2 fall); worst gated +3.59 % (sg13g2_nor3_2 fall, annotated max), none past 10 % | `zapcouple --workers 2 drift --config fs`, which wrote `reports/drift_fs_ci_sample.md`, against the baseline rebuilt with every table edge run from the operating point |
+| Drift at tt_cold | 559 of 828 figures past the regression bound; largest +25.07 % (the same figure); quiet_path at most -1.59 % (sg13g2_mux2_1 rise); worst gated -4.42 % (sg13g2_buf_8 rise, annotated max), none past 10 % | `zapcouple --workers 2 drift --config tt_cold`, which wrote `reports/drift_tt_cold_ci_sample.md`, against the baseline rebuilt with every table edge run from the operating point |
+| Drift at tt_hot | 599 of 828 figures past the regression bound; largest -19.29 % (the same figure); quiet_path at most +3.73 % (sg13g2_nand2_1 rise); worst gated -3.14 % (sg13g2_buf_8 rise, quiet), none past 10 % | `zapcouple --workers 2 drift --config tt_hot`, which wrote `reports/drift_tt_hot_ci_sample.md`, against the baseline rebuilt with every table edge run from the operating point |
+| Drift at tt_gear | 36 of 828 figures past the regression bound; largest -1.21 % (sg13g2_xor2_1 fall, glitch_out_low of 0.20 mV); quiet_path at most -0.06 %; worst gated -3.72 % (sg13g2_buf_8 rise, quiet), none past 10 % | `zapcouple --workers 2 drift --config tt_gear`, which wrote `reports/drift_tt_gear_ci_sample.md`, against the baseline rebuilt with every table edge run from the operating point |
+| Drift at tt_reltol | 11 of 828 figures past the regression bound; largest +1.08 % (sg13g2_buf_8 rise, path_same_pin_delta of -6.09 ps); quiet_path at most 0.001 %; worst gated -3.70 % (as at tt), none past 10 % | `zapcouple --workers 2 drift --config tt_reltol`, which wrote `reports/drift_tt_reltol_ci_sample.md`, against the baseline rebuilt with every table edge run from the operating point |
+| Drift at tt_step (every maximum step 5 times) | 303 of 828 figures past the regression bound; largest +17.91 % (sg13g2_xor2_1 rise, delta_opposite_receiver); quiet_path at most -0.52 % (sg13g2_a21oi_2 fall), past the 0.5 % regression bound; worst gated -4.01 % (sg13g2_buf_8 rise, quiet), none past 10 % | `zapcouple --workers 2 drift --config tt_step`, which wrote `reports/drift_tt_step_ci_sample.md`, against the baseline rebuilt with every table edge run from the operating point |
 | Worst arc error of the corner sample cells at sf, fs, tt_cold and tt_hot | 0.68 % (sg13g2_buf_4 A to X rise slew between points at sf), 1.27 % (sg13g2_inv_1 fall slew between points at fs, 7.13 ps), 1.44 % (sg13g2_nand2_1 B to Y rise slew between points at tt_cold), 1.15 % (the same arc at tt_hot, 15.9 ps at 3419 ps and 168 fF); the kit's tables are not compared there (`unlike_kit`) | `signoff run signoff/zapcouple_corners.toml` |
 | Quiet and annotated path errors of the corner sample at sf, fs, tt_cold and tt_hot | worst quiet 2.43 % (sf, fall), worst annotated max 1.89 % (fs, fall), worst annotated min 1.77 % (sf, fall); limit 10 % | the `structures` rows of the same run |
 | Whole library at sf, fs, tt_cold and tt_hot | `signoff` passes all four; worst arcs 4.86 % at sf, 4.91 % at fs, 4.99 % at tt_cold and 1.68 ps at tt_hot (`brief:corners:whole_library`) | `zapcouple --workers 4 characterise --config NAME`, then `signoff run signoff/zapcouple_library_corners.toml` |
@@ -398,7 +398,7 @@ The results below come from the runs named in each row, on this kit at tt unless
 | Cells in the Yosys mapping of `tests/cases/yosys_small.v` | sg13g2_nand2_1 17, sg13g2_inv_1 10, sg13g2_xor2_1 6, sg13g2_mux2_1 2, sg13g2_a21oi_2 1, sg13g2_nor3_2 1, and sg13g2_buf_4 1 from `insbuf`; sg13g2_buf_8 is not chosen | `pytest -rP tests/test_yosys.py` |
 | quiet_delay against the write_path_spice deck | 243.99 ps and 245.49 ps | `zapcouple check` |
 | quiet_slew against the write_path_spice deck | 300.78 ps and 299.97 ps | `zapcouple check` |
-| Table values at the step rule against 0.5 ps, sg13g2_nand2_1 at tt, ss and ff | 6,840 values of the 19 by 15 index, none outside, worst +0.27 ps (0.39 of its allowance, B to Y fall transition at ff, 5000 ps, 1.1 fF) | `zapcouple --workers 5 steps --cell sg13g2_nand2_1 --configs tt ss ff --grid tests/cases/nand2_1_grid.toml --report reports/step_rule.md` |
+| Table values at the step rule against 0.5 ps, sg13g2_nand2_1 at tt, ss and ff | 6,840 values of the 19 by 15 index, each edge run from the operating point, none outside, worst +0.27 ps (0.39 of its allowance, B to Y fall transition at ff, 5000 ps, 1.1 fF) | `zapcouple --workers 3 steps --cell sg13g2_nand2_1 --configs tt ss ff --grid tests/cases/nand2_1_grid.toml --report reports/step_rule.md` |
 | Quiet figures at the step rule against 0.5 ps, sg13g2_nand2_1 grid | 72 figures, none outside, worst quiet_slew +0.12 ps (0.24 of its allowance, 100 um, 0.5, 200 ps, fall) | the same run |
 | delta_same and delta_opposite, CI sample | -194.31 ps (sg13g2_xor2_1, rise) to -6.57 ps (sg13g2_buf_8, rise), and +5.54 ps (sg13g2_buf_8, fall) to +226.16 ps (sg13g2_xor2_1, rise); sg13g2_nand2_1 -137.29 ps and +141.50 ps (rise) | the CI sample run of the first row |
 | glitch_peak, CI sample | 41.1 mV (sg13g2_buf_8, held low) to 280.2 mV (sg13g2_xor2_1, held high); sg13g2_nand2_1 227.3 mV held low and 241.9 mV held high, with glitch_width 180.7 ps and 144.1 ps and glitch_out 2.69 mV and 3.88 mV | the same run |
