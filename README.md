@@ -383,18 +383,18 @@ The results below come from the runs named in each row, on this kit at tt unless
 | Drift at tt_step (every maximum step 5 times) | 303 of 828 figures past the regression bound; largest +17.91 % (sg13g2_xor2_1 rise, delta_opposite_receiver); quiet_path at most -0.52 % (sg13g2_a21oi_2 fall), past the 0.5 % regression bound; worst gated -4.01 % (sg13g2_buf_8 rise, quiet), none past 10 % | `zapcouple --workers 2 drift --config tt_step`, which wrote `reports/drift_tt_step_ci_sample.md`, against the baseline rebuilt with every table edge run from the operating point |
 | Worst arc error of the corner sample cells at sf, fs, tt_cold and tt_hot | 0.68 % (sg13g2_buf_4 A to X rise slew between points at sf), 1.27 % (sg13g2_inv_1 fall slew between points at fs, 7.13 ps), 1.44 % (sg13g2_nand2_1 B to Y rise slew between points at tt_cold), 1.15 % (the same arc at tt_hot, 15.9 ps at 3419 ps and 168 fF); the kit's tables are not compared there (`unlike_kit`) | `signoff run signoff/zapcouple_corners.toml` |
 | Quiet and annotated path errors of the corner sample at sf, fs, tt_cold and tt_hot | worst quiet 2.43 % (sf, fall), worst annotated max 1.89 % (fs, fall), worst annotated min 1.77 % (sf, fall); limit 10 % | the `structures` rows of the same run |
-| Whole library at sf, fs, tt_cold and tt_hot | `signoff` passes all four; worst arcs 4.86 % at sf, 4.91 % at fs, 4.99 % at tt_cold and 1.68 ps at tt_hot (`brief:corners:whole_library`) | `zapcouple --workers 4 characterise --config NAME`, then `signoff run signoff/zapcouple_library_corners.toml` |
+| Whole library at sf, fs, tt_cold and tt_hot | `signoff` passes all four; worst arcs 0.22 of their 5 % or 2 ps at sf (-1.12 %, sg13g2_a21oi_2 B1 to Y rise slew between points), 0.25 at fs (-1.27 %, sg13g2_inv_1 fall slew between points), 0.71 at tt_cold (+3.82 % or +1.43 ps, sg13g2_mux2_1 S to X at A0 & !A1 rise slew between points at 4430 ps and 4.598 fF, `brief:characterise:buffered_edge_step`) and 0.23 at tt_hot (-15.9 ps, sg13g2_nand2_1 B to Y rise slew between points); `brief:corners:whole_library` | `zapcouple --workers 2 characterise --config NAME` with every table edge run from the operating point, then `signoff run signoff/zapcouple_library_corners.toml` |
 | Worst arc error against fresh ngspice runs | +1.10 ps or +2.30 %, 0.46 of its 5 % or 2 ps (sg13g2_mux2_1 S to X at A0 & !A1 rise slew between grid points, 4430 ps and 6.858 fF, 48.8 ps in the table against 47.7 ps); sg13g2_nor3_2 B to Y rise delay between grid points (70.32 ps, 4.598 fF) 90.12 ps in the table and in ngspice; sg13g2_nand2_1 alone -1.24 % (A to Y rise slew between grid points, 3419 ps and 75.51 fF) | `signoff run signoff/zapcouple.toml` on the library with every table edge run from the operating point |
 | Kit median error of the library | 3.62 % over the eight cells (at most 25 %) | the same run |
-| Worst arc error and kit median at ss, corner sample cells | 0.95 % or 5.82 ps (sg13g2_nand2_1 B to Y fall slew between points, 3419 ps and 15.26 fF), kit median 5.33 % | `signoff run signoff/zapcouple_corners.toml` in the same CI run |
-| Worst arc error and kit median at ff, corner sample cells | 1.19 % or 2.96 ps (sg13g2_nand2_1 B to Y rise slew between points, 601.6 ps and 50.63 fF), kit median 6.25 % | the same run |
+| Worst arc error and kit median at ss, corner sample cells | 0.95 % or 5.82 ps (sg13g2_nand2_1 B to Y fall slew between points, 3419 ps and 15.26 fF), kit median 5.33 % | `signoff run signoff/zapcouple_corners.toml` on the corner samples with every table edge run from the operating point |
+| Worst arc error and kit median at ff, corner sample cells | 1.19 % or 2.96 ps (sg13g2_nand2_1 B to Y rise slew between points, 601.6 ps and 50.63 fF), kit median 6.24 % | the same run |
 | Quiet, annotated max and annotated min path errors at ss, corner sample (2 cases) | quiet 0.88 % (rise) and -1.59 % (fall); annotated 1.12 % and 1.05 % (rise), -0.07 % and -1.07 % (fall); limit 10 % | the `structures` rows of the same run |
 | Quiet, annotated max and annotated min path errors at ff, corner sample (2 cases) | quiet 1.19 % (rise) and -0.96 % (fall); annotated 1.64 % and 2.02 % (rise), 0.50 % and 0.10 % (fall) | the same run |
 | delta_same and delta_opposite of sg13g2_nand2_1 at ss and ff | ss -228.80 ps and +237.35 ps (rise), -135.32 ps and +159.56 ps (fall); ff -93.56 ps and +98.07 ps (rise), -54.96 ps and +64.43 ps (fall); glitch_peak 207.9 mV and 212.0 mV at ss, 260.7 mV and 259.5 mV at ff | the same run |
 | Hand-written quiet deck against the bench, CI rise case at ss and tt | ss: quiet_delay 393.4539 against 393.4542 ps, quiet_slew 492.3295 against 492.3298 ps, quiet_path 634.5359 against 634.5363 ps; tt within 0.0003 ps of 243.99, 300.78 and 384.66 ps; limit 1 ps | `pytest -s tests/test_corner_hand.py` |
 | Quiet half of the full grid at ss and ff, with the whole library of each (144 cases) | every case inside the tt index at both corners; worst quiet path error -4.75 % at ss and -4.11 % at ff (sg13g2_nor3_2, 100 um, 0.5, 40 ps, rise); sg13g2_xor2_1 at worst -2.22 % at ss and -2.17 % at ff (100 um, 0.5, 40 ps, fall), where the merged output slew that OpenSTA gave before the tied-input step of section 6 put it at 8.06 % and 7.04 % | `zapcouple --workers 2 bench --config ss --quiet-only --grid tests/cases/full_grid.toml`, and `--config ff` |
-| Whole library at ss and ff | `signoff` passes both; kit median 3.38 % at ss and 3.86 % at ff; worst arc 4.97 % (sg13g2_xor2_1 B to X at A = 1 rise slew at ss, at a grid point, 98.59 ps against 93.92 ps, `brief:characterise:stack_history`) | `zapcouple characterise --config ss` and `--config ff`, then `signoff run signoff/zapcouple_library_corners.toml` |
-| OpenSTA delay under a tied side input, sg13g2_xor2_1 (B = 0 and 1) and sg13g2_mux2_1 (S = 0, A1 = 0 and 1) | the delay and output slew of the tied state's tables within 0.002 ps at 170 ps and 15 fF and at 4200 ps and 250 fF, both edges, on the min and the max path, and the arrival through two chained cells within 0.002 ps of the tied tables; without the tied-input step the output slew is merged over both groups (1788.049 ps against 776.640 ps at 4200 ps and 250 fF, sg13g2_xor2_1 at B = 0, fall) | `pytest tests/test_arc_selection.py` |
+| Whole library at ss and ff | `signoff` passes both; kit median 3.23 % at ss and 3.75 % at ff; worst arc 0.31 of its 5 % or 2 ps at ss (sg13g2_a21oi_2 B1 to Y at !A1 & A2 fall slew between points, 4430 ps and 112.6 fF, 1116 ps in the table against 1134 ps, -1.55 %) and 0.24 at ff (sg13g2_nand2_1 B to Y rise slew between points, -1.19 %) | `zapcouple --workers 2 characterise --config ss` and `--config ff`, then `signoff run signoff/zapcouple_library_corners.toml` |
+| OpenSTA delay under a tied side input, sg13g2_xor2_1 (B = 0 and 1) and sg13g2_mux2_1 (S = 0, A1 = 0 and 1) | the delay and output slew of the tied state's tables within 0.002 ps at 170 ps and 15 fF and at 4200 ps and 250 fF, both edges, on the min and the max path, and the arrival through two chained cells within 0.002 ps of the tied tables; without the tied-input step the output slew is merged over both groups (1788.049 ps against 776.641 ps at 4200 ps and 250 fF, sg13g2_xor2_1 at B = 0, fall) | `pytest tests/test_arc_selection.py` |
 | Cells in the Yosys mapping of `tests/cases/yosys_small.v` | sg13g2_nand2_1 17, sg13g2_inv_1 10, sg13g2_xor2_1 6, sg13g2_mux2_1 2, sg13g2_a21oi_2 1, sg13g2_nor3_2 1, and sg13g2_buf_4 1 from `insbuf`; sg13g2_buf_8 is not chosen | `pytest -rP tests/test_yosys.py` |
 | quiet_delay against the write_path_spice deck | 243.99 ps and 245.49 ps | `zapcouple check` |
 | quiet_slew against the write_path_spice deck | 300.78 ps and 299.97 ps | `zapcouple check` |

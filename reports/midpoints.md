@@ -19,15 +19,15 @@ The table below gives, for each cell and configuration, the midpoints outside th
 
 | Cell | Configuration | Midpoints | Outside | Worst table | At (ps, fF) | Middle | Axis | Table (ps) | ngspice (ps) | Difference (ps) | Difference (%) | Share | Core-seconds |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_nand2_1 | tt | 10592 | 48 | cell_rise | 1893, 1.659 | geometric | both | 127.420 | 128.915 | -1.495 | -1.16 | 1.16 | 443 |
-| sg13g2_buf_4 | tt | 5296 | 0 | cell_fall | 1893, 49.63 | geometric | both | 331.742 | 334.165 | -2.423 | -0.73 | 0.73 | 259 |
-| sg13g2_inv_1 | tt | 5296 | 67 | cell_rise | 1893, 1.659 | geometric | both | 116.770 | 118.255 | -1.485 | -1.26 | 1.26 | 139 |
-| sg13g2_nand2_1 | ss | 10592 | 31 | cell_rise | 1893, 33.28 | geometric | both | 762.157 | 770.850 | -8.693 | -1.13 | 1.13 | 409 |
-| sg13g2_buf_4 | ss | 5296 | 0 | cell_fall | 1893, 33.28 | geometric | both | 471.712 | 474.996 | -3.284 | -0.69 | 0.69 | 228 |
-| sg13g2_inv_1 | ss | 5296 | 66 | cell_rise | 1893, 1.659 | geometric | both | 187.742 | 190.010 | -2.268 | -1.19 | 1.19 | 130 |
-| sg13g2_nand2_1 | ff | 10592 | 63 | cell_rise | 1893, 4.508 | geometric | both | 99.343 | 100.538 | -1.196 | -1.19 | 1.19 | 466 |
-| sg13g2_buf_4 | ff | 5296 | 0 | cell_fall | 1893, 74.03 | geometric | both | 213.965 | 215.748 | -1.783 | -0.83 | 0.83 | 258 |
-| sg13g2_inv_1 | ff | 5296 | 59 | cell_rise | 1893, 164.7 | geometric | both | 916.733 | 927.296 | -10.563 | -1.14 | 1.14 | 153 |
+| sg13g2_nand2_1 | tt | 10592 | 48 | cell_rise | 1893, 1.659 | geometric | both | 127.420 | 128.915 | -1.495 | -1.16 | 1.16 | 302 |
+| sg13g2_buf_4 | tt | 5296 | 0 | cell_fall | 1893, 49.63 | geometric | both | 331.742 | 334.165 | -2.423 | -0.73 | 0.73 | 175 |
+| sg13g2_inv_1 | tt | 5296 | 67 | cell_rise | 1893, 1.659 | geometric | both | 116.770 | 118.255 | -1.485 | -1.26 | 1.26 | 112 |
+| sg13g2_nand2_1 | ss | 10592 | 31 | cell_rise | 1893, 33.28 | geometric | both | 762.157 | 770.850 | -8.693 | -1.13 | 1.13 | 310 |
+| sg13g2_buf_4 | ss | 5296 | 0 | cell_fall | 1893, 33.28 | geometric | both | 471.711 | 474.996 | -3.285 | -0.69 | 0.69 | 171 |
+| sg13g2_inv_1 | ss | 5296 | 66 | cell_rise | 1893, 1.659 | geometric | both | 187.742 | 190.010 | -2.268 | -1.19 | 1.19 | 90 |
+| sg13g2_nand2_1 | ff | 10592 | 63 | cell_rise | 1893, 4.508 | geometric | both | 99.343 | 100.538 | -1.196 | -1.19 | 1.19 | 398 |
+| sg13g2_buf_4 | ff | 5296 | 0 | cell_fall | 1893, 74.03 | geometric | both | 213.965 | 215.748 | -1.783 | -0.83 | 0.83 | 220 |
+| sg13g2_inv_1 | ff | 5296 | 59 | cell_rise | 1893, 164.7 | geometric | both | 916.733 | 927.296 | -10.563 | -1.14 | 1.14 | 110 |
 
 ## 3 Worst midpoint of each kind
 
@@ -43,13 +43,13 @@ The table below gives the worst arithmetic and the worst geometric midpoint of e
 | sg13g2_inv_1 | tt | geometric | 3152 | 67 | cell_rise | 1893, 1.659 | both | 116.770 | 118.255 | -1.485 | -1.26 | 1.26 |
 | sg13g2_nand2_1 | ss | arithmetic | 4288 | 0 | cell_rise | 1929, 0.5 | slew | 170.733 | 171.820 | -1.087 | -0.63 | 0.63 |
 | sg13g2_nand2_1 | ss | geometric | 6304 | 31 | cell_rise | 1893, 33.28 | both | 762.157 | 770.850 | -8.693 | -1.13 | 1.13 |
-| sg13g2_buf_4 | ss | arithmetic | 2144 | 0 | cell_fall | 1929, 2.475 | slew | 403.505 | 405.955 | -2.450 | -0.60 | 0.60 |
-| sg13g2_buf_4 | ss | geometric | 3152 | 0 | cell_fall | 1893, 33.28 | both | 471.712 | 474.996 | -3.284 | -0.69 | 0.69 |
+| sg13g2_buf_4 | ss | arithmetic | 2144 | 0 | cell_fall | 1929, 2.475 | slew | 403.505 | 405.956 | -2.451 | -0.60 | 0.60 |
+| sg13g2_buf_4 | ss | geometric | 3152 | 0 | cell_fall | 1893, 33.28 | both | 471.711 | 474.996 | -3.285 | -0.69 | 0.69 |
 | sg13g2_inv_1 | ss | arithmetic | 2144 | 0 | fall_transition | 276.7, 18.27 | slew | 125.439 | 124.603 | +0.836 | +0.67 | 0.67 |
 | sg13g2_inv_1 | ss | geometric | 3152 | 66 | cell_rise | 1893, 1.659 | both | 187.742 | 190.010 | -2.268 | -1.19 | 1.19 |
-| sg13g2_nand2_1 | ff | arithmetic | 4288 | 0 | cell_rise | 1929, 5.505 | slew | 113.697 | 114.592 | -0.895 | -0.78 | 0.78 |
+| sg13g2_nand2_1 | ff | arithmetic | 4288 | 0 | cell_rise | 1929, 5.505 | slew | 113.697 | 114.593 | -0.896 | -0.78 | 0.78 |
 | sg13g2_nand2_1 | ff | geometric | 6304 | 63 | cell_rise | 1893, 4.508 | both | 99.343 | 100.538 | -1.196 | -1.19 | 1.19 |
-| sg13g2_buf_4 | ff | arithmetic | 2144 | 0 | cell_fall | 1929, 0.5 | slew | 150.237 | 151.355 | -1.118 | -0.74 | 0.74 |
+| sg13g2_buf_4 | ff | arithmetic | 2144 | 0 | cell_fall | 1929, 0.5 | slew | 150.237 | 151.355 | -1.117 | -0.74 | 0.74 |
 | sg13g2_buf_4 | ff | geometric | 3152 | 0 | cell_fall | 1893, 74.03 | both | 213.965 | 215.748 | -1.783 | -0.83 | 0.83 |
 | sg13g2_inv_1 | ff | arithmetic | 2144 | 0 | cell_rise | 1929, 3.691 | slew | 97.840 | 98.455 | -0.616 | -0.63 | 0.62 |
 | sg13g2_inv_1 | ff | geometric | 3152 | 59 | cell_rise | 1893, 164.7 | both | 916.733 | 927.296 | -10.563 | -1.14 | 1.14 |
@@ -64,7 +64,7 @@ The table below gives the worst midpoint of each table of each cell.
 | sg13g2_nand2_1 | tt | rise_transition | 2648 | 0 | 400.4, 49.63 | geometric | both | 243.501 | 241.220 | +2.281 | +0.95 | 0.95 |
 | sg13g2_nand2_1 | tt | cell_fall | 2648 | 2 | 1893, 74.03 | geometric | both | 965.801 | 975.715 | -9.914 | -1.02 | 1.02 |
 | sg13g2_nand2_1 | tt | fall_transition | 2648 | 0 | 1893, 164.7 | geometric | both | 1075.476 | 1065.890 | +9.586 | +0.90 | 0.90 |
-| sg13g2_buf_4 | tt | cell_rise | 1324 | 0 | 590.5, 22.31 | geometric | both | 252.579 | 253.961 | -1.382 | -0.54 | 0.54 |
+| sg13g2_buf_4 | tt | cell_rise | 1324 | 0 | 590.5, 22.31 | geometric | both | 252.579 | 253.961 | -1.381 | -0.54 | 0.54 |
 | sg13g2_buf_4 | tt | rise_transition | 1324 | 0 | 1893, 164.7 | geometric | both | 198.785 | 197.774 | +1.010 | +0.51 | 0.51 |
 | sg13g2_buf_4 | tt | cell_fall | 1324 | 0 | 1893, 49.63 | geometric | both | 331.742 | 334.165 | -2.423 | -0.73 | 0.73 |
 | sg13g2_buf_4 | tt | fall_transition | 1324 | 0 | 1893, 33.28 | geometric | both | 93.799 | 94.288 | -0.488 | -0.52 | 0.49 |
@@ -77,9 +77,9 @@ The table below gives the worst midpoint of each table of each cell.
 | sg13g2_nand2_1 | ss | cell_fall | 2648 | 0 | 1893, 49.63 | geometric | both | 1060.728 | 1071.341 | -10.613 | -0.99 | 0.99 |
 | sg13g2_nand2_1 | ss | fall_transition | 2648 | 0 | 1893, 110.4 | geometric | both | 1149.166 | 1138.039 | +11.127 | +0.98 | 0.98 |
 | sg13g2_buf_4 | ss | cell_rise | 1324 | 0 | 1284, 33.28 | geometric | both | 506.200 | 509.112 | -2.912 | -0.57 | 0.57 |
-| sg13g2_buf_4 | ss | rise_transition | 1324 | 0 | 1893, 22.31 | geometric | both | 125.843 | 126.535 | -0.692 | -0.55 | 0.55 |
-| sg13g2_buf_4 | ss | cell_fall | 1324 | 0 | 1893, 33.28 | geometric | both | 471.712 | 474.996 | -3.284 | -0.69 | 0.69 |
-| sg13g2_buf_4 | ss | fall_transition | 1324 | 0 | 1893, 10.03 | geometric | both | 102.039 | 102.556 | -0.517 | -0.50 | 0.50 |
+| sg13g2_buf_4 | ss | rise_transition | 1324 | 0 | 1893, 22.31 | geometric | both | 125.845 | 126.535 | -0.690 | -0.55 | 0.55 |
+| sg13g2_buf_4 | ss | cell_fall | 1324 | 0 | 1893, 33.28 | geometric | both | 471.711 | 474.996 | -3.285 | -0.69 | 0.69 |
+| sg13g2_buf_4 | ss | fall_transition | 1324 | 0 | 1893, 6.723 | geometric | both | 98.372 | 98.874 | -0.502 | -0.51 | 0.50 |
 | sg13g2_inv_1 | ss | cell_rise | 1324 | 28 | 1893, 1.659 | geometric | both | 187.742 | 190.010 | -2.268 | -1.19 | 1.19 |
 | sg13g2_inv_1 | ss | rise_transition | 1324 | 6 | 870.7, 74.03 | geometric | both | 534.143 | 528.759 | +5.384 | +1.02 | 1.02 |
 | sg13g2_inv_1 | ss | cell_fall | 1324 | 21 | 1893, 33.28 | geometric | both | 742.288 | 750.413 | -8.125 | -1.08 | 1.08 |
@@ -89,9 +89,9 @@ The table below gives the worst midpoint of each table of each cell.
 | sg13g2_nand2_1 | ff | cell_fall | 2648 | 0 | 1893, 164.7 | geometric | both | 1130.636 | 1141.953 | -11.317 | -0.99 | 0.99 |
 | sg13g2_nand2_1 | ff | fall_transition | 2648 | 0 | 1893, 74.03 | geometric | both | 599.419 | 604.197 | -4.777 | -0.79 | 0.79 |
 | sg13g2_buf_4 | ff | cell_rise | 1324 | 0 | 271.5, 22.31 | geometric | both | 135.091 | 135.764 | -0.673 | -0.50 | 0.50 |
-| sg13g2_buf_4 | ff | rise_transition | 1324 | 0 | 1893, 49.63 | geometric | both | 88.756 | 89.221 | -0.465 | -0.52 | 0.47 |
+| sg13g2_buf_4 | ff | rise_transition | 1324 | 0 | 1893, 49.63 | geometric | both | 88.757 | 89.221 | -0.464 | -0.52 | 0.46 |
 | sg13g2_buf_4 | ff | cell_fall | 1324 | 0 | 1893, 74.03 | geometric | both | 213.965 | 215.748 | -1.783 | -0.83 | 0.83 |
-| sg13g2_buf_4 | ff | fall_transition | 1324 | 0 | 2299, 245.6 | geometric | load | 162.225 | 161.486 | +0.739 | +0.46 | 0.46 |
+| sg13g2_buf_4 | ff | fall_transition | 1324 | 0 | 2299, 245.6 | geometric | load | 162.225 | 161.487 | +0.738 | +0.46 | 0.46 |
 | sg13g2_inv_1 | ff | cell_rise | 1324 | 34 | 1893, 164.7 | geometric | both | 916.733 | 927.296 | -10.563 | -1.14 | 1.14 |
 | sg13g2_inv_1 | ff | rise_transition | 1324 | 0 | 1893, 110.4 | geometric | both | 640.302 | 646.184 | -5.882 | -0.91 | 0.91 |
 | sg13g2_inv_1 | ff | cell_fall | 1324 | 25 | 1893, 164.7 | geometric | both | 896.118 | 905.923 | -9.804 | -1.08 | 1.08 |
@@ -117,7 +117,7 @@ The table below gives every one of the 334 midpoints outside the target, worst f
 | sg13g2_inv_1 | ss | sg13g2_inv_1__A | cell_rise | 1284, 1.659 | geometric | both | 167.232 | 169.200 | -1.968 | -1.16 | 1.16 |
 | sg13g2_nand2_1 | ff | sg13g2_nand2_1__A__B1 | cell_rise | 1893, 14.96 | geometric | both | 217.530 | 220.087 | -2.557 | -1.16 | 1.16 |
 | sg13g2_nand2_1 | tt | sg13g2_nand2_1__A__B1 | cell_rise | 1893, 1.659 | geometric | both | 127.420 | 128.915 | -1.495 | -1.16 | 1.16 |
-| sg13g2_nand2_1 | ff | sg13g2_nand2_1__A__B1 | cell_rise | 1893, 164.7 | geometric | both | 915.737 | 926.477 | -10.739 | -1.16 | 1.16 |
+| sg13g2_nand2_1 | ff | sg13g2_nand2_1__A__B1 | cell_rise | 1893, 164.7 | geometric | both | 915.737 | 926.477 | -10.740 | -1.16 | 1.16 |
 | sg13g2_inv_1 | ss | sg13g2_inv_1__A | fall_transition | 271.5, 22.31 | geometric | both | 139.142 | 137.553 | +1.589 | +1.16 | 1.16 |
 | sg13g2_nand2_1 | tt | sg13g2_nand2_1__A__B1 | cell_rise | 1893, 74.03 | geometric | both | 832.122 | 841.821 | -9.699 | -1.15 | 1.15 |
 | sg13g2_inv_1 | tt | sg13g2_inv_1__A | cell_rise | 1893, 74.03 | geometric | both | 828.949 | 838.599 | -9.650 | -1.15 | 1.15 |
@@ -128,7 +128,7 @@ The table below gives every one of the 334 midpoints outside the target, worst f
 | sg13g2_nand2_1 | ff | sg13g2_nand2_1__A__B1 | cell_rise | 1893, 22.31 | geometric | both | 280.825 | 284.084 | -3.258 | -1.15 | 1.15 |
 | sg13g2_inv_1 | ss | sg13g2_inv_1__A | cell_rise | 1893, 33.28 | geometric | both | 753.696 | 762.422 | -8.726 | -1.14 | 1.14 |
 | sg13g2_inv_1 | ss | sg13g2_inv_1__A | cell_rise | 590.5, 1.659 | geometric | both | 127.861 | 129.341 | -1.480 | -1.14 | 1.14 |
-| sg13g2_nand2_1 | ff | sg13g2_nand2_1__A__B1 | cell_rise | 1893, 245.6 | geometric | both | 1135.312 | 1148.436 | -13.124 | -1.14 | 1.14 |
+| sg13g2_nand2_1 | ff | sg13g2_nand2_1__A__B1 | cell_rise | 1893, 245.6 | geometric | both | 1135.311 | 1148.436 | -13.125 | -1.14 | 1.14 |
 | sg13g2_nand2_1 | tt | sg13g2_nand2_1__A__B1 | cell_rise | 1893, 49.63 | geometric | both | 676.060 | 683.862 | -7.802 | -1.14 | 1.14 |
 | sg13g2_inv_1 | ff | sg13g2_inv_1__A | cell_rise | 1893, 164.7 | geometric | both | 916.733 | 927.296 | -10.563 | -1.14 | 1.14 |
 | sg13g2_inv_1 | tt | sg13g2_inv_1__A | cell_rise | 1893, 49.63 | geometric | both | 672.499 | 680.248 | -7.748 | -1.14 | 1.14 |
@@ -150,8 +150,8 @@ The table below gives every one of the 334 midpoints outside the target, worst f
 | sg13g2_nand2_1 | ss | sg13g2_nand2_1__A__B1 | cell_rise | 1893, 33.28 | geometric | both | 762.157 | 770.850 | -8.693 | -1.13 | 1.13 |
 | sg13g2_nand2_1 | ff | sg13g2_nand2_1__A__B1 | cell_rise | 870.7, 110.4 | geometric | both | 520.939 | 526.878 | -5.940 | -1.13 | 1.13 |
 | sg13g2_inv_1 | ss | sg13g2_inv_1__A | cell_rise | 1893, 22.31 | geometric | both | 618.776 | 625.821 | -7.045 | -1.13 | 1.13 |
-| sg13g2_nand2_1 | ff | sg13g2_nand2_1__B__A1 | cell_rise | 1893, 245.6 | geometric | both | 1140.412 | 1153.393 | -12.981 | -1.13 | 1.13 |
 | sg13g2_inv_1 | tt | sg13g2_inv_1__A | cell_rise | 1284, 74.03 | geometric | both | 688.551 | 696.389 | -7.838 | -1.13 | 1.13 |
+| sg13g2_nand2_1 | ff | sg13g2_nand2_1__B__A1 | cell_rise | 1893, 245.6 | geometric | both | 1140.412 | 1153.393 | -12.981 | -1.13 | 1.13 |
 | sg13g2_inv_1 | ff | sg13g2_inv_1__A | cell_rise | 1284, 164.7 | geometric | both | 767.729 | 776.455 | -8.726 | -1.12 | 1.12 |
 | sg13g2_nand2_1 | ss | sg13g2_nand2_1__A__B1 | cell_rise | 1893, 49.63 | geometric | both | 920.579 | 931.040 | -10.461 | -1.12 | 1.12 |
 | sg13g2_inv_1 | ff | sg13g2_inv_1__A | cell_rise | 870.7, 74.03 | geometric | both | 420.742 | 425.514 | -4.771 | -1.12 | 1.12 |
@@ -166,7 +166,7 @@ The table below gives every one of the 334 midpoints outside the target, worst f
 | sg13g2_inv_1 | tt | sg13g2_inv_1__A | cell_rise | 870.7, 33.28 | geometric | both | 384.554 | 388.896 | -4.341 | -1.12 | 1.12 |
 | sg13g2_nand2_1 | ff | sg13g2_nand2_1__A__B1 | cell_rise | 870.7, 49.63 | geometric | both | 339.592 | 343.425 | -3.832 | -1.12 | 1.12 |
 | sg13g2_inv_1 | ss | sg13g2_inv_1__A | cell_rise | 1284, 22.31 | geometric | both | 516.859 | 522.688 | -5.829 | -1.12 | 1.12 |
-| sg13g2_nand2_1 | ff | sg13g2_nand2_1__B__A1 | cell_rise | 1284, 164.7 | geometric | both | 773.207 | 781.925 | -8.719 | -1.12 | 1.12 |
+| sg13g2_nand2_1 | ff | sg13g2_nand2_1__B__A1 | cell_rise | 1284, 164.7 | geometric | both | 773.207 | 781.926 | -8.719 | -1.12 | 1.12 |
 | sg13g2_nand2_1 | ff | sg13g2_nand2_1__A__B1 | cell_rise | 590.5, 49.63 | geometric | both | 287.773 | 291.017 | -3.244 | -1.11 | 1.11 |
 | sg13g2_inv_1 | ss | sg13g2_inv_1__A | cell_rise | 1284, 33.28 | geometric | both | 623.461 | 630.490 | -7.029 | -1.11 | 1.11 |
 | sg13g2_nand2_1 | tt | sg13g2_nand2_1__A__B1 | cell_rise | 1284, 33.28 | geometric | both | 463.101 | 468.319 | -5.217 | -1.11 | 1.11 |
@@ -186,7 +186,7 @@ The table below gives every one of the 334 midpoints outside the target, worst f
 | sg13g2_nand2_1 | tt | sg13g2_nand2_1__A__B1 | cell_rise | 870.7, 49.63 | geometric | both | 471.845 | 477.102 | -5.257 | -1.10 | 1.10 |
 | sg13g2_nand2_1 | ss | sg13g2_nand2_1__A__B1 | cell_rise | 1893, 74.03 | geometric | both | 1107.255 | 1119.563 | -12.308 | -1.10 | 1.10 |
 | sg13g2_inv_1 | tt | sg13g2_inv_1__A | cell_fall | 1893, 74.03 | geometric | both | 801.725 | 810.637 | -8.912 | -1.10 | 1.10 |
-| sg13g2_nand2_1 | ff | sg13g2_nand2_1__B__A1 | cell_rise | 870.7, 110.4 | geometric | both | 525.684 | 531.528 | -5.843 | -1.10 | 1.10 |
+| sg13g2_nand2_1 | ff | sg13g2_nand2_1__B__A1 | cell_rise | 870.7, 110.4 | geometric | both | 525.685 | 531.528 | -5.843 | -1.10 | 1.10 |
 | sg13g2_nand2_1 | tt | sg13g2_nand2_1__A__B1 | cell_rise | 1893, 164.7 | geometric | both | 1238.298 | 1252.058 | -13.760 | -1.10 | 1.10 |
 | sg13g2_nand2_1 | ff | sg13g2_nand2_1__A__B1 | cell_rise | 1284, 22.31 | geometric | both | 248.946 | 251.712 | -2.766 | -1.10 | 1.10 |
 | sg13g2_inv_1 | tt | sg13g2_inv_1__A | cell_rise | 1893, 164.7 | geometric | both | 1235.751 | 1249.477 | -13.726 | -1.10 | 1.10 |
@@ -200,7 +200,7 @@ The table below gives every one of the 334 midpoints outside the target, worst f
 | sg13g2_inv_1 | tt | sg13g2_inv_1__A | cell_rise | 870.7, 22.31 | geometric | both | 314.620 | 318.090 | -3.471 | -1.09 | 1.09 |
 | sg13g2_inv_1 | ff | sg13g2_inv_1__A | cell_rise | 400.4, 49.63 | geometric | both | 240.061 | 242.709 | -2.648 | -1.09 | 1.09 |
 | sg13g2_nand2_1 | ff | sg13g2_nand2_1__A__B1 | cell_rise | 400.4, 49.63 | geometric | both | 241.838 | 244.505 | -2.667 | -1.09 | 1.09 |
-| sg13g2_nand2_1 | tt | sg13g2_nand2_1__B__A1 | cell_rise | 1284, 74.03 | geometric | both | 700.475 | 708.194 | -7.719 | -1.09 | 1.09 |
+| sg13g2_nand2_1 | tt | sg13g2_nand2_1__B__A1 | cell_rise | 1284, 74.03 | geometric | both | 700.475 | 708.194 | -7.718 | -1.09 | 1.09 |
 | sg13g2_nand2_1 | tt | sg13g2_nand2_1__A__B1 | cell_rise | 1284, 110.4 | geometric | both | 839.664 | 848.916 | -9.252 | -1.09 | 1.09 |
 | sg13g2_nand2_1 | ff | sg13g2_nand2_1__A__B1 | cell_rise | 1284, 14.96 | geometric | both | 196.232 | 198.394 | -2.162 | -1.09 | 1.09 |
 | sg13g2_inv_1 | tt | sg13g2_inv_1__A | cell_fall | 1893, 49.63 | geometric | both | 661.668 | 668.956 | -7.288 | -1.09 | 1.09 |
@@ -267,7 +267,7 @@ The table below gives every one of the 334 midpoints outside the target, worst f
 | sg13g2_inv_1 | ss | sg13g2_inv_1__A | cell_fall | 1893, 22.31 | geometric | both | 618.397 | 625.035 | -6.638 | -1.06 | 1.06 |
 | sg13g2_inv_1 | ff | sg13g2_inv_1__A | cell_rise | 870.7, 33.28 | geometric | both | 271.506 | 274.419 | -2.913 | -1.06 | 1.06 |
 | sg13g2_inv_1 | tt | sg13g2_inv_1__A | cell_fall | 870.7, 49.63 | geometric | both | 446.257 | 451.045 | -4.788 | -1.06 | 1.06 |
-| sg13g2_inv_1 | ff | sg13g2_inv_1__A | cell_rise | 1893, 33.28 | geometric | both | 366.215 | 370.144 | -3.929 | -1.06 | 1.06 |
+| sg13g2_inv_1 | ff | sg13g2_inv_1__A | cell_rise | 1893, 33.28 | geometric | both | 366.216 | 370.144 | -3.929 | -1.06 | 1.06 |
 | sg13g2_inv_1 | tt | sg13g2_inv_1__A | cell_fall | 1893, 33.28 | geometric | both | 544.166 | 549.999 | -5.833 | -1.06 | 1.06 |
 | sg13g2_nand2_1 | tt | sg13g2_nand2_1__B__A1 | cell_rise | 870.7, 49.63 | geometric | both | 480.258 | 485.404 | -5.146 | -1.06 | 1.06 |
 | sg13g2_nand2_1 | ss | sg13g2_nand2_1__A__B1 | cell_rise | 1893, 14.96 | geometric | both | 518.742 | 524.300 | -5.558 | -1.06 | 1.06 |
@@ -276,14 +276,14 @@ The table below gives every one of the 334 midpoints outside the target, worst f
 | sg13g2_inv_1 | ss | sg13g2_inv_1__A | cell_fall | 1284, 33.28 | geometric | both | 606.352 | 612.838 | -6.487 | -1.06 | 1.06 |
 | sg13g2_inv_1 | ss | sg13g2_inv_1__A | cell_fall | 1893, 74.03 | geometric | both | 1060.201 | 1071.542 | -11.341 | -1.06 | 1.06 |
 | sg13g2_inv_1 | tt | sg13g2_inv_1__A | cell_rise | 400.4, 22.31 | geometric | both | 219.651 | 221.997 | -2.347 | -1.06 | 1.06 |
-| sg13g2_inv_1 | ff | sg13g2_inv_1__A | cell_rise | 1284, 33.28 | geometric | both | 316.523 | 319.903 | -3.380 | -1.06 | 1.06 |
+| sg13g2_inv_1 | ff | sg13g2_inv_1__A | cell_rise | 1284, 33.28 | geometric | both | 316.524 | 319.903 | -3.379 | -1.06 | 1.06 |
 | sg13g2_inv_1 | ss | sg13g2_inv_1__A | cell_rise | 1284, 74.03 | geometric | both | 896.778 | 906.352 | -9.574 | -1.06 | 1.06 |
 | sg13g2_inv_1 | ss | sg13g2_inv_1__A | cell_fall | 870.7, 1.659 | geometric | both | 157.388 | 159.067 | -1.679 | -1.06 | 1.06 |
 | sg13g2_inv_1 | ff | sg13g2_inv_1__A | cell_rise | 271.5, 22.31 | geometric | both | 134.387 | 135.820 | -1.433 | -1.05 | 1.05 |
 | sg13g2_inv_1 | tt | sg13g2_inv_1__A | cell_fall | 1893, 164.7 | geometric | both | 1161.609 | 1173.993 | -12.384 | -1.05 | 1.05 |
 | sg13g2_nand2_1 | tt | sg13g2_nand2_1__A__B1 | cell_rise | 590.5, 49.63 | geometric | both | 389.576 | 393.729 | -4.153 | -1.05 | 1.05 |
 | sg13g2_inv_1 | ff | sg13g2_inv_1__A | cell_fall | 1284, 74.03 | geometric | both | 496.196 | 501.485 | -5.289 | -1.05 | 1.05 |
-| sg13g2_nand2_1 | tt | sg13g2_nand2_1__B__A1 | cell_rise | 1284, 33.28 | geometric | both | 476.816 | 481.896 | -5.080 | -1.05 | 1.05 |
+| sg13g2_nand2_1 | tt | sg13g2_nand2_1__B__A1 | cell_rise | 1284, 33.28 | geometric | both | 476.814 | 481.896 | -5.082 | -1.05 | 1.05 |
 | sg13g2_inv_1 | ff | sg13g2_inv_1__A | cell_rise | 1893, 22.31 | geometric | both | 287.872 | 290.938 | -3.067 | -1.05 | 1.05 |
 | sg13g2_inv_1 | ff | sg13g2_inv_1__A | cell_fall | 590.5, 74.03 | geometric | both | 339.772 | 343.387 | -3.615 | -1.05 | 1.05 |
 | sg13g2_inv_1 | tt | sg13g2_inv_1__A | cell_rise | 590.5, 14.96 | geometric | both | 217.483 | 219.796 | -2.313 | -1.05 | 1.05 |
@@ -294,15 +294,15 @@ The table below gives every one of the 334 midpoints outside the target, worst f
 | sg13g2_nand2_1 | ff | sg13g2_nand2_1__A__B1 | cell_rise | 590.5, 22.31 | geometric | both | 188.040 | 190.035 | -1.995 | -1.05 | 1.05 |
 | sg13g2_nand2_1 | ff | sg13g2_nand2_1__A__B1 | cell_rise | 400.4, 22.31 | geometric | both | 160.957 | 162.663 | -1.706 | -1.05 | 1.05 |
 | sg13g2_inv_1 | tt | sg13g2_inv_1__A | cell_fall | 1284, 110.4 | geometric | both | 786.825 | 795.163 | -8.337 | -1.05 | 1.05 |
-| sg13g2_nand2_1 | ff | sg13g2_nand2_1__B__A1 | cell_rise | 400.4, 49.63 | geometric | both | 246.290 | 248.899 | -2.609 | -1.05 | 1.05 |
+| sg13g2_nand2_1 | ff | sg13g2_nand2_1__B__A1 | cell_rise | 400.4, 49.63 | geometric | both | 246.290 | 248.900 | -2.609 | -1.05 | 1.05 |
 | sg13g2_nand2_1 | ss | sg13g2_nand2_1__A__B1 | cell_rise | 870.7, 33.28 | geometric | both | 517.623 | 523.106 | -5.483 | -1.05 | 1.05 |
 | sg13g2_nand2_1 | ff | sg13g2_nand2_1__A__B1 | cell_rise | 4393, 10.03 | geometric | both | 173.376 | 175.213 | -1.836 | -1.05 | 1.05 |
 | sg13g2_inv_1 | tt | sg13g2_inv_1__A | fall_transition | 590.5, 110.4 | geometric | both | 368.358 | 364.539 | +3.819 | +1.05 | 1.05 |
+| sg13g2_nand2_1 | tt | sg13g2_nand2_1__B__A1 | cell_rise | 1893, 33.28 | geometric | both | 564.293 | 570.266 | -5.973 | -1.05 | 1.05 |
 | sg13g2_inv_1 | ff | sg13g2_inv_1__A | cell_rise | 400.4, 22.31 | geometric | both | 158.792 | 160.472 | -1.680 | -1.05 | 1.05 |
-| sg13g2_nand2_1 | tt | sg13g2_nand2_1__B__A1 | cell_rise | 1893, 33.28 | geometric | both | 564.295 | 570.266 | -5.971 | -1.05 | 1.05 |
 | sg13g2_inv_1 | ff | sg13g2_inv_1__A | cell_rise | 1893, 14.96 | geometric | both | 225.688 | 228.075 | -2.387 | -1.05 | 1.05 |
 | sg13g2_nand2_1 | tt | sg13g2_nand2_1__B__A1 | cell_rise | 870.7, 74.03 | geometric | both | 577.471 | 583.576 | -6.105 | -1.05 | 1.05 |
-| sg13g2_nand2_1 | tt | sg13g2_nand2_1__B__A1 | cell_rise | 870.7, 33.28 | geometric | both | 399.302 | 403.522 | -4.221 | -1.05 | 1.05 |
+| sg13g2_nand2_1 | tt | sg13g2_nand2_1__B__A1 | cell_rise | 870.7, 33.28 | geometric | both | 399.302 | 403.522 | -4.220 | -1.05 | 1.05 |
 | sg13g2_nand2_1 | tt | sg13g2_nand2_1__A__B1 | cell_rise | 1893, 14.96 | geometric | both | 354.697 | 358.446 | -3.748 | -1.05 | 1.05 |
 | sg13g2_nand2_1 | ss | sg13g2_nand2_1__A__B1 | cell_rise | 1284, 74.03 | geometric | both | 901.717 | 911.244 | -9.526 | -1.05 | 1.05 |
 | sg13g2_inv_1 | tt | sg13g2_inv_1__A | cell_rise | 400.4, 33.28 | geometric | both | 264.094 | 266.882 | -2.789 | -1.04 | 1.04 |
@@ -427,15 +427,15 @@ The table below gives every one of the 334 midpoints outside the target, worst f
 | sg13g2_nand2_1 | ff | sg13g2_nand2_1__A__B1 | cell_rise | 870.7, 164.7 | geometric | both | 640.421 | 646.913 | -6.492 | -1.00 | 1.00 |
 | sg13g2_inv_1 | tt | sg13g2_inv_1__A | cell_fall | 400.4, 33.28 | geometric | both | 248.391 | 250.910 | -2.518 | -1.00 | 1.00 |
 | sg13g2_inv_1 | ff | sg13g2_inv_1__A | cell_rise | 870.7, 164.7 | geometric | both | 639.223 | 645.703 | -6.479 | -1.00 | 1.00 |
-| sg13g2_nand2_1 | ff | sg13g2_nand2_1__B__A1 | cell_rise | 1284, 33.28 | geometric | both | 328.229 | 331.555 | -3.325 | -1.00 | 1.00 |
+| sg13g2_nand2_1 | ff | sg13g2_nand2_1__B__A1 | cell_rise | 1284, 33.28 | geometric | both | 328.230 | 331.555 | -3.325 | -1.00 | 1.00 |
 | sg13g2_inv_1 | tt | sg13g2_inv_1__A | cell_rise | 400.4, 10.03 | geometric | both | 151.955 | 153.494 | -1.539 | -1.00 | 1.00 |
 | sg13g2_inv_1 | ff | sg13g2_inv_1__A | cell_fall | 271.5, 22.31 | geometric | both | 131.494 | 132.826 | -1.332 | -1.00 | 1.00 |
 | sg13g2_nand2_1 | ss | sg13g2_nand2_1__B__A1 | rise_transition | 1893, 164.7 | geometric | both | 1181.302 | 1169.579 | +11.723 | +1.00 | 1.00 |
 | sg13g2_nand2_1 | ff | sg13g2_nand2_1__A__B1 | cell_rise | 1284, 245.6 | geometric | both | 946.035 | 955.608 | -9.573 | -1.00 | 1.00 |
 | sg13g2_inv_1 | ss | sg13g2_inv_1__A | cell_fall | 870.7, 49.63 | geometric | both | 582.315 | 588.207 | -5.892 | -1.00 | 1.00 |
 | sg13g2_inv_1 | tt | sg13g2_inv_1__A | cell_fall | 1893, 1.659 | geometric | both | 147.021 | 148.508 | -1.487 | -1.00 | 1.00 |
+| sg13g2_nand2_1 | tt | sg13g2_nand2_1__B__A1 | cell_rise | 1284, 22.31 | geometric | both | 393.790 | 397.773 | -3.983 | -1.00 | 1.00 |
 | sg13g2_nand2_1 | tt | sg13g2_nand2_1__A__B1 | cell_fall | 1893, 110.4 | geometric | both | 1178.438 | 1190.355 | -11.917 | -1.00 | 1.00 |
-| sg13g2_nand2_1 | tt | sg13g2_nand2_1__B__A1 | cell_rise | 1284, 22.31 | geometric | both | 393.791 | 397.773 | -3.981 | -1.00 | 1.00 |
 | sg13g2_inv_1 | ff | sg13g2_inv_1__A | cell_fall | 271.5, 49.63 | geometric | both | 190.331 | 192.255 | -1.924 | -1.00 | 1.00 |
 
 ## 6 Worst midpoints
@@ -485,10 +485,10 @@ sg13g2_nand2_1__A__B1 cell_rise at 1284 ps, 33.28 fF (geometric centre): table 6
 sg13g2_buf_4 at ss:
 
 ```
-sg13g2_buf_4__A cell_fall at 1893 ps, 33.28 fF (geometric centre): table 471.712 ps, ngspice 474.996 ps, -3.284 ps (-0.69 %), share 0.69
-sg13g2_buf_4__A cell_fall at 1893 ps, 22.31 fF (geometric centre): table 452.951 ps, ngspice 456.094 ps, -3.143 ps (-0.69 %), share 0.69
-sg13g2_buf_4__A cell_fall at 1893 ps, 49.63 fF (geometric centre): table 494.655 ps, ngspice 498.058 ps, -3.404 ps (-0.68 %), share 0.68
-sg13g2_buf_4__A cell_fall at 1893 ps, 14.96 fF (geometric centre): table 437.641 ps, ngspice 440.596 ps, -2.955 ps (-0.67 %), share 0.67
+sg13g2_buf_4__A cell_fall at 1893 ps, 33.28 fF (geometric centre): table 471.711 ps, ngspice 474.996 ps, -3.285 ps (-0.69 %), share 0.69
+sg13g2_buf_4__A cell_fall at 1893 ps, 22.31 fF (geometric centre): table 452.950 ps, ngspice 456.094 ps, -3.143 ps (-0.69 %), share 0.69
+sg13g2_buf_4__A cell_fall at 1893 ps, 49.63 fF (geometric centre): table 494.654 ps, ngspice 498.058 ps, -3.404 ps (-0.68 %), share 0.68
+sg13g2_buf_4__A cell_fall at 1893 ps, 14.96 fF (geometric centre): table 437.637 ps, ngspice 440.596 ps, -2.960 ps (-0.67 %), share 0.67
 sg13g2_buf_4__A cell_fall at 1284 ps, 22.31 fF (geometric centre): table 395.017 ps, ngspice 397.668 ps, -2.651 ps (-0.67 %), share 0.67
 ```
 
@@ -509,7 +509,7 @@ sg13g2_nand2_1__A__B1 cell_rise at 1893 ps, 4.508 fF (geometric centre): table 9
 sg13g2_nand2_1__A__B1 cell_rise at 1893 ps, 6.723 fF (geometric centre): table 129.008 ps, ngspice 130.550 ps, -1.542 ps (-1.18 %), share 1.18
 sg13g2_nand2_1__A__B1 cell_rise at 1893 ps, 10.03 fF (geometric centre): table 167.726 ps, ngspice 169.713 ps, -1.988 ps (-1.17 %), share 1.17
 sg13g2_nand2_1__A__B1 cell_rise at 1893 ps, 14.96 fF (geometric centre): table 217.530 ps, ngspice 220.087 ps, -2.557 ps (-1.16 %), share 1.16
-sg13g2_nand2_1__A__B1 cell_rise at 1893 ps, 164.7 fF (geometric centre): table 915.737 ps, ngspice 926.477 ps, -10.739 ps (-1.16 %), share 1.16
+sg13g2_nand2_1__A__B1 cell_rise at 1893 ps, 164.7 fF (geometric centre): table 915.737 ps, ngspice 926.477 ps, -10.740 ps (-1.16 %), share 1.16
 ```
 
 sg13g2_buf_4 at ff:
@@ -519,7 +519,7 @@ sg13g2_buf_4__A cell_fall at 1893 ps, 74.03 fF (geometric centre): table 213.965
 sg13g2_buf_4__A cell_fall at 1893 ps, 49.63 fF (geometric centre): table 198.624 ps, ngspice 200.253 ps, -1.629 ps (-0.81 %), share 0.81
 sg13g2_buf_4__A cell_fall at 1893 ps, 110.4 fF (geometric centre): table 232.850 ps, ngspice 234.712 ps, -1.862 ps (-0.79 %), share 0.79
 sg13g2_buf_4__A cell_fall at 1893 ps, 33.28 fF (geometric centre): table 186.225 ps, ngspice 187.704 ps, -1.480 ps (-0.79 %), share 0.79
-sg13g2_buf_4__A cell_fall at 1893 ps, 22.31 fF (geometric centre): table 176.411 ps, ngspice 177.775 ps, -1.364 ps (-0.77 %), share 0.77
+sg13g2_buf_4__A cell_fall at 1893 ps, 22.31 fF (geometric centre): table 176.411 ps, ngspice 177.775 ps, -1.363 ps (-0.77 %), share 0.77
 ```
 
 sg13g2_inv_1 at ff:
