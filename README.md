@@ -16,7 +16,7 @@ python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/zapcouple run
 python3 -m venv .venv && .venv/bin/pip install -q -e ".[test]" && .venv/bin/zapcouple characterise && .venv/bin/zapcouple --build build/corners characterise --config ss ff sf fs tt_cold tt_hot --grid tests/cases/corner_sample.toml && .venv/bin/python -m pytest -q -p no:cacheprovider
 ```
 
-`.ci/run` runs on a clean clone with two cores. It checks that the tools are on `PATH` and runs the second command: install, `zapcouple characterise` at tt, the three cells of the corner sample at ss, ff, sf, fs, tt_cold and tt_hot under `build/corners` (section 5.6), then every test. It then runs `signoff run signoff/zapcouple.toml` and `signoff run signoff/zapcouple_corners.toml` whole, prints `signoff/pending`, and fails when either `signoff` run fails or an accuracy check stands on the pending list. The first `signoff` run also holds every figure of the CI sample to the committed tt baseline (section 5.7). The tests include the step rule rows of section 5.3 at tt, ss and ff, the kill tests of section 1, every check of section 7 on the CI rise case, and the hand-written quiet deck of section 5.6 at ss. A run on a clean clone of commit 528f171 with an empty HOME on two cores took 3046 s (its last line, `CI took 3046 s, status 0`), against the 60 min limit. Its bench of the 12 cases took 465 s against 309 s in the run of commit 882ec12 (1291 s in all), so this machine ran about 1.5 times slower than that one. Section 5.5 gives the steps.
+`.ci/run` runs on a clean clone with two cores. It checks that the tools are on `PATH` and runs the second command: install, `zapcouple characterise` at tt, the three cells of the corner sample at ss, ff, sf, fs, tt_cold and tt_hot under `build/corners` (section 5.6), then every test. It then runs `signoff run signoff/zapcouple.toml` and `signoff run signoff/zapcouple_corners.toml` whole, prints `signoff/pending`, and fails when either `signoff` run fails or an accuracy check stands on the pending list. The first `signoff` run also holds every figure of the CI sample to the committed tt baseline (section 5.7). The tests include the step rule rows of section 5.3 at tt, ss and ff, the kill tests of section 1, every check of section 7 on the CI rise case, and the hand-written quiet deck of section 5.6 at ss. A run on a clean clone of commit 6f37bc3 with an empty HOME, held to two cores with `taskset` while other studies ran on the other cores of the machine, took 2460 s (its last line, `CI took 2460 s, status 0`), against the 60 min limit. Section 5.5 gives the steps.
 
 The subcommands are listed in the following table.
 
@@ -246,14 +246,14 @@ CI characterises the whole library at tt (about 12 min of two cores at these cos
 
 | Step | Measured |
 |---|---|
-| Install and characterise tt | about 45 s to install, then 895 s for the characterisation of the whole library |
-| Characterise the corner sample cells | 79 s at ss, 91 s at ff, 85 s at sf, 84 s at fs, 92 s at tt_cold and 86 s at tt_hot (517 s) |
-| Tests | 801 s (2037 passed, 2 listed misses) |
-| `signoff/zapcouple.toml` | about 595 s: model checks about 20 s, the bench of 12 cases with the baseline regression 465 s, the five faults 125 s |
-| `signoff/zapcouple_corners.toml` | about 190 s, its checks and the bench of 2 cases at six corners running side by side |
-| Total | 3046 s, against the 60 min limit |
+| Install and characterise tt | about 35 s to install, then 699 s for the characterisation of the whole library |
+| Characterise the corner sample cells | 57 s at ss, 64 s at ff, 57 s at sf, 70 s at fs, 85 s at tt_cold and 82 s at tt_hot (422 s) |
+| Tests | 722 s (2103 passed, 4 listed misses) |
+| `signoff/zapcouple.toml` | about 460 s: model checks about 25 s, the bench of 12 cases with the baseline regression 343 s, the five faults 108 s |
+| `signoff/zapcouple_corners.toml` | about 125 s, its checks and the bench of 2 cases at six corners running side by side |
+| Total | 2460 s, against the 60 min limit |
 
-The measured column is the clean-clone run of commit 528f171 named in section 1, with the step times taken from its log and the times of its files. The run of commit 7e2b314 before it took 3054 s and failed one test, which expected `--workers 3` to be taken on two cores. The run of commit 78a6aa0 took 3051 s, and one of commit 583c6e5 (README text changed since 78a6aa0) took 3445 s, with every step about 13 % slower (997 s to characterise tt, 583 s for the corner samples, 895 s of tests, the bench 538 s and the faults 155 s), so on this machine the margin to the 60 min limit lies between 3 and 9 min. The earlier run of commit 882ec12 took 473 s to characterise 16 slews by 15 loads at tt and 443 s for the tests, on a machine about 1.6 times faster by the bench of the same 12 cases. The four drift corners add about 8 min to CI (their sample characterisations, the longer second `signoff` run and their tests), and the two baseline faults about 1 min. The whole libraries of the drift corners are built only by command (`brief:corners:whole_library`), because each costs as much as tt.
+The measured column is the clean-clone run of commit 6f37bc3 named in section 1, with the step times taken from its log and the times of its files. Earlier clean-clone runs of the code before each table edge ran from the operating point took 3046 s to 3445 s on this machine (895 s to 997 s to characterise tt), and the step rows of the two versions cost about the same in a characterisation run (26 min 6 s of user time for the tt library from `zapcouple --workers 3 characterise` against 25 min 31 s from `--workers 6` before, both on a loaded machine), so the spread between runs, not the change, sets the difference, and the margin to the 60 min limit may be as small as 3 min on a slow run. The four drift corners add about 8 min to CI (their sample characterisations, the longer second `signoff` run and their tests), and the two baseline faults about 1 min. The whole libraries of the drift corners are built only by command (`brief:corners:whole_library`), because each costs as much as tt.
 
 ### 5.6 Corners
 
@@ -372,7 +372,7 @@ The results below come from the runs named in each row, on this kit at tt unless
 | Worst quiet path error, full grid (144 cases) | -3.70 % (sg13g2_buf_8, 300 um, 0.5, 40 ps, rise), none past 10 %; sg13g2_nor3_2 -0.29 % to +2.27 %, the twelve sg13g2_xor2_1 fall cases -0.77 % to +1.27 % | `zapcouple --workers 5 bench --grid tests/cases/full_grid.toml` on the 19 by 15 index with every table edge run from the operating point, report rebuilt by `zapcouple report build/bench/tt/full_grid/summary.csv --out reports/crosstalk_full_grid.md` |
 | Worst quiet path error, sg13g2_nand2_1 grid (24 cases) | -3.66 % (100 um, 0.5, 40 ps, fall) | `zapcouple --workers 2 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` on the 19 by 15 index with every table edge run from the operating point |
 | Timing groups of the library | 23 in eight cells, 13 of them with a `when` | `zapcouple characterise` |
-| Baseline regression, CI sample at tt | 0 of 828 figures past the bound, against the baseline rewritten after the tied-input step | the `baseline_regressions` row of `signoff run signoff/zapcouple.toml` in the clean-clone CI run of 528f171 |
+| Baseline regression, CI sample at tt | 0 of 828 figures past the bound, against the baseline rewritten with every table edge run from the operating point | the `baseline_regressions` row of `signoff run signoff/zapcouple.toml` in the clean-clone CI run of 6f37bc3 |
 | Baseline faults on the CI rise case | receiver_pin_swap_baseline 24 figures past the bound, receiver_load_doubled 38 (quiet_path 394.47 ps and 435.93 ps against 384.66 ps) | `signoff run signoff/zapcouple.toml`, against the baseline rewritten with every table edge run from the operating point |
 | Drift of the CI sample at sf | 644 of 828 figures past the regression bound; largest relative change +46.51 % (sg13g2_xor2_1 rise, delta_opposite_receiver, 163.19 to 239.09 ps); quiet_path at most -6.14 % (sg13g2_nor3_2 fall); worst gated STA error -4.15 % (sg13g2_buf_8 rise, annotated max), none past 10 % | `zapcouple --workers 2 drift --config sf`, which wrote `reports/drift_sf_ci_sample.md`, against the baseline rebuilt with every table edge run from the operating point |
 | Drift at fs | 613 of 827 figures past the regression bound; largest -100.89 % (the same figure, 163.19 to -1.46 ps, a noise event whose output crossed before the last pin crossing, so its receiver difference has no number at fs and is listed apart); quiet_path at most +5.09 % (sg13g2_nor3_2 fall); worst gated +3.59 % (sg13g2_nor3_2 fall, annotated max), none past 10 % | `zapcouple --workers 2 drift --config fs`, which wrote `reports/drift_fs_ci_sample.md`, against the baseline rebuilt with every table edge run from the operating point |
@@ -392,7 +392,7 @@ The results below come from the runs named in each row, on this kit at tt unless
 | Quiet, annotated max and annotated min path errors at ff, corner sample (2 cases) | quiet 1.19 % (rise) and -0.96 % (fall); annotated 1.64 % and 2.02 % (rise), 0.50 % and 0.10 % (fall) | the same run |
 | delta_same and delta_opposite of sg13g2_nand2_1 at ss and ff | ss -228.80 ps and +237.35 ps (rise), -135.32 ps and +159.56 ps (fall); ff -93.56 ps and +98.07 ps (rise), -54.96 ps and +64.43 ps (fall); glitch_peak 207.9 mV and 212.0 mV at ss, 260.7 mV and 259.5 mV at ff | the same run |
 | Hand-written quiet deck against the bench, CI rise case at ss and tt | ss: quiet_delay 393.4539 against 393.4542 ps, quiet_slew 492.3295 against 492.3298 ps, quiet_path 634.5359 against 634.5363 ps; tt within 0.0003 ps of 243.99, 300.78 and 384.66 ps; limit 1 ps | `pytest -s tests/test_corner_hand.py` |
-| Quiet half of the full grid at ss and ff, with the whole library of each (144 cases) | every case inside the tt index at both corners; worst quiet path error -4.75 % at ss and -4.11 % at ff (sg13g2_nor3_2, 100 um, 0.5, 40 ps, rise); sg13g2_xor2_1 at worst -2.22 % at ss and -2.17 % at ff (100 um, 0.5, 40 ps, fall), where the merged output slew that OpenSTA gave before the tied-input step of section 6 put it at 8.06 % and 7.04 % | `zapcouple --workers 2 bench --config ss --quiet-only --grid tests/cases/full_grid.toml`, and `--config ff` |
+| Quiet half of the full grid at ss and ff, with the whole library of each (144 cases) | every case inside the tt index at both corners; worst quiet path error -4.06 % at ss (sg13g2_nand2_1, 100 um, 0.5, 40 ps, fall) and -3.20 % at ff (sg13g2_buf_8, 600 um, 0.5, 40 ps, rise); sg13g2_nor3_2 at worst +1.80 % at ss and +2.75 % at ff, sg13g2_xor2_1 +1.15 % and +1.70 % (both 600 um, 1.0, 40 ps) | `zapcouple --workers 3 bench --config ss --quiet-only --grid tests/cases/full_grid.toml`, and `--config ff`, with every table edge run from the operating point |
 | Whole library at ss and ff | `signoff` passes both; kit median 3.23 % at ss and 3.75 % at ff; worst arc 0.31 of its 5 % or 2 ps at ss (sg13g2_a21oi_2 B1 to Y at !A1 & A2 fall slew between points, 4430 ps and 112.6 fF, 1116 ps in the table against 1134 ps, -1.55 %) and 0.24 at ff (sg13g2_nand2_1 B to Y rise slew between points, -1.19 %) | `zapcouple --workers 2 characterise --config ss` and `--config ff`, then `signoff run signoff/zapcouple_library_corners.toml` |
 | OpenSTA delay under a tied side input, sg13g2_xor2_1 (B = 0 and 1) and sg13g2_mux2_1 (S = 0, A1 = 0 and 1) | the delay and output slew of the tied state's tables within 0.002 ps at 170 ps and 15 fF and at 4200 ps and 250 fF, both edges, on the min and the max path, and the arrival through two chained cells within 0.002 ps of the tied tables; without the tied-input step the output slew is merged over both groups (1788.049 ps against 776.641 ps at 4200 ps and 250 fF, sg13g2_xor2_1 at B = 0, fall) | `pytest tests/test_arc_selection.py` |
 | Cells in the Yosys mapping of `tests/cases/yosys_small.v` | sg13g2_nand2_1 17, sg13g2_inv_1 10, sg13g2_xor2_1 6, sg13g2_mux2_1 2, sg13g2_a21oi_2 1, sg13g2_nor3_2 1, and sg13g2_buf_4 1 from `insbuf`; sg13g2_buf_8 is not chosen | `pytest -rP tests/test_yosys.py` |
@@ -425,7 +425,7 @@ The results below come from the runs named in each row, on this kit at tt unless
 | Midpoints outside 1 % or 1 ps, sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff | 334 of 63,552, every one a geometric centre of a grid cell (`brief:characterise:index_centres`), at worst 1.26 of the allowance (sg13g2_inv_1 cell_rise at tt, 1893 ps, 1.659 fF, -1.49 ps); no arithmetic or geometric middle of a single interval outside, at worst 0.78 (sg13g2_nand2_1 cell_rise at ff, 1929 ps, 5.505 fF, arithmetic) | `zapcouple --workers 3 midpoints --cells sg13g2_nand2_1 sg13g2_buf_4 sg13g2_inv_1 --configs tt ss ff --report reports/midpoints.md` |
 | Midpoints outside 1 % or 1 ps, the other five cells at tt | 175 of 100,624, every one a geometric centre (sg13g2_a21oi_2 112, sg13g2_nor3_2 63), at worst 1.14 (sg13g2_nor3_2 C to Y cell_fall at 1893 ps and 110.4 fF, -8.03 ps); sg13g2_xor2_1 at the centre (271.5 ps, 1.659 fF) of A to X at B = 0, cell_fall, lies inside; no middle of a single interval outside | `zapcouple --workers 4 midpoints --cells sg13g2_a21oi_2 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_nor3_2 sg13g2_buf_8 --configs tt --report reports/midpoints_bench_cells.md` |
 | Midpoints outside 1 % or 1 ps, sg13g2_nor3_2 at ss and ff | at ff none of 6,432 on the 19 slews, at worst 0.86 (C to Y cell_fall at 1929 ps and 8.211 fF); at ss none of 6,084 on the 18 slews before the third interval was cut in three, at worst 0.83 (C to Y rise_transition at 276.7 ps and 3.691 fF); the five other cells were not run at ss or ff | `zapcouple --workers 5 midpoints --cells sg13g2_nor3_2 --configs ff --slews` with the 19 slews of the index, and `--configs tt ss ff --slews` with the 18, each run before the index took them |
-| Midpoints outside 1 % or 1 ps on the nine-by-nine index, sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff | 2,080 of 6,912, at worst 4.11 times the allowance (sg13g2_nand2_1 cell_rise at ff, 3650 ps, 5.5 fF, -4.11 %) | `zapcouple --workers 4 midpoints --configs tt ss ff --index first --report reports/midpoints_first_index.md` |
+| Midpoints outside 1 % or 1 ps on the nine-by-nine index, sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff | 2,080 of 6,912 arithmetic middles, at worst 4.11 times the allowance (sg13g2_nand2_1 cell_rise at ff, 3650 ps, 5.5 fF, -4.11 %); the same on the tables with every edge run from the operating point, and 5,670 of 19,008 with the geometric middles and centres, at worst 5.65 times (sg13g2_nand2_1 cell_rise at ff, centre at 3391 ps and 8.211 fF) | `zapcouple --workers 4 midpoints --configs tt ss ff --index first --report reports/midpoints_first_index.md` with the arithmetic middles alone; the rerun `zapcouple --workers 2 midpoints --cells sg13g2_nand2_1 sg13g2_buf_4 sg13g2_inv_1 --configs tt ss ff --index first`, whose report of 5,900 lines is not committed |
 | ngspice core-seconds a characterisation point, before and after the rule, first index | 1.292 and 0.294 at tt (4.39 times fewer, 1,863 points of the eight cells), 1.010 and 0.210 at ss (4.80), 1.051 and 0.220 at ff (4.78), on a loaded machine | `zapcouple --workers 5 cost --report reports/simulation_cost.md`, and `--config ss` and `--config ff` with the reports of section 5.5 |
 | ngspice core-seconds a quiet structure case at tt, before and after the rule | 1.279 and 0.277 (4.62 times fewer, 24 cases) | the tt run of the row above |
 | ngspice core-seconds a point at the first and the library index | the library at tt 0.294 and 0.219 (548.4 and 1433.7 core-seconds for 1,863 and 6,555 points), with the probes; each cell and corner in section 5.5 | the same runs |
