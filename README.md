@@ -224,25 +224,25 @@ Every table of a library has the same index, the nine geometric points of each r
 | input_net_transition | 10 to 5000 ps | 1, 2, 3, 3, 2, 2, 2, 3 | 19 |
 | total_output_net_capacitance | 0.5 to 300 fF | 1, 1, 2, 2, 2, 2, 2, 2 | 15 |
 
-`zapcouple midpoints --configs tt ss ff` characterises each library cell on the index and runs it in ngspice at the arithmetic and the geometric middle of every slew interval (at each index load) and of every load interval (at each index slew), and at the geometric centre of every grid cell (both middles at once), with the same drive lines. Because the index is geometric, the geometric middle is the centre of an interval on a logarithmic axis. It compares every table value there, interpolated bilinearly as OpenSTA reads it, with ngspice, prints the worst first, and lists in its report every point outside the target with its figures. The target is 1 % or 1 ps of ngspice, whichever is larger. `--index first` runs the first nine-by-nine index, and `--slews` and `--loads` any other, as comma lists in ps and fF. The study places the index points and is not a gate. `reports/midpoints.md` was written by it for sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff, and `reports/midpoints_bench_cells.md` for the other five cells at tt, both with every kind of middle. `reports/midpoints_first_index.md` was written by an earlier version, with the arithmetic middles alone, for the three cells on the first index. On the 16 slews of the earlier index, two midpoints of the sg13g2_nor3_2 rise_transition from C lay outside the target at tt (1.30 and 1.18 of the allowance, at 187.6 ps and 34.52 ps), so the second interval was halved and the fourth cut in three. That index left one outside at ff (1.01 of the allowance at 86.28 ps), so the third interval was cut in three as well. No middle of a single interval of the 19 slews lies outside at tt, where every cell was run, and sg13g2_nor3_2 was also run at ss and ff (section 8). The centres of the grid cells are another matter: 509 of 31,248 lie outside, at worst 1.26 of the allowance, all at slews from 271.5 ps to 4393 ps and most at 1284 ps and 1893 ps, so the slew index needs more points above 1 ns to meet the target there (`brief:characterise:index_centres`).
+`zapcouple midpoints --configs tt ss ff` characterises each library cell on the index and runs it in ngspice at the arithmetic and the geometric middle of every slew interval (at each index load) and of every load interval (at each index slew), and at the geometric centre of every grid cell (both middles at once), with the same drive lines. Because the index is geometric, the geometric middle is the centre of an interval on a logarithmic axis. It compares every table value there, interpolated bilinearly as OpenSTA reads it, with ngspice, prints the worst first, and lists in its report every point outside the target with its figures. The target is 1 % or 1 ps of ngspice, whichever is larger. `--index first` runs the first nine-by-nine index, and `--slews` and `--loads` any other, as comma lists in ps and fF. The study places the index points and is not a gate. `reports/midpoints.md` was written by it for sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff, `reports/midpoints_bench_cells.md` for the other five cells at tt, and `reports/midpoints_nor3_2.md` for sg13g2_nor3_2 at ss and ff, each with every kind of middle. `reports/midpoints_first_index.md` was written by an earlier version, with the arithmetic middles alone, for the three cells on the first index. Earlier indexes of 16 and 18 slews left middles of the sg13g2_nor3_2 rise_transition from C outside the target at tt and at ff, so the second interval was halved and the third and fourth cut in three. Those runs were made before each table edge ran from the operating point and have not been repeated, so their figures are withdrawn. No middle of a single interval of the 19 slews lies outside at tt, where every cell was run, nor at ss and ff, where sg13g2_nor3_2 was also run (section 8). The centres of the grid cells are another matter: 509 of 31,248 lie outside in the two committed studies, at worst 1.26 of the allowance, and 126 of 18,912 of sg13g2_nor3_2 at ss and ff, at worst 1.36, all at slews from 196.5 ps to 4393 ps and most at 1284 ps and 1893 ps, so the slew index needs more points above 1 ns to meet the target there (`brief:characterise:index_centres`).
 
 ### 5.5 Budget
 
-The CI budget is recomputed here from the point costs of `zapcouple --workers 5 cost --config NAME` at tt, ss and ff on the library index (285 points a table). The reports are `reports/simulation_cost.md`, `reports/simulation_cost_ss.md` and `reports/simulation_cost_ff.md`. These three runs shared the machine with other studies. A run at tt in an earlier version, on another machine, gave 0.165 core-seconds a point on the first index against 0.294 here, so the costs move by up to a factor of 1.8 between runs and machines, and the table gives the runs whose reports are committed. The cost of each cell is given in the following table, in core-seconds.
+The CI budget is recomputed here from the point costs of `zapcouple --workers 3 cost --config tt` and `zapcouple --workers 2 cost --config ss` (and ff) on the library index (285 points a table), with every table edge run from the operating point. The reports are `reports/simulation_cost.md`, `reports/simulation_cost_ss.md` and `reports/simulation_cost_ff.md`. These three runs shared the machine with other studies, and the ss and ff runs ran side by side with more ngspice processes than free cores, which raises their costs. Runs of earlier versions gave from 0.165 to 0.294 core-seconds a point on the first index at tt against 0.228 here, so the costs move by up to a factor of 1.8 between runs and machines, and the table gives the runs whose reports are committed. The cost of each cell is given in the following table, in core-seconds.
 
 | Cell | Timing groups | A point at tt | A point at ss | A point at ff | Table set at tt | At ss | At ff |
 |---|---|---|---|---|---|---|---|
-| sg13g2_nand2_1 | 2 | 0.110 | 0.096 | 0.103 | 62.9 | 54.9 | 58.7 |
-| sg13g2_a21oi_2 | 5 | 0.191 | 0.162 | 0.152 | 271.8 | 230.4 | 216.8 |
-| sg13g2_mux2_1 | 6 | 0.323 | 0.301 | 0.273 | 551.5 | 514.4 | 467.3 |
-| sg13g2_xor2_1 | 4 | 0.236 | 0.239 | 0.216 | 269.5 | 272.2 | 245.8 |
-| sg13g2_nor3_2 | 3 | 0.215 | 0.221 | 0.186 | 184.0 | 189.1 | 159.0 |
-| sg13g2_buf_8 | 1 | 0.139 | 0.135 | 0.123 | 39.7 | 38.4 | 35.1 |
-| sg13g2_buf_4 | 1 | 0.121 | 0.120 | 0.121 | 34.5 | 34.1 | 34.6 |
-| sg13g2_inv_1 | 1 | 0.069 | 0.058 | 0.072 | 19.6 | 16.5 | 20.6 |
-| Whole library | 23 | 0.219 | 0.206 | 0.189 | 1433.7 | 1350.0 | 1237.9 |
+| sg13g2_nand2_1 | 2 | 0.093 | 0.113 | 0.139 | 53.1 | 64.5 | 79.3 |
+| sg13g2_a21oi_2 | 5 | 0.152 | 0.198 | 0.199 | 216.0 | 281.7 | 284.2 |
+| sg13g2_mux2_1 | 6 | 0.271 | 0.362 | 0.402 | 463.2 | 618.2 | 687.9 |
+| sg13g2_xor2_1 | 4 | 0.211 | 0.265 | 0.297 | 240.0 | 301.6 | 339.1 |
+| sg13g2_nor3_2 | 3 | 0.176 | 0.208 | 0.227 | 150.8 | 177.9 | 194.4 |
+| sg13g2_buf_8 | 1 | 0.108 | 0.160 | 0.158 | 30.8 | 45.5 | 45.0 |
+| sg13g2_buf_4 | 1 | 0.101 | 0.130 | 0.165 | 28.8 | 37.0 | 47.0 |
+| sg13g2_inv_1 | 1 | 0.058 | 0.085 | 0.086 | 16.4 | 24.1 | 24.4 |
+| Whole library | 23 | 0.183 | 0.237 | 0.260 | 1199.1 | 1550.5 | 1701.2 |
 
-CI characterises the whole library at tt (about 12 min of two cores at these costs) and the three cells of the corner sample at the six other corners (4 timing groups, 105.5 and 113.9 core-seconds at ss and ff, about 1.5 min each). The whole library at another corner by command costs as much as at tt. The steps of a CI run on two cores are given below.
+CI characterises the whole library at tt (about 10 min of two cores at these costs) and the three cells of the corner sample at the six other corners (4 timing groups, 125.6 and 150.7 core-seconds at ss and ff, about 1 to 1.5 min each). The whole library at another corner by command costs as much as at tt. The steps of a CI run on two cores are given below.
 
 | Step | Measured |
 |---|---|
@@ -423,12 +423,12 @@ The results below come from the runs named in each row, on this kit at tt unless
 | STA receiver delay at the assigned slews against ngspice, CI rise case | 139.87 ps against 139.99 ps (max), 137.74 ps against 140.75 ps (min, past the 2 ps of the check and listed in `signoff/pending`) | `zapcouple check` |
 | Receiver delay, OpenSTA less ngspice, sg13g2_nand2_1 grid (study) | quiet -10.50 to -0.57 ps, annotated max -9.15 to +9.41 ps and min -10.77 to +9.36 ps; 8 max rows have no ngspice receiver delay, because vout crossed before the last crossing of a filtered pin bump, and the summary gives them as none | `zapcouple --workers 2 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` |
 | Midpoints outside 1 % or 1 ps, sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff | 334 of 63,552, every one a geometric centre of a grid cell (`brief:characterise:index_centres`), at worst 1.26 of the allowance (sg13g2_inv_1 cell_rise at tt, 1893 ps, 1.659 fF, -1.49 ps); no arithmetic or geometric middle of a single interval outside, at worst 0.78 (sg13g2_nand2_1 cell_rise at ff, 1929 ps, 5.505 fF, arithmetic) | `zapcouple --workers 3 midpoints --cells sg13g2_nand2_1 sg13g2_buf_4 sg13g2_inv_1 --configs tt ss ff --report reports/midpoints.md` |
-| Midpoints outside 1 % or 1 ps, the other five cells at tt | 175 of 100,624, every one a geometric centre (sg13g2_a21oi_2 112, sg13g2_nor3_2 63), at worst 1.14 (sg13g2_nor3_2 C to Y cell_fall at 1893 ps and 110.4 fF, -8.03 ps); sg13g2_xor2_1 at the centre (271.5 ps, 1.659 fF) of A to X at B = 0, cell_fall, lies inside; no middle of a single interval outside | `zapcouple --workers 4 midpoints --cells sg13g2_a21oi_2 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_nor3_2 sg13g2_buf_8 --configs tt --report reports/midpoints_bench_cells.md` |
-| Midpoints outside 1 % or 1 ps, sg13g2_nor3_2 at ss and ff | at ff none of 6,432 on the 19 slews, at worst 0.86 (C to Y cell_fall at 1929 ps and 8.211 fF); at ss none of 6,084 on the 18 slews before the third interval was cut in three, at worst 0.83 (C to Y rise_transition at 276.7 ps and 3.691 fF); the five other cells were not run at ss or ff | `zapcouple --workers 5 midpoints --cells sg13g2_nor3_2 --configs ff --slews` with the 19 slews of the index, and `--configs tt ss ff --slews` with the 18, each run before the index took them |
+| Midpoints outside 1 % or 1 ps, the other five cells at tt | 175 of 100,624, every one a geometric centre (sg13g2_a21oi_2 112, sg13g2_nor3_2 63), at worst 1.14 (sg13g2_nor3_2 C to Y cell_fall at 1893 ps and 110.4 fF, -8.03 ps); sg13g2_xor2_1 at the centre (271.5 ps, 1.659 fF) of A to X at B = 0, cell_fall, lies inside; no middle of a single interval outside | `zapcouple --workers 3 midpoints --cells sg13g2_a21oi_2 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_nor3_2 sg13g2_buf_8 --configs tt --report reports/midpoints_bench_cells.md` |
+| Midpoints outside 1 % or 1 ps, sg13g2_nor3_2 at ss and ff | no middle of a single interval outside, at worst 0.83 at ss (C to Y rise_transition, arithmetic, 276.7 ps and 3.691 fF) and 0.86 at ff (C to Y cell_fall, arithmetic, 1929 ps and 8.211 fF); 45 of 9,456 geometric points at ss and 81 at ff outside, every one a centre of a grid cell, at worst 1.36 (C to Y rise_transition at ss, 271.5 ps and 4.508 fF, -1.74 ps, `brief:characterise:index_centres`); the five other cells were not run at ss or ff | `zapcouple --workers 4 midpoints --cells sg13g2_nor3_2 --configs ss ff --report reports/midpoints_nor3_2.md` on the 19 by 15 index with every table edge run from the operating point |
 | Midpoints outside 1 % or 1 ps on the nine-by-nine index, sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff | 2,080 of 6,912 arithmetic middles, at worst 4.11 times the allowance (sg13g2_nand2_1 cell_rise at ff, 3650 ps, 5.5 fF, -4.11 %); the same on the tables with every edge run from the operating point, and 5,670 of 19,008 with the geometric middles and centres, at worst 5.65 times (sg13g2_nand2_1 cell_rise at ff, centre at 3391 ps and 8.211 fF) | `zapcouple --workers 4 midpoints --configs tt ss ff --index first --report reports/midpoints_first_index.md` with the arithmetic middles alone; the rerun `zapcouple --workers 2 midpoints --cells sg13g2_nand2_1 sg13g2_buf_4 sg13g2_inv_1 --configs tt ss ff --index first`, whose report of 5,900 lines is not committed |
-| ngspice core-seconds a characterisation point, before and after the rule, first index | 1.292 and 0.294 at tt (4.39 times fewer, 1,863 points of the eight cells), 1.010 and 0.210 at ss (4.80), 1.051 and 0.220 at ff (4.78), on a loaded machine | `zapcouple --workers 5 cost --report reports/simulation_cost.md`, and `--config ss` and `--config ff` with the reports of section 5.5 |
-| ngspice core-seconds a quiet structure case at tt, before and after the rule | 1.279 and 0.277 (4.62 times fewer, 24 cases) | the tt run of the row above |
-| ngspice core-seconds a point at the first and the library index | the library at tt 0.294 and 0.219 (548.4 and 1433.7 core-seconds for 1,863 and 6,555 points), with the probes; each cell and corner in section 5.5 | the same runs |
+| ngspice core-seconds a characterisation point, before and after the rule, first index | 1.007 and 0.228 at tt (4.42 times fewer, 1,863 points of the eight cells), 1.015 and 0.259 at ss (3.92), 1.001 and 0.290 at ff (3.45), on a loaded machine | `zapcouple --workers 3 cost --config tt --report reports/simulation_cost.md`, and `--workers 2 cost --config ss` and `--config ff` with the reports of section 5.5 |
+| ngspice core-seconds a quiet structure case at tt, before and after the rule | 1.208 and 0.210 (5.75 times fewer, 24 cases) | the tt run of the row above |
+| ngspice core-seconds a point at the first and the library index | the library at tt 0.228 and 0.183 (424.9 and 1199.1 core-seconds for 1,863 and 6,555 points), with the probes; each cell and corner in section 5.5 | the same runs |
 
 The kit's shipped tt Liberty can time the same structures in place of the project's (`bench --liberty`). The quiet errors of the CI sample with both libraries are given below in %, each OpenSTA figure against the ngspice run of the same case: the quiet path, and the arrival and slew at the receiver pin. The project's column is the CI sample run of the first row above (`zapcouple --workers 2 bench`), the kit's column `zapcouple --workers 2 bench --quiet-only --liberty $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib --out build/bench/kit_typ/ci_sample_quiet`. The kit's tables put every receiver pin late, by 2.26 % to 15.61 %, and its sg13g2_buf_8 paths 12.10 % (rise) and 11.47 % (fall) long, past the 10 % that the specification sets for the project's own library, where the project's library stays within 3.70 % on the path and 3.67 % on the pin arrival.
 
