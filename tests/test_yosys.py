@@ -18,6 +18,7 @@ TOP         = "yosys_small"
 KIT_VERILOG = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog", "sg13g2_stdcell.v")
 KIT_UDP     = KIT_VERILOG.with_name("sg13g2_udp.v")
 NAND        = "sg13g2_nand2_1"
+MUX         = "sg13g2_mux2_1"
 BUFFER      = "sg13g2_buf_4 A X"
 
 # Leave scorr and dretime out of the default abc script: they expect
@@ -48,19 +49,26 @@ EXERCISED = (
 # Libraries and kit
 # ---------------------------------------------------------------------------
 
+# Every library that characterise writes, under build/lib and build/corners/lib,
+# and every committed sample
+LIBRARIES = ("build/lib/*/zapcouple_*.lib", "build/corners/lib/*/zapcouple_*.lib", "lib/zapcouple_*.lib")
+
+
 @pytest.fixture(scope="module")
 def written_libraries():
-    libraries = sorted(
-        path for path in (REPO_ROOT / "build" / "lib").glob("*/zapcouple_*.lib")
-        if not path.name.endswith("_nand2_1.lib")
-    )
+    libraries = sorted(path for pattern in LIBRARIES for path in REPO_ROOT.glob(pattern))
     if not libraries:
-        pytest.fail("no written library matches build/lib/*/zapcouple_*.lib")
+        pytest.fail(f"no library matches {' or '.join(LIBRARIES)}")
     return libraries
 
 
 def library_cells(library):
     return set(CELL.findall(library.read_text()))
+
+
+def shown(library):
+    """A library as its path in the project, since samples and whole libraries share names."""
+    return library.relative_to(REPO_ROOT) if library.is_relative_to(REPO_ROOT) else library
 
 
 def kit_file(relative):
@@ -207,13 +215,13 @@ def prove(directory, name, source, netlist, model_commands):
 def assert_proof_passed(library, name, returncode, log):
     found = problems(log)
     assert returncode == 0 and not found and PROOF_PASSED in log, (
-        f"{library.name}: {name} failed (exit {returncode})\n" + "\n".join(found)
+        f"{shown(library)}: {name} failed (exit {returncode})\n" + "\n".join(found)
     )
 
 
 def assert_proof_failed(library, name, returncode, log):
     assert returncode != 0 and PROOF_FAILED in log, (
-        f"{library.name}: {name} did not fail on a wrong model (exit {returncode})"
+        f"{shown(library)}: {name} did not fail on a wrong model (exit {returncode})"
     )
 
 
@@ -252,18 +260,19 @@ def mappings(written_libraries, tmp_path_factory):
 
 def mapped_netlist(library, mapping):
     if mapping.returncode != 0 or not mapping.netlist.is_file():
-        pytest.fail(f"{library.name}: mapping failed (exit {mapping.returncode})")
+        pytest.fail(f"{shown(library)}: mapping failed (exit {mapping.returncode})")
     return mapping.netlist
 
 
 @pytest.mark.slow
 def test_mapping_log_is_clean(written_libraries, mappings):
+    failed = []
     for library in written_libraries:
         mapping = mappings[library]
         found   = problems(mapping.log)
-        assert mapping.returncode == 0 and not found, (
-            f"{library.name}: yosys exit {mapping.returncode}\n" + "\n".join(found)
-        )
+        if mapping.returncode != 0 or found:
+            failed.append(f"{shown(library)}: yosys exit {mapping.returncode}\n" + "\n".join(found))
+    assert not failed, "\n".join(failed)
 
 
 def cell_counts(netlist):
@@ -298,18 +307,18 @@ def test_mapping_uses_only_library_cells(written_libraries, mappings):
     for library in written_libraries:
         netlist = mapped_netlist(library, mappings[library]).read_text()
         cells   = library_cells(library)
-        assert cells, f"{library.name}: no cell found"
+        assert cells, f"{shown(library)}: no cell found"
         faults = netlist_faults(netlist, cells)
-        assert not faults, f"{library.name}: " + "; ".join(faults)
+        assert not faults, f"{shown(library)}: " + "; ".join(faults)
 
 
 @pytest.mark.slow
 def test_mapping_exercises_bench_cells(written_libraries, mappings):
     for library in written_libraries:
         counts = cell_counts(mapped_netlist(library, mappings[library]).read_text())
-        print(f"{library.name}: " + ", ".join(f"{cell} {count}" for cell, count in sorted(counts.items())))
-        missing = sorted(set(EXERCISED) - set(counts))
-        assert not missing, f"{library.name}: the mapping does not use {missing}"
+        print(f"{shown(library)}: " + ", ".join(f"{cell} {count}" for cell, count in sorted(counts.items())))
+        missing = sorted((set(EXERCISED) & library_cells(library)) - set(counts))
+        assert not missing, f"{shown(library)}: the mapping does not use {missing}"
 
 
 # ---------------------------------------------------------------------------
@@ -400,7 +409,7 @@ def test_wrong_nand_function_fails_proof(written_libraries, mappings, tmp_path):
             count=1,
             flags=re.S,
         )
-        assert count == 1, f"{library.name}: no {NAND} function !(A&B) to rewrite"
+        assert count == 1, f"{shown(library)}: no {NAND} function !(A&B) to rewrite"
         wrong_library = tmp_path / library.name
         wrong_library.write_text(wrong_text)
 
@@ -433,7 +442,10 @@ def test_wrong_source_fails_proof(written_libraries, mappings, tmp_path):
 
 @pytest.mark.slow
 def test_wrong_mux_table_fails_proof(written_libraries, mappings, tmp_path):
-    for library in written_libraries:
+    # only a library that holds the mux has the kit's mux table in its models
+    holding = [library for library in written_libraries if MUX in library_cells(library)]
+    assert holding, f"no library holds {MUX}"
+    for library in holding:
         mapping = mappings[library]
         netlist = mapped_netlist(library, mapping)
         models  = kit_cell_models(library, tmp_path)
