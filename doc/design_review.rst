@@ -448,3 +448,8 @@ A fault found in landed code is entered below with its fix.
      - high
      - Each edge runs alone from the operating point.
      - ``tests/test_stack_history.py``
+   * - Yosys stopped on every one-cell sg13g2_nand2_1 sample Liberty, since ABC cannot map with one cell
+       class.
+     - medium
+     - The sample also holds sg13g2_buf_4 and sg13g2_inv_1.
+     - ``tests/test_yosys.py``

@@ -6,6 +6,8 @@ import argparse
 import errno
 import re
 import shutil
+from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -311,6 +313,38 @@ def test_characterise_grid_cells(tmp_path, monkeypatch, grid_cells):
     assert cli.main(["--build", str(tmp_path / "build"), "characterise", "--config", "ss",
                      "--grid", str(grid)]) == 130
     assert taken == [("ss", ("sg13g2_a21oi_2", "sg13g2_xor2_1", "sg13g2_buf_4", "sg13g2_inv_1"))]
+
+
+SAMPLE = ("sg13g2_nand2_1", "sg13g2_buf_4", "sg13g2_inv_1")
+
+
+@pytest.mark.parametrize("grid_cells, sample, said", [
+    (None, SAMPLE, ""),
+    (["sg13g2_nand2_1"], SAMPLE, ""),
+    (["sg13g2_xor2_1"], None, "no sample Liberty written, because sg13g2_nand2_1 is not characterised"),
+], ids=["whole", "nand2_1", "xor2_1"])
+def test_characterise_sample_cells(tmp_path, monkeypatch, capsys, grid_cells, sample, said):
+    options = []
+    if grid_cells:
+        grid = tmp_path / "grid.toml"
+        grid.write_text(f"cells = {grid_cells!r}\nlengths_um = [300]\nfractions = [0.5]\nslews_ps = [40]\n"
+                        "edges = [\"rise\"]\n".replace("'", '"'))
+        options = ["--grid", str(grid)]
+    written = {}
+
+    def tables(kit, config, names, *arguments, **options):
+        return [SimpleNamespace(cell=name) for name in names], None
+
+    def write(path, library_name, kit, config, tables, generator):
+        written[Path(path).name] = tuple(table.cell for table in tables)
+        return path
+    monkeypatch.setattr(cli.characterise, "characterise", tables)
+    monkeypatch.setattr(cli.liberty, "write_liberty", write)
+    assert cli.main(["--build", str(tmp_path / "build"), "characterise", "--config", "ss", *options]) == 0
+    assert set(written) == {"zapcouple_ss.lib"} | ({"zapcouple_ss_sample.lib"} if sample else set())
+    assert written.get("zapcouple_ss_sample.lib") == sample
+    out = capsys.readouterr().out
+    assert (said in out) if said else "no sample" not in out
 
 
 def test_characterise_whole_library_by_default(tmp_path, monkeypatch):

@@ -426,7 +426,7 @@ def test_written_numbers_finite(written, tt_liberty):
 
 
 def test_committed_sample_finite(request):
-    path = request.config.rootpath / "lib" / "zapcouple_tt_nand2_1.lib"
+    path = request.config.rootpath / "lib" / "zapcouple_tt_sample.lib"
     assert check_numbers(path) == path
 
 

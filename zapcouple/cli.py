@@ -20,7 +20,9 @@ from .sta import STA, StaError
 
 CI_SAMPLE = Path("tests/cases/ci_sample.toml")
 NAND2_GRID = Path("tests/cases/nand2_1_grid.toml")
-SAMPLE_CELLS = ("sg13g2_nand2_1",)
+# The sample Liberty: sg13g2_nand2_1 and the aggressor's buffer and inverter, which every structure
+# places, so that the sample is written at every corner and ABC can map with it.
+SAMPLE_CELLS = ("sg13g2_nand2_1", structure.AGGRESSOR_DRIVER, structure.AGGRESSOR_SINK)
 
 
 def library_path(build, config_name):
@@ -28,7 +30,7 @@ def library_path(build, config_name):
 
 
 def sample_path(build, config_name):
-    return Path(build) / "lib" / config_name / f"zapcouple_{config_name}_nand2_1.lib"
+    return Path(build) / "lib" / config_name / f"zapcouple_{config_name}_sample.lib"
 
 
 def existing_liberty(path):
@@ -75,12 +77,13 @@ def characterise_library(arguments, kit, config, grid=None):
     path = liberty.write_liberty(library_path(arguments.build, config.name), f"zapcouple_{config.name}",
                                  kit, config, tables, generator)
     sample = [table for table in tables if table.cell in SAMPLE_CELLS]
-    if sample:
+    missing = [name for name in SAMPLE_CELLS if name not in names]
+    if not missing:
         will_write(arguments, "sample Liberty", sample_path(arguments.build, config.name))
         liberty.write_liberty(sample_path(arguments.build, config.name), f"zapcouple_{config.name}",
                               kit, config, sample, generator)
     else:
-        print(f"no sample Liberty written, because {', '.join(SAMPLE_CELLS)} is not characterised")
+        print(f"no sample Liberty written, because {', '.join(missing)} is not characterised")
     print(f"wrote {path} ({len(tables)} cells: {', '.join(names)}) in {time.monotonic() - start:.0f} s")
     return 0
 

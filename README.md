@@ -23,8 +23,8 @@ The subcommands are listed in the following table.
 | Command | Does |
 |---|---|
 | `zapcouple run` | `characterise` at tt, then `bench` on the CI sample, compared with `baselines/tt_ci_sample.csv` |
-| `zapcouple characterise --config NAME ...` | writes the whole library `build/lib/NAME/zapcouple_NAME.lib` and its sg13g2_nand2_1 sample, for each configuration in turn |
-| `zapcouple characterise --config NAME --grid FILE` | the same with only the cells that the structures of a grid file place |
+| `zapcouple characterise --config NAME ...` | writes the whole library `build/lib/NAME/zapcouple_NAME.lib` and its sample `zapcouple_NAME_sample.lib` beside it (sg13g2_nand2_1 with the aggressor's sg13g2_buf_4 and sg13g2_inv_1, which every structure places), for each configuration in turn |
+| `zapcouple characterise --config NAME --grid FILE` | the same with only the cells that the structures of a grid file place, and no sample when they place no sg13g2_nand2_1 |
 | `zapcouple bench --grid FILE` | runs the cases of a grid file and writes `build/bench/CONFIG/GRID/summary.csv` |
 | `zapcouple bench --signoff` | the same under `signoff`, with its corner, models and cells |
 | `zapcouple bench --report FILE` | also writes the crosstalk figures and path errors as a Markdown report |
@@ -57,7 +57,7 @@ The bench needs the tools below on `PATH`, and the kit under `$PDK_ROOT`.
 |---|---|
 | ngspice | every simulation, one thread a process |
 | OpenSTA (`sta`) | timing the structures and writing the path deck |
-| Yosys | mapping a small design with each written library |
+| Yosys | mapping a small design with each library that `characterise` writes and each committed sample |
 | `signoff` | sign-off of the libraries and the bench |
 
 `signoff` is the project's sign-off and is needed to sign anything off. CI runs `signoff run signoff/zapcouple.toml` and `signoff run signoff/zapcouple_corners.toml` whole. The baseline regression of section 5.7 is the project's own check, and `signoff` gates the count that the bench prints. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, and it is not a sign-off.
@@ -395,7 +395,7 @@ The results below come from the runs named in each row, on this kit at tt unless
 | Quiet half of the full grid at ss and ff, with the whole library of each (144 cases) | every case inside the tt index at both corners; worst quiet path error -4.06 % at ss (sg13g2_nand2_1, 100 um, 0.5, 40 ps, fall) and -3.20 % at ff (sg13g2_buf_8, 600 um, 0.5, 40 ps, rise); sg13g2_nor3_2 at worst +1.80 % at ss and +2.75 % at ff, sg13g2_xor2_1 +1.15 % and +1.70 % (both 600 um, 1.0, 40 ps) | `zapcouple --workers 3 bench --config ss --quiet-only --grid tests/cases/full_grid.toml`, and `--config ff`, with every table edge run from the operating point |
 | Whole library at ss and ff | `signoff` passes both; kit median 3.23 % at ss and 3.75 % at ff; worst arc 0.31 of its 5 % or 2 ps at ss (sg13g2_a21oi_2 B1 to Y at !A1 & A2 fall slew between points, 4430 ps and 112.6 fF, 1116 ps in the table against 1134 ps, -1.55 %) and 0.24 at ff (sg13g2_nand2_1 B to Y rise slew between points, -1.19 %) | `zapcouple --workers 2 characterise --config ss` and `--config ff`, then `signoff run signoff/zapcouple_library_corners.toml` |
 | OpenSTA delay under a tied side input, sg13g2_xor2_1 (B = 0 and 1) and sg13g2_mux2_1 (S = 0, A1 = 0 and 1) | the delay and output slew of the tied state's tables within 0.002 ps at 170 ps and 15 fF and at 4200 ps and 250 fF, both edges, on the min and the max path, and the arrival through two chained cells within 0.002 ps of the tied tables; without the tied-input step the output slew is merged over both groups (1788.049 ps against 776.641 ps at 4200 ps and 250 fF, sg13g2_xor2_1 at B = 0, fall) | `pytest tests/test_arc_selection.py` |
-| Cells in the Yosys mapping of `tests/cases/yosys_small.v` | sg13g2_nand2_1 17, sg13g2_inv_1 10, sg13g2_xor2_1 6, sg13g2_mux2_1 2, sg13g2_a21oi_2 1, sg13g2_nor3_2 1, and sg13g2_buf_4 1 from `insbuf`; sg13g2_buf_8 is not chosen | `pytest -rP tests/test_yosys.py` |
+| Cells in the Yosys mapping of `tests/cases/yosys_small.v` | with each whole library, sg13g2_nand2_1 17, sg13g2_inv_1 10, sg13g2_xor2_1 6, sg13g2_mux2_1 2, sg13g2_a21oi_2 1, sg13g2_nor3_2 1, and sg13g2_buf_4 1 from `insbuf`; sg13g2_buf_8 is not chosen; with each sample and each library of the corner sample, sg13g2_nand2_1 46, sg13g2_inv_1 19 and sg13g2_buf_4 1 from `insbuf` | `pytest -rP tests/test_yosys.py` on 27 libraries: the whole library of each of the seven configurations and the tt sample under `build/lib`, the library and sample of the corner sample at six corners under `build/corners/lib`, and the seven samples under `lib/` |
 | quiet_delay against the write_path_spice deck | 243.99 ps and 245.49 ps | `zapcouple check` |
 | quiet_slew against the write_path_spice deck | 300.78 ps and 299.97 ps | `zapcouple check` |
 | Table values at the step rule against 0.5 ps, sg13g2_nand2_1 at tt, ss and ff | 6,840 values of the 19 by 15 index, each edge run from the operating point, none outside, worst +0.27 ps (0.39 of its allowance, B to Y fall transition at ff, 5000 ps, 1.1 fF) | `zapcouple --workers 3 steps --cell sg13g2_nand2_1 --configs tt ss ff --grid tests/cases/nand2_1_grid.toml --report reports/step_rule.md` |
@@ -459,7 +459,7 @@ The repository is laid out as below.
 | `zapcouple/templates/` | SPICE deck, Verilog, SPEF and SDC templates |
 | `zapcouple/sta/` | Tcl templates for OpenSTA |
 | `signoff/` | the `signoff` configurations (tt, the corner sample at the other six corners, and the whole library at those corners), their shared path rows and the pending list |
-| `lib/` | committed sg13g2_nand2_1 samples of the Liberty of every configuration with a library of its own, rebuilt and compared in CI |
+| `lib/` | committed samples (sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1) of the Liberty of every configuration with a library of its own, rebuilt and compared in CI |
 | `baselines/` | the committed tt baseline of the CI sample (section 5.7) |
 | `doc/` | the design review |
 | `reports/` | short generated reports, each naming the command that wrote it, the drift reports of the CI sample among them |
