@@ -67,15 +67,6 @@ POINTS = (
     ("mux2_1_S",   18,   0.5),
 )
 
-# Listed misses, which are not of the input history. The step rule takes a tenth of the
-# 5000 ps slew as the output edge of this buffered output and steps at 12.8 ps.
-MISSES = {
-    ("mux2_1_S", 18, 0):   "listed miss, brief:characterise:buffered_edge_step: rise_transition 29.183 ps "
-                           "in the table against 26.778 ps at a grid point, +2.405 ps past 2 ps",
-    ("mux2_1_S", 18, 0.5): "listed miss, brief:characterise:buffered_edge_step: rise_transition 30.131 ps "
-                           "in the table against 28.003 ps, +2.129 ps past 2 ps",
-}
-
 
 class HistoryError(Exception):
     pass
@@ -372,10 +363,8 @@ def test_deck_filled_for_fall(kit):
 # ---------------------------------------------------------------------------
 
 @pytest.mark.slow
-@pytest.mark.parametrize("group, slew_position, load_position", [
-    pytest.param(*point, id=point_id(*point),
-                 marks=[pytest.mark.xfail(strict=True, reason=MISSES[point])] if point in MISSES else [])
-    for point in POINTS])
+@pytest.mark.parametrize("group, slew_position, load_position",
+                         [pytest.param(*point, id=point_id(*point)) for point in POINTS])
 def test_table_from_operating_point(kit, tt_liberty, tmp_path, group, slew_position, load_position):
     arc = group_arc(*GROUPS[group])
     edge = output_edge(arc)
