@@ -453,3 +453,8 @@ A fault found in landed code is entered below with its fix.
      - medium
      - The sample also holds sg13g2_buf_4 and sg13g2_inv_1.
      - ``tests/test_yosys.py``
+   * - The rule stepped sg13g2_mux2_1 S to X at 12.8 ps on a 27 ps edge (rise_transition 29.18 ps,
+       not 26.78 ps).
+     - high
+     - A point whose edge spans under 10 steps runs again at a twentieth of it.
+     - ``tests/test_step_rule.py``, ``tests/test_stack_history.py``

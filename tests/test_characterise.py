@@ -484,3 +484,131 @@ def test_rule_refuses_transition_not_positive(intercept, refused):
             characterise.rule_timing(10e-12, 0.5e-15, THRESHOLDS, lines, ("fall", "rise"))
     else:
         characterise.rule_timing(10e-12, 0.5e-15, THRESHOLDS, lines, ("fall", "rise"))
+
+
+# ---------------------------------------------------------------------------
+# Rerun on the measured edge
+# ---------------------------------------------------------------------------
+
+SPOT = characterise.Spot(3, 4, 5000.0, 0.5)
+
+
+def fixed_step(step_s):
+    return lambda slew_s, load_f: characterise.Timing(50e-12, 9e-9, step_s, 9.5e-9)
+
+
+def edges(rise_ps, fall_ps, row=3, column=4):
+    return {f"sr_{row}_{column}": rise_ps * 1e-12, f"sf_{row}_{column}": fall_ps * 1e-12}
+
+
+# 10 ps steps: an edge of 99.9 ps spans 9.99 of them
+@pytest.mark.parametrize("edge_ps, rerun", [(99.9, True), (100.0, False), (100.1, False), (20.0, True)])
+def test_rerun_limit(edge_ps, rerun):
+    arc = arc_of("sg13g2_inv_1")
+    found = characterise.rerun_steps(arc, edges(edge_ps, 400.0), [SPOT], fixed_step(10e-12))
+    if rerun:
+        assert found == [(SPOT, pytest.approx(edge_ps * 1e-12 / 20))]
+    else:
+        assert found == []
+
+
+@pytest.mark.parametrize("rise_ps, fall_ps", [(50.0, 200.0), (200.0, 50.0)])
+def test_rerun_from_faster_edge(rise_ps, fall_ps):
+    arc = arc_of("sg13g2_inv_1")
+    found = characterise.rerun_steps(arc, edges(rise_ps, fall_ps), [SPOT], fixed_step(10e-12))
+    assert found == [(SPOT, pytest.approx(50e-12 / 20))]
+
+
+# the rule at factor 5 steps at 50 ps where it would step at 10 ps
+@pytest.mark.parametrize("edge_ps, rerun", [(99.0, True), (100.0, False)])
+def test_rerun_step_factor(edge_ps, rerun):
+    arc = arc_of("sg13g2_inv_1")
+    found = characterise.rerun_steps(arc, edges(edge_ps, 400.0), [SPOT], fixed_step(50e-12), factor=5.0)
+    assert found == ([(SPOT, pytest.approx(5.0 * edge_ps * 1e-12 / 20))] if rerun else [])
+
+
+def test_rerun_measure_missing():
+    arc = arc_of("sg13g2_inv_1")
+    measures = edges(50.0, 60.0)
+    del measures["sf_3_4"]
+    with pytest.raises(characterise.TimingError, match="point 3,4: transition sf_3_4 is missing"):
+        characterise.rerun_steps(arc, measures, [SPOT], fixed_step(10e-12))
+
+
+@pytest.mark.parametrize("value", [0.0, -5e-11, math.nan, math.inf, "5e-11", None])
+def test_rerun_measure_garbled(value):
+    arc = arc_of("sg13g2_inv_1")
+    measures = edges(50.0, 60.0)
+    measures["sr_3_4"] = value
+    with pytest.raises(characterise.TimingError, match="are not all positive times"):
+        characterise.rerun_steps(arc, measures, [SPOT], fixed_step(10e-12))
+
+
+def test_rerun_deck_steps(kit):
+    inputs = characterise.Inputs.of(kit, configs.configuration("tt"))
+    arc = arc_of("sg13g2_inv_1")
+    timing = lambda slew_s, load_f: characterise.rule_timing(slew_s, load_f, inputs.thresholds, drive(),
+                                                              characterise.output_edges(arc))
+    other = characterise.Spot(5, 6, 2000.0, 1.0)
+    deck = characterise.rerun_deck(inputs, arc, timing, [(SPOT, 0.7e-12), (other, 1.3e-12)], "rerun_inv",
+                                   charge_at=(5, 6))
+    trans = re.findall(r"^tran (\S+) (\S+)$", deck.text, re.MULTILINE)
+    first, second = timing(5000e-12, 0.5e-15), timing(2000e-12, 1e-15)
+    expected = [(0.7e-12, first.first_stop), (0.7e-12, first.second_stop),
+                (1.3e-12, second.first_stop), (1.3e-12, second.second_stop)]
+    assert [float(value) for pair in trans for value in pair] == \
+        pytest.approx([value for pair in expected for value in pair], rel=1e-6)
+    assert "sr_3_4" in deck.measures and "sf_5_6" in deck.measures
+    assert "qrise" in deck.measures and deck.measures.index("qrise") > deck.measures.index("sf_5_6")
+
+
+def rerun_results(again):
+    def run_decks(decks, work_dir, kit, **options):
+        return {deck.name: DeckResult(deck.name, dict(again), Path(deck.name), Path(deck.name), 9.0, 2.0, 0.5)
+                for deck in decks}
+    return run_decks
+
+
+def rule_inputs(kit):
+    inputs = characterise.Inputs.of(kit, configs.configuration("tt"))
+    arc = arc_of("sg13g2_inv_1")
+    return inputs, arc, {arc.tag: drive()}
+
+
+def test_rerun_replaces_measures(kit, monkeypatch, tmp_path):
+    inputs, arc, drives = rule_inputs(kit)
+    step = characterise.rule_timing(5000e-12, 0.5e-15, inputs.thresholds, drive(), output_edges(arc)).step
+    coarse = edges(2 * step * 1e12, 3 * step * 1e12)
+    fine = edges(2 * step * 1e12 * 0.9, 3 * step * 1e12)
+    monkeypatch.setattr(characterise, "run_decks", rerun_results(fine))
+    measures = {arc.tag: dict(coarse)}
+    reruns, seconds = characterise.rerun_points(inputs, [arc], tmp_path, drives, [SPOT], measures, None,
+                                                None, 1, False)
+    assert reruns == {arc.tag: [(SPOT, pytest.approx(2 * step / 20))]}
+    assert measures[arc.tag] == fine
+    assert seconds == {arc.tag: 2.5}
+
+
+# the rerun at a twentieth of the first edge measures an edge twice as short
+@pytest.mark.parametrize("share, refused", [(0.51, False), (0.49, True)])
+def test_rerun_edge_still_coarse(kit, monkeypatch, tmp_path, share, refused):
+    inputs, arc, drives = rule_inputs(kit)
+    step = characterise.rule_timing(5000e-12, 0.5e-15, inputs.thresholds, drive(), output_edges(arc)).step
+    coarse = edges(2 * step * 1e12, 3 * step * 1e12)
+    monkeypatch.setattr(characterise, "run_decks", rerun_results(edges(2 * step * 1e12 * share, 3 * step * 1e12)))
+    measures = {arc.tag: dict(coarse)}
+    arguments = (inputs, [arc], tmp_path, drives, [SPOT], measures, None, None, 1, False)
+    if refused:
+        with pytest.raises(characterise.TimingError, match="point 3,4: the rerun edge .* fewer than 10"):
+            characterise.rerun_points(*arguments)
+        assert measures[arc.tag] == coarse
+    else:
+        characterise.rerun_points(*arguments)
+
+
+def test_no_rerun_runs_nothing(kit, monkeypatch, tmp_path):
+    inputs, arc, drives = rule_inputs(kit)
+    monkeypatch.setattr(characterise, "run_decks", lambda *arguments, **options: pytest.fail("a deck ran"))
+    measures = {arc.tag: edges(1000.0, 1200.0)}
+    assert characterise.rerun_points(inputs, [arc], tmp_path, drives, [SPOT], measures, None, None, 1,
+                                     False) == ({}, {arc.tag: 0.0})

@@ -333,7 +333,7 @@ def test_characterise_sample_cells(tmp_path, monkeypatch, capsys, grid_cells, sa
     written = {}
 
     def tables(kit, config, names, *arguments, **options):
-        return [SimpleNamespace(cell=name) for name in names], None
+        return [SimpleNamespace(cell=name, reruns=0) for name in names], None
 
     def write(path, library_name, kit, config, tables, generator):
         written[Path(path).name] = tuple(table.cell for table in tables)
@@ -345,6 +345,20 @@ def test_characterise_sample_cells(tmp_path, monkeypatch, capsys, grid_cells, sa
     assert written.get("zapcouple_ss_sample.lib") == sample
     out = capsys.readouterr().out
     assert (said in out) if said else "no sample" not in out
+
+
+@pytest.mark.parametrize("reruns, said", [
+    ({}, "points run again on their measured edge: none\n"),
+    ({"sg13g2_mux2_1": 112, "sg13g2_buf_8": 8},
+     "points run again on their measured edge: sg13g2_mux2_1 112, sg13g2_buf_8 8\n"),
+])
+def test_characterise_lists_reruns(tmp_path, monkeypatch, capsys, reruns, said):
+    def tables(kit, config, names, *arguments, **options):
+        return [SimpleNamespace(cell=name, reruns=reruns.get(name, 0)) for name in names], None
+    monkeypatch.setattr(cli.characterise, "characterise", tables)
+    monkeypatch.setattr(cli.liberty, "write_liberty", lambda path, *arguments: path)
+    assert cli.main(["--build", str(tmp_path / "build"), "characterise", "--config", "ss"]) == 0
+    assert said in capsys.readouterr().out
 
 
 def test_characterise_whole_library_by_default(tmp_path, monkeypatch):

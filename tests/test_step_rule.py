@@ -74,8 +74,10 @@ def test_buffered_row_agrees_with_reference(kit, tmp_path_factory, tmp_path):
                                  workers=WORKERS, progress=False)
     found = deviations(rule, reference)
     assert len(found) == 4 * len(characterise.load_index_ff())
+    assert rule[0].reruns > 0, "no point of the row was run again on its measured edge"
     worst = steps.worst(found)
-    print(f"\n{arcs[0].tag} at the top slew row: worst {worst.line()}, {worst.share:.3f} of its allowance")
+    print(f"\n{arcs[0].tag} at the top slew row: {rule[0].reruns} points run again, worst {worst.line()}, "
+          f"{worst.share:.3f} of its allowance")
     misses = [entry.line() for entry in found if not entry.agrees]
     assert not misses, "\n".join(misses)
 

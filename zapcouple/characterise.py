@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import cells as cell_table
@@ -42,6 +42,8 @@ UNIFORM_STEPS_PER_RAMP  = 1000
 RAMP_SEGMENTS              = 8
 STEPS_PER_TRANSITION       = 40
 SLEW_SHARE                 = 0.1
+RERUN_STEPS                = 10
+RERUN_STEPS_PER_EDGE       = 20
 SETTLE_CONSTANTS           = 7
 REFERENCE_SETTLE_CONSTANTS = 10
 REFERENCE_STEP_S           = steps.REFERENCE_STEP_PS * 1e-12
@@ -229,6 +231,33 @@ def rule_timing(slew_s, load_f, thresholds, drive, edges, factor=1.0,
     first, second = (run_window_s(drive, edge, slew_s, load_f, ramp_share, ratio, constants)
                      for edge in edges)
     return Timing(START_S, START_S + first, step, START_S + second)
+
+
+def measured_steps(arc, measures, row, column, step, factor=1.0):
+    """Faster measured output edge of a point (s) and the rule steps, before the step factor,
+    that span it."""
+    names = [f"s{edge[0]}_{row}_{column}" for edge in output_edges(arc)]
+    missing = [name for name in names if name not in measures]
+    if missing:
+        raise TimingError(f"{arc.tag} point {row},{column}: transition {', '.join(missing)} is missing")
+    values = [measures[name] for name in names]
+    if not all(isinstance(value, float) and math.isfinite(value) and value > 0 for value in values):
+        raise TimingError(f"{arc.tag} point {row},{column}: transitions {values!r} are not all "
+                          f"positive times")
+    edge = min(values)
+    return edge, edge / (step / factor)
+
+
+def rerun_steps(arc, measures, spots, timing, factor=1.0):
+    """The spots whose faster measured edge the rule spanned with fewer than RERUN_STEPS
+    steps, each with the step of its rerun: that edge over RERUN_STEPS_PER_EDGE."""
+    found = []
+    for spot in spots:
+        step = timing(spot.slew_ps * 1e-12, spot.load_ff * 1e-15).step
+        edge, count = measured_steps(arc, measures, spot.row, spot.column, step, factor)
+        if count < RERUN_STEPS:
+            found.append((spot, factor * edge / RERUN_STEPS_PER_EDGE))
+    return found
 
 
 def reference_timing(slew_s, load_f, thresholds, drive, edges):
@@ -419,10 +448,37 @@ def arc_deck(inputs, arc, timing, rows=None, suffix="", index=None):
     return Deck(f"char_{arc.tag}{suffix}", text, [name for point in points for name in point.names])
 
 
+def reference_decks(inputs, arc, timing, rows, index):
+    """The reference's points in decks of REFERENCE_POINTS_PER_DECK, to spread its long runs
+    over the workers."""
+    decks = []
+    for row in rows:
+        spots = grid_spots(index, [row])
+        for start in range(0, len(spots), REFERENCE_POINTS_PER_DECK):
+            points = spot_points(inputs, arc, timing, spots[start:start + REFERENCE_POINTS_PER_DECK],
+                                 middle_of(index))
+            text = render_deck(inputs, arc, f"{row}, loads {start} on", points)
+            decks.append(Deck(f"char_{arc.tag}_reference_s{row}_{start}", text,
+                              [name for point in points for name in point.names]))
+    return decks
+
+
 def spot_deck(inputs, arc, timing, spots, name):
     """Points off the grid, looped with alter like a table's; no pin charge is measured."""
     points = spot_points(inputs, arc, timing, spots)
     text = render_deck(inputs, arc, f"at {len(spots)} points off the grid", points)
+    return Deck(name, text, [name for point in points for name in point.names])
+
+
+def rerun_deck(inputs, arc, timing, reruns, name, charge_at=None):
+    """Points run again in the rule's windows, each at the step given with it."""
+    points = []
+    for spot, step in reruns:
+        slew_s, load_f = spot.slew_ps * 1e-12, spot.load_ff * 1e-15
+        points.append(deck_point(arc, spot.row, spot.column, slew_s, load_f,
+                                 replace(timing(slew_s, load_f), step=step), inputs.vdd, inputs.thresholds,
+                                 charge=(spot.row, spot.column) == charge_at))
+    text = render_deck(inputs, arc, f"rerun at {len(points)} points on their measured edges", points)
     return Deck(name, text, [name for point in points for name in point.names])
 
 
@@ -480,6 +536,7 @@ class CellTables:
     cell: str
     arcs: list
     capacitance: dict    # pin -> (rise pF, fall pF)
+    reruns: int = 0      # points run again on their measured edge
 
 
 def collect(arc, measures, vdd, index=None):
@@ -539,6 +596,7 @@ class ArcRun:
     measures: dict           # measure name -> value, every deck of the arc
     core_seconds: float
     points: int
+    reruns: int = 0          # points run again on their measured edge
 
 
 def probe_arcs(inputs, arcs, work_dir, executor=None, workers=None, progress=True):
@@ -570,7 +628,9 @@ def merged(results, names):
     return measures
 
 
-SPOTS_PER_DECK = 24
+SPOTS_PER_DECK             = 24
+RERUNS_PER_DECK            = 8
+REFERENCE_POINTS_PER_DECK  = 5
 
 
 def run_arcs(inputs, arcs, work_dir, mode="rule", rows=None, drives=None, executor=None,
@@ -600,33 +660,77 @@ def run_arcs(inputs, arcs, work_dir, mode="rule", rows=None, drives=None, execut
             chunks = [spots[start:start + SPOTS_PER_DECK] for start in range(0, len(spots), SPOTS_PER_DECK)]
             plan[arc.tag] = [spot_deck(inputs, arc, timing, chunk, f"spots_{arc.tag}{suffix}_{number}")
                              for number, chunk in enumerate(chunks)]
-        else:
-            # the reference runs a deck a row to spread its long runs over the workers
+        elif mode == "reference":
             timing = timing_of(mode, inputs, arc, drives[arc.tag])
-            chunks = [[row] for row in selected] if mode == "reference" else [selected]
-            plan[arc.tag] = [arc_deck(inputs, arc, timing, chunk,
-                                      suffix + (f"_s{chunk[0]}" if len(chunks) > 1 else ""), index)
-                             for chunk in chunks]
+            plan[arc.tag] = reference_decks(inputs, arc, timing, selected, index)
+        else:
+            timing = timing_of(mode, inputs, arc, drives[arc.tag])
+            plan[arc.tag] = [arc_deck(inputs, arc, timing, selected, suffix, index)]
     decks = [deck for group in plan.values() for deck in group]
     results = run_decks(decks, Path(work_dir) / mode, inputs.kit, workers=workers, executor=executor,
                         progress=progress, label=mode)
 
+    checked = spots if spots is not None else grid_spots(index, selected)
+    measures = {arc.tag: merged(results, [deck.name for deck in plan[arc.tag]]) for arc in arcs}
+    seconds = {arc.tag: probe_seconds[arc.tag] + sum(results[deck.name].core_seconds for deck in plan[arc.tag])
+               for arc in arcs}
+    reruns = {}
+    if mode == "rule":
+        reruns, rerun_seconds = rerun_points(inputs, arcs, work_dir, drives, checked, measures,
+                                             None if spots is not None else middle_of(index),
+                                             executor, workers, progress)
+        for arc in arcs:
+            seconds[arc.tag] += rerun_seconds[arc.tag]
+
     runs = []
     ratio = time_constant_ratio(inputs.thresholds)
-    checked = spots if spots is not None else grid_spots(index, selected)
     for arc in arcs:
-        names = [deck.name for deck in plan[arc.tag]]
-        measures = merged(results, names)
         timing = timing_of(mode, inputs, arc, drives[arc.tag]) if mode == "reference" else None
         faults = []
         for spot in checked:
             given = timing(spot.slew_ps * 1e-12, spot.load_ff * 1e-15) if timing else None
-            faults += settle_faults(arc, measures, spot.row, spot.column, inputs.vdd, given, ratio)
+            faults += settle_faults(arc, measures[arc.tag], spot.row, spot.column, inputs.vdd, given, ratio)
         if faults:
             raise TimingError(f"{len(faults)} points of {arc.tag} did not settle: " + "; ".join(faults[:4]))
-        seconds = probe_seconds[arc.tag] + sum(results[name].core_seconds for name in names)
-        runs.append(ArcRun(arc, drives.get(arc.tag), measures, seconds, len(checked)))
+        runs.append(ArcRun(arc, drives.get(arc.tag), measures[arc.tag], seconds[arc.tag], len(checked),
+                           len(reruns.get(arc.tag, []))))
     return runs
+
+
+def rerun_points(inputs, arcs, work_dir, drives, spots, measures, charge_at, executor, workers, progress):
+    """Run again every point whose faster measured edge the rule stepped too coarsely, at a
+    step from that edge, and put its measures in place of the first run's. A rerun edge
+    that still spans fewer than RERUN_STEPS steps fails."""
+    factor = inputs.configuration.step_factor
+    reruns, plan = {}, {}
+    for arc in arcs:
+        timing = timing_of("rule", inputs, arc, drives[arc.tag])
+        found = rerun_steps(arc, measures[arc.tag], spots, timing, factor)
+        if found:
+            reruns[arc.tag] = found
+            chunks = [found[start:start + RERUNS_PER_DECK] for start in range(0, len(found), RERUNS_PER_DECK)]
+            plan[arc.tag] = [rerun_deck(inputs, arc, timing, chunk, f"rerun_{arc.tag}_{number}", charge_at)
+                             for number, chunk in enumerate(chunks)]
+    seconds = {arc.tag: 0.0 for arc in arcs}
+    if not plan:
+        return reruns, seconds
+    decks = [deck for group in plan.values() for deck in group]
+    results = run_decks(decks, Path(work_dir) / "rerun", inputs.kit, workers=workers, executor=executor,
+                        progress=progress, label="rerun")
+
+    for arc in arcs:
+        if arc.tag not in reruns:
+            continue
+        again = merged(results, [deck.name for deck in plan[arc.tag]])
+        for spot, step in reruns[arc.tag]:
+            edge, count = measured_steps(arc, again, spot.row, spot.column, step, factor)
+            if count < RERUN_STEPS:
+                raise TimingError(f"{arc.tag} point {spot.row},{spot.column}: the rerun edge of "
+                                  f"{edge * 1e12:.4g} ps spans {count:.3g} steps of {step * 1e12:.4g} ps, "
+                                  f"fewer than {RERUN_STEPS}")
+        measures[arc.tag].update(again)
+        seconds[arc.tag] = sum(results[deck.name].core_seconds for deck in plan[arc.tag])
+    return reruns, seconds
 
 
 def characterise(kit, configuration, cell_names, work_dir, model_lines=None, netlist=None,
@@ -643,4 +747,5 @@ def characterise(kit, configuration, cell_names, work_dir, model_lines=None, net
         entry = tables.setdefault(run.arc.cell, CellTables(run.arc.cell, [], {}))
         entry.arcs.append(arc_tables)
         entry.capacitance.setdefault(run.arc.pin, capacitance)
+        entry.reruns += run.reruns
     return [tables[name] for name in cell_names], inputs.thresholds

@@ -85,6 +85,8 @@ def characterise_library(arguments, kit, config, grid=None):
     else:
         print(f"no sample Liberty written, because {', '.join(missing)} is not characterised")
     print(f"wrote {path} ({len(tables)} cells: {', '.join(names)}) in {time.monotonic() - start:.0f} s")
+    reruns = [f"{table.cell} {table.reruns}" for table in tables if table.reruns]
+    print(f"points run again on their measured edge: {', '.join(reruns) if reruns else 'none'}")
     return 0
 
 
@@ -468,15 +470,19 @@ def command_midpoints(arguments):
 
 
 RULE_TEXT = (
-    "The expected output transition of a characterisation point is a tenth of its input slew "
-    "plus the transition that a drive probe at the configuration gives at its load. The probe runs "
-    "each arc at the smallest slew and two loads, and a straight line through the two transitions "
-    "and delays gives the drive at any load. The maximum step is the faster edge's expected "
-    "transition over 40. Each edge runs on its own from the operating point, for the input "
-    "ramp, the probe delay and 7 expected time constants (the expected transition over the span "
-    "of the slew thresholds, ln 4 for 20 % to 80 %). The input ramp is cut into 8 collinear segments, because ngspice takes a time point "
-    "at every breakpoint. A structure case steps at an eighth of the fastest of its input slew and "
-    "its STA slews at the receiver pin and the output, at least 1 ps and at most 6 ps.")
+    f"The expected output transition of a characterisation point is a tenth of its input slew "
+    f"plus the transition that a drive probe at the configuration gives at its load. The probe runs "
+    f"each arc at the smallest slew and two loads, and a straight line through the two transitions "
+    f"and delays gives the drive at any load. The maximum step is the faster edge's expected "
+    f"transition over {characterise.STEPS_PER_TRANSITION}. A point whose faster measured edge spans "
+    f"fewer than {characterise.RERUN_STEPS} of those steps, as a buffered output does at a slow input, "
+    f"is run again at a step of that measured transition over {characterise.RERUN_STEPS_PER_EDGE}. "
+    f"Each edge runs on its own from the operating point, for the input ramp, the probe delay and "
+    f"{characterise.SETTLE_CONSTANTS} expected time constants (the expected transition over the span "
+    f"of the slew thresholds, ln 4 for 20 % to 80 %). The input ramp is cut into "
+    f"{characterise.RAMP_SEGMENTS} collinear segments, because ngspice takes a time point at every "
+    f"breakpoint. A structure case steps at an eighth of the fastest of its input slew and its STA "
+    f"slews at the receiver pin and the output, at least 1 ps and at most 6 ps.")
 
 
 # ---------------------------------------------------------------------------

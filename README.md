@@ -173,11 +173,12 @@ The written library takes its header from the kit's shipped Liberty of the confi
 
 Each output edge of a point runs in a transient of its own, which starts from the DC operating point with the input at its level before the edge (low for the input rise, high for the input fall) and the side inputs at their state. An internal node of a transistor stack therefore starts at the charge of a long idle time, not at the charge that the other edge of the point left. `tests/test_stack_history.py` runs sg13g2_nor3_2 A to Y and sg13g2_xor2_1 B to X (A = 1) at 10 ps and 0.5 fF, and at the middle of the first slew and load intervals, in a deck written apart with a 0.1 ps step, and holds cell_rise and rise_transition within 5 % or 2 ps. `signoff` also runs an arc after other inputs have switched first, which leaves such a node at another charge, and it reports the range of its runs (section 8).
 
-Each arc is first probed at the configuration being characterised, at the smallest slew and at two loads (20 fF and 60 fF). A straight line through the two output transitions, and one through the two delays, give the drive of each output edge at any load. The expected output transition of a table point is a tenth of its input slew plus the probe transition at its load. The values of the rule are given in the following table.
+Each arc is first probed at the configuration being characterised, at the smallest slew and at two loads (20 fF and 60 fF). A straight line through the two output transitions, and one through the two delays, give the drive of each output edge at any load. The expected output transition of a table point is a tenth of its input slew plus the probe transition at its load. That estimate suits an output edge that grows with the input slew, as in sg13g2_nand2_1 and sg13g2_inv_1, but a buffered output keeps its edge sharp at any input slew. sg13g2_mux2_1 S to X at A0 = 1 and A1 = 0 gives a 27 ps edge at 5000 ps and 0.5 fF, where 527 ps is expected, so the 12.8 ps step of the expected edge spans it about twice and its rise_transition read 29.18 ps against 26.78 ps. A point whose faster measured edge spans fewer than 10 maximum steps is therefore run again in the same windows, at a step of that measured transition over 20, and the run fails when the edge of the rerun spans fewer than 10 of its own steps. At tt 139 of the 6,555 points of the library are run again (sg13g2_mux2_1 112, sg13g2_xor2_1 19 and sg13g2_buf_8 8), all at slews from 717 ps and loads up to 40.6 fF, and 554 of the 26,220 table values differ from those of the rule without the rerun, by at most 2.37 ps (`zapcouple --workers 6 characterise`, compared value by value with the library written before the rerun). The values of the rule are given in the following table.
 
 | Value | Setting |
 |---|---|
 | Maximum step | expected transition of the faster output edge / 40 |
+| Rerun | a point whose faster measured edge spans fewer than 10 maximum steps, at that measured transition / 20 |
 | Window of each run, from its input edge | input ramp + probe delay + 7 expected time constants |
 | Expected time constant | expected transition / ln 4 (the 20 % to 80 % span of an exponential edge) |
 | Input ramp | straight, cut into 8 collinear segments |
@@ -212,6 +213,8 @@ The glitch runs and both sweeps of a case run in one ngspice session (`ngspice -
 The step factor of the configuration multiplies every maximum step. It is 5 for tt_step and 1 for every other configuration.
 
 `zapcouple steps` runs every point of one cell at the rule and at the reference, at each configuration given, and with `--grid` the quiet figures of every case of a grid file at tt. Every table value and every quiet figure must lie within 0.2 % or 0.5 ps of its reference, whichever is larger, and the command exits 1 when one does not. `reports/step_rule.md` was written by it.
+
+`tests/test_step_rule.py` holds rows to the same bound: sg13g2_inv_1 at the fastest slew and sg13g2_nand2_1 at the slowest, at tt, ss and ff, and the sg13g2_mux2_1 S to X group at A0 = 1 and A1 = 0 at the slowest slew at tt, whose ten smallest loads are run again on their measured edge. That row uses at worst 0.60 of its allowance (fall_transition at 60.6 fF, 195.74 ps against 195.44 ps, a point that the rule spans with 11 steps and does not run again). Without the rerun, 18 of its 60 values lay outside, up to 4.83 times the allowance (`pytest -rP tests/test_step_rule.py`, before and after the rerun was added).
 
 `zapcouple cost --config NAME` probes each arc of the library cells once at the configuration, and then runs, one after the other, the first library's timing (1 ps or a thousandth of the ramp, with windows fixed per fF, one deck a slew row) and the rule on the first index, and the rule on the library index. It also runs the cases of a grid file (the sg13g2_nand2_1 grid by default, always at tt, whose library is whole) in one process a case at 1 ps and looped at the rule. It prints the core-seconds (user and system time of ngspice) of a point and of a case before and after the rule, and of a point of each library cell at each index, with the probes counted at both. It is a benchmark, and no test holds it to a time. `reports/simulation_cost.md` was written by it.
 
