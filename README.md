@@ -212,7 +212,7 @@ The glitch runs and both sweeps of a case run in one ngspice session (`ngspice -
 
 The step factor of the configuration multiplies every maximum step. It is 5 for tt_step and 1 for every other configuration.
 
-`zapcouple steps` runs every point of one cell at the rule and at the reference, at each configuration given, and with `--grid` the quiet figures of every case of a grid file at tt. Every table value and every quiet figure must lie within 0.2 % or 0.5 ps of its reference, whichever is larger, and the command exits 1 when one does not. `reports/step_rule.md` was written by it.
+`zapcouple steps` runs every point of one cell at the rule and at the reference, at each configuration given, and with `--grid` the quiet figures of every case of a grid file at tt. Every table value and every quiet figure must lie within 0.2 % or 0.5 ps of its reference, whichever is larger, and the command exits 1 when one does not. `reports/step_rule.md` was written by it before points were run again on their measured edge (section 5.1). Its description of the rule therefore leaves the rerun out, but its figures stand, because no point of sg13g2_nand2_1 is run again at tt, ss or ff (`zapcouple characterise` at each).
 
 `tests/test_step_rule.py` holds rows to the same bound: sg13g2_inv_1 at the fastest slew and sg13g2_nand2_1 at the slowest, at tt, ss and ff, and the sg13g2_mux2_1 S to X group at A0 = 1 and A1 = 0 at the slowest slew at tt, whose ten smallest loads are run again on their measured edge. That row uses at worst 0.60 of its allowance (fall_transition at 60.6 fF, 195.74 ps against 195.44 ps, a point that the rule spans with 11 steps and does not run again). Without the rerun, 18 of its 60 values lay outside, up to 4.83 times the allowance (`pytest -rP tests/test_step_rule.py`, before and after the rerun was added).
 
@@ -231,7 +231,7 @@ Every table of a library has the same index, the nine geometric points of each r
 
 ### 5.5 Budget
 
-The CI budget is recomputed here from the point costs of `zapcouple --workers 3 cost --config tt` and `zapcouple --workers 2 cost --config ss` (and ff) on the library index (285 points a table), with every table edge run from the operating point. The reports are `reports/simulation_cost.md`, `reports/simulation_cost_ss.md` and `reports/simulation_cost_ff.md`. These three runs shared the machine with other studies, and the ss and ff runs ran side by side with more ngspice processes than free cores, which raises their costs. Runs of earlier versions gave from 0.165 to 0.294 core-seconds a point on the first index at tt against 0.228 here, so the costs move by up to a factor of 1.8 between runs and machines, and the table gives the runs whose reports are committed. The cost of each cell is given in the following table, in core-seconds.
+The CI budget is recomputed here from the point costs of `zapcouple --workers 3 cost --config tt` and `zapcouple --workers 2 cost --config ss` (and ff) on the library index (285 points a table), with every table edge run from the operating point. The reports are `reports/simulation_cost.md`, `reports/simulation_cost_ss.md` and `reports/simulation_cost_ff.md`. These three runs shared the machine with other studies, and the ss and ff runs ran side by side with more ngspice processes than free cores, which raises their costs. Runs of earlier versions gave from 0.165 to 0.294 core-seconds a point on the first index at tt against 0.228 here, so the costs move by up to a factor of 1.8 between runs and machines, and the table gives the runs whose reports are committed. These runs were made before points were run again on their measured edge (section 5.1), so the table leaves the reruns out. At tt the reruns took 195 s of ngspice run time, summed over the rerun decks that `zapcouple --workers 6 characterise` printed, against 1,532 s for its probes and first runs, and all of it falls on sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_8. The cost of each cell is given in the following table, in core-seconds.
 
 | Cell | Timing groups | A point at tt | A point at ss | A point at ff | Table set at tt | At ss | At ff |
 |---|---|---|---|---|---|---|---|
@@ -371,9 +371,9 @@ The results below come from the runs named in each row, on this kit at tt unless
 
 | Figure | Value | Run |
 |---|---|---|
-| Worst quiet path error, CI sample (12 cases) | -3.70 % (sg13g2_buf_8, rise), sg13g2_nor3_2 -0.29 % (rise) and +0.95 % (fall), sg13g2_nand2_1 -1.21 % (fall) | `zapcouple --workers 2 bench` on the 19 by 15 index with every table edge run from the operating point, report rebuilt by `zapcouple report build/bench/tt/ci_sample/summary.csv --out reports/crosstalk_ci_sample.md` |
-| Worst quiet path error, full grid (144 cases) | -3.70 % (sg13g2_buf_8, 300 um, 0.5, 40 ps, rise), none past 10 %; sg13g2_nor3_2 -0.29 % to +2.27 %, the twelve sg13g2_xor2_1 fall cases -0.77 % to +1.27 % | `zapcouple --workers 5 bench --grid tests/cases/full_grid.toml` on the 19 by 15 index with every table edge run from the operating point, report rebuilt by `zapcouple report build/bench/tt/full_grid/summary.csv --out reports/crosstalk_full_grid.md` |
-| Worst quiet path error, sg13g2_nand2_1 grid (24 cases) | -3.66 % (100 um, 0.5, 40 ps, fall) | `zapcouple --workers 2 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` on the 19 by 15 index with every table edge run from the operating point |
+| Worst quiet path error, CI sample (12 cases) | -3.70 % (sg13g2_buf_8, rise), sg13g2_nor3_2 -0.29 % (rise) and +0.95 % (fall), sg13g2_nand2_1 -1.21 % (fall) | `zapcouple --workers 2 bench` on the 19 by 15 index with every table edge run from the operating point, report rebuilt by `zapcouple report build/bench/tt/ci_sample/summary.csv --out reports/crosstalk_ci_sample.md`; on the library with the rerun of section 5.1, `zapcouple --workers 4 bench --baseline baselines/tt_ci_sample.csv` gave the same 828 figures, and the baseline rewritten from it is unchanged |
+| Worst quiet path error, full grid (144 cases) | -3.70 % (sg13g2_buf_8, 300 um, 0.5, 40 ps, rise), none past 10 %; sg13g2_nor3_2 -0.29 % to +2.27 %, the twelve sg13g2_xor2_1 fall cases -0.77 % to +1.27 % | `zapcouple --workers 5 bench --grid tests/cases/full_grid.toml` on the 19 by 15 index with every table edge run from the operating point, report rebuilt by `zapcouple report build/bench/tt/full_grid/summary.csv --out reports/crosstalk_full_grid.md`; on the library with the rerun of section 5.1, `zapcouple --workers 4 bench --grid tests/cases/full_grid.toml` gave a report identical to it |
+| Worst quiet path error, sg13g2_nand2_1 grid (24 cases) | -3.66 % (100 um, 0.5, 40 ps, fall) | `zapcouple --workers 2 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` on the 19 by 15 index with every table edge run from the operating point, not run again, because the rerun of section 5.1 left the tables of its three cells unchanged |
 | Timing groups of the library | 23 in eight cells, 13 of them with a `when` | `zapcouple characterise` |
 | Baseline regression, CI sample at tt | 0 of 828 figures past the bound, against the baseline rewritten with every table edge run from the operating point | the `baseline_regressions` row of `signoff run signoff/zapcouple.toml` in the clean-clone CI run of 6f37bc3 |
 | Baseline faults on the CI rise case | receiver_pin_swap_baseline 24 figures past the bound, receiver_load_doubled 38 (quiet_path 394.47 ps and 435.93 ps against 384.66 ps) | `signoff run signoff/zapcouple.toml`, against the baseline rewritten with every table edge run from the operating point |
@@ -387,15 +387,15 @@ The results below come from the runs named in each row, on this kit at tt unless
 | Worst arc error of the corner sample cells at sf, fs, tt_cold and tt_hot | 0.68 % (sg13g2_buf_4 A to X rise slew between points at sf), 1.27 % (sg13g2_inv_1 fall slew between points at fs, 7.13 ps), 1.44 % (sg13g2_nand2_1 B to Y rise slew between points at tt_cold), 1.15 % (the same arc at tt_hot, 15.9 ps at 3419 ps and 168 fF); the kit's tables are not compared there (`unlike_kit`) | `signoff run signoff/zapcouple_corners.toml` |
 | Quiet and annotated path errors of the corner sample at sf, fs, tt_cold and tt_hot | worst quiet 2.43 % (sf, fall), worst annotated max 1.89 % (fs, fall), worst annotated min 1.77 % (sf, fall); limit 10 % | the `structures` rows of the same run |
 | Whole library at sf, fs, tt_cold and tt_hot | `signoff` passes all four; worst arcs 0.22 of their 5 % or 2 ps at sf (-1.12 %, sg13g2_a21oi_2 B1 to Y rise slew between points), 0.25 at fs (-1.27 %, sg13g2_inv_1 fall slew between points), 0.71 at tt_cold (+3.82 % or +1.43 ps, sg13g2_mux2_1 S to X at A0 & !A1 rise slew between points at 4430 ps and 4.598 fF, `brief:characterise:buffered_edge_step`) and 0.23 at tt_hot (-15.9 ps, sg13g2_nand2_1 B to Y rise slew between points); `brief:corners:whole_library` | `zapcouple --workers 2 characterise --config NAME` with every table edge run from the operating point, then `signoff run signoff/zapcouple_library_corners.toml` |
-| Worst arc error against fresh ngspice runs | +1.10 ps or +2.30 %, 0.46 of its 5 % or 2 ps (sg13g2_mux2_1 S to X at A0 & !A1 rise slew between grid points, 4430 ps and 6.858 fF, 48.8 ps in the table against 47.7 ps); sg13g2_nor3_2 B to Y rise delay between grid points (70.32 ps, 4.598 fF) 90.12 ps in the table and in ngspice; sg13g2_nand2_1 alone -1.24 % (A to Y rise slew between grid points, 3419 ps and 75.51 fF) | `signoff run signoff/zapcouple.toml` on the library with every table edge run from the operating point |
-| Kit median error of the library | 3.62 % over the eight cells (at most 25 %) | the same run |
+| Worst arc error against fresh ngspice runs | -15.2 ps or -1.54 %, 0.31 of its 5 % or 2 ps (sg13g2_inv_1 A to Y fall slew between grid points, 3419 ps and 112.6 fF, 970.7 ps in the table against 985.9 ps); sg13g2_mux2_1 S to X at A0 & !A1 rise slew between grid points (4430 ps, 6.858 fF) 47.51 ps in the table against 47.7 ps, 0.08 of its allowance, where the table read 48.8 ps (0.46) before points were run again on their measured edge (section 5.1); sg13g2_nor3_2 B to Y rise delay between grid points (70.32 ps, 4.598 fF) 90.12 ps in the table and in ngspice; sg13g2_nand2_1 alone -1.24 % (A to Y rise slew between grid points, 3419 ps and 75.51 fF) | `signoff run signoff/zapcouple.toml` in the clean-clone CI run of ce9c56c |
+| Kit median error of the library | 3.62 % over the eight cells (at most 25 %), the same before and after the rerun | the same run |
 | Worst arc error and kit median at ss, corner sample cells | 0.95 % or 5.82 ps (sg13g2_nand2_1 B to Y fall slew between points, 3419 ps and 15.26 fF), kit median 5.33 % | `signoff run signoff/zapcouple_corners.toml` on the corner samples with every table edge run from the operating point |
 | Worst arc error and kit median at ff, corner sample cells | 1.19 % or 2.96 ps (sg13g2_nand2_1 B to Y rise slew between points, 601.6 ps and 50.63 fF), kit median 6.24 % | the same run |
 | Quiet, annotated max and annotated min path errors at ss, corner sample (2 cases) | quiet 0.88 % (rise) and -1.59 % (fall); annotated 1.12 % and 1.05 % (rise), -0.07 % and -1.07 % (fall); limit 10 % | the `structures` rows of the same run |
 | Quiet, annotated max and annotated min path errors at ff, corner sample (2 cases) | quiet 1.19 % (rise) and -0.96 % (fall); annotated 1.64 % and 2.02 % (rise), 0.50 % and 0.10 % (fall) | the same run |
 | delta_same and delta_opposite of sg13g2_nand2_1 at ss and ff | ss -228.80 ps and +237.35 ps (rise), -135.32 ps and +159.56 ps (fall); ff -93.56 ps and +98.07 ps (rise), -54.96 ps and +64.43 ps (fall); glitch_peak 207.9 mV and 212.0 mV at ss, 260.7 mV and 259.5 mV at ff | the same run |
 | Hand-written quiet deck against the bench, CI rise case at ss and tt | ss: quiet_delay 393.4539 against 393.4542 ps, quiet_slew 492.3295 against 492.3298 ps, quiet_path 634.5359 against 634.5363 ps; tt within 0.0003 ps of 243.99, 300.78 and 384.66 ps; limit 1 ps | `pytest -s tests/test_corner_hand.py` |
-| Quiet half of the full grid at ss and ff, with the whole library of each (144 cases) | every case inside the tt index at both corners; worst quiet path error -4.06 % at ss (sg13g2_nand2_1, 100 um, 0.5, 40 ps, fall) and -3.20 % at ff (sg13g2_buf_8, 600 um, 0.5, 40 ps, rise); sg13g2_nor3_2 at worst +1.80 % at ss and +2.75 % at ff, sg13g2_xor2_1 +1.15 % and +1.70 % (both 600 um, 1.0, 40 ps) | `zapcouple --workers 3 bench --config ss --quiet-only --grid tests/cases/full_grid.toml`, and `--config ff`, with every table edge run from the operating point |
+| Quiet half of the full grid at ss and ff, with the whole library of each (144 cases) | every case inside the tt index at both corners; worst quiet path error -4.06 % at ss (sg13g2_nand2_1, 100 um, 0.5, 40 ps, fall) and -3.20 % at ff (sg13g2_buf_8, 600 um, 0.5, 40 ps, rise); sg13g2_nor3_2 at worst +1.80 % at ss and +2.75 % at ff, sg13g2_xor2_1 +1.15 % and +1.70 % (both 600 um, 1.0, 40 ps) | `zapcouple --workers 3 bench --config ss --quiet-only --grid tests/cases/full_grid.toml`, and `--config ff`, with every table edge run from the operating point, and again with `--workers 2` on the libraries with the rerun of section 5.1, which gave the same figures |
 | Whole library at ss and ff | `signoff` passes both; kit median 3.23 % at ss and 3.75 % at ff; worst arc 0.31 of its 5 % or 2 ps at ss (sg13g2_a21oi_2 B1 to Y at !A1 & A2 fall slew between points, 4430 ps and 112.6 fF, 1116 ps in the table against 1134 ps, -1.55 %) and 0.24 at ff (sg13g2_nand2_1 B to Y rise slew between points, -1.19 %) | `zapcouple --workers 2 characterise --config ss` and `--config ff`, then `signoff run signoff/zapcouple_library_corners.toml` |
 | OpenSTA delay under a tied side input, sg13g2_xor2_1 (B = 0 and 1) and sg13g2_mux2_1 (S = 0, A1 = 0 and 1) | the delay and output slew of the tied state's tables within 0.002 ps at 170 ps and 15 fF and at 4200 ps and 250 fF, both edges, on the min and the max path, and the arrival through two chained cells within 0.002 ps of the tied tables; without the tied-input step the output slew is merged over both groups (1788.049 ps against 776.641 ps at 4200 ps and 250 fF, sg13g2_xor2_1 at B = 0, fall) | `pytest tests/test_arc_selection.py` |
 | Cells in the Yosys mapping of `tests/cases/yosys_small.v` | with each whole library, sg13g2_nand2_1 17, sg13g2_inv_1 10, sg13g2_xor2_1 6, sg13g2_mux2_1 2, sg13g2_a21oi_2 1, sg13g2_nor3_2 1, and sg13g2_buf_4 1 from `insbuf`; sg13g2_buf_8 is not chosen; with each sample and each library of the corner sample, sg13g2_nand2_1 46, sg13g2_inv_1 19 and sg13g2_buf_4 1 from `insbuf` | `pytest -rP tests/test_yosys.py` on 27 libraries: the whole library of each of the seven configurations and the tt sample under `build/lib`, the library and sample of the corner sample at six corners under `build/corners/lib`, and the seven samples under `lib/` |
@@ -425,8 +425,8 @@ The results below come from the runs named in each row, on this kit at tt unless
 | Hand-written deck against the bench, CI rise case | every delta, path and glitch figure within 0.01 ps or 0.01 mV | `zapcouple check` |
 | STA receiver delay at the assigned slews against ngspice, CI rise case | 139.87 ps against 139.99 ps (max), 137.74 ps against 140.75 ps (min, past the 2 ps of the check and listed in `signoff/pending`) | `zapcouple check` |
 | Receiver delay, OpenSTA less ngspice, sg13g2_nand2_1 grid (study) | quiet -10.50 to -0.57 ps, annotated max -9.15 to +9.41 ps and min -10.77 to +9.36 ps; 8 max rows have no ngspice receiver delay, because vout crossed before the last crossing of a filtered pin bump, and the summary gives them as none | `zapcouple --workers 2 bench --grid tests/cases/nand2_1_grid.toml --report reports/crosstalk_nand2_1_grid.md` |
-| Midpoints outside 1 % or 1 ps, sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff | 334 of 63,552, every one a geometric centre of a grid cell (`brief:characterise:index_centres`), at worst 1.26 of the allowance (sg13g2_inv_1 cell_rise at tt, 1893 ps, 1.659 fF, -1.49 ps); no arithmetic or geometric middle of a single interval outside, at worst 0.78 (sg13g2_nand2_1 cell_rise at ff, 1929 ps, 5.505 fF, arithmetic) | `zapcouple --workers 3 midpoints --cells sg13g2_nand2_1 sg13g2_buf_4 sg13g2_inv_1 --configs tt ss ff --report reports/midpoints.md` |
-| Midpoints outside 1 % or 1 ps, the other five cells at tt | 175 of 100,624, every one a geometric centre (sg13g2_a21oi_2 112, sg13g2_nor3_2 63), at worst 1.14 (sg13g2_nor3_2 C to Y cell_fall at 1893 ps and 110.4 fF, -8.03 ps); sg13g2_xor2_1 at the centre (271.5 ps, 1.659 fF) of A to X at B = 0, cell_fall, lies inside; no middle of a single interval outside | `zapcouple --workers 3 midpoints --cells sg13g2_a21oi_2 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_nor3_2 sg13g2_buf_8 --configs tt --report reports/midpoints_bench_cells.md` |
+| Midpoints outside 1 % or 1 ps, sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff | 334 of 63,552, every one a geometric centre of a grid cell (`brief:characterise:index_centres`), at worst 1.26 of the allowance (sg13g2_inv_1 cell_rise at tt, 1893 ps, 1.659 fF, -1.49 ps); no arithmetic or geometric middle of a single interval outside, at worst 0.78 (sg13g2_nand2_1 cell_rise at ff, 1929 ps, 5.505 fF, arithmetic) | `zapcouple --workers 4 midpoints --cells sg13g2_nand2_1 sg13g2_buf_4 sg13g2_inv_1 --configs tt ss ff --report reports/midpoints.md`, with the rerun of section 5.1, which gave the same figures as the run before it |
+| Midpoints outside 1 % or 1 ps, the other five cells at tt | 175 of 100,624, every one a geometric centre (sg13g2_a21oi_2 112, sg13g2_nor3_2 63), at worst 1.14 (sg13g2_nor3_2 C to Y cell_fall at 1893 ps and 110.4 fF, -8.03 ps); sg13g2_xor2_1 at the centre (271.5 ps, 1.659 fF) of A to X at B = 0, cell_fall, lies inside; no middle of a single interval outside | `zapcouple --workers 4 midpoints --cells sg13g2_a21oi_2 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_nor3_2 sg13g2_buf_8 --configs tt --report reports/midpoints_bench_cells.md`, with the rerun of section 5.1, which gave the same counts and worst points as the run before it |
 | Midpoints outside 1 % or 1 ps, sg13g2_nor3_2 at ss and ff | no middle of a single interval outside, at worst 0.83 at ss (C to Y rise_transition, arithmetic, 276.7 ps and 3.691 fF) and 0.86 at ff (C to Y cell_fall, arithmetic, 1929 ps and 8.211 fF); 45 of 9,456 geometric points at ss and 81 at ff outside, every one a centre of a grid cell, at worst 1.36 (C to Y rise_transition at ss, 271.5 ps and 4.508 fF, -1.74 ps, `brief:characterise:index_centres`); the five other cells were not run at ss or ff | `zapcouple --workers 4 midpoints --cells sg13g2_nor3_2 --configs ss ff --report reports/midpoints_nor3_2.md` on the 19 by 15 index with every table edge run from the operating point |
 | Midpoints outside 1 % or 1 ps on the nine-by-nine index, sg13g2_nand2_1, sg13g2_buf_4 and sg13g2_inv_1 at tt, ss and ff | 2,080 of 6,912 arithmetic middles, at worst 4.11 times the allowance (sg13g2_nand2_1 cell_rise at ff, 3650 ps, 5.5 fF, -4.11 %); the same on the tables with every edge run from the operating point, and 5,670 of 19,008 with the geometric middles and centres, at worst 5.65 times (sg13g2_nand2_1 cell_rise at ff, centre at 3391 ps and 8.211 fF) | `zapcouple --workers 4 midpoints --configs tt ss ff --index first --report reports/midpoints_first_index.md` with the arithmetic middles alone; the rerun `zapcouple --workers 2 midpoints --cells sg13g2_nand2_1 sg13g2_buf_4 sg13g2_inv_1 --configs tt ss ff --index first`, whose report of 5,900 lines is not committed |
 | ngspice core-seconds a characterisation point, before and after the rule, first index | 1.007 and 0.228 at tt (4.42 times fewer, 1,863 points of the eight cells), 1.015 and 0.259 at ss (3.92), 1.001 and 0.290 at ff (3.45), on a loaded machine | `zapcouple --workers 3 cost --config tt --report reports/simulation_cost.md`, and `--workers 2 cost --config ss` and `--config ff` with the reports of section 5.5 |
