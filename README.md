@@ -247,16 +247,16 @@ The CI budget is recomputed here from the point costs of `zapcouple --workers 3 
 
 CI characterises the whole library at tt (about 10 min of two cores at these costs) and the three cells of the corner sample at the six other corners (4 timing groups, 125.6 and 150.7 core-seconds at ss and ff, about 1 to 1.5 min each). The whole library at another corner by command costs as much as at tt. The steps of a CI run on two cores are given below.
 
-| Step | Measured |
-|---|---|
-| Install and characterise tt | about 35 s to install, then 699 s for the characterisation of the whole library |
-| Characterise the corner sample cells | 57 s at ss, 64 s at ff, 57 s at sf, 70 s at fs, 85 s at tt_cold and 82 s at tt_hot (422 s) |
-| Tests | 722 s (2103 passed, 4 listed misses) |
-| `signoff/zapcouple.toml` | about 460 s: model checks about 25 s, the bench of 12 cases with the baseline regression 343 s, the five faults 108 s |
-| `signoff/zapcouple_corners.toml` | about 125 s, its checks and the bench of 2 cases at six corners running side by side |
-| Total | 2460 s, against the 60 min limit |
+| Step | Run of 6f37bc3 | Run of ce9c56c |
+|---|---|---|
+| Install and characterise tt | about 35 s to install, then 699 s for the characterisation of the whole library | about 34 s, then 795 s with the reruns of section 5.1 |
+| Characterise the corner sample cells | 57 s at ss, 64 s at ff, 57 s at sf, 70 s at fs, 85 s at tt_cold and 82 s at tt_hot (422 s) | 62 s, 66 s, 55 s, 53 s, 56 s and 47 s (339 s) |
+| Tests | 722 s (2103 passed, 4 listed misses) | 654 s (2130 passed, 2 listed misses, 1 failed) |
+| `signoff/zapcouple.toml` | about 460 s: model checks about 25 s, the bench of 12 cases with the baseline regression 343 s, the five faults 108 s | about 415 s: about 25 s, 299 s and 90 s |
+| `signoff/zapcouple_corners.toml` | about 125 s, its checks and the bench of 2 cases at six corners running side by side | about 110 s |
+| Total | 2460 s, against the 60 min limit | 2347 s |
 
-The measured column is the clean-clone run of commit 6f37bc3 named in section 1, with the step times taken from its log and the times of its files. A second clean-clone run, of commit c13b4ad (README, reports and `signoff/pending` changed since 6f37bc3), took 3310 s on the same two cores with nothing else running: 890 s to characterise tt, 979 s of tests, the bench 449 s and the faults 180 s, so runs of the same code differ by a third. Earlier clean-clone runs of the code before each table edge ran from the operating point took 3046 s to 3445 s on this machine (895 s to 997 s to characterise tt), and the step rows of the two versions cost about the same in a characterisation run (26 min 6 s of user time for the tt library from `zapcouple --workers 3 characterise` against 25 min 31 s from `--workers 6` before, both on a loaded machine), so the spread between runs, not the change, sets the difference, and the margin to the 60 min limit may be as small as 3 min on a slow run. The four drift corners add about 8 min to CI (their sample characterisations, the longer second `signoff` run and their tests), and the two baseline faults about 1 min. The whole libraries of the drift corners are built only by command (`brief:corners:whole_library`), because each costs as much as tt.
+The first measured column is the clean-clone run of commit 6f37bc3 named in section 1, with the step times taken from its log and the times of its files. The second is the clean-clone run of commit ce9c56c, which added the reruns of section 5.1 and the step rule row of sg13g2_mux2_1, held to two cores while studies ran on the six others, with the step times taken from its log. One kill test failed in it (`tests/test_kill.py::test_sigint_to_a_batch_run`, the deck ran to its end after the SIGINT), and the test now signals only the ngspice of its own deck. Another clean-clone run, of commit c13b4ad (README, reports and `signoff/pending` changed since 6f37bc3), took 3310 s on the same two cores with nothing else running: 890 s to characterise tt, 979 s of tests, the bench 449 s and the faults 180 s, so runs of the same code differ by a third. Earlier clean-clone runs of the code before each table edge ran from the operating point took 3046 s to 3445 s on this machine (895 s to 997 s to characterise tt), and the step rows of the two versions cost about the same in a characterisation run (26 min 6 s of user time for the tt library from `zapcouple --workers 3 characterise` against 25 min 31 s from `--workers 6` before, both on a loaded machine), so the spread between runs, not the change, sets the difference. The reruns of section 5.1 add about 195 core-seconds to the characterisation at tt, and the new step rule row takes 112 s of the tests on two cores (`pytest --durations`), so on a run as slow as that of c13b4ad the margin to the 60 min limit may be under 2 min. The four drift corners add about 8 min to CI (their sample characterisations, the longer second `signoff` run and their tests), and the two baseline faults about 1 min. The whole libraries of the drift corners are built only by command (`brief:corners:whole_library`), because each costs as much as tt.
 
 ### 5.6 Corners
 
@@ -377,16 +377,16 @@ The results below come from the runs named in each row, on this kit at tt unless
 | Timing groups of the library | 23 in eight cells, 13 of them with a `when` | `zapcouple characterise` |
 | Baseline regression, CI sample at tt | 0 of 828 figures past the bound, against the baseline rewritten with every table edge run from the operating point | the `baseline_regressions` row of `signoff run signoff/zapcouple.toml` in the clean-clone CI run of 6f37bc3 |
 | Baseline faults on the CI rise case | receiver_pin_swap_baseline 24 figures past the bound, receiver_load_doubled 38 (quiet_path 394.47 ps and 435.93 ps against 384.66 ps) | `signoff run signoff/zapcouple.toml`, against the baseline rewritten with every table edge run from the operating point |
-| Drift of the CI sample at sf | 644 of 828 figures past the regression bound; largest relative change +46.51 % (sg13g2_xor2_1 rise, delta_opposite_receiver, 163.19 to 239.09 ps); quiet_path at most -6.14 % (sg13g2_nor3_2 fall); worst gated STA error -4.15 % (sg13g2_buf_8 rise, annotated max), none past 10 % | `zapcouple --workers 2 drift --config sf`, which wrote `reports/drift_sf_ci_sample.md`, against the baseline rebuilt with every table edge run from the operating point |
-| Drift at fs | 613 of 827 figures past the regression bound; largest -100.89 % (the same figure, 163.19 to -1.46 ps, a noise event whose output crossed before the last pin crossing, so its receiver difference has no number at fs and is listed apart); quiet_path at most +5.09 % (sg13g2_nor3_2 fall); worst gated +3.59 % (sg13g2_nor3_2 fall, annotated max), none past 10 % | `zapcouple --workers 2 drift --config fs`, which wrote `reports/drift_fs_ci_sample.md`, against the baseline rebuilt with every table edge run from the operating point |
-| Drift at tt_cold | 559 of 828 figures past the regression bound; largest +25.07 % (the same figure); quiet_path at most -1.59 % (sg13g2_mux2_1 rise); worst gated -4.42 % (sg13g2_buf_8 rise, annotated max), none past 10 % | `zapcouple --workers 2 drift --config tt_cold`, which wrote `reports/drift_tt_cold_ci_sample.md`, against the baseline rebuilt with every table edge run from the operating point |
-| Drift at tt_hot | 599 of 828 figures past the regression bound; largest -19.29 % (the same figure); quiet_path at most +3.73 % (sg13g2_nand2_1 rise); worst gated -3.14 % (sg13g2_buf_8 rise, quiet), none past 10 % | `zapcouple --workers 2 drift --config tt_hot`, which wrote `reports/drift_tt_hot_ci_sample.md`, against the baseline rebuilt with every table edge run from the operating point |
+| Drift of the CI sample at sf | 644 of 828 figures past the regression bound; largest relative change +46.51 % (sg13g2_xor2_1 rise, delta_opposite_receiver, 163.19 to 239.09 ps); quiet_path at most -6.14 % (sg13g2_nor3_2 fall); worst gated STA error -4.15 % (sg13g2_buf_8 rise, annotated max), none past 10 % | `zapcouple --workers 2 drift --config sf`, which wrote `reports/drift_sf_ci_sample.md`, against the baseline rebuilt with every table edge run from the operating point; run again on the whole sf library with the rerun of section 5.1, it wrote the same report |
+| Drift at fs | 613 of 827 figures past the regression bound; largest -100.89 % (the same figure, 163.19 to -1.46 ps, a noise event whose output crossed before the last pin crossing, so its receiver difference has no number at fs and is listed apart); quiet_path at most +5.09 % (sg13g2_nor3_2 fall); worst gated +3.59 % (sg13g2_nor3_2 fall, annotated max), none past 10 % | `zapcouple --workers 2 drift --config fs`, which wrote `reports/drift_fs_ci_sample.md`, against the baseline rebuilt with every table edge run from the operating point; run again on the whole fs library with the rerun of section 5.1, it wrote the same report |
+| Drift at tt_cold | 559 of 828 figures past the regression bound; largest +25.07 % (the same figure); quiet_path at most -1.59 % (sg13g2_mux2_1 rise); worst gated -4.42 % (sg13g2_buf_8 rise, annotated max), none past 10 % | `zapcouple --workers 2 drift --config tt_cold`, which wrote `reports/drift_tt_cold_ci_sample.md`, against the baseline rebuilt with every table edge run from the operating point; run again on the whole tt_cold library with the rerun of section 5.1, it wrote the same report |
+| Drift at tt_hot | 599 of 828 figures past the regression bound; largest -19.29 % (the same figure); quiet_path at most +3.73 % (sg13g2_nand2_1 rise); worst gated -3.14 % (sg13g2_buf_8 rise, quiet), none past 10 % | `zapcouple --workers 2 drift --config tt_hot`, which wrote `reports/drift_tt_hot_ci_sample.md`, against the baseline rebuilt with every table edge run from the operating point; run again on the whole tt_hot library with the rerun of section 5.1, it wrote the same report |
 | Drift at tt_gear | 36 of 828 figures past the regression bound; largest -1.21 % (sg13g2_xor2_1 fall, glitch_out_low of 0.20 mV); quiet_path at most -0.06 %; worst gated -3.72 % (sg13g2_buf_8 rise, quiet), none past 10 % | `zapcouple --workers 2 drift --config tt_gear`, which wrote `reports/drift_tt_gear_ci_sample.md`, against the baseline rebuilt with every table edge run from the operating point |
 | Drift at tt_reltol | 11 of 828 figures past the regression bound; largest +1.08 % (sg13g2_buf_8 rise, path_same_pin_delta of -6.09 ps); quiet_path at most 0.001 %; worst gated -3.70 % (as at tt), none past 10 % | `zapcouple --workers 2 drift --config tt_reltol`, which wrote `reports/drift_tt_reltol_ci_sample.md`, against the baseline rebuilt with every table edge run from the operating point |
 | Drift at tt_step (every maximum step 5 times) | 303 of 828 figures past the regression bound; largest +17.91 % (sg13g2_xor2_1 rise, delta_opposite_receiver); quiet_path at most -0.52 % (sg13g2_a21oi_2 fall), past the 0.5 % regression bound; worst gated -4.01 % (sg13g2_buf_8 rise, quiet), none past 10 % | `zapcouple --workers 2 drift --config tt_step`, which wrote `reports/drift_tt_step_ci_sample.md`, against the baseline rebuilt with every table edge run from the operating point |
 | Worst arc error of the corner sample cells at sf, fs, tt_cold and tt_hot | 0.68 % (sg13g2_buf_4 A to X rise slew between points at sf), 1.27 % (sg13g2_inv_1 fall slew between points at fs, 7.13 ps), 1.44 % (sg13g2_nand2_1 B to Y rise slew between points at tt_cold), 1.15 % (the same arc at tt_hot, 15.9 ps at 3419 ps and 168 fF); the kit's tables are not compared there (`unlike_kit`) | `signoff run signoff/zapcouple_corners.toml` |
 | Quiet and annotated path errors of the corner sample at sf, fs, tt_cold and tt_hot | worst quiet 2.43 % (sf, fall), worst annotated max 1.89 % (fs, fall), worst annotated min 1.77 % (sf, fall); limit 10 % | the `structures` rows of the same run |
-| Whole library at sf, fs, tt_cold and tt_hot | `signoff` passes all four; worst arcs 0.22 of their 5 % or 2 ps at sf (-1.12 %, sg13g2_a21oi_2 B1 to Y rise slew between points), 0.25 at fs (-1.27 %, sg13g2_inv_1 fall slew between points), 0.71 at tt_cold (+3.82 % or +1.43 ps, sg13g2_mux2_1 S to X at A0 & !A1 rise slew between points at 4430 ps and 4.598 fF, `brief:characterise:buffered_edge_step`) and 0.23 at tt_hot (-15.9 ps, sg13g2_nand2_1 B to Y rise slew between points); `brief:corners:whole_library` | `zapcouple --workers 2 characterise --config NAME` with every table edge run from the operating point, then `signoff run signoff/zapcouple_library_corners.toml` |
+| Whole library at sf, fs, tt_cold and tt_hot | `signoff` passes all four; worst arcs 0.22 of their 5 % or 2 ps at sf (-1.12 %, sg13g2_a21oi_2 B1 to Y rise slew between points), 0.25 at fs (-1.27 %, sg13g2_inv_1 fall slew between points), 0.29 at tt_cold (-1.44 %, sg13g2_nand2_1 B to Y rise slew between points, 408 ps and 1.793 fF), where the sg13g2_mux2_1 S to X point at A0 & !A1 (rise slew at 4430 ps and 4.598 fF) that stood at 0.71 before the rerun of section 5.1 reads 37.17 ps against 37.38 ps (0.11), and 0.23 at tt_hot (-15.9 ps, sg13g2_nand2_1 B to Y rise slew between points); `brief:corners:whole_library` | `zapcouple --workers 2 characterise --config NAME` with every table edge run from the operating point and the rerun of section 5.1, then `signoff run signoff/zapcouple_library_corners.toml` |
 | Worst arc error against fresh ngspice runs | -15.2 ps or -1.54 %, 0.31 of its 5 % or 2 ps (sg13g2_inv_1 A to Y fall slew between grid points, 3419 ps and 112.6 fF, 970.7 ps in the table against 985.9 ps); sg13g2_mux2_1 S to X at A0 & !A1 rise slew between grid points (4430 ps, 6.858 fF) 47.51 ps in the table against 47.7 ps, 0.08 of its allowance, where the table read 48.8 ps (0.46) before points were run again on their measured edge (section 5.1); sg13g2_nor3_2 B to Y rise delay between grid points (70.32 ps, 4.598 fF) 90.12 ps in the table and in ngspice; sg13g2_nand2_1 alone -1.24 % (A to Y rise slew between grid points, 3419 ps and 75.51 fF) | `signoff run signoff/zapcouple.toml` in the clean-clone CI run of ce9c56c |
 | Kit median error of the library | 3.62 % over the eight cells (at most 25 %), the same before and after the rerun | the same run |
 | Worst arc error and kit median at ss, corner sample cells | 0.95 % or 5.82 ps (sg13g2_nand2_1 B to Y fall slew between points, 3419 ps and 15.26 fF), kit median 5.33 % | `signoff run signoff/zapcouple_corners.toml` on the corner samples with every table edge run from the operating point |
@@ -396,7 +396,7 @@ The results below come from the runs named in each row, on this kit at tt unless
 | delta_same and delta_opposite of sg13g2_nand2_1 at ss and ff | ss -228.80 ps and +237.35 ps (rise), -135.32 ps and +159.56 ps (fall); ff -93.56 ps and +98.07 ps (rise), -54.96 ps and +64.43 ps (fall); glitch_peak 207.9 mV and 212.0 mV at ss, 260.7 mV and 259.5 mV at ff | the same run |
 | Hand-written quiet deck against the bench, CI rise case at ss and tt | ss: quiet_delay 393.4539 against 393.4542 ps, quiet_slew 492.3295 against 492.3298 ps, quiet_path 634.5359 against 634.5363 ps; tt within 0.0003 ps of 243.99, 300.78 and 384.66 ps; limit 1 ps | `pytest -s tests/test_corner_hand.py` |
 | Quiet half of the full grid at ss and ff, with the whole library of each (144 cases) | every case inside the tt index at both corners; worst quiet path error -4.06 % at ss (sg13g2_nand2_1, 100 um, 0.5, 40 ps, fall) and -3.20 % at ff (sg13g2_buf_8, 600 um, 0.5, 40 ps, rise); sg13g2_nor3_2 at worst +1.80 % at ss and +2.75 % at ff, sg13g2_xor2_1 +1.15 % and +1.70 % (both 600 um, 1.0, 40 ps) | `zapcouple --workers 3 bench --config ss --quiet-only --grid tests/cases/full_grid.toml`, and `--config ff`, with every table edge run from the operating point, and again with `--workers 2` on the libraries with the rerun of section 5.1, which gave the same figures |
-| Whole library at ss and ff | `signoff` passes both; kit median 3.23 % at ss and 3.75 % at ff; worst arc 0.31 of its 5 % or 2 ps at ss (sg13g2_a21oi_2 B1 to Y at !A1 & A2 fall slew between points, 4430 ps and 112.6 fF, 1116 ps in the table against 1134 ps, -1.55 %) and 0.24 at ff (sg13g2_nand2_1 B to Y rise slew between points, -1.19 %) | `zapcouple --workers 2 characterise --config ss` and `--config ff`, then `signoff run signoff/zapcouple_library_corners.toml` |
+| Whole library at ss and ff | `signoff` passes both; kit median 3.23 % at ss and 3.75 % at ff; worst arc 0.31 of its 5 % or 2 ps at ss (sg13g2_a21oi_2 B1 to Y at !A1 & A2 fall slew between points, 4430 ps and 112.6 fF, 1116 ps in the table against 1134 ps, -1.55 %) and 0.24 at ff (sg13g2_nand2_1 B to Y rise slew between points, -1.19 %) | `zapcouple --workers 2 characterise --config ss` and `--config ff` with the rerun of section 5.1, then `signoff run signoff/zapcouple_library_corners.toml` |
 | OpenSTA delay under a tied side input, sg13g2_xor2_1 (B = 0 and 1) and sg13g2_mux2_1 (S = 0, A1 = 0 and 1) | the delay and output slew of the tied state's tables within 0.002 ps at 170 ps and 15 fF and at 4200 ps and 250 fF, both edges, on the min and the max path, and the arrival through two chained cells within 0.002 ps of the tied tables; without the tied-input step the output slew is merged over both groups (1788.049 ps against 776.641 ps at 4200 ps and 250 fF, sg13g2_xor2_1 at B = 0, fall) | `pytest tests/test_arc_selection.py` |
 | Cells in the Yosys mapping of `tests/cases/yosys_small.v` | with each whole library, sg13g2_nand2_1 17, sg13g2_inv_1 10, sg13g2_xor2_1 6, sg13g2_mux2_1 2, sg13g2_a21oi_2 1, sg13g2_nor3_2 1, and sg13g2_buf_4 1 from `insbuf`; sg13g2_buf_8 is not chosen; with each sample and each library of the corner sample, sg13g2_nand2_1 46, sg13g2_inv_1 19 and sg13g2_buf_4 1 from `insbuf` | `pytest -rP tests/test_yosys.py` on 27 libraries: the whole library of each of the seven configurations and the tt sample under `build/lib`, the library and sample of the corner sample at six corners under `build/corners/lib`, and the seven samples under `lib/` |
 | quiet_delay against the write_path_spice deck | 243.99 ps and 245.49 ps | `zapcouple check` |
