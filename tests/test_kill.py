@@ -223,19 +223,9 @@ def test_interrupt_reported_as_one(tmp_path, tt_liberty, monkeypatch, capsys, re
     assert not out.exists()
 
 
-def ngspice_children(folder=None):
-    """Running ngspice children of this process, or only those that run in the folder given."""
-    found = []
-    for pid, (parent, state, _, command) in processes().items():
-        if parent != os.getpid() or command[:1] != ["ngspice"] or state in ("Z", "X"):
-            continue
-        try:
-            where = Path(f"/proc/{pid}/cwd").resolve(strict=True)
-        except (FileNotFoundError, ProcessLookupError):
-            continue
-        if folder is None or where.is_relative_to(Path(folder).resolve()):
-            found.append(pid)
-    return found
+def ngspice_children():
+    return [pid for pid, (parent, state, _, command) in processes().items()
+            if parent == os.getpid() and command[:1] == ["ngspice"] and state not in ("Z", "X")]
 
 
 def signal_when_running(find, number=signal.SIGINT):
@@ -255,8 +245,7 @@ def test_sigint_to_a_batch_run(kit, tmp_path):
                 ["tpd"])
     with ThreadPoolExecutor(1) as executor:
         running = executor.submit(run_deck, deck, tmp_path, kit)
-        # only the ngspice of this deck, which runs in a worker folder under tmp_path
-        signal_when_running(lambda: ngspice_children(tmp_path))
+        signal_when_running(ngspice_children)
         with pytest.raises(NgspiceInterrupted, match="ngspice of deck rc_long ended at SIGINT"):
             running.result(WAIT)
 

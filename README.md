@@ -256,7 +256,7 @@ CI characterises the whole library at tt (about 10 min of two cores at these cos
 | `signoff/zapcouple_corners.toml` | about 125 s, its checks and the bench of 2 cases at six corners running side by side | about 110 s |
 | Total | 2460 s, against the 60 min limit | 2347 s |
 
-The first measured column is the clean-clone run of commit 6f37bc3 named in section 1, with the step times taken from its log and the times of its files. The second is the clean-clone run of commit ce9c56c, which added the reruns of section 5.1 and the step rule row of sg13g2_mux2_1, held to two cores while studies ran on the six others, with the step times taken from its log. One kill test failed in it (`tests/test_kill.py::test_sigint_to_a_batch_run`, the deck ran to its end after the SIGINT), and the test now signals only the ngspice of its own deck. Another clean-clone run, of commit c13b4ad (README, reports and `signoff/pending` changed since 6f37bc3), took 3310 s on the same two cores with nothing else running: 890 s to characterise tt, 979 s of tests, the bench 449 s and the faults 180 s, so runs of the same code differ by a third. Earlier clean-clone runs of the code before each table edge ran from the operating point took 3046 s to 3445 s on this machine (895 s to 997 s to characterise tt), and the step rows of the two versions cost about the same in a characterisation run (26 min 6 s of user time for the tt library from `zapcouple --workers 3 characterise` against 25 min 31 s from `--workers 6` before, both on a loaded machine), so the spread between runs, not the change, sets the difference. The reruns of section 5.1 add about 195 core-seconds to the characterisation at tt, and the new step rule row takes 112 s of the tests on two cores (`pytest --durations`), so on a run as slow as that of c13b4ad the margin to the 60 min limit may be under 2 min. The four drift corners add about 8 min to CI (their sample characterisations, the longer second `signoff` run and their tests), and the two baseline faults about 1 min. The whole libraries of the drift corners are built only by command (`brief:corners:whole_library`), because each costs as much as tt.
+The first measured column is the clean-clone run of commit 6f37bc3 named in section 1, with the step times taken from its log and the times of its files. The second is the clean-clone run of commit ce9c56c, which added the reruns of section 5.1 and the step rule row of sg13g2_mux2_1, held to two cores while studies ran on the six others, with the step times taken from its log. One kill test failed in it (`tests/test_kill.py::test_sigint_to_a_batch_run`, the deck ran to its end after the SIGINT), because that run was started as a background job of a non-interactive shell, which starts with SIGINT ignored, and ngspice inherits the setting. Started in the foreground, the same test passes. Another clean-clone run, of commit c13b4ad (README, reports and `signoff/pending` changed since 6f37bc3), took 3310 s on the same two cores with nothing else running: 890 s to characterise tt, 979 s of tests, the bench 449 s and the faults 180 s, so runs of the same code differ by a third. Earlier clean-clone runs of the code before each table edge ran from the operating point took 3046 s to 3445 s on this machine (895 s to 997 s to characterise tt), and the step rows of the two versions cost about the same in a characterisation run (26 min 6 s of user time for the tt library from `zapcouple --workers 3 characterise` against 25 min 31 s from `--workers 6` before, both on a loaded machine), so the spread between runs, not the change, sets the difference. The reruns of section 5.1 add about 195 core-seconds to the characterisation at tt, and the new step rule row takes 112 s of the tests on two cores (`pytest --durations`), so on a run as slow as that of c13b4ad the margin to the 60 min limit may be under 2 min. The four drift corners add about 8 min to CI (their sample characterisations, the longer second `signoff` run and their tests), and the two baseline faults about 1 min. The whole libraries of the drift corners are built only by command (`brief:corners:whole_library`), because each costs as much as tt.
 
 ### 5.6 Corners
 
